@@ -1,0 +1,106 @@
+"""Building, running and reading ngspice decks for the benches.
+
+A bench is started by `signoff` with SIGNOFF_HEADER (models, temperature, corner parameters),
+SIGNOFF_NETLIST (the leaf cells' schematics) and SIGNOFF_DIR (its own folder). Each deck here
+includes those two files and the project's levels above the leaves, and is run in SIGNOFF_DIR.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines that make a run worthless. ngspice can abort (time step too small) and still exit 0.
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                   r"doanalyses:|interrupted due to error|no such vector|unable to open|"
+                   r"undefined parameter|too (few|many) parameters for subcircuit|unknown subckt|"
+                   r"could not find a valid modelname")
+
+
+class RunError(Exception):
+    """A simulation that did not run to its end, or left no result to read."""
+
+
+class Corner:
+    """The corner a bench runs at, from the environment that signoff sets."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+        if missing := [name for name in need if not env.get(name)]:
+            raise RunError(f"not started by signoff: {', '.join(missing)} unset")
+        self.header = Path(env["SIGNOFF_HEADER"])
+        self.netlist = Path(env["SIGNOFF_NETLIST"])
+        self.folder = Path(env["SIGNOFF_DIR"])
+        self.name = env["SIGNOFF_CORNER"]
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.params = {key[8:].lower(): float(value) for key, value in env.items()
+                       if key in ("SIGNOFF_KR", "SIGNOFF_KC", "SIGNOFF_CW", "SIGNOFF_CSPINE")}
+        for name in ("kr", "kc", "cw", "cspine"):
+            if name not in self.params:
+                raise RunError(f"the corner gives no {name}")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise RunError(f"{path} is missing")
+
+    def includes(self, *levels):
+        """The deck lines that load the corner, the leaf cells and the named levels above them."""
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{ROOT / "spice" / level}"' for level in levels]
+        return "\n".join(lines)
+
+
+def run(deck_text, folder, name):
+    """Write the deck, run ngspice in batch, and return the log; raise RunError on any sign of failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace", check=False)
+    log.write_text(done.stdout)
+    check_log(done.stdout, f"{name} (log {log})")
+    if done.returncode != 0:
+        raise RunError(f"{name}: ngspice exit code {done.returncode} (log {log})")
+    return done.stdout
+
+
+def check_log(text, what):
+    if bad := FATAL.search(text):
+        line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.end())].strip()
+        raise RunError(f"{what}: {line}")
+    # Every bench deck runs one transient from an operating point (never uic): ngspice prints both lines.
+    if not re.search(r"(?m)^Initial Transient Solution\s*$", text) or not re.search(r"(?m)^No\. of Data Rows\s*:\s*[1-9]", text):
+        raise RunError(f"{what}: no transient analysis ran to its end")
+
+
+def read_table(path, names):
+    """Read a `wrdata` file written with wr_singlescale and wr_vecnames: {name: array}, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} was not written")
+    lines = path.read_text(errors="replace").strip().split("\n")
+    if len(lines) < 3:
+        raise RunError(f"{path} holds no data")
+    head = lines[0].split()
+    if len(head) != len(names) + 1:
+        raise RunError(f"{path} has columns {head}, wanted time and {names}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise RunError(f"{path}: a line is not numbers ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) + 1:
+        raise RunError(f"{path}: ragged rows")
+    return {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(names)}}
+
+
+def print_figure(name, value):
+    """Print one figure the way signoff reads it: 'name = number'."""
+    if value is None or not np.isfinite(value):
+        raise RunError(f"{name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)

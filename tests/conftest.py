@@ -1,0 +1,6 @@
+"""The benches import measure, ngrun and ring as top-level modules: put benches/ on the path."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))

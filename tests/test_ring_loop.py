@@ -1,0 +1,144 @@
+"""benches/ring.py (solve, windows, read) and benches/loop.py (trim_for, pins, the DUT's wiring)."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+from numpy.testing import assert_allclose
+import pytest
+
+import loop
+import ngrun
+import ring
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 0.7
+
+# ring.solve: taps 0..7 at (0.30 + 0.40*k/7)*VDD, 0.04 V apart; the ring's frequency bends over.
+VOLTS = [ring.tap_volts(VDD, k) for k in range(8)]
+FREQS = np.array([2.40, 2.55, 2.68, 2.79, 2.88, 2.96, 3.03, 3.09]) * 1e9
+
+
+@pytest.mark.parametrize("target, vctrl, slope", [
+    (3.00e9, 0.41 + 0.04 * 0.04 / 0.07, 0.07e9 / 0.04),     # between taps 5 and 6
+    (2.45e9, 0.21 + 0.04 * 0.05 / 0.15, 0.15e9 / 0.04),     # between taps 0 and 1
+    (2.79e9, 0.33, 0.11e9 / 0.04),                          # on tap 3
+    (2.40e9, 0.21, 0.15e9 / 0.04),                          # bottom of the band
+    (3.09e9, 0.49, 0.06e9 / 0.04),                          # top of the band
+])
+def test_solve_interpolates_between_taps(target, vctrl, slope):
+    v, s = ring.solve(VOLTS, FREQS, target)
+    assert v == pytest.approx(vctrl, rel=1e-6)
+    assert s == pytest.approx(slope, rel=1e-6)
+
+
+@pytest.mark.parametrize("target", [2.39e9, 3.10e9])
+def test_solve_refuses_a_target_outside_the_band(target):
+    with pytest.raises(MeasureError, match="outside"):
+        ring.solve(VOLTS, FREQS, target)
+
+
+@pytest.mark.parametrize("volts, freqs", [
+    (VOLTS, np.r_[FREQS[:4], FREQS[3], FREQS[5:]]),         # two taps at one frequency
+    (VOLTS, FREQS[::-1]),                                   # frequency falls with VCTRL
+    (VOLTS[::-1], FREQS),                                   # taps in the wrong order
+])
+def test_solve_refuses_a_table_that_does_not_rise(volts, freqs):
+    with pytest.raises(MeasureError, match="does not rise"):
+        ring.solve(volts, freqs, 2.9e9)
+
+
+def test_windows_end_each_dwell():
+    (only,), stop = ring.windows([3])
+    assert only == pytest.approx((4.5e-9, 6e-9), abs=1e-18) and stop == pytest.approx(6e-9, abs=1e-18)
+    found, stop = ring.windows(list(range(8)))
+    assert_allclose(found, [(4.5e-9 + 3e-9 * k, 6e-9 + 3e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
+    assert stop == pytest.approx(27e-9, abs=1e-18)
+
+
+def clock(phase):
+    """A 0..VDD clock with finite edges that rises through VDD/2 at each whole cycle of phase."""
+    return VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1))
+
+
+def ring_table(stopped=None, at=7.0e-9):
+    """Taps [2, 5]: the ring at 2.5 GHz until 6 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL a 10 mV/ns
+    ramp. `stopped` names a clock ("ck" or "clkout") that stops at `at`."""
+    t = np.arange(9001) * 1e-12
+    phase = np.where(t < 6e-9, 2.5e9 * t, 15 + 2.8e9 * (t - 6e-9))
+    held = np.minimum(phase, np.interp(at, t, phase))
+    return {"time": t, "vctrl": 0.3 + 1e7 * t, "div": 0 * t,
+            "ck": clock(held if stopped == "ck" else phase),
+            "clkout": clock(2 * (held if stopped == "clkout" else phase) + 0.1)}
+
+
+def test_read_measures_each_tap_in_its_window():
+    (v2, f2, o2), (v5, f5, o5) = ring.read(ring_table(), VDD, [2, 5], "band 7")
+    assert (v2, v5) == (pytest.approx(0.3525, rel=1e-6), pytest.approx(0.3825, rel=1e-6))   # window midpoints
+    assert (f2, f5) == (pytest.approx(2.5e9, rel=1e-6), pytest.approx(2.8e9, rel=1e-6))
+    assert (o2, o5) == (pytest.approx(5.0e9, rel=1e-6), pytest.approx(5.6e9, rel=1e-6))
+
+
+@pytest.mark.parametrize("stopped", ["ck", "clkout"])
+def test_read_raises_when_the_ring_or_the_doubler_stops(stopped):
+    with pytest.raises(ngrun.RunError, match="band 7, tap 5"):
+        ring.read(ring_table(stopped), VDD, [2, 5], "band 7")
+
+
+# loop.trim_for: Icp = 1.5 uA * (16 + T) so that Icp * Kvco/N stays 40 uA * 125 MHz/V at N = 12.
+
+@pytest.mark.parametrize("kvco, trim", [
+    (1.5e9, 11),        # Kvco/N = 125 MHz/V: 16 + T = 26.7 -> 27, Icp = 40.5 uA
+    (1.0e9, 24),        # 16 + T = 40
+    (3.0e9, 0),         # twice the gain: 16 + T = 13.3, clipped at T = 0
+    (0.5e9, 31),        # a third of the gain: 16 + T = 80, clipped at T = 31
+])
+def test_trim_for(kvco, trim):
+    assert loop.trim_for(kvco) == trim
+
+
+def test_trim_for_plan_gives_planned_current():
+    assert 1.5e-6 * (16 + loop.trim_for(1.5e9)) == pytest.approx(40.5e-6)
+
+
+# loop.pins and the loop deck
+
+def numbers(line):
+    return [float(x) for x in re.findall(r"[-+]?\d+\.?\d*(?:e[-+]?\d+)?", line.split("(", 1)[1])]
+
+
+def test_pins_drive_through_500_ohm_with_30_ps_edges():
+    lines = loop.pins(VDD, PRE=1, GATE=0, RSTB=[(0, 0), (1e-9, 1), (2e-9, 0)])
+    assert [line.split()[:4] for line in lines[0:4:2]] == [["vpre", "pre_s", "0", "DC"], ["vgate", "gate_s", "0", "DC"]]
+    assert [float(line.split()[4]) for line in lines[0:4:2]] == [VDD, 0.0]
+    assert lines[1:4:2] == ["rpre pre_s pre 500", "rgate gate_s gate 500"]
+    assert lines[4].startswith("vrstb rstb_s 0 PWL(") and lines[5] == "rrstb rstb_s rstb 500"
+    assert_allclose(numbers(lines[4]), [0, 0, 1e-9, 0, 1.03e-9, VDD, 2e-9, VDD, 2.03e-9, 0], rtol=1e-9, atol=0)
+
+
+def signoff_corner(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("*\n")
+    return ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt",
+                         "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
+
+
+def test_loop_deck_wires_kilnpll_in_its_port_order(tmp_path):
+    top = (ROOT / "spice" / "kilnpll.spice").read_text().replace("\n+", " ")
+    ports = re.search(r"(?im)^\.subckt\s+kilnpll\s+(.*)$", top)[1].split()
+    text = loop.deck(signoff_corner(tmp_path), [], band=5, trim=11, vctrl=0.35, ref_delay=1e-9,
+                     t_release=2e-9, t_stop=10e-9)
+    dut = next(line.split() for line in text.split("\n") if line.startswith("xdut "))
+    assert dut[-1] == "kilnpll"
+    assert dut[1:-1] == ["vdd" if p == "VDD" else "0" if p == "VSS" else p.lower() for p in ports]
+
+
+def test_loop_deck_sets_band_trim_and_ratio(tmp_path):
+    text = loop.deck(signoff_corner(tmp_path), [], band=5, trim=11, vctrl=0.35, ref_delay=1e-9,
+                     t_release=2e-9, t_stop=10e-9)
+    level = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^v(\w+) \w+_s 0 DC (\S+)$", text)}
+    assert [level[f"b{k}"] for k in range(5)] == [VDD, 0, VDD, 0, 0]             # band 5 = 00101
+    assert [level[f"t{k}"] for k in range(5)] == [VDD, VDD, 0, VDD, 0]           # trim 11 = 01011
+    assert [level[f"p{k}"] for k in range(3)] == [0, 0, VDD]                     # N = 8 + 4*P2 = 12
