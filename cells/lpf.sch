@@ -50,28 +50,28 @@ C {devices/lab_pin.sym} 570 120 0 1 {name=l21 lab=VPRE}
 C {devices/lab_pin.sym} 530 150 0 0 {name=l22 lab=PREB}
 C {devices/lab_pin.sym} 570 180 0 1 {name=l23 lab=VCTRL}
 C {devices/lab_pin.sym} 570 150 0 1 {name=l24 lab=VDD}
-C {nfet.sym} 700 150 0 0 {name=N5 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 700 150 0 0 {name=N5 model=nmos_lvt l=20n nfin=48}
 C {devices/lab_pin.sym} 720 120 0 1 {name=l25 lab=VPRE}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l26 lab=PRE}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l27 lab=X}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l28 lab=VSS}
-C {pfet.sym} 850 150 0 0 {name=N6 model=pmos_lvt l=20n nfin=16}
+C {pfet.sym} 850 150 0 0 {name=N6 model=pmos_lvt l=20n nfin=48}
 C {devices/lab_pin.sym} 870 120 0 1 {name=l29 lab=VPRE}
 C {devices/lab_pin.sym} 830 150 0 0 {name=l30 lab=PREB}
 C {devices/lab_pin.sym} 870 180 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 870 150 0 1 {name=l32 lab=VDD}
-T {PRE gates, lvt 16 fins each: ~0.5k, 41p preset to 1 % in 20 REF cycles; lvt, not slvt, so that at 125 C the open switches leak under 1 % of Icp into VCTRL} 440 200 0 0 0.15 0.15 {}
-C {pfet.sym} 0 350 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
+T {PRE gates, lvt: 16 fins each into VCTRL (1p), 48 each into X (C1 40p: ~0.2-0.3k at ss, X within 2 mV in ~70 ns from the bias buffer); lvt, not slvt, so that at 125 C the open switches leak ~1 nA into the filter} 440 200 0 0 0.15 0.15 {}
+C {pfet.sym} 0 350 0 0 {name=N7 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l34 lab=PRE}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l35 lab=PREB}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l36 lab=VDD}
-C {nfet.sym} 0 450 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 0 450 0 0 {name=N8 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l37 lab=PREB}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l38 lab=PRE}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l40 lab=VSS}
-T {PREB made here (review R4): 1-fin inverter, it drives only the 32 fins of the PMOS gates} 40 400 0 0 0.15 0.15 {}
+T {PREB made here (review R4): 2-fin inverter, it drives the 64 fins of the PMOS gates} 40 400 0 0 0.15 0.15 {}
 C {pfet.sym} 150 350 0 0 {name=N9 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 170 320 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 130 350 0 0 {name=l42 lab=GEAR}
