@@ -2,7 +2,7 @@
 """Bench osc: the oscillator-doubler on transistors (bias, ring, doubler, output buffer into the spine,
 divider running), at signoff's corner.
 
-Every band at taps 0, 3, 4 and 7 (one run a band); the output frequency is measured at the spine.
+Every band at taps 0, 3, 4 and 7 (in one run); the output frequency is measured at the spine.
 The divider is checked at N = 8..12 at the slowest point (band 0, tap 0) and the fastest (band 31,
 tap 7), and at the fastest point the gain counter is read twice, each window after an RSTB pulse.
 
@@ -31,12 +31,18 @@ COUNT_WINDOW = 24e-9     # each gated count of the gain counter
 
 
 def bands(corner, folder):
-    table = {}
+    """Every band at TAPS, in one run (taps up in even bands, down in odd ones, so VPRE moves little).
+
+    The divider is not in this run: CK drives a capacitor that stands for its clock input.
+    """
+    points = [(band, k) for band in range(32) for k in (TAPS if band % 2 == 0 else TAPS[::-1])]
+    found = ring.run(corner, folder, points, name="bands", divider=False)
+    table = {band: {} for band in range(32)}
+    for (band, k), value in zip(points, found):
+        table[band][k] = value
     for band in range(32):
-        found = ring.run(corner, folder, band, TAPS, name=f"band{band:02d}")
-        table[band] = {k: (v, f, fo) for k, (v, f, fo) in zip(TAPS, found)}
         print("# band %2d: " % band + ", ".join(f"tap {k} {v:.3f} V {f / 1e9:.4f} GHz (out {fo / 1e9:.4f})"
-                                               for k, (v, f, fo) in table[band].items()), flush=True)
+                                               for k, (v, f, fo) in sorted(table[band].items())), flush=True)
     return table
 
 
@@ -71,7 +77,7 @@ def divider_and_counter(corner, folder, band, tap, f_ring, name, count):
             reads.append(stop + 4e-9 + COUNT_WINDOW)
             stop += 5e-9 + COUNT_WINDOW
     saves = [f"c{k}" for k in range(10)] + ["gate"] if count else []
-    text, _ = ring.deck(corner, band, [tap], name=name, ratios=ratios, resets=resets, gates=gates, stop=stop, saves=saves)
+    text, _ = ring.deck(corner, [(band, tap)], name=name, ratios=ratios, resets=resets, gates=gates, stop=stop, saves=saves)
     ngrun.run(text, folder, name)
     table = ngrun.read_table(folder / f"{name}.txt", ring.VECTORS + saves)
     t, hyst = table["time"], 0.1 * vdd

@@ -50,11 +50,12 @@ def test_solve_refuses_a_table_that_does_not_rise(volts, freqs):
 
 
 def test_windows_end_each_dwell():
-    (only,), stop = ring.windows([3])
-    assert only == pytest.approx((4.5e-9, 6e-9), abs=1e-18) and stop == pytest.approx(6e-9, abs=1e-18)
-    found, stop = ring.windows(list(range(8)))
-    assert_allclose(found, [(4.5e-9 + 3e-9 * k, 6e-9 + 3e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
-    assert stop == pytest.approx(27e-9, abs=1e-18)
+    # 10 ns for start-up and the first point, then 2.3 ns a point, each measured over its last 1.5 ns
+    (only,), stop = ring.windows([(0, 3)])
+    assert only == pytest.approx((8.5e-9, 10e-9), abs=1e-18) and stop == pytest.approx(10e-9, abs=1e-18)
+    found, stop = ring.windows([(5, k) for k in range(8)])
+    assert_allclose(found, [(8.5e-9 + 2.3e-9 * k, 10e-9 + 2.3e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
+    assert stop == pytest.approx(26.1e-9, abs=1e-18)
 
 
 def clock(phase):
@@ -62,20 +63,25 @@ def clock(phase):
     return VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1))
 
 
-def ring_table(stopped=None, at=7.0e-9):
-    """Taps [2, 5]: the ring at 2.5 GHz until 6 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL a 10 mV/ns
-    ramp. `stopped` names a clock ("ck" or "clkout") that stops at `at`."""
-    t = np.arange(9001) * 1e-12
-    phase = np.where(t < 6e-9, 2.5e9 * t, 15 + 2.8e9 * (t - 6e-9))
+POINTS = [(7, 2), (7, 5)]       # windows 8.5-10 ns and 10.8-12.3 ns
+
+
+def ring_table(stopped=None, at=10.9e-9, ramp=False):
+    """Points POINTS: the ring at 2.5 GHz until 10.3 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL
+    0.33 V then 0.36 V (a 10 mV/ns ramp with `ramp`). `stopped` names a clock ("ck" or "clkout") that
+    stops at `at`."""
+    t = np.arange(12501) * 1e-12
+    phase = np.where(t < 10.3e-9, 2.5e9 * t, 2.5e9 * 10.3e-9 + 2.8e9 * (t - 10.3e-9))
     held = np.minimum(phase, np.interp(at, t, phase))
-    return {"time": t, "vctrl": 0.3 + 1e7 * t, "div": 0 * t,
+    vctrl = 0.3 + 1e7 * t if ramp else np.where(t < 10.3e-9, 0.33, 0.36)
+    return {"time": t, "vctrl": vctrl, "div": 0 * t,
             "ck": clock(held if stopped == "ck" else phase),
             "clkout": clock(2 * (held if stopped == "clkout" else phase) + 0.1)}
 
 
-def test_read_measures_each_tap_in_its_window():
-    (v2, f2, o2), (v5, f5, o5) = ring.read(ring_table(), VDD, [2, 5], "band 7")
-    assert (v2, v5) == (pytest.approx(0.3525, rel=1e-6), pytest.approx(0.3825, rel=1e-6))   # window midpoints
+def test_read_measures_each_point_in_its_window():
+    (v2, f2, o2), (v5, f5, o5) = ring.read(ring_table(), VDD, POINTS)
+    assert (v2, v5) == (pytest.approx(0.33, rel=1e-9), pytest.approx(0.36, rel=1e-9))
     assert (f2, f5) == (pytest.approx(2.5e9, rel=1e-6), pytest.approx(2.8e9, rel=1e-6))
     assert (o2, o5) == (pytest.approx(5.0e9, rel=1e-6), pytest.approx(5.6e9, rel=1e-6))
 
@@ -83,7 +89,12 @@ def test_read_measures_each_tap_in_its_window():
 @pytest.mark.parametrize("stopped", ["ck", "clkout"])
 def test_read_raises_when_the_ring_or_the_doubler_stops(stopped):
     with pytest.raises(ngrun.RunError, match="band 7, tap 5"):
-        ring.read(ring_table(stopped), VDD, [2, 5], "band 7")
+        ring.read(ring_table(stopped), VDD, POINTS)
+
+
+def test_read_raises_when_vctrl_moves_in_a_window():
+    with pytest.raises(ngrun.RunError, match="band 7, tap 2: VCTRL moved 15.0 mV"):
+        ring.read(ring_table(ramp=True), VDD, POINTS)
 
 
 # loop.trim_for: Icp = 1.5 uA * (16 + T) so that Icp * Kvco/N stays 40 uA * 125 MHz/V at N = 12.
