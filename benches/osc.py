@@ -31,11 +31,10 @@ COUNT_WINDOW = 24e-9     # each gated count of the gain counter
 
 
 def bands(corner, folder):
-    """Every band at TAPS, in one run (taps up in even bands, down in odd ones, so VPRE moves little).
-
-    The divider is not in this run: CK drives a capacitor that stands for its clock input.
-    """
-    points = [(band, k) for band in range(32) for k in (TAPS if band % 2 == 0 else TAPS[::-1])]
+    """Every band at TAPS, in one run: all bands at one tap, then the next tap (bands up, then down),
+    so that VPRE moves only three times. The divider is not in this run: CK drives a capacitor that
+    stands for its clock input."""
+    points = [(band, k) for i, k in enumerate(TAPS) for band in (range(32) if i % 2 == 0 else range(31, -1, -1))]
     found = ring.run(corner, folder, points, name="bands", divider=False)
     table = {band: {} for band in range(32)}
     for (band, k), value in zip(points, found):

@@ -13,7 +13,8 @@ import measure
 import ngrun
 
 FIRST_DWELL = 10e-9     # start-up (the bias needs ~5 ns from EN) and the first point
-DWELL = 2.3e-9          # each further point: VPRE moves by up to 3 taps and the bank switches in < 0.8 ns
+DWELL = 2.0e-9          # each further point: the bank switches and the ring settles in < 0.5 ns
+TAP_SETTLE = 2.0e-9     # more where the tap changes: VPRE moves with a ~0.35 ns time constant
 MEASURE = 1.5e-9        # measured at the end of each dwell: two ring periods or more at 1.4 GHz
 TAP = 3                 # the search tap
 SETTLED = 2e-3          # VCTRL may move this much over a measuring window
@@ -28,10 +29,22 @@ def tap_volts(vdd, k):
     return (0.30 + 0.40 * k / 7) * vdd
 
 
+def dwells(points):
+    """How long each point is held: FIRST_DWELL for the first, DWELL for the rest, plus TAP_SETTLE where
+    the tap differs from the point before."""
+    return [FIRST_DWELL if i == 0 else DWELL + (TAP_SETTLE if tap != points[i - 1][1] else 0.0)
+            for i, (_, tap) in enumerate(points)]
+
+
+def changes(points):
+    """When each point begins (its band and tap are set then)."""
+    return list(np.concatenate(([0.0], np.cumsum(dwells(points))[:-1])))
+
+
 def windows(points):
-    """(start, stop) of each point's measuring window, and the end of the run."""
-    ends = FIRST_DWELL + DWELL * np.arange(len(points))
-    return [(end - MEASURE, end) for end in ends], ends[-1]
+    """(start, stop) of each point's measuring window (the last MEASURE of its dwell), and the end of the run."""
+    ends = np.cumsum(dwells(points))
+    return [(float(end - MEASURE), float(end)) for end in ends], float(ends[-1])
 
 
 def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), stop=None, saves=(), divider=True):
@@ -40,9 +53,9 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
     high over each (start, stop) in `gates`. Without `divider`, CK drives DIV_CK_LOAD in its place."""
     vdd = corner.vdd
     stop = stop or windows(points)[1]
-    changes = [0.0] + [FIRST_DWELL + DWELL * (i - 1) for i in range(1, len(points))]
-    band_steps = [(when, band) for when, (band, _) in zip(changes, points)]
-    sel_steps = [(when, tap) for when, (_, tap) in zip(changes, points)]
+    begins = changes(points)
+    band_steps = [(when, band) for when, (band, _) in zip(begins, points)]
+    sel_steps = [(when, tap) for when, (_, tap) in zip(begins, points)]
     ratio_steps = list(ratios)
 
     def pwl(name, steps, bit, edge=30e-12):

@@ -50,12 +50,17 @@ def test_solve_refuses_a_table_that_does_not_rise(volts, freqs):
 
 
 def test_windows_end_each_dwell():
-    # 10 ns for start-up and the first point, then 2.3 ns a point, each measured over its last 1.5 ns
+    # 10 ns for start-up and the first point, then 2 ns a point (4 ns where the tap changes), each
+    # measured over its last 1.5 ns
     (only,), stop = ring.windows([(0, 3)])
     assert only == pytest.approx((8.5e-9, 10e-9), abs=1e-18) and stop == pytest.approx(10e-9, abs=1e-18)
     found, stop = ring.windows([(5, k) for k in range(8)])
-    assert_allclose(found, [(8.5e-9 + 2.3e-9 * k, 10e-9 + 2.3e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
-    assert stop == pytest.approx(26.1e-9, abs=1e-18)
+    assert_allclose(found, [(8.5e-9 + 4e-9 * k, 10e-9 + 4e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
+    assert stop == pytest.approx(38e-9, abs=1e-18)
+    found, stop = ring.windows([(b, 3) for b in range(4)] + [(3, 4)])
+    assert_allclose(found, [(8.5e-9, 10e-9), (10.5e-9, 12e-9), (12.5e-9, 14e-9), (14.5e-9, 16e-9), (18.5e-9, 20e-9)],
+                    rtol=0, atol=1e-18)
+    assert ring.changes([(b, 3) for b in range(4)] + [(3, 4)]) == pytest.approx([0, 10e-9, 12e-9, 14e-9, 16e-9], abs=1e-18)
 
 
 def clock(phase):
@@ -63,17 +68,17 @@ def clock(phase):
     return VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1))
 
 
-POINTS = [(7, 2), (7, 5)]       # windows 8.5-10 ns and 10.8-12.3 ns
+POINTS = [(7, 2), (7, 5)]       # windows 8.5-10 ns and 12.5-14 ns
 
 
-def ring_table(stopped=None, at=10.9e-9, ramp=False):
-    """Points POINTS: the ring at 2.5 GHz until 10.3 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL
+def ring_table(stopped=None, at=12.6e-9, ramp=False):
+    """Points POINTS: the ring at 2.5 GHz until 11 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL
     0.33 V then 0.36 V (a 10 mV/ns ramp with `ramp`). `stopped` names a clock ("ck" or "clkout") that
     stops at `at`."""
-    t = np.arange(12501) * 1e-12
-    phase = np.where(t < 10.3e-9, 2.5e9 * t, 2.5e9 * 10.3e-9 + 2.8e9 * (t - 10.3e-9))
+    t = np.arange(14501) * 1e-12
+    phase = np.where(t < 11e-9, 2.5e9 * t, 2.5e9 * 11e-9 + 2.8e9 * (t - 11e-9))
     held = np.minimum(phase, np.interp(at, t, phase))
-    vctrl = 0.3 + 1e7 * t if ramp else np.where(t < 10.3e-9, 0.33, 0.36)
+    vctrl = 0.3 + 1e7 * t if ramp else np.where(t < 11e-9, 0.33, 0.36)
     return {"time": t, "vctrl": vctrl, "div": 0 * t,
             "ck": clock(held if stopped == "ck" else phase),
             "clkout": clock(2 * (held if stopped == "clkout" else phase) + 0.1)}
