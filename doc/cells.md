@@ -7,6 +7,10 @@ each `cells/NAME.sch` into `build/cells/NAME.spice` with `xschem -n -s -q -x` an
 
 ## Drawing rules
 
+The schematics are the sources. Several were first laid out by throwaway placement scripts (devices
+in a grid, a label on every pin); they are edited as schematics, in xschem or as text, and nothing in
+the project regenerates them.
+
 - Transistors are the project's symbols `cells/nfet.sym` and `cells/pfet.sym`: attributes `model`
   (nmos_lvt, pmos_lvt, nmos_rvt, pmos_rvt, nmos_slvt, pmos_slvt), `l` (20n minimum) and `nfin`.
   Instance names start with N (BSIM-CMG through OSDI). Netlist order is d g s b.
