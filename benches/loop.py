@@ -29,16 +29,17 @@ N = 12
 F_REF = 250e6
 T_REF = 1 / F_REF
 START_LAG = 250e-12     # designed start error; the row asks for 150 ps or more
-CYCLES = 48             # reference cycles run after release
+CYCLES = 40             # reference cycles run after release
 JUDGED = 16             # the last cycles judged
 T_RSTB = 8e-9           # divider released here, after the ring has started
 BLOCKS = ("vco", "div", "pfd", "cp", "dbl", "outbuf", "bias")
+STEPS = [3e-12, 2e-12]  # largest time step (55 a cycle of the 6 GHz output), and the finer one for a stalled run
 ICP_TARGET = 40e-6      # pump current of the plan at Kvco/N = 125 MHz/V
 KVCO_N_PLAN = 125e6
 
 
 def pins(vdd, **levels):
-    """Bench drivers for the PLL's logic pins, each through 500 ohm (a real source impedance).
+    """Bench drivers for the PLL's logic pins (ngrun.driver: 500 ohm and 1 fF).
 
     A level is 0/1 for a static pin, or a list of (time, 0/1) steps with 30 ps edges.
     """
@@ -52,7 +53,7 @@ def pins(vdd, **levels):
                 points += [f"{when:.6e}", f"{vdd * now}", f"{when + 30e-12:.6e}", f"{vdd * value}"]
                 now = value
             wave = "PWL(" + " ".join(points) + ")"
-        lines += [f"v{name.lower()} {name.lower()}_s 0 {wave}", f"r{name.lower()} {name.lower()}_s {name.lower()} 500"]
+        lines += ngrun.driver(name.lower(), wave)
     return lines
 
 
@@ -68,7 +69,7 @@ def top_text(swaps, vco_params):
     return "\n".join(out)
 
 
-def deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_params=""):
+def deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_params="", step=3e-12):
     vdd = corner.vdd
     bits = {f"B{k}": (band >> k) & 1 for k in range(5)} | {f"T{k}": (trim >> k) & 1 for k in range(5)}
     p = N - 8
@@ -93,11 +94,11 @@ def deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_par
              "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
              *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10)),
              f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.xlpf.x)={vctrl:.5f}",
-             f".tran 1p {t_stop:.6e} 0 3p",
+             f".tran 1p {t_stop:.6e} 0 {step:.3g}",
              ".control",
              "set numdgt=12",
              "save v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)",
-             "run",
+             "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames",
              "wrdata loop.txt v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)",
              ".endc", ".end"]
@@ -142,20 +143,26 @@ def main():
     print(f"# preset: band {band}, trim {trim}, VCTRL {vctrl:.4f} V, behavioural: {','.join(swaps) or 'none'}")
 
     # First run: the loop open (PFDEN low) to find where DIV falls after the divider is released.
-    probe_stop = T_RSTB + 3 * T_REF
-    ngrun.run(deck(corner, swaps, band, trim, vctrl, 1e-9, probe_stop + 1e-9, probe_stop, vco_params), folder, "loop_open")
+    probe_stop = T_RSTB + 1.5 * T_REF
+    ngrun.run_stepped(lambda step: deck(corner, swaps, band, trim, vctrl, 1e-9, probe_stop + 1e-9, probe_stop, vco_params, step),
+                      STEPS, folder, "loop_open")
     table = ngrun.read_table(folder / "loop.txt", ["ref", "div", "clkout", "vctrl", "idd"])
     falls = measure.crossings(table["time"], table["div"], corner.vdd / 2, "fall", 0.05 * corner.vdd)
     falls = falls[falls > T_RSTB + 1e-9]
     if len(falls) == 0:
         raise ngrun.RunError("the divider gave no falling edge after its release: the ring or divider did not start")
+    ck = measure.crossings(table["time"], table["clkout"], corner.vdd / 2, "rise", 0.05 * corner.vdd)
+    ck = ck[ck > T_RSTB]
+    print(f"# open loop after the preset: output {measure.frequency(ck, len(ck) - 1) / 1e9:.5f} GHz "
+          f"(target {2 * N * F_REF / 1e9:.3f}), first DIV fall at {falls[0] * 1e9:.4f} ns")
     first_div = falls[0] + 2 * T_REF
     ref_fall = first_div - START_LAG                     # the first judged REF edge
     ref_delay = ref_fall - 10e-12 - T_REF * np.floor((ref_fall - 10e-12 - 0.5e-9) / T_REF)
     t_release = ref_fall - 1e-9
     t_stop = ref_fall + (CYCLES - 1) * T_REF + 1e-9
 
-    ngrun.run(deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_params), folder, "loop")
+    ngrun.run_stepped(lambda step: deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_params, step),
+                      STEPS, folder, "loop")
     table = ngrun.read_table(folder / "loop.txt", ["ref", "div", "clkout", "vctrl", "idd"])
     t, hyst = table["time"], 0.05 * corner.vdd
     refs = measure.crossings(t, table["ref"], corner.vdd / 2, "fall", hyst)

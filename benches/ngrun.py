@@ -70,6 +70,22 @@ def run(deck_text, folder, name):
     return done.stdout
 
 
+def run_stepped(make_deck, steps, folder, name):
+    """Run make_deck(step) at each largest time step of `steps` in turn until one runs to its end.
+
+    ASAP7's OSDI devices can stall ngspice ("timestep too small") at one step limit and run cleanly at
+    a finer one; any other failure is not retried. Returns the log and the step that served."""
+    for k, step in enumerate(steps):
+        try:
+            return run(make_deck(step), folder, name), step
+        except RunError as error:
+            if "timestep too small" not in str(error).lower() or k == len(steps) - 1:
+                raise
+            print(f"# {name}: stalled at a {step * 1e12:g} ps step limit (timestep too small); run again at "
+                  f"{steps[k + 1] * 1e12:g} ps", flush=True)
+    raise RunError(f"{name}: no time step given")
+
+
 def check_log(text, what):
     if bad := FATAL.search(text):
         line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.end())].strip()
@@ -97,6 +113,12 @@ def read_table(path, names):
     if data.ndim != 2 or data.shape[1] != len(names) + 1:
         raise RunError(f"{path}: ragged rows")
     return {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(names)}}
+
+
+def driver(node, wave):
+    """A bench source for a logic pin: the waveform through 500 ohm, with 1 fF of driver output at the
+    pin (a real source; a pin with no capacitance of its own also stalls ngspice's time step)."""
+    return [f"v{node} {node}_s 0 {wave}", f"r{node} {node}_s {node} 500", f"c{node}_drv {node} 0 1f"]
 
 
 def print_figure(name, value):

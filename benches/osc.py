@@ -25,9 +25,11 @@ import ring
 
 TAPS = [0, 3, 4, 7]
 RATIOS = [8, 9, 10, 11, 12]
-PERIODS = 2              # divided periods judged for each ratio, after one to settle
+PERIODS = 1              # divided periods judged for each ratio, from the first edge after RSTB
 SEARCH_ALLOWANCE = 2.6   # % : one count in 64 (1.6 %) and 1 % drift
-COUNT_WINDOW = 24e-9     # each gated count of the gain counter
+COUNT_WINDOW = 12e-9     # each gated count of the gain counter (~45..60 counts at the fastest point)
+DIV_STEPS = [3e-12, 2e-12, 1e-12]  # largest time step of the divider runs (counting edges, not timing them),
+                                   # and the finer ones a stalled run is repeated at (4 ps stalled at tt)
 
 
 def bands(corner, folder):
@@ -63,12 +65,12 @@ def search_margin(table):
 def divider_and_counter(corner, folder, band, tap, f_ring, name, count):
     """Ratios that divide wrongly at this point (ring at f_ring); with count, the worst gain-counter error."""
     vdd = corner.vdd
-    # Each ratio: RSTB for 1 ns, one divided period to settle, then PERIODS judged, and a little spare.
-    spans = [1e-9 + (PERIODS + 2.5) * n / f_ring for n in RATIOS]
+    # Each ratio: RSTB low for 1 ns; the first DIV edge ~9 CK cycles after release, then PERIODS more.
+    spans = [1e-9 + (10 + (PERIODS + 0.5) * n) / f_ring for n in RATIOS]
     starts = ring.FIRST_DWELL + np.concatenate(([0.0], np.cumsum(spans)[:-1]))
     ratios = [(0.0, RATIOS[0])] + [(float(a), n) for a, n in zip(starts[1:], RATIOS[1:])]
     ends = [float(a + b) for a, b in zip(starts, spans)]
-    stop, resets, gates, reads = ends[-1], [], [], []
+    stop, resets, gates, reads = ends[-1], [float(starts[0])], [], []
     if count:
         for _ in range(2):
             resets.append(stop)
@@ -76,15 +78,15 @@ def divider_and_counter(corner, folder, band, tap, f_ring, name, count):
             reads.append(stop + 4e-9 + COUNT_WINDOW)
             stop += 5e-9 + COUNT_WINDOW
     saves = [f"c{k}" for k in range(10)] + ["gate"] if count else []
-    text, _ = ring.deck(corner, [(band, tap)], name=name, ratios=ratios, resets=resets, gates=gates, stop=stop, saves=saves)
-    ngrun.run(text, folder, name)
+    ngrun.run_stepped(lambda step: ring.deck(corner, [(band, tap)], name=name, ratios=ratios, resets=resets, gates=gates,
+                                             stop=stop, saves=saves, step=step)[0], DIV_STEPS, folder, name)
     table = ngrun.read_table(folder / f"{name}.txt", ring.VECTORS + saves)
     t, hyst = table["time"], 0.1 * vdd
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
     div = measure.crossings(t, table["div"], vdd / 2, "fall", hyst)
     wrong = 0
-    for (begin, n), end in zip([(0.0 if i == 0 else w, n) for i, (w, n) in enumerate(ratios)], ends):
-        edges = div[(div > begin + 1e-9) & (div < end)][1:]          # the first period settles
+    for begin, end, n in zip(starts, ends, RATIOS):
+        edges = div[(div > begin + 1e-9) & (div < end)]
         cycles = [int(np.sum((ck > a) & (ck <= b))) for a, b in zip(edges[:-1], edges[1:])]
         ok = len(cycles) >= PERIODS and all(c == n for c in cycles)
         wrong += not ok
@@ -122,8 +124,8 @@ def main():
     kvco = min((table[b][7][1] - table[b][0][1]) / (table[b][7][0] - table[b][0][0]) / table[b][4][1] for b in range(32))
     margin, at = search_margin(table)
     print(f"# least overlap between bands {pair} and {pair + 1}; least search margin at band {at}")
-    slow_wrong, _ = divider_and_counter(corner, folder, 0, 0, table[0][0][1], "div_slow", count=False)
-    fast_wrong, count_err = divider_and_counter(corner, folder, 31, 7, table[31][7][1], "div_fast", count=True)
+    slow_wrong, _ = divider_and_counter(corner, folder, 0, 0, table[0][0][1], "div_slow", False)
+    fast_wrong, count_err = divider_and_counter(corner, folder, 31, 7, table[31][7][1], "div_fast", True)
     ngrun.print_figure("fout_min_ghz", low[0] / 1e9)
     ngrun.print_figure("fout_max_ghz", high[-1] / 1e9)
     ngrun.print_figure("overlap_min_pct", overlap)

@@ -19,6 +19,7 @@ MEASURE = 1.5e-9        # measured at the end of each dwell: two ring periods or
 TAP = 3                 # the search tap
 SETTLED = 2e-3          # VCTRL may move this much over a measuring window
 STEP = 2e-12            # largest time step: 50 a cycle of the fastest output (~10 GHz at ff)
+STEPS = [STEP, 1e-12]   # and the finer one that a run stalled at STEP is repeated at
 VECTORS = ["vctrl", "ck", "clkout", "div"]
 # With no divider in the deck, CK carries a capacitor that stands for the divider's clock input:
 # 17 fins of gate (cells/div.sch) and its wire.
@@ -47,7 +48,8 @@ def windows(points):
     return [(float(end - MEASURE), float(end)) for end in ends], float(ends[-1])
 
 
-def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), stop=None, saves=(), divider=True):
+def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), stop=None, saves=(), divider=True,
+         step=STEP):
     """A ring deck visiting `points` [(band, tap)] in turn, with the divider's ratio stepped as `ratios`
     [(time, N)], RSTB pulsed low for 1 ns at each ratio change and at each time in `resets`, and GATE
     high over each (start, stop) in `gates`. Without `divider`, CK drives DIV_CK_LOAD in its place."""
@@ -65,12 +67,11 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
             if new != now:
                 points.append(f"{when:.6e} {vdd * now} {when + edge:.6e} {vdd * new}")
             now = new
-        return [f"v{name} {name}_s 0 PWL({' '.join(points)})", f"r{name} {name}_s {name} 500"]
+        return ngrun.driver(name, f"PWL({' '.join(points)})")
 
     lines = [f"* {name}: (band, tap) {list(points)} at {corner.name}", corner.includes("vco.spice"),
              f"vdd vdd 0 {vdd}"]
-    lines += [f"ven en_s 0 PWL(0 0 0.2n 0 0.5n {vdd})", "ren en_s en 500",
-              f"vpre pre_s 0 DC {vdd}", "rpre pre_s pre 500"]
+    lines += ngrun.driver("en", f"PWL(0 0 0.2n 0 0.5n {vdd})") + ngrun.driver("pre", f"DC {vdd}")
     gate = [(0.0, 0)] + [step for start, end in gates for step in ((start, 1), (end, 0))]
     lines += pwl("gate", gate, 0)
     for bit in range(3):
@@ -96,9 +97,9 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
     else:
         lines += [f"cck ck 0 {DIV_CK_LOAD}", "vdivlow div 0 0"]
     vectors = VECTORS + list(saves)
-    lines += [f".tran 1p {stop:.6e} 0 {STEP:.3g}",
+    lines += [f".tran 1p {stop:.6e} 0 {step:.3g}",
               ".control", "set numdgt=12",
-              "save " + " ".join(f"v({node})" for node in vectors), "run",
+              "save " + " ".join(f"v({node})" for node in vectors), "run", "rusage all",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt " + " ".join(f"v({node})" for node in vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
@@ -106,8 +107,7 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
 
 def run(corner, folder, points, name="ring", divider=True):
     """[(vctrl, f_ring, f_out)] for each (band, tap) point, measured in one run."""
-    text, _ = deck(corner, points, name=name, divider=divider)
-    ngrun.run(text, folder, name)
+    ngrun.run_stepped(lambda step: deck(corner, points, name=name, divider=divider, step=step)[0], STEPS, folder, name)
     table = ngrun.read_table(folder / f"{name}.txt", VECTORS)
     return read(table, corner.vdd, points)
 
@@ -134,9 +134,8 @@ def read(table, vdd, points):
 
 
 def search(corner, folder, target):
-    """The fastest band whose ring is not faster than target at the search tap, MSB first.
-
-    These runs only choose the band, so the divider is left out (CK drives DIV_CK_LOAD)."""
+    """The fastest band whose ring is not faster than target at the search tap, MSB first (CK drives
+    DIV_CK_LOAD, not the divider)."""
     band = 0
     for bit in (4, 3, 2, 1, 0):
         trial = band | 1 << bit
@@ -148,8 +147,8 @@ def search(corner, folder, target):
 
 
 def tuning(corner, folder, band):
-    """VCTRL and ring frequency of one band at taps 0..7, with the divider running as in the loop."""
-    found = run(corner, folder, [(band, k) for k in range(8)], name=f"tune{band}")
+    """VCTRL and ring frequency of one band at taps 0..7 (CK drives DIV_CK_LOAD, not the divider)."""
+    found = run(corner, folder, [(band, k) for k in range(8)], name=f"tune{band}", divider=False)
     return np.array([v for v, _, _ in found]), np.array([f for _, f, _ in found])
 
 

@@ -126,11 +126,12 @@ def numbers(line):
 
 def test_pins_drive_through_500_ohm_with_30_ps_edges():
     lines = loop.pins(VDD, PRE=1, GATE=0, RSTB=[(0, 0), (1e-9, 1), (2e-9, 0)])
-    assert [line.split()[:4] for line in lines[0:4:2]] == [["vpre", "pre_s", "0", "DC"], ["vgate", "gate_s", "0", "DC"]]
-    assert [float(line.split()[4]) for line in lines[0:4:2]] == [VDD, 0.0]
-    assert lines[1:4:2] == ["rpre pre_s pre 500", "rgate gate_s gate 500"]
-    assert lines[4].startswith("vrstb rstb_s 0 PWL(") and lines[5] == "rrstb rstb_s rstb 500"
-    assert_allclose(numbers(lines[4]), [0, 0, 1e-9, 0, 1.03e-9, VDD, 2e-9, VDD, 2.03e-9, 0], rtol=1e-9, atol=0)
+    assert [line.split()[:4] for line in lines[0:6:3]] == [["vpre", "pre_s", "0", "DC"], ["vgate", "gate_s", "0", "DC"]]
+    assert [float(line.split()[4]) for line in lines[0:6:3]] == [VDD, 0.0]
+    assert lines[1:6:3] == ["rpre pre_s pre 500", "rgate gate_s gate 500"]
+    assert lines[2:6:3] == ["cpre_drv pre 0 1f", "cgate_drv gate 0 1f"]
+    assert lines[6].startswith("vrstb rstb_s 0 PWL(") and lines[7] == "rrstb rstb_s rstb 500"
+    assert_allclose(numbers(lines[6]), [0, 0, 1e-9, 0, 1.03e-9, VDD, 2e-9, VDD, 2.03e-9, 0], rtol=1e-9, atol=0)
 
 
 def signoff_corner(tmp_path):
