@@ -1,0 +1,66 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vco_v2i: VCTRL to the ring's starve biases.
+VP diode current I = I_floor + I(N2) - I(N3): N2 (NMOS) and N3 (PMOS) both take VCTRL on the gate, so the
+slope dI/dVCTRL is held over 0.3..0.7 VDD (the PMOS carries the low end, the NMOS the high end).
+The floor is k units of the NBV mirror; N5/N6 copy I into the VN diode. VCTRL sees gates only.} -40 -300 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -200 -220 0 0 {name=p1 lab=VDD}
+C {devices/ipin.sym} -200 -200 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 -180 0 0 {name=p3 lab=VCTRL}
+C {devices/ipin.sym} -200 -160 0 0 {name=p4 lab=NBV}
+C {devices/opin.sym} -200 -140 0 0 {name=p5 lab=VN}
+C {devices/opin.sym} -200 -120 0 0 {name=p6 lab=VP}
+C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=80n nfin=32}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VP}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=NBV}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {floor: 16 units of the NBV diode (l=80n, 2 fins each): I_floor = 16*Iu carries the ring at every VCTRL;
+the inputs add and take away ~+-40 % of it over the range} -20 45 0 0 0.15 0.15 {}
+C {nfet.sym} 600 0 0 0 {name=N2 model=nmos_slvt l=40n nfin=1}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VP}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=VCTRL}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VSS}
+T {input, NMOS slvt 1 fin l=40n: adds current as VCTRL rises, carries the upper part of the range} 580 45 0 0 0.15 0.15 {}
+C {pfet.sym} 600 -250 0 0 {name=N3 model=pmos_lvt l=320n nfin=1}
+C {devices/lab_pin.sym} 620 -280 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 580 -250 0 0 {name=l10 lab=VCTRL}
+C {devices/lab_pin.sym} 620 -220 0 1 {name=l11 lab=VP}
+C {devices/lab_pin.sym} 620 -250 0 1 {name=l12 lab=VDD}
+T {input, PMOS lvt 1 fin l=320n: takes current away as VCTRL falls, holds the slope at the low end} 580 -205 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 -250 0 0 {name=N4 model=pmos_lvt l=40n nfin=13}
+C {devices/lab_pin.sym} 1220 -280 0 1 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} 1180 -250 0 0 {name=l14 lab=VP}
+C {devices/lab_pin.sym} 1220 -220 0 1 {name=l15 lab=VP}
+C {devices/lab_pin.sym} 1220 -250 0 1 {name=l16 lab=VDD}
+T {VP diode, 13 fins l=40n: the ring headers are 9.8x} 1180 -205 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 -250 0 0 {name=N5 model=pmos_lvt l=40n nfin=13}
+C {devices/lab_pin.sym} 1820 -280 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 1780 -250 0 0 {name=l18 lab=VP}
+C {devices/lab_pin.sym} 1820 -220 0 1 {name=l19 lab=VN}
+C {devices/lab_pin.sym} 1820 -250 0 1 {name=l20 lab=VDD}
+T {copy of I into the VN diode} 1780 -205 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 0 0 0 {name=N6 model=nmos_lvt l=40n nfin=13}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l21 lab=VN}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=VN}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l24 lab=VSS}
+T {VN diode, 13 fins l=40n: the ring footers are 9.8x} 1780 45 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 250 0 0 {name=CW1 value="\{cw\}" m=1}
+C {devices/lab_pin.sym} 0 220 0 0 {name=l25 lab=VP}
+C {devices/lab_pin.sym} 0 280 0 0 {name=l26 lab=VSS}
+C {devices/capa.sym} 60 250 0 0 {name=CW2 value="\{cw\}" m=1}
+C {devices/lab_pin.sym} 60 220 0 0 {name=l27 lab=NBV}
+C {devices/lab_pin.sym} 60 280 0 0 {name=l28 lab=VSS}
+C {devices/capa.sym} 120 250 0 0 {name=CW3 value="\{cw\}" m=1}
+C {devices/lab_pin.sym} 120 220 0 0 {name=l29 lab=VCTRL}
+C {devices/lab_pin.sym} 120 280 0 0 {name=l30 lab=VSS}
+C {devices/capa.sym} 180 250 0 0 {name=CW4 value="\{cw\}" m=1}
+C {devices/lab_pin.sym} 180 220 0 0 {name=l31 lab=VN}
+C {devices/lab_pin.sym} 180 280 0 0 {name=l32 lab=VSS}
+T {wire load: \{cw\} on every net but the supplies} 0 300 0 0 0.15 0.15 {}
