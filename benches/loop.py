@@ -31,7 +31,7 @@ T_REF = 1 / F_REF
 START_LAG = 250e-12     # designed start error; the row asks for 150 ps or more
 CYCLES = 40             # reference cycles run after release
 JUDGED = 16             # the last cycles judged
-T_RSTB = 8e-9           # divider released here, after the ring has started
+T_RSTB = 20e-9          # divider released here, after the bias (~15 ns from EN at -40 C) and the ring have started
 BLOCKS = ("vco", "div", "pfd", "cp", "dbl", "outbuf", "bias")
 STEPS = [3e-12, 2e-12]  # largest time step (55 a cycle of the 6 GHz output), and the finer one for a stalled run
 ICP_TARGET = 40e-6      # pump current of the plan at Kvco/N = 125 MHz/V
@@ -74,7 +74,7 @@ def deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_par
     bits = {f"B{k}": (band >> k) & 1 for k in range(5)} | {f"T{k}": (trim >> k) & 1 for k in range(5)}
     p = N - 8
     bits |= {"P0": p & 1, "P1": (p >> 1) & 1, "P2": (p >> 2) & 1}
-    levels = dict(EN=[(0, 0), (0.2e-9, 1)], PFDEN=[(0, 0), (t_release, 1)], RSTB=[(0, 0), (T_RSTB, 1)],
+    levels = dict(EN=[(0, 0), (ring.EN_AT, 1)], PFDEN=[(0, 0), (t_release, 1)], RSTB=[(0, 0), (T_RSTB, 1)],
                   PRE=0, GEAR=0, BOOST=0, GATE=0, SEL0=0, SEL1=0, SEL2=0, **bits)
     ports = "VDD VSS REF CLKOUT DIV EN PFDEN PRE GEAR BOOST SEL0 SEL1 SEL2 B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 P0 P1 P2 RSTB GATE " \
             + " ".join(f"C{k}" for k in range(10)) + " LOCKWIN"
@@ -83,7 +83,9 @@ def deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_par
              corner.includes(*(["vco.spice"] if "vco" not in swaps else [])),
              f'.include "{ngrun.ROOT / "spice" / "behavioural.spice"}"' if swaps else "",
              top_text(swaps, vco_params),
-             f"vdd vdd 0 {vdd}",
+             # the supply rises smoothly from 0 (ring.VDD_UP), so that the operating point is found at 0 V,
+             # with the presets held by .ic; EN follows it
+             f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))",
              f"xdut {nodes} kilnpll",
              # REF: 250 MHz square wave, 20 ps edges, through 200 ohm; it falls at ref_delay + k*T_REF.
              f"vref ref_s 0 PULSE({vdd} 0 {ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
@@ -97,10 +99,10 @@ def deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_par
              f".tran 1p {t_stop:.6e} 0 {step:.3g}",
              ".control",
              "set numdgt=12",
-             "save v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)",
+             "save v(ref) v(div) v(clkout) v(xdut.vctrl) i(bvdd)",
              "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames",
-             "wrdata loop.txt v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)",
+             "wrdata loop.txt v(ref) v(div) v(clkout) v(xdut.vctrl) i(bvdd)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

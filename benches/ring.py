@@ -4,7 +4,7 @@ ladder's taps by SEL; the ring starts from the bias's EN ramp.
 
 Each run visits a list of (band, tap) points in turn; for each it gives the mean VCTRL, the ring's
 frequency (CK rising edges) and the output's frequency at the spine (CLKOUT rising edges), over the
-last MEASURE seconds of the point's dwell.
+end of the point's dwell (`measuring`: longer for the slower bands).
 """
 
 import numpy as np
@@ -12,10 +12,18 @@ import numpy as np
 import measure
 import ngrun
 
-FIRST_DWELL = 10e-9     # start-up (the bias needs ~5 ns from EN) and the first point
-DWELL = 2.0e-9          # each further point: the bank switches and the ring settles in < 0.5 ns
+FIRST_DWELL = 20e-9     # start-up and the first point: the bias reaches its tap ~15 ns after EN at -40 C
+SETTLE = 0.5e-9         # each further point: the bank switches and the ring settles in < 0.5 ns
 TAP_SETTLE = 2.0e-9     # more where the tap changes: VPRE moves with a ~0.35 ns time constant
-MEASURE = 1.5e-9        # measured at the end of each dwell: two ring periods or more at 1.4 GHz
+# Each point is measured over the end of its dwell, for at least PERIODS periods of the slowest ring
+# that its band can be at any corner: SLOWEST[0] at band 0 to SLOWEST[1] at band 31 (1/f linear in
+# the code; the slowest measured are 0.82 and 2.9 GHz, ss at 125 C), and never less than MEASURE.
+SLOWEST = (0.6e9, 2.4e9)
+PERIODS = 2.2
+MEASURE = 1.5e-9
+VDD_UP = 0.5e-9         # the supply rises smoothly (tanh) about this time, EN after it
+EN_AT = 1.2e-9
+TAP_TOLERANCE = 0.1     # of VDD: a measured VCTRL further from its tap voltage means the bias is not there
 TAP = 3                 # the search tap
 SETTLED = 2e-3          # VCTRL may move this much over a measuring window
 STEP = 2e-12            # largest time step: 50 a cycle of the fastest output (~10 GHz at ff)
@@ -30,11 +38,17 @@ def tap_volts(vdd, k):
     return (0.30 + 0.40 * k / 7) * vdd
 
 
+def measuring(band):
+    """How long a point of this band is measured: PERIODS periods of SLOWEST at that band, or MEASURE."""
+    period = 1 / SLOWEST[0] + (1 / SLOWEST[1] - 1 / SLOWEST[0]) * band / 31
+    return max(MEASURE, PERIODS * period)
+
+
 def dwells(points):
-    """How long each point is held: FIRST_DWELL for the first, DWELL for the rest, plus TAP_SETTLE where
-    the tap differs from the point before."""
-    return [FIRST_DWELL if i == 0 else DWELL + (TAP_SETTLE if tap != points[i - 1][1] else 0.0)
-            for i, (_, tap) in enumerate(points)]
+    """How long each point is held: FIRST_DWELL for the first; SETTLE plus its measuring time for the
+    rest, plus TAP_SETTLE where the tap differs from the point before."""
+    return [FIRST_DWELL if i == 0 else SETTLE + measuring(band) + (TAP_SETTLE if tap != points[i - 1][1] else 0.0)
+            for i, (band, tap) in enumerate(points)]
 
 
 def changes(points):
@@ -43,9 +57,9 @@ def changes(points):
 
 
 def windows(points):
-    """(start, stop) of each point's measuring window (the last MEASURE of its dwell), and the end of the run."""
+    """(start, stop) of each point's measuring window (the end of its dwell), and the end of the run."""
     ends = np.cumsum(dwells(points))
-    return [(float(end - MEASURE), float(end)) for end in ends], float(ends[-1])
+    return [(float(end - measuring(band)), float(end)) for end, (band, _) in zip(ends, points)], float(ends[-1])
 
 
 def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), stop=None, saves=(), divider=True,
@@ -70,8 +84,10 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
         return ngrun.driver(name, f"PWL({' '.join(points)})")
 
     lines = [f"* {name}: (band, tap) {list(points)} at {corner.name}", corner.includes("vco.spice"),
-             f"vdd vdd 0 {vdd}"]
-    lines += ngrun.driver("en", f"PWL(0 0 0.2n 0 0.5n {vdd})") + ngrun.driver("pre", f"DC {vdd}")
+             # the supply rises smoothly from 0, so that the operating point is found at 0 V (it can fail
+             # at VDD at ss, -40 C), and a tanh sets no breakpoint
+             f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{VDD_UP:.3e})/0.1e-9))"]
+    lines += ngrun.driver("en", f"PWL(0 0 {EN_AT:.3e} 0 {EN_AT + 0.3e-9:.3e} {vdd})") + ngrun.driver("pre", f"DC {vdd}")
     gate = [(0.0, 0)] + [step for start, end in gates for step in ((start, 1), (end, 0))]
     lines += pwl("gate", gate, 0)
     for bit in range(3):
@@ -122,12 +138,15 @@ def read(table, vdd, points):
         ring_edges, out_edges = inside(ck), inside(out)
         if len(ring_edges) < 2 or len(out_edges) < 3:
             raise ngrun.RunError(f"band {band}, tap {k}: the ring or the doubler stopped "
-                                 f"({len(ring_edges)} ring and {len(out_edges)} output edges in {MEASURE * 1e9:.1f} ns)")
+                                 f"({len(ring_edges)} ring and {len(out_edges)} output edges in {(stop - start) * 1e9:.2f} ns)")
         mask = (t >= start) & (t <= stop)
         held = table["vctrl"][mask]
         if abs(held[-1] - held[0]) > SETTLED:
             raise ngrun.RunError(f"band {band}, tap {k}: VCTRL moved {1e3 * (held[-1] - held[0]):.1f} mV while measured: not settled")
         vctrl = float(np.trapezoid(held, t[mask]) / (t[mask][-1] - t[mask][0]))
+        if abs(vctrl - tap_volts(vdd, k)) > TAP_TOLERANCE * vdd:
+            raise ngrun.RunError(f"band {band}, tap {k}: VCTRL is {vctrl:.3f} V, not near its tap's {tap_volts(vdd, k):.3f} V: "
+                                 "the bias has not reached its tap")
         found.append((vctrl, measure.frequency(ring_edges, len(ring_edges) - 1),
                       measure.frequency(out_edges, len(out_edges) - 1)))
     return found

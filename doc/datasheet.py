@@ -17,18 +17,37 @@ BENCHES = ["osc", "loop"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def simulate(bench):
-    """All that `signoff sim` prints for one bench at tt: its figures and its comment lines."""
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT, text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
+def typical():
+    """The tt corner of the locked limits: its temperature and parameters, so that `signoff sim`
+    runs each bench once, at tt as the corner defines it, in place of each row's own points."""
+    corners = tomllib.loads((ROOT / "signoff/kilnpll.limits.toml").read_text())["corner"]
+    tt = next(corner for corner in corners if corner["name"] == "tt")
+    return [f"temp={tt['temp']}"] + [f"{name}={value}" for name, value in tt["params"].items()]
+
+
+def simulate(benches):
+    """All that each bench printed at tt: its figures and its comment lines, read from the bench's own
+    log (`signoff sim` prints only a summary). The benches run at the same time, one ngspice thread
+    each, each in its own output folder."""
+    at = [word for pair in typical() for word in ("--at", pair)]
+    runs = {bench: subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", "tt", *at, "--out", f"build/datasheet/{bench}"],
+                                    cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            for bench in benches}
+    return {bench: parse(bench, run.communicate()[0], run.returncode) for bench, run in runs.items()}
+
+
+def parse(bench, summary, returncode):
+    logs = sorted((ROOT / "build" / "datasheet" / bench).glob(f"spec/{bench}/*/command.log"))
+    if returncode != 0 or len(logs) != 1:
+        sys.exit(f"datasheet: signoff sim {bench} failed or did not leave one run's log ({len(logs)} found):\n{summary[-3000:]}")
     figures, notes = {}, []
-    for line in done.stdout.split("\n"):
+    for line in logs[0].read_text().split("\n"):
         if match := FIGURE.match(line):
             figures[match[1]] = float(match[2])
-        elif "# " in line:
-            notes.append(line.split("# ", 1)[1])
-    if done.returncode != 0 or not figures:
-        sys.exit(f"datasheet: signoff sim {bench} failed:\n{done.stdout[-3000:]}")
+        elif line.startswith("# "):
+            notes.append(line[2:])
+    if not figures:
+        sys.exit(f"datasheet: {logs[0]} holds no figure")
     return figures, notes
 
 
@@ -75,7 +94,7 @@ def plots(osc, cycles):
 
 
 def main():
-    results = {bench: simulate(bench) for bench in BENCHES}
+    results = simulate(BENCHES)
     osc, loop = results["osc"][0], results["loop"][0]
     cycles = [(int(m[1]), float(m[2]), float(m[3])) for note in results["loop"][1]
               if (m := re.match(r"cycle\s+(\d+): REF .* phase error\s+(\S+) ps, VCTRL (\S+) V", note))]

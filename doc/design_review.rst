@@ -39,6 +39,9 @@ pulse, against the CK cycles counted in the window (``gain_count_err``; row ``ga
 
 Held for the plan: a band chosen cold must hold the target while the die warms to 125 C and the
 supply moves 5 %, and a current-starved ring's frequency at fixed VCTRL moves by several percent
-over that. The ring's drift at fixed VCTRL was measured (``doc/notes/vco-*``); the margin that the
-band plan keeps against it is stated there, and the row that holds it is on ``signoff/pending``
-until the drift run is a bench.
+over that. A scratch ring run on the built cells (tt models, band 20, VCTRL held at 0.37 V, unit
+current held ideal; ``doc/notes/vco-01-measured.md``) fell 3.3 % from -40 to 125 C at 0.7 V, and
+6.9 % from (-40 C, 0.735 V) to (125 C, 0.665 V). The worst band at ss keeps about 5 % of tuning
+above a target at the top of its band. That holds temperature alone, not temperature and supply
+together, and the bias cell's own drift is not in the figure yet. The case stays open: ``drift`` is
+on ``signoff/pending`` until osc measures each band's drift and the band plan is sized to it.

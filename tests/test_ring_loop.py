@@ -49,18 +49,29 @@ def test_solve_refuses_a_table_that_does_not_rise(volts, freqs):
         ring.solve(volts, freqs, 2.9e9)
 
 
+def test_measuring_time_follows_the_slowest_ring_of_the_band():
+    # 2.2 periods of 0.6 GHz at band 0, of 2.4 GHz at band 31 (1/f linear in the code), at least 1.5 ns
+    assert ring.measuring(0) == pytest.approx(2.2 / 0.6e9, rel=1e-9)
+    assert ring.measuring(15) == pytest.approx(2.2 * (1 / 0.6e9 - 1.25e-9 * 15 / 31), rel=1e-9)
+    assert ring.measuring(31) == pytest.approx(1.5e-9, rel=1e-9)
+    assert ring.measuring(7) > ring.measuring(8) > ring.measuring(20)
+
+
 def test_windows_end_each_dwell():
-    # 10 ns for start-up and the first point, then 2 ns a point (4 ns where the tap changes), each
-    # measured over its last 1.5 ns
+    # 20 ns for start-up and the first point; then 0.5 ns and the band's measuring time a point (2 ns
+    # more where the tap changes), each measured over the end of its dwell
     (only,), stop = ring.windows([(0, 3)])
-    assert only == pytest.approx((8.5e-9, 10e-9), abs=1e-18) and stop == pytest.approx(10e-9, abs=1e-18)
-    found, stop = ring.windows([(5, k) for k in range(8)])
-    assert_allclose(found, [(8.5e-9 + 4e-9 * k, 10e-9 + 4e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
-    assert stop == pytest.approx(38e-9, abs=1e-18)
-    found, stop = ring.windows([(b, 3) for b in range(4)] + [(3, 4)])
-    assert_allclose(found, [(8.5e-9, 10e-9), (10.5e-9, 12e-9), (12.5e-9, 14e-9), (14.5e-9, 16e-9), (18.5e-9, 20e-9)],
+    assert only == pytest.approx((20e-9 - 2.2 / 0.6e9, 20e-9), abs=1e-18) and stop == pytest.approx(20e-9, abs=1e-18)
+    found, stop = ring.windows([(31, k) for k in range(8)])
+    assert_allclose(found, [(18.5e-9 + 4e-9 * k, 20e-9 + 4e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
+    assert stop == pytest.approx(48e-9, abs=1e-18)
+    found, stop = ring.windows([(b, 3) for b in range(28, 32)] + [(31, 4)])
+    assert_allclose(found, [(18.5e-9, 20e-9), (20.5e-9, 22e-9), (22.5e-9, 24e-9), (24.5e-9, 26e-9), (28.5e-9, 30e-9)],
                     rtol=0, atol=1e-18)
-    assert ring.changes([(b, 3) for b in range(4)] + [(3, 4)]) == pytest.approx([0, 10e-9, 12e-9, 14e-9, 16e-9], abs=1e-18)
+    assert ring.changes([(b, 3) for b in range(28, 32)] + [(31, 4)]) == pytest.approx([0, 20e-9, 22e-9, 24e-9, 26e-9], abs=1e-18)
+    # a slow band is held longer than a fast one
+    (first, slow), _ = ring.windows([(31, 3), (0, 3)])
+    assert slow[1] - slow[0] == pytest.approx(2.2 / 0.6e9, rel=1e-9)
 
 
 def clock(phase):
@@ -68,17 +79,17 @@ def clock(phase):
     return VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1))
 
 
-POINTS = [(7, 2), (7, 5)]       # windows 8.5-10 ns and 12.5-14 ns
+POINTS = [(7, 2), (7, 5)]       # windows 16.95-20 ns and 22.50-25.55 ns (3.05 ns each at band 7)
 
 
-def ring_table(stopped=None, at=12.6e-9, ramp=False):
-    """Points POINTS: the ring at 2.5 GHz until 11 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL
-    0.33 V then 0.36 V (a 10 mV/ns ramp with `ramp`). `stopped` names a clock ("ck" or "clkout") that
-    stops at `at`."""
-    t = np.arange(14501) * 1e-12
-    phase = np.where(t < 11e-9, 2.5e9 * t, 2.5e9 * 11e-9 + 2.8e9 * (t - 11e-9))
+def ring_table(stopped=None, at=22.7e-9, ramp=False, vctrl_at=(0.30, 0.40)):
+    """Points POINTS: the ring at 2.5 GHz until 21 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL
+    vctrl_at (taps 2 and 5 lie at 0.29 and 0.41 V) before and after 21 ns, or a 10 mV/ns ramp with
+    `ramp`. `stopped` names a clock ("ck" or "clkout") that stops at `at`."""
+    t = np.arange(26001) * 1e-12
+    phase = np.where(t < 21e-9, 2.5e9 * t, 2.5e9 * 21e-9 + 2.8e9 * (t - 21e-9))
     held = np.minimum(phase, np.interp(at, t, phase))
-    vctrl = 0.3 + 1e7 * t if ramp else np.where(t < 11e-9, 0.33, 0.36)
+    vctrl = 0.3 + 1e7 * t if ramp else np.where(t < 21e-9, *vctrl_at)
     return {"time": t, "vctrl": vctrl, "div": 0 * t,
             "ck": clock(held if stopped == "ck" else phase),
             "clkout": clock(2 * (held if stopped == "clkout" else phase) + 0.1)}
@@ -86,7 +97,7 @@ def ring_table(stopped=None, at=12.6e-9, ramp=False):
 
 def test_read_measures_each_point_in_its_window():
     (v2, f2, o2), (v5, f5, o5) = ring.read(ring_table(), VDD, POINTS)
-    assert (v2, v5) == (pytest.approx(0.33, rel=1e-9), pytest.approx(0.36, rel=1e-9))
+    assert (v2, v5) == (pytest.approx(0.30, rel=1e-9), pytest.approx(0.40, rel=1e-9))
     assert (f2, f5) == (pytest.approx(2.5e9, rel=1e-6), pytest.approx(2.8e9, rel=1e-6))
     assert (o2, o5) == (pytest.approx(5.0e9, rel=1e-6), pytest.approx(5.6e9, rel=1e-6))
 
@@ -98,8 +109,16 @@ def test_read_raises_when_the_ring_or_the_doubler_stops(stopped):
 
 
 def test_read_raises_when_vctrl_moves_in_a_window():
-    with pytest.raises(ngrun.RunError, match="band 7, tap 2: VCTRL moved 15.0 mV"):
+    moved = 1e7 * 1e3 * round(ring.measuring(7), 12)
+    with pytest.raises(ngrun.RunError, match=f"band 7, tap 2: VCTRL moved {moved:.1f} mV"):
         ring.read(ring_table(ramp=True), VDD, POINTS)
+
+
+@pytest.mark.parametrize("vctrl_at, where", [((0.0, 0.40), "tap 2"), ((0.30, 0.29), "tap 5")])
+def test_read_raises_when_vctrl_is_not_at_its_tap(vctrl_at, where):
+    # a bias that has not started (0 V), or the first point's level held into the second
+    with pytest.raises(ngrun.RunError, match=f"band 7, {where}: VCTRL is .* not near its tap"):
+        ring.read(ring_table(vctrl_at=vctrl_at), VDD, POINTS)
 
 
 # loop.trim_for: Icp = 1.5 uA * (16 + T) so that Icp * Kvco/N stays 40 uA * 125 MHz/V at N = 12.
