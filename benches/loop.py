@@ -83,9 +83,10 @@ def deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_par
              corner.includes(*(["vco.spice"] if "vco" not in swaps else [])),
              f'.include "{ngrun.ROOT / "spice" / "behavioural.spice"}"' if swaps else "",
              top_text(swaps, vco_params),
-             # the supply rises smoothly from 0 (ring.VDD_UP), so that the operating point is found at 0 V,
-             # with the presets held by .ic; EN follows it
-             f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))",
+             # The supply is up from the start, and the run has no operating point (uic: at -40 C it
+             # does not converge): every node starts at 0 V but VCTRL and the filter's R-C1 node, which
+             # .ic presets. A supply ramped from 0 would pull the preset down through the junctions.
+             f"vdd vdd 0 {vdd}",
              f"xdut {nodes} kilnpll",
              # REF: 250 MHz square wave, 20 ps edges, through 200 ohm; it falls at ref_delay + k*T_REF.
              f"vref ref_s 0 PULSE({vdd} 0 {ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
@@ -96,13 +97,13 @@ def deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_par
              "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
              *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10)),
              f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.xlpf.x)={vctrl:.5f}",
-             f".tran 1p {t_stop:.6e} 0 {step:.3g}",
+             f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
              ".control",
              "set numdgt=12",
-             "save v(ref) v(div) v(clkout) v(xdut.vctrl) i(bvdd)",
+             "save v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)",
              "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames",
-             "wrdata loop.txt v(ref) v(div) v(clkout) v(xdut.vctrl) i(bvdd)",
+             "wrdata loop.txt v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

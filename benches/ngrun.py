@@ -90,8 +90,9 @@ def check_log(text, what):
     if bad := FATAL.search(text):
         line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.end())].strip()
         raise RunError(f"{what}: {line}")
-    # Every bench deck runs one transient from an operating point (never uic): ngspice prints both lines.
-    if not re.search(r"(?m)^Initial Transient Solution\s*$", text) or not re.search(r"(?m)^No\. of Data Rows\s*:\s*[1-9]", text):
+    # Every bench deck runs one transient, from an operating point or, in the loop, from its initial
+    # conditions (uic); ngspice prints the one line or the other, and the data rows at the end.
+    if not re.search(r"(?m)^(Initial Transient Solution|Operating point simulation skipped by 'uic',)\s*$", text) or not re.search(r"(?m)^No\. of Data Rows\s*:\s*[1-9]", text):
         raise RunError(f"{what}: no transient analysis ran to its end")
 
 

@@ -23,7 +23,9 @@ the target a full band step above, which taps 3 to 7 must then reach, plus one c
 drift allowance. The osc bench now prints ``search_margin_pct``: over every band below 31, how far
 the band's tap-7 frequency lies beyond the next band's tap-3 frequency, less 2.6 %. It is a row of
 the project's own configuration (``search_margin``, at least 0) at both temperatures of every
-corner. The ring as built has a much larger Kvco/f than the plan (see ``doc/notes/vco-*``).
+corner. The ring as built has a much larger Kvco/f than the plan: 0.68 to 1.00 /V at ss and 0.98 to
+1.58 /V at tt, and taps 3 to 7 cover one band step plus 2.6 % in every band below 31, the worst (band 30) by
+a factor of 1.26 at ss (``doc/notes/vco-01-measured.md``, scratch ring runs).
 
 3. Nothing cleared the gain counter
 -----------------------------------

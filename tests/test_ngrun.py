@@ -32,8 +32,9 @@ def table(name, tmp_path):
 
 # check_log
 
-def test_clean_log_passes():
-    ngrun.check_log(body("log_clean.log"), "clean")
+@pytest.mark.parametrize("name", ["log_clean.log", "log_clean_uic.log"])
+def test_clean_log_passes(name):
+    ngrun.check_log(body(name), name)
 
 
 @pytest.mark.parametrize("name, says", [

@@ -32,7 +32,7 @@ Three of its blocks change here, for reasons of the target and of the kit.
 - A ring gives full-swing square waves, so the digital equivalent serves: XOR of I and Q changes
   state at each edge of either, which is twice the rate, with rail-to-rail edges that drive the clock
   spine through inverters. The cost is that every output edge inherits its input edge's timing, so
-  I/Q skew and duty errors appear as alternate-period error; hence the symmetric XOR, the 8-fin tap
+  I/Q skew and duty errors appear as alternate-period error; hence the symmetric XOR, the 16-fin tap
   inputs and the alt_period rows.
 
 ## Divider: injection-locked divider + nine CML stages -> one TSPC programmable divider
