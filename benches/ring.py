@@ -75,7 +75,11 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
     ratio_steps = list(ratios)
 
     def pwl(name, steps, bit, edge=30e-12):
-        points, now = [f"0 {vdd * ((steps[0][1] >> bit) & 1)}"], (steps[0][1] >> bit) & 1
+        # Every pin is low until the supply is up and takes its first level at EN_AT: a bank bit held
+        # high while VDD is still 0 V leaves the bank plates floating, and the operating point fails
+        # (tt, -40 C, band 31).
+        first = (steps[0][1] >> bit) & 1
+        points, now = ["0 0"] + ([f"{EN_AT:.6e} 0 {EN_AT + edge:.6e} {vdd}"] if first else []), first
         for when, value in steps[1:]:
             new = (value >> bit) & 1
             if new != now:
@@ -87,7 +91,7 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
              # the supply rises smoothly from 0, so that the operating point is found at 0 V (it can fail
              # at VDD at ss, -40 C), and a tanh sets no breakpoint
              f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{VDD_UP:.3e})/0.1e-9))"]
-    lines += ngrun.driver("en", f"PWL(0 0 {EN_AT:.3e} 0 {EN_AT + 0.3e-9:.3e} {vdd})") + ngrun.driver("pre", f"DC {vdd}")
+    lines += ngrun.driver("en", f"PWL(0 0 {EN_AT:.3e} 0 {EN_AT + 0.3e-9:.3e} {vdd})") + pwl("pre", [(0.0, 1)], 0)
     gate = [(0.0, 0)] + [step for start, end in gates for step in ((start, 1), (end, 0))]
     lines += pwl("gate", gate, 0)
     for bit in range(3):
