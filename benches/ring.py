@@ -12,7 +12,7 @@ import numpy as np
 import measure
 import ngrun
 
-FIRST_DWELL = 20e-9     # start-up and the first point: the bias reaches its tap ~15 ns after EN at -40 C
+FIRST_DWELL = 35e-9     # start-up and the first point: the bias reaches its tap 15 (tt) to 20 ns (ss) after EN at -40 C
 SETTLE = 0.5e-9         # each further point: the bank switches and the ring settles in < 0.5 ns
 TAP_SETTLE = 2.0e-9     # more where the tap changes: VPRE moves with a ~0.35 ns time constant
 # Each point is measured over the end of its dwell, for at least PERIODS periods of the slowest ring

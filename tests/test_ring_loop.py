@@ -58,17 +58,17 @@ def test_measuring_time_follows_the_slowest_ring_of_the_band():
 
 
 def test_windows_end_each_dwell():
-    # 20 ns for start-up and the first point; then 0.5 ns and the band's measuring time a point (2 ns
+    # 35 ns for start-up and the first point; then 0.5 ns and the band's measuring time a point (2 ns
     # more where the tap changes), each measured over the end of its dwell
     (only,), stop = ring.windows([(0, 3)])
-    assert only == pytest.approx((20e-9 - 2.2 / 0.6e9, 20e-9), abs=1e-18) and stop == pytest.approx(20e-9, abs=1e-18)
+    assert only == pytest.approx((35e-9 - 2.2 / 0.6e9, 35e-9), abs=1e-18) and stop == pytest.approx(35e-9, abs=1e-18)
     found, stop = ring.windows([(31, k) for k in range(8)])
-    assert_allclose(found, [(18.5e-9 + 4e-9 * k, 20e-9 + 4e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
-    assert stop == pytest.approx(48e-9, abs=1e-18)
+    assert_allclose(found, [(33.5e-9 + 4e-9 * k, 35e-9 + 4e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
+    assert stop == pytest.approx(63e-9, abs=1e-18)
     found, stop = ring.windows([(b, 3) for b in range(28, 32)] + [(31, 4)])
-    assert_allclose(found, [(18.5e-9, 20e-9), (20.5e-9, 22e-9), (22.5e-9, 24e-9), (24.5e-9, 26e-9), (28.5e-9, 30e-9)],
+    assert_allclose(found, [(33.5e-9, 35e-9), (35.5e-9, 37e-9), (37.5e-9, 39e-9), (39.5e-9, 41e-9), (43.5e-9, 45e-9)],
                     rtol=0, atol=1e-18)
-    assert ring.changes([(b, 3) for b in range(28, 32)] + [(31, 4)]) == pytest.approx([0, 20e-9, 22e-9, 24e-9, 26e-9], abs=1e-18)
+    assert ring.changes([(b, 3) for b in range(28, 32)] + [(31, 4)]) == pytest.approx([0, 35e-9, 37e-9, 39e-9, 41e-9], abs=1e-18)
     # a slow band is held longer than a fast one
     (first, slow), _ = ring.windows([(31, 3), (0, 3)])
     assert slow[1] - slow[0] == pytest.approx(2.2 / 0.6e9, rel=1e-9)
@@ -79,17 +79,17 @@ def clock(phase):
     return VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1))
 
 
-POINTS = [(7, 2), (7, 5)]       # windows 16.95-20 ns and 22.50-25.55 ns (3.05 ns each at band 7)
+POINTS = [(7, 2), (7, 5)]       # windows 31.95-35 ns and 37.50-40.55 ns (3.05 ns each at band 7)
 
 
-def ring_table(stopped=None, at=22.7e-9, ramp=False, vctrl_at=(0.30, 0.40)):
-    """Points POINTS: the ring at 2.5 GHz until 21 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL
-    vctrl_at (taps 2 and 5 lie at 0.29 and 0.41 V) before and after 21 ns, or a 10 mV/ns ramp with
+def ring_table(stopped=None, at=37.7e-9, ramp=False, vctrl_at=(0.30, 0.40)):
+    """Points POINTS: the ring at 2.5 GHz until 36 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL
+    vctrl_at (taps 2 and 5 lie at 0.29 and 0.41 V) before and after 36 ns, or a 10 mV/ns ramp with
     `ramp`. `stopped` names a clock ("ck" or "clkout") that stops at `at`."""
-    t = np.arange(26001) * 1e-12
-    phase = np.where(t < 21e-9, 2.5e9 * t, 2.5e9 * 21e-9 + 2.8e9 * (t - 21e-9))
+    t = np.arange(41001) * 1e-12
+    phase = np.where(t < 36e-9, 2.5e9 * t, 2.5e9 * 36e-9 + 2.8e9 * (t - 36e-9))
     held = np.minimum(phase, np.interp(at, t, phase))
-    vctrl = 0.3 + 1e7 * t if ramp else np.where(t < 21e-9, *vctrl_at)
+    vctrl = 0.01 + 1e7 * t if ramp else np.where(t < 36e-9, *vctrl_at)
     return {"time": t, "vctrl": vctrl, "div": 0 * t,
             "ck": clock(held if stopped == "ck" else phase),
             "clkout": clock(2 * (held if stopped == "clkout" else phase) + 0.1)}
