@@ -1,6 +1,6 @@
-# osc and loop benches: first whole sign-off run failed at five of nine osc points
+# osc and loop benches: whole sign-off runs that failed at the corners
 
-Run: `signoff run signoff/kilnpll.toml` with the final ring cells, all corners (osc at tt, ss, ff,
+First run: `signoff run signoff/kilnpll.toml` with the final ring cells, all corners (osc at tt, ss, ff,
 each at -40 and 125 C and with doubled wires; loop at tt, ss, ff).
 
 Failures, each a fault of the benches, not of the blocks:
@@ -30,3 +30,13 @@ Failures, each a fault of the benches, not of the blocks:
    of its tap's voltage (test in tests/test_ring_loop.py). The bias cell's slow start at -40 C is
    left as it is: 15 ns is short beside the presets' own settling (up to 188 ns at ss,
    bias-08-preset-settling.md).
+4. The second whole run (fixes 1 to 3) failed the divider runs' operating point at tt and ss
+   -40 C (band 31, all bank bits set: `singular matrix` at the bank plates). The bits were driven
+   high from 0 s while the ramped supply was still at 0 V, so every bank switch was off and its
+   plate floated. Fix: every bench pin is low until 1.2 ns, when the supply is up, and takes its
+   first level then.
+5. The third whole run (`.ci/run` on a clean clone) failed at ss -40 C on its first point: `VCTRL
+   moved 77.6 mV while measured`. At ss -40 C the bias takes 20 ns from EN to its tap (VCTRL 0.11 V
+   at 16 ns, 0.199 V at 20 ns; it grows roughly tenfold every 4 ns from 8 to 16 ns, as a start-up
+   that builds up from a very small current would; the bias's start-up path was not probed). Fix: the ring benches' first dwell is 35 ns. The loop, which
+   runs at tt, ss 125 C and ff -40 C, keeps its release at 20 ns.
