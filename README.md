@@ -27,7 +27,24 @@ resistors and capacitors and estimated wire loads.
 
 Each figure names its run. "tt" is 7nm_TT, 0.70 V, 25 C, kr = kc = 1, 0.15 fF a net, 50 fF spine.
 
-RESULTS_TABLE
+| figure | tt | limit | run |
+|---|---|---|---|
+| output, band 0 tap 0 to band 31 tap 7 | 2.22 to 10.02 GHz | reaches 4.0 and 6.0 | osc, tt, transistors |
+| least overlap of neighbouring bands, in band steps | 454 % | >= 25 % | osc, tt, transistors |
+| search margin: tap 7 of a band over tap 3 of the next, less 2.6 % | 12.4 % | >= 0 (own row) | osc, tt, transistors |
+| divider, N = 8..12 at the slowest and the fastest point | all right | 0 wrong | osc, tt, transistors |
+| gain counter, two gated counts after RSTB | off by 0 | <= 1 (own row) | osc, tt, transistors |
+| **lock**: largest phase error, last 16 of 40 reference cycles, N = 12 | **4.97 ps** | <= 30 ps | loop, tt, whole loop on transistors |
+| phase error at release | 252.6 ps | >= 150 ps | loop, tt, whole loop on transistors |
+| reference cycles without 24 output edges | 0 | 0 | loop, tt, whole loop on transistors |
+| supply power, locked at 6 GHz | 0.70 mW | <= 12 mW | loop, tt, whole loop on transistors |
+| wall time of the loop run | 44 min | 30 min a corner (plan) | loop, tt, 11 runs sharing 8 cores |
+
+These are the figures of `make` (doc/datasheet.md, which also lists every band). The phase error
+stays within 30 ps from reference cycle 13 on, 52 ns after release. The bench chose band 25 by a
+binary search at tap 3, measured the ring's Kvco there (4.68 GHz/V), set the trim (T = 0) and
+preset VCTRL to 0.3494 V. The other corners (osc at ss and ff, -40 and 125 C, and with doubled
+wires; loop at ss and ff) run in `signoff run`, whose report names each row met or not.
 
 The typical lock: the whole loop on transistors at tt, N = 12, starting 250 ps behind REF
 (`benches/loop.py`; plot from `make`):

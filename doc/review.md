@@ -19,5 +19,5 @@ pending (with the reason; each pending guard is also a row of `signoff/pending`)
 | R11 | ss, trim perfect: third pole near crossover, 1.67 dB. | Icp 40 uA, R 8k, C1 40p, C2 1p in `cells/lpf.sch` and the pump's trim; peaking and bw rows of the model at every corner. | loop values built; model rows pending |
 | R12 | Presets of 32 ns can't move 15 pF; settling 0.9-1.4 us at ss. | Buffered VPRE driving VCTRL and the R-C1 node through the lpf's PRE switches (`cells/bias.sch`, `cells/lpf.sch`); BOOST and GEAR wired. cold_lock and relock rows: pending (model). | blocks built; rows pending |
 | R13 | ff, kc = 0.8: bottom band too fast, fout_min 4.45 GHz. | range_low rows at ff, -40 and 125 C (osc). | built (osc) |
-| R14 | CI: ~3,300 BSIM-CMG runs, 2.3 h. | ms per time step measured and the CI plan kept in `doc/ci-time.md`. | built |
+| R14 | CI: ~3,300 BSIM-CMG runs, 2.3 h. | ms per time step measured and the CI plan kept in `doc/ci-time.md`. | table built; CI is over its 60-minute budget: pending (`ci-time`) |
 | R15 | 2-fin tap inputs: worst alternate period ~6.6 ps. | Tap buffer input 16 fins (doc/notes/vco-06-tapbuf-mismatch.md), symmetric XOR; alt_period rows of the mismatch bench oscmm. | sizing built; oscmm bench pending |
