@@ -17,7 +17,8 @@ SETTLE = 0.5e-9         # each further point: the bank switches and the ring set
 TAP_SETTLE = 2.0e-9     # more where the tap changes: VPRE moves with a ~0.35 ns time constant
 # Each point is measured over the end of its dwell, for at least PERIODS periods of the slowest ring
 # that its band can be at any corner: SLOWEST[0] at band 0 to SLOWEST[1] at band 31 (1/f linear in
-# the code; the slowest measured are 0.82 and 2.9 GHz, ss at 125 C), and never less than MEASURE.
+# the code; the slowest in the osc runs are 0.77 GHz at band 0 and 2.60 GHz at band 31, tap 0, ss
+# with doubled wires), and never less than MEASURE.
 SLOWEST = (0.6e9, 2.4e9)
 PERIODS = 2.2
 MEASURE = 1.5e-9
