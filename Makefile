@@ -2,7 +2,7 @@
 # `make test` is CI: everything from source, pytest, then the whole sign-off.
 SHELL := /bin/bash
 PYTHON ?= python3
-CELLS := bias pfd cp lpf vco_stage vco_v2i tapbuf dbl outbuf div
+CELLS := bias pfd cp lpf vco_stage vco_v2i tapbuf dbl outbuf div gcnt
 SCH := $(wildcard $(addprefix cells/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 

@@ -31,7 +31,7 @@ STEP = 2e-12            # largest time step: 50 a cycle of the fastest output (~
 STEPS = [STEP, 1e-12]   # and the finer one that a run stalled at STEP is repeated at
 VECTORS = ["vctrl", "ck", "clkout", "div"]
 # With no divider in the deck, CK carries a capacitor that stands for the divider's clock input:
-# 17 fins of gate (cells/div.sch) and its wire.
+# 17 fins of gate (13 in cells/div.sch, 4 in the clock gate of cells/gcnt.sch) and its wire.
 DIV_CK_LOAD = "{1.0f*kc}"
 
 
@@ -113,7 +113,8 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
         for when in sorted([when for when, _ in ratio_steps[1:]] + list(resets)):
             rstb += [(when, 0), (when + 1e-9, 1)]
         lines += pwl("rstb", rstb, 0)
-        lines += ["xdiv vdd 0 ck p0 p1 p2 rstb gate div " + " ".join(f"c{k}" for k in range(10)) + " div",
+        lines += ["xdiv vdd 0 ck p0 p1 p2 rstb div div",
+                  "xgcnt vdd 0 ck rstb gate " + " ".join(f"c{k}" for k in range(10)) + " gcnt",
                   "cdiv div 0 {0.5f*kc}", *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10))]
     else:
         lines += [f"cck ck 0 {DIV_CK_LOAD}", "vdivlow div 0 0"]

@@ -25,8 +25,8 @@ Bck CK VSS V = v(VDD,VSS)*0.5*(1+tanh(6*0.7071*(v(xs)+v(ys))))
 * While CK is above 0.6 VDD the master moves to slave+1 (0 after N-1); while CK is below 0.4 VDD the
 * slave follows the master (the two never move together). A node that is not moving is pulled to the nearest whole count (v - sin(2 pi v)/(2 pi)).
 * Each move has a 10 ps time constant (1 fF, 0.1 mS), so OUT falls ~7 ps after a CK falling edge.
-* RSTB low clears both. The gain counter is not modelled: C[9:0] are held low.
-.subckt div_beh VDD VSS CK P0 P1 P2 RSTB GATE OUT C0 C1 C2 C3 C4 C5 C6 C7 C8 C9
+* RSTB low clears both. The gain counter is the leaf gcnt, which has no behavioural view.
+.subckt div_beh VDD VSS CK P0 P1 P2 RSTB OUT
 Bn n VSS V = 8 + 4*(v(P2,VSS)>v(VDD,VSS)/2) + 2*(v(P1,VSS)>v(VDD,VSS)/2) + (v(P0,VSS)>v(VDD,VSS)/2)
 Bckh ckh VSS V = 0.5*(1+tanh((v(CK,VSS)-0.6*v(VDD,VSS))/0.01))
 Bckl ckl VSS V = 0.5*(1+tanh((0.4*v(VDD,VSS)-v(CK,VSS))/0.01))
@@ -38,16 +38,6 @@ Bs VSS s I = 1e-4*( v(rs)*(-v(s)) + (1-v(rs))*( v(ckl)*(v(m)-v(s)) - (1-v(ckl))*
 Cs s VSS 1f
 Rs s VSS 1g
 Bout OUT VSS V = v(VDD,VSS)*0.5*(1+tanh(8*(v(n)/2-0.5-v(s))))
-Vc0 C0 VSS 0
-Vc1 C1 VSS 0
-Vc2 C2 VSS 0
-Vc3 C3 VSS 0
-Vc4 C4 VSS 0
-Vc5 C5 VSS 0
-Vc6 C6 VSS 0
-Vc7 C7 VSS 0
-Vc8 C8 VSS 0
-Vc9 C9 VSS 0
 .ends div_beh
 
 * PFD: falling edges of REF and DIV set UP and DN; both high set the reset, which clears both.

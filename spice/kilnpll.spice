@@ -10,5 +10,7 @@ xlpf VDD VSS VCTRL VPRE PRE GEAR lpf
 xvco VDD VSS VCTRL NBV B0 B1 B2 B3 B4 IP IN QP QN CK vco
 xdbl VDD VSS IP IN QP QN DBL dbl
 xout VDD VSS DBL CLKOUT outbuf
-xdiv VDD VSS CK P0 P1 P2 RSTB GATE DIV C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 div
+xdiv VDD VSS CK P0 P1 P2 RSTB DIV div
+* the gain counter, a leaf of its own on the divider's clock
+xgcnt VDD VSS CK RSTB GATE C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 gcnt
 .ends kilnpll

@@ -125,3 +125,20 @@ def test_every_input_is_driven(level, inst):
     assert not undriven, (f"{me} ({cell}) in {level}: input {', '.join(f'{p} (net {n})' for n, p in undriven.items())} "
                           f"driven by no output of another instance nor a port of {level}"
                           + (f"; cannot tell while {'; '.join(blind)}" if blind else ""))
+
+
+def test_gain_counter_is_its_own_leaf_on_the_divider_clock():
+    """The gain counter (gcnt) is a leaf apart from the divider, so a deck that does not read the
+    count can put its clock input's load in its place; in kilnpll it shares CK and RSTB with div."""
+    try:
+        _, _, _, instances = parse(ROOT / "spice" / "kilnpll.spice")
+    except Missing as error:
+        pytest.fail(str(error))
+    lines = [line.strip() for line in (ROOT / "spice" / "kilnpll.spice").read_text().splitlines()]
+    assert "xgcnt VDD VSS CK RSTB GATE C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 gcnt" in lines
+    by_cell = {cell: (me, nodes) for me, nodes, cell in instances}
+    assert {"div", "gcnt"} <= set(by_cell), f"kilnpll instantiates {sorted(by_cell)}"
+    div = dict(zip([p for p, _ in directions("div")], by_cell["div"][1]))
+    gcnt = dict(zip([p for p, _ in directions("gcnt")], by_cell["gcnt"][1]))
+    assert div["ck"] == gcnt["ck"] == "ck" and div["rstb"] == gcnt["rstb"] == "rstb"
+    assert not {f"c{k}" for k in range(10)} & set(div), "the divider still has counter ports"

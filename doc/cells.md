@@ -1,6 +1,6 @@
 # Leaf cells: how they are drawn, and what each port means
 
-The ten leaf cells are xschem schematics in `cells/`, one block a file, with devices only. The levels
+The eleven leaf cells are xschem schematics in `cells/`, one block a file, with devices only. The levels
 above them (`spice/vco.spice`, `spice/kilnpll.spice`) are hand-written SPICE. `make netlists` turns
 each `cells/NAME.sch` into `build/cells/NAME.spice` with `xschem -n -s -q -x` and the project's
 `xschemrc`; those built netlists are what every bench and `signoff` simulate.
@@ -50,7 +50,8 @@ of that device (or nfin = 2k) at the same length.
 | tapbuf | VDD VSS IN OUT | one on each of the 8 ring nodes |
 | dbl | VDD VSS IP IN QP QN OUT | XOR edge combiner, 2 x f_vco |
 | outbuf | VDD VSS IN OUT | drives the clock spine ({cspine}, the bench's) |
-| div | VDD VSS CK P0 P1 P2 RSTB GATE OUT C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 | N = 8 + 4*P2 + 2*P1 + P0; RSTB low aligns the divider and clears C[9:0]; C counts CK while GATE is high |
+| div | VDD VSS CK P0 P1 P2 RSTB OUT | N = 8 + 4*P2 + 2*P1 + P0; RSTB low aligns the divider |
+| gcnt | VDD VSS CK RSTB GATE C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 | gain counter on the divider's CK: C counts CK while GATE is high, holds while GATE is low; RSTB low clears C[9:0] |
 
 Levels above:
 
