@@ -11,6 +11,8 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))   # the model package, run from anywhere
+
 from model import discrete
 from model.loop import LoopValues, closed_loop, linear_figures, main, open_loop, phase_step_response, response
 
