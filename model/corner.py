@@ -176,8 +176,10 @@ class BandMap:
     """The ring's frequency at taps 0..7 for all 32 bands.
 
     The bank is binary and 1/f is linear in its capacitance, so at each tap k
-        1/f(band, k) = a_k + b_k * band
-    is fitted (least squares) over the measured bands; measured bands keep their measured values.
+        1/f(band, k) = a_k + b_k * band + r_k(band)
+    with a_k, b_k fitted (least squares) over the measured bands and r_k the fit's residual at the
+    measured bands, interpolated linearly between them (held beyond): the map passes through every
+    measured point and follows the fit elsewhere.
     """
 
     def __init__(self, tap_volts, bands, vdd):
@@ -189,9 +191,10 @@ class BandMap:
         self.a, self.b = coef
         if np.any(self.b >= 0):
             raise ValueError("measured['bands']: the frequency does not rise with BAND at every tap")
-        self.table = np.array([1 / (self.a + self.b * k) for k in range(32)])
-        for k, f in bands.items():
-            self.table[k] = f
+        res = inv - a @ coef                                      # (bands, 8)
+        all_bands = np.arange(32.0)
+        r = np.array([np.interp(all_bands, b, res[:, k]) for k in range(8)]).T
+        self.table = 1 / (self.a + np.outer(all_bands, self.b) + r)
         if np.any(self.table <= 0) or np.any(np.diff(self.table, axis=0) <= 0):
             raise ValueError("measured['bands']: the fitted map does not rise with BAND at every tap")
 
@@ -232,9 +235,9 @@ def trim_code(n, dc, k=TRIM_K, base=ICP_BASE, codes=TRIM_CODES):
     return int(min(max(t, 0), codes - 1)), not (0 <= t <= codes - 1)
 
 
-def lock_tap(c0, c7, n, fref):
-    """The tap nearest to where the target count lands between the counts at taps 0 and 7 (f linear in tap)."""
-    target = n * fref * GATE_S
+def lock_tap(c0, c7, n):
+    """The tap nearest to where the target count N * 32 lands between the counts at taps 0 and 7 (f linear in tap)."""
+    target = n * GATE_CYCLES
     x = 7 * (target - c0) / (c7 - c0)
     return int(min(max(math.floor(x + 0.5), 0), 7))
 
@@ -242,11 +245,12 @@ def lock_tap(c0, c7, n, fref):
 def calibrate(bmap, n, fref):
     """Band search, gain counts at taps 0 and 7, trim law, lock tap: the chip's table entry for N."""
     band = band_search(bmap, n, fref)
-    c0 = math.floor(bmap.f(band, 0) * GATE_S)
-    c7 = math.floor(bmap.f(band, 7) * GATE_S)
+    gate = GATE_CYCLES / fref                                  # 128 ns at 250 MHz
+    c0 = math.floor(bmap.f(band, 0) * gate)
+    c7 = math.floor(bmap.f(band, 7) * gate)
     dc = c7 - c0
     t, sat = trim_code(n, dc)
-    tap = lock_tap(c0, c7, n, fref)
+    tap = lock_tap(c0, c7, n)
     ring = bmap.ring(band)
     f_target = n * fref
     v_lock = ring.voltage_for(f_target)
@@ -341,13 +345,14 @@ def figures(measured, verbose=True):
     before = (START_CYCLES + pre0 + sum(w + SEARCH_EXTRA for w in SEARCH_WINDOWS)
               + 2 * (pre_t + GATE_CYCLES) + pre_t)
 
-    bw, pk, pm, rel = [], [], [], {}
+    bw, pk, pm, rel, by_case = [], [], [], {}, {}
     for kr2, kc2 in PAIRS:
         r, c1, c2, iu = pair_values(m, kr2, kc2)
         for n in RATIOS:
             c = cal[n]
             case = f"N={n} kr={kr2} kc={kc2}"
             lin = linear_figures(LoopValues(iu * (m["icp_base"] + c["trim"]), r, c1, c2, c["kvco"], n, fref))
+            by_case[case] = lin
             bw.append((lin["bw_mhz"], case))
             pk.append((lin["peaking_db"], case))
             pm.append((lin["phase_margin_deg"], case))
@@ -380,7 +385,7 @@ def figures(measured, verbose=True):
         "cold_lock_case": cold[1], "relock_case": relock[1], "bw_min_case": least(bw)[1],
         "bw_max_case": worst(bw)[1], "peaking_case": worst(pk)[1],
         "trim_k": TRIM_K, "preset_cycles_from0": pre0, "preset_cycles_tap": pre_t, "cycles_before_release": before,
-        "calibration": cal, "release_cycles": {f"N={n} kr={a} kc={b}": v for (n, a, b), v in rel.items()},
+        "calibration": cal, "loop_by_case": by_case, "release_cycles": {f"N={n} kr={a} kc={b}": v for (n, a, b), v in rel.items()},
         "jitter_by_source_ps": {k: v for k, v in jit.items() if k != "total"}, "notes": notes,
     }
     for n in RATIOS:

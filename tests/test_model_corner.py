@@ -64,11 +64,11 @@ def test_preset_cycles():
 
 
 def test_lock_tap_interpolates_the_counts():
-    assert lock_tap(300, 370, 10, 250e6) == 2               # target 320: 7 * 20 / 70 = 2
-    assert lock_tap(300, 370, 10, 250e6) != lock_tap(300, 370, 11, 250e6)
-    assert lock_tap(310, 380, 10, 250e6) == 1               # 7 * 10 / 70 = 1
-    assert lock_tap(250, 300, 10, 250e6) == 7               # beyond tap 7: clipped
-    assert lock_tap(330, 400, 10, 250e6) == 0               # below tap 0: clipped
+    assert lock_tap(300, 370, 10) == 2               # target 320: 7 * 20 / 70 = 2
+    assert lock_tap(300, 370, 10) != lock_tap(300, 370, 11)
+    assert lock_tap(310, 380, 10) == 1               # 7 * 10 / 70 = 1
+    assert lock_tap(250, 300, 10) == 7               # beyond tap 7: clipped
+    assert lock_tap(330, 400, 10) == 0               # below tap 0: clipped
 
 
 def test_band_map_fit_reaches_unmeasured_bands(measured):
@@ -274,3 +274,17 @@ def test_plots_write_pngs(measured, tmp_path):
     plot_step(t, 250e-12 * np.exp(-t / 3e-8), 250e-12 * np.exp(-t / 3.2e-8), tmp_path / "step.png")
     for name in ("pn.png", "step.png"):
         assert (tmp_path / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_band_map_passes_through_measured_bands_and_blends_between():
+    volts = np.array([(0.30 + 0.40 * k / 7) * 0.7 for k in range(8)])
+    inv = lambda band: (0.973e-9 - 0.0233e-9 * band) * np.exp(-1.5 * (volts - volts[4]))
+    bands = {20: 1 / inv(20), 22: 1 / (inv(22) * 1.01), 28: 1 / inv(28)}      # band 22 1 % off the line
+    bmap = BandMap(volts, bands, 0.7)
+    for band, f in bands.items():
+        assert bmap.table[band] == pytest.approx(f, rel=1e-12)
+    # band 21 sits between 20 and 22 on the fit plus half of band 22's residual (and band 20's)
+    assert np.all(bmap.table[20] < bmap.table[21]) and np.all(bmap.table[21] < bmap.table[22])
+    a, b = bmap.a, bmap.b
+    r20, r22 = 1 / bands[20] - (a + 20 * b), 1 / bands[22] - (a + 22 * b)
+    assert bmap.table[21] == pytest.approx(1 / (a + 21 * b + (r20 + r22) / 2), rel=1e-12)
