@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 from model import discrete
-from model.loop import LoopValues, filter_impedance, linear_figures, open_loop, response
+from model.loop import LoopValues, linear_figures, open_loop, response
 
 # ---- the gain-trim law's constants: the one place (the logic copies TRIM_K and ICP_BASE) ----
 # Target loop gain Icp*Kvco/N = 5 mA*MHz/V (architecture.md, Loop). The law sees Kvco through the
@@ -319,6 +319,7 @@ def worst(values):
 
 
 def least(values):
+    """The smallest of (value, case) pairs: (value, case)."""
     values = list(values)
     if not values:
         raise ValueError("no case to pick the least from")

@@ -14,6 +14,7 @@ CLI: python3 -m model.loop --icp A --r OHM --c1 F --c2 F --kvco HZ_PER_V --n N [
 
 import argparse
 import math
+import numbers
 import sys
 from dataclasses import dataclass
 
@@ -41,9 +42,9 @@ class LoopValues:
     def check(self):
         for name in ("icp", "r", "c1", "c2", "kvco", "fref"):
             x = getattr(self, name)
-            if not (isinstance(x, (int, float)) and math.isfinite(x) and x > 0):
+            if isinstance(x, bool) or not (isinstance(x, numbers.Real) and math.isfinite(x) and x > 0):
                 raise ValueError(f"LoopValues.{name} must be a positive finite number, got {x!r}")
-        if not (isinstance(self.n, (int, np.integer)) and self.n >= 1):
+        if isinstance(self.n, bool) or not (isinstance(self.n, numbers.Integral) and self.n >= 1):
             raise ValueError(f"LoopValues.n must be a positive integer, got {self.n!r}")
         return self
 

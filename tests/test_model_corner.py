@@ -137,7 +137,7 @@ def test_worst_and_least_in_both_orders():
 def test_figures_pick_the_slowest_release_either_way(measured, monkeypatch, slow):
     """The release is stubbed: one (N, pair) case is slower; cold_lock and relock must name it."""
     def fake_release(bmap, cal, m, n, r, c1, c2, iu, e0):
-        kr2 = round(m["r_ohm"] / r and r / m["r_ohm"], 3)
+        kr2 = round(r / m["r_ohm"], 3)              # kr = kc = 1 in the case
         kc2 = round(c1 / m["c1_f"], 3)
         return (300 if (n, kr2, kc2) == slow else 100 + n), None
     monkeypatch.setattr(corner, "release", fake_release)
