@@ -53,7 +53,8 @@ counts are floor(f(tap) * 128 ns) at taps 0 and 7, dc their difference; the trim
 
 (`TRIM_K`, `ICP_UNIT_NOMINAL`, `ICP_BASE` at the top of `corner.py`, the one place; the first cut's
 B = 16, Iu = 1.5 uA until the pump is redesigned; a measured B other than `ICP_BASE` is refused),
-and the lock tap is round(7 (32 N - c0) / dc), clipped to 0..7.
+and the lock tap is round(7 (32 N - c0) / dc), clipped to 0..7 (linear in the counts, as planned;
+doc/notes/model-02-lock-tap-interpolation.md shows what that costs).
 
 Cold start = 20 (bias, ring) + preset from 0 V + 234 (search windows, +2 each) + 2 x (preset + 32)
 (gain) + preset (lock tap) + the release; a preset lasts max(20, ceil(settle / T_REF)) cycles with
