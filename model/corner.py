@@ -378,7 +378,8 @@ def figures(measured, verbose=True):
         if c["saturated"]:
             notes.append(f"trim saturated at N={n}: K*N/dc = {TRIM_K}*{n}/{c['dc']}, T = {c['trim']}")
         if not c["in_band"]:
-            notes.append(f"N={n}: the lock point lies outside taps 0..7 of band {c['band']}")
+            notes.append(f"N={n}: the lock point lies outside taps 0..7 of band {c['band']} (the map is "
+                         f"extended beyond the taps up to 0..VDD: unmeasured)")
     out = {
         "cold_lock_us": cold[0], "relock_us": relock[0],
         "bw_min_mhz": least(bw)[0], "bw_max_mhz": worst(bw)[0], "peaking_db": worst(pk)[0],
@@ -389,6 +390,9 @@ def figures(measured, verbose=True):
         "calibration": cal, "loop_by_case": by_case, "release_cycles": {f"N={n} kr={a} kc={b}": v for (n, a, b), v in rel.items()},
         "jitter_by_source_ps": {k: v for k, v in jit.items() if k != "total"}, "notes": notes,
     }
+    out["lock_outside_taps"] = sum(not cal[n]["in_band"] for n in RATIOS)   # ratios locking beyond V_lo..V_hi
+    out["trim_saturated"] = sum(cal[n]["saturated"] for n in RATIOS)        # ratios whose trim clipped
+    out["start_err_max_pct"] = max(abs(cal[n]["start_freq_err"]) for n in RATIOS) * 100
     for n in RATIOS:
         out[f"band_n{n}"] = cal[n]["band"]
         out[f"trim_n{n}"] = cal[n]["trim"]

@@ -261,6 +261,7 @@ def test_figures_on_the_synthetic_case(measured, monkeypatch, capsys):
     assert 0 <= out["peaking_db"] < 3
     assert 0.2 < out["jitter_ps"] < 10
     assert out["cycles_before_release"] == 20 + 20 + 234 + 104 + 20
+    assert out["lock_outside_taps"] == 0 and out["trim_saturated"] == 5 and out["start_err_max_pct"] < 7
     printed = capsys.readouterr().out
     assert "note: jitter_ps is an estimate" in printed and "BSIM-CMG" in printed
     json.dumps(out)                                                 # JSON-compatible extras
