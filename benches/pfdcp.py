@@ -1,0 +1,571 @@
+#!/usr/bin/env python3
+"""Bench pfdcp: the PFD and charge pump driving the loop filter, with the ring's gain, at signoff's
+corner. Prints:
+
+  static_phase_err_ps  worst |REF/DIV offset at zero net charge per reference cycle| over taps 0..7
+  ref_spur_dbc         largest reference spur (250 MHz and harmonics) at the 6 GHz output, N = 12
+
+Runs, in this order (at most two ngspice processes at once):
+
+1. ring (bias + spice/vco.spice, the divider's clock input as a capacitor): the band that the search
+   picks for 3.0 GHz at tap 3, found from three short runs; that band at taps 0 and 7 (the gain
+   counter's secant, for the trim law) and at two VCTRL values around the lock point (Kvco there).
+2. pump .op: UP and DN current at trim codes 0 and 31 at the lock voltage, so Icp = Iu*(B + T) is
+   measured; the trim code T is the law's for this corner's Kvco (Icp*Kvco/N = 5 mA*MHz/V, N = 12).
+3. static phase (pfd, cp, lpf, bias, vco_v2i as VCTRL's load): one transient per tap from its own
+   operating point, REF and DIV at four offsets, the charge per cycle into the filter from the pump's
+   output current; the offset at zero charge by interpolation, worst over taps 0..7.
+4. spur: the same circuit preset at the lock voltage with DIV at the zero-charge offset there; VCTRL's
+   250 MHz ripple (and harmonics) over whole reference cycles once periodic, through the output's
+   Kvco (twice the ring's: the doubler) as narrow-band FM.
+
+How VCTRL is held: the bench presets the filter itself. During the operating point and the first
+0.2 ns the lpf's PRE is high and its VPRE pin is driven by a bench source at the wanted voltage
+through 1 kohm (standing for the bias's buffer, which is left off: the bias's PRE is low, as in lock);
+then PRE falls and the filter holds VCTRL on C1 + C2 (41 pF) as it does in lock, with the preset
+switches off and their leakage in the run. A tap through the bias's own ladder and buffer would take
+up to 20 reference cycles to settle and gives only the eight taps, not the lock voltage; the charge of
+one cycle moves 41 pF by microvolts, so VCTRL stays at its preset through each run.
+"""
+
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import measure
+import ngrun
+import pumpmeas
+import ring
+
+N = 12
+F_REF = 250e6
+T_REF = 1 / F_REF
+LOOP_GAIN = 5e-3 * 1e6          # A*Hz/V: the plan's Icp*Kvco/N (architecture, Loop)
+CODES = 32
+
+# ---- pump runs ------------------------------------------------------------------------------------
+T_PRE = 0.2e-9                  # the lpf's PRE falls here (the filter then holds VCTRL on its own)
+T_EN = 0.5e-9                   # PFDEN rises here (REF and DIV start high: pfd-05-bench-convergence.md)
+T_FIRST = 1.0e-9                # first REF falling edge
+LEAD_IN = 0.4e-9                # each cycle's window starts this long before its REF falling edge
+EDGE = 20e-12                   # source edges of REF and of the DIV driver's input
+R_REF = 200                     # REF's source impedance (as in benches/loop.py)
+R_PRESET = 1e3                  # the bench's source at the lpf's VPRE
+# Offsets (DIV falling minus REF falling at the PFD's pins, nominal): no edge pair closer than 5 ps
+# (pfd-05), and the outer ones past the row's 20 ps so that any passing zero is bracketed.
+OFFSETS = (-7.9e-12, 7.9e-12)
+WIDE = (-23.7e-12, 23.7e-12)    # a tap whose zero is not between OFFSETS runs again at the one on its side
+REPEAT = 1                      # cycles at each offset; the last of them is measured
+LEAD = 0                        # extra cycles at the first offset after PFDEN rises
+# Time steps (doc/notes/pfdcp-01-time-step.md). A run whose step grows past ~5 ps before a PFD event
+# stalls there ("timestep too small", whatever step it falls back to), and a plain 5 ps limit misreads
+# the charge by 0.02 fC (0.8 ps of offset) against a 1 ps run. So the pump runs allow GRID_STEP in
+# the quiet part of each cycle and lay a breakpoint every GRID ps over each event (PRE, PFDEN, every
+# REF and DIV edge: GRID_WINDOW around it), which restarts the step small there: within 0.05 ps of
+# the 1 ps run (tt). A run that stalls even so is repeated with a plain FINE_STEP limit.
+GRID, GRID_WINDOW, GRID_STEP, FINE_STEP = 8e-12, (-20e-12, 240e-12), 25e-12, 2.5e-12
+PUMP_STEPS = [GRID_STEP, FINE_STEP]
+SPUR_CYCLES = 6                # reference cycles of the spur run
+SPUR_JUDGED = 4                 # the last of them, Fourier
+HARMONICS = 4
+
+# The DIV driver: the divider's output stage (cells/div.sch, M0): a 2-fin PMOS pull-up and a 2-fin
+# NMOS pair in series pulling down (its clocked stack), fed from a source with 20 ps edges through the
+# bench driver's 500 ohm and 1 fF. Its delay, input to DIV falling, is about this; the offsets are
+# measured at the PFD's pins in any case.
+DIV_DRIVER_DELAY = 12e-12
+
+
+def tap_volts(vdd, k):
+    return ring.tap_volts(vdd, k)
+
+
+def edges_for(offsets):
+    """Nominal REF falling times and DIV offsets, cycle by cycle: LEAD + REPEAT cycles of the first
+    offset, REPEAT of each further one. Returns (ref_falls, div_offsets, measured_cycle_indices)."""
+    per_cycle, judged = [], []
+    for k, offset in enumerate(offsets):
+        count = REPEAT + (LEAD if k == 0 else 0)
+        per_cycle += [offset] * count
+        judged.append(len(per_cycle) - 1)
+    falls = T_FIRST + T_REF * np.arange(len(per_cycle))
+    return falls, np.array(per_cycle), judged
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
+
+
+def clock_points(vdd, falls, high_after):
+    """A clock that starts high, falls at each of `falls` (mid-edge) and rises `high_after` later."""
+    pts = [(0.0, vdd)]
+    for f in falls:
+        pts += [(f - EDGE / 2, vdd), (f + EDGE / 2, 0.0), (f + high_after - EDGE / 2, 0.0), (f + high_after + EDGE / 2, vdd)]
+    return pts
+
+
+def event_grid(events, step):
+    """A source with a corner every GRID over GRID_WINDOW around each event time, into a resistor: its
+    corners are breakpoints, where ngspice restarts a small step. None at the FINE_STEP limit."""
+    if step <= FINE_STEP:
+        return []
+    times = set()
+    for when in events:
+        times.update(np.round((when + np.arange(GRID_WINDOW[0], GRID_WINDOW[1], GRID)) * 1e15) / 1e15)
+    times = sorted(x for x in times if x > 0)
+    return [f"vgrid grid 0 {pwl([(0.0, 0.0)] + [(x, 1e-3 * (k % 2)) for k, x in enumerate(times)])}", "rgrid grid 0 1k"]
+
+
+def pump_events(ref_falls, div_falls):
+    return [T_PRE, T_EN, *ref_falls, *(ref_falls + T_REF / 2), *div_falls, *(div_falls + T_REF / 2)]
+
+
+def pump_circuit(corner, trim, preset, ref_falls, div_falls):
+    """The pump bench's circuit lines: bias (NB, NBV; its buffer off), pfd, cp at `trim`, lpf preset to
+    `preset` volts, vco_v2i as VCTRL's load, REF through 200 ohm, DIV from the divider-like driver."""
+    vdd = corner.vdd
+    ref = clock_points(vdd, ref_falls, T_REF / 2)
+    # the driver inverts: its input rises DIV_DRIVER_DELAY before DIV is to fall, and falls 2 ns later
+    divin = [(0.0, 0.0)]
+    for f in div_falls:
+        a = f - DIV_DRIVER_DELAY
+        divin += [(a - EDGE / 2, 0.0), (a + EDGE / 2, vdd), (a + T_REF / 2 - EDGE / 2, vdd), (a + T_REF / 2 + EDGE / 2, 0.0)]
+    lines = [corner.includes(),
+             f"vdd vdd 0 {vdd}",
+             f"vref ref_s 0 {pwl(ref)}", f"rref ref_s ref {R_REF}", "cref ref 0 1f",
+             *ngrun.driver("divin", pwl(divin)),
+             # divider-like output stage (cells/div.sch, M0: 2-fin pull-up, 2-fin stacked pull-down)
+             "Ndrvp div divin vdd vdd pmos_lvt l=20n nfin=2",
+             "Ndrvn div divin drvs 0 nmos_lvt l=20n nfin=2",
+             "Ndrvs drvs vdd 0 0 nmos_lvt l=20n nfin=2",
+             "cdrvs drvs 0 {cw}",
+             # DIV also drives the logic's counter: one gate input, and its wire
+             "cdivlogic div 0 {0.5f*kc}", "cdivw div 0 {cw}",
+             *ngrun.driver("pfden", pwl([(0.0, 0.0), (T_EN, 0.0), (T_EN + 30e-12, vdd)])),
+             *ngrun.driver("pre", pwl([(0.0, vdd), (T_PRE, vdd), (T_PRE + 30e-12, 0.0)])),
+             *ngrun.driver("en", f"DC {vdd}"),
+             *ngrun.driver("biaspre", "DC 0"),
+             *ngrun.driver("gear", "DC 0"),
+             *ngrun.driver("boost", "DC 0"),
+             *ngrun.driver("sel", "DC 0"),
+             *(line for bit in range(5) for line in ngrun.driver(f"t{bit}", f"DC {vdd * ((trim >> bit) & 1)}")),
+             "xbias vdd 0 en biaspre sel sel sel nb nbv vpre bias",
+             f"vvpre vpre_s 0 DC {preset:.6f}", f"rvpre vpre_s vpre {R_PRESET:g}",
+             "xpfd vdd 0 ref div pfden up upb dn dnb lockwin pfd",
+             "clockwin lockwin 0 {0.5f*kc}",
+             "xcp vdd 0 up upb dn dnb nb t0 t1 t2 t3 t4 boost cpout cp",
+             # the pump's output current into the filter (a 0 V source: the net charge per cycle)
+             "vmeas cpout vctrl 0",
+             "xlpf vdd 0 vctrl vpre pre gear lpf",
+             # VCTRL's load, the ring's control converter; its outputs carry the four stages' starve gates
+             "xv2i vdd 0 vctrl nbv vn vp vco_v2i",
+             "cvn vn 0 {30f*kc}", "cvp vp 0 {30f*kc}"]
+    return lines
+
+
+def pump_deck(corner, trim, presets, offsets, name, step):
+    """One deck, one transient per preset voltage (each from its own operating point)."""
+    falls, per_cycle, _ = edges_for(offsets)
+    stop = falls[-1] + T_REF - LEAD_IN + 0.05e-9
+    lines = [f"* {name}: pump bench at {corner.name}, trim {trim}, presets {', '.join(f'{v:.4f}' for v in presets)} V",
+             *pump_circuit(corner, trim, presets[0], falls, falls + per_cycle),
+             *event_grid(pump_events(falls, falls + per_cycle), step),
+             ".control", "set numdgt=12", "save v(ref) v(div) v(vctrl) i(vmeas)",
+             "set wr_singlescale", "set wr_vecnames"]
+    for k, v in enumerate(presets):
+        lines += [f"alter vvpre dc = {v:.6f}", f"tran 1p {stop:.6e} 0 {step:.3g}",
+                  f"wrdata {name}_{k}.txt v(ref) v(div) v(vctrl) i(vmeas)"]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PUMP_VECTORS = ["ref", "div", "vctrl", "imeas"]
+
+
+def run_transients(make_deck, count, folder, name):
+    """Run a deck of `count` transients (at each step of PUMP_STEPS until one goes through), checking
+    that every transient ran to its end."""
+    log, step = ngrun.run_stepped(make_deck, PUMP_STEPS, folder, name)
+    runs = len(re.findall(r"(?m)^No\. of Data Rows\s*:\s*[1-9]", log))
+    if runs != count:
+        raise ngrun.RunError(f"{name}: {runs} of {count} transients ran to their end")
+    return step
+
+
+def run_pump(corner, folder, trim, presets, offsets, name):
+    """Zero-charge offset at each preset VCTRL: [{preset, vctrl, offsets, charges, zero, shift}]."""
+    run_transients(lambda step: pump_deck(corner, trim, presets, offsets, name, step), len(presets), folder, name)
+    return [read_pump(ngrun.read_table(folder / f"{name}_{k}.txt", PUMP_VECTORS), corner.vdd, offsets, v)
+            for k, v in enumerate(presets)]
+
+
+def pump_edges(table, vdd, count):
+    """REF and DIV falling edges at the PFD's pins; there must be `count` of each."""
+    t = table["time"]
+    refs = measure.crossings(t, table["ref"], vdd / 2, "fall", 0.1 * vdd)
+    divs = measure.crossings(t, table["div"], vdd / 2, "fall", 0.1 * vdd)
+    if len(refs) != count or len(divs) != count:
+        raise measure.MeasureError(f"{len(refs)} REF and {len(divs)} DIV falling edges, {count} wanted")
+    return refs, divs
+
+
+def windows(refs):
+    """Bounds of one reference cycle a window, each from LEAD_IN before a REF falling edge."""
+    return np.concatenate((refs - LEAD_IN, [refs[-1] + T_REF - LEAD_IN]))
+
+
+def read_pump(table, vdd, offsets, preset):
+    """Measured offsets and charge of the judged cycles, the zero-charge offset, and VCTRL."""
+    t = table["time"]
+    falls, per_cycle, judged = edges_for(offsets)
+    refs, divs = pump_edges(table, vdd, len(falls))
+    bounds = windows(refs)
+    # the pump's output current into the filter: i(vmeas) flows from cpout through vmeas into vctrl
+    q = pumpmeas.charges(t, table["imeas"], bounds)
+    measured = (divs - refs)[judged]
+    charge = q[judged]
+    inside = (t >= bounds[0]) & (t <= bounds[-1])
+    vctrl = float(np.mean(table["vctrl"][inside]))
+    if abs(vctrl - preset) > 0.02 * vdd:
+        raise measure.MeasureError(f"VCTRL is {vctrl:.4f} V, not at its preset {preset:.4f} V")
+    return {"preset": preset, "vctrl": vctrl, "offsets": measured, "charges": charge,
+            "shift": float(np.mean((divs - refs) - (falls + per_cycle - falls)))}
+
+
+def zero_of(result):
+    return pumpmeas.zero_charge_offset(result["offsets"], result["charges"])
+
+
+def merge(first, second):
+    """One tap's points of two runs (OFFSETS and WIDE) together."""
+    return {**first, "offsets": np.concatenate((first["offsets"], second["offsets"])),
+            "charges": np.concatenate((first["charges"], second["charges"]))}
+
+
+def static_phase(corner, folder, trim, presets, pool):
+    """Zero-charge offsets at each preset, two ngspice runs at once; taps whose zero lies outside
+    OFFSETS are run again at WIDE."""
+    half = (len(presets) + 1) // 2
+    parts = [(presets[:half], "spe_a"), (presets[half:], "spe_b")]
+    jobs = [pool.submit(run_pump, corner, folder, trim, volts, OFFSETS, name) for volts, name in parts if volts]
+    results = [r for job in jobs for r in job.result()]
+    missed = {}
+    for k, r in enumerate(results):
+        try:
+            r["zero"] = zero_of(r)
+        except measure.MeasureError as error:
+            if "no bracket" not in str(error):
+                raise
+            # the charge is on one side of zero at both offsets: one more offset on the far side
+            missed[k] = WIDE[0] if r["charges"][0] > 0 else WIDE[-1]
+    sides = [(side, [k for k in missed if missed[k] == side]) for side in WIDE]
+    jobs = [(side, taps, pool.submit(run_pump, corner, folder, trim, [presets[k] for k in taps], (side,),
+                                     f"spe_w{n}")) for n, (side, taps) in enumerate(sides) if taps]
+    for side, taps, job in jobs:
+        print(f"# zero not between {OFFSETS[0] * 1e12:g} and {OFFSETS[-1] * 1e12:g} ps at taps {taps}: "
+              f"again at {side * 1e12:g} ps")
+        for k, r in zip(taps, job.result()):
+            results[k] = merge(results[k], r)
+            results[k]["zero"] = zero_of(results[k])
+    return results
+
+
+# ---- ring runs ------------------------------------------------------------------------------------
+RING_START = 3.0e-9             # supply and EN ramps and the ring's start (NBV settled: checked)
+RING_SETTLE = 0.5e-9            # after a band change
+RING_VSETTLE = 1.0e-9           # after a VCTRL change (200 ohm into 1 pF and the converter)
+R_VCTRL = 200                   # the bench's source into VCTRL in the ring runs
+RING_STEPS = [5e-12, 2.5e-12]   # 50 steps a cycle at 4 GHz; the finer one for a stalled run
+KV_SPAN = (0.03, 0.06, 0.09)    # of 0.7 V, scaled to the supply: VCTRL above tap 3 for the Kvco run
+RING_VECTORS = ["vctrl", "ck", "nbv"]
+
+
+def ring_windows(points):
+    """(start, stop) of each point's measuring window, and the end of the run."""
+    windows, now = [], 0.0
+    for i, (band, volts) in enumerate(points):
+        if i == 0:
+            now += RING_START
+        else:
+            now += RING_SETTLE + (RING_VSETTLE if volts != points[i - 1][1] else 0.0)
+        span = ring.measuring(band)
+        windows.append((now, now + span))
+        now += span
+    return windows, now
+
+
+def ring_deck(corner, points, name, step):
+    """bias + vco (spice/vco.spice) visiting [(band, VCTRL volts)]; VCTRL from a bench source through
+    R_VCTRL with 1 pF at the pin (the filter's C2); the divider's clock input on CK as a capacitor."""
+    vdd = corner.vdd
+    windows, stop = ring_windows(points)
+    begins = [0.0] + [w[0] - RING_SETTLE - (RING_VSETTLE if points[i][1] != points[i - 1][1] else 0.0)
+                      for i, w in enumerate(windows) if i > 0]
+
+    def bits(bit):
+        levels = [(when, (band >> bit) & 1) for when, (band, _) in zip(begins, points)]
+        pts, now = [(0.0, 0.0), (ring.EN_AT, 0.0), (ring.EN_AT + 30e-12, vdd * levels[0][1])], levels[0][1]
+        for when, value in levels[1:]:
+            if value != now:
+                pts += [(when, vdd * now), (when + 30e-12, vdd * value)]
+            now = value
+        return ngrun.driver(f"b{bit}", pwl(pts))
+
+    vpts = [(0.0, points[0][1])]
+    for when, (_, volts) in zip(begins[1:], points[1:]):
+        vpts += [(when, vpts[-1][1]), (when + 30e-12, volts)]
+    lines = [f"* {name}: ring at {corner.name}, (band, VCTRL) {[(b, round(v, 4)) for b, v in points]}",
+             corner.includes("vco.spice"),
+             f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))",
+             *ngrun.driver("en", pwl([(0.0, 0.0), (ring.EN_AT, 0.0), (ring.EN_AT + 0.3e-9, vdd)])),
+             *ngrun.driver("pre", "DC 0"), *ngrun.driver("sel", "DC 0"),
+             *(line for bit in range(5) for line in bits(bit)),
+             f"vvc vctrl_s 0 {pwl(vpts)}", f"rvc vctrl_s vctrl {R_VCTRL}", "cvc vctrl 0 {1p*kc}",
+             "xbias vdd 0 en pre sel sel sel nb nbv vpre bias",
+             "cnb nb 0 {5f*kc}",
+             "xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
+             f"cck ck 0 {ring.DIV_CK_LOAD}",
+             # the doubler's inputs: its XOR gates' inputs, as capacitors (the doubler is not in this run)
+             *(f"c{node} {node} 0 {{0.7f*kc}}" for node in ("ip", "in", "qp", "qn")),
+             f".tran 1p {stop:.6e} 0 {step:.3g}",
+             ".control", "set numdgt=12", "save " + " ".join(f"v({v})" for v in RING_VECTORS), "run", "rusage all",
+             "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {name}.txt " + " ".join(f"v({v})" for v in RING_VECTORS), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ring(corner, folder, points, name):
+    """[(vctrl, f_ring)] at each (band, VCTRL) point, from one run."""
+    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step), RING_STEPS, folder, name)
+    return read_ring(ngrun.read_table(folder / f"{name}.txt", RING_VECTORS), corner.vdd, points)
+
+
+def read_ring(table, vdd, points):
+    t = table["time"]
+    ck = measure.crossings(t, table["ck"], vdd / 2, "rise", 0.1 * vdd)
+    found = []
+    for (start, stop), (band, volts) in zip(ring_windows(points)[0], points):
+        edges = ck[(ck >= start) & (ck <= stop)]
+        if len(edges) < 3:
+            raise ngrun.RunError(f"band {band}, VCTRL {volts:.3f} V: the ring stopped ({len(edges)} edges in "
+                                 f"{(stop - start) * 1e9:.2f} ns)")
+        mask = (t >= start) & (t <= stop)
+        for node, limit in (("vctrl", 2e-3), ("nbv", 2e-3)):
+            held = table[node][mask]
+            if abs(held[-1] - held[0]) > limit:
+                raise ngrun.RunError(f"band {band}, VCTRL {volts:.3f} V: {node.upper()} moved "
+                                     f"{1e3 * (held[-1] - held[0]):.1f} mV while measured: not settled")
+        vctrl = float(np.trapezoid(table["vctrl"][mask], t[mask]) / (t[mask][-1] - t[mask][0]))
+        found.append((vctrl, measure.frequency(edges, len(edges) - 1)))
+    return found
+
+
+def search_band(corner, folder, target):
+    """The band that the chip's search (MSB first at tap 3) picks: the fastest band whose ring is not
+    faster than target at tap 3 (the bands rise monotonically, which osc checks). Bands 16 and 31 give a
+    first guess (1/f is linear in the code); the guess and its neighbours are then measured, and moved
+    until the pick's upper neighbour is measured above target. Returns (band, f at tap 3, tap 3's VCTRL)."""
+    v3 = tap_volts(corner.vdd, ring.TAP)
+    ends = (16, 31)
+    found = run_ring(corner, folder, [(b, v3) for b in ends], "ring_ends")
+    known = {b: f for b, (_, f) in zip(ends, found)}
+    if known[31] <= target:
+        return 31, known[31], v3
+    slope = (1 / known[31] - 1 / known[16]) / 15
+    guess = int(np.clip(np.floor(16 + (1 / target - 1 / known[16]) / slope), 0, 30))
+    for attempt in range(4):
+        bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31 and b not in known]
+        if bands:
+            found = run_ring(corner, folder, [(b, v3) for b in bands], f"ring_search{attempt}")
+            known |= {b: f for b, (_, f) in zip(bands, found)}
+        print("# search at tap 3: " + ", ".join(f"band {b} {known[b] / 1e9:.4f} GHz" for b in sorted(known)))
+        order = sorted(known)
+        if any(known[x] >= known[y] for x, y in zip(order, order[1:])):
+            raise measure.MeasureError("the ring's frequency at tap 3 does not rise with the band")
+        below = [b for b in known if known[b] <= target]
+        if not below:
+            if 0 in known:
+                raise measure.MeasureError(f"band 0 runs at {known[0] / 1e9:.3f} GHz at tap 3, above the target: the search fails")
+            guess = min(known) - 2
+            continue
+        pick = max(below)
+        if pick + 1 in known:
+            return pick, known[pick], v3
+        guess = pick + 2
+    raise measure.MeasureError("the band search did not settle in four runs")
+
+
+def kvco_at_lock(corner, folder, band, f3, v3, target):
+    """VCTRL for target in `band` and the ring's Kvco there, from points 30 mV apart above tap 3 that
+    bracket it (with tap 3's own frequency as the lowest point)."""
+    span = [v3 + d * corner.vdd / 0.7 for d in KV_SPAN]
+    found = run_ring(corner, folder, [(band, v) for v in span], f"ring_kvco{band}")
+    volts = [v3] + [v for v, _ in found]
+    freqs = [f3] + [f for _, f in found]
+    print("# Kvco run, band " + str(band) + ": " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(volts, freqs)))
+    if freqs[-1] < target:
+        return None
+    k = int(np.searchsorted(freqs, target))
+    k = min(max(k, 1), len(freqs) - 1)
+    if np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError("the ring's frequency does not rise with VCTRL")
+    slope = (freqs[k] - freqs[k - 1]) / (volts[k] - volts[k - 1])
+    return float(volts[k - 1] + (target - freqs[k - 1]) / slope), float(slope)
+
+
+# ---- pump current per code ------------------------------------------------------------------------
+def icp_deck(corner, volts):
+    """Four pumps on one bias, OUT held at `volts`: UP on at T = 0 and 31, DN on at T = 0 and 31."""
+    vdd = corner.vdd
+    lines = [f"* icp: pump current at {volts:.4f} V, {corner.name}", corner.includes(), f"vdd vdd 0 {vdd}",
+             *ngrun.driver("en", f"DC {vdd}"), *ngrun.driver("zero", "DC 0"), *ngrun.driver("one", f"DC {vdd}"),
+             "xbias vdd 0 en zero zero zero zero nb nbv vpre bias", "cnbv nbv 0 {30f*kc}"]
+    for name, on_up, code in (("up0", True, 0), ("up31", True, 31), ("dn0", False, 0), ("dn31", False, 31)):
+        up, upb = ("one", "zero") if on_up else ("zero", "one")
+        dn, dnb = ("zero", "one") if on_up else ("one", "zero")
+        t = " ".join("one" if (code >> b) & 1 else "zero" for b in range(5))
+        lines += [f"x{name} vdd 0 {up} {upb} {dn} {dnb} nb {t} zero o{name} cp", f"v{name} o{name} 0 DC {volts:.6f}"]
+    lines += [".op", ".control", "set numdgt=12", "run", "print i(vup0) i(vup31) i(vdn0) i(vdn31)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(corner, folder, volts):
+    """UP and DN current (A, both positive) at T = 0 and 31: {up0, up31, dn0, dn31}."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "icp.sp"
+    deck.write_text(icp_deck(corner, volts))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, errors="replace", check=False)
+    (folder / "icp.log").write_text(done.stdout)
+    if bad := ngrun.FATAL.search(done.stdout):
+        raise ngrun.RunError(f"icp: {bad.group(0)} (log {folder / 'icp.log'})")
+    found = {}
+    for name in ("up0", "up31", "dn0", "dn31"):
+        m = re.search(rf"(?m)^i\(v{name}\)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
+        if not m:
+            raise ngrun.RunError(f"icp: no current printed for {name} (log {folder / 'icp.log'})")
+        # a source's current is positive into its + node: UP pushes current in, DN pulls it out
+        found[name] = float(m.group(1)) * (1 if name.startswith("up") else -1)
+    if done.returncode != 0 or any(not (value > 0) for value in found.values()):
+        raise ngrun.RunError(f"icp: pump currents {found} (exit {done.returncode}; log {folder / 'icp.log'})")
+    return found
+
+
+def trim_code(currents, kvco):
+    """The trim law's code at this corner for N = 12: B + T = LOOP_GAIN/(Kvco/N)/Iu, with Iu and B from
+    the measured pump (Icp = Iu*(B + T), the mean of UP and DN). Returns (T, Iu, B, saturated)."""
+    i0 = (currents["up0"] + currents["dn0"]) / 2
+    i31 = (currents["up31"] + currents["dn31"]) / 2
+    iu = (i31 - i0) / (CODES - 1)
+    if not iu > 0:
+        raise measure.MeasureError(f"the pump's current does not rise with the trim code ({i0 * 1e6:.2f} to {i31 * 1e6:.2f} uA)")
+    base = i0 / iu
+    want = LOOP_GAIN / (kvco / N) / iu - base
+    code = int(round(want))
+    return min(CODES - 1, max(0, code)), iu, base, not 0 <= code <= CODES - 1
+
+
+# ---- spur -----------------------------------------------------------------------------------------
+def spur_deck(corner, trim, vlock, offset, step):
+    falls = T_FIRST + T_REF * np.arange(SPUR_CYCLES)
+    stop = falls[-1] + T_REF - LEAD_IN + 0.05e-9
+    lines = [f"* spur: pump bench at {corner.name}, trim {trim}, VCTRL {vlock:.4f} V, DIV {offset * 1e12:+.2f} ps",
+             *pump_circuit(corner, trim, vlock, falls, falls + offset),
+             *event_grid(pump_events(falls, falls + offset), step),
+             f".tran 1p {stop:.6e} 0 {step:.3g}",
+             ".control", "set numdgt=12", "save v(ref) v(div) v(vctrl) i(vmeas)", "run", "rusage all",
+             "set wr_singlescale", "set wr_vecnames", "wrdata spur.txt v(ref) v(div) v(vctrl) i(vmeas)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_spur(table, vdd):
+    """VCTRL's amplitude at h*f_ref (h = 1..HARMONICS) over the last SPUR_JUDGED cycles, the net charge
+    of each of those cycles, and the mean VCTRL; the amplitude over the last half of them must agree
+    (the ripple is periodic)."""
+    t = table["time"]
+    refs, divs = pump_edges(table, vdd, SPUR_CYCLES)
+    start = refs[-SPUR_JUDGED] - LEAD_IN
+    amps = [pumpmeas.fourier_amplitude(t, table["vctrl"], F_REF, start, SPUR_JUDGED, h) for h in range(1, HARMONICS + 1)]
+    late = pumpmeas.fourier_amplitude(t, table["vctrl"], F_REF, start + (SPUR_JUDGED // 2) * T_REF, SPUR_JUDGED // 2)
+    if abs(late - amps[0]) > 0.2 * amps[0] + 2e-6:
+        raise measure.MeasureError(f"VCTRL's ripple is not periodic: {amps[0] * 1e6:.2f} uV over the last "
+                                   f"{SPUR_JUDGED} cycles, {late * 1e6:.2f} uV over the last {SPUR_JUDGED // 2}")
+    bounds = windows(refs[-SPUR_JUDGED:])
+    q = pumpmeas.charges(t, table["imeas"], bounds)
+    mask = t >= start
+    return amps, q, float(np.mean(table["vctrl"][mask])), float(np.mean((divs - refs)[-SPUR_JUDGED:]))
+
+
+def cpu_minutes():
+    use = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(u.ru_utime + u.ru_stime for u in use) / 60
+
+
+def main():
+    corner = ngrun.Corner()
+    folder = corner.folder
+    began = time.monotonic()
+    target = N * F_REF
+    vdd = corner.vdd
+
+    # 1. ring: the band, the lock voltage and the Kvco there
+    band, f3, v3 = search_band(corner, folder, target)
+    lock = kvco_at_lock(corner, folder, band, f3, v3, target)
+    if lock is None and band < 31:
+        print(f"# band {band} does not reach {target / 1e9:.3f} GHz by {v3 + KV_SPAN[-1] * vdd / 0.7:.3f} V: one band up")
+        band += 1
+        (_, f3), = run_ring(corner, folder, [(band, v3)], f"ring_tap3_{band}")
+        lock = kvco_at_lock(corner, folder, band, f3, v3, target)
+    if lock is None:
+        raise measure.MeasureError(f"no band reaches {target / 1e9:.3f} GHz within the Kvco run")
+    vlock, kvco = lock
+    print(f"# ring at {corner.name}: band {band}, lock VCTRL {vlock:.4f} V for {target / 1e9:.3f} GHz, "
+          f"Kvco {kvco / 1e9:.3f} GHz/V (ring), {2 * kvco / 1e9:.3f} GHz/V at the output")
+
+    # 2. pump current per code, and the trim law's code
+    currents = pump_currents(corner, folder, vlock)
+    trim, iu, base, saturated = trim_code(currents, kvco)
+    print(f"# pump at {vlock:.4f} V: UP {currents['up0'] * 1e6:.2f} / {currents['up31'] * 1e6:.2f} uA, "
+          f"DN {currents['dn0'] * 1e6:.2f} / {currents['dn31'] * 1e6:.2f} uA at T = 0 / 31; Iu {iu * 1e6:.3f} uA, "
+          f"B {base:.2f}; trim law (Icp*Kvco/N = 5 mA*MHz/V): T = {trim}{' (saturated)' if saturated else ''}, "
+          f"Icp {iu * (base + trim) * 1e6:.1f} uA")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # 3. static phase at taps 0..7
+        presets = [tap_volts(vdd, k) for k in range(8)]
+        results = static_phase(corner, folder, trim, presets, pool)
+    for k, r in enumerate(results):
+        print(f"# tap {k}: VCTRL {r['vctrl']:.4f} V, offsets {', '.join(f'{x * 1e12:+.2f}' for x in r['offsets'])} ps, "
+              f"charge {', '.join(f'{x * 1e15:+.4f}' for x in r['charges'])} fC a cycle, zero at {r['zero'] * 1e12:+.3f} ps")
+    zeros = [r["zero"] for r in results]
+    worst, k = pumpmeas.worst_magnitude(zeros)
+    print(f"# worst at tap {k}: {zeros[k] * 1e12:+.3f} ps (positive: DIV lags REF in lock)")
+
+    # 4. spur at the lock voltage, DIV at the zero-charge offset interpolated between the taps
+    zero = float(np.interp(vlock, [r["vctrl"] for r in results], zeros))
+    shift = float(np.mean([r["shift"] for r in results]))
+    ngrun.run_stepped(lambda step: spur_deck(corner, trim, vlock, zero - shift, step), PUMP_STEPS, folder, "spur")
+    amps, q, vmean, offset = read_spur(ngrun.read_table(folder / "spur.txt", PUMP_VECTORS), vdd)
+    spurs = [pumpmeas.spur_dbc(2 * kvco, a, h * F_REF) for h, a in enumerate(amps, 1)]
+    print(f"# spur run: VCTRL {vmean:.4f} V, DIV {offset * 1e12:+.3f} ps after REF, net charge "
+          f"{', '.join(f'{x * 1e15:+.4f}' for x in q)} fC a cycle")
+    for h, (a, s) in enumerate(zip(amps, spurs), 1):
+        print(f"# VCTRL at {h * F_REF / 1e6:.0f} MHz: {a * 1e6:.3f} uV; spur {s:.1f} dBc "
+              f"(20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = {2 * kvco / 1e9:.3f} GHz/V)")
+    print(f"# wall time {time.monotonic() - began:.0f} s")
+    # static phase: the pump bench's transient per tap; spur: the spur transient with this bench's Kvco
+    ngrun.print_figure("static_phase_err_ps", worst * 1e12)
+    ngrun.print_figure("ref_spur_dbc", max(spurs))
+    ngrun.print_figure("cpu_min", cpu_minutes())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngrun.RunError, measure.MeasureError) as error:
+        sys.exit(f"pfdcp: {error}")

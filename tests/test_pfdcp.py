@@ -1,0 +1,256 @@
+"""benches/pumpmeas.py and the reading parts of benches/pfdcp.py, on inputs whose answer is known."""
+
+from pathlib import Path
+
+import numpy as np
+from numpy.testing import assert_allclose
+import pytest
+
+import ngrun
+import pfdcp
+import pumpmeas
+from measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+NAN = float("nan")
+PS, FC = 1e-12, 1e-15
+
+
+# zero_charge_offset: charge = slope * (offset - zero), slope 0.05 fC/ps, zero at +3 ps
+
+def line(offsets, zero=3 * PS, slope=0.05 * FC / PS):
+    return slope * (np.asarray(offsets) - zero)
+
+
+def test_zero_between_two_offsets():
+    offsets = np.array([-8, 8]) * PS
+    assert_allclose(pumpmeas.zero_charge_offset(offsets, line(offsets)), 3 * PS, rtol=1e-9)
+
+
+def test_zero_picks_the_bracketing_pair_of_four_unsorted():
+    # a bent curve: only the pair around zero gives the answer; any other pair's line misses it
+    offsets = np.array([24, -8, 8, -24]) * PS
+    charge = line(offsets) + 0.004 * FC * (offsets / PS / 8) ** 2
+    got = pumpmeas.zero_charge_offset(offsets, charge)
+    q8, qm8 = charge[2], charge[1]
+    assert_allclose(got, -8 * PS - qm8 * 16 * PS / (q8 - qm8), rtol=1e-9)
+    assert 1 * PS < got < 3 * PS
+
+
+def test_zero_at_negative_offset_keeps_its_sign():
+    offsets = np.array([-8, 8]) * PS
+    assert_allclose(pumpmeas.zero_charge_offset(offsets, line(offsets, zero=-5 * PS)), -5 * PS, rtol=1e-9)
+
+
+def test_zero_exactly_on_an_offset():
+    offsets = np.array([-8, 0, 8]) * PS
+    assert pumpmeas.zero_charge_offset(offsets, line(offsets, zero=0.0)) == 0.0
+
+
+def test_charge_falling_with_offset_is_a_swapped_pump():
+    offsets = np.array([-8, 8]) * PS
+    with pytest.raises(MeasureError, match="swapped"):
+        pumpmeas.zero_charge_offset(offsets, -line(offsets))
+
+
+@pytest.mark.parametrize("offsets, charge, says", [
+    ([-8e-12, 8e-12], [0.1e-15, 0.3e-15], "no bracket"),              # zero beyond the offsets
+    ([-8e-12, 8e-12], [-0.3e-15, -0.1e-15], "no bracket"),
+    ([-24e-12, -8e-12, 8e-12, 24e-12], [-1e-15, 1e-15, -1e-15, 1e-15], "changes sign 3 times"),
+    ([-8e-12, -8e-12], [-1e-15, 1e-15], "same"),
+    ([-8e-12, 8e-12], [-1e-15, NAN], "not a number"),
+    ([-8e-12], [-1e-15], "two or more"),
+    ([-8e-12, 8e-12], [-1e-15], "two or more"),
+])
+def test_zero_charge_offset_refuses(offsets, charge, says):
+    with pytest.raises(MeasureError, match=says):
+        pumpmeas.zero_charge_offset(offsets, charge)
+
+
+# worst over taps, both orders
+
+@pytest.mark.parametrize("values, worst, index", [
+    ([0.5, -2.0, 1.0], 2.0, 1),
+    ([1.0, -2.0, 0.5][::-1], 2.0, 1),
+    ([-0.3, 0.2, 1.7, -1.6], 1.7, 2),
+    ([-1.6, 1.7, 0.2, -0.3], 1.7, 1),
+])
+def test_worst_magnitude_both_orders(values, worst, index):
+    assert pumpmeas.worst_magnitude(values) == (worst, index)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, NAN], [[1.0, 2.0]]])
+def test_worst_magnitude_refuses(values):
+    with pytest.raises(MeasureError):
+        pumpmeas.worst_magnitude(values)
+
+
+# charges: a pulse train of known area on an uneven grid
+
+def test_charges_of_a_pulse_train():
+    rng = np.random.default_rng(3)
+    t = np.sort(np.concatenate(([0.0, 20e-9], rng.uniform(0, 20e-9, 40000))))
+    period = 4e-9
+    # a 50 ps wide, 20 uA triangle (1 uA*ns = 1 fC... area 0.5 fC) at 1 ns into each period, on 1 nA
+    phase = np.mod(t, period) - 1e-9
+    current = 1e-9 + np.clip(20e-6 * (1 - np.abs(phase) / 25e-12), 0, None)
+    bounds = np.arange(0, 5) * period + 0.2e-9
+    q = pumpmeas.charges(t, current, bounds)
+    assert_allclose(q, 0.5 * FC + 1e-9 * period, rtol=0.02)
+
+
+def test_charges_refuse_a_window_outside_the_run():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="not inside"):
+        pumpmeas.charges(t, np.ones(11), [0.5e-9, 1.5e-9])
+
+
+# Fourier amplitude
+
+def test_fourier_amplitude_of_a_ripple_on_a_drift():
+    t = np.sort(np.random.default_rng(5).uniform(0, 30e-9, 20000))
+    f = 250e6
+    # 0.35 V, a 40 uV ripple at 250 MHz, 15 uV at 500 MHz, and a drift of 2 mV over the run
+    v = 0.35 + 40e-6 * np.cos(2 * np.pi * f * t + 0.7) + 15e-6 * np.sin(2 * np.pi * 2 * f * t) + 2e-3 * t / 30e-9
+    assert_allclose(pumpmeas.fourier_amplitude(t, v, f, 2e-9, 6), 40e-6, rtol=0.01)
+    assert_allclose(pumpmeas.fourier_amplitude(t, v, f, 2e-9, 6, harmonic=2), 15e-6, rtol=0.01)
+    assert pumpmeas.fourier_amplitude(t, v, f, 2e-9, 6, harmonic=3) < 0.5e-6
+
+
+def test_fourier_amplitude_of_narrow_kicks():
+    # a 1 mV, 20 ps rectangular kick each 4 ns: amplitude 2*1e-3*20e-12/4e-9 * sinc, about 10 uV
+    # on the coarse, uneven grid of a simulator: 0.5 ps points over each kick, 25 ps between kicks
+    t = np.unique(np.concatenate([k * 4e-9 + np.concatenate((np.arange(-5e-12, 25e-12, 0.5e-12), np.arange(25e-12, 3.99e-9, 25e-12)))
+                                  for k in range(7)]))
+    t = t[t >= 0]
+    v = 1e-3 * ((np.mod(t + 1e-15, 4e-9) < 20e-12 + 1e-15))
+    want = 2 * 1e-3 * 20e-12 / 4e-9 * np.sinc(250e6 * 20e-12)
+    assert_allclose(pumpmeas.fourier_amplitude(t, v, 250e6, 1e-9, 5), want, rtol=0.03)
+
+
+@pytest.mark.parametrize("start, cycles, says", [
+    (0.0, 10, "not inside"),
+    (0.0, 1.5, "whole number"),
+    (0.0, 0, "whole number"),
+    (-1e-9, 1, "not inside"),
+])
+def test_fourier_amplitude_refuses(start, cycles, says):
+    t = np.linspace(0, 8e-9, 801)
+    with pytest.raises(MeasureError, match=says):
+        pumpmeas.fourier_amplitude(t, np.zeros_like(t), 250e6, start, cycles)
+
+
+def test_fourier_amplitude_refuses_a_nan():
+    t = np.linspace(0, 8e-9, 801)
+    v = np.zeros_like(t)
+    v[5] = NAN
+    with pytest.raises(MeasureError, match="not a number"):
+        pumpmeas.fourier_amplitude(t, v, 250e6, 0.0, 1)
+
+
+# spur
+
+def test_spur_known_answer():
+    # 9 GHz/V at the output, 50 uV at 250 MHz: beta = 1.8e-3, sideband 0.9e-3 = -60.92 dBc
+    assert_allclose(pumpmeas.spur_dbc(9e9, 50e-6, 250e6), 20 * np.log10(0.9e-3), rtol=1e-12)
+    assert_allclose(pumpmeas.spur_dbc(9e9, 50e-6, 250e6), -60.915, atol=1e-3)
+    # doubling the ripple raises the spur by 6.02 dB; doubling the offset frequency lowers it as much
+    assert_allclose(pumpmeas.spur_dbc(9e9, 100e-6, 250e6) - pumpmeas.spur_dbc(9e9, 50e-6, 250e6), 6.0206, atol=1e-3)
+    assert_allclose(pumpmeas.spur_dbc(9e9, 50e-6, 500e6) - pumpmeas.spur_dbc(9e9, 50e-6, 250e6), -6.0206, atol=1e-3)
+
+
+@pytest.mark.parametrize("args, says", [
+    ((9e9, 0.0, 250e6), "no ripple"),
+    ((9e9, -1e-6, 250e6), "not negative"),
+    ((-9e9, 1e-6, 250e6), "positive"),
+    ((9e9, NAN, 250e6), "not a number"),
+    ((9e9, 10e-3, 250e6), "narrow-band"),
+])
+def test_spur_refuses(args, says):
+    with pytest.raises(MeasureError, match=says):
+        pumpmeas.spur_dbc(*args)
+
+
+# the bench's reading of a pump run: a synthetic table written as ngspice's wrdata would
+
+def synthetic_pump_table(path, zero=2.0 * PS, slope=0.05 * FC / PS, vdd=0.7):
+    """REF and DIV edges at the bench's nominal times (DIV shifted by its driver), and a pump current
+    whose pulse in each cycle carries slope * (offset - zero)."""
+    falls, per_cycle, _ = pfdcp.edges_for(pfdcp.OFFSETS)
+    shift = 0.3 * PS
+    stop = falls[-1] + pfdcp.T_REF - pfdcp.LEAD_IN + 0.05e-9
+    t = np.arange(0, stop, 1e-12)
+    t = np.union1d(t, np.concatenate((falls, falls + per_cycle + shift)))
+
+    def clock(edges):
+        v = np.full_like(t, vdd)
+        for e in edges:
+            v = np.where((t > e - 10e-12) & (t < e + 10e-12), vdd * (e + 10e-12 - t) / 20e-12, v)
+            v = np.where((t >= e + 10e-12) & (t < e + 2e-9), 0.0, v)
+        return v
+
+    current = np.zeros_like(t)
+    for f, d in zip(falls, per_cycle + shift):
+        q = slope * (d - zero)
+        # a 50 ps triangle of area q, 45 ps after REF falls
+        current += q / 25e-12 * np.clip(1 - np.abs(t - f - 45e-12) / 25e-12, 0, None)
+    rows = np.column_stack((t, clock(falls), clock(falls + per_cycle + shift), np.full_like(t, 0.35), current))
+    path.write_text(" time v(ref) v(div) v(vctrl) i(vmeas)\n" + "\n".join(" ".join(f"{x:.12e}" for x in r) for r in rows) + "\n")
+    return shift
+
+
+def test_read_pump_finds_the_known_zero(tmp_path):
+    shift = synthetic_pump_table(tmp_path / "p.txt")
+    table = ngrun.read_table(tmp_path / "p.txt", pfdcp.PUMP_VECTORS)
+    result = pfdcp.read_pump(table, 0.7, pfdcp.OFFSETS, 0.35)
+    assert_allclose(result["offsets"], np.array(pfdcp.OFFSETS) + shift, atol=0.01 * PS)
+    assert_allclose(pfdcp.zero_of(result), 2.0 * PS, atol=0.02 * PS)
+    assert_allclose(result["shift"], shift, atol=0.01 * PS)
+
+
+def test_read_pump_refuses_a_missing_edge(tmp_path):
+    synthetic_pump_table(tmp_path / "p.txt")
+    table = ngrun.read_table(tmp_path / "p.txt", pfdcp.PUMP_VECTORS)
+    table["div"] = np.full_like(table["div"], 0.7)
+    with pytest.raises(MeasureError, match="DIV falling edges"):
+        pfdcp.read_pump(table, 0.7, pfdcp.OFFSETS, 0.35)
+
+
+def test_read_pump_refuses_vctrl_off_its_preset(tmp_path):
+    synthetic_pump_table(tmp_path / "p.txt")
+    table = ngrun.read_table(tmp_path / "p.txt", pfdcp.PUMP_VECTORS)
+    with pytest.raises(MeasureError, match="not at its preset"):
+        pfdcp.read_pump(table, 0.7, pfdcp.OFFSETS, 0.45)
+
+
+@pytest.mark.parametrize("name", ["table_garbled.txt", "table_empty.txt", "table_ragged.txt"])
+def test_garbled_pump_table_fails(name, tmp_path):
+    lines = (CASES / name).read_text().split("\n")
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    (tmp_path / name).write_text("\n".join(lines))
+    with pytest.raises(ngrun.RunError):
+        ngrun.read_table(tmp_path / name, pfdcp.PUMP_VECTORS)
+
+
+def test_missing_pump_table_fails(tmp_path):
+    with pytest.raises(ngrun.RunError, match="not written"):
+        ngrun.read_table(tmp_path / "nothing.txt", pfdcp.PUMP_VECTORS)
+
+
+# the trim law and the pump's printed currents
+
+def test_trim_code_known_answer():
+    # Iu = 1 uA, B = 10: Icp = 10..41 uA. Kvco = 12 * 5 mA*MHz/V / 13.2 uA: the law wants Icp = 13.2 uA,
+    # so B + T = 13.2 -> T = 3
+    currents = {"up0": 10e-6, "dn0": 10e-6, "up31": 41e-6, "dn31": 41e-6}
+    code, iu, base, saturated = pfdcp.trim_code(currents, 12 * 5e3 / 13.2e-6)
+    assert (code, saturated) == (3, False)
+    assert_allclose((iu, base), (1e-6, 10.0), rtol=1e-9)
+    assert pfdcp.trim_code(currents, 9.6e9)[::3] == (0, True)        # wants B + T = 6.25: clipped at 0
+    assert pfdcp.trim_code(currents, 1.0e9)[::3] == (31, True)       # wants 60: clipped at 31
+
+
+def test_trim_code_refuses_a_flat_pump():
+    with pytest.raises(MeasureError, match="does not rise"):
+        pfdcp.trim_code({"up0": 10e-6, "dn0": 10e-6, "up31": 10e-6, "dn31": 10e-6}, 4e9)
