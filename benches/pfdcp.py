@@ -49,9 +49,9 @@ LOOP_GAIN = 5e-3 * 1e6          # A*Hz/V: the plan's Icp*Kvco/N (architecture, L
 CODES = 32
 
 # ---- pump runs ------------------------------------------------------------------------------------
-T_PRE = 0.2e-9                  # the lpf's PRE falls here (the filter then holds VCTRL on its own)
-T_EN = 0.5e-9                   # PFDEN rises here (REF and DIV start high: pfd-05-bench-convergence.md)
-T_FIRST = 1.0e-9                # first REF falling edge
+T_PRE = 0.10e-9                 # the lpf's PRE falls here (the filter then holds VCTRL on its own)
+T_EN = 0.15e-9                  # PFDEN rises here (REF and DIV start high: pfd-05-bench-convergence.md)
+T_FIRST = 0.85e-9               # first REF falling edge
 LEAD_IN = 0.4e-9                # each cycle's window starts this long before its REF falling edge
 EDGE = 20e-12                   # source edges of REF and of the DIV driver's input
 R_REF = 200                     # REF's source impedance (as in benches/loop.py)
@@ -70,7 +70,7 @@ LEAD = 0                        # extra cycles at the first offset after PFDEN r
 # the 1 ps run (tt). A run that stalls even so is repeated with a plain FINE_STEP limit.
 GRID, GRID_WINDOW, GRID_STEP, FINE_STEP = 8e-12, (-20e-12, 240e-12), 25e-12, 2.5e-12
 PUMP_STEPS = [GRID_STEP, FINE_STEP]
-SPUR_CYCLES = 6                # reference cycles of the spur run
+SPUR_CYCLES = 5                # reference cycles of the spur run
 SPUR_JUDGED = 4                 # the last of them, Fourier
 HARMONICS = 4
 
@@ -247,13 +247,31 @@ def merge(first, second):
             "charges": np.concatenate((first["charges"], second["charges"]))}
 
 
-def static_phase(corner, folder, trim, presets, pool):
-    """Zero-charge offsets at each preset, two ngspice runs at once; taps whose zero lies outside
-    OFFSETS are run again at WIDE."""
+def predicted_zero(currents, k, trim, icp):
+    """The offset at which the idle pump's leakage at preset k (interpolated between T = 0 and 31) is
+    paid back by Icp within the cycle: -I_leak*T_REF/Icp. Only to place the offsets."""
+    leak = currents[f"q0_{k}"] + (currents[f"q31_{k}"] - currents[f"q0_{k}"]) * trim / (CODES - 1)
+    return -leak * T_REF / icp
+
+
+def static_phase(corner, folder, trim, presets, centres, pool):
+    """Zero-charge offsets at each preset, two ngspice runs at once, each at OFFSETS about the mean of
+    its presets' centres (the leakage's predicted zeros, to 0.1 ps); taps whose zero lies outside
+    them are run again at the WIDE offset on their side."""
     half = (len(presets) + 1) // 2
-    parts = [(presets[:half], "spe_a"), (presets[half:], "spe_b")]
-    jobs = [pool.submit(run_pump, corner, folder, trim, volts, OFFSETS, name) for volts, name in parts if volts]
-    results = [r for job in jobs for r in job.result()]
+    parts = [(slice(0, half), "spe_a"), (slice(half, len(presets)), "spe_b")]
+    jobs = []
+    for part, name in parts:
+        centre = round(float(np.mean(centres[part])) * 1e13) / 1e13
+        shifted = tuple(centre + x for x in OFFSETS)
+        print(f"# {name}: offsets {', '.join(f'{x * 1e12:+.1f}' for x in shifted)} ps (the idle pump's leakage "
+              f"predicts {', '.join(f'{x * 1e12:+.1f}' for x in centres[part])} ps)")
+        jobs.append((shifted, pool.submit(run_pump, corner, folder, trim, presets[part], shifted, name)))
+    results = [r for _, job in jobs for r in job.result()]
+    wide = {}
+    for (shifted, _), (part, _) in zip(jobs, parts):
+        for k in range(len(presets))[part]:
+            wide[k] = (shifted[0] + WIDE[0] - OFFSETS[0], shifted[-1] + WIDE[-1] - OFFSETS[-1])
     missed = {}
     for k, r in enumerate(results):
         try:
@@ -262,10 +280,11 @@ def static_phase(corner, folder, trim, presets, pool):
             if "no bracket" not in str(error):
                 raise
             # the charge is on one side of zero at both offsets: one more offset on the far side
-            missed[k] = WIDE[0] if r["charges"][0] > 0 else WIDE[-1]
-    sides = [(side, [k for k in missed if missed[k] == side]) for side in WIDE]
+            missed[k] = wide[k][0] if r["charges"][0] > 0 else wide[k][-1]
+    sides = sorted(set(missed.values()))
+    sides = [(side, [k for k in missed if missed[k] == side]) for side in sides]
     jobs = [(side, taps, pool.submit(run_pump, corner, folder, trim, [presets[k] for k in taps], (side,),
-                                     f"spe_w{n}")) for n, (side, taps) in enumerate(sides) if taps]
+                                     f"spe_w{n}")) for n, (side, taps) in enumerate(sides)]
     for side, taps, job in jobs:
         print(f"# zero not between {OFFSETS[0] * 1e12:g} and {OFFSETS[-1] * 1e12:g} ps at taps {taps}: "
               f"again at {side * 1e12:g} ps")
@@ -419,26 +438,33 @@ def kvco_at_lock(corner, folder, band, f3, v3, target):
 
 
 # ---- pump current per code ------------------------------------------------------------------------
-def icp_deck(corner, volts):
-    """Four pumps on one bias, OUT held at `volts`: UP on at T = 0 and 31, DN on at T = 0 and 31."""
+def icp_deck(corner, volts, idle=()):
+    """Pumps on one bias, OUT held at `volts`: UP on at T = 0 and 31, DN on at T = 0 and 31; and for
+    each voltage of `idle`, a pump with UP and DN off at T = 0 and at T = 31 (its leakage)."""
     vdd = corner.vdd
     lines = [f"* icp: pump current at {volts:.4f} V, {corner.name}", corner.includes(), f"vdd vdd 0 {vdd}",
              *ngrun.driver("en", f"DC {vdd}"), *ngrun.driver("zero", "DC 0"), *ngrun.driver("one", f"DC {vdd}"),
              "xbias vdd 0 en zero zero zero zero nb nbv vpre bias", "cnbv nbv 0 {30f*kc}"]
-    for name, on_up, code in (("up0", True, 0), ("up31", True, 31), ("dn0", False, 0), ("dn31", False, 31)):
-        up, upb = ("one", "zero") if on_up else ("zero", "one")
-        dn, dnb = ("zero", "one") if on_up else ("one", "zero")
+    pumps = [("up0", "up", 0, volts), ("up31", "up", 31, volts), ("dn0", "dn", 0, volts), ("dn31", "dn", 31, volts)]
+    pumps += [(f"q{code}_{k}", "off", code, v) for k, v in enumerate(idle) for code in (0, 31)]
+    for name, state, code, v in pumps:
+        up, upb = ("one", "zero") if state == "up" else ("zero", "one")
+        dn, dnb = ("one", "zero") if state == "dn" else ("zero", "one")
         t = " ".join("one" if (code >> b) & 1 else "zero" for b in range(5))
-        lines += [f"x{name} vdd 0 {up} {upb} {dn} {dnb} nb {t} zero o{name} cp", f"v{name} o{name} 0 DC {volts:.6f}"]
-    lines += [".op", ".control", "set numdgt=12", "run", "print i(vup0) i(vup31) i(vdn0) i(vdn31)", ".endc", ".end"]
+        lines += [f"x{name} vdd 0 {up} {upb} {dn} {dnb} nb {t} zero o{name} cp", f"v{name} o{name} 0 DC {v:.6f}"]
+    lines += [".op", ".control", "set numdgt=12", "run"]
+    lines += [f"print i(v{name})" for name, *_ in pumps]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pump_currents(corner, folder, volts):
-    """UP and DN current (A, both positive) at T = 0 and 31: {up0, up31, dn0, dn31}."""
+def pump_currents(corner, folder, volts, idle=()):
+    """UP and DN current (A, both positive) at T = 0 and 31: {up0, up31, dn0, dn31}; and the idle
+    pump's current into OUT (positive: it charges the filter) at each voltage of `idle`, T = 0 and 31:
+    {q0_k, q31_k}."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "icp.sp"
-    deck.write_text(icp_deck(corner, volts))
+    deck.write_text(icp_deck(corner, volts, idle))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True, errors="replace", check=False)
     (folder / "icp.log").write_text(done.stdout)
@@ -452,6 +478,15 @@ def pump_currents(corner, folder, volts):
         # a source's current is positive into its + node: UP pushes current in, DN pulls it out
         found[name] = float(m.group(1)) * (1 if name.startswith("up") else -1)
     if done.returncode != 0 or any(not (value > 0) for value in found.values()):
+        raise ngrun.RunError(f"icp: pump currents {found} (exit {done.returncode}; log {folder / 'icp.log'})")
+    for k in range(len(idle)):
+        for code in (0, 31):
+            name = f"q{code}_{k}"
+            m = re.search(rf"(?m)^i\(v{name}\)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
+            if not m:
+                raise ngrun.RunError(f"icp: no current printed for {name} (log {folder / 'icp.log'})")
+            found[name] = float(m.group(1))
+    if not all(np.isfinite(value) for value in found.values()):
         raise ngrun.RunError(f"icp: pump currents {found} (exit {done.returncode}; log {folder / 'icp.log'})")
     return found
 
@@ -528,7 +563,8 @@ def main():
           f"Kvco {kvco / 1e9:.3f} GHz/V (ring), {2 * kvco / 1e9:.3f} GHz/V at the output")
 
     # 2. pump current per code, and the trim law's code
-    currents = pump_currents(corner, folder, vlock)
+    presets = [tap_volts(vdd, k) for k in range(8)]
+    currents = pump_currents(corner, folder, vlock, presets)
     trim, iu, base, saturated = trim_code(currents, kvco)
     print(f"# pump at {vlock:.4f} V: UP {currents['up0'] * 1e6:.2f} / {currents['up31'] * 1e6:.2f} uA, "
           f"DN {currents['dn0'] * 1e6:.2f} / {currents['dn31'] * 1e6:.2f} uA at T = 0 / 31; Iu {iu * 1e6:.3f} uA, "
@@ -537,8 +573,9 @@ def main():
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         # 3. static phase at taps 0..7
-        presets = [tap_volts(vdd, k) for k in range(8)]
-        results = static_phase(corner, folder, trim, presets, pool)
+        icp = iu * (base + trim)
+        centres = np.array([predicted_zero(currents, k, trim, icp) for k in range(8)])
+        results = static_phase(corner, folder, trim, presets, centres, pool)
     for k, r in enumerate(results):
         print(f"# tap {k}: VCTRL {r['vctrl']:.4f} V, offsets {', '.join(f'{x * 1e12:+.2f}' for x in r['offsets'])} ps, "
               f"charge {', '.join(f'{x * 1e15:+.4f}' for x in r['charges'])} fC a cycle, zero at {r['zero'] * 1e12:+.3f} ps")
