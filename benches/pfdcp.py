@@ -47,6 +47,7 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 LOOP_GAIN = 5e-3 * 1e6          # A*Hz/V: the plan's Icp*Kvco/N (architecture, Loop)
 CODES = 32
+IDLE_CODE = 16                  # the idle pumps' code in the current deck (their leakage places the offsets)
 
 # ---- pump runs ------------------------------------------------------------------------------------
 T_PRE = 0.10e-9                 # the lpf's PRE falls here (the filter then holds VCTRL on its own)
@@ -66,9 +67,10 @@ LEAD = 0                        # extra cycles at the first offset after PFDEN r
 # stalls there ("timestep too small", whatever step it falls back to), and a plain 5 ps limit misreads
 # the charge by 0.02 fC (0.8 ps of offset) against a 1 ps run. So the pump runs allow GRID_STEP in
 # the quiet part of each cycle and lay a breakpoint every GRID ps over each event (PRE, PFDEN, every
-# REF and DIV edge: GRID_WINDOW around it), which restarts the step small there: within 0.05 ps of
-# the 1 ps run (tt). A run that stalls even so is repeated with a plain FINE_STEP limit.
-GRID, GRID_WINDOW, GRID_STEP, FINE_STEP = 8e-12, (-20e-12, 240e-12), 25e-12, 2.5e-12
+# REF and DIV edge: from GRID_BEFORE to GRID_AFTER_* around it), which restarts the step small there:
+# within 0.05 ps of the 1 ps run (tt). A run that stalls even so is repeated with a FINE_STEP limit.
+GRID, GRID_BEFORE, GRID_AFTER_FALL, GRID_AFTER_RISE = 8e-12, -20e-12, 240e-12, 40e-12
+GRID_STEP, FINE_STEP = 25e-12, 2.5e-12
 PUMP_STEPS = [GRID_STEP, FINE_STEP]
 SPUR_CYCLES = 5                # reference cycles of the spur run
 SPUR_JUDGED = 4                 # the last of them, Fourier
@@ -110,19 +112,23 @@ def clock_points(vdd, falls, high_after):
 
 
 def event_grid(events, step):
-    """A source with a corner every GRID over GRID_WINDOW around each event time, into a resistor: its
-    corners are breakpoints, where ngspice restarts a small step. None at the FINE_STEP limit."""
+    """A source with a corner every GRID over (-20 ps, after) around each (time, after) event, into a
+    resistor: its corners are breakpoints, where ngspice restarts a small step. None at FINE_STEP."""
     if step <= FINE_STEP:
         return []
     times = set()
-    for when in events:
-        times.update(np.round((when + np.arange(GRID_WINDOW[0], GRID_WINDOW[1], GRID)) * 1e15) / 1e15)
+    for when, after in events:
+        times.update(np.round((when + np.arange(GRID_BEFORE, after, GRID)) * 1e15) / 1e15)
     times = sorted(x for x in times if x > 0)
     return [f"vgrid grid 0 {pwl([(0.0, 0.0)] + [(x, 1e-3 * (k % 2)) for k, x in enumerate(times)])}", "rgrid grid 0 1k"]
 
 
 def pump_events(ref_falls, div_falls):
-    return [T_PRE, T_EN, *ref_falls, *(ref_falls + T_REF / 2), *div_falls, *(div_falls + T_REF / 2)]
+    """The pump runs' events and how long after each the grid runs: the falling edges start the PFD's
+    pulses and its reset (142 ps after REF at ss), the rising ones only its input stages."""
+    falls = [T_PRE, T_EN, *ref_falls, *div_falls]
+    rises = [*(ref_falls + T_REF / 2), *(div_falls + T_REF / 2)]
+    return [(when, GRID_AFTER_FALL) for when in falls] + [(when, GRID_AFTER_RISE) for when in rises]
 
 
 def pump_circuit(corner, trim, preset, ref_falls, div_falls):
@@ -247,11 +253,10 @@ def merge(first, second):
             "charges": np.concatenate((first["charges"], second["charges"]))}
 
 
-def predicted_zero(currents, k, trim, icp):
-    """The offset at which the idle pump's leakage at preset k (interpolated between T = 0 and 31) is
-    paid back by Icp within the cycle: -I_leak*T_REF/Icp. Only to place the offsets."""
-    leak = currents[f"q0_{k}"] + (currents[f"q31_{k}"] - currents[f"q0_{k}"]) * trim / (CODES - 1)
-    return -leak * T_REF / icp
+def predicted_zero(currents, k, icp):
+    """The offset at which the idle pump's leakage at preset k (at T = IDLE_CODE) is paid back by Icp
+    within the cycle: -I_leak*T_REF/Icp. Only to place the offsets."""
+    return -currents[f"q{IDLE_CODE}_{k}"] * T_REF / icp
 
 
 def static_phase(corner, folder, trim, presets, centres, pool):
@@ -299,8 +304,8 @@ RING_START = 3.0e-9             # supply and EN ramps and the ring's start (NBV 
 RING_SETTLE = 0.5e-9            # after a band change
 RING_VSETTLE = 1.0e-9           # after a VCTRL change (200 ohm into 1 pF and the converter)
 R_VCTRL = 200                   # the bench's source into VCTRL in the ring runs
-RING_STEPS = [5e-12, 2.5e-12]   # 50 steps a cycle at 4 GHz; the finer one for a stalled run
-KV_SPAN = (0.03, 0.06, 0.09)    # of 0.7 V, scaled to the supply: VCTRL above tap 3 for the Kvco run
+RING_STEPS = [5e-12, 3.3e-12, 2e-12]   # 50 steps a cycle at 4 GHz; finer ones for a stalled run (ff: ngspice stalls at 5 ps after an edge at -40 C)
+KV_SPAN = ((0.03, 0.06), (0.09, 0.12))   # of 0.7 V, scaled to the supply: VCTRL above tap 3 for the Kvco runs
 RING_VECTORS = ["vctrl", "ck", "nbv"]
 
 
@@ -387,7 +392,7 @@ def read_ring(table, vdd, points):
 def search_band(corner, folder, target):
     """The band that the chip's search (MSB first at tap 3) picks: the fastest band whose ring is not
     faster than target at tap 3 (the bands rise monotonically, which osc checks). Bands 16 and 31 give a
-    first guess (1/f is linear in the code); the guess and its neighbours are then measured, and moved
+    first guess (1/f is linear in the code); the guess and the band above it are then measured, and moved
     until the pick's upper neighbour is measured above target. Returns (band, f at tap 3, tap 3's VCTRL)."""
     v3 = tap_volts(corner.vdd, ring.TAP)
     ends = (16, 31)
@@ -398,7 +403,7 @@ def search_band(corner, folder, target):
     slope = (1 / known[31] - 1 / known[16]) / 15
     guess = int(np.clip(np.floor(16 + (1 / target - 1 / known[16]) / slope), 0, 30))
     for attempt in range(4):
-        bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 31 and b not in known]
+        bands = [b for b in (guess, guess + 1) if 0 <= b <= 31 and b not in known]
         if bands:
             found = run_ring(corner, folder, [(b, v3) for b in bands], f"ring_search{attempt}")
             known |= {b: f for b, (_, f) in zip(bands, found)}
@@ -415,38 +420,40 @@ def search_band(corner, folder, target):
         pick = max(below)
         if pick + 1 in known:
             return pick, known[pick], v3
-        guess = pick + 2
+        guess = pick + 1
     raise measure.MeasureError("the band search did not settle in four runs")
 
 
 def kvco_at_lock(corner, folder, band, f3, v3, target):
     """VCTRL for target in `band` and the ring's Kvco there, from points 30 mV apart above tap 3 that
-    bracket it (with tap 3's own frequency as the lowest point)."""
-    span = [v3 + d * corner.vdd / 0.7 for d in KV_SPAN]
-    found = run_ring(corner, folder, [(band, v) for v in span], f"ring_kvco{band}")
-    volts = [v3] + [v for v, _ in found]
-    freqs = [f3] + [f for _, f in found]
-    print("# Kvco run, band " + str(band) + ": " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(volts, freqs)))
-    if freqs[-1] < target:
-        return None
-    k = int(np.searchsorted(freqs, target))
-    k = min(max(k, 1), len(freqs) - 1)
-    if np.any(np.diff(freqs) <= 0):
-        raise measure.MeasureError("the ring's frequency does not rise with VCTRL")
-    slope = (freqs[k] - freqs[k - 1]) / (volts[k] - volts[k - 1])
-    return float(volts[k - 1] + (target - freqs[k - 1]) / slope), float(slope)
+    bracket it (tap 3's own frequency the lowest): KV_SPAN's first pair, and its second if the target
+    lies above the first. None if the band does not reach the target by then."""
+    volts, freqs = [v3], [f3]
+    for n, span in enumerate(KV_SPAN):
+        points = [(band, v3 + d * corner.vdd / 0.7) for d in span]
+        found = run_ring(corner, folder, points, f"ring_kvco{band}_{n}")
+        volts += [v for v, _ in found]
+        freqs += [f for _, f in found]
+        print(f"# Kvco run, band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(volts, freqs)))
+        if np.any(np.diff(freqs) <= 0):
+            raise measure.MeasureError("the ring's frequency does not rise with VCTRL")
+        if freqs[-1] >= target:
+            k = min(max(int(np.searchsorted(freqs, target)), 1), len(freqs) - 1)
+            slope = (freqs[k] - freqs[k - 1]) / (volts[k] - volts[k - 1])
+            return float(volts[k - 1] + (target - freqs[k - 1]) / slope), float(slope)
+    return None
 
 
 # ---- pump current per code ------------------------------------------------------------------------
 def icp_deck(corner, volts, idle=()):
     """Pumps on one bias, OUT held at `volts`: UP on at T = 0 and 31, DN on at T = 0 and 31; and for
-    each voltage of `idle`, a pump with UP and DN off at T = 0 and at T = 31 (its leakage)."""
+    each voltage of `idle`, a pump with UP and DN off at T = IDLE_CODE (its leakage)."""
     vdd = corner.vdd
     lines = [f"* icp: pump current at {volts:.4f} V, {corner.name}", corner.includes(), f"vdd vdd 0 {vdd}",
              *ngrun.driver("en", f"DC {vdd}"), *ngrun.driver("zero", "DC 0"), *ngrun.driver("one", f"DC {vdd}"),
              "xbias vdd 0 en zero zero zero zero nb nbv vpre bias", "cnbv nbv 0 {30f*kc}"]
     pumps = [("up0", "up", 0, volts), ("up31", "up", 31, volts), ("dn0", "dn", 0, volts), ("dn31", "dn", 31, volts)]
-    pumps += [(f"q{code}_{k}", "off", code, v) for k, v in enumerate(idle) for code in (0, 31)]
+    pumps += [(f"q{IDLE_CODE}_{k}", "off", IDLE_CODE, v) for k, v in enumerate(idle)]
     for name, state, code, v in pumps:
         up, upb = ("one", "zero") if state == "up" else ("zero", "one")
         dn, dnb = ("one", "zero") if state == "dn" else ("zero", "one")
@@ -460,8 +467,8 @@ def icp_deck(corner, volts, idle=()):
 
 def pump_currents(corner, folder, volts, idle=()):
     """UP and DN current (A, both positive) at T = 0 and 31: {up0, up31, dn0, dn31}; and the idle
-    pump's current into OUT (positive: it charges the filter) at each voltage of `idle`, T = 0 and 31:
-    {q0_k, q31_k}."""
+    pump's current into OUT (positive: it charges the filter) at each voltage of `idle` at T = 16:
+    {q16_k}."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "icp.sp"
     deck.write_text(icp_deck(corner, volts, idle))
@@ -470,24 +477,29 @@ def pump_currents(corner, folder, volts, idle=()):
     (folder / "icp.log").write_text(done.stdout)
     if bad := ngrun.FATAL.search(done.stdout):
         raise ngrun.RunError(f"icp: {bad.group(0)} (log {folder / 'icp.log'})")
+    if done.returncode != 0:
+        raise ngrun.RunError(f"icp: ngspice exit code {done.returncode} (log {folder / 'icp.log'})")
+    return read_currents(done.stdout, len(idle))
+
+
+def read_currents(text, idle):
+    """The currents that icp_deck prints: UP and DN positive, the idle pumps' positive into OUT."""
     found = {}
-    for name in ("up0", "up31", "dn0", "dn31"):
-        m = re.search(rf"(?m)^i\(v{name}\)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
-        if not m:
-            raise ngrun.RunError(f"icp: no current printed for {name} (log {folder / 'icp.log'})")
-        # a source's current is positive into its + node: UP pushes current in, DN pulls it out
-        found[name] = float(m.group(1)) * (1 if name.startswith("up") else -1)
-    if done.returncode != 0 or any(not (value > 0) for value in found.values()):
-        raise ngrun.RunError(f"icp: pump currents {found} (exit {done.returncode}; log {folder / 'icp.log'})")
-    for k in range(len(idle)):
-        for code in (0, 31):
-            name = f"q{code}_{k}"
-            m = re.search(rf"(?m)^i\(v{name}\)\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
-            if not m:
-                raise ngrun.RunError(f"icp: no current printed for {name} (log {folder / 'icp.log'})")
-            found[name] = float(m.group(1))
-    if not all(np.isfinite(value) for value in found.values()):
-        raise ngrun.RunError(f"icp: pump currents {found} (exit {done.returncode}; log {folder / 'icp.log'})")
+    names = ["up0", "up31", "dn0", "dn31"] + [f"q{IDLE_CODE}_{k}" for k in range(idle)]
+    for name in names:
+        m = re.findall(rf"(?m)^i\(v{name}\)\s*=\s*(\S+)\s*$", text)
+        if len(m) != 1:
+            raise ngrun.RunError(f"icp: {len(m)} currents printed for {name}, one wanted")
+        try:
+            value = float(m[0])
+        except ValueError:
+            raise ngrun.RunError(f"icp: {name} = {m[0]} is not a number") from None
+        # a source's current is positive into its + node: UP and leakage push current in, DN pulls it out
+        found[name] = value * (-1 if name.startswith("dn") else 1)
+        if not np.isfinite(found[name]):
+            raise ngrun.RunError(f"icp: {name} = {m[0]} is not a number")
+    if any(not found[name] > 0 for name in names[:4]):
+        raise ngrun.RunError(f"icp: UP or DN current not positive: {[found[name] for name in names[:4]]}")
     return found
 
 
@@ -552,7 +564,7 @@ def main():
     band, f3, v3 = search_band(corner, folder, target)
     lock = kvco_at_lock(corner, folder, band, f3, v3, target)
     if lock is None and band < 31:
-        print(f"# band {band} does not reach {target / 1e9:.3f} GHz by {v3 + KV_SPAN[-1] * vdd / 0.7:.3f} V: one band up")
+        print(f"# band {band} does not reach {target / 1e9:.3f} GHz by {v3 + KV_SPAN[-1][-1] * vdd / 0.7:.3f} V: one band up")
         band += 1
         (_, f3), = run_ring(corner, folder, [(band, v3)], f"ring_tap3_{band}")
         lock = kvco_at_lock(corner, folder, band, f3, v3, target)
@@ -574,7 +586,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         # 3. static phase at taps 0..7
         icp = iu * (base + trim)
-        centres = np.array([predicted_zero(currents, k, trim, icp) for k in range(8)])
+        centres = np.array([predicted_zero(currents, k, icp) for k in range(8)])
         results = static_phase(corner, folder, trim, presets, centres, pool)
     for k, r in enumerate(results):
         print(f"# tap {k}: VCTRL {r['vctrl']:.4f} V, offsets {', '.join(f'{x * 1e12:+.2f}' for x in r['offsets'])} ps, "
@@ -590,7 +602,8 @@ def main():
     amps, q, vmean, offset = read_spur(ngrun.read_table(folder / "spur.txt", PUMP_VECTORS), vdd)
     spurs = [pumpmeas.spur_dbc(2 * kvco, a, h * F_REF) for h, a in enumerate(amps, 1)]
     print(f"# spur run: VCTRL {vmean:.4f} V, DIV {offset * 1e12:+.3f} ps after REF, net charge "
-          f"{', '.join(f'{x * 1e15:+.4f}' for x in q)} fC a cycle")
+          f"{', '.join(f'{x * 1e15:+.4f}' for x in q)} fC a cycle, that is {q[-1] / (iu * (base + trim)) * 1e12:+.2f} ps "
+          "of Icp from zero (the static runs' zero, read in their first cycles, against this run's steady state)")
     for h, (a, s) in enumerate(zip(amps, spurs), 1):
         print(f"# VCTRL at {h * F_REF / 1e6:.0f} MHz: {a * 1e6:.3f} uV; spur {s:.1f} dBc "
               f"(20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = {2 * kvco / 1e9:.3f} GHz/V)")

@@ -111,6 +111,9 @@ def fourier_amplitude(t, v, frequency, start, cycles, harmonic=1):
         first = integrate(grid, y, start, start + period) / period
         last = integrate(grid, y, stop - period, stop) / period
         y = y - (last - first) / ((cycles - 1) * period) * (grid - start)
+    # the mean off first: trapezoids of a large constant times a cosine on an uneven grid leave an
+    # error as large as the ripple (0.35 V at 1 GHz on 25 ps steps: 170 uV where the ripple is 5 uV)
+    y = y - integrate(grid, y, start, stop) / (stop - start)
     phase = 2 * np.pi * harmonic * frequency * (grid - start)
     width = stop - start
     a = 2 / width * integrate(grid, y * np.cos(phase), start, stop)

@@ -117,6 +117,15 @@ def test_fourier_amplitude_of_a_ripple_on_a_drift():
     assert pumpmeas.fourier_amplitude(t, v, f, 2e-9, 6, harmonic=3) < 0.5e-6
 
 
+def test_fourier_amplitude_of_a_small_ripple_on_a_large_level_on_a_coarse_grid():
+    # 5 uV at the fourth harmonic on 0.35 V, sampled at uneven 5..25 ps steps (as a simulator's)
+    steps = np.random.default_rng(9).uniform(5e-12, 25e-12, 2000)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    v = 0.35 + 5e-6 * np.cos(2 * np.pi * 1e9 * t)
+    assert_allclose(pumpmeas.fourier_amplitude(t, v, 250e6, 1e-9, 4, harmonic=4), 5e-6, rtol=0.02)
+    assert pumpmeas.fourier_amplitude(t, v, 250e6, 1e-9, 4, harmonic=1) < 0.1e-6
+
+
 def test_fourier_amplitude_of_narrow_kicks():
     # a 1 mV, 20 ps rectangular kick each 4 ns: amplitude 2*1e-3*20e-12/4e-9 * sinc, about 10 uV
     # on the coarse, uneven grid of a simulator: 0.5 ps points over each kick, 25 ps between kicks
@@ -254,3 +263,38 @@ def test_trim_code_known_answer():
 def test_trim_code_refuses_a_flat_pump():
     with pytest.raises(MeasureError, match="does not rise"):
         pfdcp.trim_code({"up0": 10e-6, "dn0": 10e-6, "up31": 10e-6, "dn31": 10e-6}, 4e9)
+
+
+# the pump-current deck's printout (tests/cases/pfdcp_icp*.log)
+
+def case(name):
+    lines = (CASES / name).read_text().split("\n")
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    return "\n".join(lines)
+
+
+def test_read_currents_signs_and_values():
+    found = pfdcp.read_currents(case("pfdcp_icp.log"), 2)
+    assert_allclose(found["up0"], 19.56659152472e-6, rtol=1e-12)
+    assert_allclose(found["dn31"], 53.9719991148e-6, rtol=1e-12)        # DN's current is drawn: sign turned
+    assert_allclose(found["q16_1"], 44.98e-9, rtol=1e-12)                # leakage into OUT stays positive
+    # the trim from these: Iu = (53.91 - 19.57) / 31 uA
+    code, iu, base, _ = pfdcp.trim_code(found, 3.025e9)
+    assert_allclose(iu, ((53.84442445026 + 53.9719991148) - (19.56659152472 + 19.5856959887)) / 2 / 31 * 1e-6, rtol=1e-9)
+    assert code == 0
+
+
+@pytest.mark.parametrize("name, idle, says", [
+    ("pfdcp_icp_missing.log", 2, "0 currents printed for dn31"),
+    ("pfdcp_icp_garbled.log", 2, "not a number"),
+    ("pfdcp_icp.log", 3, "0 currents printed for q16_2"),
+])
+def test_read_currents_refuses(name, idle, says):
+    with pytest.raises(ngrun.RunError, match=says):
+        pfdcp.read_currents(case(name), idle)
+
+
+def test_predicted_zero_sign():
+    # 40 nA charging the filter needs DN for 40 nA * 4 ns / 20 uA = 8 ps each cycle: DIV leads by 8 ps
+    assert_allclose(pfdcp.predicted_zero({"q16_0": 40e-9}, 0, 20e-6), -8e-12, rtol=1e-12)
