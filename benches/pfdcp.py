@@ -7,20 +7,32 @@ corner. Prints:
 
 Runs, in this order (at most two ngspice processes at once):
 
-1. ring (bias + spice/vco.spice, the divider's clock input as a capacitor): the band that the search
-   picks for 3.0 GHz at tap 3, found from three short runs; that band at taps 0 and 7 (the gain
-   counter's secant, for the trim law) and at two VCTRL values around the lock point (Kvco there).
+1. ring (bias + spice/vco.spice; VCTRL from a bench source through 200 ohm into 1 pF; the divider's
+   clock input and the doubler's inputs as capacitors): the band that the chip's search (MSB first,
+   tap 3) picks for 3.0 GHz, from bands 16 and 31 (1/f linear in the code gives a guess) and the
+   guess and the band above it; then that band at VCTRL 30 and 60 mV (and, if the target is not yet
+   reached, 90 and 120 mV) above tap 3: the lock voltage and the Kvco there, between the two points
+   that bracket 3.0 GHz.
 2. pump .op: UP and DN current at trim codes 0 and 31 at the lock voltage, so Icp = Iu*(B + T) is
-   measured; the trim code T is the law's for this corner's Kvco (Icp*Kvco/N = 5 mA*MHz/V, N = 12).
-3. static phase (pfd, cp, lpf, bias, vco_v2i as VCTRL's load): one transient per tap from its own
-   operating point, REF and DIV at four offsets, the charge per cycle into the filter from the pump's
-   output current; the offset at zero charge by interpolation, worst over taps 0..7.
-4. spur: the same circuit preset at the lock voltage with DIV at the zero-charge offset there; VCTRL's
-   250 MHz ripple (and harmonics) over whole reference cycles once periodic, through the output's
-   Kvco (twice the ring's: the doubler) as narrow-band FM.
+   measured, not assumed; the trim code T is the law's at this corner (Icp*Kvco/N = 5 mA*MHz/V with
+   this bench's Kvco, N = 12; the chip's law counts taps 0..7, this one uses the Kvco at lock). The
+   idle pump's output current at each tap (T = 16) predicts where the zero lies, to place the offsets.
+3. static phase (pfd, cp at T, lpf, bias, vco_v2i as VCTRL's load): one transient per tap from its
+   own operating point, four taps a deck, two decks at once; REF through 200 ohm, DIV from a copy of
+   the divider's output stage; one reference cycle at each of two offsets 15.8 ps apart about the
+   predicted zero (a tap whose zero is outside them runs once more, 15.8 ps further on its side); the
+   charge per cycle into the filter is the pump's output current over a whole cycle; the offset
+   (measured at the PFD's pins) at zero charge is interpolated between the offsets that bracket it;
+   the figure is the worst |offset| over taps 0..7.
+4. spur: the same circuit preset at the lock voltage, DIV at the zero-charge offset interpolated
+   there between the taps, five cycles; VCTRL's amplitude A_h at h*250 MHz (h = 1..4) over the last
+   four whole cycles, and the output's Kvco (twice the ring's: the doubler) as narrow-band FM:
+   spur_h = 20*log10(Kvco_out*A_h/(2*h*f_ref)) dBc; the figure is the largest. The pump's UP/DN
+   mismatch and its leakage at that VCTRL are in the run (the offset that pays for them, the pulses'
+   imbalance and the leakage's sawtooth).
 
 How VCTRL is held: the bench presets the filter itself. During the operating point and the first
-0.2 ns the lpf's PRE is high and its VPRE pin is driven by a bench source at the wanted voltage
+0.1 ns the lpf's PRE is high and its VPRE pin is driven by a bench source at the wanted voltage
 through 1 kohm (standing for the bias's buffer, which is left off: the bias's PRE is low, as in lock);
 then PRE falls and the filter holds VCTRL on C1 + C2 (41 pF) as it does in lock, with the preset
 switches off and their leakage in the run. A tap through the bias's own ladder and buffer would take
@@ -307,27 +319,31 @@ R_VCTRL = 200                   # the bench's source into VCTRL in the ring runs
 RING_STEPS = [5e-12, 3.3e-12, 2e-12]   # 50 steps a cycle at 4 GHz; finer ones for a stalled run (ff: ngspice stalls at 5 ps after an edge at -40 C)
 KV_SPAN = ((0.03, 0.06), (0.09, 0.12))   # of 0.7 V, scaled to the supply: VCTRL above tap 3 for the Kvco runs
 RING_VECTORS = ["vctrl", "ck", "nbv"]
+# Points near the target (the search's guess and the Kvco runs) are measured over 1.25 ns: three
+# periods of a ring at 80 % of 3.0 GHz; bands 16 and 31 over ring.measuring's windows.
+NEAR_SPAN = 1.25e-9
 
 
-def ring_windows(points):
-    """(start, stop) of each point's measuring window, and the end of the run."""
+def ring_windows(points, span=None):
+    """(start, stop) of each point's measuring window, and the end of the run. Each window is `span`
+    long, or ring.measuring(band) (2.2 periods of the slowest that band can run at any corner)."""
     windows, now = [], 0.0
     for i, (band, volts) in enumerate(points):
         if i == 0:
             now += RING_START
         else:
             now += RING_SETTLE + (RING_VSETTLE if volts != points[i - 1][1] else 0.0)
-        span = ring.measuring(band)
-        windows.append((now, now + span))
-        now += span
+        length = span or ring.measuring(band)
+        windows.append((now, now + length))
+        now += length
     return windows, now
 
 
-def ring_deck(corner, points, name, step):
+def ring_deck(corner, points, name, step, span=None):
     """bias + vco (spice/vco.spice) visiting [(band, VCTRL volts)]; VCTRL from a bench source through
     R_VCTRL with 1 pF at the pin (the filter's C2); the divider's clock input on CK as a capacitor."""
     vdd = corner.vdd
-    windows, stop = ring_windows(points)
+    windows, stop = ring_windows(points, span)
     begins = [0.0] + [w[0] - RING_SETTLE - (RING_VSETTLE if points[i][1] != points[i - 1][1] else 0.0)
                       for i, w in enumerate(windows) if i > 0]
 
@@ -363,17 +379,17 @@ def ring_deck(corner, points, name, step):
     return "\n".join(lines) + "\n"
 
 
-def run_ring(corner, folder, points, name):
+def run_ring(corner, folder, points, name, span=None):
     """[(vctrl, f_ring)] at each (band, VCTRL) point, from one run."""
-    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step), RING_STEPS, folder, name)
-    return read_ring(ngrun.read_table(folder / f"{name}.txt", RING_VECTORS), corner.vdd, points)
+    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step, span), RING_STEPS, folder, name)
+    return read_ring(ngrun.read_table(folder / f"{name}.txt", RING_VECTORS), corner.vdd, points, span)
 
 
-def read_ring(table, vdd, points):
+def read_ring(table, vdd, points, span=None):
     t = table["time"]
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", 0.1 * vdd)
     found = []
-    for (start, stop), (band, volts) in zip(ring_windows(points)[0], points):
+    for (start, stop), (band, volts) in zip(ring_windows(points, span)[0], points):
         edges = ck[(ck >= start) & (ck <= stop)]
         if len(edges) < 3:
             raise ngrun.RunError(f"band {band}, VCTRL {volts:.3f} V: the ring stopped ({len(edges)} edges in "
@@ -405,7 +421,7 @@ def search_band(corner, folder, target):
     for attempt in range(4):
         bands = [b for b in (guess, guess + 1) if 0 <= b <= 31 and b not in known]
         if bands:
-            found = run_ring(corner, folder, [(b, v3) for b in bands], f"ring_search{attempt}")
+            found = run_ring(corner, folder, [(b, v3) for b in bands], f"ring_search{attempt}", NEAR_SPAN)
             known |= {b: f for b, (_, f) in zip(bands, found)}
         print("# search at tap 3: " + ", ".join(f"band {b} {known[b] / 1e9:.4f} GHz" for b in sorted(known)))
         order = sorted(known)
@@ -431,7 +447,7 @@ def kvco_at_lock(corner, folder, band, f3, v3, target):
     volts, freqs = [v3], [f3]
     for n, span in enumerate(KV_SPAN):
         points = [(band, v3 + d * corner.vdd / 0.7) for d in span]
-        found = run_ring(corner, folder, points, f"ring_kvco{band}_{n}")
+        found = run_ring(corner, folder, points, f"ring_kvco{band}_{n}", NEAR_SPAN)
         volts += [v for v, _ in found]
         freqs += [f for _, f in found]
         print(f"# Kvco run, band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(volts, freqs)))
@@ -566,7 +582,7 @@ def main():
     if lock is None and band < 31:
         print(f"# band {band} does not reach {target / 1e9:.3f} GHz by {v3 + KV_SPAN[-1][-1] * vdd / 0.7:.3f} V: one band up")
         band += 1
-        (_, f3), = run_ring(corner, folder, [(band, v3)], f"ring_tap3_{band}")
+        (_, f3), = run_ring(corner, folder, [(band, v3)], f"ring_tap3_{band}", NEAR_SPAN)
         lock = kvco_at_lock(corner, folder, band, f3, v3, target)
     if lock is None:
         raise measure.MeasureError(f"no band reaches {target / 1e9:.3f} GHz within the Kvco run")
