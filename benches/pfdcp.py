@@ -69,13 +69,15 @@ LEAD_IN = 0.4e-9                # each cycle's window starts this long before it
 EDGE = 20e-12                   # source edges of REF and of the DIV driver's input
 R_REF = 200                     # REF's source impedance (as in benches/loop.py)
 R_PRESET = 1e3                  # the bench's source at the lpf's VPRE
-# Offsets (DIV falling minus REF falling at the PFD's pins, nominal): no edge pair closer than 5 ps
-# (pfd-05), and the outer ones past the row's 20 ps so that any passing zero is bracketed.
+# Offsets (DIV falling minus REF falling, nominal), about the zero that the idle pump's leakage
+# predicts: 15.8 ps apart, so that a zero within ~8 ps of the prediction is bracketed; a tap whose
+# zero is not runs again at WIDE's offset on its side (out to ~24 ps, past the row's 20 ps).
 OFFSETS = (-7.9e-12, 7.9e-12)
-WIDE = (-23.7e-12, 23.7e-12)    # a tap whose zero is not between OFFSETS runs again at the one on its side
+WIDE = (-23.7e-12, 23.7e-12)
 REPEAT = 1                      # cycles at each offset; the last of them is measured
-LEAD = 0                        # extra cycles at the first offset after PFDEN rises
-# Time steps (doc/notes/pfdcp-01-time-step.md). A run whose step grows past ~5 ps before a PFD event
+LEAD = 0                        # extra cycles at the first offset after PFDEN rises (none: the first
+                                # cycle after release reads 0.05-0.8 ps off steady state, pfdcp-01)
+# Time steps (doc/notes/pfdcp-02-time-step.md). A run whose step grows past ~5 ps before a PFD event
 # stalls there ("timestep too small", whatever step it falls back to), and a plain 5 ps limit misreads
 # the charge by 0.02 fC (0.8 ps of offset) against a 1 ps run. So the pump runs allow GRID_STEP in
 # the quiet part of each cycle and lay a breakpoint every GRID ps over each event (PRE, PFDEN, every
@@ -84,7 +86,7 @@ LEAD = 0                        # extra cycles at the first offset after PFDEN r
 GRID, GRID_BEFORE, GRID_AFTER_FALL, GRID_AFTER_RISE = 8e-12, -20e-12, 240e-12, 40e-12
 GRID_STEP, FINE_STEP = 25e-12, 2.5e-12
 PUMP_STEPS = [GRID_STEP, FINE_STEP]
-SPUR_CYCLES = 5                # reference cycles of the spur run
+SPUR_CYCLES = 5                 # reference cycles of the spur run
 SPUR_JUDGED = 4                 # the last of them, Fourier
 HARMONICS = 4
 
