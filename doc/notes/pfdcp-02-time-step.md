@@ -16,6 +16,8 @@ from the divider-like driver), scratch copies at tt and ss, T = 0 and 16, preset
    allowed between them: -0.98 / +0.49 ps at taps 0 / 7 against the 1 ps run's -0.95 / +0.505, in
    14 s for two taps. The window first ran from -20 to +120 ps around each edge; at ss the reset
    comes 142 ps after REF (slower gates) and the run stalled there, so it now runs to +240 ps.
-   A 10 ps grid with 50 ps between read 0.2 ps off; an 8 ps grid with 50 ps stalled.
+   A 10 ps grid with 50 ps between read 0.2 ps off; an 8 ps grid with 50 ps stalled. After REF's
+   and DIV's rising edges (no pulse, no reset) 40 ps of grid gives the same charge as 240 ps to
+   1e-7 fC (ss, tap 0) with 26 % fewer steps; no grid there moved it by 0.006 fC.
 4. A run that stalls even so is run again at a plain 2.5 ps limit (`ngrun.run_stepped`), which costs
    about twice as much: at ss before the window fix the bench took 5.6 CPU minutes.
