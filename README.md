@@ -20,48 +20,51 @@ resistors and capacitors and estimated wire loads.
    |  +---------------------------------------------------------------+------------------------+
    |     bias: Iref = V/R, NB/NBV mirrors, 8-tap VPRE divider (SEL[2:0]), buffered | P[2:0] RSTB GATE
    |                                                                            v       ^ C[9:0]
-   +---------------------------------- DIV <-------------- div: TSPC 3 x (/2,/3), N = 8 + P; gain counter
+   +---------------------------------- DIV <-------------- div: TSPC 3 x (/2,/3), N = 8 + P; gcnt: gain counter
 ```
 
 ## Results
 
-Each figure names its run. "tt" is 7nm_TT, 0.70 V, 25 C, kr = kc = 1, 0.15 fF a net, 50 fF spine.
+The figures at tt, each with the run that made it, are written here by `doc/datasheet.py` (`make`),
+with the datasheet (`doc/datasheet.md`: every band, the lock transient with the model beside it, the
+phase noise by source). The other corners run in `signoff run` (`make test`), whose report names each
+row met or not; rows not met, and parts of the specification not built yet, are listed in
+`signoff/pending`, which CI prints.
 
-| figure | tt | limit | run |
-|---|---|---|---|
-| output, band 0 tap 0 to band 31 tap 7 | 2.22 to 10.02 GHz | reaches 4.0 and 6.0 | osc, tt, transistors |
-| least overlap of neighbouring bands, in band steps | 454 % | >= 25 % | osc, tt, transistors |
-| search margin: tap 7 of a band over tap 3 of the next, less 2.6 % | 12.4 % | >= 0 (own row) | osc, tt, transistors |
-| divider, N = 8..12 at the slowest and the fastest point | all right | 0 wrong | osc, tt, transistors |
-| gain counter, two gated counts after RSTB | off by 0 | <= 1 (own row) | osc, tt, transistors |
-| **lock**: largest phase error, last 16 of 40 reference cycles, N = 12 | **4.97 ps** | <= 30 ps | loop, tt, whole loop on transistors |
-| phase error at release | 252.6 ps | >= 150 ps | loop, tt, whole loop on transistors |
-| reference cycles without 24 output edges | 0 | 0 | loop, tt, whole loop on transistors |
-| supply power, locked at 6 GHz | 0.70 mW | <= 12 mW | loop, tt, whole loop on transistors |
-| wall time of the loop run | 44 min | 30 min a corner (plan) | loop, tt, 11 runs sharing 8 cores |
+<!-- RESULTS_BEGIN: written by doc/datasheet.py -->
+<!-- RESULTS_END -->
 
-These are the figures of `make` (doc/datasheet.md, which also lists every band). The phase error
-stays within 30 ps from reference cycle 13 on, 52 ns after release. The bench chose band 25 by a
-binary search at tap 3, measured the ring's Kvco there (4.68 GHz/V), set the trim (T = 0) and
-preset VCTRL to 0.3494 V. The other corners (osc at ss and ff, -40 and 125 C, and with doubled
-wires; loop at ss and ff) run in `signoff run`, whose report names each row met or not.
+How the figures are made:
 
-The typical lock: the whole loop on transistors at tt, N = 12, starting 250 ps behind REF
-(`benches/loop.py`; plot from `make`):
+- **osc** (transistors): bias, ring, doubler and output buffer into the spine, every band at taps 0, 3
+  and 7, one run a tap; the divider and the gain counter on their own from a tap buffer driven at the
+  slowest and fastest ring frequency; the bands the search picks run again at the other end of
+  -40..125 C with the supply 5 % up and down (drift_margin_pct).
+- **model** (the phase-domain model, `model/`): fed by the model bench's block runs at the same
+  corner (ring bands and Kvco near 2.0 and 3.0 GHz, the ISF from charge kicks, device noise by .noise,
+  the pump's current, mismatch and noise, preset settling, R and C from the netlist); cold start with
+  band search, gain counts and trim, relock, bandwidth and peaking over N = 8..12 and crossed kr/kc,
+  and jitter. Random jitter is an estimate from simulated sensitivities and device noise: ngspice's
+  devices are silent in transient.
+- **pfdcp** (transistors): static phase error from the zero-net-charge offset at taps 0..7, and the
+  reference spur from the locked ripple of VCTRL times the Kvco that the bench measures.
+- **loop**: two runs at every corner. A settling run from the chip's presets (pfd, cp, lpf and bias
+  on transistors; the ring and divider behavioural, fitted to the bench's own ring runs), judged on its
+  last 16 cycles; then ten reference cycles of the whole loop on transistors, started in lock with a
+  phase step, for the cycle count, the sign of each correction, the power and the model's agreement.
+  The whole loop on transistors from the presets (44 minutes at tt) is `make loop-full`.
 
 ![lock](doc/plots/lock_tt.png)
 
-Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`, which
-CI prints.
-
 ## Use
 
-Two commands:
-
-- `make` builds the leaf netlists from the schematics and runs the typical-corner benches into
-  `doc/datasheet.md` and `doc/plots/`.
+- `make` builds the leaf netlists from the schematics and runs the benches at tt (and the model
+  bench at ss) into `doc/datasheet.md`, `doc/plots/` and the results above.
 - `make test` is CI: it builds everything from source, runs pytest, then
   `signoff run signoff/kilnpll.toml`, whole (`.ci/run` installs what it uses and calls it).
+- `make loop-full CORNER=tt` runs the whole loop on transistors from the presets at one corner.
+- `python3 -m model.loop --icp A --r OHM --c1 F --c2 F --kvco HZ_PER_V --n N --fref HZ` prints a
+  loop's bw_mhz, peaking_db, phase_margin_deg and settle_ns (Kvco at the divider's input).
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
 Python 3 with numpy, scipy, control, matplotlib and pytest, and **signoff**, the sign-off command
@@ -73,10 +76,11 @@ everything that failed is on the pending list, which is not a sign-off.
 
 | folder | what |
 |---|---|
-| `cells/` | the ten leaf cells as xschem schematics, and the FinFET symbols (`doc/cells.md`: drawing rules and ports) |
+| `cells/` | the eleven leaf cells as xschem schematics, and the FinFET symbols (`doc/cells.md`: drawing rules and ports) |
 | `spice/` | `vco.spice` and `kilnpll.spice`, hand-written above the leaves; `behavioural.spice`, the B-source views |
-| `benches/` | `osc.py` (oscillator-doubler-divider), `loop.py` (the whole loop), and the measurement code they share |
+| `benches/` | `osc.py`, `pfdcp.py`, `loop.py` (the loop bench, and with `model` the model bench, whose block runs are in `blocks.py`), and the measurement code they share |
+| `model/` | the phase-domain model: linear loop, discrete-time loop, cold start and relock, phase noise and jitter |
 | `signoff/` | `kilnpll.toml`, the locked limits' copy, and `pending` |
-| `tests/` | pytest of the measurement code and of the netlists; `cases/`, `fixtures/`, `faults/` |
-| `doc/` | datasheet, port note, review table, CI time, design notes (`doc/notes/`), plots |
-| `model/`, `rtl/`, `tb/`, `flow/` | the phase-domain model, the logic, its benches and flow: not built yet (see `signoff/pending`) |
+| `tests/` | pytest of the measurement code, the model and the netlists; `cases/`, `fixtures/`, `faults/` |
+| `doc/` | datasheet, port note, review table (`design_review.rst`), CI time, design notes (`doc/notes/`), plots |
+| `rtl/`, `tb/`, `flow/` | the logic, its benches and flow: not built yet (see `signoff/pending`) |
