@@ -1,5 +1,7 @@
 # bias: measured, first cut on transistors
 
+Superseded for the buffer, NBV and power by bias-12-measured.md (second cut); kept as the first cut's record.
+
 Runs: scratch decks on the built netlist `build/cells/bias.spice` with the built lpf
 (`build/cells/lpf.spice`) as the load of VPRE and one mirror unit (nmos_lvt l=80n nfin=2, drain held
 at 0.35 V) on NB and on NBV. EN, PRE and SEL0-2 come from sources at the corner's VDD through 1 kohm
