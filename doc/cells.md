@@ -41,7 +41,7 @@ of that device (or nfin = 2k) at the same length.
 
 | cell | ports, in order | notes |
 |---|---|---|
-| bias | VDD VSS EN PRE SEL0 SEL1 SEL2 NB NBV VPRE | EN high starts it; VPRE driven only while PRE is high |
+| bias | VDD VSS EN PRE SEL0 SEL1 SEL2 NB NBV VPRE | EN high starts it; VPRE driven only while PRE is high; NBV filtered (80 Meg, 10 pF): gates only, no DC load |
 | pfd | VDD VSS REF DIV EN UP UPB DN DNB LOCKWIN | EN low holds UP = DN = 0 |
 | cp | VDD VSS UP UPB DN DNB NB T0 T1 T2 T3 T4 BOOST OUT | Icp = Iu*(16+T), x4 with BOOST |
 | lpf | VDD VSS VCTRL VPRE PRE GEAR | R 8k in series with C1 40p, C2 1p across; GEAR shorts half of R; PRE ties VPRE to VCTRL and to the R-C1 node |
