@@ -59,6 +59,9 @@ on 8-fin pairs and mirrors, no mismatch model in the kit) is not included and wa
   oscillates from the supply ramp; its frequency is within 1 % / 0.2 % of its 70-80 ns value 31.7 /
   38.6 ns after EN at ss -40 C (first cut: 4.6 / 4.6 ns), 25.9 ns to 0.2 % at tt. The NBV filter's
   charge sets this: the ring benches' first dwell of 35 ns is short by a few ns at ss -40 C.
+- Option not taken: a fast leg of 512 units (and 256-fin drain switches) brings NBV within 0.2 mV
+  at ss -40 C in 22.9 ns (33.2 now) with NB at 6.7 ns, for another ~380 uA (tt) while PRE is high;
+  NS1 at 128 fins gains only 1 ns more and lifts NBV's noise at ff 125 C to 0.48 nV/rtHz.
 
 ## Release of PRE (deck `rel`, PRE high from EN, tap 3, PRE falls at 150 ns)
 
