@@ -59,6 +59,11 @@ on 8-fin pairs and mirrors, no mismatch model in the kit) is not included and wa
   oscillates from the supply ramp; its frequency is within 1 % / 0.2 % of its 70-80 ns value 31.7 /
   38.6 ns after EN at ss -40 C (first cut: 4.6 / 4.6 ns), 25.9 ns to 0.2 % at tt. The NBV filter's
   charge sets this: the ring benches' first dwell of 35 ns is short by a few ns at ss -40 C.
+- The ring benches' own deck (benches/ring.py `run`, no divider; band 16 at taps 3, 0, 7, then
+  band 31 tap 3; scratch corner files; 7.5 CPU minutes each): every point passes its VCTRL checks
+  at tt and at ss -40 C (VCTRL within 0.3 mV of each tap at tt, 0.4 mV at ss -40 C), but the first
+  point at ss -40 C reads 1.4466 GHz where the ring settles at 1.4535 GHz (deck `ringstart`): 0.5 %
+  low, as NBV is still charging at 33-35 ns. A first dwell of 45 ns covers it.
 - Option not taken: a fast leg of 512 units (and 256-fin drain switches) brings NBV within 0.2 mV
   at ss -40 C in 22.9 ns (33.2 now) with NB at 6.7 ns, for another ~380 uA (tt) while PRE is high;
   NS1 at 128 fins gains only 1 ns more and lifts NBV's noise at ff 125 C to 0.48 nV/rtHz.
