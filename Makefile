@@ -6,7 +6,7 @@ CELLS := bias pfd cp lpf vco_stage vco_v2i tapbuf dbl outbuf div
 SCH := $(wildcard $(addprefix cells/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all netlists test pytest signoff clean
+.PHONY: all netlists test pytest signoff clean loop-full
 all: netlists
 	$(PYTHON) doc/datasheet.py
 
@@ -27,3 +27,10 @@ test: netlists pytest signoff
 
 clean:
 	rm -rf build
+
+# The whole loop on transistors (gain counter in) for 40 reference cycles at one corner (~45 CPU
+# minutes at tt): the loop bench's --full flag (LOOP_FULL=1 through signoff's environment), at one
+# corner. Its results are recorded in doc/notes/ when it is run. CORNER=tt|ss|ff.
+CORNER ?= tt
+loop-full: netlists
+	LOOP_FULL=1 signoff sim signoff/kilnpll.toml loop --corner $(CORNER) --out build/loop-full-$(CORNER)

@@ -1,21 +1,41 @@
 #!/usr/bin/env python3
-"""Bench loop: the whole PLL on transistors at N = 12 (6 GHz out), at signoff's corner.
+"""Bench loop: the PLL at N = 12 (6 GHz out) at signoff's corner, as two runs; with the argument
+`model`, the model bench (benches/blocks.py) in its place.
 
-It measures this corner's ring itself (band search at tap 3, then the chosen band at every tap),
-presets the band, the trim and VCTRL for 3.0 GHz, starts with the divided clock lagging REF by
-about 250 ps, runs the closed loop for a fixed number of reference cycles, and prints:
+  python3 benches/loop.py [loop]     the loop bench (signoff's `loop`)
+  python3 benches/loop.py model      the model bench (signoff's `model`): blocks.model_main()
+  python3 benches/loop.py --full     the whole loop on transistors for 40 reference cycles (make loop-full,
+                                     which sets LOOP_FULL=1 in signoff's environment)
 
-  start_phase_ps  phase error at the PFD at the first reference edge after release
-  lock_phase_ps   largest |phase error| at the PFD over the last 16 reference cycles
-  count_err       reference cycles of those 16 whose output does not hold 2N cycles
-  power_mw        supply power of the PLL over those 16 cycles
-
+The loop bench:
+  1. Ring runs at the corner (bias, ring, doubler, output buffer; CK loaded as by the divider): the
+     band search at tap 3 for 3.0 GHz (the fastest band not faster than the target at tap 3, as the
+     logic's binary search picks it; predicted from three bands and confirmed on the band and the one
+     above it), then the chosen band at taps 0..7.
+  2. Calibration as the logic does it: the gain counter's counts at taps 0 and 7 in 128 ns windows,
+     the lock tap interpolated between them, the trim code from the law B+T = round(K*N/dc).
+  3. Settling run (benches/settle.py): pfd, cp, lpf and bias on transistors, the ring and divider as
+     phase integrators fitted to step 1, from the chip's presets (PRE at the lock tap, the trim,
+     then release with BOOST and GEAR until LOCKWIN holds 8 cycles), with the lock tap's frequency
+     error and 250 ps of phase error at release, until LOCKWIN has held 48 cycles:
+        start_phase_ps  phase error at the PFD at the first REF edge after release
+        lock_phase_ps   largest |phase error| at the PFD over the last 16 reference cycles
+  4. Transistor run: the whole loop on transistors (spice/kilnpll.spice, the idle gain counter
+     replaced by its clock load), C1 and C2 preset by .ic to the settled values, uic; the divider
+     released at RELEASE, REF started by the bench from DIV's first fall so that it leads the next
+     DIV fall by STEP_LAG (a phase step), then CYCLES reference cycles:
+        count_err       cycles whose output does not hold 2N rising edges, plus cycles whose
+                        correction (charge into C1 and C2 over the cycle) has the wrong sign
+        power_mw        supply power over the last POWER_CYCLES cycles
+     The ring's frequency before the release more than 1 % off N*250 MHz fails the bench.
+  5. model_err_pct: model.loop.phase_step_response with this run's values from the transistor run's
+     first REF edge, against the transistor run's phase errors: largest gap, % of the step.
 The phase error is DIV's falling edge minus REF's falling edge at the PFD's pins (positive: DIV lags).
-`--behavioural vco,div,...` swaps blocks for their B-source views (spice/behavioural.spice), which is
-how the loop was first closed; the bench that signoff runs takes no option and is all transistors.
 """
 
-import argparse
+import os
+import re
+import resource
 import sys
 import time
 
@@ -24,172 +44,575 @@ import numpy as np
 import measure
 import ngrun
 import ring
+import settle
 
 N = 12
 F_REF = 250e6
 T_REF = 1 / F_REF
-START_LAG = 250e-12     # designed start error; the row asks for 150 ps or more
-CYCLES = 40             # reference cycles run after release
-JUDGED = 16             # the last cycles judged
-T_RSTB = 20e-9          # divider released here, after the bias (~15 ns from EN at -40 C) and the ring have started
-BLOCKS = ("vco", "div", "pfd", "cp", "dbl", "outbuf", "bias")
-STEPS = [3e-12, 2e-12]  # largest time step (55 a cycle of the 6 GHz output), and the finer one for a stalled run
-ICP_TARGET = 40e-6      # pump current of the plan at Kvco/N = 125 MHz/V
-KVCO_N_PLAN = 125e6
+TARGET = N * F_REF
+
+# ---- trim law (architecture.md, Loop) ------------------------------------------------------------
+# K is the design constant of B+T = round(K*N/dc). model/ does not define it yet, so it is computed
+# here, in this one place, from the target loop gain Icp*Kvco/N = 5 mA*MHz/V, the nominal pump unit
+# and the tap span at tt: Kvco = dc/(WINDOW*(V7 - V0)), so B+T = G*N*WINDOW*(V7 - V0)/(Iu*dc).
+LOOP_GAIN = 5e-3 * 1e6      # Icp*Kvco/N, A*Hz/V
+ICP_UNIT = 1.5e-6           # pump current per code at tt (cells/cp.sch: Icp = Iu*(B+T)/kr)
+ICP_BASE = 16               # B, the codes always on
+WINDOW = 32 * T_REF         # gain counter window, 128 ns
+TAP_SPAN_TT = 0.40 * 0.70   # V7 - V0 at tt
+K_TRIM = LOOP_GAIN * WINDOW * TAP_SPAN_TT / ICP_UNIT
+
+# ---- ring runs ------------------------------------------------------------------------------------
+SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (1/f quadratic in the code)
+START = 22e-9               # first point's dwell: the bias reaches its tap ~15 ns after EN at -40 C
+BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
+TAP_SETTLE = 2.0e-9         # a tap change: VPRE moves with a ~0.35 ns time constant
+START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
+RING_STEPS = [3e-12, 2e-12]  # largest time step (55 a cycle of a 6 GHz output) and the rerun's
+
+# ---- transistor run -------------------------------------------------------------------------------
+RELEASE = 14e-9             # RSTB and the REF trigger armed here (the ring runs from ~6 ns at 25 C, ~10 ns at -40 C)
+PROBE = 2e-9                # the open-loop check: the ring's frequency over the last 2 ns before RELEASE
+OPEN_LOOP_LIMIT = 0.01      # fails beyond 1 %
+STEP_LAG = 150e-12          # the phase step: REF falls this long before DIV's next fall (DIV lags)
+CYCLES = 11                 # REF edges judged: edge 0 (the step) and ten cycles after it
+POWER_CYCLES = 8            # power over the last 8 cycles
+SIGN_DEADBAND = 10e-12      # a correction's sign is judged only where |phase error| > 10 ps (static offset <= 5 ps)
+STEPS = [3e-12, 2e-12]
+GCNT_LINE = re.compile(r"(?im)^\s*xgcnt\s.*\bgcnt\s*$")
+FIN_GATE = 0.045e-15        # gate capacitance per fin at l = 20n (vco.spice: 0.35 fF for a 4+4-fin inverter)
+
+FULL_CYCLES = 40            # --full: reference cycles after release, the last 16 judged
+FULL_T_RSTB = 20e-9
+FULL_START_LAG = 250e-12
 
 
-def pins(vdd, **levels):
-    """Bench drivers for the PLL's logic pins (ngrun.driver: 500 ohm and 1 fF).
-
-    A level is 0/1 for a static pin, or a list of (time, 0/1) steps with 30 ps edges.
-    """
-    lines = []
-    for name, level in levels.items():
-        if isinstance(level, (int, bool)):
-            wave = f"DC {vdd * int(level)}"
-        else:
-            points, now = ["0", f"{vdd * level[0][1]}"], level[0][1]
-            for when, value in level[1:]:
-                points += [f"{when:.6e}", f"{vdd * now}", f"{when + 30e-12:.6e}", f"{vdd * value}"]
-                now = value
-            wave = "PWL(" + " ".join(points) + ")"
-        lines += ngrun.driver(name.lower(), wave)
-    return lines
+class BenchError(Exception):
+    """The bench's own checks: the ring off its target, a garbled input."""
 
 
-def top_text(swaps, vco_params):
-    """spice/kilnpll.spice with the swapped blocks' instances renamed to their behavioural views."""
-    text = (ngrun.ROOT / "spice" / "kilnpll.spice").read_text()
-    out = []
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] in swaps:
-            line = line + "_beh" + (f" {vco_params}" if words[-1] == "vco" else "")
-        out.append(line)
-    return "\n".join(out)
+def cpu_minutes():
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
 
 
-def deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_params="", step=3e-12):
+# ---- calibration, as the logic will do it ---------------------------------------------------------
+
+def counts(freqs, window=WINDOW):
+    """The gain counter's count of each frequency in one window (whole cycles, rounded down)."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or len(freqs) == 0 or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise BenchError(f"counts need positive frequencies, not {freqs}")
+    return np.floor(freqs * window).astype(int)
+
+
+def lock_tap(c0, c7, n, window=WINDOW, f_ref=F_REF):
+    """The tap nearest the target, interpolated between the counts at taps 0 and 7 (taps equally
+    spaced in frequency between them), clipped to 0..7."""
+    if not (isinstance(c0, (int, np.integer)) and isinstance(c7, (int, np.integer))):
+        raise BenchError(f"counts must be whole numbers, not {c0!r}, {c7!r}")
+    if c7 <= c0:
+        raise BenchError(f"dc = {c7 - c0} <= 0: the ring does not speed up from tap 0 to tap 7")
+    want = n * f_ref * window
+    return int(min(7, max(0, round(7 * (want - c0) / (c7 - c0)))))
+
+
+def trim_code(n, dc, k=K_TRIM, base=ICP_BASE):
+    """T from B+T = round(K*N/dc), clipped to 0..31; returns (T, saturated)."""
+    if not isinstance(dc, (int, np.integer)) or dc <= 0:
+        raise BenchError(f"dc must be a positive count, not {dc!r}")
+    total = int(round(k * n / dc))
+    code = min(31, max(0, total - base))
+    return code, code != total - base
+
+
+# ---- ring runs at the corner ----------------------------------------------------------------------
+
+def schedule(points):
+    """(start, stop) of each point's measuring window and the run's end. The first point is held to
+    START and measured over its last two windows (returned first, the earlier one as an extra entry);
+    each later point settles (BAND_SETTLE, or TAP_SETTLE where the tap changes) and is measured for
+    ring.measuring(band)."""
+    band0 = points[0][0]
+    m0 = ring.measuring(band0)
+    windows = [(START - 2 * m0, START - m0), (START - m0, START)]
+    now = START
+    for k in range(1, len(points)):
+        band, tap = points[k]
+        now += (TAP_SETTLE if tap != points[k - 1][1] else BAND_SETTLE)
+        windows.append((now, now + ring.measuring(band)))
+        now += ring.measuring(band)
+    return windows, now
+
+
+def ring_deck(corner, points, name, step):
+    """Bias, ring, doubler and output buffer into the spine; CK drives the divider's input load. The
+    supply ramps from 0 (operating point at 0 V), EN follows; PRE high; band and tap set per point."""
     vdd = corner.vdd
-    bits = {f"B{k}": (band >> k) & 1 for k in range(5)} | {f"T{k}": (trim >> k) & 1 for k in range(5)}
-    p = N - 8
-    bits |= {"P0": p & 1, "P1": (p >> 1) & 1, "P2": (p >> 2) & 1}
-    levels = dict(EN=[(0, 0), (ring.EN_AT, 1)], PFDEN=[(0, 0), (t_release, 1)], RSTB=[(0, 0), (T_RSTB, 1)],
-                  PRE=0, GEAR=0, BOOST=0, GATE=0, SEL0=0, SEL1=0, SEL2=0, **bits)
-    ports = "VDD VSS REF CLKOUT DIV EN PFDEN PRE GEAR BOOST SEL0 SEL1 SEL2 B0 B1 B2 B3 B4 T0 T1 T2 T3 T4 P0 P1 P2 RSTB GATE " \
-            + " ".join(f"C{k}" for k in range(10)) + " LOCKWIN"
-    nodes = " ".join("vdd" if p == "VDD" else "0" if p == "VSS" else p.lower() for p in ports.split())
-    lines = [f"* loop bench at {corner.name}: N = {N}, band {band}, trim {trim}, VCTRL preset {vctrl:.4f} V",
-             corner.includes(*(["vco.spice"] if "vco" not in swaps else [])),
-             f'.include "{ngrun.ROOT / "spice" / "behavioural.spice"}"' if swaps else "",
-             top_text(swaps, vco_params),
-             # The supply is up from the start, and the run has no operating point (uic: at -40 C it
-             # does not converge): every node starts at 0 V but VCTRL and the filter's R-C1 node, which
-             # .ic presets. A supply ramped from 0 would pull the preset down through the junctions.
-             f"vdd vdd 0 {vdd}",
-             f"xdut {nodes} kilnpll",
-             # REF: 250 MHz square wave, 20 ps edges, through 200 ohm; it falls at ref_delay + k*T_REF.
-             f"vref ref_s 0 PULSE({vdd} 0 {ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
-             "rref ref_s ref 200",
-             *pins(vdd, **levels),
+    windows, stop = schedule(points)
+    begins = [0.0] + [w[0] - (TAP_SETTLE if points[k][1] != points[k - 1][1] else BAND_SETTLE)
+                      for k, w in zip(range(1, len(points)), windows[2:])]
+
+    def pwl(pin, values, edge=30e-12):
+        # every pin low until the supply is up; first level at EN_AT (a bank bit high at 0 V floats the plates)
+        pts, now = ["0 0"], 0
+        for when, value in zip([ring.EN_AT] + begins[1:], values):
+            if value != now:
+                pts.append(f"{when:.6e} {vdd * now} {when + edge:.6e} {vdd * value}")
+            now = value
+        return ngrun.driver(pin, f"PWL({' '.join(pts)})")
+
+    lines = [f"* loop bench ring run {name}: (band, tap) {list(points)} at {corner.name}", corner.includes("vco.spice"),
+             f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"]
+    lines += ngrun.driver("en", f"PWL(0 0 {ring.EN_AT:.3e} 0 {ring.EN_AT + 0.3e-9:.3e} {vdd})")
+    lines += pwl("pre", [1] * len(points))
+    for bit in range(3):
+        lines += pwl(f"sel{bit}", [(tap >> bit) & 1 for _, tap in points])
+    for bit in range(5):
+        lines += pwl(f"b{bit}", [(band >> bit) & 1 for band, _ in points])
+    lines += ["xbias vdd 0 en pre sel0 sel1 sel2 nb nbv vctrl bias",
+              "cnb nb 0 {5f*kc}",
+              "xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
+              "xdbl vdd 0 ip in qp qn dbl dbl",
+              "xout vdd 0 dbl clkout outbuf",
+              "cspine clkout 0 {cspine}",
+              f"cck ck 0 {ring.DIV_CK_LOAD}",
+              f".tran 1p {stop:.6e} 0 {step:.3g}",
+              ".control", "set numdgt=12", "save v(vctrl) v(ck)", "run", "rusage all",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(vctrl) v(ck)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_points(table, vdd, points):
+    """[(vctrl, f_ring)] for each point; the first point's two windows must agree (started)."""
+    windows, _ = schedule(points)
+    t, hyst = table["time"], 0.1 * vdd
+    ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
+    found = []
+    for k, (start, stop) in enumerate(windows):
+        band, tap = points[max(0, k - 1)]
+        edges = ck[(ck >= start) & (ck <= stop)]
+        if len(edges) < 3:
+            raise ngrun.RunError(f"band {band}, tap {tap}: the ring stopped ({len(edges)} edges in {(stop - start) * 1e9:.2f} ns)")
+        mask = (t >= start) & (t <= stop)
+        held = table["vctrl"][mask]
+        if abs(held[-1] - held[0]) > ring.SETTLED:
+            raise ngrun.RunError(f"band {band}, tap {tap}: VCTRL moved {1e3 * (held[-1] - held[0]):.1f} mV while measured: not settled")
+        vctrl = float(np.trapezoid(held, t[mask]) / (t[mask][-1] - t[mask][0]))
+        if abs(vctrl - ring.tap_volts(vdd, tap)) > ring.TAP_TOLERANCE * vdd:
+            raise ngrun.RunError(f"band {band}, tap {tap}: VCTRL is {vctrl:.3f} V, not near its tap's {ring.tap_volts(vdd, tap):.3f} V")
+        found.append((vctrl, measure.frequency(edges, len(edges) - 1)))
+    (_, f_early), (_, f_late) = found[0], found[1]
+    if abs(f_late / f_early - 1) > START_AGREE:
+        raise ngrun.RunError(f"band {points[0][0]}, tap {points[0][1]}: {f_early / 1e9:.5f} then {f_late / 1e9:.5f} GHz: "
+                             "the ring had not settled by the end of the start")
+    return found[1:]
+
+
+def ring_points(corner, folder, points, name):
+    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step), RING_STEPS, folder, name)
+    return read_points(ngrun.read_table(folder / f"{name}.txt", ["vctrl", "ck"]), corner.vdd, points)
+
+
+def predict_band(bands, freqs, target):
+    """The fastest band whose predicted tap-3 frequency is not above target: 1/f through the measured
+    bands as a polynomial in the code (degree len - 1), clipped to 0..31."""
+    bands, freqs = np.asarray(bands, dtype=float), np.asarray(freqs, dtype=float)
+    if len(bands) != len(freqs) or len(bands) < 2 or np.any(freqs <= 0) or not np.all(np.isfinite(freqs)):
+        raise BenchError(f"band prediction needs positive frequencies at two bands or more, not {freqs}")
+    if np.any(np.diff(freqs[np.argsort(bands)]) <= 0):
+        raise BenchError("the ring's frequency does not rise with the band")
+    fit = np.polyfit(bands, 1 / freqs, len(bands) - 1)
+    below = [b for b in range(32) if 1 / np.polyval(fit, b) <= target]
+    return max(below) if below else 0
+
+
+def search(corner, folder, target):
+    """The search's band and its taps 0..7 [(vctrl, f)], from two ring runs (three if the prediction
+    was off by one)."""
+    found = ring_points(corner, folder, [(b, ring.TAP) for b in SEARCH_BANDS], "search")
+    for b, (_, f) in zip(SEARCH_BANDS, found):
+        print(f"# ring run search: band {b} at tap {ring.TAP}: {f / 1e9:.4f} GHz")
+    band = predict_band(SEARCH_BANDS, [f for _, f in found], target)
+    for attempt in range(3):
+        above = [(band + 1, ring.TAP)] if band < 31 else []
+        points = [(band, ring.TAP)] + above + [(band, k) for k in range(8)]
+        found = ring_points(corner, folder, points, f"band{band}")
+        f_band, f_above = found[0][1], (found[1][1] if above else None)
+        print(f"# ring run band{band}: band {band} at tap {ring.TAP}: {f_band / 1e9:.4f} GHz"
+              + (f", band {band + 1}: {f_above / 1e9:.4f} GHz" if above else ""))
+        if f_band > target and band > 0:
+            band -= 1
+        elif above and f_above <= target:
+            band += 1
+        else:
+            return band, found[len(above) + 1:]
+        print(f"# search: the prediction was off by one; band {band}")
+    raise BenchError("the band search did not settle on a band in three runs")
+
+
+# ---- transistor run -------------------------------------------------------------------------------
+
+def gcnt_load(cells_text):
+    """Gate fins on the gain counter's CK input (subckt gcnt of the leaf netlist) times FIN_GATE."""
+    body = re.search(r"(?ims)^\.subckt\s+gcnt\s+(.*?)^\.ends", cells_text)
+    if not body:
+        raise BenchError("spice/kilnpll.spice instantiates gcnt, but the leaf netlist has no .subckt gcnt")
+    lines = body[1].replace("\n+", " ").split("\n")
+    ports = lines[0].split()
+    if "CK" not in [p.upper() for p in ports]:
+        raise BenchError(f"gcnt has no CK port: {ports}")
+    fins = 0
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) >= 6 and words[0][0].upper() in "NM" and words[2].upper() == "CK":
+            nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
+            mult = re.search(r"(?i)\bm\s*=\s*([0-9.]+)", line)
+            if not nfin:
+                raise BenchError(f"gcnt: no nfin on {line.strip()}")
+            fins += float(nfin[1]) * (float(mult[1]) if mult else 1)
+    if fins == 0:
+        raise BenchError("gcnt: no device gate on CK")
+    return fins * FIN_GATE
+
+
+def top_text(cells_text, text=None):
+    """spice/kilnpll.spice (or `text`) for the transistor run: the idle gain counter (xgcnt, when the
+    top has it) replaced by its CK input's gate load (and a wire), its outputs C0..C9 tied low."""
+    text = (ngrun.ROOT / "spice" / "kilnpll.spice").read_text() if text is None else text
+    hits = GCNT_LINE.findall(text)
+    if not hits:
+        return text, 0.0
+    if len(hits) > 1:
+        raise BenchError("spice/kilnpll.spice instantiates gcnt more than once")
+    load = gcnt_load(cells_text)
+    stand_in = "\n".join([f"* the idle gain counter's clock load in its place (loop bench): {load * 1e15:.3f} fF of gate",
+                          f"CGCNT CK VSS {{{load * 1e15:.4f}f*kc}}", "CGCNTW CK VSS {cw}"]
+                         + [f"VGCNT{k} C{k} VSS 0" for k in range(10)])
+    return GCNT_LINE.sub(stand_in, text), load
+
+
+def ports():
+    top = (ngrun.ROOT / "spice" / "kilnpll.spice").read_text().replace("\n+", " ")
+    found = re.search(r"(?im)^\.subckt\s+kilnpll\s+(.*)$", top)
+    if not found:
+        raise BenchError("spice/kilnpll.spice has no .subckt kilnpll")
+    return found[1].split()
+
+
+def bit_levels(band, trim, tap, n):
+    p = n - 8
+    return ({f"B{k}": (band >> k) & 1 for k in range(5)} | {f"T{k}": (trim >> k) & 1 for k in range(5)}
+            | {f"P{k}": (p >> k) & 1 for k in range(3)} | {f"SEL{k}": (tap >> k) & 1 for k in range(3)})
+
+
+def dut_line(names):
+    return "xdut " + " ".join("vdd" if p == "VDD" else "0" if p == "VSS" else p.lower() for p in names) + " kilnpll"
+
+
+TRANSISTOR_VECTORS = ["ref", "div", "clkout", "xdut.vctrl", "xdut.xlpf.x", "xdut.ck", "i(vdd)"]
+
+
+def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step):
+    """The whole loop on transistors, started in lock: C1 (xlpf.x) and C2 (VCTRL) preset, uic."""
+    vdd = corner.vdd
+    text, load = top_text(cells_text)
+    levels = dict(EN=[(0, 0), (ring.EN_AT, 1)], RSTB=[(0, 0), (RELEASE, 1)], PRE=0, GEAR=0, BOOST=0, GATE=0,
+                  **bit_levels(band, trim, tap, N))
+    # DIV first falls ~3 ns after RSTB (first cut: 2.96 ns at tt); the last judged edge ~RELEASE + 47 ns
+    t_stop = RELEASE + (CYCLES + 1) * T_REF + 1.5e-9
+    lines = [f"* loop bench transistor run at {corner.name}: N = {N}, band {band}, trim {trim}, C1 {v_c1:.5f} V, C2 {v_c2:.5f} V",
+             corner.includes("vco.spice"), f'.include "{ngrun.ROOT / "spice" / "behavioural.spice"}"', text,
+             # supply up from the start, no operating point (uic): only C1 and C2 are preset
+             f"vdd vdd 0 {vdd}", dut_line(ports()),
+             # REF and PFDEN from the bench's trigger on DIV's first fall after RELEASE (ref_step)
+             f"xref vdd 0 div arm ref_s pfden_s ref_step lag={STEP_LAG:.4e} tref={T_REF:.4e}",
+             "rref ref_s ref 200", "rpfden pfden_s pfden 500", "cpfden_drv pfden 0 1f",
+             *settle.pins(vdd, dict(ARM=[(0, 0), (RELEASE, 1)], **levels)),
              "cspine clkout 0 {cspine}",
-             # DIV, LOCKWIN and the counter's bits go to the logic: one gate input each.
              "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
+             *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10)),
+             f".ic v(xdut.vctrl)={v_c2:.5f} v(xdut.xlpf.x)={v_c1:.5f}",
+             f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
+             ".control", "set numdgt=12",
+             "save " + " ".join(v if v.startswith("i(") else f"v({v})" for v in TRANSISTOR_VECTORS),
+             "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+             "wrdata transistor.txt " + " ".join(v if v.startswith("i(") else f"v({v})" for v in TRANSISTOR_VECTORS),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", load
+
+
+def open_loop(t, ck, vdd, release=RELEASE, probe=PROBE):
+    """The ring's frequency over the probe window before release, from CK's rising edges."""
+    edges = measure.crossings(t, ck, vdd / 2, "rise", 0.1 * vdd)
+    edges = edges[(edges >= release - probe) & (edges <= release)]
+    if len(edges) < 3:
+        raise measure.MeasureError(f"{len(edges)} ring edges in the {probe * 1e9:.1f} ns before release: the ring has not started")
+    return measure.frequency(edges, len(edges) - 1)
+
+
+def charges(t, v_c1, v_c2, refs, c1, c2, period=T_REF):
+    """Charge into C1 and C2 over each REF edge's cycle [r - T/2, r + T/2]: C1*dV(C1) + C2*dV(C2)."""
+    t = np.asarray(t, dtype=float)
+    refs = np.asarray(refs, dtype=float)
+    if len(refs) == 0 or refs[0] - period / 2 < t[0] or refs[-1] + period / 2 > t[-1]:
+        raise measure.MeasureError("a correction's cycle is not inside the run")
+    a, b = refs - period / 2, refs + period / 2
+    return c1 * (np.interp(b, t, v_c1) - np.interp(a, t, v_c1)) + c2 * (np.interp(b, t, v_c2) - np.interp(a, t, v_c2))
+
+
+def sign_errors(errors, charge, deadband=SIGN_DEADBAND):
+    """Cycles whose correction has the sign opposite to the phase error's (DIV late, positive error:
+    the pump must charge, VCTRL up); errors within the deadband are not judged."""
+    errors, charge = np.asarray(errors, dtype=float), np.asarray(charge, dtype=float)
+    if errors.shape != charge.shape or errors.ndim != 1 or len(errors) == 0:
+        raise measure.MeasureError(f"phase errors {errors.shape} and charges {charge.shape} must be equal 1-D arrays")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charge))):
+        raise measure.MeasureError("a phase error or a charge is not a number")
+    judged = np.abs(errors) > deadband
+    return int(np.sum(judged & (np.sign(charge) != np.sign(errors))))
+
+
+def count_err(refs, outs, errors, charge, n=N):
+    """Output-count errors (windows between REF edges without 2N output rising edges) plus sign errors."""
+    return measure.count_errors(refs, outs, 2 * n) + sign_errors(errors, charge)
+
+
+def model_gap_pct(model_errors, measured):
+    """Largest |model - transistor| phase error over the edges both have, as % of the step (edge 0)."""
+    model_errors, measured = np.asarray(model_errors, dtype=float), np.asarray(measured, dtype=float)
+    if model_errors.ndim != 1 or measured.ndim != 1 or len(measured) < 2:
+        raise measure.MeasureError("the model and the transistor run need two edges or more each")
+    if len(model_errors) < len(measured):
+        raise measure.MeasureError(f"the model gave {len(model_errors)} edges for {len(measured)} measured")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(measured))):
+        raise measure.MeasureError("a model or measured phase error is not a number")
+    if abs(measured[0]) < 1e-12:
+        raise measure.MeasureError("no phase step at edge 0")
+    return float(100 * np.max(np.abs(model_errors[:len(measured)] - measured)) / abs(measured[0]))
+
+
+def read_transistor(table, vdd):
+    t, hyst = table["time"], 0.05 * vdd
+    refs = measure.crossings(t, table["ref"], vdd / 2, "fall", hyst)
+    refs = refs[refs > RELEASE]
+    divs = measure.crossings(t, table["div"], vdd / 2, "fall", hyst)
+    outs = measure.crossings(t, table["clkout"], vdd / 2, "rise", hyst)
+    return t, refs, divs, outs
+
+
+# ---- the bench ------------------------------------------------------------------------------------
+
+def part(name, began):
+    spent = cpu_minutes() - began
+    print(f"# cpu of {name}: {spent:.2f} min", flush=True)
+    return spent
+
+
+def loop_bench():
+    corner = ngrun.Corner()
+    folder = corner.folder
+    clock = cpu_minutes()
+
+    # 1. ring runs
+    band, taps = search(corner, folder, TARGET)
+    volts = np.array([v for v, _ in taps])
+    freqs = np.array([f for _, f in taps])
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError("the ring's frequency does not rise over taps 0..7")
+    print(f"# ring run band{band}: taps " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(volts, freqs)))
+    v_lock, kvco = ring.solve(volts, freqs, TARGET)
+    print(f"# ring runs: VCTRL for {TARGET / 1e9:.3f} GHz {v_lock:.4f} V, Kvco there {kvco / 1e9:.3f} GHz/V")
+    cpu_ring = part("the ring runs", clock)
+
+    # 2. calibration
+    c = counts(freqs)
+    dc = int(c[7] - c[0])
+    tap = lock_tap(int(c[0]), int(c[7]), N)
+    trim, saturated = trim_code(N, dc, K_TRIM, ICP_BASE)
+    print(f"# calibration: counts {c[0]} (tap 0) and {c[7]} (tap 7) in {WINDOW * 1e9:.0f} ns, dc {dc}; lock tap {tap} "
+          f"({freqs[tap] / 1e9:.4f} GHz, {100 * (freqs[tap] / TARGET - 1):+.2f} % off); K {K_TRIM:.2f} (bench constant, "
+          f"from 5 mA*MHz/V), B+T = round(K*N/dc) = {round(K_TRIM * N / dc)}, T = {trim}" + (" (saturated)" if saturated else ""))
+
+    # 3. settling run
+    clock = cpu_minutes()
+    table, fig = settle.run(corner, folder, volts, freqs, N, tap, trim)
+    for k, (r, e) in enumerate(zip(fig["refs"], fig["errors"])):
+        if k < 40 or k % 10 == 0 or k >= len(fig["refs"]) - settle.JUDGED - 1:
+            i = np.searchsorted(table["time"], r)
+            print(f"# settling cycle {k:3d}: REF {r * 1e9:9.3f} ns, error {e * 1e12:8.2f} ps, VCTRL {table['vctrl'][i]:.4f} V, "
+                  f"BOOST {table['boost'][i] / corner.vdd:.0f}, LOCKWIN run {table['gcount'][i]:.0f}")
+    print(f"# settling run: {len(fig['refs'])} cycles after release; settled C1 {fig['v_c1']:.5f} V, C2 {fig['v_c2']:.5f} V")
+    cpu_settle = part("the settling run", clock)
+
+    # 4. transistor run
+    clock = cpu_minutes()
+    cells_text = corner.netlist.read_text()
+    ngrun.run_stepped(lambda step: transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], step)[0],
+                      STEPS, folder, "transistor")
+    table = ngrun.read_table(folder / "transistor.txt", ["ref", "div", "clkout", "vctrl", "c1", "ck", "idd"])
+    _, load = transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], STEPS[0])
+    t, refs, divs, outs = read_transistor(table, corner.vdd)
+    f_open = open_loop(t, table["ck"], corner.vdd)
+    print(f"# transistor run: gain counter {'replaced by %.3f fF of CK load' % (load * 1e15) if load else 'in the deck (no xgcnt line)'}")
+    print(f"# transistor run, open loop before release: ring {f_open / 1e9:.5f} GHz, {100 * (f_open / TARGET - 1):+.3f} % off {TARGET / 1e9:.3f}")
+    if abs(f_open / TARGET - 1) > OPEN_LOOP_LIMIT:
+        raise BenchError(f"open-loop ring at {f_open / 1e9:.5f} GHz, more than 1 % off {TARGET / 1e9:.3f} GHz")
+    if len(refs) < CYCLES + 1:
+        raise ngrun.RunError(f"{len(refs)} reference edges after release, the trigger's and {CYCLES} wanted")
+    refs = refs[1:CYCLES + 1]           # the first is the trigger's own, with PFDEN still low
+    errors = measure.phase_errors(refs, divs, T_REF)
+    filt = parse_lpf(cells_text, corner.params["kr"], corner.params["kc"])
+    charge = charges(t, table["c1"], table["vctrl"], refs[:-1], filt["c1_f"], filt["c2_f"])
+    outs_err = measure.count_errors(refs, outs, 2 * N)
+    signs = sign_errors(errors[:-1], charge)
+    power = measure.mean_power(t, -table["idd"], corner.vdd, refs[-1 - POWER_CYCLES], refs[-1])
+    for k, (r, e) in enumerate(zip(refs, errors)):
+        q = f", charge {charge[k] * 1e15:8.2f} fC" if k < len(charge) else ""
+        print(f"# transistor cycle {k:2d}: REF {r * 1e9:8.3f} ns, error {e * 1e12:8.2f} ps, VCTRL {np.interp(r, t, table['vctrl']):.4f} V{q}")
+    print(f"# transistor run: {outs_err} output-count and {signs} sign errors")
+    cpu_transistor = part("the transistor run", clock)
+
+    print("# settling run (pfd, cp, lpf, bias on transistors; ring and divider fitted to this corner's ring runs):")
+    ngrun.print_figure("start_phase_ps", fig["start_phase"] * 1e12)
+    print("# settling run, the last 16 reference cycles:")
+    ngrun.print_figure("lock_phase_ps", fig["lock_phase"] * 1e12)
+    print(f"# transistor run (whole loop on transistors, {CYCLES - 1} cycles after a {errors[0] * 1e12:.0f} ps step): "
+          "output-count and sign errors")
+    ngrun.print_figure("count_err", outs_err + signs)
+    print(f"# transistor run, supply power over its last {POWER_CYCLES} cycles:")
+    ngrun.print_figure("power_mw", power * 1e3)
+    print(f"# cpu minutes so far: ring runs {cpu_ring:.2f}, settling run {cpu_settle:.2f}, transistor run {cpu_transistor:.2f}; "
+          f"all {cpu_minutes():.2f}", flush=True)
+
+    # 5. the model against the transistor run
+    clock = cpu_minutes()
+    # the model bench's helpers (benches/blocks.py) and the model (model/loop.py): a bench that lacks
+    # them fails here, after the figures above
+    sys.path.insert(0, str(ngrun.ROOT))
+    import blocks
+    from model.loop import LoopValues, phase_step_response
+    pump = blocks.pump(corner, folder, trim)
+    values_rc = blocks.filter_values(corner)
+    values = LoopValues(icp=pump["icp_a"], r=values_rc["r_ohm"], c1=values_rc["c1_f"], c2=values_rc["c2_f"], kvco=kvco, n=N, fref=F_REF)
+    # the transistor ring's lock voltage: VCTRL over the open-loop probe, less the ring's offset there
+    probe = (t >= RELEASE - PROBE) & (t <= RELEASE)
+    v_lock = float(np.mean(table["vctrl"][probe])) - (f_open - TARGET) / kvco
+    v1 = float(np.interp(refs[0], t, table["c1"])) - v_lock
+    v2 = float(np.interp(refs[0], t, table["vctrl"])) - v_lock
+    response = phase_step_response(values, float(errors[0]), len(errors) - 1, v1=v1, v2=v2)
+    gap = model_gap_pct(response, errors)
+    print(f"# model: {values}, v1 {v1 * 1e3:.2f} mV, v2 {v2 * 1e3:.2f} mV; errors " + ", ".join(f"{e * 1e12:.1f}" for e in response) + " ps")
+    cpu_model = part("the model comparison", clock)
+
+    print("# model (model.loop.phase_step_response) against the transistor run, largest gap as % of the step:")
+    ngrun.print_figure("model_err_pct", gap)
+    print(f"# cpu minutes: ring runs {cpu_ring:.2f}, settling run {cpu_settle:.2f}, transistor run {cpu_transistor:.2f}, "
+          f"model comparison {cpu_model:.2f}")
+    print("# this bench run (ring runs, settling, transistor, model; python and ngspice):")
+    ngrun.print_figure("cpu_min", cpu_minutes())
+
+
+def parse_lpf(cells_text, kr, kc):
+    """R (R1 + R2), C1 and C2 of the lpf cell from the leaf netlist, times kr and kc."""
+    body = re.search(r"(?ims)^\.subckt\s+lpf\s+(.*?)^\.ends", cells_text)
+    if not body:
+        raise BenchError("the leaf netlist has no .subckt lpf")
+    found = {}
+    for name in ("R1", "R2", "C1", "C2"):
+        line = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)([a-z]*)\*(kr|kc)\}}", body[1])
+        if not line:
+            raise BenchError(f"lpf: no {name} of the form {{value*kr}} or {{value*kc}}")
+        scale = {"": 1, "k": 1e3, "meg": 1e6, "p": 1e-12, "f": 1e-15, "n": 1e-9}.get(line[2].lower())
+        if scale is None:
+            raise BenchError(f"lpf: unit {line[2]!r} of {name} not read")
+        found[name] = float(line[1]) * scale * (kr if line[3] == "kr" else kc)
+    return dict(r_ohm=found["R1"] + found["R2"], c1_f=found["C1"], c2_f=found["C2"])
+
+
+# ---- --full: the old whole-transistor loop (make loop-full) -----------------------------------------
+
+def full_deck(corner, band, trim, vctrl, ref_delay, t_release, t_stop, step):
+    vdd = corner.vdd
+    levels = dict(EN=[(0, 0), (ring.EN_AT, 1)], PFDEN=[(0, 0), (t_release, 1)], RSTB=[(0, 0), (FULL_T_RSTB, 1)],
+                  PRE=0, GEAR=0, BOOST=0, GATE=0, **bit_levels(band, trim, 0, N))
+    text = (ngrun.ROOT / "spice" / "kilnpll.spice").read_text()
+    lines = [f"* loop bench --full at {corner.name}: N = {N}, band {band}, trim {trim}, VCTRL preset {vctrl:.4f} V",
+             corner.includes("vco.spice"), text, f"vdd vdd 0 {vdd}", dut_line(ports()),
+             f"vref ref_s 0 PULSE({vdd} 0 {ref_delay:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})",
+             "rref ref_s ref 200", *settle.pins(vdd, levels),
+             "cspine clkout 0 {cspine}", "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
              *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10)),
              f".ic v(xdut.vctrl)={vctrl:.5f} v(xdut.xlpf.x)={vctrl:.5f}",
              f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
-             ".control",
-             "set numdgt=12",
-             "save v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)",
-             "run", "rusage all",
-             "set wr_singlescale", "set wr_vecnames",
-             "wrdata loop.txt v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)",
+             ".control", "set numdgt=12", "save v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)", "run", "rusage all",
+             "set wr_singlescale", "set wr_vecnames", "wrdata loop.txt v(ref) v(div) v(clkout) v(xdut.vctrl) i(vdd)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def trim_for(kvco):
-    """Trim code for the plan's loop gain: Icp * Kvco/N held at 40 uA * 125 MHz/V."""
-    units = ICP_TARGET * KVCO_N_PLAN / (kvco / N) / 1.5e-6
-    return int(min(31, max(0, round(units - 16))))
-
-
-def preset(corner, swaps, folder):
-    """Band, trim and VCTRL for 3.0 GHz at this corner, from the corner's own ring."""
-    target = N * F_REF
-    if "vco" in swaps:
-        f0, kv, v0 = target * 1.002, 1.5e9, 0.35          # behavioural ring, 0.2 % off at v0
-        return 0, trim_for(kv), v0 + (target - f0) / kv, f"f0={f0:.6e} kv={kv:.6e} v0={v0}"
-    band = ring.search(corner, folder, target)
-    volts, freqs = ring.tuning(corner, folder, band)
-    if freqs[-1] < target and band < 31:
-        print(f"# band {band} tops out at {freqs[-1] / 1e9:.4f} GHz at tap 7: one band up")
-        band += 1
-        volts, freqs = ring.tuning(corner, folder, band)
-    vctrl, kvco = ring.solve(volts, freqs, target)
-    print(f"# ring at {corner.name}: band {band}, taps {', '.join(f'{v:.3f} V {f / 1e9:.4f} GHz' for v, f in zip(volts, freqs))}")
-    print(f"# VCTRL for {target / 1e9:.3f} GHz: {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
-    return band, trim_for(kvco), vctrl, ""
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--behavioural", default="", help="blocks to run as B-source views: " + ",".join(BLOCKS))
-    args = parser.parse_args()
-    swaps = [name for name in args.behavioural.split(",") if name]
-    if bad := [name for name in swaps if name not in BLOCKS]:
-        sys.exit(f"loop: no behavioural view of {bad}")
+def full_bench():
+    """The whole loop on transistors (gain counter in), VCTRL preset by .ic to the lock voltage of this
+    corner's ring runs, trim from the law, DIV started FULL_START_LAG behind REF, FULL_CYCLES cycles."""
     corner = ngrun.Corner()
     folder = corner.folder
-    began = time.monotonic()
-    band, trim, vctrl, vco_params = preset(corner, swaps, folder)
-    print(f"# preset: band {band}, trim {trim}, VCTRL {vctrl:.4f} V, behavioural: {','.join(swaps) or 'none'}")
-
-    # First run: the loop open (PFDEN low) to find where DIV falls after the divider is released.
-    probe_stop = T_RSTB + 1.5 * T_REF
-    ngrun.run_stepped(lambda step: deck(corner, swaps, band, trim, vctrl, 1e-9, probe_stop + 1e-9, probe_stop, vco_params, step),
-                      STEPS, folder, "loop_open")
+    band, taps = search(corner, folder, TARGET)
+    volts, freqs = np.array([v for v, _ in taps]), np.array([f for _, f in taps])
+    vctrl, kvco = ring.solve(volts, freqs, TARGET)
+    c = counts(freqs)
+    trim, _ = trim_code(N, int(c[7] - c[0]))
+    print(f"# --full: band {band}, trim {trim}, VCTRL {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
+    probe_stop = FULL_T_RSTB + 1.5 * T_REF
+    ngrun.run_stepped(lambda step: full_deck(corner, band, trim, vctrl, 1e-9, probe_stop + 1e-9, probe_stop, step), STEPS, folder, "loop_open")
     table = ngrun.read_table(folder / "loop.txt", ["ref", "div", "clkout", "vctrl", "idd"])
     falls = measure.crossings(table["time"], table["div"], corner.vdd / 2, "fall", 0.05 * corner.vdd)
-    falls = falls[falls > T_RSTB + 1e-9]
+    falls = falls[falls > FULL_T_RSTB + 1e-9]
     if len(falls) == 0:
-        raise ngrun.RunError("the divider gave no falling edge after its release: the ring or divider did not start")
+        raise ngrun.RunError("the divider gave no falling edge after its release")
     ck = measure.crossings(table["time"], table["clkout"], corner.vdd / 2, "rise", 0.05 * corner.vdd)
-    ck = ck[ck > T_RSTB]
-    print(f"# open loop after the preset: output {measure.frequency(ck, len(ck) - 1) / 1e9:.5f} GHz "
-          f"(target {2 * N * F_REF / 1e9:.3f}), first DIV fall at {falls[0] * 1e9:.4f} ns")
-    first_div = falls[0] + 2 * T_REF
-    ref_fall = first_div - START_LAG                     # the first judged REF edge
+    f_out = measure.frequency(ck[ck > FULL_T_RSTB], len(ck[ck > FULL_T_RSTB]) - 1)
+    print(f"# --full open loop: output {f_out / 1e9:.5f} GHz")
+    if abs(f_out / (2 * TARGET) - 1) > OPEN_LOOP_LIMIT:
+        raise BenchError(f"open-loop output at {f_out / 1e9:.5f} GHz, more than 1 % off {2 * TARGET / 1e9:.3f} GHz")
+    ref_fall = falls[0] + 2 * T_REF - FULL_START_LAG
     ref_delay = ref_fall - 10e-12 - T_REF * np.floor((ref_fall - 10e-12 - 0.5e-9) / T_REF)
     t_release = ref_fall - 1e-9
-    t_stop = ref_fall + (CYCLES - 1) * T_REF + 1e-9
-
-    ngrun.run_stepped(lambda step: deck(corner, swaps, band, trim, vctrl, ref_delay, t_release, t_stop, vco_params, step),
-                      STEPS, folder, "loop")
+    t_stop = ref_fall + (FULL_CYCLES - 1) * T_REF + 1e-9
+    ngrun.run_stepped(lambda step: full_deck(corner, band, trim, vctrl, ref_delay, t_release, t_stop, step), STEPS, folder, "loop")
     table = ngrun.read_table(folder / "loop.txt", ["ref", "div", "clkout", "vctrl", "idd"])
     t, hyst = table["time"], 0.05 * corner.vdd
     refs = measure.crossings(t, table["ref"], corner.vdd / 2, "fall", hyst)
-    refs = refs[refs > t_release]
-    if len(refs) < CYCLES:
-        raise ngrun.RunError(f"{len(refs)} reference edges after release, {CYCLES} wanted")
-    divs = measure.crossings(t, table["div"], corner.vdd / 2, "fall", hyst)
-    errors = measure.phase_errors(refs[:CYCLES], divs, T_REF)
-    judged = refs[CYCLES - JUDGED - 1:CYCLES]
+    refs = refs[refs > t_release][:FULL_CYCLES]
+    errors = measure.phase_errors(refs, measure.crossings(t, table["div"], corner.vdd / 2, "fall", hyst), T_REF)
+    judged = refs[-17:]
     outs = measure.crossings(t, table["clkout"], corner.vdd / 2, "rise", hyst)
-    count = measure.count_errors(judged, outs, 2 * N)
-    power = measure.mean_power(t, -table["idd"], corner.vdd, judged[0], judged[-1])
-    for k, (r, e) in enumerate(zip(refs[:CYCLES], errors)):
-        v = np.interp(r, t, table["vctrl"])
-        print(f"# cycle {k:2d}: REF {r * 1e9:9.4f} ns, phase error {e * 1e12:8.2f} ps, VCTRL {v:.4f} V")
-    print(f"# wall time {time.monotonic() - began:.0f} s")
+    for k, (r, e) in enumerate(zip(refs, errors)):
+        print(f"# --full cycle {k:2d}: REF {r * 1e9:9.4f} ns, phase error {e * 1e12:8.2f} ps, VCTRL {np.interp(r, t, table['vctrl']):.4f} V")
+    print("# --full run (whole loop on transistors, counter in):")
     ngrun.print_figure("start_phase_ps", errors[0] * 1e12)
-    ngrun.print_figure("lock_phase_ps", float(np.max(np.abs(errors[-JUDGED:]))) * 1e12)
-    ngrun.print_figure("count_err", count)
-    ngrun.print_figure("power_mw", power * 1e3)
+    ngrun.print_figure("lock_phase_ps", float(np.max(np.abs(errors[-16:]))) * 1e12)
+    ngrun.print_figure("count_err", measure.count_errors(judged, outs, 2 * N))
+    ngrun.print_figure("power_mw", measure.mean_power(t, -table["idd"], corner.vdd, judged[0], judged[-1]) * 1e3)
+    ngrun.print_figure("cpu_min", cpu_minutes())
+
+
+def main(argv):
+    # `make loop-full` starts the bench through signoff, whose command takes no argument: LOOP_FULL=1
+    mode = argv[0] if argv else ("--full" if os.environ.get("LOOP_FULL") == "1" else "loop")
+    if mode == "model":
+        import blocks
+        return blocks.model_main()
+    if mode == "--full":
+        return full_bench()
+    if mode != "loop" or len(argv) > 1:
+        sys.exit(f"loop: usage: loop.py [loop | model | --full], not {' '.join(argv)}")
+    return loop_bench()
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (ngrun.RunError, measure.MeasureError) as error:
+        sys.exit(main(sys.argv[1:]))
+    except (ngrun.RunError, measure.MeasureError, BenchError) as error:
         sys.exit(f"loop: {error}")
+    except ImportError as error:
+        sys.exit(f"loop: the model comparison cannot run: {error}")

@@ -108,3 +108,84 @@ Bnbv NBV VSS V = 0.3*(v(EN,VSS)>v(VDD,VSS)/2)
 Bk k VSS V = 4*(v(SEL2,VSS)>v(VDD,VSS)/2) + 2*(v(SEL1,VSS)>v(VDD,VSS)/2) + (v(SEL0,VSS)>v(VDD,VSS)/2)
 Bp VSS VPRE I = (v(PRE,VSS)>v(VDD,VSS)/2)*1e-2*((0.30+0.40*v(k)/7)*v(VDD,VSS)-v(VPRE,VSS))
 .ends bias_beh
+
+* ---- Views for the loop bench (benches/settle.py, benches/loop.py): no ring edges in the settling
+* run, so its time step is set by the PFD and the pump. ----
+
+* Ring as a phase integrator: f(VCTRL) through the taps measured at the corner (v0..v7, f0..f7; linear
+* between taps, extended with the end slopes, never below 0 Hz). PH is the ring's phase in cycles less
+* fnom*time (its excess phase), on 1 F, so that it stays a few cycles at most and the solver's
+* relative tolerance on it stays far under a picosecond. The bench starts it at 0 (uic). VCTRL's
+* load (vco_v2i's two gates) is the bench's.
+.subckt vco_ph VDD VSS VCTRL PH v0=0.21 v1=0.25 v2=0.29 v3=0.33 v4=0.37 v5=0.41 v6=0.45 v7=0.49
++ f0=2.4e9 f1=2.5e9 f2=2.6e9 f3=2.7e9 f4=2.8e9 f5=2.9e9 f6=3.0e9 f7=3.1e9 fnom=3e9
+Bph VSS PH I = max(0, pwl(v(VCTRL,VSS), {v0},{f0}, {v1},{f1}, {v2},{f2}, {v3},{f3}, {v4},{f4}, {v5},{f5}, {v6},{f6}, {v7},{f7})) - {fnom}
+Cph PH VSS 1
+Rph PH VSS 1e12
+.ends vco_ph
+
+* Divider from the integrated phase: DIV falls each time the ring has run N more cycles. H tracks PH
+* while RSTB is low (10 ps) and holds it from RSTB's release at trst, so the divider's phase in
+* output cycles is u = 0.75 + (fnom*(time - trst) + PH - H)/N: before the release DIV runs at
+* fnom/N (as the chip's divider does between its window resets, and so that the PFD's inputs keep
+* moving), from it at the ring's frequency/N; high for the second half of each output cycle, it
+* falls at each whole u, the first time N/4 ring cycles after release. Its edge is a tanh of
+* sin(2 pi u) (about 20 ps), driven through 200 ohm.
+.subckt div_ph VDD VSS PH RSTB OUT n=12 fnom=3e9 trst=0
+Brb rb VSS V = 0.5*(1+tanh((v(RSTB,VSS)-0.5*v(VDD,VSS))/0.03))
+Bh VSS h I = 1e11*(1-v(rb))*(v(PH,VSS)-v(h))
+Ch h VSS 1
+Rh h VSS 1e12
+Bu u VSS V = 0.75 + ({fnom}*(time-{trst}) + v(PH,VSS) - v(h))/{n}
+Bo o VSS V = v(VDD,VSS)*0.5*(1-tanh(30*sin(6.283185307*v(u))))
+Ro o OUT 200
+.ends div_ph
+
+* Gear control as the logic will sequence it: OUT (BOOST and GEAR) is high while WIN is high (the
+* bench's window: from release for 256 reference cycles) until LOCKWIN has been high at 8 REF rising
+* edges in a row. S counts those edges (master M moves while REF is high, S follows while it is low;
+* each settles to a whole count; LOCKWIN low clears the count; capped at 255); HELD latches at 8 and
+* clears only with WIN. The bench also stops the run on S (benches/settle.py).
+.subckt gear_beh VDD VSS REF LOCKWIN WIN OUT S
+Bckh ckh VSS V = 0.5*(1+tanh((v(REF,VSS)-0.6*v(VDD,VSS))/0.01))
+Bckl ckl VSS V = 0.5*(1+tanh((0.4*v(VDD,VSS)-v(REF,VSS))/0.01))
+Blw lw VSS V = 0.5*(1+tanh((v(LOCKWIN,VSS)-0.5*v(VDD,VSS))/0.03))
+Bw w VSS V = 0.5*(1+tanh((v(WIN,VSS)-0.5*v(VDD,VSS))/0.03))
+Bm VSS m I = 1e-4*( (1-v(w))*(-v(m)) + v(w)*( v(ckh)*( v(lw)*(min(v(S)+1,255)-v(m)) - (1-v(lw))*v(m) ) - (1-v(ckh))*sin(6.2832*v(m))/6.2832 ) )
+Cm m VSS 1f
+Rm m VSS 1g
+Bs VSS S I = 1e-4*( (1-v(w))*(-v(S)) + v(w)*( v(ckl)*(v(m)-v(S)) - (1-v(ckl))*sin(6.2832*v(S))/6.2832 ) )
+Cs S VSS 1f
+Rs S VSS 1g
+Bhd VSS held I = 1e-4*( (1-v(w))*(-v(held)) + v(w)*( 3*(v(S)>7.5)*(1-v(held)) + (v(S)<7.5)*(0.5+0.5*tanh(10*(v(held)-0.5))-v(held)) ) )
+Chd held VSS 1f
+Rhd held VSS 1g
+Bo o VSS V = v(VDD,VSS)*v(w)*0.5*(1-tanh(20*(v(held)-0.5)))
+Ro o OUT 500
+.ends gear_beh
+
+* Bench reference for the loop bench's transistor run (test equipment, not a block of the chip): OUT
+* is held high until DIV's first fall after ARM rises (a fall from high: SN marks DIV high since ARM,
+* TG latches the fall through VDD/2, each a ~3 ps state). TD holds the trigger time (ns; it counts
+* time until the trigger). From then OUT is a 1/tref clock that falls at TD - lag + k*tref (k >= 1):
+* it drops at the trigger itself (PFDEN still low) and falls again lag before DIV's next fall would
+* come at exactly tref. PFDEN rises 1.5 ns after the trigger. Edges are tanh of sin (about 20 ps).
+.subckt ref_step VDD VSS DIV ARM OUT PFDEN lag=150e-12 tref=4e-9
+Bar ar VSS V = 0.5*(1+tanh((v(ARM,VSS)-0.5*v(VDD,VSS))/0.03))
+Bhi hi VSS V = 0.5*(1+tanh((v(DIV,VSS)-0.6*v(VDD,VSS))/0.01))
+Blo lo VSS V = 0.5*(1+tanh((0.5*v(VDD,VSS)-v(DIV,VSS))/0.01))
+Bsn VSS sn I = 1e-4*( (1-v(ar))*(-v(sn)) + v(ar)*( 3*v(hi)*(1-v(sn)) + (1-v(hi))*(0.5+0.5*tanh(10*(v(sn)-0.5))-v(sn)) ) )
+Csn sn VSS 1f
+Rsn sn VSS 1g
+Bsg sg VSS V = 0.5*(1+tanh((v(sn)-0.5)/0.05))
+Btg VSS tg I = 1e-4*( (1-v(ar))*(-v(tg)) + v(ar)*( 3*v(sg)*v(lo)*(1-v(tg)) + (1-v(sg)*v(lo))*(0.5+0.5*tanh(10*(v(tg)-0.5))-v(tg)) ) )
+Ctg tg VSS 1f
+Rtg tg VSS 1g
+Bg g VSS V = 0.5*(1+tanh((v(tg)-0.5)/0.05))
+Btd VSS td I = 1e9*(1-v(g))
+Ctd td VSS 1
+Rtd td VSS 1e15
+Bu u VSS V = (time*1e9 - v(td) + {lag}*1e9)/({tref}*1e9)
+Bo OUT VSS V = v(VDD,VSS)*((1-v(g)) + v(g)*0.5*(1-tanh(30*sin(6.283185307*v(u)))))
+Bp PFDEN VSS V = v(VDD,VSS)*v(g)*0.5*(1+tanh((time*1e9 - v(td) - 1.5)/0.02))
+.ends ref_step

@@ -1,18 +1,14 @@
-"""benches/ring.py (solve, windows, read) and benches/loop.py (trim_for, pins, the DUT's wiring)."""
+"""benches/ring.py (solve, windows, read); the loop bench's own tests are in tests/test_loop.py."""
 
-import re
-from pathlib import Path
 
 import numpy as np
 from numpy.testing import assert_allclose
 import pytest
 
-import loop
 import ngrun
 import ring
 from measure import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7
 
 # ring.solve: taps 0..7 at (0.30 + 0.40*k/7)*VDD, 0.04 V apart; the ring's frequency bends over.
@@ -119,62 +115,3 @@ def test_read_raises_when_vctrl_is_not_at_its_tap(vctrl_at, where):
     # a bias that has not started (0 V), or the first point's level held into the second
     with pytest.raises(ngrun.RunError, match=f"band 7, {where}: VCTRL is .* not near its tap"):
         ring.read(ring_table(vctrl_at=vctrl_at), VDD, POINTS)
-
-
-# loop.trim_for: Icp = 1.5 uA * (16 + T) so that Icp * Kvco/N stays 40 uA * 125 MHz/V at N = 12.
-
-@pytest.mark.parametrize("kvco, trim", [
-    (1.5e9, 11),        # Kvco/N = 125 MHz/V: 16 + T = 26.7 -> 27, Icp = 40.5 uA
-    (1.0e9, 24),        # 16 + T = 40
-    (3.0e9, 0),         # twice the gain: 16 + T = 13.3, clipped at T = 0
-    (0.5e9, 31),        # a third of the gain: 16 + T = 80, clipped at T = 31
-])
-def test_trim_for(kvco, trim):
-    assert loop.trim_for(kvco) == trim
-
-
-def test_trim_for_plan_gives_planned_current():
-    assert 1.5e-6 * (16 + loop.trim_for(1.5e9)) == pytest.approx(40.5e-6)
-
-
-# loop.pins and the loop deck
-
-def numbers(line):
-    return [float(x) for x in re.findall(r"[-+]?\d+\.?\d*(?:e[-+]?\d+)?", line.split("(", 1)[1])]
-
-
-def test_pins_drive_through_500_ohm_with_30_ps_edges():
-    lines = loop.pins(VDD, PRE=1, GATE=0, RSTB=[(0, 0), (1e-9, 1), (2e-9, 0)])
-    assert [line.split()[:4] for line in lines[0:6:3]] == [["vpre", "pre_s", "0", "DC"], ["vgate", "gate_s", "0", "DC"]]
-    assert [float(line.split()[4]) for line in lines[0:6:3]] == [VDD, 0.0]
-    assert lines[1:6:3] == ["rpre pre_s pre 500", "rgate gate_s gate 500"]
-    assert lines[2:6:3] == ["cpre_drv pre 0 1f", "cgate_drv gate 0 1f"]
-    assert lines[6].startswith("vrstb rstb_s 0 PWL(") and lines[7] == "rrstb rstb_s rstb 500"
-    assert_allclose(numbers(lines[6]), [0, 0, 1e-9, 0, 1.03e-9, VDD, 2e-9, VDD, 2.03e-9, 0], rtol=1e-9, atol=0)
-
-
-def signoff_corner(tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("*\n")
-    return ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt",
-                         "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
-
-
-def test_loop_deck_wires_kilnpll_in_its_port_order(tmp_path):
-    top = (ROOT / "spice" / "kilnpll.spice").read_text().replace("\n+", " ")
-    ports = re.search(r"(?im)^\.subckt\s+kilnpll\s+(.*)$", top)[1].split()
-    text = loop.deck(signoff_corner(tmp_path), [], band=5, trim=11, vctrl=0.35, ref_delay=1e-9,
-                     t_release=2e-9, t_stop=10e-9)
-    dut = next(line.split() for line in text.split("\n") if line.startswith("xdut "))
-    assert dut[-1] == "kilnpll"
-    assert dut[1:-1] == ["vdd" if p == "VDD" else "0" if p == "VSS" else p.lower() for p in ports]
-
-
-def test_loop_deck_sets_band_trim_and_ratio(tmp_path):
-    text = loop.deck(signoff_corner(tmp_path), [], band=5, trim=11, vctrl=0.35, ref_delay=1e-9,
-                     t_release=2e-9, t_stop=10e-9)
-    level = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^v(\w+) \w+_s 0 DC (\S+)$", text)}
-    assert [level[f"b{k}"] for k in range(5)] == [VDD, 0, VDD, 0, 0]             # band 5 = 00101
-    assert [level[f"t{k}"] for k in range(5)] == [VDD, VDD, 0, VDD, 0]           # trim 11 = 01011
-    assert [level[f"p{k}"] for k in range(3)] == [0, 0, VDD]                     # N = 8 + 4*P2 = 12

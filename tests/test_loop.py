@@ -1,0 +1,423 @@
+"""benches/loop.py and benches/settle.py: calibration as the logic does it, the band prediction, the
+transistor run's measurements (count and sign errors, open loop, charge), the model comparison, the
+settling run's phase figures, the deck texts, and the command line."""
+
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import loop
+import measure
+import ngrun
+import settle
+from loop import BenchError
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+VDD = 0.7
+T = 4e-9
+
+
+# ---- trim law and lock tap ------------------------------------------------------------------------
+
+def test_trim_constant_follows_the_target_loop_gain():
+    # 5 mA*MHz/V * 128 ns * 0.28 V / 1.5 uA
+    assert loop.K_TRIM == pytest.approx(5e3 * 128e-9 * 0.28 / 1.5e-6, rel=1e-12)
+    assert loop.K_TRIM == pytest.approx(119.4667, rel=1e-5)
+
+
+@pytest.mark.parametrize("dc, code, saturated", [
+    (40, 20, False),     # 119.47*12/40 = 35.8 -> 36 = 16 + 20
+    (80, 2, False),      # 17.9 -> 18 = 16 + 2: twice dc, a tenth of the code
+    (145, 0, True),      # tt's first cut: 9.9 -> 10 < B = 16, clipped at 0 and flagged
+    (20, 31, True),      # 71.7 -> 72 = 16 + 56, clipped at 31
+    (30, 31, False),     # 47.8 -> 48 = 16 + 32: one past 31... clipped
+])
+def test_trim_code_known_answers(dc, code, saturated):
+    got, sat = loop.trim_code(12, dc)
+    assert got == code
+    if dc != 30:
+        assert sat is saturated
+    else:
+        assert sat is True
+
+
+def test_trim_code_scales_with_n_over_dc():
+    # N = 8 with dc = 40 asks 2/3 of N = 12's total: 23.9 -> 24 = 16 + 8
+    assert loop.trim_code(8, 40) == (8, False)
+
+
+@pytest.mark.parametrize("dc", [0, -5, 12.5, None, "40"])
+def test_trim_code_refuses_a_garbled_count(dc):
+    with pytest.raises(BenchError):
+        loop.trim_code(12, dc)
+
+
+def test_counts_round_down_in_128_ns():
+    assert list(loop.counts([2.4569e9, 3.5902e9])) == [314, 459]
+
+
+@pytest.mark.parametrize("freqs", [[2.4e9, -1.0], [2.4e9, float("nan")], [], [[1e9]]])
+def test_counts_refuse_garbled_frequencies(freqs):
+    with pytest.raises(BenchError):
+        loop.counts(freqs)
+
+
+@pytest.mark.parametrize("c0, c7, tap", [
+    (314, 459, 3),       # tt first cut: 7*(384 - 314)/145 = 3.38
+    (300, 440, 4),       # 7*84/140 = 4.2
+    (384, 500, 0),       # target at tap 0
+    (250, 300, 7),       # target above tap 7: clipped
+    (400, 500, 0),       # target below tap 0: clipped
+    (200, 384, 7),       # target at tap 7
+])
+def test_lock_tap_interpolates_between_taps_0_and_7(c0, c7, tap):
+    assert loop.lock_tap(c0, c7, 12) == tap
+
+
+def test_lock_tap_follows_the_ratio():
+    # N = 8: 256 counts wanted
+    assert loop.lock_tap(200, 340, 8) == 3      # 7*56/140 = 2.8
+
+
+@pytest.mark.parametrize("c0, c7", [(459, 314), (300, 300), (314.0, 459), ("314", 459)])
+def test_lock_tap_refuses_garbled_counts(c0, c7):
+    with pytest.raises(BenchError):
+        loop.lock_tap(c0, c7, 12)
+
+
+# ---- band prediction ------------------------------------------------------------------------------
+
+def band_freq(band, tap_scale=1.0):
+    """A ring whose 1/f is linear in the band code: 1.4 GHz at band 0, 4.0 GHz at band 31."""
+    return tap_scale / (1 / 1.4e9 + (1 / 4.0e9 - 1 / 1.4e9) * band / 31)
+
+
+@pytest.mark.parametrize("target", [2.0e9, 3.0e9, 3.7e9])
+def test_predict_band_picks_the_fastest_band_not_above_the_target(target):
+    bands = [16, 24, 31]
+    got = loop.predict_band(bands, [band_freq(b) for b in bands], target)
+    assert band_freq(got) <= target < band_freq(got + 1)
+
+
+def test_predict_band_clips_at_the_ends():
+    bands = [16, 24, 31]
+    freqs = [band_freq(b) for b in bands]
+    assert loop.predict_band(bands, freqs, 5e9) == 31
+    assert loop.predict_band(bands, freqs, 1e9) == 0
+
+
+@pytest.mark.parametrize("freqs", [[3e9, 2.5e9, 3.5e9], [2e9, 2e9, 3e9], [2e9, -1, 3e9], [2e9, 3e9]])
+def test_predict_band_refuses_a_table_that_does_not_rise(freqs):
+    with pytest.raises(BenchError):
+        loop.predict_band([16, 24, 31], freqs, 3e9)
+
+
+def test_schedule_measures_the_first_point_twice_then_each_point():
+    windows, stop = loop.schedule([(31, 3), (31, 4), (30, 4)])
+    m = 1.5e-9                               # ring.measuring(31) and (30) are 1.5 ns
+    assert windows[0] == pytest.approx((22e-9 - 2 * m, 22e-9 - m), abs=1e-18)
+    assert windows[1] == pytest.approx((22e-9 - m, 22e-9), abs=1e-18)
+    assert windows[2] == pytest.approx((24e-9, 24e-9 + m), abs=1e-18)            # tap change: 2 ns
+    assert windows[3] == pytest.approx((26e-9, 26e-9 + m), abs=1e-18)            # band change: 0.5 ns
+    assert stop == pytest.approx(27.5e-9, abs=1e-18)
+
+
+# ---- transistor run: charge, sign and count errors ------------------------------------------------
+
+def test_charges_weigh_c1_and_c2():
+    t = np.linspace(0, 20e-9, 2001)
+    v1 = 0.30 + 1e6 * t                         # +4 mV a cycle on C1
+    v2 = 0.30 - 5e5 * t                         # -2 mV a cycle on C2
+    q = loop.charges(t, v1, v2, [6e-9, 10e-9], 40e-12, 1e-12)
+    assert q == pytest.approx([40e-12 * 4e-3 - 1e-12 * 2e-3] * 2, rel=1e-9)
+
+
+def test_charges_refuse_a_cycle_outside_the_run():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasureError):
+        loop.charges(t, 0 * t, 0 * t, [1e-9], 40e-12, 1e-12)
+    with pytest.raises(MeasureError):
+        loop.charges(t, 0 * t, 0 * t, [19e-9], 40e-12, 1e-12)
+
+
+def test_sign_errors_catch_a_wrong_sign_correction():
+    errors = np.array([150, 90, 50, 20, -15, 5]) * 1e-12
+    good = np.array([+6, +4, +2, +1, -0.5, -0.1]) * 1e-15
+    assert loop.sign_errors(errors, good) == 0
+    wrong = good.copy()
+    wrong[1] = -4e-15                            # DIV late but the pump discharged
+    assert loop.sign_errors(errors, wrong) == 1
+    wrong[4] = +0.5e-15                          # DIV early but the pump charged
+    assert loop.sign_errors(errors, wrong) == 2
+
+
+def test_sign_errors_skip_errors_inside_the_deadband():
+    # 5 ps is within the static offset: its correction's sign is not judged
+    assert loop.sign_errors([5e-12, -9e-12], [-1e-15, 1e-15]) == 0
+    assert loop.sign_errors([11e-12, -11e-12], [-1e-15, 1e-15]) == 2
+
+
+@pytest.mark.parametrize("errors, charge", [
+    ([1e-10, 2e-10], [1e-15]),
+    ([1e-10, float("nan")], [1e-15, 1e-15]),
+    ([], []),
+])
+def test_sign_errors_refuse_garbled_input(errors, charge):
+    with pytest.raises(MeasureError):
+        loop.sign_errors(errors, charge)
+
+
+def clock_edges(start, period, count):
+    return start + period * np.arange(count)
+
+
+def test_count_err_adds_output_counts_and_signs():
+    refs = clock_edges(10e-9, T, 4)
+    outs = clock_edges(9.9e-9, T / 24, 3 * 24 + 3)          # 24 output cycles in each window
+    errors, charge = np.array([100e-12, 60e-12, 30e-12]), np.array([1e-15, 1e-15, 1e-15])
+    assert loop.count_err(refs, outs, errors, charge) == 0
+    assert loop.count_err(refs, outs, errors, -charge) == 3
+    slow = clock_edges(9.9e-9, T / 23, 3 * 23 + 3)          # 23 a cycle: each window is off
+    assert loop.count_err(refs, slow, errors, charge) == 3
+
+
+def test_open_loop_reads_the_ring_before_release():
+    t = np.linspace(0, 14e-9, 140001)
+    ck = VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * 3.03e9 * t), -1, 1))
+    assert loop.open_loop(t, ck, VDD) == pytest.approx(3.03e9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        loop.open_loop(t, 0 * t, VDD)
+
+
+# ---- the model comparison --------------------------------------------------------------------------
+
+def stand_in_response(step, cycles, decay=0.7):
+    """A stand-in for model.loop.phase_step_response: the step decaying by `decay` a cycle."""
+    return step * decay ** np.arange(cycles + 1)
+
+
+def test_model_gap_is_the_largest_gap_as_a_share_of_the_step():
+    measured = stand_in_response(150e-12, 10)
+    assert loop.model_gap_pct(stand_in_response(150e-12, 10), measured) == pytest.approx(0, abs=1e-9)
+    early = measured.copy()
+    early[1] += 15e-12                          # 10 % of the step, early
+    late = measured.copy()
+    late[9] -= 6e-12                            # 4 %, late
+    both = measured.copy()
+    both[1] += 15e-12
+    both[9] -= 6e-12
+    assert loop.model_gap_pct(measured, early) == pytest.approx(10, rel=1e-9)
+    assert loop.model_gap_pct(measured, late) == pytest.approx(4, rel=1e-9)
+    assert loop.model_gap_pct(measured, both) == pytest.approx(10, rel=1e-9)
+    both2 = measured.copy()
+    both2[1] += 6e-12
+    both2[9] -= 15e-12
+    assert loop.model_gap_pct(measured, both2) == pytest.approx(10, rel=1e-9)
+
+
+def test_model_gap_uses_the_measured_step_and_its_sign():
+    measured = stand_in_response(-120e-12, 5)
+    model = stand_in_response(-120e-12, 5, decay=0.6)
+    gap = np.max(np.abs(model - measured)) / 120e-12 * 100
+    assert loop.model_gap_pct(model, measured) == pytest.approx(gap, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, measured", [
+    (stand_in_response(1e-10, 3), stand_in_response(1e-10, 5)),        # model too short
+    (stand_in_response(1e-10, 5), [1e-10]),                            # one edge
+    (stand_in_response(1e-10, 5), [0.0, 1e-11, 0, 0]),                 # no step
+    ([1e-10, float("nan"), 0, 0], stand_in_response(1e-10, 3)),        # garbled model
+])
+def test_model_gap_refuses_garbled_input(model, measured):
+    with pytest.raises(MeasureError):
+        loop.model_gap_pct(model, measured)
+
+
+# ---- netlist readers and deck texts -----------------------------------------------------------------
+
+LPF = """.subckt lpf VDD VSS VCTRL VPRE PRE GEAR
+R1 VCTRL M {4k*kr} m=1
+R2 M X {4k*kr} m=1
+C1 X VSS {40p*kc} m=1
+C2 VCTRL VSS {1p*kc} m=1
+.ends
+"""
+
+
+def test_parse_lpf_reads_the_filter_times_kr_and_kc():
+    got = loop.parse_lpf(LPF, 1.2, 0.8)
+    assert got["r_ohm"] == pytest.approx(8e3 * 1.2)
+    assert got["c1_f"] == pytest.approx(40e-12 * 0.8)
+    assert got["c2_f"] == pytest.approx(1e-12 * 0.8)
+
+
+def test_parse_lpf_reads_the_built_cell():
+    built = ROOT / "build" / "cells" / "lpf.spice"
+    if not built.is_file():
+        pytest.fail("build/cells/lpf.spice missing: make netlists first")
+    got = loop.parse_lpf(built.read_text(), 1.0, 1.0)
+    assert (got["r_ohm"], got["c1_f"], got["c2_f"]) == (pytest.approx(8e3), pytest.approx(40e-12), pytest.approx(1e-12))
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", LPF.replace("{40p*kc}", "40p"), LPF.replace("40p", "40q")])
+def test_parse_lpf_refuses_garbled_netlists(text):
+    with pytest.raises(BenchError):
+        loop.parse_lpf(text, 1.0, 1.0)
+
+
+GCNT = """.subckt gcnt VDD VSS CK RSTB GATE C0 C1 C2 C3 C4 C5 C6 C7 C8 C9
+N1 A CK VDD VDD pmos_lvt l=20n nfin=2
+N2 A CK VSS VSS nmos_lvt l=20n nfin=3 m=2
+N3 B A VSS VSS nmos_lvt l=20n nfin=8
+.ends
+"""
+TOP = """.subckt kilnpll VDD VSS REF CK
+xdiv VDD VSS CK P0 P1 P2 RSTB DIV div
+xgcnt VDD VSS CK RSTB GATE C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 gcnt
+.ends kilnpll
+"""
+
+
+def test_gcnt_load_counts_the_fins_on_ck():
+    assert loop.gcnt_load(GCNT) == pytest.approx(8 * loop.FIN_GATE)         # 2 + 3*2 fins
+
+
+def test_top_text_replaces_the_counter_by_its_clock_load():
+    text, load = loop.top_text(GCNT, TOP)
+    assert load == pytest.approx(8 * loop.FIN_GATE)
+    assert "gcnt\n" not in text and "xgcnt" not in text.lower()
+    assert "CGCNT CK VSS {0.3600f*kc}" in text
+    assert all(f"VGCNT{k} C{k} VSS 0" in text for k in range(10))
+    assert "xdiv VDD VSS CK" in text
+
+
+def test_top_text_leaves_a_top_without_the_counter_leaf():
+    text, load = loop.top_text(GCNT, TOP.replace("xgcnt", "* xgcnt"))
+    assert load == 0.0 and "CGCNT" not in text
+
+
+@pytest.mark.parametrize("cells", ["* no gcnt\n", GCNT.replace(" CK RSTB", " CLK RSTB"), GCNT.replace("nfin=8", "").replace("CK VDD VDD pmos_lvt l=20n nfin=2", "CK VDD VDD pmos_lvt l=20n")])
+def test_top_text_fails_without_a_readable_counter(cells):
+    with pytest.raises(BenchError):
+        loop.top_text(cells, TOP)
+
+
+def signoff_corner(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("*\n")
+    return ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt",
+                         "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
+
+
+def levels(text):
+    import re
+    return {m[1]: float(m[2]) for m in re.finditer(r"(?m)^v(\w+) \w+_s 0 DC (\S+)$", text)}
+
+
+def test_transistor_deck_wires_kilnpll_and_sets_its_pins(tmp_path):
+    text, _ = loop.transistor_deck(signoff_corner(tmp_path), GCNT, band=5, trim=11, tap=3, v_c1=0.35, v_c2=0.351, step=3e-12)
+    dut = next(line.split() for line in text.split("\n") if line.startswith("xdut "))
+    assert dut[-1] == "kilnpll"
+    assert dut[1:-1] == ["vdd" if p == "VDD" else "0" if p == "VSS" else p.lower() for p in loop.ports()]
+    level = levels(text)
+    assert [level[f"b{k}"] for k in range(5)] == [VDD, 0, VDD, 0, 0]             # band 5
+    assert [level[f"t{k}"] for k in range(5)] == [VDD, VDD, 0, VDD, 0]           # trim 11
+    assert [level[f"p{k}"] for k in range(3)] == [0, 0, VDD]                     # N = 12
+    assert level["pre"] == level["boost"] == level["gear"] == 0
+    assert ".ic v(xdut.vctrl)=0.35100 v(xdut.xlpf.x)=0.35000" in text and " uic" in text
+
+
+def test_settling_deck_sequences_the_presets(tmp_path):
+    volts = [0.21 + 0.04 * k for k in range(8)]
+    freqs = [2.45e9 + 0.16e9 * k for k in range(8)]
+    text = settle.deck(signoff_corner(tmp_path), volts, freqs, 12, 3, 9)
+    level = levels(text)
+    assert [level[f"sel{k}"] for k in range(3)] == [VDD, VDD, 0]                 # tap 3
+    assert [level[f"t{k}"] for k in range(5)] == [VDD, 0, 0, VDD, 0]             # trim 9
+    assert "xvco vdd 0 vctrl ph vco_ph v0=0.210000" in text and "f3=2.930000e+09" in text
+    # the divider's first fall lags REF's first edge after release by START_LAG, with the tap's frequency
+    first_ref = settle.FIRST_REF + settle.PRESET_CYCLES * settle.T_REF
+    assert settle.rstb_time(12, freqs[3]) + 3 / freqs[3] == pytest.approx(first_ref + settle.START_LAG, abs=1e-15)
+    assert settle.release_time() == pytest.approx(first_ref - 1e-9, abs=1e-15)
+    assert f"stop when v(gcount) > {settle.HELD_STOP - 0.5}" in text
+
+
+# ---- the settling run's figures -------------------------------------------------------------------
+
+def square(t, falls, vdd=VDD, edge=20e-12):
+    """A clock that falls at each time of `falls` and rises half a period later (edges `edge` wide)."""
+    xs, ys = [t[0]], [vdd]
+    for f in falls:            # VDD/2 is crossed exactly at f (falling) and f + T/2 (rising)
+        xs += [f - edge / 2, f + edge / 2, f + T / 2 - edge / 2, f + T / 2 + edge / 2]
+        ys += [vdd, 0.0, 0.0, vdd]
+    return np.interp(t, xs + [t[-1]], ys + [vdd])
+
+
+def settling_table(errors):
+    t = np.arange(0, (settle.PRESET_CYCLES + len(errors) + 4) * T, 2e-12)
+    refs = settle.FIRST_REF + T * np.arange(settle.PRESET_CYCLES + len(errors) + 1)
+    divs = np.concatenate([refs[:settle.PRESET_CYCLES] + errors[0], refs[settle.PRESET_CYCLES:][:len(errors)] + errors])
+    return {"time": t, "ref": square(t, refs), "div": square(t, divs), "vctrl": 0.35 + 0 * t, "xlpf.x": 0.349 + 0 * t}
+
+
+@pytest.mark.parametrize("worst", [+27e-12, -27e-12])
+def test_judge_reads_start_and_lock_phase(worst):
+    errors = np.concatenate([[250e-12, 180e-12, 90e-12], np.full(30, 4e-12)])
+    errors[-8] = worst
+    errors[-3] = -worst / 3                    # a smaller one of the other sign
+    fig = settle.judge(settling_table(errors), VDD)
+    assert fig["start_phase"] == pytest.approx(250e-12, abs=2e-13)
+    # the last REF edge is dropped (its DIV edge may fall after the run): the 16 before it are judged
+    assert fig["lock_phase"] == pytest.approx(27e-12, abs=2e-13)
+    assert fig["v_c1"] == pytest.approx(0.349) and fig["v_c2"] == pytest.approx(0.35)
+
+
+def test_judge_ignores_an_error_before_the_last_16_cycles():
+    errors = np.concatenate([[250e-12], np.full(10, 4e-12), [60e-12], np.full(20, 4e-12)])
+    fig = settle.judge(settling_table(errors), VDD)
+    assert fig["lock_phase"] == pytest.approx(4e-12, abs=2e-13)
+
+
+def test_judge_fails_on_a_short_run_or_a_missing_divider():
+    with pytest.raises(MeasureError):
+        settle.judge(settling_table(np.full(10, 4e-12)), VDD)
+    table = settling_table(np.full(30, 4e-12))
+    table["div"] = VDD + 0 * table["div"]
+    with pytest.raises(MeasureError):
+        settle.judge(table, VDD)
+
+
+# ---- command line -------------------------------------------------------------------------------------
+
+def test_model_argument_runs_the_model_bench(monkeypatch):
+    called = []
+    monkeypatch.setitem(sys.modules, "blocks", types.SimpleNamespace(model_main=lambda: called.append(1) or 0))
+    assert loop.main(["model"]) == 0 and called == [1]
+
+
+def test_an_unknown_argument_fails():
+    with pytest.raises(SystemExit):
+        loop.main(["lop"])
+
+
+# ---- the settling run's log: its own stop is its end ---------------------------------------------
+
+def test_a_run_stopped_by_its_own_condition_passes():
+    settle.check_log((CASES / "log_settle_stopped.log").read_text(), "settle")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("condition met: stop  when v(gcount)", "condition met: stop  when v(other)"),
+    lambda text: text.replace("doAnalyses: pause requested", "doAnalyses: pause requested\nError: no such vector v(x)"),
+    lambda text: text.replace("doAnalyses: pause requested", "doAnalyses: TRAN:  Timestep too small; time = 1e-9"),
+    lambda text: text.replace("Operating point simulation skipped by 'uic',", ""),
+])
+def test_a_stopped_run_with_another_failure_fails(edit):
+    with pytest.raises(ngrun.RunError):
+        settle.check_log(edit((CASES / "log_settle_stopped.log").read_text()), "settle")
