@@ -421,3 +421,71 @@ def test_a_run_stopped_by_its_own_condition_passes():
 def test_a_stopped_run_with_another_failure_fails(edit):
     with pytest.raises(ngrun.RunError):
         settle.check_log(edit((CASES / "log_settle_stopped.log").read_text()), "settle")
+
+
+# ---- the behavioural views of the loop bench, in ngspice (about a second each) -----------------------
+
+def ngspice_measures(tmp_path, body, measures):
+    import re
+    import subprocess
+    deck = "\n".join(["* loop bench views", ".param vdd=0.7", f'.include "{ROOT / "spice" / "behavioural.spice"}"', body,
+                      ".control", "run", *measures, ".endc", ".end"]) + "\n"
+    (tmp_path / "v.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "v.sp"], cwd=tmp_path, capture_output=True, text=True, check=False)
+    ngrun.check_log(done.stdout, "views")
+    found = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s+=\s+(\S+)", done.stdout)}
+    names = [line.split()[2] for line in measures]
+    if missing := [name for name in names if name not in found]:
+        pytest.fail(f"measures {missing} not found")
+    return found
+
+
+def test_vco_ph_and_div_ph_fall_every_n_ring_cycles(tmp_path):
+    taps = "v0=0.21 v1=0.25 v2=0.29 v3=0.33 v4=0.37 v5=0.41 v6=0.45 v7=0.49 f0=2.4e9 f1=2.5e9 f2=2.6e9 f3=2.9e9 f4=3.1e9 f5=3.2e9 f6=3.3e9 f7=3.4e9"
+    body = "\n".join(["vdd vdd 0 0.7", "vc vctrl 0 PWL(0 0.33 20n 0.33 30n 0.37 100n 0.37)", "vr rstb 0 PWL(0 0 5n 0 5.03n 0.7)",
+                      f"xv vdd 0 vctrl ph vco_ph {taps} fnom=3e9", "xd vdd 0 ph rstb div div_ph n=12 fnom=3e9 trst=5.015e-9",
+                      "cd div 0 1f", ".tran 1p 50n 0 5p uic"])
+    got = ngspice_measures(tmp_path, body, [f"meas tran t{k} when v(div)=0.35 fall={k}" for k in range(1, 11)])
+    falls = np.array([got[f"t{k}"] for k in range(1, 11)])
+    # before release at the nominal rate (3 GHz / 12): 6.015 - 4 ns; then N/4 = 3 ring cycles after release at 2.9 GHz
+    assert falls[0] == pytest.approx(2.015e-9, abs=2e-12)
+    assert falls[1] == pytest.approx(5.015e-9 + 3 / 2.9e9, abs=2e-12)
+    assert falls[2] - falls[1] == pytest.approx(12 / 2.9e9, abs=1e-12)
+    # later, 12 cycles of f(VCTRL) between falls while VCTRL ramps 0.33 -> 0.37 V (2.9 -> 3.1 GHz) from 20 to 30 ns
+    t = np.linspace(0, 50e-9, 500001)
+    f = np.interp(np.interp(t, [0, 20e-9, 30e-9, 100e-9], [0.33, 0.33, 0.37, 0.37]), [0.33, 0.37], [2.9e9, 3.1e9])
+    cycles = np.concatenate(([0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    for a, b in zip(falls[3:-1], falls[4:]):
+        assert np.interp(b, t, cycles) - np.interp(a, t, cycles) == pytest.approx(12, abs=0.01)   # 0.01 cycle = 3 ps
+
+
+def test_gear_beh_holds_until_lockwin_has_held_eight_edges(tmp_path):
+    body = "\n".join(["vdd vdd 0 0.7", "vref ref 0 PULSE(0 0.7 1n 20p 20p 1.98n 4n)",
+                      # LOCKWIN high over 5 REF rising edges (13..29 ns), low, then high from 40.5 ns on
+                      "vlw lw 0 PWL(0 0 10.5n 0 10.53n 0.7 30.5n 0.7 30.53n 0 40.5n 0 40.53n 0.7)",
+                      "vwin win 0 PWL(0 0 5n 0 5.03n 0.7 90n 0.7 90.03n 0)",
+                      "xg vdd 0 ref lw win out s gear_beh", "cout out 0 1f", ".tran 1p 95n 0 10p uic"])
+    got = ngspice_measures(tmp_path, body, ["meas tran sa find v(s) at=30n", "meas tran sb find v(s) at=38n",
+                                            "meas tran sc find v(s) at=88.5n", "meas tran o0 find v(out) at=4n",
+                                            "meas tran o1 find v(out) at=66n", "meas tran o2 find v(out) at=74n",
+                                            "meas tran o3 find v(out) at=94n"])
+    assert got["sa"] == pytest.approx(5, abs=0.01) and got["sb"] == pytest.approx(0, abs=0.01)
+    assert got["sc"] == pytest.approx(12, abs=0.01)                       # edges at 41, 45, ... 85 ns (S follows while REF is low)
+    assert got["o0"] < 0.05 and got["o3"] < 0.05                          # outside the window: low
+    assert got["o1"] > 0.65                                               # seven edges at 65 ns: still held high
+    assert got["o2"] < 0.05                                               # the eighth at 69 ns: released
+
+
+def test_ref_step_places_ref_lag_before_the_next_div_fall(tmp_path):
+    body = "\n".join(["vdd vdd 0 0.7",
+                      # DIV low at ARM (15 ns), high at 20 ns, falls at 22.01 ns: the trigger
+                      "vdiv div 0 PWL(0 0 20n 0 20.02n 0.7 22n 0.7 22.02n 0 24n 0 24.02n 0.7 26n 0.7 26.02n 0)",
+                      "varm arm 0 PWL(0 0 15n 0 15.03n 0.7)", "xr vdd 0 div arm rout pfden ref_step lag=150e-12 tref=4e-9",
+                      "crout rout 0 1f", ".tran 1p 32n 0 5p uic"])
+    got = ngspice_measures(tmp_path, body, ["meas tran r1 when v(rout)=0.35 fall=1", "meas tran r2 when v(rout)=0.35 fall=2",
+                                            "meas tran r3 when v(rout)=0.35 fall=3", "meas tran p1 when v(pfden)=0.35 rise=1"])
+    trigger = got["r1"]
+    assert trigger == pytest.approx(22.01e-9, abs=10e-12)
+    assert got["r2"] == pytest.approx(trigger + 4e-9 - 150e-12, abs=2e-12)
+    assert got["r3"] - got["r2"] == pytest.approx(4e-9, abs=1e-12)
+    assert got["p1"] == pytest.approx(trigger + 1.5e-9, abs=5e-12)
