@@ -10,8 +10,10 @@ The logic (rtl/) is not in the run, so the bench sequences its pins as the logic
   - release, at a fixed time between two REF edges: PRE low, PFDEN high, and BOOST and GEAR high
     from gear_beh (spice/behavioural.spice), which holds them until LOCKWIN has been high at 8 REF
     rising edges in a row, or for 256 reference cycles at most (a window that the bench drives);
-  - the run stops once LOCKWIN has been high at HELD_STOP REF rising edges in a row (ngspice's
-    `stop when` on the gear counter), or after MAX_CYCLES reference cycles from the release.
+  - the run stops once settled: the bench's lock monitor (an XOR of REF and DIV at the PFD's pins,
+    averaged over 8 ns, is 2|error|/T) has read under SETTLED_PS at SETTLED_EDGES REF rising edges
+    in a row (ngspice's `stop when` on its counter, a second gear_beh), or after MAX_CYCLES reference
+    cycles from the release. lock_phase_ps is then measured from the edges, not from the monitor.
 The transistor blocks see the same pins, drivers and loads as in the chip (spice/kilnpll.spice):
 REF through its source impedance, VCTRL loaded with the ring converter's two gates, NBV with its
 mirror's gate.
@@ -32,13 +34,15 @@ FIRST_REF = 2e-9            # REF's first falling edge
 PRESET_CYCLES = 24          # bias start (<= 20 ns at -40 C) and the preset from 0 V (<= 20 cycles, F3)
 START_LAG = 250e-12         # DIV behind REF at the first edge after release (the row asks >= 150 ps)
 GEAR_CYCLES = 256           # BOOST and GEAR at most this long (design review F8)
-HELD_STOP = 96              # stop once LOCKWIN has held this many REF edges in a row (the tail after the gear shift decays with ~R*C1)
+SETTLED_PS = 20e-12         # the lock monitor's threshold (lock_phase_ps is judged at 30 ps)
+SETTLED_EDGES = 24          # stop once under it at this many REF rising edges in a row
+MONITOR_TAU = 8e-9          # the monitor's averaging time constant
 MAX_CYCLES = 400            # or after this many reference cycles from the release
 JUDGED = 16                 # lock_phase_ps: the last 16 cycles
 STEP = 20e-12               # largest time step: no ring edges here; REF and DIV edges cut it down
 VCTRL_LOAD = "{0.3f*kc}"    # vco_v2i's gates on VCTRL (slvt l=40n and lvt l=320n, one fin each) and wire
 NBV_LOAD = "{3f*kc}"        # vco_v2i's NBV mirror gate (lvt l=80n, 32 fins)
-VECTORS = ["ref", "div", "vctrl", "xlpf.x", "lockwin", "boost", "gcount"]
+VECTORS = ["ref", "div", "vctrl", "xlpf.x", "lockwin", "boost", "gcount", "lcount"]
 
 
 def release_time():
@@ -82,6 +86,7 @@ def deck(corner, volts, freqs, n, tap, trim, step=STEP):
     taps = " ".join(f"v{k}={v:.6f}" for k, v in enumerate(volts)) + " " + " ".join(f"f{k}={f:.6e}" for k, f in enumerate(freqs))
     levels = dict(EN=[(0, 0), (EN_AT, 1)], PRE=[(0, 0), (EN_AT, 1), (t_rel, 0)], PFDEN=[(0, 0), (t_rel, 1)],
                   RSTB=[(0, 0), (t_rstb - 15e-12, 1)], GWIN=[(0, 0), (t_rel, 1), (t_rel + GEAR_CYCLES * T_REF, 0)],
+                  MWIN=[(0, 0), (t_rel + 2 * MONITOR_TAU, 1)],
                   **bits("SEL", tap, 3), **bits("T", trim, 5))
     lines = [f"* loop settling run at {corner.name}: N = {n}, lock tap {tap} ({freqs[tap] / 1e9:.5f} GHz against "
              f"{target / 1e9:.3f}), trim {trim}; pfd, cp, lpf, bias on transistors, ring and divider vco_ph/div_ph",
@@ -103,6 +108,8 @@ def deck(corner, volts, freqs, n, tap, trim, step=STEP):
              "xgear vdd 0 ref lockwin gwin gearq gcount gear_beh",
              "rboost gearq boost 1", "rgear gearq gear 1",
              f"cvctrl vctrl 0 {VCTRL_LOAD}", f"cnbv nbv 0 {NBV_LOAD}",
+             # the bench's lock monitor at the PFD's pins (not part of the chip); its count stops the run
+             f"xmon vdd 0 ref div mwin lcount lockmon thr={2 * SETTLED_PS / T_REF:.6f} tau={MONITOR_TAU:.3e}",
              # DIV: the divider's output node (its output inverter's drain and wire); LOCKWIN: one logic input
              "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
              # A tighter truncation-error control: with the defaults, trap at a 20 ps step limit stalls
@@ -112,7 +119,7 @@ def deck(corner, volts, freqs, n, tap, trim, step=STEP):
              f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
              ".control", "set numdgt=12",
              "save " + " ".join(f"v({v})" for v in VECTORS),
-             f"stop when v(gcount) > {HELD_STOP - 0.5}",
+             f"stop when v(lcount) > {SETTLED_EDGES - 0.5}",
              "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames",
              "wrdata settle.txt " + " ".join(f"v({v})" for v in VECTORS),
@@ -149,7 +156,7 @@ def judge(table, vdd, judged=JUDGED):
                 refs=refs[:-1], errors=nearest_errors(refs[:-1], divs))
 
 
-STOPPED = re.compile(r"(?m)^.*condition met: stop\s+when v\(gcount\).*\n(doAnalyses: pause requested\s*\n)?(run simulation interrupted\s*\n)?")
+STOPPED = re.compile(r"(?m)^.*condition met: stop\s+when v\(lcount\).*\n(doAnalyses: pause requested\s*\n)?(run simulation interrupted\s*\n)?")
 
 
 def check_log(text, what):

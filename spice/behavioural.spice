@@ -189,3 +189,17 @@ Bu u VSS V = (time*1e9 - v(td) + {lag}*1e9)/({tref}*1e9)
 Bo OUT VSS V = v(VDD,VSS)*((1-v(g)) + v(g)*0.5*(1-tanh(30*sin(6.283185307*v(u)))))
 Bp PFDEN VSS V = v(VDD,VSS)*v(g)*0.5*(1+tanh((time*1e9 - v(td) - 1.5)/0.02))
 .ends ref_step
+
+* Lock monitor for the settling run (test equipment, not a block of the chip): the XOR of REF and DIV
+* (each normalised to VDD), averaged with time constant tau, reads 2|e|/T for two square waves whose
+* edges are e apart. LK is high while that average is under thr (= 2*e_max/T); S counts the REF rising
+* edges in a row with LK high (gear_beh's counter) while WIN is high.
+.subckt lockmon VDD VSS REF DIV WIN S thr=0.01 tau=8e-9
+Bx x VSS V = (v(REF,VSS)/v(VDD,VSS))*(1-v(DIV,VSS)/v(VDD,VSS)) + (v(DIV,VSS)/v(VDD,VSS))*(1-v(REF,VSS)/v(VDD,VSS))
+Bav VSS av I = (v(x)-v(av))/{tau}
+Cav av VSS 1
+Rav av VSS 1e12
+Blk LK VSS V = v(VDD,VSS)*0.5*(1+tanh(({thr}-v(av))/0.0005))
+Xc VDD VSS REF LK WIN q S gear_beh
+Cq q VSS 1f
+.ends lockmon

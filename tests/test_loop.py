@@ -345,7 +345,7 @@ def test_settling_deck_sequences_the_presets(tmp_path):
     first_ref = settle.FIRST_REF + settle.PRESET_CYCLES * settle.T_REF
     assert settle.rstb_time(12, freqs[3]) + 3 / freqs[3] == pytest.approx(first_ref + settle.START_LAG, abs=1e-15)
     assert settle.release_time() == pytest.approx(first_ref - 1e-9, abs=1e-15)
-    assert f"stop when v(gcount) > {settle.HELD_STOP - 0.5}" in text
+    assert f"stop when v(lcount) > {settle.SETTLED_EDGES - 0.5}" in text
 
 
 # ---- the settling run's figures -------------------------------------------------------------------
@@ -413,7 +413,7 @@ def test_a_run_stopped_by_its_own_condition_passes():
 
 
 @pytest.mark.parametrize("edit", [
-    lambda text: text.replace("condition met: stop  when v(gcount)", "condition met: stop  when v(other)"),
+    lambda text: text.replace("condition met: stop  when v(lcount)", "condition met: stop  when v(other)"),
     lambda text: text.replace("doAnalyses: pause requested", "doAnalyses: pause requested\nError: no such vector v(x)"),
     lambda text: text.replace("doAnalyses: pause requested", "doAnalyses: TRAN:  Timestep too small; time = 1e-9"),
     lambda text: text.replace("Operating point simulation skipped by 'uic',", ""),
@@ -489,3 +489,15 @@ def test_ref_step_places_ref_lag_before_the_next_div_fall(tmp_path):
     assert got["r2"] == pytest.approx(trigger + 4e-9 - 150e-12, abs=2e-12)
     assert got["r3"] - got["r2"] == pytest.approx(4e-9, abs=1e-12)
     assert got["p1"] == pytest.approx(trigger + 1.5e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("offset, settled", [(10e-12, True), (-10e-12, True), (35e-12, False), (-35e-12, False)])
+def test_lockmon_counts_edges_only_while_the_clocks_are_close(tmp_path, offset, settled):
+    # REF falls at 1 ns + 4k ns; DIV `offset` later; thr for 20 ps
+    body = "\n".join(["vdd vdd 0 0.7", "vref ref 0 PULSE(0.7 0 1n 20p 20p 1.98n 4n)",
+                      f"vdiv div 0 PULSE(0.7 0 {1e-9 + offset:.4e} 20p 20p 1.98n 4n)",
+                      "vwin win 0 PWL(0 0 20n 0 20.03n 0.7)", "xm vdd 0 ref div win s lockmon thr=0.01 tau=8e-9",
+                      ".tran 1p 70n 0 10p uic"])
+    got = ngspice_measures(tmp_path, body, ["meas tran s find v(s) at=68.5n"])
+    # REF rises at 3 + 4k ns: 23, 27, ... 63, 67 ns after WIN: 12 edges
+    assert got["s"] == (pytest.approx(12, abs=0.01) if settled else pytest.approx(0, abs=0.01))
