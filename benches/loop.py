@@ -22,7 +22,7 @@ The loop bench:
         lock_phase_ps   largest |phase error| at the PFD over the last 16 reference cycles
   4. Transistor run: the whole loop on transistors (spice/kilnpll.spice, the idle gain counter
      replaced by its clock load), C1 and C2 preset by .ic to the settled values, uic; the divider
-     released at RELEASE, REF started by the bench from DIV's first fall so that it leads the next
+     released at RELEASE_WARM (RELEASE_COLD at -40 C), REF started by the bench from DIV's first fall so that it leads the next
      DIV fall by STEP_LAG (a phase step), then CYCLES reference cycles:
         count_err       cycles whose output does not hold 2N rising edges, plus cycles whose
                         correction (charge into C1 and C2 over the cycle) has the wrong sign
@@ -64,15 +64,18 @@ K_TRIM = LOOP_GAIN * WINDOW * TAP_SPAN_TT / ICP_UNIT
 
 # ---- ring runs ------------------------------------------------------------------------------------
 SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (1/f quadratic in the code)
-START = 22e-9               # first point's dwell: the bias reaches its tap ~15 ns after EN at -40 C
+START_COLD = 22e-9          # first point's dwell: the bias reaches its tap ~15 ns after EN at -40 C,
+START_WARM = 12e-9          # ~5 ns at 25 C (osc-01-corner-runs.md); the start is checked in either case
 BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
 TAP_SETTLE = 2.0e-9         # a tap change: VPRE moves with a ~0.35 ns time constant
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
 RING_STEPS = [3e-12, 2e-12]  # largest time step (55 a cycle of a 6 GHz output) and the rerun's
 
 # ---- transistor run -------------------------------------------------------------------------------
-RELEASE = 14e-9             # RSTB and the REF trigger armed here (the ring runs from ~6 ns at 25 C, ~10 ns at -40 C)
-PROBE = 2e-9                # the open-loop check: the ring's frequency over the last 2 ns before RELEASE
+RELEASE_COLD = 14e-9        # RSTB and the REF trigger armed here: the bias's references are up ~2 ns after EN even at
+RELEASE_WARM = 10e-9        # -40 C (osc-01), the ring within 0.02 % by 6 ns at 25 C (loop-07); the open-loop check follows
+COLD = 0.0                  # a corner below this temperature (C) takes the _COLD times
+PROBE = 2e-9                # the open-loop check: the ring's frequency over the last 2 ns before the release
 OPEN_LOOP_LIMIT = 0.01      # fails beyond 1 %
 STEP_LAG = 150e-12          # the phase step: REF falls this long before DIV's next fall (DIV lags)
 CYCLES = 11                 # REF edges judged: edge 0 (the step) and ten cycles after it
@@ -128,15 +131,15 @@ def trim_code(n, dc, k=K_TRIM, base=ICP_BASE):
 
 # ---- ring runs at the corner ----------------------------------------------------------------------
 
-def schedule(points):
+def schedule(points, start):
     """(start, stop) of each point's measuring window and the run's end. The first point is held to
-    START and measured over its last two windows (returned first, the earlier one as an extra entry);
+    `start` and measured over its last two windows (returned first, the earlier one as an extra entry);
     each later point settles (BAND_SETTLE, or TAP_SETTLE where the tap changes) and is measured for
     ring.measuring(band)."""
     band0 = points[0][0]
     m0 = ring.measuring(band0)
-    windows = [(START - 2 * m0, START - m0), (START - m0, START)]
-    now = START
+    windows = [(start - 2 * m0, start - m0), (start - m0, start)]
+    now = start
     for k in range(1, len(points)):
         band, tap = points[k]
         now += (TAP_SETTLE if tap != points[k - 1][1] else BAND_SETTLE)
@@ -149,7 +152,7 @@ def ring_deck(corner, points, name, step):
     """Bias, ring, doubler and output buffer into the spine; CK drives the divider's input load. The
     supply ramps from 0 (operating point at 0 V), EN follows; PRE high; band and tap set per point."""
     vdd = corner.vdd
-    windows, stop = schedule(points)
+    windows, stop = schedule(points, start_time(corner))
     begins = [0.0] + [w[0] - (TAP_SETTLE if points[k][1] != points[k - 1][1] else BAND_SETTLE)
                       for k, w in zip(range(1, len(points)), windows[2:])]
 
@@ -183,9 +186,17 @@ def ring_deck(corner, points, name, step):
     return "\n".join(lines) + "\n"
 
 
-def read_points(table, vdd, points):
+def start_time(corner):
+    return START_COLD if corner.temp < COLD else START_WARM
+
+
+def release_time(corner):
+    return RELEASE_COLD if corner.temp < COLD else RELEASE_WARM
+
+
+def read_points(table, vdd, points, start):
     """[(vctrl, f_ring)] for each point; the first point's two windows must agree (started)."""
-    windows, _ = schedule(points)
+    windows, _ = schedule(points, start)
     t, hyst = table["time"], 0.1 * vdd
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
     found = []
@@ -211,7 +222,7 @@ def read_points(table, vdd, points):
 
 def ring_points(corner, folder, points, name):
     ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step), RING_STEPS, folder, name)
-    return read_points(ngrun.read_table(folder / f"{name}.txt", ["vctrl", "ck"]), corner.vdd, points)
+    return read_points(ngrun.read_table(folder / f"{name}.txt", ["vctrl", "ck"]), corner.vdd, points, start_time(corner))
 
 
 def predict_band(bands, freqs, target):
@@ -317,18 +328,19 @@ def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step):
     """The whole loop on transistors, started in lock: C1 (xlpf.x) and C2 (VCTRL) preset, uic."""
     vdd = corner.vdd
     text, load = top_text(cells_text)
-    levels = dict(EN=[(0, 0), (ring.EN_AT, 1)], RSTB=[(0, 0), (RELEASE, 1)], PRE=0, GEAR=0, BOOST=0, GATE=0,
+    release = release_time(corner)
+    levels = dict(EN=[(0, 0), (ring.EN_AT, 1)], RSTB=[(0, 0), (release, 1)], PRE=0, GEAR=0, BOOST=0, GATE=0,
                   **bit_levels(band, trim, tap, N))
-    # DIV first falls ~3 ns after RSTB (first cut: 2.96 ns at tt); the last judged edge ~RELEASE + 47 ns
-    t_stop = RELEASE + (CYCLES + 1) * T_REF + 1.5e-9
+    # DIV first falls ~3 ns after RSTB (first cut: 2.96 ns at tt); the last judged edge ~47 ns after the release
+    t_stop = release + (CYCLES + 1) * T_REF + 1.5e-9
     lines = [f"* loop bench transistor run at {corner.name}: N = {N}, band {band}, trim {trim}, C1 {v_c1:.5f} V, C2 {v_c2:.5f} V",
              corner.includes("vco.spice"), f'.include "{ngrun.ROOT / "spice" / "behavioural.spice"}"', text,
              # supply up from the start, no operating point (uic): only C1 and C2 are preset
              f"vdd vdd 0 {vdd}", dut_line(ports()),
-             # REF and PFDEN from the bench's trigger on DIV's first fall after RELEASE (ref_step)
+             # REF and PFDEN from the bench's trigger on DIV's first fall after the release (ref_step)
              f"xref vdd 0 div arm ref_s pfden_s ref_step lag={STEP_LAG:.4e} tref={T_REF:.4e}",
              "rref ref_s ref 200", "rpfden pfden_s pfden 500", "cpfden_drv pfden 0 1f",
-             *settle.pins(vdd, dict(ARM=[(0, 0), (RELEASE, 1)], **levels)),
+             *settle.pins(vdd, dict(ARM=[(0, 0), (release, 1)], **levels)),
              "cspine clkout 0 {cspine}",
              "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
              *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10)),
@@ -342,7 +354,7 @@ def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step):
     return "\n".join(lines) + "\n", load
 
 
-def open_loop(t, ck, vdd, release=RELEASE, probe=PROBE):
+def open_loop(t, ck, vdd, release, probe=PROBE):
     """The ring's frequency over the probe window before release, from CK's rising edges."""
     edges = measure.crossings(t, ck, vdd / 2, "rise", 0.1 * vdd)
     edges = edges[(edges >= release - probe) & (edges <= release)]
@@ -392,10 +404,10 @@ def model_gap_pct(model_errors, measured):
     return float(100 * np.max(np.abs(model_errors[:len(measured)] - measured)) / abs(measured[0]))
 
 
-def read_transistor(table, vdd):
+def read_transistor(table, vdd, release):
     t, hyst = table["time"], 0.05 * vdd
     refs = measure.crossings(t, table["ref"], vdd / 2, "fall", hyst)
-    refs = refs[refs > RELEASE]
+    refs = refs[refs > release]
     divs = measure.crossings(t, table["div"], vdd / 2, "fall", hyst)
     outs = measure.crossings(t, table["clkout"], vdd / 2, "rise", hyst)
     return t, refs, divs, outs
@@ -452,8 +464,9 @@ def loop_bench():
                       STEPS, folder, "transistor")
     table = ngrun.read_table(folder / "transistor.txt", ["ref", "div", "clkout", "vctrl", "c1", "ck", "idd"])
     _, load = transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], STEPS[0])
-    t, refs, divs, outs = read_transistor(table, corner.vdd)
-    f_open = open_loop(t, table["ck"], corner.vdd)
+    release = release_time(corner)
+    t, refs, divs, outs = read_transistor(table, corner.vdd, release)
+    f_open = open_loop(t, table["ck"], corner.vdd, release)
     print(f"# transistor run: gain counter {'replaced by %.3f fF of CK load' % (load * 1e15) if load else 'in the deck (no xgcnt line)'}")
     print(f"# transistor run, open loop before release: ring {f_open / 1e9:.5f} GHz, {100 * (f_open / TARGET - 1):+.3f} % off {TARGET / 1e9:.3f}")
     if abs(f_open / TARGET - 1) > OPEN_LOOP_LIMIT:
@@ -496,7 +509,7 @@ def loop_bench():
     values_rc = blocks.filter_values(corner)
     values = LoopValues(icp=pump["icp_a"], r=values_rc["r_ohm"], c1=values_rc["c1_f"], c2=values_rc["c2_f"], kvco=kvco, n=N, fref=F_REF)
     # the transistor ring's lock voltage: VCTRL over the open-loop probe, less the ring's offset there
-    probe = (t >= RELEASE - PROBE) & (t <= RELEASE)
+    probe = (t >= release - PROBE) & (t <= release)
     v_lock = float(np.mean(table["vctrl"][probe])) - (f_open - TARGET) / kvco
     v1 = float(np.interp(refs[0], t, table["c1"])) - v_lock
     v2 = float(np.interp(refs[0], t, table["vctrl"])) - v_lock

@@ -118,7 +118,7 @@ def test_predict_band_refuses_a_table_that_does_not_rise(freqs):
 
 
 def test_schedule_measures_the_first_point_twice_then_each_point():
-    windows, stop = loop.schedule([(31, 3), (31, 4), (30, 4)])
+    windows, stop = loop.schedule([(31, 3), (31, 4), (30, 4)], 22e-9)
     m = 1.5e-9                               # ring.measuring(31) and (30) are 1.5 ns
     assert windows[0] == pytest.approx((22e-9 - 2 * m, 22e-9 - m), abs=1e-18)
     assert windows[1] == pytest.approx((22e-9 - m, 22e-9), abs=1e-18)
@@ -189,9 +189,9 @@ def test_count_err_adds_output_counts_and_signs():
 def test_open_loop_reads_the_ring_before_release():
     t = np.linspace(0, 14e-9, 140001)
     ck = VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * 3.03e9 * t), -1, 1))
-    assert loop.open_loop(t, ck, VDD) == pytest.approx(3.03e9, rel=1e-4)
+    assert loop.open_loop(t, ck, VDD, 14e-9) == pytest.approx(3.03e9, rel=1e-4)
     with pytest.raises(MeasureError):
-        loop.open_loop(t, 0 * t, VDD)
+        loop.open_loop(t, 0 * t, VDD, 14e-9)
 
 
 # ---- the model comparison --------------------------------------------------------------------------
