@@ -21,7 +21,8 @@ The loop bench:
         start_phase_ps  phase error at the PFD at the first REF edge after release
         lock_phase_ps   largest |phase error| at the PFD over the last 16 reference cycles
   4. Transistor run: the whole loop on transistors (spice/kilnpll.spice, the idle gain counter
-     replaced by its clock load), C1 and C2 preset by .ic to the settled values, uic; the divider
+     replaced by its clock load), C1, C2 and the pump's slow nodes (its replica amplifier settles in
+     40-60 ns) preset by .ic to the settling run's settled values, uic; the divider
      released at RELEASE_WARM (RELEASE_COLD at -40 C), REF started by the bench from DIV's first fall so that it leads the next
      DIV fall by STEP_LAG (a phase step), then CYCLES reference cycles:
         count_err       cycles whose output does not hold 2N rising edges, plus cycles whose
@@ -324,8 +325,9 @@ def dut_line(names):
 TRANSISTOR_VECTORS = ["ref", "div", "clkout", "xdut.vctrl", "xdut.xlpf.x", "xdut.ck", "i(vdd)"]
 
 
-def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step):
-    """The whole loop on transistors, started in lock: C1 (xlpf.x) and C2 (VCTRL) preset, uic."""
+def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, cp_nodes=None):
+    """The whole loop on transistors, started in lock: C1 (xlpf.x), C2 (VCTRL) and the pump's slow
+    nodes (`cp_nodes`, {"xcp.ng": volts, ...} from the settling run) preset, uic."""
     vdd = corner.vdd
     text, load = top_text(cells_text)
     release = release_time(corner)
@@ -344,7 +346,8 @@ def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step):
              "cspine clkout 0 {cspine}",
              "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
              *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10)),
-             f".ic v(xdut.vctrl)={v_c2:.5f} v(xdut.xlpf.x)={v_c1:.5f}",
+             f".ic v(xdut.vctrl)={v_c2:.5f} v(xdut.xlpf.x)={v_c1:.5f}"
+             + "".join(f" v(xdut.{node})={volts:.5f}" for node, volts in sorted((cp_nodes or {}).items())),
              f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
              ".control", "set numdgt=12",
              "save " + " ".join(v if v.startswith("i(") else f"v({v})" for v in TRANSISTOR_VECTORS),
@@ -454,14 +457,17 @@ def loop_bench():
             i = np.searchsorted(table["time"], r)
             print(f"# settling cycle {k:3d}: REF {r * 1e9:9.3f} ns, error {e * 1e12:8.2f} ps, VCTRL {table['vctrl'][i]:.4f} V, "
                   f"BOOST {table['boost'][i] / corner.vdd:.0f}, LOCKWIN run {table['gcount'][i]:.0f}")
-    print(f"# settling run: {len(fig['refs'])} cycles after release; settled C1 {fig['v_c1']:.5f} V, C2 {fig['v_c2']:.5f} V")
+    print(f"# settling run: {len(fig['refs'])} cycles after release; settled C1 {fig['v_c1']:.5f} V, C2 {fig['v_c2']:.5f} V, "
+          + ", ".join(f"{node} {volts:.4f} V" for node, volts in fig["cp_nodes"].items()))
+    if sorted(fig["cp_nodes"]) != sorted(settle.CP_NODES):
+        raise BenchError(f"the settling run left the pump's nodes {sorted(fig['cp_nodes'])}, not {settle.CP_NODES}")
     cpu_settle = part("the settling run", clock)
 
     # 4. transistor run
     clock = cpu_minutes()
     cells_text = corner.netlist.read_text()
-    ngrun.run_stepped(lambda step: transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], step)[0],
-                      STEPS, folder, "transistor")
+    ngrun.run_stepped(lambda step: transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], step,
+                                                   fig["cp_nodes"])[0], STEPS, folder, "transistor")
     table = ngrun.read_table(folder / "transistor.txt", ["ref", "div", "clkout", "vctrl", "c1", "ck", "idd"])
     _, load = transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], STEPS[0])
     release = release_time(corner)

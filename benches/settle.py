@@ -43,6 +43,9 @@ STEP = 20e-12               # largest time step: no ring edges here; REF and DIV
 VCTRL_LOAD = "{0.3f*kc}"    # vco_v2i's gates on VCTRL (slvt l=40n and lvt l=320n, one fin each) and wire
 NBV_LOAD = "{3f*kc}"        # vco_v2i's NBV mirror gate (lvt l=80n, 32 fins)
 VECTORS = ["ref", "div", "vctrl", "xlpf.x", "lockwin", "boost", "gcount", "lcount"]
+# The pump's slow nodes (its replica amplifier's capacitors: settles 42 ns after the bias at tt,
+# 59 ns at ss, cp-01-measured.md), handed with C1 and C2 to the transistor run as its start in lock
+CP_NODES = ["xcp.ng", "xcp.pb", "xcp.vrep"]
 
 
 def release_time():
@@ -118,11 +121,11 @@ def deck(corner, volts, freqs, n, tap, trim, step=STEP):
              ".options chgtol=1e-16 trtol=1",
              f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
              ".control", "set numdgt=12",
-             "save " + " ".join(f"v({v})" for v in VECTORS),
+             "save " + " ".join(f"v({v})" for v in VECTORS + CP_NODES),
              f"stop when v(lcount) > {SETTLED_EDGES - 0.5}",
              "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames",
-             "wrdata settle.txt " + " ".join(f"v({v})" for v in VECTORS),
+             "wrdata settle.txt " + " ".join(f"v({v})" for v in VECTORS + CP_NODES),
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -153,6 +156,7 @@ def judge(table, vdd, judged=JUDGED):
     window = (t >= last[0]) & (t <= last[-1])
     return dict(start_phase=float(start), lock_phase=float(np.max(np.abs(locked))), judged_errors=locked,
                 v_c1=float(np.mean(table["xlpf.x"][window])), v_c2=float(np.mean(table["vctrl"][window])),
+                cp_nodes={node: float(np.mean(table[node][window])) for node in CP_NODES if node in table},
                 refs=refs[:-1], errors=nearest_errors(refs[:-1], divs))
 
 
@@ -204,5 +208,5 @@ def run_stepped(make_deck, steps, folder, name):
 
 def run(corner, folder, volts, freqs, n, tap, trim):
     run_stepped(lambda step: deck(corner, volts, freqs, n, tap, trim, step), [STEP, STEP / 2, STEP / 4], folder, "settle")
-    table = ngrun.read_table(folder / "settle.txt", VECTORS)
+    table = ngrun.read_table(folder / "settle.txt", VECTORS + CP_NODES)
     return table, judge(table, corner.vdd)

@@ -331,6 +331,10 @@ def test_transistor_deck_wires_kilnpll_and_sets_its_pins(tmp_path):
     assert [level[f"p{k}"] for k in range(3)] == [0, 0, VDD]                     # N = 12
     assert level["pre"] == level["boost"] == level["gear"] == 0
     assert ".ic v(xdut.vctrl)=0.35100 v(xdut.xlpf.x)=0.35000" in text and " uic" in text
+    with_cp, _ = loop.transistor_deck(signoff_corner(tmp_path), GCNT, band=5, trim=11, tap=3, v_c1=0.35, v_c2=0.351,
+                                      step=3e-12, cp_nodes={"xcp.ng": 0.3, "xcp.pb": 0.41, "xcp.vrep": 0.352})
+    assert (".ic v(xdut.vctrl)=0.35100 v(xdut.xlpf.x)=0.35000 v(xdut.xcp.ng)=0.30000 v(xdut.xcp.pb)=0.41000 "
+            "v(xdut.xcp.vrep)=0.35200") in with_cp
 
 
 def test_settling_deck_sequences_the_presets(tmp_path):
