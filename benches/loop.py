@@ -407,6 +407,30 @@ def model_gap_pct(model_errors, measured):
     return float(100 * np.max(np.abs(model_errors[:len(measured)] - measured)) / abs(measured[0]))
 
 
+def model_comparison(corner, folder, trim, kvco, f_open, release, t, v_c1, v_c2, refs, errors):
+    """model.loop.phase_step_response with the transistor run's values, from its first judged REF
+    edge: Icp from blocks.pump at this trim (BOOST off), R, C1, C2 from blocks.filter_values, Kvco of
+    the ring runs at the lock point, N. v1 and v2 are C1 and C2 at that edge less the transistor
+    ring's lock voltage (VCTRL over the open-loop probe less the ring's offset there / Kvco).
+    Returns (gap %, the model's errors, the values, v1, v2). A missing helper or model fails."""
+    # the model bench's helpers (benches/blocks.py) and the model (model/loop.py)
+    if str(ngrun.ROOT) not in sys.path:
+        sys.path.insert(0, str(ngrun.ROOT))
+    import blocks
+    from model.loop import LoopValues, phase_step_response
+    pump = blocks.pump(corner, folder, trim)
+    passive = blocks.filter_values(corner)
+    values = LoopValues(icp=pump["icp_a"], r=passive["r_ohm"], c1=passive["c1_f"], c2=passive["c2_f"], kvco=kvco, n=N, fref=F_REF)
+    probe = (t >= release - PROBE) & (t <= release)
+    if not np.any(probe):
+        raise measure.MeasureError("no samples in the open-loop probe")
+    v_lock = float(np.mean(np.asarray(v_c2)[probe])) - (f_open - TARGET) / kvco
+    v1 = float(np.interp(refs[0], t, v_c1)) - v_lock
+    v2 = float(np.interp(refs[0], t, v_c2)) - v_lock
+    response = phase_step_response(values, float(errors[0]), len(errors) - 1, v1=v1, v2=v2)
+    return model_gap_pct(response, errors), np.asarray(response, dtype=float), values, v1, v2
+
+
 def read_transistor(table, vdd, release):
     t, hyst = table["time"], 0.05 * vdd
     refs = measure.crossings(t, table["ref"], vdd / 2, "fall", hyst)
@@ -506,21 +530,8 @@ def loop_bench():
 
     # 5. the model against the transistor run
     clock = cpu_minutes()
-    # the model bench's helpers (benches/blocks.py) and the model (model/loop.py): a bench that lacks
-    # them fails here, after the figures above
-    sys.path.insert(0, str(ngrun.ROOT))
-    import blocks
-    from model.loop import LoopValues, phase_step_response
-    pump = blocks.pump(corner, folder, trim)
-    values_rc = blocks.filter_values(corner)
-    values = LoopValues(icp=pump["icp_a"], r=values_rc["r_ohm"], c1=values_rc["c1_f"], c2=values_rc["c2_f"], kvco=kvco, n=N, fref=F_REF)
-    # the transistor ring's lock voltage: VCTRL over the open-loop probe, less the ring's offset there
-    probe = (t >= release - PROBE) & (t <= release)
-    v_lock = float(np.mean(table["vctrl"][probe])) - (f_open - TARGET) / kvco
-    v1 = float(np.interp(refs[0], t, table["c1"])) - v_lock
-    v2 = float(np.interp(refs[0], t, table["vctrl"])) - v_lock
-    response = phase_step_response(values, float(errors[0]), len(errors) - 1, v1=v1, v2=v2)
-    gap = model_gap_pct(response, errors)
+    gap, response, values, v1, v2 = model_comparison(corner, folder, trim, kvco, f_open, release, t, table["c1"],
+                                                     table["vctrl"], refs, errors)
     print(f"# model: {values}, v1 {v1 * 1e3:.2f} mV, v2 {v2 * 1e3:.2f} mV; errors " + ", ".join(f"{e * 1e12:.1f}" for e in response) + " ps")
     cpu_model = part("the model comparison", clock)
 

@@ -505,3 +505,63 @@ def test_lockmon_counts_edges_only_while_the_clocks_are_close(tmp_path, offset, 
     got = ngspice_measures(tmp_path, body, ["meas tran s find v(s) at=68.5n"])
     # REF rises at 3 + 4k ns: 23, 27, ... 63, 67 ns after WIN: 12 edges
     assert got["s"] == (pytest.approx(12, abs=0.01) if settled else pytest.approx(0, abs=0.01))
+
+
+# ---- the model comparison's call, with stand-ins for benches/blocks.py and model/loop.py -----------
+
+def stand_ins(monkeypatch, calls):
+    from dataclasses import dataclass
+
+    @dataclass
+    class LoopValues:
+        icp: float
+        r: float
+        c1: float
+        c2: float
+        kvco: float
+        n: int
+        fref: float = 250e6
+
+    def phase_step_response(values, step_s, cycles, v1=0.0, v2=0.0):
+        calls.append(dict(values=values, step=step_s, cycles=cycles, v1=v1, v2=v2))
+        return stand_in_response(step_s, cycles)
+
+    def pump(corner, folder, trim):
+        calls.append(dict(trim=trim))
+        return dict(icp_a=24e-6, updn_mismatch=0.01, boost_gain=3.8)
+
+    model = types.ModuleType("model")
+    model_loop = types.ModuleType("model.loop")
+    model_loop.LoopValues, model_loop.phase_step_response = LoopValues, phase_step_response
+    model.loop = model_loop
+    monkeypatch.setitem(sys.modules, "model", model)
+    monkeypatch.setitem(sys.modules, "model.loop", model_loop)
+    monkeypatch.setitem(sys.modules, "blocks", types.SimpleNamespace(
+        pump=pump, filter_values=lambda corner: dict(r_ohm=8e3, c1_f=40e-12, c2_f=1e-12)))
+
+
+def test_model_comparison_calls_the_model_with_this_runs_values(monkeypatch):
+    calls = []
+    stand_ins(monkeypatch, calls)
+    t = np.linspace(0, 60e-9, 60001)
+    v_c2 = np.where(t < 15e-9, 0.350, 0.352)                 # VCTRL at the probe (12-14 ns) 0.350 V, 0.352 V at the first edge
+    v_c1 = np.where(t < 15e-9, 0.350, 0.3505)
+    refs = 16e-9 + 4e-9 * np.arange(11)
+    measured = stand_in_response(150e-12, 10)
+    measured[4] += 7.5e-12                                   # 5 % of the step
+    # the ring ran 0.3 % fast at the probe: 9 MHz / 4.5 GHz/V = 2 mV above its lock voltage
+    gap, response, values, v1, v2 = loop.model_comparison(None, None, 7, 4.5e9, 3.009e9, 14e-9, t, v_c1, v_c2, refs, measured)
+    assert calls[0] == dict(trim=7)
+    call = calls[1]
+    assert (call["values"].icp, call["values"].r, call["values"].c1, call["values"].c2) == (24e-6, 8e3, 40e-12, 1e-12)
+    assert (call["values"].kvco, call["values"].n, call["values"].fref) == (4.5e9, 12, 250e6)
+    assert call["step"] == pytest.approx(150e-12) and call["cycles"] == 10
+    assert v1 == pytest.approx(0.3505 - 0.348, abs=1e-9) and v2 == pytest.approx(0.352 - 0.348, abs=1e-9)
+    assert gap == pytest.approx(5, rel=1e-6)
+
+
+def test_model_comparison_fails_without_the_helpers(monkeypatch):
+    monkeypatch.setitem(sys.modules, "blocks", None)
+    t = np.linspace(0, 60e-9, 601)
+    with pytest.raises(ImportError):
+        loop.model_comparison(None, None, 7, 4.5e9, 3e9, 14e-9, t, 0 * t, 0 * t, [16e-9, 20e-9], [1e-10, 5e-11])
