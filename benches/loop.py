@@ -480,7 +480,7 @@ def loop_bench():
         if k < 40 or k % 10 == 0 or k >= len(fig["refs"]) - settle.JUDGED - 1:
             i = np.searchsorted(table["time"], r)
             print(f"# settling cycle {k:3d}: REF {r * 1e9:9.3f} ns, error {e * 1e12:8.2f} ps, VCTRL {table['vctrl'][i]:.4f} V, "
-                  f"BOOST {table['boost'][i] / corner.vdd:.0f}, LOCKWIN run {table['gcount'][i]:.0f}")
+                  f"BOOST {int(table['boost'][i] > corner.vdd / 2)}, LOCKWIN run {table['gcount'][i]:.0f}")
     print(f"# settling run: {len(fig['refs'])} cycles after release; settled C1 {fig['v_c1']:.5f} V, C2 {fig['v_c2']:.5f} V, "
           + ", ".join(f"{node} {volts:.4f} V" for node, volts in fig["cp_nodes"].items()))
     if sorted(fig["cp_nodes"]) != sorted(settle.CP_NODES):
