@@ -49,3 +49,10 @@ half unloaded), and the settling run's length, which is the loop's own tail afte
 (R*C1 ~ 80 cycles) and cannot be cut without weakening the judged window. At ff the cost is the
 bias's start at -40 C, which stalls trap at a 3 ps step (osc-01-corner-runs.md, bias-09): every
 deck with the bias then runs at 2 ps throughout.
+
+Tried for the ff stall (scratch transistor deck at ff to 5 ns, 3 ps limit): `.options trtol=1`
+stalled at the same 1.865 ns; breakpoints every 2 ps from 1 to 4 ns (a guard PWL source) got past it
+and stalled at 4.46 ns, after the guard ended, on the same node. Not pursued: the cold corners keep
+the 2 ps rerun.
+
+Not run: `make loop-full` (the whole loop on transistors for 40 cycles, ~45 CPU minutes at tt).
