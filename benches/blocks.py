@@ -1,0 +1,448 @@
+#!/usr/bin/env python3
+"""Bench model, block measurements: the blocks on transistors at signoff's corner ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST), filling the `measured` dict that model.corner reads, then the model's figures.
+
+Runs, in order (each figure's comment names its run):
+  bias_op      bias and vco_v2i operating points at every tap (NBV, NB, VPRE)
+  search       ring (kvco.py) at the search tap in SEARCH_BANDS: the bands the search picks
+  tune         ring at the picked bands for 2.0 and 3.0 GHz and one band each side, taps 0..7
+  isf          two rings at the 3.0 GHz band and its lock voltage, 24 charge kicks (isf.py)
+  noise_ring   one stage at 16 bias points of the isf run's cycle (.noise, noise.py)
+  noise_fm     bias and vco_v2i noise referred to VCTRL (.noise)
+  pump_op      bias and cp operating points: current per code, UP/DN over taps 0..7, BOOST
+  pfd_pulse    pfd with the pump as its load, REF and DIV falling together: the reset pulse
+  noise_cp     pump output noise with UP and DN on, and off (.noise)
+  preset       bias and lpf: VPRE brings VCTRL and C1 to a tap from 0 V after EN, and tap to tap
+and reads R, C1, C2 from the netlist. Prints the figures, then cpu_min (own and children's CPU).
+Exits non-zero when a run fails or a measure finds nothing.
+"""
+
+import importlib.util
+import json
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import isf  # noqa: E402
+import kvco  # noqa: E402
+import lpfread  # noqa: E402
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+import noise  # noqa: E402
+import ring  # noqa: E402
+import spicerun  # noqa: E402
+
+FREF = 250e6
+TARGETS = {"2g": 2.0e9, "3g": 3.0e9}
+TRIM_MID = 16          # the pump code for mismatch, BOOST and noise: the trim law's mid-code
+LOCK_TAP = 4           # the centre tap (SEL while locked; PRE is low then)
+SETTLE_BAND = 2e-3     # V: preset settled when VCTRL and C1 are within this of the tap
+PRESET_SEGMENT = 150e-9
+PRESET_STEP = 50e-12
+REF_FLOOR_DBC = -150.0
+
+
+def cpu_minutes():
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
+class Clock:
+    """CPU minutes of each part of the bench (own and children's CPU)."""
+
+    def __init__(self):
+        self.parts, self.last = {}, cpu_minutes()
+
+    def lap(self, part):
+        now = cpu_minutes()
+        self.parts[part] = self.parts.get(part, 0.0) + now - self.last
+        self.last = now
+
+
+def tap_bits(tap):
+    return [(tap >> bit) & 1 for bit in range(3)]
+
+
+# ---- bias ----------------------------------------------------------------------------------------
+
+def bias_op(corner, folder):
+    """{'vpre': [8], 'nbv': float, 'nb': float}: the bias at EN and PRE high, each tap, VPRE loaded by
+    the lpf (PRE high) and the ring's vco_v2i (operating points)."""
+    vdd = corner.vdd
+    lines = ["* bias_op: bias at taps 0..7", corner.includes(), f"vdd vdd 0 DC {vdd}", f"ven en 0 DC {vdd}",
+             f"vpre pre 0 DC {vdd}", "vgear gear 0 DC 0"]
+    lines += [f"vs{bit} sel{bit} 0 DC 0" for bit in range(3)]
+    lines += ["xbias vdd 0 en pre sel0 sel1 sel2 nb nbv vpre bias", "xlpf vdd 0 vctrl vpre pre gear lpf",
+              "xv2i vdd 0 vctrl nbv vn vp vco_v2i", ".control"]
+    for tap in range(8):
+        lines += [f"alter vs{bit} dc={vdd * b}" for bit, b in enumerate(tap_bits(tap))]
+        lines += ["op", "print v(vpre) v(vctrl) v(nbv) v(nb)"]
+    lines += [".endc", ".end"]
+    found, _ = spicerun.run_analysis("\n".join(lines) + "\n", folder, "bias_op",
+                                     values=["v(vpre)", "v(vctrl)", "v(nbv)", "v(nb)"])
+    if any(len(v) != 8 for v in found.values()):
+        raise ngrun.RunError("bias_op: not every tap printed")
+    vpre = np.array(found["v(vpre)"])
+    if np.any(np.diff(vpre) <= 0):
+        raise measure.MeasureError(f"bias_op: VPRE does not rise with the tap: {np.round(vpre, 4)}")
+    return {"vpre": vpre, "vctrl": np.array(found["v(vctrl)"]), "nbv": float(np.median(found["v(nbv)"])),
+            "nb": float(np.median(found["v(nb)"]))}
+
+
+# ---- ring tuning ---------------------------------------------------------------------------------
+
+def ring_tuning(corner, folder, clock, tap_volts, nbv):
+    """Search bands, then the tuning run: (bands {band: [f at taps 0..7]}, VCTRL of each tap, picks)."""
+    # one period of the slowest ring this band can be at any corner (ring.SLOWEST, 1/f linear in band)
+    periods = {b: 1 / ring.SLOWEST[0] + (1 / ring.SLOWEST[1] - 1 / ring.SLOWEST[0]) * b / 31 for b in kvco.SEARCH_BANDS}
+    periods = {b: p / kvco.MEASURE_PERIODS for b, p in periods.items()}
+    points = [(b, ring.TAP) for b in kvco.SEARCH_BANDS]
+    found = kvco.run(corner, folder, points, periods, tap_volts, nbv, "search")
+    freqs = [f for _, f in found]
+    for band, (v, f) in zip(kvco.SEARCH_BANDS, found):
+        print(f"# search run: band {band} at tap {ring.TAP}: VCTRL {v:.4f} V, ring {f / 1e9:.4f} GHz")
+    picks, fitted = {}, None
+    for key, target in TARGETS.items():
+        picks[key], fitted = kvco.pick_band(kvco.SEARCH_BANDS, freqs, target)
+    clock.lap("search")
+    for attempt in range(3):
+        bands = sorted({b for pick in picks.values() for b in (pick - 1, pick, pick + 1) if 0 <= b <= 31})
+        periods = {b: 1 / fitted[b] for b in bands}
+        points = [(b, k) for i, k in enumerate(range(8)) for b in (bands if i % 2 == 0 else bands[::-1])]
+        found = kvco.run(corner, folder, points, periods, tap_volts, nbv, f"tune{attempt}")
+        table = {b: [None] * 8 for b in bands}
+        volts = [[] for _ in range(8)]
+        for (b, k), (v, f) in zip(points, found):
+            table[b][k] = f
+            volts[k].append(v)
+        # the search's pick, checked on the measured tap-3 frequencies of the band and the next
+        moved = False
+        for key, target in TARGETS.items():
+            pick = picks[key]
+            if pick + 1 in table:
+                step = kvco.bracket(pick, table[pick][ring.TAP], table[pick + 1][ring.TAP], target)
+            else:
+                step = -1 if table[pick][ring.TAP] > target else 0
+            if step:
+                print(f"# tune run: the fit's band {pick} for {target / 1e9:.1f} GHz is off by one; band {pick + step}")
+                picks[key] = pick + step
+                moved = True
+        if not moved:
+            break
+    else:
+        raise kvco.SearchError("the picked bands did not settle in three tuning runs")
+    clock.lap("tune")
+    return table, [float(np.mean(v)) for v in volts], picks
+
+
+def kvco_at(tap_volts, freqs, target):
+    """Lock VCTRL and Kvco (Hz/V) of a band at target, interpolated between taps (ring.solve)."""
+    return ring.solve(tap_volts, freqs, target)
+
+
+# ---- pump ----------------------------------------------------------------------------------------
+
+def _pump_deck(corner, cases, name):
+    """bias + cp, OUT held by vout; each case (tap voltage, code, up, dn, boost) an operating point."""
+    vdd = corner.vdd
+    lines = [f"* {name}: pump currents", corner.includes(), f"vdd vdd 0 DC {vdd}", f"ven en 0 DC {vdd}",
+             "vpre pre 0 DC 0", "xbias vdd 0 en pre 0 0 0 nb nbv vpre bias", "cvpre vpre 0 {41p*kc}",
+             "cnbv nbv 0 {5f*kc}"]
+    for pin in ("up", "upb", "dn", "dnb", "boost", "t0", "t1", "t2", "t3", "t4"):
+        lines.append(f"v{pin} {pin} 0 DC 0")
+    lines += ["xcp vdd 0 up upb dn dnb nb t0 t1 t2 t3 t4 boost out cp", "vout out 0 DC 0.35", ".control"]
+    for volts, code, up, dn, boost in cases:
+        level = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "boost": boost}
+        level.update({f"t{bit}": (code >> bit) & 1 for bit in range(5)})
+        lines += [f"alter v{pin} dc={vdd * value}" for pin, value in level.items()]
+        lines += [f"alter vout dc={volts:.6f}", "op", "print i(vout)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(corner, folder, cases, name="pump_op"):
+    """Current into OUT (A, positive when the pump sources it) for each case."""
+    found, _ = spicerun.run_analysis(_pump_deck(corner, cases, name), folder, name, values=["i(vout)"])
+    currents = found["i(vout)"]
+    if len(currents) != len(cases):
+        raise ngrun.RunError(f"{name}: {len(currents)} currents for {len(cases)} cases")
+    # ngspice's i(vout) flows from OUT through the source to ground: the pump's sourced current
+    return np.array(currents)
+
+
+def pump(corner, folder, trim, taps=None):
+    """dict(icp_a, updn_mismatch, boost_gain, up, dn) at code `trim`: icp_a the mean of UP's and DN's
+    current at the centre tap, updn_mismatch (I_up - I_dn)/mean signed, the worst over taps 0..7,
+    boost_gain Icp with BOOST over Icp without at the centre tap."""
+    taps = [ring.tap_volts(corner.vdd, k) for k in range(8)] if taps is None else list(taps)
+    cases = [(v, trim, 1, 0, 0) for v in taps] + [(v, trim, 0, 1, 0) for v in taps]
+    cases += [(taps[LOCK_TAP], trim, 1, 0, 1), (taps[LOCK_TAP], trim, 0, 1, 1)]
+    i = pump_currents(corner, folder, cases, name=f"pump_op{trim}")
+    up, dn = i[:8], -i[8:16]
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasureError(f"pump at code {trim}: UP or DN does not drive its way (up {up}, dn {dn})")
+    mismatch = mismatch_worst(up, dn)
+    icp = (up[LOCK_TAP] + dn[LOCK_TAP]) / 2
+    boost = (i[16] - i[17]) / 2 / icp
+    return {"icp_a": float(icp), "updn_mismatch": mismatch, "boost_gain": float(boost), "up": up, "dn": dn}
+
+
+def mismatch_worst(up, dn):
+    """(I_up - I_dn)/mean of the two at each tap; the one of largest magnitude, sign kept."""
+    up, dn = np.asarray(up, float), np.asarray(dn, float)
+    return measure.worst((up - dn) / ((up + dn) / 2))
+
+
+def unit_and_base(i_low, i_high, code_low, code_high):
+    """Icp = Iu*(B + T): Iu and B (rounded, with the unrounded value) from the currents at two codes."""
+    if code_high <= code_low or i_high <= i_low or i_low <= 0:
+        raise measure.MeasureError(f"pump currents {i_low:g} A at {code_low}, {i_high:g} A at {code_high} "
+                                   "do not rise with the code")
+    unit = (i_high - i_low) / (code_high - code_low)
+    base = i_low / unit - code_low
+    return unit, int(round(base)), base
+
+
+def pfd_pulse(corner, folder, nb, vctrl, trim):
+    """Width (s) of the PFD's UP and DN pulses at zero phase error, mean of the two, at half swing:
+    pfd driving the pump, REF and DIV falling together through 200 ohm with 20 ps edges."""
+    vdd = corner.vdd
+    wave = f"PULSE({vdd} 0 2n 20p 20p 2n 4n)"
+    lines = ["* pfd_pulse: reset pulse at zero phase error", corner.includes(),
+             f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-0.3e-9)/0.1e-9))",
+             f"vref ref_s 0 {wave}", "rref ref_s ref 200", f"vdiv div_s 0 {wave}", "rdiv div_s div 200"]
+    lines += ngrun.driver("en", f"PWL(0 0 0.5n 0 0.53n {vdd})")
+    lines += ["xpfd vdd 0 ref div en up upb dn dnb lockwin pfd", "clw lockwin 0 {0.35f*kc}",
+              f"vnb nb 0 DC {nb:.6f}", "vboost boost 0 DC 0"]
+    lines += [f"vt{bit} t{bit} 0 DC {vdd if trim >> bit & 1 else 0}" for bit in range(5)]
+    lines += ["xcp vdd 0 up upb dn dnb nb t0 t1 t2 t3 t4 boost out cp", f"vout out 0 DC {vctrl:.6f}",
+              ".tran 1p 7.5n 0 2p", ".control", "save v(up) v(dn)", "run", "set wr_singlescale",
+              "set wr_vecnames", "wrdata pfd_pulse.txt v(up) v(dn)", ".endc", ".end"]
+    ngrun.run("\n".join(lines) + "\n", folder, "pfd_pulse")
+    table = ngrun.read_table(Path(folder) / "pfd_pulse.txt", ["up", "dn"])
+    widths = []
+    for key in ("up", "dn"):
+        t, v = table["time"], table[key]
+        rise = measure.crossings(t, v, vdd / 2, "rise")
+        fall = measure.crossings(t, v, vdd / 2, "fall")
+        rise, fall = rise[rise > 5.5e-9], fall[fall > 5.5e-9]
+        if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
+            raise measure.MeasureError(f"pfd_pulse: no single {key.upper()} pulse after the edge at 6 ns")
+        widths.append(fall[0] - rise[0])
+    return float(np.mean(widths))
+
+
+# ---- preset --------------------------------------------------------------------------------------
+
+def preset(corner, folder, targets):
+    """Worst settling (s) of VCTRL and C1 to within SETTLE_BAND of the tap: from 0 V after EN (taps 0
+    and 7) and tap to tap (0->7, 7->0, twice each). Two bias + lpf copies, A: taps 0, 7, 0 and B: 7,
+    0, 7, each step PRESET_SEGMENT long; targets: VPRE at each tap by operating point."""
+    vdd = corner.vdd
+    en_at = ring.EN_AT
+    starts = [en_at + 0.3e-9 + k * PRESET_SEGMENT for k in range(3)]
+    stop = starts[-1] + PRESET_SEGMENT
+    sequences = {"a": [0, 7, 0], "b": [7, 0, 7]}
+    lines = ["* preset: VPRE drives C1 + C2 from 0 V after EN, and tap to tap", corner.includes(),
+             f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"]
+    lines += ngrun.driver("en", f"PWL(0 0 {en_at:.3e} 0 {en_at + 0.3e-9:.3e} {vdd})")
+    lines += ngrun.driver("pre", f"PWL(0 0 {en_at:.3e} 0 {en_at + 0.03e-9:.3e} {vdd})")
+    lines += ["vgear gear 0 DC 0"]
+    for tag, taps in sequences.items():
+        for bit in range(3):
+            wave, now = ["0 0"], 0
+            for when, tap in zip([en_at - 0.3e-9] + starts[1:], taps):
+                new = (tap >> bit) & 1
+                if new != now:
+                    wave.append(f"{when:.6e} {vdd * now} {when + 30e-12:.6e} {vdd * new}")
+                now = new
+            lines += ngrun.driver(f"sel{bit}{tag}", f"PWL({' '.join(wave)})")
+        lines += [f"xbias{tag} vdd 0 en pre sel0{tag} sel1{tag} sel2{tag} nb{tag} nbv{tag} vpre{tag} bias",
+                  f"cnb{tag} nb{tag} 0 {{5f*kc}}",
+                  f"xlpf{tag} vdd 0 vctrl{tag} vpre{tag} pre gear lpf",
+                  f"xv2i{tag} vdd 0 vctrl{tag} nbv{tag} vn{tag} vp{tag} vco_v2i"]
+    vectors = [f"v(vctrl{t})" for t in "ab"] + [f"v(xlpf{t}.x)" for t in "ab"]
+    lines += [f".tran 1p {stop:.6e} 0 {PRESET_STEP:.3g}", ".control", "set numdgt=12", "save " + " ".join(vectors),
+              "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              "wrdata preset.txt " + " ".join(vectors), ".endc", ".end"]
+    ngrun.run("\n".join(lines) + "\n", folder, "preset")
+    table = ngrun.read_table(Path(folder) / "preset.txt", ["vctrl_a", "vctrl_b", "x_a", "x_b"])
+    t = table["time"]
+    from0, tap_to_tap = [], []
+    for tag, taps in sequences.items():
+        for k, tap in enumerate(taps):
+            begin = en_at if k == 0 else starts[k]
+            end = starts[k] + PRESET_SEGMENT
+            waves = [table[f"vctrl_{tag}"], table[f"x_{tag}"]]
+            settle = max(settling_time(t, w, targets[tap], SETTLE_BAND, begin, end) for w in waves)
+            (from0 if k == 0 else tap_to_tap).append(settle)
+    return {"from0": max(from0), "tap_to_tap": max(tap_to_tap)}
+
+
+def settling_time(t, v, target, band, begin, end):
+    """Time from `begin` until v stays within band of target up to `end`; fails if it never does, or
+    if it is still inside the band only by the window's end (the last tenth must be inside)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    inside = (t >= begin) & (t <= end)
+    tt, vv = t[inside], v[inside]
+    if len(tt) < 2:
+        raise measure.MeasureError("settling: no samples in the window")
+    off = np.abs(vv - target) > band
+    if off[-1]:
+        raise measure.MeasureError(f"settling: {vv[-1]:.4f} V at the window's end, not within {band * 1e3:g} mV "
+                                   f"of {target:.4f} V")
+    if not np.any(off):
+        return 0.0
+    last = int(np.nonzero(off)[0][-1])
+    if tt[last + 1] > end - 0.1 * (end - begin):
+        raise measure.MeasureError("settling: reached the band only in the last tenth of the window")
+    return float(tt[last + 1] - begin)
+
+
+# ---- filter --------------------------------------------------------------------------------------
+
+def filter_values(corner):
+    """dict(r_ohm, c1_f, c2_f) of the lpf at this corner, from $SIGNOFF_NETLIST and kr, kc."""
+    text = Path(corner.netlist).read_text()
+    return lpfread.read(text, corner.params)
+
+
+# ---- the dict ------------------------------------------------------------------------------------
+
+def measure_all(corner, folder, clock):
+    measured = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "kr": corner.params["kr"],
+                "kc": corner.params["kc"], "cw": corner.params["cw"], "cspine": corner.params["cspine"],
+                "fref": FREF}
+    extras = {}
+    bias = bias_op(corner, folder)
+    clock.lap("bias_op")
+
+    table, tap_volts, picks = ring_tuning(corner, folder, clock, list(bias["vpre"]), bias["nbv"])
+    measured["tap_volts"] = tap_volts
+    measured["bands"] = {str(b): [float(f) for f in freqs] for b, freqs in sorted(table.items())}
+    lock = {}
+    for key, target in TARGETS.items():
+        volts, slope = kvco_at(tap_volts, table[picks[key]], target)
+        lock[key] = (volts, slope)
+        extras[f"band_{key}"] = picks[key]
+        extras[f"vlock_{key}_v"] = volts
+        extras[f"kvco_{key}_ghz_per_v"] = slope / 1e9
+
+    band3, (v3, kvco3) = picks["3g"], lock["3g"]
+    kicks = isf.run(corner, folder, band3, v3, bias["nbv"], 1 / TARGETS["3g"])
+    clock.lap("isf")
+    g_rms, g_dc = isf.gamma_figures(kicks["coeffs"])
+    extras.update({"gamma_rms": g_rms * kicks["q_max"], "gamma_dc": g_dc * kicks["q_max"],
+                   "q_max_fc": kicks["q_max"] * 1e15, "isf_ring_ghz": 1e-9 / kicks["period"]})
+    freqs = noise.grid()
+    spectra, white = noise.ring_node(corner, folder, kicks["bias"], band3, 1 / kicks["period"])
+    g_points = isf.evaluate(kicks["coeffs"], kicks["bias"]["phases"])
+    white_part, flicker_part = isf.node_phase_noise(g_points, spectra, white, freqs)
+    nodes = len(isf.NODES)
+    vco_sources = {"ring_white": nodes * white_part, "ring_flicker": nodes * flicker_part}
+    clock.lap("noise_ring")
+    s_total, s_v2i = noise.fm(corner, folder, v3, LOCK_TAP, bias["nbv"])
+    vco_sources["vco_v2i"] = noise.fm_phase(s_v2i, kvco3, freqs)
+    vco_sources["bias"] = noise.fm_phase(np.maximum(s_total - s_v2i, 0.0), kvco3, freqs)
+    clock.lap("noise_fm")
+
+    # pump: two codes give Iu and B; mismatch and BOOST at mid-code over the taps as measured
+    ends = pump_currents(corner, folder, [(tap_volts[LOCK_TAP], code, 1, 0, 0) for code in (0, 31)] +
+                         [(tap_volts[LOCK_TAP], code, 0, 1, 0) for code in (0, 31)], name="pump_codes")
+    i0, i31 = (ends[0] - ends[2]) / 2, (ends[1] - ends[3]) / 2
+    unit, base, base_raw = unit_and_base(i0, i31, 0, 31)
+    mid = pump(corner, folder, TRIM_MID, taps=tap_volts)
+    measured.update({"icp_unit_a": unit, "icp_base": base, "boost_gain": mid["boost_gain"],
+                     "updn_mismatch": mid["updn_mismatch"]})
+    extras.update({"icp_base_fit": base_raw, "icp_mid_ua": mid["icp_a"] * 1e6,
+                   "icp_mid_law_ua": unit * (base + TRIM_MID) * 1e6})
+    pulse = pfd_pulse(corner, folder, bias["nb"], v3, TRIM_MID)
+    on, off = noise.pump(corner, folder, v3, TRIM_MID)
+    duty = pulse * FREF
+    extras["pfd_pulse_ps"] = pulse * 1e12
+    clock.lap("pump")
+
+    r_c = filter_values(corner)
+    measured.update(r_c)
+    measured["preset_settle_s"] = preset(corner, folder, bias["vpre"])
+    clock.lap("preset")
+
+    measured["noise"] = {
+        "freqs": [float(f) for f in freqs],
+        "vco_sources": {k: [float(x) for x in v] for k, v in vco_sources.items()},
+        "cp_current": [float(x) for x in noise.cycle_average(on, off, duty)],
+        "out_additive": {},
+        "ref_floor_dbc": REF_FLOOR_DBC,
+        "notes": [noise.FLICKER_NOTE,
+                  f"ring nodes: ISF from {isf.KICKS} kicks of +-{isf.KICK_Q * 1e15:g} fC at {1e-9 / kicks['period']:.3f} GHz "
+                  f"(band {band3}, VCTRL {v3:.4f} V); .noise of one stage at {isf.BIAS_POINTS} bias points; eight "
+                  "nodes counted alike by symmetry, as independent sources",
+                  f"bias and vco_v2i: noise at VN referred to VCTRL by .noise, times Kvco {kvco3 / 1e9:.3f} GHz/V "
+                  "(tune run); vco_v2i alone with NBV held by a source, bias = the difference",
+                  f"pump: output noise with UP and DN on for the PFD's {pulse * 1e12:.1f} ps reset pulse in each "
+                  "REF cycle (pfd_pulse run), off for the rest (code {TRIM_MID})".replace("{TRIM_MID}", str(TRIM_MID)),
+                  "out_additive: the tap buffers', doubler's and output buffer's additive noise is not measured yet",
+                  "S_phi one-sided (rad^2/Hz) at the ring's fundamental: L(f) = S_phi/2"],
+    }
+    return measured, extras
+
+
+def run_model(measured):
+    """model.corner.figures(measured) if model/ is in the tree, else None."""
+    root = Path(__file__).resolve().parent.parent
+    if not (root / "model" / "corner.py").is_file():
+        return None
+    sys.path.insert(0, str(root))
+    from model import corner as model_corner  # noqa: E402
+    return model_corner.figures(measured)
+
+
+def model_main():
+    start = time.time()
+    clock = Clock()
+    corner = ngrun.Corner()
+    folder = corner.folder
+    measured, extras = measure_all(corner, folder, clock)
+    (folder / "measured.json").write_text(json.dumps(measured, indent=1))
+    print("# measured dict (model-interface.md), also in measured.json of this run's folder")
+    for key in ("tap_volts", "bands", "icp_unit_a", "icp_base", "boost_gain", "updn_mismatch", "r_ohm", "c1_f",
+                "c2_f", "preset_settle_s"):
+        print(f"# {key}: {json.dumps(measured[key])}")
+    # ring gain at the picked bands (tune run), the ISF (isf run), pump and PFD (pump_op, pfd_pulse)
+    for key, value in extras.items():
+        ngrun.print_figure(key, value)
+    # preset settling (preset run), in REF cycles
+    ngrun.print_figure("preset_from0_ns", measured["preset_settle_s"]["from0"] * 1e9)
+    ngrun.print_figure("preset_tap_ns", measured["preset_settle_s"]["tap_to_tap"] * 1e9)
+    # ring phase noise at 1 MHz by source, L(f) = S_phi/2 at the ring's fundamental (isf, noise_* runs)
+    freqs = np.array(measured["noise"]["freqs"])
+    k = int(np.argmin(np.abs(freqs - 1e6)))
+    for name, s in measured["noise"]["vco_sources"].items():
+        ngrun.print_figure(f"l1m_{name}_dbc", 10 * np.log10(s[k] / 2))
+    figures = run_model(measured)
+    if figures is None:
+        print("# model/ is not in this tree: the model's figures (cold_lock_us, relock_us, bw_min_mhz, "
+              "bw_max_mhz, peaking_db, jitter_ps) are not printed")
+    else:
+        # the phase-domain model over N = 8..12 and the crossed kr/kc pairs (model.corner)
+        for key, value in figures.items():
+            if isinstance(value, (int, float)) and not isinstance(value, bool):
+                ngrun.print_figure(key, value)
+    clock.lap("model")
+    for part, minutes in clock.parts.items():
+        print(f"# cpu_min of {part}: {minutes:.3f}")
+    print(f"# wall time {time.time() - start:.0f} s")
+    ngrun.print_figure("cpu_min", cpu_minutes())
+
+
+if __name__ == "__main__":
+    try:
+        model_main()
+    except (ngrun.RunError, measure.MeasureError, lpfread.NetlistError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,262 @@
+"""The ring's impulse sensitivity function (ISF) from charge kicks, and the ring nodes' phase noise
+from the ISF and the device noise at the cycle's bias points (Hajimiri and Lee's formulation).
+
+Kick run: two identical rings (spice/vco.spice) in one deck share VCTRL, NBV, the band bits and the
+supply; ring A's node R1P takes short Gaussian charge kicks of +-KICK_Q, KICK_SPACING cycles
+apart, at phases that step through the cycle, and ring B is never kicked. Each ring node's
+crossing in A minus the same crossing in B is A's phase lead; both rings share the simulator's time
+steps and every slow drift, so the difference is the kicks' alone. A kick's phase step is the mean
+lead read 2.5-3.5 cycles after it less the mean over the 1.5 cycles before it, and
+Gamma(x)/q_max = d(phi)/d(q) at the kick's phase x (from ring B's R1P rising crossing).
+
+By symmetry every ring node has the same ISF and the same noise, shifted in time (stage k lags
+stage 1 by (k-1)/8 of the cycle; a stage's N side is its P side half a cycle later), so the eight
+nodes give eight times R1P's share. Units: g(x) = Gamma(x)/q_max in 1/C, S in A^2/Hz (one-sided),
+S_phi in rad^2/Hz (one-sided). A node's current noise i(t) = alpha(t) i0(t) moves the phase as
+d(phi)/dt = g i, so
+
+    white (noise near the ring's harmonics): S_phi = mean_x(g^2 S(x, f0)) / (2 pi f)^2
+    flicker (noise near DC, through Gamma_dc):
+        S_phi = [mean_x(g sqrt(S(x, f)))^2 - mean_x(g sqrt(S(x, f0)))^2] / (2 pi f)^2
+
+where S(x, f) is the node's short-circuit noise current at the bias point of phase x and offset f,
+and f0 the ring's frequency (where the device noise is white). With g = Gamma/q_max these are
+Hajimiri's L(f) = Gamma_rms^2 (i^2/df) / (2 q_max^2 (2 pi f)^2) times two: S_phi one-sided = 2 L.
+"""
+
+import numpy as np
+
+import measure
+import ngrun
+
+KICK_Q = 1e-15          # C, each kick (+ and - alternate; the mild second-order term averages out)
+KICK_SIGMA = 4e-12      # s, Gaussian kick (FWHM 9.4 ps), short against the 333 ps cycle; a smooth
+                        # B-source pulse sets no breakpoint (doc/notes/vco-07)
+KICKS = 24              # 12 phases, each kicked + and -
+KICK_SPACING = 3.5      # ring cycles between kicks; the lead is read 2.5-3.5 cycles after each
+READ_AFTER = (2.5, 3.45)
+READ_BEFORE = 1.5
+SETTLE = 4e-9           # s from the supply ramp to the first kick
+ORDER = 5               # harmonics of the Fourier fit of g(x)
+NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
+BIAS_POINTS = 16        # bias points over one cycle for .noise
+STEPS = [4e-12, 3e-12]  # largest time step (83 a cycle at 3.0 GHz; 5 ps stalled at the start, tt), and
+                        # the finer one a stalled run is repeated at
+
+
+class IsfError(measure.MeasureError):
+    """The kick run does not hold a usable ISF."""
+
+
+def kick_times(start, period, kicks=KICKS, spacing=KICK_SPACING):
+    """Times of the kicks: `spacing` cycles apart, each pair (+, -) at one nominal phase, the pairs'
+    phases stepping by 1/(kicks/2) of a cycle."""
+    pairs = kicks // 2
+    return np.array([start + period * (spacing * k + (k // 2) / pairs) for k in range(kicks)])
+
+
+def kick_charges(kicks=KICKS, charge=KICK_Q):
+    return np.array([charge if k % 2 == 0 else -charge for k in range(kicks)])
+
+
+def phase_lead(t_a, t_b, period):
+    """A's phase lead over B (rad) at each of B's crossings, pairing each crossing of B with A's
+    nearest one; a crossing of B with no crossing of A within a quarter cycle raises IsfError."""
+    t_a, t_b = np.asarray(t_a, float), np.asarray(t_b, float)
+    if len(t_a) == 0 or len(t_b) == 0:
+        raise IsfError("a ring has no crossings")
+    k = np.clip(np.searchsorted(t_a, t_b), 1, len(t_a) - 1)
+    nearest = np.where(np.abs(t_a[k] - t_b) < np.abs(t_a[k - 1] - t_b), t_a[k], t_a[k - 1])
+    lag = nearest - t_b
+    if np.any(np.abs(lag) > period / 4):
+        raise IsfError("the kicked ring lost step with the reference ring (a lead over a quarter cycle)")
+    return -2 * np.pi * lag / period
+
+
+def kick_steps(times_b, leads, kicks, period, after=READ_AFTER, before=READ_BEFORE):
+    """Each kick's phase step (rad): mean lead over (after) cycles past it less mean lead over the
+    `before` cycles ahead of it. times_b, leads: every crossing (all nodes, both edges) of B and A's
+    lead there."""
+    times_b, leads = np.asarray(times_b, float), np.asarray(leads, float)
+    steps = []
+    for k, t in enumerate(kicks):
+        end = t + after[1] * period
+        if k + 1 < len(kicks):
+            end = min(end, kicks[k + 1])
+        pre = leads[(times_b >= t - before * period) & (times_b < t)]
+        post = leads[(times_b >= t + after[0] * period) & (times_b < end)]
+        if len(pre) < 2 or len(post) < 2:
+            raise IsfError(f"the kick at {t * 1e9:.3f} ns has too few crossings around it to read")
+        steps.append(post.mean() - pre.mean())
+    return np.array(steps)
+
+
+def kick_phases(kicks, rises_b):
+    """Phase (rad, 0..2 pi) of each kick in ring B's cycle, from B's R1P rising crossings."""
+    rises_b = np.asarray(rises_b, float)
+    phases = []
+    for t in kicks:
+        k = np.searchsorted(rises_b, t) - 1
+        if k < 0 or k + 1 >= len(rises_b):
+            raise IsfError(f"the kick at {t * 1e9:.3f} ns is not inside a cycle of the reference ring")
+        phases.append(2 * np.pi * (t - rises_b[k]) / (rises_b[k + 1] - rises_b[k]))
+    return np.array(phases)
+
+
+def fourier_fit(x, y, order=ORDER):
+    """Least-squares coefficients [a0, a1, b1, ..., a_order, b_order] of y(x) = a0 + sum(a_n cos(nx)
+    + b_n sin(nx)); needs more points than coefficients, spread over the cycle."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) != len(y) or len(x) < 2 * order + 2:
+        raise IsfError(f"{len(x)} points cannot fit {2 * order + 1} Fourier coefficients")
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise IsfError("an ISF point is not a number")
+    gaps = np.diff(np.sort(np.mod(x, 2 * np.pi)))
+    if len(gaps) and max(gaps.max(), 2 * np.pi - (np.sort(np.mod(x, 2 * np.pi))[-1] - np.sort(np.mod(x, 2 * np.pi))[0])) > np.pi / 2:
+        raise IsfError("the kicks leave a quarter of the cycle unvisited")
+    return np.linalg.lstsq(basis(x, order), y, rcond=None)[0]
+
+
+def basis(x, order):
+    x = np.asarray(x, float)
+    cols = [np.ones_like(x)]
+    for n in range(1, order + 1):
+        cols += [np.cos(n * x), np.sin(n * x)]
+    return np.stack(cols, axis=1)
+
+
+def evaluate(coeffs, x):
+    order = (len(coeffs) - 1) // 2
+    return basis(x, order) @ np.asarray(coeffs, float)
+
+
+def gamma_figures(coeffs):
+    """(g_rms, g_dc) of the fitted g(x) = Gamma(x)/q_max, in 1/C."""
+    x = np.linspace(0, 2 * np.pi, 720, endpoint=False)
+    g = evaluate(coeffs, x)
+    return float(np.sqrt(np.mean(g ** 2))), float(np.mean(g))
+
+
+def node_phase_noise(g, spectra, white, freqs):
+    """S_phi(f) (rad^2/Hz) of one node from g (1/C) at the bias points, the node's current noise
+    spectra[j][f] (A^2/Hz) at those points on `freqs`, and white[j] (A^2/Hz, at the ring's
+    frequency): (white part, flicker part), each an array over freqs."""
+    g = np.asarray(g, float)
+    spectra, white, freqs = np.asarray(spectra, float), np.asarray(white, float), np.asarray(freqs, float)
+    if spectra.shape != (len(g), len(freqs)) or white.shape != (len(g),):
+        raise IsfError(f"noise spectra of shape {spectra.shape} and {white.shape} do not match "
+                       f"{len(g)} bias points and {len(freqs)} frequencies")
+    if np.any(spectra < 0) or np.any(white < 0) or not np.all(np.isfinite(spectra)) or not np.all(np.isfinite(white)):
+        raise IsfError("a noise spectrum is negative or not a number")
+    w2 = (2 * np.pi * freqs) ** 2
+    white_part = np.mean(g ** 2 * white) / w2
+    dc_f = np.mean(g[:, None] * np.sqrt(spectra), axis=0)
+    dc_white = np.mean(g * np.sqrt(white))
+    flicker_part = np.maximum(dc_f ** 2 - dc_white ** 2, 0.0) / w2
+    return white_part, flicker_part
+
+
+def deck(corner, band, vctrl, nbv, period, name="isf", step=STEPS[0]):
+    """The kick deck: rings A and B at `band`, VCTRL and NBV held by bench sources (the loop filter
+    and the bias line), the used taps loaded like the doubler's and divider's inputs, the unused
+    ones by vco.spice's own dummies."""
+    vdd = corner.vdd
+    kicks = kick_times(SETTLE, period)
+    charges = kick_charges()
+    stop = kicks[-1] + (KICK_SPACING + 0.5) * period
+    up = f"0.5*(1+tanh((time-0.5e-9)/0.1e-9))"
+    lines = [f"* {name}: ring ISF by charge kicks, band {band}, VCTRL {vctrl:.4f} V, at {corner.name}",
+             corner.includes("vco.spice"),
+             f"bvdd vdd 0 V={vdd}*{up}",
+             # VCTRL: the loop filter's C2 and a source (the filter's charge) behind 1 k
+             f"vvc vc_s 0 {vctrl:.6f}", "rvc vc_s vctrl 1k", "cvc vctrl 0 {1p*kc}",
+             # NBV: the bias line at its operating point at this corner, rising with the supply
+             f"bnbv nbv_s 0 V={nbv:.6f}*{up}", "rnbv nbv_s nbv 10k", "cnbv nbv 0 {0.1p*kc}"]
+    for bit in range(5):
+        # each bank bit low until the supply is up (a bit high at 0 V floats the plates: ring.py)
+        high = vdd if band >> bit & 1 else 0.0
+        lines += [f"bb{bit} b{bit}_s 0 V={high}*0.5*(1+tanh((time-1.2e-9)/10e-12))", f"rb{bit} b{bit}_s b{bit} 500",
+                  f"cb{bit} b{bit} 0 1f"]
+    for ring in "ab":
+        lines += [f"x{ring} vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip{ring} in{ring} qp{ring} qn{ring} ck{ring} vco"]
+        lines += [f"c{tap}{ring} {tap}{ring} 0 {{0.35f*kc}}" for tap in ("ip", "in", "qp", "qn")]
+        lines += [f"cck{ring} ck{ring} 0 {{1.0f*kc}}"]
+    # the kicks: Gaussian charge pulses into ring A's node R1P (a bench probe, not part of the circuit)
+    pulses = [f"{q / (KICK_SIGMA * np.sqrt(2 * np.pi)):+.6e}*exp(-0.5*((time-{t:.6e})/{KICK_SIGMA:.3e})^2)"
+              for t, q in zip(kicks, charges)]
+    lines += [f"bkick 0 xa.r1p I={''.join(pulses)}"]
+    vectors = [f"v(x{ring}.{node})" for ring in "ab" for node in NODES] + ["v(xb.vn)", "v(xb.vp)"]
+    lines += [f".tran 1p {stop:.6e} 0 {step:.3g}", ".control", "set numdgt=12",
+              "save " + " ".join(vectors), "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", kicks, charges
+
+
+def columns():
+    return [f"{ring}_{node}" for ring in "ab" for node in NODES] + ["vn", "vp"]
+
+
+def extract(table, vdd, kicks, charges):
+    """From the kick run's table: dict with the fitted coefficients of g(x), the kick points, the
+    period, B's R1P rising crossings, and q_max (node capacitance from the kicks' immediate step,
+    times VDD)."""
+    t = table["time"]
+    level, hyst = vdd / 2, 0.1 * vdd
+    rises_b = measure.crossings(t, table["b_r1p"], level, "rise", hyst)
+    if len(rises_b) < 4:
+        raise IsfError("the reference ring does not run")
+    later = rises_b[rises_b > kicks[0] - 3e-9]
+    period = float(np.median(np.diff(later)))
+    times, leads = [], []
+    for node in NODES:
+        for edge in ("rise", "fall"):
+            t_b = measure.crossings(t, table[f"b_{node}"], level, edge, hyst)
+            t_a = measure.crossings(t, table[f"a_{node}"], level, edge, hyst)
+            keep = t_b > kicks[0] - 2 * period
+            times.append(t_b[keep])
+            leads.append(phase_lead(t_a, t_b[keep], period))
+    order = np.argsort(np.concatenate(times))
+    times, leads = np.concatenate(times)[order], np.concatenate(leads)[order]
+    steps = kick_steps(times, leads, kicks, period)
+    phases = kick_phases(kicks, rises_b)
+    g = steps / charges
+    coeffs = fourier_fit(phases, g)
+    # Node capacitance: the kick's charge over the step it makes at once, where the node sits at a rail
+    caps = []
+    for tk, q in zip(kicks, charges):
+        diff = lambda when: np.interp(when, t, table["a_r1p"]) - np.interp(when, t, table["b_r1p"])
+        step = diff(tk + 2.5 * KICK_SIGMA) - diff(tk - 2.5 * KICK_SIGMA)
+        if abs(np.interp(tk, t, table["b_r1p"]) - level) > 0.4 * vdd and step != 0:
+            caps.append(q / step)
+    if len(caps) < 2:
+        raise IsfError("no kick landed while the node was at a rail: q_max unknown")
+    cap = float(np.median(caps))
+    if cap <= 0:
+        raise IsfError(f"the node capacitance reads {cap:g} F")
+    return {"coeffs": coeffs, "phases": phases, "g": g, "period": period, "rises_b": rises_b,
+            "q_max": cap * vdd, "c_node": cap}
+
+
+def bias_points(table, rises_b, count=BIAS_POINTS):
+    """Times and phases (rad) of `count` bias points over ring B's last whole R1P cycle, and the
+    stage-1 voltages there: dict of arrays inp (R4N), inn (R4P), outp (R1P), outn (R1N), vn, vp."""
+    if len(rises_b) < 3:
+        raise IsfError("no whole cycle of the reference ring to take bias points from")
+    t0, t1 = rises_b[-3], rises_b[-2]
+    times = t0 + (t1 - t0) * np.arange(count) / count
+    t = table["time"]
+    pick = lambda key: np.interp(times, t, table[key])
+    return {"times": times, "phases": 2 * np.pi * (times - t0) / (t1 - t0),
+            "inp": pick("b_r4n"), "inn": pick("b_r4p"), "outp": pick("b_r1p"), "outn": pick("b_r1n"),
+            "vn": pick("vn"), "vp": pick("vp")}
+
+
+def run(corner, folder, band, vctrl, nbv, period_guess, name="isf"):
+    """Run the kick deck and extract the ISF; returns extract()'s dict plus 'bias' (bias_points)."""
+    _, kicks, charges = deck(corner, band, vctrl, nbv, period_guess, name=name)
+    ngrun.run_stepped(lambda step: deck(corner, band, vctrl, nbv, period_guess, name=name, step=step)[0], STEPS,
+                      folder, name)
+    table = ngrun.read_table(folder / f"{name}.txt", columns())
+    found = extract(table, corner.vdd, kicks, charges)
+    found["bias"] = bias_points(table, found["rises_b"])
+    return found

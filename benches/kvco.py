@@ -1,0 +1,152 @@
+"""The ring's tuning at the bands near 2.0 and 3.0 GHz, for the model bench: the ring
+(spice/vco.spice), the doubler and output buffer into the spine, and CK loaded like the divider's
+clock input (ring.DIV_CK_LOAD). VCTRL steps through the taps' voltages and NBV sits at its value,
+both as the bias cell gives them by operating point at this corner (blocks.bias_op): with the bias
+cell in the transient the runs stalled at its EN net at a 4 ps step (doc/notes/model-bench-01), and
+at 2 ps they cost twice the steps.
+
+Two runs. The search run visits SEARCH_BANDS at the search tap and fits 1/f = a + b*band + c*band^2
+(the bank is binary, so 1/f is nearly linear in the code) to find, for each target, the band the
+chip's search picks (the fastest band not faster than the target at tap 3). The tuning run visits
+the picked bands and one band each side at taps 0..7, tap-major, each point held SETTLE after a
+band change (TAP_SETTLE more after a tap change) and then measured over MEASURE_PERIODS periods of
+its band's tap-3 frequency. A point's frequency is the mean period of all eight ring nodes, rising
+and falling crossings, in its window; its VCTRL is the window's mean, and must hold still and sit
+near its tap.
+"""
+
+import numpy as np
+
+import measure
+import ngrun
+import ring
+
+SEARCH_BANDS = [8, 14, 20, 26, 31]
+FIRST_DWELL = 4e-9      # the supply ramps at 0.5 ns, the ring starts, NBV (10 k, 0.1 pF) settles
+SETTLE = 0.3e-9         # after a band change
+TAP_SETTLE = 0.5e-9     # after a tap change (VCTRL behind 100 ohm and 1 pF: 0.1 ns)
+MEASURE_PERIODS = 1.6   # of the band's tap-3 period: a whole period of the slowest tap (tap 0, ~15 % slower)
+STEPS = [3e-12, 2e-12]  # largest time step (110 a cycle at 3 GHz), and the finer one a stalled run is
+                        # repeated at: 4 ps stalled in the ring, band 8, tt (doc/notes/model-bench-01)
+NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
+SETTLED = 2e-3          # V: VCTRL may move this much over a window
+TAP_TOLERANCE = 0.005   # of VDD: VCTRL further from its tap's voltage means the source is not there
+
+
+class SearchError(measure.MeasureError):
+    """The search bands do not bracket a target."""
+
+
+def schedule(points, periods):
+    """(start of each point, (window start, stop) of each point, end of the run) for points
+    [(band, tap)] with each band's expected period in `periods` {band: s}."""
+    begins, windows, now = [], [], 0.0
+    for i, (band, tap) in enumerate(points):
+        begins.append(now)
+        hold = FIRST_DWELL if i == 0 else SETTLE + (TAP_SETTLE if tap != points[i - 1][1] else 0.0)
+        width = MEASURE_PERIODS * periods[band]
+        windows.append((now + hold, now + hold + width))
+        now += hold + width
+    return begins, windows, now
+
+
+def steps_expression(levels, times, tau):
+    """A smooth staircase for a B source: levels[0] until times[1], then each next level, as tanh steps
+    of time constant tau (a PWL's breakpoints can stall ngspice's step on ASAP7: doc/notes/vco-07)."""
+    terms = [f"{levels[0]:.6f}"]
+    for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        if after != before:
+            terms.append(f"{after - before:+.6f}*0.5*(1+tanh((time-{when:.6e})/{tau:.3e}))")
+    return "".join(terms)
+
+
+def deck(corner, points, periods, tap_volts, nbv, name, step=STEPS[0]):
+    """Ring, doubler, output buffer and CK's load; VCTRL steps through the bias's tap voltages
+    (bias_op) from a bench source behind 100 ohm and C2, NBV is the bias line at its operating point
+    behind 10 k; every pin steps smoothly. The bias cell itself is measured by operating point."""
+    vdd = corner.vdd
+    begins, _, stop = schedule(points, periods)
+    up = f"0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"
+    lines = [f"* {name}: (band, tap) {list(points)} at {corner.name}", corner.includes("vco.spice"),
+             f"bvdd vdd 0 V={vdd}*{up}",
+             f"bnbv nbv_s 0 V={nbv:.6f}*{up}", "rnbv nbv_s nbv 10k", "cnbv nbv 0 {0.1p*kc}",
+             f"bvc vc_s 0 V={steps_expression([tap_volts[k] for _, k in points], begins, 30e-12)}",
+             "rvc vc_s vctrl 100", "cvc vctrl 0 {1p*kc}"]
+    for bit in range(5):
+        # each bank bit low until the supply is up (a bit high at 0 V floats the plates: ring.py)
+        levels = [0.0] + [vdd * ((band >> bit) & 1) for band, _ in points]
+        times = [0.0, ring.EN_AT] + begins[1:]
+        lines += [f"bb{bit} b{bit}_s 0 V={steps_expression(levels, times, 10e-12)}", f"rb{bit} b{bit}_s b{bit} 500",
+                  f"cb{bit} b{bit} 0 1f"]
+    lines += ["xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
+              "xdbl vdd 0 ip in qp qn dbl dbl", "xout vdd 0 dbl clkout outbuf", "cspine clkout 0 {cspine}",
+              f"cck ck 0 {ring.DIV_CK_LOAD}"]
+    vectors = ["v(vctrl)", "v(clkout)"] + [f"v(xvco.{node})" for node in NODES]
+    lines += [f".tran 1p {stop:.6e} 0 {step:.3g}", ".control", "set numdgt=12", "save " + " ".join(vectors),
+              "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_frequency(t, nodes, vdd, start, stop):
+    """Mean frequency over [start, stop] from every node's rising and falling crossings: each pair of
+    like crossings one period apart inside the window is one period."""
+    periods = []
+    for wave in nodes:
+        for edge in ("rise", "fall"):
+            edges = measure.crossings(t, wave, vdd / 2, edge, 0.1 * vdd)
+            edges = edges[(edges >= start) & (edges <= stop)]
+            periods += list(np.diff(edges))
+    if len(periods) < 8:
+        raise measure.MeasureError(f"only {len(periods)} ring periods in {start * 1e9:.3f}..{stop * 1e9:.3f} ns: "
+                                   "the ring stopped or the window is short")
+    return 1.0 / float(np.mean(periods))
+
+
+def run(corner, folder, points, periods, tap_volts, nbv, name):
+    """[(vctrl, f_ring)] of each (band, tap) point, in one run."""
+    ngrun.run_stepped(lambda step: deck(corner, points, periods, tap_volts, nbv, name, step), STEPS,
+                      folder, name)
+    table = ngrun.read_table(folder / f"{name}.txt", ["vctrl", "clkout"] + NODES)
+    t, vdd = table["time"], corner.vdd
+    _, windows, _ = schedule(points, periods)
+    out_edges = measure.crossings(t, table["clkout"], vdd / 2, "rise", 0.1 * vdd)
+    found = []
+    for (start, stop), (band, tap) in zip(windows, points):
+        mask = (t >= start) & (t <= stop)
+        held = table["vctrl"][mask]
+        if len(held) < 2 or abs(held[-1] - held[0]) > SETTLED:
+            raise ngrun.RunError(f"band {band}, tap {tap}: VCTRL moved {1e3 * (held[-1] - held[0]):.1f} mV while measured")
+        vctrl = float(np.trapezoid(held, t[mask]) / (t[mask][-1] - t[mask][0]))
+        if abs(vctrl - tap_volts[tap]) > TAP_TOLERANCE * vdd:
+            raise ngrun.RunError(f"band {band}, tap {tap}: VCTRL {vctrl:.3f} V is not at its tap's {tap_volts[tap]:.3f} V")
+        if np.sum((out_edges >= start) & (out_edges <= stop)) < 2:
+            raise ngrun.RunError(f"band {band}, tap {tap}: the doubler's output stopped")
+        found.append((vctrl, ring_frequency(t, [table[n] for n in NODES], vdd, start, stop)))
+    return found
+
+
+def pick_band(bands, freqs, target):
+    """The band the chip's search picks: the fastest band whose tap-3 frequency is not above target,
+    from a quadratic fit of 1/f over the measured bands (0..31). Raises SearchError when the target
+    lies outside the measured bands' reach."""
+    bands, freqs = np.asarray(bands, float), np.asarray(freqs, float)
+    if len(bands) < 3 or len(bands) != len(freqs) or np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
+        raise SearchError("the search needs three or more bands whose frequency rises with the code")
+    fit = np.polyfit(bands, 1.0 / freqs, 2)
+    every = 1.0 / np.polyval(fit, np.arange(32))
+    if np.any(np.diff(every) <= 0):
+        raise SearchError("the fitted bands do not rise with the code")
+    below = np.nonzero(every <= target)[0]
+    if len(below) == 0 or below[-1] == 31:
+        raise SearchError(f"{target / 1e9:.3f} GHz is outside bands 0..31 at tap 3")
+    return int(below[-1]), every
+
+
+def bracket(band, f_band, f_next, target):
+    """Correct a picked band by the measured tap-3 frequencies of it and of the next band: -1, 0 or +1."""
+    if f_band > target:
+        return -1
+    if f_next <= target:
+        return +1
+    return 0

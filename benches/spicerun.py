@@ -1,0 +1,84 @@
+"""Runs of the model bench that are not transients (operating points, .noise), and the drivers its
+decks share.
+
+ngrun.run checks a transient's log; an operating point or a .noise run prints other lines, so
+run_analysis checks the log for the same fatal lines and then for every value or file the deck must
+leave, and raises ngrun.RunError when one is missing.
+"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import ngrun
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# The .noise output is a current sensed through a 0 V source and copied (F, gain 1) into this
+# resistor to ground: its own noise current, 4kT/R = 1.6e-29 A^2/Hz, is far under any device's.
+SENSE_OHM = 1e9
+
+
+def run_analysis(deck_text, folder, name, values=(), files=()):
+    """Run a deck of operating points or .noise; return ({value name: [floats in print order]}, log).
+
+    `values` are names the deck prints as 'name = number' (each at least once); `files` are files
+    it must write. A fatal line in the log, a missing value or file raises ngrun.RunError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    for file in files:
+        (folder / file).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace", check=False)
+    log.write_text(done.stdout)
+    if bad := ngrun.FATAL.search(done.stdout):
+        line = done.stdout[done.stdout.rfind("\n", 0, bad.start()) + 1:done.stdout.find("\n", bad.end())].strip()
+        raise ngrun.RunError(f"{name} (log {log}): {line}")
+    if done.returncode != 0:
+        raise ngrun.RunError(f"{name}: ngspice exit code {done.returncode} (log {log})")
+    found = parse_values(done.stdout, values)
+    for file in files:
+        if not (folder / file).is_file():
+            raise ngrun.RunError(f"{name}: {file} was not written (log {log})")
+    return found, done.stdout
+
+
+def parse_values(text, names):
+    """{name: [every number printed as 'name = number', in order]}; a name never printed, or printed
+    with something that is not a number, raises ngrun.RunError."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if not lines:
+            raise ngrun.RunError(f"'{name}' was never printed")
+        values = []
+        for word in lines:
+            if not re.fullmatch(NUMBER, word):
+                raise ngrun.RunError(f"'{name}' was printed as {word!r}, not a number")
+            values.append(float(word))
+        found[name] = values
+    return found
+
+
+def read_spectrum(path):
+    """A wrdata file of onoise_spectrum (V/sqrt(Hz)) written with wr_singlescale and wr_vecnames:
+    (frequencies, output noise in V^2/Hz)."""
+    table = ngrun.read_table(path, ["onoise_spectrum"])
+    freqs, volts = table["frequency" if "frequency" in table else "time"], table["onoise_spectrum"]
+    if np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0) or np.any(volts < 0):
+        raise ngrun.RunError(f"{path}: frequencies not rising or a negative noise")
+    return freqs, volts ** 2
+
+
+def logic(node, vdd, high, edge_at=None, edge=30e-12):
+    """A logic pin through a real source: DC at its level, or (edge_at) low until then and its level
+    after; 500 ohm and 1 fF as ngrun.driver."""
+    level = vdd if high else 0.0
+    if edge_at is None or not high:
+        wave = f"DC {level}"
+    else:
+        wave = f"PWL(0 0 {edge_at:.4e} 0 {edge_at + edge:.4e} {level})"
+    return ngrun.driver(node, wave)

@@ -1,0 +1,109 @@
+"""benches/blocks.py, kvco.py, noise.py and spicerun.py: the model bench's measurement arithmetic on
+inputs with a known answer (no ngspice)."""
+
+import numpy as np
+from numpy.testing import assert_allclose
+import pytest
+
+import blocks
+import kvco
+import measure
+import ngrun
+import noise
+import spicerun
+
+VDD = 0.7
+
+
+def test_mismatch_worst_both_orders():
+    up, dn = [48e-6, 50e-6, 47e-6], [48e-6, 46e-6, 48e-6]
+    # (I_up - I_dn)/mean: 0, +8.33 %, -2.11 %: the worst is +8.33 % whichever list comes first
+    assert_allclose(blocks.mismatch_worst(up, dn), 4 / 48, rtol=1e-12)
+    assert_allclose(blocks.mismatch_worst(dn, up), -4 / 48, rtol=1e-12)
+    assert_allclose(blocks.mismatch_worst(up[::-1], dn[::-1]), 4 / 48, rtol=1e-12)
+
+
+def test_unit_and_base_known():
+    unit, base, raw = blocks.unit_and_base(24e-6, 70.5e-6, 0, 31)
+    assert_allclose(unit, 1.5e-6, rtol=1e-12)
+    assert base == 16 and abs(raw - 16) < 1e-9
+    with pytest.raises(measure.MeasureError):
+        blocks.unit_and_base(70.5e-6, 24e-6, 0, 31)      # currents swapped: falls with the code
+    with pytest.raises(measure.MeasureError):
+        blocks.unit_and_base(24e-6, 70.5e-6, 31, 0)
+
+
+def test_settling_time_known():
+    t = np.linspace(0, 100e-9, 20001)
+    v = 0.45 - 0.45 * np.exp(-t / 5e-9)
+    # |v - 0.45| = 0.45 exp(-t/tau) <= 2 mV from tau ln(225) = 27.1 ns
+    assert_allclose(blocks.settling_time(t, v, 0.45, 2e-3, 0.0, 100e-9), 5e-9 * np.log(225), rtol=1e-3)
+    falling = 0.2 + 0.25 * np.exp(-t / 5e-9)
+    assert_allclose(blocks.settling_time(t, falling, 0.2, 2e-3, 0.0, 100e-9), 5e-9 * np.log(125), rtol=1e-3)
+
+
+def test_settling_never_reached_fails():
+    t = np.linspace(0, 100e-9, 2001)
+    v = 0.45 - 0.45 * np.exp(-t / 50e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.settling_time(t, v, 0.45, 2e-3, 0.0, 100e-9)
+    with pytest.raises(measure.MeasureError):        # wrong target: never inside
+        blocks.settling_time(t, np.full_like(t, 0.3), 0.45, 2e-3, 0.0, 100e-9)
+
+
+def test_pick_band_known():
+    bands = np.array([8, 14, 20, 26, 31])
+    a, b = 1 / 1.4e9, -1 / 1.4e9 / 50                  # 1/f = a + b*band
+    freqs = 1 / (a + b * bands)
+    every = 1 / (a + b * np.arange(32))
+    for target in (2.0e9, 3.0e9):
+        band, _ = kvco.pick_band(bands, freqs, target)
+        assert every[band] <= target < every[band + 1]
+    with pytest.raises(kvco.SearchError):
+        kvco.pick_band(bands, freqs[::-1], 2.0e9)      # falls with the code
+    with pytest.raises(kvco.SearchError):
+        kvco.pick_band(bands, freqs, 20e9)             # above every band
+
+
+def test_bracket_both_ways():
+    assert kvco.bracket(10, 2.1e9, 2.2e9, 2.0e9) == -1
+    assert kvco.bracket(10, 1.8e9, 1.9e9, 2.0e9) == +1
+    assert kvco.bracket(10, 1.9e9, 2.1e9, 2.0e9) == 0
+
+
+def test_ring_frequency_from_all_nodes():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    f = 2.9e9
+    nodes = [VDD / 2 * (1 + np.clip(3 * np.sin(2 * np.pi * f * t - k * np.pi / 4), -1, 1)) for k in range(8)]
+    assert_allclose(kvco.ring_frequency(t, nodes, VDD, 1e-9, 2.5e-9), f, rtol=1e-4)
+    with pytest.raises(measure.MeasureError):
+        kvco.ring_frequency(t, nodes, VDD, 1e-9, 1.1e-9)  # a window shorter than a period
+
+
+def test_steps_expression_levels():
+    expr = kvco.steps_expression([0.2, 0.3, 0.3, 0.25], [0.0, 1e-9, 2e-9, 3e-9], 10e-12)
+    value = lambda time: eval(expr.replace("tanh", "np.tanh"), {"np": np, "time": time})
+    assert_allclose([value(0.5e-9), value(1.5e-9), value(2.5e-9), value(3.5e-9)], [0.2, 0.3, 0.3, 0.25], atol=1e-9)
+
+
+def test_parse_values():
+    text = "v(vpre) = 2.0915e-01\nnoise\n v(vpre) = 3.1e-01\ni(vout) = -4.5e-05\n"
+    found = spicerun.parse_values(text, ["v(vpre)", "i(vout)"])
+    assert found == {"v(vpre)": [0.20915, 0.31], "i(vout)": [-4.5e-05]}
+    with pytest.raises(ngrun.RunError):
+        spicerun.parse_values(text, ["v(nbv)"])
+    with pytest.raises(ngrun.RunError):
+        spicerun.parse_values("v(nbv) = nan\n", ["v(nbv)"])
+
+
+def test_fm_phase_and_cycle_average():
+    # Kvco 1 GHz/V, 100 nV/sqrt(Hz) at VCTRL, 1 MHz: S_phi = (1e9 * 1e-7)^2 / (1e6)^2 = 1e-8 rad^2/Hz
+    assert_allclose(noise.fm_phase([1e-14], 1e9, [1e6]), [1e-8])
+    assert_allclose(noise.cycle_average([4e-22], [1e-26], 0.0125), [0.0125 * 4e-22 + 0.9875 * 1e-26])
+    with pytest.raises(ValueError):
+        noise.cycle_average([1.0], [0.0], 1.5)
+
+
+def test_noise_grid():
+    f = noise.grid()
+    assert len(f) == 41 and f[0] == pytest.approx(1e4) and f[-1] == pytest.approx(1e8)

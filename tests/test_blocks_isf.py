@@ -1,0 +1,136 @@
+"""benches/isf.py: the ISF from kicks on a synthetic two-ring phase record, and the node noise
+combination, each with a known answer."""
+
+import numpy as np
+from numpy.testing import assert_allclose
+import pytest
+
+import isf
+from isf import IsfError
+
+VDD = 0.7
+PERIOD = 1 / 3e9
+G0 = 2e13           # 1/C: Gamma/q_max of the synthetic ring (q_max 25 fC, Gamma peak ~0.5)
+
+
+def g_true(x):
+    return G0 * (0.1 + np.cos(x) + 0.3 * np.sin(2 * x))
+
+
+G_DC = 0.1 * G0
+G_RMS = G0 * np.sqrt(0.01 + 0.5 + 0.045)
+
+
+def record(drift=0.0, sign=1.0, cap=35e-15, decay=30e-12):
+    """Waveforms of two 8-node rings (clipped sines: flat at the rails, as a ring's nodes); A takes the kicks of isf.kick_times with phase steps
+    g_true(x) * q (sign=-1 plants a reversed sign), plus a decaying step of q/cap on its R1P. Both
+    rings share a slow frequency drift."""
+    kicks, charges = isf.kick_times(2e-9, PERIOD), isf.kick_charges()
+    t = np.arange(0, kicks[-1] + 4 * PERIOD, 0.5e-12)
+    base = 2 * np.pi * t / PERIOD * (1 + drift * t / t[-1])
+    jumps = np.zeros_like(t)
+    bump = np.zeros_like(t)
+    for tk, q in zip(kicks, charges):
+        x = np.mod(2 * np.pi * tk / PERIOD * (1 + drift * tk / t[-1]) - np.pi / 2, 2 * np.pi)
+        # phase zero = R1P rising through VDD/2; R1P is VDD/2 (1 + sin(base - pi/2 ... )) below
+        jumps += sign * g_true(x) * q * 0.5 * (1 + np.tanh((t - tk - 0.6 * PERIOD) / 20e-12))
+        bump += np.where(t >= tk, q / cap * np.exp(-np.maximum(t - tk, 0) / decay), 0.0)
+    table = {"time": t}
+    for ring, phase in (("a", base + jumps), ("b", base)):
+        for k, node in enumerate(isf.NODES):
+            shift = (k // 2) * np.pi / 4 + (np.pi if k % 2 else 0.0)
+            table[f"{ring}_{node}"] = VDD / 2 * (1 + np.clip(2 * np.sin(phase - np.pi / 2 - shift), -1, 1))
+    table["a_r1p"] = table["a_r1p"] + bump
+    table["vn"] = np.full_like(t, 0.32)
+    table["vp"] = np.full_like(t, 0.35)
+    return table, kicks, charges
+
+
+def test_extract_known_isf():
+    table, kicks, charges = record()
+    found = isf.extract(table, VDD, kicks, charges)
+    assert_allclose(found["period"], PERIOD, rtol=1e-4)
+    assert_allclose(found["g"], g_true(found["phases"]), atol=0.03 * G0)
+    g_rms, g_dc = isf.gamma_figures(found["coeffs"])
+    assert_allclose(g_rms, G_RMS, rtol=0.03)
+    assert_allclose(g_dc, G_DC, atol=0.01 * G0)
+
+
+def test_node_capacitance_from_the_kick_step():
+    # a step that stays (decay 10 ns): the kick's charge over it is the node's capacitance
+    table, kicks, charges = record(decay=10e-9)
+    found = isf.extract(table, VDD, kicks, charges)
+    assert_allclose(found["c_node"], 35e-15, rtol=0.03)
+
+
+def test_common_drift_cancels():
+    table, kicks, charges = record(drift=0.01)
+    g_rms, g_dc = isf.gamma_figures(isf.extract(table, VDD, kicks, charges)["coeffs"])
+    assert_allclose(g_rms, G_RMS, rtol=0.03)
+    assert_allclose(g_dc, G_DC, atol=0.01 * G0)
+
+
+def test_reversed_sign_reads_reversed():
+    table, kicks, charges = record(sign=-1.0)
+    _, g_dc = isf.gamma_figures(isf.extract(table, VDD, kicks, charges)["coeffs"])
+    assert_allclose(g_dc, -G_DC, atol=0.01 * G0)
+
+
+def test_phase_lead_sign_and_pairing():
+    b = np.arange(10) * PERIOD
+    lead = isf.phase_lead(b - 1e-12, b, PERIOD)          # A 1 ps early: a lead
+    assert_allclose(lead, 2 * np.pi * 1e-12 / PERIOD)
+    assert_allclose(isf.phase_lead(b + 1e-12, b, PERIOD), -2 * np.pi * 1e-12 / PERIOD)
+    with pytest.raises(IsfError):
+        isf.phase_lead(b + PERIOD / 3, b, PERIOD)
+    with pytest.raises(IsfError):
+        isf.phase_lead([], b, PERIOD)
+
+
+def test_fit_needs_points_over_the_cycle():
+    with pytest.raises(IsfError):
+        isf.fourier_fit(np.linspace(0, 1, 20), np.ones(20))        # a sixth of the cycle only
+    with pytest.raises(IsfError):
+        isf.fourier_fit(np.linspace(0, 6, 5), np.ones(5))          # too few points
+    with pytest.raises(IsfError):
+        isf.fourier_fit(np.linspace(0, 6, 20), np.r_[np.ones(19), np.nan])
+
+
+def test_white_noise_known_answer():
+    f = np.logspace(4, 8, 5)
+    g = np.full(8, G0)
+    spectra = np.full((8, 5), 4e-23)
+    white_part, flicker_part = isf.node_phase_noise(g, spectra, np.full(8, 4e-23), f)
+    assert_allclose(white_part, G0 ** 2 * 4e-23 / (2 * np.pi * f) ** 2)
+    assert_allclose(flicker_part, 0.0, atol=1e-30)
+
+
+def test_flicker_through_gamma_dc():
+    f = np.logspace(4, 8, 5)
+    white, k_flicker = 4e-23, 4e-17          # S(f) = white + k/f
+    spectra = np.tile(white + k_flicker / f, (8, 1))
+    # constant g: the flicker part is g^2 k/f/(2 pi f)^2
+    _, flicker_part = isf.node_phase_noise(np.full(8, G0), spectra, np.full(8, white), f)
+    assert_allclose(flicker_part, G0 ** 2 * k_flicker / f / (2 * np.pi * f) ** 2, rtol=1e-9)
+    # g with zero mean over the cycle (Gamma_dc = 0): no flicker up-conversion
+    x = 2 * np.pi * np.arange(8) / 8
+    _, flicker_part = isf.node_phase_noise(G0 * np.cos(x), spectra, np.full(8, white), f)
+    assert_allclose(flicker_part, 0.0, atol=1e-12 * np.max(G0 ** 2 * k_flicker / f / (2 * np.pi * f) ** 2))
+
+
+def test_noise_where_gamma_is_large_counts_more():
+    f = np.array([1e6])
+    x = 2 * np.pi * np.arange(8) / 8
+    g = G0 * np.cos(x)
+    loud_at_peak = np.where(np.abs(np.cos(x)) > 0.9, 1e-22, 1e-24)
+    loud_at_zero = np.where(np.abs(np.cos(x)) < 0.1, 1e-22, 1e-24)
+    a, _ = isf.node_phase_noise(g, loud_at_peak[:, None], loud_at_peak, f)
+    b, _ = isf.node_phase_noise(g, loud_at_zero[:, None], loud_at_zero, f)
+    assert a[0] > 10 * b[0]
+
+
+def test_noise_shapes_and_values_checked():
+    with pytest.raises(IsfError):
+        isf.node_phase_noise(np.ones(8), np.ones((7, 3)), np.ones(8), np.ones(3))
+    with pytest.raises(IsfError):
+        isf.node_phase_noise(np.ones(8), -np.ones((8, 3)), np.ones(8), np.ones(3))
