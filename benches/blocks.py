@@ -42,8 +42,9 @@ TARGETS = {"2g": 2.0e9, "3g": 3.0e9}
 TRIM_MID = 16          # the pump code for mismatch, BOOST and noise: the trim law's mid-code
 LOCK_TAP = 4           # the centre tap (SEL while locked; PRE is low then)
 SETTLE_BAND = 2e-3     # V: preset settled when VCTRL and C1 are within this of the tap
-PRESET_SEGMENT = 150e-9
-PRESET_STEP = 50e-12
+PRESET_SEGMENT = 120e-9   # each preset step (30 REF cycles; the plan allows 20)
+PRESET_STEPS = [100e-12, 50e-12]  # largest time step, and the finer one a stalled run is repeated at
+                                  # (tt: 100 ps and 50 ps read the same to 0.1 ns; 200 ps stalled)
 REF_FLOOR_DBC = -150.0
 
 
@@ -101,8 +102,9 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
     # one period of the slowest ring this band can be at any corner (ring.SLOWEST, 1/f linear in band)
     periods = {b: 1 / ring.SLOWEST[0] + (1 / ring.SLOWEST[1] - 1 / ring.SLOWEST[0]) * b / 31 for b in kvco.SEARCH_BANDS}
     periods = {b: p / kvco.MEASURE_PERIODS for b, p in periods.items()}
-    points = [(b, ring.TAP) for b in kvco.SEARCH_BANDS]
+    points = [(b, ring.TAP) for b in kvco.SEARCH_BANDS[::-1]]
     found = kvco.run(corner, folder, points, periods, tap_volts, nbv, "search")
+    found = found[::-1]
     freqs = [f for _, f in found]
     for band, (v, f) in zip(kvco.SEARCH_BANDS, found):
         print(f"# search run: band {band} at tap {ring.TAP}: VCTRL {v:.4f} V, ring {f / 1e9:.4f} GHz")
@@ -113,7 +115,8 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
     for attempt in range(3):
         bands = sorted({b for pick in picks.values() for b in (pick - 1, pick, pick + 1) if 0 <= b <= 31})
         periods = {b: 1 / fitted[b] for b in bands}
-        points = [(b, k) for i, k in enumerate(range(8)) for b in (bands if i % 2 == 0 else bands[::-1])]
+        # tap-major from tap 7, where the ring starts fastest; bands up, then down
+        points = [(b, k) for i, k in enumerate(range(7, -1, -1)) for b in (bands if i % 2 == 0 else bands[::-1])]
         found = kvco.run(corner, folder, points, periods, tap_volts, nbv, f"tune{attempt}")
         table = {b: [None] * 8 for b in bands}
         volts = [[] for _ in range(8)]
@@ -210,7 +213,8 @@ def unit_and_base(i_low, i_high, code_low, code_high):
 
 def pfd_pulse(corner, folder, nb, vctrl, trim):
     """Width (s) of the PFD's UP and DN pulses at zero phase error, mean of the two, at half swing:
-    pfd driving the pump, REF and DIV falling together through 200 ohm with 20 ps edges."""
+    pfd driving the pump, REF and DIV falling together through 200 ohm with 20 ps edges, at 2 ns
+    (EN at 0.5 ns: both flip-flops reset, as in every locked cycle after its reset)."""
     vdd = corner.vdd
     wave = f"PULSE({vdd} 0 2n 20p 20p 2n 4n)"
     lines = ["* pfd_pulse: reset pulse at zero phase error", corner.includes(),
@@ -221,7 +225,7 @@ def pfd_pulse(corner, folder, nb, vctrl, trim):
               f"vnb nb 0 DC {nb:.6f}", "vboost boost 0 DC 0"]
     lines += [f"vt{bit} t{bit} 0 DC {vdd if trim >> bit & 1 else 0}" for bit in range(5)]
     lines += ["xcp vdd 0 up upb dn dnb nb t0 t1 t2 t3 t4 boost out cp", f"vout out 0 DC {vctrl:.6f}",
-              ".tran 1p 7.5n 0 2p", ".control", "save v(up) v(dn)", "run", "set wr_singlescale",
+              ".tran 1p 3.3n 0 2p", ".control", "save v(up) v(dn)", "run", "set wr_singlescale",
               "set wr_vecnames", "wrdata pfd_pulse.txt v(up) v(dn)", ".endc", ".end"]
     ngrun.run("\n".join(lines) + "\n", folder, "pfd_pulse")
     table = ngrun.read_table(Path(folder) / "pfd_pulse.txt", ["up", "dn"])
@@ -230,9 +234,9 @@ def pfd_pulse(corner, folder, nb, vctrl, trim):
         t, v = table["time"], table[key]
         rise = measure.crossings(t, v, vdd / 2, "rise")
         fall = measure.crossings(t, v, vdd / 2, "fall")
-        rise, fall = rise[rise > 5.5e-9], fall[fall > 5.5e-9]
+        rise, fall = rise[rise > 1.5e-9], fall[fall > 1.5e-9]
         if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
-            raise measure.MeasureError(f"pfd_pulse: no single {key.upper()} pulse after the edge at 6 ns")
+            raise measure.MeasureError(f"pfd_pulse: no single {key.upper()} pulse after the edges at 2 ns")
         widths.append(fall[0] - rise[0])
     return float(np.mean(widths))
 
@@ -267,10 +271,10 @@ def preset(corner, folder, targets):
                   f"xlpf{tag} vdd 0 vctrl{tag} vpre{tag} pre gear lpf",
                   f"xv2i{tag} vdd 0 vctrl{tag} nbv{tag} vn{tag} vp{tag} vco_v2i"]
     vectors = [f"v(vctrl{t})" for t in "ab"] + [f"v(xlpf{t}.x)" for t in "ab"]
-    lines += [f".tran 1p {stop:.6e} 0 {PRESET_STEP:.3g}", ".control", "set numdgt=12", "save " + " ".join(vectors),
-              "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
-              "wrdata preset.txt " + " ".join(vectors), ".endc", ".end"]
-    ngrun.run("\n".join(lines) + "\n", folder, "preset")
+    tail = [".control", "set numdgt=12", "save " + " ".join(vectors), "run", "rusage all", "set wr_singlescale",
+            "set wr_vecnames", "wrdata preset.txt " + " ".join(vectors), ".endc", ".end"]
+    ngrun.run_stepped(lambda step: "\n".join(lines + [f".tran 1p {stop:.6e} 0 {step:.3g}"] + tail) + "\n",
+                      PRESET_STEPS, folder, "preset")
     table = ngrun.read_table(Path(folder) / "preset.txt", ["vctrl_a", "vctrl_b", "x_a", "x_b"])
     t = table["time"]
     from0, tap_to_tap = [], []
@@ -392,6 +396,65 @@ def measure_all(corner, folder, clock):
     return measured, extras
 
 
+INTERFACE_FLOATS = ["vdd", "temp", "kr", "kc", "cw", "cspine", "fref", "icp_unit_a", "boost_gain", "updn_mismatch",
+                    "r_ohm", "c1_f", "c2_f"]
+
+
+def check_measured(measured):
+    """The measured dict against model-interface.md: every key, of its type and length, finite;
+    raises ValueError naming the first key that is missing or garbled."""
+    def number(key, value, positive=False):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ValueError(f"{key}: {value!r} is not a finite number")
+        if positive and value <= 0:
+            raise ValueError(f"{key}: {value!r} is not positive")
+
+    def series(key, values, length=None, positive=False):
+        if not isinstance(values, list) or (length is not None and len(values) != length):
+            raise ValueError(f"{key}: not a list of {length if length is not None else 'some'} numbers")
+        for k, value in enumerate(values):
+            number(f"{key}[{k}]", value, positive)
+
+    for key in ["corner"] + INTERFACE_FLOATS + ["tap_volts", "bands", "icp_base", "preset_settle_s", "noise"]:
+        if key not in measured:
+            raise ValueError(f"{key}: missing")
+    if not isinstance(measured["corner"], str):
+        raise ValueError("corner: not a name")
+    for key in INTERFACE_FLOATS:
+        number(key, measured[key], positive=key not in ("temp", "updn_mismatch", "cw"))
+    if isinstance(measured["icp_base"], bool) or not isinstance(measured["icp_base"], int):
+        raise ValueError("icp_base: not an integer")
+    series("tap_volts", measured["tap_volts"], 8, positive=True)
+    if not isinstance(measured["bands"], dict) or len(measured["bands"]) < 2:
+        raise ValueError("bands: not a dict of two bands or more")
+    for band, freqs in measured["bands"].items():
+        if not band.isdigit() or not 0 <= int(band) <= 31:
+            raise ValueError(f"bands: {band!r} is not a band 0..31")
+        series(f"bands[{band}]", freqs, 8, positive=True)
+    settle = measured["preset_settle_s"]
+    if not isinstance(settle, dict) or set(settle) != {"from0", "tap_to_tap"}:
+        raise ValueError("preset_settle_s: needs from0 and tap_to_tap")
+    for key, value in settle.items():
+        number(f"preset_settle_s.{key}", value)
+    nz = measured["noise"]
+    for key in ("freqs", "vco_sources", "cp_current", "out_additive", "ref_floor_dbc", "notes"):
+        if key not in nz:
+            raise ValueError(f"noise.{key}: missing")
+    series("noise.freqs", nz["freqs"], positive=True)
+    n = len(nz["freqs"])
+    series("noise.cp_current", nz["cp_current"], n)
+    for group in ("vco_sources", "out_additive"):
+        if not isinstance(nz[group], dict):
+            raise ValueError(f"noise.{group}: not a dict")
+        for name, values in nz[group].items():
+            series(f"noise.{group}.{name}", values, n)
+    if not nz["vco_sources"]:
+        raise ValueError("noise.vco_sources: empty")
+    number("noise.ref_floor_dbc", nz["ref_floor_dbc"])
+    if not isinstance(nz["notes"], list) or not all(isinstance(x, str) for x in nz["notes"]):
+        raise ValueError("noise.notes: not a list of strings")
+
+
 def run_model(measured):
     """model.corner.figures(measured) if model/ is in the tree, else None."""
     root = Path(__file__).resolve().parent.parent
@@ -408,6 +471,7 @@ def model_main():
     corner = ngrun.Corner()
     folder = corner.folder
     measured, extras = measure_all(corner, folder, clock)
+    check_measured(measured)
     (folder / "measured.json").write_text(json.dumps(measured, indent=1))
     print("# measured dict (model-interface.md), also in measured.json of this run's folder")
     for key in ("tap_volts", "bands", "icp_unit_a", "icp_base", "boost_gain", "updn_mismatch", "r_ohm", "c1_f",

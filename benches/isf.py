@@ -32,11 +32,11 @@ import ngrun
 KICK_Q = 1e-15          # C, each kick (+ and - alternate; the mild second-order term averages out)
 KICK_SIGMA = 4e-12      # s, Gaussian kick (FWHM 9.4 ps), short against the 333 ps cycle; a smooth
                         # B-source pulse sets no breakpoint (doc/notes/vco-07)
-KICKS = 24              # 12 phases, each kicked + and -
+KICKS = 20              # at 20 phases of the cycle, + and - alternately
 KICK_SPACING = 3.5      # ring cycles between kicks; the lead is read 2.5-3.5 cycles after each
 READ_AFTER = (2.5, 3.45)
 READ_BEFORE = 1.5
-SETTLE = 4e-9           # s from the supply ramp to the first kick
+SETTLE = 3e-9           # s from the supply ramp to the first kick (the ring settles by ~2 ns)
 ORDER = 5               # harmonics of the Fourier fit of g(x)
 NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
 BIAS_POINTS = 16        # bias points over one cycle for .noise
@@ -49,10 +49,10 @@ class IsfError(measure.MeasureError):
 
 
 def kick_times(start, period, kicks=KICKS, spacing=KICK_SPACING):
-    """Times of the kicks: `spacing` cycles apart, each pair (+, -) at one nominal phase, the pairs'
-    phases stepping by 1/(kicks/2) of a cycle."""
-    pairs = kicks // 2
-    return np.array([start + period * (spacing * k + (k // 2) / pairs) for k in range(kicks)])
+    """Times of the kicks: `spacing` cycles apart plus 1/kicks of a cycle more each time, so that
+    their phases step through the cycle; the signs alternate (kick_charges), so neighbouring phases
+    take opposite charges and the fit averages the mild second-order term out."""
+    return np.array([start + period * (spacing * k + k / kicks) for k in range(kicks)])
 
 
 def kick_charges(kicks=KICKS, charge=KICK_Q):
@@ -171,7 +171,7 @@ def deck(corner, band, vctrl, nbv, period, name="isf", step=STEPS[0]):
              # VCTRL: the loop filter's C2 and a source (the filter's charge) behind 1 k
              f"vvc vc_s 0 {vctrl:.6f}", "rvc vc_s vctrl 1k", "cvc vctrl 0 {1p*kc}",
              # NBV: the bias line at its operating point at this corner, rising with the supply
-             f"bnbv nbv_s 0 V={nbv:.6f}*{up}", "rnbv nbv_s nbv 10k", "cnbv nbv 0 {0.1p*kc}"]
+             f"bnbv nbv_s 0 V={nbv:.6f}*{up}", "rnbv nbv_s nbv 1k", "cnbv nbv 0 {0.1p*kc}"]
     for bit in range(5):
         # each bank bit low until the supply is up (a bit high at 0 V floats the plates: ring.py)
         high = vdd if band >> bit & 1 else 0.0
@@ -221,13 +221,19 @@ def extract(table, vdd, kicks, charges):
     phases = kick_phases(kicks, rises_b)
     g = steps / charges
     coeffs = fourier_fit(phases, g)
-    # Node capacitance: the kick's charge over the step it makes at once, where the node sits at a rail
+    # Node capacitance: the kick's charge over the largest step it makes (A less B, from just before
+    # the kick), where the node sits at a rail. The node starts to discharge during the kick, so this
+    # reads C somewhat high and Gamma_rms = g_rms * C * VDD somewhat high; the noise uses g alone.
     caps = []
     for tk, q in zip(kicks, charges):
-        diff = lambda when: np.interp(when, t, table["a_r1p"]) - np.interp(when, t, table["b_r1p"])
-        step = diff(tk + 2.5 * KICK_SIGMA) - diff(tk - 2.5 * KICK_SIGMA)
-        if abs(np.interp(tk, t, table["b_r1p"]) - level) > 0.4 * vdd and step != 0:
-            caps.append(q / step)
+        if abs(np.interp(tk, t, table["b_r1p"]) - level) <= 0.4 * vdd:
+            continue
+        near = (t >= tk - 3 * KICK_SIGMA) & (t <= tk + 6 * KICK_SIGMA)
+        diff = table["a_r1p"][near] - table["b_r1p"][near]
+        step = diff - (np.interp(tk - 3 * KICK_SIGMA, t, table["a_r1p"]) - np.interp(tk - 3 * KICK_SIGMA, t, table["b_r1p"]))
+        peak = step[np.argmax(np.abs(step))] if len(step) else 0.0
+        if peak * q > 0:
+            caps.append(q / peak)
     if len(caps) < 2:
         raise IsfError("no kick landed while the node was at a rail: q_max unknown")
     cap = float(np.median(caps))

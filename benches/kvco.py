@@ -8,9 +8,9 @@ at 2 ps they cost twice the steps.
 Two runs. The search run visits SEARCH_BANDS at the search tap and fits 1/f = a + b*band + c*band^2
 (the bank is binary, so 1/f is nearly linear in the code) to find, for each target, the band the
 chip's search picks (the fastest band not faster than the target at tap 3). The tuning run visits
-the picked bands and one band each side at taps 0..7, tap-major, each point held SETTLE after a
+the picked bands and one band each side at taps 7..0, tap-major, each point held SETTLE after a
 band change (TAP_SETTLE more after a tap change) and then measured over MEASURE_PERIODS periods of
-its band's tap-3 frequency. A point's frequency is the mean period of all eight ring nodes, rising
+its band's tap-3 frequency (more at the slower taps). A point's frequency is the mean period of all eight ring nodes, rising
 and falling crossings, in its window; its VCTRL is the window's mean, and must hold still and sit
 near its tap.
 """
@@ -22,10 +22,12 @@ import ngrun
 import ring
 
 SEARCH_BANDS = [8, 14, 20, 26, 31]
-FIRST_DWELL = 4e-9      # the supply ramps at 0.5 ns, the ring starts, NBV (10 k, 0.1 pF) settles
-SETTLE = 0.3e-9         # after a band change
+FIRST_DWELL = 2.5e-9    # the supply ramps at 0.5 ns, NBV (1 k, 0.1 pF) settles, the ring starts: at tap 3,
+                        # band 31, tt, within 0.2 % of its final frequency by 1.6 ns
+                        # (with NBV behind 10 k it was 10 % slow at 4 ns: doc/notes/model-bench-03)
+SETTLE = 0.3e-9         # after a band change (the steps are centred 0.1 ns (VCTRL) and 40 ps (bits) into it)
 TAP_SETTLE = 0.5e-9     # after a tap change (VCTRL behind 100 ohm and 1 pF: 0.1 ns)
-MEASURE_PERIODS = 1.6   # of the band's tap-3 period: a whole period of the slowest tap (tap 0, ~15 % slower)
+MEASURE_PERIODS = 1.3   # of the band's tap-3 period (window()): 1.4-1.6 periods at every tap (tt)
 STEPS = [3e-12, 2e-12]  # largest time step (110 a cycle at 3 GHz), and the finer one a stalled run is
                         # repeated at: 4 ps stalled in the ring, band 8, tt (doc/notes/model-bench-01)
 NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
@@ -37,14 +39,20 @@ class SearchError(measure.MeasureError):
     """The search bands do not bracket a target."""
 
 
+def window(period, tap):
+    """How long a point is measured: MEASURE_PERIODS periods of its band's tap-3 frequency, longer below
+    tap 3 (tap 0 ran 28 % slower than tap 3 at tt, band 15)."""
+    return MEASURE_PERIODS * period * (1 + 0.12 * max(0, ring.TAP - tap))
+
+
 def schedule(points, periods):
     """(start of each point, (window start, stop) of each point, end of the run) for points
-    [(band, tap)] with each band's expected period in `periods` {band: s}."""
+    [(band, tap)] with each band's expected tap-3 period in `periods` {band: s}."""
     begins, windows, now = [], [], 0.0
     for i, (band, tap) in enumerate(points):
         begins.append(now)
         hold = FIRST_DWELL if i == 0 else SETTLE + (TAP_SETTLE if tap != points[i - 1][1] else 0.0)
-        width = MEASURE_PERIODS * periods[band]
+        width = window(periods[band], tap)
         windows.append((now + hold, now + hold + width))
         now += hold + width
     return begins, windows, now
@@ -63,19 +71,19 @@ def steps_expression(levels, times, tau):
 def deck(corner, points, periods, tap_volts, nbv, name, step=STEPS[0]):
     """Ring, doubler, output buffer and CK's load; VCTRL steps through the bias's tap voltages
     (bias_op) from a bench source behind 100 ohm and C2, NBV is the bias line at its operating point
-    behind 10 k; every pin steps smoothly. The bias cell itself is measured by operating point."""
+    behind 1 k; every pin steps smoothly. The bias cell itself is measured by operating point."""
     vdd = corner.vdd
     begins, _, stop = schedule(points, periods)
     up = f"0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"
     lines = [f"* {name}: (band, tap) {list(points)} at {corner.name}", corner.includes("vco.spice"),
              f"bvdd vdd 0 V={vdd}*{up}",
-             f"bnbv nbv_s 0 V={nbv:.6f}*{up}", "rnbv nbv_s nbv 10k", "cnbv nbv 0 {0.1p*kc}",
-             f"bvc vc_s 0 V={steps_expression([tap_volts[k] for _, k in points], begins, 30e-12)}",
+             f"bnbv nbv_s 0 V={nbv:.6f}*{up}", "rnbv nbv_s nbv 1k", "cnbv nbv 0 {0.1p*kc}",
+             f"bvc vc_s 0 V={steps_expression([tap_volts[k] for _, k in points], [b + 0.1e-9 for b in begins], 30e-12)}",
              "rvc vc_s vctrl 100", "cvc vctrl 0 {1p*kc}"]
     for bit in range(5):
         # each bank bit low until the supply is up (a bit high at 0 V floats the plates: ring.py)
         levels = [0.0] + [vdd * ((band >> bit) & 1) for band, _ in points]
-        times = [0.0, ring.EN_AT] + begins[1:]
+        times = [0.0, ring.EN_AT] + [b + 40e-12 for b in begins[1:]]
         lines += [f"bb{bit} b{bit}_s 0 V={steps_expression(levels, times, 10e-12)}", f"rb{bit} b{bit}_s b{bit} 500",
                   f"cb{bit} b{bit} 0 1f"]
     lines += ["xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
@@ -97,7 +105,7 @@ def ring_frequency(t, nodes, vdd, start, stop):
             edges = measure.crossings(t, wave, vdd / 2, edge, 0.1 * vdd)
             edges = edges[(edges >= start) & (edges <= stop)]
             periods += list(np.diff(edges))
-    if len(periods) < 8:
+    if len(periods) < 3:
         raise measure.MeasureError(f"only {len(periods)} ring periods in {start * 1e9:.3f}..{stop * 1e9:.3f} ns: "
                                    "the ring stopped or the window is short")
     return 1.0 / float(np.mean(periods))
