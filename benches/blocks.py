@@ -108,9 +108,12 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
     freqs = [f for _, f in found]
     for band, (v, f) in zip(kvco.SEARCH_BANDS, found):
         print(f"# search run: band {band} at tap {ring.TAP}: VCTRL {v:.4f} V, ring {f / 1e9:.4f} GHz")
-    picks, fitted = {}, None
+    picks, fitted, ends = {}, None, {}
     for key, target in TARGETS.items():
-        picks[key], fitted = kvco.pick_band(kvco.SEARCH_BANDS, freqs, target)
+        picks[key], fitted, ends[key] = kvco.pick_band(kvco.SEARCH_BANDS, freqs, target)
+        if ends[key]:
+            print(f"# search run: {target / 1e9:.1f} GHz: the search ends on band {picks[key]} ({ends[key]}): "
+                  "the chip flags cal_fail; the band and its neighbour are measured all the same")
     clock.lap("search")
     for attempt in range(3):
         bands = sorted({b for pick in picks.values() for b in (pick - 1, pick, pick + 1) if 0 <= b <= 31})
@@ -127,7 +130,9 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
         moved = False
         for key, target in TARGETS.items():
             pick = picks[key]
-            if pick + 1 in table:
+            if ends[key]:
+                step = 0
+            elif pick + 1 in table:
                 step = kvco.bracket(pick, table[pick][ring.TAP], table[pick + 1][ring.TAP], target)
             else:
                 step = -1 if table[pick][ring.TAP] > target else 0
@@ -140,12 +145,22 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
     else:
         raise kvco.SearchError("the picked bands did not settle in three tuning runs")
     clock.lap("tune")
-    return table, [float(np.mean(v)) for v in volts], picks
+    return table, [float(np.mean(v)) for v in volts], picks, ends
 
 
 def kvco_at(tap_volts, freqs, target):
-    """Lock VCTRL and Kvco (Hz/V) of a band at target, interpolated between taps (ring.solve)."""
-    return ring.solve(tap_volts, freqs, target)
+    """Lock VCTRL and Kvco (Hz/V) of a band at target, interpolated between taps (ring.solve), and
+    whether the target lies outside the band's taps 0..7; then the end tap pair nearest the target
+    gives the slope and VCTRL is that end tap's."""
+    freqs = np.asarray(freqs, float)
+    if freqs[0] <= target <= freqs[-1]:
+        return (*ring.solve(tap_volts, freqs, target), False)
+    if np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError("the ring's frequency does not rise with VCTRL over the taps")
+    k = 0 if target < freqs[0] else len(freqs) - 1
+    pair = (0, 1) if k == 0 else (k - 1, k)
+    slope = (freqs[pair[1]] - freqs[pair[0]]) / (tap_volts[pair[1]] - tap_volts[pair[0]])
+    return float(tap_volts[k]), float(slope), True
 
 
 # ---- pump ----------------------------------------------------------------------------------------
@@ -326,12 +341,17 @@ def measure_all(corner, folder, clock):
     bias = bias_op(corner, folder)
     clock.lap("bias_op")
 
-    table, tap_volts, picks = ring_tuning(corner, folder, clock, list(bias["vpre"]), bias["nbv"])
+    table, tap_volts, picks, ends = ring_tuning(corner, folder, clock, list(bias["vpre"]), bias["nbv"])
     measured["tap_volts"] = tap_volts
     measured["bands"] = {str(b): [float(f) for f in freqs] for b, freqs in sorted(table.items())}
     lock = {}
     for key, target in TARGETS.items():
-        volts, slope = kvco_at(tap_volts, table[picks[key]], target)
+        # 1 where the chip's search would end on a rail band (cal_fail), else 0 (search run)
+        extras[f"search_rail_{key}"] = 1 if ends[key] else 0
+        volts, slope, outside = kvco_at(tap_volts, table[picks[key]], target)
+        # 1 where the target is outside the picked band's taps 0..7 (tune run): VCTRL and Kvco at the
+        # nearest end tap pair stand in for the lock point (the ISF and FM noise at 3 GHz use them)
+        extras[f"lock_outside_taps_{key}"] = 1 if outside else 0
         lock[key] = (volts, slope)
         extras[f"band_{key}"] = picks[key]
         extras[f"vlock_{key}_v"] = volts

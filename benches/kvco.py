@@ -136,8 +136,10 @@ def run(corner, folder, points, periods, tap_volts, nbv, name):
 
 def pick_band(bands, freqs, target):
     """The band the chip's search picks: the fastest band whose tap-3 frequency is not above target,
-    from a quadratic fit of 1/f over the measured bands (0..31). Raises SearchError when the target
-    lies outside the measured bands' reach."""
+    from a quadratic fit of 1/f over the measured bands (0..31), and how the search ends: "" (the
+    target lies between two bands), "top_slow" (band 31 is still slower than the target) or
+    "bottom_fast" (band 0 is already faster): the chip flags cal_fail in the last two
+    (architecture.md, Logic), and the pick is then band 31 or band 0."""
     bands, freqs = np.asarray(bands, float), np.asarray(freqs, float)
     if len(bands) < 3 or len(bands) != len(freqs) or np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
         raise SearchError("the search needs three or more bands whose frequency rises with the code")
@@ -146,9 +148,11 @@ def pick_band(bands, freqs, target):
     if np.any(np.diff(every) <= 0):
         raise SearchError("the fitted bands do not rise with the code")
     below = np.nonzero(every <= target)[0]
-    if len(below) == 0 or below[-1] == 31:
-        raise SearchError(f"{target / 1e9:.3f} GHz is outside bands 0..31 at tap 3")
-    return int(below[-1]), every
+    if len(below) == 0:
+        return 0, every, "bottom_fast"
+    if below[-1] == 31:
+        return 31, every, "top_slow"
+    return int(below[-1]), every, ""
 
 
 def bracket(band, f_band, f_next, target):

@@ -57,12 +57,23 @@ def test_pick_band_known():
     freqs = 1 / (a + b * bands)
     every = 1 / (a + b * np.arange(32))
     for target in (2.0e9, 3.0e9):
-        band, _ = kvco.pick_band(bands, freqs, target)
-        assert every[band] <= target < every[band + 1]
+        band, _, end = kvco.pick_band(bands, freqs, target)
+        assert every[band] <= target < every[band + 1] and end == ""
     with pytest.raises(kvco.SearchError):
         kvco.pick_band(bands, freqs[::-1], 2.0e9)      # falls with the code
-    with pytest.raises(kvco.SearchError):
-        kvco.pick_band(bands, freqs, 20e9)             # above every band
+    assert kvco.pick_band(bands, freqs, 20e9)[::2] == (31, "top_slow")      # above every band
+    assert kvco.pick_band(bands, freqs, 0.5e9)[::2] == (0, "bottom_fast")   # below every band
+
+
+def test_kvco_at_inside_and_outside():
+    volts = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55]
+    freqs = [2.0e9 + 4e9 * (v - 0.2) for v in volts]               # 4 GHz/V
+    v, slope, outside = blocks.kvco_at(volts, freqs, 2.5e9)
+    assert_allclose([v, slope], [0.325, 4e9], rtol=1e-9) and not outside
+    v, slope, outside = blocks.kvco_at(volts, freqs, 3.9e9)          # above tap 7: tap 7 and its slope
+    assert_allclose([v, slope], [0.55, 4e9], rtol=1e-9) and outside
+    v, slope, outside = blocks.kvco_at(volts, freqs, 1.5e9)          # below tap 0
+    assert_allclose([v, slope], [0.2, 4e9], rtol=1e-9) and outside
 
 
 def test_bracket_both_ways():

@@ -23,3 +23,7 @@ DC point, without the bias's start-up (5 ns) and its tap settling (1.5 ns a tap)
 3 ps, repeated at 2 ps if it stalls (kvco.STEPS); the kick run, two rings without the bias, ran at
 4 ps (repeated at 3 ps if it stalls). The bias's own noise enters as FM through its measured gain
 (noise.fm), not through these runs.
+
+**Larger steps, rechecked with the smooth sources (tt decks of the signoff run).** The kick deck at
+5 ps stalled at 2.28 ns (node "vctrl") and the tuning deck at 4 ps at 3.42 ns (node "nbv"), both in
+the ring's start: the steps stay at 4 ps (kicks) and 3 ps (tuning), each with its finer retry.

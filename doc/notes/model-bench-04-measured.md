@@ -1,0 +1,50 @@
+# model bench: measured at tt, and what it costs
+
+Run: `signoff sim signoff/kilnpll.toml model --corner tt` (bench command `python3 benches/blocks.py`),
+7nm_TT, 0.70 V, 25 C, kr = kc = 1, cw = 0.15 fF, spine 50 fF; the cells as built in this tree (the
+bias and vco_v2i before the F10 filter). Figures by run (benches/blocks.py names them):
+
+| figure | tt | run |
+|---|---|---|
+| band the search picks for 2.0 / 3.0 GHz | 15 / 25 | search (fit of five bands at tap 3), tune |
+| lock VCTRL at 2.0 / 3.0 GHz | 0.3381 / 0.3496 V | tune |
+| Kvco at 2.0 / 3.0 GHz (ring, at the divider's input) | 3.12 / 4.67 GHz/V | tune |
+| band 25 at taps 0..7 | 2.456, 2.573, 2.728, 2.909, 3.096, 3.279, 3.444, 3.590 GHz | tune |
+| VPRE taps 0..7 | 0.2092 .. 0.4904 V | bias_op |
+| Gamma_rms / Gamma_dc of a ring node (q_max = C_node x VDD, 35 fC) | 0.56 / 0.0095 | isf (20 kicks of +-1 fC, 3.00 GHz) |
+| L(1 MHz) at 3 GHz, ring nodes white / flicker | -89.8 / -137.7 dBc/Hz | isf, noise_ring |
+| L(1 MHz) at 3 GHz, vco_v2i / bias (FM) | -73.6 / -63.5 dBc/Hz | noise_fm, tune |
+| VCTRL-referred noise of bias + vco_v2i at 1 MHz | 212 nV/sqrt(Hz) | noise_fm |
+| pump unit, base (Icp = Iu (B + T), codes 0 and 31, tap 4) | 1.438 uA, B = 17 (17.06) | pump_op |
+| Icp at T = 16, tap 4 | 47.8 uA | pump_op |
+| UP/DN mismatch at T = 16, worst of taps 0..7 | -0.92 % | pump_op |
+| BOOST gain at T = 16, tap 4 | 3.63 | pump_op |
+| PFD reset pulse at zero phase error | 55.3 ps | pfd_pulse |
+| pump output noise, REF-cycle average, at 1 MHz | 1.03 pA/sqrt(Hz) | noise_cp, pfd_pulse |
+| R, C1, C2 (netlist x kr, kc) | 8.000 k, 40.000 pF, 1.000 pF | netlist |
+| preset settling to 2 mV (VCTRL and C1): from 0 V after EN / tap to tap | 48.4 / 42.7 ns | preset |
+
+The cp cell's nominal base is 16 codes; the measured currents at codes 0 and 31 give 17.06 units at
+code 0 (the outputs' conductance at tap 4 adds about one unit), so the dict says 17.
+
+**CPU minutes (own and children's, the machine shared by other runs):**
+
+| part | tt | tt, wires and spine doubled |
+|---|---|---|
+| bias_op | 0.009 | 0.009 |
+| search (5 points) | 0.249 | 0.224 |
+| tune (6 bands x 8 taps, 49 ns at 3 ps) | 1.706 | 1.612 |
+| isf (two rings, 27 ns at 4 ps) | 1.448 | 1.341 |
+| noise_ring, noise_fm | 0.064 | 0.061 |
+| pump (ops, pfd_pulse, noise_cp) | 0.121 | 0.134 |
+| preset | 0.101 | 0.114 |
+| total | 3.71 | 3.50 |
+
+The budget is 3 CPU minutes a run. The two ring transients are 85 % of it; both run at the largest
+step that did not stall (note 01), the tuning run's windows are 1.3 periods of tap 3 (3 to 6 ring
+periods counted over the eight nodes), and the kicks are 3.5 cycles apart (known.md's 2.5-5). With
+the machine otherwise idle the search run took 15.5 CPU seconds for the same 3,190 steps that took
+28.6 s shared, so an idle run is likely near 2.5 minutes; that was not measured.
+
+Not measured: the tap buffers', doubler's and output buffer's additive noise (`out_additive` is
+empty and the dict's notes say so). The model's figures are not printed: model/ is not in this tree.
