@@ -507,7 +507,11 @@ def model_main():
     freqs = np.array(measured["noise"]["freqs"])
     k = int(np.argmin(np.abs(freqs - 1e6)))
     for name, s in measured["noise"]["vco_sources"].items():
-        ngrun.print_figure(f"l1m_{name}_dbc", 10 * np.log10(s[k] / 2))
+        if s[k] > 0:
+            ngrun.print_figure(f"l1m_{name}_dbc", 10 * np.log10(s[k] / 2))
+        else:
+            print(f"# l1m_{name}_dbc: none (its S_phi at 1 MHz is 0: the flicker part, whose DC share is "
+                  "under the white level's there)")
     figures = run_model(measured)
     if figures is None:
         print("# model/ is not in this tree: the model's figures (cold_lock_us, relock_us, bw_min_mhz, "

@@ -24,6 +24,25 @@ bias and vco_v2i before the F10 filter). Figures by run (benches/blocks.py names
 | R, C1, C2 (netlist x kr, kc) | 8.000 k, 40.000 pF, 1.000 pF | netlist |
 | preset settling to 2 mV (VCTRL and C1): from 0 V after EN / tap to tap | 48.4 / 42.7 ns | preset |
 
+At ss (7nm_SS, 0.665 V, 125 C, kr = kc = 1.2), same command, `--corner ss`; the second column has
+the wires and spine doubled (its first attempt stopped: note 05; rerun by the same script with that
+corner's header):
+
+| figure | ss | ss, wires and spine doubled |
+|---|---|---|
+| band for 2.0 / 3.0 GHz | 24 / 30 | 24 / 31 (the search ends on band 31 still slow: cal_fail) |
+| lock VCTRL at 2.0 / 3.0 GHz | 0.3270 / 0.3558 V | 0.3544 / 0.3461 V |
+| Kvco at 2.0 / 3.0 GHz | 2.23 / 3.06 GHz/V | 2.11 / 3.16 GHz/V |
+| Gamma_rms / Gamma_dc | 0.56 / 0.030 | 0.52 / 0.013 |
+| L(1 MHz) ring white / vco_v2i / bias | -87.8 / -74.7 / -64.3 dBc/Hz | -88.1 / -74.3 / -63.9 dBc/Hz |
+| pump unit, base; Icp at T = 16 | 1.109 uA, 18 (17.67); 37.7 uA | same |
+| UP/DN mismatch at T = 16; BOOST | -2.10 %; 3.36 | same |
+| PFD reset pulse | 75.2 ps | 100.6 ps |
+| preset from 0 V / tap to tap | 85.3 / 75.7 ns | 85.4 / 75.8 ns |
+| CPU minutes | 3.52 | 3.00 |
+
+At ss the preset from 0 V after EN takes 85 ns, past the plan's 20 REF cycles (80 ns).
+
 The cp cell's nominal base is 16 codes; the measured currents at codes 0 and 31 give 17.06 units at
 code 0 (the outputs' conductance at tap 4 adds about one unit), so the dict says 17.
 
