@@ -7,6 +7,7 @@ Runs, in order (each figure's comment names its run):
   search       ring (kvco.py) at the search tap in SEARCH_BANDS: the bands the search picks
   tune         ring at the picked bands for 2.0 and 3.0 GHz and one band each side, taps 0..7
   isf          two rings at the 3.0 GHz band and its lock voltage, 24 charge kicks (isf.py)
+  additive     output path (tapbufs, dbl, outbuf) twice from ring-like sources, kicks on one (additive.py)
   noise_ring   one stage at 16 bias points of the isf run's cycle (.noise, noise.py)
   noise_fm     bias and vco_v2i noise referred to VCTRL (.noise)
   pump_op      bias and cp operating points: current per code, UP/DN over taps 0..7, BOOST
@@ -28,6 +29,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import additive  # noqa: E402
 import isf  # noqa: E402
 import kvco  # noqa: E402
 import lpfread  # noqa: E402
@@ -363,6 +365,11 @@ def measure_all(corner, folder, clock):
     g_rms, g_dc = isf.gamma_figures(kicks["coeffs"])
     extras.update({"gamma_rms": g_rms * kicks["q_max"], "gamma_dc": g_dc * kicks["q_max"],
                    "q_max_fc": kicks["q_max"] * 1e15, "isf_ring_ghz": 1e-9 / kicks["period"]})
+    out_additive, edge_jitter = additive.run(corner, folder, kicks["period"], kicks["slope"])
+    for label, sigma in edge_jitter.items():
+        extras[f"edge_jitter_{label}_fs"] = sigma * 1e15
+    extras["edge_jitter_path_fs"] = float(np.sqrt(sum(x ** 2 for x in edge_jitter.values()))) * 1e15
+    clock.lap("additive")
     freqs = noise.grid()
     spectra, white = noise.ring_node(corner, folder, kicks["bias"], band3, 1 / kicks["period"])
     g_points = isf.evaluate(kicks["coeffs"], kicks["bias"]["phases"])
@@ -400,7 +407,7 @@ def measure_all(corner, folder, clock):
         "freqs": [float(f) for f in freqs],
         "vco_sources": {k: [float(x) for x in v] for k, v in vco_sources.items()},
         "cp_current": [float(x) for x in noise.cycle_average(on, off, duty)],
-        "out_additive": {},
+        "out_additive": {k: [float(x) for x in v] for k, v in out_additive.items()},
         "ref_floor_dbc": REF_FLOOR_DBC,
         "notes": [noise.FLICKER_NOTE,
                   f"ring nodes: ISF from {isf.KICKS} kicks of +-{isf.KICK_Q * 1e15:g} fC at {1e-9 / kicks['period']:.3f} GHz "
@@ -410,7 +417,9 @@ def measure_all(corner, folder, clock):
                   "(tune run); vco_v2i alone with NBV held by a source, bias = the difference",
                   f"pump: output noise with UP and DN on for the PFD's {pulse * 1e12:.1f} ps reset pulse in each "
                   "REF cycle (pfd_pulse run), off for the rest (code {TRIM_MID})".replace("{TRIM_MID}", str(TRIM_MID)),
-                  "out_additive: the tap buffers', doubler's and output buffer's additive noise is not measured yet",
+                  f"out_additive: tap buffers, doubler and output buffer at the output (2 f_ring, its rising edges) "
+                  f"from {len(additive.OFFSETS)} kicks a node and edge on the I path (additive run) and .noise at "
+                  "the kicks' bias points; the CK tap buffer (in the loop) is not counted",
                   "S_phi one-sided (rad^2/Hz) at the ring's fundamental: L(f) = S_phi/2"],
     }
     return measured, extras
@@ -497,7 +506,8 @@ def model_main():
     for key in ("tap_volts", "bands", "icp_unit_a", "icp_base", "boost_gain", "updn_mismatch", "r_ohm", "c1_f",
                 "c2_f", "preset_settle_s"):
         print(f"# {key}: {json.dumps(measured[key])}")
-    # ring gain at the picked bands (tune run), the ISF (isf run), pump and PFD (pump_op, pfd_pulse)
+    # ring gain at the picked bands (tune run), the ISF (isf run), the output path's per-edge jitter
+    # (additive run), pump and PFD (pump_op, pfd_pulse)
     for key, value in extras.items():
         ngrun.print_figure(key, value)
     # preset settling (preset run), in REF cycles

@@ -239,8 +239,13 @@ def extract(table, vdd, kicks, charges):
     cap = float(np.median(caps))
     if cap <= 0:
         raise IsfError(f"the node capacitance reads {cap:g} F")
+    # the node's rising slope at VDD/2 (for the output path's stand-in sources, additive.py)
+    dvdt = np.gradient(table["b_r1p"], t)
+    slope = float(np.median(np.interp(later, t, dvdt)))
+    if slope <= 0:
+        raise IsfError("the reference ring's R1P does not rise through VDD/2")
     return {"coeffs": coeffs, "phases": phases, "g": g, "period": period, "rises_b": rises_b,
-            "q_max": cap * vdd, "c_node": cap}
+            "q_max": cap * vdd, "c_node": cap, "slope": slope}
 
 
 def bias_points(table, rises_b, count=BIAS_POINTS):

@@ -134,3 +134,31 @@ def test_noise_shapes_and_values_checked():
         isf.node_phase_noise(np.ones(8), np.ones((7, 3)), np.ones(8), np.ones(3))
     with pytest.raises(IsfError):
         isf.node_phase_noise(np.ones(8), -np.ones((8, 3)), np.ones(8), np.ones(3))
+
+
+def test_additive_combine_known_answer():
+    import additive
+    offsets = np.linspace(0, 40e-12, 5)               # a 40 ps window
+    freqs = np.array([1e4, 1e6, 1e8])
+    h = {"rise": np.full(5, 2e3), "fall": np.full(5, 2e3)}       # 2 ps per fC
+    s = {"rise": np.full((5, 3), 1e-22), "fall": np.full((5, 3), 1e-22)}
+    white, flicker = additive.combine(h, s, offsets, freqs, 6e9)
+    sigma2 = (2e3) ** 2 * 1e-22 / 2 * 40e-12              # h^2 S/2 over the window
+    assert_allclose(white, (2 * np.pi * 6e9) ** 2 * 2 * sigma2 / 6e9, rtol=1e-9)
+    assert_allclose(flicker, 0.0, atol=1e-30)
+    # flicker: S = white + k/f near DC moves every edge by h*window*sqrt(k/f)
+    s = {e: np.tile(1e-22 + 1e-16 / freqs, (5, 1)) for e in ("rise", "fall")}
+    _, flicker = additive.combine(h, s, offsets, freqs, 6e9)
+    dc = 2e3 * 40e-12 * np.sqrt(1e-22 + 1e-16 / freqs)
+    assert_allclose(flicker, (2 * np.pi * 6e9) ** 2 * (dc ** 2 - dc[-1] ** 2), rtol=1e-9)
+    with pytest.raises(additive.AdditiveError):
+        additive.combine(h, {"rise": np.ones((4, 3)), "fall": np.ones((5, 3))}, offsets, freqs, 6e9)
+
+
+def test_ring_wave_slope():
+    import additive
+    expr = additive.ring_wave(0.7, 1 / 3e9, 9e9, 1e-9)
+    value = lambda time: eval(expr.replace("tanh", "np.tanh").replace("sin", "np.sin").replace("pi", "np.pi"),
+                              {"np": np, "time": time})
+    assert_allclose(value(1e-9), 0.35, atol=1e-9)
+    assert_allclose((value(1e-9 + 1e-14) - value(1e-9 - 1e-14)) / 2e-14, 9e9, rtol=1e-3)
