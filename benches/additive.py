@@ -3,21 +3,25 @@ the model bench.
 
 Kick run: two identical output paths (four tapbufs from I and Q, dbl, outbuf into the spine), driven
 by the same bench sources that stand for the ring's nodes R1P, R1N, R3P, R3N: the ring's period and
-edge slope (from the kick run of isf.py), through 200 ohm. Path A's nodes take Gaussian charge
-kicks (+-KICK_Q), one a ring cycle, at OFFSETS from the I input's rising or falling crossing; each
-kick moves the output crossing that this I edge makes by dt, read as A's crossing less B's. The
-timing sensitivity of node n is h_n(d) = dt/dq (s/C) at offset d.
+edge slope (from the kick run of isf.py), through 200 ohm. Path A's nodes take Gaussian charge kicks
+(+-KICK_Q), one a ring cycle, at POINTS offsets spread over a whole ring cycle after I's rising
+crossing. A kick moves the output crossings that follow it by dt_E (A's crossing less B's); for
+node n at offset d, h2_n(d) = sum_E (dt_E/q)^2 and hr_n(d) = sum over rising E of dt_E/q.
 
-Noise: one cell per bias point, its inputs and its other nodes held at path B's voltages at that
-offset, the node's short-circuit current noise S_n(d, f) (.noise, noise.py's sensing). An output edge's
-time moves by sum_n integral h_n(t) i_n(t) dt, so with independent nodes:
+Noise: one cell per node, its inputs and its other nodes held at path B's voltages at each offset,
+the node's short-circuit current noise S_n(d, f) (.noise, noise.py's sensing). With independent
+nodes, and E_n the output edges a cycle that node n's noise is shared among (a tap buffer times one
+output edge a cycle, for each output edge one buffer does; the doubler's and output buffer's nodes
+take part in all four):
 
-    white, per edge: sigma^2 = sum_n integral h_n(d)^2 S_n(d, f_w)/2 dd   (S one-sided, f_w = FWHITE)
-    near DC: S_t(f) = sum_n [integral h_n(d) sqrt(S_n(d, f)) dd]^2, less the same at f_w
-    S_phi(f) at the output (its rising edges, f_out = 2 f_ring): (2 pi f_out)^2 (2 sigma^2/f_out + S_t(f))
+    white, per output edge: sigma_n^2 = (1/E_n) integral_T h2_n(d) S_n(d, f_w)/2 dd   (f_w = FWHITE)
+    near DC, per rising edge: s_n(f) = (1/R_n) integral_T hr_n(d) sqrt(S_n(d, f)) dd, R_n = 1 | 2
+        (hr: a tap buffer's sum over all crossings, its one timed edge whichever way it goes)
+    S_phi(f) at the output (rising edges, f_out = 2 f_ring) =
+        (2 pi f_out)^2 sum_n (2 sigma_n^2/f_out + s_n(f)^2 - s_n(f_w)^2)
 
-Path I's edges stand for all four paths' (the cells are alike; run() says which edges time the
-output). The CK tap buffer to the divider is in the loop and is not counted here.
+Path I's nodes stand for all four paths' (the cells are alike). The CK tap buffer to the divider is
+in the loop and is not counted here.
 """
 
 from pathlib import Path
@@ -31,13 +35,13 @@ import spicerun
 
 KICK_Q = 0.2e-15        # C: small against these nodes' ~1-5 fF
 KICK_SIGMA = 2e-12      # s
-OFFSETS = np.linspace(-10e-12, 90e-12, 11)     # kick times after the I input's crossing
+POINTS = 32            # kick offsets a node, over one ring cycle (10.4 ps apart at 3 GHz)
 START = 1.5e-9          # first kick (the paths settle after the supply ramp)
 STEPS = [3e-12, 2e-12]
 FWHITE = 1e8            # Hz: the sensed currents' white level (a node held by a source is not shaped)
-NODES = {                # node in path A: (cell, the label in the kick table)
-    "xtipa.m": ("tapbuf", "tap_m"), "ipa": ("tapbuf", "tap_out"), "dbla": ("dbl", "dbl_out"),
-    "xouta.ob": ("outbuf", "out_ob"), "clkouta": ("outbuf", "out_clk")}
+NODES = {                # node in path A: (cell, label, E_n output edges a cycle it shares, R_n rising)
+    "xtipa.m": ("tapbuf", "tap_m", 1, 1), "ipa": ("tapbuf", "tap_out", 1, 1), "dbla": ("dbl", "dbl_out", 4, 2),
+    "xouta.ob": ("outbuf", "out_ob", 4, 2), "clkouta": ("outbuf", "out_clk", 4, 2)}
 
 
 class AdditiveError(measure.MeasureError):
@@ -51,16 +55,17 @@ def ring_wave(vdd, period, slope, delay):
     return f"{vdd / 2}*(1+tanh({a:.5f}*sin(2*pi*(time-{delay:.6e})/{period:.6e})))"
 
 
+def offsets(period):
+    return period * np.arange(POINTS) / POINTS
+
+
 def schedule(period, first):
-    """Kick list [(node, edge, offset, time)]: every node at every offset after a rising and after a
-    falling I crossing; each ring cycle takes one kick after its rising and one after its falling
-    crossing (they move different output crossings); `first` is I's first rising crossing used."""
+    """Kick list [(node, offset, time)]: every node at every offset after I's rising crossing, one
+    kick a ring cycle; `first` is I's first rising crossing used."""
     kicks, k = [], 0
     for node in NODES:
-        for offset in OFFSETS:
-            base = first + k * period
-            kicks.append((node, "rise", float(offset), base + float(offset)))
-            kicks.append((node, "fall", float(offset), base + period / 2 + float(offset)))
+        for offset in offsets(period):
+            kicks.append((node, float(offset), first + k * period + float(offset)))
             k += 1
     return kicks
 
@@ -69,7 +74,7 @@ def deck(corner, period, slope, name="additive", step=STEPS[0]):
     vdd = corner.vdd
     first = START + period          # I rises at START + k*period (delay START)
     kicks = schedule(period, first)
-    stop = kicks[-1][3] + period
+    stop = kicks[-1][2] + period
     up = "0.5*(1+tanh((time-0.5e-9)/0.1e-9))"
     lines = [f"* {name}: output path timing sensitivity by charge kicks, at {corner.name}",
              corner.includes(), f"bvdd vdd 0 V={vdd}*{up}"]
@@ -84,7 +89,7 @@ def deck(corner, period, slope, name="additive", step=STEPS[0]):
                   f"csp{p} clkout{p} 0 {{cspine}}"]
     for node in NODES:
         pulses = [f"{KICK_Q * s / (KICK_SIGMA * np.sqrt(2 * np.pi)):+.6e}*exp(-0.5*((time-{t:.6e})/{KICK_SIGMA:.3e})^2)"
-                  for (n, _, _, t), s in zip(kicks, np.tile([1.0, -1.0], len(kicks))) if n == node]
+                  for (n, _, t), s in zip(kicks, np.tile([1.0, -1.0], len(kicks))) if n == node]
         lines += [f"bk_{node.replace('.', '_')} 0 {node} I={''.join(pulses)}"]
     vectors = ["v(r1p)", "v(clkouta)", "v(clkoutb)", "v(ipb)", "v(r1n)", "v(r3p)", "v(r3n)",
                "v(xtipb.m)", "v(dblb)", "v(xoutb.ob)", "v(inb)", "v(qpb)", "v(qnb)"]
@@ -98,45 +103,53 @@ COLUMNS = ["r1p", "clka", "clkb", "ipb", "r1n", "r3p", "r3n", "mb", "dblb", "obb
 
 
 def sensitivities(table, vdd, kicks, period):
-    """{node: {edge: h(offsets) in s/C}} from the kick run: for each kick, the output crossing that
-    follows path B's I crossing of that edge, A's nearest crossing less it, over the kick's charge."""
+    """{node: (h2, h_all, h_rise)} over offsets from the kick run: for each kick, every output crossing
+    of path B within half a cycle after it, paired with A's nearest; h2 the sum of (dt/q)^2, h_all
+    the sum of dt/q, h_rise that over the rising crossings only."""
     t = table["time"]
-    out_a = np.sort(np.concatenate([measure.crossings(t, table["clka"], vdd / 2, e, 0.1 * vdd) for e in ("rise", "fall")]))
-    out_b = np.sort(np.concatenate([measure.crossings(t, table["clkb"], vdd / 2, e, 0.1 * vdd) for e in ("rise", "fall")]))
-    ip_b = {e: measure.crossings(t, table["ipb"], vdd / 2, e, 0.1 * vdd) for e in ("rise", "fall")}
-    found = {node: {"rise": [], "fall": []} for node in NODES}
-    for k, (node, edge, offset, when) in enumerate(kicks):
+    cross = {}
+    for path, column in (("a", "clka"), ("b", "clkb")):
+        rise = measure.crossings(t, table[column], vdd / 2, "rise", 0.1 * vdd)
+        fall = measure.crossings(t, table[column], vdd / 2, "fall", 0.1 * vdd)
+        times = np.concatenate([rise, fall])
+        order = np.argsort(times)
+        cross[path] = (times[order], np.concatenate([np.ones(len(rise)), np.zeros(len(fall))])[order])
+    out_a, _ = cross["a"]
+    out_b, rising_b = cross["b"]
+    found = {node: ([], [], []) for node in NODES}
+    for k, (node, _, when) in enumerate(kicks):
         q = KICK_Q if k % 2 == 0 else -KICK_Q
-        base = when - offset
-        ips = ip_b[edge][(ip_b[edge] > base - 0.25 * period) & (ip_b[edge] < base + 0.5 * period)]
-        if len(ips) != 1:
-            raise AdditiveError(f"no single {edge} of path B's I output near {base * 1e9:.3f} ns")
-        after = out_b[out_b > ips[0]]
-        if len(after) == 0 or after[0] - ips[0] > period / 4:
-            raise AdditiveError(f"no output crossing within a quarter cycle of I's at {ips[0] * 1e9:.3f} ns")
-        j = int(np.argmin(np.abs(out_a - after[0])))
-        if abs(out_a[j] - after[0]) > 10e-12:
-            raise AdditiveError("path A's output moved over 10 ps from B's: the kick is not small")
-        found[node][edge].append((out_a[j] - after[0]) / q)
-    return {node: {e: np.array(v) for e, v in edges.items()} for node, edges in found.items()}
+        inside = (out_b > when - 3 * KICK_SIGMA) & (out_b < when + period / 2)
+        if np.sum(inside) < 2:
+            raise AdditiveError(f"fewer than two output crossings in the half cycle after {when * 1e9:.3f} ns")
+        h2, h_all, h_rise = 0.0, 0.0, 0.0
+        for tb, up in zip(out_b[inside], rising_b[inside]):
+            j = int(np.argmin(np.abs(out_a - tb)))
+            dt = out_a[j] - tb
+            if abs(dt) > 10e-12:
+                raise AdditiveError("path A's output moved over 10 ps from B's: the kick is not small")
+            h2 += (dt / q) ** 2
+            h_all += dt / q
+            h_rise += dt / q if up else 0.0
+        for store, value in zip(found[node], (h2, h_all, h_rise)):
+            store.append(value)
+    return {node: tuple(np.array(x) for x in lists) for node, lists in found.items()}
 
 
 def bias_points(table, kicks):
-    """Path B's voltages at each kick time, by node: {node: {edge: {name: array over OFFSETS}}}."""
+    """Path B's voltages at each kick time, by node: {node: {column: array over offsets}}."""
     t = table["time"]
     out = {}
     for node in NODES:
-        out[node] = {}
-        for edge in ("rise", "fall"):
-            times = np.array([w for n, e, _, w in kicks if n == node and e == edge])
-            out[node][edge] = {col: np.interp(times, t, table[col]) for col in COLUMNS if col not in ("clka",)}
+        times = np.array([w for n, _, w in kicks if n == node])
+        out[node] = {col: np.interp(times, t, table[col]) for col in COLUMNS if col != "clka"}
     return out
 
 
 def noise_deck(corner, points, name):
     """One cell for each node, its inputs and other nodes held by sources that are altered to path B's
     voltages at each bias point before each .noise; returns the deck, its files and
-    [(node, edge, index, stem)]."""
+    [(node, index, stem)]."""
     vdd = corner.vdd
     lines = [f"* {name}: output path current noise at the kicks' bias points, {corner.name}", corner.includes(),
              f"vdd vdd 0 DC {vdd}"]
@@ -155,63 +168,55 @@ def noise_deck(corner, points, name):
         tag = f"c{n}"
         lines += [instance] + [f"{src} {nets[src]} 0 DC {vdd / 2}" for src in held]
         lines += noise._sense(tag, sensed, vdd / 2)
-        for edge, v in points[node].items():
-            for i in range(len(OFFSETS)):
-                stem = f"{name}_{n}_{edge}_{i}"
-                body += [f"alter {src} dc={v[col][i]:.6f}" for src, col in held.items()]
-                body += [f"alter vh_{tag} dc={v[column][i]:.6f}",
-                         f"noise v(s_{tag}) vdum dec {noise.PER_DECADE} {noise.FSTART:g} {noise.FSTOP:g}",
-                         "SPECTRUM", f"wrdata {stem}.txt onoise_spectrum"]
-                files.append(f"{stem}.txt")
-                index.append((node, edge, i, stem))
+        v = points[node]
+        for i in range(POINTS):
+            stem = f"{name}_{n}_{i}"
+            body += [f"alter {src} dc={v[col][i]:.6f}" for src, col in held.items()]
+            body += [f"alter vh_{tag} dc={v[column][i]:.6f}",
+                     f"noise v(s_{tag}) vdum dec {noise.PER_DECADE} {noise.FSTART:g} {noise.FSTOP:g}",
+                     "SPECTRUM", f"wrdata {stem}.txt onoise_spectrum"]
+            files.append(f"{stem}.txt")
+            index.append((node, i, stem))
     lines += noise._control(body)
     return "\n".join(lines) + "\n", files, index
 
 
-def combine(h, spectra, offsets, freqs, f_out):
-    """S_phi (rad^2/Hz, one-sided, at the output) of one node: (white, flicker) over freqs, from its
-    sensitivities h[edge] (s/C) and current noise spectra[edge] [offsets x freqs] (A^2/Hz); the white
-    level is the spectra's last frequency. Rising and falling input edges are averaged."""
-    white, flicker = 0.0, np.zeros(len(freqs))
-    for edge in h:
-        hh, s = np.asarray(h[edge], float), np.asarray(spectra[edge], float)
-        if s.shape != (len(offsets), len(freqs)) or hh.shape != (len(offsets),):
-            raise AdditiveError("sensitivities and spectra do not match the offsets and frequencies")
-        if np.any(s < 0) or not np.all(np.isfinite(s)) or not np.all(np.isfinite(hh)):
-            raise AdditiveError("a spectrum or a sensitivity is negative or not a number")
-        white += np.trapezoid(hh ** 2 * s[:, -1] / 2, offsets) / len(h)
-        dc = np.trapezoid(hh[:, None] * np.sqrt(s), offsets, axis=0)
-        flicker += np.maximum(dc ** 2 - dc[-1] ** 2, 0.0) / len(h)
+def combine(h2, hr, spectra, step, shared, rising, f_out):
+    """S_phi (rad^2/Hz, one-sided, at the output) of one node: (white, flicker) over the spectra's
+    frequencies, from h2 and hr over offsets `step` apart (one ring cycle), the node's current
+    noise spectra [offsets x freqs] (A^2/Hz; the last frequency is the white level), and the output
+    edges it is shared among (`shared` a cycle, `rising` of them rising)."""
+    h2, hr, spectra = np.asarray(h2, float), np.asarray(hr, float), np.asarray(spectra, float)
+    if spectra.ndim != 2 or spectra.shape[0] != len(h2) or hr.shape != h2.shape:
+        raise AdditiveError("sensitivities and spectra do not match the offsets")
+    if np.any(spectra < 0) or np.any(h2 < 0) or not np.all(np.isfinite(spectra)) or not np.all(np.isfinite(hr)):
+        raise AdditiveError("a spectrum or a sensitivity is negative or not a number")
+    sigma2 = np.sum(h2 * spectra[:, -1] / 2) * step / shared
+    dc = np.sum(hr[:, None] * np.sqrt(spectra), axis=0) * step / rising
     w = (2 * np.pi * f_out) ** 2
-    return np.full(len(freqs), w * 2 * white / f_out), w * flicker
+    return np.full(spectra.shape[1], w * 2 * sigma2 / f_out), w * np.maximum(dc ** 2 - dc[-1] ** 2, 0.0)
 
 
 def run(corner, folder, period, slope, name="additive"):
-    """{cell: S_phi over noise.grid()} at the output (2 f_ring), and {node: per-edge rms jitter, s}."""
+    """{cell: S_phi over noise.grid()} at the output (2 f_ring), and {node label: per-edge rms jitter, s}."""
     _, kicks = deck(corner, period, slope, name=name)
     ngrun.run_stepped(lambda step: deck(corner, period, slope, name=name, step=step)[0], STEPS, folder, name)
     table = ngrun.read_table(Path(folder) / f"{name}.txt", COLUMNS)
     h = sensitivities(table, corner.vdd, kicks, period)
-    points = bias_points(table, kicks)
-    text, files, index = noise_deck(corner, points, f"{name}_nz")
+    text, files, index = noise_deck(corner, bias_points(table, kicks), f"{name}_nz")
     spicerun.run_analysis(text, folder, f"{name}_nz", files=files)
-    spectra = {node: {e: [None] * len(OFFSETS) for e in ("rise", "fall")} for node in NODES}
-    freqs = noise.grid()
-    for node, edge, i, stem in index:
+    spectra = {node: [None] * POINTS for node in NODES}
+    for node, i, stem in index:
         f, s = spicerun.read_spectrum(Path(folder) / f"{stem}.txt")
         noise.check_grid(f)
-        spectra[node][edge][i] = s / spicerun.SENSE_OHM ** 2
+        spectra[node][i] = s / spicerun.SENSE_OHM ** 2
     f_out = 2 / period
     by_cell, jitter = {}, {}
-    for node, (cell, label) in NODES.items():
-        # The doubler's output crossing after I rises is timed by I's path, the one after I falls by
-        # IN's (rising as I falls): a tap buffer times the output only on its input's rising edge (its
-        # h after I falls reads ~1 % of that after I rises), and IN's buffer does the same then. So
-        # the tap buffer nodes count their rising edge for every output edge; the doubler's and
-        # output buffer's nodes count both.
-        edges = ("rise",) if cell == "tapbuf" else ("rise", "fall")
-        white, flicker = combine({e: h[node][e] for e in edges}, {e: np.array(spectra[node][e]) for e in edges},
-                                 OFFSETS, freqs, f_out)
+    for node, (cell, label, shared, rising) in NODES.items():
+        # a tap buffer's own timed edge, whichever way it goes; a shared node's rising edges
+        h2, h_all, h_rise = h[node]
+        white, flicker = combine(h2, h_all if cell == "tapbuf" else h_rise, np.array(spectra[node]),
+                                 period / POINTS, shared, rising, f_out)
         by_cell[cell] = by_cell.get(cell, 0.0) + white + flicker
         jitter[label] = float(np.sqrt(white[0] * f_out / 2) / (2 * np.pi * f_out))
     return by_cell, jitter

@@ -138,21 +138,27 @@ def test_noise_shapes_and_values_checked():
 
 def test_additive_combine_known_answer():
     import additive
-    offsets = np.linspace(0, 40e-12, 5)               # a 40 ps window
-    freqs = np.array([1e4, 1e6, 1e8])
-    h = {"rise": np.full(5, 2e3), "fall": np.full(5, 2e3)}       # 2 ps per fC
-    s = {"rise": np.full((5, 3), 1e-22), "fall": np.full((5, 3), 1e-22)}
-    white, flicker = additive.combine(h, s, offsets, freqs, 6e9)
-    sigma2 = (2e3) ** 2 * 1e-22 / 2 * 40e-12              # h^2 S/2 over the window
+    step, points = 10e-12, 32                      # one 320 ps cycle
+    h2 = np.where(np.arange(points) < 4, (2e3) ** 2, 0.0)        # 2 ps per fC over 40 ps
+    hr = np.where(np.arange(points) < 4, 2e3, 0.0)
+    s = np.full((points, 3), 1e-22)
+    white, flicker = additive.combine(h2, hr, s, step, 1, 1, 6e9)
+    sigma2 = (2e3) ** 2 * 1e-22 / 2 * 40e-12                     # h^2 S/2 over the 40 ps
     assert_allclose(white, (2 * np.pi * 6e9) ** 2 * 2 * sigma2 / 6e9, rtol=1e-9)
     assert_allclose(flicker, 0.0, atol=1e-30)
-    # flicker: S = white + k/f near DC moves every edge by h*window*sqrt(k/f)
-    s = {e: np.tile(1e-22 + 1e-16 / freqs, (5, 1)) for e in ("rise", "fall")}
-    _, flicker = additive.combine(h, s, offsets, freqs, 6e9)
+    # shared among four edges a cycle: a quarter of the variance per edge
+    white4, _ = additive.combine(h2, hr, s, step, 4, 2, 6e9)
+    assert_allclose(white4, white / 4, rtol=1e-12)
+    # near DC, S = white + k/f moves every edge by h*window*sqrt(k/f)
+    freqs = np.array([1e4, 1e6, 1e8])
+    s = np.tile(1e-22 + 1e-16 / freqs, (points, 1))
+    _, flicker = additive.combine(h2, hr, s, step, 1, 1, 6e9)
     dc = 2e3 * 40e-12 * np.sqrt(1e-22 + 1e-16 / freqs)
     assert_allclose(flicker, (2 * np.pi * 6e9) ** 2 * (dc ** 2 - dc[-1] ** 2), rtol=1e-9)
     with pytest.raises(additive.AdditiveError):
-        additive.combine(h, {"rise": np.ones((4, 3)), "fall": np.ones((5, 3))}, offsets, freqs, 6e9)
+        additive.combine(h2, hr, np.ones((31, 3)), step, 1, 1, 6e9)
+    with pytest.raises(additive.AdditiveError):
+        additive.combine(-h2, hr, s, step, 1, 1, 6e9)
 
 
 def test_ring_wave_slope():
