@@ -383,9 +383,9 @@ def measure_all(corner, folder, clock):
     clock.lap("noise_fm")
 
     # pump: two codes give Iu and B; mismatch and BOOST at mid-code over the taps as measured
-    ends = pump_currents(corner, folder, [(tap_volts[LOCK_TAP], code, 1, 0, 0) for code in (0, 31)] +
-                         [(tap_volts[LOCK_TAP], code, 0, 1, 0) for code in (0, 31)], name="pump_codes")
-    i0, i31 = (ends[0] - ends[2]) / 2, (ends[1] - ends[3]) / 2
+    codes = pump_currents(corner, folder, [(tap_volts[LOCK_TAP], code, 1, 0, 0) for code in (0, 31)] +
+                          [(tap_volts[LOCK_TAP], code, 0, 1, 0) for code in (0, 31)], name="pump_codes")
+    i0, i31 = (codes[0] - codes[2]) / 2, (codes[1] - codes[3]) / 2
     unit, base, base_raw = unit_and_base(i0, i31, 0, 31)
     mid = pump(corner, folder, TRIM_MID, taps=tap_volts)
     measured.update({"icp_unit_a": unit, "icp_base": base, "boost_gain": mid["boost_gain"],
@@ -418,9 +418,10 @@ def measure_all(corner, folder, clock):
                   f"pump: output noise with UP and DN on for the PFD's {pulse * 1e12:.1f} ps reset pulse in each "
                   "REF cycle (pfd_pulse run), off for the rest (code {TRIM_MID})".replace("{TRIM_MID}", str(TRIM_MID)),
                   f"out_additive: tap buffers, doubler and output buffer at the output (2 f_ring, its rising edges) "
-                  f"from {len(additive.OFFSETS)} kicks a node and edge on the I path (additive run) and .noise at "
+                  f"from {additive.POINTS} kicks a node over a ring cycle on the I path (additive run) and .noise at "
                   "the kicks' bias points; the CK tap buffer (in the loop) is not counted",
-                  "S_phi one-sided (rad^2/Hz) at the ring's fundamental: L(f) = S_phi/2"],
+                  "S_phi one-sided (rad^2/Hz), L(f) = S_phi/2: vco_sources at the ring's fundamental, "
+                  "out_additive at the output (twice the fundamental)"],
     }
     return measured, extras
 

@@ -118,3 +118,40 @@ def test_fm_phase_and_cycle_average():
 def test_noise_grid():
     f = noise.grid()
     assert len(f) == 41 and f[0] == pytest.approx(1e4) and f[-1] == pytest.approx(1e8)
+
+
+def good_measured():
+    n = 41
+    return {"corner": "tt", "vdd": 0.7, "temp": 25.0, "kr": 1.0, "kc": 1.0, "cw": 0.15e-15, "cspine": 50e-15,
+            "fref": 250e6, "tap_volts": [0.21 + 0.04 * k for k in range(8)],
+            "bands": {"24": [2.3e9 + 0.15e9 * k for k in range(8)], "25": [2.4e9 + 0.16e9 * k for k in range(8)]},
+            "icp_unit_a": 1.44e-6, "icp_base": 17, "boost_gain": 3.6, "updn_mismatch": -0.009,
+            "r_ohm": 8e3, "c1_f": 40e-12, "c2_f": 1e-12,
+            "preset_settle_s": {"from0": 48e-9, "tap_to_tap": 43e-9},
+            "noise": {"freqs": list(np.logspace(4, 8, n)), "vco_sources": {"ring_white": [1e-10] * n},
+                      "cp_current": [1e-24] * n, "out_additive": {"dbl": [1e-15] * n}, "ref_floor_dbc": -150.0,
+                      "notes": ["1/f from BSIM-CMG defaults"]}}
+
+
+def test_check_measured_passes_a_good_dict():
+    blocks.check_measured(good_measured())
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda m: m.pop("icp_base"),
+    lambda m: m.update(icp_base=17.0),
+    lambda m: m.update(r_ohm=float("nan")),
+    lambda m: m.update(c1_f=-40e-12),
+    lambda m: m["tap_volts"].pop(),
+    lambda m: m["bands"].update({"32": [1e9] * 8}),
+    lambda m: m["bands"]["24"].__setitem__(3, "2.7e9"),
+    lambda m: m["preset_settle_s"].pop("from0"),
+    lambda m: m["noise"]["cp_current"].pop(),
+    lambda m: m["noise"]["vco_sources"].clear(),
+    lambda m: m["noise"].update(notes="text"),
+])
+def test_check_measured_names_a_garbled_key(spoil):
+    measured = good_measured()
+    spoil(measured)
+    with pytest.raises(ValueError):
+        blocks.check_measured(measured)
