@@ -47,27 +47,28 @@ The cp cell's nominal base is 16 codes; the measured currents at codes 0 and 31 
 code 0 (the outputs' conductance at tap 4 adds about one unit), so the dict says 17.
 
 **CPU minutes (own and children's, the machine shared by other runs; the last tt runs, with the
-output path's additive noise):**
+output path's additive noise over a whole cycle, note 06):**
 
 | part | tt | tt, wires and spine doubled |
 |---|---|---|
-| bias_op | 0.009 | 0.009 |
-| search (5 points) | 0.251 | 0.245 |
-| tune (6 bands x 8 taps, 49 ns at 3 ps) | 1.650 | 1.636 |
-| isf (two rings, 27 ns at 4 ps) | 1.573 | 1.458 |
-| additive (two output paths, 110 kicks, .noise) | 0.250 | 0.244 |
-| noise_ring, noise_fm | 0.066 | 0.063 |
-| pump (ops, pfd_pulse, noise_cp) | 0.133 | 0.133 |
-| preset | 0.087 | 0.109 |
-| total | 4.03 | 3.91 |
+| bias_op | 0.007 | 0.008 |
+| search (5 points) | 0.198 | 0.205 |
+| tune (6 bands x 8 taps, 49 ns at 3 ps) | 1.451 | 1.522 |
+| isf (two rings, 27 ns at 4 ps) | 1.246 | 1.257 |
+| additive (two output paths, 160 kicks, 160 .noise) | 0.677 | 0.687 |
+| noise_ring, noise_fm | 0.061 | 0.064 |
+| pump (ops, pfd_pulse, noise_cp) | 0.137 | 0.121 |
+| preset | 0.116 | 0.097 |
+| total | 3.90 | 3.97 |
 
-The budget is 3 CPU minutes a run. The two ring transients are 85 % of it; both run at the largest
+The budget is 3 CPU minutes a run. The two ring transients are 70 % of it and the output path's
+kicks 17 %; both run at the largest
 step that did not stall (note 01), the tuning run's windows are 1.3 periods of tap 3 (3 to 6 ring
 periods counted over the eight nodes), and the kicks are 3.5 cycles apart (known.md's 2.5-5). With
 the machine otherwise idle the search run took 15.5 CPU seconds for the same 3,190 steps that took
 28.6 s shared, so an idle run is likely near 2.5 minutes; that was not measured.
 
-Output path (additive run, tt): per-edge white jitter 45.3 fs (tap buffer inner node), 21.7 fs (tap
-buffer output), 75.4 fs (doubler), 49.7 fs (output buffer inner node), 16.2 fs (spine), 104.6 fs
-rss; 115.9 fs with wires and spine doubled. The ss figures above were run before the additive part
+Output path (additive run, tt): per-output-edge white jitter 44.9 fs (tap buffer inner node), 29.7 fs
+(tap buffer output), 71.3 fs (doubler), 57.1 fs (output buffer inner node), 15.5 fs (spine), 107.1 fs
+rss; 118.6 fs with wires and spine doubled. The ss figures above were run before the additive part
 was added. The model's figures are not printed: model/ is not in this tree.

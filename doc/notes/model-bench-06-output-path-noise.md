@@ -39,3 +39,7 @@ machine shared).
 **Figures (tt, per output edge, white), first method:** tap buffer inner node 44.7 fs, tap buffer output 22.7 fs,
 doubler output 75.7 fs, output buffer inner node 49.3 fs, spine 16.2 fs; 104 fs rss. L(1 MHz) at the
 6 GHz output: -151.6 (tap buffers), -147.6 (doubler), -148.5 (output buffer) dBc/Hz.
+
+**Figures (tt, per output edge, white), final method (signoff run):** 44.9 fs (tap buffer inner
+node), 29.7 fs (tap buffer output), 71.3 fs (doubler), 57.1 fs (output buffer inner node), 15.5 fs
+(spine); 107.1 fs rss, 118.6 fs with wires and spine doubled.
