@@ -39,7 +39,9 @@ corner's header):
 | UP/DN mismatch at T = 16; BOOST | -2.10 %; 3.36 | same |
 | PFD reset pulse | 75.2 ps | 100.6 ps |
 | preset from 0 V / tap to tap | 85.3 / 75.7 ns | 85.4 / 75.8 ns |
-| CPU minutes | 3.52 | 3.00 |
+| CPU minutes (runs before the additive part) | 3.52 | 3.00 |
+| output path, per output edge, white (rss of five nodes) | 166.4 fs | 207.6 fs |
+| CPU minutes (last runs, with the additive part) | 3.79 | 3.60 |
 
 At ss the preset from 0 V after EN takes 85 ns, past the plan's 20 REF cycles (80 ns).
 
@@ -70,5 +72,5 @@ the machine otherwise idle the search run took 15.5 CPU seconds for the same 3,1
 
 Output path (additive run, tt): per-output-edge white jitter 44.9 fs (tap buffer inner node), 29.7 fs
 (tap buffer output), 71.3 fs (doubler), 57.1 fs (output buffer inner node), 15.5 fs (spine), 107.1 fs
-rss; 118.6 fs with wires and spine doubled. The ss figures above were run before the additive part
-was added. The model's figures are not printed: model/ is not in this tree.
+rss; 118.6 fs with wires and spine doubled. At ss the other figures above are from the runs before
+the additive part was added; the last ss runs repeated them. The model's figures are not printed: model/ is not in this tree.
