@@ -33,7 +33,7 @@ KICK_Q = 1e-15          # C, each kick (+ and - alternate; the mild second-order
 KICK_SIGMA = 4e-12      # s, Gaussian kick (FWHM 9.4 ps), short against the 333 ps cycle; a smooth
                         # B-source pulse sets no breakpoint (doc/notes/vco-07)
 KICKS = 20              # at 20 phases of the cycle, + and - alternately
-KICK_SPACING = 3.5      # ring cycles between kicks; the lead is read 2.5-3.5 cycles after each
+KICK_SPACING = 3.5      # ring cycles between kicks; A's phase lead is read 2.5-3.5 cycles after each
 READ_AFTER = (2.5, 3.45)
 READ_BEFORE = 1.5
 SETTLE = 3e-9           # s from the supply ramp to the first kick (the ring settles by ~2 ns)
