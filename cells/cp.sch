@@ -4,17 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {cp: charge pump, Icp = Iu*(16+T), x4 with BOOST; 42 transistors.
-Trim: NB-gated unit legs (nmos_lvt l=80n nfin=2 per Iu) with drain switches sink Iref = Iu*(16+T) from the PMOS
-diode PB. Outputs: each polarity is a pair of mirror devices with the switches at their sources. NUA (NDA) drives
+T {cp: charge pump, Icp = Iu_cp*(2+T) with Iu_cp = Iu/2 (0.75 uA at tt), x4 with BOOST; 44 transistors.
+Code range: the trim law sets B+T from Kvco/N alone; 260-510 MHz/V (ss-ff) needs 19.2-9.8 uA for 5 mA*MHz/V, so
+B = 2 and a half unit put tt (390 MHz/V, 12.8 uA) at T ~ 15 and the extremes at T ~ 10 and 24 (doc/notes/cp-06).
+Trim: NB-gated unit legs (nmos_lvt l=80n nfin=2 per Iu), each with a drain switch, sink Iref = Iu*(2+T) from the PMOS
+diode PB (128 fins); the outputs (64 fins) mirror half of it. Every mirror device then runs at Icp/64 per fin.
+Outputs: each polarity is a pair of mirror devices with the switches at their sources. NUA (NDA) drives
 OUT while UP (DN) is high; its twin NUB (NDB) carries the same current into VREP while it is low, so the
 mirror gates see no net kick and the source never rests. Every mirror device (diode, outputs, twins, replica)
 has a source switch of the same density, so all see the same source drop and mirror exactly.
 Replica: NRP (PB) into R against NRN (NG), a quarter of the outputs, both always on. Amplifier A, a current-
-mirror OTA, follows OUT with R (unity gain) by adding its current to the DN diode NND, which NPC feeds Iref/8
-from PB: so Idn = Iup at the present OUT, and NG follows trim and BOOST through the diode in ~6 ns.
+mirror OTA, follows OUT with R (unity gain) by adding its current to the DN diode NND, which NPC feeds Icp/8
+from PB: so Idn = Iup at the present OUT, and NG follows trim and BOOST through the diode. A's tail is a copy
+of Icp/16 from PB, so the loop's gain, poles and range keep their ratios at every code.
 The off twins, copies of the replica, meet at VREP, which therefore sits at OUT: turning on moves no charge.
-BOOST opens the diode's 3/4 part (the outputs then mirror x4) and gives A four times its tail current.} -40 -320 0 0 0.25 0.25 {}
+BOOST opens 97 of the diode's 128 fins (the outputs then mirror x4, A's tail with them).} -40 -320 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -100 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -80 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -60 0 0 {name=p3 lab=UP}
@@ -29,12 +33,18 @@ C {devices/ipin.sym} -200 100 0 0 {name=p11 lab=T3}
 C {devices/ipin.sym} -200 120 0 0 {name=p12 lab=T4}
 C {devices/ipin.sym} -200 140 0 0 {name=p13 lab=BOOST}
 C {devices/iopin.sym} -200 160 0 0 {name=p14 lab=OUT}
-C {nfet.sym} 0 380 0 0 {name=NTB model=nmos_lvt l=80n nfin=32}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l1 lab=PB}
+C {nfet.sym} 0 380 0 0 {name=NTB model=nmos_lvt l=80n nfin=4}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l1 lab=DB}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l2 lab=NB}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l4 lab=VSS}
-T {16 units (nfin 2 per unit): the fixed part of Iref} 130 360 0 0 0.12 0.12 {}
+T {B = 2 units (nfin 2 per unit): the fixed part of Iref = Iu*(2+T); the law's tt code sits at T ~ 15} 130 360 0 0 0.12 0.12 {}
+C {nfet.sym} 1560 380 0 0 {name=NSB model=nmos_slvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 350 0 1 {name=l253 lab=PB}
+C {devices/lab_pin.sym} 1540 380 0 0 {name=l254 lab=VDD}
+C {devices/lab_pin.sym} 1580 410 0 1 {name=l255 lab=DB}
+C {devices/lab_pin.sym} 1580 380 0 1 {name=l256 lab=VSS}
+T {always-on drain switch, the same as T1's (2 units, 1 fin): B's units carry what T's do} 1690 360 0 0 0.12 0.12 {}
 C {nfet.sym} 520 380 0 0 {name=NT0 model=nmos_lvt l=80n nfin=2}
 C {devices/lab_pin.sym} 540 350 0 1 {name=l5 lab=D0}
 C {devices/lab_pin.sym} 500 380 0 0 {name=l6 lab=NB}
@@ -95,25 +105,25 @@ C {devices/lab_pin.sym} 500 890 0 0 {name=l42 lab=T4}
 C {devices/lab_pin.sym} 540 920 0 1 {name=l43 lab=D4}
 C {devices/lab_pin.sym} 540 890 0 1 {name=l44 lab=VSS}
 T {T4 drain switch, slvt 4 fins: its drop leaves the leg near the NB diode's Vds (a source switch would cut the current)} 650 870 0 0 0.12 0.12 {}
-C {pfet.sym} 1040 890 0 0 {name=NPD1 model=pmos_lvt l=80n nfin=16}
+C {pfet.sym} 1040 890 0 0 {name=NPD1 model=pmos_lvt l=80n nfin=31}
 C {devices/lab_pin.sym} 1060 860 0 1 {name=l45 lab=SD1}
 C {devices/lab_pin.sym} 1020 890 0 0 {name=l46 lab=PB}
 C {devices/lab_pin.sym} 1060 920 0 1 {name=l47 lab=PB}
 C {devices/lab_pin.sym} 1060 890 0 1 {name=l48 lab=VDD}
-T {diode, 1/4 part (16 of 64 fins, 0.75 uA/fin at Icp 48 uA): alone with BOOST} 1170 870 0 0 0.12 0.12 {}
-C {pfet.sym} 0 1060 0 0 {name=NSD1 model=pmos_lvt l=20n nfin=4}
+T {diode, 31 of 128 fins: alone with BOOST (x128/31/2 = x4.13 on paper, x3.7-4.0 measured at the law codes: the diode's Vsd rises with its density). 128 fins put Iref = 25.5 uA (T = 15) at 0.2 uA/fin, so the x4 outputs stay saturated at the rails} 1170 870 0 0 0.12 0.12 {}
+C {pfet.sym} 0 1060 0 0 {name=NSD1 model=pmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} -20 1060 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 20 1090 0 1 {name=l51 lab=SD1}
 C {devices/lab_pin.sym} 20 1060 0 1 {name=l52 lab=VDD}
 T {always-on source switch, 1 fin per 4 mirror fins like every mirror device} 130 1040 0 0 0.12 0.12 {}
-C {pfet.sym} 520 1060 0 0 {name=NPD3 model=pmos_lvt l=80n nfin=48}
+C {pfet.sym} 520 1060 0 0 {name=NPD3 model=pmos_lvt l=80n nfin=97}
 C {devices/lab_pin.sym} 540 1030 0 1 {name=l53 lab=SD3}
 C {devices/lab_pin.sym} 500 1060 0 0 {name=l54 lab=PB}
 C {devices/lab_pin.sym} 540 1090 0 1 {name=l55 lab=PB}
 C {devices/lab_pin.sym} 540 1060 0 1 {name=l56 lab=VDD}
-T {diode, 3/4 part} 650 1040 0 0 0.12 0.12 {}
-C {pfet.sym} 1040 1060 0 0 {name=NSD3 model=pmos_lvt l=20n nfin=12}
+T {diode, the other 97 fins} 650 1040 0 0 0.12 0.12 {}
+C {pfet.sym} 1040 1060 0 0 {name=NSD3 model=pmos_lvt l=20n nfin=24}
 C {devices/lab_pin.sym} 1060 1030 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1020 1060 0 0 {name=l58 lab=BOOST}
 C {devices/lab_pin.sym} 1060 1090 0 1 {name=l59 lab=SD3}
@@ -124,13 +134,13 @@ C {devices/lab_pin.sym} 20 1200 0 1 {name=l61 lab=SUA}
 C {devices/lab_pin.sym} -20 1230 0 0 {name=l62 lab=PB}
 C {devices/lab_pin.sym} 20 1260 0 1 {name=l63 lab=OUT}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l64 lab=VDD}
-T {UP current into OUT, 1:1 with the whole diode} 130 1210 0 0 0.12 0.12 {}
+T {UP current into OUT, 64 of the diode's 128 fins: Icp = Iref/2, so Iu_cp = Iu/2 (0.75 uA at tt)} 130 1210 0 0 0.12 0.12 {}
 C {pfet.sym} 520 1230 0 0 {name=NSUA model=pmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 500 1230 0 0 {name=l66 lab=UPB}
 C {devices/lab_pin.sym} 540 1260 0 1 {name=l67 lab=SUA}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l68 lab=VDD}
-T {UP source switch, 16 fins: 22 mV drop at 48 uA, the same as the diode's} 650 1210 0 0 0.12 0.12 {}
+T {UP source switch, 16 fins: 1 per 4 mirror fins, the diode's drop} 650 1210 0 0 0.12 0.12 {}
 C {pfet.sym} 1040 1230 0 0 {name=NUB model=pmos_lvt l=80n nfin=64}
 C {devices/lab_pin.sym} 1060 1200 0 1 {name=l69 lab=SUB}
 C {devices/lab_pin.sym} 1020 1230 0 0 {name=l70 lab=PB}
@@ -172,7 +182,7 @@ C {devices/lab_pin.sym} 1060 1540 0 1 {name=l93 lab=SPC}
 C {devices/lab_pin.sym} 1020 1570 0 0 {name=l94 lab=PB}
 C {devices/lab_pin.sym} 1060 1600 0 1 {name=l95 lab=NG}
 C {devices/lab_pin.sym} 1060 1570 0 1 {name=l96 lab=VDD}
-T {copy of Iref/8 into the DN diode: NG follows trim and BOOST} 1170 1550 0 0 0.12 0.12 {}
+T {copy of Iref/16 = Icp/8 into the DN diode: NG follows trim and BOOST} 1170 1550 0 0 0.12 0.12 {}
 C {pfet.sym} 0 1740 0 0 {name=NSPC model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 1710 0 1 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} -20 1740 0 0 {name=l98 lab=VSS}
@@ -184,7 +194,7 @@ C {devices/lab_pin.sym} 540 1710 0 1 {name=l101 lab=NG}
 C {devices/lab_pin.sym} 500 1740 0 0 {name=l102 lab=NG}
 C {devices/lab_pin.sym} 540 1770 0 1 {name=l103 lab=SND}
 C {devices/lab_pin.sym} 540 1740 0 1 {name=l104 lab=VSS}
-T {DN diode at Icp/8 (~6 kohm): A's +-1.5 uA trims it} 650 1720 0 0 0.12 0.12 {}
+T {DN diode at Icp/8, the outputs' density: A's +-Icp/32 trims it by +-25 %} 650 1720 0 0 0.12 0.12 {}
 C {nfet.sym} 1040 1740 0 0 {name=NSND model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1060 1710 0 1 {name=l105 lab=SND}
 C {devices/lab_pin.sym} 1020 1740 0 0 {name=l106 lab=VDD}
@@ -215,24 +225,30 @@ C {devices/lab_pin.sym} -20 2080 0 0 {name=l122 lab=DNB}
 C {devices/lab_pin.sym} 20 2110 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 20 2080 0 1 {name=l124 lab=VSS}
 T {twin switch, on while DN is low} 130 2060 0 0 0.12 0.12 {}
-C {nfet.sym} 520 2080 0 0 {name=NAT model=nmos_lvt l=80n nfin=2}
+C {nfet.sym} 520 2080 0 0 {name=NAT model=nmos_lvt l=80n nfin=4}
 C {devices/lab_pin.sym} 540 2050 0 1 {name=l125 lab=AT}
-C {devices/lab_pin.sym} 500 2080 0 0 {name=l126 lab=NB}
+C {devices/lab_pin.sym} 500 2080 0 0 {name=l126 lab=TD}
 C {devices/lab_pin.sym} 540 2110 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 540 2080 0 1 {name=l128 lab=VSS}
-T {A's tail, 1 unit: +-1.5 uA of correction, loop gain ~6 (estimated)} 650 2060 0 0 0.12 0.12 {}
-C {nfet.sym} 1040 2080 0 0 {name=NAT3 model=nmos_lvt l=80n nfin=6}
-C {devices/lab_pin.sym} 1060 2050 0 1 {name=l129 lab=ATB}
-C {devices/lab_pin.sym} 1020 2080 0 0 {name=l130 lab=NB}
+T {A's tail, 1:1 of NTD: Icp/16 (x4 with BOOST), so A's speed and range scale with the pump at every code} 650 2060 0 0 0.12 0.12 {}
+C {nfet.sym} 1040 2080 0 0 {name=NTD model=nmos_lvt l=80n nfin=4}
+C {devices/lab_pin.sym} 1060 2050 0 1 {name=l129 lab=TD}
+C {devices/lab_pin.sym} 1020 2080 0 0 {name=l130 lab=TD}
 C {devices/lab_pin.sym} 1060 2110 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 1060 2080 0 1 {name=l132 lab=VSS}
-T {3 more units with BOOST: A's range and speed scale with the x4 currents} 1170 2060 0 0 0.12 0.12 {}
-C {nfet.sym} 0 2250 0 0 {name=NATS model=nmos_slvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 2220 0 1 {name=l133 lab=AT}
-C {devices/lab_pin.sym} -20 2250 0 0 {name=l134 lab=BOOST}
-C {devices/lab_pin.sym} 20 2280 0 1 {name=l135 lab=ATB}
-C {devices/lab_pin.sym} 20 2250 0 1 {name=l136 lab=VSS}
-T {BOOST drain switch of that leg} 130 2230 0 0 0.12 0.12 {}
+T {tail diode, the outputs' density (Icp/16 on 4 fins)} 1170 2060 0 0 0.12 0.12 {}
+C {pfet.sym} 0 2250 0 0 {name=NPT model=pmos_lvt l=80n nfin=4}
+C {devices/lab_pin.sym} 20 2220 0 1 {name=l133 lab=SPT}
+C {devices/lab_pin.sym} -20 2250 0 0 {name=l134 lab=PB}
+C {devices/lab_pin.sym} 20 2280 0 1 {name=l135 lab=TD}
+C {devices/lab_pin.sym} 20 2250 0 1 {name=l136 lab=VDD}
+T {copy of Iref/32 = Icp/16 for A's tail (4 of the diode's 128 fins)} 130 2230 0 0 0.12 0.12 {}
+C {pfet.sym} 1560 2080 0 0 {name=NSPT model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1580 2050 0 1 {name=l247 lab=VDD}
+C {devices/lab_pin.sym} 1540 2080 0 0 {name=l248 lab=VSS}
+C {devices/lab_pin.sym} 1580 2110 0 1 {name=l249 lab=SPT}
+C {devices/lab_pin.sym} 1580 2080 0 1 {name=l250 lab=VDD}
+T {always-on, same density} 1690 2060 0 0 0.12 0.12 {}
 C {nfet.sym} 520 2250 0 0 {name=NA1 model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 540 2220 0 1 {name=l137 lab=A1}
 C {devices/lab_pin.sym} 500 2250 0 0 {name=l138 lab=R}
@@ -284,7 +300,7 @@ T {... to sink from NG} 1170 2570 0 0 0.12 0.12 {}
 C {devices/capa.sym} 0 2800 0 0 {name=CNG value="\{1p*kc\}" m=1}
 C {devices/lab_pin.sym} 0 2770 0 0 {name=l169 lab=NG}
 C {devices/lab_pin.sym} 0 2830 0 0 {name=l170 lab=VSS}
-T {holds NG through the switch edges; dominant pole of the replica loop (estimated ~27 MHz, unity gain ~160 MHz)} 30 2780 0 0 0.12 0.12 {}
+T {holds NG through the switch edges; dominant pole of the replica loop. NG follows BOOST down within 2 % in 20-42 ns at the law codes (cp-06)} 30 2780 0 0 0.12 0.12 {}
 C {devices/capa.sym} 520 2800 0 0 {name=CPB value="\{0.5p*kc\}" m=1}
 C {devices/lab_pin.sym} 520 2770 0 0 {name=l171 lab=PB}
 C {devices/lab_pin.sym} 520 2830 0 0 {name=l172 lab=VSS}
@@ -390,7 +406,7 @@ C {devices/capa.sym} 420 3230 0 0 {name=CW32 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 420 3200 0 0 {name=l237 lab=AT}
 C {devices/lab_pin.sym} 420 3260 0 0 {name=l238 lab=VSS}
 C {devices/capa.sym} 480 3230 0 0 {name=CW33 value="\{cw\}" m=1}
-C {devices/lab_pin.sym} 480 3200 0 0 {name=l239 lab=ATB}
+C {devices/lab_pin.sym} 480 3200 0 0 {name=l239 lab=TD}
 C {devices/lab_pin.sym} 480 3260 0 0 {name=l240 lab=VSS}
 C {devices/capa.sym} 540 3230 0 0 {name=CW34 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 540 3200 0 0 {name=l241 lab=A1}
@@ -401,4 +417,10 @@ C {devices/lab_pin.sym} 600 3260 0 0 {name=l244 lab=VSS}
 C {devices/capa.sym} 660 3230 0 0 {name=CW36 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 660 3200 0 0 {name=l245 lab=A3}
 C {devices/lab_pin.sym} 660 3260 0 0 {name=l246 lab=VSS}
+C {devices/capa.sym} 720 3230 0 0 {name=CW37 value="\{cw\}" m=1}
+C {devices/lab_pin.sym} 720 3200 0 0 {name=l251 lab=SPT}
+C {devices/lab_pin.sym} 720 3260 0 0 {name=l252 lab=VSS}
+C {devices/capa.sym} 780 3230 0 0 {name=CW38 value="\{cw\}" m=1}
+C {devices/lab_pin.sym} 780 3200 0 0 {name=l257 lab=DB}
+C {devices/lab_pin.sym} 780 3260 0 0 {name=l258 lab=VSS}
 T {wire load: {cw} on every net but the supplies} 0 3300 0 0 0.15 0.15 {}

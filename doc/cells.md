@@ -43,7 +43,7 @@ of that device (or nfin = 2k) at the same length.
 |---|---|---|
 | bias | VDD VSS EN PRE SEL0 SEL1 SEL2 NB NBV VPRE | EN high starts it; VPRE driven only while PRE is high |
 | pfd | VDD VSS REF DIV EN UP UPB DN DNB LOCKWIN | EN low holds UP = DN = 0 |
-| cp | VDD VSS UP UPB DN DNB NB T0 T1 T2 T3 T4 BOOST OUT | Icp = Iu*(16+T), x4 with BOOST |
+| cp | VDD VSS UP UPB DN DNB NB T0 T1 T2 T3 T4 BOOST OUT | Icp = (Iu/2)*(2+T): B = 2, a code step of Iu/2 (0.75 uA at tt); x4 with BOOST |
 | lpf | VDD VSS VCTRL VPRE PRE GEAR | R 8k in series with C1 40p, C2 1p across; GEAR shorts half of R; PRE ties VPRE to VCTRL and to the R-C1 node |
 | vco_stage | VDD VSS INP INN OUTP OUTN VN VP B0 B1 B2 B3 B4 | four per ring, the fourth crossed |
 | vco_v2i | VDD VSS VCTRL NBV VN VP | starve biases for the four stages |
