@@ -47,6 +47,9 @@ import ngrun
 import ring
 import settle
 
+sys.path.insert(0, str(ngrun.ROOT))
+from model import corner as model_corner  # noqa: E402  (the trim law's one home)
+
 N = 12
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -56,12 +59,10 @@ TARGET = N * F_REF
 # K is the design constant of B+T = round(K*N/dc). model/ does not define it yet, so it is computed
 # here, in this one place, from the target loop gain Icp*Kvco/N = 5 mA*MHz/V, the nominal pump unit
 # and the tap span at tt: Kvco = dc/(WINDOW*(V7 - V0)), so B+T = G*N*WINDOW*(V7 - V0)/(Iu*dc).
-LOOP_GAIN = 5e-3 * 1e6      # Icp*Kvco/N, A*Hz/V
-ICP_UNIT = 1.5e-6           # pump current per code at tt (cells/cp.sch: Icp = Iu*(B+T)/kr)
-ICP_BASE = 16               # B, the codes always on
 WINDOW = 32 * T_REF         # gain counter window, 128 ns
-TAP_SPAN_TT = 0.40 * 0.70   # V7 - V0 at tt
-K_TRIM = LOOP_GAIN * WINDOW * TAP_SPAN_TT / ICP_UNIT
+# The trim law and its constants have one home, model/corner.py (the logic copies them):
+# B+T = round(K*N/dc), T clipped to 0..31 and saturation flagged.
+K_TRIM, ICP_BASE = model_corner.TRIM_K, model_corner.ICP_BASE
 
 # ---- ring runs ------------------------------------------------------------------------------------
 SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (1/f quadratic in the code)
@@ -121,13 +122,11 @@ def lock_tap(c0, c7, n, window=WINDOW, f_ref=F_REF):
     return int(min(7, max(0, round(7 * (want - c0) / (c7 - c0)))))
 
 
-def trim_code(n, dc, k=K_TRIM, base=ICP_BASE):
-    """T from B+T = round(K*N/dc), clipped to 0..31; returns (T, saturated)."""
+def trim_code(n, dc):
+    """T from the law (model.corner.trim_code); returns (T, saturated). dc must be a positive count."""
     if not isinstance(dc, (int, np.integer)) or dc <= 0:
         raise BenchError(f"dc must be a positive count, not {dc!r}")
-    total = int(round(k * n / dc))
-    code = min(31, max(0, total - base))
-    return code, code != total - base
+    return model_corner.trim_code(n, int(dc))
 
 
 # ---- ring runs at the corner ----------------------------------------------------------------------
@@ -468,9 +467,9 @@ def loop_bench():
     c = counts(freqs)
     dc = int(c[7] - c[0])
     tap = lock_tap(int(c[0]), int(c[7]), N)
-    trim, saturated = trim_code(N, dc, K_TRIM, ICP_BASE)
+    trim, saturated = trim_code(N, dc)
     print(f"# calibration: counts {c[0]} (tap 0) and {c[7]} (tap 7) in {WINDOW * 1e9:.0f} ns, dc {dc}; lock tap {tap} "
-          f"({freqs[tap] / 1e9:.4f} GHz, {100 * (freqs[tap] / TARGET - 1):+.2f} % off); K {K_TRIM:.2f} (bench constant, "
+          f"({freqs[tap] / 1e9:.4f} GHz, {100 * (freqs[tap] / TARGET - 1):+.2f} % off); K {K_TRIM} (model/corner.py, "
           f"from 5 mA*MHz/V), B+T = round(K*N/dc) = {round(K_TRIM * N / dc)}, T = {trim}" + (" (saturated)" if saturated else ""))
 
     # 3. settling run

@@ -21,14 +21,14 @@ from model.loop import LoopValues, linear_figures, open_loop, response
 # Target loop gain Icp*Kvco/N = 5 mA*MHz/V (architecture.md, Loop). The law sees Kvco through the
 # gain counter: Kvco ~ dc / (GATE_S * TAP_SPAN_NOMINAL), dc the count at tap 7 minus tap 0, and sets
 # Icp = Iu (B + T) with B + T = K N / dc, so K = G0 * TAP_SPAN_NOMINAL * GATE_S / Iu_nominal.
-ICP_UNIT_NOMINAL = 1.5e-6       # A, the pump's unit Iu at tt (first cut, cp-01): Iu = V/R, moves as 1/kr
-ICP_BASE = 16                   # B, the codes always on (first cut)
+ICP_UNIT_NOMINAL = 0.75e-6      # A, the pump's unit at tt, half the bias unit (cp-06): Iu = V/R, moves as 1/kr
+ICP_BASE = 2                    # B, the codes always on (cp-06)
 TRIM_CODES = 32                 # T = 0..31
 TARGET_LOOP_GAIN = 5e-3 * 1e6   # Icp*Kvco/N, A*Hz/V
 VDD_NOMINAL = 0.7
 TAP_SPAN_NOMINAL = 0.4 * VDD_NOMINAL     # V, tap 0 to tap 7
 GATE_S = 32 / 250e6                      # gain counter window, 32 REF cycles (128 ns)
-TRIM_K = round(TARGET_LOOP_GAIN * TAP_SPAN_NOMINAL * GATE_S / ICP_UNIT_NOMINAL)   # = 119
+TRIM_K = round(TARGET_LOOP_GAIN * TAP_SPAN_NOMINAL * GATE_S / ICP_UNIT_NOMINAL)   # = 239
 
 # ---- the calibration sequence (architecture.md, Logic), REF cycles ----
 START_CYCLES = 20               # bias and ring start, PFDEN low
@@ -118,9 +118,9 @@ def read_measured(measured):
     base = _num(measured, "icp_base", "", lo=0)
     if base != int(base):
         raise ValueError(f"measured['icp_base'] must be an integer, got {measured['icp_base']!r}")
-    if int(base) != ICP_BASE:
-        raise ValueError(f"measured['icp_base'] = {int(base)} differs from the trim law's ICP_BASE = "
-                         f"{ICP_BASE} (model/corner.py): the law and the pump must share B")
+    # The measured base is the pump's effective one (its output conductance adds part of a unit at
+    # code 0): it sets the current, Icp = icp_unit_a*(icp_base + T), while the law picks T with the
+    # design's ICP_BASE, as the logic will.
     m["icp_base"] = int(base)
 
     tv = _vector(measured, "tap_volts", "", length=8)

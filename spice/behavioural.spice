@@ -74,10 +74,10 @@ Bdnb DNB VSS V = v(VDD,VSS)*0.5*(1-tanh(20*(v(d)-0.5)))
 Vlw LOCKWIN VSS 0
 .ends pfd_beh
 
-* Charge pump: Icp = 1.5 uA/kr * (16 + T), x4 with BOOST, into OUT while UP or DN is high.
+* Charge pump: Icp = 0.75 uA/kr * (2 + T), x4 with BOOST, into OUT while UP or DN is high.
 .subckt cp_beh VDD VSS UP UPB DN DNB NB T0 T1 T2 T3 T4 BOOST OUT
-Bt t VSS V = 16 + 16*(v(T4,VSS)>v(VDD,VSS)/2) + 8*(v(T3,VSS)>v(VDD,VSS)/2) + 4*(v(T2,VSS)>v(VDD,VSS)/2) + 2*(v(T1,VSS)>v(VDD,VSS)/2) + (v(T0,VSS)>v(VDD,VSS)/2)
-Bi VSS OUT I = 1.5e-6/{kr}*v(t)*(1+3*(v(BOOST,VSS)>v(VDD,VSS)/2))*(v(UP,VSS)-v(DN,VSS))/v(VDD,VSS)
+Bt t VSS V = 2 + 16*(v(T4,VSS)>v(VDD,VSS)/2) + 8*(v(T3,VSS)>v(VDD,VSS)/2) + 4*(v(T2,VSS)>v(VDD,VSS)/2) + 2*(v(T1,VSS)>v(VDD,VSS)/2) + (v(T0,VSS)>v(VDD,VSS)/2)
+Bi VSS OUT I = 0.75e-6/{kr}*v(t)*(1+3*(v(BOOST,VSS)>v(VDD,VSS)/2))*(v(UP,VSS)-v(DN,VSS))/v(VDD,VSS)
 .ends cp_beh
 
 * Doubler: XOR of I and Q.

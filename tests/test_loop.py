@@ -24,31 +24,25 @@ T = 4e-9
 
 # ---- trim law and lock tap ------------------------------------------------------------------------
 
-def test_trim_constant_follows_the_target_loop_gain():
-    # 5 mA*MHz/V * 128 ns * 0.28 V / 1.5 uA
-    assert loop.K_TRIM == pytest.approx(5e3 * 128e-9 * 0.28 / 1.5e-6, rel=1e-12)
-    assert loop.K_TRIM == pytest.approx(119.4667, rel=1e-5)
+def test_trim_constant_is_the_models():
+    # one home for the law: model/corner.py, K = 5 mA*MHz/V * 0.28 V * 128 ns / 0.75 uA
+    assert loop.K_TRIM == 239 and loop.ICP_BASE == 2
 
 
 @pytest.mark.parametrize("dc, code, saturated", [
-    (40, 20, False),     # 119.47*12/40 = 35.8 -> 36 = 16 + 20
-    (80, 2, False),      # 17.9 -> 18 = 16 + 2: twice dc, a tenth of the code
-    (145, 0, True),      # tt's first cut: 9.9 -> 10 < B = 16, clipped at 0 and flagged
-    (20, 31, True),      # 71.7 -> 72 = 16 + 56, clipped at 31
-    (30, 31, False),     # 47.8 -> 48 = 16 + 32: one past 31... clipped
+    (100, 27, False),    # 239*12/100 = 28.68 -> 29 = 2 + 27
+    (200, 12, False),    # 14.34 -> 14 = 2 + 12: twice dc, about half the total
+    (2000, 0, True),     # 1.43 -> 1 < B = 2, clipped at 0 and flagged
+    (50, 31, True),      # 57.4 -> 57 = 2 + 55, clipped at 31
+    (87, 31, False),     # 32.97 -> 33 = 2 + 31: the last code, not saturated
 ])
 def test_trim_code_known_answers(dc, code, saturated):
-    got, sat = loop.trim_code(12, dc)
-    assert got == code
-    if dc != 30:
-        assert sat is saturated
-    else:
-        assert sat is True
+    assert loop.trim_code(12, dc) == (code, saturated)
 
 
 def test_trim_code_scales_with_n_over_dc():
-    # N = 8 with dc = 40 asks 2/3 of N = 12's total: 23.9 -> 24 = 16 + 8
-    assert loop.trim_code(8, 40) == (8, False)
+    # N = 8 with dc = 100 asks 2/3 of N = 12's total: 19.12 -> 19 = 2 + 17
+    assert loop.trim_code(8, 100) == (17, False)
 
 
 @pytest.mark.parametrize("dc", [0, -5, 12.5, None, "40"])

@@ -26,31 +26,32 @@ def measured():
 # ---------------------------------------------------------------- the trim law
 def test_trim_k_follows_from_the_target_gain():
     """K = G0 * 0.4 VDD * 128 ns / Iu: with the law's Icp and Kvco = dc / (128 ns * 0.28 V), Icp Kvco / N = 5 mA MHz/V."""
-    assert corner.TRIM_K == round(5e3 * 0.28 * 128e-9 / 1.5e-6) == 119
-    n, dc = 10, 60
+    assert corner.TRIM_K == round(5e3 * 0.28 * 128e-9 / 0.75e-6) == 239
+    assert corner.ICP_BASE == 2
+    n, dc = 10, 140
     icp = corner.ICP_UNIT_NOMINAL * corner.TRIM_K * n / dc
     kvco = dc / (128e-9 * 0.28)
     assert icp * kvco / n == pytest.approx(5e3, rel=0.01)
 
 
 @pytest.mark.parametrize("n, dc, want", [
-    (10, 50, (8, False)),          # 119*10/50 = 23.8 -> 24 = 16 + 8
-    (12, 60, (8, False)),          # 23.8 -> 24
-    (8, 56, (1, False)),           # 17.0 -> 17
-    (11, 77, (1, False)),          # 16.999 -> 17
-    (12, 163, (0, True)),          # 8.76 -> 9: T = -7, clipped to 0, saturated (the first cut, F1)
-    (12, 20, (31, True)),          # 71.4 -> 71: T = 55, clipped to 31, saturated
+    (10, 140, (15, False)),        # 239*10/140 = 17.07 -> 17 = 2 + 15 (tt, mid-code)
+    (12, 100, (27, False)),        # 28.68 -> 29 = 2 + 27
+    (8, 120, (14, False)),         # 15.93 -> 16
+    (12, 1500, (0, False)),        # 1.91 -> 2 = B: T = 0, not saturated
+    (12, 2000, (0, True)),         # 1.43 -> 1: T = -1, clipped to 0, saturated
+    (12, 80, (31, True)),          # 35.85 -> 36: T = 34, clipped to 31, saturated
 ])
 def test_trim_law_known_answers(n, dc, want):
     assert trim_code(n, dc) == want
 
 
 def test_trim_law_ends_and_rounding():
-    assert trim_code(1, 1, k=16) == (0, False)             # exactly B: T = 0, not saturated
-    assert trim_code(1, 1, k=15) == (0, True)              # one below
-    assert trim_code(1, 1, k=47) == (31, False)            # exactly B + 31
-    assert trim_code(1, 1, k=48) == (31, True)             # one above
-    assert trim_code(1, 2, k=37) == (3, False)             # 18.5 rounds half up to 19
+    assert trim_code(1, 1, k=2) == (0, False)              # exactly B: T = 0, not saturated
+    assert trim_code(1, 1, k=1) == (0, True)               # one below
+    assert trim_code(1, 1, k=33) == (31, False)            # exactly B + 31
+    assert trim_code(1, 1, k=34) == (31, True)             # one above
+    assert trim_code(1, 2, k=37) == (17, False)            # 18.5 rounds half up to 19 = 2 + 17
     with pytest.raises(ValueError):
         trim_code(10, 0)
 
@@ -169,7 +170,7 @@ def test_a_missing_key_raises_naming_it(measured, path):
 @pytest.mark.parametrize("path, value", [
     (["vdd"], "0.7"), (["r_ohm"], float("nan")), (["c1_f"], -40e-12), (["tap_volts"], [0.21] * 8),
     (["tap_volts"], [0.21, 0.25]), (["bands", "28"], [3e9] * 7), (["bands", "28"], [3e9 - k for k in range(8)]),
-    (["icp_base"], 16.5), (["icp_base"], 24), (["boost_gain"], True), (["updn_mismatch"], 3.0),
+    (["icp_base"], 16.5), (["boost_gain"], True), (["updn_mismatch"], 3.0),
     (["noise", "cp_current"], [1e-25] * 3), (["noise", "vco_sources", "tapbuf"], ["x"] * 41),
     (["noise", "freqs"], list(np.logspace(5, 8, 41))), (["preset_settle_s", "from0"], None),
     (["noise", "notes"], "one string"),
@@ -261,7 +262,7 @@ def test_figures_on_the_synthetic_case(measured, monkeypatch, capsys):
     assert 0 <= out["peaking_db"] < 3
     assert 0.2 < out["jitter_ps"] < 10
     assert out["cycles_before_release"] == 20 + 20 + 234 + 104 + 20
-    assert out["lock_outside_taps"] == 0 and out["trim_saturated"] == 5 and out["start_err_max_pct"] < 7
+    assert out["lock_outside_taps"] == 0 and out["trim_saturated"] == 0 and out["start_err_max_pct"] < 7
     printed = capsys.readouterr().out
     assert "note: jitter_ps is an estimate" in printed and "BSIM-CMG" in printed
     json.dumps(out)                                                 # JSON-compatible extras
