@@ -522,7 +522,8 @@ def read_currents(text, idle):
 
 
 def trim_code(currents, kvco):
-    """The trim law's code at this corner for N = 12: B + T = LOOP_GAIN/(Kvco/N)/Iu, with Iu and B from
+    """The code that puts this pump at the law's target gain at N = 12 (the law itself, model/corner.py,
+    sees the gain count and not Iu): B + T = LOOP_GAIN/(Kvco/N)/Iu, with Iu and B from
     the measured pump (Icp = Iu*(B + T), the mean of UP and DN). Returns (T, Iu, B, saturated)."""
     i0 = (currents["up0"] + currents["dn0"]) / 2
     i31 = (currents["up31"] + currents["dn31"]) / 2
