@@ -5,28 +5,45 @@ V {}
 S {}
 E {}
 T {vco_v2i: VCTRL to the ring's starve biases.
-VP diode current I = I_floor + I(N2) - I(N3): N2 (NMOS) and N3 (PMOS) both take VCTRL on the gate, so the
-slope dI/dVCTRL is held over 0.3..0.7 VDD (the PMOS carries the low end, the NMOS the high end).
-The floor is k units of the NBV mirror; N5/N6 copy I into the VN diode. VCTRL sees gates only.} -40 -300 0 0 0.25 0.25 {}
+VP diode current I = I(N1) + I(N7) + I(N2) - I(N3). The ring runs slower when hot at a fixed current
+(by 9 % at 30 uA, 15 % at 46 uA: ss, band 29), so I rises with temperature where it must:
+N1 (plain mirror, falls with Iu = Vgs/R) and N7 (degenerated mirror, rises about as kT/q) set the floor's
+temperature coefficient; N2 (lvt, below its zero-TC point) rises with temperature at every tap.
+N3 props up the low end; N5/N6 copy I into the VN diode. VCTRL sees gates only.} -40 -340 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -220 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -200 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -180 0 0 {name=p3 lab=VCTRL}
 C {devices/ipin.sym} -200 -160 0 0 {name=p4 lab=NBV}
 C {devices/opin.sym} -200 -140 0 0 {name=p5 lab=VN}
 C {devices/opin.sym} -200 -120 0 0 {name=p6 lab=VP}
-C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=80n nfin=32}
+C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=80n nfin=24}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=NBV}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {floor: 16 units of the NBV diode (l=80n, 2 fins each): I_floor = 16*Iu carries the ring at every VCTRL;
-the inputs add and take away ~+-40 % of it over the range} -20 45 0 0 0.15 0.15 {}
-C {nfet.sym} 600 0 0 0 {name=N2 model=nmos_slvt l=40n nfin=1}
+T {floor, plain: 12 units of the NBV diode (l=80n, 2 fins each), ~16 uA at ss: falls with Iu (-15 %
+from -40 to 125 C); 12 and not 16 units, so that less of the ring's current comes from NBV (flicker)} -20 45 0 0 0.15 0.15 {}
+C {nfet.sym} 300 0 0 0 {name=N7 model=nmos_lvt l=80n nfin=64}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l33 lab=VP}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=NBV}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l35 lab=SB}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l36 lab=VSS}
+T {floor, rising: 32 units with RS under them; I*RS = Vgs(unit at Iu) - Vgs(32 units at I), a
+difference of two gate voltages of the same device at 3-4x different densities, which grows about
+as kT/q: ~4 uA at -40 C to ~7 uA at 125 C (ss). It cancels N1's fall and adds the little the low
+taps need; through RS it moves with NBV only weakly (gm/(1+gm*RS))} 280 45 0 0 0.15 0.15 {}
+C {devices/res.sym} 320 160 0 0 {name=RS value="\{20k*kr\}" m=1}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l37 lab=SB}
+C {devices/lab_pin.sym} 320 190 0 0 {name=l38 lab=VSS}
+T {20k*kr: sets N7's share; scales with kr like Iu = Vgs/(200k*kr)} 330 150 0 0 0.15 0.15 {}
+C {nfet.sym} 600 0 0 0 {name=N2 model=nmos_lvt l=160n nfin=4}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VP}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=VCTRL}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VSS}
-T {input, NMOS slvt 1 fin l=40n: adds current as VCTRL rises, carries the upper part of the range} 580 45 0 0 0.15 0.15 {}
+T {input, NMOS lvt 4 fins l=160n: adds current as VCTRL rises, near-exponentially (weak to moderate
+inversion), so Kvco/f holds at the top where the hot ring saturates (>= 1.2 /V at ss 125 C);
+lvt, not slvt: below its zero-TC point, so its current rises with temperature; long for flicker} 580 45 0 0 0.15 0.15 {}
 C {pfet.sym} 600 -250 0 0 {name=N3 model=pmos_lvt l=320n nfin=1}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l10 lab=VCTRL}
@@ -63,4 +80,7 @@ C {devices/lab_pin.sym} 120 280 0 0 {name=l30 lab=VSS}
 C {devices/capa.sym} 180 250 0 0 {name=CW4 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 180 220 0 0 {name=l31 lab=VN}
 C {devices/lab_pin.sym} 180 280 0 0 {name=l32 lab=VSS}
+C {devices/capa.sym} 240 250 0 0 {name=CW5 value="\{cw\}" m=1}
+C {devices/lab_pin.sym} 240 220 0 0 {name=l39 lab=SB}
+C {devices/lab_pin.sym} 240 280 0 0 {name=l40 lab=VSS}
 T {wire load: \{cw\} on every net but the supplies} 0 300 0 0 0.15 0.15 {}

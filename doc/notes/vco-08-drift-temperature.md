@@ -1,0 +1,62 @@
+# vco: the ring moved 7-17 % at fixed VCTRL over -40..125 C; the converter's current now rises with temperature
+
+**Case.** Calibrated at one end of -40..125 C and moved to the other, the ring (bias cell in the
+run) fell at a fixed VCTRL by 4-9 % at tap 3 and 12-17 % at tap 7 (first cut, table below), more than
+the tuning left above a target: at ss, a band chosen at -40 C could not reach its target at 125 C.
+
+**Cause.** Two parts, measured apart. (1) The ring itself at a fixed starve current (ideal current into
+the VP diode, scratch runs, band 29 at ss, band 20 at ff) is slower when hot wherever it is not fully
+starved: at ss -9 % at 30 uA and -15 % at 46 uA, +2 % at 14 uA; at ff 0 % at 30 uA, -5 % at 46 uA,
++9 % at 14 uA. (2) The first cut's converter current fell with temperature (-4 % at tap 0, -9 % at
+tap 7, ss): its floor is 16 units of NBV, and Iu = Vgs/(200k*kr) falls 15 % from -40 to 125 C
+(NBV 0.317 -> 0.268 V at ss), and its slvt input sits above its zero-temperature-coefficient point.
+
+**Fix (vco_v2i only; bias unchanged).** Floor 12 plain units (N1) plus 32 units (N7) over a
+20k*kr source resistor: I*RS is the difference of two gate voltages of the same device at different
+densities, which grows about as kT/q, so N7's current rises with temperature and cancels N1's fall.
+Input N2 nmos_lvt l=160n 4 fins in place of slvt l=40n 1 fin: below its zero-TC point at every tap,
+so its current rises with temperature, and near-exponential in VCTRL, so that Kvco/f holds at the top
+where the hot ring saturates. N3..N6 unchanged; ports unchanged. The ring still starts from EN
+(NBV = 0 turns both floors off).
+
+**How it was chosen.** A model: ring frequency against diode current from the ideal-current runs
+(ss band 29 and ff band 20, -40 and 125 C, supply 0.95/1.00/1.05 x VDD) times the converter's DC
+current at the eight taps (bias cell + candidate, .dc at both temperatures and three supplies). The
+model reproduced the first cut's drift (ss: -5.1/-7.2/-14.7 % at taps 0/3/7, measured -5.0/-7.2/-14.7
+in band 29). Attempts, model figures at ss (drift at taps 0/3/7; least Kvco/f over taps 3..7 at
+125 C; worst tuning left above a target after a 7 % step, less 1/64):
+
+| candidate | ss drift t0/t3/t7 % | Kvco/f hot | up margin | verdict |
+|---|---|---|---|---|
+| first cut (16 units, slvt 1 fin) | -5.1/-7.2/-14.7 | 0.77 | -7.0 | fails |
+| input lvt l=40n 3 fins, floor as first cut | -5.3/-2.0/-17.5 | 1.10 | +5.3 | floor still falls: tap 0 -5 % |
+| input rvt l=40n 4 fins | -6.8/-2.5/-12.3 | 1.67 | +8.6 | low end thin (lo +7.7 before the cold supply maps), floor falls |
+| floor 8 units + 33k*kr resistor VP-VSS | +3.4/+4.5/-15.4 | 1.13 | +11.4 | rejected: runs the ring with EN low, and the resistor current moves 1:1 with VDD |
+| floor N1 8 + 32 units over 10k*kr | +7.1/+9.8/-17.5 | 1.37 | +23.0 | over-compensated (ff tap 0 +14 %) |
+| floor N1 12 + 32 over 20k*kr, input lvt l=80n 2 fins | -0.9/+0.1/-10.6 | 1.19 | +4.3 | good; small input device (flicker) |
+| **same floor, input lvt l=160n 4 fins (chosen)** | -0.8/+0.3/-11.6 | 1.29 | +5.7 | 4x the input's area, same margins |
+| same floor, input rvt l=160n 8 fins | -1.5/+0.7/-7.5 | 1.26 | +9.1 | flattest tap 7, but Kvco/f at ss -40 C falls to 0.84 and ff -40 C rises to 2.6-3.6 /V |
+
+**Measured (ring with the bias cell, VCTRL at the tap voltages through 1 k, scratch runs).** Drift
+from -40 to 125 C at fixed VCTRL, ln f(125 C)/f(-40 C), nominal supply:
+
+| corner, band | first cut t0 / t3 / t7 | now t0 / t3 / t7 |
+|---|---|---|
+| ss, band 31 (top) | -6.2 / -8.5 / -15.6 % | -2.0 / -1.0 / -12.6 % |
+| ss, band 29 (near 3.0 GHz) | -5.0 / -7.2 / -14.7 % | -0.8 / +0.3 / -11.7 % |
+| ss, band 12 | -2.5 / -4.8 / -12.5 % | +1.8 / +2.9 / -9.3 % |
+| ss, band 0 (bottom) | -2.1 / -4.4 / -12.1 % | +2.2 / +3.4 / -9.0 % |
+| ff, band 31 (top) | -4.3 / -10.1 / -17.3 % | +0.4 / -1.7 / -18.1 % |
+| ff, band 20 (near 3.0 GHz) | -1.9 / -8.0 / -15.7 % | +3.0 / +1.1 / -16.4 % |
+| ff, band 8 (near 2.0 GHz) | -1.0 / -7.1 / -14.9 % | +3.9 / +1.9 / -15.7 % |
+| ff, band 0 (bottom) | -0.6 / -6.7 / -14.6 % | +4.3 / +2.3 / -15.4 % |
+
+Taps 0 and 3 are now within -2..+4 %. Tap 7 is better at ss by 3 points and 0.7-0.8 points worse at
+ff: at the top the ring itself saturates when hot (-15 % at 46 uA, ss), and holding tap 7 flat would
+need about 1.5x the current at 125 C, which the near-exponential input gives only at the cost of
+Kvco/f 2.5-3.6 /V at ff -40 C. What the drift rule needs at the top is the tuning the hot ring keeps
+above the cold tap 3, and that it now has (drift margin below).
+
+Kvco/f at ss 125 C (0.665 V, kr = kc = 1.2), per tap step over taps 3..7: band 0 1.28-1.40, band 12
+1.32-1.42, band 29 1.27-1.40, band 31 1.25-1.36 /V (first cut 0.93-0.94 /V over the same span in
+bands 29 and 31). Below tap 3 the slope is 0.49-1.08 /V.
