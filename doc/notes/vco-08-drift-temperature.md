@@ -60,3 +60,34 @@ above the cold tap 3, and that it now has (drift margin below).
 Kvco/f at ss 125 C (0.665 V, kr = kc = 1.2), per tap step over taps 3..7: band 0 1.28-1.40, band 12
 1.32-1.42, band 29 1.27-1.40, band 31 1.25-1.36 /V (first cut 0.93-0.94 /V over the same span in
 bands 29 and 31). Below tap 3 the slope is 0.49-1.08 /V.
+
+**Drift rule (scratch estimate of drift_margin_pct).** For N = 8..12 (f_t = N x 250 MHz), the band
+is the fastest whose tap-3 frequency is <= f_t at the calibration end (nominal supply; each pick
+checked against the measured tap-3 frequencies of the bands around it); that band is then run at the
+other end with the supply at 0.95 and 1.05 x VDD and VCTRL at taps 0 and 7 of that supply; the figure
+is the least of min(ln f(V_hi)/f_t, ln f_t/f(V_lo)) less 1/64, in %. Ring with the bias cell, tap
+buffers loaded by 1 fF (no doubler), VCTRL from a source through 1 k:
+
+| corner | calibrated at -40 C, run at 125 C | calibrated at 125 C, run at -40 C | limiting case |
+|---|---|---|---|
+| ss (kr = kc = 1.2) | **+5.5 %** (first cut **-5.3 %**) | +5.4 % | tap 0 at 1.05 x VDD, N = 10 (band 29) |
+| ff (kr = kc = 0.8) | +13.3 % | +20.2 % | tap 0 at 1.05 x VDD |
+| tt | +8.9 % | +13.2 % | |
+
+In the first cut the limit was the top (N = 10, band 26 at 125 C and 0.95 x VDD reached 2.409 GHz
+for a 2.5 GHz target); now the hot ring keeps 8-20 % above every target at tap 7 and the low end
+limits, through the supply: tap 0 is ratiometric, and at 1.05 x VDD the ring runs 3-4 % faster there.
+
+![drift at ss](../plots/vco_v2i_drift_ss.png)
+
+Tuning curves of bands 29 and 31 at ss, -40 and 125 C (scratch runs as above): the first cut's hot
+curve lies 5-9 % under the cold one at every tap; now the two meet from tap 0 to tap 3, and above
+tap 3 the cold ring is the steeper.
+
+**Costs, left as they are.** Kvco/f is no longer flat across the corners: over taps 3..7 it is
+1.31-1.37 /V at ss 125 C, 1.54-1.71 at tt and ff 125 C, 2.1-2.8 /V at -40 C (first cut 0.93-1.58 /V),
+and 0.66-0.79 /V over taps 0..3 at ss (first cut 0.93-1.18). The pump's trim range must cover about
+2.1:1 in Kvco/f between ss 125 C and ff -40 C at taps 3..7 (first cut 1.7:1). The bias cell is
+assumed as it was: NBV = Vgs of the 2-fin l=80n unit at Iu = NBV/(200k*kr), falling from 0.317 to
+0.268 V at ss and from 0.303 to 0.251 V at ff between -40 and 125 C; N1 and N7 balance that slope,
+so a bias cell with another temperature slope of NBV needs RS (or N1's units) reset.
