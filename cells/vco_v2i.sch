@@ -7,8 +7,8 @@ E {}
 T {vco_v2i: VCTRL to the ring's starve biases.
 VP diode current I = I(N1) + I(N7) + I(N2) - I(N3). The ring runs slower when hot at a fixed current
 (by 9 % at 30 uA, 15 % at 46 uA: ss, band 29), so I rises with temperature where it must:
-N1 (plain mirror, falls with Iu = Vgs/R) and N7 (degenerated mirror, rises about as kT/q) set the floor's
-temperature coefficient; N2 (lvt, below its zero-TC point) rises with temperature at every tap.
+N1 (plain mirror, falls with Iu = Vgs/R) and N7 (degenerated mirror, rises about as kT/q) hold the floor
+flat over temperature; N2 (lvt, below its zero-TC point up to the middle taps) rises with temperature there.
 N3 props up the low end; N5/N6 copy I into the VN diode. VCTRL sees gates only.} -40 -340 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -220 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -200 0 0 {name=p2 lab=VSS}
@@ -21,8 +21,9 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=NBV}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {floor, plain: 12 units of the NBV diode (l=80n, 2 fins each), ~16 uA at ss: falls with Iu (-15 %
-from -40 to 125 C); 12 and not 16 units, so that less of the ring's current comes from NBV (flicker)} -20 45 0 0 0.15 0.15 {}
+T {floor, plain: 12 units of the NBV diode (l=80n, 2 fins each): falls with Iu, 15.5 -> 14.2 uA at ss
+from -40 to 125 C (23.5 -> 20.9 uA at ff); 12 and not 16 units, so that less of the ring's current
+comes from NBV} -20 45 0 0 0.15 0.15 {}
 C {nfet.sym} 300 0 0 0 {name=N7 model=nmos_lvt l=80n nfin=64}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l33 lab=VP}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=NBV}
@@ -30,8 +31,8 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=l35 lab=SB}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l36 lab=VSS}
 T {floor, rising: 32 units with RS under them; I*RS = Vgs(unit at Iu) - Vgs(32 units at I), a
 difference of two gate voltages of the same device at 3-4x different densities, which grows about
-as kT/q: ~4 uA at -40 C to ~7 uA at 125 C (ss). It cancels N1's fall and adds the little the low
-taps need; through RS it moves with NBV only weakly (gm/(1+gm*RS))} 280 45 0 0 0.15 0.15 {}
+as kT/q: 3.0 -> 4.0 uA at ss, 4.5 -> 5.9 uA at ff from -40 to 125 C. With N1 the floor holds within
+2 % at ss; through RS it moves with NBV only weakly (gm/(1+gm*RS))} 280 45 0 0 0.15 0.15 {}
 C {devices/res.sym} 320 160 0 0 {name=RS value="\{20k*kr\}" m=1}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l37 lab=SB}
 C {devices/lab_pin.sym} 320 190 0 0 {name=l38 lab=VSS}
@@ -43,7 +44,7 @@ C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VSS}
 T {input, NMOS lvt 4 fins l=160n: adds current as VCTRL rises, near-exponentially (weak to moderate
 inversion), so Kvco/f holds at the top where the hot ring saturates (>= 1.2 /V at ss 125 C);
-lvt, not slvt: below its zero-TC point, so its current rises with temperature; long for flicker} 580 45 0 0 0.15 0.15 {}
+lvt, not slvt: x2.2 from -40 to 125 C at tap 3 (ss), -5 % at tap 7 (slvt fell there); long for flicker} 580 45 0 0 0.15 0.15 {}
 C {pfet.sym} 600 -250 0 0 {name=N3 model=pmos_lvt l=320n nfin=1}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l10 lab=VCTRL}

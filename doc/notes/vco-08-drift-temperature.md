@@ -14,9 +14,11 @@ tap 7, ss): its floor is 16 units of NBV, and Iu = Vgs/(200k*kr) falls 15 % from
 **Fix (vco_v2i only; bias unchanged).** Floor 12 plain units (N1) plus 32 units (N7) over a
 20k*kr source resistor: I*RS is the difference of two gate voltages of the same device at different
 densities, which grows about as kT/q, so N7's current rises with temperature and cancels N1's fall.
-Input N2 nmos_lvt l=160n 4 fins in place of slvt l=40n 1 fin: below its zero-TC point at every tap,
-so its current rises with temperature, and near-exponential in VCTRL, so that Kvco/f holds at the top
-where the hot ring saturates. N3..N6 unchanged; ports unchanged. The ring still starts from EN
+Input N2 nmos_lvt l=160n 4 fins in place of slvt l=40n 1 fin: below its zero-TC point up to the
+middle taps, so its current rises with temperature there (x2.2 at tap 3, -5 % at tap 7, ss), and
+near-exponential in VCTRL, so that Kvco/f holds at the top where the hot ring saturates. Operating
+currents (bias cell's NBV, DC): N1 15.5 -> 14.2 uA, N7 3.0 -> 4.0 uA at ss from -40 to 125 C (floor
+18.5 -> 18.2 uA; first cut 16 units: -9 %); N2 1.2 -> 2.7 uA at tap 3, 13.9 -> 13.2 uA at tap 7. N3..N6 unchanged; ports unchanged. The ring still starts from EN
 (NBV = 0 turns both floors off).
 
 **How it was chosen.** A model: ring frequency against diode current from the ideal-current runs
@@ -77,6 +79,14 @@ buffers loaded by 1 fF (no doubler), VCTRL from a source through 1 k:
 In the first cut the limit was the top (N = 10, band 26 at 125 C and 0.95 x VDD reached 2.409 GHz
 for a 2.5 GHz target); now the hot ring keeps 8-20 % above every target at tap 7 and the low end
 limits, through the supply: tap 0 is ratiometric, and at 1.05 x VDD the ring runs 3-4 % faster there.
+
+**Band plan (osc's band sweep, `benches/osc.py` bands() unchanged, run on its own: bias with VPRE,
+ring, doubler, output buffer; no divider runs).** ss 125 C: output 1.484-7.068 GHz, least overlap
+286 % of a step (bands 30/31), search margin 10.9 % (band 30; first cut about 2.6 % at ss by
+vco-01's figures), Kvco/f from taps 0 and 7 at least 1.08 /V; Kvco/f in every band 1.23-1.30 /V over
+taps 3..4 and 1.33-1.39 /V over taps 4..7 (18.7 CPU minutes). Ring frequencies rise with BAND at every
+tap. Scratch runs at the other ends: band 0 tap 0 at 0.726-1.50 GHz (ring) and band 31 tap 7 at
+3.53-7.11 GHz over ss, tt and ff at -40 and 125 C, so 4.0-6.0 GHz stays covered.
 
 ![drift at ss](../plots/vco_v2i_drift_ss.png)
 

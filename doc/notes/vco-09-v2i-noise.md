@@ -41,7 +41,8 @@ draws 4x (about +0.18 mW at tt, +0.4 mW at ff -40 C, tap 7). But the 352 fins on
 the ring ~1 % in the osc bench's short windows while PRE bypasses the NBV filter. It waits on the new
 bias cell (its NBV filter and bypass) and on the jitter budget.
 
-Even a 1:1 mirror (k = 9.8, +0.6 mW) leaves vco_v2i about 10 dB above -99.6 dBc/Hz. By a brick-wall
-estimate above a 9 MHz loop bandwidth, vco_v2i's white part gives about 3 ps rms at 3 GHz (1.7 ps
-with k = 4): the loop model's jitter must count it, and the -99.6 dBc/Hz criterion needs a change in
-how the ring's starve current is set (vco_stage), not in vco_v2i's sizes.
+Even a 1:1 mirror (k = 9.8, +0.6 mW) leaves vco_v2i 11-13 dB above -99.6 dBc/Hz (-86.8 at tt, -88.2
+at ss). By a brick-wall estimate above a 9 MHz loop bandwidth, vco_v2i's white part gives about 3 ps
+rms at 3 GHz (1.7 ps with k = 4): the loop model's jitter must count it, and the -99.6 dBc/Hz
+criterion needs a change in how the ring's starve current is set (vco_stage), not in vco_v2i's
+sizes.
