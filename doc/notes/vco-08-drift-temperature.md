@@ -84,7 +84,12 @@ limits, through the supply: tap 0 is ratiometric, and at 1.05 x VDD the ring run
 ring, doubler, output buffer; no divider runs).** ss 125 C: output 1.484-7.068 GHz, least overlap
 286 % of a step (bands 30/31), search margin 10.9 % (band 30; first cut about 2.6 % at ss by
 vco-01's figures), Kvco/f from taps 0 and 7 at least 1.08 /V; Kvco/f in every band 1.23-1.30 /V over
-taps 3..4 and 1.33-1.39 /V over taps 4..7 (18.7 CPU minutes). Ring frequencies rise with BAND at every
+taps 3..4 and 1.33-1.39 /V over taps 4..7 (18.7 CPU minutes). ff -40 C: output 2.874-14.235 GHz, least overlap
+1180 %, search margin 45.7 % (band 30), Kvco/f from taps 0 and 7 at least 2.20 /V (19.8 CPU
+minutes). The top point rose from 6.84 GHz (first cut, scratch run) to 7.12 GHz at the ring: the
+divider must count it (osc's div_err at the fastest point). tt 25 C: output 2.042-10.039 GHz, least overlap 600 %,
+search margin 26.6 % (first cut 2.22-10.02 GHz, 454 %, 12.4 %), Kvco/f 1.06-1.10 /V over taps 0..3,
+1.95-2.03 over taps 3..4 and 2.00-2.10 over taps 4..7 (17.3 CPU minutes). Ring frequencies rise with BAND at every
 tap. Scratch runs at the other ends: band 0 tap 0 at 0.726-1.50 GHz (ring) and band 31 tap 7 at
 3.53-7.11 GHz over ss, tt and ff at -40 and 125 C, so 4.0-6.0 GHz stays covered.
 
@@ -96,8 +101,11 @@ tap 3 the cold ring is the steeper.
 
 **Costs, left as they are.** Kvco/f is no longer flat across the corners: over taps 3..7 it is
 1.31-1.37 /V at ss 125 C, 1.54-1.71 at tt and ff 125 C, 2.1-2.8 /V at -40 C (first cut 0.93-1.58 /V),
-and 0.66-0.79 /V over taps 0..3 at ss (first cut 0.93-1.18). The pump's trim range must cover about
-2.1:1 in Kvco/f between ss 125 C and ff -40 C at taps 3..7 (first cut 1.7:1). The bias cell is
+and 0.66-0.79 /V over taps 0..3 at ss (first cut 0.93-1.18). Near the lock point (taps 3..4, every band)
+Kvco/f is 1.23-1.30 /V at ss 125 C, 1.95-2.03 at tt and 2.70-2.81 at ff -40 C (first cut about
+0.95, 1.37 and 1.6-1.9): the loop gain at tt rises by about 45 %, and the pump's trim range must
+cover about 2.3:1 between ss 125 C and ff -40 C (first cut about 1.8:1). A smaller input (3 fins)
+took the model's ff -40 C figure down by only 8 % for half the ss margin, so it was not taken. The bias cell is
 assumed as it was: NBV = Vgs of the 2-fin l=80n unit at Iu = NBV/(200k*kr), falling from 0.317 to
 0.268 V at ss and from 0.303 to 0.251 V at ff between -40 and 125 C; N1 and N7 balance that slope,
 so a bias cell with another temperature slope of NBV needs RS (or N1's units) reset.
