@@ -89,12 +89,13 @@ vco-01's figures), Kvco/f from taps 0 and 7 at least 1.08 /V; Kvco/f in every ba
 taps 3..4 and 1.33-1.39 /V over taps 4..7 (18.7 CPU minutes). ff -40 C: output 2.874-14.235 GHz,
 least overlap 1180 %, search margin 45.7 % (band 30), Kvco/f from taps 0 and 7 at least 2.20 /V
 (19.8 CPU minutes). The top point rose from 6.84 GHz (first cut, scratch run) to 7.12 GHz at the
-ring: the divider must count it (osc's div_err at the fastest point). tt 25 C: output 2.042-10.039
-GHz, least overlap 600 %, search margin 26.6 % (first cut 2.22-10.02 GHz, 454 %, 12.4 %), Kvco/f
-1.06-1.10 /V over taps 0..3, 1.95-2.03 over taps 3..4 and 2.00-2.10 over taps 4..7 (17.3 CPU
-minutes). Ring frequencies rise with BAND at every tap. Scratch runs at the other ends: band 0 tap 0
-at 0.726-1.50 GHz (ring) and band 31 tap 7 at 3.53-7.11 GHz over ss, tt and ff at -40 and 125 C, so
-4.0-6.0 GHz stays covered.
+ring: the divider counts it: osc's divider run at band 31, tap 7 (N = 8..12 and two gated counts)
+gave div_err 0 and gain_count_err 0 (13.5 CPU minutes). tt 25 C: output 2.042-10.039 GHz, least
+overlap 600 %, search margin 26.6 % (first cut 2.22-10.02 GHz, 454 %, 12.4 %), Kvco/f 1.06-1.10 /V
+over taps 0..3, 1.95-2.03 over taps 3..4 and 2.00-2.10 over taps 4..7 (17.3 CPU minutes). Ring
+frequencies rise with BAND at every tap. Scratch runs at the other ends: band 0 tap 0 at 0.726-1.50
+GHz (ring) and band 31 tap 7 at 3.53-7.11 GHz over ss, tt and ff at -40 and 125 C, so 4.0-6.0 GHz
+stays covered.
 
 ![drift at ss](../plots/vco_v2i_drift_ss.png)
 

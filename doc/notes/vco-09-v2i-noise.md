@@ -24,7 +24,7 @@ flicker parameters (the ASAP7 cards carry none), so it is an estimate of form mo
 The longer, wider input (l=160n 4 fins) took N2's flicker from 1.4-1.5 pA to 0.26-0.41 pA, and the
 floor from NBV fell from 539 to 445 uA/V of diode current per volt on NBV (tt; per volt on VCTRL it
 rose from 85 to 103 uA/V, so NBV's noise referred to VCTRL fell from 6.3x to 4.3x). The total moved
-by only 1 dB: the thermal noise of the mirror itself dominates, and the target is not met (by 22-23
+by only 1 dB: the thermal noise of the mirror itself dominates, and the target is not met (by 21-23
 dB).
 
 **Cause.** The diode that sets VP (N4) and the copy N5/N6 carry 1/9.8 of a stage's header current
