@@ -66,16 +66,17 @@ K_TRIM, ICP_BASE = model_corner.TRIM_K, model_corner.ICP_BASE
 
 # ---- ring runs ------------------------------------------------------------------------------------
 SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (1/f quadratic in the code)
-START_COLD = 22e-9          # first point's dwell: the bias reaches its tap ~15 ns after EN at -40 C,
-START_WARM = 12e-9          # ~5 ns at 25 C (osc-01-corner-runs.md); the start is checked in either case
+START_COLD = 45e-9          # first point's dwell: NBV charges its filter capacitor through the bias's fast leg,
+START_WARM = 32e-9          # the ring within 0.2 % 26 ns after EN at tt and 38.6 ns at ss -40 C (bias-12); the
+                            # start is checked in either case (START_AGREE)
 BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
 TAP_SETTLE = 2.0e-9         # a tap change: VPRE moves with a ~0.35 ns time constant
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
 RING_STEPS = [3e-12, 2e-12]  # largest time step (55 a cycle of a 6 GHz output) and the rerun's
 
 # ---- transistor run -------------------------------------------------------------------------------
-RELEASE_COLD = 14e-9        # RSTB and the REF trigger armed here: the bias's references are up ~2 ns after EN even at
-RELEASE_WARM = 10e-9        # -40 C (osc-01), the ring within 0.02 % by 6 ns at 25 C (loop-07); the open-loop check follows
+RELEASE_COLD = 38e-9        # RSTB and the REF trigger armed here: NBV (PRE low, its filter bypassed for the start)
+RELEASE_WARM = 28e-9        # is within 0.2 mV 22.5 ns after EN at tt, 33.2 ns at ss -40 C (bias-12); the open-loop check follows
 COLD = 0.0                  # a corner below this temperature (C) takes the _COLD times
 PROBE = 2e-9                # the open-loop check: the ring's frequency over the last 2 ns before the release
 OPEN_LOOP_LIMIT = 0.01      # fails beyond 1 %
