@@ -112,15 +112,14 @@ def counts(freqs, window=WINDOW):
     return np.floor(freqs * window).astype(int)
 
 
-def lock_tap(c0, c7, n, window=WINDOW, f_ref=F_REF):
-    """The tap nearest the target, interpolated between the counts at taps 0 and 7 (taps equally
-    spaced in frequency between them), clipped to 0..7."""
+def lock_tap(c0, c7, n):
+    """The lock tap from the counts at taps 0 and 7, by the law's rule (model.corner.lock_tap:
+    interpolated in ln f, clipped to 0..7)."""
     if not (isinstance(c0, (int, np.integer)) and isinstance(c7, (int, np.integer))):
         raise BenchError(f"counts must be whole numbers, not {c0!r}, {c7!r}")
     if c7 <= c0:
         raise BenchError(f"dc = {c7 - c0} <= 0: the ring does not speed up from tap 0 to tap 7")
-    want = n * f_ref * window
-    return int(min(7, max(0, round(7 * (want - c0) / (c7 - c0)))))
+    return model_corner.lock_tap(int(c0), int(c7), n)
 
 
 def trim_code(n, dc):

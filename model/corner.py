@@ -236,9 +236,15 @@ def trim_code(n, dc, k=TRIM_K, base=ICP_BASE, codes=TRIM_CODES):
 
 
 def lock_tap(c0, c7, n):
-    """The tap nearest to where the target count N * 32 lands between the counts at taps 0 and 7 (f linear in tap)."""
+    """The tap nearest the target count N * 32, interpolated in ln f between the counts at taps 0 and 7:
+    k = round(7 ln(32 N / c0) / ln(c7 / c0)), clipped to 0..7. The ring's Kvco/f is about flat, so its
+    ln f, not f, is close to linear in the tap; a straight line through the counts lands up to 0.4 tap
+    low (doc/notes/model-02, model-03). The logic takes the same rule (a comparison of the target
+    against c0 (c7/c0)^((k + 1/2)/7), k = 0..6)."""
+    if not (c0 > 0 and c7 > c0):
+        raise ValueError(f"gain counts c0 = {c0}, c7 = {c7}: need 0 < c0 < c7")
     target = n * GATE_CYCLES
-    x = 7 * (target - c0) / (c7 - c0)
+    x = 7 * math.log(target / c0) / math.log(c7 / c0)
     return int(min(max(math.floor(x + 0.5), 0), 7))
 
 

@@ -62,8 +62,8 @@ def test_counts_refuse_garbled_frequencies(freqs):
 
 
 @pytest.mark.parametrize("c0, c7, tap", [
-    (314, 459, 3),       # tt first cut: 7*(384 - 314)/145 = 3.38
-    (300, 440, 4),       # 7*84/140 = 4.2
+    (314, 459, 4),       # tt first cut: 7 ln(384/314)/ln(459/314) = 3.71 (a straight line: 3.38)
+    (300, 440, 5),       # 7 ln(1.28)/ln(1.467) = 4.51
     (384, 500, 0),       # target at tap 0
     (250, 300, 7),       # target above tap 7: clipped
     (400, 500, 0),       # target below tap 0: clipped
@@ -75,7 +75,7 @@ def test_lock_tap_interpolates_between_taps_0_and_7(c0, c7, tap):
 
 def test_lock_tap_follows_the_ratio():
     # N = 8: 256 counts wanted
-    assert loop.lock_tap(200, 340, 8) == 3      # 7*56/140 = 2.8
+    assert loop.lock_tap(200, 340, 8) == 3      # 7 ln(1.28)/ln(1.7) = 3.26
 
 
 @pytest.mark.parametrize("c0, c7", [(459, 314), (300, 300), (314.0, 459), ("314", 459)])

@@ -65,9 +65,10 @@ def test_preset_cycles():
 
 
 def test_lock_tap_interpolates_the_counts():
-    assert lock_tap(300, 370, 10) == 2               # target 320: 7 * 20 / 70 = 2
+    assert lock_tap(300, 370, 10) == 2               # target 320: 7 ln(320/300) / ln(370/300) = 2.15
+    assert lock_tap(200, 600, 12) == 4               # 7 ln(1.92) / ln(3) = 4.16 (a straight line: 3.22, tap 3)
     assert lock_tap(300, 370, 10) != lock_tap(300, 370, 11)
-    assert lock_tap(310, 380, 10) == 1               # 7 * 10 / 70 = 1
+    assert lock_tap(310, 380, 10) == 1               # 7 ln(320/310) / ln(380/310) = 1.09
     assert lock_tap(250, 300, 10) == 7               # beyond tap 7: clipped
     assert lock_tap(330, 400, 10) == 0               # below tap 0: clipped
 
