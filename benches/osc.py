@@ -1,20 +1,30 @@
 #!/usr/bin/env python3
-"""Bench osc: the oscillator-doubler on transistors (bias, ring, doubler, output buffer into the spine,
-divider running), at signoff's corner.
+"""Bench osc: the oscillator-doubler on transistors (bias, ring, doubler, output buffer into the spine),
+the divider and its gain counter, and the drift of the bands the search picks, at signoff's corner.
 
-Every band at taps 0, 3, 4 and 7 (in one run); the output frequency is measured at the spine.
-The divider is checked at N = 8..12 at the slowest point (band 0, tap 0) and the fastest (band 31,
-tap 7), and at the fastest point the gain counter is read twice, each window after an RSTB pulse.
+Runs (each figure's comment lines name the run that made it):
+- `bands`: every band at taps 0, 3 and 7, in one run; the ring's frequency from CK, the output's at the
+  spine, and the doubler checked to give two output edges a ring cycle.
+- `div_slow`, `div_fast`: the divider on its own, its CK from a tap buffer driven like a ring node by a
+  bench source through 1 kohm, at the slowest ring frequency of `bands` (band 0, tap 0) and at the
+  fastest (band 31, tap 7): N = 8..12 each. In `div_slow` the idle gain counter is replaced by its
+  clock input's load; `div_fast` carries the counter and reads it after two short gated windows.
+- `drift`: for each ratio N = 8..12, the band that the search picks at this temperature (from `bands`),
+  run at the other end of -40..125 C with the supply 5 % up, then 5 % down, at taps 0 and 7; only at
+  -40 and 125 C (at an inner temperature there is no other end, and no figure).
 
-Prints fout_min_ghz, fout_max_ghz, overlap_min_pct (band step = centre-to-centre at tap 4), div_err
-(ratios that divide wrongly, of 10), kvco_min_per_v (least Kvco/f over taps 0..7 of any band, from
-taps 0 and 7), search_margin_pct (in every band below 31, how far taps 3..7 reach past the next band's
-tap-3 frequency, less the 2.6 % that one count in 64 and drift take), gain_count_err (largest
-difference between a counter reading and the CK cycles in its window), and each band's frequencies.
-It exits non-zero if a run aborts, a ring or the doubler stops, a measure finds nothing, or the
+Prints fout_min_ghz, fout_max_ghz, overlap_min_pct (a band's step is the step of its tap-3 frequency),
+div_err (ratios that divide wrongly, of 10), kvco_min_per_v (least Kvco/f of any band, from taps 0 and
+7, over the frequency at the centre tap 4 interpolated between taps 3 and 7), search_margin_pct (in
+every band below 31, how far tap 7 reaches past the next band's tap-3 frequency, less the 2.6 % that one
+count in 64 and drift take), gain_count_err (largest difference between a counter reading and the CK
+cycles in its window), drift_margin_pct, each band's output frequencies, and cpu_min. It exits non-zero
+if a run aborts, a ring or the doubler stops, a measure finds nothing, VCTRL is not at its tap, or the
 frequencies do not rise with BAND.
 """
 
+import math
+import resource
 import sys
 
 import numpy as np
@@ -23,24 +33,38 @@ import measure
 import ngrun
 import ring
 
-TAPS = [0, 3, 4, 7]
+TAPS = [0, 3, 7]
 RATIOS = [8, 9, 10, 11, 12]
+F_REF = 250e6
 PERIODS = 1              # divided periods judged for each ratio, from the first edge after RSTB
 SEARCH_ALLOWANCE = 2.6   # % : one count in 64 (1.6 %) and 1 % drift
-COUNT_WINDOW = 12e-9     # each gated count of the gain counter (~45..60 counts at the fastest point)
-DIV_STEPS = [3e-12, 2e-12, 1e-12]  # largest time step of the divider runs (counting edges, not timing them),
-                                   # and the finer ones a stalled run is repeated at (4 ps stalled at tt)
+SEARCH_COUNT = 100 / 64  # % : one count of the search's 64-cycle window, taken from the drift margin
+COUNT_WINDOWS = (4.0e-9, 3.1e-9)   # the two gated counts (~15..30 CK cycles at the fastest point); unequal,
+                                   # so that the gate meets CK at two phases
+DIV_STEPS = [3e-12, 2e-12, 1e-12]  # largest time step of the divider runs, and the finer ones a stalled
+                                   # run is repeated at (4 ps stalled at tt)
+CLOCK_R = "1k"           # the bench source's impedance into the tap buffer, about a ring stage's output
+CLOCK_SWING = 0.4        # the source swings 0.1..0.9 VDD, as a starved ring node does
+GCNT_CK_LOAD = "{0.25f*kc}"  # the idle counter's clock input: 4 fins of gate in its clock gate
+DRIFT_SUPPLY = (1.05, 0.95)
+RESETTLE = 0.3           # %: the first point after the supply step, measured again at the end, must agree
+
+
+# ---- bands ------------------------------------------------------------------------------------------
+
+def band_points():
+    """Every band at TAPS: all bands at one tap, then the next tap (bands up, down, up), so that VPRE
+    moves only twice."""
+    return [(band, k) for i, k in enumerate(TAPS) for band in (range(32) if i % 2 == 0 else range(31, -1, -1))]
 
 
 def bands(corner, folder):
-    """Every band at TAPS, in one run: all bands at one tap, then the next tap (bands up, then down),
-    so that VPRE moves only three times. The divider is not in this run: CK drives a capacitor that
-    stands for its clock input."""
-    points = [(band, k) for i, k in enumerate(TAPS) for band in (range(32) if i % 2 == 0 else range(31, -1, -1))]
+    points = band_points()
     found = ring.run(corner, folder, points, name="bands", divider=False)
     table = {band: {} for band in range(32)}
     for (band, k), value in zip(points, found):
         table[band][k] = value
+    print(f"# run bands ({corner.name}, {corner.temp:g} C): ring (CK) and output (spine) frequency of every band")
     for band in range(32):
         print("# band %2d: " % band + ", ".join(f"tap {k} {v:.3f} V {f / 1e9:.4f} GHz (out {fo / 1e9:.4f})"
                                                for k, (v, f, fo) in sorted(table[band].items())), flush=True)
@@ -62,30 +86,182 @@ def search_margin(table):
     return min(margins), int(np.argmin(margins))
 
 
-def divider_and_counter(corner, folder, band, tap, f_ring, name, count):
-    """Ratios that divide wrongly at this point (ring at f_ring); with count, the worst gain-counter error."""
-    vdd = corner.vdd
-    # Each ratio: RSTB low for 1 ns; the first DIV edge ~9 CK cycles after release, then PERIODS more.
-    spans = [1e-9 + (10 + (PERIODS + 0.5) * n) / f_ring for n in RATIOS]
-    starts = ring.FIRST_DWELL + np.concatenate(([0.0], np.cumsum(spans)[:-1]))
-    ratios = [(0.0, RATIOS[0])] + [(float(a), n) for a, n in zip(starts[1:], RATIOS[1:])]
-    ends = [float(a + b) for a, b in zip(starts, spans)]
-    stop, resets, gates, reads = ends[-1], [float(starts[0])], [], []
+def kvco_min(table):
+    """Least over bands of Kvco/f: the slope from tap 0 to tap 7 over the frequency at tap 4 (linear in
+    VCTRL between taps 3 and 7, a quarter of the way)."""
+    values = []
+    for b in range(32):
+        (v0, f0, _), (v3, f3, _), (v7, f7, _) = table[b][0], table[b][3], table[b][7]
+        values.append((f7 - f0) / (v7 - v0) / (f3 + (f7 - f3) / 4))
+    return min(values)
+
+
+# ---- band pick and drift margin (measurement code, tests in tests/test_osc.py) ----------------------
+
+def pick_band(f_search, target):
+    """The band that the search picks: MSB first, a trial band is kept when its ring frequency at the
+    search tap (`f_search[band]`, 32 bands) is not above target (as ring.search does); band 0 if even
+    band 1 is too fast. On rising bands this is the fastest band not above target."""
+    f_search = np.asarray(f_search, dtype=float)
+    if f_search.shape != (32,) or not np.all(np.isfinite(f_search)) or not np.isfinite(target):
+        raise measure.MeasureError("the search needs 32 finite band frequencies and a finite target")
+    band = 0
+    for bit in (4, 3, 2, 1, 0):
+        trial = band | 1 << bit
+        if f_search[trial] <= target:
+            band = trial
+    return band
+
+
+def drift_margin(cases):
+    """drift_margin_pct from [(N, supply scale, f(V_lo), f(V_hi))] of the picked bands at the other
+    temperature: 100 * min over cases of min(ln(f_hi/f_t), ln(f_t/f_lo)) less one search count, with
+    f_t = N*250 MHz. Returns the margin and the case that sets it."""
+    if not cases:
+        raise measure.MeasureError("no drift case to judge")
+    worst, at = math.inf, None
+    for case in cases:
+        if len(case) != 4:
+            raise measure.MeasureError(f"a drift case is (N, supply, f_lo, f_hi), not {case!r}")
+        n, scale, f_lo, f_hi = case
+        values = [float(x) for x in (n, scale, f_lo, f_hi)]
+        if not all(np.isfinite(values)) or f_lo <= 0 or f_hi <= f_lo:
+            raise measure.MeasureError(f"drift case {case!r}: frequencies must be positive and rise from V_lo to V_hi")
+        target = n * F_REF
+        margin = min(math.log(f_hi / target), math.log(target / f_lo))
+        if margin < worst:
+            worst, at = margin, case
+    return 100 * worst - SEARCH_COUNT, at
+
+
+def drift(corner, folder, table):
+    """drift_margin_pct, or None at an inner temperature (no other end to move to)."""
+    if corner.temp not in (-40, 125):
+        print(f"# drift_margin_pct: not measured at {corner.temp:g} C: the drift rule moves a band chosen at one end of "
+              "-40..125 C to the other end, and this run is at neither end (the row is judged at -40 and 125 C)")
+        return None
+    other = 125 if corner.temp == -40 else -40
+    f_search = [table[b][ring.TAP][1] for b in range(32)]
+    picks = {n: pick_band(f_search, n * F_REF) for n in RATIOS}
+    chosen = sorted(set(picks.values()))
+    up, down = DRIFT_SUPPLY
+    points = [(b, 0) for b in chosen] + [(b, 7) for b in reversed(chosen)]
+    scales = [up] * len(points)
+    points += [(b, 7) for b in chosen] + [(b, 0) for b in reversed(chosen)] + [(chosen[0], 7)]
+    scales += [down] * (len(points) - len(scales))
+    found = ring.run(corner, folder, points, name="drift", divider=False, scales=scales, temp=other)
+    # the first point after the supply step, measured again at the end of the run: the bias has re-settled
+    after, again = found[len(chosen) * 2][1], found[-1][1]
+    if abs(again / after - 1) * 100 > RESETTLE:
+        raise ngrun.RunError(f"drift: band {chosen[0]} at tap 7 read {after / 1e9:.4f} GHz after the supply step and "
+                             f"{again / 1e9:.4f} GHz at the end: the bias had not re-settled")
+    freq = {(b, k, s): f for (b, k), s, (_, f, _) in zip(points, scales, found)}
+    print(f"# run drift ({corner.name}, bands picked at {corner.temp:g} C, run at {other} C, supply x{up} then x{down}; "
+          f"tap 7 of band {chosen[0]} after the step and at the end {after / 1e9:.4f} / {again / 1e9:.4f} GHz)")
+    cases = []
+    for n in RATIOS:
+        b = picks[n]
+        for s in DRIFT_SUPPLY:
+            f_lo, f_hi = freq[(b, 0, s)], freq[(b, 7, s)]
+            cases.append((n, s, f_lo, f_hi))
+            target = n * F_REF
+            print(f"# drift: N = {n}, band {b} (tap 3 at {corner.temp:g} C {f_search[b] / 1e9:.4f} GHz), at {other} C, "
+                  f"supply x{s}: V_lo {f_lo / 1e9:.4f} GHz, V_hi {f_hi / 1e9:.4f} GHz, target {target / 1e9:.3f} GHz: "
+                  f"ln(f_hi/f_t) {100 * math.log(f_hi / target):+.2f} %, ln(f_t/f_lo) {100 * math.log(target / f_lo):+.2f} %")
+    margin, (n, s, _, _) = drift_margin(cases)
+    print(f"# drift: least at N = {n}, supply x{s}, less one search count ({SEARCH_COUNT:.2f} %)")
+    return margin
+
+
+# ---- divider and gain counter -----------------------------------------------------------------------
+
+def phase_pwl(segments, stop):
+    """PWL points of the clock's phase in cycles (1 V a cycle): frequency segments [(start, f)], phase
+    continuous; the phase is 0 before the first segment."""
+    points, phase = [(0.0, 0.0)], 0.0
+    bounds = [start for start, _ in segments[1:]] + [stop]
+    for (start, f), end in zip(segments, bounds):
+        if points[-1][0] != start:
+            points.append((start, phase))
+        phase += f * (end - start)
+        points.append((end, phase))
+    return " ".join(f"{t:.6e} {p:.6f}" for t, p in points)
+
+
+def divider_plan(f_clock, count):
+    """The divider run's schedule at one clock frequency: for each ratio, its change time, RSTB low for
+    1 ns, then the first DIV edge ~9 CK cycles after release and PERIODS more; with `count`, two
+    gated counts, each after an RSTB pulse. Returns (ratios [(start, end, N)], resets, gates, reads, stop)."""
+    start, ratios, resets, gates, reads = 2e-9, [], [], [], []
+    for n in RATIOS:
+        span = 1e-9 + (10 + (PERIODS + 0.5) * n) / f_clock
+        ratios.append((start, start + span, n))
+        resets.append(start)
+        start += span
     if count:
-        for _ in range(2):
-            resets.append(stop)
-            gates.append((stop + 2e-9, stop + 2e-9 + COUNT_WINDOW))
-            reads.append(stop + 4e-9 + COUNT_WINDOW)
-            stop += 5e-9 + COUNT_WINDOW
-    saves = [f"c{k}" for k in range(10)] + ["gate"] if count else []
-    ngrun.run_stepped(lambda step: ring.deck(corner, [(band, tap)], name=name, ratios=ratios, resets=resets, gates=gates,
-                                             stop=stop, saves=saves, step=step)[0], DIV_STEPS, folder, name)
-    table = ngrun.read_table(folder / f"{name}.txt", ring.VECTORS + saves)
+        for window in COUNT_WINDOWS:
+            resets.append(start)
+            gates.append((start + 1.5e-9, start + 1.5e-9 + window))
+            reads.append(start + 2.0e-9 + window)
+            start += 2.5e-9 + window
+    return ratios, resets, gates, reads, start
+
+
+def divider_deck(corner, f_clock, plan, count, name, step):
+    vdd = corner.vdd
+    ratios, resets, gates, _, stop = plan
+    pins = []
+    p_steps = [(0.0, ratios[0][2] - 8)] + [(a, n - 8) for a, _, n in ratios[1:]]
+    for bit in range(3):
+        pins += ngrun.driver(f"p{bit}", ring.pin_wave(vdd, p_steps, bit))
+    rstb = [(0.0, 0)]
+    for when in resets:
+        rstb += [(when, 0), (when + 1e-9, 1)]
+    pins += ngrun.driver("rstb", ring.pin_wave(vdd, rstb, 0))
+    gate = [(0.0, 0)] + [s for a, b in gates for s in ((a, 1), (b, 0))]
+    pins += ngrun.driver("gate", ring.pin_wave(vdd, gate, 0))
+    lines = [f"* {name}: divider{' and gain counter' if count else ''} on a tap buffer driven at {f_clock / 1e9:.4f} GHz, "
+             f"at {corner.name}",
+             corner.includes(),
+             ring.supply_wave(vdd, [(0.0, 1.0)]),
+             # the ring node: a bench source at the ring's frequency, 0.1..0.9 VDD with the edges of a
+             # tanh-shaped sine, through a ring stage's output impedance, into a tap buffer
+             f"vph ph 0 PWL({phase_pwl([(ring.EN_AT, f_clock)], stop)})",
+             f"bring ring_s 0 V=v(vdd)*(0.5+{CLOCK_SWING}*tanh(2*sin(6.283185307*v(ph))))",
+             f"rring ring_s ring {CLOCK_R}",
+             "cwring ring 0 {cw}",
+             "xtb vdd 0 ring ck tapbuf",
+             *pins,
+             "xdiv vdd 0 ck p0 p1 p2 rstb div div",
+             "cdiv div 0 {0.5f*kc}"]
+    if count:
+        lines += ["xgcnt vdd 0 ck rstb gate " + " ".join(f"c{k}" for k in range(10)) + " gcnt",
+                  *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10))]
+    else:
+        lines += [f"cgcnt ck 0 {GCNT_CK_LOAD}"]
+    vectors = ["ck", "div"] + (["gate"] + [f"c{k}" for k in range(10)] if count else [])
+    lines += [f".tran 1p {stop:.6e} 0 {step:.3g}",
+              ".control", "set numdgt=12",
+              "save " + " ".join(f"v({node})" for node in vectors), "run", "rusage all",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {name}.txt " + " ".join(f"v({node})" for node in vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def divider_and_counter(corner, folder, f_clock, name, count):
+    """Ratios that divide wrongly at this CK frequency; with count, the worst gain-counter error."""
+    vdd = corner.vdd
+    plan = divider_plan(f_clock, count)
+    ratios, _, gates, reads, _ = plan
+    vectors = divider_deck(corner, f_clock, plan, count, name, DIV_STEPS[0])[1]
+    ngrun.run_stepped(lambda step: divider_deck(corner, f_clock, plan, count, name, step)[0], DIV_STEPS, folder, name)
+    table = ngrun.read_table(folder / f"{name}.txt", vectors)
     t, hyst = table["time"], 0.1 * vdd
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
     div = measure.crossings(t, table["div"], vdd / 2, "fall", hyst)
+    print(f"# run {name} ({corner.name}): CK at {f_clock / 1e9:.4f} GHz from a bench source into a tap buffer")
     wrong = 0
-    for begin, end, n in zip(starts, ends, RATIOS):
+    for begin, end, n in ratios:
         edges = div[(div > begin + 1e-9) & (div < end)]
         cycles = [int(np.sum((ck > a) & (ck <= b))) for a, b in zip(edges[:-1], edges[1:])]
         ok = len(cycles) >= PERIODS and all(c == n for c in cycles)
@@ -96,8 +272,8 @@ def divider_and_counter(corner, folder, band, tap, f_ring, name, count):
         worst = 0
         gate_up = measure.crossings(t, table["gate"], vdd / 2, "rise", hyst)
         gate_down = measure.crossings(t, table["gate"], vdd / 2, "fall", hyst)
-        if len(gate_up) != 2 or len(gate_down) != 2:
-            raise measure.MeasureError("the two GATE windows are not in the run")
+        if len(gate_up) != len(gates) or len(gate_down) != len(gates):
+            raise measure.MeasureError("the GATE windows are not in the run")
         for k, (a, b, when) in enumerate(zip(gate_up, gate_down, reads)):
             bits = [np.interp(when, t, table[f"c{j}"]) for j in range(10)]
             if any(0.2 * vdd < level < 0.8 * vdd for level in bits):
@@ -105,8 +281,15 @@ def divider_and_counter(corner, folder, band, tap, f_ring, name, count):
             reading = sum(1 << j for j, level in enumerate(bits) if level > vdd / 2)
             expected = int(np.sum((ck > a) & (ck <= b)))
             worst = max(worst, abs(reading - expected))
-            print(f"# gain counter, window {k + 1}: read {reading}, CK cycles in the window {expected}")
+            print(f"# gain counter ({name}), window {k + 1} ({(b - a) * 1e9:.2f} ns): read {reading}, CK cycles in the window {expected}")
     return wrong, worst
+
+
+# ---- the bench --------------------------------------------------------------------------------------
+
+def cpu_minutes():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():
@@ -114,25 +297,34 @@ def main():
     folder = corner.folder
     table = bands(corner, folder)
     rising(table)
+    print(f"# cpu after run bands: {cpu_minutes():.2f} min", flush=True)
     for band in range(32):
         for k in TAPS:
             ngrun.print_figure(f"band{band:02d}_tap{k}_ghz", table[band][k][2] / 1e9)
     low = [table[b][0][2] for b in range(32)]
-    centre = [table[b][4][2] for b in range(32)]
+    centre = [table[b][3][2] for b in range(32)]
     high = [table[b][7][2] for b in range(32)]
     overlap, pair = measure.band_overlap_pct(low, centre, high)
-    kvco = min((table[b][7][1] - table[b][0][1]) / (table[b][7][0] - table[b][0][0]) / table[b][4][1] for b in range(32))
     margin, at = search_margin(table)
-    print(f"# least overlap between bands {pair} and {pair + 1}; least search margin at band {at}")
-    slow_wrong, _ = divider_and_counter(corner, folder, 0, 0, table[0][0][1], "div_slow", False)
-    fast_wrong, count_err = divider_and_counter(corner, folder, 31, 7, table[31][7][1], "div_fast", True)
+    print(f"# run bands: least overlap between bands {pair} and {pair + 1} (step between their tap-3 frequencies); "
+          f"least search margin at band {at}")
     ngrun.print_figure("fout_min_ghz", low[0] / 1e9)
     ngrun.print_figure("fout_max_ghz", high[-1] / 1e9)
     ngrun.print_figure("overlap_min_pct", overlap)
-    ngrun.print_figure("kvco_min_per_v", kvco)
+    ngrun.print_figure("kvco_min_per_v", kvco_min(table))
     ngrun.print_figure("search_margin_pct", margin)
+    slow_wrong, _ = divider_and_counter(corner, folder, table[0][0][1], "div_slow", False)
+    fast_wrong, count_err = divider_and_counter(corner, folder, table[31][7][1], "div_fast", True)
+    print(f"# cpu after the divider runs: {cpu_minutes():.2f} min", flush=True)
+    print("# div_err: runs div_slow (band 0, tap 0) and div_fast (band 31, tap 7); gain_count_err: run div_fast")
     ngrun.print_figure("div_err", slow_wrong + fast_wrong)
     ngrun.print_figure("gain_count_err", count_err)
+    drift_pct = drift(corner, folder, table)
+    if drift_pct is not None:
+        print("# drift_margin_pct: run drift")
+        ngrun.print_figure("drift_margin_pct", drift_pct)
+    print("# cpu_min: CPU minutes of this bench (python and every ngspice run)")
+    ngrun.print_figure("cpu_min", cpu_minutes())
 
 
 if __name__ == "__main__":

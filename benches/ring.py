@@ -7,28 +7,43 @@ frequency (CK rising edges) and the output's frequency at the spine (CLKOUT risi
 end of the point's dwell (`measuring`: longer for the slower bands).
 """
 
+import re
+
 import numpy as np
 
 import measure
 import ngrun
 
-FIRST_DWELL = 35e-9     # start-up and the first point: the bias reaches its tap 15 (tt) to 20 ns (ss) after EN at -40 C
+# How long the bias takes from EN to its tap (VPRE within 2 mV), before the first point's window:
+# 5.5 ns at tt 25 C, 15 ns at tt -40 C and 20 ns at ss -40 C (doc/notes/osc-01); the cold figure has
+# room for the supply 5 % low of the drift run. read() fails a point whose VCTRL is not at its tap.
+START_WARM = 9e-9       # at 25 C and above
+START_COLD = 26e-9      # below 0 C
+FIRST_DWELL = START_COLD + 2 / 0.7e9   # start-up and the first point when no temperature is given
 SETTLE = 0.5e-9         # each further point: the bank switches and the ring settles in < 0.5 ns
 TAP_SETTLE = 2.0e-9     # more where the tap changes: VPRE moves with a ~0.35 ns time constant
-# Each point is measured over the end of its dwell, for at least PERIODS periods of the slowest ring
-# that its band can be at any corner: SLOWEST[0] at band 0 to SLOWEST[1] at band 31 (1/f linear in
-# the code; the slowest in the osc runs are 0.77 GHz at band 0 and 2.60 GHz at band 31, tap 0, ss
-# with doubled wires), and never less than MEASURE.
-SLOWEST = (0.6e9, 2.4e9)
-PERIODS = 2.2
-MEASURE = 1.5e-9
+SUPPLY_SETTLE = 3.0e-9  # more where the supply steps (drift run): the supply's 0.3 ns edge, VPRE and the bias
+SUPPLY_EDGE = 0.15e-9   # tanh time constant of a supply step
+SUPPLY_DELAY = 0.6e-9   # a supply step is centred this long after its point begins, clear of the window before
+# Each point is measured over the end of its dwell, for PERIODS periods of the slowest ring that its
+# band can be at any corner: SLOWEST[0] at band 0 to SLOWEST[1] at band 31 (1/f linear in the code;
+# the slowest in the osc runs are 0.77 GHz at band 0 and 2.60 GHz at band 31, tap 0, ss with
+# doubled wires), and never less than MEASURE. A window of two periods holds two rising edges, one
+# whole period, wherever the ring's phase falls.
+SLOWEST = (0.7e9, 2.4e9)
+PERIODS = 2.0
+MEASURE = 0.8e-9
 VDD_UP = 0.5e-9         # the supply rises smoothly (tanh) about this time, EN after it
 EN_AT = 1.2e-9
 TAP_TOLERANCE = 0.1     # of VDD: a measured VCTRL further from its tap voltage means the bias is not there
 TAP = 3                 # the search tap
 SETTLED = 2e-3          # VCTRL may move this much over a measuring window
-STEP = 2e-12            # largest time step: 50 a cycle of the fastest output (~10 GHz at ff)
-STEPS = [STEP, 1e-12]   # and the finer one that a run stalled at STEP is repeated at
+# Largest time step. The plan's 50 steps a cycle of the ring (4 to 20 ps) does not run on this kit:
+# ngspice stops with "timestep too small" at a 4 ps limit and above, in the bias's start-up, the
+# ring's start and at output edges, under trap and gear alike (doc/notes/osc-02). 3 ps is 66 steps
+# a cycle of the fastest ring (5 GHz at tt), and a run that stalls there is repeated at 2 ps.
+STEP = 3e-12
+STEPS = [STEP, 2e-12]
 VECTORS = ["vctrl", "ck", "clkout", "div"]
 # With no divider in the deck, CK carries a capacitor that stands for the divider's clock input:
 # 17 fins of gate (13 in cells/div.sch, 4 in the clock gate of cells/gcnt.sch) and its wire.
@@ -45,54 +60,88 @@ def measuring(band):
     return max(MEASURE, PERIODS * period)
 
 
-def dwells(points):
-    """How long each point is held: FIRST_DWELL for the first; SETTLE plus its measuring time for the
-    rest, plus TAP_SETTLE where the tap differs from the point before."""
-    return [FIRST_DWELL if i == 0 else SETTLE + measuring(band) + (TAP_SETTLE if tap != points[i - 1][1] else 0.0)
+def first_dwell(temp, band):
+    """The first point's dwell at this temperature: the bias's start-up, then the band's measuring time."""
+    return (START_COLD if temp < 0 else START_WARM) + measuring(band)
+
+
+def dwells(points, first=FIRST_DWELL, scales=None):
+    """How long each point is held: `first` for the first; SETTLE plus its measuring time for the rest,
+    plus TAP_SETTLE where the tap differs from the point before and SUPPLY_SETTLE where the supply
+    scale (`scales`, one a point) does."""
+    scales = scales or [1.0] * len(points)
+    return [first if i == 0 else SETTLE + measuring(band) + (TAP_SETTLE if tap != points[i - 1][1] else 0.0)
+            + (SUPPLY_SETTLE if scales[i] != scales[i - 1] else 0.0)
             for i, (band, tap) in enumerate(points)]
 
 
-def changes(points):
-    """When each point begins (its band and tap are set then)."""
-    return list(np.concatenate(([0.0], np.cumsum(dwells(points))[:-1])))
+def changes(points, first=FIRST_DWELL, scales=None):
+    """When each point begins (its band, tap and supply are set then)."""
+    return list(np.concatenate(([0.0], np.cumsum(dwells(points, first, scales))[:-1])))
 
 
-def windows(points):
+def windows(points, first=FIRST_DWELL, scales=None):
     """(start, stop) of each point's measuring window (the end of its dwell), and the end of the run."""
-    ends = np.cumsum(dwells(points))
+    ends = np.cumsum(dwells(points, first, scales))
     return [(float(end - measuring(band)), float(end)) for end, (band, _) in zip(ends, points)], float(ends[-1])
 
 
+def supply_wave(vdd, steps):
+    """The bench supply: a smooth rise from 0 about VDD_UP (a tanh sets no breakpoint, and the operating
+    point is found at 0 V: it can fail at VDD at ss, -40 C), then a smooth step to vdd*scale at each
+    (time, scale) of `steps` after the first, centred SUPPLY_DELAY after that time."""
+    scale = f"{steps[0][1]:.6g}"
+    for (_, before), (when, after) in zip(steps[:-1], steps[1:]):
+        scale += f"+({after - before:.6g})*0.5*(1+tanh((time-{when + SUPPLY_DELAY:.6e})/{SUPPLY_EDGE:.3e}))"
+    return f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{VDD_UP:.3e})/0.1e-9))*({scale})"
+
+
+def pin_wave(vdd, steps, bit, supply=((0.0, 1.0),), edge=30e-12):
+    """PWL points of a logic pin: bit `bit` of each (time, value) of `steps`, high at the supply of the
+    moment. Every pin is low until the supply is up and takes its first level at EN_AT: a bank bit held
+    high while VDD is still 0 V leaves the bank plates floating, and the operating point fails (tt,
+    -40 C, band 31). A pin that is high follows a supply step, over a nanosecond about its centre."""
+    def level(when):
+        moved = [scale for at, scale in supply[1:] if at + SUPPLY_DELAY <= when]
+        return float(f"{vdd * (moved[-1] if moved else supply[0][1]):.6g}")
+    first = (steps[0][1] >> bit) & 1
+    events = [(when, "bit", (value >> bit) & 1) for when, value in steps[1:]]
+    events += [(when + SUPPLY_DELAY - 0.5e-9, "supply", k) for k, (when, _) in enumerate(supply) if k > 0]
+    points, now = ["0 0"] + ([f"{EN_AT:.6e} 0 {EN_AT + edge:.6e} {level(EN_AT)}"] if first else []), first
+    for when, kind, value in sorted(events, key=lambda e: e[0]):
+        if kind == "bit" and value != now:
+            points.append(f"{when:.6e} {level(when) * now} {when + edge:.6e} {level(when) * value}")
+            now = value
+        elif kind == "supply" and now:
+            points.append(f"{when:.6e} {level(when)} {when + 1e-9:.6e} {level(when + 1e-9)}")
+    return f"PWL({' '.join(points)})"
+
+
 def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), stop=None, saves=(), divider=True,
-         step=STEP):
+         step=STEP, first=FIRST_DWELL, scales=None, temp=None):
     """A ring deck visiting `points` [(band, tap)] in turn, with the divider's ratio stepped as `ratios`
     [(time, N)], RSTB pulsed low for 1 ns at each ratio change and at each time in `resets`, and GATE
-    high over each (start, stop) in `gates`. Without `divider`, CK drives DIV_CK_LOAD in its place."""
+    high over each (start, stop) in `gates`. Without `divider`, CK drives DIV_CK_LOAD in its place.
+    `first` is the first point's dwell; `scales` the supply of each point, as a share of the corner's;
+    `temp` a temperature other than the corner's (`.temp` after the corner's header overrides its own)."""
     vdd = corner.vdd
-    stop = stop or windows(points)[1]
-    begins = changes(points)
+    scales = list(scales or [1.0] * len(points))
+    stop = stop or windows(points, first, scales)[1]
+    begins = changes(points, first, scales)
     band_steps = [(when, band) for when, (band, _) in zip(begins, points)]
     sel_steps = [(when, tap) for when, (_, tap) in zip(begins, points)]
+    supply = [(0.0, scales[0])] + [(when, s) for when, s, before in zip(begins[1:], scales[1:], scales[:-1]) if s != before]
     ratio_steps = list(ratios)
 
-    def pwl(name, steps, bit, edge=30e-12):
-        # Every pin is low until the supply is up and takes its first level at EN_AT: a bank bit held
-        # high while VDD is still 0 V leaves the bank plates floating, and the operating point fails
-        # (tt, -40 C, band 31).
-        first = (steps[0][1] >> bit) & 1
-        points, now = ["0 0"] + ([f"{EN_AT:.6e} 0 {EN_AT + edge:.6e} {vdd}"] if first else []), first
-        for when, value in steps[1:]:
-            new = (value >> bit) & 1
-            if new != now:
-                points.append(f"{when:.6e} {vdd * now} {when + edge:.6e} {vdd * new}")
-            now = new
-        return ngrun.driver(name, f"PWL({' '.join(points)})")
+    def pwl(name, steps, bit):
+        return ngrun.driver(name, pin_wave(vdd, steps, bit, supply))
 
-    lines = [f"* {name}: (band, tap) {list(points)} at {corner.name}", corner.includes("vco.spice"),
-             # the supply rises smoothly from 0, so that the operating point is found at 0 V (it can fail
-             # at VDD at ss, -40 C), and a tanh sets no breakpoint
-             f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{VDD_UP:.3e})/0.1e-9))"]
-    lines += ngrun.driver("en", f"PWL(0 0 {EN_AT:.3e} 0 {EN_AT + 0.3e-9:.3e} {vdd})") + pwl("pre", [(0.0, 1)], 0)
+    lines = [f"* {name}: (band, tap) {list(points)} at {corner.name}" + (f", {temp:g} C" if temp is not None else ""),
+             corner.includes("vco.spice")]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines.append(supply_wave(vdd, supply))
+    lines += ngrun.driver("en", pin_wave(vdd, [(0.0, 1)], 0, supply, edge=0.3e-9)) + pwl("pre", [(0.0, 1)], 0)
     gate = [(0.0, 0)] + [step for start, end in gates for step in ((start, 1), (end, 0))]
     lines += pwl("gate", gate, 0)
     for bit in range(3):
@@ -127,34 +176,51 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
     return "\n".join(lines) + "\n", stop
 
 
-def run(corner, folder, points, name="ring", divider=True):
-    """[(vctrl, f_ring, f_out)] for each (band, tap) point, measured in one run."""
-    ngrun.run_stepped(lambda step: deck(corner, points, name=name, divider=divider, step=step)[0], STEPS, folder, name)
+def check_temp(log, temp, what):
+    """The run's log must say it ran at `temp` (ngspice: 'Doing analysis at TEMP = ...')."""
+    found = [float(x) for x in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+    if not found or any(abs(x - temp) > 1e-6 for x in found):
+        raise ngrun.RunError(f"{what}: ran at TEMP {found or 'not stated'}, not at {temp:g} C")
+
+
+def run(corner, folder, points, name="ring", divider=True, scales=None, temp=None):
+    """[(vctrl, f_ring, f_out)] for each (band, tap) point, measured in one run; `scales` and `temp` as
+    in deck(). The first point waits for the bias's start-up at the run's temperature."""
+    at = corner.temp if temp is None else temp
+    first = first_dwell(at, points[0][0])
+    log, _ = ngrun.run_stepped(lambda step: deck(corner, points, name=name, divider=divider, step=step, first=first,
+                                                 scales=scales, temp=temp)[0], STEPS, folder, name)
+    check_temp(log, at, name)
     table = ngrun.read_table(folder / f"{name}.txt", VECTORS)
-    return read(table, corner.vdd, points)
+    return read(table, corner.vdd, points, first, scales)
 
 
-def read(table, vdd, points):
+def read(table, vdd, points, first=FIRST_DWELL, scales=None):
     t, hyst = table["time"], 0.1 * vdd
+    scales = scales or [1.0] * len(points)
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
     out = measure.crossings(t, table["clkout"], vdd / 2, "rise", hyst)
     found = []
-    for (start, stop), (band, k) in zip(windows(points)[0], points):
+    for (start, stop), (band, k), scale in zip(windows(points, first, scales)[0], points, scales):
         inside = lambda edges: edges[(edges >= start) & (edges <= stop)]
         ring_edges, out_edges = inside(ck), inside(out)
         if len(ring_edges) < 2 or len(out_edges) < 3:
             raise ngrun.RunError(f"band {band}, tap {k}: the ring or the doubler stopped "
                                  f"({len(ring_edges)} ring and {len(out_edges)} output edges in {(stop - start) * 1e9:.2f} ns)")
+        f_ring = measure.frequency(ring_edges, len(ring_edges) - 1)
+        # the doubler runs at twice the ring: its rising edges over the ring's whole periods
+        doubled = np.sum((out_edges > ring_edges[0]) & (out_edges <= ring_edges[-1])) / (len(ring_edges) - 1)
+        if abs(doubled - 2) > 0.01:
+            raise ngrun.RunError(f"band {band}, tap {k}: {doubled:.3f} output edges a ring cycle, not 2: the doubler does not double")
         mask = (t >= start) & (t <= stop)
         held = table["vctrl"][mask]
         if abs(held[-1] - held[0]) > SETTLED:
             raise ngrun.RunError(f"band {band}, tap {k}: VCTRL moved {1e3 * (held[-1] - held[0]):.1f} mV while measured: not settled")
         vctrl = float(np.trapezoid(held, t[mask]) / (t[mask][-1] - t[mask][0]))
-        if abs(vctrl - tap_volts(vdd, k)) > TAP_TOLERANCE * vdd:
-            raise ngrun.RunError(f"band {band}, tap {k}: VCTRL is {vctrl:.3f} V, not near its tap's {tap_volts(vdd, k):.3f} V: "
+        if abs(vctrl - tap_volts(vdd * scale, k)) > TAP_TOLERANCE * vdd:
+            raise ngrun.RunError(f"band {band}, tap {k}: VCTRL is {vctrl:.3f} V, not near its tap's {tap_volts(vdd * scale, k):.3f} V: "
                                  "the bias has not reached its tap")
-        found.append((vctrl, measure.frequency(ring_edges, len(ring_edges) - 1),
-                      measure.frequency(out_edges, len(out_edges) - 1)))
+        found.append((vctrl, f_ring, measure.frequency(out_edges, len(out_edges) - 1)))
     return found
 
 

@@ -50,28 +50,33 @@ def test_solve_refuses_a_table_that_does_not_rise(volts, freqs):
 
 
 def test_measuring_time_follows_the_slowest_ring_of_the_band():
-    # 2.2 periods of 0.6 GHz at band 0, of 2.4 GHz at band 31 (1/f linear in the code), at least 1.5 ns
-    assert ring.measuring(0) == pytest.approx(2.2 / 0.6e9, rel=1e-9)
-    assert ring.measuring(15) == pytest.approx(2.2 * (1 / 0.6e9 - 1.25e-9 * 15 / 31), rel=1e-9)
-    assert ring.measuring(31) == pytest.approx(1.5e-9, rel=1e-9)
+    # 2 periods of 0.7 GHz at band 0, of 2.4 GHz at band 31 (1/f linear in the code), at least 0.8 ns
+    assert ring.measuring(0) == pytest.approx(2 / 0.7e9, rel=1e-9)
+    assert ring.measuring(15) == pytest.approx(2 * (1 / 0.7e9 - (1 / 0.7e9 - 1 / 2.4e9) * 15 / 31), rel=1e-9)
+    assert ring.measuring(31) == pytest.approx(2 / 2.4e9, rel=1e-9)
     assert ring.measuring(7) > ring.measuring(8) > ring.measuring(20)
 
 
 def test_windows_end_each_dwell():
-    # 35 ns for start-up and the first point; then 0.5 ns and the band's measuring time a point (2 ns
+    # `first` for start-up and the first point; then 0.5 ns and the band's measuring time a point (2 ns
     # more where the tap changes), each measured over the end of its dwell
-    (only,), stop = ring.windows([(0, 3)])
-    assert only == pytest.approx((35e-9 - 2.2 / 0.6e9, 35e-9), abs=1e-18) and stop == pytest.approx(35e-9, abs=1e-18)
-    found, stop = ring.windows([(31, k) for k in range(8)])
-    assert_allclose(found, [(33.5e-9 + 4e-9 * k, 35e-9 + 4e-9 * k) for k in range(8)], rtol=0, atol=1e-18)
-    assert stop == pytest.approx(63e-9, abs=1e-18)
-    found, stop = ring.windows([(b, 3) for b in range(28, 32)] + [(31, 4)])
-    assert_allclose(found, [(33.5e-9, 35e-9), (35.5e-9, 37e-9), (37.5e-9, 39e-9), (39.5e-9, 41e-9), (43.5e-9, 45e-9)],
-                    rtol=0, atol=1e-18)
-    assert ring.changes([(b, 3) for b in range(28, 32)] + [(31, 4)]) == pytest.approx([0, 35e-9, 37e-9, 39e-9, 41e-9], abs=1e-18)
+    (only,), stop = ring.windows([(0, 3)], first=35e-9)
+    assert only == pytest.approx((35e-9 - 2 / 0.7e9, 35e-9), abs=1e-18) and stop == pytest.approx(35e-9, abs=1e-18)
+    m31 = 2 / 2.4e9
+    found, stop = ring.windows([(31, k) for k in range(8)], first=35e-9)
+    assert_allclose(found, [(35e-9 - m31 + (2.5e-9 + m31) * k, 35e-9 + (2.5e-9 + m31) * k) for k in range(8)], rtol=0, atol=1e-18)
+    assert stop == pytest.approx(35e-9 + 7 * (2.5e-9 + m31), abs=1e-18)
+    points = [(b, 3) for b in range(28, 32)] + [(31, 4)]
+    begins = ring.changes(points, first=35e-9)
+    dwell = [0.5e-9 + ring.measuring(b) for b in (29, 30, 31)] + [2.5e-9 + m31]
+    assert begins == pytest.approx(list(np.cumsum([0, 35e-9] + dwell[:-1])), abs=1e-18)
+    found, stop = ring.windows(points, first=35e-9)
+    assert stop == pytest.approx(begins[-1] + dwell[-1], abs=1e-18)
     # a slow band is held longer than a fast one
-    (first, slow), _ = ring.windows([(31, 3), (0, 3)])
-    assert slow[1] - slow[0] == pytest.approx(2.2 / 0.6e9, rel=1e-9)
+    (first, slow), _ = ring.windows([(31, 3), (0, 3)], first=35e-9)
+    assert slow[1] - slow[0] == pytest.approx(2 / 0.7e9, rel=1e-9)
+    # the default first dwell is the cold start-up and band 0's measuring time
+    assert ring.FIRST_DWELL == pytest.approx(ring.START_COLD + ring.measuring(0), rel=1e-12)
 
 
 def clock(phase):
@@ -79,10 +84,11 @@ def clock(phase):
     return VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1))
 
 
-POINTS = [(7, 2), (7, 5)]       # windows 31.95-35 ns and 37.50-40.55 ns (3.05 ns each at band 7)
+POINTS = [(7, 2), (7, 5)]       # windows 32.60-35 ns and 37.50-39.90 ns (2.40 ns each at band 7)
+FIRST = 35e-9
 
 
-def ring_table(stopped=None, at=37.7e-9, ramp=False, vctrl_at=(0.30, 0.40)):
+def ring_table(stopped=None, at=37.7e-9, ramp=False, vctrl_at=(0.30, 0.40), out_per_cycle=2):
     """Points POINTS: the ring at 2.5 GHz until 36 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL
     vctrl_at (taps 2 and 5 lie at 0.29 and 0.41 V) before and after 36 ns, or a 10 mV/ns ramp with
     `ramp`. `stopped` names a clock ("ck" or "clkout") that stops at `at`."""
@@ -92,11 +98,11 @@ def ring_table(stopped=None, at=37.7e-9, ramp=False, vctrl_at=(0.30, 0.40)):
     vctrl = 0.01 + 1e7 * t if ramp else np.where(t < 36e-9, *vctrl_at)
     return {"time": t, "vctrl": vctrl, "div": 0 * t,
             "ck": clock(held if stopped == "ck" else phase),
-            "clkout": clock(2 * (held if stopped == "clkout" else phase) + 0.1)}
+            "clkout": clock(out_per_cycle * (held if stopped == "clkout" else phase) + 0.1)}
 
 
 def test_read_measures_each_point_in_its_window():
-    (v2, f2, o2), (v5, f5, o5) = ring.read(ring_table(), VDD, POINTS)
+    (v2, f2, o2), (v5, f5, o5) = ring.read(ring_table(), VDD, POINTS, first=FIRST)
     assert (v2, v5) == (pytest.approx(0.30, rel=1e-9), pytest.approx(0.40, rel=1e-9))
     assert (f2, f5) == (pytest.approx(2.5e9, rel=1e-6), pytest.approx(2.8e9, rel=1e-6))
     assert (o2, o5) == (pytest.approx(5.0e9, rel=1e-6), pytest.approx(5.6e9, rel=1e-6))
@@ -105,20 +111,35 @@ def test_read_measures_each_point_in_its_window():
 @pytest.mark.parametrize("stopped", ["ck", "clkout"])
 def test_read_raises_when_the_ring_or_the_doubler_stops(stopped):
     with pytest.raises(ngrun.RunError, match="band 7, tap 5"):
-        ring.read(ring_table(stopped), VDD, POINTS)
+        ring.read(ring_table(stopped), VDD, POINTS, first=FIRST)
+
+
+@pytest.mark.parametrize("per_cycle", [1, 3])
+def test_read_raises_when_the_output_is_not_twice_the_ring(per_cycle):
+    with pytest.raises(ngrun.RunError, match="band 7, tap 2: .* output edges a ring cycle, not 2"):
+        ring.read(ring_table(out_per_cycle=per_cycle), VDD, POINTS, first=FIRST)
+
+
+def test_read_checks_vctrl_against_the_tap_of_the_moved_supply():
+    # at a supply 5 % down the taps sit 5 % lower: 0.30 V is tap 2 at 0.7 V, and near it at 0.665 V
+    found = ring.read(ring_table(), VDD, POINTS, first=FIRST, scales=[0.95, 0.95])
+    assert found[0][0] == pytest.approx(0.30, rel=1e-9)
+    # 0.40 V is tap 5 at 0.7 V, but far from tap 5 of a supply at 0.7 of it (0.287 V)
+    with pytest.raises(ngrun.RunError, match="tap 5: VCTRL is 0.400 V, not near its tap's 0.287 V"):
+        ring.read(ring_table(), VDD, POINTS, first=FIRST, scales=[1.0, 0.7])
 
 
 def test_read_raises_when_vctrl_moves_in_a_window():
     moved = 1e7 * 1e3 * round(ring.measuring(7), 12)
     with pytest.raises(ngrun.RunError, match=f"band 7, tap 2: VCTRL moved {moved:.1f} mV"):
-        ring.read(ring_table(ramp=True), VDD, POINTS)
+        ring.read(ring_table(ramp=True), VDD, POINTS, first=FIRST)
 
 
 @pytest.mark.parametrize("vctrl_at, where", [((0.0, 0.40), "tap 2"), ((0.30, 0.29), "tap 5")])
 def test_read_raises_when_vctrl_is_not_at_its_tap(vctrl_at, where):
     # a bias that has not started (0 V), or the first point's level held into the second
     with pytest.raises(ngrun.RunError, match=f"band 7, {where}: VCTRL is .* not near its tap"):
-        ring.read(ring_table(vctrl_at=vctrl_at), VDD, POINTS)
+        ring.read(ring_table(vctrl_at=vctrl_at), VDD, POINTS, first=FIRST)
 
 
 # loop.trim_for: Icp = 1.5 uA * (16 + T) so that Icp * Kvco/N stays 40 uA * 125 MHz/V at N = 12.

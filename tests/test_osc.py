@@ -1,0 +1,163 @@
+"""benches/osc.py: the band the search picks, the drift margin, the divider's clock phase, kvco_min, and
+the drift run's schedule in benches/ring.py (supply steps, pins that follow them, the temperature check)."""
+
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import ngrun
+import osc
+import ring
+
+VDD = 0.7
+# 32 rising band frequencies at the search tap, 1/f linear in the code: 1.3 to 4.1 GHz
+F3 = 1 / np.linspace(1 / 1.3e9, 1 / 4.1e9, 32)
+
+
+@pytest.mark.parametrize("target", [2.0e9, 2.25e9, 2.5e9, 2.75e9, 3.0e9, F3[17], F3[17] * (1 - 1e-9)])
+def test_pick_band_is_the_fastest_band_not_above_target(target):
+    fastest = max(b for b in range(32) if F3[b] <= target)
+    assert osc.pick_band(F3, target) == fastest
+
+
+def test_pick_band_ends_at_the_code_range():
+    assert osc.pick_band(F3, 1.0e9) == 0          # every band too fast: the search ends on band 0
+    assert osc.pick_band(F3, 9.0e9) == 31         # every band slow enough: band 31
+
+
+def test_pick_band_follows_the_search_not_a_scan_on_bands_that_do_not_rise():
+    # band 16 is (wrongly) faster than target while 17..31 are not: MSB first, the search tries 16,
+    # refuses it, and never looks above; a scan for the fastest band not above target would say 31
+    f = np.full(32, 1.0e9)
+    f[16] = 3.5e9
+    assert osc.pick_band(f, 3.0e9) == 15
+
+
+@pytest.mark.parametrize("bad", [F3[:31], np.r_[F3[:5], np.nan, F3[6:]], "garbled"])
+def test_pick_band_refuses_a_missing_or_garbled_table(bad):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        osc.pick_band(bad, 2.5e9)
+
+
+def test_drift_margin_known_answer():
+    # N = 10 (2.5 GHz): V_lo 2.4 GHz, V_hi 2.7 GHz: margins ln(2.7/2.5) = 7.70 %, ln(2.5/2.4) = 4.08 %
+    # N = 12 (3.0 GHz): V_lo 2.95 GHz, V_hi 3.06 GHz: ln(3.06/3) = 1.98 %, ln(3/2.95) = 1.68 %
+    cases = [(10, 1.05, 2.4e9, 2.7e9), (12, 0.95, 2.95e9, 3.06e9)]
+    margin, at = osc.drift_margin(cases)
+    assert margin == pytest.approx(100 * math.log(3 / 2.95) - 100 / 64, rel=1e-12)
+    assert at == cases[1]
+
+
+def test_drift_margin_is_negative_when_the_band_cannot_reach_its_target():
+    # the band drifted up: at V_lo it already runs 8 % above the 2.0 GHz target
+    margin, _ = osc.drift_margin([(8, 0.95, 2.16e9, 2.5e9)])
+    assert margin == pytest.approx(100 * math.log(2.0 / 2.16) - 100 / 64, rel=1e-12)
+    assert margin < -9
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_margin_takes_the_worst_in_either_order(order):
+    cases = [(9, 1.05, 2.10e9, 2.40e9),      # 2.25 GHz: 6.45 % and 6.90 % -> 6.45 %
+             (9, 0.95, 2.20e9, 2.30e9),      # 2.2 % and 2.25 % -> 2.20 %
+             (11, 1.05, 2.70e9, 2.90e9)]     # 2.75 GHz: 5.31 % and 1.83 % -> 1.83 %
+    margin, at = osc.drift_margin(cases[::order])
+    assert at == cases[2]
+    assert margin == pytest.approx(100 * math.log(2.75 / 2.70) - 100 / 64, rel=1e-12)
+
+
+@pytest.mark.parametrize("cases", [[], [(10, 1.05, 2.4e9)], [(10, 1.05, float("nan"), 2.7e9)],
+                                   [(10, 1.05, 2.7e9, 2.4e9)], [(10, 1.05, 0.0, 2.4e9)]])
+def test_drift_margin_refuses_missing_or_garbled_cases(cases):
+    with pytest.raises(measure.MeasureError):
+        osc.drift_margin(cases)
+
+
+def test_kvco_min_known_answer():
+    # every band: taps 0, 3, 7 at 0.21, 0.33, 0.49 V; 2.0, 2.3, 2.7 GHz: f at tap 4 = 2.3 + 0.4/4 = 2.4 GHz,
+    # Kvco = 0.7 GHz / 0.28 V = 2.5 GHz/V: Kvco/f = 1.0417 /V; band 9 is flatter (2.0 to 2.56 GHz)
+    table = {b: {0: (0.21, 2.0e9, 4.0e9), 3: (0.33, 2.3e9, 4.6e9), 7: (0.49, 2.7e9, 5.4e9)} for b in range(32)}
+    table[9][7] = (0.49, 2.56e9, 5.12e9)
+    assert osc.kvco_min(table) == pytest.approx(0.56e9 / 0.28 / (2.3e9 + 0.26e9 / 4), rel=1e-12)
+
+
+def test_phase_of_the_divider_clock_is_continuous():
+    text = osc.phase_pwl([(1e-9, 1e9), (11e-9, 4e9)], 21e-9)
+    values = [float(x) for x in text.split()]
+    t, phase = np.array(values[0::2]), np.array(values[1::2])
+    assert list(t) == pytest.approx([0, 1e-9, 11e-9, 21e-9], abs=1e-18)
+    assert list(phase) == pytest.approx([0, 0, 10, 50], abs=1e-9)
+
+
+def test_divider_plan_keeps_each_ratio_long_enough():
+    ratios, resets, gates, reads, stop = osc.divider_plan(2e9, count=True)
+    assert [n for _, _, n in ratios] == osc.RATIOS
+    for (start, end, n) in ratios:
+        # RSTB low 1 ns; first edge ~9 cycles after release, then a whole period
+        assert (end - start - 1e-9) * 2e9 >= 10 + n
+    assert len(gates) == 2 and all(b > a for a, b in gates) and all(r > b for (a, b), r in zip(gates, reads))
+    assert gates[0][1] - gates[0][0] != pytest.approx(gates[1][1] - gates[1][0])
+    assert stop > reads[-1]
+
+
+def test_supply_wave_steps_to_each_scale():
+    wave = ring.supply_wave(VDD, [(0.0, 1.05), (40e-9, 0.95)])
+    expr = wave.split("V=", 1)[1].replace("time", "t")
+    at = lambda t: eval(expr, {"tanh": math.tanh, "t": t})
+    assert at(20e-9) == pytest.approx(VDD * 1.05, rel=1e-6)
+    assert at(60e-9) == pytest.approx(VDD * 0.95, rel=1e-6)
+    assert at(0.0) < 0.01
+
+
+def pwl_points(wave):
+    values = [float(x) for x in wave[4:-1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_pin_follows_the_supply_step_while_high():
+    supply = [(0.0, 1.05), (40e-9, 0.95)]
+    t, v = pwl_points(ring.pin_wave(VDD, [(0.0, 1), (50e-9, 0)], 0, supply))
+    level = lambda when: np.interp(when, t, v)
+    assert level(1.0e-9) == 0                                    # low until EN_AT
+    assert level(20e-9) == pytest.approx(VDD * 1.05)
+    assert level(45e-9) == pytest.approx(VDD * 0.95)
+    assert level(55e-9) == 0
+    assert np.all(np.diff(t) >= 0)
+
+
+def test_windows_add_the_supply_settling_where_the_supply_steps():
+    points = [(5, 0), (5, 7), (5, 7)]
+    plain, _ = ring.windows(points, first=10e-9)
+    stepped, _ = ring.windows(points, first=10e-9, scales=[1.05, 1.05, 0.95])
+    assert stepped[1] == pytest.approx(plain[1], abs=1e-18)
+    assert stepped[2][0] - plain[2][0] == pytest.approx(ring.SUPPLY_SETTLE, abs=1e-18)
+
+
+def test_first_dwell_waits_longer_when_cold():
+    assert ring.first_dwell(-40, 0) - ring.first_dwell(125, 0) == pytest.approx(ring.START_COLD - ring.START_WARM)
+    assert ring.first_dwell(25, 0) == pytest.approx(ring.START_WARM + ring.measuring(0))
+
+
+def test_the_deck_overrides_the_corners_temperature(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("*\n")
+    corner = ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "125", "SIGNOFF_CORNER": "tt",
+                           "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
+    text, _ = ring.deck(corner, [(3, 0), (3, 7)], divider=False, first=10e-9, scales=[1.05, 0.95], temp=-40)
+    lines = text.split("\n")
+    header = next(i for i, line in enumerate(lines) if "header.spice" in line)
+    assert lines.index(".temp -40") > header               # after the corner's own .temp, so it wins
+    assert "(1.05+(-0.1)*" in next(line for line in lines if line.startswith("bvdd "))
+
+
+@pytest.mark.parametrize("log, ok", [("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n", True),
+                                     ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n", False),
+                                     ("no temperature stated\n", False)])
+def test_check_temp(log, ok):
+    if ok:
+        ring.check_temp(log, 125, "drift")
+    else:
+        with pytest.raises(ngrun.RunError, match="drift"):
+            ring.check_temp(log, 125, "drift")
