@@ -3,8 +3,9 @@
 the divider and its gain counter, and the drift of the bands the search picks, at signoff's corner.
 
 Runs (each figure's comment lines name the run that made it):
-- `bands`: every band at taps 0, 3 and 7, in one run; the ring's frequency from CK, the output's at the
-  spine, and the doubler checked to give two output edges a ring cycle.
+- `bands_tap0`, `bands_tap3`, `bands_tap7`: every band at one tap a run (a run that stalls at the 3 ps
+  step is repeated alone at 2 ps); the ring's frequency from CK, the output's at the spine, and the
+  doubler checked to give two output edges a ring cycle.
 - `div_slow`, `div_fast`: the divider on its own, its CK from a tap buffer driven like a ring node by a
   bench source through 1 kohm, at the slowest ring frequency of `bands` (band 0, tap 0) and at the
   fastest (band 31, tap 7): N = 8..12 each. In `div_slow` the idle gain counter is replaced by its
@@ -52,19 +53,22 @@ RESETTLE = 0.3           # %: the first point after the supply step, measured ag
 
 # ---- bands ------------------------------------------------------------------------------------------
 
-def band_points():
-    """Every band at TAPS: all bands at one tap, then the next tap (bands up, down, up), so that VPRE
-    moves only twice."""
-    return [(band, k) for i, k in enumerate(TAPS) for band in (range(32) if i % 2 == 0 else range(31, -1, -1))]
+def band_points(k, i):
+    """Every band at tap k, up the bands for even i and down for odd (so that consecutive runs could
+    share a tap's end)."""
+    return [(band, k) for band in (range(32) if i % 2 == 0 else range(31, -1, -1))]
 
 
 def bands(corner, folder):
-    points = band_points()
-    found = ring.run(corner, folder, points, name="bands", divider=False)
+    """Every band at TAPS, one run a tap: a run that stalls is repeated at the finer step alone."""
     table = {band: {} for band in range(32)}
-    for (band, k), value in zip(points, found):
-        table[band][k] = value
-    print(f"# run bands ({corner.name}, {corner.temp:g} C): ring (CK) and output (spine) frequency of every band")
+    for i, k in enumerate(TAPS):
+        points = band_points(k, i)
+        for (band, _), value in zip(points, ring.run(corner, folder, points, name=f"bands_tap{k}", divider=False)):
+            table[band][k] = value
+        print(f"# cpu after run bands_tap{k}: {cpu_minutes():.2f} min", flush=True)
+    print(f"# runs bands_tap0, bands_tap3, bands_tap7 ({corner.name}, {corner.temp:g} C): ring (CK) and output (spine) "
+          "frequency of every band")
     for band in range(32):
         print("# band %2d: " % band + ", ".join(f"tap {k} {v:.3f} V {f / 1e9:.4f} GHz (out {fo / 1e9:.4f})"
                                                for k, (v, f, fo) in sorted(table[band].items())), flush=True)
@@ -102,7 +106,10 @@ def pick_band(f_search, target):
     """The band that the search picks: MSB first, a trial band is kept when its ring frequency at the
     search tap (`f_search[band]`, 32 bands) is not above target (as ring.search does); band 0 if even
     band 1 is too fast. On rising bands this is the fastest band not above target."""
-    f_search = np.asarray(f_search, dtype=float)
+    try:
+        f_search, target = np.asarray(f_search, dtype=float), float(target)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"the search needs band frequencies, not {f_search!r}") from None
     if f_search.shape != (32,) or not np.all(np.isfinite(f_search)) or not np.isfinite(target):
         raise measure.MeasureError("the search needs 32 finite band frequencies and a finite target")
     band = 0
@@ -190,11 +197,12 @@ def phase_pwl(segments, stop):
 
 def divider_plan(f_clock, count):
     """The divider run's schedule at one clock frequency: for each ratio, its change time, RSTB low for
-    1 ns, then the first DIV edge ~9 CK cycles after release and PERIODS more; with `count`, two
-    gated counts, each after an RSTB pulse. Returns (ratios [(start, end, N)], resets, gates, reads, stop)."""
+    1 ns, then the first DIV edge on the 9th or 10th CK cycle after release, PERIODS periods more and
+    one cycle to spare; with `count`, two gated counts, each after an RSTB pulse.
+    Returns (ratios [(start, end, N)], resets, gates, reads, stop)."""
     start, ratios, resets, gates, reads = 2e-9, [], [], [], []
     for n in RATIOS:
-        span = 1e-9 + (10 + (PERIODS + 0.5) * n) / f_clock
+        span = 1e-9 + (11 + PERIODS * n) / f_clock
         ratios.append((start, start + span, n))
         resets.append(start)
         start += span
@@ -297,7 +305,6 @@ def main():
     folder = corner.folder
     table = bands(corner, folder)
     rising(table)
-    print(f"# cpu after run bands: {cpu_minutes():.2f} min", flush=True)
     for band in range(32):
         for k in TAPS:
             ngrun.print_figure(f"band{band:02d}_tap{k}_ghz", table[band][k][2] / 1e9)
@@ -306,7 +313,7 @@ def main():
     high = [table[b][7][2] for b in range(32)]
     overlap, pair = measure.band_overlap_pct(low, centre, high)
     margin, at = search_margin(table)
-    print(f"# run bands: least overlap between bands {pair} and {pair + 1} (step between their tap-3 frequencies); "
+    print(f"# runs bands_tap*: least overlap between bands {pair} and {pair + 1} (step between their tap-3 frequencies); "
           f"least search margin at band {at}")
     ngrun.print_figure("fout_min_ghz", low[0] / 1e9)
     ngrun.print_figure("fout_max_ghz", high[-1] / 1e9)

@@ -15,10 +15,10 @@ import measure
 import ngrun
 
 # How long the bias takes from EN to its tap (VPRE within 2 mV), before the first point's window:
-# 5.5 ns at tt 25 C, 15 ns at tt -40 C and 20 ns at ss -40 C (doc/notes/osc-01); the cold figure has
-# room for the supply 5 % low of the drift run. read() fails a point whose VCTRL is not at its tap.
+# 5.5 ns at tt 25 C, 15 ns at tt -40 C and 20 ns at ss -40 C (doc/notes/osc-01, osc-03); the drift
+# run starts with its supply 5 % up. read() fails a point whose VCTRL is not at its tap.
 START_WARM = 9e-9       # at 25 C and above
-START_COLD = 26e-9      # below 0 C
+START_COLD = 22e-9      # below 0 C
 FIRST_DWELL = START_COLD + 2 / 0.7e9   # start-up and the first point when no temperature is given
 SETTLE = 0.5e-9         # each further point: the bank switches and the ring settles in < 0.5 ns
 TAP_SETTLE = 2.0e-9     # more where the tap changes: VPRE moves with a ~0.35 ns time constant

@@ -37,7 +37,7 @@ def test_pick_band_follows_the_search_not_a_scan_on_bands_that_do_not_rise():
 
 @pytest.mark.parametrize("bad", [F3[:31], np.r_[F3[:5], np.nan, F3[6:]], "garbled"])
 def test_pick_band_refuses_a_missing_or_garbled_table(bad):
-    with pytest.raises((measure.MeasureError, ValueError)):
+    with pytest.raises(measure.MeasureError):
         osc.pick_band(bad, 2.5e9)
 
 
@@ -94,8 +94,9 @@ def test_divider_plan_keeps_each_ratio_long_enough():
     ratios, resets, gates, reads, stop = osc.divider_plan(2e9, count=True)
     assert [n for _, _, n in ratios] == osc.RATIOS
     for (start, end, n) in ratios:
-        # RSTB low 1 ns; first edge ~9 cycles after release, then a whole period
-        assert (end - start - 1e-9) * 2e9 >= 10 + n
+        # RSTB low 1 ns; the first edge on the 10th cycle after release at the latest, a whole period
+        # after it, and a cycle to spare
+        assert (end - start - 1e-9) * 2e9 == pytest.approx(11 + n)
     assert len(gates) == 2 and all(b > a for a, b in gates) and all(r > b for (a, b), r in zip(gates, reads))
     assert gates[0][1] - gates[0][0] != pytest.approx(gates[1][1] - gates[1][0])
     assert stop > reads[-1]
@@ -161,3 +162,8 @@ def test_check_temp(log, ok):
     else:
         with pytest.raises(ngrun.RunError, match="drift"):
             ring.check_temp(log, 125, "drift")
+
+
+def test_band_points_cover_every_band_at_one_tap_up_then_down():
+    assert osc.band_points(0, 0) == [(b, 0) for b in range(32)]
+    assert osc.band_points(3, 1) == [(b, 3) for b in range(31, -1, -1)]
