@@ -42,8 +42,11 @@ SETTLED = 2e-3          # VCTRL may move this much over a measuring window
 # ngspice stops with "timestep too small" at a 4 ps limit and above, in the bias's start-up, the
 # ring's start and at output edges, under trap and gear alike (doc/notes/osc-02). 3 ps is 66 steps
 # a cycle of the fastest ring (5 GHz at tt), and a run that stalls there is repeated at 2 ps.
+# Below 0 C, 3 ps stalled in three runs of three (tt -40 C: bands at 108 ns and tap 3; the drift run
+# of tt 125 C, at -40 C), so cold runs start at 2 ps.
 STEP = 3e-12
 STEPS = [STEP, 2e-12]
+STEPS_COLD = [2e-12, 1.5e-12]
 VECTORS = ["vctrl", "ck", "clkout", "div"]
 # With no divider in the deck, CK carries a capacitor that stands for the divider's clock input:
 # 17 fins of gate (13 in cells/div.sch, 4 in the clock gate of cells/gcnt.sch) and its wire.
@@ -189,7 +192,7 @@ def run(corner, folder, points, name="ring", divider=True, scales=None, temp=Non
     at = corner.temp if temp is None else temp
     first = first_dwell(at, points[0][0])
     log, _ = ngrun.run_stepped(lambda step: deck(corner, points, name=name, divider=divider, step=step, first=first,
-                                                 scales=scales, temp=temp)[0], STEPS, folder, name)
+                                                 scales=scales, temp=temp)[0], STEPS if at >= 0 else STEPS_COLD, folder, name)
     check_temp(log, at, name)
     table = ngrun.read_table(folder / f"{name}.txt", VECTORS)
     return read(table, corner.vdd, points, first, scales)
