@@ -2,6 +2,7 @@
 the drift run's schedule in benches/ring.py (supply steps, pins that follow them, the temperature check)."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -167,3 +168,12 @@ def test_check_temp(log, ok):
 def test_band_points_cover_every_band_at_one_tap_up_then_down():
     assert osc.band_points(0, 0) == [(b, 0) for b in range(32)]
     assert osc.band_points(3, 1) == [(b, 3) for b in range(31, -1, -1)]
+
+
+def test_drift_is_not_measured_at_an_inner_temperature(capsys):
+    class Inner:
+        temp = 25.0
+    assert osc.drift(Inner(), None, None) is None
+    said = capsys.readouterr().out
+    assert said.startswith("# drift_margin_pct: not measured at 25 C")
+    assert not re.search(r"(?m)^\w+ = ", said)          # a comment, and no figure
