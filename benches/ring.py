@@ -21,7 +21,9 @@ START_WARM = 9e-9       # at 25 C and above
 START_COLD = 22e-9      # below 0 C
 FIRST_DWELL = START_COLD + 2 / 0.7e9   # start-up and the first point when no temperature is given
 SETTLE = 0.5e-9         # each further point: the bank switches and the ring settles in < 0.5 ns
-TAP_SETTLE = 2.0e-9     # more where the tap changes: VPRE moves with a ~0.35 ns time constant
+TAP_SETTLE = 2.0e-9     # more where the tap rises: VPRE moves with a ~0.35 ns time constant
+TAP_SETTLE_DOWN = 4.0e-9  # where it falls: at ss, -40 C and the supply 5 % down, VPRE still moved 3.2 mV
+                          # 2.5-3.3 ns after tap 7 to tap 0 (the buffer's sink), 0.3 mV 3.8-4.7 ns after
 SUPPLY_SETTLE = 3.0e-9  # more where the supply steps (drift run): the supply's 0.3 ns edge, VPRE and the bias
 SUPPLY_EDGE = 0.15e-9   # tanh time constant of a supply step
 SUPPLY_DELAY = 0.6e-9   # a supply step is centred this long after its point begins, clear of the window before
@@ -70,10 +72,11 @@ def first_dwell(temp, band):
 
 def dwells(points, first=FIRST_DWELL, scales=None):
     """How long each point is held: `first` for the first; SETTLE plus its measuring time for the rest,
-    plus TAP_SETTLE where the tap differs from the point before and SUPPLY_SETTLE where the supply
-    scale (`scales`, one a point) does."""
+    plus TAP_SETTLE where the tap rises from the point before (TAP_SETTLE_DOWN where it falls) and
+    SUPPLY_SETTLE where the supply scale (`scales`, one a point) changes."""
     scales = scales or [1.0] * len(points)
-    return [first if i == 0 else SETTLE + measuring(band) + (TAP_SETTLE if tap != points[i - 1][1] else 0.0)
+    return [first if i == 0 else SETTLE + measuring(band)
+            + (TAP_SETTLE if tap > points[i - 1][1] else TAP_SETTLE_DOWN if tap < points[i - 1][1] else 0.0)
             + (SUPPLY_SETTLE if scales[i] != scales[i - 1] else 0.0)
             for i, (band, tap) in enumerate(points)]
 

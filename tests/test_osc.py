@@ -177,3 +177,9 @@ def test_drift_is_not_measured_at_an_inner_temperature(capsys):
     said = capsys.readouterr().out
     assert said.startswith("# drift_margin_pct: not measured at 25 C")
     assert not re.search(r"(?m)^\w+ = ", said)          # a comment, and no figure
+
+
+def test_a_falling_tap_is_given_longer_to_settle():
+    up, _ = ring.windows([(5, 0), (5, 7)], first=10e-9)
+    down, _ = ring.windows([(5, 7), (5, 0)], first=10e-9)
+    assert down[1][0] - up[1][0] == pytest.approx(ring.TAP_SETTLE_DOWN - ring.TAP_SETTLE, abs=1e-18)
