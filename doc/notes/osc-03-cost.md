@@ -17,12 +17,28 @@ counter on the ring at two points).
 | the idle gain counter (166 devices) replaced by its clock input's load in the slow divider run; the counter read in the fast run, after two windows of 4.0 and 3.1 ns (were 12 ns) | the counter out of the longest divider run |
 | each ratio held 1 ns + (11 + N) CK cycles (was 1 ns + (10 + 1.5 N)) | a sixth of the divider runs |
 
-## Runs (signoff sim, one thread each; up to 14 ngspice runs shared the 8 cores)
+## Runs (signoff sim, one thread each; 10-14 ngspice runs shared the 8 cores)
 
-| run | bands | divider (slow, fast) | drift | cpu_min | note |
+CPU minutes, from the bench's own `cpu_min` and its `# cpu after run ...` lines:
+
+| run | bands | divider (slow, fast) | drift | cpu_min | code |
 |---|---|---|---|---|---|
-| tt, 125 C | 8.0 (one run, 79,844 steps at 3 ps) | 4.5 | 5.0 (at -40 C: 3 ps stalled, rerun at 2 ps) | 17.5 | first version: one band run |
+| tt, 125 C | 8.0 (one run, 79,844 steps at 3 ps) | 4.5 | 5.0 (at -40 C: 3 ps stalled, rerun at 2 ps) | 17.5 | first version, one band run |
 | tt, -40 C | 15.2 (taps 3 and 7 stalled at 3 ps, rerun at 2 ps) | 3.7 | 2.1 (at 125 C, 3 ps) | 21.0 | before cold runs started at 2 ps |
+| ss, 125 C | 7.9 (3 ps) | 4.6 | 2.8 (at -40 C, 2 ps) | 15.3 | one run a tap, cold at 2 ps |
+| ff, -40 C | 13.6 (2 ps) | 2.8 | 2.0 (at 125 C, 3 ps) | 18.5 | the same |
+| ss, 125 C, doubled wires | 6.8 | 4.7 | failed: VCTRL moved 3.2 mV after tap 7 to 0 | - | the same; fixed by a 4 ns settle where the tap falls |
+
+Figures of these runs (rows: range_low <= 4, range_high >= 6, band_overlap >= 25, divider_follows
+= 0, search_margin >= 0, gain_count <= 1, drift_margin >= 0):
+
+| run | fout_min_ghz | fout_max_ghz | overlap_min_pct | kvco_min_per_v | search_margin_pct | div_err | gain_count_err | drift_margin_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt, 125 C | 2.206 | 9.176 | 404.4 | 1.063 | 8.42 | 0 | 0 | +11.10 |
+| tt, -40 C | 2.237 | 10.840 | 549.8 | 1.451 | 16.45 | 0 | 0 | **-1.31** |
+| ss, 125 C | 1.553 | 7.112 | 238.8 | 0.913 | 4.41 | 0 | 1 | +3.35 |
+| ff, -40 C | 3.223 | 13.688 | 875.9 | 1.555 | 20.04 | 0 | 0 | +2.70 |
+| ss, 125 C, doubled wires | 1.539 | 6.667 | 287.0 | 0.913 | 5.42 | 0 | 0 | (run failed) |
 
 ngspice's "Total analysis time" over accepted steps gave 4.95 ms a step for the ring deck when the
 machine was quiet and 9 ms with 11-14 runs on 8 cores; the divider with its counter 10-17 ms, the

@@ -19,6 +19,12 @@ the step again at the end of the run: 2.5105 / 2.5104 GHz (tt 125 C), 2.0794 / 2
 | tt | 125 C | -40 C | N = 12, supply +5 %: V_lo 2.643 GHz, ln(3.0/2.643) = 12.67 % | +11.10 | met |
 | tt | -40 C | 125 C | N = 12, supply -5 %: V_hi 3.008 GHz, ln(3.008/3.0) = 0.26 % | -1.31 | missed |
 | ss | 125 C | -40 C | N = 10, supply +5 %: V_lo 2.380 GHz, ln(2.5/2.380) = 4.92 % | +3.35 | met |
+| ff | -40 C | 125 C | N = 11, supply -5 %: V_hi 2.870 GHz, ln(2.870/2.75) = 4.27 % | +2.70 | met |
+
+At ff, -40 C, band 0 already runs at 2.047 GHz at tap 3, above N = 8's 2.000 GHz: the search ends on
+band 0 still fast, which the logic's calibration counts as a failure (architecture, Logic), though
+band 0 reaches 2.0 GHz between taps 0 (1.61 GHz) and 3. The drift figure takes band 0 as the search
+leaves it.
 
 Case: at tt, a band picked cold and run hot with the supply 5 % low tops out at the target. Band 24
 (picked for N = 12 at -40 C, tap 3 at 2.867 GHz, so the target is 4.6 % above tap 3) runs at tap 7
@@ -26,5 +32,4 @@ at 3.678 GHz at -40 C and 3.168 GHz at 125 C (tt runs, nominal supply: -14 %; ta
 %), and at 3.008 GHz at 125 C with the supply 5 % down. Cause: the ring's temperature coefficient at
 fixed VCTRL, chiefly at the top of the tuning range, and the supply's 5 % on top of it. Fix: flatten
 the ring's frequency over temperature at V_hi in vco_v2i and bias (the architecture's drift rule,
-item 1); the bench is the check. The figure at ff -40 C and at ss/tt with doubled wires is in
-osc-03's table.
+item 1); the bench is the check.
