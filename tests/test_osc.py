@@ -183,3 +183,20 @@ def test_a_falling_tap_is_given_longer_to_settle():
     up, _ = ring.windows([(5, 0), (5, 7)], first=10e-9)
     down, _ = ring.windows([(5, 7), (5, 0)], first=10e-9)
     assert down[1][0] - up[1][0] == pytest.approx(ring.TAP_SETTLE_DOWN - ring.TAP_SETTLE, abs=1e-18)
+
+
+def test_divider_decks_carry_the_counter_only_where_it_is_read(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("*\n")
+    corner = ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt",
+                           "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
+    slow, slow_vectors = osc.divider_deck(corner, 1e9, osc.divider_plan(1e9, False), False, "div_slow", 3e-12)
+    fast, fast_vectors = osc.divider_deck(corner, 5e9, osc.divider_plan(5e9, True), True, "div_fast", 3e-12)
+    for text in (slow, fast):
+        assert "xtb vdd 0 ring ck tapbuf" in text and "xdiv vdd 0 ck p0 p1 p2 rstb div div" in text
+        assert "rring ring_s ring 1k" in text                  # the source drives through an impedance
+        assert "xvco" not in text and "xbias" not in text      # the divider on its own
+    assert "gcnt" not in slow.replace("cgcnt ck 0", "") and "cgcnt ck 0 {0.25f*kc}" in slow
+    assert "xgcnt vdd 0 ck rstb gate c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 gcnt" in fast
+    assert slow_vectors == ["ck", "div"] and fast_vectors[:3] == ["ck", "div", "gate"]
