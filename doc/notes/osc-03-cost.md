@@ -28,6 +28,8 @@ CPU minutes, from the bench's own `cpu_min` and its `# cpu after run ...` lines:
 | ss, 125 C | 7.9 (3 ps) | 4.6 | 2.8 (at -40 C, 2 ps) | 15.3 | one run a tap, cold at 2 ps |
 | ff, -40 C | 13.6 (2 ps) | 2.8 | 2.0 (at 125 C, 3 ps) | 18.5 | the same |
 | ss, 125 C, doubled wires | 6.8 | 4.7 | failed: VCTRL moved 3.2 mV after tap 7 to 0 | - | the same; fixed by a 4 ns settle where the tap falls |
+| ss, 125 C, doubled wires | 6.5 | 3.8 | 2.0 (at -40 C, 2 ps) | 12.2 | the fix; 2 runs shared the cores with about 8 others |
+| tt, 25 C, doubled wires | 6.9 | 2.9 | not run (inner temperature) | 9.7 | the same |
 
 Figures of these runs (rows: range_low <= 4, range_high >= 6, band_overlap >= 25, divider_follows
 = 0, search_margin >= 0, gain_count <= 1, drift_margin >= 0):
@@ -38,7 +40,8 @@ Figures of these runs (rows: range_low <= 4, range_high >= 6, band_overlap >= 25
 | tt, -40 C | 2.237 | 10.840 | 549.8 | 1.451 | 16.45 | 0 | 0 | **-1.31** |
 | ss, 125 C | 1.553 | 7.112 | 238.8 | 0.913 | 4.41 | 0 | 1 | +3.35 |
 | ff, -40 C | 3.223 | 13.688 | 875.9 | 1.555 | 20.04 | 0 | 0 | +2.70 |
-| ss, 125 C, doubled wires | 1.539 | 6.667 | 287.0 | 0.913 | 5.42 | 0 | 0 | (run failed) |
+| ss, 125 C, doubled wires | 1.539 | 6.667 | 287.0 | 0.913 | 5.42 | 0 | 0 | +3.61 |
+| tt, 25 C, doubled wires | 2.196 | 9.400 | 562.7 | 1.259 | 13.41 | 0 | 1 | not measured (25 C) |
 
 ngspice's "Total analysis time" over accepted steps gave 4.95 ms a step for the ring deck when the
 machine was quiet and 9 ms with 11-14 runs on 8 cores; the divider with its counter 10-17 ms, the
@@ -56,4 +59,5 @@ that is 15-20 minutes.
 6 CPU minutes a run is not met. The one change that reaches it is a larger step: at the plan's
 50 steps a ring cycle (4 to 20 ps) the same simulated time costs a third to a fifth. That needs the
 cause of the stalls (osc-02) found; it is numerical, and it is the same in trap and gear. Without
-it, the sign-off's 9 osc runs cost about 170 CPU minutes alone.
+it, the sign-off's 9 osc runs cost about 120-150 CPU minutes alone (10-15 a warm run, 18-21 a cold
+one, where every step is 2 ps).

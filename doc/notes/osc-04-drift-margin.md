@@ -12,13 +12,15 @@ with `.temp`: the later line wins (`.options temp=` after it does not: a scratch
 125 C run: band 22 at tap 7 reads 2.917 GHz in `bands_tap7` at 125 C and 3.176 / 3.561 GHz in
 `drift` at -40 C with the supply 5 % down / up). The re-settle after the supply step is checked by measuring the first point after
 the step again at the end of the run: 2.5105 / 2.5104 GHz (tt 125 C), 2.0794 / 2.0795 (tt -40 C),
-2.3867 / 2.3867 (ss 125 C).
+2.3867 / 2.3867 (ss 125 C), 2.3141 / 2.3129 (ss 125 C, doubled wires). The tt run with doubled
+wires, at 25 C, has no other end: it prints a comment and no figure.
 
 | run | picked at | run at | least margin, at | drift_margin_pct | row |
 |---|---|---|---|---|---|
 | tt | 125 C | -40 C | N = 12, supply +5 %: V_lo 2.643 GHz, ln(3.0/2.643) = 12.67 % | +11.10 | met |
 | tt | -40 C | 125 C | N = 12, supply -5 %: V_hi 3.008 GHz, ln(3.008/3.0) = 0.26 % | -1.31 | missed |
 | ss | 125 C | -40 C | N = 10, supply +5 %: V_lo 2.380 GHz, ln(2.5/2.380) = 4.92 % | +3.35 | met |
+| ss, doubled wires | 125 C | -40 C | N = 11, supply +5 % | +3.61 | met |
 | ff | -40 C | 125 C | N = 11, supply -5 %: V_hi 2.870 GHz, ln(2.870/2.75) = 4.27 % | +2.70 | met |
 
 At ff, -40 C, band 0 already runs at 2.047 GHz at tap 3, above N = 8's 2.000 GHz: the search ends on
