@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 import loop
+import ring
 import measure
 import ngrun
 import settle
@@ -113,12 +114,13 @@ def test_predict_band_refuses_a_table_that_does_not_rise(freqs):
 
 def test_schedule_measures_the_first_point_twice_then_each_point():
     windows, stop = loop.schedule([(31, 3), (31, 4), (30, 4)], 22e-9)
-    m = 1.5e-9                               # ring.measuring(31) and (30) are 1.5 ns
-    assert windows[0] == pytest.approx((22e-9 - 2 * m, 22e-9 - m), abs=1e-18)
-    assert windows[1] == pytest.approx((22e-9 - m, 22e-9), abs=1e-18)
-    assert windows[2] == pytest.approx((24e-9, 24e-9 + m), abs=1e-18)            # tap change: 2 ns
-    assert windows[3] == pytest.approx((26e-9, 26e-9 + m), abs=1e-18)            # band change: 0.5 ns
-    assert stop == pytest.approx(27.5e-9, abs=1e-18)
+    m31, m30 = ring.measuring(31), ring.measuring(30)     # the ring module's windows for bands 31 and 30
+    assert m30 > m31 > 0.5e-9
+    assert windows[0] == pytest.approx((22e-9 - 2 * m31, 22e-9 - m31), abs=1e-18)
+    assert windows[1] == pytest.approx((22e-9 - m31, 22e-9), abs=1e-18)
+    assert windows[2] == pytest.approx((24e-9, 24e-9 + m31), abs=1e-18)                  # tap change: 2 ns
+    assert windows[3] == pytest.approx((24.5e-9 + m31, 24.5e-9 + m31 + m30), abs=1e-18)  # band change: 0.5 ns
+    assert stop == pytest.approx(24.5e-9 + m31 + m30, abs=1e-18)
 
 
 # ---- transistor run: charge, sign and count errors ------------------------------------------------
