@@ -27,9 +27,10 @@ Failures, each a fault of the benches, not of the blocks:
    point's window (8.5-10 ns) closed before that. The settled-VCTRL check passed on a VCTRL that had
    not yet started to rise, so band 0's figure at that point was wrong. Fix: the first dwell is
    20 ns, the loop releases the divider at 20 ns, and every point must now hold VCTRL within 0.1 VDD
-   of its tap's voltage (test in tests/test_ring_loop.py). The bias cell's slow start at -40 C is
-   left as it is: 15 ns is short beside the presets' own settling (up to 188 ns at ss,
-   bias-08-preset-settling.md).
+   of its tap's voltage (test in tests/test_ring_loop.py). Correction (design review F3,
+   bias-10): the 15 ns was not the bias's start-up, whose reference is up about 1 ns after EN, but
+   the VPRE buffer, whose nmos_lvt input pair was starved at the low taps; the buffer now has a
+   complementary input stage (bias-10, bias-12).
 4. The second whole run (fixes 1 to 3) failed the divider runs' operating point at tt and ss
    -40 C (band 31, all bank bits set: `singular matrix` at the bank plates). The bits were driven
    high from 0 s while the ramped supply was still at 0 V, so every bank switch was off and its
@@ -37,6 +38,8 @@ Failures, each a fault of the benches, not of the blocks:
    first level then.
 5. The third whole run (`.ci/run` on a clean clone) failed at ss -40 C on its first point: `VCTRL
    moved 77.6 mV while measured`. At ss -40 C the bias takes 20 ns from EN to its tap (VCTRL 0.11 V
-   at 16 ns, 0.199 V at 20 ns; it grows roughly tenfold every 4 ns from 8 to 16 ns, as a start-up
-   that builds up from a very small current would; the bias's start-up path was not probed). Fix: the ring benches' first dwell is 35 ns. The loop, which
-   runs at tt, ss 125 C and ff -40 C, keeps its release at 20 ns.
+   at 16 ns, 0.199 V at 20 ns). Fix then: the ring benches' first dwell is 35 ns. Correction
+   (design review F3): the delay was the VPRE buffer's starved input pair at tap 0..3 at -40 C, not
+   the bias's start-up (its reference is up in about 1 ns; bias-10). With the complementary buffer
+   VPRE is at its tap within 2-17 ns; the ring benches' first dwell is now set by NBV's filtered start
+   (bias-12: the ring within 0.2 % 26 ns after EN at tt, 38.6 ns at ss -40 C).
