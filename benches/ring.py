@@ -30,10 +30,11 @@ SUPPLY_EDGE = 0.15e-9   # tanh time constant of a supply step
 SUPPLY_DELAY = 0.6e-9   # a supply step is centred this long after its point begins, clear of the window before
 # Each point is measured over the end of its dwell, for PERIODS periods of the slowest ring that its
 # band can be at any corner: SLOWEST[0] at band 0 to SLOWEST[1] at band 31 (1/f linear in the code;
-# the slowest in the osc runs are 0.77 GHz at band 0 and 2.60 GHz at band 31, tap 0, ss with
-# doubled wires), and never less than MEASURE. A window of two periods holds two rising edges, one
-# whole period, wherever the ring's phase falls.
-SLOWEST = (0.7e9, 2.4e9)
+# with the converter of vco-08 the ring at ss 125 C runs 0.726 GHz at band 0, tap 0, and its tuning
+# is flatter over taps 0..3, so band 31's tap 0 falls to about 2 GHz; the first cut's 0.77 and 2.60
+# GHz no longer bound it), and never less than MEASURE. A window of two periods holds two rising
+# edges, one whole period, wherever the ring's phase falls.
+SLOWEST = (0.6e9, 1.8e9)
 PERIODS = 2.0
 MEASURE = 0.8e-9
 VDD_UP = 0.5e-9         # the supply rises smoothly (tanh) about this time, EN after it

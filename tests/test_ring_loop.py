@@ -47,9 +47,9 @@ def test_solve_refuses_a_table_that_does_not_rise(volts, freqs):
 
 def test_measuring_time_follows_the_slowest_ring_of_the_band():
     # 2 periods of 0.7 GHz at band 0, of 2.4 GHz at band 31 (1/f linear in the code), at least 0.8 ns
-    assert ring.measuring(0) == pytest.approx(2 / 0.7e9, rel=1e-9)
-    assert ring.measuring(15) == pytest.approx(2 * (1 / 0.7e9 - (1 / 0.7e9 - 1 / 2.4e9) * 15 / 31), rel=1e-9)
-    assert ring.measuring(31) == pytest.approx(2 / 2.4e9, rel=1e-9)
+    assert ring.measuring(0) == pytest.approx(2 / 0.6e9, rel=1e-9)
+    assert ring.measuring(15) == pytest.approx(2 * (1 / 0.6e9 - (1 / 0.6e9 - 1 / 1.8e9) * 15 / 31), rel=1e-9)
+    assert ring.measuring(31) == pytest.approx(2 / 1.8e9, rel=1e-9)
     assert ring.measuring(7) > ring.measuring(8) > ring.measuring(20)
 
 
@@ -57,8 +57,8 @@ def test_windows_end_each_dwell():
     # `first` for start-up and the first point; then 0.5 ns and the band's measuring time a point (2 ns
     # more where the tap changes), each measured over the end of its dwell
     (only,), stop = ring.windows([(0, 3)], first=35e-9)
-    assert only == pytest.approx((35e-9 - 2 / 0.7e9, 35e-9), abs=1e-18) and stop == pytest.approx(35e-9, abs=1e-18)
-    m31 = 2 / 2.4e9
+    assert only == pytest.approx((35e-9 - 2 / 0.6e9, 35e-9), abs=1e-18) and stop == pytest.approx(35e-9, abs=1e-18)
+    m31 = 2 / 1.8e9
     found, stop = ring.windows([(31, k) for k in range(8)], first=35e-9)
     assert_allclose(found, [(35e-9 - m31 + (2.5e-9 + m31) * k, 35e-9 + (2.5e-9 + m31) * k) for k in range(8)], rtol=0, atol=1e-18)
     assert stop == pytest.approx(35e-9 + 7 * (2.5e-9 + m31), abs=1e-18)
@@ -70,7 +70,7 @@ def test_windows_end_each_dwell():
     assert stop == pytest.approx(begins[-1] + dwell[-1], abs=1e-18)
     # a slow band is held longer than a fast one
     (first, slow), _ = ring.windows([(31, 3), (0, 3)], first=35e-9)
-    assert slow[1] - slow[0] == pytest.approx(2 / 0.7e9, rel=1e-9)
+    assert slow[1] - slow[0] == pytest.approx(2 / 0.6e9, rel=1e-9)
     # the default first dwell is the cold start-up and band 0's measuring time
     assert ring.FIRST_DWELL == pytest.approx(ring.START_COLD + ring.measuring(0), rel=1e-12)
 
