@@ -20,7 +20,6 @@ import ngrun
 # at its tap within 2-17 ns. read() fails a point whose VCTRL is not at its tap.
 START_WARM = 30e-9      # at 25 C and above
 START_COLD = 42e-9      # below 0 C
-FIRST_DWELL = START_COLD + 2 / 0.7e9   # start-up and the first point when no temperature is given
 SETTLE = 0.5e-9         # each further point: the bank switches and the ring settles in < 0.5 ns
 TAP_SETTLE = 2.0e-9     # more where the tap rises: VPRE moves with a ~0.35 ns time constant
 TAP_SETTLE_DOWN = 4.0e-9  # where it falls: at ss, -40 C and the supply 5 % down, VPRE still moved 3.2 mV
@@ -36,6 +35,7 @@ SUPPLY_DELAY = 0.6e-9   # a supply step is centred this long after its point beg
 # edges, one whole period, wherever the ring's phase falls.
 SLOWEST = (0.6e9, 1.8e9)
 PERIODS = 2.0
+FIRST_DWELL = START_COLD + PERIODS / SLOWEST[0]   # start-up and the first point when no temperature is given
 MEASURE = 0.8e-9
 VDD_UP = 0.5e-9         # the supply rises smoothly (tanh) about this time, EN after it
 EN_AT = 1.2e-9
