@@ -1,0 +1,12 @@
+# model bench: the pump's operating points fail at ff -40 C
+
+Run: `signoff sim signoff/kilnpll.toml model --corner ff` (with wires doubled), after the pump's
+code range (cp-06) and the bias's NBV filter (bias-11) were merged.
+
+Case: `pump_codes` (bias + cp, OUT held by a source, a series of `op` with `alter`) stopped with
+"Transient op failed, timestep too small": dynamic and true gmin stepping and source stepping all
+failed with the supply up at -40 C (the same fact as known.md's ring decks).
+
+Fix: `.options rshunt=1e12` in the pump decks: 1 Tohm from each node to ground, at most 0.7 pA
+beside the pump's microamps. A scratch rerun of the failed deck gave all four currents;
+`gmin=1e-10` left one of four failing, `itl1=1000 gminsteps=200 srcsteps=200` all four.
