@@ -13,3 +13,11 @@ bench when the logic is built; until then the case is on `signoff/pending`):
   never in a wait with locked = 0 and cal_fail = 0.
 - The gain counter is read as an absolute count: the logic pulses RSTB (which clears C[9:0] in the
   divider) before each GATE window, and takes dc as the difference of two cleared readings.
+- A band search that ends on BAND 31 still slow at tap 3 (or on BAND 0 still fast) is not by itself
+  a failure: the converter's tuning is flat over taps 0..3 and steep above (doc/notes/vco-08), so at
+  ss band 31's tap 3 falls below 3.0 GHz while its tap 7 still reaches it (model bench at ss:
+  search_rail_3g = 1). The fail causes "BAND 31 still slow" and "BAND 0 still fast" are set only when
+  the gain counts then show the target outside the band's taps (the count at tap 7 below the target,
+  or the count at tap 0 above it); the model prints such a ratio as lock_outside_taps.
+- The lock tap is interpolated in ln f between the counts at taps 0 and 7 (doc/notes/model-03):
+  k = round(7 ln(32 N / c0) / ln(c7 / c0)), clipped to 0..7, as `model.corner.lock_tap`.
