@@ -3,8 +3,8 @@
 the divider and its gain counter, and the drift of the bands the search picks, at signoff's corner.
 
 Runs (each figure's comment lines name the run that made it):
-- `bands_tap0`, `bands_tap3`, `bands_tap7`: every band at one tap a run (a run that stalls at the 3 ps
-  step is repeated alone at 2 ps); the ring's frequency from CK, the output's at the spine, and the
+- `bands`: every band at taps 0, 3 and 7 in one run (one start-up; a run that stalls at the 3 ps
+  step is repeated at 2 ps); the ring's frequency from CK, the output's at the spine, and the
   doubler checked to give two output edges a ring cycle.
 - `div_slow`, `div_fast`: the divider on its own, its CK from a tap buffer driven like a ring node by a
   bench source through 1 kohm, at the slowest ring frequency of `bands` (band 0, tap 0) and at the
@@ -13,6 +13,8 @@ Runs (each figure's comment lines name the run that made it):
 - `drift`: for each ratio N = 8..12, the band that the search picks at this temperature (from `bands`),
   run at the other end of -40..125 C with the supply 5 % up, then 5 % down, at taps 0 and 7; only at
   -40 and 125 C (at an inner temperature there is no other end, and no figure).
+With the wires doubled (the _w2 points) only `bands` runs: no row holds the divider's, the counter's
+or the drift's figures there.
 
 Prints fout_min_ghz, fout_max_ghz, overlap_min_pct (a band's step is the step of its tap-3 frequency),
 div_err (ratios that divide wrongly, of 10), kvco_min_per_v (least Kvco/f of any band, from taps 0 and
@@ -35,6 +37,7 @@ import ngrun
 import ring
 
 TAPS = [0, 3, 7]
+WIRE_LOAD = 0.15e-15  # F, the plain wire load on every net (cw of the corners); the _w2 rows double it
 RATIOS = [8, 9, 10, 11, 12]
 F_REF = 250e6
 PERIODS = 1              # divided periods judged for each ratio, from the first edge after RSTB
@@ -60,15 +63,15 @@ def band_points(k, i):
 
 
 def bands(corner, folder):
-    """Every band at TAPS, one run a tap: a run that stalls is repeated at the finer step alone."""
+    """Every band at TAPS in one run (one start-up: NBV's filtered start costs 30-42 ns a run,
+    doc/notes/bias-12), tap-major, up the bands at one tap and down at the next. A run that stalls
+    is repeated whole at the finer step."""
     table = {band: {} for band in range(32)}
-    for i, k in enumerate(TAPS):
-        points = band_points(k, i)
-        for (band, _), value in zip(points, ring.run(corner, folder, points, name=f"bands_tap{k}", divider=False)):
-            table[band][k] = value
-        print(f"# cpu after run bands_tap{k}: {cpu_minutes():.2f} min", flush=True)
-    print(f"# runs bands_tap0, bands_tap3, bands_tap7 ({corner.name}, {corner.temp:g} C): ring (CK) and output (spine) "
-          "frequency of every band")
+    points = [point for i, k in enumerate(TAPS) for point in band_points(k, i)]
+    for (band, k), value in zip(points, ring.run(corner, folder, points, name="bands", divider=False)):
+        table[band][k] = value
+    print(f"# cpu after run bands: {cpu_minutes():.2f} min", flush=True)
+    print(f"# run bands ({corner.name}, {corner.temp:g} C): ring (CK) and output (spine) frequency of every band")
     for band in range(32):
         print("# band %2d: " % band + ", ".join(f"tap {k} {v:.3f} V {f / 1e9:.4f} GHz (out {fo / 1e9:.4f})"
                                                for k, (v, f, fo) in sorted(table[band].items())), flush=True)
@@ -313,13 +316,21 @@ def main():
     high = [table[b][7][2] for b in range(32)]
     overlap, pair = measure.band_overlap_pct(low, centre, high)
     margin, at = search_margin(table)
-    print(f"# runs bands_tap*: least overlap between bands {pair} and {pair + 1} (step between their tap-3 frequencies); "
+    print(f"# run bands: least overlap between bands {pair} and {pair + 1} (step between their tap-3 frequencies); "
           f"least search margin at band {at}")
     ngrun.print_figure("fout_min_ghz", low[0] / 1e9)
     ngrun.print_figure("fout_max_ghz", high[-1] / 1e9)
     ngrun.print_figure("overlap_min_pct", overlap)
     ngrun.print_figure("kvco_min_per_v", kvco_min(table))
     ngrun.print_figure("search_margin_pct", margin)
+    if corner.params["cw"] > 1.5 * WIRE_LOAD:
+        # Doubled wires: only range_low_w2, range_high_w2 and band_overlap_w2 hold this point; the
+        # divider's, the counter's and the drift's rows sit at the plain wire load at -40 and 125 C.
+        print(f"# doubled wires (cw = {corner.params['cw']:g} F): the divider, counter and drift runs are not made "
+              "here, since no row holds their figures at this point")
+        print("# cpu_min: CPU minutes of this bench (python and every ngspice run)")
+        ngrun.print_figure("cpu_min", cpu_minutes())
+        return
     slow_wrong, _ = divider_and_counter(corner, folder, table[0][0][1], "div_slow", False)
     fast_wrong, count_err = divider_and_counter(corner, folder, table[31][7][1], "div_fast", True)
     print(f"# cpu after the divider runs: {cpu_minutes():.2f} min", flush=True)
