@@ -9,68 +9,66 @@ VP diode current I = I(N1) + I(N7) + I(N2) - I(N3). The ring runs slower when ho
 (by 9 % at 30 uA, 15 % at 46 uA: ss, band 29), so I rises with temperature where it must:
 N1 (plain mirror, falls with Iu = Vgs/R) and N7 (degenerated mirror, rises about as kT/q) hold the floor
 flat over temperature; N2 (lvt, below its zero-TC point up to the middle taps) rises with temperature there.
-N3 props up the low end; N5/N6 copy I into the VN diode. VCTRL sees gates only.
-Every device is 8 times the converter of vco-08 (RS an eighth), the same densities and so the same
-currents per fin: the diodes' own noise, which sets the ring's FM noise, falls 9 dB (vco-10).} -40 -340 0 0 0.25 0.25 {}
+N3 props up the low end; N5/N6 copy I into the VN diode. VCTRL sees gates only.} -40 -340 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -220 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -200 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -180 0 0 {name=p3 lab=VCTRL}
 C {devices/ipin.sym} -200 -160 0 0 {name=p4 lab=NBV}
 C {devices/opin.sym} -200 -140 0 0 {name=p5 lab=VN}
 C {devices/opin.sym} -200 -120 0 0 {name=p6 lab=VP}
-C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=80n nfin=192}
+C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=80n nfin=24}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=NBV}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {floor, plain: 96 units (8 x 12) of the NBV diode (l=80n, 2 fins each): falls with Iu, 15.5 -> 14.2 uA at ss
-from -40 to 125 C (23.5 -> 20.9 uA at ff), per 12 units; 12 and not 16 units a diode share, so that less of the ring's current
+T {floor, plain: 12 units of the NBV diode (l=80n, 2 fins each): falls with Iu, 15.5 -> 14.2 uA at ss
+from -40 to 125 C (23.5 -> 20.9 uA at ff); 12 and not 16 units, so that less of the ring's current
 comes from NBV} -20 45 0 0 0.15 0.15 {}
-C {nfet.sym} 300 0 0 0 {name=N7 model=nmos_lvt l=80n nfin=512}
+C {nfet.sym} 300 0 0 0 {name=N7 model=nmos_lvt l=80n nfin=64}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l33 lab=VP}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=NBV}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l35 lab=SB}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l36 lab=VSS}
-T {floor, rising: 256 units (8 x 32) with RS under them; I*RS = Vgs(unit at Iu) - Vgs(32 units at I), a
+T {floor, rising: 32 units with RS under them; I*RS = Vgs(unit at Iu) - Vgs(32 units at I), a
 difference of two gate voltages of the same device at 3-4x different densities, which grows about
-as kT/q: 3.0 -> 4.0 uA at ss, 4.5 -> 5.9 uA at ff from -40 to 125 C, per 32 units. With N1 the floor holds within
+as kT/q: 3.0 -> 4.0 uA at ss, 4.5 -> 5.9 uA at ff from -40 to 125 C. With N1 the floor holds within
 2 % at ss; through RS it moves with NBV only weakly (gm/(1+gm*RS))} 280 45 0 0 0.15 0.15 {}
-C {devices/res.sym} 320 160 0 0 {name=RS value="\{2.5k*kr\}" m=1}
+C {devices/res.sym} 320 160 0 0 {name=RS value="\{20k*kr\}" m=1}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l37 lab=SB}
 C {devices/lab_pin.sym} 320 190 0 0 {name=l38 lab=VSS}
-T {2.5k*kr (20k/8): sets N7's share; scales with kr like Iu = Vgs/R} 330 150 0 0 0.15 0.15 {}
-C {nfet.sym} 600 0 0 0 {name=N2 model=nmos_lvt l=160n nfin=32}
+T {20k*kr: sets N7's share; scales with kr like Iu = Vgs/(200k*kr)} 330 150 0 0 0.15 0.15 {}
+C {nfet.sym} 600 0 0 0 {name=N2 model=nmos_lvt l=160n nfin=4}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VP}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=VCTRL}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VSS}
-T {input, NMOS lvt 32 fins (8 x 4) l=160n: adds current as VCTRL rises, near-exponentially (weak to moderate
+T {input, NMOS lvt 4 fins l=160n: adds current as VCTRL rises, near-exponentially (weak to moderate
 inversion), so Kvco/f holds at the top where the hot ring saturates (>= 1.2 /V at ss 125 C);
 lvt, not slvt: x2.2 from -40 to 125 C at tap 3 (ss), -5 % at tap 7 (slvt fell there); long for flicker} 580 45 0 0 0.15 0.15 {}
-C {pfet.sym} 600 -250 0 0 {name=N3 model=pmos_lvt l=320n nfin=8}
+C {pfet.sym} 600 -250 0 0 {name=N3 model=pmos_lvt l=320n nfin=1}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l10 lab=VCTRL}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l11 lab=VP}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l12 lab=VDD}
-T {input, PMOS lvt 8 fins (8 x 1) l=320n: takes current away as VCTRL falls, holds the slope at the low end} 580 -205 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 -250 0 0 {name=N4 model=pmos_lvt l=40n nfin=104}
+T {input, PMOS lvt 1 fin l=320n: takes current away as VCTRL falls, holds the slope at the low end} 580 -205 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 -250 0 0 {name=N4 model=pmos_lvt l=40n nfin=13}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1180 -250 0 0 {name=l14 lab=VP}
 C {devices/lab_pin.sym} 1220 -220 0 1 {name=l15 lab=VP}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l16 lab=VDD}
-T {VP diode, 104 fins l=40n: the ring headers are 1.23x; a larger diode, less of its noise in each stage} 1180 -205 0 0 0.15 0.15 {}
-C {pfet.sym} 1800 -250 0 0 {name=N5 model=pmos_lvt l=40n nfin=104}
+T {VP diode, 13 fins l=40n: the ring headers are 9.8x} 1180 -205 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 -250 0 0 {name=N5 model=pmos_lvt l=40n nfin=13}
 C {devices/lab_pin.sym} 1820 -280 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1780 -250 0 0 {name=l18 lab=VP}
 C {devices/lab_pin.sym} 1820 -220 0 1 {name=l19 lab=VN}
 C {devices/lab_pin.sym} 1820 -250 0 1 {name=l20 lab=VDD}
 T {copy of I into the VN diode} 1780 -205 0 0 0.15 0.15 {}
-C {nfet.sym} 1800 0 0 0 {name=N6 model=nmos_lvt l=40n nfin=104}
+C {nfet.sym} 1800 0 0 0 {name=N6 model=nmos_lvt l=40n nfin=13}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l21 lab=VN}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 lab=VN}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l24 lab=VSS}
-T {VN diode, 104 fins l=40n: the ring footers are 1.23x} 1780 45 0 0 0.15 0.15 {}
+T {VN diode, 13 fins l=40n: the ring footers are 9.8x} 1780 45 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 250 0 0 {name=CW1 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 0 220 0 0 {name=l25 lab=VP}
 C {devices/lab_pin.sym} 0 280 0 0 {name=l26 lab=VSS}

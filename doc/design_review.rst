@@ -1,49 +1,235 @@
-Design review: cases found on a second reading of the plan
-===========================================================
+Design review table
+===================
 
-Four cases were found by reading the plan and the specification, with nothing simulated. Each was
-then checked with the shortest run that could show it, where the part exists. This page keeps, in
-the project's words, the cases that held for the plan, and what guards each now.
+The project's one review table. It holds every finding of the reviews of kilnpll: the first plan
+(R1-R15, read by three readers, each hunting one kind of failure), the second reading of the plan
+(cases C1-C4), the review of the first cut on transistors (F1-F11). For each: the failing case, its
+severity, the fix, the test or run that guards it, and where it stands. A guard named here is built
+and runs in CI unless the status says otherwise; every open item is also a row of
+``signoff/pending``.
 
-1. A release that never locks has no exit
------------------------------------------
+Severity: **high**, a row of the specification or the chip's function fails in the case;
+**medium**, a margin or a mode fails that a user would meet; **low**, cost or process.
 
-Held for the plan. After CAL_ALL at -40 C the die warms; a later ratio change releases the loop
-from a stored band that no longer reaches the target. No cal_fail cause applies (no search ran, no
-count was zero, no gain was measured) and loss of lock cannot arm before lock, so the sequencer
-waits for ever, and the stale entry stays valid. Rule now in ``rtl/README.md``: no lock within 200
-reference cycles of release invalidates the entry and recalibrates; two such failures set cal_fail
-with their own cause. The logic is not built yet; the stale-entry case is on ``signoff/pending``.
+Plan review (R1-R15)
+--------------------
 
-2. Oscillator gain too low for the band the search picks
---------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 8
 
-Held for the plan's 0.45 /V: a search that ends on the fastest band still slow at tap 3 can leave
-the target a full band step above, which taps 3 to 7 must then reach, plus one count in 64 and the
-drift allowance. The osc bench now prints ``search_margin_pct``: over every band below 31, how far
-the band's tap-7 frequency lies beyond the next band's tap-3 frequency, less 2.6 %. It is a row of
-the project's own configuration (``search_margin``, at least 0) at both temperatures of every
-corner. The ring as built has a much larger Kvco/f than the plan: 0.68 to 1.00 /V at ss and 0.98 to
-1.58 /V at tt, and taps 3 to 7 cover one band step plus 2.6 % in every band below 31, the worst (band 30) by
-a factor of 1.26 at ss (``doc/notes/vco-01-measured.md``, scratch ring runs).
+   * - id
+     - failing case
+     - severity
+     - fix
+     - guard
+     - status
+   * - R1
+     - Cold start at any ratio: a set bank bit added capacitance (slower) while the fail rule assumed a higher code is faster; the search walked away from the target and ended on a rail (also R7).
+     - high
+     - One direction everywhere: a set BAND bit removes its capacitor, so frequency rises with BAND (cells/vco_stage.sch).
+     - osc exits non-zero unless every tap's frequencies rise with BAND; measure.band_overlap_pct raises on bands that do not rise (tests/test_measure.py); the model's search uses the measured band map.
+     - built: osc at every corner; the model's search uses the measured band map
+   * - R2
+     - Ratio 12 at tt: a binary search at the centre tap leaves about 28 % of targets past V_hi.
+     - high
+     - Search at tap 3 (below centre); bands span >= 2.5 of their own steps.
+     - osc row search_margin (own row) at every corner; the model's cold start searches at tap 3 over N = 8..12 and the crossed passives (cold_lock).
+     - built: search_margin met in every osc run
+   * - R3
+     - Ratio 8, highest-gain band: the trim law only partly cancels the gain, dc of 4-9 counts, C2 = C1/20 peaks 1.6 dB (also R9, R11).
+     - high
+     - B+T = round(K*N/dc), dc from a gain counter on the fundamental (>= 30 counts); C2 = C1/40.
+     - model rows bw_low, bw_high, peaking (every corner, N = 8..12, crossed kr/kc); pytest of the trim law with a known answer (tests/test_model*).
+     - built; bw_low, bw_high and peaking met (model bench at tt and ss)
+   * - R4
+     - Every deck with lpf: PREB had no driver, so the preset gate's PMOS floated.
+     - high
+     - lpf makes PREB (and GEARB) inside.
+     - tests/test_netlist.py: every leaf input in spice/kilnpll.spice and spice/vco.spice is driven.
+     - built
+   * - R5
+     - Cold start at 12, then ratio 11: relock assumed a table entry that nothing wrote.
+     - medium
+     - Entries written at each calibration; a first visit calibrates in full; CAL_ALL fills all five.
+     - logic bench cases first visit, return visit, CAL_ALL.
+     - open: no logic yet (signoff/pending: logic)
+   * - R6
+     - ss at 125 C: the top band falls below 3.0 GHz; steps grow as f^2 so the top pairs gap (also R13).
+     - high
+     - Band plan sized at ss and ff with kc and doubled wires.
+     - osc rows range_low, range_high, band_overlap at -40 and 125 C and their _w2 rows.
+     - built
+   * - R7
+     - Target above every band: the search ends on band 0 still slow, which the fail rule never tested; cal_fail never fires.
+     - high
+     - Same fix as R1; one cause bit each: BAND 31 still slow, BAND 0 still fast, zero count, dc <= 0.
+     - row logic_unreachable; logic bench cases above and below every band.
+     - open: no logic yet (signoff/pending: logic)
+   * - R8
+     - Calibrated cold, the die heats: VCTRL rails, relock from the same stale entry for ever; a ratio written mid-search stores a band under the wrong N.
+     - high
+     - N latched at calibration start; loss of lock invalidates the entry and recalibrates; two failures set cal_fail. Drift rule of the band plan (F2, F6).
+     - osc own row drift_margin; logic bench cases stale entry and ratio written mid-search.
+     - drift rule built (osc drift_margin); logic cases open (no logic yet)
+   * - R9
+     - Any corner: dc of 3-6 counts, one count 17-30 % of the loop gain.
+     - high
+     - Gain counter on CK (the fundamental), 10-bit, gated by REF windows; now its own leaf gcnt.
+     - osc own row gain_count (two gated counts on transistors after RSTB); the model counts integer dc in 128 ns windows.
+     - built: gain_count met in every osc run
+   * - R10
+     - Locked at N = 8: DIV rising meets REF rising at the Gray counter's sampling edge; the flow timed the crossing as synchronous.
+     - high
+     - Count DIV falling, sample on REF rising; asynchronous clock groups with a max delay on the Gray bits; LOCKWIN also needed for lock.
+     - logic bench with DIV jittered around the sampling edge; flow rows.
+     - open: no logic yet (signoff/pending: logic)
+   * - R11
+     - ss, trim perfect: the third pole moves with 1/(kr kc) to 7.7 MHz against a 5.8 MHz crossover: 1.67 dB.
+     - high
+     - R 8k, C1 40p, C2 1p, target loop gain 5 mA*MHz/V (F1 re-sets the pump's code range to reach it).
+     - model rows peaking, bw_low, bw_high at every corner with crossed passives.
+     - built; relock missed (signoff/pending)
+   * - R12
+     - Cold start or relock at ss from half a band off: settling 0.9-1.4 us; presets of 32 ns cannot move 15 pF; C1 left at V_hi.
+     - high
+     - Buffered VPRE drives VCTRL and the R-C1 node (20 cycles); lock tap interpolated from the gain counts; BOOST and GEAR (F8: held until LOCKWIN).
+     - model rows cold_lock, relock (the model bench measures preset settling at each corner); model_agreement compares the same start.
+     - built; relock missed (signoff/pending)
+   * - R13
+     - ff with kc = 0.8: the bank shrinks, bottom band about 2.2 GHz, fout_min 4.45 GHz.
+     - high
+     - Part of R6's band plan.
+     - osc rows range_low at ff and range_low_w2.
+     - built
+   * - R14
+     - CI: about 3,300 BSIM-CMG runs of >= 5,000 steps, 2.3 hours.
+     - low
+     - Measure ms a step; CPU budget per bench run; two-run loop; short windows.
+     - doc/ci-time.md: CPU minutes of every bench run and the CI wall time.
+     - over budget: doc/ci-time.md (signoff/pending: ci-time)
+   * - R15
+     - 4 GHz output with 2-fin tap devices: worst alternate period of 32 about 6.6 ps.
+     - high
+     - Tap input nfin >= 8 (16 built), symmetric XOR; duty trim on I's tap if sizing misses.
+     - rows alt_period, alt_period_w2 (bench oscmm).
+     - open: oscmm not built (signoff/pending: oscmm)
 
-3. Nothing cleared the gain counter
------------------------------------
+Second reading of the plan (C1-C4)
+----------------------------------
 
-Held for the plan: a counter that counts while GATE is high and is never cleared makes the second
-reading the sum of both, and the trim then clips. The divider now clears C[9:0] while RSTB is low,
-and the osc bench reads the transistor counter twice at the fastest point, each window after an RSTB
-pulse, against the CK cycles counted in the window (``gain_count_err``; row ``gain_count``, at most
-1 count).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 8
 
-4. One percent of drift margin, and no row for drift
-----------------------------------------------------
+   * - id
+     - failing case
+     - severity
+     - fix
+     - guard
+     - status
+   * - C1
+     - A release that never locks has no exit: a stored band that no longer reaches the target after the die warmed; no cal_fail cause applies and loss of lock cannot arm before lock.
+     - high
+     - No lock within 200 reference cycles of release invalidates the entry and recalibrates; two such failures set cal_fail with their own cause (rtl/README.md).
+     - logic bench case stale entry (must end in lock or cal_fail).
+     - open: no logic yet (signoff/pending: logic)
+   * - C2
+     - The plan's Kvco/f of 0.45 /V: a search that ends on the fastest band still slow at tap 3 leaves the target a full step above, out of reach of taps 3..7.
+     - high
+     - Kvco/f >= 0.8 /V over taps 3..7 at ss (F9); search margin measured.
+     - osc own row search_margin at every corner (kvco_min_per_v printed).
+     - built
+   * - C3
+     - Nothing cleared the gain counter: the second reading is the sum of both, and the trim clips.
+     - high
+     - RSTB low clears C[9:0]; the logic pulses RSTB before each GATE window.
+     - osc own row gain_count (two readings after RSTB pulses, on transistors).
+     - built
+   * - C4
+     - One percent of drift margin and no row for drift: a band chosen cold must hold its ratio hot with the supply 5 % off.
+     - high
+     - The drift rule of the band plan (F2, F6): flatten the ring's temperature coefficient, measure where it fails.
+     - osc own row drift_margin at -40 and 125 C of every corner.
+     - built: osc drift_margin (see signoff/pending for the corners where it is missed)
 
-Held for the plan: a band chosen cold must hold the target while the die warms to 125 C and the
-supply moves 5 %, and a current-starved ring's frequency at fixed VCTRL moves by several percent
-over that. A scratch ring run on the built cells (tt models, band 20, VCTRL held at 0.37 V, unit
-current held ideal; ``doc/notes/vco-01-measured.md``) fell 3.3 % from -40 to 125 C at 0.7 V, and
-6.9 % from (-40 C, 0.735 V) to (125 C, 0.665 V). The worst band at ss keeps about 5 % of tuning
-above a target at the top of its band. That holds temperature alone, not temperature and supply
-together, and the bias cell's own drift is not in the figure yet. The case stays open: ``drift`` is
-on ``signoff/pending`` until osc measures each band's drift and the band plan is sized to it.
+Review of the first cut (F1-F11)
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - guard
+     - status
+   * - F1
+     - Every corner, N = 12: Kvco/N is 2-4x the plan, the pump sits at T = 0 and the bandwidth is 17 MHz at tt, 22 MHz at ff, over 14 MHz; the trim can only raise Icp; 1.9 dB peaking at ff with crossed passives.
+     - high
+     - Re-set the pump's code range Icp = Iu*(B+T) so that the law reaches the target gain at every corner and crossed pair, two codes to spare each end, mid-code at tt.
+     - model rows bw_low, bw_high, peaking (every corner, crossed kr/kc); the model's trim-law test.
+     - built: cp-06 (B = 2, half unit), T = 12-13 at tt; bw and peaking met
+   * - F2
+     - Calibrated at ss -40 C for 3.0 GHz and heated to 125 C: with the bias cell in the run the ring falls 7-14 % at fixed VCTRL and the target lands past tap 7.
+     - high
+     - Flatten the ring's temperature coefficient (vco_v2i, bias), chiefly at the ends of the tuning range.
+     - osc own row drift_margin.
+     - built: osc drift_margin (see signoff/pending for the corners where it is missed)
+   * - F3
+     - ss -40 C, PRE at tap 0: the VPRE buffer's input pair is starved; VPRE leaves 0 V after 19 ns and settles with the filter after 67 ns.
+     - medium
+     - A buffer input stage that works over taps 0..7 at every corner: any tap to any tap and from 0 V within 20 reference cycles.
+     - the model bench measures preset settling at each corner, and cold_lock and relock use it.
+     - built: bias-10, settling 46-80 ns (model bench), <= 20 cycles
+   * - F4
+     - Loop bench: VCTRL preset by .ic to the exact lock voltage, so no run had a frequency error or used PRE, BOOST, GEAR or the trim law; the open-loop check printed an off-target ring without failing; ss still held 21 ps and falling.
+     - high
+     - Two-run loop at every corner: a settling run from the chip's presets with a frequency and a phase error, judged once settled; a transistor run started in lock with a phase step; the open-loop check fails beyond 1 %.
+     - rows lock_every_corner, lock_start, lock_count, model_agreement (bench loop).
+     - built: two-run loop bench (loop-07)
+   * - F5
+     - CI: osc and loop alone took 81-92 minutes on 8 cores (about 580 CPU minutes); a 2-core machine could never land.
+     - high
+     - The whole sign-off within 200 CPU minutes, with per-run budgets; the whole transistor loop a make target.
+     - doc/ci-time.md: CPU minutes of every bench run, the sum, the wall time.
+     - over budget: doc/ci-time.md (signoff/pending: ci-time)
+   * - F6
+     - ss 0.665 V, top band, calibrated cold with the target a full step above tap 3, then hot: a drift check at the lock voltage passes while the hot band tops out 1.8 % below the target.
+     - high
+     - drift_margin_pct measures the chosen band at the other temperature end, supply 5 % up and down, at V_lo and V_hi, against the target, less one search count.
+     - osc own row drift_margin.
+     - built: osc drift_margin (see signoff/pending for the corners where it is missed)
+   * - F7
+     - Loop bench: the whole transistor loop costs 45 CPU seconds a reference cycle; a 250-cycle settling run on transistors about 30 CPU minutes; budgets summed past 200.
+     - low
+     - Transistor run from .ic with RSTB at the first REF edge; the idle gain counter out of the loop deck (leaf gcnt, replaced by its clock load); the settling run with a phase-integrating ring and divider.
+     - doc/ci-time.md.
+     - over budget: doc/ci-time.md (signoff/pending: ci-time)
+   * - F8
+     - Relock at ss with kr = kc = 1.2: the lock tap starts 2.3-2.5 % off, the trimmed gain is 1/1.2 of target, BOOST ends at cycle 128: lock at 0.87-1.05 us against the 1.0 us row.
+     - high
+     - BOOST and GEAR held until LOCKWIN has held 8 cycles (at most 256).
+     - model rows relock, relock_w2 (the model holds BOOST and GEAR so); the loop's settling run sequences them the same way.
+     - built; relock missed (signoff/pending)
+   * - F9
+     - vco_v2i built to Kvco/f >= 0.45 /V: taps 3..7 span 0.152 V at ss, 6.8 % above tap 3, less than the 7.2 % a target can land above it.
+     - high
+     - Kvco/f >= 0.8 /V over taps 3..7 at ss; drift flattened by the VCTRL current's temperature coefficient.
+     - osc rows search_margin and drift_margin; kvco_min_per_v printed.
+     - built: osc drift_margin (see signoff/pending for the corners where it is missed)
+   * - F10
+     - tt and ss, 6 GHz: the bias cell's NBV flicker noise, mirrored 16x into vco_v2i, gives -63 dBc/Hz at 1 MHz and 28-30 ps rms against the 5 ps row.
+     - high
+     - Filter the ring's bias lines far below the loop bandwidth, larger bias devices, a lower mirror ratio; bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz.
+     - model rows jitter, jitter_w2, jitter_stretch; noise by source in the model bench and the datasheet.
+     - bias fixed (bias-11); vco_v2i's own noise still over (vco-09, vco-10): jitter on signoff/pending
+   * - F11
+     - tt, 4 GHz, 15 mV/sqrt(nfin) offsets: alternate-period error 0.5-2.6 ps over five seeds; the bias cell's own offsets move the ring 3.2-5.0 GHz.
+     - medium
+     - Larger tap-buffer and ring input devices or the duty trim on I's tap if the worst of 20 passes 3 ps; each seed's band and VCTRL found as calibration would.
+     - rows alt_period, alt_period_w2 (bench oscmm).
+     - open: oscmm not built (signoff/pending: oscmm)
+
