@@ -109,6 +109,18 @@ def run_of(bench, name):
     return RUN.get(f"{bench}.{name}", RUN[bench])
 
 
+def band_taps(osc):
+    """The taps at which osc printed every band's frequency (figures bandBB_tapK_ghz)."""
+    taps = set()
+    for name in osc:
+        match = re.match(r"band\d\d_tap(\d)_ghz", name)
+        if match:
+            taps.add(int(match[1]))
+    if not taps:
+        sys.exit("datasheet: osc printed no band frequency")
+    return sorted(taps)
+
+
 def cycles(notes, kind):
     """(cycle, phase error ps, VCTRL V) from the loop bench's '<kind> cycle k: REF .. ns, error .. ps,
     VCTRL .. V' lines."""
@@ -136,7 +148,7 @@ def plots(osc, loop_notes, measured_ss):
 
     folder = ROOT / "doc" / "plots"
     folder.mkdir(exist_ok=True)
-    taps = sorted({int(m[1]) for name in osc if (m := re.match(r"band\d\d_tap(\d)_ghz", name))})
+    taps = band_taps(osc)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for tap, style in zip(taps, ("v-", "o-", "s-", "^-")):
         ax.plot(range(32), [osc[f"band{b:02d}_tap{tap}_ghz"] for b in range(32)], style, ms=3, lw=1, label=f"tap {tap}")
@@ -215,11 +227,10 @@ def main():
            "## 1. Figures at tt", "",
            "Each figure with a row of the specification or of the project, at tt, with the run that made it:", ""]
     out += table(results, rows)
+    taps = band_taps(osc)
     out += ["", "## 2. Bands", "",
             "The output frequency at the spine for every band at the measured taps (osc bench, tt, transistors), GHz:", "",
-            "| BAND | " + " | ".join(f"tap {k}" for k in sorted({int(m[1]) for n in osc if (m := re.match(r'band\d\d_tap(\d)_ghz', n))})) + " |"]
-    taps = sorted({int(m[1]) for n in osc if (m := re.match(r"band\d\d_tap(\d)_ghz", n))})
-    out.append("|---|" + "---|" * len(taps))
+            "| BAND | " + " | ".join(f"tap {k}" for k in taps) + " |", "|---|" + "---|" * len(taps)]
     for b in range(32):
         out.append(f"| {b} | " + " | ".join(f"{osc[f'band{b:02d}_tap{k}_ghz']:.3f}" for k in taps) + " |")
     out += ["", "![tuning](plots/tuning_tt.png)", "",
