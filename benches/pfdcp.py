@@ -314,7 +314,8 @@ def static_phase(corner, folder, trim, presets, centres, pool):
 
 
 # ---- ring runs ------------------------------------------------------------------------------------
-RING_START = 3.0e-9             # supply and EN ramps and the ring's start (NBV settled: checked)
+RING_START = 30e-9             # supply and EN ramps, NBV's filtered start (within 0.2 mV 22.5 ns after EN at tt,
+RING_START_COLD = 40e-9        # 33.2 ns at ss -40 C: doc/notes/bias-12) and the ring's start (NBV settled: checked)
 RING_SETTLE = 0.5e-9            # after a band change
 RING_VSETTLE = 1.0e-9           # after a VCTRL change (200 ohm into 1 pF and the converter)
 R_VCTRL = 200                   # the bench's source into VCTRL in the ring runs
@@ -326,13 +327,14 @@ RING_VECTORS = ["vctrl", "ck", "nbv"]
 NEAR_SPAN = 1.25e-9
 
 
-def ring_windows(points, span=None):
+def ring_windows(points, span=None, cold=False):
     """(start, stop) of each point's measuring window, and the end of the run. Each window is `span`
-    long, or ring.measuring(band) (2.2 periods of the slowest that band can run at any corner)."""
+    long, or ring.measuring(band) (two periods of the slowest that band can run at any corner); the
+    first waits RING_START (RING_START_COLD below 0 C)."""
     windows, now = [], 0.0
     for i, (band, volts) in enumerate(points):
         if i == 0:
-            now += RING_START
+            now += RING_START_COLD if cold else RING_START
         else:
             now += RING_SETTLE + (RING_VSETTLE if volts != points[i - 1][1] else 0.0)
         length = span or ring.measuring(band)
@@ -345,7 +347,7 @@ def ring_deck(corner, points, name, step, span=None):
     """bias + vco (spice/vco.spice) visiting [(band, VCTRL volts)]; VCTRL from a bench source through
     R_VCTRL with 1 pF at the pin (the filter's C2); the divider's clock input on CK as a capacitor."""
     vdd = corner.vdd
-    windows, stop = ring_windows(points, span)
+    windows, stop = ring_windows(points, span, corner.temp < 0)
     begins = [0.0] + [w[0] - RING_SETTLE - (RING_VSETTLE if points[i][1] != points[i - 1][1] else 0.0)
                       for i, w in enumerate(windows) if i > 0]
 
@@ -384,14 +386,14 @@ def ring_deck(corner, points, name, step, span=None):
 def run_ring(corner, folder, points, name, span=None):
     """[(vctrl, f_ring)] at each (band, VCTRL) point, from one run."""
     ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step, span), RING_STEPS, folder, name)
-    return read_ring(ngrun.read_table(folder / f"{name}.txt", RING_VECTORS), corner.vdd, points, span)
+    return read_ring(ngrun.read_table(folder / f"{name}.txt", RING_VECTORS), corner.vdd, points, span, corner.temp < 0)
 
 
-def read_ring(table, vdd, points, span=None):
+def read_ring(table, vdd, points, span=None, cold=False):
     t = table["time"]
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", 0.1 * vdd)
     found = []
-    for (start, stop), (band, volts) in zip(ring_windows(points, span)[0], points):
+    for (start, stop), (band, volts) in zip(ring_windows(points, span, cold)[0], points):
         edges = ck[(ck >= start) & (ck <= stop)]
         if len(edges) < 3:
             raise ngrun.RunError(f"band {band}, VCTRL {volts:.3f} V: the ring stopped ({len(edges)} edges in "
