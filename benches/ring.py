@@ -21,10 +21,12 @@ import ngrun
 START_WARM = 30e-9      # at 25 C and above
 START_COLD = 42e-9      # below 0 C
 SETTLE = 0.5e-9         # each further point: the bank switches and the ring settles in < 0.5 ns
-TAP_SETTLE = 2.0e-9     # more where the tap rises: VPRE moves with a ~0.35 ns time constant
-TAP_SETTLE_DOWN = 4.0e-9  # where it falls: at ss, -40 C and the supply 5 % down, VPRE still moved 3.2 mV
+TAP_SETTLE = 4.5e-9     # more where the tap rises: with the complementary VPRE buffer (bias-10) VCTRL still moved
+                        # 1.2 mV 2.3-5.6 ns after tap 3 to tap 7 at ss 125 C with doubled wires, 0.3 mV from 4 ns
+TAP_SETTLE_DOWN = 4.5e-9  # where it falls: at ss, -40 C and the supply 5 % down, VPRE still moved 3.2 mV
                           # 2.5-3.3 ns after tap 7 to tap 0 (the buffer's sink), 0.3 mV 3.8-4.7 ns after
-SUPPLY_SETTLE = 3.0e-9  # more where the supply steps (drift run): the supply's 0.3 ns edge, VPRE and the bias
+SUPPLY_SETTLE = 12e-9   # more where the supply steps (drift run): after a 10 % step at ss, -40 C the ring still
+                        # moved 0.5 %/ns 3.7 ns after it (the bias's reference and NBV's filter behind the bypass)
 SUPPLY_EDGE = 0.15e-9   # tanh time constant of a supply step
 SUPPLY_DELAY = 0.6e-9   # a supply step is centred this long after its point begins, clear of the window before
 # Each point is measured over the end of its dwell, for PERIODS periods of the slowest ring that its

@@ -55,6 +55,18 @@ def pending_rows():
     return {key.split(":")[2] for key in keys if key.startswith("kilnpll:spec:")}
 
 
+def corner_temp(name):
+    return next(c["temp"] for c in tomllib.loads((ROOT / "signoff/kilnpll.limits.toml").read_text())["corner"] if c["name"] == name)
+
+
+def rows_elsewhere(temp):
+    """Rows held only at other temperatures (their `at` lists temperatures without this one): a run at
+    the corner's own temperature does not measure them (drift_margin at 25 C, for one)."""
+    rows = [row for name in ("kilnpll.limits.toml", "kilnpll.toml")
+            for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])]
+    return {row["name"] for row in rows if "temp" in row.get("at", {}) and temp not in row["at"]["temp"]}
+
+
 def simulate():
     """Every run of RUNS through `signoff sim`, at the same time, one ngspice thread each, each in its
     own output folder. A run that faulted, or that misses a row not listed in signoff/pending, stops
@@ -65,9 +77,9 @@ def simulate():
         procs[folder] = subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", corner, *at,
                                           "--out", f"build/datasheet/{folder}"],
                                          cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    for folder, run in procs.items():
+    for (folder, _, corner), run in zip(RUNS, procs.values()):
         summary = run.communicate()[0]
-        unmet = set(re.findall(r"(?m)^row (\w+), (?!met)", summary))
+        unmet = set(re.findall(r"(?m)^row (\w+), (?!met)", summary)) - rows_elsewhere(corner_temp(corner))
         if run.returncode == 0 or run.returncode == 1 and unmet and unmet <= pending_rows():
             continue
         sys.exit(f"datasheet: signoff sim for {folder} failed (exit {run.returncode}; rows missed and not pending: "

@@ -60,11 +60,11 @@ def test_windows_end_each_dwell():
     assert only == pytest.approx((35e-9 - 2 / 0.6e9, 35e-9), abs=1e-18) and stop == pytest.approx(35e-9, abs=1e-18)
     m31 = 2 / 1.8e9
     found, stop = ring.windows([(31, k) for k in range(8)], first=35e-9)
-    assert_allclose(found, [(35e-9 - m31 + (2.5e-9 + m31) * k, 35e-9 + (2.5e-9 + m31) * k) for k in range(8)], rtol=0, atol=1e-18)
-    assert stop == pytest.approx(35e-9 + 7 * (2.5e-9 + m31), abs=1e-18)
+    assert_allclose(found, [(35e-9 - m31 + (ring.SETTLE + ring.TAP_SETTLE + m31) * k, 35e-9 + (ring.SETTLE + ring.TAP_SETTLE + m31) * k) for k in range(8)], rtol=0, atol=1e-18)
+    assert stop == pytest.approx(35e-9 + 7 * (ring.SETTLE + ring.TAP_SETTLE + m31), abs=1e-18)
     points = [(b, 3) for b in range(28, 32)] + [(31, 4)]
     begins = ring.changes(points, first=35e-9)
-    dwell = [0.5e-9 + ring.measuring(b) for b in (29, 30, 31)] + [2.5e-9 + m31]
+    dwell = [0.5e-9 + ring.measuring(b) for b in (29, 30, 31)] + [ring.SETTLE + ring.TAP_SETTLE + m31]
     assert begins == pytest.approx(list(np.cumsum([0, 35e-9] + dwell[:-1])), abs=1e-18)
     found, stop = ring.windows(points, first=35e-9)
     assert stop == pytest.approx(begins[-1] + dwell[-1], abs=1e-18)
@@ -88,7 +88,7 @@ def ring_table(stopped=None, at=37.7e-9, ramp=False, vctrl_at=(0.30, 0.40), out_
     """Points POINTS: the ring at 2.5 GHz until 36 ns, then 2.8 GHz; CLKOUT at twice that; VCTRL
     vctrl_at (taps 2 and 5 lie at 0.29 and 0.41 V) before and after 36 ns, or a 10 mV/ns ramp with
     `ramp`. `stopped` names a clock ("ck" or "clkout") that stops at `at`."""
-    t = np.arange(41001) * 1e-12
+    t = np.arange(61001) * 1e-12
     phase = np.where(t < 36e-9, 2.5e9 * t, 2.5e9 * 36e-9 + 2.8e9 * (t - 36e-9))
     held = np.minimum(phase, np.interp(at, t, phase))
     vctrl = 0.01 + 1e7 * t if ramp else np.where(t < 36e-9, *vctrl_at)
