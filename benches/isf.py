@@ -40,8 +40,8 @@ SETTLE = 3e-9           # s from the supply ramp to the first kick (the ring set
 ORDER = 5               # harmonics of the Fourier fit of g(x)
 NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
 BIAS_POINTS = 16        # bias points over one cycle for .noise
-STEPS = [4e-12, 3e-12]  # largest time step (83 a cycle at 3.0 GHz; 5 ps stalled at the start, tt), and
-                        # the finer one a stalled run is repeated at
+STEPS = [4e-12, 3e-12, 2e-12]  # largest time step (83 a cycle at 3.0 GHz; 5 ps stalled at the start, tt),
+                        # and the finer ones a stalled run is repeated at (3 ps stalled at ff -40 C, a CI run)
 
 
 class IsfError(measure.MeasureError):
@@ -57,6 +57,20 @@ def kick_times(start, period, kicks=KICKS, spacing=KICK_SPACING):
 
 def kick_charges(kicks=KICKS, charge=KICK_Q):
     return np.array([charge if k % 2 == 0 else -charge for k in range(kicks)])
+
+
+def ring_offset(t_a, t_b, period):
+    """The constant time by which ring A runs ahead of ring B (s, in -period/2..period/2): the median of
+    A's nearest crossing less B's, each wrapped into one period. Two identical rings started by one
+    ramp need not start together (the simulator's rounding tips each out of its balance), so this
+    offset is taken out before the kicks' steps are paired; the steps are differences and don't hold it."""
+    t_a, t_b = np.asarray(t_a, float), np.asarray(t_b, float)
+    if len(t_a) == 0 or len(t_b) == 0 or not period > 0:
+        raise IsfError("a ring has no crossings before the kicks")
+    k = np.clip(np.searchsorted(t_a, t_b), 1, len(t_a) - 1)
+    nearest = np.where(np.abs(t_a[k] - t_b) < np.abs(t_a[k - 1] - t_b), t_a[k], t_a[k - 1])
+    lag = nearest - t_b
+    return float(np.median(lag - period * np.round(lag / period)))
 
 
 def phase_lead(t_a, t_b, period):
@@ -207,11 +221,14 @@ def extract(table, vdd, kicks, charges):
         raise IsfError("the reference ring does not run")
     later = rises_b[rises_b > kicks[0] - 3e-9]
     period = float(np.median(np.diff(later)))
+    rises_a = measure.crossings(t, table["a_r1p"], level, "rise", hyst)
+    start = rises_b[(rises_b > kicks[0] - 3e-9) & (rises_b < kicks[0] - period)]
+    offset = ring_offset(rises_a, start, period)
     times, leads = [], []
     for node in NODES:
         for edge in ("rise", "fall"):
             t_b = measure.crossings(t, table[f"b_{node}"], level, edge, hyst)
-            t_a = measure.crossings(t, table[f"a_{node}"], level, edge, hyst)
+            t_a = measure.crossings(t, table[f"a_{node}"], level, edge, hyst) - offset
             keep = t_b > kicks[0] - 2 * period
             times.append(t_b[keep])
             leads.append(phase_lead(t_a, t_b[keep], period))

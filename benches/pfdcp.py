@@ -314,8 +314,8 @@ def static_phase(corner, folder, trim, presets, centres, pool):
 
 
 # ---- ring runs ------------------------------------------------------------------------------------
-RING_START = 30e-9             # supply and EN ramps, NBV's filtered start (within 0.2 mV 22.5 ns after EN at tt,
-RING_START_COLD = 40e-9        # 33.2 ns at ss -40 C: doc/notes/bias-12) and the ring's start (NBV settled: checked)
+RING_START = 36e-9             # supply and EN ramps, NBV's filtered start (within 0.2 mV 22.5 ns after EN at tt,
+RING_START_COLD = 42e-9        # 33.2 ns at ss -40 C: bias-12; 0.9 mV low at 30 ns at ss 125 C, a CI run), the ring's start
 RING_SETTLE = 0.5e-9            # after a band change
 RING_VSETTLE = 1.0e-9           # after a VCTRL change (200 ohm into 1 pF and the converter)
 R_VCTRL = 200                   # the bench's source into VCTRL in the ring runs
@@ -395,7 +395,7 @@ def read_ring(table, vdd, points, span=None, cold=False):
     found = []
     for (start, stop), (band, volts) in zip(ring_windows(points, span, cold)[0], points):
         edges = ck[(ck >= start) & (ck <= stop)]
-        if len(edges) < 3:
+        if len(edges) < 2:      # a window of two periods of the slowest ring holds two rising edges
             raise ngrun.RunError(f"band {band}, VCTRL {volts:.3f} V: the ring stopped ({len(edges)} edges in "
                                  f"{(stop - start) * 1e9:.2f} ns)")
         mask = (t >= start) & (t <= stop)

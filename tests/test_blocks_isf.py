@@ -168,3 +168,17 @@ def test_ring_wave_slope():
                               {"np": np, "time": time})
     assert_allclose(value(1e-9), 0.35, atol=1e-9)
     assert_allclose((value(1e-9 + 1e-14) - value(1e-9 - 1e-14)) / 2e-14, 9e9, rtol=1e-3)
+
+
+def test_ring_offset_takes_out_a_start_apart():
+    period = 333e-12
+    t_b = 3e-9 + period * np.arange(6)
+    for shift in (-0.4 * period, 0.1 * period, 0.45 * period):
+        assert isf.ring_offset(t_b + shift, t_b, period) == pytest.approx(shift, abs=1e-16)
+    # A a whole period and a bit ahead reads as the bit: crossings are paired with the nearest
+    assert isf.ring_offset(t_b + period + 20e-12, t_b, period) == pytest.approx(20e-12, abs=1e-16)
+
+
+def test_ring_offset_needs_crossings():
+    with pytest.raises(isf.IsfError):
+        isf.ring_offset([], [1e-9], 333e-12)
