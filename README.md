@@ -32,6 +32,29 @@ row met or not; rows not met, and parts of the specification not built yet, are 
 `signoff/pending`, which CI prints.
 
 <!-- RESULTS_BEGIN: written by doc/datasheet.py -->
+Each figure names its run; tt is 7nm_TT, 0.70 V, 25 C, kr = kc = 1, 0.15 fF a net, 50 fF spine.
+
+| figure | tt | limit | run (tt) |
+|---|---|---|---|
+| osc.fout_min_ghz | 2.033 | <= 4 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.overlap_min_pct | 648.2 | >= 25 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.search_margin_pct | 26.82 | >= 0 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| model.cold_lock_us | 2.848 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
+| model.relock_us | 1.336 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
+| model.bw_min_mhz | 9.425 | >= 6 | model (model/), fed by the model bench's block runs on transistors |
+| model.bw_max_mhz | 10.9 | <= 14 | model (model/), fed by the model bench's block runs on transistors |
+| model.peaking_db | 0.7476 | <= 1.5 | model (model/), fed by the model bench's block runs on transistors |
+| model.jitter_ps | 9.257 | <= 5 | model (model/), fed by the model bench's block runs on transistors |
+| pfdcp.static_phase_err_ps | 3.458 | <= 20 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
+| pfdcp.ref_spur_dbc | -79.67 | <= -35 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
+| loop.start_phase_ps | 249.3 | >= 150 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
+| loop.lock_phase_ps | 15.71 | <= 30 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
+| loop.count_err | 0 | >= 0 and <= 0 | loop bench, transistor run: the whole loop on transistors, started in lock with a phase step |
+| loop.power_mw | 0.8709 | <= 12 | loop bench, transistor run: the whole loop on transistors |
+| loop.model_err_pct | 11.45 | <= 20 | loop bench: the model against the transistor run's phase-step response |
 <!-- RESULTS_END -->
 
 How the figures are made:

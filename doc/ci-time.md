@@ -1,49 +1,47 @@
 # CI time
 
-What one `signoff run signoff/kilnpll.toml` costs, measured on this machine (8 cores, ngspice 45,
-one thread a run, BSIM-CMG through OSDI, `method=trap`). ms per time step is ngspice's own "Total
-analysis time" over its "Accepted timepoints", from the logs that `rusage all` leaves; runs that
-shared the cores with others say how many ran at once, since a loaded core stretches every step.
+What one `signoff run signoff/kilnpll.toml` costs, measured on this machine (8 cores, ngspice 45, one
+thread a run, BSIM-CMG through OSDI, `method=trap`). The plan (architecture.md, CI time) holds the
+whole sign-off to 200 CPU minutes, with budgets per run of osc 6, loop 15, oscmm 4, model 3 and
+pfdcp 2. Each bench prints its own `cpu_min` (python's getrusage of itself and every ngspice run it
+started); the figures below are those prints. Runs that shared the cores read high: with 10-14
+ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a quiet machine (osc-03).
 
-## ms per time step at tt
+## Per run, this landing
 
-| deck | devices | max step | time points | ms per step | conditions |
-|---|---|---|---|---|---|
-| ring alone: `spice/vco.spice`, 4+4-fin loads, VCTRL stepped through 8 taps (scratch runs, 32 bands) | 128 | 4 ps | 6,000-12,800 | 4.6 (3.4-6.1) | up to 8 runs on 8 cores |
-| osc band sweep: bias, ring, doubler, output buffer, 128 (band, tap) points | 154 | 2 ps | 194,804 | 6.5 (6.3-7.2 over the 9 points) | 9 to 11 runs on 8 cores |
-| osc divider run: the same with the divider and its gain counter, N = 8..12 | 402 | 3 ps | 28,000-63,000 | 18-20 at the slowest point (0.8-1.6 GHz ring), 21-28 at the fastest (3.6-6.8 GHz) | 9 to 11 runs on 8 cores |
-| loop: every block on transistors, 40 reference cycles | 511 | 3 ps | 63,191 | 28.6 | 11 runs on 8 cores |
+@@RUNS@@
 
-The step costs follow the device count: the divider (248 transistors, most of them the static gain
-counter) roughly triples the ring's cost, and the whole loop costs about the same per step as the
-divider run. Matrix loading (the BSIM-CMG evaluations) takes about 90 % of the analysis time.
+## Why the budget is not met
 
-## This landing
+- The ring decks cost 4-9 ms a time step and stall ("timestep too small") at a largest step of 4 ps
+  and above, so they run at 3 ps (2 ps below 0 C), 66-150 steps a ring cycle against the plan's 50
+  (osc-02). A study of ngspice's options found none that runs them at 6-10 ps for less CPU (osc-05):
+  the one set that runs at 6 ps (`chgtol=1e-16 trtol=1`) rejects a third of its points and costs 2-2.7
+  times as much.
+- With the step fixed, the cost follows the simulated time. The bias's NBV filter (design review F10,
+  bias-11) brings the ring to its frequency 26 ns after EN at tt and 38.6 ns at ss -40 C (was about
+  5-15 ns), so every ring run waits 30-42 ns before its first point; the band windows hold two periods
+  of the slowest ring of the new converter (0.6 GHz at band 0, vco-08); the complementary VPRE buffer
+  settles a tap change in 4.5 ns (was 2) and the supply step of the drift run in 12 ns.
+- osc: the band sweep (96 points, about 250 ns of ring) is 50-60 % of a run, the drift run 15-20 %, the
+  divider runs the rest. The doubled-wire runs make the band sweep only (no row holds the divider's, the
+  counter's or the drift's figures there), 12.5 CPU minutes at tt.
+- loop: the settling run holds 160-260 reference cycles (the loop's slow tail after BOOST and GEAR end,
+  gear-kick on signoff/pending) at 10-20 ps steps set by the PFD's and pump's edges, 8-13 CPU minutes;
+  the transistor run (whole loop, gain counter replaced by its clock load, ten cycles after a 28-38 ns
+  start) 7-11.
 
-| bench | runs | wall time of one run | note |
+What would meet it, not done: a ring deck that ngspice can step at 6-10 ps (the stall looks like the
+OSDI devices restarting from a failed iterate, osc-05); a bias whose filtered start is shorter (a
+smaller filter capacitor with a larger resistor keeps its noise); windows sized per corner from a first
+coarse pass; the settling run stopped at lock by the bench (it stops on a lock monitor today, after
+24 edges under 20 ps).
+
+## ms per time step at tt (first landing's measurements, still the cost model)
+
+| deck | devices | max step | ms per step |
 |---|---|---|---|
-| osc | 9 (tt, ss, ff at -40 and 125 C, and each with doubled wires) | 45-55 min (tt 125 C: band sweep 21 min, divider at the slowest point 14 min, at the fastest 13 min) | band sweep, then the divider at the slowest and at the fastest point |
-| loop | 3 (tt, ss, ff) | 44 min at tt (search 6, tuning 3, open-loop probe 4, closed loop 30) | band search, tuning of the chosen band, open-loop probe, the closed loop |
-
-CI (`bash .ci/run` on a clean clone, empty HOME, 8 cores): 92 minutes for the first clean-clone
-run of this landing, with up to three other runs sharing the cores; pytest and the netlists take
-under a minute of it. The nine osc runs fill the eight cores first, and the three loop runs start
-as they finish, so the loop sets the tail. The plan of the architecture is 60 minutes on 8 cores, each heavy
-run under 10 CPU minutes; this landing is over both, and `ci-time` stands in `signoff/pending`.
-
-The whole transistor loop takes over 30 minutes a corner (44 minutes at tt, with the cores shared). As the specification
-allows for such a loop, the typical run is kept as it is for this landing; the two-run scheme
-(settling with a behavioural ring and divider fitted to `osc` at that corner, then ten reference
-cycles on transistors started in lock) comes with the corners, and stands in `signoff/pending`
-(`loop-two-run`).
-
-## Plan for the corners
-
-- osc: the two divider runs cost more than the band sweep; they will run the divider alone on a
-  CK from a tap buffer driven at the measured slowest and fastest frequencies (the divider's cost
-  without the ring's), and the gain-counter check moves into the same run.
-- loop: the two-run scheme above. The settling run on behavioural blocks took 1 to 6 minutes at tt
-  (`doc/notes/loop-01` to `loop-03`); ten reference cycles on transistors are a quarter of today's
-  run.
-- The benches of the model, oscmm and pfdcp come with their own measured costs into this table;
-  oscmm's 20 seeds are short runs at one point each.
+| ring alone, 4+4-fin loads | 128 | 4 ps | 4.6 (3.4-6.1) |
+| osc band sweep: bias, ring, doubler, output buffer | 154 | 2-3 ps | 4.5-5 quiet, 6.5-9 shared |
+| divider alone (div and gcnt) | 250 | 3 ps | 3.3 (div), 10-17 with the counter on the ring |
+| loop: every block on transistors | 511 (345 with the counter replaced) | 3 ps | 28.6 (with the counter) |
