@@ -203,7 +203,7 @@ def read_points(table, vdd, points, start):
     for k, (start, stop) in enumerate(windows):
         band, tap = points[max(0, k - 1)]
         edges = ck[(ck >= start) & (ck <= stop)]
-        if len(edges) < 3:
+        if len(edges) < 2:      # a window of two periods of the slowest ring holds two rising edges
             raise ngrun.RunError(f"band {band}, tap {tap}: the ring stopped ({len(edges)} edges in {(stop - start) * 1e9:.2f} ns)")
         mask = (t >= start) & (t <= stop)
         held = table["vctrl"][mask]
