@@ -55,7 +55,7 @@ NBV noise (nV/rtHz) at 1 kHz / 10 kHz / 100 kHz / 1 MHz / 10 MHz:
 
 At 31.7 GHz/V, 0.21-0.23 nV/rtHz at 1 MHz gives L(1 MHz) = -106 dBc/Hz at 3 GHz (tt, ss 125 C),
 16 dB under the ring's own -89.6; ff 125 C: -100.3 dBc/Hz, 10.7 dB under. If vco_v2i ends with a
-different NBV gain, the margin moves by 20*log10(31.7 GHz/V / gain). Plot: doc/plots/bias_nbv_noise.png. Below ~20 kHz the filter's resistor noise exceeds the first cut's, deep
+different NBV gain, the margin moves by 20*log10(31.7 GHz/V / gain). (A plot of these curves was made by a scratch script and is not kept.) Below ~20 kHz the filter's resistor noise exceeds the first cut's, deep
 inside the loop bandwidth, where the loop suppresses the ring's FM by ~(f/9 MHz)^2.
 
 NB, the pump's unit, is not filtered: 24.4 nV/rtHz at 1 MHz at tt, 35.4 at ss 125 C, 30.1 at ff

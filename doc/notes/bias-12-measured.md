@@ -92,7 +92,7 @@ between calibration and lock, which the loop follows.
   devices leaking to the rails (bias-11); NB at 0 V, NBV at 1-15 mV. After EN falls NBV discharges
   through NS1 and NOV with a ~70 ns time constant (tt, deck `enlow`).
 
-## Noise (deck `noise`): bias-11-nbv-noise.md and doc/plots/bias_nbv_noise.png
+## Noise (deck `noise`): bias-11-nbv-noise.md
 
 NBV at 1 MHz: 0.229 nV/rtHz (tt), 0.214 (ss 125 C), 0.430 (ff 125 C); first cut 30.0, 44.6, 38.3.
 NB at 1 MHz: 24.4 (tt), 35.4 (ss 125 C), 30.1 (ff 125 C). BSIM-CMG default flicker parameters.

@@ -97,9 +97,7 @@ frequencies rise with BAND at every tap. Scratch runs at the other ends: band 0 
 GHz (ring) and band 31 tap 7 at 3.53-7.11 GHz over ss, tt and ff at -40 and 125 C, so 4.0-6.0 GHz
 stays covered.
 
-![drift at ss](../plots/vco_v2i_drift_ss.png)
-
-Tuning curves of bands 29 and 31 at ss, -40 and 125 C (scratch runs as above): the first cut's hot
+Tuning curves of bands 29 and 31 at ss, -40 and 125 C (scratch runs as above; their plot, made by a scratch script, is not kept): the first cut's hot
 curve lies 5-9 % under the cold one at every tap; now the two meet from tap 0 to tap 3, and above
 tap 3 the cold ring is the steeper.
 
