@@ -29,19 +29,19 @@ Plan review (R1-R15)
      - high
      - One direction everywhere: a set BAND bit removes its capacitor, so frequency rises with BAND (cells/vco_stage.sch).
      - osc exits non-zero unless every tap's frequencies rise with BAND; measure.band_overlap_pct raises on bands that do not rise (tests/test_measure.py); the model's search uses the measured band map.
-     - built: osc at every corner; the model's search uses the measured band map
+     - built: osc at every corner; the model's search reads the measured band map
    * - R2
      - Ratio 12 at tt: a binary search at the centre tap leaves about 28 % of targets past V_hi.
      - high
      - Search at tap 3 (below centre); bands span >= 2.5 of their own steps.
      - osc row search_margin (own row) at every corner; the model's cold start searches at tap 3 over N = 8..12 and the crossed passives (cold_lock).
-     - built: search_margin met in every osc run
+     - built: search_margin, osc at every corner
    * - R3
      - Ratio 8, highest-gain band: the trim law only partly cancels the gain, dc of 4-9 counts, C2 = C1/20 peaks 1.6 dB (also R9, R11).
      - high
      - B+T = round(K*N/dc), dc from a gain counter on the fundamental (>= 30 counts); C2 = C1/40.
      - model rows bw_low, bw_high, peaking (every corner, N = 8..12, crossed kr/kc); pytest of the trim law with a known answer (tests/test_model*).
-     - built; bw_low, bw_high and peaking met (model bench at tt and ss)
+     - built: the law in model/corner.py with its test; bw and peaking rows of the model at every corner (signoff/pending lists any missed)
    * - R4
      - Every deck with lpf: PREB had no driver, so the preset gate's PMOS floated.
      - high
@@ -53,7 +53,7 @@ Plan review (R1-R15)
      - medium
      - Entries written at each calibration; a first visit calibrates in full; CAL_ALL fills all five.
      - logic bench cases first visit, return visit, CAL_ALL.
-     - open: no logic yet (signoff/pending: logic)
+     - open: the logic is not built (signoff/pending: logic, stale-entry)
    * - R6
      - ss at 125 C: the top band falls below 3.0 GHz; steps grow as f^2 so the top pairs gap (also R13).
      - high
@@ -65,37 +65,37 @@ Plan review (R1-R15)
      - high
      - Same fix as R1; one cause bit each: BAND 31 still slow, BAND 0 still fast, zero count, dc <= 0.
      - row logic_unreachable; logic bench cases above and below every band.
-     - open: no logic yet (signoff/pending: logic)
+     - open: the logic is not built (signoff/pending: logic, stale-entry)
    * - R8
      - Calibrated cold, the die heats: VCTRL rails, relock from the same stale entry for ever; a ratio written mid-search stores a band under the wrong N.
      - high
      - N latched at calibration start; loss of lock invalidates the entry and recalibrates; two failures set cal_fail. Drift rule of the band plan (F2, F6).
      - osc own row drift_margin; logic bench cases stale entry and ratio written mid-search.
-     - drift rule built (osc drift_margin); logic cases open (no logic yet)
+     - drift rule built (osc drift_margin); the logic's cases open (no logic)
    * - R9
      - Any corner: dc of 3-6 counts, one count 17-30 % of the loop gain.
      - high
      - Gain counter on CK (the fundamental), 10-bit, gated by REF windows; now its own leaf gcnt.
      - osc own row gain_count (two gated counts on transistors after RSTB); the model counts integer dc in 128 ns windows.
-     - built: gain_count met in every osc run
+     - built: gain_count, osc at every corner; the model counts integer dc
    * - R10
      - Locked at N = 8: DIV rising meets REF rising at the Gray counter's sampling edge; the flow timed the crossing as synchronous.
      - high
      - Count DIV falling, sample on REF rising; asynchronous clock groups with a max delay on the Gray bits; LOCKWIN also needed for lock.
      - logic bench with DIV jittered around the sampling edge; flow rows.
-     - open: no logic yet (signoff/pending: logic)
+     - open: the logic is not built (signoff/pending: logic, stale-entry)
    * - R11
      - ss, trim perfect: the third pole moves with 1/(kr kc) to 7.7 MHz against a 5.8 MHz crossover: 1.67 dB.
      - high
      - R 8k, C1 40p, C2 1p, target loop gain 5 mA*MHz/V (F1 re-sets the pump's code range to reach it).
      - model rows peaking, bw_low, bw_high at every corner with crossed passives.
-     - built; relock missed (signoff/pending)
+     - built (model rows at every corner); relock is missed and on signoff/pending
    * - R12
      - Cold start or relock at ss from half a band off: settling 0.9-1.4 us; presets of 32 ns cannot move 15 pF; C1 left at V_hi.
      - high
      - Buffered VPRE drives VCTRL and the R-C1 node (20 cycles); lock tap interpolated from the gain counts; BOOST and GEAR (F8: held until LOCKWIN).
      - model rows cold_lock, relock (the model bench measures preset settling at each corner); model_agreement compares the same start.
-     - built; relock missed (signoff/pending)
+     - built (model rows at every corner); relock is missed and on signoff/pending
    * - R13
      - ff with kc = 0.8: the bank shrinks, bottom band about 2.2 GHz, fout_min 4.45 GHz.
      - high
@@ -107,13 +107,13 @@ Plan review (R1-R15)
      - low
      - Measure ms a step; CPU budget per bench run; two-run loop; short windows.
      - doc/ci-time.md: CPU minutes of every bench run and the CI wall time.
-     - over budget: doc/ci-time.md (signoff/pending: ci-time)
+     - open: the sign-off costs more than 200 CPU minutes (doc/ci-time.md; signoff/pending: ci-time)
    * - R15
      - 4 GHz output with 2-fin tap devices: worst alternate period of 32 about 6.6 ps.
      - high
      - Tap input nfin >= 8 (16 built), symmetric XOR; duty trim on I's tap if sizing misses.
      - rows alt_period, alt_period_w2 (bench oscmm).
-     - open: oscmm not built (signoff/pending: oscmm)
+     - open: oscmm is not built (signoff/pending: oscmm)
 
 Second reading of the plan (C1-C4)
 ----------------------------------
@@ -133,7 +133,7 @@ Second reading of the plan (C1-C4)
      - high
      - No lock within 200 reference cycles of release invalidates the entry and recalibrates; two such failures set cal_fail with their own cause (rtl/README.md).
      - logic bench case stale entry (must end in lock or cal_fail).
-     - open: no logic yet (signoff/pending: logic)
+     - open: the logic is not built (signoff/pending: logic, stale-entry)
    * - C2
      - The plan's Kvco/f of 0.45 /V: a search that ends on the fastest band still slow at tap 3 leaves the target a full step above, out of reach of taps 3..7.
      - high
@@ -151,7 +151,7 @@ Second reading of the plan (C1-C4)
      - high
      - The drift rule of the band plan (F2, F6): flatten the ring's temperature coefficient, measure where it fails.
      - osc own row drift_margin at -40 and 125 C of every corner.
-     - built: osc drift_margin (see signoff/pending for the corners where it is missed)
+     - built: osc drift_margin at -40 and 125 C of every corner (signoff/pending lists any missed)
 
 Review of the first cut (F1-F11)
 --------------------------------
@@ -171,65 +171,65 @@ Review of the first cut (F1-F11)
      - high
      - Re-set the pump's code range Icp = Iu*(B+T) so that the law reaches the target gain at every corner and crossed pair, two codes to spare each end, mid-code at tt.
      - model rows bw_low, bw_high, peaking (every corner, crossed kr/kc); the model's trim-law test.
-     - built: cp-06 (B = 2, half unit), T = 12-13 at tt; bw and peaking met
+     - built: cp-06, Icp = Iu/2*(2+T); the law picks T = 13 at tt, N = 12 (loop bench); bw 9.4-10.9 MHz, peaking 0.75 dB (model, tt and ss)
    * - F2
      - Calibrated at ss -40 C for 3.0 GHz and heated to 125 C: with the bias cell in the run the ring falls 7-14 % at fixed VCTRL and the target lands past tap 7.
      - high
      - Flatten the ring's temperature coefficient (vco_v2i, bias), chiefly at the ends of the tuning range.
      - osc own row drift_margin.
-     - built: osc drift_margin (see signoff/pending for the corners where it is missed)
+     - built: osc drift_margin at -40 and 125 C of every corner (signoff/pending lists any missed)
    * - F3
      - ss -40 C, PRE at tap 0: the VPRE buffer's input pair is starved; VPRE leaves 0 V after 19 ns and settles with the filter after 67 ns.
      - medium
      - A buffer input stage that works over taps 0..7 at every corner: any tap to any tap and from 0 V within 20 reference cycles.
      - the model bench measures preset settling at each corner, and cold_lock and relock use it.
-     - built: bias-10, settling 46-80 ns (model bench), <= 20 cycles
+     - built: bias-10 (complementary buffer); preset settling 46 ns at tt, 80 ns at ss (model bench), within 20 REF cycles
    * - F4
      - Loop bench: VCTRL preset by .ic to the exact lock voltage, so no run had a frequency error or used PRE, BOOST, GEAR or the trim law; the open-loop check printed an off-target ring without failing; ss still held 21 ps and falling.
      - high
      - Two-run loop at every corner: a settling run from the chip's presets with a frequency and a phase error, judged once settled; a transistor run started in lock with a phase step; the open-loop check fails beyond 1 %.
      - rows lock_every_corner, lock_start, lock_count, model_agreement (bench loop).
-     - built: two-run loop bench (loop-07)
+     - built: the two-run loop bench (loop-07); the rows at every corner in the sign-off
    * - F5
      - CI: osc and loop alone took 81-92 minutes on 8 cores (about 580 CPU minutes); a 2-core machine could never land.
      - high
      - The whole sign-off within 200 CPU minutes, with per-run budgets; the whole transistor loop a make target.
      - doc/ci-time.md: CPU minutes of every bench run, the sum, the wall time.
-     - over budget: doc/ci-time.md (signoff/pending: ci-time)
+     - open: the sign-off costs more than 200 CPU minutes (doc/ci-time.md; signoff/pending: ci-time)
    * - F6
      - ss 0.665 V, top band, calibrated cold with the target a full step above tap 3, then hot: a drift check at the lock voltage passes while the hot band tops out 1.8 % below the target.
      - high
      - drift_margin_pct measures the chosen band at the other temperature end, supply 5 % up and down, at V_lo and V_hi, against the target, less one search count.
      - osc own row drift_margin.
-     - built: osc drift_margin (see signoff/pending for the corners where it is missed)
+     - built: osc drift_margin at -40 and 125 C of every corner (signoff/pending lists any missed)
    * - F7
      - Loop bench: the whole transistor loop costs 45 CPU seconds a reference cycle; a 250-cycle settling run on transistors about 30 CPU minutes; budgets summed past 200.
      - low
      - Transistor run from .ic with RSTB at the first REF edge; the idle gain counter out of the loop deck (leaf gcnt, replaced by its clock load); the settling run with a phase-integrating ring and divider.
      - doc/ci-time.md.
-     - over budget: doc/ci-time.md (signoff/pending: ci-time)
+     - open: the sign-off costs more than 200 CPU minutes (doc/ci-time.md; signoff/pending: ci-time)
    * - F8
      - Relock at ss with kr = kc = 1.2: the lock tap starts 2.3-2.5 % off, the trimmed gain is 1/1.2 of target, BOOST ends at cycle 128: lock at 0.87-1.05 us against the 1.0 us row.
      - high
      - BOOST and GEAR held until LOCKWIN has held 8 cycles (at most 256).
      - model rows relock, relock_w2 (the model holds BOOST and GEAR so); the loop's settling run sequences them the same way.
-     - built; relock missed (signoff/pending)
+     - built (model rows at every corner); relock is missed and on signoff/pending
    * - F9
      - vco_v2i built to Kvco/f >= 0.45 /V: taps 3..7 span 0.152 V at ss, 6.8 % above tap 3, less than the 7.2 % a target can land above it.
      - high
      - Kvco/f >= 0.8 /V over taps 3..7 at ss; drift flattened by the VCTRL current's temperature coefficient.
      - osc rows search_margin and drift_margin; kvco_min_per_v printed.
-     - built: osc drift_margin (see signoff/pending for the corners where it is missed)
+     - built: osc drift_margin at -40 and 125 C of every corner (signoff/pending lists any missed)
    * - F10
      - tt and ss, 6 GHz: the bias cell's NBV flicker noise, mirrored 16x into vco_v2i, gives -63 dBc/Hz at 1 MHz and 28-30 ps rms against the 5 ps row.
      - high
      - Filter the ring's bias lines far below the loop bandwidth, larger bias devices, a lower mirror ratio; bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz.
      - model rows jitter, jitter_w2, jitter_stretch; noise by source in the model bench and the datasheet.
-     - bias fixed (bias-11); vco_v2i's own noise still over (vco-09, vco-10): jitter on signoff/pending
+     - partly: the bias's NBV is filtered (bias-11, -106 dBc/Hz at 1 MHz); vco_v2i's own noise is not (vco-09, vco-10): jitter, f10-v2i-noise on signoff/pending
    * - F11
      - tt, 4 GHz, 15 mV/sqrt(nfin) offsets: alternate-period error 0.5-2.6 ps over five seeds; the bias cell's own offsets move the ring 3.2-5.0 GHz.
      - medium
      - Larger tap-buffer and ring input devices or the duty trim on I's tap if the worst of 20 passes 3 ps; each seed's band and VCTRL found as calibration would.
      - rows alt_period, alt_period_w2 (bench oscmm).
-     - open: oscmm not built (signoff/pending: oscmm)
+     - open: oscmm is not built (signoff/pending: oscmm)
 
