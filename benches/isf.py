@@ -229,7 +229,9 @@ def extract(table, vdd, kicks, charges):
         for edge in ("rise", "fall"):
             t_b = measure.crossings(t, table[f"b_{node}"], level, edge, hyst)
             t_a = measure.crossings(t, table[f"a_{node}"], level, edge, hyst) - offset
-            keep = t_b > kicks[0] - 2 * period
+            # B's crossings from two cycles before the first kick to half a cycle before the record's end:
+            # a last crossing of B whose partner in A falls past the end has none to pair with
+            keep = (t_b > kicks[0] - 2 * period) & (t_b < t[-1] - period / 2)
             times.append(t_b[keep])
             leads.append(phase_lead(t_a, t_b[keep], period))
     order = np.argsort(np.concatenate(times))

@@ -66,9 +66,9 @@ K_TRIM, ICP_BASE = model_corner.TRIM_K, model_corner.ICP_BASE
 
 # ---- ring runs ------------------------------------------------------------------------------------
 SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (1/f quadratic in the code)
-START_COLD = 45e-9          # first point's dwell: NBV charges its filter capacitor through the bias's fast leg,
-START_WARM = 32e-9          # the ring within 0.2 % 26 ns after EN at tt and 38.6 ns at ss -40 C (bias-12); the
-                            # start is checked in either case (START_AGREE)
+START_COLD = 50e-9          # first point's dwell: NBV charges its filter capacitor through the bias's fast leg,
+START_WARM = 45e-9          # the ring within 0.2 % 26 ns after EN at tt and 38.6 ns at ss -40 C (bias-12), and
+                            # still 0.6 % slow at 32 ns at ss 125 C (a CI run); the start is checked (START_AGREE)
 BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
 TAP_SETTLE = 2.0e-9         # a tap change: VPRE moves with a ~0.35 ns time constant
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
