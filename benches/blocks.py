@@ -170,10 +170,10 @@ def kvco_at(tap_volts, freqs, target):
 def _pump_deck(corner, cases, name):
     """bias + cp, OUT held by vout; each case (tap voltage, code, up, dn, boost) an operating point."""
     vdd = corner.vdd
-    # rshunt: 1 Tohm from every node to ground (0.7 pA at most, beside currents of uA) lets the
+    # rshunt: 10 Gohm from every node to ground (70 pA at most, beside currents of uA) lets the
     # operating points converge at ff -40 C, where gmin and source stepping both fail with the
     # supply up (model-bench-07)
-    lines = [f"* {name}: pump currents", corner.includes(), ".options rshunt=1e12", f"vdd vdd 0 DC {vdd}", f"ven en 0 DC {vdd}",
+    lines = [f"* {name}: pump currents", corner.includes(), ".options rshunt=1e10", f"vdd vdd 0 DC {vdd}", f"ven en 0 DC {vdd}",
              "vpre pre 0 DC 0", "xbias vdd 0 en pre 0 0 0 nb nbv vpre bias", "cvpre vpre 0 {41p*kc}",
              "cnbv nbv 0 {5f*kc}"]
     for pin in ("up", "upb", "dn", "dnb", "boost", "t0", "t1", "t2", "t3", "t4"):

@@ -7,6 +7,9 @@ Case: `pump_codes` (bias + cp, OUT held by a source, a series of `op` with `alte
 "Transient op failed, timestep too small": dynamic and true gmin stepping and source stepping all
 failed with the supply up at -40 C (the same fact as known.md's ring decks).
 
-Fix: `.options rshunt=1e12` in the pump decks: 1 Tohm from each node to ground, at most 0.7 pA
-beside the pump's microamps. A scratch rerun of the failed deck gave all four currents;
-`gmin=1e-10` left one of four failing, `itl1=1000 gminsteps=200 srcsteps=200` all four.
+Fix: `.options rshunt=1e10` in the pump decks: 10 Gohm from each node to ground, at most 70 pA
+beside the pump's microamps (0.002 % of the smallest code's current at OUT). First `rshunt=1e12`:
+a scratch rerun of the failed four-point deck gave all four currents (`gmin=1e-10` left one of four
+failing, `itl1=1000 gminsteps=200 srcsteps=200` all four), but in the next sign-off run the
+18-point deck `pump_op16` at ff still failed; with 1e10 (and 1e9) a rerun of it gave all 18, with
+`rshunt=1e12 gmin=1e-11` 8 of 18 failed.
