@@ -70,7 +70,7 @@ START_COLD = 50e-9          # first point's dwell: NBV charges its filter capaci
 START_WARM = 45e-9          # the ring within 0.2 % 26 ns after EN at tt and 38.6 ns at ss -40 C (bias-12), and
                             # still 0.6 % slow at 32 ns at ss 125 C (a CI run); the start is checked (START_AGREE)
 BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
-TAP_SETTLE = 2.0e-9         # a tap change: VPRE moves with a ~0.35 ns time constant
+TAP_SETTLE = ring.TAP_SETTLE  # a tap change: the complementary VPRE buffer's tail (4.5 ns; ring.py)
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
 RING_STEPS = [3e-12, 2e-12]  # largest time step (55 a cycle of a 6 GHz output) and the rerun's
 

@@ -118,9 +118,11 @@ def test_schedule_measures_the_first_point_twice_then_each_point():
     assert m30 > m31 > 0.5e-9
     assert windows[0] == pytest.approx((22e-9 - 2 * m31, 22e-9 - m31), abs=1e-18)
     assert windows[1] == pytest.approx((22e-9 - m31, 22e-9), abs=1e-18)
-    assert windows[2] == pytest.approx((24e-9, 24e-9 + m31), abs=1e-18)                  # tap change: 2 ns
-    assert windows[3] == pytest.approx((24.5e-9 + m31, 24.5e-9 + m31 + m30), abs=1e-18)  # band change: 0.5 ns
-    assert stop == pytest.approx(24.5e-9 + m31 + m30, abs=1e-18)
+    tap = ring.TAP_SETTLE
+    assert tap == pytest.approx(4.5e-9)
+    assert windows[2] == pytest.approx((22e-9 + tap, 22e-9 + tap + m31), abs=1e-18)                  # tap change
+    assert windows[3] == pytest.approx((22.5e-9 + tap + m31, 22.5e-9 + tap + m31 + m30), abs=1e-18)  # band change: 0.5 ns
+    assert stop == pytest.approx(22.5e-9 + tap + m31 + m30, abs=1e-18)
 
 
 # ---- transistor run: charge, sign and count errors ------------------------------------------------
