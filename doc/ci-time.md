@@ -9,7 +9,29 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-@@RUNS@@
+From the last whole `.ci/run` on a clean clone (commit e8a8e3b, 8 cores, 8 sign-off runs at a time,
+with up to four single-bench runs of the fixes beside it), and, for the runs that failed there and were
+mended after it, from a `signoff sim` of that bench and corner on the mended commit (marked *).
+
+| bench | run | CPU minutes | budget |
+|---|---|---|---|
+| osc | tt -40 C / 125 C | 25.1 / 21.4 | 6 |
+| osc | ss -40 C / 125 C | 25.1 / 21.8 | 6 |
+| osc | ff -40 C / 125 C | 27.0 / 22.7 | 6 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band sweep only) | 11.0 / 10.0 / 20.0 | 6 |
+| model | tt / tt doubled wires* | 7.6 / 5.4 | 3 |
+| model | ss / ss doubled wires | 5.2 / 5.0 | 3 |
+| model | ff* / ff doubled wires (failed in the pump's operating points, mended, not rerun) | 7.6 / - | 3 |
+| pfdcp | tt / tt doubled wires | 6.3 / 6.1 | 2 |
+| pfdcp | ss / ss doubled wires | 4.1 / 5.9 | 2 |
+| pfdcp | ff / ff doubled wires (stopped by the bench's 10-minute time-out, now 30) | @@PFDCPFF@@ | 2 |
+| loop | tt (the `make` run at tt) | 25.7 | 15 |
+| loop | ss* / ff* | @@LOOPSS@@ / @@LOOPFF@@ | 15 |
+| all | 27 runs | about 330 | 185 (the budgets' sum); 200 the plan's whole |
+
+Wall time of that `.ci/run`: @@WALL@@. On a 2-core machine the same 330 CPU minutes would take
+about 165 minutes, past the 120 at which a landing's CI is stopped: this is the first thing the next
+landing has to mend (signoff/pending: ci-time).
 
 ## Why the budget is not met
 
