@@ -469,7 +469,10 @@ def icp_deck(corner, volts, idle=()):
     """Pumps on one bias, OUT held at `volts`: UP on at T = 0 and 31, DN on at T = 0 and 31; and for
     each voltage of `idle`, a pump with UP and DN off at T = IDLE_CODE (its leakage)."""
     vdd = corner.vdd
-    lines = [f"* icp: pump current at {volts:.4f} V, {corner.name}", corner.includes(), f"vdd vdd 0 {vdd}",
+    # rshunt: 10 Gohm from every node to ground lets the operating point converge at ff -40 C (as in
+    # the model bench's pump decks, model-bench-07); at OUT it adds volts/10 Gohm, under 50 pA, to a
+    # measured leakage: under 0.02 ps of static phase at the pump's currents
+    lines = [f"* icp: pump current at {volts:.4f} V, {corner.name}", corner.includes(), ".options rshunt=1e10", f"vdd vdd 0 {vdd}",
              *ngrun.driver("en", f"DC {vdd}"), *ngrun.driver("zero", "DC 0"), *ngrun.driver("one", f"DC {vdd}"),
              "xbias vdd 0 en zero zero zero zero nb nbv vpre bias", "cnbv nbv 0 {30f*kc}"]
     pumps = [("up0", "up", 0, volts), ("up31", "up", 31, volts), ("dn0", "dn", 0, volts), ("dn31", "dn", 31, volts)]

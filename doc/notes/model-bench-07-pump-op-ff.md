@@ -13,3 +13,5 @@ a scratch rerun of the failed four-point deck gave all four currents (`gmin=1e-1
 failing, `itl1=1000 gminsteps=200 srcsteps=200` all four), but in the next sign-off run the
 18-point deck `pump_op16` at ff still failed; with 1e10 (and 1e9) a rerun of it gave all 18, with
 `rshunt=1e12 gmin=1e-11` 8 of 18 failed.
+
+The pfdcp bench's pump deck (icp) failed the same way at ff -40 C in a run after the model bench's fix; with the same shunt a rerun of that deck gave all its currents (UP 2.08 / 32.3 uA, DN 2.08 / 32.3 uA at T = 0 / 31).
