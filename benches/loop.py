@@ -76,7 +76,9 @@ RING_STEPS = [3e-12, 2e-12]  # largest time step (55 a cycle of a 6 GHz output) 
 
 # ---- transistor run -------------------------------------------------------------------------------
 RELEASE_COLD = 38e-9        # RSTB and the REF trigger armed here: NBV (PRE low, its filter bypassed for the start)
-RELEASE_WARM = 28e-9        # is within 0.2 mV 22.5 ns after EN at tt, 33.2 ns at ss -40 C (bias-12); the open-loop check follows
+RELEASE_WARM = 40e-9        # is within 0.2 mV 22.5 ns after EN at tt, 33.2 ns at ss -40 C (bias-12), and still about
+                            # 1 mV low at 30 ns at ss 125 C, where the ring ran 2.4 % slow at a 28 ns release (a
+                            # signoff sim at ss); the open-loop check follows
 COLD = 0.0                  # a corner below this temperature (C) takes the _COLD times
 PROBE = 2e-9                # the open-loop check: the ring's frequency over the last 2 ns before the release
 OPEN_LOOP_LIMIT = 0.01      # fails beyond 1 %
