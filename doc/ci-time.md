@@ -24,12 +24,12 @@ mended after it, from a `signoff sim` of that bench and corner on the mended com
 | model | ff* / ff doubled wires (failed in the pump's operating points, mended, not rerun) | 7.6 / - | 3 |
 | pfdcp | tt / tt doubled wires | 6.3 / 6.1 | 2 |
 | pfdcp | ss / ss doubled wires | 4.1 / 5.9 | 2 |
-| pfdcp | ff / ff doubled wires (stopped by the bench's 10-minute time-out, now 30) | @@PFDCPFF@@ | 2 |
+| pfdcp | ff / ff doubled wires (stopped by the bench's 10-minute time-out, now 30) | - (the rerun after the time-out and a mended operating point had not ended when this was written) | 2 |
 | loop | tt (the `make` run at tt) | 25.7 | 15 |
-| loop | ss* / ff* | @@LOOPSS@@ / @@LOOPFF@@ | 15 |
+| loop | ss* / ff | above 20 (ring runs and a 15.0-minute settling run; it then stopped at its open-loop check, mended since, not rerun) / 38.7 (ring runs 13.6 with stalls at 3 ps, settling 12.7, transistor 12.3; the model comparison's pump deck then failed, mended since) | 15 |
 | all | 27 runs | about 330 | 185 (the budgets' sum); 200 the plan's whole |
 
-Wall time of that `.ci/run`: @@WALL@@. On a 2-core machine the same 330 CPU minutes would take
+Wall time of that `.ci/run`: 73.5 minutes (4,413 s; it ended red, with the failures listed above). On a 2-core machine the same 330 CPU minutes would take
 about 165 minutes, past the 120 at which a landing's CI is stopped: this is the first thing the next
 landing has to mend (signoff/pending: ci-time).
 
