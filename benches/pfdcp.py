@@ -155,7 +155,9 @@ def pump_circuit(corner, trim, preset, ref_falls, div_falls):
     for f in div_falls:
         a = f - DIV_DRIVER_DELAY
         divin += [(a - EDGE / 2, 0.0), (a + EDGE / 2, vdd), (a + T_REF / 2 - EDGE / 2, vdd), (a + T_REF / 2 + EDGE / 2, 0.0)]
-    lines = [corner.includes(),
+    # rshunt: 10 Gohm from every node to ground lets the operating point converge at ff -40 C
+    # (model-bench-07); on the filter's nodes it draws under 50 pA, under 0.02 ps of static phase
+    lines = [corner.includes(), ".options rshunt=1e10",
              f"vdd vdd 0 {vdd}",
              f"vref ref_s 0 {pwl(ref)}", f"rref ref_s ref {R_REF}", "cref ref 0 1f",
              *ngrun.driver("divin", pwl(divin)),

@@ -15,3 +15,4 @@ failing, `itl1=1000 gminsteps=200 srcsteps=200` all four), but in the next sign-
 `rshunt=1e12 gmin=1e-11` 8 of 18 failed.
 
 The pfdcp bench's pump deck (icp) failed the same way at ff -40 C in a run after the model bench's fix; with the same shunt a rerun of that deck gave all its currents (UP 2.08 / 32.3 uA, DN 2.08 / 32.3 uA at T = 0 / 31).
+The static-phase deck (spe_a) then failed its operating point at ff -40 C too; with the same shunt a rerun of that deck ran to its end.
