@@ -12,7 +12,7 @@ The loop bench:
      band search at tap 3 for 3.0 GHz (the fastest band not faster than the target at tap 3, as the
      logic's binary search picks it; predicted from three bands and confirmed on the band and the one
      above it), then the chosen band at taps 0..7.
-  2. Calibration as the logic does it: the gain counter's counts at taps 0 and 7 in 128 ns windows,
+  2. Calibration as the logic does it: the gain counter's counts at taps 3 and 7 in 128 ns windows,
      the lock tap interpolated between them, the trim code from the law B+T = round(K*N/dc).
   3. Settling run (benches/settle.py): pfd, cp, lpf and bias on transistors, the ring and divider as
      phase integrators fitted to step 1, from the chip's presets (PRE at the lock tap, the trim,
@@ -56,9 +56,8 @@ T_REF = 1 / F_REF
 TARGET = N * F_REF
 
 # ---- trim law (architecture.md, Loop) ------------------------------------------------------------
-# K is the design constant of B+T = round(K*N/dc). model/ does not define it yet, so it is computed
-# here, in this one place, from the target loop gain Icp*Kvco/N = 5 mA*MHz/V, the nominal pump unit
-# and the tap span at tt: Kvco = dc/(WINDOW*(V7 - V0)), so B+T = G*N*WINDOW*(V7 - V0)/(Iu*dc).
+# K is the design constant of B+T = round(K*N/dc), dc the gain counts at tap 7 less tap 3:
+# Kvco = dc/(WINDOW*(V7 - V3)), so B+T = G*N*WINDOW*(V7 - V3)/(Iu*dc) for a target loop gain G.
 WINDOW = 32 * T_REF         # gain counter window, 128 ns
 # The trim law and its constants have one home, model/corner.py (the logic copies them):
 # B+T = round(K*N/dc), T clipped to 0..31 and saturation flagged.
@@ -114,14 +113,14 @@ def counts(freqs, window=WINDOW):
     return np.floor(freqs * window).astype(int)
 
 
-def lock_tap(c0, c7, n):
-    """The lock tap from the counts at taps 0 and 7, by the law's rule (model.corner.lock_tap:
-    interpolated in ln f, clipped to 0..7)."""
-    if not (isinstance(c0, (int, np.integer)) and isinstance(c7, (int, np.integer))):
-        raise BenchError(f"counts must be whole numbers, not {c0!r}, {c7!r}")
-    if c7 <= c0:
-        raise BenchError(f"dc = {c7 - c0} <= 0: the ring does not speed up from tap 0 to tap 7")
-    return model_corner.lock_tap(int(c0), int(c7), n)
+def lock_tap(c3, c7, n):
+    """The lock tap from the gain counts at taps 3 and 7, by the law's rule (model.corner.lock_tap:
+    interpolated in ln f over taps 3..7, clipped to 0..7)."""
+    if not (isinstance(c3, (int, np.integer)) and isinstance(c7, (int, np.integer))):
+        raise BenchError(f"counts must be whole numbers, not {c3!r}, {c7!r}")
+    if c7 <= c3:
+        raise BenchError(f"dc = {c7 - c3} <= 0: the ring does not speed up from tap 3 to tap 7")
+    return model_corner.lock_tap(int(c3), int(c7), n)
 
 
 def trim_code(n, dc):
@@ -467,12 +466,12 @@ def loop_bench():
 
     # 2. calibration
     c = counts(freqs)
-    dc = int(c[7] - c[0])
-    tap = lock_tap(int(c[0]), int(c[7]), N)
+    dc = int(c[7] - c[3])
+    tap = lock_tap(int(c[3]), int(c[7]), N)
     trim, saturated = trim_code(N, dc)
-    print(f"# calibration: counts {c[0]} (tap 0) and {c[7]} (tap 7) in {WINDOW * 1e9:.0f} ns, dc {dc}; lock tap {tap} "
+    print(f"# calibration: counts {c[3]} (tap 3) and {c[7]} (tap 7) in {WINDOW * 1e9:.0f} ns, dc {dc}; lock tap {tap} "
           f"({freqs[tap] / 1e9:.4f} GHz, {100 * (freqs[tap] / TARGET - 1):+.2f} % off); K {K_TRIM} (model/corner.py, "
-          f"from 5 mA*MHz/V), B+T = round(K*N/dc) = {round(K_TRIM * N / dc)}, T = {trim}" + (" (saturated)" if saturated else ""))
+          f"from {model_corner.TARGET_LOOP_GAIN / 1e3:g} mA*MHz/V), B+T = round(K*N/dc) = {round(K_TRIM * N / dc)}, T = {trim}" + (" (saturated)" if saturated else ""))
 
     # 3. settling run
     clock = cpu_minutes()
@@ -591,7 +590,7 @@ def full_bench():
     volts, freqs = np.array([v for v, _ in taps]), np.array([f for _, f in taps])
     vctrl, kvco = ring.solve(volts, freqs, TARGET)
     c = counts(freqs)
-    trim, _ = trim_code(N, int(c[7] - c[0]))
+    trim, _ = trim_code(N, int(c[7] - c[3]))
     print(f"# --full: band {band}, trim {trim}, VCTRL {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
     probe_stop = FULL_T_RSTB + 1.5 * T_REF
     ngrun.run_stepped(lambda step: full_deck(corner, band, trim, vctrl, 1e-9, probe_stop + 1e-9, probe_stop, step), STEPS, folder, "loop_open")

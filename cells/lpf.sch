@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lpf: passive second-order loop filter. R = 8k (two 4k halves) in series with C1 = 40p, C2 = 1p across.
+T {lpf: passive second-order loop filter. R = 10k (two 5k halves) in series with C1 = 25p, C2 = 1p across.
 GEAR shorts the second half of R (R/2 while the pump is boosted x4, so zeta holds).
 PRE ties VPRE to VCTRL and to the R-C1 node X, so the bias buffer presets both capacitors.} -40 -260 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -180 0 0 {name=p1 lab=VDD}
@@ -13,22 +13,22 @@ C {devices/iopin.sym} -200 -140 0 0 {name=p3 lab=VCTRL}
 C {devices/iopin.sym} -200 -120 0 0 {name=p4 lab=VPRE}
 C {devices/ipin.sym} -200 -100 0 0 {name=p5 lab=PRE}
 C {devices/ipin.sym} -200 -80 0 0 {name=p6 lab=GEAR}
-C {devices/res.sym} 0 0 0 0 {name=R1 value="\{4k*kr\}" m=1}
+C {devices/res.sym} 0 0 0 0 {name=R1 value="\{5k*kr\}" m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=VCTRL}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=M}
-T {R/2: first half of 8k} 10 -10 0 0 0.15 0.15 {}
-C {devices/res.sym} 100 0 0 0 {name=R2 value="\{4k*kr\}" m=1}
+T {R/2: first half of 10k} 10 -10 0 0 0.15 0.15 {}
+C {devices/res.sym} 100 0 0 0 {name=R2 value="\{5k*kr\}" m=1}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l3 lab=M}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l4 lab=X}
 T {R/2: the half that GEAR shorts} 110 -10 0 0 0.15 0.15 {}
-C {devices/capa.sym} 200 0 0 0 {name=C1 value="\{40p*kc\}" m=1}
+C {devices/capa.sym} 200 0 0 0 {name=C1 value="\{25p*kc\}" m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=X}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=VSS}
-T {C1 40p: zeta ~1.8 with R 8k} 210 -10 0 0 0.15 0.15 {}
+T {C1 25p: the zero at 0.64 MHz, a tenth of the loop's 10-12 MHz, so a relock's slow tail ends in time (model-04); peaking <= 1 dB with R 10k} 210 -10 0 0 0.15 0.15 {}
 C {devices/capa.sym} 300 0 0 0 {name=C2 value="\{1p*kc\}" m=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l7 lab=VCTRL}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l8 lab=VSS}
-T {C2 = C1/40: third pole >= 3x crossover at ss} 310 -10 0 0 0.15 0.15 {}
+T {C2 = C1/25: third pole at 16.6 MHz, phase margin >= 55 deg over the spread (model-04)} 310 -10 0 0 0.15 0.15 {}
 C {nfet.sym} 0 150 0 0 {name=N1 model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l9 lab=M}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l10 lab=GEAR}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 870 120 0 1 {name=l29 lab=VPRE}
 C {devices/lab_pin.sym} 830 150 0 0 {name=l30 lab=PREB}
 C {devices/lab_pin.sym} 870 180 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 870 150 0 1 {name=l32 lab=VDD}
-T {PRE gates, lvt: 16 fins each into VCTRL (1p), 48 each into X (C1 40p: ~0.2-0.3k at ss, X within 2 mV in ~70 ns from the bias buffer); lvt, not slvt, so that at 125 C the open switches leak ~1 nA into the filter} 440 200 0 0 0.15 0.15 {}
+T {PRE gates, lvt: 16 fins each into VCTRL (1p), 48 each into X (C1 25p: ~0.2-0.3k at ss, well under R); lvt, not slvt, so that at 125 C the open switches leak ~1 nA into the filter} 440 200 0 0 0.15 0.15 {}
 C {pfet.sym} 0 350 0 0 {name=N7 model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l34 lab=PRE}

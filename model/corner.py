@@ -18,17 +18,19 @@ from model import discrete
 from model.loop import LoopValues, linear_figures, open_loop, response
 
 # ---- the gain-trim law's constants: the one place (the logic copies TRIM_K and ICP_BASE) ----
-# Target loop gain Icp*Kvco/N = 5 mA*MHz/V (architecture.md, Loop). The law sees Kvco through the
-# gain counter: Kvco ~ dc / (GATE_S * TAP_SPAN_NOMINAL), dc the count at tap 7 minus tap 0, and sets
-# Icp = Iu (B + T) with B + T = K N / dc, so K = G0 * TAP_SPAN_NOMINAL * GATE_S / Iu_nominal.
+# Target loop gain Icp*Kvco/N = 5.75 mA*MHz/V with R 10k, C1 25p, C2 1p (doc/notes/model-04). The law
+# sees Kvco through the gain counter at taps 3 and 7, where the loop locks (the band search leaves the
+# target at or above tap 3): Kvco ~ dc / (GATE_S * TAP_SPAN_NOMINAL), dc the count at tap 7 minus
+# tap 3, and sets Icp = Iu (B + T) with B + T = K N / dc, so K = G0 * TAP_SPAN_NOMINAL * GATE_S / Iu_nominal.
 ICP_UNIT_NOMINAL = 0.75e-6      # A, the pump's unit at tt, half the bias unit (cp-06): Iu = V/R, moves as 1/kr
 ICP_BASE = 2                    # B, the codes always on (cp-06)
 TRIM_CODES = 32                 # T = 0..31
-TARGET_LOOP_GAIN = 5e-3 * 1e6   # Icp*Kvco/N, A*Hz/V
+TARGET_LOOP_GAIN = 5.75e-3 * 1e6   # Icp*Kvco/N, A*Hz/V
 VDD_NOMINAL = 0.7
-TAP_SPAN_NOMINAL = 0.4 * VDD_NOMINAL     # V, tap 0 to tap 7
+GAIN_TAPS = (3, 7)              # the gain counter's two taps: the lock point's span
+TAP_SPAN_NOMINAL = 0.4 * VDD_NOMINAL * (GAIN_TAPS[1] - GAIN_TAPS[0]) / 7   # V, tap 3 to tap 7 (0.16 V)
 GATE_S = 32 / 250e6                      # gain counter window, 32 REF cycles (128 ns)
-TRIM_K = round(TARGET_LOOP_GAIN * TAP_SPAN_NOMINAL * GATE_S / ICP_UNIT_NOMINAL)   # = 239
+TRIM_K = round(TARGET_LOOP_GAIN * TAP_SPAN_NOMINAL * GATE_S / ICP_UNIT_NOMINAL)   # = 157
 
 # ---- the calibration sequence (architecture.md, Logic), REF cycles ----
 START_CYCLES = 20               # bias and ring start, PFDEN low
@@ -235,32 +237,35 @@ def trim_code(n, dc, k=TRIM_K, base=ICP_BASE, codes=TRIM_CODES):
     return int(min(max(t, 0), codes - 1)), not (0 <= t <= codes - 1)
 
 
-def lock_tap(c0, c7, n):
-    """The tap nearest the target count N * 32, interpolated in ln f between the counts at taps 0 and 7:
-    k = round(7 ln(32 N / c0) / ln(c7 / c0)), clipped to 0..7. The ring's Kvco/f is about flat, so its
-    ln f, not f, is close to linear in the tap; a straight line through the counts lands up to 0.4 tap
-    low (doc/notes/model-02, model-03). The logic takes the same rule (a comparison of the target
-    against c0 (c7/c0)^((k + 1/2)/7), k = 0..6)."""
-    if not (c0 > 0 and c7 > c0):
-        raise ValueError(f"gain counts c0 = {c0}, c7 = {c7}: need 0 < c0 < c7")
+def lock_tap(c_lo, c_hi, n, taps=GAIN_TAPS):
+    """The tap nearest the target count N * 32, interpolated in ln f between the gain counts at taps 3
+    and 7 (`taps`): k = round(3 + 4 ln(32 N / c3) / ln(c7 / c3)), clipped to 0..7. The band search
+    leaves the target at or above tap 3, so the lock point lies in the counted span; over taps 3..7
+    ln f is close to linear in the tap, while the ring's tuning bends below tap 3 (an S shape): the
+    first rule, in ln f between taps 0 and 7, landed a tap low and started relocks up to 12 % off
+    (doc/notes/model-02, model-03, model-04). The logic takes the same rule (a comparison of the
+    target against c3 (c7/c3)^((k - 3 + 1/2)/4))."""
+    if not (c_lo > 0 and c_hi > c_lo):
+        raise ValueError(f"gain counts {c_lo} (tap {taps[0]}) and {c_hi} (tap {taps[1]}): need 0 < first < second")
     target = n * GATE_CYCLES
-    x = 7 * math.log(target / c0) / math.log(c7 / c0)
+    x = taps[0] + (taps[1] - taps[0]) * math.log(target / c_lo) / math.log(c_hi / c_lo)
     return int(min(max(math.floor(x + 0.5), 0), 7))
 
 
 def calibrate(bmap, n, fref):
-    """Band search, gain counts at taps 0 and 7, trim law, lock tap: the chip's table entry for N."""
+    """Band search, gain counts at taps 3 and 7, trim law, lock tap: the chip's table entry for N."""
     band = band_search(bmap, n, fref)
     gate = GATE_CYCLES / fref                                  # 128 ns at 250 MHz
-    c0 = math.floor(bmap.f(band, 0) * gate)
-    c7 = math.floor(bmap.f(band, 7) * gate)
-    dc = c7 - c0
+    lo, hi = GAIN_TAPS
+    c_lo = math.floor(bmap.f(band, lo) * gate)
+    c_hi = math.floor(bmap.f(band, hi) * gate)
+    dc = c_hi - c_lo
     t, sat = trim_code(n, dc)
-    tap = lock_tap(c0, c7, n)
+    tap = lock_tap(c_lo, c_hi, n)
     ring = bmap.ring(band)
     f_target = n * fref
     v_lock = ring.voltage_for(f_target)
-    return {"band": band, "c0": c0, "c7": c7, "dc": dc, "trim": t, "saturated": sat, "tap": tap,
+    return {"band": band, "c_lo": c_lo, "c_hi": c_hi, "dc": dc, "trim": t, "saturated": sat, "tap": tap,
             "v_tap": float(bmap.volts[tap]), "start_freq_err": bmap.f(band, tap) / f_target - 1,
             "v_lock": float(v_lock), "kvco": float(ring.slope(v_lock)),
             "in_band": bool(bmap.volts[0] <= v_lock <= bmap.volts[-1])}

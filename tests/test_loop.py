@@ -26,24 +26,24 @@ T = 4e-9
 # ---- trim law and lock tap ------------------------------------------------------------------------
 
 def test_trim_constant_is_the_models():
-    # one home for the law: model/corner.py, K = 5 mA*MHz/V * 0.28 V * 128 ns / 0.75 uA
-    assert loop.K_TRIM == 239 and loop.ICP_BASE == 2
+    # one home for the law: model/corner.py, K = 5.75 mA*MHz/V * 0.16 V * 128 ns / 0.75 uA
+    assert loop.K_TRIM == 157 and loop.ICP_BASE == 2
 
 
 @pytest.mark.parametrize("dc, code, saturated", [
-    (100, 27, False),    # 239*12/100 = 28.68 -> 29 = 2 + 27
-    (200, 12, False),    # 14.34 -> 14 = 2 + 12: twice dc, about half the total
-    (2000, 0, True),     # 1.43 -> 1 < B = 2, clipped at 0 and flagged
-    (50, 31, True),      # 57.4 -> 57 = 2 + 55, clipped at 31
-    (87, 31, False),     # 32.97 -> 33 = 2 + 31: the last code, not saturated
+    (70, 25, False),     # 157*12/70 = 26.91 -> 27 = 2 + 25
+    (140, 11, False),    # 13.46 -> 13 = 2 + 11: twice dc, about half the total
+    (1300, 0, True),     # 1.45 -> 1 < B = 2, clipped at 0 and flagged
+    (40, 31, True),      # 47.1 -> 47 = 2 + 45, clipped at 31
+    (57, 31, False),     # 33.05 -> 33 = 2 + 31: the last code, not saturated
 ])
 def test_trim_code_known_answers(dc, code, saturated):
     assert loop.trim_code(12, dc) == (code, saturated)
 
 
 def test_trim_code_scales_with_n_over_dc():
-    # N = 8 with dc = 100 asks 2/3 of N = 12's total: 19.12 -> 19 = 2 + 17
-    assert loop.trim_code(8, 100) == (17, False)
+    # N = 8 with dc = 70 asks 2/3 of N = 12's total: 17.94 -> 18 = 2 + 16
+    assert loop.trim_code(8, 70) == (16, False)
 
 
 @pytest.mark.parametrize("dc", [0, -5, 12.5, None, "40"])
@@ -62,21 +62,21 @@ def test_counts_refuse_garbled_frequencies(freqs):
         loop.counts(freqs)
 
 
-@pytest.mark.parametrize("c0, c7, tap", [
-    (314, 459, 4),       # tt first cut: 7 ln(384/314)/ln(459/314) = 3.71 (a straight line: 3.38)
-    (300, 440, 5),       # 7 ln(1.28)/ln(1.467) = 4.51
-    (384, 500, 0),       # target at tap 0
+@pytest.mark.parametrize("c3, c7, tap", [
+    (340, 440, 5),       # 3 + 4 ln(384/340)/ln(440/340) = 4.89 (a straight line: 4.76)
+    (300, 440, 6),       # 3 + 4 ln(1.28)/ln(1.467) = 5.58
+    (384, 500, 3),       # target at tap 3
     (250, 300, 7),       # target above tap 7: clipped
-    (400, 500, 0),       # target below tap 0: clipped
+    (400, 500, 2),       # target below tap 3: 3 + 4 ln(0.96)/ln(1.25) = 2.27, extrapolated
     (200, 384, 7),       # target at tap 7
 ])
-def test_lock_tap_interpolates_between_taps_0_and_7(c0, c7, tap):
-    assert loop.lock_tap(c0, c7, 12) == tap
+def test_lock_tap_interpolates_between_taps_3_and_7(c3, c7, tap):
+    assert loop.lock_tap(c3, c7, 12) == tap
 
 
 def test_lock_tap_follows_the_ratio():
     # N = 8: 256 counts wanted
-    assert loop.lock_tap(200, 340, 8) == 3      # 7 ln(1.28)/ln(1.7) = 3.26
+    assert loop.lock_tap(200, 340, 8) == 5      # 3 + 4 ln(1.28)/ln(1.7) = 4.86
 
 
 @pytest.mark.parametrize("c0, c7", [(459, 314), (300, 300), (314.0, 459), ("314", 459)])
@@ -259,7 +259,7 @@ def test_parse_lpf_reads_the_built_cell():
     if not built.is_file():
         pytest.fail("build/cells/lpf.spice missing: make netlists first")
     got = loop.parse_lpf(built.read_text(), 1.0, 1.0)
-    assert (got["r_ohm"], got["c1_f"], got["c2_f"]) == (pytest.approx(8e3), pytest.approx(40e-12), pytest.approx(1e-12))
+    assert (got["r_ohm"], got["c1_f"], got["c2_f"]) == (pytest.approx(10e3), pytest.approx(25e-12), pytest.approx(1e-12))
 
 
 @pytest.mark.parametrize("text", ["* nothing\n", LPF.replace("{40p*kc}", "40p"), LPF.replace("40p", "40q")])

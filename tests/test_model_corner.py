@@ -25,22 +25,24 @@ def measured():
 
 # ---------------------------------------------------------------- the trim law
 def test_trim_k_follows_from_the_target_gain():
-    """K = G0 * 0.4 VDD * 128 ns / Iu: with the law's Icp and Kvco = dc / (128 ns * 0.28 V), Icp Kvco / N = 5 mA MHz/V."""
-    assert corner.TRIM_K == round(5e3 * 0.28 * 128e-9 / 0.75e-6) == 239
+    """K = G0 * 0.16 V * 128 ns / Iu (taps 3..7 span 4/7 of 0.4 VDD): with the law's Icp and
+    Kvco = dc / (128 ns * 0.16 V), Icp Kvco / N = 5.75 mA MHz/V."""
+    assert corner.GAIN_TAPS == (3, 7)
+    assert corner.TRIM_K == round(5.75e3 * 0.16 * 128e-9 / 0.75e-6) == 157
     assert corner.ICP_BASE == 2
-    n, dc = 10, 140
+    n, dc = 10, 90
     icp = corner.ICP_UNIT_NOMINAL * corner.TRIM_K * n / dc
-    kvco = dc / (128e-9 * 0.28)
-    assert icp * kvco / n == pytest.approx(5e3, rel=0.01)
+    kvco = dc / (128e-9 * 0.16)
+    assert icp * kvco / n == pytest.approx(5.75e3, rel=0.01)
 
 
 @pytest.mark.parametrize("n, dc, want", [
-    (10, 140, (15, False)),        # 239*10/140 = 17.07 -> 17 = 2 + 15 (tt, mid-code)
-    (12, 100, (27, False)),        # 28.68 -> 29 = 2 + 27
-    (8, 120, (14, False)),         # 15.93 -> 16
-    (12, 1500, (0, False)),        # 1.91 -> 2 = B: T = 0, not saturated
-    (12, 2000, (0, True)),         # 1.43 -> 1: T = -1, clipped to 0, saturated
-    (12, 80, (31, True)),          # 35.85 -> 36: T = 34, clipped to 31, saturated
+    (10, 120, (11, False)),        # 157*10/120 = 13.08 -> 13 = 2 + 11 (tt)
+    (12, 70, (25, False)),         # 26.91 -> 27 = 2 + 25
+    (8, 60, (19, False)),          # 20.93 -> 21
+    (12, 1000, (0, False)),        # 1.88 -> 2 = B: T = 0, not saturated
+    (12, 1300, (0, True)),         # 1.45 -> 1: T = -1, clipped to 0, saturated
+    (12, 50, (31, True)),          # 37.68 -> 38: T = 36, clipped to 31, saturated
 ])
 def test_trim_law_known_answers(n, dc, want):
     assert trim_code(n, dc) == want
@@ -64,13 +66,14 @@ def test_preset_cycles():
     assert preset_cycles(0.0, 250e6) == 20
 
 
-def test_lock_tap_interpolates_the_counts():
-    assert lock_tap(300, 370, 10) == 2               # target 320: 7 ln(320/300) / ln(370/300) = 2.15
-    assert lock_tap(200, 600, 12) == 4               # 7 ln(1.92) / ln(3) = 4.16 (a straight line: 3.22, tap 3)
-    assert lock_tap(300, 370, 10) != lock_tap(300, 370, 11)
-    assert lock_tap(310, 380, 10) == 1               # 7 ln(320/310) / ln(380/310) = 1.09
+def test_lock_tap_interpolates_the_counts_of_taps_3_and_7():
+    assert lock_tap(300, 400, 10) == 4               # target 320: 3 + 4 ln(320/300) / ln(400/300) = 3.90
+    assert lock_tap(300, 450, 12) == 5               # 3 + 4 ln(1.28) / ln(1.5) = 5.44 (a straight line: 5.24)
+    assert lock_tap(300, 400, 10) != lock_tap(300, 400, 11)
+    assert lock_tap(310, 400, 10) == 3               # 3 + 4 ln(320/310) / ln(400/310) = 3.498, just under the half
     assert lock_tap(250, 300, 10) == 7               # beyond tap 7: clipped
-    assert lock_tap(330, 400, 10) == 0               # below tap 0: clipped
+    assert lock_tap(330, 400, 10) == 2               # below tap 3: 3 + 4 ln(320/330)/ln(400/330) = 2.36, extrapolated
+    assert lock_tap(400, 450, 10) == 0               # far below tap 3: clipped at 0
 
 
 def test_band_map_fit_reaches_unmeasured_bands(measured):
@@ -96,7 +99,7 @@ def test_calibration_of_the_synthetic_case(measured):
     m = read_measured(measured)
     bmap = BandMap(m["tap_volts"], m["bands"], m["vdd"])
     c = calibrate(bmap, 12, 250e6)
-    assert c["dc"] == c["c7"] - c["c0"] == math.floor(bmap.f(c["band"], 7) * 128e-9) - math.floor(bmap.f(c["band"], 0) * 128e-9)
+    assert c["dc"] == c["c_hi"] - c["c_lo"] == math.floor(bmap.f(c["band"], 7) * 128e-9) - math.floor(bmap.f(c["band"], 3) * 128e-9)
     assert c["in_band"]
     assert c["kvco"] == pytest.approx(1.5 * 3e9, rel=0.05)   # Kvco/f = 1.5 /V at 3 GHz
     assert abs(c["start_freq_err"]) < 0.07

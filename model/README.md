@@ -46,15 +46,16 @@ Calibration (`corner.calibrate`, architecture.md's Logic table): the band map is
 band at each tap k, fitted over the measured bands and passing through them; the search keeps a
 bank bit when DIV counts fewer than W in a W-cycle window at tap 3 (floor(f W / (fref N)) < W,
 windows 32/32/32/64/64), so it ends on the fastest band whose tap 3 is below N fref; the gain
-counts are floor(f(tap) * 128 ns) at taps 0 and 7, dc their difference; the trim law is
+counts are floor(f(tap) * 128 ns) at taps 3 and 7, where the loop locks (the search leaves the
+target at or above tap 3), dc their difference; the trim law is
 
     B + T = round(K N / dc),  T clipped to 0..31, saturation flagged,
-    K = G0 * 0.4 VDD * 128 ns / Iu_nominal = 119  (G0 = Icp Kvco / N = 5 mA MHz/V)
+    K = G0 * (4/7) 0.4 VDD * 128 ns / Iu_nominal = 157  (G0 = Icp Kvco / N = 5.75 mA MHz/V)
 
-(`TRIM_K`, `ICP_UNIT_NOMINAL`, `ICP_BASE` at the top of `corner.py`, the one place; the first cut's
-B = 16, Iu = 1.5 uA until the pump is redesigned; a measured B other than `ICP_BASE` is refused),
-and the lock tap is round(7 (32 N - c0) / dc), clipped to 0..7 (linear in the counts, as planned;
-doc/notes/model-02-lock-tap-interpolation.md shows what that costs).
+(`TRIM_K`, `GAIN_TAPS`, `ICP_UNIT_NOMINAL`, `ICP_BASE` at the top of `corner.py`, the one place; a
+measured B other than `ICP_BASE` is refused), and the lock tap is round(3 + 4 ln(32 N / c3) /
+ln(c7 / c3)), clipped to 0..7 (in ln f over taps 3..7: doc/notes/model-02, model-03 and model-04
+show what the straight line and the 0..7 span cost).
 
 Cold start = 20 (bias, ring) + preset from 0 V + 234 (search windows, +2 each) + 2 x (preset + 32)
 (gain) + preset (lock tap) + the release; a preset lasts max(20, ceil(settle / T_REF)) cycles with

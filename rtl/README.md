@@ -17,7 +17,12 @@ bench when the logic is built; until then the case is on `signoff/pending`):
   a failure: the converter's tuning is flat over taps 0..3 and steep above (doc/notes/vco-08), so at
   ss band 31's tap 3 falls below 3.0 GHz while its tap 7 still reaches it (model bench at ss:
   search_rail_3g = 1). The fail causes "BAND 31 still slow" and "BAND 0 still fast" are set only when
-  the gain counts then show the target outside the band's taps (the count at tap 7 below the target,
-  or the count at tap 0 above it); the model prints such a ratio as lock_outside_taps.
-- The lock tap is interpolated in ln f between the counts at taps 0 and 7 (doc/notes/model-03):
-  k = round(7 ln(32 N / c0) / ln(c7 / c0)), clipped to 0..7, as `model.corner.lock_tap`.
+  the gain counts then show the target outside the band's taps: the count at tap 7 below the target
+  on BAND 31, or, on BAND 0 with the target below the count at tap 3, one more count at tap 0 (its
+  own preset and window) above the target; the model prints such a ratio as lock_outside_taps.
+- The gain counts are taken at taps 3 and 7 (dc = c7 - c3), where the loop locks: the search leaves
+  the target at or above tap 3, and the converter's tuning bends below it (doc/notes/model-04). The
+  trim law is B + T = round(K N / dc) with K = 157 (`model.corner.TRIM_K`).
+- The lock tap is interpolated in ln f between the counts at taps 3 and 7 (doc/notes/model-03,
+  model-04): k = round(3 + 4 ln(32 N / c3) / ln(c7 / c3)), clipped to 0..7, as
+  `model.corner.lock_tap`.
