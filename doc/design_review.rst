@@ -3,7 +3,8 @@ Design review table
 
 The project's one review table. It holds every finding of the reviews of kilnpll: the first plan
 (R1-R15, read by three readers, each hunting one kind of failure), the second reading of the plan
-(cases C1-C4), the review of the first cut on transistors (F1-F11). For each: the failing case, its
+(cases C1-C4), the review of the first cut on transistors (F1-F11), and the model's
+findings at the corners (M1). For each: the failing case, its
 severity, the fix, the test or run that guards it, and where it stands. A guard named here is built
 and runs in CI unless the status says otherwise; every open item is also a row of
 ``signoff/pending``.
@@ -87,7 +88,7 @@ Plan review (R1-R15)
    * - R11
      - ss, trim perfect: the third pole moves with 1/(kr kc) to 7.7 MHz against a 5.8 MHz crossover: 1.67 dB.
      - high
-     - R 8k, C1 40p, C2 1p, target loop gain 5 mA*MHz/V (F1 re-sets the pump's code range to reach it).
+     - R 8k, C1 40p, C2 1p, target loop gain 5 mA*MHz/V (F1 re-sets the pump's code range to reach it); since M1, R 10k, C1 25p, C2 1p, 5.75 mA*MHz/V over taps 3..7 (third pole 16.6 MHz).
      - model rows peaking, bw_low, bw_high at every corner with crossed passives.
      - built (model rows at every corner); relock is missed and on signoff/pending
    * - R12
@@ -233,3 +234,22 @@ Review of the first cut (F1-F11)
      - rows alt_period, alt_period_w2 (bench oscmm).
      - open: oscmm is not built (signoff/pending: oscmm)
 
+Findings of the model at the corners (M1)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - guard
+     - status
+   * - M1
+     - Relock at every corner, kr = kc = 1.2: the lock tap, interpolated in ln f between the counts at taps 0 and 7, lands a tap low on the converter's S-shaped tuning (start errors to -12.2 % at ff -40 C), and the filter's zero at 0.5 MHz leaves a slow tail (55-60 REF cycles): relock 1.21-1.43 us against 1.0.
+     - high
+     - Gain counts at taps 3 and 7, where the search leaves the lock point; lock tap in ln f over taps 3..7; R 10k, C1 25p (zero at 0.64 MHz); target loop gain 5.75 mA*MHz/V (doc/notes/model-04).
+     - model rows relock, relock_w2, cold_lock, peaking, bw_low, bw_high at every corner with crossed passives; the lock-tap and trim-law tests (tests/test_model_corner.py, tests/test_loop.py).
+     - built: relock 0.85 us at tt, 0.87 with doubled wires (model bench); the other corners in the sign-off's report
