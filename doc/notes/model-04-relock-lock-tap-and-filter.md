@@ -41,5 +41,16 @@ The chosen set keeps 0.57 dB of the peaking row, 2.1 MHz under bw_high, and 15 %
 row; a smaller C1 (20p) reaches 0.53 us but leaves 0.07 dB of peaking. Trim codes 6-7 (ff), 10-11
 (tt), 19-21 (ss) of 0..31.
 
-The bench runs with the new filter and rule are in the sign-off's report (model bench, every
-corner) and doc/datasheet.md.
+Model bench with the new filter and rule (`signoff sim signoff/kilnpll.toml model --corner C`,
+each corner with plain and doubled wires):
+
+| corner | relock us | cold_lock us | bw MHz | peaking dB | jitter ps |
+|---|---|---|---|---|---|
+| tt / tt doubled wires | 0.848 / 0.868 | 2.36 / 2.38 | 10.37-11.88 / 10.81-11.85 | 0.93 / 0.92 | 9.39 / 9.85 |
+| ss 125 C / doubled wires | 0.784 / 0.700 | 2.30 / 2.21 | 10.74-11.83 / 10.79-13.10 | 0.91 / 1.10 | 9.00 / 7.34 |
+| ff -40 C / doubled wires | 0.844 / 0.828 | 2.36 / 2.34 | 10.37-11.66 / 10.29-11.58 | 0.93 / 0.94 | 8.98 / 9.05 |
+
+relock, relock_w2, cold_lock and the bandwidth and peaking rows are met at every corner; the least
+margin is bw_high_w2 at ss (13.10 MHz at N = 10, kr = kc = 0.8: the lock point at tap 4, where the
+local Kvco is above the taps 3..7 average, and Iu = V/R up 1.25 times, which the law does not see).
+jitter is unchanged within 0.5 ps (still missed: vco_v2i's noise, vco-09, vco-10).
