@@ -117,17 +117,21 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
             print(f"# search run: {target / 1e9:.1f} GHz: the search ends on band {picks[key]} ({ends[key]}): "
                   "the chip flags cal_fail; the band and its neighbour are measured all the same")
     clock.lap("search")
+    table, volts = {}, {}
     for attempt in range(3):
-        bands = sorted({b for pick in picks.values() for b in (pick - 1, pick, pick + 1) if 0 <= b <= 31})
+        wanted = sorted({b for pick in picks.values() for b in (pick - 1, pick, pick + 1) if 0 <= b <= 31})
+        # a pick moved by the check below needs only the bands not yet measured (each in a run of its own
+        # start; a whole second tuning run cost 91 CPU seconds at tt: model-bench-08)
+        bands = [b for b in wanted if b not in table]
         periods = {b: 1 / fitted[b] for b in bands}
         # tap-major from tap 7, where the ring starts fastest; bands up, then down
         points = [(b, k) for i, k in enumerate(range(7, -1, -1)) for b in (bands if i % 2 == 0 else bands[::-1])]
-        found = kvco.run(corner, folder, points, periods, tap_volts, nbv, f"tune{attempt}")
-        table = {b: [None] * 8 for b in bands}
-        volts = [[] for _ in range(8)]
-        for (b, k), (v, f) in zip(points, found):
-            table[b][k] = f
-            volts[k].append(v)
+        if points:
+            found = kvco.run(corner, folder, points, periods, tap_volts, nbv, f"tune{attempt}")
+            for b in bands:
+                table[b], volts[b] = [None] * 8, [None] * 8
+            for (b, k), (v, f) in zip(points, found):
+                table[b][k], volts[b][k] = f, v
         # the search's pick, checked on the measured tap-3 frequencies of the band and the next
         moved = False
         for key, target in TARGETS.items():
@@ -147,7 +151,10 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
     else:
         raise kvco.SearchError("the picked bands did not settle in three tuning runs")
     clock.lap("tune")
-    return table, [float(np.mean(v)) for v in volts], picks, ends
+    # the bands of the final picks and their neighbours, as one tuning run of those bands would give
+    wanted = sorted({b for pick in picks.values() for b in (pick - 1, pick, pick + 1) if 0 <= b <= 31})
+    return ({b: table[b] for b in wanted}, [float(np.mean([volts[b][k] for b in wanted])) for k in range(8)],
+            picks, ends)
 
 
 def kvco_at(tap_volts, freqs, target):

@@ -7,11 +7,12 @@ corner. Prints:
 
 Runs, in this order (at most two ngspice processes at once):
 
-1. ring (bias + spice/vco.spice; VCTRL from a bench source through 200 ohm into 1 pF; the divider's
-   clock input and the doubler's inputs as capacitors): the band that the chip's search (MSB first,
-   tap 3) picks for 3.0 GHz, from bands 16 and 31 (1/f linear in the code gives a guess) and the
-   guess and the band above it; then that band at VCTRL 30 and 60 mV (and, if the target is not yet
-   reached, 90 and 120 mV) above tap 3: the lock voltage and the Kvco there, between the two points
+1. ring (spice/vco.spice; VCTRL from a bench source through 200 ohm into 1 pF, NBV from one at the
+   bias's operating point through 1 k; the divider's clock input and the doubler's inputs as
+   capacitors): the band that the chip's search (MSB first, tap 3) picks for 3.0 GHz, from bands 16
+   and 31 (1/f linear in the code gives a guess) and the guess and the band above it; then that band
+   at tap 3 and VCTRL 30 and 60 mV above it in one run (and, if the target is not yet reached, 60, 90
+   and 120 mV in a second): the lock voltage and the Kvco there, between the two points of one run
    that bracket 3.0 GHz.
 2. pump .op: UP and DN current at trim codes 0 and 31 at the lock voltage, so Icp = Iu*(B + T) is
    measured, not assumed; the trim code T is the law's at this corner (Icp*Kvco/N = 5 mA*MHz/V with
@@ -25,8 +26,8 @@ Runs, in this order (at most two ngspice processes at once):
    (measured at the PFD's pins) at zero charge is interpolated between the offsets that bracket it;
    the figure is the worst |offset| over taps 0..7.
 4. spur: the same circuit preset at the lock voltage, DIV at the zero-charge offset interpolated
-   there between the taps, five cycles; VCTRL's amplitude A_h at h*250 MHz (h = 1..4) over the last
-   four whole cycles, and the output's Kvco (twice the ring's: the doubler) as narrow-band FM:
+   there between the taps, three cycles; VCTRL's amplitude A_h at h*250 MHz (h = 1..4) over the last
+   two whole cycles, and the output's Kvco (twice the ring's: the doubler) as narrow-band FM:
    spur_h = 20*log10(Kvco_out*A_h/(2*h*f_ref)) dBc; the figure is the largest. The pump's UP/DN
    mismatch and its leakage at that VCTRL are in the run (the offset that pays for them, the pulses'
    imbalance and the leakage's sawtooth).
@@ -42,7 +43,6 @@ one cycle moves 41 pF by microvolts, so VCTRL stays at its preset through each r
 
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -53,6 +53,7 @@ import measure
 import ngrun
 import pumpmeas
 import ring
+import spicerun
 
 N = 12
 F_REF = 250e6
@@ -86,8 +87,9 @@ LEAD = 0                        # extra cycles at the first offset after PFDEN r
 GRID, GRID_BEFORE, GRID_AFTER_FALL, GRID_AFTER_RISE = 8e-12, -20e-12, 240e-12, 40e-12
 GRID_STEP, FINE_STEP = 25e-12, 2.5e-12
 PUMP_STEPS = [GRID_STEP, FINE_STEP]
-SPUR_CYCLES = 5                 # reference cycles of the spur run
-SPUR_JUDGED = 4                 # the last of them, Fourier
+SPUR_CYCLES = 3                 # reference cycles of the spur run: the net charge a cycle is steady from
+SPUR_JUDGED = 2                 # the second; the last two, Fourier (the last four of five read the same
+                                # harmonics within 0.4 %: tt, ss, pfdcp-04)
 HARMONICS = 4
 
 # The DIV driver: the divider's output stage (cells/div.sch, M0): a 2-fin PMOS pull-up and a 2-fin
@@ -212,7 +214,9 @@ PUMP_VECTORS = ["ref", "div", "vctrl", "imeas"]
 def run_transients(make_deck, count, folder, name):
     """Run a deck of `count` transients (at each step of PUMP_STEPS until one goes through), checking
     that every transient ran to its end."""
-    log, step = ngrun.run_stepped(make_deck, PUMP_STEPS, folder, name)
+    # the operating points by source stepping first (spicerun.FAST_OP: 200 iterations against 3,300)
+    log, step = spicerun.with_fast_op(
+        lambda fast: ngrun.run_stepped(lambda s: spicerun.fast_op(make_deck(s), fast), PUMP_STEPS, folder, name), name)
     runs = len(re.findall(r"(?m)^No\. of Data Rows\s*:\s*[1-9]", log))
     if runs != count:
         raise ngrun.RunError(f"{name}: {runs} of {count} transients ran to their end")
@@ -316,8 +320,13 @@ def static_phase(corner, folder, trim, presets, centres, pool):
 
 
 # ---- ring runs ------------------------------------------------------------------------------------
-RING_START = 36e-9             # supply and EN ramps, NBV's filtered start (within 0.2 mV 22.5 ns after EN at tt,
-RING_START_COLD = 42e-9        # 33.2 ns at ss -40 C: bias-12; 0.9 mV low at 30 ns at ss 125 C, a CI run), the ring's start
+# NBV comes from a bench source at the bias's operating point (bias_nbv) through 1 k and 0.1 pF, as in
+# the model bench's ring runs (benches/kvco.py): the bias cell's filtered start took 36-42 ns of every
+# ring run (bias-12), its DC point is the same (model-bench-03: the same band read to the fourth digit
+# with the bias cell in the run), and the bias itself is measured by operating point.
+RING_START = 3.0e-9            # the supply ramps at 0.5 ns, the bank bits at 1.2 ns, NBV settles (0.1 ns)
+                               # and the ring starts: within 0.2 % of its frequency by 1.6 ns (kvco.FIRST_DWELL)
+R_NBV = 1e3                     # the bench's source into NBV (kvco.py's)
 RING_SETTLE = 0.5e-9            # after a band change
 RING_VSETTLE = 1.0e-9           # after a VCTRL change (200 ohm into 1 pF and the converter)
 R_VCTRL = 200                   # the bench's source into VCTRL in the ring runs
@@ -329,14 +338,14 @@ RING_VECTORS = ["vctrl", "ck", "nbv"]
 NEAR_SPAN = 1.25e-9
 
 
-def ring_windows(points, span=None, cold=False):
+def ring_windows(points, span=None):
     """(start, stop) of each point's measuring window, and the end of the run. Each window is `span`
     long, or ring.measuring(band) (two periods of the slowest that band can run at any corner); the
-    first waits RING_START (RING_START_COLD below 0 C)."""
+    first waits RING_START."""
     windows, now = [], 0.0
     for i, (band, volts) in enumerate(points):
         if i == 0:
-            now += RING_START_COLD if cold else RING_START
+            now += RING_START
         else:
             now += RING_SETTLE + (RING_VSETTLE if volts != points[i - 1][1] else 0.0)
         length = span or ring.measuring(band)
@@ -345,11 +354,31 @@ def ring_windows(points, span=None, cold=False):
     return windows, now
 
 
-def ring_deck(corner, points, name, step, span=None):
-    """bias + vco (spice/vco.spice) visiting [(band, VCTRL volts)]; VCTRL from a bench source through
-    R_VCTRL with 1 pF at the pin (the filter's C2); the divider's clock input on CK as a capacitor."""
+def bias_nbv(corner, folder):
+    """NBV (V) of the bias at EN and PRE high, SEL 0, loaded by the ring's converter (vco_v2i) at tap
+    3's VCTRL: one operating point. With PRE high NBV's filter is bypassed, as it is for ~70 ns after
+    EN: the ring runs with the bias cell in them read NBV there (0.29107 V at tt, 36 ns after EN), and
+    so does the chip's search. With PRE low the operating point has the filter's own level, 1.0 mV
+    lower at tt, where the ring runs 1.2 % slower (pfdcp-04)."""
     vdd = corner.vdd
-    windows, stop = ring_windows(points, span, corner.temp < 0)
+    lines = ["* bias_nbv: the bias's NBV at its operating point", corner.includes(), f"vdd vdd 0 DC {vdd}",
+             f"ven en 0 DC {vdd}", f"vpre pre 0 DC {vdd}", "vzero zero 0 DC 0",
+             f"vvc vctrl 0 DC {tap_volts(vdd, ring.TAP):.6f}",
+             "xbias vdd 0 en pre zero zero zero nb nbv vpre bias", "cvpre vpre 0 {41p*kc}",
+             "xv2i vdd 0 vctrl nbv vn vp vco_v2i",
+             ".control", "op", "print v(nbv)", ".endc", ".end"]
+    found, _ = spicerun.run_analysis("\n".join(lines) + "\n", folder, "bias_nbv", values=["v(nbv)"])
+    if len(found["v(nbv)"]) != 1 or not 0 < found["v(nbv)"][0] < vdd:
+        raise ngrun.RunError(f"bias_nbv: NBV {found['v(nbv)']} is not one voltage inside the supply")
+    return found["v(nbv)"][0]
+
+
+def ring_deck(corner, points, name, step, nbv, span=None):
+    """vco (spice/vco.spice) visiting [(band, VCTRL volts)]; VCTRL from a bench source through R_VCTRL
+    with 1 pF at the pin (the filter's C2), NBV from one at `nbv` (the bias's operating point) through
+    R_NBV, both rising with the supply; the divider's clock input on CK as a capacitor."""
+    vdd = corner.vdd
+    windows, stop = ring_windows(points, span)
     begins = [0.0] + [w[0] - RING_SETTLE - (RING_VSETTLE if points[i][1] != points[i - 1][1] else 0.0)
                       for i, w in enumerate(windows) if i > 0]
 
@@ -368,12 +397,10 @@ def ring_deck(corner, points, name, step, span=None):
     lines = [f"* {name}: ring at {corner.name}, (band, VCTRL) {[(b, round(v, 4)) for b, v in points]}",
              corner.includes("vco.spice"),
              f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))",
-             *ngrun.driver("en", pwl([(0.0, 0.0), (ring.EN_AT, 0.0), (ring.EN_AT + 0.3e-9, vdd)])),
-             *ngrun.driver("pre", "DC 0"), *ngrun.driver("sel", "DC 0"),
+             f"bnbv nbv_s 0 V={nbv:.6f}*0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))",
+             f"rnbv nbv_s nbv {R_NBV:g}", "cnbv nbv 0 {0.1p*kc}",
              *(line for bit in range(5) for line in bits(bit)),
              f"vvc vctrl_s 0 {pwl(vpts)}", f"rvc vctrl_s vctrl {R_VCTRL}", "cvc vctrl 0 {1p*kc}",
-             "xbias vdd 0 en pre sel sel sel nb nbv vpre bias",
-             "cnb nb 0 {5f*kc}",
              "xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
              f"cck ck 0 {ring.DIV_CK_LOAD}",
              # the doubler's inputs: its XOR gates' inputs, as capacitors (the doubler is not in this run)
@@ -385,17 +412,17 @@ def ring_deck(corner, points, name, step, span=None):
     return "\n".join(lines) + "\n"
 
 
-def run_ring(corner, folder, points, name, span=None):
+def run_ring(corner, folder, points, name, nbv, span=None):
     """[(vctrl, f_ring)] at each (band, VCTRL) point, from one run."""
-    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step, span), RING_STEPS, folder, name)
-    return read_ring(ngrun.read_table(folder / f"{name}.txt", RING_VECTORS), corner.vdd, points, span, corner.temp < 0)
+    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step, nbv, span), RING_STEPS, folder, name)
+    return read_ring(ngrun.read_table(folder / f"{name}.txt", RING_VECTORS), corner.vdd, points, span)
 
 
-def read_ring(table, vdd, points, span=None, cold=False):
+def read_ring(table, vdd, points, span=None):
     t = table["time"]
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", 0.1 * vdd)
     found = []
-    for (start, stop), (band, volts) in zip(ring_windows(points, span, cold)[0], points):
+    for (start, stop), (band, volts) in zip(ring_windows(points, span)[0], points):
         edges = ck[(ck >= start) & (ck <= stop)]
         if len(edges) < 2:      # a window of two periods of the slowest ring holds two rising edges
             raise ngrun.RunError(f"band {band}, VCTRL {volts:.3f} V: the ring stopped ({len(edges)} edges in "
@@ -411,14 +438,14 @@ def read_ring(table, vdd, points, span=None, cold=False):
     return found
 
 
-def search_band(corner, folder, target):
+def search_band(corner, folder, target, nbv):
     """The band that the chip's search (MSB first at tap 3) picks: the fastest band whose ring is not
     faster than target at tap 3 (the bands rise monotonically, which osc checks). Bands 16 and 31 give a
     first guess (1/f is linear in the code); the guess and the band above it are then measured, and moved
     until the pick's upper neighbour is measured above target. Returns (band, f at tap 3, tap 3's VCTRL)."""
     v3 = tap_volts(corner.vdd, ring.TAP)
     ends = (16, 31)
-    found = run_ring(corner, folder, [(b, v3) for b in ends], "ring_ends")
+    found = run_ring(corner, folder, [(b, v3) for b in ends], "ring_ends", nbv)
     known = {b: f for b, (_, f) in zip(ends, found)}
     if known[31] <= target:
         return 31, known[31], v3
@@ -427,7 +454,7 @@ def search_band(corner, folder, target):
     for attempt in range(4):
         bands = [b for b in (guess, guess + 1) if 0 <= b <= 31 and b not in known]
         if bands:
-            found = run_ring(corner, folder, [(b, v3) for b in bands], f"ring_search{attempt}", NEAR_SPAN)
+            found = run_ring(corner, folder, [(b, v3) for b in bands], f"ring_search{attempt}", nbv, NEAR_SPAN)
             known |= {b: f for b, (_, f) in zip(bands, found)}
         print("# search at tap 3: " + ", ".join(f"band {b} {known[b] / 1e9:.4f} GHz" for b in sorted(known)))
         order = sorted(known)
@@ -442,20 +469,25 @@ def search_band(corner, folder, target):
         pick = max(below)
         if pick + 1 in known:
             return pick, known[pick], v3
-        guess = pick + 1
+        # the pick lies between `pick` and the lowest band known above the target: interpolate 1/f there
+        # (stepping up from `pick` one band a run walked from band 16 towards 28 at tt, doubled wires)
+        upper = min(b for b in known if b > pick)
+        share = (1 / target - 1 / known[pick]) / (1 / known[upper] - 1 / known[pick])
+        guess = int(np.clip(np.floor(pick + share * (upper - pick)), pick, upper - 1))
     raise measure.MeasureError("the band search did not settle in four runs")
 
 
-def kvco_at_lock(corner, folder, band, f3, v3, target):
+def kvco_at_lock(corner, folder, band, v3, target, nbv):
     """VCTRL for target in `band` and the ring's Kvco there, from points 30 mV apart above tap 3 that
-    bracket it (tap 3's own frequency the lowest): KV_SPAN's first pair, and its second if the target
-    lies above the first. None if the band does not reach the target by then."""
-    volts, freqs = [v3], [f3]
+    bracket it: tap 3's own voltage and KV_SPAN's first pair in one run, and if the target lies above
+    them, the last of them and KV_SPAN's second pair in a second. Every pair comes from one run, at one
+    time step: a pair of points from runs at 3.3 and 5 ps read the Kvco 2.4 % low (pfdcp-04). None if
+    the band does not reach the target by then."""
+    low = v3
     for n, span in enumerate(KV_SPAN):
-        points = [(band, v3 + d * corner.vdd / 0.7) for d in span]
-        found = run_ring(corner, folder, points, f"ring_kvco{band}_{n}", NEAR_SPAN)
-        volts += [v for v, _ in found]
-        freqs += [f for _, f in found]
+        points = [(band, low)] + [(band, v3 + d * corner.vdd / 0.7) for d in span]
+        found = run_ring(corner, folder, points, f"ring_kvco{band}_{n}", nbv, NEAR_SPAN)
+        volts, freqs = [v for v, _ in found], [f for _, f in found]
         print(f"# Kvco run, band {band}: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(volts, freqs)))
         if np.any(np.diff(freqs) <= 0):
             raise measure.MeasureError("the ring's frequency does not rise with VCTRL")
@@ -463,6 +495,7 @@ def kvco_at_lock(corner, folder, band, f3, v3, target):
             k = min(max(int(np.searchsorted(freqs, target)), 1), len(freqs) - 1)
             slope = (freqs[k] - freqs[k - 1]) / (volts[k] - volts[k - 1])
             return float(volts[k - 1] + (target - freqs[k - 1]) / slope), float(slope)
+        low = points[-1][1]
     return None
 
 
@@ -484,7 +517,8 @@ def icp_deck(corner, volts, idle=()):
         dn, dnb = ("one", "zero") if state == "dn" else ("zero", "one")
         t = " ".join("one" if (code >> b) & 1 else "zero" for b in range(5))
         lines += [f"x{name} vdd 0 {up} {upb} {dn} {dnb} nb {t} zero o{name} cp", f"v{name} o{name} 0 DC {v:.6f}"]
-    lines += [".op", ".control", "set numdgt=12", "run"]
+    # `op` in .control (a .op card with `run` there made ngspice solve the operating point twice)
+    lines += [".control", "set numdgt=12", "op"]
     lines += [f"print i(v{name})" for name, *_ in pumps]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -494,17 +528,8 @@ def pump_currents(corner, folder, volts, idle=()):
     """UP and DN current (A, both positive) at T = 0 and 31: {up0, up31, dn0, dn31}; and the idle
     pump's current into OUT (positive: it charges the filter) at each voltage of `idle` at T = 16:
     {q16_k}."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "icp.sp"
-    deck.write_text(icp_deck(corner, volts, idle))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, errors="replace", check=False)
-    (folder / "icp.log").write_text(done.stdout)
-    if bad := ngrun.FATAL.search(done.stdout):
-        raise ngrun.RunError(f"icp: {bad.group(0)} (log {folder / 'icp.log'})")
-    if done.returncode != 0:
-        raise ngrun.RunError(f"icp: ngspice exit code {done.returncode} (log {folder / 'icp.log'})")
-    return read_currents(done.stdout, len(idle))
+    _, log = spicerun.run_analysis(icp_deck(corner, volts, idle), folder, "icp")
+    return read_currents(log, len(idle))
 
 
 def read_currents(text, idle):
@@ -587,13 +612,14 @@ def main():
     vdd = corner.vdd
 
     # 1. ring: the band, the lock voltage and the Kvco there
-    band, f3, v3 = search_band(corner, folder, target)
-    lock = kvco_at_lock(corner, folder, band, f3, v3, target)
+    nbv = bias_nbv(corner, folder)
+    print(f"# bias at its operating point: NBV {nbv:.4f} V (the ring runs' NBV)")
+    band, _, v3 = search_band(corner, folder, target, nbv)
+    lock = kvco_at_lock(corner, folder, band, v3, target, nbv)
     if lock is None and band < 31:
         print(f"# band {band} does not reach {target / 1e9:.3f} GHz by {v3 + KV_SPAN[-1][-1] * vdd / 0.7:.3f} V: one band up")
         band += 1
-        (_, f3), = run_ring(corner, folder, [(band, v3)], f"ring_tap3_{band}", NEAR_SPAN)
-        lock = kvco_at_lock(corner, folder, band, f3, v3, target)
+        lock = kvco_at_lock(corner, folder, band, v3, target, nbv)
     if lock is None:
         raise measure.MeasureError(f"no band reaches {target / 1e9:.3f} GHz within the Kvco run")
     vlock, kvco = lock
@@ -624,7 +650,9 @@ def main():
     # 4. spur at the lock voltage, DIV at the zero-charge offset interpolated between the taps
     zero = float(np.interp(vlock, [r["vctrl"] for r in results], zeros))
     shift = float(np.mean([r["shift"] for r in results]))
-    ngrun.run_stepped(lambda step: spur_deck(corner, trim, vlock, zero - shift, step), PUMP_STEPS, folder, "spur")
+    spicerun.with_fast_op(lambda fast: ngrun.run_stepped(
+        lambda step: spicerun.fast_op(spur_deck(corner, trim, vlock, zero - shift, step), fast), PUMP_STEPS, folder,
+        "spur"), "spur")
     amps, q, vmean, offset = read_spur(ngrun.read_table(folder / "spur.txt", PUMP_VECTORS), vdd)
     spurs = [pumpmeas.spur_dbc(2 * kvco, a, h * F_REF) for h, a in enumerate(amps, 1)]
     print(f"# spur run: VCTRL {vmean:.4f} V, DIV {offset * 1e12:+.3f} ps after REF, net charge "

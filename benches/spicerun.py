@@ -20,11 +20,46 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SENSE_OHM = 1e9
 
 
-def run_analysis(deck_text, folder, name, values=(), files=()):
-    """Run a deck of operating points or .noise; return ({value name: [floats in print order]}, log).
+# ngspice looks for an operating point by Newton from zero, then by gmin stepping (dynamic, then true),
+# then by source stepping. The pump and bias decks with the supply up fail both gmin steppings and
+# spend 1,700-3,300 iterations there (1.5-5 CPU seconds an operating point); source stepping alone
+# finds the same point in about 200 (currents within 5e-6 of each other, tt). A deck is run first with
+# gmin stepping off and, if that run fails, once more as written (doc/notes/model-bench-08-cpu.md).
+FAST_OP = "option gminsteps=0"
+
+
+def fast_op(deck_text, fast=True):
+    """The deck with FAST_OP as the first line of its .control section (fast), or as it is."""
+    if not fast:
+        return deck_text
+    if deck_text.count("\n.control\n") != 1:
+        raise ngrun.RunError("a deck for fast_op needs one .control section")
+    return deck_text.replace("\n.control\n", f"\n.control\n{FAST_OP}\n", 1)
+
+
+def with_fast_op(attempt, name):
+    """attempt(True), the deck's operating points by source stepping; if it raises ngrun.RunError,
+    attempt(False), ngspice's default order."""
+    try:
+        return attempt(True)
+    except ngrun.RunError as error:
+        print(f"# {name}: failed with the operating point by source stepping alone ({error}); "
+              "run again with ngspice's default (gmin stepping first)", flush=True)
+        return attempt(False)
+
+
+def run_analysis(deck_text, folder, name, values=(), files=(), fast=True):
+    """Run a deck of operating points or .noise (FAST_OP first, then as written if that fails; as
+    written only, with fast=False); return ({value name: [floats in print order]}, log).
 
     `values` are names the deck prints as 'name = number' (each at least once); `files` are files
     it must write. A fatal line in the log, a missing value or file raises ngrun.RunError."""
+    if not fast:
+        return _run_analysis(deck_text, folder, name, values, files)
+    return with_fast_op(lambda quick: _run_analysis(fast_op(deck_text, quick), folder, name, values, files), name)
+
+
+def _run_analysis(deck_text, folder, name, values=(), files=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"

@@ -182,3 +182,57 @@ def test_ring_offset_takes_out_a_start_apart():
 def test_ring_offset_needs_crossings():
     with pytest.raises(isf.IsfError):
         isf.ring_offset([], [1e-9], 333e-12)
+
+
+def additive_record(delays, period=1 / 3e9):
+    """The kick run's table for additive.sensitivities: path B's output a sine at twice the ring's
+    frequency, and each kicked path's the same late by delays[path] (s) after its node's first kick."""
+    import additive
+    first = additive.START + period
+    kicks = additive.schedule(period, first)
+    t = np.arange(0, max(w for _, _, w in kicks) + period, 0.25e-12)
+    clock = lambda late: VDD / 2 * (1 + np.sin(2 * np.pi * (t - late) * 2 / period + 0.3))
+    table = {"time": t, "clkb": clock(0.0)}
+    for node, path in additive.PATHS.items():
+        table[f"clk_{path}"] = clock(np.where(t > first - period / 8, delays[path], 0.0))
+    return table, kicks, period
+
+
+def test_additive_sensitivities_known_answer():
+    import additive
+    # each kicked path late by its own delay: a swapped path, sign or factor shows
+    delays = {path: (n + 1) * 0.1e-12 for n, path in enumerate(additive.PATHS.values())}
+    table, kicks, period = additive_record(delays)
+    h = additive.sensitivities(table, VDD, kicks, period)
+    for node, path in additive.PATHS.items():
+        h2, h_all, h_rise = h[node]
+        assert len(h2) == additive.POINTS
+        charges = np.array([additive.charge(i) for i in range(additive.POINTS)])
+        count = h_all * charges / delays[path]               # output crossings counted after each kick
+        assert_allclose(count, np.round(count), atol=1e-3)
+        assert np.all(np.round(count) >= 2) and np.all(np.round(count) <= 3)
+        assert_allclose(h2, np.round(count) * (delays[path] / additive.KICK_Q) ** 2, rtol=1e-3)
+        assert np.all(np.abs(h_rise) <= np.abs(h_all) + 1e-9)
+        assert np.all(np.sign(h_all) == np.sign(charges))   # a later output from + and - kicks alike
+
+
+def test_additive_sensitivities_refuse_a_large_step():
+    import additive
+    delays = {path: 20e-12 for path in additive.PATHS.values()}
+    table, kicks, period = additive_record(delays)
+    with pytest.raises(additive.AdditiveError):
+        additive.sensitivities(table, VDD, kicks, period)
+
+
+def test_additive_kicks_one_path_a_node():
+    import additive
+    period = 1 / 3e9
+    kicks = additive.schedule(period, 1e-9)
+    assert len(kicks) == len(additive.NODES) * additive.POINTS
+    times = {node: [w for n, _, w in kicks if n == node] for node in additive.NODES}
+    first = next(iter(times.values()))
+    for node in additive.NODES:                              # the nodes kicked in the same cycles
+        assert_allclose(times[node], first)
+    assert np.all(np.diff(first) > period * 0.99)            # one kick a ring cycle on each node
+    assert len(set(additive.PATHS.values())) == len(additive.NODES) and "b" not in additive.PATHS.values()
+    assert additive.in_path("xtipa.m", "k0") == "xtipk0.m" and additive.in_path("clkouta", "k4") == "clkoutk4"
