@@ -1,15 +1,12 @@
 """Additive noise of the output path (tap buffers, doubler, output buffer) at the 6 GHz output, for
 the model bench.
 
-Kick run: six identical output paths (four tapbufs from I and Q, dbl, outbuf into the spine), each
-driven by its own copy of the bench sources that stand for the ring's nodes R1P, R1N, R3P, R3N: the
-ring's period and edge slope (from the kick run of isf.py), each through 400 ohm into 2.5 fF (what one
-path saw of the 200 ohm and 5 fF that two paths once shared). Path B is never kicked; each of the
-other five holds one kicked node (one path a node, so that a kick moves only its own path's output),
-which takes Gaussian charge kicks (+-KICK_Q), one a ring cycle, at POINTS offsets spread over a
-whole ring cycle after I's rising crossing; the five nodes are kicked in the same cycles. A kick
-moves the output crossings that follow it by dt_E (its path's crossing less B's); for node n at
-offset d, h2_n(d) = sum_E (dt_E/q)^2 and hr_n(d) = sum over rising E of dt_E/q.
+Kick run: two identical output paths (four tapbufs from I and Q, dbl, outbuf into the spine), driven
+by the same bench sources that stand for the ring's nodes R1P, R1N, R3P, R3N: the ring's period and
+edge slope (from the kick run of isf.py), through 200 ohm. Path A's nodes take Gaussian charge kicks
+(+-KICK_Q), one a ring cycle, at POINTS offsets spread over a whole ring cycle after I's rising
+crossing. A kick moves the output crossings that follow it by dt_E (A's crossing less B's); for
+node n at offset d, h2_n(d) = sum_E (dt_E/q)^2 and hr_n(d) = sum over rising E of dt_E/q.
 
 Noise: one cell per node, its inputs and its other nodes held at path B's voltages at each offset,
 the node's short-circuit current noise S_n(d, f) (.noise, noise.py's sensing). With independent
@@ -45,15 +42,6 @@ FWHITE = 1e8            # Hz: the sensed currents' white level (a node held by a
 NODES = {                # node in path A: (cell, label, E_n output edges a cycle it shares, R_n rising)
     "xtipa.m": ("tapbuf", "tap_m", 1, 1), "ipa": ("tapbuf", "tap_out", 1, 1), "dbla": ("dbl", "dbl_out", 4, 2),
     "xouta.ob": ("outbuf", "out_ob", 4, 2), "clkouta": ("outbuf", "out_clk", 4, 2)}
-# the kicked path of each node, and the node's name there (path "a" of NODES' names replaced)
-PATHS = {node: f"k{n}" for n, node in enumerate(NODES)}
-R_SOURCE, C_SOURCE = 400, "{2.5f*kc}"   # each path's share of the 200 ohm and 5 fF two paths once shared
-
-
-def in_path(node, path):
-    """NODES' name of a node in path A, in `path`."""
-    names = {"xtipa.m": "xtip{}.m", "ipa": "ip{}", "dbla": "dbl{}", "xouta.ob": "xout{}.ob", "clkouta": "clkout{}"}
-    return names[node].format(path)
 
 
 class AdditiveError(measure.MeasureError):
@@ -73,70 +61,64 @@ def offsets(period):
 
 def schedule(period, first):
     """Kick list [(node, offset, time)]: every node at every offset after I's rising crossing, one
-    kick a ring cycle on each node, the nodes (each in its own path) in the same cycles; `first` is I's
-    first rising crossing used."""
-    return [(node, float(offset), first + i * period + float(offset))
-            for node in NODES for i, offset in enumerate(offsets(period))]
-
-
-def charge(index):
-    """The kick charge at a node's offset `index`: + and - alternately."""
-    return KICK_Q if index % 2 == 0 else -KICK_Q
+    kick a ring cycle; `first` is I's first rising crossing used."""
+    kicks, k = [], 0
+    for node in NODES:
+        for offset in offsets(period):
+            kicks.append((node, float(offset), first + k * period + float(offset)))
+            k += 1
+    return kicks
 
 
 def deck(corner, period, slope, name="additive", step=STEPS[0]):
     vdd = corner.vdd
     first = START + period          # I rises at START + k*period (delay START)
     kicks = schedule(period, first)
-    stop = max(t for _, _, t in kicks) + period
+    stop = kicks[-1][2] + period
     up = "0.5*(1+tanh((time-0.5e-9)/0.1e-9))"
     lines = [f"* {name}: output path timing sensitivity by charge kicks, at {corner.name}",
              corner.includes(), f"bvdd vdd 0 V={vdd}*{up}"]
     # ring nodes: I = stage 1 (R1P, R1N half a cycle later), Q = stage 3 (a quarter cycle after I)
     for node, delay in (("r1p", 0.0), ("r1n", period / 2), ("r3p", period / 4), ("r3n", 3 * period / 4)):
-        lines += [f"b{node} {node}_s 0 V=({ring_wave(vdd, period, slope, START + delay)})*{up}"]
-    for p in ["b", *PATHS.values()]:
-        for node in ("r1p", "r1n", "r3p", "r3n"):
-            lines += [f"r{node}{p} {node}_s {node}{p} {R_SOURCE}", f"c{node}{p} {node}{p} 0 {C_SOURCE}"]
-        lines += [f"xtip{p} vdd 0 r1p{p} ip{p} tapbuf", f"xtin{p} vdd 0 r1n{p} in{p} tapbuf",
-                  f"xtqp{p} vdd 0 r3p{p} qp{p} tapbuf", f"xtqn{p} vdd 0 r3n{p} qn{p} tapbuf",
+        lines += [f"b{node} {node}_s 0 V=({ring_wave(vdd, period, slope, START + delay)})*{up}",
+                  f"r{node} {node}_s {node} 200", f"c{node} {node} 0 {{5f*kc}}"]
+    for p in "ab":
+        lines += [f"xtip{p} vdd 0 r1p ip{p} tapbuf", f"xtin{p} vdd 0 r1n in{p} tapbuf",
+                  f"xtqp{p} vdd 0 r3p qp{p} tapbuf", f"xtqn{p} vdd 0 r3n qn{p} tapbuf",
                   f"xdbl{p} vdd 0 ip{p} in{p} qp{p} qn{p} dbl{p} dbl", f"xout{p} vdd 0 dbl{p} clkout{p} outbuf",
                   f"csp{p} clkout{p} 0 {{cspine}}"]
-    for node, path in PATHS.items():
-        pulses = [f"{charge(i) / (KICK_SIGMA * np.sqrt(2 * np.pi)):+.6e}*exp(-0.5*((time-{t:.6e})/{KICK_SIGMA:.3e})^2)"
-                  for i, t in enumerate(t for n, _, t in kicks if n == node)]
-        lines += [f"bk_{path} 0 {in_path(node, path)} I={''.join(pulses)}"]
-    vectors = ["v(r1pb)", *(f"v(clkout{p})" for p in PATHS.values()), "v(clkoutb)", "v(ipb)", "v(r1nb)", "v(r3pb)",
-               "v(r3nb)", "v(xtipb.m)", "v(dblb)", "v(xoutb.ob)", "v(inb)", "v(qpb)", "v(qnb)"]
+    for node in NODES:
+        pulses = [f"{KICK_Q * s / (KICK_SIGMA * np.sqrt(2 * np.pi)):+.6e}*exp(-0.5*((time-{t:.6e})/{KICK_SIGMA:.3e})^2)"
+                  for (n, _, t), s in zip(kicks, np.tile([1.0, -1.0], len(kicks))) if n == node]
+        lines += [f"bk_{node.replace('.', '_')} 0 {node} I={''.join(pulses)}"]
+    vectors = ["v(r1p)", "v(clkouta)", "v(clkoutb)", "v(ipb)", "v(r1n)", "v(r3p)", "v(r3n)",
+               "v(xtipb.m)", "v(dblb)", "v(xoutb.ob)", "v(inb)", "v(qpb)", "v(qnb)"]
     lines += [f".tran 1p {stop:.6e} 0 {step:.3g}", ".control", "set numdgt=12", "save " + " ".join(vectors),
               "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", kicks
 
 
-COLUMNS = ["r1p", *(f"clk_{p}" for p in PATHS.values()), "clkb", "ipb", "r1n", "r3p", "r3n", "mb", "dblb", "obb",
-           "inb", "qpb", "qnb"]
+COLUMNS = ["r1p", "clka", "clkb", "ipb", "r1n", "r3p", "r3n", "mb", "dblb", "obb", "inb", "qpb", "qnb"]
 
 
 def sensitivities(table, vdd, kicks, period):
     """{node: (h2, h_all, h_rise)} over offsets from the kick run: for each kick, every output crossing
-    of path B within half a cycle after it, paired with the kicked path's nearest; h2 the sum of
-    (dt/q)^2, h_all the sum of dt/q, h_rise that over the rising crossings only."""
+    of path B within half a cycle after it, paired with A's nearest; h2 the sum of (dt/q)^2, h_all
+    the sum of dt/q, h_rise that over the rising crossings only."""
     t = table["time"]
     cross = {}
-    for path, column in [(p, f"clk_{p}") for p in PATHS.values()] + [("b", "clkb")]:
+    for path, column in (("a", "clka"), ("b", "clkb")):
         rise = measure.crossings(t, table[column], vdd / 2, "rise", 0.1 * vdd)
         fall = measure.crossings(t, table[column], vdd / 2, "fall", 0.1 * vdd)
         times = np.concatenate([rise, fall])
         order = np.argsort(times)
         cross[path] = (times[order], np.concatenate([np.ones(len(rise)), np.zeros(len(fall))])[order])
+    out_a, _ = cross["a"]
     out_b, rising_b = cross["b"]
     found = {node: ([], [], []) for node in NODES}
-    done = {node: 0 for node in NODES}
-    for node, _, when in kicks:
-        out_a, _ = cross[PATHS[node]]
-        q = charge(done[node])
-        done[node] += 1
+    for k, (node, _, when) in enumerate(kicks):
+        q = KICK_Q if k % 2 == 0 else -KICK_Q
         inside = (out_b > when - 3 * KICK_SIGMA) & (out_b < when + period / 2)
         if np.sum(inside) < 2:
             raise AdditiveError(f"fewer than two output crossings in the half cycle after {when * 1e9:.3f} ns")
@@ -145,7 +127,7 @@ def sensitivities(table, vdd, kicks, period):
             j = int(np.argmin(np.abs(out_a - tb)))
             dt = out_a[j] - tb
             if abs(dt) > 10e-12:
-                raise AdditiveError("a kicked path's output moved over 10 ps from B's: the kick is not small")
+                raise AdditiveError("path A's output moved over 10 ps from B's: the kick is not small")
             h2 += (dt / q) ** 2
             h_all += dt / q
             h_rise += dt / q if up else 0.0
@@ -160,7 +142,7 @@ def bias_points(table, kicks):
     out = {}
     for node in NODES:
         times = np.array([w for n, _, w in kicks if n == node])
-        out[node] = {col: np.interp(times, t, table[col]) for col in COLUMNS if not col.startswith("clk_")}
+        out[node] = {col: np.interp(times, t, table[col]) for col in COLUMNS if col != "clka"}
     return out
 
 
