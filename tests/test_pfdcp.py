@@ -298,3 +298,19 @@ def test_read_currents_refuses(name, idle, says):
 def test_predicted_zero_sign():
     # 40 nA charging the filter needs DN for 40 nA * 4 ns / 20 uA = 8 ps each cycle: DIV leads by 8 ps
     assert_allclose(pfdcp.predicted_zero({"q16_0": 40e-9}, 0, 20e-6), -8e-12, rtol=1e-12)
+
+
+def test_merge_grid_keeps_one_of_two_close_times_and_every_spaced_one():
+    grid = [0.0, 0.1e-12, 8e-12, 8.1e-12, 16e-12, 19.9e-12, 24e-12]
+    assert pfdcp.merge_grid(grid, 4e-12) == [0.0, 8e-12, 16e-12, 24e-12]
+    spaced = list(np.arange(0, 80e-12, 8e-12))
+    assert pfdcp.merge_grid(spaced, 4e-12) == spaced
+    assert pfdcp.merge_grid([], 4e-12) == []
+
+
+def test_event_grid_of_two_interleaved_events_is_spaced():
+    lines = pfdcp.event_grid([(1e-9, 240e-12), (1e-9 + 7.9e-12, 240e-12)], pfdcp.GRID_STEP)
+    times = [float(x) for x in lines[0].split("PWL(")[1].rstrip(")").split()[0::2]][1:]
+    assert np.all(np.diff(times) >= pfdcp.GRID / 2 - 1e-18)
+    assert times[0] <= 1e-9 - 19e-12 and times[-1] >= 1e-9 + 7.9e-12 + 230e-12
+    assert pfdcp.event_grid([(1e-9, 240e-12)], pfdcp.FINE_STEP) == []
