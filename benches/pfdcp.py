@@ -127,7 +127,7 @@ def clock_points(vdd, falls, high_after):
     return pts
 
 
-def event_grid(events, step):
+def event_grid(events, step, merge=True):
     """A source with a corner every GRID over (-20 ps, after) around each (time, after) event, into a
     resistor: its corners are breakpoints, where ngspice restarts a small step. None at FINE_STEP."""
     if step <= FINE_STEP:
@@ -135,7 +135,8 @@ def event_grid(events, step):
     times = set()
     for when, after in events:
         times.update(np.round((when + np.arange(GRID_BEFORE, after, GRID)) * 1e15) / 1e15)
-    times = merge_grid(sorted(x for x in times if x > 0))
+    times = sorted(x for x in times if x > 0)
+    times = merge_grid(times) if merge else times
     return [f"vgrid grid 0 {pwl([(0.0, 0.0)] + [(x, 1e-3 * (k % 2)) for k, x in enumerate(times)])}", "rgrid grid 0 1k"]
 
 
@@ -586,7 +587,9 @@ def spur_deck(corner, trim, vlock, offset, step):
     stop = falls[-1] + T_REF - LEAD_IN + 0.05e-9
     lines = [f"* spur: pump bench at {corner.name}, trim {trim}, VCTRL {vlock:.4f} V, DIV {offset * 1e12:+.2f} ps",
              *pump_circuit(corner, trim, vlock, falls, falls + offset),
-             *event_grid(pump_events(falls, falls + offset), step),
+             # the whole grid: merged, VCTRL's 250 MHz ripple read 10 % above a 1 ps run's (4.586 uV, tt),
+             # as laid, within 0.3 % (pfdcp-04)
+             *event_grid(pump_events(falls, falls + offset), step, merge=False),
              f".tran 1p {stop:.6e} 0 {step:.3g}",
              ".control", "set numdgt=12", "save v(ref) v(div) v(vctrl) i(vmeas)", "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "wrdata spur.txt v(ref) v(div) v(vctrl) i(vmeas)", ".endc", ".end"]

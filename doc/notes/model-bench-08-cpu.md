@@ -4,8 +4,8 @@
 a run in the last whole CI (budget 3, doc/ci-time.md). At tt: tune 3.50 (tune0 112 s, tune1 91 s),
 isf 1.39, additive 0.73, pump 0.76, search 0.28, preset 0.24, model 0.35.
 
-Runs of this note: `signoff sim signoff/kilnpll.toml model --corner tt` and `--corner ss` (each the
-corner's point; the doubled-wire points were not run to their end), against the CI's logs of the same
+Runs of this note: `signoff sim signoff/kilnpll.toml model --corner tt` and `--corner ss` (the
+doubled-wire points were stopped unfinished), and the committed bench at the same points, against the CI's logs of the same
 corners (commit e8a8e3b). The machine was shared by eight design runs (load average 8-11 on 8 cores):
 the same ring deck cost 12.3 ms a step in the CI and 18.8 ms here, so the step counts below compare
 the runs better than the minutes do.
@@ -45,38 +45,46 @@ the runs better than the minutes do.
 
 ## Figures (the runs of this note against the CI's)
 
+Runs: the committed bench at the corners' own points (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, kr = kc =
+1.2), started with signoff's environment for those points.
+
 | figure | tt CI | tt | ss CI | ss |
 |---|---|---|---|---|
 | band 2g / 3g | 19 / 27 | 19 / 27 | 25 / 31 (rail) | 25 / 31 (rail) |
 | vlock 2g / 3g (V) | 0.331321 / 0.354223 | 0.331311 / 0.354229 | 0.336632 / 0.343311 | same |
 | Kvco 2g / 3g (GHz/V) | 4.2228 / 5.9811 | 4.2530 / 5.9791 | 2.66673 / 3.87504 | 2.66673 / 3.87506 |
 | Gamma_rms / Gamma_dc | 0.600 / 0.0198 | 0.686 / 0.0284 | 0.5620 / 0.0400 | same |
-| Icp unit (A), BOOST, UP/DN mismatch | 7.48873e-7, 3.9564, -0.505 % | 7.48863e-7, 3.9564, -0.504 % | | icp_mid 10.8877 uA (10.8879) |
-| output path, per edge (fs) | 105.66 | 103.57 (additive as in the CI run at this step) | 168.99 | 166.64 (same) |
+| Icp at code 16 (uA), BOOST | 13.6924, 3.9564 | 13.6922, 3.9564 | 10.8879 | 10.8877 |
+| output path, per edge (fs) | 105.66 | 105.55 | 168.99 | 168.99 |
 | cold_lock / relock (us) | 2.848 / 1.336 | 2.844 / 1.332 | 2.728 / 1.212 | same |
 | bw_min / bw_max (MHz), peaking (dB) | 9.425 / 10.900, 0.748 | 9.498 / 10.845, 0.744 | 9.4427 / 10.2649, 0.7466 | 9.4425 / 10.2647, 0.7466 |
 | jitter_ps | 9.2567 | 9.2628 | 8.95154 | 8.95163 |
-| CPU minutes | 7.63 | 5.79 | 5.16 | 4.86 |
+| tune steps | 16,553 + 16,340 | 16,553 + 4,528 | 16,553 (one run) | same |
+| CPU minutes | 7.63 | 5.54 | 5.16 | 4.70 |
 
-The tt and ss runs had the multi-path additive deck (reverted since); its output-path figures are in
-the row above, the CI's deck is the one committed.
+CPU minutes by part, tt / ss: bias_op 0.018 / 0.017, search 0.245 / 0.236, tune 2.050 / 1.335, isf
+1.489 / 1.237, additive 0.778 / 0.707, noise_ring 0.051 / 0.048, noise_fm 0.028 / 0.022, pump 0.178 /
+0.173, preset 0.256 / 0.537 (at ss it stalls at 100 ps and reruns at 50 ps, as in the CI), model 0.369
+/ 0.317. The first runs of this change (with the five-path additive deck, reverted) took 5.79 / 4.86.
 
 What moved, and why:
 - Kvco at 2.0 GHz at tt, +0.7 %: band 19's taps came from tune0 here and from the CI's tune1; band 20
   (run alone here, each point after a tap change) read up to 0.14 % off the CI's tune1 at a tap. The
   same band read in runs of different schedules differs by that much; the Kvco between taps 40 mV
   apart carries it at about 14 times.
-- Gamma_rms and Gamma_dc at tt, +14 % and +43 %: the isf deck is the same but for VCTRL 6 uV apart;
-  the two rings' start offset differs run to run, the kicks land at other phases, and the five-term
-  fit of a sharply peaked ISF (20 kicks) follows them; the node capacitance (q_max) also read 48.7
-  against 43.8 fF. The phase noise made from g (not q_max) moved 0.26 dB (ring white, -88.04 against
-  -88.30 dBc/Hz), jitter_ps 0.07 %. At ss the same deck gave the same figures to six digits. This is
-  the ISF run's own scatter, not this change's; it is left to the ring's noise owner.
+- Gamma_rms and Gamma_dc at tt, +14 % and +43 %: the isf deck is the CI's but for VCTRL, 6 uV higher
+  (the lock voltage from the tuning table). Two runs of this deck gave the same figures to six
+  digits, so the run is repeatable but not smooth in its inputs: the kicks land at other phases of
+  the two rings' cycle, the five-harmonic fit of a sharply peaked ISF through 20 points follows them
+  (the points agree where both runs sampled), and the node capacitance behind q_max read 48.7
+  against 43.8 fF. The phase noise, made from g and not from q_max, moved 0.26 dB (ring white,
+  -88.04 against -88.30 dBc/Hz), jitter_ps 0.07 %. At ss, VCTRL the same, every figure the same.
+  This is the ISF run's own accuracy, left to the ring's noise owner.
 
 ## What stands in the way of 3 minutes
 
 The ring transients at 3-4 ps: tuning (48 points, 16,553 steps), ISF (two rings, 6,733-6,786 steps),
-additive (18,547 steps) and search (2,838) are 4.3 of the 5.8 CPU minutes at tt (3.5 of 4.9 at ss)
+additive (18,547 steps) and search (2,838) are 4.6 of the 5.5 CPU minutes at tt (3.5 of 4.7 at ss)
 on this shared machine, about 2.4 on an idle one (4.6 ms a ring step, ci-time.md). A larger step
 stalls (model-bench-01, osc-05) and costs accuracy (osc-05: 4 ps reads 0.04-0.13 % slow); fewer
 tuning points or shorter windows cost the Kvco's accuracy (above). The phase-domain model takes
