@@ -84,7 +84,11 @@ LEAD = 0                        # extra cycles at the first offset after PFDEN r
 # the quiet part of each cycle and lay a breakpoint every GRID ps over each event (PRE, PFDEN, every
 # REF and DIV edge: from GRID_BEFORE to GRID_AFTER_* around it), which restarts the step small there:
 # within 0.05 ps of the 1 ps run (tt). A run that stalls even so is repeated with a FINE_STEP limit.
+# Over the PFD's pulses (REF's and DIV's falling edges, FINE_FROM to FINE_TO about each: the pulses
+# and the reset, 142 ps after REF at ss) the grid is PULSE_GRID: with GRID there the zero read 0.4 ps
+# (tt) and 1.3-2.0 ps (ff) off a 1 ps run, with 4 ps 0.12 and 0.8 ps, with 2 ps within 0.04 ps (pfdcp-04).
 GRID, GRID_BEFORE, GRID_AFTER_FALL, GRID_AFTER_RISE = 8e-12, -20e-12, 240e-12, 40e-12
+PULSE_GRID, FINE_FROM, FINE_TO = 2e-12, -4e-12, 160e-12
 GRID_STEP, FINE_STEP = 25e-12, 2.5e-12
 PUMP_STEPS = [GRID_STEP, FINE_STEP]
 SPUR_CYCLES = 3                 # reference cycles of the spur run: the net charge a cycle is steady from
@@ -127,24 +131,27 @@ def clock_points(vdd, falls, high_after):
     return pts
 
 
-def event_grid(events, step, merge=True):
-    """A source with a corner every GRID over (-20 ps, after) around each (time, after) event, into a
-    resistor: its corners are breakpoints, where ngspice restarts a small step. None at FINE_STEP."""
+def event_grid(events, step):
+    """A source with a corner every GRID over (GRID_BEFORE, after) around each (time, after, pulse)
+    event, every PULSE_GRID over (FINE_FROM, FINE_TO) about a pulse event, into a resistor: its corners
+    are breakpoints, where ngspice restarts a small step. None at FINE_STEP."""
     if step <= FINE_STEP:
         return []
     times = set()
-    for when, after in events:
-        times.update(np.round((when + np.arange(GRID_BEFORE, after, GRID)) * 1e15) / 1e15)
-    times = sorted(x for x in times if x > 0)
-    times = merge_grid(times) if merge else times
+    for when, after, pulse in events:
+        coarse = when + np.arange(GRID_BEFORE, after, GRID)
+        if pulse:
+            coarse = coarse[(coarse < when + FINE_FROM) | (coarse >= when + FINE_TO)]
+            times.update(np.round((when + np.arange(FINE_FROM, FINE_TO, PULSE_GRID)) * 1e15) / 1e15)
+        times.update(np.round(coarse * 1e15) / 1e15)
+    times = merge_grid(sorted(x for x in times if x > 0))
     return [f"vgrid grid 0 {pwl([(0.0, 0.0)] + [(x, 1e-3 * (k % 2)) for k, x in enumerate(times)])}", "rgrid grid 0 1k"]
 
 
-def merge_grid(times, gap=GRID / 2):
-    """The sorted grid less every time within `gap` of the last one kept. REF's and DIV's grids, an
-    offset apart, interleave 0.1 ps apart when the offset is not a multiple of GRID: twice the
-    breakpoints, each restarting the step (1,862 steps a transient against 985 merged, tt, tap 0), and
-    the zero read 0.39 ps off a 1 ps run, against 0.30 ps merged (pfdcp-04)."""
+def merge_grid(times, gap=PULSE_GRID / 2):
+    """The sorted grid less every time within `gap` of the last one kept: REF's and DIV's grids, an
+    offset apart, interleave 0.1 ps apart when the offset is not a multiple of the grid, and each
+    breakpoint restarts the step (pfdcp-04)."""
     kept = []
     for x in times:
         if not kept or x - kept[-1] >= gap - 1e-18:
@@ -153,11 +160,13 @@ def merge_grid(times, gap=GRID / 2):
 
 
 def pump_events(ref_falls, div_falls):
-    """The pump runs' events and how long after each the grid runs: the falling edges start the PFD's
-    pulses and its reset (142 ps after REF at ss), the rising ones only its input stages."""
-    falls = [T_PRE, T_EN, *ref_falls, *div_falls]
-    rises = [*(ref_falls + T_REF / 2), *(div_falls + T_REF / 2)]
-    return [(when, GRID_AFTER_FALL) for when in falls] + [(when, GRID_AFTER_RISE) for when in rises]
+    """The pump runs' events (time, how long after it the grid runs, whether it starts the PFD's
+    pulses): REF's and DIV's falling edges start the pulses and the reset (142 ps after REF at ss),
+    PRE and PFDEN the run, the rising edges only the PFD's input stages."""
+    falls = [(when, GRID_AFTER_FALL, True) for when in (*ref_falls, *div_falls)]
+    starts = [(when, GRID_AFTER_FALL, False) for when in (T_PRE, T_EN)]
+    rises = [(when, GRID_AFTER_RISE, False) for when in (*(ref_falls + T_REF / 2), *(div_falls + T_REF / 2))]
+    return starts + falls + rises
 
 
 def pump_circuit(corner, trim, preset, ref_falls, div_falls):
@@ -587,9 +596,7 @@ def spur_deck(corner, trim, vlock, offset, step):
     stop = falls[-1] + T_REF - LEAD_IN + 0.05e-9
     lines = [f"* spur: pump bench at {corner.name}, trim {trim}, VCTRL {vlock:.4f} V, DIV {offset * 1e12:+.2f} ps",
              *pump_circuit(corner, trim, vlock, falls, falls + offset),
-             # the whole grid: merged, VCTRL's 250 MHz ripple read 10 % above a 1 ps run's (4.586 uV, tt),
-             # as laid, within 0.3 % (pfdcp-04)
-             *event_grid(pump_events(falls, falls + offset), step, merge=False),
+             *event_grid(pump_events(falls, falls + offset), step),
              f".tran 1p {stop:.6e} 0 {step:.3g}",
              ".control", "set numdgt=12", "save v(ref) v(div) v(vctrl) i(vmeas)", "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "wrdata spur.txt v(ref) v(div) v(vctrl) i(vmeas)", ".endc", ".end"]

@@ -308,9 +308,16 @@ def test_merge_grid_keeps_one_of_two_close_times_and_every_spaced_one():
     assert pfdcp.merge_grid([], 4e-12) == []
 
 
-def test_event_grid_of_two_interleaved_events_is_spaced():
-    lines = pfdcp.event_grid([(1e-9, 240e-12), (1e-9 + 7.9e-12, 240e-12)], pfdcp.GRID_STEP)
-    times = [float(x) for x in lines[0].split("PWL(")[1].rstrip(")").split()[0::2]][1:]
-    assert np.all(np.diff(times) >= pfdcp.GRID / 2 - 1e-18)
-    assert times[0] <= 1e-9 - 19e-12 and times[-1] >= 1e-9 + 7.9e-12 + 230e-12
-    assert pfdcp.event_grid([(1e-9, 240e-12)], pfdcp.FINE_STEP) == []
+def test_event_grid_fine_over_the_pulses_coarse_elsewhere():
+    ref, div = 1e-9, 1e-9 + 7.9e-12
+    lines = pfdcp.event_grid([(ref, 240e-12, True), (div, 240e-12, True), (3e-9, 40e-12, False)], pfdcp.GRID_STEP)
+    times = np.array([float(x) for x in lines[0].split("PWL(")[1].rstrip(")").split()[0::2]][1:])
+    gaps = np.diff(times)
+    assert np.all(gaps >= pfdcp.PULSE_GRID / 2 - 1e-18)             # interleaved grids merged
+    pulse = (times > ref) & (times < ref + 150e-12)
+    assert np.all(np.diff(times[pulse]) <= pfdcp.PULSE_GRID + 1e-18)  # 2 ps over the pulses
+    late = times[(times > div + pfdcp.FINE_TO) & (times < 2e-9)]
+    assert len(late) >= 8 and np.all(np.diff(late) >= pfdcp.GRID - 1e-18)  # 8 ps after them
+    rise = times[times > 2.5e-9]
+    assert len(rise) == 8 and rise[0] == pytest.approx(3e-9 - 20e-12) and np.allclose(np.diff(rise), pfdcp.GRID)
+    assert pfdcp.event_grid([(ref, 240e-12, True)], pfdcp.FINE_STEP) == []

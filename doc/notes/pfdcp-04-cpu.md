@@ -29,6 +29,17 @@ shared by eight design runs (load average 8-11 on 8 cores); the step counts comp
    harmonics over cycles 2-3 read within 0.4 % of those over cycles 2-5 (0.03 dB); the net charge a
    cycle is steady from the second cycle. 3,147 to about 2,030 steps.
 
+4. **REF's and DIV's breakpoint grids merged in the static runs.** Both grids run every 8 ps from
+   -20 ps to +240 ps about their edges; with DIV 7.9 ps after REF they interleave 0.1 ps apart (the
+   CI's offsets, -8.0 ps, were one grid step and let them coincide), and each breakpoint restarts
+   the step: 1,862 steps a transient against the CI's 1,443. A time within 4 ps of the last kept one
+   is now dropped: 985 steps. Against a 1 ps run of the same transient (tt, tap 0, offsets -7.6 and
+   +8.2 ps): charges -0.0442 / +0.1320 fC, zero -3.647 ps; whole grid -0.0477 / +0.1263 fC, -3.261
+   ps; merged -0.0475 / +0.1288 fC, -3.350 ps. So the static figure is 0.3-0.4 ps off a 1 ps run at
+   tt either way (pfdcp-02 found 0.05 ps on the first cut's pump), the merged grid the nearer. The
+   spur run keeps the whole grid: merged, its 250 MHz ripple read 5.047 uV against the 1 ps run's
+   4.586; whole, 4.577.
+
 ## Mended on the way
 
 - **The Kvco pair came from two runs at two time steps.** Tap 3's frequency came from the search run
