@@ -1,13 +1,15 @@
-# pfdcp: the bench's CPU, and two figures the cut made more accurate
+# pfdcp: the bench's CPU, and three figures made more accurate on the way
 
 **Case.** `benches/pfdcp.py` took 4.1-6.3 CPU minutes a run in the last whole CI (budget 2; ff ran
 past its time-out). At tt: ring_search0 84 s, ring_kvco27_0 71 s, ring_ends 63 s, spe_a 49 s,
 spe_b 53 s, spur 22 s, icp 17 s. Each ring run waited 36 ns (42 below 0 C) for the bias's filtered
 NBV (bias-12) before its first point: 7,200 of its 8,000 steps.
 
-Runs of this note: `signoff sim signoff/kilnpll.toml pfdcp --corner C -j 1` for C = tt and ss (each
-the corner and its doubled-wire point), against the CI's logs (commit e8a8e3b). The machine was
-shared by eight design runs (load average 8-11 on 8 cores); the step counts compare runs better.
+Runs of this note: `signoff sim signoff/kilnpll.toml pfdcp --corner C -j 1` for C = tt, ss and ff
+(each the corner and its doubled-wire point, w2), against the CI's logs (commit e8a8e3b; its ff run
+ended at the bench's time-out), and single transients of the bench's decks in a scratch folder. The
+machine was shared by eight design runs (load average 8-11 on 8 cores); the step counts compare runs
+better than the minutes.
 
 ## Cut
 
@@ -27,20 +29,30 @@ shared by eight design runs (load average 8-11 on 8 cores); the step counts comp
    point twice (19.2 against 10.0 CPU s); now `op` once, by source stepping (the same currents).
 3. **Spur run of 3 cycles, the last 2 judged** (was 5 and 4): in the CI's tt and ss records the
    harmonics over cycles 2-3 read within 0.4 % of those over cycles 2-5 (0.03 dB); the net charge a
-   cycle is steady from the second cycle. 3,147 to about 2,030 steps.
-
-4. **REF's and DIV's breakpoint grids merged in the static runs.** Both grids run every 8 ps from
-   -20 ps to +240 ps about their edges; with DIV 7.9 ps after REF they interleave 0.1 ps apart (the
-   CI's offsets, -8.0 ps, were one grid step and let them coincide), and each breakpoint restarts
-   the step: 1,862 steps a transient against the CI's 1,443. A time within 4 ps of the last kept one
-   is now dropped: 985 steps. Against a 1 ps run of the same transient (tt, tap 0, offsets -7.6 and
-   +8.2 ps): charges -0.0442 / +0.1320 fC, zero -3.647 ps; whole grid -0.0477 / +0.1263 fC, -3.261
-   ps; merged -0.0475 / +0.1288 fC, -3.350 ps. So the static figure is 0.3-0.4 ps off a 1 ps run at
-   tt either way (pfdcp-02 found 0.05 ps on the first cut's pump), the merged grid the nearer. The
-   spur run keeps the whole grid: merged, its 250 MHz ripple read 5.047 uV against the 1 ps run's
-   4.586; whole, 4.577.
+   cycle is steady from the second cycle. 3,147 to about 2,600 steps (with the finer grid below).
 
 ## Mended on the way
+
+- **The static runs' charge was 0.4 ps off at tt and 2 ps at ff.** The pump runs lay a breakpoint
+  every 8 ps from -20 to +240 ps about every REF and DIV edge (pfdcp-02, within 0.05 ps of a 1 ps
+  run on the first cut's pump). Against 1 ps runs of single transients of this tree (tt tap 0, ss
+  tap 0, ff tap 7, the offsets of the bench's own runs), zero-charge offsets in ps:
+
+  | grid over the pulses | tt | ss | ff | steps a transient (tt) |
+  |---|---|---|---|---|
+  | 1 ps run, no grid | -3.647 | -13.597 | -6.334 | 9,575 |
+  | 8 ps, REF's and DIV's grids interleaved 0.1 ps apart (as in the tree) | -3.261 | -13.538 | -5.053 | 1,862 |
+  | 8 ps, the two merged (no two breakpoints within 4 ps) | -3.350 | | -8.300 | 985 |
+  | 4 ps | -3.526 | | -7.124 | 1,734 |
+  | 2 ps everywhere | -3.685 | | -6.312 | 2,569 |
+  | 2 ps from -4 to +160 ps about each falling edge, 8 ps elsewhere (kept) | -3.682 | -13.595 | -6.312 | 1,693 |
+
+  The charge's error sits in the 100 ps after the falling edges, where the pulses and the reset run.
+  The CI's offsets (-8.0 ps, one grid step) let REF's and DIV's grids coincide (1,443 steps); with
+  -7.9 ps they interleave and double the breakpoints. The grid kept (PULSE_GRID, merged at 1 ps)
+  costs about what the interleaved one did and is within 0.04 ps of the 1 ps runs. The spur run uses
+  the same grid: VCTRL's 250 MHz ripple 4.579 uV against the 1 ps run's 4.586 (tt; the 8 ps grid
+  merged read 5.047, as laid 4.577).
 
 - **The Kvco pair came from two runs at two time steps.** Tap 3's frequency came from the search run
   and the point above it from the Kvco run; at tt in the CI the search run had stalled at 5 ps and
@@ -55,36 +67,40 @@ shared by eight design runs (load average 8-11 on 8 cores); the step counts comp
   against 0.26776 settled; its bands read 0.2-0.35 % slow and its Kvco 3.5 % high (NBV rose between
   the pair's points). This change reads the settled NBV.
 
-## Figures (the runs of this note against the CI's)
+## Figures (the final runs against the CI's)
 
-| figure | tt CI | tt | tt w2 CI | tt w2 | ss CI | ss | ss w2 CI | ss w2 |
-|---|---|---|---|---|---|---|---|---|
-| band (3.0 GHz) | 27 | 27 | 28 | 28 | 31 | 31 | 31 | 31 |
-| band at tap 3, pick / pick+1 (GHz) | 2.8566 / 3.0125 | 2.8554 / 3.0110 | 2.8824 / 3.0348 | 2.8836 / 3.0361 | 2.8799 / - | 2.8862 / - | 2.6996 / - | 2.7065 / - |
-| lock VCTRL (V) | 0.3553 | 0.3551 | 0.3501 | 0.3500 | 0.3469 | 0.3449 | 0.3937 | 0.3921 |
-| Kvco ring (GHz/V) | 5.663 | 5.758 | 5.842 | 5.823 | 4.164 | 4.018 | 4.162 | 3.999 |
-| static_phase_err_ps | 3.458 | 3.261 | 3.575 | 3.277 | 14.097 | 13.538 | 14.187 | 13.674 |
-| ref_spur_dbc | -79.67 | -79.50 | -76.93 | -77.70 | -64.26 | -64.47 | -64.50 | -64.88 |
-| CPU minutes | 6.25 | 2.02 | 6.11 | 2.35 | 4.11 | 1.76 | 5.85 | 2.16 |
+| figure | tt CI | tt | tt w2 CI | tt w2 | ss CI | ss | ss w2 CI | ss w2 | ff | ff w2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| band (3.0 GHz) | 27 | 27 | 28 | 28 | 31 | 31 | 31 | 31 | FF_BAND |
+| band at tap 3 (GHz) | 2.8566 | 2.8554 | 2.8824 | 2.8836 | 2.8799 | 2.8862 | 2.6996 | 2.7065 | FF_F3 |
+| lock VCTRL (V) | 0.3553 | 0.3551 | 0.3501 | 0.3500 | 0.3469 | 0.3449 | 0.3937 | 0.3921 | FF_VL |
+| Kvco ring (GHz/V) | 5.663 | 5.758 | 5.842 | 5.823 | 4.164 | 4.018 | 4.162 | 3.999 | FF_KV |
+| static_phase_err_ps | 3.458 | 3.680 | 3.575 | 3.255 | 14.097 | 13.595 | 14.187 | 13.659 | FF_SP |
+| ref_spur_dbc | -79.67 | -79.39 | -76.93 | -77.77 | -64.26 | -64.36 | -64.50 | -64.90 | FF_SD |
+| spur run's net charge, in ps of Icp | +0.19 | -0.09 | -0.40 | -0.03 | +0.17 | -0.12 | -0.15 | -0.13 | FF_NC |
+| CPU minutes | 6.25 | 2.10 | 6.11 | 2.08 | 4.11 | 1.89 | 5.85 | 2.51 | FF_CPU |
 
-(tt and tt w2: the runs before the spur run was cut to 3 cycles; ss and ss w2 with it.)
+Steps at tt: ring runs 1,222-1,981 each (were 7,987-11,843), static decks 6,700-6,750 each (5,772 in
+the CI, on coinciding grids), spur 2,620 (3,147). ss w2 ran a third static deck (taps 0 and 1 at
+-34.5 ps, their zeros outside the first pair of offsets, as in the CI).
 
 What moved, and why:
-- Static phase, -0.2 to -0.3 ps at tt: the tree's pump decks now carry `.options rshunt=1e10`
-  (model-bench-07, added after the CI run); with it the idle pumps' leakage at tt reads -0.004 to
-  -0.31 nA (was +0.05 to +0.25), the offsets are placed 0.1 ps later, and the zero, interpolated
-  between offsets 15.8 ps apart, moves 0.2 ps with them: the interpolation's own uncertainty, beside
-  the first cycle's 0.19 ps (pfdcp-01). At ss, -0.5 ps: the lower Kvco makes the trim law's code
-  23 instead of 22, 3.5 % more Icp against the same 44 nA leakage (pfdcp-03).
-- Kvco at ss, -3.5 % and -3.9 %: the settled NBV (above); at tt +1.7 % (one time step, above) and
-  -0.3 % (w2). The pfdcp ring points read the CK tap's rising edges at 5 ps steps, whose period
-  scatters 0.1-0.2 % cycle to cycle (3.6 periods a point): a Kvco over 30 mV carries 2-4 %.
-- Spur, within 0.8 dB (the Kvco and the lock voltage).
+- Static phase: the finer grid over the pulses (above): tt tap 0 -3.680 ps, the 1 ps run -3.647;
+  tt w2 tap 0 -3.255, the 1 ps run -3.262. At ss -0.5 ps: also the lower Kvco, which makes the trim
+  law's code 23 instead of 22 (ss) and so 3.5 % more Icp against the same 44 nA leakage (pfdcp-03).
+  The tree's pump decks now carry `.options rshunt=1e10` (model-bench-07, after the CI run): with
+  it the idle pumps' leakage at tt reads -0.004 to -0.31 nA (was +0.05 to +0.25), which places the
+  offsets 0.1 ps later; rshunt does not change the steps (1,862 with and without it).
+- Kvco at ss, -3.5 % and -3.9 %: the settled NBV (above); at tt +1.7 % (one time step) and -0.3 %
+  (w2). The ring points read the CK tap's rising edges at 5 ps steps, whose period scatters 0.1-0.2 %
+  cycle to cycle (3.6 periods a point), so a Kvco over 30 mV carries 2-4 % of its own.
+- Spur, within 0.8 dB (the Kvco and the lock voltage); the spur run's net charge a cycle, the check
+  on the static runs' zero, is now within 0.13 ps of Icp at every point run.
 
 ## What stands in the way of 2 minutes
 
-The static-phase decks: four transients each of two whole reference cycles on a breakpoint grid
-(pfdcp-02), 5,800-7,400 steps a deck at about 8 ms a step on the shared machine, 70-110 CPU s of
-the 106-130 s a point takes. In this tree they take 5,824-7,448 steps against the CI's 5,772: the
-first cycle's falling edges take 490 steps against 180 (spe_a, tt), with rshunt in the deck; not
-studied further.
+The static-phase decks: four transients each of two whole reference cycles, about 1,690 steps a
+transient on the breakpoint grid that the 0.04 ps accuracy needs, 70-100 CPU s of the 115-150 s a
+point takes on this shared machine. The 8 ps grid merged cost 985 steps a transient (tt 1.30 CPU
+minutes a point) but read the zero 2 ps off at ff. A point where the zeros fall outside the first
+pair of offsets runs a third deck (ss w2: 2.51 minutes).
