@@ -66,19 +66,26 @@ better than the minutes.
 - **The CI's ring runs at ss read NBV still rising:** 0.26739 V at 36 ns and 0.26761 at 40 ns
   against 0.26776 settled; its bands read 0.2-0.35 % slow and its Kvco 3.5 % high (NBV rose between
   the pair's points). This change reads the settled NBV.
+- **Ring runs below 0 C start at 3.3 ps:** every ring run at ff stalled at 5 ps, in the CI and here,
+  and paid its partial run before the rerun.
 
 ## Figures (the final runs against the CI's)
 
 | figure | tt CI | tt | tt w2 CI | tt w2 | ss CI | ss | ss w2 CI | ss w2 | ff | ff w2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| band (3.0 GHz) | 27 | 27 | 28 | 28 | 31 | 31 | 31 | 31 | FF_BAND |
-| band at tap 3 (GHz) | 2.8566 | 2.8554 | 2.8824 | 2.8836 | 2.8799 | 2.8862 | 2.6996 | 2.7065 | FF_F3 |
-| lock VCTRL (V) | 0.3553 | 0.3551 | 0.3501 | 0.3500 | 0.3469 | 0.3449 | 0.3937 | 0.3921 | FF_VL |
-| Kvco ring (GHz/V) | 5.663 | 5.758 | 5.842 | 5.823 | 4.164 | 4.018 | 4.162 | 3.999 | FF_KV |
-| static_phase_err_ps | 3.458 | 3.680 | 3.575 | 3.255 | 14.097 | 13.595 | 14.187 | 13.659 | FF_SP |
-| ref_spur_dbc | -79.67 | -79.39 | -76.93 | -77.77 | -64.26 | -64.36 | -64.50 | -64.90 | FF_SD |
-| spur run's net charge, in ps of Icp | +0.19 | -0.09 | -0.40 | -0.03 | +0.17 | -0.12 | -0.15 | -0.13 | FF_NC |
-| CPU minutes | 6.25 | 2.10 | 6.11 | 2.08 | 4.11 | 1.89 | 5.85 | 2.51 | FF_CPU |
+| band (3.0 GHz) | 27 | 27 | 28 | 28 | 31 | 31 | 31 | 31 | 21 | 21 (CI 22) |
+| band at tap 3 (GHz) | 2.8566 | 2.8554 | 2.8824 | 2.8836 | 2.8799 | 2.8862 | 2.6996 | 2.7065 | 2.9984 | 2.9045 |
+| lock VCTRL (V) | 0.3553 | 0.3551 | 0.3501 | 0.3500 | 0.3469 | 0.3449 | 0.3937 | 0.3921 | 0.3467 | 0.3577 |
+| Kvco ring (GHz/V) | 5.663 | 5.758 | 5.842 | 5.823 | 4.164 | 4.018 | 4.162 | 3.999 | 8.806 | 8.520 |
+| static_phase_err_ps | 3.458 | 3.680 | 3.575 | 3.255 | 14.097 | 13.595 | 14.187 | 13.659 | 6.310 | 5.232 |
+| ref_spur_dbc | -79.67 | -79.39 | -76.93 | -77.77 | -64.26 | -64.36 | -64.50 | -64.90 | -74.53 | -73.41 |
+| spur run's net charge, in ps of Icp | +0.19 | -0.09 | -0.40 | -0.03 | +0.17 | -0.12 | -0.15 | -0.13 | +1.17 | +1.54 |
+| CPU minutes | 6.25 | 2.10 | 6.11 | 2.08 | 4.11 | 1.89 | 5.85 | 2.51 | 2.81 | 2.30 |
+
+The CI's ff run stopped at its time-out after its ring runs (ff: band 21, 2.9965 GHz at tap 3; w2:
+band 22, 0.3468 V, 8.975 GHz/V): at ff w2 band 22 now reads 3.0032 GHz at tap 3 against 2.9974, so
+the search picks band 21. The CI's ff windows (42-46 ns) saw NBV fall 0.13 mV as the filter's bypass
+ended; the bands read 0.06-0.2 % faster at the settled NBV.
 
 Steps at tt: ring runs 1,222-1,981 each (were 7,987-11,843), static decks 6,700-6,750 each (5,772 in
 the CI, on coinciding grids), spur 2,620 (3,147). ss w2 ran a third static deck (taps 0 and 1 at
@@ -95,7 +102,10 @@ What moved, and why:
   (w2). The ring points read the CK tap's rising edges at 5 ps steps, whose period scatters 0.1-0.2 %
   cycle to cycle (3.6 periods a point), so a Kvco over 30 mV carries 2-4 % of its own.
 - Spur, within 0.8 dB (the Kvco and the lock voltage); the spur run's net charge a cycle, the check
-  on the static runs' zero, is now within 0.13 ps of Icp at every point run.
+  on the static runs' zero, is within 0.13 ps of Icp at tt and ss. At ff it is +1.2 and +1.5 ps
+  (tap 7's zero, -6.310 ps, agrees with a 1 ps run's -6.334 to 0.02 ps): there the one cycle after
+  the release from the operating point is not yet the steady state (pfdcp-01 found -0.79 ps at ff);
+  a lead cycle would take it out at half as much again of the static runs' cost. Not done.
 
 ## What stands in the way of 2 minutes
 
