@@ -67,7 +67,8 @@ better than the minutes.
   against 0.26776 settled; its bands read 0.2-0.35 % slow and its Kvco 3.5 % high (NBV rose between
   the pair's points). This change reads the settled NBV.
 - **Ring runs below 0 C start at 3.3 ps:** every ring run at ff stalled at 5 ps, in the CI and here,
-  and paid its partial run before the rerun.
+  and paid its partial run before the rerun: ff 2.81 to 2.34 CPU minutes, w2 2.30 to 2.10, every
+  figure the same.
 
 ## Figures (the final runs against the CI's)
 
@@ -80,7 +81,7 @@ better than the minutes.
 | static_phase_err_ps | 3.458 | 3.680 | 3.575 | 3.255 | 14.097 | 13.595 | 14.187 | 13.659 | 6.310 | 5.232 |
 | ref_spur_dbc | -79.67 | -79.39 | -76.93 | -77.77 | -64.26 | -64.36 | -64.50 | -64.90 | -74.53 | -73.41 |
 | spur run's net charge, in ps of Icp | +0.19 | -0.09 | -0.40 | -0.03 | +0.17 | -0.12 | -0.15 | -0.13 | +1.17 | +1.54 |
-| CPU minutes | 6.25 | 2.10 | 6.11 | 2.08 | 4.11 | 1.89 | 5.85 | 2.51 | 2.81 | 2.30 |
+| CPU minutes | 6.25 | 2.10 | 6.11 | 2.08 | 4.11 | 1.89 | 5.85 | 2.51 | 2.34 | 2.10 |
 
 The CI's ff run stopped at its time-out after its ring runs (ff: band 21, 2.9965 GHz at tap 3; w2:
 band 22, 0.3468 V, 8.975 GHz/V): at ff w2 band 22 now reads 3.0032 GHz at tap 3 against 2.9974, so
