@@ -155,3 +155,63 @@ def test_check_measured_names_a_garbled_key(spoil):
     spoil(measured)
     with pytest.raises(ValueError):
         blocks.check_measured(measured)
+
+
+def test_fast_op_puts_the_option_first_in_control():
+    deck = "* d\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    fast = spicerun.fast_op(deck)
+    assert fast.split("\n")[3] == spicerun.FAST_OP and fast.replace(spicerun.FAST_OP + "\n", "") == deck
+    assert spicerun.fast_op(deck, fast=False) == deck
+    with pytest.raises(ngrun.RunError):
+        spicerun.fast_op("* d\nv1 a 0 1\n.op\n.end\n")
+
+
+def test_with_fast_op_falls_back_once_and_only_on_a_failed_run():
+    tried = []
+
+    def attempt(fast):
+        tried.append(fast)
+        if fast:
+            raise ngrun.RunError("op: timestep too small")
+        return "as written"
+
+    assert spicerun.with_fast_op(attempt, "deck") == "as written" and tried == [True, False]
+    tried.clear()
+    assert spicerun.with_fast_op(lambda fast: tried.append(fast) or "fast", "deck") == "fast" and tried == [True]
+
+    def both(fast):
+        raise ngrun.RunError("no operating point")
+
+    with pytest.raises(ngrun.RunError):
+        spicerun.with_fast_op(both, "deck")
+
+
+def test_ring_tuning_measures_only_the_band_a_moved_pick_needs(monkeypatch):
+    # tap-3 frequency rises 4 % a band from 1.2 GHz at band 0; each tap 5 % over the one below
+    freq = lambda band, tap: 1.2e9 * 1.04 ** band * 1.05 ** (tap - 3)
+    taps = [0.21 + 0.04 * k for k in range(8)]
+    runs = []
+
+    def fake_run(corner, folder, points, periods, tap_volts, nbv, name):
+        runs.append((name, list(points)))
+        return [(tap_volts[k], freq(b, k)) for b, k in points]
+
+    true_pick = lambda target: max(b for b in range(32) if freq(b, 3) <= target)
+    original = kvco.pick_band
+
+    def fit_one_low_at_2g(bands, freqs, target):     # the fit's pick one band low for 2.0 GHz
+        pick, every, end = original(bands, freqs, target)
+        return (pick - 1 if target == 2.0e9 else pick), every, end
+
+    monkeypatch.setattr(kvco, "run", fake_run)
+    monkeypatch.setattr(kvco, "pick_band", fit_one_low_at_2g)
+    table, volts, picks, ends = blocks.ring_tuning(None, None, blocks.Clock(), taps, 0.29)
+    assert picks == {"2g": true_pick(2.0e9), "3g": true_pick(3.0e9)} and not any(ends.values())
+    assert [name for name, _ in runs] == ["search", "tune0", "tune1"]
+    assert {b for b, _ in runs[2][1]} == {true_pick(2.0e9) + 1}          # only the band not yet run
+    assert len(runs[2][1]) == 8
+    wanted = {b for p in picks.values() for b in (p - 1, p, p + 1)}
+    assert set(table) == wanted                                           # the band run too many is dropped
+    for band, row in table.items():
+        assert_allclose(row, [freq(band, k) for k in range(8)])
+    assert_allclose(volts, taps)
