@@ -182,4 +182,3 @@ def test_ring_offset_takes_out_a_start_apart():
 def test_ring_offset_needs_crossings():
     with pytest.raises(isf.IsfError):
         isf.ring_offset([], [1e-9], 333e-12)
-
