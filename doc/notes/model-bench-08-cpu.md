@@ -43,6 +43,10 @@ the runs better than the minutes do.
   periods after the change, is within 0.05-0.15 % of its final value at 0.2 ns and 0.02 % at 0.3 ns;
   0.1 % at one tap moves that band's Kvco by about 1.4 %. Kept.
 
+- **The preset run at ss at 100 ps** (it stalls at 1.35 ns, "trouble with node en", 2 CPU s, and
+  reruns at 50 ps: 7,276 steps against tt's 3,669): EN and PRE as smooth tanh sources still stalled,
+  at 1.18 ns (the bias's start, as in model-bench-01). Left as it is.
+
 ## Figures (the runs of this note against the CI's)
 
 Runs: the committed bench at the corners' own points (tt: 0.70 V, 25 C; ss: 0.665 V, 125 C, kr = kc =
