@@ -298,3 +298,26 @@ def test_read_currents_refuses(name, idle, says):
 def test_predicted_zero_sign():
     # 40 nA charging the filter needs DN for 40 nA * 4 ns / 20 uA = 8 ps each cycle: DIV leads by 8 ps
     assert_allclose(pfdcp.predicted_zero({"q16_0": 40e-9}, 0, 20e-6), -8e-12, rtol=1e-12)
+
+
+def test_merge_grid_keeps_one_of_two_close_times_and_every_spaced_one():
+    grid = [0.0, 0.1e-12, 8e-12, 8.1e-12, 16e-12, 19.9e-12, 24e-12]
+    assert pfdcp.merge_grid(grid, 4e-12) == [0.0, 8e-12, 16e-12, 24e-12]
+    spaced = list(np.arange(0, 80e-12, 8e-12))
+    assert pfdcp.merge_grid(spaced, 4e-12) == spaced
+    assert pfdcp.merge_grid([], 4e-12) == []
+
+
+def test_event_grid_fine_over_the_pulses_coarse_elsewhere():
+    ref, div = 1e-9, 1e-9 + 7.9e-12
+    lines = pfdcp.event_grid([(ref, 240e-12, True), (div, 240e-12, True), (3e-9, 40e-12, False)], pfdcp.GRID_STEP)
+    times = np.array([float(x) for x in lines[0].split("PWL(")[1].rstrip(")").split()[0::2]][1:])
+    gaps = np.diff(times)
+    assert np.all(gaps >= pfdcp.PULSE_GRID / 2 - 1e-18)             # interleaved grids merged
+    pulse = (times > ref) & (times < ref + 150e-12)
+    assert np.all(np.diff(times[pulse]) <= pfdcp.PULSE_GRID + 1e-18)  # 2 ps over the pulses
+    late = times[(times > div + pfdcp.FINE_TO) & (times < 2e-9)]
+    assert len(late) >= 8 and np.all(np.diff(late) >= pfdcp.GRID - 1e-18)  # 8 ps after them
+    rise = times[times > 2.5e-9]
+    assert len(rise) == 8 and rise[0] == pytest.approx(3e-9 - 20e-12) and np.allclose(np.diff(rise), pfdcp.GRID)
+    assert pfdcp.event_grid([(ref, 240e-12, True)], pfdcp.FINE_STEP) == []
