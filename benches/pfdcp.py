@@ -15,7 +15,7 @@ Runs, in this order (at most two ngspice processes at once):
    and 120 mV in a second): the lock voltage and the Kvco there, between the two points of one run
    that bracket 3.0 GHz.
 2. pump .op: UP and DN current at trim codes 0 and 31 at the lock voltage, so Icp = Iu*(B + T) is
-   measured, not assumed; the trim code T is the law's at this corner (Icp*Kvco/N = 5 mA*MHz/V with
+   measured, not assumed; the trim code T is the law's at this corner (Icp*Kvco/N = 5.75 mA*MHz/V with
    this bench's Kvco, N = 12; the chip's law counts taps 0..7, this one uses the Kvco at lock). The
    idle pump's output current at each tap (T = 16) predicts where the zero lies, to place the offsets.
 3. static phase (pfd, cp at T, lpf, bias, vco_v2i as VCTRL's load): one transient per tap from its
@@ -35,10 +35,10 @@ Runs, in this order (at most two ngspice processes at once):
 How VCTRL is held: the bench presets the filter itself. During the operating point and the first
 0.1 ns the lpf's PRE is high and its VPRE pin is driven by a bench source at the wanted voltage
 through 1 kohm (standing for the bias's buffer, which is left off: the bias's PRE is low, as in lock);
-then PRE falls and the filter holds VCTRL on C1 + C2 (41 pF) as it does in lock, with the preset
+then PRE falls and the filter holds VCTRL on C1 + C2 (26 pF) as it does in lock, with the preset
 switches off and their leakage in the run. A tap through the bias's own ladder and buffer would take
 up to 20 reference cycles to settle and gives only the eight taps, not the lock voltage; the charge of
-one cycle moves 41 pF by microvolts, so VCTRL stays at its preset through each run.
+one cycle moves 26 pF by microvolts, so VCTRL stays at its preset through each run.
 """
 
 import re
@@ -53,12 +53,15 @@ import measure
 import ngrun
 import pumpmeas
 import ring
+
+sys.path.insert(0, str(ngrun.ROOT))
+from model import corner as model_corner  # noqa: E402  (the trim law's one home)
 import spicerun
 
 N = 12
 F_REF = 250e6
 T_REF = 1 / F_REF
-LOOP_GAIN = 5e-3 * 1e6          # A*Hz/V: the plan's Icp*Kvco/N (architecture, Loop)
+LOOP_GAIN = model_corner.TARGET_LOOP_GAIN   # A*Hz/V: the law's Icp*Kvco/N (model/corner.py, its one home)
 CODES = 32
 IDLE_CODE = 16                  # the idle pumps' code in the current deck (their leakage places the offsets)
 
@@ -387,7 +390,7 @@ def bias_nbv(corner, folder):
     lines = ["* bias_nbv: the bias's NBV at its operating point", corner.includes(), f"vdd vdd 0 DC {vdd}",
              f"ven en 0 DC {vdd}", f"vpre pre 0 DC {vdd}", "vzero zero 0 DC 0",
              f"vvc vctrl 0 DC {tap_volts(vdd, ring.TAP):.6f}",
-             "xbias vdd 0 en pre zero zero zero nb nbv vpre bias", "cvpre vpre 0 {41p*kc}",
+             "xbias vdd 0 en pre zero zero zero nb nbv vpre bias", "cvpre vpre 0 {26p*kc}",
              "xv2i vdd 0 vctrl nbv vn vp vco_v2i",
              ".control", "op", "print v(nbv)", ".endc", ".end"]
     found, _ = spicerun.run_analysis("\n".join(lines) + "\n", folder, "bias_nbv", values=["v(nbv)"])
@@ -656,7 +659,7 @@ def main():
     trim, iu, base, saturated = trim_code(currents, kvco)
     print(f"# pump at {vlock:.4f} V: UP {currents['up0'] * 1e6:.2f} / {currents['up31'] * 1e6:.2f} uA, "
           f"DN {currents['dn0'] * 1e6:.2f} / {currents['dn31'] * 1e6:.2f} uA at T = 0 / 31; Iu {iu * 1e6:.3f} uA, "
-          f"B {base:.2f}; trim law (Icp*Kvco/N = 5 mA*MHz/V): T = {trim}{' (saturated)' if saturated else ''}, "
+          f"B {base:.2f}; trim law (Icp*Kvco/N = {LOOP_GAIN / 1e3:g} mA*MHz/V): T = {trim}{' (saturated)' if saturated else ''}, "
           f"Icp {iu * (base + trim) * 1e6:.1f} uA")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
