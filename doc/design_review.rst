@@ -4,7 +4,7 @@ Design review table
 The project's one review table. It holds every finding of the reviews of kilnpll: the first plan
 (R1-R15, read by three readers, each hunting one kind of failure), the second reading of the plan
 (cases C1-C4), the review of the first cut on transistors (F1-F11), and the model's
-findings at the corners (M1). For each: the failing case, its
+findings at the corners (M1, M2). For each: the failing case, its
 severity, the fix, the test or run that guards it, and where it stands. A guard named here is built
 and runs in CI unless the status says otherwise; every open item is also a row of
 ``signoff/pending``.
@@ -253,3 +253,9 @@ Findings of the model at the corners (M1)
      - Gain counts at taps 3 and 7, where the search leaves the lock point; lock tap in ln f over taps 3..7; R 10k, C1 25p (zero at 0.64 MHz); target loop gain 5.75 mA*MHz/V (doc/notes/model-04).
      - model rows relock, relock_w2, cold_lock, peaking, bw_low, bw_high at every corner with crossed passives; the lock-tap and trim-law tests (tests/test_model_corner.py, tests/test_loop.py).
      - built: relock 0.85 us at tt, 0.87 with doubled wires (model bench); the other corners in the sign-off's report
+   * - M2
+     - Every corner, in lock: NBV settles 0.6-1.3 mV below its level during calibration (PRE high, filter bypassed), and the ring about 1.2 % slower at tt; the drift margin is measured with PRE high.
+     - medium
+     - Not made: find the current through the filter resistor; a filter with under 0.1 mV DC drop; osc's drift run with PRE low (doc/notes/bias-13).
+     - none yet.
+     - open (signoff/pending: nbv-pre-offset)
