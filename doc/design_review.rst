@@ -3,8 +3,8 @@ Design review table
 
 The project's one review table. It holds every finding of the reviews of kilnpll: the first plan
 (R1-R15, read by three readers, each hunting one kind of failure), the second reading of the plan
-(cases C1-C4), the review of the first cut on transistors (F1-F11), and the model's
-findings at the corners (M1, M2). For each: the failing case, its
+(cases C1-C4), the review of the first cut on transistors (F1-F11), and the
+findings of the model and the benches at the corners (M1, M2). For each: the failing case, its
 severity, the fix, the test or run that guards it, and where it stands. A guard named here is built
 and runs in CI unless the status says otherwise; every open item is also a row of
 ``signoff/pending``.
@@ -234,8 +234,8 @@ Review of the first cut (F1-F11)
      - rows alt_period, alt_period_w2 (bench oscmm).
      - open: oscmm is not built (signoff/pending: oscmm)
 
-Findings of the model at the corners (M1)
------------------------------------------
+Findings of the model and the benches at the corners (M1, M2)
+-------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
