@@ -54,3 +54,11 @@ relock, relock_w2, cold_lock and the bandwidth and peaking rows are met at every
 margin is bw_high_w2 at ss (13.10 MHz at N = 10, kr = kc = 0.8: the lock point at tap 4, where the
 local Kvco is above the taps 3..7 average, and Iu = V/R up 1.25 times, which the law does not see).
 jitter is unchanged within 0.5 ps (still missed: vco_v2i's noise, vco-09, vco-10).
+
+Against the transistors (loop bench at tt, settling run: pfd, cp, lpf and bias on transistors,
+kr = kc = 1, the new filter; lock tap 4, +3.34 % start, 250 ps): BOOST and GEAR end near cycle 65;
+the error then rises from -63 to -101 ps (the model: -47 to -74 ps from its own start) and falls
+with a 62-cycle time constant (the model: 58); under 30 ps from cycle ~165, against ~128 in the
+model. The model's relock at nominal passives is so about 30 % short of the transistors' settling;
+the relock row's margin (15 %) does not cover the whole gap at kr = kc = 1.2, where the model gives
+0.85 us. The gap is the gear kick's excess (signoff/pending: gear-kick).
