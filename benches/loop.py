@@ -10,25 +10,29 @@
 The loop bench:
   1. Ring runs at the corner (bias, ring, doubler, output buffer; CK loaded as by the divider): the
      band search at tap 3 for 3.0 GHz (the fastest band not faster than the target at tap 3, as the
-     logic's binary search picks it; predicted from three bands and confirmed on the band and the one
-     above it), then the chosen band at taps 0..7.
+     logic's binary search picks it), confirmed on the band and the one above it, and the chosen band
+     at taps 0..7, in one run when the corner's recorded band (GUESS) holds; otherwise the run's two
+     bands predict the next (or, with no guess, a first run at three bands).
   2. Calibration as the logic does it: the gain counter's counts at taps 0 and 7 in 128 ns windows,
      the lock tap interpolated between them, the trim code from the law B+T = round(K*N/dc).
   3. Settling run (benches/settle.py): pfd, cp, lpf and bias on transistors, the ring and divider as
      phase integrators fitted to step 1, from the chip's presets (PRE at the lock tap, the trim,
      then release with BOOST and GEAR until LOCKWIN holds 8 cycles), with the lock tap's frequency
-     error and 250 ps of phase error at release, until LOCKWIN has held 48 cycles:
+     error and 250 ps of phase error at release, until the bench's lock monitor has read under 20 ps
+     for the 16 judged cycles (or 400 cycles):
         start_phase_ps  phase error at the PFD at the first REF edge after release
         lock_phase_ps   largest |phase error| at the PFD over the last 16 reference cycles
   4. Transistor run: the whole loop on transistors (spice/kilnpll.spice, the idle gain counter
-     replaced by its clock load), C1, C2 and the pump's slow nodes (its replica amplifier settles in
-     40-60 ns) preset by .ic to the settling run's settled values, uic; the divider
-     released at RELEASE_WARM (RELEASE_COLD at -40 C), REF started by the bench from DIV's first fall so that it leads the next
+     replaced by its clock load), C1, C2, the pump's slow nodes (its replica amplifier settles in
+     40-60 ns) and the bias's (NBV's filter, the start window) preset by .ic to the settling run's
+     settled values, uic; the ring starts from the supply; the divider released at RELEASE_WARM
+     (RELEASE_COLD below 0 C), REF started by the bench from DIV's first fall so that it leads the next
      DIV fall by STEP_LAG (a phase step), then CYCLES reference cycles:
         count_err       cycles whose output does not hold 2N rising edges, plus cycles whose
                         correction (charge into C1 and C2 over the cycle) has the wrong sign
         power_mw        supply power over the last POWER_CYCLES cycles
-     The ring's frequency before the release more than 1 % off N*250 MHz fails the bench.
+     The ring's frequency in the open-loop probe (divider running, pump idle, before the first judged
+     edge) more than 1 % off N*250 MHz fails the bench.
   5. model_err_pct: model.loop.phase_step_response with this run's values from the transistor run's
      first REF edge, against the transistor run's phase errors: largest gap, % of the step.
 The phase error is DIV's falling edge minus REF's falling edge at the PFD's pins (positive: DIV lags).
@@ -66,27 +70,41 @@ K_TRIM, ICP_BASE = model_corner.TRIM_K, model_corner.ICP_BASE
 
 # ---- ring runs ------------------------------------------------------------------------------------
 SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (1/f quadratic in the code)
+# The band that the search picked at each corner in the recorded runs (doc/notes/loop-07, loop-09). The
+# first ring run measures it and the band above at tap 3, and in the same run its taps 0..7: the search's
+# rule (the fastest band not faster than the target at tap 3) is confirmed on those two points, and a
+# wrong guess costs one more run, from the band that the two points predict (next_band). A corner not
+# listed starts from the search run at SEARCH_BANDS. A guess never sets a figure: each one is measured.
+GUESS = {"tt": 27, "ss": 31, "ff": 20}
 START_COLD = 50e-9          # first point's dwell: NBV charges its filter capacitor through the bias's fast leg,
 START_WARM = 45e-9          # the ring within 0.2 % 26 ns after EN at tt and 38.6 ns at ss -40 C (bias-12), and
                             # still 0.6 % slow at 32 ns at ss 125 C (a CI run); the start is checked (START_AGREE)
 BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
 TAP_SETTLE = ring.TAP_SETTLE  # a tap change: the complementary VPRE buffer's tail (4.5 ns; ring.py)
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
-RING_STEPS = [3e-12, 2e-12]  # largest time step (55 a cycle of a 6 GHz output) and the rerun's
+RING_STEPS = ring.STEPS      # largest time step (55 a cycle of a 6 GHz output) and the rerun's; below 0 C
+RING_STEPS_COLD = ring.STEPS_COLD  # ring.py's cold steps (3 ps stalled in every ff -40 C run: loop-07, loop-09)
 
 # ---- transistor run -------------------------------------------------------------------------------
-RELEASE_COLD = 38e-9        # RSTB and the REF trigger armed here: NBV (PRE low, its filter bypassed for the start)
-RELEASE_WARM = 40e-9        # is within 0.2 mV 22.5 ns after EN at tt, 33.2 ns at ss -40 C (bias-12), and still about
-                            # 1 mV low at 30 ns at ss 125 C, where the ring ran 2.4 % slow at a 28 ns release (a
-                            # signoff sim at ss); the open-loop check follows
+RELEASE_COLD = 10e-9        # RSTB and the REF trigger armed here. NBV and the bias's start window are preset (in lock,
+RELEASE_WARM = 10e-9        # settle.BIAS_NODES), so the wait is the ring's own start and NB's: at ff -40 C the ring was
+                            # within 0.01 % of its lock-state offset by 1 ns and NB by 3 ns (loop-09); it was 38-40 ns
+                            # while NBV charged from 0 V through the start window
+EN_RISE = 1e-12             # EN's ramp starts here (30 ps edge), the supply being up from the start: while EN is low
+                            # the bias's start switch (NS1) joins the preset NBV to its diode node, which starts at
+                            # 0 V; with EN at 1.2 ns NBV lost 22 mV and the ring ran 28 % slow (ff -40 C, loop-09)
 COLD = 0.0                  # a corner below this temperature (C) takes the _COLD times
-PROBE = 2e-9                # the open-loop check: the ring's frequency over the last 2 ns before the release
+PROBE_SKIP = 1e-9           # the open-loop probe: the ring's frequency from this long after the release (the divider
+PROBE_GUARD = 0.3e-9        # running, as in lock; in reset it loaded the ring otherwise, loop-09) to this long before
+                            # the first judged REF edge, where the pump first acts (PFDEN is low before the trigger)
 OPEN_LOOP_LIMIT = 0.01      # fails beyond 1 %
 STEP_LAG = 150e-12          # the phase step: REF falls this long before DIV's next fall (DIV lags)
 CYCLES = 11                 # REF edges judged: edge 0 (the step) and ten cycles after it
 POWER_CYCLES = 8            # power over the last 8 cycles
 SIGN_DEADBAND = 10e-12      # a correction's sign is judged only where |phase error| > 10 ps (static offset <= 5 ps)
 STEPS = [3e-12, 2e-12]
+STEPS_COLD = [2e-12, 1.5e-12]  # below 0 C: 3 ps stalled in the bias's start at ff -40 C (loop-07)
+PRESET_IGNORED = re.compile(r"(?im)^.*IC on non-existent node.*$")
 GCNT_LINE = re.compile(r"(?im)^\s*xgcnt\s.*\bgcnt\s*$")
 FIN_GATE = 0.045e-15        # gate capacitance per fin at l = 20n (vco.spice: 0.35 fF for a 4+4-fin inverter)
 
@@ -222,8 +240,12 @@ def read_points(table, vdd, points, start):
     return found[1:]
 
 
+def ring_steps(corner):
+    return RING_STEPS_COLD if corner.temp < COLD else RING_STEPS
+
+
 def ring_points(corner, folder, points, name):
-    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step), RING_STEPS, folder, name)
+    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step), ring_steps(corner), folder, name)
     return read_points(ngrun.read_table(folder / f"{name}.txt", ["vctrl", "ck"]), corner.vdd, points, start_time(corner))
 
 
@@ -240,27 +262,55 @@ def predict_band(bands, freqs, target):
     return max(below) if below else 0
 
 
+def next_band(band, f_band, f_above, target):
+    """The band to measure next when `band` is not the search's answer: 1/f is linear in the code
+    (architecture.md, band plan), so the two measured bands at tap 3 (f_above None at band 31: one band
+    down) predict it; always at least one band away, in the direction that the measurement shows."""
+    if not (np.isfinite(f_band) and f_band > 0) or (f_above is not None and not (np.isfinite(f_above) and f_above > f_band)):
+        raise BenchError(f"band {band}: tap-3 frequencies {f_band}, {f_above} do not rise with the band")
+    if f_band > target:
+        if band == 0:
+            raise BenchError(f"band 0 runs {f_band / 1e9:.4f} GHz at tap {ring.TAP}, above the target: no band below")
+        if f_above is None:
+            return band - 1
+        step = 1 / f_above - 1 / f_band                     # negative: 1/f falls as the code rises
+        return int(np.clip(min(band - 1, np.floor(band + (1 / target - 1 / f_band) / step)), 0, 31))
+    if f_above is None or f_above > target:
+        raise BenchError(f"band {band} is the search's answer; no next band")
+    step = 1 / f_above - 1 / f_band
+    return int(np.clip(max(band + 1, np.floor(band + (1 / target - 1 / f_band) / step)), 0, 31))
+
+
+def band_run(corner, folder, band, target):
+    """One ring run: band at tap 3, the band above at tap 3 (none at 31), then band at taps 0..7.
+    Returns (answer, f_band, f_above, taps [(vctrl, f)]), answer True when band is the search's."""
+    above = [(band + 1, ring.TAP)] if band < 31 else []
+    points = [(band, ring.TAP)] + above + [(band, k) for k in range(8)]
+    found = ring_points(corner, folder, points, f"band{band}")
+    f_band, f_above = found[0][1], (found[1][1] if above else None)
+    print(f"# ring run band{band}: band {band} at tap {ring.TAP}: {f_band / 1e9:.4f} GHz"
+          + (f", band {band + 1}: {f_above / 1e9:.4f} GHz" if above else ""))
+    answer = f_band <= target and (f_above is None or f_above > target)
+    return answer, f_band, f_above, found[len(above) + 1:]
+
+
 def search(corner, folder, target):
-    """The search's band and its taps 0..7 [(vctrl, f)], from two ring runs (three if the prediction
-    was off by one)."""
-    found = ring_points(corner, folder, [(b, ring.TAP) for b in SEARCH_BANDS], "search")
-    for b, (_, f) in zip(SEARCH_BANDS, found):
-        print(f"# ring run search: band {b} at tap {ring.TAP}: {f / 1e9:.4f} GHz")
-    band = predict_band(SEARCH_BANDS, [f for _, f in found], target)
+    """The search's band and its taps 0..7 [(vctrl, f)]: one ring run when the corner's GUESS holds,
+    two or three otherwise (a search run at SEARCH_BANDS first where the corner has no guess)."""
+    band = GUESS.get(corner.name)
+    if band is None:
+        found = ring_points(corner, folder, [(b, ring.TAP) for b in SEARCH_BANDS], "search")
+        for b, (_, f) in zip(SEARCH_BANDS, found):
+            print(f"# ring run search: band {b} at tap {ring.TAP}: {f / 1e9:.4f} GHz")
+        band = predict_band(SEARCH_BANDS, [f for _, f in found], target)
+    else:
+        print(f"# ring runs: band {band} first, the search's band at {corner.name} in the recorded runs; confirmed below")
     for attempt in range(3):
-        above = [(band + 1, ring.TAP)] if band < 31 else []
-        points = [(band, ring.TAP)] + above + [(band, k) for k in range(8)]
-        found = ring_points(corner, folder, points, f"band{band}")
-        f_band, f_above = found[0][1], (found[1][1] if above else None)
-        print(f"# ring run band{band}: band {band} at tap {ring.TAP}: {f_band / 1e9:.4f} GHz"
-              + (f", band {band + 1}: {f_above / 1e9:.4f} GHz" if above else ""))
-        if f_band > target and band > 0:
-            band -= 1
-        elif above and f_above <= target:
-            band += 1
-        else:
-            return band, found[len(above) + 1:]
-        print(f"# search: the prediction was off by one; band {band}")
+        answer, f_band, f_above, taps = band_run(corner, folder, band, target)
+        if answer:
+            return band, taps
+        band = next_band(band, f_band, f_above, target)
+        print(f"# search: band {band} next (the last run's two bands at tap {ring.TAP} predict it)")
     raise BenchError("the band search did not settle on a band in three runs")
 
 
@@ -326,19 +376,24 @@ def dut_line(names):
 TRANSISTOR_VECTORS = ["ref", "div", "clkout", "xdut.vctrl", "xdut.xlpf.x", "xdut.ck", "i(vdd)"]
 
 
-def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, cp_nodes=None):
-    """The whole loop on transistors, started in lock: C1 (xlpf.x), C2 (VCTRL) and the pump's slow
-    nodes (`cp_nodes`, {"xcp.ng": volts, ...} from the settling run) preset, uic."""
+def transistor_steps(corner):
+    return STEPS_COLD if corner.temp < COLD else STEPS
+
+
+def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, slow_nodes=None):
+    """The whole loop on transistors, started in lock: C1 (xlpf.x), C2 (VCTRL) and the pump's and the
+    bias's slow nodes (`slow_nodes`, {"xcp.ng": volts, "nbv": volts, ...}, the settling run's names of
+    settle.SLOW_NODES, each under xdut here) preset, uic."""
     vdd = corner.vdd
     text, load = top_text(cells_text)
     release = release_time(corner)
-    levels = dict(EN=[(0, 0), (ring.EN_AT, 1)], RSTB=[(0, 0), (release, 1)], PRE=0, GEAR=0, BOOST=0, GATE=0,
+    levels = dict(EN=[(0, 0), (EN_RISE, 1)], RSTB=[(0, 0), (release, 1)], PRE=0, GEAR=0, BOOST=0, GATE=0,
                   **bit_levels(band, trim, tap, N))
     # DIV first falls ~3 ns after RSTB (first cut: 2.96 ns at tt); the last judged edge ~47 ns after the release
     t_stop = release + (CYCLES + 1) * T_REF + 1.5e-9
     lines = [f"* loop bench transistor run at {corner.name}: N = {N}, band {band}, trim {trim}, C1 {v_c1:.5f} V, C2 {v_c2:.5f} V",
              corner.includes("vco.spice"), f'.include "{ngrun.ROOT / "spice" / "behavioural.spice"}"', text,
-             # supply up from the start, no operating point (uic): only C1 and C2 are preset
+             # supply up from the start, no operating point (uic): only C1, C2 and the slow nodes are preset
              f"vdd vdd 0 {vdd}", dut_line(ports()),
              # REF and PFDEN from the bench's trigger on DIV's first fall after the release (ref_step)
              f"xref vdd 0 div arm ref_s pfden_s ref_step lag={STEP_LAG:.4e} tref={T_REF:.4e}",
@@ -348,7 +403,7 @@ def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, cp_no
              "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
              *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10)),
              f".ic v(xdut.vctrl)={v_c2:.5f} v(xdut.xlpf.x)={v_c1:.5f}"
-             + "".join(f" v(xdut.{node})={volts:.5f}" for node, volts in sorted((cp_nodes or {}).items())),
+             + "".join(f" v(xdut.{node})={volts:.5f}" for node, volts in sorted((slow_nodes or {}).items())),
              f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
              ".control", "set numdgt=12",
              "save " + " ".join(v if v.startswith("i(") else f"v({v})" for v in TRANSISTOR_VECTORS),
@@ -358,13 +413,28 @@ def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, cp_no
     return "\n".join(lines) + "\n", load
 
 
-def open_loop(t, ck, vdd, release, probe=PROBE):
-    """The ring's frequency over the probe window before release, from CK's rising edges."""
+def probe_window(release, first_ref):
+    """(start, stop) of the open-loop probe: the divider released and running, the pump not yet acting."""
+    start, stop = release + PROBE_SKIP, first_ref - PROBE_GUARD
+    if stop - start < 1e-9:
+        raise measure.MeasureError(f"the open-loop probe {start * 1e9:.2f}..{stop * 1e9:.2f} ns is under 1 ns")
+    return start, stop
+
+
+def open_loop(t, ck, vdd, start, stop):
+    """The ring's frequency over the probe window (start, stop), from CK's rising edges."""
     edges = measure.crossings(t, ck, vdd / 2, "rise", 0.1 * vdd)
-    edges = edges[(edges >= release - probe) & (edges <= release)]
+    edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 3:
-        raise measure.MeasureError(f"{len(edges)} ring edges in the {probe * 1e9:.1f} ns before release: the ring has not started")
+        raise measure.MeasureError(f"{len(edges)} ring edges in the probe {start * 1e9:.2f}..{stop * 1e9:.2f} ns: the ring has not started")
     return measure.frequency(edges, len(edges) - 1)
+
+
+def check_presets(log):
+    """ngspice ignores an .ic on a node that is not there, with a warning only: a preset lost that way
+    would start the run out of lock unseen."""
+    if bad := PRESET_IGNORED.search(log):
+        raise ngrun.RunError(f"transistor run: {bad[0].strip()}")
 
 
 def charges(t, v_c1, v_c2, refs, c1, c2, period=T_REF):
@@ -408,11 +478,12 @@ def model_gap_pct(model_errors, measured):
     return float(100 * np.max(np.abs(model_errors[:len(measured)] - measured)) / abs(measured[0]))
 
 
-def model_comparison(corner, folder, trim, kvco, f_open, release, t, v_c1, v_c2, refs, errors):
+def model_comparison(corner, folder, trim, kvco, f_open, probe, t, v_c1, v_c2, refs, errors):
     """model.loop.phase_step_response with the transistor run's values, from its first judged REF
     edge: Icp from blocks.pump at this trim (BOOST off), R, C1, C2 from blocks.filter_values, Kvco of
     the ring runs at the lock point, N. v1 and v2 are C1 and C2 at that edge less the transistor
-    ring's lock voltage (VCTRL over the open-loop probe less the ring's offset there / Kvco).
+    ring's lock voltage (VCTRL over the open-loop probe `probe` (start, stop) less the ring's offset
+    there / Kvco).
     Returns (gap %, the model's errors, the values, v1, v2). A missing helper or model fails."""
     # the model bench's helpers (benches/blocks.py) and the model (model/loop.py)
     if str(ngrun.ROOT) not in sys.path:
@@ -422,10 +493,10 @@ def model_comparison(corner, folder, trim, kvco, f_open, release, t, v_c1, v_c2,
     pump = blocks.pump(corner, folder, trim)
     passive = blocks.filter_values(corner)
     values = LoopValues(icp=pump["icp_a"], r=passive["r_ohm"], c1=passive["c1_f"], c2=passive["c2_f"], kvco=kvco, n=N, fref=F_REF)
-    probe = (t >= release - PROBE) & (t <= release)
-    if not np.any(probe):
+    inside = (t >= probe[0]) & (t <= probe[1])
+    if not np.any(inside):
         raise measure.MeasureError("no samples in the open-loop probe")
-    v_lock = float(np.mean(np.asarray(v_c2)[probe])) - (f_open - TARGET) / kvco
+    v_lock = float(np.mean(np.asarray(v_c2)[inside])) - (f_open - TARGET) / kvco
     v1 = float(np.interp(refs[0], t, v_c1)) - v_lock
     v2 = float(np.interp(refs[0], t, v_c2)) - v_lock
     response = phase_step_response(values, float(errors[0]), len(errors) - 1, v1=v1, v2=v2)
@@ -483,28 +554,31 @@ def loop_bench():
             print(f"# settling cycle {k:3d}: REF {r * 1e9:9.3f} ns, error {e * 1e12:8.2f} ps, VCTRL {table['vctrl'][i]:.4f} V, "
                   f"BOOST {int(table['boost'][i] > corner.vdd / 2)}, LOCKWIN run {table['gcount'][i]:.0f}")
     print(f"# settling run: {len(fig['refs'])} cycles after release; settled C1 {fig['v_c1']:.5f} V, C2 {fig['v_c2']:.5f} V, "
-          + ", ".join(f"{node} {volts:.4f} V" for node, volts in fig["cp_nodes"].items()))
-    if sorted(fig["cp_nodes"]) != sorted(settle.CP_NODES):
-        raise BenchError(f"the settling run left the pump's nodes {sorted(fig['cp_nodes'])}, not {settle.CP_NODES}")
+          + ", ".join(f"{node} {volts:.4f} V" for node, volts in fig["slow_nodes"].items()))
+    if sorted(fig["slow_nodes"]) != sorted(settle.SLOW_NODES):
+        raise BenchError(f"the settling run left the slow nodes {sorted(fig['slow_nodes'])}, not {settle.SLOW_NODES}")
     cpu_settle = part("the settling run", clock)
 
     # 4. transistor run
     clock = cpu_minutes()
     cells_text = corner.netlist.read_text()
-    ngrun.run_stepped(lambda step: transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], step,
-                                                   fig["cp_nodes"])[0], STEPS, folder, "transistor")
+    log, _ = ngrun.run_stepped(lambda step: transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], step,
+                                                            fig["slow_nodes"])[0], transistor_steps(corner), folder, "transistor")
+    check_presets(log)
     table = ngrun.read_table(folder / "transistor.txt", ["ref", "div", "clkout", "vctrl", "c1", "ck", "idd"])
     _, load = transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], STEPS[0])
     release = release_time(corner)
     t, refs, divs, outs = read_transistor(table, corner.vdd, release)
-    f_open = open_loop(t, table["ck"], corner.vdd, release)
-    print(f"# transistor run: gain counter {'replaced by %.3f fF of CK load' % (load * 1e15) if load else 'in the deck (no xgcnt line)'}")
-    print(f"# transistor run, open loop before release: ring {f_open / 1e9:.5f} GHz, {100 * (f_open / TARGET - 1):+.3f} % off {TARGET / 1e9:.3f}")
-    if abs(f_open / TARGET - 1) > OPEN_LOOP_LIMIT:
-        raise BenchError(f"open-loop ring at {f_open / 1e9:.5f} GHz, more than 1 % off {TARGET / 1e9:.3f} GHz")
     if len(refs) < CYCLES + 1:
         raise ngrun.RunError(f"{len(refs)} reference edges after release, the trigger's and {CYCLES} wanted")
     refs = refs[1:CYCLES + 1]           # the first is the trigger's own, with PFDEN still low
+    probe = probe_window(release, refs[0])
+    f_open = open_loop(t, table["ck"], corner.vdd, *probe)
+    print(f"# transistor run: gain counter {'replaced by %.3f fF of CK load' % (load * 1e15) if load else 'in the deck (no xgcnt line)'}")
+    print(f"# transistor run, open loop ({probe[0] * 1e9:.2f}..{probe[1] * 1e9:.2f} ns: divider running, pump idle): ring "
+          f"{f_open / 1e9:.5f} GHz, {100 * (f_open / TARGET - 1):+.3f} % off {TARGET / 1e9:.3f}")
+    if abs(f_open / TARGET - 1) > OPEN_LOOP_LIMIT:
+        raise BenchError(f"open-loop ring at {f_open / 1e9:.5f} GHz, more than 1 % off {TARGET / 1e9:.3f} GHz")
     errors = measure.phase_errors(refs, divs, T_REF)
     filt = parse_lpf(cells_text, corner.params["kr"], corner.params["kc"])
     charge = charges(t, table["c1"], table["vctrl"], refs[:-1], filt["c1_f"], filt["c2_f"])
@@ -531,7 +605,7 @@ def loop_bench():
 
     # 5. the model against the transistor run
     clock = cpu_minutes()
-    gap, response, values, v1, v2 = model_comparison(corner, folder, trim, kvco, f_open, release, t, table["c1"],
+    gap, response, values, v1, v2 = model_comparison(corner, folder, trim, kvco, f_open, probe, t, table["c1"],
                                                      table["vctrl"], refs, errors)
     print(f"# model: {values}, v1 {v1 * 1e3:.2f} mV, v2 {v2 * 1e3:.2f} mV; errors " + ", ".join(f"{e * 1e12:.1f}" for e in response) + " ps")
     cpu_model = part("the model comparison", clock)

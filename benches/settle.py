@@ -35,10 +35,11 @@ PRESET_CYCLES = 24          # bias start (<= 20 ns at -40 C) and the preset from
 START_LAG = 250e-12         # DIV behind REF at the first edge after release (the row asks >= 150 ps)
 GEAR_CYCLES = 256           # BOOST and GEAR at most this long (design review F8)
 SETTLED_PS = 20e-12         # the lock monitor's threshold (lock_phase_ps is judged at 30 ps)
-SETTLED_EDGES = 24          # stop once under it at this many REF rising edges in a row
+JUDGED = 16                 # lock_phase_ps: the last 16 cycles
+SETTLED_EDGES = JUDGED      # stop once under it at this many REF rising edges in a row: the judged cycles
+                            # are then all in (24 ran 8 cycles more, about 3 % of the run, loop-09)
 MONITOR_TAU = 8e-9          # the monitor's averaging time constant
 MAX_CYCLES = 400            # or after this many reference cycles from the release
-JUDGED = 16                 # lock_phase_ps: the last 16 cycles
 STEP = 20e-12               # largest time step: no ring edges here; REF and DIV edges cut it down
 VCTRL_LOAD = "{0.3f*kc}"    # vco_v2i's gates on VCTRL (slvt l=40n and lvt l=320n, one fin each) and wire
 NBV_LOAD = "{3f*kc}"        # vco_v2i's NBV mirror gate (lvt l=80n, 32 fins)
@@ -46,6 +47,13 @@ VECTORS = ["ref", "div", "vctrl", "xlpf.x", "lockwin", "boost", "gcount", "lcoun
 # The pump's slow nodes (its replica amplifier's capacitors: settles 42 ns after the bias at tt,
 # 59 ns at ss, cp-01-measured.md), handed with C1 and C2 to the transistor run as its start in lock
 CP_NODES = ["xcp.ng", "xcp.pb", "xcp.vrep"]
+# The bias's slow nodes, handed over likewise: NBV on its filter capacitor (RF*CF = 0.8 ms once the
+# start window has closed) and the start window's own capacitor (END, RD*CD; the window closes 44-99 ns
+# after EN, bias-12). Started from 0 V, NBV charged through the window for 30-40 ns and stepped when
+# the window closed in the middle of the ten judged cycles (68 ns at tt): the ring moved under the
+# loop by 0.1-0.2 % (doc/notes/loop-09). In lock the window is long closed and NBV sits still.
+BIAS_NODES = ["nbv", "xbias.end"]
+SLOW_NODES = CP_NODES + BIAS_NODES
 
 
 def release_time():
@@ -121,11 +129,11 @@ def deck(corner, volts, freqs, n, tap, trim, step=STEP):
              ".options chgtol=1e-16 trtol=1",
              f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
              ".control", "set numdgt=12",
-             "save " + " ".join(f"v({v})" for v in VECTORS + CP_NODES),
+             "save " + " ".join(f"v({v})" for v in VECTORS + SLOW_NODES),
              f"stop when v(lcount) > {SETTLED_EDGES - 0.5}",
              "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames",
-             "wrdata settle.txt " + " ".join(f"v({v})" for v in VECTORS + CP_NODES),
+             "wrdata settle.txt " + " ".join(f"v({v})" for v in VECTORS + SLOW_NODES),
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -156,7 +164,7 @@ def judge(table, vdd, judged=JUDGED):
     window = (t >= last[0]) & (t <= last[-1])
     return dict(start_phase=float(start), lock_phase=float(np.max(np.abs(locked))), judged_errors=locked,
                 v_c1=float(np.mean(table["xlpf.x"][window])), v_c2=float(np.mean(table["vctrl"][window])),
-                cp_nodes={node: float(np.mean(table[node][window])) for node in CP_NODES if node in table},
+                slow_nodes={node: float(np.mean(table[node][window])) for node in SLOW_NODES if node in table},
                 refs=refs[:-1], errors=nearest_errors(refs[:-1], divs))
 
 
@@ -208,5 +216,5 @@ def run_stepped(make_deck, steps, folder, name):
 
 def run(corner, folder, volts, freqs, n, tap, trim):
     run_stepped(lambda step: deck(corner, volts, freqs, n, tap, trim, step), [STEP, STEP / 2, STEP / 4], folder, "settle")
-    table = ngrun.read_table(folder / "settle.txt", VECTORS + CP_NODES)
+    table = ngrun.read_table(folder / "settle.txt", VECTORS + SLOW_NODES)
     return table, judge(table, corner.vdd)

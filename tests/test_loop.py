@@ -112,6 +112,81 @@ def test_predict_band_refuses_a_table_that_does_not_rise(freqs):
         loop.predict_band([16, 24, 31], freqs, 3e9)
 
 
+@pytest.mark.parametrize("band", [10, 20, 27, 30])
+@pytest.mark.parametrize("target", [2.0e9, 3.0e9, 3.7e9])
+def test_next_band_goes_from_two_measured_bands_to_the_answer(band, target):
+    answer = loop.predict_band([16, 24, 31], [band_freq(b) for b in (16, 24, 31)], target)
+    if answer == band:
+        with pytest.raises(BenchError):
+            loop.next_band(band, band_freq(band), band_freq(band + 1), target)
+        return
+    assert loop.next_band(band, band_freq(band), band_freq(band + 1), target) == answer
+
+
+def test_next_band_moves_at_least_one_band_the_measured_way():
+    # a ring a hair off the 1/f line: the two points say "one up" and "one down", never "stay"
+    assert loop.next_band(20, 2.999e9, 3.0e9, 3.0e9) == 21
+    assert loop.next_band(20, 3.0001e9, 3.1e9, 3.0e9) == 19
+    assert loop.next_band(31, 3.2e9, None, 3.0e9) == 30          # band 31 has no band above: one down
+
+
+@pytest.mark.parametrize("f_band, f_above", [(3.1e9, 3.0e9), (float("nan"), 3.1e9), (0.0, 3.1e9), (2.9e9, -1.0)])
+def test_next_band_refuses_bands_that_do_not_rise(f_band, f_above):
+    with pytest.raises(BenchError):
+        loop.next_band(20, f_band, f_above, 3.0e9)
+
+
+def test_next_band_refuses_band_0_still_fast():
+    with pytest.raises(BenchError):
+        loop.next_band(0, 3.2e9, 3.3e9, 3.0e9)
+
+
+def fake_ring(monkeypatch, freq=band_freq):
+    """ring_points at a ring of band_freq (tap 3), taps rising by 4 % a tap; records each run's points."""
+    runs = []
+
+    def ring_points(corner, folder, points, name):
+        runs.append((name, list(points)))
+        return [(0.21 + 0.04 * tap, freq(band) * (1 + 0.04 * (tap - 3))) for band, tap in points]
+    monkeypatch.setattr(loop, "ring_points", ring_points)
+    return runs
+
+
+@pytest.mark.parametrize("corner, guess, runs_wanted", [("tt", 25, 1), ("tt", 20, 2), ("tt", 30, 2), ("nokit_xx", None, 2)])
+def test_search_confirms_the_guess_in_one_run_or_moves(monkeypatch, corner, guess, runs_wanted):
+    runs = fake_ring(monkeypatch)
+    monkeypatch.setattr(loop, "GUESS", {} if guess is None else {corner: guess})
+    band, taps = loop.search(types.SimpleNamespace(name=corner), None, 3.0e9)
+    assert band_freq(band) <= 3.0e9 < band_freq(band + 1)                    # the search's rule
+    assert len(runs) == runs_wanted
+    name, points = runs[-1]
+    assert name == f"band{band}" and points == [(band, 3), (band + 1, 3)] + [(band, k) for k in range(8)]
+    assert [f for _, f in taps] == pytest.approx([band_freq(band) * (1 + 0.04 * (k - 3)) for k in range(8)])
+    if guess is None:
+        assert runs[0] == ("search", [(b, 3) for b in loop.SEARCH_BANDS])
+
+
+def test_search_takes_band_31_on_its_own_point(monkeypatch):
+    runs = fake_ring(monkeypatch, freq=lambda band: band_freq(band) * 0.7)   # slow: even band 31 is under 3 GHz
+    monkeypatch.setattr(loop, "GUESS", {"ss": 31})
+    band, _ = loop.search(types.SimpleNamespace(name="ss"), None, 3.0e9)
+    assert band == 31 and runs == [("band31", [(31, 3)] + [(31, k) for k in range(8)])]
+
+
+def test_search_gives_up_after_three_runs(monkeypatch):
+    # a ring whose tap-3 frequency jumps about between runs never confirms a band
+    count = iter(range(100))
+    fake_ring(monkeypatch, freq=lambda band: band_freq(band) * (0.8 if next(count) % 4 < 2 else 1.25))
+    monkeypatch.setattr(loop, "GUESS", {"tt": 23})
+    with pytest.raises(BenchError):
+        loop.search(types.SimpleNamespace(name="tt"), None, 3.0e9)
+
+
+def test_ring_runs_start_at_the_cold_step_below_0_c():
+    assert loop.ring_steps(types.SimpleNamespace(temp=-40)) == ring.STEPS_COLD
+    assert loop.ring_steps(types.SimpleNamespace(temp=25)) == ring.STEPS
+
+
 def test_schedule_measures_the_first_point_twice_then_each_point():
     windows, stop = loop.schedule([(31, 3), (31, 4), (30, 4)], 22e-9)
     m31, m30 = ring.measuring(31), ring.measuring(30)     # the ring module's windows for bands 31 and 30
@@ -184,12 +259,27 @@ def test_count_err_adds_output_counts_and_signs():
     assert loop.count_err(refs, slow, errors, charge) == 3
 
 
-def test_open_loop_reads_the_ring_before_release():
+def test_open_loop_reads_the_ring_in_its_window_only():
     t = np.linspace(0, 14e-9, 140001)
-    ck = VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * 3.03e9 * t), -1, 1))
-    assert loop.open_loop(t, ck, VDD, 14e-9) == pytest.approx(3.03e9, rel=1e-4)
+    f = np.where(t < 8e-9, 2.9e9, 3.03e9)                    # the ring moves at 8 ns: the window 9..13 ns sees 3.03
+    ck = VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * np.cumsum(f) * (t[1] - t[0])), -1, 1))
+    assert loop.open_loop(t, ck, VDD, 9e-9, 13e-9) == pytest.approx(3.03e9, rel=1e-4)
+    assert loop.open_loop(t, ck, VDD, 2e-9, 7e-9) == pytest.approx(2.9e9, rel=1e-4)
     with pytest.raises(MeasureError):
-        loop.open_loop(t, 0 * t, VDD, 14e-9)
+        loop.open_loop(t, 0 * t, VDD, 9e-9, 13e-9)
+
+
+def test_probe_window_runs_from_the_release_to_the_first_judged_edge():
+    start, stop = loop.probe_window(12e-9, 18.85e-9)
+    assert start == pytest.approx(12e-9 + loop.PROBE_SKIP) and stop == pytest.approx(18.85e-9 - loop.PROBE_GUARD)
+    with pytest.raises(MeasureError):
+        loop.probe_window(12e-9, 13.5e-9)                     # under 1 ns: no probe
+
+
+def test_check_presets_fails_on_an_ignored_initial_condition():
+    loop.check_presets("Operating point simulation skipped by 'uic',\n")
+    with pytest.raises(ngrun.RunError):
+        loop.check_presets("Warning : IC on non-existent node - xdut.xbias.nbv, ignored\n")
 
 
 # ---- the model comparison --------------------------------------------------------------------------
@@ -329,10 +419,15 @@ def test_transistor_deck_wires_kilnpll_and_sets_its_pins(tmp_path):
     assert [level[f"p{k}"] for k in range(3)] == [0, 0, VDD]                     # N = 12
     assert level["pre"] == level["boost"] == level["gear"] == 0
     assert ".ic v(xdut.vctrl)=0.35100 v(xdut.xlpf.x)=0.35000" in text and " uic" in text
-    with_cp, _ = loop.transistor_deck(signoff_corner(tmp_path), GCNT, band=5, trim=11, tap=3, v_c1=0.35, v_c2=0.351,
-                                      step=3e-12, cp_nodes={"xcp.ng": 0.3, "xcp.pb": 0.41, "xcp.vrep": 0.352})
-    assert (".ic v(xdut.vctrl)=0.35100 v(xdut.xlpf.x)=0.35000 v(xdut.xcp.ng)=0.30000 v(xdut.xcp.pb)=0.41000 "
-            "v(xdut.xcp.vrep)=0.35200") in with_cp
+    slow = {"xcp.ng": 0.3, "xcp.pb": 0.41, "xcp.vrep": 0.352, "nbv": 0.291, "xbias.end": 0.7}
+    assert sorted(slow) == sorted(settle.SLOW_NODES)
+    with_slow, _ = loop.transistor_deck(signoff_corner(tmp_path), GCNT, band=5, trim=11, tap=3, v_c1=0.35, v_c2=0.351,
+                                        step=3e-12, slow_nodes=slow)
+    assert (".ic v(xdut.vctrl)=0.35100 v(xdut.xlpf.x)=0.35000 v(xdut.nbv)=0.29100 v(xdut.xbias.end)=0.70000 "
+            "v(xdut.xcp.ng)=0.30000 v(xdut.xcp.pb)=0.41000 v(xdut.xcp.vrep)=0.35200") in with_slow
+    # EN at once (the preset NBV is not joined to the unstarted bias); RSTB and the REF trigger's arm at the release
+    assert "ven en_s 0 PWL(0 0.0 1.000000e-12 0.0 3.100000e-11 0.7)" in with_slow
+    assert f"PWL(0 0.0 {loop.RELEASE_WARM:.6e} 0.0 {loop.RELEASE_WARM + 30e-12:.6e} 0.7)" in with_slow
 
 
 def test_settling_deck_sequences_the_presets(tmp_path):
@@ -548,7 +643,7 @@ def test_model_comparison_calls_the_model_with_this_runs_values(monkeypatch):
     measured = stand_in_response(150e-12, 10)
     measured[4] += 7.5e-12                                   # 5 % of the step
     # the ring ran 0.3 % fast at the probe: 9 MHz / 4.5 GHz/V = 2 mV above its lock voltage
-    gap, response, values, v1, v2 = loop.model_comparison(None, None, 7, 4.5e9, 3.009e9, 14e-9, t, v_c1, v_c2, refs, measured)
+    gap, response, values, v1, v2 = loop.model_comparison(None, None, 7, 4.5e9, 3.009e9, (12e-9, 14e-9), t, v_c1, v_c2, refs, measured)
     assert calls[0] == dict(trim=7)
     call = calls[1]
     assert (call["values"].icp, call["values"].r, call["values"].c1, call["values"].c2) == (24e-6, 8e3, 40e-12, 1e-12)
@@ -562,4 +657,4 @@ def test_model_comparison_fails_without_the_helpers(monkeypatch):
     monkeypatch.setitem(sys.modules, "blocks", None)
     t = np.linspace(0, 60e-9, 601)
     with pytest.raises(ImportError):
-        loop.model_comparison(None, None, 7, 4.5e9, 3e9, 14e-9, t, 0 * t, 0 * t, [16e-9, 20e-9], [1e-10, 5e-11])
+        loop.model_comparison(None, None, 7, 4.5e9, 3e9, (12e-9, 14e-9), t, 0 * t, 0 * t, [16e-9, 20e-9], [1e-10, 5e-11])
