@@ -281,17 +281,24 @@ def next_band(band, f_band, f_above, target):
     return int(np.clip(max(band + 1, np.floor(band + (1 / target - 1 / f_band) / step)), 0, 31))
 
 
+BAND_TAPS = [3, 4, 5, 6, 7, 2, 1, 0]   # a band's taps in the order run: from the search tap, seven tap changes
+
+
+def band_points(band):
+    """The points of a band run: the band above at tap 3 first (none at 31), then band at BAND_TAPS."""
+    return ([(band + 1, ring.TAP)] if band < 31 else []) + [(band, k) for k in BAND_TAPS]
+
+
 def band_run(corner, folder, band, target):
-    """One ring run: band at tap 3, the band above at tap 3 (none at 31), then band at taps 0..7.
-    Returns (answer, f_band, f_above, taps [(vctrl, f)]), answer True when band is the search's."""
-    above = [(band + 1, ring.TAP)] if band < 31 else []
-    points = [(band, ring.TAP)] + above + [(band, k) for k in range(8)]
-    found = ring_points(corner, folder, points, f"band{band}")
-    f_band, f_above = found[0][1], (found[1][1] if above else None)
+    """One ring run at band_points(band). Returns (answer, f_band, f_above, taps [(vctrl, f)] in tap
+    order 0..7), answer True when band is the search's (tap 3 not above target, the band above is)."""
+    points = band_points(band)
+    found = dict(zip(points, ring_points(corner, folder, points, f"band{band}")))
+    f_band, f_above = found[(band, ring.TAP)][1], (found[(band + 1, ring.TAP)][1] if band < 31 else None)
     print(f"# ring run band{band}: band {band} at tap {ring.TAP}: {f_band / 1e9:.4f} GHz"
-          + (f", band {band + 1}: {f_above / 1e9:.4f} GHz" if above else ""))
+          + (f", band {band + 1}: {f_above / 1e9:.4f} GHz" if f_above is not None else ""))
     answer = f_band <= target and (f_above is None or f_above > target)
-    return answer, f_band, f_above, found[len(above) + 1:]
+    return answer, f_band, f_above, [found[(band, k)] for k in range(8)]
 
 
 def search(corner, folder, target):

@@ -160,7 +160,7 @@ def test_search_confirms_the_guess_in_one_run_or_moves(monkeypatch, corner, gues
     assert band_freq(band) <= 3.0e9 < band_freq(band + 1)                    # the search's rule
     assert len(runs) == runs_wanted
     name, points = runs[-1]
-    assert name == f"band{band}" and points == [(band, 3), (band + 1, 3)] + [(band, k) for k in range(8)]
+    assert name == f"band{band}" and points == [(band + 1, 3)] + [(band, k) for k in (3, 4, 5, 6, 7, 2, 1, 0)]
     assert [f for _, f in taps] == pytest.approx([band_freq(band) * (1 + 0.04 * (k - 3)) for k in range(8)])
     if guess is None:
         assert runs[0] == ("search", [(b, 3) for b in loop.SEARCH_BANDS])
@@ -170,7 +170,7 @@ def test_search_takes_band_31_on_its_own_point(monkeypatch):
     runs = fake_ring(monkeypatch, freq=lambda band: band_freq(band) * 0.7)   # slow: even band 31 is under 3 GHz
     monkeypatch.setattr(loop, "GUESS", {"ss": 31})
     band, _ = loop.search(types.SimpleNamespace(name="ss"), None, 3.0e9)
-    assert band == 31 and runs == [("band31", [(31, 3)] + [(31, k) for k in range(8)])]
+    assert band == 31 and runs == [("band31", [(31, k) for k in (3, 4, 5, 6, 7, 2, 1, 0)])]
 
 
 def test_search_gives_up_after_three_runs(monkeypatch):
