@@ -249,6 +249,25 @@ def ring_points(corner, folder, points, name):
     return read_points(ngrun.read_table(folder / f"{name}.txt", ["vctrl", "ck"]), corner.vdd, points, start_time(corner))
 
 
+def kvco_at(volts, freqs, v):
+    """The ring's gain dF/dVCTRL at v (Hz/V): the slope at v of a cubic spline through the taps (scipy,
+    not-a-knot). The model's ring is linear about the lock point, so its gain is the tuning curve's
+    slope there; the chord between the two taps around it (ring.solve) read 3-6 % off it, the curve
+    being convex (loop-09). v must lie within the taps, and the taps must rise."""
+    from scipy.interpolate import CubicSpline
+    volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    if volts.ndim != 1 or volts.shape != freqs.shape or len(volts) < 4 or not np.all(np.isfinite(volts)) or not np.all(np.isfinite(freqs)):
+        raise BenchError(f"kvco_at needs four taps or more of volts and frequencies, not {volts} and {freqs}")
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise BenchError("the ring's frequency does not rise with VCTRL over the taps")
+    if not (np.isfinite(v) and volts[0] <= v <= volts[-1]):
+        raise BenchError(f"{v} V is outside the taps {volts[0]:.4f}..{volts[-1]:.4f} V")
+    slope = float(CubicSpline(volts, freqs)(v, 1))
+    if slope <= 0:
+        raise BenchError(f"the spline through the taps falls at {v:.4f} V")
+    return slope
+
+
 def predict_band(bands, freqs, target):
     """The fastest band whose predicted tap-3 frequency is not above target: 1/f through the measured
     bands as a polynomial in the code (degree len - 1), clipped to 0..31."""
@@ -488,7 +507,7 @@ def model_gap_pct(model_errors, measured):
 def model_comparison(corner, folder, trim, kvco, f_open, probe, t, v_c1, v_c2, refs, errors):
     """model.loop.phase_step_response with the transistor run's values, from its first judged REF
     edge: Icp from blocks.pump at this trim (BOOST off), R, C1, C2 from blocks.filter_values, Kvco of
-    the ring runs at the lock point, N. v1 and v2 are C1 and C2 at that edge less the transistor
+    the ring runs at the lock point (kvco_at), N. v1 and v2 are C1 and C2 at that edge less the transistor
     ring's lock voltage (VCTRL over the open-loop probe `probe` (start, stop) less the ring's offset
     there / Kvco).
     Returns (gap %, the model's errors, the values, v1, v2). A missing helper or model fails."""
@@ -539,8 +558,10 @@ def loop_bench():
     if np.any(np.diff(freqs) <= 0):
         raise BenchError("the ring's frequency does not rise over taps 0..7")
     print(f"# ring run band{band}: taps " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in zip(volts, freqs)))
-    v_lock, kvco = ring.solve(volts, freqs, TARGET)
-    print(f"# ring runs: VCTRL for {TARGET / 1e9:.3f} GHz {v_lock:.4f} V, Kvco there {kvco / 1e9:.3f} GHz/V")
+    v_lock, chord = ring.solve(volts, freqs, TARGET)
+    kvco = kvco_at(volts, freqs, v_lock)
+    print(f"# ring runs: VCTRL for {TARGET / 1e9:.3f} GHz {v_lock:.4f} V, Kvco there {kvco / 1e9:.3f} GHz/V "
+          f"(the spline's slope; the taps' chord {chord / 1e9:.3f})")
     cpu_ring = part("the ring runs", clock)
 
     # 2. calibration

@@ -187,6 +187,33 @@ def test_ring_runs_start_at_the_cold_step_below_0_c():
     assert loop.ring_steps(types.SimpleNamespace(temp=25)) == ring.STEPS
 
 
+TAP_VOLTS = [0.21 + 0.04 * k for k in range(8)]
+
+
+def test_kvco_at_is_the_tuning_curves_slope_not_the_chord():
+    # f = 2.5 GHz + 4 GHz/V (v - 0.21) + 20 GHz/V^2 (v - 0.21)^2: slope 4 + 40 (v - 0.21) GHz/V
+    freqs = [2.5e9 + 4e9 * (v - 0.21) + 20e9 * (v - 0.21) ** 2 for v in TAP_VOLTS]
+    assert loop.kvco_at(TAP_VOLTS, freqs, 0.355) == pytest.approx(4e9 + 40e9 * 0.145, rel=1e-9)
+    assert loop.kvco_at(TAP_VOLTS, freqs, 0.21) == pytest.approx(4e9, rel=1e-9)
+    # the chord of the taps around 0.355 V (0.33 and 0.37) is the slope at 0.35, not at 0.355
+    _, chord = ring.solve(TAP_VOLTS, freqs, 2.5e9 + 4e9 * 0.145 + 20e9 * 0.145 ** 2)
+    assert chord == pytest.approx(4e9 + 40e9 * 0.14, rel=1e-9)
+    straight = [3e9 + 5e9 * (v - 0.35) for v in TAP_VOLTS]
+    assert loop.kvco_at(TAP_VOLTS, straight, 0.3) == pytest.approx(5e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("volts, freqs, v", [
+    (TAP_VOLTS, [3e9] * 8, 0.3),                                          # flat
+    (TAP_VOLTS, [3e9 - 1e8 * k for k in range(8)], 0.3),                  # falling
+    (TAP_VOLTS, [3e9 + 1e8 * k for k in range(8)], 0.6),                  # outside the taps
+    (TAP_VOLTS[:3], [3e9, 3.1e9, 3.2e9], 0.25),                           # too few taps
+    (TAP_VOLTS, [3e9 + 1e8 * k for k in range(7)] + [float("nan")], 0.3),  # garbled
+])
+def test_kvco_at_refuses_garbled_taps(volts, freqs, v):
+    with pytest.raises(BenchError):
+        loop.kvco_at(volts, freqs, v)
+
+
 def test_schedule_measures_the_first_point_twice_then_each_point():
     windows, stop = loop.schedule([(31, 3), (31, 4), (30, 4)], 22e-9)
     m31, m30 = ring.measuring(31), ring.measuring(30)     # the ring module's windows for bands 31 and 30
