@@ -25,7 +25,8 @@ The loop bench:
   4. Transistor run: the whole loop on transistors (spice/kilnpll.spice, the idle gain counter
      replaced by its clock load), C1, C2, the pump's slow nodes (its replica amplifier settles in
      40-60 ns) and the bias's (NBV's filter, the start window) preset by .ic to the settling run's
-     settled values, uic; the ring starts from the supply; the divider released at RELEASE_WARM
+     settled values, uic (no .ic on the ring: it starts from 0 V with the supply up, EN at once and NBV
+     preset); the divider released at RELEASE_WARM
      (RELEASE_COLD below 0 C), REF started by the bench from DIV's first fall so that it leads the next
      DIV fall by STEP_LAG (a phase step), then CYCLES reference cycles:
         count_err       cycles whose output does not hold 2N rising edges, plus cycles whose
@@ -70,7 +71,7 @@ K_TRIM, ICP_BASE = model_corner.TRIM_K, model_corner.ICP_BASE
 
 # ---- ring runs ------------------------------------------------------------------------------------
 SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (1/f quadratic in the code)
-# The band that the search picked at each corner in the recorded runs (doc/notes/loop-07, loop-09). The
+# The band that the search picked at each corner in the recorded runs (doc/notes/loop-07, loop-10). The
 # first ring run measures it and the band above at tap 3, and in the same run its taps 0..7: the search's
 # rule (the fastest band not faster than the target at tap 3) is confirmed on those two points, and a
 # wrong guess costs one more run, from the band that the two points predict (next_band). A corner not
@@ -83,7 +84,7 @@ BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
 TAP_SETTLE = ring.TAP_SETTLE  # a tap change: the complementary VPRE buffer's tail (4.5 ns; ring.py)
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
 RING_STEPS = ring.STEPS      # largest time step (55 a cycle of a 6 GHz output) and the rerun's; below 0 C
-RING_STEPS_COLD = ring.STEPS_COLD  # ring.py's cold steps (3 ps stalled in every ff -40 C run: loop-07, loop-09)
+RING_STEPS_COLD = ring.STEPS_COLD  # ring.py's cold steps (3 ps stalled in every ff -40 C run: loop-07, loop-10)
 
 # ---- transistor run -------------------------------------------------------------------------------
 RELEASE_COLD = 10e-9        # RSTB and the REF trigger armed here. NBV and the bias's start window are preset (in lock,
@@ -95,8 +96,8 @@ EN_RISE = 1e-12             # EN's ramp starts here (30 ps edge), the supply bei
                             # 0 V; with EN at 1.2 ns NBV lost 22 mV and the ring ran 28 % slow (ff -40 C, loop-09)
 COLD = 0.0                  # a corner below this temperature (C) takes the _COLD times
 PROBE_SKIP = 1e-9           # the open-loop probe: the ring's frequency from this long after the release (the divider
-PROBE_GUARD = 0.3e-9        # running, as in lock; in reset it loaded the ring otherwise, loop-09) to this long before
-                            # the first judged REF edge, where the pump first acts (PFDEN is low before the trigger)
+PROBE_GUARD = 0.3e-9        # running, as in lock; in a CI run at ff the ring's offset moved 0.3 mV when it started,
+                            # loop-09) to this long before the first judged REF edge, where the pump first acts
 OPEN_LOOP_LIMIT = 0.01      # fails beyond 1 %
 STEP_LAG = 150e-12          # the phase step: REF falls this long before DIV's next fall (DIV lags)
 CYCLES = 11                 # REF edges judged: edge 0 (the step) and ten cycles after it

@@ -37,7 +37,7 @@ GEAR_CYCLES = 256           # BOOST and GEAR at most this long (design review F8
 SETTLED_PS = 20e-12         # the lock monitor's threshold (lock_phase_ps is judged at 30 ps)
 JUDGED = 16                 # lock_phase_ps: the last 16 cycles
 SETTLED_EDGES = JUDGED      # stop once under it at this many REF rising edges in a row: the judged cycles
-                            # are then all in (24 ran 8 cycles more, about 3 % of the run, loop-09)
+                            # are then all in (24 ran 8 cycles more, about 3 % of the run, loop-10)
 MONITOR_TAU = 8e-9          # the monitor's averaging time constant
 MAX_CYCLES = 400            # or after this many reference cycles from the release
 STEP = 20e-12               # largest time step: no ring edges here; REF and DIV edges cut it down
