@@ -85,6 +85,7 @@ spline's Kvco as well.
 | tt | fix | 10 ns | 3.35 | 249.39 | 17.74 | 0 | 0.652 |
 | ss | main | 40 ns | 29.50 | 249.58 | 15.73 | 0 | 0.724 |
 | ss | fix | 10 ns | 11.48 | 249.58 | 17.89 | 0 | 0.532 |
+| tt | final | 10 ns | 1.09 | 249.29 | 17.98 | 0 | 0.652 |
 | ff | main | 38 ns | 22.57 | 249.40 | 13.62 | 0 | 0.843 |
 
 lock_phase_ps rose by 2 ps because the settling run now stops once the 16 judged cycles are in

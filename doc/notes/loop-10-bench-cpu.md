@@ -43,4 +43,26 @@ sets no breakpoint).
 
 ## Runs
 
-(filled in below)
+`signoff sim signoff/kilnpll.toml loop --corner C`, CPU minutes as the bench prints them (getrusage of
+the bench and its ngspice runs), on 8 cores shared with 6-10 other ngspice runs throughout (a step
+costs up to 1.8 times what it costs on a quiet machine, osc-03). "main": the tree before this change;
+"fix": commit df51ff2 (one ring run, preset bias, 10 ns release, 16 judged edges); "final": commit
+eb7e112 (as fix, with the band run's tap order and the spline's Kvco).
+
+| corner | run | ring runs | settling run | transistor run | model comparison | cpu_min |
+|---|---|---|---|---|---|---|
+| tt | main | 6.76 (2 runs) | 14.06 (258 cycles) | 9.27 (release 40 ns) | 0.66 | 30.81 |
+| tt | fix | 4.53 (1 run) | 12.86 (250 cycles) | 6.10 | 0.71 | 24.27 |
+| tt | final | 3.97 (1 run) | 11.40 (249 cycles) | 4.53 (19,857 steps at 3 ps) | 0.46 | 20.41 |
+| ss | main | 5.93 (2 runs) | 17.24 (338 cycles) | 9.10 (release 40 ns) | 0.47 | 32.79 |
+| ss | fix | 4.02 (1 run) | 15.76 (330 cycles) | 5.86 | 0.43 | 26.13 |
+| ff | main | 19.56 (3 runs, each stalled at 3 ps) | 15.54 (10 ps after a stall at 20) | 13.49 (release 38 ns, 2 ps after a stall at 3) | 0.52 | 49.17 |
+
+Scratch transistor deck at ff -40 C (release 10 ns, 2 ps, to 59.5 ns): 29,773 steps, 12.4 CPU minutes
+on the shared machine, against 42,000 steps to 84.7 ns before.
+
+Not met: the budget of 15. What is left is the settling run (11-17 minutes: 250-340 reference
+cycles of pfd, cp, lpf and bias at 350-435 steps a cycle, 3 ms a step), which this change does not
+shorten beyond its last 8 cycles. Its length is the loop's tail after the gear shift, and its step
+is set by the PFD's and the pump's edges and the 20 ps limit (about 200 of the steps a cycle are
+the limit's in quiet time; loop-06 found 30-100 ps limits stall).
