@@ -61,8 +61,9 @@ eb7e112 (as fix, with the band run's tap order and the spline's Kvco).
 Scratch transistor deck at ff -40 C (release 10 ns, 2 ps, to 59.5 ns): 29,773 steps, 12.4 CPU minutes
 on the shared machine, against 42,000 steps to 84.7 ns before.
 
-Not met: the budget of 15. What is left is the settling run (11-17 minutes: 250-340 reference
-cycles of pfd, cp, lpf and bias at 350-435 steps a cycle, 3 ms a step), which this change does not
-shorten beyond its last 8 cycles. Its length is the loop's tail after the gear shift, and its step
-is set by the PFD's and the pump's edges and the 20 ps limit (about 200 of the steps a cycle are
-the limit's in quiet time; loop-06 found 30-100 ps limits stall).
+Not met: the budget of 15. What is left is the settling run (11-17 minutes: 250-340 reference cycles
+of pfd, cp, lpf and bias at about 360 accepted steps a cycle and 20 % rejected, 5.8 ms a step at tt
+on the shared machine: 98,596 and 20,274 in 684 s), which this change does not shorten beyond its
+last 8 cycles. Its length is the loop's tail after the gear shift, and its step is set by the PFD's
+and the pump's edges and the 20 ps limit (about 200 of the steps a cycle are the limit's in quiet
+time; loop-06 found 30-100 ps limits stall).
