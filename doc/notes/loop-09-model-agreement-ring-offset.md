@@ -87,8 +87,10 @@ spline's Kvco as well.
 | ss | fix | 10 ns | 11.48 | 249.58 | 17.89 | 0 | 0.532 |
 | tt | final | 10 ns | 1.09 | 249.29 | 17.98 | 0 | 0.652 |
 | ff | main | 38 ns | 22.57 | 249.40 | 13.62 | 0 | 0.843 |
+| ff | final | 10 ns | 1.32 | 249.46 | 17.55 | 0 | 0.844 |
 
 lock_phase_ps rose by 2 ps because the settling run now stops once the 16 judged cycles are in
-(loop-10): they are judged 8 cycles earlier on the loop's tail. power_mw fell by 0.12-0.22 mW: the
-old transistor runs had the bias's start window open over part of their last eight cycles (its fast
-leg draws 0.3-0.4 mA while NBV is bypassed, bias-12); in lock it is closed, as now.
+(loop-10): they are judged 8 cycles earlier on the loop's tail. power_mw fell by 0.12-0.22 mW at
+tt and ss (at ff it did not move): the old transistor runs had the bias's start window open over
+part of their last eight cycles, its fast leg on (bias-12: about 0.38 mA at tt with PRE high); in
+lock it is closed, as now.

@@ -57,6 +57,7 @@ eb7e112 (as fix, with the band run's tap order and the spline's Kvco).
 | ss | main | 5.93 (2 runs) | 17.24 (338 cycles) | 9.10 (release 40 ns) | 0.47 | 32.79 |
 | ss | fix | 4.02 (1 run) | 15.76 (330 cycles) | 5.86 | 0.43 | 26.13 |
 | ff | main | 19.56 (3 runs, each stalled at 3 ps) | 15.54 (10 ps after a stall at 20) | 13.49 (release 38 ns, 2 ps after a stall at 3) | 0.52 | 49.17 |
+| ff | final | 5.70 (1 run at 2 ps) | 10.17 (186 cycles, 10 ps after a stall at 20) | 6.72 (2 ps) | 0.34 | 22.99 |
 
 Scratch transistor deck at ff -40 C (release 10 ns, 2 ps, to 59.5 ns): 29,773 steps, 12.4 CPU minutes
 on the shared machine, against 42,000 steps to 84.7 ns before.
