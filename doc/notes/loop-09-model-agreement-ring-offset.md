@@ -63,7 +63,8 @@ two taps around the lock voltage (ring.solve). The tuning curve is convex, and t
 slope at the segment's middle: 5.96 against 6.08 GHz/V at tt, 3.78 against 3.94 at ss, 8.83 against
 8.37 at ff (the lock point below the middle there). The model now takes the slope of a cubic
 spline through the eight taps at the lock voltage (`kvco_at`). Recomputed on the same transistor
-tables: tt 3.3 -> 1.3 %, ss 11.5 -> 8.6 %, ff (scratch run) 2.5 -> 1.0 %.
+tables: tt 3.3 -> 1.3 %, ss 11.5 -> 8.6 %, ff (scratch run) 2.5 -> 1.0 %; the bench runs with it
+read 1.09 % (tt), 7.65 % (ss) and 1.32 % (ff).
 
 What remains at ss is the loop, not the bench: the transistor pump put 2.43, 2.40 ... 0.90 fC into
 C1 + C2 for errors of 154.5, 153.6 ... 55.6 ps, that is 15.5 uA a ps of error and 0.04 fC at zero
@@ -85,6 +86,7 @@ spline's Kvco as well.
 | tt | fix | 10 ns | 3.35 | 249.39 | 17.74 | 0 | 0.652 |
 | ss | main | 40 ns | 29.50 | 249.58 | 15.73 | 0 | 0.724 |
 | ss | fix | 10 ns | 11.48 | 249.58 | 17.89 | 0 | 0.532 |
+| ss | final | 10 ns | 7.65 | 249.63 | 17.93 | 0 | 0.532 |
 | tt | final | 10 ns | 1.09 | 249.29 | 17.98 | 0 | 0.652 |
 | ff | main | 38 ns | 22.57 | 249.40 | 13.62 | 0 | 0.843 |
 | ff | final | 10 ns | 1.32 | 249.46 | 17.55 | 0 | 0.844 |

@@ -56,15 +56,26 @@ eb7e112 (as fix, with the band run's tap order and the spline's Kvco).
 | tt | final | 3.97 (1 run) | 11.40 (249 cycles) | 4.53 (19,857 steps at 3 ps) | 0.46 | 20.41 |
 | ss | main | 5.93 (2 runs) | 17.24 (338 cycles) | 9.10 (release 40 ns) | 0.47 | 32.79 |
 | ss | fix | 4.02 (1 run) | 15.76 (330 cycles) | 5.86 | 0.43 | 26.13 |
+| ss | final | 2.36 (1 run) | 11.93 (330 cycles) | 3.72 | 0.24 | 18.29 |
 | ff | main | 19.56 (3 runs, each stalled at 3 ps) | 15.54 (10 ps after a stall at 20) | 13.49 (release 38 ns, 2 ps after a stall at 3) | 0.52 | 49.17 |
 | ff | final | 5.70 (1 run at 2 ps) | 10.17 (186 cycles, 10 ps after a stall at 20) | 6.72 (2 ps) | 0.34 | 22.99 |
+
+The machine's load fell while the final runs ran (load average 8 to 2-4), so their CPU minutes
+flatter them; the time steps (accepted, from the runs' logs) do not depend on it:
+
+| corner | ring runs, main -> final | settling run | transistor run | all |
+|---|---|---|---|---|
+| tt | 47,682 -> 29,462 (-38 %) | 101,859 -> 98,596 (-3 %) | 29,860 -> 19,857 (-34 %) | 179,401 -> 147,915 (-18 %) |
+| ss | 46,299 -> 28,151 (-39 %) | 126,032 -> 123,367 (-2 %) | 29,860 -> 19,857 (-34 %) | 202,191 -> 171,375 (-15 %) |
+| ff | 130,240 and three stalled starts -> 48,666 (-63 %) | 121,253 -> 116,903 (-4 %), each after a stall | 43,776 and a stalled start -> 29,773 (-32 %) | 295,269 -> 195,342 (-34 %) |
 
 Scratch transistor deck at ff -40 C (release 10 ns, 2 ps, to 59.5 ns): 29,773 steps, 12.4 CPU minutes
 on the shared machine, against 42,000 steps to 84.7 ns before.
 
-Not met: the budget of 15. What is left is the settling run (11-17 minutes: 250-340 reference cycles
-of pfd, cp, lpf and bias at about 360 accepted steps a cycle and 20 % rejected, 5.8 ms a step at tt
-on the shared machine: 98,596 and 20,274 in 684 s), which this change does not shorten beyond its
-last 8 cycles. Its length is the loop's tail after the gear shift, and its step is set by the PFD's
-and the pump's edges and the 20 ps limit (about 200 of the steps a cycle are the limit's in quiet
-time; loop-06 found 30-100 ps limits stall).
+Not met: the budget of 15 (final: 20.4 at tt, 18.3 at ss, 23.0 at ff, from 30.8, 32.8 and 49.2).
+What is left is the settling run (11-17 minutes: 250-340 reference cycles of pfd, cp, lpf and bias
+at about 360 accepted steps a cycle and 20 % rejected, 5.8 ms a step at tt on the shared machine:
+98,596 and 20,274 in 684 s), which this change does not shorten beyond its last 8 cycles. Its length
+is the loop's tail after the gear shift, and its step is set by the PFD's and the pump's edges and
+the 20 ps limit (about 200 of the steps a cycle are the limit's in quiet time; loop-06 found 30-100
+ps limits stall).
