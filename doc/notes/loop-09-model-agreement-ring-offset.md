@@ -1,8 +1,9 @@
 # Loop 9: the model missed the transistor run by the ring's offset, not by its loop
 
-Case: model_agreement (loop.model_err_pct <= 20 %) failed in CI: 29.5 % at ss and 22.9 % at ff
-(recomputed from that run's transistor table; its pump deck had failed first), 11.4 % at tt with a
-28 ns release and 4.7 % with 40 ns. The loop bench's transistor run feeds the model (model.loop,
+Case: model_agreement (loop.model_err_pct <= 20 %) failed: 29.5 % at ss and 22.6 % at ff in
+`signoff sim` runs of the tree before this change (22.9 % at ff recomputed from the last CI's
+transistor table, whose pump deck had failed first); 11.4 % at tt with a 28 ns release (CI) and 4.7 %
+with 40 ns. The loop bench's transistor run feeds the model (model.loop,
 phase_step_response) with Icp, R, C1, C2, Kvco and the filter's state at the first judged REF edge,
 v1 and v2 relative to the ring's lock voltage, which the bench read from an open-loop probe: the ring's
 frequency and VCTRL over the 2 ns before the divider's release.
@@ -84,10 +85,10 @@ spline's Kvco as well.
 | tt | datasheet (recorded) | 28 ns | 11.45 | 249.3 | 15.71 | 0 | 0.871 |
 | tt | main | 40 ns | 4.70 | 249.39 | 15.42 | 0 | 0.773 |
 | tt | fix | 10 ns | 3.35 | 249.39 | 17.74 | 0 | 0.652 |
+| tt | final | 10 ns | 1.09 | 249.29 | 17.98 | 0 | 0.652 |
 | ss | main | 40 ns | 29.50 | 249.58 | 15.73 | 0 | 0.724 |
 | ss | fix | 10 ns | 11.48 | 249.58 | 17.89 | 0 | 0.532 |
 | ss | final | 10 ns | 7.65 | 249.63 | 17.93 | 0 | 0.532 |
-| tt | final | 10 ns | 1.09 | 249.29 | 17.98 | 0 | 0.652 |
 | ff | main | 38 ns | 22.57 | 249.40 | 13.62 | 0 | 0.843 |
 | ff | final | 10 ns | 1.32 | 249.46 | 17.55 | 0 | 0.844 |
 
