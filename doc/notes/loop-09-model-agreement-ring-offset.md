@@ -16,7 +16,7 @@ cycle from the transistor tables (VCTRL less (f_ring - 3 GHz)/Kvco over 2 ns win
 | run | in the probe | in the judged cycles | model_err_pct | with the judged cycles' value |
 |---|---|---|---|---|
 | tt, release 28 ns (CI) | 0.3556 V, still falling 0.1 mV/2 ns | 0.3551 V, then 0.3555 V from 66 ns | 11.4 | 2.9 |
-| ss, release 40 ns (`signoff sim` on the current main) | 0.3455 V, still falling | 0.3443-0.3444 V from 52 ns | 29.5 | 2.3 |
+| ss, release 40 ns (`signoff sim`, the tree before) | 0.3455 V, still falling | 0.3443-0.3444 V from 52 ns | 29.5 | 2.3 |
 | ff, release 38 ns (CI) | 0.3594 V, flat | 0.3600 V from the first pump pulse | 22.9 | 0.5 |
 
 The VCTRL trajectories of model and transistors agreed to 0.03 mV over the first cycles: the pump,
