@@ -8,8 +8,9 @@ Runs (each figure's comment lines name the run that made it):
   doubler checked to give two output edges a ring cycle.
 - `div_slow`, `div_fast`: the divider on its own, its CK from a tap buffer driven like a ring node by a
   bench source through 1 kohm, at the slowest ring frequency of `bands` (band 0, tap 0) and at the
-  fastest (band 31, tap 7): N = 8..12 each. In `div_slow` the idle gain counter is replaced by its
-  clock input's load; `div_fast` carries the counter and reads it after two short gated windows.
+  fastest (band 31, tap 7): N = 8..12 each, the idle gain counter replaced by its clock input's load.
+- `gcnt_fast`: the gain counter on the same tap buffer at the fastest frequency, the divider replaced by
+  its clock input's load, read after two short gated windows, each after an RSTB pulse.
 - `drift`: for each ratio N = 8..12, the band that the search picks at this temperature (from `bands`),
   run at the other end of -40..125 C with the supply 5 % up, then 5 % down, at taps 0 and 7; only at
   -40 and 125 C (at an inner temperature there is no other end, and no figure).
@@ -52,6 +53,9 @@ CLOCK_SWING = 0.4        # the source swings 0.1..0.9 VDD, as a starved ring nod
 GCNT_CK_LOAD = "{0.25f*kc}"  # the idle counter's clock input: 4 fins of gate in its clock gate
 DRIFT_SUPPLY = (1.05, 0.95)
 RESETTLE = 0.3           # %: the first point after the supply step, measured again at the end, must agree
+START_CHECK = 0.05       # %: the band run's first point, measured again at its end, must agree (a start-up cut
+                         # short read band 0 0.95 % slow at ss 125 C; one period's scatter is about 0.01 %)
+DIV_CK_LOAD = "{0.75f*kc}"   # the divider's clock input where the counter runs without it: 13 fins of gate
 
 
 # ---- bands ------------------------------------------------------------------------------------------
@@ -63,19 +67,34 @@ def band_points(k, i):
 
 
 def bands(corner, folder):
-    """Every band at TAPS in one run (one start-up: NBV's filtered start costs 30-42 ns a run,
-    doc/notes/bias-12), tap-major, up the bands at one tap and down at the next. A run that stalls
-    is repeated whole at the finer step."""
+    """Every band at TAPS in one run (one start-up: NBV's filtered start costs 24-50 ns a run,
+    doc/notes/bias-12, osc-06), tap-major, up the bands at one tap and down at the next, then the first
+    point once more: it must read within START_CHECK of its first reading, or the start-up was cut short
+    (ring.START_AT). Windows are sized to the corner (ring.measuring). A run that stalls is repeated
+    whole at the finer step."""
     table = {band: {} for band in range(32)}
     points = [point for i, k in enumerate(TAPS) for point in band_points(k, i)]
-    for (band, k), value in zip(points, ring.run(corner, folder, points, name="bands", divider=False)):
+    found = ring.run(corner, folder, points + points[:1], name="bands", divider=False)
+    check_start(found[0][1], found[-1][1], points[0])
+    for (band, k), value in zip(points, found):
         table[band][k] = value
     print(f"# cpu after run bands: {cpu_minutes():.2f} min", flush=True)
-    print(f"# run bands ({corner.name}, {corner.temp:g} C): ring (CK) and output (spine) frequency of every band")
+    print(f"# run bands ({corner.name}, {corner.temp:g} C): ring (CK) and output (spine) frequency of every band; "
+          f"band {points[0][0]} tap {points[0][1]} first and last in the run {found[0][1] / 1e9:.5f} / {found[-1][1] / 1e9:.5f} GHz")
     for band in range(32):
         print("# band %2d: " % band + ", ".join(f"tap {k} {v:.3f} V {f / 1e9:.4f} GHz (out {fo / 1e9:.4f})"
                                                for k, (v, f, fo) in sorted(table[band].items())), flush=True)
     return table
+
+
+def check_start(first, again, point):
+    """The first point of a run, measured again at its end, must agree within START_CHECK (%): else the
+    ring was still settling from the bias's start-up when it was first measured."""
+    if not (np.isfinite(first) and np.isfinite(again) and first > 0 and again > 0):
+        raise measure.MeasureError(f"band {point[0]}, tap {point[1]}: no frequency to compare ({first!r}, {again!r})")
+    if abs(first / again - 1) * 100 > START_CHECK:
+        raise ngrun.RunError(f"band {point[0]}, tap {point[1]} read {first / 1e9:.5f} GHz first and {again / 1e9:.5f} GHz at the "
+                             f"end of the run: the ring had not settled from the start-up (ring.START_AT)")
 
 
 def rising(table):
@@ -198,13 +217,13 @@ def phase_pwl(segments, stop):
     return " ".join(f"{t:.6e} {p:.6f}" for t, p in points)
 
 
-def divider_plan(f_clock, count):
-    """The divider run's schedule at one clock frequency: for each ratio, its change time, RSTB low for
-    1 ns, then the first DIV edge on the 9th or 10th CK cycle after release, PERIODS periods more and
-    one cycle to spare; with `count`, two gated counts, each after an RSTB pulse.
+def divider_plan(f_clock, count, divide=True):
+    """The divider run's schedule at one clock frequency: with `divide`, for each ratio, its change time,
+    RSTB low for 1 ns, then the first DIV edge on the 9th or 10th CK cycle after release, PERIODS periods
+    more and one cycle to spare; with `count`, two gated counts, each after an RSTB pulse.
     Returns (ratios [(start, end, N)], resets, gates, reads, stop)."""
     start, ratios, resets, gates, reads = 2e-9, [], [], [], []
-    for n in RATIOS:
+    for n in RATIOS if divide else []:
         span = 1e-9 + (11 + PERIODS * n) / f_clock
         ratios.append((start, start + span, n))
         resets.append(start)
@@ -219,19 +238,23 @@ def divider_plan(f_clock, count):
 
 
 def divider_deck(corner, f_clock, plan, count, name, step):
+    """The deck of one divider run: the divider where `plan` holds ratios (else its clock input's load,
+    DIV_CK_LOAD), the gain counter with `count` (else GCNT_CK_LOAD). Returns (text, saved vectors)."""
     vdd = corner.vdd
     ratios, resets, gates, _, stop = plan
     pins = []
-    p_steps = [(0.0, ratios[0][2] - 8)] + [(a, n - 8) for a, _, n in ratios[1:]]
-    for bit in range(3):
-        pins += ngrun.driver(f"p{bit}", ring.pin_wave(vdd, p_steps, bit))
+    if ratios:
+        p_steps = [(0.0, ratios[0][2] - 8)] + [(a, n - 8) for a, _, n in ratios[1:]]
+        for bit in range(3):
+            pins += ngrun.driver(f"p{bit}", ring.pin_wave(vdd, p_steps, bit))
     rstb = [(0.0, 0)]
     for when in resets:
         rstb += [(when, 0), (when + 1e-9, 1)]
     pins += ngrun.driver("rstb", ring.pin_wave(vdd, rstb, 0))
     gate = [(0.0, 0)] + [s for a, b in gates for s in ((a, 1), (b, 0))]
     pins += ngrun.driver("gate", ring.pin_wave(vdd, gate, 0))
-    lines = [f"* {name}: divider{' and gain counter' if count else ''} on a tap buffer driven at {f_clock / 1e9:.4f} GHz, "
+    what = " and ".join(["divider"] * bool(ratios) + ["gain counter"] * count)
+    lines = [f"* {name}: {what} on a tap buffer driven at {f_clock / 1e9:.4f} GHz, "
              f"at {corner.name}",
              corner.includes(),
              ring.supply_wave(vdd, [(0.0, 1.0)]),
@@ -242,15 +265,17 @@ def divider_deck(corner, f_clock, plan, count, name, step):
              f"rring ring_s ring {CLOCK_R}",
              "cwring ring 0 {cw}",
              "xtb vdd 0 ring ck tapbuf",
-             *pins,
-             "xdiv vdd 0 ck p0 p1 p2 rstb div div",
-             "cdiv div 0 {0.5f*kc}"]
+             *pins]
+    if ratios:
+        lines += ["xdiv vdd 0 ck p0 p1 p2 rstb div div", "cdiv div 0 {0.5f*kc}"]
+    else:
+        lines += [f"cdivck ck 0 {DIV_CK_LOAD}"]
     if count:
         lines += ["xgcnt vdd 0 ck rstb gate " + " ".join(f"c{k}" for k in range(10)) + " gcnt",
                   *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10))]
     else:
         lines += [f"cgcnt ck 0 {GCNT_CK_LOAD}"]
-    vectors = ["ck", "div"] + (["gate"] + [f"c{k}" for k in range(10)] if count else [])
+    vectors = ["ck"] + ["div"] * bool(ratios) + (["gate"] + [f"c{k}" for k in range(10)] if count else [])
     lines += [f".tran 1p {stop:.6e} 0 {step:.3g}",
               ".control", "set numdgt=12",
               "save " + " ".join(f"v({node})" for node in vectors), "run", "rusage all",
@@ -259,19 +284,21 @@ def divider_deck(corner, f_clock, plan, count, name, step):
     return "\n".join(lines) + "\n", vectors
 
 
-def divider_and_counter(corner, folder, f_clock, name, count):
-    """Ratios that divide wrongly at this CK frequency; with count, the worst gain-counter error."""
+def divider_and_counter(corner, folder, f_clock, name, count, divide=True):
+    """Ratios that divide wrongly at this CK frequency (None without `divide`); with count, the worst
+    gain-counter error (else None)."""
     vdd = corner.vdd
-    plan = divider_plan(f_clock, count)
+    plan = divider_plan(f_clock, count, divide)
     ratios, _, gates, reads, _ = plan
     vectors = divider_deck(corner, f_clock, plan, count, name, DIV_STEPS[0])[1]
     ngrun.run_stepped(lambda step: divider_deck(corner, f_clock, plan, count, name, step)[0], DIV_STEPS, folder, name)
     table = ngrun.read_table(folder / f"{name}.txt", vectors)
     t, hyst = table["time"], 0.1 * vdd
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
-    div = measure.crossings(t, table["div"], vdd / 2, "fall", hyst)
     print(f"# run {name} ({corner.name}): CK at {f_clock / 1e9:.4f} GHz from a bench source into a tap buffer")
-    wrong = 0
+    wrong = 0 if divide else None
+    if divide:
+        div = measure.crossings(t, table["div"], vdd / 2, "fall", hyst)
     for begin, end, n in ratios:
         edges = div[(div > begin + 1e-9) & (div < end)]
         cycles = [int(np.sum((ck > a) & (ck <= b))) for a, b in zip(edges[:-1], edges[1:])]
@@ -332,9 +359,10 @@ def main():
         ngrun.print_figure("cpu_min", cpu_minutes())
         return
     slow_wrong, _ = divider_and_counter(corner, folder, table[0][0][1], "div_slow", False)
-    fast_wrong, count_err = divider_and_counter(corner, folder, table[31][7][1], "div_fast", True)
+    fast_wrong, _ = divider_and_counter(corner, folder, table[31][7][1], "div_fast", False)
+    _, count_err = divider_and_counter(corner, folder, table[31][7][1], "gcnt_fast", True, divide=False)
     print(f"# cpu after the divider runs: {cpu_minutes():.2f} min", flush=True)
-    print("# div_err: runs div_slow (band 0, tap 0) and div_fast (band 31, tap 7); gain_count_err: run div_fast")
+    print("# div_err: runs div_slow (band 0, tap 0) and div_fast (band 31, tap 7); gain_count_err: run gcnt_fast")
     ngrun.print_figure("div_err", slow_wrong + fast_wrong)
     ngrun.print_figure("gain_count_err", count_err)
     drift_pct = drift(corner, folder, table)

@@ -7,6 +7,7 @@ frequency (CK rising edges) and the output's frequency at the spine (CLKOUT risi
 end of the point's dwell (`measuring`: longer for the slower bands).
 """
 
+import math
 import re
 
 import numpy as np
@@ -15,11 +16,23 @@ import measure
 import ngrun
 
 # How long the bias takes from EN until the ring runs at its settled frequency, before the first
-# point's window: NBV charges its filter capacitor through the bias's fast leg while PRE is high, and
-# the ring is within 0.2 % 26 ns after EN at tt and 38.6 ns at ss -40 C (doc/notes/bias-12); VPRE is
-# at its tap within 2-17 ns. read() fails a point whose VCTRL is not at its tap.
-START_WARM = 30e-9      # at 25 C and above
-START_COLD = 42e-9      # below 0 C
+# point's window: NBV charges its filter capacitor through the bias's fast leg while PRE is high, so the
+# wait follows the filter's R*C (kr*kc: 1.44 at ss, 0.64 at ff); VPRE is at its tap within 2-17 ns
+# (doc/notes/bias-12). read() fails a point whose VCTRL is not at its tap, and osc's band run measures
+# its first point again at its end (doc/notes/osc-06).
+START_WARM = 30e-9      # at 25 C and above, at a corner that START_AT does not hold
+START_COLD = 42e-9      # below 0 C, the same
+# The wait at each corner of the sign-off (process, with its kr and kc), at -40 and 125 C (an inner
+# temperature takes the longer of the two). From the ring's periods after EN in the CI runs of every
+# corner at 3 ps (2 ps cold), first point band 0 tap 0 (the drift runs: their first band, supply +5 %),
+# the time from which every period lies within 0.02 % of the settled one, plus about 10 %:
+#   tt: 28.7 ns at -40 C (drift run: 28.5), 31.3 ns at 125 C (drift run: 31.6, within 0.05 % from 29.4)
+#   ss: 30 ns was short at 125 C: periods still 0.4 % long at 30 ns, falling with a 4 ns time constant
+#       (band 0 read 0.95 % slow at 30-33 ns; the same at 125 C in the drift run of ss -40 C); to 0.01 %
+#       by 46-50 ns at both ends, extrapolated
+#   ff: 17.9 ns at -40 C (drift run: 17.3), within 0.05 % from 21.4 ns at 125 C (0.02 % is the
+#       one-period noise there)
+START_AT = {"tt": {-40: 32e-9, 125: 34e-9}, "ss": {-40: 50e-9, 125: 50e-9}, "ff": {-40: 24e-9, 125: 25e-9}}
 SETTLE = 0.5e-9         # each further point: the bank switches and the ring settles in < 0.5 ns
 TAP_SETTLE = 4.5e-9     # more where the tap rises: with the complementary VPRE buffer (bias-10) VCTRL still moved
                         # 1.2 mV 2.3-5.6 ns after tap 3 to tap 7 at ss 125 C with doubled wires, 0.3 mV from 4 ns
@@ -37,7 +50,26 @@ SUPPLY_DELAY = 0.6e-9   # a supply step is centred this long after its point beg
 # edges, one whole period, wherever the ring's phase falls.
 SLOWEST = (0.6e9, 1.8e9)
 PERIODS = 2.0
+# At a corner of the sign-off, the window is PERIODS periods of the slowest ring of that process at
+# that band and tap (`measuring(band, corner, tap, scale)`): the ring frequency (Hz) at band 0 and
+# band 31, 1/f linear in the code, the least over its runs at -40 C, 125 C and with doubled wires (CI
+# runs of osc at every corner; tap 0's line bounds bands 1..30 to 0.3 %), times MARGIN. A tap between
+# those of the table takes the lower one's (slower) line. A point whose supply is scaled down (the
+# drift run) is taken slower by SUPPLY_SLOWING times the step (recorded: 10.2 % slower at tap 7, 5.4 %
+# at tap 0, with the supply 5 % down). read() fails a window with fewer than two ring edges, so a table
+# that is wrong fails the run, never a figure.
+SLOWEST_AT = {"tt": {0: (1.006e9, 2.997e9), 3: (1.150e9, 3.416e9), 7: (1.539e9, 4.651e9)},
+              "ss": {0: (0.724e9, 2.475e9), 3: (0.784e9, 2.711e9), 7: (0.989e9, 3.315e9)},
+              "ff": {0: (1.410e9, 3.540e9), 3: (1.721e9, 4.296e9), 7: (2.390e9, 5.950e9)}}
+# The passives and wires those runs had: the table holds only where a corner has these kr and kc, and
+# wires up to doubled; elsewhere the windows fall back to SLOWEST.
+TABLE_PARAMS = {"tt": (1.0, 1.0), "ss": (1.2, 1.2), "ff": (0.8, 0.8)}
+TABLE_CW = 0.3e-15
+MARGIN = 0.9
+SUPPLY_SLOWING = 2.5
 FIRST_DWELL = START_COLD + PERIODS / SLOWEST[0]   # start-up and the first point when no temperature is given
+# The shortest window: 0.8 ns holds 2.7 periods of the fastest ring (ff -40 C, band 31, tap 7, 3.6 GHz);
+# one period's edges scatter by about 0.15 ps at a 2-3 ps step, 0.03 % of 0.8 ns.
 MEASURE = 0.8e-9
 VDD_UP = 0.5e-9         # the supply rises smoothly (tanh) about this time, EN after it
 EN_AT = 1.2e-9
@@ -63,37 +95,74 @@ def tap_volts(vdd, k):
     return (0.30 + 0.40 * k / 7) * vdd
 
 
-def measuring(band):
-    """How long a point of this band is measured: PERIODS periods of SLOWEST at that band, or MEASURE."""
-    period = 1 / SLOWEST[0] + (1 / SLOWEST[1] - 1 / SLOWEST[0]) * band / 31
-    return max(MEASURE, PERIODS * period)
+def table_process(corner):
+    """The process whose rows of SLOWEST_AT and START_AT hold at this corner, or None."""
+    name = getattr(corner, "name", None)
+    params = getattr(corner, "params", {})
+    if name not in SLOWEST_AT or (params.get("kr"), params.get("kc")) != TABLE_PARAMS[name] \
+            or params.get("cw", math.inf) > TABLE_CW * 1.001:
+        return None
+    return name
 
 
-def first_dwell(temp, band):
+def slowest(band, corner=None, tap=0, scale=1.0):
+    """The slowest ring frequency (Hz) that a point of this band and tap can run at: at a corner of the
+    table, its process's line times MARGIN (and SUPPLY_SLOWING where the supply is scaled down);
+    elsewhere SLOWEST's line, the slowest of any corner."""
+    process = table_process(corner) if corner is not None else None
+    if process is None:
+        f0, f31, factor = SLOWEST[0], SLOWEST[1], 1.0
+    else:
+        row = SLOWEST_AT[process]
+        f0, f31 = row[max(k for k in row if k <= max(tap, 0))]
+        factor = MARGIN * (1 - SUPPLY_SLOWING * max(0.0, 1 - scale))
+    return factor / (1 / f0 + (1 / f31 - 1 / f0) * band / 31)
+
+
+def measuring(band, corner=None, tap=0, scale=1.0):
+    """How long a point of this band is measured: PERIODS periods of the slowest ring it can run at
+    (`slowest`: any corner's when no corner is given), or MEASURE."""
+    return max(MEASURE, PERIODS / slowest(band, corner, tap, scale))
+
+
+def start(temp, corner=None):
+    """The wait from time 0 to the end of the bias's start-up at this temperature (START_AT at a corner
+    of the table, the longer of its two ends at an inner temperature; else START_COLD or START_WARM)."""
+    process = table_process(corner) if corner is not None else None
+    if process is None:
+        return START_COLD if temp < 0 else START_WARM
+    ends = START_AT[process]
+    return ends[-40] if temp <= -40 else ends[125] if temp >= 125 else max(ends.values())
+
+
+def first_dwell(temp, band, corner=None, tap=0, scale=1.0):
     """The first point's dwell at this temperature: the bias's start-up, then the band's measuring time."""
-    return (START_COLD if temp < 0 else START_WARM) + measuring(band)
+    return start(temp, corner) + measuring(band, corner, tap, scale)
 
 
-def dwells(points, first=FIRST_DWELL, scales=None):
+def dwells(points, first=FIRST_DWELL, scales=None, corner=None):
     """How long each point is held: `first` for the first; SETTLE plus its measuring time for the rest,
     plus TAP_SETTLE where the tap rises from the point before (TAP_SETTLE_DOWN where it falls) and
-    SUPPLY_SETTLE where the supply scale (`scales`, one a point) changes."""
+    SUPPLY_SETTLE where the supply scale (`scales`, one a point) changes. Measuring times are sized to
+    `corner` (see measuring), or to any corner without it."""
     scales = scales or [1.0] * len(points)
-    return [first if i == 0 else SETTLE + measuring(band)
+    return [first if i == 0 else SETTLE + measuring(band, corner, tap, scales[i])
             + (TAP_SETTLE if tap > points[i - 1][1] else TAP_SETTLE_DOWN if tap < points[i - 1][1] else 0.0)
             + (SUPPLY_SETTLE if scales[i] != scales[i - 1] else 0.0)
             for i, (band, tap) in enumerate(points)]
 
 
-def changes(points, first=FIRST_DWELL, scales=None):
+def changes(points, first=FIRST_DWELL, scales=None, corner=None):
     """When each point begins (its band, tap and supply are set then)."""
-    return list(np.concatenate(([0.0], np.cumsum(dwells(points, first, scales))[:-1])))
+    return list(np.concatenate(([0.0], np.cumsum(dwells(points, first, scales, corner))[:-1])))
 
 
-def windows(points, first=FIRST_DWELL, scales=None):
+def windows(points, first=FIRST_DWELL, scales=None, corner=None):
     """(start, stop) of each point's measuring window (the end of its dwell), and the end of the run."""
-    ends = np.cumsum(dwells(points, first, scales))
-    return [(float(end - measuring(band)), float(end)) for end, (band, _) in zip(ends, points)], float(ends[-1])
+    scales = scales or [1.0] * len(points)
+    ends = np.cumsum(dwells(points, first, scales, corner))
+    return [(float(end - measuring(band, corner, tap, scale)), float(end))
+            for end, (band, tap), scale in zip(ends, points, scales)], float(ends[-1])
 
 
 def supply_wave(vdd, steps):
@@ -133,11 +202,12 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
     [(time, N)], RSTB pulsed low for 1 ns at each ratio change and at each time in `resets`, and GATE
     high over each (start, stop) in `gates`. Without `divider`, CK drives DIV_CK_LOAD in its place.
     `first` is the first point's dwell; `scales` the supply of each point, as a share of the corner's;
+    the dwells are sized to the corner (measuring);
     `temp` a temperature other than the corner's (`.temp` after the corner's header overrides its own)."""
     vdd = corner.vdd
     scales = list(scales or [1.0] * len(points))
-    stop = stop or windows(points, first, scales)[1]
-    begins = changes(points, first, scales)
+    stop = stop or windows(points, first, scales, corner)[1]
+    begins = changes(points, first, scales, corner)
     band_steps = [(when, band) for when, (band, _) in zip(begins, points)]
     sel_steps = [(when, tap) for when, (_, tap) in zip(begins, points)]
     supply = [(0.0, scales[0])] + [(when, s) for when, s, before in zip(begins[1:], scales[1:], scales[:-1]) if s != before]
@@ -195,23 +265,27 @@ def check_temp(log, temp, what):
 
 def run(corner, folder, points, name="ring", divider=True, scales=None, temp=None):
     """[(vctrl, f_ring, f_out)] for each (band, tap) point, measured in one run; `scales` and `temp` as
-    in deck(). The first point waits for the bias's start-up at the run's temperature."""
+    in deck(). The first point waits for the bias's start-up at the run's temperature; every window is
+    sized to the corner (measuring, start)."""
     at = corner.temp if temp is None else temp
-    first = first_dwell(at, points[0][0])
+    scales = list(scales or [1.0] * len(points))
+    first = first_dwell(at, points[0][0], corner, points[0][1], scales[0])
     log, _ = ngrun.run_stepped(lambda step: deck(corner, points, name=name, divider=divider, step=step, first=first,
                                                  scales=scales, temp=temp)[0], STEPS if at >= 0 else STEPS_COLD, folder, name)
     check_temp(log, at, name)
     table = ngrun.read_table(folder / f"{name}.txt", VECTORS)
-    return read(table, corner.vdd, points, first, scales)
+    return read(table, corner.vdd, points, first, scales, corner)
 
 
-def read(table, vdd, points, first=FIRST_DWELL, scales=None):
+def read(table, vdd, points, first=FIRST_DWELL, scales=None, corner=None):
+    """[(vctrl, f_ring, f_out)] of each point from a run's table, over the windows that `first`,
+    `scales` and `corner` give (as the deck was built)."""
     t, hyst = table["time"], 0.1 * vdd
     scales = scales or [1.0] * len(points)
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
     out = measure.crossings(t, table["clkout"], vdd / 2, "rise", hyst)
     found = []
-    for (start, stop), (band, k), scale in zip(windows(points, first, scales)[0], points, scales):
+    for (start, stop), (band, k), scale in zip(windows(points, first, scales, corner)[0], points, scales):
         inside = lambda edges: edges[(edges >= start) & (edges <= stop)]
         ring_edges, out_edges = inside(ck), inside(out)
         if len(ring_edges) < 2 or len(out_edges) < 3:
