@@ -200,3 +200,42 @@ def test_divider_decks_carry_the_counter_only_where_it_is_read(tmp_path):
     assert "gcnt" not in slow.replace("cgcnt ck 0", "") and "cgcnt ck 0 {0.25f*kc}" in slow
     assert "xgcnt vdd 0 ck rstb gate c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 gcnt" in fast
     assert slow_vectors == ["ck", "div"] and fast_vectors[:3] == ["ck", "div", "gate"]
+
+
+@pytest.mark.parametrize("first, again", [(1.000e9, 1.0004e9), (1.0004e9, 1.000e9)])
+def test_check_start_passes_within_its_tolerance_in_either_order(first, again):
+    osc.check_start(first, again, (0, 0))
+
+
+@pytest.mark.parametrize("first, again", [(0.990e9, 1.000e9), (1.000e9, 0.990e9), (1.000e9, 1.0006e9)])
+def test_check_start_fails_a_start_cut_short_in_either_order(first, again):
+    with pytest.raises(ngrun.RunError, match="band 0, tap 0 .* had not settled"):
+        osc.check_start(first, again, (0, 0))
+
+
+@pytest.mark.parametrize("first, again", [(float("nan"), 1e9), (1e9, 0.0), (-1e9, 1e9)])
+def test_check_start_refuses_a_missing_frequency(first, again):
+    with pytest.raises(measure.MeasureError):
+        osc.check_start(first, again, (0, 0))
+
+
+def test_divider_steps_follow_the_clock():
+    assert osc.divider_steps(0.7e9) == [osc.DIV_STEP_MAX, 3e-12, 2e-12, 1e-12]      # slow: capped at 6 ps
+    assert osc.divider_steps(4e9)[0] == pytest.approx(5e-12) and osc.divider_steps(4e9)[1:] == [3e-12, 2e-12, 1e-12]
+    assert osc.divider_steps(7e9) == osc.DIV_STEPS                                   # fast: never coarser than 50 a cycle
+
+
+def test_the_counter_runs_without_the_divider(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("*\n")
+    corner = ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt",
+                           "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
+    plan = osc.divider_plan(5e9, True, divide=False)
+    ratios, resets, gates, reads, stop = plan
+    assert ratios == [] and len(gates) == 2 and len(resets) == 2
+    assert stop == pytest.approx(2e-9 + 2 * 2.5e-9 + sum(osc.COUNT_WINDOWS), rel=1e-12)
+    text, vectors = osc.divider_deck(corner, 5e9, plan, True, "gcnt_fast", 3e-12)
+    assert "xgcnt vdd 0 ck rstb gate" in text and "xdiv" not in text and f"cdivck ck 0 {osc.DIV_CK_LOAD}" in text
+    assert "vp0" not in text                               # no ratio pins without the divider
+    assert vectors == ["ck", "gate"] + [f"c{k}" for k in range(10)]
