@@ -226,11 +226,17 @@ def divider_plan(f_clock, count, divide=True):
     more and one cycle to spare; with `count`, two gated counts, each after an RSTB pulse.
     Returns (ratios [(start, end, N)], resets, gates, reads, stop)."""
     start, ratios, resets, gates, reads = 2e-9, [], [], [], []
-    for n in RATIOS if divide else []:
+    for n in RATIOS:
         span = 1e-9 + (11 + PERIODS * n) / f_clock
-        ratios.append((start, start + span, n))
-        resets.append(start)
+        if divide:
+            ratios.append((start, start + span, n))
+            resets.append(start)
         start += span
+    if not divide:
+        # the counts alone: they begin within a CK cycle of 2 ns, at the phase of CK at which they began
+        # after the five ratios when the divider and the counter shared one run (a count's error hangs on
+        # where the gate meets CK, by up to one count: the same phases keep the figure comparable)
+        start = 2e-9 + (start - 2e-9) % (1 / f_clock)
     if count:
         for window in COUNT_WINDOWS:
             resets.append(start)

@@ -234,7 +234,10 @@ def test_the_counter_runs_without_the_divider(tmp_path):
     plan = osc.divider_plan(5e9, True, divide=False)
     ratios, resets, gates, reads, stop = plan
     assert ratios == [] and len(gates) == 2 and len(resets) == 2
-    assert stop == pytest.approx(2e-9 + 2 * 2.5e-9 + sum(osc.COUNT_WINDOWS), rel=1e-12)
+    assert stop - (2.5e-9 * 2 + sum(osc.COUNT_WINDOWS)) == pytest.approx(gates[0][0] - 1.5e-9, rel=1e-12)
+    together = osc.divider_plan(5e9, True)
+    assert 2e-9 <= resets[0] < 2e-9 + 1 / 5e9                # within a CK cycle of 2 ns
+    assert (together[1][-2] - resets[0]) * 5e9 == pytest.approx(round((together[1][-2] - resets[0]) * 5e9), abs=1e-6)  # at the same CK phase
     text, vectors = osc.divider_deck(corner, 5e9, plan, True, "gcnt_fast", 3e-12)
     assert "xgcnt vdd 0 ck rstb gate" in text and "xdiv" not in text and f"cdivck ck 0 {osc.DIV_CK_LOAD}" in text
     assert "vp0" not in text                               # no ratio pins without the divider
