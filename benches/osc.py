@@ -48,9 +48,10 @@ COUNT_WINDOWS = (4.0e-9, 3.1e-9)   # the two gated counts (~15..30 CK cycles at 
                                    # so that the gate meets CK at two phases
 DIV_STEPS = [3e-12, 2e-12, 1e-12]  # largest time step of the divider runs, and the finer ones a stalled
                                    # run is repeated at (4 ps stalled at tt)
-DIV_STEP_MAX = 6e-12     # a divider run whose clock is slow enough steps at up to 50 a CK cycle, at most this
-                         # (ss 125 C, CK at 0.73 GHz: 6 ps ran and gave the same DIV edges as 3 ps, to 0.01
-                         # cycle, in 91 s, not 135; 10 ps stalled at 7.4 ns; doc/notes/osc-06)
+DIV_STEP_MAX = 6e-12     # a divider run whose clock is slow enough steps at up to 50 a CK cycle, at most this,
+                         # at 0 C and above (ss 125 C, CK at 0.73 GHz: 6 ps ran and gave the same DIV edges as
+                         # 3 ps, to 0.01 cycle, in 91 s, not 135; 10 ps stalled at 7.4 ns; at ff -40 C, CK at
+                         # 1.43 GHz, 6 ps stalled: cold runs keep DIV_STEPS; doc/notes/osc-06)
 CLOCK_R = "1k"           # the bench source's impedance into the tap buffer, about a ring stage's output
 CLOCK_SWING = 0.4        # the source swings 0.1..0.9 VDD, as a starved ring node does
 GCNT_CK_LOAD = "{0.25f*kc}"  # the idle counter's clock input: 4 fins of gate in its clock gate
@@ -293,9 +294,12 @@ def divider_deck(corner, f_clock, plan, count, name, step):
     return "\n".join(lines) + "\n", vectors
 
 
-def divider_steps(f_clock):
-    """The largest time steps a divider run at this CK frequency tries in turn: 50 a CK cycle, within
-    DIV_STEPS[0]..DIV_STEP_MAX, then the finer DIV_STEPS."""
+def divider_steps(f_clock, temp):
+    """The largest time steps a divider run at this CK frequency and temperature tries in turn: at 0 C
+    and above, 50 a CK cycle within DIV_STEPS[0]..DIV_STEP_MAX, then the finer DIV_STEPS; below 0 C,
+    DIV_STEPS."""
+    if temp < 0:
+        return list(DIV_STEPS)
     first = min(DIV_STEP_MAX, max(DIV_STEPS[0], 1 / (50 * f_clock)))
     return [first] + [step for step in DIV_STEPS if step < first]
 
@@ -307,7 +311,7 @@ def divider_and_counter(corner, folder, f_clock, name, count, divide=True):
     plan = divider_plan(f_clock, count, divide)
     ratios, _, gates, reads, _ = plan
     vectors = divider_deck(corner, f_clock, plan, count, name, DIV_STEPS[0])[1]
-    ngrun.run_stepped(lambda step: divider_deck(corner, f_clock, plan, count, name, step)[0], divider_steps(f_clock),
+    ngrun.run_stepped(lambda step: divider_deck(corner, f_clock, plan, count, name, step)[0], divider_steps(f_clock, corner.temp),
                       folder, name)
     table = ngrun.read_table(folder / f"{name}.txt", vectors)
     t, hyst = table["time"], 0.1 * vdd
