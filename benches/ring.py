@@ -68,9 +68,11 @@ TABLE_CW = 0.3e-15
 MARGIN = 0.9
 SUPPLY_SLOWING = 2.5
 FIRST_DWELL = START_COLD + PERIODS / SLOWEST[0]   # start-up and the first point when no temperature is given
-# The shortest window: 0.8 ns holds 2.7 periods of the fastest ring (ff -40 C, band 31, tap 7, 3.6 GHz);
-# one period's edges scatter by about 0.15 ps at a 2-3 ps step, 0.03 % of 0.8 ns.
-MEASURE = 0.8e-9
+# The shortest window, where the table's two periods are shorter: one period's edges scatter by 0.1-0.19
+# ps at a 2-3 ps step (CI runs, bands 16-31 at tap 7), so a window's frequency is good to about 0.19 ps
+# over its length; 1.1 ns keeps every point as good as SLOWEST's shortest (band 31, 1.11 ns). With 0.8
+# ns, Kvco/f of tt 125 C moved by up to 0.19 % from the CI run's (three times its tap 7 frequency's 0.06 %).
+MEASURE = 1.1e-9
 VDD_UP = 0.5e-9         # the supply rises smoothly (tanh) about this time, EN after it
 EN_AT = 1.2e-9
 TAP_TOLERANCE = 0.1     # of VDD: a measured VCTRL further from its tap voltage means the bias is not there
