@@ -48,10 +48,11 @@ COUNT_WINDOWS = (4.0e-9, 3.1e-9)   # the two gated counts (~15..30 CK cycles at 
                                    # so that the gate meets CK at two phases
 DIV_STEPS = [3e-12, 2e-12, 1e-12]  # largest time step of the divider runs, and the finer ones a stalled
                                    # run is repeated at (4 ps stalled at tt)
-DIV_STEP_MAX = 6e-12     # a divider run whose clock is slow enough steps at up to 50 a CK cycle, at most this,
-                         # at 0 C and above (ss 125 C, CK at 0.73 GHz: 6 ps ran and gave the same DIV edges as
-                         # 3 ps, to 0.01 cycle, in 91 s, not 135; 10 ps stalled at 7.4 ns; at ff -40 C, CK at
-                         # 1.43 GHz, 6 ps stalled: cold runs keep DIV_STEPS; doc/notes/osc-06)
+DIV_STEP_MAX = 4.5e-12   # a divider run whose clock is slow enough steps at up to 50 a CK cycle, at most this,
+                         # at 0 C and above: div_slow at tt 125 C (CK 1.04 GHz) ran at 4.5 ps with the same DIV
+                         # edges as at 3 ps (to 0.001 cycle) in 24,118 points, not 36,144, and stalled at 6 ps
+                         # (67 ns of 108); ss 125 C ran at 6 ps; at ff -40 C 6 ps stalled, so cold runs keep
+                         # DIV_STEPS (doc/notes/osc-06)
 CLOCK_R = "1k"           # the bench source's impedance into the tap buffer, about a ring stage's output
 CLOCK_SWING = 0.4        # the source swings 0.1..0.9 VDD, as a starved ring node does
 GCNT_CK_LOAD = "{0.25f*kc}"  # the idle counter's clock input: 4 fins of gate in its clock gate
