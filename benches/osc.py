@@ -4,8 +4,10 @@ the divider and its gain counter, and the drift of the bands the search picks, a
 
 Runs (each figure's comment lines name the run that made it):
 - `bands`: every band at taps 0, 3 and 7 in one run (one start-up; a run that stalls at the 3 ps
-  step is repeated at 2 ps); the ring's frequency from CK, the output's at the spine, and the
-  doubler checked to give two output edges a ring cycle.
+  step is repeated at 2 ps), then band 0 at tap 0 again, which must agree with its first reading; the
+  ring's frequency from CK, the output's at the spine, and the doubler checked to give two output
+  edges a ring cycle. Each window holds two periods of the slowest ring of the corner's process at
+  that band and tap (benches/ring.py, doc/notes/osc-06).
 - `div_slow`, `div_fast`: the divider on its own, its CK from a tap buffer driven like a ring node by a
   bench source through 1 kohm, at the slowest ring frequency of `bands` (band 0, tap 0) and at the
   fastest (band 31, tap 7): N = 8..12 each, the idle gain counter replaced by its clock input's load.
@@ -23,8 +25,9 @@ div_err (ratios that divide wrongly, of 10), kvco_min_per_v (least Kvco/f of any
 every band below 31, how far tap 7 reaches past the next band's tap-3 frequency, less the 2.6 % that one
 count in 64 and drift take), gain_count_err (largest difference between a counter reading and the CK
 cycles in its window), drift_margin_pct, each band's output frequencies, and cpu_min. It exits non-zero
-if a run aborts, a ring or the doubler stops, a measure finds nothing, VCTRL is not at its tap, or the
-frequencies do not rise with BAND.
+if a run aborts, a ring or the doubler stops, a measure finds nothing, VCTRL is not at its tap, the
+first band point moved between the start and the end of its run, or the frequencies do not rise with
+BAND.
 """
 
 import math

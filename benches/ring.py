@@ -4,7 +4,8 @@ ladder's taps by SEL; the ring starts from the bias's EN ramp.
 
 Each run visits a list of (band, tap) points in turn; for each it gives the mean VCTRL, the ring's
 frequency (CK rising edges) and the output's frequency at the spine (CLKOUT rising edges), over the
-end of the point's dwell (`measuring`: longer for the slower bands).
+end of the point's dwell (`measuring`: two periods of the slowest ring that the point can run at, of
+the corner's process where its table holds, else of any corner).
 """
 
 import math
