@@ -50,12 +50,8 @@ SEARCH_COUNT = 100 / 64  # % : one count of the search's 64-cycle window, taken 
 COUNT_WINDOWS = (4.0e-9, 3.1e-9)   # the two gated counts (~15..30 CK cycles at the fastest point); unequal,
                                    # so that the gate meets CK at two phases
 DIV_STEPS = [3e-12, 2e-12, 1e-12]  # largest time step of the divider runs, and the finer ones a stalled
-                                   # run is repeated at (4 ps stalled at tt)
-DIV_STEP_MAX = 4.5e-12   # a divider run whose clock is slow enough steps at up to 50 a CK cycle, at most this,
-                         # at 0 C and above: div_slow at tt 125 C (CK 1.04 GHz) ran at 4.5 ps with the same DIV
-                         # edges as at 3 ps (to 0.001 cycle) in 24,118 points, not 36,144, and stalled at 6 ps
-                         # (67 ns of 108); ss 125 C ran at 6 ps; at ff -40 C 6 ps stalled, so cold runs keep
-                         # DIV_STEPS (doc/notes/osc-06)
+                                   # run is repeated at (4 ps stalled at tt; the slow run at 4.5 or 6 ps
+                                   # stalled at tt, ff -40 C and ff 125 C: doc/notes/osc-06)
 CLOCK_R = "1k"           # the bench source's impedance into the tap buffer, about a ring stage's output
 CLOCK_SWING = 0.4        # the source swings 0.1..0.9 VDD, as a starved ring node does
 GCNT_CK_LOAD = "{0.25f*kc}"  # the idle counter's clock input: 4 fins of gate in its clock gate
@@ -298,16 +294,6 @@ def divider_deck(corner, f_clock, plan, count, name, step):
     return "\n".join(lines) + "\n", vectors
 
 
-def divider_steps(f_clock, temp):
-    """The largest time steps a divider run at this CK frequency and temperature tries in turn: at 0 C
-    and above, 50 a CK cycle within DIV_STEPS[0]..DIV_STEP_MAX, then the finer DIV_STEPS; below 0 C,
-    DIV_STEPS."""
-    if temp < 0:
-        return list(DIV_STEPS)
-    first = min(DIV_STEP_MAX, max(DIV_STEPS[0], 1 / (50 * f_clock)))
-    return [first] + [step for step in DIV_STEPS if step < first]
-
-
 def divider_and_counter(corner, folder, f_clock, name, count, divide=True):
     """Ratios that divide wrongly at this CK frequency (None without `divide`); with count, the worst
     gain-counter error (else None)."""
@@ -315,8 +301,7 @@ def divider_and_counter(corner, folder, f_clock, name, count, divide=True):
     plan = divider_plan(f_clock, count, divide)
     ratios, _, gates, reads, _ = plan
     vectors = divider_deck(corner, f_clock, plan, count, name, DIV_STEPS[0])[1]
-    ngrun.run_stepped(lambda step: divider_deck(corner, f_clock, plan, count, name, step)[0], divider_steps(f_clock, corner.temp),
-                      folder, name)
+    ngrun.run_stepped(lambda step: divider_deck(corner, f_clock, plan, count, name, step)[0], DIV_STEPS, folder, name)
     table = ngrun.read_table(folder / f"{name}.txt", vectors)
     t, hyst = table["time"], 0.1 * vdd
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)

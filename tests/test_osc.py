@@ -219,13 +219,6 @@ def test_check_start_refuses_a_missing_frequency(first, again):
         osc.check_start(first, again, (0, 0))
 
 
-def test_divider_steps_follow_the_clock_when_warm():
-    assert osc.divider_steps(0.7e9, 125) == [osc.DIV_STEP_MAX, 3e-12, 2e-12, 1e-12]  # slow: capped at 4.5 ps
-    assert osc.divider_steps(5e9, 25)[0] == pytest.approx(4e-12) and osc.divider_steps(5e9, 25)[1:] == [3e-12, 2e-12, 1e-12]
-    assert osc.divider_steps(7e9, 125) == osc.DIV_STEPS                              # fast: never coarser than 50 a cycle
-    assert osc.divider_steps(0.7e9, -40) == osc.DIV_STEPS                            # cold: 6 ps stalled at ff -40 C
-
-
 def test_the_counter_runs_without_the_divider(tmp_path):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("*\n")
