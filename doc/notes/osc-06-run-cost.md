@@ -14,7 +14,7 @@ each did, and what was found on the way.
 | shortest window | 0.8 ns first | Kvco/f at tt 125 C moved up to 0.19 % from the CI run's (a window's frequency is good to about 0.19 ps over its length: one period's edges scatter by 0.1-0.19 ps at 2-3 ps steps, bands 16-31, tap 7); 1.1 ns keeps every point as good as the old shortest (band 31, 1.11 ns) |
 | settling | SETTLE 0.5 ns after a band change, cut? | no: in the CI runs the first period that starts 0.5 ns after a band change still differs from the window's frequency by up to 0.07-0.12 % (tt 125 C, ff -40 C, ss -40 C; no trend with the bits that toggle); kept |
 | drift order | the tap and the supply change as few times as the points allow | the run already changes the tap 0 to 7, the supply, 7 to 0 and 0 to 7 for the re-settle check; any order that keeps that check needs three tap changes. Measuring only V_lo at +5 % and V_hi at -5 % would halve the run, but f does not always rise with the supply (ff 125 C's drift run: band 5 at tap 0 read 1.5867 GHz at +5 % and 1.5971 at -5 %; tt 125 C's least case is V_lo at -5 %): not done |
-| divider step | 50 steps a CK cycle, within 3 ps..DIV_STEP_MAX, at 0 C and above | div_slow at 6 ps: ran at ss 125 C (0.74 GHz; the 3 ps run's DIV edges to 0.01 cycle, 25,175 points for 50,274), stalled at tt 125 C (1.04 GHz, at 67 ns of 108: 36 s lost) and at ff -40 C (1.43 GHz), each rerun at 3 ps; at 4.5 ps tt 125 C ran, 24,118 points for 36,144, DIV edges as at 3 ps to 0.001 cycle: DIV_STEP_MAX 4.5 ps. div_fast and the counter ran at 4.3 ps (tt) and 5.65 ps (ss). Cold runs keep 3 ps |
+| divider step | 50 steps a CK cycle, within 3 ps..DIV_STEP_MAX, at 0 C and above | tried, taken back: div_slow at 6 ps ran at ss 125 C (0.74 GHz; the 3 ps run's DIV edges to 0.01 cycle, 25,175 points for 50,274) but stalled at tt 125 C (1.04 GHz, at 67 ns of 108: 36 s lost) and at ff -40 C (1.43 GHz); at 4.5 ps it ran at tt 125 C (24,118 points for 36,144, edges as at 3 ps to 0.001 cycle) and stalled at ff 125 C (1.49 GHz). div_fast and the counter ran at 4.3 ps (tt) and 5.65 ps (ss), saving some 20 s. Each stall reruns the whole run at 3 ps, so the divider runs stay at 3 ps (DIV_STEPS) |
 | counter run | the gain counter (166 devices) out of div_fast, into a run of its own (`gcnt_fast`, 14 ns) with the divider replaced by its clock input's load (13 fins, 0.75 fF x kc); its gated counts meet CK at the phases they met after the five ratios | div_fast 7,000-12,300 points at 3-5 ms, not 11,400-16,400 at 9-10.5 ms; the counter run 2,600-4,800 points. With the counts begun at a plain 2 ns, ss 125 C read 14 for 14 (CI: 15 for 14); at the same phase, 15 for 14 again |
 | output | 4 saved vectors, written once | not a cost: the band run's 10 MB table is read in about a second |
 | divider length | the 11-cycle lead and one judged period | the first DIV edge comes 9.0-9.7 CK cycles after a ratio's start (RSTB included, ss 125 C), so the lead has about one cycle to spare; kept |
