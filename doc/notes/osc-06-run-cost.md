@@ -25,8 +25,11 @@ At ss 125 C the ring was still speeding up when the band run's first window (30-
 its periods before the window were 0.95 %, 0.40 % and 0.17 % long of the settled one, falling with a
 4 ns time constant (NBV's filter through the bypass, R x C at kr x kc = 1.44). The CI run's band 0 at
 tap 0 read 0.95 % slow (band 1 0.4 %, band 2 0.2 %): fout_min_ghz 1.4626 where the settled ring gives
-1.4777 (1.4477 / 1.4645 with doubled wires). ss -40 C's drift run (at 125 C) had the same fault on its
-first point, and ss -40 C's own band run was within 0.03 % at 42 ns. Fix: START_AT, from the CI runs'
+1.4777 (1.4477 / 1.4645 with doubled wires). ss -40 C's drift run (at 125 C, 30 ns) had the same fault: its
+first five points (taps 0, supply +5 %, bands 25-31) read 1.07, 0.61, 0.37, 0.27 and 0.20 % slow against
+the run with a 50 ns start (every other point within 0.02 %), so its drift_margin_pct read 6.95 where it
+is 6.58 (N = 10, V_lo at +5 %: 2.2960 GHz, settled 2.3045). ss -40 C's own band run was within 0.03 %
+at 42 ns. Fix: START_AT, from the CI runs'
 periods (the time from which every period is within 0.02 % of the settled one, about 10 % added; at
 ss extrapolated to 0.01 %). The check at the end of the band run (first and last reading of band 0,
 tap 0) read 0.73886 / 0.73898 GHz at ss 125 C (0.73227 / 0.73239 with doubled wires), 1.03750 /
@@ -45,6 +48,8 @@ do not depend on the load, are given too. `est.` is the points times the CI run'
 | ff -40 C | 9647ef8 (divider cold: 6 ps stalled, 3 ps) | 90,459 (156,505) | 26,837 / 7,314 / 4,754 (CI: 26,838 / 11,393) | 27,469 (38,574) | 18.5 (27.0) | 17.2 |
 | tt 125 C | c57c7b1 (0.8 ns floor; divider to 6 ps: div_slow stalled, 3 ps) | 73,720 (100,609) | 36,134 / 6,942 / 3,348 (CI: 36,144 / 14,004) | 44,538 (56,621) | 18.4 (21.4) | 15.8 |
 | ff -40 C, doubled wires | bd44c30 (0.8 ns floor) | 90,459 (156,505) | - | - | 11.4 (20.0) | 11.8 |
+| ss -40 C | a52ee24 (as committed; its divider runs are cold, at 3 ps) | 143,778 (156,505) | 50,713 / 11,129 / 4,758 (CI: 50,731 / 15,209) | 36,691 (31,138) | 23.8 (25.1) | 23.6 |
+| ff 125 C | a52ee24 (div_slow stalled at 4.5 ps, rerun at 3 ps; since taken back) | 66,721 (100,609) | 25,829 / 7,402 / 4,291 (CI: 25,829 / 12,359) | 42,308 (64,243) | 16.6 (22.7) | 15.3 |
 
 Figures against the CI runs (commit e8a8e3b, the same cells):
 
@@ -54,12 +59,18 @@ Figures against the CI runs (commit e8a8e3b, the same cells):
 | ss 125 C, doubled wires | 1.46453 (1.44774: start) | 6.63089 (6.63045) | 363.019 (362.678) | 1.08848 (1.08857) | 12.1863 (12.1711) | - | - | - |
 | ff -40 C | 2.86436 (2.86429) | 14.2409 (14.2389) | 1310.28 (1311.03) | 2.17783 (2.17881) | 45.8883 (45.8889) | 0 (0) | 0 (0) | 13.9459 (13.963) |
 | tt 125 C | 2.07489 (2.07434) | 9.30607 (9.30464) | 542.252 (542.946) | 1.34166 (1.33994) | 17.9822 (18.0073) | 0 (0) | 1 (1) | 13.522 (13.5154) |
+| ss -40 C | 1.44888 (1.44831) | 8.01905 (8.01905) | 424.427 (424.309) | 1.52997 (1.5299) | 24.3326 (24.3236) | 0 (0) | 0 (0) | 6.58046 (6.95084: start, above) |
+| ff 125 C | 2.98735 (2.98744) | 11.9013 (11.902) | 904.536 (912.697) | 1.501 (1.50129) | 23.5072 (23.4601) | 0 (0) | 0 (0) | 20.6181 (20.5834) |
 | ff -40 C, doubled wires | 2.83188 (2.83189) | 13.4295 (13.4285) | 1511.54 (1510.11) | 2.18454 (2.18373) | 47.2005 (47.142) | - | - | - |
 
 Every band's ring frequency against the CI run's (96 points): ff -40 C within 0.076 % (rms 0.020 %), with
 doubled wires within 0.046 % (rms 0.018 %), tt 125 C within 0.069 % (rms 0.023 %), ss 125 C within 0.06 % (rms 0.05 %) but for bands 0-3 at tap 0
 (+1.07, +0.41, +0.23, +0.06 %: the CI run's short start). Kvco/f amplifies its frequencies' scatter
-three times (f7 - f0 is a third of f): hence the 1.1 ns floor.
+three times (f7 - f0 is a third of f): hence the 1.1 ns floor. overlap_min_pct divides by the step
+between two bands' tap-3 frequencies, 2-5 % of f, so it moves 20-50 times its frequencies: at ff 125 C
+its 904.5 against 912.7 comes from band 31's tap-3 output frequency, 9.0239 GHz against 9.0205
+(+0.038 %, a window of the same 1.1 ns in both runs: the scatter of one run's edges against the other's
+time grid). ss -40 C: every band within 0.067 % (rms 0.012 %); ff 125 C within 0.046 % (rms 0.012 %).
 
 ## Not met
 
