@@ -50,6 +50,8 @@ do not depend on the load, are given too. `est.` is the points times the CI run'
 | ff -40 C, doubled wires | bd44c30 (0.8 ns floor) | 90,459 (156,505) | - | - | 11.4 (20.0) | 11.8 |
 | ss -40 C | a52ee24 (as committed; its divider runs are cold, at 3 ps) | 143,778 (156,505) | 50,713 / 11,129 / 4,758 (CI: 50,731 / 15,209) | 36,691 (31,138) | 23.8 (25.1) | 23.6 |
 | ff 125 C | a52ee24 (div_slow stalled at 4.5 ps, rerun at 3 ps; since taken back) | 66,721 (100,609) | 25,829 / 7,402 / 4,291 (CI: 25,829 / 12,359) | 42,308 (64,243) | 16.6 (22.7) | 15.3 |
+| tt -40 C | a71fa77 (as committed) | 113,451 (156,505) | 37,154 / 8,860 / 4,759 (CI: 37,149 / 12,940) | 31,352 (33,583) | 16.7 (25.1) | 19.3 |
+| tt 25 C, doubled wires | a71fa77 | 76,491 (100,609) | - | - | 6.5 (11.0) | 8.3 |
 
 Figures against the CI runs (commit e8a8e3b, the same cells):
 
@@ -61,6 +63,8 @@ Figures against the CI runs (commit e8a8e3b, the same cells):
 | tt 125 C | 2.07489 (2.07434) | 9.30607 (9.30464) | 542.252 (542.946) | 1.34166 (1.33994) | 17.9822 (18.0073) | 0 (0) | 1 (1) | 13.522 (13.5154) |
 | ss -40 C | 1.44888 (1.44831) | 8.01905 (8.01905) | 424.427 (424.309) | 1.52997 (1.5299) | 24.3326 (24.3236) | 0 (0) | 0 (0) | 6.58046 (6.95084: start, above) |
 | ff 125 C | 2.98735 (2.98744) | 11.9013 (11.902) | 904.536 (912.697) | 1.501 (1.50129) | 23.5072 (23.4601) | 0 (0) | 0 (0) | 20.6181 (20.5834) |
+| tt -40 C | 2.0143 (2.01438) | 10.8327 (10.8326) | 762.291 (762.387) | 1.90622 (1.90616) | 36.2607 (36.203) | 0 (0) | 0 (0) | 9.61303 (9.66076: start, below) |
+| tt 25 C, doubled wires | 2.01318 (2.01289) | 9.41443 (9.41479) | 762.897 (761.857) | 1.62165 (1.62487) | 27.991 (28.0136) | - | - | - |
 | ff -40 C, doubled wires | 2.83188 (2.83189) | 13.4295 (13.4285) | 1511.54 (1510.11) | 2.18454 (2.18373) | 47.2005 (47.142) | - | - | - |
 
 Every band's ring frequency against the CI run's (96 points): ff -40 C within 0.076 % (rms 0.020 %), with
@@ -70,7 +74,20 @@ three times (f7 - f0 is a third of f): hence the 1.1 ns floor. overlap_min_pct d
 between two bands' tap-3 frequencies, 2-5 % of f, so it moves 20-50 times its frequencies: at ff 125 C
 its 904.5 against 912.7 comes from band 31's tap-3 output frequency, 9.0239 GHz against 9.0205
 (+0.038 %, a window of the same 1.1 ns in both runs: the scatter of one run's edges against the other's
-time grid). ss -40 C: every band within 0.067 % (rms 0.012 %); ff 125 C within 0.046 % (rms 0.012 %).
+time grid). ss -40 C: every band within 0.067 % (rms 0.012 %); ff 125 C within 0.046 % (rms 0.012 %); tt -40 C
+within 0.070 % (rms 0.013 %); tt 25 C with doubled wires within 0.059 % (rms 0.020 %; its Kvco/f, -0.2 %,
+is band 31's tap 7 at -0.059 %, in a window as long as the CI run's). tt -40 C's drift margin, 9.613
+against 9.661, is its first point at 125 C (band 19, tap 0, supply +5 %): 1.7885 GHz against 1.7877
+(+0.045 %), the ring at tt 125 C still 0.02-0.05 % slow 30 ns after EN; START_AT waits 34 ns there.
+
+## The committed code at every point (estimate)
+
+The schedule gives each run's points exactly (`ring.windows`); at the CI run's ms a point (divider
+runs as measured above), CPU minutes a run, with the CI run's in brackets: tt -40 C 19.2 (25.3), tt
+125 C 16.5 (21.6), ss -40 C 23.5 (25.3), ss 125 C 20.5 (22.0), ff -40 C 18.3 (27.5), ff 125 C 15.3
+(22.9); doubled wires tt 8.3 (11.0), ss 9.5 (10.0), ff 12.9 (20.4): 144 for the nine runs, against
+186. Band-run points: 75,908-143,186 (CI 100,609-156,505); drift runs 28,391-54,836 (31,138-64,243).
+ss gains least: its start (50 ns, was 30-42) is longer, and its ring the slowest.
 
 ## Not met
 
