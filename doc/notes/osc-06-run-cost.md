@@ -1,4 +1,4 @@
-# osc: the run's CPU cut by sized windows, a split counter run and coarser divider steps; ss's start was short
+# osc: the run's CPU cut by sized windows and a split counter run; ss's start was short
 
 Case: osc runs 9 times in the sign-off at 21-27 CPU minutes (10-20 at the doubled-wire points), against
 a plan budget of 6 (osc-03). The step stays where osc-02 and osc-05 put it (3 ps, 2 ps below 0 C), so
@@ -9,7 +9,7 @@ each did, and what was found on the way.
 
 | lever | what | found |
 |---|---|---|
-| windows | each point measured for PERIODS (2) periods of the slowest ring its process can run at that band and tap (`ring.SLOWEST_AT`: tt, ss, ff; taps 0, 3, 7; 1/f linear in band, the least of the CI runs at -40 C, 125 C and doubled wires, times MARGIN 0.9, and SUPPLY_SLOWING 2.5 per unit the supply is down), never less than MEASURE 1.1 ns; a corner with other kr, kc or wires over doubled falls back to SLOWEST (every corner) | the band run's simulated time falls from 300-312 ns to 180-217 ns at tt and ff; at ss, with its longer start, 283 ns. read() still fails a window with fewer than two ring edges |
+| windows | each point measured for PERIODS (2) periods of the slowest ring its process can run at that band and tap (`ring.SLOWEST_AT`: tt, ss, ff; taps 0, 3, 7; 1/f linear in band, the least of the CI runs at -40 C, 125 C and doubled wires, times MARGIN 0.9, and SUPPLY_SLOWING 2.5 per unit the supply is down), never less than MEASURE 1.1 ns; a corner with other kr, kc or wires over doubled falls back to SLOWEST (every corner) | the band run's simulated time falls from 300-312 ns to 198-228 ns at tt and ff; at ss, with its longer start, to 286 ns. read() still fails a window with fewer than two ring edges |
 | start | the wait for NBV's filtered start by corner (`ring.START_AT`), and the band run's first point measured again at its end (`osc.check_start`: within 0.05 %) | see "ss's start" below: tt 32/34 ns, ss 50 ns, ff 24/25 ns at -40/125 C (were 42 cold, 30 warm) |
 | shortest window | 0.8 ns first | Kvco/f at tt 125 C moved up to 0.19 % from the CI run's (a window's frequency is good to about 0.19 ps over its length: one period's edges scatter by 0.1-0.19 ps at 2-3 ps steps, bands 16-31, tap 7); 1.1 ns keeps every point as good as the old shortest (band 31, 1.11 ns) |
 | settling | SETTLE 0.5 ns after a band change, cut? | no: in the CI runs the first period that starts 0.5 ns after a band change still differs from the window's frequency by up to 0.07-0.12 % (tt 125 C, ff -40 C, ss -40 C; no trend with the bits that toggle); kept |
@@ -91,10 +91,13 @@ ss gains least: its start (50 ns, was 30-42) is longer, and its ring the slowest
 
 ## Not met
 
-osc <= 12 CPU minutes at every point is not met at ss (about 19 at the CI run's load), and 6 nowhere.
-What stands in the way, at ss 125 C: NBV's filtered start (bias-12), 50 ns at ss in each of the two
+osc <= 12 CPU minutes at every point is not met: by the estimate above, 15-19 at tt and ff, 20.5 and
+23.5 at ss; only the doubled-wire points (band run only) come to 8-13. 6 is met nowhere. What stands in
+the way, at ss 125 C: NBV's filtered start (bias-12), 50 ns at ss in each of the two
 ring runs (the band run and the drift run), a quarter of the simulated time; the ring itself, whose
 windows are two periods of a 0.72-2.5 GHz ring (170 ns of the band run's 283); the drift run's 2 ps
 step at -40 C (3 ps stalled three times of three, osc-03); and 96 band changes that each need 0.5 ns.
-A shorter NBV start (a bias change: a faster bypass into the filter capacitor) and a ring deck that
-steps at 6-10 ps (osc-05) are what would reach 12.
+At tt and ff the band run's 96 windows and changes (113,000 points at 2 ps
+cold) and the drift run (28,000-46,000 points) remain. A shorter NBV start (a bias change: a faster
+bypass into the filter capacitor), a ring deck that steps at 6-10 ps (osc-05), and a cold run that
+steps at 3 ps are what would reach 12.
