@@ -4,8 +4,9 @@ ladder's taps by SEL; the ring starts from the bias's EN ramp.
 
 Each run visits a list of (band, tap) points in turn; for each it gives the mean VCTRL, the ring's
 frequency (CK rising edges) and the output's frequency at the spine (CLKOUT rising edges), over the
-end of the point's dwell (`measuring`: two periods of the slowest ring that the point can run at, of
-the corner's process where its table holds, else of any corner).
+end of the point's dwell (`measuring`: two periods of the slowest ring that the point's band and tap
+reach at any corner, from the table where the corner's passives and wires are the table's, else the
+bound of every band and tap).
 """
 
 import math
@@ -51,10 +52,11 @@ SUPPLY_DELAY = 0.6e-9   # a supply step is centred this long after its point beg
 # edges, one whole period, wherever the ring's phase falls.
 SLOWEST = (0.6e9, 1.8e9)
 PERIODS = 2.0
-# At a corner of the sign-off, the window is PERIODS periods of the slowest ring of that process at
-# that band and tap (`measuring(band, corner, tap, scale)`): the ring frequency (Hz) at band 0 and
-# band 31, 1/f linear in the code, the least over its runs at -40 C, 125 C and with doubled wires (CI
-# runs of osc at every corner; tap 0's line bounds bands 1..30 to 0.3 %), times MARGIN. A tap between
+# At a corner of the sign-off, the window is PERIODS periods of the slowest ring that the point's band
+# and tap reach at any corner (`measuring(band, corner, tap, scale)`; known.md): the least over the
+# table's processes of the ring frequency (Hz) at band 0 and band 31, 1/f linear in the code, each the
+# least over its runs at -40 C, 125 C and with doubled wires (CI runs of osc at every corner; tap 0's
+# line bounds bands 1..30 to 0.3 %), times MARGIN. A tap between
 # those of the table takes the lower one's (slower) line. A point whose supply is scaled down (the
 # drift run) is taken slower by SUPPLY_SLOWING times the step (recorded: 10.2 % slower at tap 7, 5.4 %
 # at tap 0, with the supply 5 % down). read() fails a window with fewer than two ring edges, so a table
@@ -109,15 +111,17 @@ def table_process(corner):
 
 
 def slowest(band, corner=None, tap=0, scale=1.0):
-    """The slowest ring frequency (Hz) that a point of this band and tap can run at: at a corner of the
-    table, its process's line times MARGIN (and SUPPLY_SLOWING where the supply is scaled down);
-    elsewhere SLOWEST's line, the slowest of any corner."""
+    """The slowest ring frequency (Hz) that a point of this band and tap can run at any corner: at a
+    corner of the table, the least of the table's lines at that tap times MARGIN (and SUPPLY_SLOWING
+    where the supply is scaled down); elsewhere SLOWEST's line, the slowest of any corner and tap."""
     process = table_process(corner) if corner is not None else None
     if process is None:
         f0, f31, factor = SLOWEST[0], SLOWEST[1], 1.0
     else:
-        row = SLOWEST_AT[process]
-        f0, f31 = row[max(k for k in row if k <= max(tap, 0))]
+        # the slowest that this band and tap reach at any corner (known.md: a window holds two periods
+        # of the slowest ring the point can reach at any corner), not only at this one
+        lines = [row[max(k for k in row if k <= max(tap, 0))] for row in SLOWEST_AT.values()]
+        f0, f31 = min(f for f, _ in lines), min(f for _, f in lines)
         factor = MARGIN * (1 - SUPPLY_SLOWING * max(0.0, 1 - scale))
     return factor / (1 / f0 + (1 / f31 - 1 / f0) * band / 31)
 

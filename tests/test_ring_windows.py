@@ -1,5 +1,5 @@
-"""benches/ring.py: windows and start-up sized to the corner (SLOWEST_AT, START_AT), and their
-fall-back to the bounds of every corner."""
+"""benches/ring.py: windows sized to the slowest ring a point reaches at any corner (SLOWEST_AT),
+start-up sized to the corner (START_AT), and their fall-back to the bounds of every corner."""
 
 import types
 
@@ -18,8 +18,11 @@ def test_measuring_without_a_corner_keeps_the_bound_of_every_corner():
 
 
 @pytest.mark.parametrize("name, kr", [("tt", 1.0), ("ss", 1.2), ("ff", 0.8)])
-def test_measuring_at_a_corner_of_the_table_is_two_periods_of_its_slowest_ring(name, kr):
-    f0, f31 = ring.SLOWEST_AT[name][0]
+def test_measuring_at_a_corner_of_the_table_is_two_periods_of_the_slowest_ring_of_any_corner(name, kr):
+    # the least of the three processes' lines at tap 0 (ss's), at every corner alike
+    f0 = min(row[0][0] for row in ring.SLOWEST_AT.values())
+    f31 = min(row[0][1] for row in ring.SLOWEST_AT.values())
+    assert (f0, f31) == ring.SLOWEST_AT["ss"][0]
     at = corner(name, kr, kr)
     assert ring.measuring(0, at) == pytest.approx(2 / (ring.MARGIN * f0), rel=1e-9)
     # band 15: 1/f linear in the code between bands 0 and 31
@@ -28,6 +31,17 @@ def test_measuring_at_a_corner_of_the_table_is_two_periods_of_its_slowest_ring(n
     # never longer than the bound of every corner at band 0, never shorter than MEASURE
     assert ring.measuring(0, at) < ring.measuring(0)
     assert ring.measuring(31, at, tap=7) >= ring.MEASURE
+
+
+def test_a_slower_process_lengthens_every_corners_windows(monkeypatch):
+    at = corner("ff", 0.8, 0.8)
+    before = ring.measuring(0, at, tap=7)
+    table = {name: dict(row) for name, row in ring.SLOWEST_AT.items()}
+    f0, f31 = table["tt"][7]
+    table["tt"][7] = (f0 / 2, f31 / 2)         # tt's tap 7 now the slowest of any corner
+    monkeypatch.setattr(ring, "SLOWEST_AT", table)
+    assert ring.measuring(0, at, tap=7) == pytest.approx(2 / (ring.MARGIN * f0 / 2), rel=1e-9)
+    assert ring.measuring(0, at, tap=7) > before
 
 
 def test_measuring_follows_the_tap_and_a_tap_between_takes_the_slower_line():

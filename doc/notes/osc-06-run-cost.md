@@ -103,3 +103,10 @@ At tt and ff the band run's 96 windows and changes (113,000 points at 2 ps
 cold) and the drift run (28,000-46,000 points) remain. A shorter NBV start (a bias change: a faster
 bypass into the filter capacitor), a ring deck that steps at 6-10 ps (osc-05), and a cold run that
 steps at 3 ps are what would reach 12.
+
+Changed after these runs: the windows are now two periods of the slowest ring that the point's band
+and tap reach at ANY corner (the least of the table's three lines at that tap, ss's, times MARGIN),
+not only at the corner's own process (known.md: a window holds two periods of the slowest ring the
+point can reach at any corner). tt and ff so keep ss's windows, about 1.4 and 1.9 times their own
+at tap 0; the per-tap sizing, the start per corner, the counter's own run and the first point
+measured again are kept. The CPU of the sign-off's runs with it is in doc/ci-time.md.
