@@ -76,9 +76,9 @@ SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (
 # wrong guess costs one more run, from the band that the two points predict (next_band). A corner not
 # listed starts from the search run at SEARCH_BANDS. A guess never sets a figure: each one is measured.
 GUESS = {"tt": 27, "ss": 31, "ff": 20}
-START_COLD = 50e-9          # first point's dwell: NBV charges its filter capacitor through the bias's fast leg,
-START_WARM = 45e-9          # the ring within 0.2 % 26 ns after EN at tt and 38.6 ns at ss -40 C (bias-12), and
-                            # still 0.6 % slow at 32 ns at ss 125 C (a CI run); the start is checked (START_AGREE)
+# The first point's dwell is ring.start(temp, corner): NBV charges its filter capacitor through the
+# bias's fast leg (bias-12), and osc's runs set how long that takes at each corner (osc-06); the start
+# is checked here too (START_AGREE).
 BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
 TAP_SETTLE = ring.TAP_SETTLE  # a tap change: the complementary VPRE buffer's tail (4.5 ns; ring.py)
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
@@ -151,20 +151,22 @@ def trim_code(n, dc):
 
 # ---- ring runs at the corner ----------------------------------------------------------------------
 
-def schedule(points, start):
+def schedule(points, start, corner=None):
     """(start, stop) of each point's measuring window and the run's end. The first point is held to
     `start` and measured over its last two windows (returned first, the earlier one as an extra entry);
     each later point settles (BAND_SETTLE, or TAP_SETTLE where the tap changes) and is measured for
-    ring.measuring(band)."""
-    band0 = points[0][0]
-    m0 = ring.measuring(band0)
+    ring.measuring(band, corner, tap): two periods of the slowest ring its band and tap reach at any
+    corner."""
+    band0, tap0 = points[0]
+    m0 = ring.measuring(band0, corner, tap0)
     windows = [(start - 2 * m0, start - m0), (start - m0, start)]
     now = start
     for k in range(1, len(points)):
         band, tap = points[k]
         now += (TAP_SETTLE if tap != points[k - 1][1] else BAND_SETTLE)
-        windows.append((now, now + ring.measuring(band)))
-        now += ring.measuring(band)
+        length = ring.measuring(band, corner, tap)
+        windows.append((now, now + length))
+        now += length
     return windows, now
 
 
@@ -172,7 +174,7 @@ def ring_deck(corner, points, name, step):
     """Bias, ring, doubler and output buffer into the spine; CK drives the divider's input load. The
     supply ramps from 0 (operating point at 0 V), EN follows; PRE high; band and tap set per point."""
     vdd = corner.vdd
-    windows, stop = schedule(points, start_time(corner))
+    windows, stop = schedule(points, start_time(corner), corner)
     begins = [0.0] + [w[0] - (TAP_SETTLE if points[k][1] != points[k - 1][1] else BAND_SETTLE)
                       for k, w in zip(range(1, len(points)), windows[2:])]
 
@@ -207,16 +209,16 @@ def ring_deck(corner, points, name, step):
 
 
 def start_time(corner):
-    return START_COLD if corner.temp < COLD else START_WARM
+    return ring.start(corner.temp, corner)
 
 
 def release_time(corner):
     return RELEASE_COLD if corner.temp < COLD else RELEASE_WARM
 
 
-def read_points(table, vdd, points, start):
+def read_points(table, vdd, points, start, corner=None):
     """[(vctrl, f_ring)] for each point; the first point's two windows must agree (started)."""
-    windows, _ = schedule(points, start)
+    windows, _ = schedule(points, start, corner)
     t, hyst = table["time"], 0.1 * vdd
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
     found = []
@@ -246,7 +248,8 @@ def ring_steps(corner):
 
 def ring_points(corner, folder, points, name):
     ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step), ring_steps(corner), folder, name)
-    return read_points(ngrun.read_table(folder / f"{name}.txt", ["vctrl", "ck"]), corner.vdd, points, start_time(corner))
+    return read_points(ngrun.read_table(folder / f"{name}.txt", ["vctrl", "ck"]), corner.vdd, points, start_time(corner),
+                       corner)
 
 
 def kvco_at(volts, freqs, v):

@@ -685,3 +685,15 @@ def test_model_comparison_fails_without_the_helpers(monkeypatch):
     t = np.linspace(0, 60e-9, 601)
     with pytest.raises(ImportError):
         loop.model_comparison(None, None, 7, 4.5e9, 3e9, (12e-9, 14e-9), t, 0 * t, 0 * t, [16e-9, 20e-9], [1e-10, 5e-11])
+
+
+def test_schedule_at_a_corner_takes_each_taps_window_and_the_corners_start():
+    import types
+    at = types.SimpleNamespace(name="ff", temp=-40.0, params={"kr": 0.8, "kc": 0.8, "cw": 0.15e-15, "cspine": 50e-15})
+    points = [(20, 0), (20, 3), (20, 7)]
+    windows, stop = loop.schedule(points, 30e-9, at)
+    lengths = [b - a for a, b in windows[2:]]
+    assert lengths == pytest.approx([ring.measuring(20, at, 3), ring.measuring(20, at, 7)], rel=1e-12)
+    assert lengths[1] < lengths[0] < ring.measuring(20)          # tap 7 faster than tap 3, both under the bound
+    assert stop == pytest.approx(30e-9 + 2 * loop.TAP_SETTLE + sum(lengths), rel=1e-12)
+    assert loop.start_time(at) == ring.start(-40.0, at)
