@@ -116,6 +116,14 @@ def read_table(path, names):
     return {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(names)}}
 
 
+def tran_tail(stop, step, name, nodes):
+    """The end of a transient deck: .tran to `stop` at most `step` a step, then save, run and write the
+    voltages of `nodes` to NAME.txt (read by read_table with the same names)."""
+    saved = " ".join(f"v({node})" for node in nodes)
+    return [f".tran 1p {stop:.6e} 0 {step:.3g}", ".control", "set numdgt=12", f"save {saved}", "run", "rusage all",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {saved}", ".endc", ".end"]
+
+
 def driver(node, wave):
     """A bench source for a logic pin: the waveform through 500 ohm, with 1 fF of driver output at the
     pin (a real source; a pin with no capacitance of its own also stalls ngspice's time step)."""

@@ -286,11 +286,7 @@ def divider_deck(corner, f_clock, plan, count, name, step):
     else:
         lines += [f"cgcnt ck 0 {GCNT_CK_LOAD}"]
     vectors = ["ck"] + ["div"] * bool(ratios) + (["gate"] + [f"c{k}" for k in range(10)] if count else [])
-    lines += [f".tran 1p {stop:.6e} 0 {step:.3g}",
-              ".control", "set numdgt=12",
-              "save " + " ".join(f"v({node})" for node in vectors), "run", "rusage all",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.txt " + " ".join(f"v({node})" for node in vectors), ".endc", ".end"]
+    lines += ngrun.tran_tail(stop, step, name, vectors)
     return "\n".join(lines) + "\n", vectors
 
 

@@ -16,14 +16,20 @@ def _finite(name, *arrays):
             raise MeasureError(f"{name}: a value is not a number")
 
 
-def integrate(t, y, start, stop):
-    """Integral of the piecewise-linear y(t) from start to stop (trapezoids; the ends interpolated)."""
+def _series(name, t, y):
+    """t and y as float arrays: equal 1-D arrays of two points or more, finite, time not running back."""
     t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
     if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
         raise MeasureError(f"time and value must be equal 1-D arrays of two points or more, not {t.shape} and {y.shape}")
-    _finite("integrate", t, y)
+    _finite(name, t, y)
     if np.any(np.diff(t) < 0):
         raise MeasureError("time runs backwards")
+    return t, y
+
+
+def integrate(t, y, start, stop):
+    """Integral of the piecewise-linear y(t) from start to stop (trapezoids; the ends interpolated)."""
+    t, y = _series("integrate", t, y)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError(f"the window {start:g}..{stop:g} s is not inside the run {t[0]:g}..{t[-1]:g} s")
     inside = (t > start) & (t < stop)
@@ -93,12 +99,7 @@ def fourier_amplitude(t, v, frequency, start, cycles, harmonic=1):
     (exact for a periodic ripple on a linear drift). For v = c + s*t + A*cos(2*pi*h*f*t + p) it
     returns A (not 2A, not A/2).
     """
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise MeasureError(f"time and value must be equal 1-D arrays of two points or more, not {t.shape} and {v.shape}")
-    _finite("fourier_amplitude", t, v)
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("time runs backwards")
+    t, v = _series("fourier_amplitude", t, v)
     if not (frequency > 0 and cycles >= 1 and int(cycles) == cycles and harmonic >= 1 and int(harmonic) == harmonic):
         raise MeasureError(f"need a positive frequency, a whole number of cycles and a harmonic, not {frequency}, {cycles}, {harmonic}")
     period = 1 / frequency

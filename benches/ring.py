@@ -255,11 +255,7 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
     else:
         lines += [f"cck ck 0 {DIV_CK_LOAD}", "vdivlow div 0 0"]
     vectors = VECTORS + list(saves)
-    lines += [f".tran 1p {stop:.6e} 0 {step:.3g}",
-              ".control", "set numdgt=12",
-              "save " + " ".join(f"v({node})" for node in vectors), "run", "rusage all",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.txt " + " ".join(f"v({node})" for node in vectors), ".endc", ".end"]
+    lines += ngrun.tran_tail(stop, step, name, vectors)
     return "\n".join(lines) + "\n", stop
 
 

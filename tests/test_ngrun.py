@@ -131,3 +131,10 @@ def test_print_figure(capsys):
 def test_print_figure_without_a_value_raises(value):
     with pytest.raises(RunError):
         ngrun.print_figure("lock_phase_ps", value)
+
+
+def test_tran_tail_saves_and_writes_the_same_vectors():
+    lines = ngrun.tran_tail(12.5e-9, 3e-12, "bands", ["vctrl", "ck"])
+    assert lines[0] == ".tran 1p 1.250000e-08 0 3e-12"
+    assert "save v(vctrl) v(ck)" in lines and "wrdata bands.txt v(vctrl) v(ck)" in lines
+    assert lines.index("run") < lines.index("wrdata bands.txt v(vctrl) v(ck)") and lines[-2:] == [".endc", ".end"]

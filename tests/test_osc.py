@@ -141,12 +141,17 @@ def test_first_dwell_waits_longer_when_cold():
     assert ring.first_dwell(25, 0) == pytest.approx(ring.START_WARM + ring.measuring(0))
 
 
-def test_the_deck_overrides_the_corners_temperature(tmp_path):
+
+def tt_corner(tmp_path, temp):
+    """A tt corner at `temp` whose header and netlist are empty files in tmp_path."""
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("*\n")
-    corner = ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-                           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "125", "SIGNOFF_CORNER": "tt",
-                           "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
+    return ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": str(temp), "SIGNOFF_CORNER": "tt",
+                         "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
+
+def test_the_deck_overrides_the_corners_temperature(tmp_path):
+    corner = tt_corner(tmp_path, 125)
     text, _ = ring.deck(corner, [(3, 0), (3, 7)], divider=False, first=10e-9, scales=[1.05, 0.95], temp=-40)
     lines = text.split("\n")
     header = next(i for i, line in enumerate(lines) if "header.spice" in line)
@@ -186,11 +191,7 @@ def test_a_falling_tap_is_given_longer_to_settle():
 
 
 def test_divider_decks_carry_the_counter_only_where_it_is_read(tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("*\n")
-    corner = ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-                           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt",
-                           "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
+    corner = tt_corner(tmp_path, 25)
     slow, slow_vectors = osc.divider_deck(corner, 1e9, osc.divider_plan(1e9, False), False, "div_slow", 3e-12)
     fast, fast_vectors = osc.divider_deck(corner, 5e9, osc.divider_plan(5e9, True), True, "div_fast", 3e-12)
     for text in (slow, fast):
@@ -220,11 +221,7 @@ def test_check_start_refuses_a_missing_frequency(first, again):
 
 
 def test_the_counter_runs_without_the_divider(tmp_path):
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("*\n")
-    corner = ngrun.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-                           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt",
-                           "SIGNOFF_KR": "1", "SIGNOFF_KC": "1", "SIGNOFF_CW": "0.15e-15", "SIGNOFF_CSPINE": "50e-15"})
+    corner = tt_corner(tmp_path, 25)
     plan = osc.divider_plan(5e9, True, divide=False)
     ratios, resets, gates, reads, stop = plan
     assert ratios == [] and len(gates) == 2 and len(resets) == 2
