@@ -90,13 +90,13 @@ Plan review (R1-R15)
      - high
      - R 8k, C1 40p, C2 1p, target loop gain 5 mA*MHz/V (F1 re-sets the pump's code range to reach it); since M1, R 10k, C1 25p, C2 1p, 5.75 mA*MHz/V over taps 3..7 (third pole 16.6 MHz).
      - model rows peaking, bw_low, bw_high at every corner with crossed passives.
-     - built (model rows at every corner); relock is missed and on signoff/pending
+     - built (model rows at every corner); relock met since M1 (0.70-0.87 us, model bench, every corner and doubled wires)
    * - R12
      - Cold start or relock at ss from half a band off: settling 0.9-1.4 us; presets of 32 ns cannot move 15 pF; C1 left at V_hi.
      - high
      - Buffered VPRE drives VCTRL and the R-C1 node (20 cycles); lock tap interpolated from the gain counts; BOOST and GEAR (F8: held until LOCKWIN).
      - model rows cold_lock, relock (the model bench measures preset settling at each corner); model_agreement compares the same start.
-     - built (model rows at every corner); relock is missed and on signoff/pending
+     - built (model rows at every corner); relock met since M1 (0.70-0.87 us, model bench, every corner and doubled wires)
    * - R13
      - ff with kc = 0.8: the bank shrinks, bottom band about 2.2 GHz, fout_min 4.45 GHz.
      - high
@@ -172,7 +172,7 @@ Review of the first cut (F1-F11)
      - high
      - Re-set the pump's code range Icp = Iu*(B+T) so that the law reaches the target gain at every corner and crossed pair, two codes to spare each end, mid-code at tt.
      - model rows bw_low, bw_high, peaking (every corner, crossed kr/kc); the model's trim-law test.
-     - built: cp-06, Icp = Iu/2*(2+T); the law picks T = 13 at tt, N = 12 (loop bench); bw 9.4-10.9 MHz, peaking 0.75 dB (model, tt and ss)
+     - built: cp-06, Icp = Iu/2*(2+T); with M1's law (taps 3 and 7) T = 11 at tt, N = 12 (loop bench), 6-7 at ff, 19-22 at ss (model bench); bw 10.3-13.1 MHz, peaking <= 1.10 dB (model bench, every corner)
    * - F2
      - Calibrated at ss -40 C for 3.0 GHz and heated to 125 C: with the bias cell in the run the ring falls 7-14 % at fixed VCTRL and the target lands past tap 7.
      - high
@@ -184,7 +184,7 @@ Review of the first cut (F1-F11)
      - medium
      - A buffer input stage that works over taps 0..7 at every corner: any tap to any tap and from 0 V within 20 reference cycles.
      - the model bench measures preset settling at each corner, and cold_lock and relock use it.
-     - built: bias-10 (complementary buffer); preset settling 46 ns at tt, 80 ns at ss (model bench), within 20 REF cycles
+     - built: bias-10 (complementary buffer); preset settling within 51 ns from 0 V and 26 ns tap to tap at every corner with C1 25p (model bench, M1), within 20 REF cycles
    * - F4
      - Loop bench: VCTRL preset by .ic to the exact lock voltage, so no run had a frequency error or used PRE, BOOST, GEAR or the trim law; the open-loop check printed an off-target ring without failing; ss still held 21 ps and falling.
      - high
@@ -214,7 +214,7 @@ Review of the first cut (F1-F11)
      - high
      - BOOST and GEAR held until LOCKWIN has held 8 cycles (at most 256).
      - model rows relock, relock_w2 (the model holds BOOST and GEAR so); the loop's settling run sequences them the same way.
-     - built (model rows at every corner); relock is missed and on signoff/pending
+     - built (model rows at every corner); relock met since M1 (0.70-0.87 us, model bench, every corner and doubled wires)
    * - F9
      - vco_v2i built to Kvco/f >= 0.45 /V: taps 3..7 span 0.152 V at ss, 6.8 % above tap 3, less than the 7.2 % a target can land above it.
      - high
