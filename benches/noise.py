@@ -103,7 +103,7 @@ def fm_lines(corner, vctrl, tap, nbv_fixed=None, tag="a"):
         lines += [f"ven{tag} en{tag} 0 DC {vdd}", f"vpre{tag} pre{tag} 0 DC 0"]
         lines += [f"vsel{bit}{tag} sel{bit}{tag} 0 DC {vdd if tap >> bit & 1 else 0}" for bit in range(3)]
         lines += [f"xbias{tag} vdd 0 en{tag} pre{tag} sel0{tag} sel1{tag} sel2{tag} nb{tag} nbv{tag} vpre{tag} bias",
-                  f"cnb{tag} nb{tag} 0 {{5f*kc}}", f"cvpre{tag} vpre{tag} 0 {{41p*kc}}"]
+                  f"cnb{tag} nb{tag} 0 {{5f*kc}}", f"cvpre{tag} vpre{tag} 0 {{26p*kc}}"]
     else:
         lines += [f"vnbv{tag} nbv{tag} 0 DC {nbv_fixed:.6f}"]
     lines += [f"xv2i{tag} vdd 0 vctrl{tag} nbv{tag} vn{tag} vp{tag} vco_v2i"]
@@ -133,16 +133,28 @@ def fm(corner, folder, vctrl, tap, nbv, name="noise_fm"):
     return total, v2i
 
 
+# The pump deck's operating point needs 10 Gohm from every node to ground at ff -40 C (as the pump's
+# current decks, model-bench-07): it fails by gmin and by source stepping without it. The shunt also
+# lies across the sense resistor, so the current is read through the two in parallel.
+PUMP_RSHUNT = 1e10
+
+
+def sense_ohm(rshunt=None):
+    """The sense resistor's value as the deck sees it: SENSE_OHM, in parallel with rshunt if given."""
+    r = spicerun.SENSE_OHM
+    return r if rshunt is None else r * rshunt / (r + rshunt)
+
+
 def pump(corner, folder, vctrl, trim, name="noise_cp"):
     """Pump output current noise (A^2/Hz on the grid) with UP and DN both on, and both off."""
     vdd = corner.vdd
     lines = [f"* {name}: pump output noise at VCTRL {vctrl:.4f} V, code {trim}, {corner.name}",
-             corner.includes(), f"vdd vdd 0 DC {vdd}"]
+             corner.includes(), f".options rshunt={PUMP_RSHUNT:g}", f"vdd vdd 0 DC {vdd}"]
     body = []
     for tag, on in (("on", 1), ("off", 0)):
         lines += [f"ven{tag} en{tag} 0 DC {vdd}", f"vpre{tag} pre{tag} 0 DC 0",
                   f"xbias{tag} vdd 0 en{tag} pre{tag} 0 0 0 nb{tag} nbv{tag} vpre{tag} bias",
-                  f"cvpre{tag} vpre{tag} 0 {{41p*kc}}", f"cnbv{tag} nbv{tag} 0 {{5f*kc}}",
+                  f"cvpre{tag} vpre{tag} 0 {{26p*kc}}", f"cnbv{tag} nbv{tag} 0 {{5f*kc}}",
                   f"vup{tag} up{tag} 0 DC {vdd * on}", f"vupb{tag} upb{tag} 0 DC {vdd * (1 - on)}",
                   f"vdn{tag} dn{tag} 0 DC {vdd * on}", f"vdnb{tag} dnb{tag} 0 DC {vdd * (1 - on)}"]
         lines += [f"vt{bit}{tag} t{bit}{tag} 0 DC {vdd if trim >> bit & 1 else 0}" for bit in range(5)]
@@ -157,7 +169,7 @@ def pump(corner, folder, vctrl, trim, name="noise_cp"):
     for tag in ("on", "off"):
         freqs, s = spicerun.read_spectrum(Path(folder) / f"{name}_{tag}.txt")
         check_grid(freqs)
-        out.append(s / spicerun.SENSE_OHM ** 2)
+        out.append(s / sense_ohm(PUMP_RSHUNT) ** 2)
     return out[0], out[1]
 
 
