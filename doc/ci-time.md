@@ -9,55 +9,65 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-From the last whole `.ci/run` on a clean clone (commit e8a8e3b, 8 cores, 8 sign-off runs at a time,
-with up to four single-bench runs of the fixes beside it), and, for the runs that failed there and were
-mended after it, from a `signoff sim` of that bench and corner on the mended commit (marked *).
+From the whole `.ci/run` on a clean clone of commit 8a3bced (8 cores; the sign-off's own runs at
+once, with one loop run beside them for its first 20 minutes and one model run for its last 12).
+That run ended red on one fault: the model bench's pump-noise deck lost its operating point at ff
+-40 C; it was mended (its deck now has 10 Gohm shunts, as the pump's current decks) and the model
+bench at ff, both points, was run alone on the mended commit (marked *).
 
-| bench | run | CPU minutes | budget |
-|---|---|---|---|
-| osc | tt -40 C / 125 C | 25.1 / 21.4 | 6 |
-| osc | ss -40 C / 125 C | 25.1 / 21.8 | 6 |
-| osc | ff -40 C / 125 C | 27.0 / 22.7 | 6 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band sweep only) | 11.0 / 10.0 / 20.0 | 6 |
-| model | tt / tt doubled wires* | 7.6 / 5.4 | 3 |
-| model | ss / ss doubled wires | 5.2 / 5.0 | 3 |
-| model | ff* / ff doubled wires (failed in the pump's operating points, mended, not rerun) | 7.6 / - | 3 |
-| pfdcp | tt / tt doubled wires | 6.3 / 6.1 | 2 |
-| pfdcp | ss / ss doubled wires | 4.1 / 5.9 | 2 |
-| pfdcp | ff / ff doubled wires (stopped by the bench's 10-minute time-out, now 30) | - (the rerun after the time-out and a mended operating point had not ended when this was written) | 2 |
-| loop | tt (the `make` run at tt) | 25.7 | 15 |
-| loop | ss* / ff | above 20 (ring runs and a 15.0-minute settling run; it then stopped at its open-loop check, mended since, not rerun) / 38.7 (ring runs 13.6 with stalls at 3 ps, settling 12.7, transistor 12.3; the model comparison's pump deck then failed, mended since) | 15 |
-| all | 27 runs | about 330 | 185 (the budgets' sum); 200 the plan's whole |
+| bench | run | CPU minutes | budget | the last landing's |
+|---|---|---|---|---|
+| osc | tt -40 C / 125 C | 23.2 / 19.3 | 6 | 25.1 / 21.4 |
+| osc | ss -40 C / 125 C | 24.2 / 20.8 | 6 | 25.1 / 21.8 |
+| osc | ff -40 C / 125 C | 23.4 / 20.2 | 6 | 27.0 / 22.7 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 10.7 / 10.9 / 17.1 | 6 | 11.0 / 10.0 / 20.0 |
+| model | tt / tt doubled wires | 5.8 / 5.2 | 3 | 7.6 / 5.4 |
+| model | ss / ss doubled wires | 5.0 / 4.8 | 3 | 5.2 / 5.0 |
+| model | ff* / ff doubled wires* | 6.6 / 5.3 | 3 | 7.6 / - |
+| pfdcp | tt / tt doubled wires | 2.0 / 2.0 | 2 | 6.3 / 6.1 |
+| pfdcp | ss / ss doubled wires | 1.9 / 2.6 | 2 | 4.1 / 5.9 |
+| pfdcp | ff / ff doubled wires | 2.5 / 2.4 | 2 | - (time-out) |
+| loop | tt / ss / ff | 21.4 / 25.8 / 21.3 | 15 | 25.7 / above 20 / 38.7 |
+| all | 27 runs | **285** | 185 (the budgets' sum); 200 the plan's whole | about 330 |
 
-Wall time of that `.ci/run`: 73.5 minutes (4,413 s; it ended red, with the failures listed above). On a 2-core machine the same 330 CPU minutes would take
-about 165 minutes, past the 120 at which a landing's CI is stopped: this is the first thing the next
-landing has to mend (signoff/pending: ci-time).
+The loop's parts (ring runs, settling run, transistor run): tt 3.6 / 12.2 / 5.5, ss 4.1 / 17.2 / 4.5,
+ff 4.6 / 8.7 / 7.8 (ss's settling run shared the cores with the extra loop run). osc's band run:
+10.7-11.1 CPU minutes at 125 C, 15.7-16.1 at -40 C (2 ps steps), then 2.1-3.5 for the divider and
+counter runs and 5-6 for the drift run.
+
+Wall time of that `.ci/run`: 55.4 minutes (11:57 to 12:52; the sign-off 3,282 s). On a 2-core machine
+the same 285 CPU minutes take about 143 minutes, past the 120 at which a landing's CI is stopped:
+the budget is still the first thing to mend (signoff/pending: ci-time).
+
+## What this landing cut
+
+- osc (osc-06): windows per tap (two periods of the slowest ring the point's band and tap reach at any
+  corner, known.md), the start per corner (ring.START_AT), the first point measured again at the
+  band run's end (ss 125 C's first windows had read 0.95 % slow at a 30 ns start), the gain counter
+  in a run of its own. About 8 % less at equal figures.
+- model (model-bench-08): operating points by source stepping first (gmin stepping took 1,700-3,300
+  iterations and failed), a moved tuning pick runs only its new band.
+- pfdcp (pfdcp-04): ring runs from the bias's operating point (no 36-42 ns start), one operating point
+  where there were two, a 3-cycle spur run; the static-phase grid made finer for accuracy.
+- loop (loop-10): one ring run where the corner's recorded band holds, the transistor run released at
+  10 ns from the settling run's bias and pump nodes, the settling run stopped once its 16 judged
+  cycles are in, the ring runs' start and windows from ring.py.
 
 ## Why the budget is not met
 
 - The ring decks cost 4-9 ms a time step and stall ("timestep too small") at a largest step of 4 ps
   and above, so they run at 3 ps (2 ps below 0 C), 66-150 steps a ring cycle against the plan's 50
-  (osc-02). A study of ngspice's options found none that runs them at 6-10 ps for less CPU (osc-05):
-  the one set that runs at 6 ps (`chgtol=1e-16 trtol=1`) rejects a third of its points and costs 2-2.7
-  times as much.
-- With the step fixed, the cost follows the simulated time. The bias's NBV filter (design review F10,
-  bias-11) brings the ring to its frequency 26 ns after EN at tt and 38.6 ns at ss -40 C (was about
-  5-15 ns), so every ring run waits 30-42 ns before its first point; the band windows hold two periods
-  of the slowest ring of the new converter (0.6 GHz at band 0, vco-08); the complementary VPRE buffer
-  settles a tap change in 4.5 ns (was 2) and the supply step of the drift run in 12 ns.
-- osc: the band sweep (96 points, about 250 ns of ring) is 50-60 % of a run, the drift run 15-20 %, the
-  divider runs the rest. The doubled-wire runs make the band sweep only (no row holds the divider's, the
-  counter's or the drift's figures there), 12.5 CPU minutes at tt.
-- loop: the settling run holds 160-260 reference cycles (the loop's slow tail after BOOST and GEAR end,
-  gear-kick on signoff/pending) at 10-20 ps steps set by the PFD's and pump's edges, 8-13 CPU minutes;
-  the transistor run (whole loop, gain counter replaced by its clock load, ten cycles after a 28-38 ns
-  start) 7-11.
+  (osc-02). A study of ngspice's options found none that runs them at 6-10 ps for less CPU (osc-05).
+- With the step fixed, the cost follows the simulated time: the bias's filtered NBV start (24-50 ns
+  a ring run, bias-12), windows of two periods of the slowest ring any corner runs (0.72 GHz at ss,
+  band 0, tap 0), a settle after each of 96 band changes, 4.5 ns after each tap change and 12 ns
+  after each supply step of the drift run.
+- loop: the settling run holds 200-340 reference cycles at 10-20 ps steps (the slow tail after BOOST
+  and GEAR end, gear-kick on signoff/pending), 9-17 CPU minutes.
 
 What would meet it, not done: a ring deck that ngspice can step at 6-10 ps (the stall looks like the
-OSDI devices restarting from a failed iterate, osc-05); a bias whose filtered start is shorter (a
-smaller filter capacitor with a larger resistor keeps its noise); windows sized per corner from a first
-coarse pass; the settling run stopped at lock by the bench (it stops on a lock monitor today, after
-24 edges under 20 ps).
+OSDI devices restarting from a failed iterate, osc-05); a bias whose filtered start is shorter; cold
+runs at 3 ps; a settling run whose tail ends sooner (the gear kick).
 
 ## ms per time step at tt (first landing's measurements, still the cost model)
 
