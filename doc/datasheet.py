@@ -80,7 +80,9 @@ def simulate():
     for (folder, _, corner), run in zip(RUNS, procs.values()):
         summary = run.communicate()[0]
         unmet = set(re.findall(r"(?m)^row (\w+), (?!met)", summary)) - rows_elsewhere(corner_temp(corner))
-        if run.returncode == 0 or run.returncode == 1 and unmet and unmet <= pending_rows():
+        # exit 1 with every missed row either pending or held only at other temperatures (drift_margin at
+        # 25 C) is a run to use; any other missed row, or any other exit, stops the datasheet
+        if run.returncode == 0 or run.returncode == 1 and unmet <= pending_rows():
             continue
         sys.exit(f"datasheet: signoff sim for {folder} failed (exit {run.returncode}; rows missed and not pending: "
                  f"{sorted(unmet - pending_rows()) or 'none'}):\n{summary[-3000:]}")

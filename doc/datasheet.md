@@ -11,25 +11,25 @@ Each figure with a row of the specification or of the project, at tt, with the r
 
 | figure | tt | limit | run (tt) |
 |---|---|---|---|
-| osc.fout_min_ghz | 2.033 | <= 4 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
 | osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.overlap_min_pct | 648.2 | >= 25 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.search_margin_pct | 26.82 | >= 0 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.overlap_min_pct | 645.5 | >= 25 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.search_margin_pct | 26.74 | >= 0 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
 | osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
 | osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| model.cold_lock_us | 2.848 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
-| model.relock_us | 1.336 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
-| model.bw_min_mhz | 9.425 | >= 6 | model (model/), fed by the model bench's block runs on transistors |
-| model.bw_max_mhz | 10.9 | <= 14 | model (model/), fed by the model bench's block runs on transistors |
-| model.peaking_db | 0.7476 | <= 1.5 | model (model/), fed by the model bench's block runs on transistors |
-| model.jitter_ps | 9.257 | <= 5 | model (model/), fed by the model bench's block runs on transistors |
-| pfdcp.static_phase_err_ps | 3.458 | <= 20 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
-| pfdcp.ref_spur_dbc | -79.67 | <= -35 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
-| loop.start_phase_ps | 249.3 | >= 150 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
-| loop.lock_phase_ps | 15.71 | <= 30 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
+| model.cold_lock_us | 2.36 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
+| model.relock_us | 0.848 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
+| model.bw_min_mhz | 10.43 | >= 6 | model (model/), fed by the model bench's block runs on transistors |
+| model.bw_max_mhz | 11.82 | <= 14 | model (model/), fed by the model bench's block runs on transistors |
+| model.peaking_db | 0.9298 | <= 1.5 | model (model/), fed by the model bench's block runs on transistors |
+| model.jitter_ps | 9.398 | <= 5 | model (model/), fed by the model bench's block runs on transistors |
+| pfdcp.static_phase_err_ps | 3.129 | <= 20 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
+| pfdcp.ref_spur_dbc | -79.19 | <= -35 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
+| loop.start_phase_ps | 248.9 | >= 150 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
+| loop.lock_phase_ps | 12.59 | <= 30 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
 | loop.count_err | 0 | >= 0 and <= 0 | loop bench, transistor run: the whole loop on transistors, started in lock with a phase step |
-| loop.power_mw | 0.8709 | <= 12 | loop bench, transistor run: the whole loop on transistors |
-| loop.model_err_pct | 11.45 | <= 20 | loop bench: the model against the transistor run's phase-step response |
+| loop.power_mw | 0.6482 | <= 12 | loop bench, transistor run: the whole loop on transistors |
+| loop.model_err_pct | 1.83 | <= 20 | loop bench: the model against the transistor run's phase-step response |
 
 ## 2. Bands
 
@@ -37,38 +37,38 @@ The output frequency at the spine for every band at the measured taps (osc bench
 
 | BAND | tap 0 | tap 3 | tap 7 |
 |---|---|---|---|
-| 0 | 2.033 | 2.328 | 3.249 |
-| 1 | 2.082 | 2.383 | 3.327 |
+| 0 | 2.034 | 2.328 | 3.250 |
+| 1 | 2.081 | 2.383 | 3.327 |
 | 2 | 2.130 | 2.439 | 3.405 |
 | 3 | 2.183 | 2.499 | 3.489 |
 | 4 | 2.233 | 2.557 | 3.571 |
 | 5 | 2.292 | 2.624 | 3.663 |
 | 6 | 2.351 | 2.691 | 3.758 |
-| 7 | 2.416 | 2.764 | 3.861 |
-| 8 | 2.469 | 2.828 | 3.950 |
-| 9 | 2.541 | 2.909 | 4.064 |
-| 10 | 2.614 | 2.993 | 4.181 |
+| 7 | 2.415 | 2.765 | 3.861 |
+| 8 | 2.469 | 2.828 | 3.951 |
+| 9 | 2.542 | 2.909 | 4.064 |
+| 10 | 2.615 | 2.993 | 4.181 |
 | 11 | 2.694 | 3.084 | 4.308 |
 | 12 | 2.772 | 3.174 | 4.433 |
 | 13 | 2.862 | 3.276 | 4.576 |
 | 14 | 2.954 | 3.383 | 4.724 |
-| 15 | 3.057 | 3.497 | 4.887 |
+| 15 | 3.057 | 3.495 | 4.887 |
 | 16 | 3.121 | 3.578 | 5.002 |
-| 17 | 3.240 | 3.709 | 5.183 |
-| 18 | 3.358 | 3.845 | 5.373 |
+| 17 | 3.239 | 3.709 | 5.183 |
+| 18 | 3.359 | 3.846 | 5.373 |
 | 19 | 3.492 | 3.996 | 5.583 |
-| 20 | 3.622 | 4.148 | 5.796 |
+| 20 | 3.624 | 4.148 | 5.796 |
 | 21 | 3.778 | 4.325 | 6.039 |
-| 22 | 3.941 | 4.511 | 6.297 |
-| 23 | 4.124 | 4.719 | 6.584 |
-| 24 | 4.286 | 4.907 | 6.852 |
-| 25 | 4.506 | 5.155 | 7.189 |
-| 26 | 4.739 | 5.421 | 7.554 |
-| 27 | 5.004 | 5.722 | 7.960 |
-| 28 | 5.279 | 6.034 | 8.391 |
+| 22 | 3.940 | 4.511 | 6.298 |
+| 23 | 4.125 | 4.718 | 6.584 |
+| 24 | 4.288 | 4.908 | 6.852 |
+| 25 | 4.506 | 5.155 | 7.190 |
+| 26 | 4.738 | 5.420 | 7.554 |
+| 27 | 5.005 | 5.721 | 7.960 |
+| 28 | 5.278 | 6.035 | 8.391 |
 | 29 | 5.610 | 6.407 | 8.884 |
 | 30 | 5.972 | 6.817 | 9.427 |
-| 31 | 6.393 | 7.285 | 10.030 |
+| 31 | 6.394 | 7.287 | 10.030 |
 
 ![tuning](plots/tuning_tt.png)
 
@@ -77,29 +77,27 @@ The output frequency at the spine for every band at the measured taps (osc bench
 The loop bench at tt, N = 12: the settling run from the chip's presets, then the whole loop on
 transistors from lock with a phase step, and the model's response to the same step. Its log:
 
-    ring run search: band 16 at tap 3: 1.7886 GHz
-    ring run search: band 24 at tap 3: 2.4534 GHz
-    ring run search: band 31 at tap 3: 3.6435 GHz
-    ring run band27: band 27 at tap 3: 2.8600 GHz, band 28: 3.0165 GHz
-    ring run band27: taps 0.2101 V 2.5037 GHz, 0.2501 V 2.5693 GHz, 0.2905 V 2.6824 GHz, 0.3307 V 2.8599 GHz, 0.3708 V 3.1008 GHz, 0.4109 V 3.3859 GHz, 0.4510 V 3.6868 GHz, 0.4911 V 3.9785 GHz
-    ring runs: VCTRL for 3.000 GHz 0.3541 V, Kvco there 6.007 GHz/V
-    cpu of the ring runs: 4.18 min
-    calibration: counts 320 (tap 0) and 509 (tap 7) in 128 ns, dc 189; lock tap 3 (2.8599 GHz, -4.67 % off); K 239 (model/corner.py, from 5 mA*MHz/V), B+T = round(K*N/dc) = 15, T = 13
-    settling run: 257 cycles after release; settled C1 0.35364 V, C2 0.35408 V, xcp.ng 0.2433 V, xcp.pb 0.4489 V, xcp.vrep 0.3405 V
-    cpu of the settling run: 13.19 min
+    ring runs: band 27 first, the search's band at tt in the recorded runs; confirmed below
+    ring run band27: band 27 at tap 3: 2.8606 GHz, band 28: 3.0170 GHz
+    ring run band27: taps 0.2097 V 2.5029 GHz, 0.2502 V 2.5699 GHz, 0.2906 V 2.6822 GHz, 0.3308 V 2.8606 GHz, 0.3709 V 3.1012 GHz, 0.4109 V 3.3862 GHz, 0.4510 V 3.6888 GHz, 0.4911 V 3.9801 GHz
+    ring runs: VCTRL for 3.000 GHz 0.3540 V, Kvco there 6.126 GHz/V (the spline's slope; the taps' chord 6.000)
+    cpu of the ring runs: 2.96 min
+    calibration: counts 366 (tap 3) and 509 (tap 7) in 128 ns, dc 143; lock tap 4 (3.1012 GHz, +3.37 % off); K 157 (model/corner.py, from 5.75 mA*MHz/V), B+T = round(K*N/dc) = 13, T = 11
+    settling run: 254 cycles after release; settled C1 0.35412 V, C2 0.35397 V, xcp.ng 0.2385 V, xcp.pb 0.4547 V, xcp.vrep 0.3583 V, nbv 0.2910 V, xbias.end 0.6999 V
+    cpu of the settling run: 10.78 min
     transistor run: gain counter replaced by 0.180 fF of CK load
-    transistor run, open loop before release: ring 2.98826 GHz, -0.391 % off 3.000
+    transistor run, open loop (11.00..16.35 ns: divider running, pump idle): ring 2.99119 GHz, -0.294 % off 3.000
     transistor run: 0 output-count and 0 sign errors
-    cpu of the transistor run: 7.82 min
+    cpu of the transistor run: 6.05 min
     settling run (pfd, cp, lpf, bias on transistors; ring and divider fitted to this corner's ring runs):
     settling run, the last 16 reference cycles:
-    transistor run (whole loop on transistors, 10 cycles after a 161 ps step): output-count and sign errors
+    transistor run (whole loop on transistors, 10 cycles after a 158 ps step): output-count and sign errors
     transistor run, supply power over its last 8 cycles:
-    cpu minutes so far: ring runs 4.18, settling run 13.19, transistor run 7.82; all 25.24
-    model: LoopValues(icp=1.14614067005e-05, r=8000.0, c1=4.000015e-11, c2=1.00015e-12, kvco=6007368683.61065, n=12, fref=250000000.0), v1 -1.93 mV, v2 -1.94 mV; errors 160.9, 164.6, 161.0, 153.1, 143.2, 132.5, 122.0, 112.3, 103.7, 96.2, 89.8 ps
-    cpu of the model comparison: 0.43 min
+    cpu minutes so far: ring runs 2.96, settling run 10.78, transistor run 6.05; all 19.84
+    model: LoopValues(icp=9.97455921935e-06, r=10000.0, c1=2.500015e-11, c2=1.00015e-12, kvco=6126356032.052757, n=12, fref=250000000.0), v1 -1.19 mV, v2 -1.38 mV; errors 158.5, 158.6, 151.2, 139.2, 124.8, 109.6, 94.8, 81.1, 68.9, 58.5, 49.9 ps
+    cpu of the model comparison: 0.06 min
     model (model.loop.phase_step_response) against the transistor run, largest gap as % of the step:
-    cpu minutes: ring runs 4.18, settling run 13.19, transistor run 7.82, model comparison 0.43
+    cpu minutes: ring runs 2.96, settling run 10.78, transistor run 6.05, model comparison 0.06
     this bench run (ring runs, settling, transistor, model; python and ngspice):
 
 ![lock](plots/lock_tt.png)
@@ -115,29 +113,28 @@ The phase-domain model at tt, from the model bench's block runs at tt (every fig
     search run: band 31 at tap 3: VCTRL 0.3309 V, ring 3.6467 GHz
     tune run: the fit's band 18 for 2.0 GHz is off by one; band 19
     measured dict (model-interface.md), also in measured.json of this run's folder
-    tap_volts: [0.20979808650237444, 0.2502927328413815, 0.2906572975956217, 0.33086790939063204, 0.3709734335811945, 0.4110369030171768, 0.4511084314612253, 0.49123196622088705]
-    bands: {"18": [1679757876.583335, 1725632836.8183527, 1802403173.5576463, 1923262628.7686617, 2086877738.3732905, 2281519644.1454043, 2487758616.565066, 2688198731.2692294], "19": [1744622472.8803697, 1793047309.2948766, 1871910891.653886, 1998086729.7249131, 2167445455.1457357, 2370454725.4097004, 2584484718.2467766, 2792495276.0826254], "20": [1810556972.877035, 1858928137.8790803, 1942057091.465834, 2071988019.2855067, 2249106907.7422123, 2459154408.0105762, 2682526794.785901, 2897885630.0765877], "26": [2369668717.226509, 2424297508.730315, 2541679335.8702602, 2700923454.6260376, 2939851818.4977117, 3206090243.020814, 3500020555.649346, 3777124665.891829], "27": [2500120023.349547, 2569283971.3582096, 2680941584.4276752, 2860314039.338249, 3100188097.688246, 3387358799.992592, 3689168728.0562644, 3981417267.3176246], "28": [2640328508.25329, 2706408346.5851855, 2831398365.3385043, 3013518630.059811, 3272685785.83399, 3570197579.2933216, 3891069985.133496, 4196091779.463776]}
-    icp_unit_a: 7.488734532935484e-07
+    tap_volts: [0.2097988196343714, 0.2502917733532654, 0.2906571937251669, 0.33086694227315017, 0.3709734377564247, 0.4110359570601874, 0.45110842842638466, 0.49123093469613327]
+    bands: {"18": [1679749501.227428, 1724516168.6993246, 1802375584.937395, 1922052606.750328, 2086844876.9661474, 2280674368.432851, 2487720173.3877387, 2687297921.8815], "19": [1746350632.3737986, 1793049104.4265528, 1873278292.7428808, 1998111497.66626, 2168685686.6678953, 2370462655.619865, 2585081694.966903, 2792150064.4627137], "20": [1811962789.4384577, 1861526626.9774752, 1944471219.1397636, 2074668378.2826254, 2251432771.5131264, 2461172680.490335, 2684024719.5881977, 2899545062.38403], "26": [2369672521.985014, 2425107900.374192, 2541689131.0356126, 2702331220.4816537, 2939967813.3876925, 3207238472.9126453, 3499970701.324203, 3776811312.185809], "27": [2500330416.0742025, 2569208935.787301, 2680935780.5704074, 2860312797.972425, 3100114805.4492745, 3387205286.958745, 3689139203.7475567, 3981244531.2708774], "28": [2640311163.348604, 2706536752.11451, 2831353480.564883, 3014091679.7007036, 3272843006.459751, 3569918353.197427, 3891148158.7292967, 4196217884.0211854]}
+    icp_unit_a: 7.488625333016128e-07
     icp_base: 2
-    boost_gain: 3.956382794469218
-    updn_mismatch: -0.0050468556754998065
-    r_ohm: 8000.0
-    c1_f: 4.000015e-11
+    boost_gain: 3.956432816632112
+    updn_mismatch: -0.005036021197539504
+    r_ohm: 10000.0
+    c1_f: 2.500015e-11
     c2_f: 1.00015e-12
-    preset_settle_s: {"from0": 4.6347597148870004e-08, "tap_to_tap": 4.148120000000001e-08}
-    l1m_ring_flicker_dbc: none (its S_phi at 1 MHz is 0: the flicker part, whose DC share is under the white level's there)
+    preset_settle_s: {"from0": 2.93476061555e-08, "tap_to_tap": 2.61812e-08}
     l1m_bias_dbc: none (its S_phi at 1 MHz is 0: the flicker part, whose DC share is under the white level's there)
-    cpu_min of bias_op: 0.079
-    cpu_min of search: 0.241
-    cpu_min of tune: 3.439
-    cpu_min of isf: 1.530
-    cpu_min of additive: 0.741
-    cpu_min of noise_ring: 0.050
-    cpu_min of noise_fm: 0.169
-    cpu_min of pump: 0.783
-    cpu_min of preset: 0.243
-    cpu_min of model: 0.354
-    wall time 666 s
+    cpu_min of bias_op: 0.017
+    cpu_min of search: 0.238
+    cpu_min of tune: 1.839
+    cpu_min of isf: 1.320
+    cpu_min of additive: 0.560
+    cpu_min of noise_ring: 0.044
+    cpu_min of noise_fm: 0.027
+    cpu_min of pump: 0.181
+    cpu_min of preset: 0.252
+    cpu_min of model: 0.192
+    wall time 302 s
 
 Phase noise by source at the 6 GHz output, N = 12, ss (model, from the model bench at ss). The
 random jitter is an estimate from simulated sensitivities and device noise: ngspice's devices are
@@ -149,25 +146,25 @@ silent in transient.
 
 The pfdcp bench at tt (transistors):
 
-    ring_search0: stalled at a 5 ps step limit (timestep too small); run again at 3.3 ps
-    search at tap 3: band 16 1.7856 GHz, band 27 2.8566 GHz, band 28 3.0125 GHz, band 31 3.6338 GHz
-    Kvco run, band 27: 0.3300 V 2.8566 GHz, 0.3600 V 3.0265 GHz, 0.3900 V 3.2286 GHz
-    ring at tt: band 27, lock VCTRL 0.3553 V for 3.000 GHz, Kvco 5.663 GHz/V (ring), 11.326 GHz/V at the output
-    pump at 0.3553 V: UP 1.60 / 24.86 uA, DN 1.61 / 24.89 uA at T = 0 / 31; Iu 0.751 uA, B 2.14; trim law (Icp*Kvco/N = 5 mA*MHz/V): T = 12, Icp 10.6 uA
-    spe_a: offsets -8.0, +7.8 ps (the idle pump's leakage predicts -0.1, -0.1, -0.1, -0.1 ps)
-    spe_b: offsets -8.0, +7.8 ps (the idle pump's leakage predicts -0.1, -0.1, -0.0, -0.0 ps)
-    tap 0: VCTRL 0.2099 V, offsets -7.71, +8.11 ps, charge -0.0464, +0.1260 fC a cycle, zero at -3.458 ps
-    tap 1: VCTRL 0.2499 V, offsets -7.71, +8.11 ps, charge -0.0486, +0.1206 fC a cycle, zero at -3.166 ps
-    tap 2: VCTRL 0.2899 V, offsets -7.71, +8.11 ps, charge -0.0483, +0.1191 fC a cycle, zero at -3.147 ps
-    tap 3: VCTRL 0.3300 V, offsets -7.71, +8.11 ps, charge -0.0478, +0.1184 fC a cycle, zero at -3.165 ps
-    tap 4: VCTRL 0.3700 V, offsets -7.71, +8.11 ps, charge -0.0471, +0.1178 fC a cycle, zero at -3.198 ps
-    tap 5: VCTRL 0.4100 V, offsets -7.71, +8.11 ps, charge -0.0464, +0.1171 fC a cycle, zero at -3.225 ps
-    tap 6: VCTRL 0.4500 V, offsets -7.71, +8.11 ps, charge -0.0460, +0.1152 fC a cycle, zero at -3.197 ps
-    tap 7: VCTRL 0.4900 V, offsets -7.71, +8.11 ps, charge -0.0498, +0.1075 fC a cycle, zero at -2.705 ps
-    worst at tap 0: -3.458 ps (positive: DIV lags REF in lock)
-    spur run: VCTRL 0.3553 V, DIV -3.206 ps after REF, net charge +0.0020, +0.0020, +0.0021, +0.0021 fC a cycle, that is +0.19 ps of Icp from zero (the static runs' zero, read in their first cycles, against this run's steady state)
-    VCTRL at 250 MHz: 4.583 uV; spur -79.7 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.326 GHz/V)
-    VCTRL at 500 MHz: 4.022 uV; spur -86.8 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.326 GHz/V)
-    VCTRL at 750 MHz: 3.745 uV; spur -91.0 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.326 GHz/V)
-    VCTRL at 1000 MHz: 3.552 uV; spur -93.9 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.326 GHz/V)
-    wall time 517 s
+    bias at its operating point: NBV 0.2911 V (the ring runs' NBV)
+    search at tap 3: band 16 1.7861 GHz, band 27 2.8554 GHz, band 28 3.0110 GHz, band 31 3.6336 GHz
+    Kvco run, band 27: 0.3300 V 2.8554 GHz, 0.3600 V 3.0281 GHz, 0.3900 V 3.2292 GHz
+    ring at tt: band 27, lock VCTRL 0.3551 V for 3.000 GHz, Kvco 5.758 GHz/V (ring), 11.515 GHz/V at the output
+    pump at 0.3551 V: UP 1.60 / 24.86 uA, DN 1.61 / 24.89 uA at T = 0 / 31; Iu 0.751 uA, B 2.14; trim law (Icp*Kvco/N = 5.75 mA*MHz/V): T = 14, Icp 12.1 uA
+    spe_a: offsets -7.9, +7.9 ps (the idle pump's leakage predicts +0.0, +0.0, +0.0, +0.0 ps)
+    spe_b: offsets -7.8, +8.0 ps (the idle pump's leakage predicts +0.0, +0.1, +0.1, +0.1 ps)
+    tap 0: VCTRL 0.2099 V, offsets -7.63, +8.18 ps, charge -0.0571, +0.1435 fC a cycle, zero at -3.129 ps
+    tap 1: VCTRL 0.2499 V, offsets -7.63, +8.18 ps, charge -0.0603, +0.1371 fC a cycle, zero at -2.799 ps
+    tap 2: VCTRL 0.2899 V, offsets -7.63, +8.18 ps, charge -0.0601, +0.1354 fC a cycle, zero at -2.772 ps
+    tap 3: VCTRL 0.3299 V, offsets -7.63, +8.18 ps, charge -0.0595, +0.1347 fC a cycle, zero at -2.784 ps
+    tap 4: VCTRL 0.3699 V, offsets -7.53, +8.28 ps, charge -0.0575, +0.1353 fC a cycle, zero at -2.813 ps
+    tap 5: VCTRL 0.4100 V, offsets -7.53, +8.28 ps, charge -0.0568, +0.1344 fC a cycle, zero at -2.835 ps
+    tap 6: VCTRL 0.4500 V, offsets -7.53, +8.28 ps, charge -0.0566, +0.1322 fC a cycle, zero at -2.792 ps
+    tap 7: VCTRL 0.4900 V, offsets -7.53, +8.28 ps, charge -0.0618, +0.1228 fC a cycle, zero at -2.237 ps
+    worst at tap 0: -3.129 ps (positive: DIV lags REF in lock)
+    spur run: VCTRL 0.3551 V, DIV -2.797 ps after REF, net charge -0.0006, -0.0005 fC a cycle, that is -0.04 ps of Icp from zero (the static runs' zero, read in their first cycles, against this run's steady state)
+    VCTRL at 250 MHz: 4.765 uV; spur -79.2 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
+    VCTRL at 500 MHz: 4.201 uV; spur -86.3 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
+    VCTRL at 750 MHz: 3.933 uV; spur -90.4 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
+    VCTRL at 1000 MHz: 3.753 uV; spur -93.3 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
+    wall time 99 s
