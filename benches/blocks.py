@@ -114,8 +114,9 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
     for key, target in TARGETS.items():
         picks[key], fitted, ends[key] = kvco.pick_band(kvco.SEARCH_BANDS, freqs, target)
         if ends[key]:
-            print(f"# search run: {target / 1e9:.1f} GHz: the search ends on band {picks[key]} ({ends[key]}): "
-                  "the chip flags cal_fail; the band and its neighbour are measured all the same")
+            print(f"# search run: {target / 1e9:.1f} GHz: the search ends on band {picks[key]} ({ends[key]}): a rail band, "
+                  "cal_fail only where the gain counts put the target outside its taps (rtl/README.md); the band and "
+                  "its neighbour are measured all the same")
     clock.lap("search")
     table, volts = {}, {}
     for attempt in range(3):
@@ -358,7 +359,8 @@ def measure_all(corner, folder, clock):
     measured["bands"] = {str(b): [float(f) for f in freqs] for b, freqs in sorted(table.items())}
     lock = {}
     for key, target in TARGETS.items():
-        # 1 where the chip's search would end on a rail band (cal_fail), else 0 (search run)
+        # 1 where the chip's search would end on a rail band (cal_fail only if the target is then outside
+        # its taps: lock_outside_taps below), else 0 (search run)
         extras[f"search_rail_{key}"] = 1 if ends[key] else 0
         volts, slope, outside = kvco_at(tap_volts, table[picks[key]], target)
         # 1 where the target is outside the picked band's taps 0..7 (tune run): VCTRL and Kvco at the
