@@ -9,42 +9,42 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-From the whole `.ci/run` on a clean clone of commit 8a3bced (8 cores; the sign-off's own runs at
-once, with one loop run beside them for its first 20 minutes and one model run for its last 12).
-That run ended red on one fault: the model bench's pump-noise deck lost its operating point at ff
--40 C; it was mended (its deck now has 10 Gohm shunts, as the pump's current decks) and the model
-bench at ff, both points, was run alone on the mended commit (marked *).
+From the whole `.ci/run` on a clean clone of commit 91bc3d6, the landing's benches (8 cores; the
+sign-off's own runs at once, with the datasheet's five runs at tt and ss beside them for their first
+25 minutes; it ended green, SIGNOFF OPEN with only signoff/pending's rows open). The run before it, on commit 8a3bced (one extra run beside it), gave 285 CPU minutes
+and ended red on the model bench at ff (its pump-noise deck's operating point, mended since with
+10 Gohm shunts).
 
 | bench | run | CPU minutes | budget | the last landing's |
 |---|---|---|---|---|
-| osc | tt -40 C / 125 C | 23.2 / 19.3 | 6 | 25.1 / 21.4 |
-| osc | ss -40 C / 125 C | 24.2 / 20.8 | 6 | 25.1 / 21.8 |
-| osc | ff -40 C / 125 C | 23.4 / 20.2 | 6 | 27.0 / 22.7 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 10.7 / 10.9 / 17.1 | 6 | 11.0 / 10.0 / 20.0 |
-| model | tt / tt doubled wires | 5.8 / 5.2 | 3 | 7.6 / 5.4 |
-| model | ss / ss doubled wires | 5.0 / 4.8 | 3 | 5.2 / 5.0 |
-| model | ff* / ff doubled wires* | 6.6 / 5.3 | 3 | 7.6 / - |
-| pfdcp | tt / tt doubled wires | 2.0 / 2.0 | 2 | 6.3 / 6.1 |
-| pfdcp | ss / ss doubled wires | 1.9 / 2.6 | 2 | 4.1 / 5.9 |
-| pfdcp | ff / ff doubled wires | 2.5 / 2.4 | 2 | - (time-out) |
-| loop | tt / ss / ff | 21.4 / 25.8 / 21.3 | 15 | 25.7 / above 20 / 38.7 |
-| all | 27 runs | **285** | 185 (the budgets' sum); 200 the plan's whole | about 330 |
+| osc | tt -40 C / 125 C | 21.4 / 18.4 | 6 | 25.1 / 21.4 |
+| osc | ss -40 C / 125 C | 22.7 / 19.6 | 6 | 25.1 / 21.8 |
+| osc | ff -40 C / 125 C | 21.7 / 19.1 | 6 | 27.0 / 22.7 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 10.1 / 10.2 / 15.2 | 6 | 11.0 / 10.0 / 20.0 |
+| model | tt / tt doubled wires | 4.9 / 4.3 | 3 | 7.6 / 5.4 |
+| model | ss / ss doubled wires | 4.4 / 4.0 | 3 | 5.2 / 5.0 |
+| model | ff / ff doubled wires | 6.9 / 4.9 | 3 | 7.6 / - |
+| pfdcp | tt / tt doubled wires | 2.0 / 1.9 | 2 | 6.3 / 6.1 |
+| pfdcp | ss / ss doubled wires | 2.0 / 2.5 | 2 | 4.1 / 5.9 |
+| pfdcp | ff / ff doubled wires | 2.4 / 2.1 | 2 | - (time-out) |
+| loop | tt / ss / ff | 18.6 / 23.9 / 19.0 | 15 | 25.7 / above 20 / 38.7 |
+| all | 27 runs | **262** (285 in the run on 8a3bced) | 185 (the budgets' sum); 200 the plan's whole | about 330 |
 
-The loop's parts (ring runs, settling run, transistor run): tt 3.6 / 12.2 / 5.5, ss 4.1 / 17.2 / 4.5,
-ff 4.6 / 8.7 / 7.8 (ss's settling run shared the cores with the extra loop run). osc's band run:
-10.7-11.1 CPU minutes at 125 C, 15.7-16.1 at -40 C (2 ps steps), then 2.1-3.5 for the divider and
-counter runs and 5-6 for the drift run.
+The loop's parts (ring runs, settling run, transistor run): tt 2.7 / 10.3 / 5.5, ss 3.3 / 15.9 / 4.6,
+ff 3.5 / 7.6 / 7.8. osc's band run: 10.0-10.8 CPU minutes at 125 C and with doubled wires warm,
+14.8-15.4 at -40 C (2 ps steps), then 2.2-3.4 for the divider and counter runs and 4.5-5.7 for the
+drift run.
 
-Wall time of that `.ci/run`: 55.4 minutes (11:57 to 12:52; the sign-off 3,282 s). On a 2-core machine
-the same 285 CPU minutes take about 143 minutes, past the 120 at which a landing's CI is stopped:
-the budget is still the first thing to mend (signoff/pending: ci-time).
+Wall time of that `.ci/run`: 53.4 minutes (12:59 to 13:53; the run on 8a3bced: 55.4). On a 2-core
+machine the same 262 CPU minutes take about 131 minutes, past the 120 at which a landing's CI is
+stopped: the budget is still the first thing to mend (signoff/pending: ci-time).
 
 ## What this landing cut
 
 - osc (osc-06): windows per tap (two periods of the slowest ring the point's band and tap reach at any
   corner, known.md), the start per corner (ring.START_AT), the first point measured again at the
   band run's end (ss 125 C's first windows had read 0.95 % slow at a 30 ns start), the gain counter
-  in a run of its own. About 8 % less at equal figures.
+  in a run of its own: 158 CPU minutes for the nine runs against 184, at equal figures.
 - model (model-bench-08): operating points by source stepping first (gmin stepping took 1,700-3,300
   iterations and failed), a moved tuning pick runs only its new band.
 - pfdcp (pfdcp-04): ring runs from the bias's operating point (no 36-42 ns start), one operating point
