@@ -17,7 +17,7 @@ each did, and what was found on the way.
 | divider step | 50 steps a CK cycle, within 3 ps..DIV_STEP_MAX, at 0 C and above | tried, taken back: div_slow at 6 ps ran at ss 125 C (0.74 GHz; the 3 ps run's DIV edges to 0.01 cycle, 25,175 points for 50,274) but stalled at tt 125 C (1.04 GHz, at 67 ns of 108: 36 s lost) and at ff -40 C (1.43 GHz); at 4.5 ps it ran at tt 125 C (24,118 points for 36,144, edges as at 3 ps to 0.001 cycle) and stalled at ff 125 C (1.49 GHz). div_fast and the counter ran at 4.3 ps (tt) and 5.65 ps (ss), saving some 20 s. Each stall reruns the whole run at 3 ps, so the divider runs stay at 3 ps (DIV_STEPS) |
 | counter run | the gain counter (166 devices) out of div_fast, into a run of its own (`gcnt_fast`, 14 ns) with the divider replaced by its clock input's load (13 fins, 0.75 fF x kc); its gated counts meet CK at the phases they met after the five ratios | div_fast 7,000-12,300 points at 3-5 ms, not 11,400-16,400 at 9-10.5 ms; the counter run 2,600-4,800 points. With the counts begun at a plain 2 ns, ss 125 C read 14 for 14 (CI: 15 for 14); at the same phase, 15 for 14 again |
 | output | 4 saved vectors, written once | not a cost: the band run's 10 MB table is read in about a second |
-| divider length | the 11-cycle lead and one judged period | the first DIV edge comes 9.0-9.7 CK cycles after a ratio's start (RSTB included, ss 125 C), so the lead has about one cycle to spare; kept |
+| divider length | the 11 CK cycles allowed before the first DIV edge, and one judged period | the first DIV edge comes 9.0-9.7 CK cycles after a ratio's start (RSTB included, ss 125 C), so those 11 cycles leave about one to spare; kept |
 
 ## ss's start was short (a measurement fault, mended)
 
