@@ -26,8 +26,7 @@ The loop bench:
      replaced by its clock load), C1, C2, the pump's slow nodes (its replica amplifier settles in
      40-60 ns) and the bias's (NBV's filter, the start window) preset by .ic to the settling run's
      settled values, uic (no .ic on the ring: it starts from 0 V with the supply up, EN at once and NBV
-     preset); the divider released at RELEASE_WARM
-     (RELEASE_COLD below 0 C), REF started by the bench from DIV's first fall so that it leads the next
+     preset); the divider released at RELEASE, REF started by the bench from DIV's first fall so that it leads the next
      DIV fall by STEP_LAG (a phase step), then CYCLES reference cycles:
         count_err       cycles whose output does not hold 2N rising edges, plus cycles whose
                         correction (charge into C1 and C2 over the cycle) has the wrong sign
@@ -86,14 +85,14 @@ RING_STEPS = ring.STEPS      # largest time step (55 a cycle of a 6 GHz output) 
 RING_STEPS_COLD = ring.STEPS_COLD  # ring.py's cold steps (3 ps stalled in every ff -40 C run: loop-07, loop-10)
 
 # ---- transistor run -------------------------------------------------------------------------------
-RELEASE_COLD = 10e-9        # RSTB and the REF trigger armed here. NBV and the bias's start window are preset (in lock,
-RELEASE_WARM = 10e-9        # settle.BIAS_NODES), so the wait is the ring's own start and NB's: at ff -40 C the ring was
+RELEASE = 10e-9             # RSTB and the REF trigger armed here, at every corner. NBV and the bias's start window are
+                            # preset (in lock, settle.BIAS_NODES), so the wait is the ring's own start and NB's: at ff -40 C the ring was
                             # within 0.01 % of its lock-state offset by 1 ns and NB by 3 ns (loop-09); it was 38-40 ns
                             # while NBV charged from 0 V through the start window
 EN_RISE = 1e-12             # EN's ramp starts here (30 ps edge), the supply being up from the start: while EN is low
                             # the bias's start switch (NS1) joins the preset NBV to its diode node, which starts at
                             # 0 V; with EN at 1.2 ns NBV lost 22 mV and the ring ran 28 % slow (ff -40 C, loop-09)
-COLD = 0.0                  # a corner below this temperature (C) takes the _COLD times
+COLD = 0.0                  # a corner below this temperature (C) takes the _COLD steps
 PROBE_SKIP = 1e-9           # the open-loop probe: the ring's frequency from this long after the release (the divider
 PROBE_GUARD = 0.3e-9        # running, as in lock; in a CI run at ff the ring's offset moved 0.3 mV when it started,
                             # loop-09) to this long before the first judged REF edge, where the pump first acts
@@ -213,7 +212,7 @@ def start_time(corner):
 
 
 def release_time(corner):
-    return RELEASE_COLD if corner.temp < COLD else RELEASE_WARM
+    return RELEASE
 
 
 def read_points(table, vdd, points, start, corner=None):

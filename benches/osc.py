@@ -6,8 +6,8 @@ Runs (each figure's comment lines name the run that made it):
 - `bands`: every band at taps 0, 3 and 7 in one run (one start-up; a run that stalls at the 3 ps
   step is repeated at 2 ps), then band 0 at tap 0 again, which must agree with its first reading; the
   ring's frequency from CK, the output's at the spine, and the doubler checked to give two output
-  edges a ring cycle. Each window holds two periods of the slowest ring of the corner's process at
-  that band and tap (benches/ring.py, doc/notes/osc-06).
+  edges a ring cycle. Each window holds two periods of the slowest ring that its band and tap reach at
+  any corner (benches/ring.py, doc/notes/osc-06).
 - `div_slow`, `div_fast`: the divider on its own, its CK from a tap buffer driven like a ring node by a
   bench source through 1 kohm, at the slowest ring frequency of `bands` (band 0, tap 0) and at the
   fastest (band 31, tap 7): N = 8..12 each, the idle gain counter replaced by its clock input's load.

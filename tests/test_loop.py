@@ -454,7 +454,7 @@ def test_transistor_deck_wires_kilnpll_and_sets_its_pins(tmp_path):
             "v(xdut.xcp.ng)=0.30000 v(xdut.xcp.pb)=0.41000 v(xdut.xcp.vrep)=0.35200") in with_slow
     # EN at once (the preset NBV is not joined to the unstarted bias); RSTB and the REF trigger's arm at the release
     assert "ven en_s 0 PWL(0 0.0 1.000000e-12 0.0 3.100000e-11 0.7)" in with_slow
-    assert f"PWL(0 0.0 {loop.RELEASE_WARM:.6e} 0.0 {loop.RELEASE_WARM + 30e-12:.6e} 0.7)" in with_slow
+    assert f"PWL(0 0.0 {loop.RELEASE:.6e} 0.0 {loop.RELEASE + 30e-12:.6e} 0.7)" in with_slow
 
 
 def test_settling_deck_sequences_the_presets(tmp_path):
