@@ -4,9 +4,10 @@ the model bench.
 Kick run: two identical output paths (four tapbufs from I and Q, dbl, outbuf into the spine), driven
 by the same bench sources that stand for the ring's nodes R1P, R1N, R3P, R3N: the ring's period and
 edge slope (from the kick run of isf.py), through 200 ohm. Path A's nodes take Gaussian charge kicks
-(+-KICK_Q), one a ring cycle, at POINTS offsets spread over a whole ring cycle after I's rising
-crossing. A kick moves the output crossings that follow it by dt_E (A's crossing less B's); for
-node n at offset d, h2_n(d) = sum_E (dt_E/q)^2 and hr_n(d) = sum over rising E of dt_E/q.
+(+-KICK_Q), two a ring cycle, at POINTS offsets spread over a whole ring cycle after I's rising
+crossing. A kick moves the output crossings of the half cycle after it by dt_E (A's crossing less
+B's); for node n at offset d, h2_n(d) = sum_E (dt_E/q)^2 and hr_n(d) = sum over rising E of dt_E/q.
+No kick falls in another's half cycle (schedule()).
 
 Noise: one cell per node, its inputs and its other nodes held at path B's voltages at each offset,
 the node's short-circuit current noise S_n(d, f) (.noise, noise.py's sensing). With independent
@@ -36,6 +37,10 @@ import spicerun
 KICK_Q = 0.2e-15        # C: small against these nodes' ~1-5 fF
 KICK_SIGMA = 2e-12      # s
 POINTS = 32            # kick offsets a node, over one ring cycle (10.4 ps apart at 3 GHz)
+STRIDE = POINTS // 2 + 1  # offset steps from one kick to the next (schedule()): 17 T/32 = 177 ps at
+                          # 3 GHz, over the half cycle a kick is read and 3 KICK_SIGMA (173 ps); a kick
+                          # moved no output crossing later than 83 ps after it by over 0.3 % of its
+                          # largest move (tt, the one-a-cycle schedule of commit ba11d7c)
 START = 1.5e-9          # first kick (the paths settle after the supply ramp)
 STEPS = [3e-12, 2e-12]
 FWHITE = 1e8            # Hz: the sensed currents' white level (a node held by a source is not shaped)
@@ -60,14 +65,26 @@ def offsets(period):
 
 
 def schedule(period, first):
-    """Kick list [(node, offset, time)]: every node at every offset after I's rising crossing, one
-    kick a ring cycle; `first` is I's first rising crossing used."""
-    kicks, k = [], 0
-    for node in NODES:
-        for offset in offsets(period):
-            kicks.append((node, float(offset), first + k * period + float(offset)))
-            k += 1
+    """Kick list [(node, offset, time)] in time order: every node at every offset after I's rising
+    crossing, each kick STRIDE offset steps after the one before (half a ring cycle and one step: two
+    kicks a cycle, the offsets in the order 0, 17, 2, 19, ... at POINTS = 32, so POINTS kicks visit each
+    offset once in STRIDE cycles); `first` is I's first rising crossing used. A kick is read over the
+    half cycle after it, and the next one comes 3 KICK_SIGMA later than that at least."""
+    kicks = []
+    for n, node in enumerate(NODES):
+        for k in range(POINTS):
+            steps = n * STRIDE * POINTS + k * STRIDE
+            offset = float(offsets(period)[steps % POINTS])
+            kicks.append((node, offset, first + (steps // POINTS) * period + offset))
     return kicks
+
+
+def charges(kicks, period):
+    """Each kick's charge: +KICK_Q at the even offsets, -KICK_Q at the odd ones (neighbouring phases take
+    opposite charges, so a mild second-order term averages out; with an odd STRIDE the signs also
+    alternate in time)."""
+    index = [int(round(offset / period * POINTS)) for _, offset, _ in kicks]
+    return np.array([KICK_Q if k % 2 == 0 else -KICK_Q for k in index])
 
 
 def deck(corner, period, slope, name="additive", step=STEPS[0]):
@@ -88,8 +105,8 @@ def deck(corner, period, slope, name="additive", step=STEPS[0]):
                   f"xdbl{p} vdd 0 ip{p} in{p} qp{p} qn{p} dbl{p} dbl", f"xout{p} vdd 0 dbl{p} clkout{p} outbuf",
                   f"csp{p} clkout{p} 0 {{cspine}}"]
     for node in NODES:
-        pulses = [f"{KICK_Q * s / (KICK_SIGMA * np.sqrt(2 * np.pi)):+.6e}*exp(-0.5*((time-{t:.6e})/{KICK_SIGMA:.3e})^2)"
-                  for (n, _, t), s in zip(kicks, np.tile([1.0, -1.0], len(kicks))) if n == node]
+        pulses = [f"{q / (KICK_SIGMA * np.sqrt(2 * np.pi)):+.6e}*exp(-0.5*((time-{t:.6e})/{KICK_SIGMA:.3e})^2)"
+                  for (n, _, t), q in zip(kicks, charges(kicks, period)) if n == node]
         lines += [f"bk_{node.replace('.', '_')} 0 {node} I={''.join(pulses)}"]
     vectors = ["v(r1p)", "v(clkouta)", "v(clkoutb)", "v(ipb)", "v(r1n)", "v(r3p)", "v(r3n)",
                "v(xtipb.m)", "v(dblb)", "v(xoutb.ob)", "v(inb)", "v(qpb)", "v(qnb)"]
@@ -117,8 +134,7 @@ def sensitivities(table, vdd, kicks, period):
     out_a, _ = cross["a"]
     out_b, rising_b = cross["b"]
     found = {node: ([], [], []) for node in NODES}
-    for k, (node, _, when) in enumerate(kicks):
-        q = KICK_Q if k % 2 == 0 else -KICK_Q
+    for (node, _, when), q in zip(kicks, charges(kicks, period)):
         inside = (out_b > when - 3 * KICK_SIGMA) & (out_b < when + period / 2)
         if np.sum(inside) < 2:
             raise AdditiveError(f"fewer than two output crossings in the half cycle after {when * 1e9:.3f} ns")

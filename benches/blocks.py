@@ -4,7 +4,8 @@ $SIGNOFF_NETLIST), filling the `measured` dict that model.corner reads, then the
 
 Runs, in order (each figure's comment names its run):
   bias_op      bias and vco_v2i operating points at every tap (NBV, NB, VPRE)
-  search       ring (kvco.py) at the search tap in SEARCH_BANDS: the bands the search picks
+  search       ring (kvco.py) at the search tap in SEARCH_BANDS: the bands the search picks (not run at
+               a point of kvco.RECORDED, whose recorded picks the tune run confirms)
   tune         ring at the picked bands for 2.0 and 3.0 GHz and one band each side, taps 0..7
   isf          two rings at the 3.0 GHz band and its lock voltage, 24 charge kicks (isf.py)
   additive     output path (tapbufs, dbl, outbuf) twice from ring-like sources, kicks on one (additive.py)
@@ -99,24 +100,46 @@ def bias_op(corner, folder):
 
 # ---- ring tuning ---------------------------------------------------------------------------------
 
-def ring_tuning(corner, folder, clock, tap_volts, nbv):
-    """Search bands, then the tuning run: (bands {band: [f at taps 0..7]}, VCTRL of each tap, picks)."""
+def search_run(corner, folder, tap_volts, nbv):
+    """The search run: the ring's tap-3 frequency at each band of kvco.SEARCH_BANDS (Hz)."""
     # one period of the slowest ring this band can be at any corner (ring.SLOWEST, 1/f linear in band)
     periods = {b: 1 / ring.SLOWEST[0] + (1 / ring.SLOWEST[1] - 1 / ring.SLOWEST[0]) * b / 31 for b in kvco.SEARCH_BANDS}
     periods = {b: p / kvco.MEASURE_PERIODS for b, p in periods.items()}
     points = [(b, ring.TAP) for b in kvco.SEARCH_BANDS[::-1]]
     found = kvco.run(corner, folder, points, periods, tap_volts, nbv, "search")
     found = found[::-1]
-    freqs = [f for _, f in found]
     for band, (v, f) in zip(kvco.SEARCH_BANDS, found):
         print(f"# search run: band {band} at tap {ring.TAP}: VCTRL {v:.4f} V, ring {f / 1e9:.4f} GHz")
-    picks, fitted, ends = {}, None, {}
+    return [f for _, f in found]
+
+
+def search_picks(freqs):
+    """The search's picks {key: band}, the fit of 1/f over every band, and how each search ends."""
+    picks, ends, fitted = {}, {}, None
     for key, target in TARGETS.items():
         picks[key], fitted, ends[key] = kvco.pick_band(kvco.SEARCH_BANDS, freqs, target)
         if ends[key]:
             print(f"# search run: {target / 1e9:.1f} GHz: the search ends on band {picks[key]} ({ends[key]}): a rail band, "
                   "cal_fail only where the gain counts put the target outside its taps (rtl/README.md); the band and "
                   "its neighbour are measured all the same")
+    return picks, fitted, ends
+
+
+def ring_tuning(corner, folder, clock, tap_volts, nbv):
+    """Search bands, then the tuning run: (bands {band: [f at taps 0..7]}, VCTRL of each tap, picks, ends).
+    At a point of kvco.RECORDED the tuning run starts from the recorded bands, with no search run; a
+    recorded pick that the run's own tap-3 frequencies do not confirm brings the search run after all."""
+    record = kvco.recorded(corner)
+    if record is None:
+        picks, fitted, ends = search_picks(search_run(corner, folder, tap_volts, nbv))
+    else:
+        # the recorded search's frequencies size the windows as its fit would; the picks are the bands the
+        # recorded tuning runs settled on, confirmed below on this run's own tap-3 frequencies
+        freqs, recorded_picks = record
+        _, fitted, ends = search_picks(freqs)
+        picks = dict(recorded_picks)
+        print(f"# tune run: bands {picks['2g']} and {picks['3g']} first, the recorded runs' picks at this point "
+              "(no search run); confirmed below on the tap-3 frequencies of this run")
     clock.lap("search")
     table, volts = {}, {}
     for attempt in range(3):
@@ -133,22 +156,27 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
                 table[b], volts[b] = [None] * 8, [None] * 8
             for (b, k), (v, f) in zip(points, found):
                 table[b][k], volts[b][k] = f, v
-        # the search's pick, checked on the measured tap-3 frequencies of the band and the next
-        moved = False
+        # each pick checked by the search's rule on the measured tap-3 frequencies of the band and the next
+        tap3 = {b: row[ring.TAP] for b, row in table.items()}
+        steps = {}
         for key, target in TARGETS.items():
-            pick = picks[key]
-            if ends[key]:
-                step = 0
-            elif pick + 1 in table:
-                step = kvco.bracket(pick, table[pick][ring.TAP], table[pick + 1][ring.TAP], target)
-            else:
-                step = -1 if table[pick][ring.TAP] > target else 0
-            if step:
-                print(f"# tune run: the fit's band {pick} for {target / 1e9:.1f} GHz is off by one; band {pick + step}")
-                picks[key] = pick + step
-                moved = True
-        if not moved:
+            steps[key], ends[key] = kvco.confirm(picks[key], tap3, target)
+        if not any(steps.values()):
             break
+        if record is not None:
+            print("# tune run: a recorded pick does not hold here (" + ", ".join(
+                f"band {picks[key]} for {TARGETS[key] / 1e9:.1f} GHz" for key, step in steps.items() if step)
+                + "); the search run follows")
+            record = None
+            clock.lap("tune")
+            picks, fitted, ends = search_picks(search_run(corner, folder, tap_volts, nbv))
+            clock.lap("search")
+            continue
+        for key, step in steps.items():
+            if step:
+                print(f"# tune run: the fit's band {picks[key]} for {TARGETS[key] / 1e9:.1f} GHz is off by one; "
+                      f"band {picks[key] + step}")
+                picks[key] += step
     else:
         raise kvco.SearchError("the picked bands did not settle in three tuning runs")
     clock.lap("tune")

@@ -10,7 +10,8 @@ Two runs. The search run visits SEARCH_BANDS at the search tap and fits 1/f = a 
 chip's search picks (the fastest band not faster than the target at tap 3). The tuning run visits
 the picked bands and one band each side at taps 7..0, tap-major, each point held SETTLE after a
 band change (TAP_SETTLE more after a tap change) and then measured over MEASURE_PERIODS periods of
-its band's tap-3 frequency (more at the slower taps). A point's frequency is the mean period of all eight ring nodes, rising
+its band's tap-3 frequency (more at the slower taps). At a point of RECORDED the search run is left out
+and the tuning run starts from the recorded picks, which its own tap-3 frequencies confirm. A point's frequency is the mean period of all eight ring nodes, rising
 and falling crossings, in its window; its VCTRL is the window's mean, and must hold still and sit
 near its tap.
 """
@@ -33,6 +34,30 @@ STEPS = [3e-12, 2e-12]  # largest time step (110 a cycle at 3 GHz), and the fine
 NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
 SETTLED = 2e-3          # V: VCTRL may move this much over a window
 TAP_TOLERANCE = 0.005   # of VDD: VCTRL further from its tap's voltage means the source is not there
+
+
+# The search run's tap-3 frequencies at SEARCH_BANDS (GHz, as it prints them) and the bands that the
+# tuning run settled on for 2.0 and 3.0 GHz, at each point of the sign-off in the recorded runs (point:
+# corner, VDD, temperature, kr, kc, cw, cspine; runs of doc/notes/model-bench-09). At a recorded point
+# the tuning run starts from those bands with no search run; the recorded frequencies size its windows
+# as the search's fit would. The picks are then confirmed on that run's own tap-3 frequencies by the
+# search's rule (confirm); where one does not hold, the search run follows and the bench goes on as at
+# a point not recorded. A record never sets a figure: every band is measured.
+RECORDED = {
+    # tt and tt with doubled wires: runs at commit ba11d7c (tt's 2.0 GHz pick was the fit's 18, moved to 19)
+    ("tt", 0.70, 25.0, 1.0, 1.0, 0.15e-15, 50e-15):
+        ((1.4142733, 1.6896163, 2.0734372, 2.7118476, 3.6467499), {"2g": 19, "3g": 27}),
+    ("tt", 0.70, 25.0, 1.0, 1.0, 0.30e-15, 100e-15):
+        ((1.3931031, 1.6491582, 2.0199582, 2.6082857, 3.4206422), {"2g": 19, "3g": 28}),
+    # ss: the search run of this note at ba11d7c's cells, the picks of model-bench-08's runs (25, 31 on the rail)
+    ("ss", 0.665, 125.0, 1.2, 1.2, 0.15e-15, 50e-15):
+        ((1.0002359, 1.2133944, 1.5220752, 2.0622594, 2.9002118), {"2g": 25, "3g": 31}),
+    # ff and ff with doubled wires: runs at ba11d7c
+    ("ff", 0.735, -40.0, 0.8, 0.8, 0.15e-15, 50e-15):
+        ((2.0806183, 2.4309089, 2.8988108, 3.6186891, 4.5747480), {"2g": 6, "3g": 20}),
+    ("ff", 0.735, -40.0, 0.8, 0.8, 0.30e-15, 100e-15):
+        ((2.0460631, 2.3682739, 2.8203302, 3.4797699, 4.3058925), {"2g": 7, "3g": 21}),
+}
 
 
 class SearchError(measure.MeasureError):
@@ -162,3 +187,30 @@ def bracket(band, f_band, f_next, target):
     if f_next <= target:
         return +1
     return 0
+
+
+def confirm(band, tap3, target):
+    """The search's rule on measured tap-3 frequencies (tap3 {band: Hz}, holding `band` and the band
+    above it): (step, end), step -1, 0 or +1 towards the band the search ends on and end as in
+    pick_band: "bottom_fast" where band 0 is already faster than the target, "top_slow" at band 31 not
+    faster than it, else ""."""
+    if band not in tap3 or (band < 31 and band + 1 not in tap3):
+        raise SearchError(f"band {band} and the band above are not both measured at tap {ring.TAP}")
+    if tap3[band] > target:
+        return (0, "bottom_fast") if band == 0 else (-1, "")
+    if band == 31:
+        return 0, "top_slow"
+    return bracket(band, tap3[band], tap3[band + 1], target), ""
+
+
+def recorded(corner):
+    """RECORDED's entry for this corner's point (name, VDD, temperature, kr, kc, cw, cspine), or None."""
+    if corner is None:
+        return None
+    point = (corner.name, corner.vdd, corner.temp) + tuple(corner.params.get(k) for k in ("kr", "kc", "cw", "cspine"))
+    for key, entry in RECORDED.items():
+        if key[0] == point[0] and all(x is not None and abs(x - y) <= 1e-6 * max(abs(y), 1e-30)
+                                      for x, y in zip(point[1:], key[1:])):
+            freqs, picks = entry
+            return [f * 1e9 for f in freqs], dict(picks)
+    return None

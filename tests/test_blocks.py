@@ -56,7 +56,7 @@ def test_pick_band_known():
     a, b = 1 / 1.4e9, -1 / 1.4e9 / 50                  # 1/f = a + b*band
     freqs = 1 / (a + b * bands)
     every = 1 / (a + b * np.arange(32))
-    for target in (2.0e9, 3.0e9):
+    for target in (2.05e9, 3.05e9):      # (2.0 GHz is band 15's own frequency: a tie that rounding decides)
         band, _, end = kvco.pick_band(bands, freqs, target)
         assert every[band] <= target < every[band + 1] and end == ""
     with pytest.raises(kvco.SearchError):
@@ -80,6 +80,82 @@ def test_bracket_both_ways():
     assert kvco.bracket(10, 2.1e9, 2.2e9, 2.0e9) == -1
     assert kvco.bracket(10, 1.8e9, 1.9e9, 2.0e9) == +1
     assert kvco.bracket(10, 1.9e9, 2.1e9, 2.0e9) == 0
+
+
+def test_confirm_both_ways_and_at_the_rails():
+    tap3 = {0: 1.50e9, 1: 1.56e9, 9: 1.9e9, 10: 1.98e9, 11: 2.05e9, 30: 2.8e9, 31: 2.9e9}
+    assert kvco.confirm(10, tap3, 2.0e9) == (0, "")          # 1.98 <= 2.0 < 2.05
+    assert kvco.confirm(10, tap3, 1.95e9) == (-1, "")        # band 10 already faster
+    assert kvco.confirm(10, tap3, 2.06e9) == (+1, "")        # band 11 not faster either
+    assert kvco.confirm(9, tap3, 2.0e9) == (+1, "")
+    assert kvco.confirm(31, tap3, 3.0e9) == (0, "top_slow")  # band 31 still slow: the search ends there
+    assert kvco.confirm(31, tap3, 2.85e9) == (-1, "")        # a rail the measurement does not bear out
+    assert kvco.confirm(0, tap3, 1.4e9) == (0, "bottom_fast")
+    assert kvco.confirm(0, tap3, 1.52e9) == (0, "")
+    with pytest.raises(kvco.SearchError):
+        kvco.confirm(12, tap3, 2.0e9)                        # band 12 not measured
+    with pytest.raises(kvco.SearchError):
+        kvco.confirm(11, tap3, 2.0e9)                        # the band above it not measured
+
+
+class _Point:
+    name, vdd, temp = "tt", 0.70, 25.0
+    params = {"kr": 1.0, "kc": 1.0, "cw": 0.15e-15, "cspine": 50e-15}
+
+
+def test_recorded_only_at_its_own_point(monkeypatch):
+    monkeypatch.setattr(kvco, "RECORDED", {("tt", 0.70, 25.0, 1.0, 1.0, 0.15e-15, 50e-15):
+                                           ((1.4, 1.7, 2.1, 2.7, 3.6), {"2g": 19, "3g": 27})})
+    freqs, picks = kvco.recorded(_Point())
+    assert_allclose(freqs, [1.4e9, 1.7e9, 2.1e9, 2.7e9, 3.6e9]) and picks == {"2g": 19, "3g": 27}
+    assert kvco.recorded(None) is None
+    for change in ({"name": "ss"}, {"temp": -40.0}, {"vdd": 0.735},
+                   {"params": dict(_Point.params, cw=0.3e-15)}, {"params": {"kr": 1.0, "kc": 1.0}}):
+        assert kvco.recorded(type("Other", (_Point,), change)()) is None
+
+
+def _tuning_bench(monkeypatch, record):
+    """ring_tuning on a ring whose tap-3 frequency rises 4 % a band from 1.2 GHz at band 0 (each tap 5 % over
+    the one below), at a point recorded as `record` (picks), with the search's own fit one band low at
+    2.0 GHz; returns (result, runs)."""
+    freq = lambda band, tap: 1.2e9 * 1.04 ** band * 1.05 ** (tap - 3)
+    taps = [0.21 + 0.04 * k for k in range(8)]
+    runs = []
+
+    def fake_run(corner, folder, points, periods, tap_volts, nbv, name):
+        runs.append((name, list(points)))
+        return [(tap_volts[k], freq(b, k)) for b, k in points]
+
+    original = kvco.pick_band
+
+    def fit_one_low_at_2g(bands, freqs, target):
+        pick, every, end = original(bands, freqs, target)
+        return (pick - 1 if target == 2.0e9 else pick), every, end
+
+    monkeypatch.setattr(kvco, "run", fake_run)
+    monkeypatch.setattr(kvco, "pick_band", fit_one_low_at_2g)
+    recorded = [freq(b, 3) / 1e9 for b in kvco.SEARCH_BANDS]
+    monkeypatch.setattr(kvco, "RECORDED", {("tt", 0.70, 25.0, 1.0, 1.0, 0.15e-15, 50e-15): (recorded, record)})
+    return blocks.ring_tuning(_Point(), None, blocks.Clock(), taps, 0.29), runs, freq
+
+
+def test_ring_tuning_at_a_recorded_point_runs_no_search(monkeypatch):
+    true = {"2g": 13, "3g": 23}         # 1.2 GHz * 1.04^b at tap 3: the fastest band not above the target
+    (table, volts, picks, ends), runs, freq = _tuning_bench(monkeypatch, true)
+    assert [name for name, _ in runs] == ["tune0"] and picks == true and not any(ends.values())
+    assert set(table) == {12, 13, 14, 22, 23, 24} and len(runs[0][1]) == 48
+    for band, row in table.items():
+        assert_allclose(row, [freq(band, k) for k in range(8)])
+
+
+def test_ring_tuning_a_recorded_pick_that_does_not_hold_brings_the_search(monkeypatch):
+    (table, volts, picks, ends), runs, freq = _tuning_bench(monkeypatch, {"2g": 14, "3g": 23})
+    # the record is a band high at 2.0 GHz: the search run follows, its fit (a band low, 12) needs bands 11
+    # and 12, and the measured bands move it up to 13
+    assert [name for name, _ in runs] == ["tune0", "search", "tune1"]
+    assert picks == {"2g": 13, "3g": 23} and not any(ends.values())
+    assert {b for b, _ in runs[2][1]} == {11, 12}
+    assert set(table) == {12, 13, 14, 22, 23, 24}
 
 
 def test_ring_frequency_from_all_nodes():

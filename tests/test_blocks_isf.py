@@ -182,3 +182,62 @@ def test_ring_offset_takes_out_a_start_apart():
 def test_ring_offset_needs_crossings():
     with pytest.raises(isf.IsfError):
         isf.ring_offset([], [1e-9], 333e-12)
+
+
+def test_additive_schedule_reads_each_kick_alone():
+    import additive
+    period, first = 1 / 3e9, 1.5e-9 + 1 / 3e9
+    kicks = additive.schedule(period, first)
+    times = np.array([when for _, _, when in kicks])
+    assert len(kicks) == len(additive.NODES) * additive.POINTS
+    # in time order, each next kick later than the half cycle read after the one before and 3 sigma more
+    assert np.all(np.diff(times) >= period / 2 + 3 * additive.KICK_SIGMA)
+    for node in additive.NODES:
+        mine = [(offset, when) for n, offset, when in kicks if n == node]
+        index = sorted(round(offset / period * additive.POINTS) for offset, _ in mine)
+        assert index == list(range(additive.POINTS))                     # every offset once
+        for offset, when in mine:                                        # the offset is the phase after I's rise
+            assert_allclose((when - first - offset) / period, round((when - first - offset) / period), atol=1e-9)
+    q = additive.charges(kicks, period)
+    index = np.array([round(offset / period * additive.POINTS) for _, offset, _ in kicks])
+    assert_allclose(q, np.where(index % 2 == 0, additive.KICK_Q, -additive.KICK_Q))
+    assert np.all(q[1:] * q[:-1] < 0)                                    # signs alternate in time too
+
+
+def test_additive_sensitivities_known_answer(monkeypatch):
+    import additive
+    period, first = 1 / 3e9, 1.5e-9 + 1 / 3e9
+    kicks = additive.schedule(period, first)
+    q = additive.charges(kicks, period)
+    # path B: four output crossings a ring cycle, rising and falling in turn; path A: the same, with the
+    # first crossing after each kick moved by q times a sensitivity of its own (node and offset)
+    b_times = first - period + 7e-12 + np.arange(4 * (len(kicks) // 2 + 30)) * period / 4
+    rising = np.arange(len(b_times)) % 2 == 0
+    a_times, want = b_times.copy(), []
+    for k, ((node, offset, when), charge) in enumerate(zip(kicks, q)):
+        s = 1e3 * (1 + list(additive.NODES).index(node) + offset / period)
+        j = int(np.searchsorted(b_times, when))
+        a_times[j] += s * charge
+        want.append((node, s, s if rising[j] else 0.0))
+    table = {"time": np.array([0.0, b_times[-1] + period]), "clka": "a", "clkb": "b"}
+
+    def crossings(t, wave, level, edge, hyst=None):
+        times = a_times if wave == "a" else b_times
+        return times[rising] if edge == "rise" else times[~rising]
+
+    monkeypatch.setattr(additive.measure, "crossings", crossings)
+    h = additive.sensitivities(table, 0.7, kicks, period)
+    for node in additive.NODES:
+        mine = [(s, sr) for n, s, sr in want if n == node]
+        assert_allclose(h[node][0], [s ** 2 for s, _ in mine], rtol=1e-6)   # h2: only its own crossing moved
+        assert_allclose(h[node][1], [s for s, _ in mine], rtol=1e-6)
+        assert_allclose(h[node][2], [sr for _, sr in mine], rtol=1e-6, atol=1e-9)
+    # a kick 10 ps after the one before (the schedule of one kick a cycle had that at each change of node)
+    # moves a crossing inside the earlier kick's half cycle: the reading takes it for the earlier one's
+    close = kicks[:2]
+    close[1] = (close[1][0], close[1][1], close[0][2] + 10e-12)
+    j = int(np.searchsorted(b_times, close[1][2]))
+    a_times[:] = b_times
+    a_times[j] += 1e-12
+    h = additive.sensitivities(table, 0.7, close, period)
+    assert h[close[0][0]][0][0] > 0                                     # read into the first kick too
