@@ -21,10 +21,12 @@ G_DC = 0.1 * G0
 G_RMS = G0 * np.sqrt(0.01 + 0.5 + 0.045)
 
 
-def record(drift=0.0, sign=1.0, cap=35e-15, decay=30e-12):
+def record(drift=0.0, sign=1.0, cap=35e-15, decay=30e-12, overshoot=0.0):
     """Waveforms of two 8-node rings (clipped sines: flat at the rails, as a ring's nodes); A takes the kicks of isf.kick_times with phase steps
     g_true(x) * q (sign=-1 plants a reversed sign), plus a decaying step of q/cap on its R1P. Both
-    rings share a slow frequency drift."""
+    rings share a slow frequency drift. overshoot: a part of each step that A's phase shows at first and
+    loses over 0.4 cycles (the amplitude's decay after a kick: 18 % of the step a quarter cycle after it,
+    0.4 % by two cycles in the tt kick run of commit ba11d7c)."""
     kicks, charges = isf.kick_times(2e-9, PERIOD), isf.kick_charges()
     t = np.arange(0, kicks[-1] + 4 * PERIOD, 0.5e-12)
     base = 2 * np.pi * t / PERIOD * (1 + drift * t / t[-1])
@@ -34,6 +36,7 @@ def record(drift=0.0, sign=1.0, cap=35e-15, decay=30e-12):
         x = np.mod(2 * np.pi * tk / PERIOD * (1 + drift * tk / t[-1]) - np.pi / 2, 2 * np.pi)
         # phase zero = R1P rising through VDD/2; R1P is VDD/2 (1 + sin(base - pi/2 ... )) below
         jumps += sign * g_true(x) * q * 0.5 * (1 + np.tanh((t - tk - 0.6 * PERIOD) / 20e-12))
+        jumps += np.where(t >= tk, sign * g_true(x) * q * overshoot * np.exp(-np.maximum(t - tk, 0) / (0.4 * PERIOD)), 0.0)
         bump += np.where(t >= tk, q / cap * np.exp(-np.maximum(t - tk, 0) / decay), 0.0)
     table = {"time": t}
     for ring, phase in (("a", base + jumps), ("b", base)):
@@ -54,6 +57,39 @@ def test_extract_known_isf():
     g_rms, g_dc = isf.gamma_figures(found["coeffs"])
     assert_allclose(g_rms, G_RMS, rtol=0.03)
     assert_allclose(g_dc, G_DC, atol=0.01 * G0)
+
+
+def test_the_read_waits_out_the_kicks_own_decay():
+    # the reading windows: after each kick from READ_AFTER[0] cycles, before it over READ_BEFORE cycles,
+    # which lie READ_AFTER[0] cycles or more after the kick before, and end before the next kick starts
+    assert isf.KICK_SPACING - isf.READ_BEFORE >= isf.READ_AFTER[0]
+    assert isf.READ_AFTER[1] * PERIOD < (isf.KICK_SPACING + 1 / isf.KICKS) * PERIOD - 3 * isf.KICK_SIGMA
+    table, kicks, charges = record(overshoot=0.3)
+    g_rms, g_dc = isf.gamma_figures(isf.extract(table, VDD, kicks, charges)["coeffs"])
+    assert_allclose(g_rms, G_RMS, rtol=0.03)
+    # against the same record without the decay: read as the bench reads, the steps agree within the
+    # record's own floor (0.7 % of the largest); read from a quarter cycle after the kick, they do not
+    plain, _, _ = record()
+    base = isf.kick_steps(*_leads(plain, kicks), kicks, PERIOD)
+    late = isf.kick_steps(*_leads(table, kicks), kicks, PERIOD)
+    early = isf.kick_steps(*_leads(table, kicks), kicks, PERIOD, after=(0.25, 1.2))
+    assert np.max(np.abs(late - base)) < 0.015 * np.max(np.abs(base))
+    assert np.max(np.abs(early - base)) > 0.05 * np.max(np.abs(base))
+
+
+def _leads(table, kicks):
+    """Every crossing of B after the start and A's lead there, as extract() pairs them (no start offset)."""
+    import measure
+    times, leads = [], []
+    for node in isf.NODES:
+        for edge in ("rise", "fall"):
+            t_b = measure.crossings(table["time"], table[f"b_{node}"], VDD / 2, edge, 0.1 * VDD)
+            t_a = measure.crossings(table["time"], table[f"a_{node}"], VDD / 2, edge, 0.1 * VDD)
+            keep = (t_b > kicks[0] - 2 * PERIOD) & (t_b < table["time"][-1] - PERIOD / 2)
+            times.append(t_b[keep])
+            leads.append(isf.phase_lead(t_a, t_b[keep], PERIOD))
+    order = np.argsort(np.concatenate(times))
+    return np.concatenate(times)[order], np.concatenate(leads)[order]
 
 
 def test_node_capacitance_from_the_kick_step():
