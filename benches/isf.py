@@ -6,7 +6,7 @@ supply; ring A's node R1P takes short Gaussian charge kicks of +-KICK_Q, KICK_SP
 apart, at phases that step through the cycle, and ring B is never kicked. Each ring node's
 crossing in A minus the same crossing in B is A's phase lead; both rings share the simulator's time
 steps and every slow drift, so the difference is the kicks' alone. A kick's phase step is the mean
-lead read 2.0-2.95 cycles after it less the mean over the cycle before it, and
+lead read 2.0-2.45 cycles after it less the mean over the half cycle before it, and
 Gamma(x)/q_max = d(phi)/d(q) at the kick's phase x (from ring B's R1P rising crossing).
 
 By symmetry every ring node has the same ISF and the same noise, shifted in time (stage k lags
@@ -33,11 +33,15 @@ KICK_Q = 1e-15          # C, each kick (+ and - alternate; the mild second-order
 KICK_SIGMA = 4e-12      # s, Gaussian kick (FWHM 9.4 ps), short against the 333 ps cycle; a smooth
                         # B-source pulse sets no breakpoint (doc/notes/vco-07)
 KICKS = 20              # at 20 phases of the cycle, + and - alternately
-KICK_SPACING = 3.0      # ring cycles between kicks; A's phase lead is read 2.0-2.95 cycles after each and
-READ_AFTER = (2.0, 2.95)  # over the cycle before it (2.0-3.0 cycles after the kick before): a kick's lead
-READ_BEFORE = 1.0       # settles to within 0.4 % of its step (the floor of the reading) 1.75-2.0 cycles after
-                        # it (tt and ff, the kick runs of commit ba11d7c); read from 1.5 cycles, Gamma_dc
-                        # read 3 % low (doc/notes/model-bench-09)
+KICK_SPACING = 2.5      # ring cycles between kicks (and 1/KICKS more each time); a kick's lead settles to
+READ_AFTER = (2.0, 2.45)  # within 0.4 % of its step (the floor of the reading) 1.75-2.0 cycles after it (tt
+READ_BEFORE = 0.5       # and ff, the kick runs of commit ba11d7c), so it is read 2.0-2.45 cycles after each
+                        # kick and over the half cycle before it (2.05-2.55 cycles after the kick before);
+                        # read from 1.5 cycles, Gamma_dc read 3 % low. The kicks are timed on the guessed
+                        # period and the ring runs up to 0.3 % off it: at 2.55 cycles a kick their phases
+                        # stay spread for a ring within 0.6 % of the guess (the tt ISF's fit, resampled so:
+                        # Gamma_rms within 3 % rms, 18 % at worst; at 3.55 cycles, 12 % and 125 %; at
+                        # 3.05, the phases bunch: doc/notes/model-bench-09)
 SETTLE = 3e-9           # s from the supply ramp to the first kick (the ring settles by ~2 ns)
 ORDER = 5               # harmonics of the Fourier fit of g(x)
 NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]

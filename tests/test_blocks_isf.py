@@ -77,6 +77,17 @@ def test_the_read_waits_out_the_kicks_own_decay():
     assert np.max(np.abs(early - base)) > 0.05 * np.max(np.abs(base))
 
 
+@pytest.mark.parametrize("off", [-0.005, -0.0022, 0.0, 0.0022, 0.005])
+def test_kick_phases_spread_over_the_cycle_with_the_ring_off_its_guess(off):
+    # the kicks are timed on the guessed period; a ring `off` slower or faster still takes them at phases
+    # no further than a tenth of a cycle apart (with a whole-cycle spacing of 3.0 and the ring 0.22 % slow,
+    # as the tt kick run of commit ba11d7c, they left 0.18 of the cycle unvisited)
+    kicks = isf.kick_times(0.0, PERIOD)
+    phases = np.sort(np.mod(kicks / (PERIOD * (1 + off)), 1.0))
+    gaps = np.diff(np.concatenate([phases, [phases[0] + 1]]))
+    assert gaps.max() < 0.12
+
+
 def _leads(table, kicks):
     """Every crossing of B after the start and A's lead there, as extract() pairs them (no start offset)."""
     import measure
