@@ -113,16 +113,22 @@ def search_run(corner, folder, tap_volts, nbv):
     return [f for _, f in found]
 
 
-def search_picks(freqs):
-    """The search's picks {key: band}, the fit of 1/f over every band, and how each search ends."""
+def search_picks(freqs, run="search run"):
+    """The search's picks {key: band}, the fit of 1/f over every band, and how each search ends (printed
+    as found by `run`; run=None prints nothing)."""
     picks, ends, fitted = {}, {}, None
     for key, target in TARGETS.items():
         picks[key], fitted, ends[key] = kvco.pick_band(kvco.SEARCH_BANDS, freqs, target)
-        if ends[key]:
-            print(f"# search run: {target / 1e9:.1f} GHz: the search ends on band {picks[key]} ({ends[key]}): a rail band, "
-                  "cal_fail only where the gain counts put the target outside its taps (rtl/README.md); the band and "
-                  "its neighbour are measured all the same")
+        if run:
+            print_rail(run, target, picks[key], ends[key])
     return picks, fitted, ends
+
+
+def print_rail(run, target, band, end):
+    if end:
+        print(f"# {run}: {target / 1e9:.1f} GHz: the search ends on band {band} ({end}): a rail band, "
+              "cal_fail only where the gain counts put the target outside its taps (rtl/README.md); the band and "
+              "its neighbour are measured all the same")
 
 
 def ring_tuning(corner, folder, clock, tap_volts, nbv):
@@ -136,7 +142,7 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
         # the recorded search's frequencies size the windows as its fit would; the picks are the bands the
         # recorded tuning runs settled on, confirmed below on this run's own tap-3 frequencies
         freqs, recorded_picks = record
-        _, fitted, ends = search_picks(freqs)
+        _, fitted, ends = search_picks(freqs, run=None)
         picks = dict(recorded_picks)
         print(f"# tune run: bands {picks['2g']} and {picks['3g']} first, the recorded runs' picks at this point "
               "(no search run); confirmed below on the tap-3 frequencies of this run")
@@ -179,6 +185,9 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
                 picks[key] += step
     else:
         raise kvco.SearchError("the picked bands did not settle in three tuning runs")
+    if record is not None:
+        for key, target in TARGETS.items():
+            print_rail("tune run", target, picks[key], ends[key])
     clock.lap("tune")
     # the bands of the final picks and their neighbours, as one tuning run of those bands would give
     wanted = sorted({b for pick in picks.values() for b in (pick - 1, pick, pick + 1) if 0 <= b <= 31})
