@@ -36,7 +36,7 @@ SETTLED = 2e-3          # V: VCTRL may move this much over a window
 TAP_TOLERANCE = 0.005   # of VDD: VCTRL further from its tap's voltage means the source is not there
 
 
-# The search run's tap-3 frequencies at SEARCH_BANDS (GHz, as it prints them) and the bands that the
+# The search run's tap-3 frequencies at SEARCH_BANDS (GHz) and the bands that the
 # tuning run settled on for 2.0 and 3.0 GHz, at each point of the sign-off in the recorded runs (point:
 # corner, VDD, temperature, kr, kc, cw, cspine; runs of doc/notes/model-bench-09). At a recorded point
 # the tuning run starts from those bands with no search run; the recorded frequencies size its windows
@@ -49,9 +49,12 @@ RECORDED = {
         ((1.4142733, 1.6896163, 2.0734372, 2.7118476, 3.6467499), {"2g": 19, "3g": 27}),
     ("tt", 0.70, 25.0, 1.0, 1.0, 0.30e-15, 100e-15):
         ((1.3931031, 1.6491582, 2.0199582, 2.6082857, 3.4206422), {"2g": 19, "3g": 28}),
-    # ss: the search run of this note at ba11d7c's cells, the picks of model-bench-08's runs (25, 31 on the rail)
+    # ss and ss with doubled wires: search runs at ba11d7c's cells, picks confirmed by the tune runs of
+    # commit be78d40 (31 on the rail)
     ("ss", 0.665, 125.0, 1.2, 1.2, 0.15e-15, 50e-15):
         ((1.0002359, 1.2133944, 1.5220752, 2.0622594, 2.9002118), {"2g": 25, "3g": 31}),
+    ("ss", 0.665, 125.0, 1.2, 1.2, 0.30e-15, 100e-15):
+        ((0.9866995, 1.1865357, 1.4852409, 1.9848981, 2.7174834), {"2g": 26, "3g": 31}),
     # ff and ff with doubled wires: runs at ba11d7c
     ("ff", 0.735, -40.0, 0.8, 0.8, 0.15e-15, 50e-15):
         ((2.0806183, 2.4309089, 2.8988108, 3.6186891, 4.5747480), {"2g": 6, "3g": 20}),
