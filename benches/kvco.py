@@ -8,12 +8,12 @@ at 2 ps they cost twice the steps.
 Two runs. The search run visits SEARCH_BANDS at the search tap and fits 1/f = a + b*band + c*band^2
 (the bank is binary, so 1/f is nearly linear in the code) to find, for each target, the band the
 chip's search picks (the fastest band not faster than the target at tap 3). The tuning run visits
-the picked bands and one band each side at taps 7..0, tap-major, each point held SETTLE after a
-band change (TAP_SETTLE more after a tap change) and then measured over MEASURE_PERIODS periods of
-its band's tap-3 frequency (more at the slower taps). At a point of RECORDED the search run is left out
-and the tuning run starts from the recorded picks, which its own tap-3 frequencies confirm. A point's frequency is the mean period of all eight ring nodes, rising
-and falling crossings, in its window; its VCTRL is the window's mean, and must hold still and sit
-near its tap.
+the picked bands and one band each side at taps 7..0, tap-major, each point held SETTLE after a band
+change (TAP_SETTLE more after a tap change) and then measured over MEASURE_PERIODS periods of its
+band's tap-3 frequency (more at the slower taps). At a point of RECORDED the search run is left out
+and the tuning run starts from the recorded picks, which its own tap-3 frequencies confirm. A
+point's frequency is the mean period of all eight ring nodes, rising and falling crossings, in its
+window; its VCTRL is the window's mean, and must hold still and sit near its tap.
 """
 
 import numpy as np
@@ -36,13 +36,13 @@ SETTLED = 2e-3          # V: VCTRL may move this much over a window
 TAP_TOLERANCE = 0.005   # of VDD: VCTRL further from its tap's voltage means the source is not there
 
 
-# The search run's tap-3 frequencies at SEARCH_BANDS (GHz) and the bands that the
-# tuning run settled on for 2.0 and 3.0 GHz, at each point of the sign-off in the recorded runs (point:
-# corner, VDD, temperature, kr, kc, cw, cspine; runs of doc/notes/model-bench-09). At a recorded point
-# the tuning run starts from those bands with no search run; the recorded frequencies size its windows
-# as the search's fit would. The picks are then confirmed on that run's own tap-3 frequencies by the
-# search's rule (confirm); where one does not hold, the search run follows and the bench goes on as at
-# a point not recorded. A record never sets a figure: every band is measured.
+# The search run's tap-3 frequencies at SEARCH_BANDS (GHz) and the bands that the tuning run settled
+# on for 2.0 and 3.0 GHz, at each point of the sign-off in the recorded runs (point: corner, VDD,
+# temperature, kr, kc, cw, cspine; runs of doc/notes/model-bench-09). At a recorded point the tuning
+# run starts from those bands with no search run; the recorded frequencies size its windows as the
+# search's fit would. The picks are then confirmed on that run's own tap-3 frequencies by the
+# search's rule (confirm); where one does not hold, the search run follows and the bench goes on as
+# at a point not recorded. A record never sets a figure: every band is measured.
 RECORDED = {
     # tt and tt with doubled wires: runs at commit ba11d7c (tt's 2.0 GHz pick was the fit's 18, moved to 19)
     ("tt", 0.70, 25.0, 1.0, 1.0, 0.15e-15, 50e-15):
