@@ -103,7 +103,7 @@ What moved, and why:
 
 - Three rings in the ISF deck (two kicked, one reference, 10 kick slots): 22.6 ms a step against
   12.6 for two rings (tt, 8 ns, 2,013-2,023 steps): no gain.
-- ff at -40 C runs its search, tune and ISF decks at 2 ps after stalls at 3 ps (4 and 3 ps for the
+- ff at -40 C runs its search, tune, ISF and output-path decks at 2 ps after stalls at 3 ps (4 and 3 ps for the
   ISF), all at 1.16-1.31 ns in the ring's start ("trouble with node nbv / vctrl"), each stall 3-7 CPU s;
   a bank-bit edge of 100 ps in place of 10 ps still stalled at 3 ps (0.99 ns), so did the bits rising
   with the supply (1.16 ns) and a supply ramp of 0.3 ns in place of 0.1 ns (1.44 ns). Left; starting
