@@ -56,9 +56,15 @@ def test_pick_band_known():
     a, b = 1 / 1.4e9, -1 / 1.4e9 / 50                  # 1/f = a + b*band
     freqs = 1 / (a + b * bands)
     every = 1 / (a + b * np.arange(32))
-    for target in (2.05e9, 3.05e9):      # (2.0 GHz is band 15's own frequency: a tie that rounding decides)
+    for target in (2.05e9, 3.05e9):
         band, _, end = kvco.pick_band(bands, freqs, target)
         assert every[band] <= target < every[band + 1] and end == ""
+    # 2.0 GHz is band 15's own frequency: a tie, which floating point rounds either way (the fit of
+    # 1/f read band 15 a hair fast on one machine, so the pick was 14). Either band keeps the rule to
+    # within rounding; band 13 or 16 would not.
+    band, _, end = kvco.pick_band(bands, freqs, 2.0e9)
+    assert band in (14, 15) and end == ""
+    assert every[band] <= 2.0e9 * (1 + 1e-12) and 2.0e9 * (1 - 1e-12) < every[band + 1]
     with pytest.raises(kvco.SearchError):
         kvco.pick_band(bands, freqs[::-1], 2.0e9)      # falls with the code
     assert kvco.pick_band(bands, freqs, 20e9)[::2] == (31, "top_slow")      # above every band
