@@ -7,7 +7,14 @@ Runs (each figure's comment lines name the run that made it):
   step is repeated at 2 ps), then band 0 at tap 0 again, which must agree with its first reading; the
   ring's frequency from CK, the output's at the spine, and the doubler checked to give two output
   edges a ring cycle. Each window holds two periods of the slowest ring that its band and tap reach at
-  any corner (benches/ring.py, doc/notes/osc-06).
+  any corner (benches/ring.py, doc/notes/osc-06). The ring, the doubler and the output buffer into the
+  spine are on transistors; the bias cell sits in this run by its operating point at the corner and
+  temperature (ring.bias_taps: VPRE at each tap with PRE high, as in calibration, and NBV), from bench
+  sources onto C2's 1 pF and NBV's filter capacitor: the ring's frequency at a tap is a DC point of the
+  bias, and the bias's 64 devices cost 40 % of every time step and its filtered NBV start 24-50 ns of
+  the run (doc/notes/osc-07). The bias itself is judged where it moves the ring: in the drift run
+  below (its reference and NBV's filter follow the supply and the temperature there), in the loop
+  bench's transistor run and in pfdcp.
 - `div_slow`, `div_fast`: the divider on its own, its CK from a tap buffer driven like a ring node by a
   bench source through 1 kohm, at the slowest ring frequency of `bands` (band 0, tap 0) and at the
   fastest (band 31, tap 7): N = 8..12 each, the idle gain counter replaced by its clock input's load.
@@ -71,14 +78,16 @@ def band_points(k, i):
 
 
 def bands(corner, folder):
-    """Every band at TAPS in one run (one start-up: NBV's filtered start costs 24-50 ns a run,
-    doc/notes/bias-12, osc-06), tap-major, up the bands at one tap and down at the next, then the first
-    point once more: it must read within START_CHECK of its first reading, or the start-up was cut short
-    (ring.START_AT). Windows are sized to the corner (ring.measuring). A run that stalls is repeated
-    whole at the finer step."""
+    """Every band at TAPS in one run, tap-major, up the bands at one tap and down at the next, then the
+    first point once more: it must read within START_CHECK of its first reading, or the start was cut
+    short (ring.START_SOURCES). The bias cell is in the run by its operating point (ring.bias_taps):
+    VCTRL from a bench source at each tap's VPRE, NBV at its level, so that the run carries neither the
+    bias's 64 devices in every step nor its 24-50 ns filtered start (doc/notes/bias-12, osc-07); the
+    bias is judged in the drift run, the loop and pfdcp. Windows are sized to the corner
+    (ring.measuring). A run that stalls is repeated whole at the finer step."""
     table = {band: {} for band in range(32)}
     points = [point for i, k in enumerate(TAPS) for point in band_points(k, i)]
-    found = ring.run(corner, folder, points + points[:1], name="bands", divider=False)
+    found = ring.run(corner, folder, points + points[:1], name="bands", divider=False, bias=False)
     check_start(found[0][1], found[-1][1], points[0])
     for (band, k), value in zip(points, found):
         table[band][k] = value
@@ -98,7 +107,7 @@ def check_start(first, again, point):
         raise measure.MeasureError(f"band {point[0]}, tap {point[1]}: no frequency to compare ({first!r}, {again!r})")
     if abs(first / again - 1) * 100 > START_CHECK:
         raise ngrun.RunError(f"band {point[0]}, tap {point[1]} read {first / 1e9:.5f} GHz first and {again / 1e9:.5f} GHz at the "
-                             f"end of the run: the ring had not settled from the start-up (ring.START_AT)")
+                             f"end of the run: the ring had not settled from the start-up (ring.START_SOURCES)")
 
 
 def rising(table):

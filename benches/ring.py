@@ -1,6 +1,14 @@
-"""The ring measured as it runs in the product: bias, ring (spice/vco.spice), doubler, output buffer
-into the spine, and the divider on CK. VCTRL is the bias block's VPRE (PRE high), stepped through the
-ladder's taps by SEL; the ring starts from the bias's EN ramp.
+"""The ring measured as it runs in the product: ring (spice/vco.spice), doubler, output buffer into the
+spine, and the divider on CK, with the bias cell in one of two ways:
+- in the run (`bias=True`): VCTRL is the bias block's VPRE (PRE high), stepped through the ladder's taps
+  by SEL; the ring starts from the bias's EN ramp and waits out NBV's filtered start (START_AT);
+- by its operating point (`bias=False`): VCTRL and NBV come from bench sources at the bias's own
+  operating point at this corner and temperature (`bias_taps`: eight bias cells, one at each tap, PRE
+  high as in calibration, loaded as in blocks.bias_op), VCTRL through C2's 1 pF as the lpf gives it in
+  calibration, NBV on the bias's filter capacitor CF. A point's ring is then at the same DC point,
+  without the bias's 64 devices in every time step (40 % of a step's cost) and without its 24-50 ns
+  filtered start; the ring's own start (START_SOURCES) follows. The bias itself is judged where it
+  moves the ring: the drift run (osc), the loop bench's transistor run and pfdcp.
 
 Each run visits a list of (band, tap) points in turn; for each it gives the mean VCTRL, the ring's
 frequency (CK rising edges) and the output's frequency at the spine (CLKOUT rising edges), over the
@@ -16,6 +24,7 @@ import numpy as np
 
 import measure
 import ngrun
+import spicerun
 
 # How long the bias takes from EN until the ring runs at its settled frequency, before the first
 # point's window: NBV charges its filter capacitor through the bias's fast leg while PRE is high, so the
@@ -90,6 +99,23 @@ SETTLED = 2e-3          # VCTRL may move this much over a measuring window
 STEP = 3e-12
 STEPS = [STEP, 2e-12]
 STEPS_COLD = [2e-12, 1.5e-12]
+# With the bias by its operating point (bias=False):
+START_SOURCES = 5e-9    # the ring's own start: the supply rises about VDD_UP, VCTRL and NBV with it, and the
+                        # ring's periods are within 0.005 % of band 0's settled one from 3.4 ns (ff -40 C) and
+                        # 3.8 ns (tt 125 C) (scratch runs of this deck at 3 ps, doc/notes/osc-07)
+TAP_SETTLE_SOURCES = 1.0e-9  # more where the tap changes: VCTRL steps (tanh, VCTRL_EDGE) centred VCTRL_DELAY
+                             # into the point and settles through VCTRL_R and VCTRL_C (0.1 ns x kc): 1.5 ns
+                             # after the change is 12 time constants at ss, 2 uV of a 0.28 V step
+VCTRL_R = "100"         # the bench source's impedance into VCTRL, and C2 of the lpf (cells/lpf.sch) on it,
+VCTRL_C = "{1p*kc}"     # as VCTRL sees the bias's VPRE through the lpf's PRE switch in calibration
+VCTRL_EDGE = 30e-12
+VCTRL_DELAY = 0.1e-9
+NBV_R = "10"            # NBV on the bias's filter capacitor CF (cells/bias.sch, 10 pF x kc); the source
+NBV_C = "{10p*kc}"      # behind 10 ohm follows the supply's rise within 0.12 ns x kc
+SOURCE_TOLERANCE = 1e-3  # V: a measured VCTRL further from its tap's VPRE (bias_taps) means the source is not there
+STEPS_SOURCES = [3e-12, 2e-12]  # largest time step without the bias, at every temperature, and the rerun's: the
+                                # deck ran at 3 ps at ff -40 C (where 3 ps stalled with the bias in the run,
+                                # osc-03) and stalled at 4 ps at tt 125 C, at 212 ns of 231 (node vctrl)
 VECTORS = ["vctrl", "ck", "clkout", "div"]
 # With no divider in the deck, CK carries a capacitor that stands for the divider's clock input:
 # 17 fins of gate (13 in cells/div.sch, 4 in the clock gate of cells/gcnt.sch) and its wire.
@@ -147,27 +173,29 @@ def first_dwell(temp, band, corner=None, tap=0, scale=1.0):
     return start(temp, corner) + measuring(band, corner, tap, scale)
 
 
-def dwells(points, first=FIRST_DWELL, scales=None, corner=None):
+def dwells(points, first=FIRST_DWELL, scales=None, corner=None, bias=True):
     """How long each point is held: `first` for the first; SETTLE plus its measuring time for the rest,
     plus TAP_SETTLE where the tap rises from the point before (TAP_SETTLE_DOWN where it falls) and
     SUPPLY_SETTLE where the supply scale (`scales`, one a point) changes. Measuring times are sized to
-    `corner` (see measuring), or to any corner without it."""
+    `corner` (see measuring), or to any corner without it. Without the bias cell in the run (`bias`
+    False) a tap change either way takes TAP_SETTLE_SOURCES."""
     scales = scales or [1.0] * len(points)
+    up, down = (TAP_SETTLE, TAP_SETTLE_DOWN) if bias else (TAP_SETTLE_SOURCES, TAP_SETTLE_SOURCES)
     return [first if i == 0 else SETTLE + measuring(band, corner, tap, scales[i])
-            + (TAP_SETTLE if tap > points[i - 1][1] else TAP_SETTLE_DOWN if tap < points[i - 1][1] else 0.0)
+            + (up if tap > points[i - 1][1] else down if tap < points[i - 1][1] else 0.0)
             + (SUPPLY_SETTLE if scales[i] != scales[i - 1] else 0.0)
             for i, (band, tap) in enumerate(points)]
 
 
-def changes(points, first=FIRST_DWELL, scales=None, corner=None):
+def changes(points, first=FIRST_DWELL, scales=None, corner=None, bias=True):
     """When each point begins (its band, tap and supply are set then)."""
-    return list(np.concatenate(([0.0], np.cumsum(dwells(points, first, scales, corner))[:-1])))
+    return list(np.concatenate(([0.0], np.cumsum(dwells(points, first, scales, corner, bias))[:-1])))
 
 
-def windows(points, first=FIRST_DWELL, scales=None, corner=None):
+def windows(points, first=FIRST_DWELL, scales=None, corner=None, bias=True):
     """(start, stop) of each point's measuring window (the end of its dwell), and the end of the run."""
     scales = scales or [1.0] * len(points)
-    ends = np.cumsum(dwells(points, first, scales, corner))
+    ends = np.cumsum(dwells(points, first, scales, corner, bias))
     return [(float(end - measuring(band, corner, tap, scale)), float(end))
             for end, (band, tap), scale in zip(ends, points, scales)], float(ends[-1])
 
@@ -203,18 +231,66 @@ def pin_wave(vdd, steps, bit, supply=((0.0, 1.0),), edge=30e-12):
     return f"PWL({' '.join(points)})"
 
 
+def staircase(levels, times, tau):
+    """A smooth staircase for a B source: levels[0] until times[1], then each next level, as tanh steps
+    of time constant tau (a PWL's breakpoints can stall ngspice's step on ASAP7: doc/notes/vco-07)."""
+    terms = [f"{levels[0]:.6f}"]
+    for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
+        if after != before:
+            terms.append(f"{after - before:+.6f}*0.5*(1+tanh((time-{when:.6e})/{tau:.3e}))")
+    return "".join(terms)
+
+
+def bias_taps(corner, folder, temp=None):
+    """{'vpre': [8], 'nbv': float}: the bias's operating point at each tap (EN and PRE high), from one
+    operating point of eight bias cells, one at each tap, each with VPRE loaded by the lpf (PRE high)
+    and NBV by the ring's vco_v2i, as blocks.bias_op loads them; at `temp` if given. One operating
+    point of the eight, by ngspice's default order (gmin stepping first): 4-11 CPU seconds at every
+    corner, where blocks.bias_op's eight points by source stepping first took 155 s at tt -40 C and
+    ss -40 C (gmin stepping after source stepping failed at each tap)."""
+    vdd = corner.vdd
+    lines = ["* bias_taps: the bias at taps 0..7, one cell a tap", corner.includes(), f"vdd vdd 0 DC {vdd}",
+             "vgear gear 0 DC 0"]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    for tap in range(8):
+        lines += [f"vs{bit}_{tap} sel{bit}_{tap} 0 DC {vdd * ((tap >> bit) & 1)}" for bit in range(3)]
+        lines += [f"xbias{tap} vdd 0 vdd vdd sel0_{tap} sel1_{tap} sel2_{tap} nb{tap} nbv{tap} vpre{tap} bias",
+                  f"xlpf{tap} vdd 0 vctrl{tap} vpre{tap} vdd gear lpf",
+                  f"xv2i{tap} vdd 0 vctrl{tap} nbv{tap} vn{tap} vp{tap} vco_v2i"]
+    lines += [".control", "op"] + [f"print v(vpre{tap}) v(nbv{tap})" for tap in range(8)] + [".endc", ".end"]
+    names = [f"v({node}{tap})" for tap in range(8) for node in ("vpre", "nbv")]
+    found, log = spicerun.run_analysis("\n".join(lines) + "\n", folder, "bias_taps", values=names, fast=False)
+    if temp is not None:
+        check_temp(log, temp, "bias_taps")
+    vpre = np.array([found[f"v(vpre{tap})"][0] for tap in range(8)])
+    nbv = np.array([found[f"v(nbv{tap})"][0] for tap in range(8)])
+    if not np.all(np.isfinite(vpre)) or np.any(np.diff(vpre) <= 0):
+        raise measure.MeasureError(f"bias_taps: VPRE does not rise with the tap: {np.round(vpre, 4)}")
+    if np.any(np.abs(vpre - tap_volts(vdd, np.arange(8))) > TAP_TOLERANCE * vdd):
+        raise measure.MeasureError(f"bias_taps: VPRE {np.round(vpre, 4)} is not at the taps {np.round(tap_volts(vdd, np.arange(8)), 4)}")
+    if not np.all(np.isfinite(nbv)) or np.ptp(nbv) > 1e-4 or not 0 < np.median(nbv) < vdd:
+        raise measure.MeasureError(f"bias_taps: NBV is not one level at every tap: {nbv}")
+    return {"vpre": vpre, "nbv": float(np.median(nbv))}
+
+
 def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), stop=None, saves=(), divider=True,
-         step=STEP, first=FIRST_DWELL, scales=None, temp=None):
+         step=STEP, first=FIRST_DWELL, scales=None, temp=None, sources=None):
     """A ring deck visiting `points` [(band, tap)] in turn, with the divider's ratio stepped as `ratios`
     [(time, N)], RSTB pulsed low for 1 ns at each ratio change and at each time in `resets`, and GATE
     high over each (start, stop) in `gates`. Without `divider`, CK drives DIV_CK_LOAD in its place.
     `first` is the first point's dwell; `scales` the supply of each point, as a share of the corner's;
     the dwells are sized to the corner (measuring);
-    `temp` a temperature other than the corner's (`.temp` after the corner's header overrides its own)."""
+    `temp` a temperature other than the corner's (`.temp` after the corner's header overrides its own).
+    With `sources` (bias_taps' operating point) the bias cell is not in the deck: VCTRL steps through
+    the taps' VPRE from a bench source behind VCTRL_R onto VCTRL_C, NBV sits at its level on NBV_C."""
     vdd = corner.vdd
     scales = list(scales or [1.0] * len(points))
-    stop = stop or windows(points, first, scales, corner)[1]
-    begins = changes(points, first, scales, corner)
+    bias = sources is None
+    if not bias and (divider or any(s != 1.0 for s in scales)):
+        raise ValueError("a deck without the bias cell holds no divider and no supply step")
+    stop = stop or windows(points, first, scales, corner, bias)[1]
+    begins = changes(points, first, scales, corner, bias)
     band_steps = [(when, band) for when, (band, _) in zip(begins, points)]
     sel_steps = [(when, tap) for when, (_, tap) in zip(begins, points)]
     supply = [(0.0, scales[0])] + [(when, s) for when, s, before in zip(begins[1:], scales[1:], scales[:-1]) if s != before]
@@ -228,16 +304,25 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines.append(supply_wave(vdd, supply))
-    lines += ngrun.driver("en", pin_wave(vdd, [(0.0, 1)], 0, supply, edge=0.3e-9)) + pwl("pre", [(0.0, 1)], 0)
-    gate = [(0.0, 0)] + [step for start, end in gates for step in ((start, 1), (end, 0))]
-    lines += pwl("gate", gate, 0)
-    for bit in range(3):
-        lines += pwl(f"sel{bit}", sel_steps, bit)
+    if bias:
+        lines += ngrun.driver("en", pin_wave(vdd, [(0.0, 1)], 0, supply, edge=0.3e-9)) + pwl("pre", [(0.0, 1)], 0)
+        gate = [(0.0, 0)] + [step for start, end in gates for step in ((start, 1), (end, 0))]
+        lines += pwl("gate", gate, 0)
+        for bit in range(3):
+            lines += pwl(f"sel{bit}", sel_steps, bit)
+    else:
+        # the bias by its operating point: both sources rise with the supply (VDD_UP), VCTRL steps to
+        # each point's tap VCTRL_DELAY into the point
+        up = f"0.5*(1+tanh((time-{VDD_UP:.3e})/0.1e-9))"
+        levels = [float(sources["vpre"][tap]) for _, tap in points]
+        lines += [f"bvc vc_s 0 V=({staircase(levels, [when + VCTRL_DELAY for when in begins], VCTRL_EDGE)})*{up}",
+                  f"rvc vc_s vctrl {VCTRL_R}", f"cvc vctrl 0 {VCTRL_C}",
+                  f"bnbv nbv_s 0 V={sources['nbv']:.6f}*{up}", f"rnbv nbv_s nbv {NBV_R}", f"cnbv nbv 0 {NBV_C}"]
     for bit in range(5):
         lines += pwl(f"b{bit}", band_steps, bit)
-    lines += ["xbias vdd 0 en pre sel0 sel1 sel2 nb nbv vctrl bias",
-              "cnb nb 0 {5f*kc}",
-              "xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
+    if bias:
+        lines += ["xbias vdd 0 en pre sel0 sel1 sel2 nb nbv vctrl bias", "cnb nb 0 {5f*kc}"]
+    lines += ["xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
               "xdbl vdd 0 ip in qp qn dbl dbl",
               "xout vdd 0 dbl clkout outbuf",
               "cspine clkout 0 {cspine}"]
@@ -266,29 +351,40 @@ def check_temp(log, temp, what):
         raise ngrun.RunError(f"{what}: ran at TEMP {found or 'not stated'}, not at {temp:g} C")
 
 
-def run(corner, folder, points, name="ring", divider=True, scales=None, temp=None):
+def run(corner, folder, points, name="ring", divider=True, scales=None, temp=None, bias=True):
     """[(vctrl, f_ring, f_out)] for each (band, tap) point, measured in one run; `scales` and `temp` as
-    in deck(). The first point waits for the bias's start-up at the run's temperature; every window is
-    sized to the corner (measuring, start)."""
+    in deck(). With `bias` the bias cell is in the run and the first point waits for its start-up at the
+    run's temperature; without it, VCTRL and NBV are at the bias's operating point (bias_taps) and the
+    first point waits START_SOURCES. Every window is sized to the corner (measuring, start)."""
     at = corner.temp if temp is None else temp
     scales = list(scales or [1.0] * len(points))
-    first = first_dwell(at, points[0][0], corner, points[0][1], scales[0])
+    if bias:
+        sources, volts, steps = None, None, STEPS if at >= 0 else STEPS_COLD
+        first = first_dwell(at, points[0][0], corner, points[0][1], scales[0])
+    else:
+        sources = bias_taps(corner, folder, temp)
+        volts, steps = sources["vpre"], STEPS_SOURCES
+        first = START_SOURCES + measuring(points[0][0], corner, points[0][1], scales[0])
+        print(f"# {name}: the bias by its operating point at {corner.name}, {at:g} C: VPRE at taps 0..7 "
+              + " ".join(f"{v:.5f}" for v in volts) + f" V, NBV {sources['nbv']:.5f} V", flush=True)
     log, _ = ngrun.run_stepped(lambda step: deck(corner, points, name=name, divider=divider, step=step, first=first,
-                                                 scales=scales, temp=temp)[0], STEPS if at >= 0 else STEPS_COLD, folder, name)
+                                                 scales=scales, temp=temp, sources=sources)[0], steps, folder, name)
     check_temp(log, at, name)
     table = ngrun.read_table(folder / f"{name}.txt", VECTORS)
-    return read(table, corner.vdd, points, first, scales, corner)
+    return read(table, corner.vdd, points, first, scales, corner, volts)
 
 
-def read(table, vdd, points, first=FIRST_DWELL, scales=None, corner=None):
+def read(table, vdd, points, first=FIRST_DWELL, scales=None, corner=None, volts=None):
     """[(vctrl, f_ring, f_out)] of each point from a run's table, over the windows that `first`,
-    `scales` and `corner` give (as the deck was built)."""
+    `scales` and `corner` give (as the deck was built). `volts`, the bias's VPRE at each tap by its
+    operating point, says that the bias was not in the run (the schedule without it), and each VCTRL
+    must then also be within SOURCE_TOLERANCE of its tap's."""
     t, hyst = table["time"], 0.1 * vdd
     scales = scales or [1.0] * len(points)
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
     out = measure.crossings(t, table["clkout"], vdd / 2, "rise", hyst)
     found = []
-    for (start, stop), (band, k), scale in zip(windows(points, first, scales, corner)[0], points, scales):
+    for (start, stop), (band, k), scale in zip(windows(points, first, scales, corner, volts is None)[0], points, scales):
         inside = lambda edges: edges[(edges >= start) & (edges <= stop)]
         ring_edges, out_edges = inside(ck), inside(out)
         if len(ring_edges) < 2 or len(out_edges) < 3:
@@ -307,6 +403,8 @@ def read(table, vdd, points, first=FIRST_DWELL, scales=None, corner=None):
         if abs(vctrl - tap_volts(vdd * scale, k)) > TAP_TOLERANCE * vdd:
             raise ngrun.RunError(f"band {band}, tap {k}: VCTRL is {vctrl:.3f} V, not near its tap's {tap_volts(vdd * scale, k):.3f} V: "
                                  "the bias has not reached its tap")
+        if volts is not None and abs(vctrl - volts[k]) > SOURCE_TOLERANCE:
+            raise ngrun.RunError(f"band {band}, tap {k}: VCTRL is {vctrl:.4f} V, not at the bias's {volts[k]:.4f} V for its tap")
         found.append((vctrl, f_ring, measure.frequency(out_edges, len(out_edges) - 1)))
     return found
 

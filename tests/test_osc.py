@@ -233,3 +233,74 @@ def test_the_counter_runs_without_the_divider(tmp_path):
     assert "xgcnt vdd 0 ck rstb gate" in text and "xdiv" not in text and f"cdivck ck 0 {osc.DIV_CK_LOAD}" in text
     assert "vp0" not in text                               # no ratio pins without the divider
     assert vectors == ["ck", "gate"] + [f"c{k}" for k in range(10)]
+
+
+def test_the_band_deck_holds_the_bias_by_its_operating_point(tmp_path):
+    corner = tt_corner(tmp_path, 125)
+    sources = {"vpre": np.array([0.2101, 0.2513, 0.2920, 0.3324, 0.3726, 0.4127, 0.4529, 0.4931]), "nbv": 0.2566}
+    points = [(0, 0), (1, 0), (1, 3), (0, 0)]
+    text, stop = ring.deck(corner, points, divider=False, first=10e-9, sources=sources)
+    assert "xbias" not in text and "ven" not in text and "vsel0" not in text and "vgate" not in text
+    assert "xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco" in text and "xout vdd 0 dbl clkout outbuf" in text
+    assert f"rnbv nbv_s nbv {ring.NBV_R}" in text and f"cnbv nbv 0 {ring.NBV_C}" in text and "V=0.256600*" in text
+    assert f"rvc vc_s vctrl {ring.VCTRL_R}" in text and f"cvc vctrl 0 {ring.VCTRL_C}" in text
+    # VCTRL steps to tap 3's VPRE where the third point begins, and back to tap 0's where the fourth does
+    expr = next(line for line in text.split("\n") if line.startswith("bvc ")).split("V=", 1)[1].replace("time", "t")
+    at = lambda t: eval(expr, {"tanh": math.tanh, "t": t})
+    begins = ring.changes(points, first=10e-9, corner=corner, bias=False)
+    assert at(begins[2] - 0.1e-9) == pytest.approx(0.2101, abs=1e-6)
+    assert at(begins[3] - 0.1e-9) == pytest.approx(0.3324, abs=1e-6)
+    assert at(stop) == pytest.approx(0.2101, abs=1e-6)
+    assert stop == pytest.approx(ring.windows(points, first=10e-9, corner=corner, bias=False)[1], abs=1e-18)
+    with pytest.raises(ValueError):
+        ring.deck(corner, points, divider=True, first=10e-9, sources=sources)
+    with pytest.raises(ValueError):
+        ring.deck(corner, points[:2], divider=False, first=10e-9, scales=[1.05, 0.95], sources=sources)
+
+
+def fake_op(monkeypatch, vpre, nbv):
+    def run_analysis(text, folder, name, values=(), files=(), fast=True):
+        found = {f"v(vpre{k})": [v] for k, v in enumerate(vpre)} | {f"v(nbv{k})": [v] for k, v in enumerate(nbv)}
+        if missing := [name for name in values if name not in found]:
+            raise ngrun.RunError(f"'{missing[0]}' was never printed")
+        return found, "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
+
+
+VPRE_TT125 = [0.21008, 0.25126, 0.29196, 0.33235, 0.37256, 0.41271, 0.45287, 0.49312]
+
+
+def test_bias_taps_reads_every_tap(tmp_path, monkeypatch):
+    corner = tt_corner(tmp_path, 125)
+    fake_op(monkeypatch, VPRE_TT125, [0.25660] * 7 + [0.256601])
+    found = ring.bias_taps(corner, tmp_path)
+    assert list(found["vpre"]) == VPRE_TT125 and found["nbv"] == pytest.approx(0.25660, abs=1e-9)
+
+
+@pytest.mark.parametrize("vpre, nbv, why", [
+    (VPRE_TT125[:3] + [VPRE_TT125[4], VPRE_TT125[3]] + VPRE_TT125[5:], [0.2566] * 8, "does not rise"),   # taps 3 and 4 swapped
+    ([v + 0.08 for v in VPRE_TT125], [0.2566] * 8, "not at the taps"),                                   # the ladder off
+    (VPRE_TT125, [0.2566] * 7 + [0.2576], "NBV is not one level"),
+    (VPRE_TT125, [0.2566] * 7 + [float("nan")], "NBV is not one level"),
+    (VPRE_TT125[:7], [0.2566] * 8, "never printed"),                                                   # a tap missing
+])
+def test_bias_taps_refuses_a_wrong_or_missing_point(tmp_path, monkeypatch, vpre, nbv, why):
+    corner = tt_corner(tmp_path, 125)
+    fake_op(monkeypatch, vpre, nbv)
+    with pytest.raises((measure.MeasureError, ngrun.RunError), match=why):
+        ring.bias_taps(corner, tmp_path)
+
+
+def test_bias_taps_deck_loads_each_cell_as_bias_op(tmp_path, monkeypatch):
+    seen = {}
+    def run_analysis(text, folder, name, values=(), files=(), fast=True):
+        seen.update(text=text, fast=fast)
+        raise ngrun.RunError("stop here")
+    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
+    with pytest.raises(ngrun.RunError):
+        ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, temp=-40)
+    text = seen["text"]
+    assert seen["fast"] is False                           # gmin stepping first: source stepping alone took 155 s cold
+    assert text.count(" bias\n") == 8 and text.count(" lpf\n") == 8 and text.count(" vco_v2i\n") == 8
+    assert "vs0_5 sel0_5 0 DC 0.7" in text and "vs1_5 sel1_5 0 DC 0" in text and "vs2_5 sel2_5 0 DC 0.7" in text
+    assert ".temp -40" in text

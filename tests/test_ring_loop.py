@@ -1,6 +1,8 @@
 """benches/ring.py (solve, windows, read); the loop bench's own tests are in tests/test_loop.py."""
 
 
+import math
+
 import numpy as np
 from numpy.testing import assert_allclose
 import pytest
@@ -136,3 +138,41 @@ def test_read_raises_when_vctrl_is_not_at_its_tap(vctrl_at, where):
     # a bias that has not started (0 V), or the first point's level held into the second
     with pytest.raises(ngrun.RunError, match=f"band 7, {where}: VCTRL is .* not near its tap"):
         ring.read(ring_table(vctrl_at=vctrl_at), VDD, POINTS, first=FIRST)
+
+
+# ---- the band run without the bias cell: VCTRL and NBV at the bias's operating point ---------------
+
+OP = [0.2101, 0.2513, 0.2920, 0.3324, 0.3726, 0.4127, 0.4529, 0.4931]   # VPRE at taps 0..7, tt 125 C
+
+
+def test_read_checks_vctrl_against_the_bias_operating_point():
+    # ring_table holds 0.30 V then 0.40 V; with the operating point's VPRE at taps 2 and 5 the windows
+    # are those of a deck without the bias (a tap change takes TAP_SETTLE_SOURCES)
+    volts = OP[:2] + [0.3003] + OP[3:5] + [0.3996] + OP[6:]
+    found = ring.read(ring_table(), VDD, POINTS, first=FIRST, volts=volts)
+    assert [v for v, _, _ in found] == [pytest.approx(0.30, rel=1e-9), pytest.approx(0.40, rel=1e-9)]
+    # 2 mV off at either tap: the source is not at the bias's level (a wrong operating point)
+    for k in (2, 5):
+        off = list(volts)
+        off[k] += 2e-3 if k == 2 else -2e-3
+        with pytest.raises(ngrun.RunError, match=f"band 7, tap {k}: VCTRL is .* not at the bias's"):
+            ring.read(ring_table(), VDD, POINTS, first=FIRST, volts=off)
+
+
+def test_a_tap_change_without_the_bias_settles_alike_either_way():
+    up, _ = ring.windows([(5, 0), (5, 7)], first=10e-9, bias=False)
+    down, _ = ring.windows([(5, 7), (5, 0)], first=10e-9, bias=False)
+    same, _ = ring.windows([(5, 0), (6, 0)], first=10e-9, bias=False)
+    assert up[1][0] == pytest.approx(down[1][0], abs=1e-18)
+    assert up[1][0] - 10e-9 - ring.SETTLE - ring.TAP_SETTLE_SOURCES == pytest.approx(0.0, abs=1e-18)
+    assert same[1][0] - 10e-9 == pytest.approx(ring.SETTLE, abs=1e-18)      # a band change alone: SETTLE
+    with_bias, _ = ring.windows([(5, 0), (5, 7)], first=10e-9)
+    assert with_bias[1][0] - up[1][0] == pytest.approx(ring.TAP_SETTLE - ring.TAP_SETTLE_SOURCES, abs=1e-18)
+
+
+def test_staircase_steps_to_each_level():
+    expr = ring.staircase([0.21, 0.33, 0.33, 0.49], [0.0, 10e-9, 20e-9, 30e-9], 30e-12).replace("time", "t")
+    at = lambda t: eval(expr, {"tanh": math.tanh, "t": t})
+    assert [at(t) for t in (5e-9, 15e-9, 25e-9, 35e-9)] == [pytest.approx(v, abs=1e-9) for v in (0.21, 0.33, 0.33, 0.49)]
+    assert at(10e-9) == pytest.approx(0.27, abs=1e-9)          # centred on its time
+    assert expr.count("tanh") == 2                              # no term where the level holds
