@@ -4,7 +4,7 @@ spine, and the divider on CK, with the bias cell in one of two ways:
   by SEL; the ring starts from the bias's EN ramp and waits out NBV's filtered start (START_AT);
 - by its operating point (`bias=False`): VCTRL and NBV come from bench sources at the bias's own
   operating point at this corner and temperature (`bias_taps`: eight bias cells, one at each tap, PRE
-  high as in calibration, loaded as in blocks.bias_op), VCTRL through C2's 1 pF as the lpf gives it in
+  high as in calibration, VPRE driving the ring's vco_v2i), VCTRL through C2's 1 pF as the lpf gives it in
   calibration, NBV on the bias's filter capacitor CF. A point's ring is then at the same DC point,
   without the bias's 64 devices in every time step (40 % of a step's cost) and without its 24-50 ns
   filtered start; the ring's own start (START_SOURCES) follows. The bias itself is judged where it
@@ -243,21 +243,21 @@ def staircase(levels, times, tau):
 
 def bias_taps(corner, folder, temp=None):
     """{'vpre': [8], 'nbv': float}: the bias's operating point at each tap (EN and PRE high), from one
-    operating point of eight bias cells, one at each tap, each with VPRE loaded by the lpf (PRE high)
-    and NBV by the ring's vco_v2i, as blocks.bias_op loads them; at `temp` if given. One operating
-    point of the eight, by ngspice's default order (gmin stepping first): 4-11 CPU seconds at every
-    corner, where blocks.bias_op's eight points by source stepping first took 155 s at tt -40 C and
-    ss -40 C (gmin stepping after source stepping failed at each tap)."""
+    operating point of eight bias cells, one at each tap, each with VPRE and NBV driving a vco_v2i, as
+    the bias drives the ring with it in the run; at `temp` if given. blocks.bias_op puts the lpf (PRE
+    high) between VPRE and the v2i: its VPRE agreed with this one's to 5 nV (tt 125 C, ss -40 C, ss
+    125 C), and the osc bench's cells hold no lpf. One operating point of the eight, by ngspice's default
+    order (gmin stepping first): 3-11 CPU seconds at every corner, where eight points by source
+    stepping first (blocks.bias_op) took 155 s at tt -40 C and 191 s at ss -40 C (gmin stepping after
+    source stepping failed at each tap; doc/notes/osc-07)."""
     vdd = corner.vdd
-    lines = ["* bias_taps: the bias at taps 0..7, one cell a tap", corner.includes(), f"vdd vdd 0 DC {vdd}",
-             "vgear gear 0 DC 0"]
+    lines = ["* bias_taps: the bias at taps 0..7, one cell a tap", corner.includes(), f"vdd vdd 0 DC {vdd}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
     for tap in range(8):
         lines += [f"vs{bit}_{tap} sel{bit}_{tap} 0 DC {vdd * ((tap >> bit) & 1)}" for bit in range(3)]
         lines += [f"xbias{tap} vdd 0 vdd vdd sel0_{tap} sel1_{tap} sel2_{tap} nb{tap} nbv{tap} vpre{tap} bias",
-                  f"xlpf{tap} vdd 0 vctrl{tap} vpre{tap} vdd gear lpf",
-                  f"xv2i{tap} vdd 0 vctrl{tap} nbv{tap} vn{tap} vp{tap} vco_v2i"]
+                  f"xv2i{tap} vdd 0 vpre{tap} nbv{tap} vn{tap} vp{tap} vco_v2i"]
     lines += [".control", "op"] + [f"print v(vpre{tap}) v(nbv{tap})" for tap in range(8)] + [".endc", ".end"]
     names = [f"v({node}{tap})" for tap in range(8) for node in ("vpre", "nbv")]
     found, log = spicerun.run_analysis("\n".join(lines) + "\n", folder, "bias_taps", values=names, fast=False)

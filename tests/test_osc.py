@@ -291,7 +291,7 @@ def test_bias_taps_refuses_a_wrong_or_missing_point(tmp_path, monkeypatch, vpre,
         ring.bias_taps(corner, tmp_path)
 
 
-def test_bias_taps_deck_loads_each_cell_as_bias_op(tmp_path, monkeypatch):
+def test_bias_taps_deck_loads_each_cell_with_the_ring_s_v2i(tmp_path, monkeypatch):
     seen = {}
     def run_analysis(text, folder, name, values=(), files=(), fast=True):
         seen.update(text=text, fast=fast)
@@ -301,6 +301,7 @@ def test_bias_taps_deck_loads_each_cell_as_bias_op(tmp_path, monkeypatch):
         ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, temp=-40)
     text = seen["text"]
     assert seen["fast"] is False                           # gmin stepping first: source stepping alone took 155 s cold
-    assert text.count(" bias\n") == 8 and text.count(" lpf\n") == 8 and text.count(" vco_v2i\n") == 8
+    assert text.count(" bias\n") == 8 and text.count(" vco_v2i\n") == 8 and " lpf\n" not in text   # no lpf in osc's cells
+    assert "xv2i3 vdd 0 vpre3 nbv3 vn3 vp3 vco_v2i" in text
     assert "vs0_5 sel0_5 0 DC 0.7" in text and "vs1_5 sel1_5 0 DC 0" in text and "vs2_5 sel2_5 0 DC 0.7" in text
     assert ".temp -40" in text
