@@ -113,9 +113,11 @@ VCTRL_DELAY = 0.1e-9
 NBV_R = "10"            # NBV on the bias's filter capacitor CF (cells/bias.sch, 10 pF x kc); the source
 NBV_C = "{10p*kc}"      # behind 10 ohm follows the supply's rise within 0.12 ns x kc
 SOURCE_TOLERANCE = 1e-3  # V: a measured VCTRL further from its tap's VPRE (bias_taps) means the source is not there
-STEPS_SOURCES = [3e-12, 2e-12]  # largest time step without the bias, at every temperature, and the rerun's: the
-                                # deck ran at 3 ps at ff -40 C (where 3 ps stalled with the bias in the run,
-                                # osc-03) and stalled at 4 ps at tt 125 C, at 212 ns of 231 (node vctrl)
+# Largest time step without the bias, and the rerun's: STEPS at 0 C and above (4 ps stalled at tt 125 C,
+# at 212 ns of 231, node vctrl), STEPS_COLD below 0 C (3 ps stalled at ff -40 C without the bias too,
+# about a third of the way in: doc/notes/osc-07)
+STEPS_SOURCES = STEPS
+STEPS_SOURCES_COLD = STEPS_COLD
 VECTORS = ["vctrl", "ck", "clkout", "div"]
 # With no divider in the deck, CK carries a capacitor that stands for the divider's clock input:
 # 17 fins of gate (13 in cells/div.sch, 4 in the clock gate of cells/gcnt.sch) and its wire.
@@ -363,7 +365,7 @@ def run(corner, folder, points, name="ring", divider=True, scales=None, temp=Non
         first = first_dwell(at, points[0][0], corner, points[0][1], scales[0])
     else:
         sources = bias_taps(corner, folder, temp)
-        volts, steps = sources["vpre"], STEPS_SOURCES
+        volts, steps = sources["vpre"], STEPS_SOURCES if at >= 0 else STEPS_SOURCES_COLD
         first = START_SOURCES + measuring(points[0][0], corner, points[0][1], scales[0])
         print(f"# {name}: the bias by its operating point at {corner.name}, {at:g} C: VPRE at taps 0..7 "
               + " ".join(f"{v:.5f}" for v in volts) + f" V, NBV {sources['nbv']:.5f} V", flush=True)
