@@ -36,12 +36,12 @@ Each figure names its run; tt is 7nm_TT, 0.70 V, 25 C, kr = kc = 1, 0.15 fF a ne
 
 | figure | tt | limit | run (tt) |
 |---|---|---|---|
-| osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.overlap_min_pct | 645.5 | >= 25 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.search_margin_pct | 26.74 | >= 0 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.overlap_min_pct | 645.5 | >= 25 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.search_margin_pct | 26.74 | >= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
 | model.cold_lock_us | 2.36 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
 | model.relock_us | 0.848 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
 | model.bw_min_mhz | 10.43 | >= 6 | model (model/), fed by the model bench's block runs on transistors |
@@ -59,10 +59,11 @@ Each figure names its run; tt is 7nm_TT, 0.70 V, 25 C, kr = kc = 1, 0.15 fF a ne
 
 How the figures are made:
 
-- **osc** (transistors): bias, ring, doubler and output buffer into the spine, every band at taps 0, 3
-  and 7, one run a tap; the divider and the gain counter on their own from a tap buffer driven at the
-  slowest and fastest ring frequency; the bands the search picks run again at the other end of
-  -40..125 C with the supply 5 % up and down (drift_margin_pct).
+- **osc** (transistors): ring, doubler and output buffer into the spine, every band at taps 0, 3
+  and 7 in one run, VCTRL and NBV at the bias cell's operating point of each tap; the divider and
+  the gain counter on their own from a tap buffer driven at the slowest and fastest ring frequency;
+  the bands the search picks run again at the other end of -40..125 C with the supply 5 % up and
+  down, the bias cell on transistors in that run (drift_margin_pct).
 - **model** (the phase-domain model, `model/`): fed by the model bench's block runs at the same
   corner (ring bands and Kvco near 2.0 and 3.0 GHz, the ISF from charge kicks, device noise by .noise,
   the pump's current, mismatch and noise, preset settling, R and C from the netlist); cold start with

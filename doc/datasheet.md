@@ -11,12 +11,12 @@ Each figure with a row of the specification or of the project, at tt, with the r
 
 | figure | tt | limit | run (tt) |
 |---|---|---|---|
-| osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.overlap_min_pct | 645.5 | >= 25 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.search_margin_pct | 26.74 | >= 0 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
-| osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: bias, ring, doubler, output buffer; the divider and counter on their own |
+| osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.overlap_min_pct | 645.5 | >= 25 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.search_margin_pct | 26.74 | >= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
 | model.cold_lock_us | 2.36 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
 | model.relock_us | 0.848 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
 | model.bw_min_mhz | 10.43 | >= 6 | model (model/), fed by the model bench's block runs on transistors |
