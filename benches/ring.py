@@ -235,7 +235,8 @@ def pin_wave(vdd, steps, bit, supply=((0.0, 1.0),), edge=30e-12):
 
 def staircase(levels, times, tau):
     """A smooth staircase for a B source: levels[0] until times[1], then each next level, as tanh steps
-    of time constant tau (a PWL's breakpoints can stall ngspice's step on ASAP7: doc/notes/vco-07)."""
+    of time constant tau (a PWL's breakpoints can stall ngspice's step on ASAP7: doc/notes/vco-07); as
+    kvco.steps_expression, which imports this module."""
     terms = [f"{levels[0]:.6f}"]
     for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
         if after != before:
@@ -248,10 +249,11 @@ def bias_taps(corner, folder, temp=None):
     operating point of eight bias cells, one at each tap, each with VPRE and NBV driving a vco_v2i, as
     the bias drives the ring with it in the run; at `temp` if given. blocks.bias_op puts the lpf (PRE
     high) between VPRE and the v2i: its VPRE agreed with this one's to 5 nV (tt 125 C, ss -40 C, ss
-    125 C), and the osc bench's cells hold no lpf. One operating point of the eight, by ngspice's default
-    order (gmin stepping first): 3-11 CPU seconds at every corner, where eight points by source
-    stepping first (blocks.bias_op) took 155 s at tt -40 C and 191 s at ss -40 C (gmin stepping after
-    source stepping failed at each tap; doc/notes/osc-07)."""
+    125 C), and the osc bench's cells hold no lpf. One operating point of the eight, in ngspice's default
+    order (gmin stepping first): 3-11 s at every corner and temperature of the sign-off, where
+    blocks.bias_op (eight points, source stepping first and the default order where that fails) took
+    155 s at tt -40 C and 191 s at ss -40 C, and this deck by source stepping first 205 s at ss -40 C
+    (doc/notes/osc-07)."""
     vdd = corner.vdd
     lines = ["* bias_taps: the bias at taps 0..7, one cell a tap", corner.includes(), f"vdd vdd 0 DC {vdd}"]
     if temp is not None:
