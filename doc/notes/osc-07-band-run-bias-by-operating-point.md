@@ -49,8 +49,9 @@ bench's) went on beside these, load average 4.5-8 on 8 cores, so CPU minutes rea
 1.8 times of ci-time.md; the points do not depend on the load. The band run's schedule is now the
 same at every corner of the table: 230.9 ns (was 260.4-286.4 ns: 174.9 ns of windows in both, the
 first point's wait 8.1 ns where it was 27.1-53.1 ns, and 3 ns of tap settling where it was 13.5 ns).
-Commits: tt 125 C and ss 125 C on c7746dd, ff -40 C on b5ddbb8, the rest on df2b46c; the warm deck is
-the same in all of them, the cold step (2 ps) is b5ddbb8's.
+Commits: tt 125 C and ss 125 C on c7746dd, ff -40 C on b5ddbb8, ss -40 C and the doubled wires on
+df2b46c, tt -40 C and ff 125 C on f11b339 (the machine quieter then, load average 1-4); the warm deck
+is the same in all of them, the cold step (2 ps) is b5ddbb8's.
 
 | run | band run points (step) | band run CPU | divider runs | drift run | cpu_min | last CI's cpu_min |
 |---|---|---|---|---|---|---|
@@ -58,6 +59,8 @@ the same in all of them, the cold step (2 ps) is b5ddbb8's.
 | ss 125 C | 77,590 (3 ps) | 5.90 | 3.21 | 5.83 | 14.94 | 19.6 |
 | ff -40 C | 116,008 (2 ps) | 9.25 | 2.15 | 4.38 | 15.78 | 21.7 |
 | ss -40 C | 116,008 (2 ps) | 7.72 | 2.77 | 4.69 | 15.18 | 22.7 |
+| tt -40 C | 116,008 (2 ps) | 7.80 | 2.35 | 3.67 | 13.82 | 21.4 |
+| ff 125 C | 77,590 (3 ps) | 5.95 | 1.82 | 5.52 | 13.29 | 19.1 |
 | tt 25 C, doubled wires | 77,590 (3 ps) | 6.10 | - | - | 6.10 | 10.1 |
 | ff -40 C, doubled wires | 116,008 (2 ps) | 9.25 | - | - | 9.25 | 15.2 |
 
@@ -77,13 +80,17 @@ in brackets:
 | ss 125 C | 1.47795 (1.47772; 1.47772) | 7.07438 (7.07387; 7.07387) | 303.926 (303.899; 303.899) | 1.08851 (1.08707; 1.08707) | 11.1056 (11.1186; 11.1186) | 0 (0) | 1 (1) | 5.87002 (5.87002) |
 | ff -40 C | 2.86448 (2.86436; 2.86428) | 14.243 (14.2409; 14.2394) | 1313.12 (1310.28; 1311.29) | 2.17797 (2.17783; 2.17892) | 45.8822 (45.8883; 45.9685) | 0 (0) | 0 (0) | 13.9625 (13.9459) |
 | ss -40 C | 1.44901 (1.44888) | 8.01898 (8.01905) | 424.532 (424.427) | 1.53047 (1.52997) | 24.3186 (24.3326) | 0 (0) | 0 (0) | 6.58046 (6.58046) |
+| tt -40 C | 2.01446 (2.0143) | 10.8328 (10.8327) | 762.405 (762.291) | 1.90559 (1.90622) | 36.1788 (36.2607) | 0 (0) | 0 (0) | 9.63656 (9.61303 at a 30 ns start) |
+| ff 125 C | 2.98781 (2.98735) | 11.9018 (11.9013) | 904.285 (904.536) | 1.50148 (1.501) | 23.4811 (23.5072) | 0 (0) | 0 (0) | 20.6175 (20.6181) |
 | tt 25 C, doubled wires | 2.01329 (2.01318) | 9.41662 (9.41443) | 764.494 (762.897) | 1.62459 (1.62165) | 28.0313 (27.991) | - | - | - |
 | ff -40 C, doubled wires | 2.8321 (2.83188) | 13.4294 (13.4295) | 1507.9 (1511.54) | 2.18377 (2.18454) | 47.1722 (47.2005) | - | - | - |
 
 The first point measured again at the band run's end (check_start, 0.05 %): tt 125 C 1.03767 /
 1.03761 GHz, ss 125 C 0.73898 / 0.73898, ff -40 C 1.43230 / 1.43225, ss -40 C 0.72451 / 0.72449, tt
-25 C with doubled wires 1.00669 / 1.00663 GHz, ff -40 C with doubled wires 1.41607 / 1.41605 GHz. The drift, divider and counter runs are unchanged: their
-figures are osc-06's, and ss -40 C's drift margin is osc-06's to the last digit.
+25 C with doubled wires 1.00669 / 1.00663 GHz, ff -40 C with doubled wires 1.41607 / 1.41605 GHz, tt
+-40 C 1.00722 / 1.00724, ff 125 C 1.49387 / 1.49390 GHz. The drift, divider and counter runs are unchanged: their
+figures are osc-06's, and ss -40 C's drift margin is osc-06's to the last digit (tt -40 C's drift run
+waits START_AT's 34 ns, where osc-06's run of it waited 30 ns).
 
 Every band's ring frequency (96 points) against the old deck's: tt 125 C rms 0.020 %, worst +0.088 %
 (band 16, tap 0: the kick above); ss 125 C rms 0.010 %, worst +0.025 % (band 31, tap 7); ff -40 C rms
@@ -112,10 +119,9 @@ the bias from its operating point (not only the slow ones) is what might shorten
 
 ## Not done
 
-- tt -40 C, ff 125 C and ss 125 C with doubled wires were not run with the new band run. Their band
-  runs have the same schedule and step as ss -40 C's, tt 125 C's and ss 125 C's: with the CI's other
-  parts, about 15, 15 and 6 CPU minutes. With the six runs above, the nine come to about 111 CPU
-  minutes, where the last CI's took 158 (an estimate at this round's load).
+- ss 125 C with doubled wires was not run with the new band run; its band run has ss 125 C's
+  schedule and step (about 6 CPU minutes). With the eight runs above (102.5), the nine come to about
+  108 CPU minutes, where the last CI's took 158 (at this round's load, lighter in the last two runs).
 - 3 ps at tt -40 C and ss -40 C was not tried (ff -40 C stalled at 3 ps, so the cold runs stay at 2 ps).
 - A shorter SETTLE after a band change (48 ns of the 231): behind the source, the first period that
   began 0.43 ns after the change from band 15 to 16 was within 0.03 % of the window's; not tried
