@@ -114,8 +114,8 @@ NBV_R = "10"            # NBV on the bias's filter capacitor CF (cells/bias.sch,
 NBV_C = "{10p*kc}"      # behind 10 ohm follows the supply's rise within 0.12 ns x kc
 SOURCE_TOLERANCE = 1e-3  # V: a measured VCTRL further from its tap's VPRE (bias_taps) means the source is not there
 # Largest time step without the bias, and the rerun's: STEPS at 0 C and above (4 ps stalled at tt 125 C,
-# at 212 ns of 231, node vctrl), STEPS_COLD below 0 C (3 ps stalled at ff -40 C without the bias too,
-# about a third of the way in: doc/notes/osc-07)
+# at 212 ns of 231, node vctrl), STEPS_COLD below 0 C (3 ps stalled at ff -40 C without the bias too:
+# doc/notes/osc-07)
 STEPS_SOURCES = STEPS
 STEPS_SOURCES_COLD = STEPS_COLD
 VECTORS = ["vctrl", "ck", "clkout", "div"]

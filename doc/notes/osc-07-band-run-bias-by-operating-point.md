@@ -38,7 +38,7 @@ was found on the way.
 | the lpf between VPRE and the v2i | blocks.bias_op holds it; the osc bench's cells do not (`unknown subckt` in the first `signoff sim` runs). Without it VPRE agreed to 5 nV at tt 125 C, ss -40 C and ss 125 C: bias_taps drives the v2i from VPRE, as the bias did in the old band run |
 | the ring's own start | band 0, tap 0: periods within 0.005 % of the settled one from 3.4 ns (ff -40 C) and 3.8 ns (tt 125 C) on, VCTRL at its tap to 0.2 uV from 3 ns; START_SOURCES is 5 ns (the check at the run's end guards it) |
 | 4 ps | the deck without the bias stalled at 4 ps at tt 125 C ("timestep too small", node vctrl) at 212 ns of 231, and the rerun at 3 ps cost the run again: kept at 3 ps |
-| 3 ps at -40 C | stalled at ff -40 C about a third of the way in (3.7 CPU minutes lost before the 2 ps rerun): cold runs stay at 2 ps. tt -40 C at 3 ps was not tried |
+| 3 ps at -40 C | stalled at ff -40 C (scratch run; where in the run and the CPU the stalled attempt cost were not kept, its log being overwritten by the 2 ps rerun): cold runs stay at 2 ps. tt -40 C at 3 ps was not tried |
 | the kick of a band change | with the bias in the run, the change from band 15 to 16 (every bit toggles) moved VCTRL by 0.15 mV through the bias's VPRE buffer, and the ring's periods in band 16's window still moved (631.6, 630.5, 627.3 ps, tt 125 C); behind the source VCTRL moved 2 uV and the periods were 630.7, 630.5, 630.5 ps. That point's ring frequency differs by +0.089 % between the two decks, the largest of the 96 |
 | band 16, tap 0's output | its output periods alternate (315.0 / 315.5 ps: the doubler's two edges a ring cycle are not evenly spaced), so a window holding an odd number of them reads f_out off by up to +-0.08 %: -0.13 % from twice the ring in this deck, +0.06 % in the old one; the figure's scatter, not the ring's |
 
@@ -67,8 +67,9 @@ is the same in all of them, the cold step (2 ps) is b5ddbb8's.
 The old deck (the bias cell in the run) on the same cells and code (ba11d7c), run beside these as
 the reference for every band: tt 125 C 90,801 points at 2 ps (3 ps stalled at the start of the
 run) in 11.2 CPU minutes; ss 125 C 96,135 points at 3 ps, 9.2; ff -40 C 130,778 points at 2 ps, 14.3.
-Against it the deck without the bias takes 15-19 % fewer points and 18-28 % less CPU a point (ss 125 C:
-4.7 ms against 5.8; ff -40 C: 4.8 against 6.6), 34-35 % less CPU in all. The reference reproduces
+Against it the deck without the bias takes 15-19 % fewer points and 18-28 % less of ngspice's
+analysis time a point (its log's "Transient analysis time"; ss 125 C: 4.7 ms against 5.8; ff -40 C:
+4.8 against 6.6), 34-35 % less in all. The reference reproduces
 osc-06's ss 125 C run on fe956b2 to the last digit (1.47772, 7.07387, 303.899, 1.08707, 11.1186).
 
 Figures, with osc-06's runs' (the committed code's runs in its table) and the old deck's beside them
