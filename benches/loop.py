@@ -8,7 +8,8 @@
                                      which sets LOOP_FULL=1 in signoff's environment)
 
 The loop bench:
-  1. Ring runs at the corner (bias, ring, doubler, output buffer; CK loaded as by the divider): the
+  1. Ring runs at the corner (ring, doubler, output buffer; CK loaded as by the divider; VCTRL at the
+     bias's tap voltages and NBV at its level, from the bias's operating point, blocks.bias_op): the
      band search at tap 3 for 3.0 GHz (the fastest band not faster than the target at tap 3, as the
      logic's binary search picks it), confirmed on the band and the one above it, and the chosen band
      at taps 0..7, in one run when the corner's recorded band (GUESS) holds; otherwise the run's two
@@ -46,6 +47,7 @@ import time
 
 import numpy as np
 
+import kvco
 import measure
 import ngrun
 import ring
@@ -75,11 +77,20 @@ SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (
 # wrong guess costs one more run, from the band that the two points predict (next_band). A corner not
 # listed starts from the search run at SEARCH_BANDS. A guess never sets a figure: each one is measured.
 GUESS = {"tt": 27, "ss": 31, "ff": 20}
-# The first point's dwell is ring.start(temp, corner): NBV charges its filter capacitor through the
-# bias's fast leg (bias-12), and osc's runs set how long that takes at each corner (osc-06); the start
-# is checked here too (START_AGREE).
+# The ring runs hold the bias cell out of the deck, as the model bench's ring runs do (benches/kvco.py):
+# VCTRL steps through the bias's own tap voltages and NBV sits at its level, both from the bias's
+# operating point at this corner (blocks.bias_op: EN and PRE high, VPRE loaded by the lpf and the ring's
+# converter), from bench sources. In the deck the bias was 64 of 154 devices (about 40 % of every step)
+# and its filtered NBV start held the first point 24-50 ns (ring.START_AT); from sources the ring runs
+# within 0.2 % of its frequency 1.6 ns after the supply (doc/notes/model-bench-03). The bias itself is
+# judged on transistors in the settling run (its start from EN, PRE driving VPRE through the lpf) and in
+# the transistor run (NB, NBV and VPRE in the whole loop).
+RING_START = kvco.FIRST_DWELL  # the first point's first window begins here (2.5 ns; checked: START_AGREE)
+R_VCTRL = 100               # VCTRL's source behind 100 ohm and C2's 1 pF: 0.1 ns
+R_NBV = 1e3                 # NBV's behind 1 k and 0.1 pF (kvco.py)
 BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
-TAP_SETTLE = ring.TAP_SETTLE  # a tap change: the complementary VPRE buffer's tail (4.5 ns; ring.py)
+TAP_SETTLE = BAND_SETTLE + kvco.TAP_SETTLE  # a tap change: VCTRL's step is centred 0.1 ns in, its RC 0.1 ns
+TAP_AT = 0.1e-9             # VCTRL's step is centred this long after its point begins (the bank bits' 40 ps)
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
 RING_STEPS = ring.STEPS      # largest time step (55 a cycle of a 6 GHz output) and the rerun's; below 0 C
 RING_STEPS_COLD = ring.STEPS_COLD  # ring.py's cold steps (3 ps stalled in every ff -40 C run: loop-07, loop-10)
@@ -169,34 +180,32 @@ def schedule(points, start, corner=None):
     return windows, now
 
 
-def ring_deck(corner, points, name, step):
-    """Bias, ring, doubler and output buffer into the spine; CK drives the divider's input load. The
-    supply ramps from 0 (operating point at 0 V), EN follows; PRE high; band and tap set per point."""
+def ring_deck(corner, points, name, step, bias):
+    """Ring, doubler and output buffer into the spine; CK drives the divider's input load. The supply
+    rises smoothly from 0 (operating point at 0 V); VCTRL steps through the bias's tap voltages
+    (bias["vpre"], one a tap) behind R_VCTRL and C2's 1 pF, NBV is bias["nbv"] behind R_NBV and 0.1 pF,
+    rising with the supply; the bank bits step smoothly (kvco.steps_expression: a PWL's breakpoints can
+    stall the ring's step, vco-07), each low until the supply is up."""
     vdd = corner.vdd
-    windows, stop = schedule(points, start_time(corner), corner)
+    windows, stop = schedule(points, start_time(corner, points), corner)
     begins = [0.0] + [w[0] - (TAP_SETTLE if points[k][1] != points[k - 1][1] else BAND_SETTLE)
                       for k, w in zip(range(1, len(points)), windows[2:])]
-
-    def pwl(pin, values, edge=30e-12):
-        # every pin low until the supply is up; first level at EN_AT (a bank bit high at 0 V floats the plates)
-        pts, now = ["0 0"], 0
-        for when, value in zip([ring.EN_AT] + begins[1:], values):
-            if value != now:
-                pts.append(f"{when:.6e} {vdd * now} {when + edge:.6e} {vdd * value}")
-            now = value
-        return ngrun.driver(pin, f"PWL({' '.join(pts)})")
-
-    lines = [f"* loop bench ring run {name}: (band, tap) {list(points)} at {corner.name}", corner.includes("vco.spice"),
-             f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"]
-    lines += ngrun.driver("en", f"PWL(0 0 {ring.EN_AT:.3e} 0 {ring.EN_AT + 0.3e-9:.3e} {vdd})")
-    lines += pwl("pre", [1] * len(points))
-    for bit in range(3):
-        lines += pwl(f"sel{bit}", [(tap >> bit) & 1 for _, tap in points])
+    vpre = [float(v) for v in bias["vpre"]]
+    if len(vpre) != 8 or not all(0 < v < vdd for v in vpre) or not 0 < bias["nbv"] < vdd:
+        raise BenchError(f"the bias's operating point is garbled: VPRE {vpre}, NBV {bias['nbv']}")
+    up = f"0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"
+    lines = [f"* loop bench ring run {name}: (band, tap) {list(points)} at {corner.name}; VCTRL and NBV from the "
+             "bias's operating point", corner.includes("vco.spice"),
+             f"bvdd vdd 0 V={vdd}*{up}",
+             f"bnbv nbv_s 0 V={bias['nbv']:.6f}*{up}", f"rnbv nbv_s nbv {R_NBV:g}", "cnbv nbv 0 {0.1p*kc}",
+             f"bvc vc_s 0 V={kvco.steps_expression([vpre[tap] for _, tap in points], [b + TAP_AT for b in begins], 30e-12)}",
+             f"rvc vc_s vctrl {R_VCTRL:g}", "cvc vctrl 0 {1p*kc}"]
     for bit in range(5):
-        lines += pwl(f"b{bit}", [(band >> bit) & 1 for band, _ in points])
-    lines += ["xbias vdd 0 en pre sel0 sel1 sel2 nb nbv vctrl bias",
-              "cnb nb 0 {5f*kc}",
-              "xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
+        levels = [0.0] + [vdd * ((band >> bit) & 1) for band, _ in points]
+        times = [0.0, ring.EN_AT] + [b + 40e-12 for b in begins[1:]]
+        lines += [f"bb{bit} b{bit}_s 0 V={kvco.steps_expression(levels, times, 10e-12)}", f"rb{bit} b{bit}_s b{bit} 500",
+                  f"cb{bit} b{bit} 0 1f"]
+    lines += ["xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
               "xdbl vdd 0 ip in qp qn dbl dbl",
               "xout vdd 0 dbl clkout outbuf",
               "cspine clkout 0 {cspine}",
@@ -207,16 +216,20 @@ def ring_deck(corner, points, name, step):
     return "\n".join(lines) + "\n"
 
 
-def start_time(corner):
-    return ring.start(corner.temp, corner)
+def start_time(corner, points):
+    """The end of the first point's dwell: RING_START, then its two windows (schedule)."""
+    band, tap = points[0]
+    return RING_START + 2 * ring.measuring(band, corner, tap)
 
 
 def release_time(corner):
     return RELEASE
 
 
-def read_points(table, vdd, points, start, corner=None):
-    """[(vctrl, f_ring)] for each point; the first point's two windows must agree (started)."""
+def read_points(table, vdd, points, start, corner=None, vpre=None):
+    """[(vctrl, f_ring)] for each point; the first point's two windows must agree (started). Each
+    point's VCTRL must sit near its tap's voltage (ring.tap_volts), and within kvco.TAP_TOLERANCE of
+    VDD of the bias's own (`vpre`, one a tap) where given: its source got there."""
     windows, _ = schedule(points, start, corner)
     t, hyst = table["time"], 0.1 * vdd
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
@@ -233,6 +246,8 @@ def read_points(table, vdd, points, start, corner=None):
         vctrl = float(np.trapezoid(held, t[mask]) / (t[mask][-1] - t[mask][0]))
         if abs(vctrl - ring.tap_volts(vdd, tap)) > ring.TAP_TOLERANCE * vdd:
             raise ngrun.RunError(f"band {band}, tap {tap}: VCTRL is {vctrl:.3f} V, not near its tap's {ring.tap_volts(vdd, tap):.3f} V")
+        if vpre is not None and abs(vctrl - vpre[tap]) > kvco.TAP_TOLERANCE * vdd:
+            raise ngrun.RunError(f"band {band}, tap {tap}: VCTRL is {vctrl:.4f} V, not the bias's {vpre[tap]:.4f} V")
         found.append((vctrl, measure.frequency(edges, len(edges) - 1)))
     (_, f_early), (_, f_late) = found[0], found[1]
     if abs(f_late / f_early - 1) > START_AGREE:
@@ -245,10 +260,22 @@ def ring_steps(corner):
     return RING_STEPS_COLD if corner.temp < COLD else RING_STEPS
 
 
+def ring_bias(corner, folder):
+    """The bias's operating point at this corner (blocks.bias_op: VPRE at taps 0..7, NBV), printed."""
+    if str(ngrun.ROOT) not in sys.path:
+        sys.path.insert(0, str(ngrun.ROOT))
+    import blocks
+    bias = blocks.bias_op(corner, folder)
+    print(f"# ring runs: the bias's operating point: NBV {bias['nbv']:.5f} V, VPRE at taps 0..7 "
+          + ", ".join(f"{v:.4f}" for v in bias["vpre"]) + " V")
+    return bias
+
+
 def ring_points(corner, folder, points, name):
-    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step), ring_steps(corner), folder, name)
-    return read_points(ngrun.read_table(folder / f"{name}.txt", ["vctrl", "ck"]), corner.vdd, points, start_time(corner),
-                       corner)
+    bias = ring_bias(corner, folder)
+    ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step, bias), ring_steps(corner), folder, name)
+    return read_points(ngrun.read_table(folder / f"{name}.txt", ["vctrl", "ck"]), corner.vdd, points,
+                       start_time(corner, points), corner, bias["vpre"])
 
 
 def kvco_at(volts, freqs, v):

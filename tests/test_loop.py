@@ -220,8 +220,8 @@ def test_schedule_measures_the_first_point_twice_then_each_point():
     assert m30 > m31 > 0.5e-9
     assert windows[0] == pytest.approx((22e-9 - 2 * m31, 22e-9 - m31), abs=1e-18)
     assert windows[1] == pytest.approx((22e-9 - m31, 22e-9), abs=1e-18)
-    tap = ring.TAP_SETTLE
-    assert tap == pytest.approx(4.5e-9)
+    tap = loop.TAP_SETTLE
+    assert tap == pytest.approx(1.0e-9)          # VCTRL from a bench source: 0.5 ns and the band's 0.5 ns
     assert windows[2] == pytest.approx((22e-9 + tap, 22e-9 + tap + m31), abs=1e-18)                  # tap change
     assert windows[3] == pytest.approx((22.5e-9 + tap + m31, 22.5e-9 + tap + m31 + m30), abs=1e-18)  # band change: 0.5 ns
     assert stop == pytest.approx(22.5e-9 + tap + m31 + m30, abs=1e-18)
@@ -696,4 +696,70 @@ def test_schedule_at_a_corner_takes_each_taps_window_and_the_corners_start():
     assert lengths == pytest.approx([ring.measuring(20, at, 3), ring.measuring(20, at, 7)], rel=1e-12)
     assert lengths[1] < lengths[0] < ring.measuring(20)          # tap 7 faster than tap 3, both under the bound
     assert stop == pytest.approx(30e-9 + 2 * loop.TAP_SETTLE + sum(lengths), rel=1e-12)
-    assert loop.start_time(at) == ring.start(-40.0, at)
+    # the first point's two windows follow RING_START (2.5 ns: VCTRL and NBV from bench sources)
+    assert loop.start_time(at, points) == pytest.approx(loop.RING_START + 2 * ring.measuring(20, at, 0), rel=1e-12)
+    assert loop.RING_START == pytest.approx(2.5e-9)
+
+
+# ---- ring runs: VCTRL and NBV from the bias's operating point ---------------------------------------
+
+BIAS = {"vpre": np.array([0.2098, 0.2503, 0.2907, 0.3309, 0.3710, 0.4110, 0.4511, 0.4912]), "nbv": 0.29107}
+
+
+def test_ring_deck_takes_vctrl_and_nbv_from_the_bias_operating_point(tmp_path):
+    import re
+    points = [(28, 3), (27, 3), (27, 4), (27, 0)]
+    text = loop.ring_deck(signoff_corner(tmp_path), points, "band27", 3e-12, BIAS)
+    assert "xbias" not in text and " bias\n" not in text                        # no bias cell in the run
+    assert re.search(r"(?m)^bnbv nbv_s 0 V=0\.291070\*0\.5\*\(1\+tanh", text)
+    assert "rnbv nbv_s nbv 1000" in text and "rvc vc_s vctrl 100" in text
+    vc = next(line for line in text.split("\n") if line.startswith("bvc "))
+    # VCTRL starts at tap 3's voltage, then steps to tap 4's (+0.0401 V) and down to tap 0's (-0.1612 V)
+    assert vc.startswith("bvc vc_s 0 V=0.330900+0.040100*") and "-0.161200*" in vc and vc.count("tanh") == 2
+    windows, stop = loop.schedule(points, loop.start_time(signoff_corner(tmp_path), points), signoff_corner(tmp_path))
+    # the tap steps are centred TAP_AT into their points' dwells, TAP_SETTLE before their windows
+    centres = [float(m) for m in re.findall(r"\(time-([0-9.e+-]+)\)", vc)]
+    assert centres == pytest.approx([windows[3][0] - loop.TAP_SETTLE + loop.TAP_AT, windows[4][0] - loop.TAP_SETTLE + loop.TAP_AT], abs=1e-15)
+    assert f".tran 1p {stop:.6e} 0 3e-12" in text
+
+
+@pytest.mark.parametrize("bias", [
+    {"vpre": BIAS["vpre"][:7], "nbv": 0.29},                      # a tap missing
+    {"vpre": BIAS["vpre"], "nbv": 0.0},                           # NBV at 0 V
+    {"vpre": np.r_[BIAS["vpre"][:7], 0.75], "nbv": 0.29},         # above the supply
+])
+def test_ring_deck_refuses_a_garbled_bias(tmp_path, bias):
+    with pytest.raises(BenchError):
+        loop.ring_deck(signoff_corner(tmp_path), [(28, 3), (27, 3)], "band27", 3e-12, bias)
+
+
+def ring_table(points, corner, freqs, vctrls, start=None):
+    """A ring run's table: CK at each point's frequency (from its window's start), VCTRL at each point's level."""
+    start = loop.start_time(corner, points) if start is None else start
+    windows, stop = loop.schedule(points, start, corner)
+    t = np.arange(0, stop + 0.1e-9, 0.5e-12)
+    begins = [0.0] + [w[0] - (loop.TAP_SETTLE if points[k][1] != points[k - 1][1] else loop.BAND_SETTLE) + 0.1e-9
+                      for k, w in zip(range(1, len(points)), windows[2:])]
+    phase, vctrl, now = np.zeros_like(t), np.zeros_like(t), 0.0
+    for k, begin in enumerate(begins):
+        end = begins[k + 1] if k + 1 < len(begins) else t[-1] + 1
+        inside = (t >= begin) & (t < end)
+        phase[inside] = now + freqs[k] * (t[inside] - begin)
+        vctrl[inside] = vctrls[k]
+        now += freqs[k] * (min(end, t[-1]) - begin)
+    return {"time": t, "ck": VDD * (0.5 + 0.5 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1)), "vctrl": vctrl}
+
+
+def test_read_points_reads_each_point_and_checks_vctrl_against_the_bias(tmp_path):
+    at = signoff_corner(tmp_path)
+    points = [(28, 3), (27, 3), (27, 4)]
+    freqs, vctrls = [3.02e9, 2.86e9, 3.10e9], [BIAS["vpre"][3], BIAS["vpre"][3], BIAS["vpre"][4]]
+    table = ring_table(points, at, freqs, vctrls)
+    found = loop.read_points(table, VDD, points, loop.start_time(at, points), at, BIAS["vpre"])
+    assert [f for _, f in found] == pytest.approx(freqs, rel=2e-4)
+    assert [v for v, _ in found] == pytest.approx(vctrls, abs=1e-9)
+    # VCTRL 5 mV off the bias's tap voltage (inside ring.TAP_TOLERANCE, outside kvco's): not there
+    off = ring_table(points, at, freqs, [vctrls[0], vctrls[1], vctrls[2] + 5e-3])
+    loop.read_points(off, VDD, points, loop.start_time(at, points), at)                  # without the bias's
+    with pytest.raises(ngrun.RunError, match="not the bias"):
+        loop.read_points(off, VDD, points, loop.start_time(at, points), at, BIAS["vpre"])
