@@ -41,6 +41,12 @@ SETTLED_EDGES = JUDGED      # stop once under it at this many REF rising edges i
 MONITOR_TAU = 8e-9          # the monitor's averaging time constant
 MAX_CYCLES = 400            # or after this many reference cycles from the release
 STEP = 20e-12               # largest time step: no ring edges here; REF and DIV edges cut it down
+STEPS = [STEP, STEP / 2, STEP / 4]  # and the reruns of a run that stalls
+# Below 0 C the run starts at 10 ps: at ff -40 C it stalled at 20 ps in every run ("timestep too small ... node
+# ref" at a DIV edge three cycles after the release, 3 of 3, doc/notes/loop-10) and ran again at 10 ps, the
+# stalled start costing about 1.5 CPU minutes
+STEPS_COLD = [STEP / 2, STEP / 4]
+COLD = 0.0                  # C
 VCTRL_LOAD = "{0.3f*kc}"    # vco_v2i's gates on VCTRL (slvt l=40n and lvt l=320n, one fin each) and wire
 NBV_LOAD = "{3f*kc}"        # vco_v2i's NBV mirror gate (lvt l=80n, 32 fins)
 VECTORS = ["ref", "div", "vctrl", "xlpf.x", "lockwin", "boost", "gcount", "lcount"]
@@ -214,7 +220,13 @@ def run_stepped(make_deck, steps, folder, name):
     raise ngrun.RunError(f"{name}: no time step given")
 
 
+def steps(corner):
+    """The step limits of the settling run at this corner, the first first: STEPS_COLD below COLD."""
+    return STEPS_COLD if corner.temp < COLD else STEPS
+
+
 def run(corner, folder, volts, freqs, n, tap, trim):
-    run_stepped(lambda step: deck(corner, volts, freqs, n, tap, trim, step), [STEP, STEP / 2, STEP / 4], folder, "settle")
+    _, step = run_stepped(lambda step: deck(corner, volts, freqs, n, tap, trim, step), steps(corner), folder, "settle")
+    print(f"# settling run: largest time step {step * 1e12:g} ps", flush=True)
     table = ngrun.read_table(folder / "settle.txt", VECTORS + SLOW_NODES)
     return table, judge(table, corner.vdd)

@@ -763,3 +763,10 @@ def test_read_points_reads_each_point_and_checks_vctrl_against_the_bias(tmp_path
     loop.read_points(off, VDD, points, loop.start_time(at, points), at)                  # without the bias's
     with pytest.raises(ngrun.RunError, match="not the bias"):
         loop.read_points(off, VDD, points, loop.start_time(at, points), at, BIAS["vpre"])
+
+
+def test_settling_run_starts_at_10_ps_below_0_c():
+    # ff -40 C stalled at 20 ps in every run (loop-10): the cold run starts at its rerun's step
+    assert settle.steps(types.SimpleNamespace(temp=-40.0)) == pytest.approx([10e-12, 5e-12])
+    assert settle.steps(types.SimpleNamespace(temp=25.0)) == pytest.approx([20e-12, 10e-12, 5e-12])
+    assert settle.steps(types.SimpleNamespace(temp=125.0))[0] == settle.STEP == pytest.approx(20e-12)
