@@ -93,7 +93,8 @@ TAP_SETTLE = BAND_SETTLE + kvco.TAP_SETTLE  # a tap change: VCTRL's step is cent
 TAP_AT = 0.1e-9             # VCTRL's step is centred this long after its point begins (the bank bits' 40 ps)
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
 RING_STEPS = ring.STEPS      # largest time step (55 a cycle of a 6 GHz output) and the rerun's; below 0 C
-RING_STEPS_COLD = ring.STEPS_COLD  # ring.py's cold steps (3 ps stalled in every ff -40 C run: loop-07, loop-10)
+RING_STEPS_COLD = ring.STEPS_COLD  # ring.py's cold steps (3 ps stalled in every ff -40 C run: loop-07, loop-10;
+                                   # with the bias out of the deck as well: band 20 in a scratch run, loop-11)
 
 # ---- transistor run -------------------------------------------------------------------------------
 RELEASE = 10e-9             # RSTB and the REF trigger armed here, at every corner. NBV and the bias's start window are

@@ -40,12 +40,13 @@ SETTLED_EDGES = JUDGED      # stop once under it at this many REF rising edges i
                             # are then all in (24 ran 8 cycles more, about 3 % of the run, loop-10)
 MONITOR_TAU = 8e-9          # the monitor's averaging time constant
 MAX_CYCLES = 400            # or after this many reference cycles from the release
-STEP = 20e-12               # largest time step: no ring edges here; REF and DIV edges cut it down
-STEPS = [STEP, STEP / 2, STEP / 4]  # and the reruns of a run that stalls
-# Below 0 C the run starts at 10 ps: at ff -40 C it stalled at 20 ps in every run ("timestep too small ... node
-# ref" at a DIV edge three cycles after the release, 3 of 3, doc/notes/loop-10) and ran again at 10 ps, the
-# stalled start costing about 1.5 CPU minutes
-STEPS_COLD = [STEP / 2, STEP / 4]
+# Largest time step: no ring edges here; REF's edges (breakpoints) and DIV's (div_ph's step guard GD, which
+# cuts the step ahead of each DIV edge) bring it down. In quiet time the limit sets the step: at 20 ps it
+# was about 180 of the 360 steps a reference cycle (tt, loop-11). Without the guard the run stalled at
+# 40 ps and above at a DIV edge (loop-06, loop-11), and at ff -40 C at 20 ps too (loop-10).
+STEP = 40e-12
+STEPS = [STEP, STEP / 2, STEP / 4, STEP / 8]  # and the reruns of a run that stalls
+STEPS_COLD = STEPS          # below 0 C (was 10 ps first: every ff -40 C run stalled at 20 ps without the guard)
 COLD = 0.0                  # C
 VCTRL_LOAD = "{0.3f*kc}"    # vco_v2i's gates on VCTRL (slvt l=40n and lvt l=320n, one fin each) and wire
 NBV_LOAD = "{3f*kc}"        # vco_v2i's NBV mirror gate (lvt l=80n, 32 fins)
@@ -131,7 +132,8 @@ def deck(corner, volts, freqs, n, tap, trim, step=STEP):
              "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
              # A tighter truncation-error control: with the defaults, trap at a 20 ps step limit stalls
              # ("timestep too small", node ref) at the first DIV edge from div_ph, whose edges set no
-             # breakpoint (doc/notes/loop-06-settling-run.md)
+             # breakpoint (doc/notes/loop-06-settling-run.md); with chgtol 1e-15 or trtol 3 it stalled
+             # at 20 ps as well (loop-11)
              ".options chgtol=1e-16 trtol=1",
              f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
              ".control", "set numdgt=12",
