@@ -46,7 +46,9 @@ MAX_CYCLES = 400            # or after this many reference cycles from the relea
 # 40 ps and above at a DIV edge (loop-06, loop-11), and at ff -40 C at 20 ps too (loop-10).
 STEP = 40e-12
 STEPS = [STEP, STEP / 2, STEP / 4, STEP / 8]  # and the reruns of a run that stalls
-STEPS_COLD = STEPS          # below 0 C (was 10 ps first: every ff -40 C run stalled at 20 ps without the guard)
+# Below 0 C the run starts at 10 ps: at ff -40 C it stalled at 20 ps in every run without the guard (3 of 3,
+# loop-10), and with it at 40 ps and again at 20 ps (152 ns, loop-11)
+STEPS_COLD = [STEP / 4, STEP / 8]
 COLD = 0.0                  # C
 VCTRL_LOAD = "{0.3f*kc}"    # vco_v2i's gates on VCTRL (slvt l=40n and lvt l=320n, one fin each) and wire
 NBV_LOAD = "{3f*kc}"        # vco_v2i's NBV mirror gate (lvt l=80n, 32 fins)

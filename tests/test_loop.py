@@ -765,10 +765,13 @@ def test_read_points_reads_each_point_and_checks_vctrl_against_the_bias(tmp_path
         loop.read_points(off, VDD, points, loop.start_time(at, points), at, BIAS["vpre"])
 
 
-def test_settling_run_steps_from_40_ps_down():
-    # div_ph's step guard lets the run start at 40 ps at every corner; a stalled run is repeated at half the limit
-    for temp in (-40.0, 25.0, 125.0):
+def test_settling_run_steps_from_40_ps_down_and_from_10_ps_below_0_c():
+    # div_ph's step guard lets the run start at 40 ps; a stalled run is repeated at half the limit. ff -40 C
+    # stalled at 40 and 20 ps with the guard too (loop-11): below 0 C the run starts at 10 ps
+    for temp in (25.0, 125.0):
         assert settle.steps(types.SimpleNamespace(temp=temp)) == pytest.approx([40e-12, 20e-12, 10e-12, 5e-12])
+    assert settle.steps(types.SimpleNamespace(temp=-40.0)) == pytest.approx([10e-12, 5e-12])
+    assert settle.steps(types.SimpleNamespace(temp=-0.5)) == pytest.approx([10e-12, 5e-12])
 
 
 def test_div_ph_step_guard_leads_each_div_edge_by_lead(tmp_path):
