@@ -123,9 +123,9 @@ Rph PH VSS 1e12
 * sin(2 pi u) (about 20 ps), driven through 200 ohm.
 * GD is the bench's step guard, no node of the circuit: DIV's own edge `lead` earlier (in output cycles
 * lead*fnom/n), on 1 fF of its own. Its charge's truncation error cuts the time step ahead of each DIV
-* edge, so that DIV's edge is met at small steps whatever the step limit. Without it the settling run
-* stalled ("timestep too small") at a DIV edge with the step limit at 40 ps and above: the first point
-* inside the edge landed too deep for the transistor PFD's Newton (doc/notes/loop-06, loop-11).
+* edge. With it the settling run ran at a 40 ps step limit at tt and ss (stalled at 60 ps); without it
+* the run stalled ("timestep too small") at a DIV edge at 40 ps and above, only with the transistor PFD
+* in the deck (doc/notes/loop-06, loop-11).
 .subckt div_ph VDD VSS PH RSTB OUT n=12 fnom=3e9 trst=0 lead=30e-12
 Brb rb VSS V = 0.5*(1+tanh((v(RSTB,VSS)-0.5*v(VDD,VSS))/0.03))
 Bh VSS h I = 1e11*(1-v(rb))*(v(PH,VSS)-v(h))
