@@ -27,7 +27,7 @@ The loop bench:
      replaced by its clock load), C1, C2, the pump's slow nodes (its replica amplifier settles in
      40-60 ns) and the bias's (NBV's filter, the start window) preset by .ic to the settling run's
      settled values, uic (no .ic on the ring: it starts from 0 V with the supply up, EN at once and NBV
-     preset); the divider released at RELEASE, REF started by the bench from DIV's first fall so that it leads the next
+     preset); the divider released at RELEASE, REF started by the bench from DIV's first fall so that it falls ahead of the next
      DIV fall by STEP_LAG (a phase step), then CYCLES reference cycles:
         count_err       cycles whose output does not hold 2N rising edges, plus cycles whose
                         correction (charge into C1 and C2 over the cycle) has the wrong sign
@@ -540,8 +540,8 @@ def model_comparison(corner, folder, trim, kvco, f_open, probe, t, v_c1, v_c2, r
     the ring runs at the lock point (kvco_at), N. v1 and v2 are C1 and C2 at that edge less the transistor
     ring's lock voltage (VCTRL over the open-loop probe `probe` (start, stop) less the ring's offset
     there / Kvco).
-    Returns (gap %, the model's errors, the values, v1, v2). A missing helper or model fails."""
-    # the model bench's helpers (benches/blocks.py) and the model (model/loop.py)
+    Returns (gap %, the model's errors, the values, v1, v2). A missing model function or model fails."""
+    # the model bench's functions (benches/blocks.py) and the model (model/loop.py)
     if str(ngrun.ROOT) not in sys.path:
         sys.path.insert(0, str(ngrun.ROOT))
     import blocks

@@ -121,12 +121,12 @@ Rph PH VSS 1e12
 * moving), from it at the ring's frequency/N; high for the second half of each output cycle, it
 * falls at each whole u, the first time N/4 ring cycles after release. Its edge is a tanh of
 * sin(2 pi u) (about 20 ps), driven through 200 ohm.
-* GD is the bench's step guard, no node of the circuit: DIV's own edge `lead` earlier (in output cycles
-* lead*fnom/n), on 1 fF of its own. Its charge's truncation error cuts the time step ahead of each DIV
+* GD is the bench's step guard, no node of the circuit: DIV's own edge `early` sooner (in output cycles
+* early*fnom/n), on 1 fF of its own. Its charge's truncation error cuts the time step ahead of each DIV
 * edge. With it the settling run ran at a 40 ps step limit at tt and ss (stalled at 60 ps); without it
 * the run stalled ("timestep too small") at a DIV edge at 40 ps and above, only with the transistor PFD
 * in the deck (doc/notes/loop-06, loop-11).
-.subckt div_ph VDD VSS PH RSTB OUT n=12 fnom=3e9 trst=0 lead=30e-12
+.subckt div_ph VDD VSS PH RSTB OUT n=12 fnom=3e9 trst=0 early=30e-12
 Brb rb VSS V = 0.5*(1+tanh((v(RSTB,VSS)-0.5*v(VDD,VSS))/0.03))
 Bh VSS h I = 1e11*(1-v(rb))*(v(PH,VSS)-v(h))
 Ch h VSS 1
@@ -134,7 +134,7 @@ Rh h VSS 1e12
 Bu u VSS V = 0.75 + ({fnom}*(time-{trst}) + v(PH,VSS) - v(h))/{n}
 Bo o VSS V = v(VDD,VSS)*0.5*(1-tanh(30*sin(6.283185307*v(u))))
 Ro o OUT 200
-Bgd gd VSS V = v(VDD,VSS)*0.5*(1-tanh(30*sin(6.283185307*(v(u)+{lead}*{fnom}/{n}))))
+Bgd gd VSS V = v(VDD,VSS)*0.5*(1-tanh(30*sin(6.283185307*(v(u)+{early}*{fnom}/{n}))))
 Cgd gd VSS 1f
 .ends div_ph
 

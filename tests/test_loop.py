@@ -774,11 +774,11 @@ def test_settling_run_steps_from_40_ps_down_and_from_10_ps_below_0_c():
     assert settle.steps(types.SimpleNamespace(temp=-0.5)) == pytest.approx([10e-12, 5e-12])
 
 
-def test_div_ph_step_guard_leads_each_div_edge_by_lead(tmp_path):
-    # the guard GD is DIV's edge `lead` earlier, at the ring's nominal rate, falling and rising; DIV keeps its own times
+def test_div_ph_step_guard_comes_before_each_div_edge(tmp_path):
+    # the guard GD is DIV's edge `early` sooner, at the ring's nominal rate, falling and rising; DIV keeps its own times
     taps = "v0=0.21 v1=0.25 v2=0.29 v3=0.33 v4=0.37 v5=0.41 v6=0.45 v7=0.49 f0=3e9 f1=3e9 f2=3e9 f3=3e9 f4=3e9 f5=3e9 f6=3e9 f7=3e9"
     body = "\n".join(["vdd vdd 0 0.7", "vc vctrl 0 0.33", "vr rstb 0 PWL(0 0 5n 0 5.03n 0.7)",
-                      f"xv vdd 0 vctrl ph vco_ph {taps} fnom=3e9", "xd vdd 0 ph rstb div div_ph n=12 fnom=3e9 trst=5.015e-9 lead=50e-12",
+                      f"xv vdd 0 vctrl ph vco_ph {taps} fnom=3e9", "xd vdd 0 ph rstb div div_ph n=12 fnom=3e9 trst=5.015e-9 early=50e-12",
                       "cd div 0 1f", ".tran 1p 20n 0 2p uic"])
     got = ngspice_measures(tmp_path, body, [f"meas tran {w}{e}{k} when v({n})=0.35 {e}={k} td=5.5n"
                                              for w, n in (("d", "div"), ("g", "xd.gd")) for e in ("fall", "rise") for k in (1, 2)])

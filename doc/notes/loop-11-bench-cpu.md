@@ -126,8 +126,8 @@ after release under BOOST; main's full run had 16,509 accepted steps in those 20
 | 40 ps | a guard with a wide edge, tanh(3 sin), on 1 pF | stalled at 6.25 ns: its truncation error did not cut the step |
 | 20 ps | default options / chgtol=1e-15 / trtol=3 | stalled at 1.21 / 8.27 / 30.3 ns |
 | 20 ps | bypass=1 | ran, the same steps and iterations (no gain) |
-| 40 ps | guard, lead 30 ps | ran, 12,571 steps; errors of the 25 cycles after release within 0.09 ps of main's |
-| 60 ps | guard, lead 30 ps / 50 ps | stalled at 34.2 / 133.7 ns |
+| 40 ps | guard, 30 ps early | ran, 12,571 steps; errors of the 25 cycles after release within 0.09 ps of main's |
+| 60 ps | guard, 30 ps / 50 ps early | stalled at 34.2 / 133.7 ns |
 
 - A shorter preset phase (PRESET_CYCLES = 24, 97 ns, 6.8 % of the tt run's steps, 4.6 % at ss, 16 %
   at ff at 10 ps). At release C1 and C2 are at the tap (tt from about 40 ns) and NBV from 20 ns, but
