@@ -28,9 +28,9 @@ run, doc/ci-time.md): ring runs 2.7 / 3.3 / 3.5, settling run 10.3 / 15.9 / 7.6,
 
 ## Runs
 
-`signoff sim signoff/kilnpll.toml loop --corner C`, 8 cores shared with 3-6 other ngspice runs (load
-average 4-8). "main" is commit ba11d7c (tt: a run of the same day; the CI's figures are those of
-doc/ci-time.md and the datasheet), "ring" commit 8c50729 (changes 1 and 3 at 10 ps without the
+`signoff sim signoff/kilnpll.toml loop --corner C` (tt 25 C, ss 125 C, ff -40 C), 8 cores shared with 3-6 other ngspice runs (load
+average 4-8). "main" is commit ba11d7c (runs of the same day; the CI's figures are those of doc/ci-time.md,
+the datasheet and, for model_err_pct at ss and ff, the task's record), "ring" commit 8c50729 (changes 1 and 3 at 10 ps without the
 guard), "final" commits 9c45ca0 (tt, ss) and cd5f3c8 (ff), which differ only in the cold steps.
 
 CPU minutes, as the bench prints them:
@@ -42,7 +42,7 @@ CPU minutes, as the bench prints them:
 | tt | ring | 0.61 | 11.43 (253 cycles) | 5.54 | 0.05 | 17.71 |
 | tt | final | 0.64 | 9.91 (252 cycles) | 5.77 | 0.04 | 16.42 |
 | ss | CI | 3.3 | 15.9 | 4.6 | | 23.9 |
-| ss | main | 3.31 | FILL | FILL | FILL | FILL |
+| ss | main | 3.31 | 14.43 (399 cycles) | 6.15 | 0.05 | 24.00 |
 | ss | ring | 0.58 | 16.64 (399 cycles) | 5.36 | 0.06 | 22.70 |
 | ss | final | 0.53 | 13.89 (399 cycles) | 4.80 | 0.03 | 19.33 |
 | ff | CI | 3.5 | 7.6 | 7.8 | | 19.0 |
@@ -56,6 +56,7 @@ Time steps (accepted, rejected), from the runs' logs, which do not depend on the
 | tt | main | 25,080 (75.0 ns) | 98,204, 20,363 | 360, 179 of them at the limit |
 | tt | ring | 7,088 (21.2 ns) | 97,818, 20,225 | 360 |
 | tt | final | as ring | 75,296, 21,947 (iterations 350,696 -> 307,278) | 280, 83 at the limit |
+| ss | main | 29,797 | 143,324, 28,314 (iterations 508,493) | 342 |
 | ss | ring | 6,476 | 143,484, 28,368 | 342, 178 at the limit |
 | ss | final | as ring | 109,334, 30,808 (iterations 508,800 -> 443,045) | 262, 84 at the limit |
 | ff | ring | 12,666 (2 ps) | 70,715, 8,971 (10 ps) | 564, 373 at the limit |
@@ -73,7 +74,7 @@ settling run at 40 ps takes 23-24 % fewer accepted steps and 18 % fewer attempts
 | tt | ring | 248.99 | 12.78 | 253 | 0 | 0.6482 | 1.36 |
 | tt | final | 249.00 | 12.90 | 252 | 0 | 0.6482 | 1.36 |
 | ss | CI | | | | | | 10.4 |
-| ss | main | FILL | FILL | FILL | FILL | FILL | FILL |
+| ss | main | 249.29 | 16.58 | 399 (MAX_CYCLES) | 0 | 0.5291 | 10.38 |
 | ss | ring | 249.39 | 16.69 | 399 (MAX_CYCLES) | 0 | 0.5291 | 11.94 |
 | ss | final | 249.06 | 16.68 | 399 (MAX_CYCLES) | 0 | 0.5291 | 11.94 |
 | ff | CI | | | | | | 1.9 |
@@ -99,7 +100,8 @@ settling run at 40 ps takes 23-24 % fewer accepted steps and 18 % fewer attempts
   ring runs (the spline's slope at the lock voltage, between taps 3 and 4): 3.845 GHz/V now against
   3.945 in main's run of the same day (chord 3.710 against 3.782). Recomputed on the same transistor table (ring run's
   transistor.txt, Icp, R, C1, C2 as printed) with main's Kvco the gap is 10.10 %, with the new 11.94 %:
-  the whole move. With the chord's 3.710 it is 14.49 %. At tt the same recomputation gives 1.22
+  the whole move; on main's own table 10.38 % with main's Kvco and 12.08 % with the new. With the
+  chord's 3.710 it is 14.49 %. At tt the same recomputation gives 1.22
   (main's Kvco) and 1.36 (new) on the new transistor table, and main's own table gave 1.83: the rest
   of tt's move (-0.5) is the transistor run's start from the settling run's slightly different
   presets. The model misses the ss transistor loop by its pump (loop-09: 15.5 uA a ps of error against
@@ -108,7 +110,7 @@ settling run at 40 ps takes 23-24 % fewer accepted steps and 18 % fewer attempts
 
 ## Measured and not taken
 
-Scratch copies of the settling deck at tt (the main run's deck, 200 ns: 24 preset cycles and 26
+Scratch copies of the settling deck at tt 25 C (the main run's deck, 200 ns: 24 preset cycles and 26
 after release under BOOST; main's full run had 16,509 accepted steps in those 200 ns):
 
 | step limit | options | result |
@@ -140,7 +142,8 @@ after release under BOOST; main's full run had 16,509 accepted steps in those 20
   share no results). Not done.
 - The lock monitor (lockmon) reads above the edges' own error: at tt it counted from about cycle
   236 (errors -13 ps), at ff while they fell from 17 to 8.5 ps, and at ss, where the error levels at
-  -16.3 ps, it never counted (lcount at most 0.05), so the ss run goes to MAX_CYCLES (399 cycles).
+  -16.3 ps, it never counted (lcount at most 0.05), so the ss run goes to MAX_CYCLES (399 cycles; main's
+  ss run as well).
   With the edges' own errors, 16 in a row under 20 ps come at cycle 212 (tt), 333 (ss) and 101 (ff):
   a stop there would save 40 and 66 cycles at tt and ss (about 16 % of each run), but lock_phase_ps
   would be judged earlier on the tail, 19.9 and 20.0 ps against 12.9 and 16.7: a change to what the
@@ -151,6 +154,8 @@ after release under BOOST; main's full run had 16,509 accepted steps in those 20
 ## Not met, not run
 
 The budget of 15 is met at ff only (14.9) in these runs on a loaded machine, not at tt (16.4) or ss
-(19.3); the ss run's settling part (13.9 minutes, 399 cycles) is most of it, and
-its length is the lock monitor's (above). Not run: `make loop-full`, ff with the guard at 20 ps from
+(19.3). Main's ss run read 24.0 with the load lower (3-4); at that load the final ss run would read
+about 17 (an estimate from its 18 % fewer settling attempts and 2.8 minutes less of ring runs, not a
+run). The ss run's settling part (13.9 minutes, 399 cycles) is most of it, and its length is the lock
+monitor's (above). Not run: `make loop-full`, ff with the guard at 20 ps from
 the start, the ring runs at ff at 3 ps (2 ps kept), a full-length settling run with the guard at 50 ps.
