@@ -62,8 +62,8 @@ Time steps (accepted, rejected), from the runs' logs, which do not depend on the
 | ff | ring | 12,666 (2 ps) | 70,715, 8,971 (10 ps) | 564, 373 at the limit |
 | ff | final | 12,666 | 70,871, 9,397 (10 ps; the guard's cost) | 565, 370 at the limit |
 
-The ring runs cost 72 % fewer steps (21 ns simulated against 75) at 31 % less a step (5.7 against 8.2 ms). The
-settling run at 40 ps takes 23-24 % fewer accepted steps and 18 % fewer attempts than at 20 ps, with
+The ring runs cost 72 % fewer steps (21 ns simulated against 75) at 31 % less a step (5.7 against
+8.2 ms, tt). The settling run at 40 ps takes 23-24 % fewer accepted steps and 18 % fewer attempts than at 20 ps, with
 8 % more rejected; its CPU fell 13-17 %.
 
 ## Figures
@@ -88,25 +88,26 @@ settling run at 40 ps takes 23-24 % fewer accepted steps and 18 % fewer attempts
   (2.8931 / 2.8972 GHz), the same counts (370, 452), tap (4) and trim (21). The bias's operating point
   gives NBV 0.29107 V at tt and 0.26777 V at ss, the settled NBV of the settling run (0.2910 and
   0.2677 V), which the transistor run is preset to: the ring runs now run the ring at the NBV that the
-  transistor run locks at. With the bias in the deck, the first point (ss: band 31, tap 3, at
-  48-50 ns) was read while NBV was still moving with the bias's start: 2.89191, 2.89242, 2.89273 GHz
-  over the last three 2 ns windows, and the later points 55-100 ns after EN.
+  transistor run locks at. With the bias in the deck each point was read at its own time after EN,
+  while the bias's start window closes (44-99 ns, bias-12): at ss tap 3 is the first point (48-50 ns),
+  still rising 0.01-0.02 % every 2 ns (2.89191, 2.89242, 2.89273 GHz), the other taps 55-100 ns after
+  EN. Why tap 3 alone reads 0.14 % below the new run, its neighbours 0.03-0.05 %, was not traced
+  further.
 - The settling run's per-cycle phase errors at 40 ps with the guard against 20 ps: within 0.12 ps
   over 252 cycles at tt; at ss 0.33 ps at the first edge after release (start_phase_ps) and within
   0.11 ps from the 10th edge on; the settled C1, C2 and slow nodes the same to 0.1 mV. At ff (10 ps
   both) within 0.09 ps. lock_phase_ps at tt moved 0.13 ps because the run stopped one edge earlier
   (252 cycles: the lock monitor's 16th edge), judging a window one cycle earlier on the tail.
-- model_err_pct at ss rose from 10.4 (CI) to 11.94. The cause is Kvco, which the model takes from the
-  ring runs (the spline's slope at the lock voltage, between taps 3 and 4): 3.845 GHz/V now against
-  3.945 in main's run of the same day (chord 3.710 against 3.782). Recomputed on the same transistor table (ring run's
-  transistor.txt, Icp, R, C1, C2 as printed) with main's Kvco the gap is 10.10 %, with the new 11.94 %:
-  the whole move; on main's own table 10.38 % with main's Kvco and 12.08 % with the new. With the
-  chord's 3.710 it is 14.49 %. At tt the same recomputation gives 1.22
-  (main's Kvco) and 1.36 (new) on the new transistor table, and main's own table gave 1.83: the rest
-  of tt's move (-0.5) is the transistor run's start from the settling run's slightly different
-  presets. The model misses the ss transistor loop by its pump (loop-09: 15.5 uA a ps of error against
-  15.0 in the model) more than by Kvco; the old, higher Kvco from a first point read on the bias's
-  start hid part of that.
+- model_err_pct at ss rose from 10.4 (CI; main's run 10.38) to 11.94. The cause is Kvco, which the
+  model takes from the ring runs (the spline's slope at the lock voltage, between taps 3 and 4):
+  3.845 GHz/V now against 3.945 in main's run (chords 3.710 and 3.782). Recomputed without ngspice
+  on one transistor table (transistor.txt, Icp, R, C1, C2 as printed): on the ring run's table 10.10 %
+  with main's Kvco and 11.94 % with the new, on main's own table 10.38 % and 12.08 %: the whole move
+  (with the chord's 3.710, 14.49 %). At tt the same gives 1.22 and 1.36 on the new table, 1.83 and
+  1.97 on main's: the rest of tt's move (1.83 to 1.36) is the transistor run's, started from the
+  settling run's slightly different presets. loop-09 found the ss transistor pump stronger than the
+  model's (15.5 against 15.0 uA a ps of error); a higher Kvco makes the model correct faster as well,
+  which would be why the old Kvco read closer. Not checked further.
 
 ## Measured and not taken
 
