@@ -28,10 +28,12 @@ run, doc/ci-time.md): ring runs 2.7 / 3.3 / 3.5, settling run 10.3 / 15.9 / 7.6,
 
 ## Runs
 
-`signoff sim signoff/kilnpll.toml loop --corner C` (tt 25 C, ss 125 C, ff -40 C), 8 cores shared with 3-6 other ngspice runs (load
-average 4-8). "main" is commit ba11d7c (runs of the same day; the CI's figures are those of doc/ci-time.md,
-the datasheet and, for model_err_pct at ss and ff, the task's record), "ring" commit 8c50729 (changes 1 and 3 at 10 ps without the
-guard), "final" commits 9c45ca0 (tt, ss) and cd5f3c8 (ff), which differ only in the cold steps.
+`signoff sim signoff/kilnpll.toml loop --corner C` (tt 25 C, ss 125 C, ff -40 C), 8 cores shared
+with 3-6 other ngspice runs (load average 3-8). "main" is commit ba11d7c (runs of the same day; the
+CI's are those of doc/ci-time.md and the datasheet, and the last CI's model_err_pct of 10.4 and
+1.9 % at ss and ff), "ring" commit 8c50729 (changes 1 and 3, at 10 ps without the guard), "final"
+commits 9c45ca0 (tt, ss) and cd5f3c8 (ff), which differ only in the cold steps (later commits change
+names and comments only).
 
 CPU minutes, as the bench prints them:
 
@@ -143,9 +145,8 @@ after release under BOOST; main's full run had 16,509 accepted steps in those 20
   share no results). Not done.
 - The lock monitor (lockmon) reads above the edges' own error: at tt it counted from about cycle
   236 (errors -13 ps), at ff while they fell from 17 to 8.5 ps, and at ss, where the error levels at
-  -16.3 ps, it never counted (lcount at most 0.05), so the ss run goes to MAX_CYCLES (399 cycles; main's
-  ss run as well).
-  With the edges' own errors, 16 in a row under 20 ps come at cycle 212 (tt), 333 (ss) and 101 (ff):
+  -16.3 ps, it never counted (lcount at most 0.05), so the ss run goes to MAX_CYCLES (399 cycles;
+  main's ss run as well). With the edges' own errors, 16 in a row under 20 ps come at cycle 212 (tt), 333 (ss) and 101 (ff):
   a stop there would save 40 and 66 cycles at tt and ss (about 16 % of each run), but lock_phase_ps
   would be judged earlier on the tail, 19.9 and 20.0 ps against 12.9 and 16.7: a change to what the
   row reports. Not done; the cause of the monitor's offset (the edges' shapes in the XOR's average,
@@ -158,5 +159,5 @@ The budget of 15 is met at ff only (14.9) in these runs on a loaded machine, not
 (19.3). Main's ss run read 24.0 with the load lower (3-4); at that load the final ss run would read
 about 17 (an estimate from its 18 % fewer settling attempts and 2.8 minutes less of ring runs, not a
 run). The ss run's settling part (13.9 minutes, 399 cycles) is most of it, and its length is the lock
-monitor's (above). Not run: `make loop-full`, ff with the guard at 20 ps from
-the start, the ring runs at ff at 3 ps (2 ps kept), a full-length settling run with the guard at 50 ps.
+monitor's (above). Not run: `make loop-full`, ff with the guard at 20 ps from the start, a full-length
+settling run with the guard at 50 ps; the ring runs at ff keep 2 ps.
