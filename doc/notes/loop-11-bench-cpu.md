@@ -43,10 +43,12 @@ CPU minutes, as the bench prints them:
 | tt | main | 3.42 | 11.62 (254 cycles) | 6.72 | 0.06 | 21.88 |
 | tt | ring | 0.61 | 11.43 (253 cycles) | 5.54 | 0.05 | 17.71 |
 | tt | final | 0.64 | 9.91 (252 cycles) | 5.77 | 0.04 | 16.42 |
+| tt | final, again (eb4496c, load 2-4) | 0.58 | 9.46 (252 cycles) | 5.41 | 0.05 | 15.57 |
 | ss | CI | 3.3 | 15.9 | 4.6 | | 23.9 |
 | ss | main | 3.31 | 14.43 (399 cycles) | 6.15 | 0.05 | 24.00 |
 | ss | ring | 0.58 | 16.64 (399 cycles) | 5.36 | 0.06 | 22.70 |
 | ss | final | 0.53 | 13.89 (399 cycles) | 4.80 | 0.03 | 19.33 |
+| ss | final, again (eb4496c, load 2-4) | 0.53 | 13.11 (399 cycles) | 4.63 | 0.05 | 18.39 |
 | ff | CI | 3.5 | 7.6 | 7.8 | | 19.0 |
 | ff | ring | 1.09 | 6.95 (105 cycles, 10 ps) | 8.33 | 0.06 | 16.49 |
 | ff | final | 1.11 | 6.27 (105 cycles, 10 ps) | 7.39 | 0.03 | 14.86 |
@@ -74,11 +76,11 @@ The ring runs cost 72 % fewer steps (21 ns simulated against 75) at 31 % less a 
 |---|---|---|---|---|---|---|---|
 | tt | CI, main | 248.86 | 12.59 | 254 | 0 | 0.6482 | 1.83 |
 | tt | ring | 248.99 | 12.78 | 253 | 0 | 0.6482 | 1.36 |
-| tt | final | 249.00 | 12.90 | 252 | 0 | 0.6482 | 1.36 |
+| tt | final (both runs) | 249.00 | 12.90 | 252 | 0 | 0.6482 | 1.36 |
 | ss | CI | | | | | | 10.4 |
 | ss | main | 249.29 | 16.58 | 399 (MAX_CYCLES) | 0 | 0.5291 | 10.38 |
 | ss | ring | 249.39 | 16.69 | 399 (MAX_CYCLES) | 0 | 0.5291 | 11.94 |
-| ss | final | 249.06 | 16.68 | 399 (MAX_CYCLES) | 0 | 0.5291 | 11.94 |
+| ss | final (both runs) | 249.06 | 16.68 | 399 (MAX_CYCLES) | 0 | 0.5291 | 11.94 |
 | ff | CI | | | | | | 1.9 |
 | ff | ring | 248.80 | 17.13 | 105 | 0 | 0.8417 | 1.99 |
 | ff | final | 248.78 | 17.14 | 105 | 0 | 0.8417 | 2.01 |
@@ -155,9 +157,7 @@ after release under BOOST; main's full run had 16,509 accepted steps in those 20
 
 ## Not met, not run
 
-The budget of 15 is met at ff only (14.9) in these runs on a loaded machine, not at tt (16.4) or ss
-(19.3). Main's ss run read 24.0 with the load lower (3-4); at that load the final ss run would read
-about 17 (an estimate from its 18 % fewer settling attempts and 2.8 minutes less of ring runs, not a
-run). The ss run's settling part (13.9 minutes, 399 cycles) is most of it, and its length is the lock
+The budget of 15 is met at ff only (14.9); tt read 16.4 and, run again with the load at 2-4, 15.6; ss
+19.3 and 18.4 (main's ss run, load 3-4: 24.0). The ss run's settling part (13.9 minutes, 399 cycles) is most of it, and its length is the lock
 monitor's (above). Not run: `make loop-full`, ff with the guard at 20 ps from the start, a full-length
 settling run with the guard at 50 ps; the ring runs at ff keep 2 ps.
