@@ -9,65 +9,81 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-From the whole `.ci/run` on a clean clone of commit 91bc3d6, the landing's benches (8 cores; the
-sign-off's own runs at once, with the datasheet's five runs at tt and ss beside them for their first
-25 minutes; it ended green, SIGNOFF OPEN with only signoff/pending's rows open). The run before it, on commit 8a3bced (one extra run beside it), gave 285 CPU minutes
-and ended red on the model bench at ff (its pump-noise deck's operating point, mended since with
-10 Gohm shunts).
+From the whole `.ci/run` on a clean clone of commit b3b3515 with an empty HOME (8 cores, the sign-off's
+own runs, eight at a time as signoff hands out the cores; two or three scratch band runs of osc-08's
+study shared the machine from 17:39 to 17:50, when five of the sign-off's runs were left). It
+ended green: SIGNOFF OPEN, with only signoff/pending's rows open. The last landing's column is the CI
+run on commit 91bc3d6.
 
 | bench | run | CPU minutes | budget | the last landing's |
 |---|---|---|---|---|
-| osc | tt -40 C / 125 C | 21.4 / 18.4 | 6 | 25.1 / 21.4 |
-| osc | ss -40 C / 125 C | 22.7 / 19.6 | 6 | 25.1 / 21.8 |
-| osc | ff -40 C / 125 C | 21.7 / 19.1 | 6 | 27.0 / 22.7 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 10.1 / 10.2 / 15.2 | 6 | 11.0 / 10.0 / 20.0 |
-| model | tt / tt doubled wires | 4.9 / 4.3 | 3 | 7.6 / 5.4 |
-| model | ss / ss doubled wires | 4.4 / 4.0 | 3 | 5.2 / 5.0 |
-| model | ff / ff doubled wires | 6.9 / 4.9 | 3 | 7.6 / - |
-| pfdcp | tt / tt doubled wires | 2.0 / 1.9 | 2 | 6.3 / 6.1 |
-| pfdcp | ss / ss doubled wires | 2.0 / 2.5 | 2 | 4.1 / 5.9 |
-| pfdcp | ff / ff doubled wires | 2.4 / 2.1 | 2 | - (time-out) |
-| loop | tt / ss / ff | 18.6 / 23.9 / 19.0 | 15 | 25.7 / above 20 / 38.7 |
-| all | 27 runs | **262** (285 in the run on 8a3bced) | 185 (the budgets' sum); 200 the plan's whole | about 330 |
+| osc | tt -40 C / 125 C | 15.3 / 14.6 | 6 | 21.4 / 18.4 |
+| osc | ss -40 C / 125 C | 16.3 / 15.4 | 6 | 22.7 / 19.6 |
+| osc | ff -40 C / 125 C | 15.8 / 14.8 | 6 | 21.7 / 19.1 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 6.2 / 5.9 / 9.5 | 6 | 10.1 / 10.2 / 15.2 |
+| model | tt / tt doubled wires | 3.4 / 3.0 | 3 | 4.9 / 4.3 |
+| model | ss / ss doubled wires | 2.9 / 2.9 | 3 | 4.4 / 4.0 |
+| model | ff / ff doubled wires | 5.2 / 4.0 | 3 | 6.9 / 4.9 |
+| pfdcp | tt / tt doubled wires | 1.9 / 1.8 | 2 | 2.0 / 1.9 |
+| pfdcp | ss / ss doubled wires | 1.9 / 2.4 | 2 | 2.0 / 2.5 |
+| pfdcp | ff / ff doubled wires | 2.9 / 1.9 | 2 | 2.4 / 2.1 |
+| loop | tt / ss / ff | 15.2 / 18.4 / 15.1 | 15 | 18.6 / 23.9 / 19.0 |
+| all | 24 runs | **196.5** | 185 (the budgets' sum for every bench of the plan); 200 the plan's whole | 262 |
 
-The loop's parts (ring runs, settling run, transistor run): tt 2.7 / 10.3 / 5.5, ss 3.3 / 15.9 / 4.6,
-ff 3.5 / 7.6 / 7.8. osc's band run: 10.0-10.8 CPU minutes at 125 C and with doubled wires warm,
-14.8-15.4 at -40 C (2 ps steps), then 2.2-3.4 for the divider and counter runs and 4.5-5.7 for the
-drift run.
+By bench: osc 113.7 (nine runs), loop 48.8, model 21.3, pfdcp 12.7. osc's band run: 5.9-6.7 CPU
+minutes warm (77,590 points at 3 ps) and 8.7-9.5 at -40 C (116,008 at 2 ps); the divider, counter and
+drift runs 6.5-9.3 more (the drift run at -40 C, for the 125 C points, steps at 2 ps). The loop's
+parts (ring runs, settling run, transistor run): tt 0.5 / 9.4 / 5.2, ss 0.4 / 12.7 / 5.3, ff 1.1 /
+6.3 / 7.7; the settling run held 252, 399 and 105 reference cycles.
 
-Wall time of that `.ci/run`: 53.4 minutes (12:59 to 13:53; the run on 8a3bced: 55.4). On a 2-core
-machine the same 262 CPU minutes take about 131 minutes, past the 120 at which a landing's CI is
-stopped: the budget is still the first thing to mend (signoff/pending: ci-time).
+Wall time of that `.ci/run`: 35.9 minutes (17:22 to 17:58; the sign-off's spec group 35.4 of them). On a
+2-core machine the same 196.5 CPU minutes take about 98 minutes and the install, netlists and pytest
+about 2 more: inside the 120 at which a landing's CI is stopped, with about 20 to spare.
+
+The sum is inside the 200 of the plan, by 3.5 CPU minutes. The per-run budgets of osc (6) and the
+loop (15) are not met, nor model's at ff (3) and pfdcp's at ff (2); their measured figures and the
+reasons are below. The benches that the plan still adds (oscmm's six runs at 4, logic, reset and flow
+at 12 together, the faults' reruns at 20) do not fit in what is left: they need further cuts in osc
+and the loop, which the next section names.
 
 ## What this landing cut
 
-- osc (osc-06): windows per tap (two periods of the slowest ring the point's band and tap reach at any
-  corner, known.md), the start per corner (ring.START_AT), the first point measured again at the
-  band run's end (ss 125 C's first windows had read 0.95 % slow at a 30 ns start), the gain counter
-  in a run of its own: 158 CPU minutes for the nine runs against 184, at equal figures.
-- model (model-bench-08): operating points by source stepping first (gmin stepping took 1,700-3,300
-  iterations and failed), a moved tuning pick runs only its new band.
-- pfdcp (pfdcp-04): ring runs from the bias's operating point (no 36-42 ns start), one operating point
-  where there were two, a 3-cycle spur run; the static-phase grid made finer for accuracy.
-- loop (loop-10): one ring run where the corner's recorded band holds, the transistor run released at
-  10 ns from the settling run's bias and pump nodes, the settling run stopped once its 16 judged
-  cycles are in, the ring runs' start and windows from ring.py.
+- osc (osc-07): the band run holds the bias cell by its operating point (ring.bias_taps: eight bias
+  cells at the eight taps in one operating point, each loading a vco_v2i), VCTRL and NBV from bench
+  sources through C2 and CF, the ring, doubler and output buffer into the spine on transistors: no 64
+  bias devices in each step, no 24-50 ns wait for NBV's filtered start, tap changes settled in 1 ns.
+  Every band within 0.09 % of the old deck's (rms 0.010-0.020 %), every row as before. The drift run
+  keeps the bias cell on transistors (known.md). 113.7 CPU minutes for the nine runs, against 158.
+- model (model-bench-09): no search run at the sign-off's recorded points (the tuning run confirms the
+  recorded picks by the search's rule, and a record that does not hold brings the search run back),
+  output-path kicks two a ring cycle, ISF kicks 2.5 cycles apart: 21.3 against 29.4.
+- loop (loop-11): ring runs with VCTRL and NBV from the bias's operating point (0.4-1.1 CPU minutes,
+  were 2.7-3.5); the settling run at a 40 ps step limit with div_ph's step guard, which shortens the
+  step ahead of each DIV edge; ff's settling run at 10 ps from its start: 48.8 against 61.5.
+- Tried and not kept: a 0.3 ns band settle without the bias (osc-08: slow bands at ss read up to
+  0.13 % off); the drift run from presets by .ic (osc-07: the ring still settled with a 3 ns time
+  constant, and a 20 ns wait saves 10-25 ns of the drift run); 3 ps below 0 C without the bias (osc-07,
+  and at tt -40 C in osc-08's study: stalled); reltol = 3e-3 in the band run (osc-08's study: 3.36
+  Newton iterations a step, as at the default).
 
-## Why the budget is not met
+## Why the per-run budgets are not met
 
 - The ring decks cost 4-9 ms a time step and stall ("timestep too small") at a largest step of 4 ps
   and above, so they run at 3 ps (2 ps below 0 C), 66-150 steps a ring cycle against the plan's 50
   (osc-02). A study of ngspice's options found none that runs them at 6-10 ps for less CPU (osc-05).
-- With the step fixed, the cost follows the simulated time: the bias's filtered NBV start (24-50 ns
-  a ring run, bias-12), windows of two periods of the slowest ring any corner runs (0.72 GHz at ss,
-  band 0, tap 0), a settle after each of 96 band changes, 4.5 ns after each tap change and 12 ns
-  after each supply step of the drift run.
-- loop: the settling run holds 200-340 reference cycles at 10-20 ps steps (the slow tail after BOOST
-  and GEAR end, gear-kick on signoff/pending), 9-17 CPU minutes.
+  Every step is taken at the limit (no step is rejected) with 3.3 Newton iterations each, and 91 % of
+  the time is device evaluation (the band run's log at tt -40 C). At ff -40 C the stall at 3 ps comes
+  in the running ring (2.75 ns, "trouble with node vctrl"), not at its start.
+- With the step fixed, the cost follows the simulated time: windows of two periods of the slowest
+  ring any corner runs (0.72 GHz at ss, band 0, tap 0; 172 ns of the band run's 231), a 0.5 ns settle
+  after each of 96 band changes, and in the drift run the bias's filtered start (24-50 ns), 4.5 ns after
+  each tap change and 12 ns after each supply step.
+- loop: the settling run holds 105-399 reference cycles at up to 40 ps a step; at ss its lock monitor
+  reads above the edges' own error and never counts, so the run goes to its 400-cycle end (loop-11).
 
-What would meet it, not done: a ring deck that ngspice can step at 6-10 ps (the stall looks like the
-OSDI devices restarting from a failed iterate, osc-05); a bias whose filtered start is shorter; cold
-runs at 3 ps; a settling run whose tail ends sooner (the gear kick).
+What would meet them, not done: a ring deck that ngspice can step at 6-10 ps; cold runs at 3 ps; a
+settling run whose tail ends sooner (the gear kick, signoff/pending: gear-kick) and a lock monitor that
+reads the edges' error.
 
 ## ms per time step at tt (first landing's measurements, still the cost model)
 

@@ -19,3 +19,14 @@ at tap 0 (a 0.74-0.9 GHz ring, 1.1-1.35 ns a period) have not settled 0.3 ns aft
 settle follows the ring's period, not a fixed time. A settle sized to the period of the slowest ring
 the point can reach would save about 10 ns of the 231 (about 0.25 CPU minutes a run): not kept.
 SETTLE stays 0.5 ns.
+
+## Two more studies of the band run's cost (same harness, commit b3b3515)
+
+- `.options reltol=3e-3` (the default is 1e-3) at tt 125 C: 260,588 Newton iterations for 77,590
+  points, 3.36 a step, as at the default (3.29 in the 2 ps run at tt -40 C: 381,631 for 116,008). The
+  steps are all taken at the 3 ps limit (none rejected), and the iterations a step do not follow
+  reltol: no gain. Not kept. The same option at tt -40 C and a 3 ps step stalled.
+- 3 ps at -40 C without the bias: tt -40 C stalled (as ff -40 C in osc-07). At ff -40 C the stall
+  comes at 2.75 ns, "trouble with node vctrl", with the ring running rail to rail since 1.5 ns (a
+  rerun to 2.74 ns with every node saved): in a running ring, not at its start, and with no
+  stimulus edge near it (the first band change is at 8 ns). Its cause is not found.
