@@ -120,10 +120,10 @@ def test_recorded_only_at_its_own_point(monkeypatch):
         assert kvco.recorded(type("Other", (_Point,), change)()) is None
 
 
-def _tuning_bench(monkeypatch, record):
-    """ring_tuning on a ring whose tap-3 frequency rises 4 % a band from 1.2 GHz at band 0 (each tap 5 % over
-    the one below), at a point recorded as `record` (picks), with the search's own fit one band low at
-    2.0 GHz; returns (result, runs)."""
+def _fake_ring():
+    """A ring for ring_tuning's tests: its tap-3 frequency rises 4 % a band from 1.2 GHz at band 0, each
+    tap 5 % over the one below. Returns (freq, taps, runs, fake_run): fake_run stands for kvco.run and
+    records each run's name and points in runs."""
     freq = lambda band, tap: 1.2e9 * 1.04 ** band * 1.05 ** (tap - 3)
     taps = [0.21 + 0.04 * k for k in range(8)]
     runs = []
@@ -131,6 +131,15 @@ def _tuning_bench(monkeypatch, record):
     def fake_run(corner, folder, points, periods, tap_volts, nbv, name):
         runs.append((name, list(points)))
         return [(tap_volts[k], freq(b, k)) for b, k in points]
+
+    return freq, taps, runs, fake_run
+
+
+def _tuning_bench(monkeypatch, record):
+    """ring_tuning on a ring whose tap-3 frequency rises 4 % a band from 1.2 GHz at band 0 (each tap 5 % over
+    the one below), at a point recorded as `record` (picks), with the search's own fit one band low at
+    2.0 GHz; returns (result, runs)."""
+    freq, taps, runs, fake_run = _fake_ring()
 
     original = kvco.pick_band
 
@@ -269,14 +278,7 @@ def test_with_fast_op_falls_back_once_and_only_on_a_failed_run():
 
 
 def test_ring_tuning_measures_only_the_band_a_moved_pick_needs(monkeypatch):
-    # tap-3 frequency rises 4 % a band from 1.2 GHz at band 0; each tap 5 % over the one below
-    freq = lambda band, tap: 1.2e9 * 1.04 ** band * 1.05 ** (tap - 3)
-    taps = [0.21 + 0.04 * k for k in range(8)]
-    runs = []
-
-    def fake_run(corner, folder, points, periods, tap_volts, nbv, name):
-        runs.append((name, list(points)))
-        return [(tap_volts[k], freq(b, k)) for b, k in points]
+    freq, taps, runs, fake_run = _fake_ring()
 
     true_pick = lambda target: max(b for b in range(32) if freq(b, 3) <= target)
     original = kvco.pick_band
