@@ -67,6 +67,14 @@ def rows_elsewhere(temp):
     return {row["name"] for row in rows if "temp" in row.get("at", {}) and temp not in row["at"]["temp"]}
 
 
+def stretch_rows():
+    """Rows that are a stretch (`stretch = true`): signoff prints their miss as a note and fails nothing
+    on it (jitter_stretch), so a run that misses one is a run to use."""
+    rows = [row for name in ("kilnpll.limits.toml", "kilnpll.toml")
+            for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])]
+    return {row["name"] for row in rows if row.get("stretch")}
+
+
 def simulate():
     """Every run of RUNS through `signoff sim`, at the same time, one ngspice thread each, each in its
     own output folder. A run that faulted, or that misses a row not listed in signoff/pending, stops
@@ -79,9 +87,9 @@ def simulate():
                                          cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     for (folder, _, corner), run in zip(RUNS, procs.values()):
         summary = run.communicate()[0]
-        unmet = set(re.findall(r"(?m)^row (\w+), (?!met)", summary)) - rows_elsewhere(corner_temp(corner))
-        # exit 1 with every missed row either pending or held only at other temperatures (drift_margin at
-        # 25 C) is a run to use; any other missed row, or any other exit, stops the datasheet
+        unmet = set(re.findall(r"(?m)^row (\w+), (?!met)", summary)) - rows_elsewhere(corner_temp(corner)) - stretch_rows()
+        # exit 1 with every missed row either pending, a stretch, or held only at other temperatures
+        # (drift_margin at 25 C) is a run to use; any other missed row, or any other exit, stops the datasheet
         if run.returncode == 0 or run.returncode == 1 and unmet <= pending_rows():
             continue
         sys.exit(f"datasheet: signoff sim for {folder} failed (exit {run.returncode}; rows missed and not pending: "
