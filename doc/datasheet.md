@@ -13,23 +13,23 @@ Each figure with a row of the specification or of the project, at tt, with the r
 |---|---|---|---|
 | osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
 | osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.overlap_min_pct | 645.5 | >= 25 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.search_margin_pct | 26.74 | >= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.overlap_min_pct | 645.8 | >= 25 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
+| osc.search_margin_pct | 26.8 | >= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
 | osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
 | osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
 | model.cold_lock_us | 2.36 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
 | model.relock_us | 0.848 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
-| model.bw_min_mhz | 10.43 | >= 6 | model (model/), fed by the model bench's block runs on transistors |
-| model.bw_max_mhz | 11.82 | <= 14 | model (model/), fed by the model bench's block runs on transistors |
-| model.peaking_db | 0.9298 | <= 1.5 | model (model/), fed by the model bench's block runs on transistors |
-| model.jitter_ps | 9.398 | <= 5 | model (model/), fed by the model bench's block runs on transistors |
+| model.bw_min_mhz | 10.37 | >= 6 | model (model/), fed by the model bench's block runs on transistors |
+| model.bw_max_mhz | 11.88 | <= 14 | model (model/), fed by the model bench's block runs on transistors |
+| model.peaking_db | 0.9344 | <= 1.5 | model (model/), fed by the model bench's block runs on transistors |
+| model.jitter_ps | 9.375 | <= 5 | model (model/), fed by the model bench's block runs on transistors |
 | pfdcp.static_phase_err_ps | 3.129 | <= 20 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
 | pfdcp.ref_spur_dbc | -79.19 | <= -35 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
-| loop.start_phase_ps | 248.9 | >= 150 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
-| loop.lock_phase_ps | 12.59 | <= 30 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
+| loop.start_phase_ps | 249 | >= 150 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
+| loop.lock_phase_ps | 12.9 | <= 30 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
 | loop.count_err | 0 | >= 0 and <= 0 | loop bench, transistor run: the whole loop on transistors, started in lock with a phase step |
 | loop.power_mw | 0.6482 | <= 12 | loop bench, transistor run: the whole loop on transistors |
-| loop.model_err_pct | 1.83 | <= 20 | loop bench: the model against the transistor run's phase-step response |
+| loop.model_err_pct | 1.364 | <= 20 | loop bench: the model against the transistor run's phase-step response |
 
 ## 2. Bands
 
@@ -38,37 +38,37 @@ The output frequency at the spine for every band at the measured taps (osc bench
 | BAND | tap 0 | tap 3 | tap 7 |
 |---|---|---|---|
 | 0 | 2.034 | 2.328 | 3.250 |
-| 1 | 2.081 | 2.383 | 3.327 |
+| 1 | 2.082 | 2.383 | 3.327 |
 | 2 | 2.130 | 2.439 | 3.405 |
 | 3 | 2.183 | 2.499 | 3.489 |
-| 4 | 2.233 | 2.557 | 3.571 |
-| 5 | 2.292 | 2.624 | 3.663 |
-| 6 | 2.351 | 2.691 | 3.758 |
-| 7 | 2.415 | 2.765 | 3.861 |
-| 8 | 2.469 | 2.828 | 3.951 |
-| 9 | 2.542 | 2.909 | 4.064 |
-| 10 | 2.615 | 2.993 | 4.181 |
-| 11 | 2.694 | 3.084 | 4.308 |
-| 12 | 2.772 | 3.174 | 4.433 |
+| 4 | 2.234 | 2.557 | 3.571 |
+| 5 | 2.292 | 2.624 | 3.664 |
+| 6 | 2.351 | 2.692 | 3.759 |
+| 7 | 2.416 | 2.765 | 3.861 |
+| 8 | 2.468 | 2.828 | 3.951 |
+| 9 | 2.542 | 2.910 | 4.064 |
+| 10 | 2.614 | 2.993 | 4.181 |
+| 11 | 2.695 | 3.084 | 4.308 |
+| 12 | 2.771 | 3.174 | 4.434 |
 | 13 | 2.862 | 3.276 | 4.576 |
-| 14 | 2.954 | 3.383 | 4.724 |
-| 15 | 3.057 | 3.495 | 4.887 |
-| 16 | 3.121 | 3.578 | 5.002 |
-| 17 | 3.239 | 3.709 | 5.183 |
-| 18 | 3.359 | 3.846 | 5.373 |
-| 19 | 3.492 | 3.996 | 5.583 |
-| 20 | 3.624 | 4.148 | 5.796 |
+| 14 | 2.955 | 3.383 | 4.725 |
+| 15 | 3.057 | 3.500 | 4.887 |
+| 16 | 3.122 | 3.578 | 5.002 |
+| 17 | 3.240 | 3.709 | 5.183 |
+| 18 | 3.359 | 3.846 | 5.374 |
+| 19 | 3.492 | 3.997 | 5.583 |
+| 20 | 3.623 | 4.148 | 5.796 |
 | 21 | 3.778 | 4.325 | 6.039 |
-| 22 | 3.940 | 4.511 | 6.298 |
-| 23 | 4.125 | 4.718 | 6.584 |
-| 24 | 4.288 | 4.908 | 6.852 |
+| 22 | 3.941 | 4.511 | 6.298 |
+| 23 | 4.124 | 4.720 | 6.584 |
+| 24 | 4.286 | 4.908 | 6.853 |
 | 25 | 4.506 | 5.155 | 7.190 |
-| 26 | 4.738 | 5.420 | 7.554 |
-| 27 | 5.005 | 5.721 | 7.960 |
-| 28 | 5.278 | 6.035 | 8.391 |
-| 29 | 5.610 | 6.407 | 8.884 |
-| 30 | 5.972 | 6.817 | 9.427 |
-| 31 | 6.394 | 7.287 | 10.030 |
+| 26 | 4.739 | 5.421 | 7.555 |
+| 27 | 5.005 | 5.721 | 7.961 |
+| 28 | 5.279 | 6.035 | 8.392 |
+| 29 | 5.610 | 6.408 | 8.885 |
+| 30 | 5.972 | 6.817 | 9.429 |
+| 31 | 6.394 | 7.287 | 10.031 |
 
 ![tuning](plots/tuning_tt.png)
 
@@ -78,26 +78,28 @@ The loop bench at tt, N = 12: the settling run from the chip's presets, then the
 transistors from lock with a phase step, and the model's response to the same step. Its log:
 
     ring runs: band 27 first, the search's band at tt in the recorded runs; confirmed below
-    ring run band27: band 27 at tap 3: 2.8606 GHz, band 28: 3.0170 GHz
-    ring run band27: taps 0.2097 V 2.5029 GHz, 0.2502 V 2.5699 GHz, 0.2906 V 2.6822 GHz, 0.3308 V 2.8606 GHz, 0.3709 V 3.1012 GHz, 0.4109 V 3.3862 GHz, 0.4510 V 3.6888 GHz, 0.4911 V 3.9801 GHz
-    ring runs: VCTRL for 3.000 GHz 0.3540 V, Kvco there 6.126 GHz/V (the spline's slope; the taps' chord 6.000)
-    cpu of the ring runs: 2.96 min
-    calibration: counts 366 (tap 3) and 509 (tap 7) in 128 ns, dc 143; lock tap 4 (3.1012 GHz, +3.37 % off); K 157 (model/corner.py, from 5.75 mA*MHz/V), B+T = round(K*N/dc) = 13, T = 11
-    settling run: 254 cycles after release; settled C1 0.35412 V, C2 0.35397 V, xcp.ng 0.2385 V, xcp.pb 0.4547 V, xcp.vrep 0.3583 V, nbv 0.2910 V, xbias.end 0.6999 V
-    cpu of the settling run: 10.78 min
+    ring runs: the bias's operating point: NBV 0.29107 V, VPRE at taps 0..7 0.2098, 0.2503, 0.2907, 0.3309, 0.3710, 0.4110, 0.4511, 0.4912 V
+    ring run band27: band 27 at tap 3: 2.8616 GHz, band 28: 3.0198 GHz
+    ring run band27: taps 0.2098 V 2.5032 GHz, 0.2503 V 2.5697 GHz, 0.2907 V 2.6838 GHz, 0.3309 V 2.8616 GHz, 0.3710 V 3.1020 GHz, 0.4110 V 3.3887 GHz, 0.4511 V 3.6891 GHz, 0.4912 V 3.9812 GHz
+    ring runs: VCTRL for 3.000 GHz 0.3540 V, Kvco there 6.115 GHz/V (the spline's slope; the taps' chord 5.993)
+    cpu of the ring runs: 0.66 min
+    calibration: counts 366 (tap 3) and 509 (tap 7) in 128 ns, dc 143; lock tap 4 (3.1020 GHz, +3.40 % off); K 157 (model/corner.py, from 5.75 mA*MHz/V), B+T = round(K*N/dc) = 13, T = 11
+    settling run: largest time step 40 ps
+    settling run: 252 cycles after release; settled C1 0.35409 V, C2 0.35393 V, xcp.ng 0.2385 V, xcp.pb 0.4547 V, xcp.vrep 0.3584 V, nbv 0.2910 V, xbias.end 0.6999 V
+    cpu of the settling run: 8.56 min
     transistor run: gain counter replaced by 0.180 fF of CK load
-    transistor run, open loop (11.00..16.35 ns: divider running, pump idle): ring 2.99119 GHz, -0.294 % off 3.000
+    transistor run, open loop (11.00..16.35 ns: divider running, pump idle): ring 2.99113 GHz, -0.296 % off 3.000
     transistor run: 0 output-count and 0 sign errors
-    cpu of the transistor run: 6.05 min
+    cpu of the transistor run: 4.97 min
     settling run (pfd, cp, lpf, bias on transistors; ring and divider fitted to this corner's ring runs):
     settling run, the last 16 reference cycles:
-    transistor run (whole loop on transistors, 10 cycles after a 158 ps step): output-count and sign errors
+    transistor run (whole loop on transistors, 10 cycles after a 159 ps step): output-count and sign errors
     transistor run, supply power over its last 8 cycles:
-    cpu minutes so far: ring runs 2.96, settling run 10.78, transistor run 6.05; all 19.84
-    model: LoopValues(icp=9.97455921935e-06, r=10000.0, c1=2.500015e-11, c2=1.00015e-12, kvco=6126356032.052757, n=12, fref=250000000.0), v1 -1.19 mV, v2 -1.38 mV; errors 158.5, 158.6, 151.2, 139.2, 124.8, 109.6, 94.8, 81.1, 68.9, 58.5, 49.9 ps
-    cpu of the model comparison: 0.06 min
+    cpu minutes so far: ring runs 0.66, settling run 8.56, transistor run 4.97; all 14.26
+    model: LoopValues(icp=9.97455921935e-06, r=10000.0, c1=2.500015e-11, c2=1.00015e-12, kvco=6114930645.153367, n=12, fref=250000000.0), v1 -1.20 mV, v2 -1.39 mV; errors 159.5, 159.6, 152.2, 140.2, 125.7, 110.5, 95.6, 81.8, 69.6, 59.1, 50.4 ps
+    cpu of the model comparison: 0.05 min
     model (model.loop.phase_step_response) against the transistor run, largest gap as % of the step:
-    cpu minutes: ring runs 2.96, settling run 10.78, transistor run 6.05, model comparison 0.06
+    cpu minutes: ring runs 0.66, settling run 8.56, transistor run 4.97, model comparison 0.05
     this bench run (ring runs, settling, transistor, model; python and ngspice):
 
 ![lock](plots/lock_tt.png)
@@ -106,18 +108,13 @@ transistors from lock with a phase step, and the model's response to the same st
 
 The phase-domain model at tt, from the model bench's block runs at tt (every figure the model's):
 
-    search run: band 8 at tap 3: VCTRL 0.3309 V, ring 1.4143 GHz
-    search run: band 14 at tap 3: VCTRL 0.3309 V, ring 1.6896 GHz
-    search run: band 20 at tap 3: VCTRL 0.3309 V, ring 2.0734 GHz
-    search run: band 26 at tap 3: VCTRL 0.3309 V, ring 2.7118 GHz
-    search run: band 31 at tap 3: VCTRL 0.3309 V, ring 3.6467 GHz
-    tune run: the fit's band 18 for 2.0 GHz is off by one; band 19
+    tune run: bands 19 and 27 first, the recorded runs' picks at this point (no search run); confirmed below on the tap-3 frequencies of this run
     measured dict (model-interface.md), also in measured.json of this run's folder
-    tap_volts: [0.2097988196343714, 0.2502917733532654, 0.2906571937251669, 0.33086694227315017, 0.3709734377564247, 0.4110359570601874, 0.45110842842638466, 0.49123093469613327]
-    bands: {"18": [1679749501.227428, 1724516168.6993246, 1802375584.937395, 1922052606.750328, 2086844876.9661474, 2280674368.432851, 2487720173.3877387, 2687297921.8815], "19": [1746350632.3737986, 1793049104.4265528, 1873278292.7428808, 1998111497.66626, 2168685686.6678953, 2370462655.619865, 2585081694.966903, 2792150064.4627137], "20": [1811962789.4384577, 1861526626.9774752, 1944471219.1397636, 2074668378.2826254, 2251432771.5131264, 2461172680.490335, 2684024719.5881977, 2899545062.38403], "26": [2369672521.985014, 2425107900.374192, 2541689131.0356126, 2702331220.4816537, 2939967813.3876925, 3207238472.9126453, 3499970701.324203, 3776811312.185809], "27": [2500330416.0742025, 2569208935.787301, 2680935780.5704074, 2860312797.972425, 3100114805.4492745, 3387205286.958745, 3689139203.7475567, 3981244531.2708774], "28": [2640311163.348604, 2706536752.11451, 2831353480.564883, 3014091679.7007036, 3272843006.459751, 3569918353.197427, 3891148158.7292967, 4196217884.0211854]}
-    icp_unit_a: 7.488625333016128e-07
+    tap_volts: [0.2097980865505843, 0.25029173300035784, 0.29065629756492006, 0.3308669095495958, 0.3709724335887607, 0.4110359027756593, 0.451107431415688, 0.4912309660106586]
+    bands: {"18": [1679753301.784216, 1725634737.269421, 1802401818.3652132, 1923273451.6687388, 2086868543.278459, 2281516782.030895, 2487752822.5302014, 2688200014.488417], "19": [1744623104.0097015, 1793051288.2112412, 1871892466.825056, 1998085893.0203958, 2167432617.15834, 2370436425.9960227, 2584477436.717571, 2792444719.9227304], "20": [1810575435.6384666, 1858975098.5580585, 1942066094.719063, 2072005818.6498542, 2249077755.327816, 2459098018.2675257, 2682497913.1550126, 2897891373.9131722], "26": [2369639090.29606, 2424285457.125415, 2541666202.2093163, 2700971828.467982, 2939927172.489453, 3205959505.324647, 3500019262.655578, 3777132633.9115605], "27": [2500112894.0461674, 2569324116.994755, 2680959066.765256, 2860370116.4430785, 3100152941.567383, 3387352508.3897524, 3689176108.937381, 3981432540.401619], "28": [2640348177.426102, 2706372295.251388, 2831371361.8006, 3013695114.6319814, 3272664747.517543, 3570113868.6412315, 3891121880.3604827, 4196371952.198388]}
+    icp_unit_a: 7.488626350306451e-07
     icp_base: 2
-    boost_gain: 3.956432816632112
+    boost_gain: 3.956432968103088
     updn_mismatch: -0.005036021197539504
     r_ohm: 10000.0
     c1_f: 2.500015e-11
@@ -125,16 +122,16 @@ The phase-domain model at tt, from the model bench's block runs at tt (every fig
     preset_settle_s: {"from0": 2.93476061555e-08, "tap_to_tap": 2.61812e-08}
     l1m_bias_dbc: none (its S_phi at 1 MHz is 0: the flicker part, whose DC share is under the white level's there)
     cpu_min of bias_op: 0.017
-    cpu_min of search: 0.238
-    cpu_min of tune: 1.839
-    cpu_min of isf: 1.320
-    cpu_min of additive: 0.560
-    cpu_min of noise_ring: 0.044
-    cpu_min of noise_fm: 0.027
-    cpu_min of pump: 0.181
-    cpu_min of preset: 0.252
-    cpu_min of model: 0.192
-    wall time 302 s
+    cpu_min of search: 0.000
+    cpu_min of tune: 1.620
+    cpu_min of isf: 0.948
+    cpu_min of additive: 0.365
+    cpu_min of noise_ring: 0.035
+    cpu_min of noise_fm: 0.016
+    cpu_min of pump: 0.145
+    cpu_min of preset: 0.123
+    cpu_min of model: 0.181
+    wall time 208 s
 
 Phase noise by source at the 6 GHz output, N = 12, ss (model, from the model bench at ss). The
 random jitter is an estimate from simulated sensitivities and device noise: ngspice's devices are
@@ -167,4 +164,4 @@ The pfdcp bench at tt (transistors):
     VCTRL at 500 MHz: 4.201 uV; spur -86.3 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
     VCTRL at 750 MHz: 3.933 uV; spur -90.4 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
     VCTRL at 1000 MHz: 3.753 uV; spur -93.3 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
-    wall time 99 s
+    wall time 78 s
