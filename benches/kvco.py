@@ -86,41 +86,39 @@ def schedule(points, periods):
     return begins, windows, now
 
 
-def steps_expression(levels, times, tau):
-    """A smooth staircase for a B source: levels[0] until times[1], then each next level, as tanh steps
-    of time constant tau (a PWL's breakpoints can stall ngspice's step on ASAP7: doc/notes/vco-07)."""
-    terms = [f"{levels[0]:.6f}"]
-    for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
-        if after != before:
-            terms.append(f"{after - before:+.6f}*0.5*(1+tanh((time-{when:.6e})/{tau:.3e}))")
-    return "".join(terms)
+VCTRL_AT = 0.1e-9       # each point's VCTRL step is centred this long after the point begins (ring_lines)
+
+
+def ring_lines(corner, points, begins, tap_volts, nbv):
+    """The deck's circuit (every line between the title and .tran) of a ring run with the bias cell by
+    its operating point: ring, doubler, output buffer into the spine and CK's load; VCTRL steps through
+    the bias's tap voltages (`tap_volts`, one a tap; each point's step centred VCTRL_AT after its begin in
+    `begins`) from a bench source behind 100 ohm and C2, NBV is the bias line at `nbv` behind 1 k, both
+    rising with the supply; each bank bit steps smoothly (ring.staircase), low until the supply is up (a
+    bit high at 0 V floats the plates: ring.py). The model bench's and the loop bench's ring runs."""
+    vdd = corner.vdd
+    up = f"0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"
+    lines = [corner.includes("vco.spice"), f"bvdd vdd 0 V={vdd}*{up}",
+             f"bnbv nbv_s 0 V={nbv:.6f}*{up}", "rnbv nbv_s nbv 1k", "cnbv nbv 0 {0.1p*kc}",
+             f"bvc vc_s 0 V={ring.staircase([tap_volts[k] for _, k in points], [b + VCTRL_AT for b in begins], 30e-12)}",
+             "rvc vc_s vctrl 100", "cvc vctrl 0 {1p*kc}"]
+    for bit in range(5):
+        levels = [0.0] + [vdd * ((band >> bit) & 1) for band, _ in points]
+        times = [0.0, ring.EN_AT] + [b + 40e-12 for b in begins[1:]]
+        lines += [f"bb{bit} b{bit}_s 0 V={ring.staircase(levels, times, 10e-12)}", f"rb{bit} b{bit}_s b{bit} 500",
+                  f"cb{bit} b{bit} 0 1f"]
+    return lines + ["xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
+                    "xdbl vdd 0 ip in qp qn dbl dbl", "xout vdd 0 dbl clkout outbuf", "cspine clkout 0 {cspine}",
+                    f"cck ck 0 {ring.DIV_CK_LOAD}"]
 
 
 def deck(corner, points, periods, tap_volts, nbv, name, step=STEPS[0]):
-    """Ring, doubler, output buffer and CK's load; VCTRL steps through the bias's tap voltages
-    (bias_op) from a bench source behind 100 ohm and C2, NBV is the bias line at its operating point
-    behind 1 k; every pin steps smoothly. The bias cell itself is measured by operating point."""
-    vdd = corner.vdd
+    """A search or tuning run (ring_lines) at `points` on the schedule that `periods` gives, saving VCTRL,
+    the output and every ring node. The bias cell itself is measured by operating point."""
     begins, _, stop = schedule(points, periods)
-    up = f"0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"
-    lines = [f"* {name}: (band, tap) {list(points)} at {corner.name}", corner.includes("vco.spice"),
-             f"bvdd vdd 0 V={vdd}*{up}",
-             f"bnbv nbv_s 0 V={nbv:.6f}*{up}", "rnbv nbv_s nbv 1k", "cnbv nbv 0 {0.1p*kc}",
-             f"bvc vc_s 0 V={steps_expression([tap_volts[k] for _, k in points], [b + 0.1e-9 for b in begins], 30e-12)}",
-             "rvc vc_s vctrl 100", "cvc vctrl 0 {1p*kc}"]
-    for bit in range(5):
-        # each bank bit low until the supply is up (a bit high at 0 V floats the plates: ring.py)
-        levels = [0.0] + [vdd * ((band >> bit) & 1) for band, _ in points]
-        times = [0.0, ring.EN_AT] + [b + 40e-12 for b in begins[1:]]
-        lines += [f"bb{bit} b{bit}_s 0 V={steps_expression(levels, times, 10e-12)}", f"rb{bit} b{bit}_s b{bit} 500",
-                  f"cb{bit} b{bit} 0 1f"]
-    lines += ["xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
-              "xdbl vdd 0 ip in qp qn dbl dbl", "xout vdd 0 dbl clkout outbuf", "cspine clkout 0 {cspine}",
-              f"cck ck 0 {ring.DIV_CK_LOAD}"]
-    vectors = ["v(vctrl)", "v(clkout)"] + [f"v(xvco.{node})" for node in NODES]
-    lines += [f".tran 1p {stop:.6e} 0 {step:.3g}", ".control", "set numdgt=12", "save " + " ".join(vectors),
-              "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    lines = [f"* {name}: (band, tap) {list(points)} at {corner.name}"]
+    lines += ring_lines(corner, points, begins, tap_volts, nbv)
+    lines += ngrun.tran_tail(stop, step, name, ["vctrl", "clkout"] + [f"xvco.{node}" for node in NODES])
     return "\n".join(lines) + "\n"
 
 

@@ -86,11 +86,9 @@ GUESS = {"tt": 27, "ss": 31, "ff": 20}
 # judged on transistors in the settling run (its start from EN, PRE driving VPRE through the lpf) and in
 # the transistor run (NB, NBV and VPRE in the whole loop).
 RING_START = kvco.FIRST_DWELL  # the first point's first window begins here (2.5 ns; checked: START_AGREE)
-R_VCTRL = 100               # VCTRL's source behind 100 ohm and C2's 1 pF: 0.1 ns
-R_NBV = 1e3                 # NBV's behind 1 k and 0.1 pF (kvco.py)
 BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
 TAP_SETTLE = BAND_SETTLE + kvco.TAP_SETTLE  # a tap change: VCTRL's step is centred 0.1 ns in, its RC 0.1 ns
-TAP_AT = 0.1e-9             # VCTRL's step is centred this long after its point begins (the bank bits' 40 ps)
+TAP_AT = kvco.VCTRL_AT      # VCTRL's step is centred this long after its point begins (kvco.ring_lines; the bank bits' 40 ps)
 START_AGREE = 1e-3          # the first point, measured twice, must agree within this share
 RING_STEPS = ring.STEPS      # largest time step (55 a cycle of a 6 GHz output) and the rerun's; below 0 C
 RING_STEPS_COLD = ring.STEPS_COLD  # ring.py's cold steps (3 ps stalled in every ff -40 C run: loop-07, loop-10;
@@ -184,9 +182,9 @@ def schedule(points, start, corner=None):
 def ring_deck(corner, points, name, step, bias):
     """Ring, doubler and output buffer into the spine; CK drives the divider's input load. The supply
     rises smoothly from 0 (operating point at 0 V); VCTRL steps through the bias's tap voltages
-    (bias["vpre"], one a tap) behind R_VCTRL and C2's 1 pF, NBV is bias["nbv"] behind R_NBV and 0.1 pF,
-    rising with the supply; the bank bits step smoothly (kvco.steps_expression: a PWL's breakpoints can
-    stall the ring's step, vco-07), each low until the supply is up."""
+    (bias["vpre"], one a tap) behind 100 ohm and C2's 1 pF, NBV is bias["nbv"] behind 1 k and 0.1 pF,
+    rising with the supply; the bank bits step smoothly, each low until the supply is up: the model
+    bench's ring run (kvco.ring_lines) on the loop's schedule."""
     vdd = corner.vdd
     windows, stop = schedule(points, start_time(corner, points), corner)
     begins = [0.0] + [w[0] - (TAP_SETTLE if points[k][1] != points[k - 1][1] else BAND_SETTLE)
@@ -194,26 +192,10 @@ def ring_deck(corner, points, name, step, bias):
     vpre = [float(v) for v in bias["vpre"]]
     if len(vpre) != 8 or not all(0 < v < vdd for v in vpre) or not 0 < bias["nbv"] < vdd:
         raise BenchError(f"the bias's operating point is garbled: VPRE {vpre}, NBV {bias['nbv']}")
-    up = f"0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"
     lines = [f"* loop bench ring run {name}: (band, tap) {list(points)} at {corner.name}; VCTRL and NBV from the "
-             "bias's operating point", corner.includes("vco.spice"),
-             f"bvdd vdd 0 V={vdd}*{up}",
-             f"bnbv nbv_s 0 V={bias['nbv']:.6f}*{up}", f"rnbv nbv_s nbv {R_NBV:g}", "cnbv nbv 0 {0.1p*kc}",
-             f"bvc vc_s 0 V={kvco.steps_expression([vpre[tap] for _, tap in points], [b + TAP_AT for b in begins], 30e-12)}",
-             f"rvc vc_s vctrl {R_VCTRL:g}", "cvc vctrl 0 {1p*kc}"]
-    for bit in range(5):
-        levels = [0.0] + [vdd * ((band >> bit) & 1) for band, _ in points]
-        times = [0.0, ring.EN_AT] + [b + 40e-12 for b in begins[1:]]
-        lines += [f"bb{bit} b{bit}_s 0 V={kvco.steps_expression(levels, times, 10e-12)}", f"rb{bit} b{bit}_s b{bit} 500",
-                  f"cb{bit} b{bit} 0 1f"]
-    lines += ["xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco",
-              "xdbl vdd 0 ip in qp qn dbl dbl",
-              "xout vdd 0 dbl clkout outbuf",
-              "cspine clkout 0 {cspine}",
-              f"cck ck 0 {ring.DIV_CK_LOAD}",
-              f".tran 1p {stop:.6e} 0 {step:.3g}",
-              ".control", "set numdgt=12", "save v(vctrl) v(ck)", "run", "rusage all",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(vctrl) v(ck)", ".endc", ".end"]
+             "bias's operating point"]
+    lines += kvco.ring_lines(corner, points, begins, vpre, bias["nbv"])
+    lines += ngrun.tran_tail(stop, step, name, ["vctrl", "ck"])
     return "\n".join(lines) + "\n"
 
 

@@ -235,8 +235,8 @@ def pin_wave(vdd, steps, bit, supply=((0.0, 1.0),), edge=30e-12):
 
 def staircase(levels, times, tau):
     """A smooth staircase for a B source: levels[0] until times[1], then each next level, as tanh steps
-    of time constant tau (a PWL's breakpoints can stall ngspice's step on ASAP7: doc/notes/vco-07); as
-    kvco.steps_expression, which imports this module."""
+    of time constant tau (a PWL's breakpoints can stall ngspice's step on ASAP7: doc/notes/vco-07). The
+    osc bench's VCTRL without the bias, and the model and loop benches' ring runs (kvco.ring_lines)."""
     terms = [f"{levels[0]:.6f}"]
     for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
         if after != before:

@@ -182,12 +182,6 @@ def test_ring_frequency_from_all_nodes():
         kvco.ring_frequency(t, nodes, VDD, 1e-9, 1.1e-9)  # a window shorter than a period
 
 
-def test_steps_expression_levels():
-    expr = kvco.steps_expression([0.2, 0.3, 0.3, 0.25], [0.0, 1e-9, 2e-9, 3e-9], 10e-12)
-    value = lambda time: eval(expr.replace("tanh", "np.tanh"), {"np": np, "time": time})
-    assert_allclose([value(0.5e-9), value(1.5e-9), value(2.5e-9), value(3.5e-9)], [0.2, 0.3, 0.3, 0.25], atol=1e-9)
-
-
 def test_parse_values():
     text = "v(vpre) = 2.0915e-01\nnoise\n v(vpre) = 3.1e-01\ni(vout) = -4.5e-05\n"
     found = spicerun.parse_values(text, ["v(vpre)", "i(vout)"])

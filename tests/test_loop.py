@@ -712,7 +712,7 @@ def test_ring_deck_takes_vctrl_and_nbv_from_the_bias_operating_point(tmp_path):
     text = loop.ring_deck(signoff_corner(tmp_path), points, "band27", 3e-12, BIAS)
     assert "xbias" not in text and " bias\n" not in text                        # no bias cell in the run
     assert re.search(r"(?m)^bnbv nbv_s 0 V=0\.291070\*0\.5\*\(1\+tanh", text)
-    assert "rnbv nbv_s nbv 1000" in text and "rvc vc_s vctrl 100" in text
+    assert "rnbv nbv_s nbv 1k" in text and "rvc vc_s vctrl 100" in text
     vc = next(line for line in text.split("\n") if line.startswith("bvc "))
     # VCTRL starts at tap 3's voltage, then steps to tap 4's (+0.0401 V) and down to tap 0's (-0.1612 V)
     assert vc.startswith("bvc vc_s 0 V=0.330900+0.040100*") and "-0.161200*" in vc and vc.count("tanh") == 2
