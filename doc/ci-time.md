@@ -9,42 +9,45 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-From the whole `.ci/run` on a clean clone of commit b3b3515 with an empty HOME (8 cores, the sign-off's
-own runs, eight at a time as signoff hands out the cores; two or three scratch band runs of osc-08's
-study shared the machine from 17:39 to 17:50, when five of the sign-off's runs were left). It
-ended green: SIGNOFF OPEN, with only signoff/pending's rows open. The last landing's column is the CI
-run on commit 91bc3d6.
+From the whole `.ci/run` on a clean clone of commit 9483755 with an empty HOME (8 cores, the sign-off's
+own runs only, eight at a time as signoff hands out the cores; nothing else ran on the machine). It
+ended green (exit 0): pytest 550 passed, SIGNOFF OPEN, 30 of 40 spec items passed and every other on
+signoff/pending. The run before it, on commit b3b3515 (the same decks: the commits between them move
+the model and loop benches' common ring-deck lines into one function and change documents), gave
+196.5 CPU minutes with two or three scratch band runs beside it for 11 of its 36 minutes, and the
+same figure in every row. The last landing's column is the CI run on commit 91bc3d6.
 
 | bench | run | CPU minutes | budget | the last landing's |
 |---|---|---|---|---|
-| osc | tt -40 C / 125 C | 15.3 / 14.6 | 6 | 21.4 / 18.4 |
-| osc | ss -40 C / 125 C | 16.3 / 15.4 | 6 | 22.7 / 19.6 |
-| osc | ff -40 C / 125 C | 15.8 / 14.8 | 6 | 21.7 / 19.1 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 6.2 / 5.9 / 9.5 | 6 | 10.1 / 10.2 / 15.2 |
-| model | tt / tt doubled wires | 3.4 / 3.0 | 3 | 4.9 / 4.3 |
+| osc | tt -40 C / 125 C | 14.7 / 13.9 | 6 | 21.4 / 18.4 |
+| osc | ss -40 C / 125 C | 15.4 / 14.7 | 6 | 22.7 / 19.6 |
+| osc | ff -40 C / 125 C | 14.9 / 14.2 | 6 | 21.7 / 19.1 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 6.0 / 5.8 / 8.6 | 6 | 10.1 / 10.2 / 15.2 |
+| model | tt / tt doubled wires | 3.2 / 2.8 | 3 | 4.9 / 4.3 |
 | model | ss / ss doubled wires | 2.9 / 2.9 | 3 | 4.4 / 4.0 |
-| model | ff / ff doubled wires | 5.2 / 4.0 | 3 | 6.9 / 4.9 |
-| pfdcp | tt / tt doubled wires | 1.9 / 1.8 | 2 | 2.0 / 1.9 |
-| pfdcp | ss / ss doubled wires | 1.9 / 2.4 | 2 | 2.0 / 2.5 |
-| pfdcp | ff / ff doubled wires | 2.9 / 1.9 | 2 | 2.4 / 2.1 |
-| loop | tt / ss / ff | 15.2 / 18.4 / 15.1 | 15 | 18.6 / 23.9 / 19.0 |
-| all | 24 runs | **196.5** | 185 (the budgets' sum for every bench of the plan); 200 the plan's whole | 262 |
+| model | ff / ff doubled wires | 4.6 / 3.6 | 3 | 6.9 / 4.9 |
+| pfdcp | tt / tt doubled wires | 1.9 / 1.9 | 2 | 2.0 / 1.9 |
+| pfdcp | ss / ss doubled wires | 1.6 / 2.1 | 2 | 2.0 / 2.5 |
+| pfdcp | ff / ff doubled wires | 2.4 / 1.9 | 2 | 2.4 / 2.1 |
+| loop | tt / ss / ff | 14.0 / 17.0 / 14.2 | 15 | 18.6 / 23.9 / 19.0 |
+| all | 24 runs | **185.0** (196.5 on b3b3515, shared) | 185 (the budgets' sum for every bench of the plan); 200 the plan's whole | 262 |
 
-By bench: osc 113.7 (nine runs), loop 48.8, model 21.3, pfdcp 12.7. osc's band run: 5.9-6.7 CPU
-minutes warm (77,590 points at 3 ps) and 8.7-9.5 at -40 C (116,008 at 2 ps); the divider, counter and
-drift runs 6.5-9.3 more (the drift run at -40 C, for the 125 C points, steps at 2 ps). The loop's
-parts (ring runs, settling run, transistor run): tt 0.5 / 9.4 / 5.2, ss 0.4 / 12.7 / 5.3, ff 1.1 /
-6.3 / 7.7; the settling run held 252, 399 and 105 reference cycles.
+By bench: osc 108.1 (nine runs), loop 45.2, model 20.0, pfdcp 11.7. osc's band run: 5.8-6.4 CPU
+minutes warm (77,590 points at 3 ps) and 8.4-9.2 at -40 C (116,008 at 2 ps); the divider, counter and
+drift runs 6.0-8.7 more (the drift run at -40 C, for the 125 C points, steps at 2 ps). The loop's
+parts (ring runs, settling run, transistor run): tt 0.5 / 8.0 / 5.3, ss 0.5 / 11.8 / 4.6, ff 0.9 /
+5.8 / 7.4; the settling run held 252, 399 and 105 reference cycles.
 
-Wall time of that `.ci/run`: 35.9 minutes (17:22 to 17:58; the sign-off's spec group 35.4 of them). On a
-2-core machine the same 196.5 CPU minutes take about 98 minutes and the install, netlists and pytest
-about 2 more: inside the 120 at which a landing's CI is stopped, with about 20 to spare.
+Wall time of that `.ci/run`: 33.7 minutes (18:29 to 19:03; the sign-off's spec group 33.0 of them; the
+run on b3b3515: 35.9). On a 2-core machine the same 185 CPU minutes take about 93 minutes and the
+install, netlists and pytest about 2 more: inside the 120 at which a landing's CI is stopped, with
+about 25 to spare.
 
-The sum is inside the 200 of the plan, by 3.5 CPU minutes. The per-run budgets of osc (6) and the
-loop (15) are not met, nor model's at ff (3) and pfdcp's at ff (2); their measured figures and the
-reasons are below. The benches that the plan still adds (oscmm's six runs at 4, logic, reset and flow
-at 12 together, the faults' reruns at 20) do not fit in what is left: they need further cuts in osc
-and the loop, which the next section names.
+The sum is inside the 200 of the plan, by 15 CPU minutes (3.5 in the shared run on b3b3515). The
+per-run budgets of osc (6), the loop (15, missed at ss), model's at ff (3) and pfdcp's at ff (2) are not met; their
+measured figures and the reasons are below. The benches that the plan still adds (oscmm's six runs
+at 4, logic, reset and flow at 12 together, the faults' reruns at 20) do not fit in what is left:
+they need further cuts in osc and the loop, which the sections below name.
 
 ## What this landing cut
 
