@@ -125,14 +125,20 @@ class Loop:
     e0: the start phase error (DIV's edge 0 minus REF's edge 0, s); v1, v2: filter state at edge 0.
     boost: BOOST and GEAR (Icp x boost_gain, R/2) on at the start, off once LOCKWIN has held GEAR_HOLD
     REF cycles, or at GEAR_MAX cycles.
+    gear_by_caller: BOOST and GEAR are the caller's (the logic bench's RTL drives them): the loop never
+    ends them itself; the caller sets `boost` between calls of run_until.
+    div_remaining: in place of e0 (which must then be 0), REF edge 0 comes first at t = 0 and the ring
+    is this many of its cycles before DIV's edge 0 (the divider's state when the loop is closed).
     """
 
-    def __init__(self, ring, filt, pump, n, fref, e0, v1, v2, boost=False):
+    def __init__(self, ring, filt, pump, n, fref, e0, v1, v2, boost=False, gear_by_caller=False,
+                 div_remaining=None):
         self.ring, self.pump, self.n, self.fref = ring, pump, n, fref
         self.t_ref = 1.0 / fref
         self.filt = filt
         self.filt_gear = Filter(filt.r / 2, filt.c1, filt.c2)
         self.boost = boost
+        self.gear_by_caller = gear_by_caller
         self.gear_off = None if boost else 0   # REF cycle at which BOOST and GEAR ended
         self.v1, self.v2 = float(v1), float(v2)
         self.pfd = 0             # +1 UP set (waiting for DIV), -1 DN set (waiting for REF), 0 idle
@@ -141,7 +147,13 @@ class Loop:
         self.held = 0            # REF cycles that LOCKWIN has held
         self.ref_times, self.div_times, self.lockwin_at_ref, self.vctrl_at_ref = [], [], [], []
         self.kr = 0              # next REF edge index
-        if e0 >= 0:
+        if div_remaining is not None:
+            if e0 != 0 or not div_remaining > 0:
+                raise ValueError(f"div_remaining = {div_remaining} needs e0 = 0 and a positive count")
+            self.t = 0.0
+            self._ref_event()
+            self.remaining = float(div_remaining)
+        elif e0 >= 0:
             # REF edge 0 comes first (at t = 0) and sets UP; the ring is placed so that DIV's edge 0
             # falls exactly at e0 with UP on.
             self.t = 0.0
@@ -213,7 +225,7 @@ class Loop:
         self.held = self.held + 1 if self.lockwin else 0
         self.lockwin_at_ref.append(self.lockwin)
         self.vctrl_at_ref.append(self.v2)
-        if self.boost and (self.held >= GEAR_HOLD or self.kr >= GEAR_MAX):
+        if self.boost and not self.gear_by_caller and (self.held >= GEAR_HOLD or self.kr >= GEAR_MAX):
             self.boost, self.gear_off = False, self.kr
         self.kr += 1
 
@@ -244,6 +256,33 @@ class Loop:
                 self.remaining -= a
                 self._ref_event()
         return self
+
+    def run_until(self, t_end):
+        """Extend the run to time t_end: every event before t_end, then the state at t_end; returns self."""
+        while True:
+            if self.remaining <= 0:
+                self._div_event()
+                continue
+            tau_end = t_end - self.t
+            if tau_end <= 0:
+                return self
+            i = self._current()
+            tau_ref = self.kr * self.t_ref - self.t
+            tau = min(tau_ref, tau_end)
+            a = self._advance(i, tau)
+            if a >= self.remaining:
+                self._move(i, self._time_to(i, self.remaining, tau))
+                self._div_event()
+            elif tau_ref <= tau_end:
+                self._move(i, tau)
+                self.t = self.kr * self.t_ref
+                self.remaining -= a
+                self._ref_event()
+            else:
+                self._move(i, tau)
+                self.t = t_end
+                self.remaining -= a
+                return self
 
     def errors(self, cycles=None):
         """e_k = d_k - t_k for k = 0..cycles (s)."""
