@@ -216,7 +216,7 @@ class Harness:
         return c3 | (hi & 3) << 8, c7 | (hi >> 2 & 3) << 8
 
     # -- a case's start --------------------------------------------------------------------------
-    async def reset(self, m, corner_name):
+    async def reset(self, m, corner_name, loop_changes=None):
         d = self.dut
         self.plant = None
         self.error = None
@@ -234,7 +234,8 @@ class Harness:
         await RisingEdge(d.clk)
         await Timer(2, "ps")
         self.history = []
-        self.plant = plant_mod.Plant(m, loop_values(corner_name))
+        lv = dict(loop_values(corner_name), **(loop_changes or {}))
+        self.plant = plant_mod.Plant(m, lv)
 
 
 # ---------------------------------------------------------------------------------------  checks
@@ -441,6 +442,26 @@ async def case_dc_nonpos(h, map_name):
     return f"cal_fail DC_NONPOS after {k} cycles"
 
 
+async def case_no_lock(h, map_name, n):
+    """A pump that gives no current: every release fails to lock; the entry is invalidated, the ratio
+    calibrated again, and the second failure sets cal_fail with NO_LOCK."""
+    m = band_map(map_name)
+    await h.reset(m, map_name.split("_")[0], {"icp_unit_a": 1e-15})
+    await h.write(RATIO, n - 8)
+    await h.write(CTRL, ENABLE)
+    limit = 2 * (COLD_CYCLES + RELOCK_ROW)
+    k = await h.until(lambda o: o["cal_fail"] or o["locked"], limit)
+    check(k is not None, f"dead pump: neither cal_fail nor locked after {limit} cycles (a wait)")
+    check(not h.out["locked"], "dead pump: locked")
+    cause = await h.read(CAUSE)
+    check(cause == CAUSES["NO_LOCK"], f"dead pump: CAUSE 0x{cause:02X}, expected NO_LOCK (0x10)")
+    gates = sum(1 for a, b in zip(h.history, h.history[1:]) if b["gate"] and not a["gate"])
+    check(gates >= 4, f"dead pump: {gates} gain windows, expected two calibrations (4) before cal_fail")
+    e = await h.entry(n - 8)
+    check(not e["valid"], "dead pump: the entry stays valid after the failed releases")
+    return f"cal_fail NO_LOCK after {k} cycles, {gates // 2} calibrations"
+
+
 async def case_stale(h, corner_name, factor=1.0):
     """CAL_ALL on the -40 C map, locked; the map swapped to the 125 C map (x factor); then every
     ratio written in turn: each must end in lock or cal_fail, never a wait."""
@@ -498,10 +519,12 @@ async def case_mid_search(h, map_name, n0, n1):
     start = len(h.history)
     await wait_lock(h, 2 * COLD_CYCLES + 200, f"N={n0} then {n1}")
     await confirm_lock(h, "mid-search", get_sim_time("ps"))
-    ps = [o["p"] for o in h.history[start:]]
-    first_change = next((i for i, p in enumerate(ps) if p != n0 - 8), None)
-    check(first_change is not None and first_change > 150,
-          f"P changed {first_change} cycles after the write, inside the calibration of N={n0}")
+    hist = h.history[start:]
+    first_change = next((i for i, o in enumerate(hist) if o["p"] != n0 - 8), None)
+    check(first_change is not None, f"P never left N={n0}")
+    gates = sum(1 for a, b in zip(hist[:first_change], hist[1:first_change]) if b["gate"] and not a["gate"])
+    check(gates >= 2, f"P changed {first_change} cycles after the write, after {gates} of the calibration's two "
+                      f"gain windows of N={n0}")
     await check_entry(h, m, n0, f"the calibration of N={n0} under its latched N")
     await check_entry(h, m, n1, f"then N={n1}")
     await check_locked_status(h, m, n1, f"locked at N={n1}")
@@ -571,7 +594,11 @@ async def case_registers(h):
     if ctrl != CAL_ALL | OVR_BAND | OVR_TRIM | OVR_TAP:
         bad.append(f"CTRL reads 0x{ctrl:02X} after writing 0xDE (expected 0x1E)")
     await h.write(CTRL, 0)
+    await h.cycles(1)
     o = h.out
+    rb, rt = await h.read(BAND), await h.read(TRIM)
+    if (rb, rt) != (o["band"], o["trim"]):
+        bad.append(f"BAND/TRIM read {rb} {rt}, the pins {o['band']} {o['trim']}")
     if any(o[k] for k in ("en", "pfden", "boost", "gear", "locked", "cal_fail")):
         bad.append(f"idle outputs {o}")
     check(not bad, "; ".join(bad))
@@ -628,6 +655,7 @@ def case_list():
         ("stale_ss", case_stale, ("ss",)),
         ("stale_ff", case_stale, ("ff",)),
         ("stale_beyond_drift_ss", case_stale, ("ss", 0.9)),
+        ("no_lock_dead_pump", case_no_lock, ("tt_125", 10)),
         ("lol_kick_tt_125", case_lol, ("tt_125", 10)),
         ("ratio_mid_search_tt_125", case_mid_search, ("tt_125", 9, 11)),
         ("jitter_n8_tt_125", case_jitter, ("tt_125", 8)),

@@ -1,4 +1,55 @@
 # tb
 
-The logic's self-checking bench (cocotb on Icarus, closed around the model) and its reset test are
-not built yet; their rows stand in `signoff/pending`.
+The logic's self-checking bench: `kilnpll_ctrl` (rtl/) in Icarus, closed by cocotb around the plant,
+a Python model of what the logic sees of the analog part. Its reset test is not built yet (its row
+stands in `signoff/pending`).
+
+| file | what |
+|---|---|
+| `logic.py` | bench `logic` (signoff/kilnpll.toml): builds rtl/*.sv in Icarus, runs the cases, prints each verdict, `failures`, `cal_fail_cases`, `cases`, `cpu_min` |
+| `logic_cases.py` | the cocotb module: the harness (REF clock, the plant each cycle, DIV and LOCKWIN edges at their ps times, the register bus) and the cases |
+| `plant.py` | the plant: band maps, ring, divider, gain counter, preset, the closed loop (model.discrete's `Loop` with BOOST and GEAR from the RTL) |
+| `bandmaps.py` | writes `tests/cases/bandmap_<corner>_<temp>.json` from an osc run's log and `tests/cases/loopvalues_<corner>.json` from the model bench's measured dict |
+
+    python3 tb/logic.py                          every case (about 1 CPU minute)
+    LOGIC_CASES=cold_tt,lol python3 tb/logic.py  the cases whose names start so
+    signoff sim signoff/kilnpll.toml logic --corner tt --out DIR
+
+## The plant
+
+- Ring: f(band, VCTRL) from the osc runs' band maps (32 bands at taps 0, 3 and 7, six corner and
+  temperature points). Taps 1, 2, 4, 5, 6 are filled with ln f linear in the tap voltage between the
+  measured taps; the 32 x 8 table then goes through `model.corner.BandMap` and
+  `model.discrete.BandRing` (f piecewise linear in VCTRL between taps), the same objects that
+  `model.corner.calibrate` uses for the expected table entries. EN low stops the ring.
+- Divider: DIV falls every N = 8 + P ring cycles and rises half-way; RSTB low holds it high with no
+  falling edge and clears C[9:0]; on RSTB's rise its first fall comes N ring cycles later.
+- Gain counter: ring cycles while GATE (and RSTB) is high, mod 1024; the pins read X while GATE is
+  high and the frozen count while it is low.
+- VCTRL: PRE high moves both filter nodes to the tap as exp(-t / tau), tau from the model bench's
+  settling time from 0 V to tap 3 (within 2 mV); PRE low and PFDEN high run `model.discrete.Loop`
+  (pump unit and base, boost gain, up/down mismatch, R, C1, C2 from the model bench at the map's
+  corner; `gear_by_caller`, so BOOST and GEAR are the RTL's, which must move them together); both low,
+  the filter holds. LOCKWIN: the loop's (the last UP/DN difference under 60 ps, set at each PFD
+  reset), low while PFDEN is low.
+- The logic's outputs are read 1 ps after each REF rising edge and answered for that cycle; DIV and
+  LOCKWIN edges are driven at their own ps times. The loop values come from the model bench at
+  tt 25 C, ss 125 C and ff -40 C and serve both temperatures' maps of their corner.
+
+## The cases
+
+`registers` (reset values, ID, unused bits, read-only addresses, RATIO 5..7 ignored); `cold_<map>_n<N>`
+for the six maps and N = 8..12 (entry and gain counts equal `model.corner.calibrate`, STATUS, the
+pins, lock within 3.0 us); `cal_all_steps_<map>` (CAL_ALL fills the five entries; ratio steps up
+and down relock from the table within 220 cycles where the model's own relock is within 220, else
+the 1.0 us row); `visits_tt_125` (design review R5); `above_every_band` and `below_every_band` (map
+x0.5 and x3: cal_fail with BAND31_SLOW / BAND0_FAST, loop open at tap 4; then RECAL on the real map
+clears CAUSE and locks); `ring_stopped` (ZERO_COUNT); `dc_not_positive` (taps 4..7 flat: DC_NONPOS);
+`no_lock_dead_pump` (NO_LOCK after two calibrations); `stale_<corner>` (CAL_ALL on the -40 C map,
+the map swapped to 125 C, four ratio writes: each ends in lock or cal_fail, never a wait) and
+`stale_beyond_drift_ss` (the 125 C map x0.9); `lol_kick_tt_125` (a phase kick of 2.5 DIV periods:
+lol, recalibration, relock, lol cleared by writing 1); `ratio_mid_search_tt_125` (the calibration
+finishes under its latched N, then the new ratio); `jitter_n8_tt_125` (DIV at the logic's pin +-20 ps
+through a cold start, then moved onto REF's rising edge +-50 ps for eight lock windows); and
+`overrides_tt_125`. A lock counts when locked is set and the plant's phase error stays within 30 ps
+(the model's rule) for the 64 cycles that follow.
