@@ -36,6 +36,7 @@ COLD_CYCLES = 750            # cold_lock row: 3.0 us
 RELOCK_ROW = 250             # relock row: 1.0 us
 RELOCK_BUDGET = 220          # architecture.md: relock from a valid entry
 SETTLED_S = corner.SETTLED_S
+RESET_RELEASE = 4            # REF cycles after rst_n rises before the first bus write
 CONFIRM = 64                 # cycles past the lock flag that a case keeps running (phase error, no loss)
 ID = 0x6B
 CTRL, RATIO, STATUS, CAUSE, BAND, TRIM, TAP, TSEL, TBAND, TTRIM, TTAP, C3, C7, CHI, IDR, NONE = range(16)
@@ -231,7 +232,8 @@ class Harness:
         await RisingEdge(d.clk)
         await Timer(100, "ps")
         d.rst_n.value = 1
-        await RisingEdge(d.clk)
+        for _ in range(RESET_RELEASE):        # the RTL releases its reset synchronously inside
+            await RisingEdge(d.clk)
         await Timer(2, "ps")
         self.history = []
         lv = dict(loop_values(corner_name), **(loop_changes or {}))
@@ -239,25 +241,6 @@ class Harness:
 
 
 # ---------------------------------------------------------------------------------------  checks
-def settled_since(p, t_from):
-    """True when every DIV fall at the PFD since t_from is within 30 ps of REF, and there were some."""
-    errs = [e for t, e in p.errors if t >= t_from]
-    return len(errs) >= 16 and all(abs(e) <= SETTLED_S for e in errs)
-
-
-def settle_time(p):
-    """The time of the first DIV fall from which every later fall is within 30 ps (None: none)."""
-    last_bad = None
-    for i, (t, e) in enumerate(p.errors):
-        if abs(e) > SETTLED_S:
-            last_bad = i
-    if last_bad is None:
-        return p.errors[0][0] if p.errors else None
-    if last_bad + 1 >= len(p.errors):
-        return None
-    return p.errors[last_bad + 1][0]
-
-
 async def check_entry(h, m, n, what):
     exp = plant_mod.expected_entry(m, n)
     got = await h.entry(n - 8)
@@ -288,7 +271,7 @@ async def confirm_lock(h, what, since_cycle_time):
     t_flag = get_sim_time("ps")
     k = await h.until(lambda o: not o["locked"], CONFIRM)
     check(k is None, f"{what}: locked fell {k} cycles after it rose")
-    ts = settle_time(h.plant)
+    ts = h.plant.settle_time(SETTLED_S)
     check(ts is not None and ts * 1e12 < get_sim_time("ps") - 16 * T_PS,
           f"{what}: the plant's phase error is not within 30 ps {CONFIRM} cycles after the lock flag")
     t_lock = max(t_flag, ts * 1e12)

@@ -370,6 +370,14 @@ class Plant:
     def vctrl(self):
         return self.v2
 
+    def settle_time(self, limit):
+        """The time of the first DIV fall (loop closed) from which every later one is within `limit` of
+        REF's fall; None if the last one is outside or there is none."""
+        bad = [i for i, (_, e) in enumerate(self.errors) if abs(e) > limit]
+        if not self.errors or bad and bad[-1] == len(self.errors) - 1:
+            return None
+        return self.errors[bad[-1] + 1 if bad else 0][0]
+
 
 def _time_to_phase(ring, filt, v1, v2, cycles, tau_max):
     """Time for the ring to make `cycles` cycles with the filter holding (bisection on the phase)."""

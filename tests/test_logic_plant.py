@@ -215,6 +215,17 @@ def test_closed_loop_settles_from_the_lock_tap(tt):
     assert p.errors[-1][1] > 0.5e-9
 
 
+def test_settle_time_is_after_the_last_excursion(tt):
+    p = plant.Plant(*tt)
+    assert p.settle_time(30e-12) is None
+    p.errors = [(1.0, 50e-12), (2.0, -10e-12), (3.0, -31e-12), (4.0, 29e-12), (5.0, -5e-12)]
+    assert p.settle_time(30e-12) == 4.0
+    p.errors = p.errors[::-1]
+    assert p.settle_time(30e-12) is None                      # the last one is outside
+    p.errors = [(1.0, 1e-12), (2.0, -1e-12)]
+    assert p.settle_time(30e-12) == 1.0
+
+
 def test_boost_gear_differing_is_refused(tt):
     m, lv = tt
     d = Driver(plant.Plant(m, lv))
