@@ -55,7 +55,7 @@ module kilnpll_seq (
   localparam logic [8:0] START_CYCLES = 9'd20;     // bias and ring start, PFDEN low
   localparam logic [8:0] PRESET       = 9'd20;     // PRESET_MIN: every VPRE preset
   localparam logic [8:0] GATE_CYCLES  = 9'd32;     // gain counter window (128 ns)
-  localparam logic [8:0] TAP_CYCLES   = 9'd28;     // read c7 (1), checks (1), lock tap and trim (<= 26)
+  localparam logic [8:0] TAP_CYCLES   = 9'd25;     // read c7 (1), checks and start (1), lock tap (22) and trim (13), write (1)
   localparam logic [8:0] NO_LOCK_AT   = 9'd200;    // rtl/README.md: a release not locked by then
   localparam logic [8:0] GEAR_MAX     = 9'd256;    // F8: BOOST and GEAR end at 256 cycles at most
   localparam logic [4:0] GEAR_HOLD    = 5'd8;      // ... or when LOCKWIN has held 8 cycles
@@ -137,8 +137,11 @@ module kilnpll_seq (
   assign target = {1'b0, n_cal, 5'b0};
   assign dc     = c7_q - c3_q;
 
+  logic tap_start_a;
+  assign tap_start_a = (st == S_G7P) && (cnt == 9'd1);      // c3 was read at the end of cycle 0
   kilnpll_tap u_tap (
-    .clk, .rst_n, .start(eng_start), .a(c3_q), .b(c7_q), .n(n_cal), .busy(tap_busy), .tap(tap_res)
+    .clk, .rst_n, .start_a(tap_start_a), .start_b(eng_start), .a(c3_q), .b(c7_q), .n(n_cal),
+    .busy(tap_busy), .tap(tap_res)
   );
   kilnpll_trim u_trim (
     .clk, .rst_n, .start(eng_start), .n(n_cal), .dc(dc), .busy(trim_busy), .trim(trim_res), .sat(sat_res)

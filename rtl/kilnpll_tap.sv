@@ -1,120 +1,82 @@
-// kilnpll_tap: the lock tap of model.corner.lock_tap, exactly and without logarithms.
+// kilnpll_tap: the lock tap of model.corner.lock_tap,
 //
-//   k = round(3 + 4 ln(T / a) / ln(b / a)), clipped to 0..7,  T = 32 N, a = c3, b = c7 > a > 0
+//   k = round(3 + 4 ln(T / a) / ln(b / a)), clipped to 0..7,  T = 32 N, a = c3, b = c7 > a > 0,
 //
-// k >= j holds exactly when 3 + 4 ln(T/a)/ln(b/a) >= j - 1/2, i.e. 8 ln(T/a) >= e ln(b/a) with
-// e = 2j - 7, which in integers is
-//
-//   R_j = a^(8-e) * b^max(e,0)  <=  L_j = T^8 * b^max(-e,0) = N^8 * 2^40 * b^max(-e,0)
-//
-// (both sides multiplied by a^e or a^-e; every factor is positive). The test is monotone in j, so
-// a binary search finds k: T >= a gives k >= 3 (the search leaves the target at or above tap 3)
-// and tests j = 5, then 6 or 4, then 7; T < a (band 0 still fast) gives k <= 3 and tests j = 2,
-// then 3 or 1. Each test multiplies by one 10-bit count a cycle (R by a, 7 - e times, then by b;
-// L by b); a^13 (j = 1) needs 130 bits. The model rounds a float; the two differ only on an exact
-// tie (x + 1/2 an integer), where this test rounds up as the model's floor(x + 0.5) does.
-// Cycles from start to done: at most 25 (three tests of 7 products and one compare each, or
-// 10 + 12 products and two compares), counted by the sequencer's TAP_CYCLES.
+// without a division: k >= j exactly when x + 1/2 >= j, i.e. 8 log2(T/a) >= e log2(b/a) with
+// e = 2j - 7 (log2(b/a) > 0), so k = the largest j in 1..7 that passes (0 if none): the clip too.
+// log2 a is taken while the count at tap 7 runs (start_a, in the tap-7 preset), log2 b once c7 is
+// read (start_b); log2 T = 5 + log2 N from a table. Each log2 is within 2^-25 (kilnpll_log2), so a
+// test can differ from the model's float only where |x + 1/2 - j| < 2^-21 / log2(b/a) (a tie to
+// about 1e-5 at the smallest dc): tests/test_rtl.py compares the two on random and edge cases.
+// Cycles: 14 for log2 b, one to form the sums, 7 tests: busy falls 22 cycles after start_b.
 module kilnpll_tap (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic       start,    // one cycle; a, b, n are taken on this edge
+  input  logic       start_a,  // a is taken on this edge
+  input  logic       start_b,  // b is taken on this edge (log2 a done by then)
   input  logic [9:0] a,        // c3
   input  logic [9:0] b,        // c7
   input  logic [3:0] n,        // N = 8..12
   output logic       busy,
   output logic [2:0] tap
 );
-  logic [9:0]   ra_a, rb_b;     // the operands, held
-  logic [28:0]  n8;             // N^8 of the held N (12^8 < 2^29)
-  logic [129:0] r_acc;          // a^(8-e) b^e grows here
-  logic [78:0]  l_acc;          // N^8 b^(-e) grows here (the 2^40 of T^8 is added at the compare)
-  logic [3:0]   cnt_a;          // products by a still to do
-  logic [2:0]   cnt_b;          // products of R by b still to do
-  logic [2:0]   cnt_l;          // products of L by b still to do
-  logic [2:0]   k_lo, k_hi;     // k lies in k_lo..k_hi
-  logic [2:0]   j;              // the j under test
+  logic        lg_start, lg_busy;
+  logic [9:0]  lg_x;
+  logic [33:0] lg_l;
+  kilnpll_log2 u_log2 (.clk, .rst_n, .start(lg_start), .x(lg_x), .busy(lg_busy), .l(lg_l));
+  assign lg_start = start_a || start_b;
+  assign lg_x     = start_b ? b : a;
 
-  function automatic logic [28:0] pow8(input logic [3:0] nn);
+  // log2(32 N), Q4.30
+  function automatic logic [33:0] log2t(input logic [3:0] nn);
     case (nn)
-      4'd8:    pow8 = 29'd16777216;
-      4'd9:    pow8 = 29'd43046721;
-      4'd10:   pow8 = 29'd100000000;
-      4'd11:   pow8 = 29'd214358881;
-      default: pow8 = 29'd429981696;   // 12
+      4'd8:    log2t = 34'd8589934592;    // 8.000000
+      4'd9:    log2t = 34'd8772390173;    // 8.169925
+      4'd10:   log2t = 34'd8935602252;    // 8.321928
+      4'd11:   log2t = 34'd9083245536;    // 8.459432
+      default: log2t = 34'd9218033294;    // 8.584963 (12)
     endcase
   endfunction
 
-  // the next test's counts for j (e = 2j - 7): a-products 7 - e, b-products max(e,0), L max(-e,0)
-  function automatic logic [3:0] na_of(input logic [2:0] jj);
-    na_of = 4'(4'd14 - {jj, 1'b0});            // 7 - (2j - 7)
-  endfunction
-  function automatic logic [2:0] nb_of(input logic [2:0] jj);
-    nb_of = (jj >= 3'd4) ? 3'({jj, 1'b0} - 4'd7) : 3'd0;
-  endfunction
-  function automatic logic [2:0] nl_of(input logic [2:0] jj);
-    nl_of = (jj <= 3'd3) ? 3'(4'd7 - {jj, 1'b0}) : 3'd0;
-  endfunction
-
-  logic         test_done;
-  logic         pass;
-  logic [2:0]   lo_n, hi_n, j_n;
-  assign test_done = (cnt_a == 4'd0) && (cnt_b == 3'd0) && (cnt_l == 3'd0);
-  assign pass      = r_acc <= {11'b0, l_acc, 40'b0};
-  always_comb begin
-    lo_n = pass ? j : k_lo;
-    hi_n = pass ? k_hi : j - 3'd1;
-    j_n  = 3'((4'(lo_n) + 4'(hi_n) + 4'd1) >> 1);
-  end
+  // k >= j exactly when 8 log2(T/a) + 7 log2(b/a) >= j * 2 log2(b/a): after log2 b, j = 1..7 is
+  // tested one a cycle against a running sum (v = the left side, step = 2 log2(b/a) > 0)
+  logic [33:0] la;
+  logic        for_b;          // the engine is working on b
+  logic        testing;        // the seven tests run
+  logic [2:0]  j;              // the test of this cycle
+  logic signed [39:0] v, step, acc;
+  logic signed [39:0] d_t, d_b;
+  assign d_t = 40'(signed'({1'b0, log2t(n)})) - 40'(signed'({1'b0, la}));
+  assign d_b = 40'(signed'({1'b0, lg_l})) - 40'(signed'({1'b0, la}));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ra_a <= '0; rb_b <= '0; n8 <= '0;
-      r_acc <= '0; l_acc <= '0;
-      cnt_a <= '0; cnt_b <= '0; cnt_l <= '0;
-      k_lo <= '0; k_hi <= '0; j <= '0;
-      busy <= 1'b0; tap <= '0;
-    end else if (start) begin
-      ra_a <= a;
-      rb_b <= b;
-      n8   <= pow8(n);
-      busy <= 1'b1;
-      r_acc <= {120'b0, a};
-      l_acc <= {50'b0, pow8(n)};
-      if ({1'b0, a} <= {2'b0, n, 5'b0}) begin           // T >= a: k in 3..7, first test j = 5
-        k_lo <= 3'd3; k_hi <= 3'd7; j <= 3'd5;
-        cnt_a <= na_of(3'd5); cnt_b <= nb_of(3'd5); cnt_l <= nl_of(3'd5);
-      end else begin                              // T < a: k in 0..3, first test j = 2
-        k_lo <= 3'd0; k_hi <= 3'd3; j <= 3'd2;
-        cnt_a <= na_of(3'd2); cnt_b <= nb_of(3'd2); cnt_l <= nl_of(3'd2);
-      end
-    end else if (busy) begin
-      if (!test_done) begin
-        if (cnt_a != 4'd0) begin
-          r_acc <= r_acc * {120'b0, ra_a};
-          cnt_a <= cnt_a - 4'd1;
-        end else if (cnt_b != 3'd0) begin
-          r_acc <= r_acc * {120'b0, rb_b};
-          cnt_b <= cnt_b - 3'd1;
-        end
-        if (cnt_l != 3'd0) begin
-          l_acc <= l_acc * {69'b0, rb_b};
-          cnt_l <= cnt_l - 3'd1;
-        end
-      end else begin
-        k_lo <= lo_n;
-        k_hi <= hi_n;
-        if (lo_n == hi_n) begin
-          tap  <= lo_n;
-          busy <= 1'b0;
-        end else begin
-          j     <= j_n;
-          r_acc <= {120'b0, ra_a};
-          l_acc <= {50'b0, n8};
-          cnt_a <= na_of(j_n); cnt_b <= nb_of(j_n); cnt_l <= nl_of(j_n);
+      la <= '0; for_b <= 1'b0; busy <= 1'b0; tap <= '0; testing <= 1'b0; j <= '0;
+      v <= '0; step <= '0; acc <= '0;
+    end else begin
+      if (start_a) begin
+        for_b <= 1'b0;
+      end else if (start_b) begin
+        for_b   <= 1'b1;
+        busy    <= 1'b1;
+        testing <= 1'b0;
+      end else if (busy && !testing && !lg_busy) begin
+        v       <= (d_t <<< 3) + (d_b <<< 3) - d_b;     // 8 log2(T/a) + 7 log2(b/a)
+        step    <= d_b <<< 1;
+        acc     <= d_b <<< 1;                          // j = 1
+        j       <= 3'd1;
+        tap     <= 3'd0;
+        testing <= 1'b1;
+      end else if (testing) begin
+        if (v >= acc) tap <= j;                        // the tests pass up to k and fail above
+        acc <= acc + step;
+        j   <= j + 3'd1;
+        if (j == 3'd7) begin
+          testing <= 1'b0;
+          busy    <= 1'b0;
         end
       end
+      if (!lg_busy && !for_b && !start_a) la <= lg_l;   // log2 a stays once done
     end
   end
-
 endmodule
