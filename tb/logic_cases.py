@@ -94,12 +94,14 @@ class Harness:
         self.dut = dut
         self.plant = None
         self.cycle = 0
-        self.heap, self.seq = [], 0
+        self.heap, self.seq, self.gen = [], 0, 0
         self.jitter = None            # (offset_ps, half_width_ps, rng) on the DIV pin, or None
         self.waits = []               # (predicate, event)
         self.out = {}
         self.history = []             # the outputs of every cycle of the case (for checks after)
         self.error = None
+        self.t_first = None
+        self.applied = [] if os.environ.get("LOGIC_DUMP") else None
 
     async def start(self):
         d = self.dut
@@ -136,6 +138,8 @@ class Harness:
             try:
                 out = self.read_outputs()
                 self.out = out
+                if not self.history:
+                    self.t_first = now
                 self.history.append(out)
                 events, gcnt = self.plant.step(now * 1e-12, out)
             except Exception as exc:          # the case reads self.error and fails with it
@@ -149,23 +153,31 @@ class Harness:
                 if sig == "div" and self.jitter is not None:
                     off, hw, rng = self.jitter
                     tps += off + rng.uniform(-hw, hw)
-                heapq.heappush(self.heap, (max(int(round(tps)), now), self.seq, sig, val))
+                heapq.heappush(self.heap, (max(int(round(tps)), now), self.seq, sig, val, self.gen))
                 self.seq += 1
             for pred, ev in list(self.waits):
                 if pred(out):
                     ev.set()
             next_rise = now - 1 + T_PS
             while self.heap and self.heap[0][0] < next_rise:
-                t, _, sig, val = heapq.heappop(self.heap)
+                t, _, sig, val, gen = heapq.heappop(self.heap)
                 now2 = get_sim_time("ps")
                 if t > now2:
                     await Timer(t - now2, "ps")
+                if gen != self.gen:               # a case's reset came in between: not this plant's
+                    continue
                 getattr(d, sig).value = val
+                if self.applied is not None:
+                    self.applied.append((get_sim_time("ps"), sig, val))
 
     def _apply_due(self, now):
         while self.heap and self.heap[0][0] <= now:
-            _, _, sig, val = heapq.heappop(self.heap)
+            _, _, sig, val, gen = heapq.heappop(self.heap)
+            if gen != self.gen:
+                continue
             getattr(self.dut, sig).value = val
+            if self.applied is not None:
+                self.applied.append((now, sig, val))
 
     # -- waits ----------------------------------------------------------------------------------
     async def cycles(self, k):
@@ -223,6 +235,7 @@ class Harness:
         self.error = None
         self.jitter = None
         self.heap = []
+        self.gen += 1                         # events in flight from the last case are dropped
         d.rst_n.value = 0
         d.wr.value = 0
         d.div.value = 1
@@ -492,6 +505,30 @@ async def case_lol(h, map_name, n):
     return f"loss of lock after {k} cycles; relocked (full calibration) and lol cleared"
 
 
+async def case_lol_repeat(h, map_name, n):
+    """Three phase kicks, each after the loop has locked again: the recalibrations after the first two
+    losses of lock both ended in another loss, so the third sets cal_fail with LOL_REPEAT."""
+    m, cycles, _ = await cold_start(h, map_name, n)
+    notes = []
+    for kick in range(3):
+        h.plant.kick(2.5 * n)
+        k = await h.until(lambda o: not o["locked"], 3 * corner.LOCK_WINDOW + 20)
+        check(k is not None, f"kick {kick + 1} did not clear locked")
+        k = await h.until(lambda o: o["locked"] or o["cal_fail"], COLD_CYCLES + 200)
+        check(k is not None, f"after kick {kick + 1}: neither locked nor cal_fail (a wait)")
+        if kick < 2:
+            check(h.out["locked"], f"after kick {kick + 1}: cal_fail before two failed recalibrations")
+            await h.cycles(40)
+            notes.append(f"kick {kick + 1}: relocked")
+    check(h.out["cal_fail"], "after the third kick: locked again, no cal_fail")
+    await h.cycles(2)
+    cause = await h.read(CAUSE)
+    check(cause == CAUSES["LOL_REPEAT"], f"after the third kick CAUSE 0x{cause:02X}, expected LOL_REPEAT (0x20)")
+    o = h.out
+    check(o["pre"] == 1 and o["sel"] == 4 and o["pfden"] == 0, f"LOL_REPEAT: PRE={o['pre']} SEL={o['sel']} PFDEN={o['pfden']}")
+    return "; ".join(notes) + "; the third loss of lock: cal_fail LOL_REPEAT"
+
+
 async def case_mid_search(h, map_name, n0, n1):
     m = band_map(map_name)
     await h.reset(m, map_name.split("_")[0])
@@ -640,6 +677,7 @@ def case_list():
         ("stale_beyond_drift_ss", case_stale, ("ss", 0.9)),
         ("no_lock_dead_pump", case_no_lock, ("tt_125", 10)),
         ("lol_kick_tt_125", case_lol, ("tt_125", 10)),
+        ("lol_repeat_tt_125", case_lol_repeat, ("tt_125", 11)),
         ("ratio_mid_search_tt_125", case_mid_search, ("tt_125", 9, 11)),
         ("jitter_n8_tt_125", case_jitter, ("tt_125", 8)),
         ("overrides_tt_125", case_overrides, ("tt_125", 10)),
@@ -673,4 +711,9 @@ async def logic_bench(dut):
                         "cal_fail_case": name in ("above_every_band", "below_every_band")})
         with open(out_path, "w") as fh:
             json.dump(results, fh, indent=1)
+        if os.environ.get("LOGIC_DUMP"):          # while designing: each cycle's outputs and DIV's falls
+            with open(os.path.join(os.environ["LOGIC_DUMP"], f"{name}.json"), "w") as fh:
+                json.dump({"history": h.history, "falls_ps": [t * 1e12 for t in (h.plant.falls if h.plant else [])],
+                           "t_first_ps": h.t_first, "applied": h.applied}, fh)
+            h.applied = []
         dut._log.info(f"{verdict} {name}: {reason}")

@@ -48,7 +48,8 @@ clears CAUSE and locks); `ring_stopped` (ZERO_COUNT); `dc_not_positive` (taps 4.
 `no_lock_dead_pump` (NO_LOCK after two calibrations); `stale_<corner>` (CAL_ALL on the -40 C map,
 the map swapped to 125 C, four ratio writes: each ends in lock or cal_fail, never a wait) and
 `stale_beyond_drift_ss` (the 125 C map x0.9); `lol_kick_tt_125` (a phase kick of 2.5 DIV periods:
-lol, recalibration, relock, lol cleared by writing 1); `ratio_mid_search_tt_125` (the calibration
+lol, recalibration, relock, lol cleared by writing 1); `lol_repeat_tt_125` (three kicks, each after relock:
+cal_fail with LOL_REPEAT at the third); `ratio_mid_search_tt_125` (the calibration
 finishes under its latched N, then the new ratio); `jitter_n8_tt_125` (DIV at the logic's pin +-20 ps
 through a cold start, then moved onto REF's rising edge +-50 ps for eight lock windows); and
 `overrides_tt_125`. A lock counts when locked is set and the plant's phase error stays within 30 ps
