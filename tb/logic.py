@@ -5,8 +5,9 @@
 
 Prints each case's verdict (`# PASS name: ...` / `# FAIL name: ...`), then
     failures = N         cases that failed (row logic_bench)
-    cal_fail_cases = M   cases with a target outside every band where cal_fail came with the right cause
-                         (row logic_unreachable)
+    cal_fail_cases = M   cases with a target outside every band where cal_fail came with the right cause,
+                         the loop open at tap 4 and STATUS right (row logic_unreachable; the case's
+                         later part, RECAL on a reaching map, counts in failures only)
     cases = K
     cpu_min = C          CPU minutes of this script and its children (Icarus with cocotb inside)
 and lists every failing case by name. Exits 1 when Icarus or cocotb cannot build or run the RTL, or a
@@ -58,8 +59,7 @@ def summarise(planned, results):
     complete = all(name in by_name for name in planned)
     figures = {
         "failures": len(failing),
-        "cal_fail_cases": sum(1 for name in planned if name in by_name and by_name[name]["verdict"] == "PASS"
-                              and by_name[name].get("cal_fail_case")),
+        "cal_fail_cases": sum(1 for name in planned if name in by_name and by_name[name].get("cal_fail_case")),
         "cases": len(planned),
     }
     if failing:

@@ -37,6 +37,7 @@ RELOCK_ROW = 250             # relock row: 1.0 us
 RELOCK_BUDGET = 220          # architecture.md: relock from a valid entry
 SETTLED_S = corner.SETTLED_S
 RESET_RELEASE = 4            # REF cycles after rst_n rises before the first bus write
+JITTER_WINDOWS = 16         # lock windows with DIV on REF's sampling edge in the jitter case
 CONFIRM = 64                 # cycles past the lock flag that a case keeps running (phase error, no loss)
 ID = 0x6B
 CTRL, RATIO, STATUS, CAUSE, BAND, TRIM, TAP, TSEL, TBAND, TTRIM, TTAP, C3, C7, CHI, IDR, NONE = range(16)
@@ -406,6 +407,7 @@ async def case_unreachable(h, map_name, factor, n, cause_name):
     await h.write(RATIO, n - 8)
     await h.write(CTRL, ENABLE)
     k = await expect_fail(h, cause_name, COLD_CYCLES + 200, f"{map_name} x{factor:g} N={n}")
+    h.cal_fail_seen = True           # counts in cal_fail_cases even if the RECAL part below fails
     # RECAL on a map that reaches: the cause clears and the ratio locks
     h.plant.set_map(base)
     await h.write(CTRL, ENABLE | RECAL)
@@ -553,7 +555,7 @@ async def case_mid_search(h, map_name, n0, n1):
 
 async def case_jitter(h, map_name, n):
     """DIV at the logic's pin jittered +-20 ps through a cold start, then moved onto REF's rising
-    (sampling) edge +-50 ps for eight lock windows: locked holds, no loss of lock."""
+    (sampling) edge +-50 ps for sixteen lock windows (each counts 31, 32 or 33): locked holds, no loss of lock."""
     m = band_map(map_name)
     await h.reset(m, map_name.split("_")[0])
     h.jitter = (0.0, 20.0, random.Random(7))
@@ -562,12 +564,12 @@ async def case_jitter(h, map_name, n):
     await wait_lock(h, COLD_CYCLES + 200, "jittered cold start")
     await confirm_lock(h, "jittered cold start", get_sim_time("ps"))
     await check_entry(h, m, n, "jittered cold start")
-    h.jitter = (-T_PS / 2, 50.0, random.Random(11))
-    k = await h.until(lambda o: not o["locked"], 8 * corner.LOCK_WINDOW)
+    h.jitter = (T_PS / 2, 50.0, random.Random(11))   # half a REF cycle later: onto the next rising edge
+    k = await h.until(lambda o: not o["locked"], JITTER_WINDOWS * corner.LOCK_WINDOW)
     check(k is None, f"DIV at REF's rising edge +-50 ps: locked fell after {k} cycles")
     st = await h.read(STATUS)
     check(not st & ST_LOL, f"DIV at REF's rising edge: STATUS 0x{st:02X} (lol)")
-    return "locked through 8 windows with DIV falling at REF's rising edge +-50 ps"
+    return f"locked through {JITTER_WINDOWS} windows with DIV falling at REF's rising edge +-50 ps"
 
 
 async def case_registers(h):
@@ -697,6 +699,7 @@ async def logic_bench(dut):
     results = []
     for name, fn, args in case_list():
         c0, t0 = h.cycle, time.process_time()
+        h.cal_fail_seen = False
         try:
             note = await fn(h, *args)
             verdict, reason = "PASS", note
@@ -708,7 +711,7 @@ async def logic_bench(dut):
             verdict, reason = "FAIL", f"plant: {h.error}"
         results.append({"case": name, "verdict": verdict, "reason": reason, "cycles": h.cycle - c0,
                         "cpu_s": round(time.process_time() - t0, 2),
-                        "cal_fail_case": name in ("above_every_band", "below_every_band")})
+                        "cal_fail_case": bool(h.cal_fail_seen)})
         with open(out_path, "w") as fh:
             json.dump(results, fh, indent=1)
         if os.environ.get("LOGIC_DUMP"):          # while designing: each cycle's outputs and DIV's falls

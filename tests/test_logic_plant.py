@@ -264,7 +264,7 @@ def test_model_gear_by_caller_keeps_boost():
 def test_summary_counts_failures_and_cal_fail_cases():
     res = [{"case": "a", "verdict": "PASS", "reason": "x"},
            {"case": "up", "verdict": "PASS", "cal_fail_case": True},
-           {"case": "down", "verdict": "FAIL", "cal_fail_case": True},
+           {"case": "down", "verdict": "FAIL", "cal_fail_case": False},
            {"case": "b", "verdict": "FAIL", "reason": "y"}]
     lines, fig, complete = summarise(["a", "up", "down", "b"], res)
     assert fig == {"failures": 2, "cal_fail_cases": 1, "cases": 4} and complete
