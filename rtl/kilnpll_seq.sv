@@ -104,7 +104,8 @@ module kilnpll_seq (
   logic [1:0] nwin, nwin_n;          // windows counted since release (saturates at 2)
   logic [8:0] rc, rc_n;              // cycles since release (saturates)
   logic [4:0] wph, wph_n;            // rc mod 32
-  logic [4:0] held, held_n;          // cycles LOCKWIN has held (saturates)
+  logic [4:0] held, held_n;          // cycles LOCKWIN has held (saturates): ends BOOST and GEAR
+  logic [4:0] held_l, held_l_n;      // the same, counted only once BOOST and GEAR have ended: lock
   logic [3:0] low, low_n;            // cycles LOCKWIN has been low (saturates)
   logic       boost_on, boost_on_n;
   logic       nolock1, nolock1_n;    // one release in a row did not lock
@@ -171,7 +172,7 @@ module kilnpll_seq (
     p_use_n = p_use; calall_act_n = calall_act; path0_n = path0;
     c3_n = c3_q; c7_n = c7_q; c0_n = c0_q; base_n = base;
     win_last_n = win_last; win_prev_n = win_prev; nwin_n = nwin;
-    rc_n = rc; wph_n = wph; held_n = held; low_n = low; boost_on_n = boost_on;
+    rc_n = rc; wph_n = wph; held_n = held; held_l_n = held_l; low_n = low; boost_on_n = boost_on;
     nolock1_n = nolock1; lol_streak_n = lol_streak; lock_age_n = lock_age;
     tap_u_n = tap_u; band_u_n = band_u; trim_u_n = trim_u;
     cal_fail_n = cal_fail_q; lol_n = lol_q && !lol_clr; cause_n = cause_q;
@@ -283,7 +284,7 @@ module kilnpll_seq (
         S_RPRE: if (cnt == PRESET - 9'd1) begin
           // release: PRE falls, PFDEN, BOOST and GEAR rise, RSTB rises (divider from phase 0)
           st_n = S_TRACK; cnt_n = '0; rc_n = '0; wph_n = '0; nwin_n = '0;
-          held_n = '0; low_n = '0; boost_on_n = 1'b1;
+          held_n = '0; held_l_n = '0; low_n = '0; boost_on_n = 1'b1;
         end
         S_TRACK, S_LOCK: begin
           // At the end of cycle rc the synchroniser shows DIV's count of REF edge rc - 1 and
@@ -292,10 +293,14 @@ module kilnpll_seq (
           rc_n  = (rc == 9'd511) ? rc : rc + 9'd1;
           wph_n = wph + 5'd1;
           if (rc < 9'd2) begin
-            held_n = '0; low_n = '0;
+            held_n = '0; held_l_n = '0; low_n = '0;
           end else begin
-            held_n = lockwin_s ? ((held == 5'd31) ? held : held + 5'd1) : 5'd0;
-            low_n  = lockwin_s ? 4'd0 : ((low == 4'd15) ? low : low + 4'd1);
+            held_n   = lockwin_s ? ((held == 5'd31) ? held : held + 5'd1) : 5'd0;
+            // the lock's 16 restart when GEAR falls: the gear kick (signoff/pending gear-kick)
+            // drops LOCKWIN for up to ~20 cycles after it, and a lock declared before that would
+            // be lost at once (rtl-bugs L0; rtl/README.md, Lock)
+            held_l_n = (lockwin_s && !boost_on) ? ((held_l == 5'd31) ? held_l : held_l + 5'd1) : 5'd0;
+            low_n    = lockwin_s ? 4'd0 : ((low == 4'd15) ? low : low + 4'd1);
           end
           if (held_n >= GEAR_HOLD || rc == GEAR_MAX) boost_on_n = 1'b0;
           if (wph == 5'd1) begin                      // a 32-cycle window ends (count of t_32m)
@@ -306,9 +311,10 @@ module kilnpll_seq (
             end
           end
           if (st == S_TRACK) begin
-            // lock: the last two windows counted 32 and LOCKWIN has held 16 (model k = rc - 2)
+            // lock: the last two windows counted 32 and LOCKWIN has held 16 since GEAR fell
+            // (model k = rc - 2)
             if (wph == 5'd2 && nwin == 2'd2 && win_last == LOCK_COUNT && win_prev == LOCK_COUNT
-                && held_n >= LOCK_HOLD) begin
+                && held_l_n >= LOCK_HOLD) begin
               st_n = S_LOCK; nolock1_n = 1'b0; lock_age_n = '0;
             end else if (rc == NO_LOCK_AT - 9'd1) begin
               // not locked 200 cycles after release: invalidate, calibrate in full; twice: NO_LOCK
@@ -396,7 +402,8 @@ module kilnpll_seq (
     if (!rst_n) begin
       st <= S_IDLE; cnt <= '0; win <= '0; band_cal <= '0; p_cal <= '0; p_use <= '0;
       calall_act <= 1'b0; path0 <= 1'b0; c3_q <= '0; c7_q <= '0; c0_q <= '0; base <= '0;
-      win_last <= '0; win_prev <= '0; nwin <= '0; rc <= '0; wph <= '0; held <= '0; low <= '0;
+      win_last <= '0; win_prev <= '0; nwin <= '0; rc <= '0; wph <= '0; held <= '0; held_l <= '0;
+      low <= '0;
       boost_on <= 1'b0; nolock1 <= 1'b0; lol_streak <= '0; lock_age <= '0;
       tap_u <= '0; band_u <= '0; trim_u <= '0; cal_fail_q <= 1'b0; lol_q <= 1'b0; cause_q <= '0;
       valid_q <= '0; tband_q <= '0; ttrim_q <= '0; tsat_q <= '0; ttap_q <= '0;
@@ -407,7 +414,7 @@ module kilnpll_seq (
       p_use <= p_use_n; calall_act <= calall_act_n; path0 <= path0_n;
       c3_q <= c3_n; c7_q <= c7_n; c0_q <= c0_n; base <= base_n;
       win_last <= win_last_n; win_prev <= win_prev_n; nwin <= nwin_n; rc <= rc_n; wph <= wph_n;
-      held <= held_n; low <= low_n; boost_on <= boost_on_n; nolock1 <= nolock1_n;
+      held <= held_n; held_l <= held_l_n; low <= low_n; boost_on <= boost_on_n; nolock1 <= nolock1_n;
       lol_streak <= lol_streak_n; lock_age <= lock_age_n;
       tap_u <= tap_u_n; band_u <= band_u_n; trim_u <= trim_u_n;
       cal_fail_q <= cal_fail_n; lol_q <= lol_n; cause_q <= cause_n;
