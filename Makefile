@@ -6,7 +6,7 @@ CELLS := bias pfd cp lpf vco_stage vco_v2i tapbuf dbl outbuf div gcnt
 SCH := $(wildcard $(addprefix cells/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all netlists test pytest signoff clean loop-full
+.PHONY: all netlists test pytest signoff clean loop-full rtl-lint
 all: netlists
 	$(PYTHON) doc/datasheet.py
 
@@ -34,3 +34,21 @@ clean:
 CORNER ?= tt
 loop-full: netlists
 	LOOP_FULL=1 signoff sim signoff/kilnpll.toml loop --corner $(CORNER) --out build/loop-full-$(CORNER)
+
+# The logic (rtl/): read by Icarus 13, Verilator and Yosys's read_slang (synth, no latch); any
+# warning or error fails (Yosys's own `Warning:` lines; ABC's note that a network it maps is
+# combinational is how synth always calls it). Prints the generic cell count of kilnpll_ctrl.
+RTL := $(sort $(wildcard rtl/*.sv))
+rtl-lint:
+	@mkdir -p build/rtl
+	@test -n "$(RTL)" || { echo "rtl-lint: no rtl/*.sv"; exit 1; }
+	@rc=0; iverilog -g2012 -Wall -o build/rtl/kilnpll_ctrl.vvp $(RTL) >build/rtl/iverilog.log 2>&1 || rc=$$?; \
+	  cat build/rtl/iverilog.log; \
+	  if [ $$rc -ne 0 ] || [ -s build/rtl/iverilog.log ]; then echo "rtl-lint: Icarus failed or warned"; exit 1; fi
+	@rc=0; verilator --lint-only -Wall --top-module kilnpll_ctrl $(RTL) >build/rtl/verilator.log 2>&1 || rc=$$?; \
+	  if [ $$rc -ne 0 ] || grep -q '^%' build/rtl/verilator.log; then cat build/rtl/verilator.log; echo "rtl-lint: Verilator failed or warned"; exit 1; fi
+	@rc=0; yosys -q -l build/rtl/yosys.log -p 'read_slang --top kilnpll_ctrl $(RTL); synth -top kilnpll_ctrl; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR* t:$$sr*; tee -q -o build/rtl/yosys_stat.txt stat' >/dev/null 2>&1 || rc=$$?; \
+	  if [ $$rc -ne 0 ] || grep -q -e '^Warning:' -e '^ERROR:' -e 'Latch inferred' build/rtl/yosys.log; then grep -e '^Warning:' -e '^ERROR:' -e 'Latch inferred' build/rtl/yosys.log; echo "rtl-lint: Yosys failed or warned (log build/rtl/yosys.log)"; exit 1; fi
+	@cells=$$(awk '$$2 == "cells" {n = $$1} END {print n}' build/rtl/yosys_stat.txt); \
+	  test -n "$$cells" || { echo "rtl-lint: no cell count in build/rtl/yosys_stat.txt"; exit 1; }; \
+	  echo "rtl-lint: clean in Icarus, Verilator and Yosys; kilnpll_ctrl synthesises to $$cells generic cells, no latch"
