@@ -165,3 +165,8 @@ The pfdcp bench at tt (transistors):
     VCTRL at 750 MHz: 3.933 uV; spur -90.4 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
     VCTRL at 1000 MHz: 3.753 uV; spur -93.3 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
     wall time 78 s
+
+## 6. Margins at plain and doubled wire loads
+
+<!-- MARGINS_BEGIN: written by doc/margins.py -->
+<!-- MARGINS_END -->
