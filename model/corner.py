@@ -41,7 +41,10 @@ SEARCH_EXTRA = 2
 GATE_CYCLES = 32
 LOCK_WINDOW = 32                # lock: the DIV count matches in 2 windows of 32 ...
 LOCK_WINDOWS = 2
-LOCKWIN_HOLD_LOCK = 16          # ... and LOCKWIN has held 16 cycles
+LOCKWIN_HOLD_LOCK = 16          # ... and LOCKWIN has held 16 cycles, counted from BOOST and GEAR's end
+                                #     (the RTL's rule: the gear kick is over before lock, rtl/README.md)
+WRITE_CYCLES = 1                # the RTL: the cycle of the ENABLE or RATIO write's edge
+TAP_CYCLES = 25                 # the RTL: the last count's read, the checks, the lock tap and the trim
 SETTLED_S = 30e-12              # ... and |e| <= 30 ps from then on
 
 RATIOS = (8, 9, 10, 11, 12)
@@ -276,8 +279,8 @@ def release(bmap, cal, m, n, r, c1, c2, iu, e0):
     """From the lock tap, PFDEN with BOOST and GEAR: REF cycles until lock (inf if none in RUN_MAX).
 
     Lock at the later of (a) the logic's lock: the last two 32-cycle DIV counts (sampled on REF rising,
-    half a cycle before the REF falling edges) match 32 and LOCKWIN has held 16 cycles, and (b) the
-    first cycle from which |e| <= 30 ps for the rest of the run.
+    half a cycle before the REF falling edges) match 32 and LOCKWIN has held 16 cycles since BOOST and
+    GEAR ended, and (b) the first cycle from which |e| <= 30 ps for the rest of the run.
     """
     fref = m["fref"]
     pump = discrete.Pump(iu * (m["icp_base"] + cal["trim"]), m["updn_mismatch"], m["boost_gain"])
@@ -288,14 +291,18 @@ def release(bmap, cal, m, n, r, c1, c2, iu, e0):
         cycles += RUN_CHUNK
         loop.run(cycles)
         e = loop.errors(cycles)
-        lock = lock_cycle(e, np.array(loop.div_times), np.array(loop.lockwin_at_ref[:cycles + 1]), fref)
+        lock = lock_cycle(e, np.array(loop.div_times), np.array(loop.lockwin_at_ref[:cycles + 1]), fref,
+                          loop.gear_off)
         if lock is not None and lock + CONFIRM <= cycles:
             return lock, loop
     return math.inf, loop
 
 
-def lock_cycle(e, div_times, lockwin, fref):
-    """REF cycle of lock (see release), or None when the run holds none."""
+def lock_cycle(e, div_times, lockwin, fref, gear_off=0):
+    """REF cycle of lock (see release), or None when the run holds none. LOCKWIN's 16 cycles are
+    counted from gear_off, the cycle at which BOOST and GEAR ended (None: not yet, no lock)."""
+    if gear_off is None:
+        return None
     t_ref = 1 / fref
     # the PFD sees DIV against the nearest REF edge: after a cycle slip the loop locks one edge over
     settled = discrete.settle_index((e + t_ref / 2) % t_ref - t_ref / 2, SETTLED_S)
@@ -303,7 +310,7 @@ def lock_cycle(e, div_times, lockwin, fref):
         return None
     held, logic = 0, None
     for k in range(len(lockwin)):
-        held = held + 1 if lockwin[k] else 0
+        held = held + 1 if lockwin[k] and k >= gear_off else 0
         windows = k // LOCK_WINDOW
         if k % LOCK_WINDOW or windows < LOCK_WINDOWS:
             continue
@@ -354,8 +361,9 @@ def figures(measured, verbose=True):
     pre_t = preset_cycles(m["preset_settle_s"]["tap_to_tap"], fref)
     # cold start before release: bias start, search (preset, windows), gain (two presets, two gates),
     # lock tap preset
-    before = (START_CYCLES + pre0 + sum(w + SEARCH_EXTRA for w in SEARCH_WINDOWS)
-              + 2 * (pre_t + GATE_CYCLES) + pre_t)
+    # lock tap preset; and the RTL's own cycles (the write's edge, the tap and trim computation)
+    before = (WRITE_CYCLES + START_CYCLES + pre0 + sum(w + SEARCH_EXTRA for w in SEARCH_WINDOWS)
+              + 2 * (pre_t + GATE_CYCLES) + TAP_CYCLES + pre_t)
 
     bw, pk, pm, rel, by_case = [], [], [], {}, {}
     for kr2, kc2 in PAIRS:
@@ -375,7 +383,7 @@ def figures(measured, verbose=True):
     cold = worst(((before + L) * t_ref * 1e6, case) for L, case in rel.values())
     # relock: a one-step ratio change, up (N-1 -> N) and down (N+1 -> N), from N's table entry
     steps = [(a, b) for a in RATIOS for b in RATIOS if abs(a - b) == 1]
-    relock = worst(((pre_t + rel[(b, kr2, kc2)][0]) * t_ref * 1e6, f"{a}->{b}: {rel[(b, kr2, kc2)][1]}")
+    relock = worst(((WRITE_CYCLES + pre_t + rel[(b, kr2, kc2)][0]) * t_ref * 1e6, f"{a}->{b}: {rel[(b, kr2, kc2)][1]}")
                    for a, b in steps for kr2, kc2 in PAIRS)
 
     freqs, sources = phase_noise(measured, 12)

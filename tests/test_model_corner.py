@@ -128,6 +128,13 @@ def test_lock_cycle_known_answers():
     assert lock_cycle(e, div, lw, 250e6) is None            # outside 30 ps at the end: no lock
 
 
+def test_lock_cycle_counts_lockwin_from_gear_end():
+    # LOCKWIN from 40; BOOST and GEAR end at 70: held 16 first at 85, so the window end at 96, not 64
+    assert lock_cycle(*_lock_case(40, 40), 250e6, gear_off=70) == 96
+    assert lock_cycle(*_lock_case(40, 40), 250e6, gear_off=0) == 64
+    assert lock_cycle(*_lock_case(40, 40), 250e6, gear_off=None) is None   # BOOST still on: no lock
+
+
 # ---------------------------------------------------------------- worst-picking
 def test_worst_and_least_in_both_orders():
     a, b = (1.0, "a"), (2.0, "b")
@@ -151,7 +158,7 @@ def test_figures_pick_the_slowest_release_either_way(measured, monkeypatch, slow
     n, kr2, kc2 = slow
     assert out["cold_lock_us"] == pytest.approx((out["cycles_before_release"] + 300) * 4e-3)
     assert out["cold_lock_case"].startswith(f"N={n} kr={kr2} kc={kc2}")
-    assert out["relock_us"] == pytest.approx((20 + 300) * 4e-3)
+    assert out["relock_us"] == pytest.approx((1 + 20 + 300) * 4e-3)   # the write's edge, the tap preset, the release
     assert f"->{n}: N={n} kr={kr2} kc={kc2}" in out["relock_case"]
 
 
@@ -265,7 +272,7 @@ def test_figures_on_the_synthetic_case(measured, monkeypatch, capsys):
     assert 3 < out["bw_min_mhz"] <= out["bw_max_mhz"] < 40
     assert 0 <= out["peaking_db"] < 3
     assert 0.2 < out["jitter_ps"] < 10
-    assert out["cycles_before_release"] == 20 + 20 + 234 + 104 + 20
+    assert out["cycles_before_release"] == 1 + 20 + 20 + 234 + 104 + 25 + 20   # the RTL's 424 (rtl/README.md)
     assert out["lock_outside_taps"] == 0 and out["trim_saturated"] == 0 and out["start_err_max_pct"] < 7
     printed = capsys.readouterr().out
     assert "note: jitter_ps is an estimate" in printed and "BSIM-CMG" in printed

@@ -57,14 +57,16 @@ measured B other than `ICP_BASE` is refused), and the lock tap is round(3 + 4 ln
 ln(c7 / c3)), clipped to 0..7 (in ln f over taps 3..7: doc/notes/model-02, model-03 and model-04
 show what the straight line and the 0..7 span cost).
 
-Cold start = 20 (bias, ring) + preset from 0 V + 234 (search windows, +2 each) + 2 x (preset + 32)
-(gain) + preset (lock tap) + the release; a preset lasts max(20, ceil(settle / T_REF)) cycles with
-the measured settling times. Relock = preset (tap to tap) + the release, from the target ratio's
+Cold start = 1 (the ENABLE write's edge) + 20 (bias, ring) + preset from 0 V + 234 (search windows, +2
+each) + 2 x (preset + 32) (gain) + 25 (the RTL's read, checks, lock tap and trim) + preset (lock tap) +
+the release, as the RTL counts them (rtl/README.md); a preset lasts max(20, ceil(settle / T_REF)) cycles with
+the measured settling times. Relock = 1 (the RATIO write's edge) + preset (tap to tap) + the release, from the target ratio's
 table entry after a one-step change up or down (the preset puts both filter nodes on the tap, so
 the step's direction changes only the target). The release runs from the lock tap's voltage with
 start phases of -1/2, -1/4, 0, +1/4, +1/2 ring periods (the divider is released on a REF edge, so
 it starts within a ring cycle); lock is at the later of the logic's lock (the DIV count of the last
-two 32-cycle windows is 32, sampled half a cycle before REF falls, and LOCKWIN has held 16 cycles)
+two 32-cycle windows is 32, sampled half a cycle before REF falls, and LOCKWIN has held 16 cycles
+counted from the end of BOOST and GEAR, as the RTL counts them: the gear kick is over before lock)
 and the first cycle after which |e| <= 30 ps for the rest of the run (1024 cycles at most, and 128
 cycles past lock). Each figure is the worst over N = 8..12, the four crossed pairs and the start
 phases. Crossed pairs (kr', kc') in {0.8, 1.2}^2: R x kr'/kr, C1 and C2 x kc'/kc, Iu x kr/kr'
@@ -91,7 +93,8 @@ rest on BSIM-CMG's default flicker parameters).
     python3 -m model.corner tests/cases/model_measured_tt.json
 
 `tests/cases/model_measured_tt.json` is a hand-made synthetic case shaped like the first cut at tt
-(not a measurement). On it (model, synthetic tt, 5 start phases): cold start 2.48 us, relock
-0.97 us, bandwidth 15.1-16.5 MHz, peaking 1.00 dB, jitter 1.56 ps; the trim law saturates at T = 0
-for every N with the first cut's pump (doc/notes/model-01-first-cut-trim-saturates.md). The run
+(not a measurement). On it (model, synthetic tt, 5 start phases, `python3 -m model.corner` as above): cold start
+2.59 us, relock 0.98 us, bandwidth 8.6-9.7 MHz, peaking 0.79 dB, jitter 2.01 ps, trim 16-17 (no ratio
+saturates with the present pump's code range; the first cut's pump saturated at T = 0 for every N,
+doc/notes/model-01-first-cut-trim-saturates.md). The run
 takes about 20 s of CPU. Tests: `tests/test_model_loop.py`, `tests/test_model_corner.py`.
