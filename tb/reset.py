@@ -51,6 +51,26 @@ def _statements(body):
     return out
 
 
+def _nba_target(stmt):
+    """The variable a statement `name[...]... <= ...` assigns (selects may nest), else None."""
+    m = re.match(r"^(\w+)\s*", stmt)
+    if not m:
+        return None
+    i = m.end()
+    while i < len(stmt) and stmt[i] == "[":
+        depth = 0
+        for j in range(i, len(stmt)):
+            depth += {"[": 1, "]": -1}.get(stmt[j], 0)
+            if depth == 0:
+                break
+        else:
+            return None
+        i = j + 1
+        while i < len(stmt) and stmt[i].isspace():
+            i += 1
+    return m.group(1) if stmt.startswith("<=", i) else None
+
+
 def state_names(sources):
     """{module: the variables its always_ff blocks assign (<=)}: the flops, a memory's words."""
     state = {}
@@ -61,9 +81,9 @@ def state_names(sources):
             for blk in re.finditer(r"\balways_ff\b\s*@\s*\([^)]*\)(.*?)(?=\balways_ff\b|\balways_comb\b|"
                                    r"\bassign\b|\bendmodule\b|$)", m.group(2) + " endmodule", re.S):
                 for stmt in _statements(blk.group(1)):
-                    a = re.match(r"^(\w+)\s*(\[[^\]]*\]\s*)*<=", stmt)
-                    if a:
-                        names.add(a.group(1))
+                    name = _nba_target(stmt)
+                    if name:
+                        names.add(name)
             if re.search(r"\balways_ff\b", m.group(2)) and not names:
                 raise ResetError(f"module {m.group(1)}: always_ff with no assignment found (the parse failed)")
             state[m.group(1)] = sorted(names)

@@ -31,9 +31,11 @@ OUTPUTS = ("rdata", "en", "pfden", "pre", "sel", "boost", "gear", "band", "trim"
            "locked", "cal_fail")
 
 
-def unknown_bits(value):
-    """The bits of a value's binary string that are not 0 or 1 (X, Z, U, W, -)."""
-    return sum(ch not in "01" for ch in str(value))
+def unknown_bits(name, value):
+    """The names of the bits of an output's value (its binary string, MSB first) that are not 0 or 1
+    (X, Z, U, W, -)."""
+    text = str(value)
+    return [f"{name}[{len(text) - 1 - i}]" for i, ch in enumerate(text) if ch not in "01"]
 
 
 def width(obj):
@@ -92,10 +94,7 @@ async def reset_makes_every_output_known(dut):
 
     def check():
         for name in OUTPUTS:
-            value = str(getattr(dut, name).value)
-            for i, ch in enumerate(value):
-                if ch not in "01":
-                    unknown.add(f"{name}[{len(value) - 1 - i}]")
+            unknown.update(unknown_bits(name, getattr(dut, name).value))
 
     for _ in range(RESET_CYCLES):
         await RisingEdge(dut.clk)
