@@ -19,8 +19,12 @@ so. `make rtl-lint` reads it in Icarus 13, Verilator (`--lint-only -Wall`) and Y
 | `kilnpll_tap.sv` | the lock tap, seven tests in log2 |
 | `kilnpll_log2.sv` | log2 of a 10-bit count by shift and add, 14 cycles |
 
-Synthesis (`yosys read_slang; synth -top kilnpll_ctrl`, generic cells): see doc/notes/rtl-01 for the
-count and its parts.
+Synthesis (`yosys read_slang; synth -top kilnpll_ctrl`): 5,708 generic cells, 611 of them flops,
+no latch (doc/notes/rtl-01 has the parts).
+
+The reset bench (`tb/reset.py`, signoff bench `reset`, row logic_reset) starts kilnpll_ctrl in
+Icarus from 20 seeds of random flop contents and from the all-X start, applies reset with REF
+running and DIV toggling or still, and counts the output bits left X or Z.
 
 ## Registers (8 bits on REF; unused bits read 0; writes to read-only addresses are ignored)
 
@@ -139,17 +143,19 @@ windows of 32 cycles. BOOST and GEAR fall when LOCKWIN has held 8 cycles or at c
 
 ## Differences from model/corner.py
 
+Items 1 and 3 were differences when the RTL was first built; model/corner.py counts them since
+main's ef343b7 (the write's edge, `TAP_CYCLES` in the cold start, lock's 16 from GEAR's fall).
+
 1. The read of c7, the checks, the lock tap and the trim take `TAP_CYCLES` = 25 REF cycles (100 ns)
-   between the end of the gain count at tap 7 (or 0) and the lock-tap preset; the model counts
-   none. Cold start before release: 423 cycles from EN (model: 398). An exact test in integers
-   needs products up to 130 bits (a^13 with a = c3): it synthesised to 21,850 generic cells
-   (doc/notes/rtl-01).
+   between the end of the gain count at tap 7 (or 0) and the lock-tap preset. Cold start before
+   release: 423 cycles from EN, 424 from ENABLE's edge. An exact test in integers needs products up
+   to 130 bits (a^13 with a = c3) and synthesised to 21,850 generic cells (doc/notes/rtl-02).
 2. The lock tap is computed in log2 with an error under 2^-25 in each logarithm, so it can differ
    from the model's float only where 3 + 4 ln(32 N / c3) / ln(c7 / c3) + 1/2 lies within about
-   1e-5 of an integer (a tie).
-3. Lock counts LOCKWIN's 16 cycles from GEAR's fall, not from the release (rtl-bugs L0, from the
-   logic bench: the gear kick after GEAR's fall holds LOCKWIN low for up to ~20 cycles, and a lock
-   declared before it was lost at once, in a loop of recalibrations).
+   1e-5 of an integer (a tie); tests/test_rtl.py finds no difference on 1,510 cases.
+3. Lock counts LOCKWIN's 16 cycles from GEAR's fall, not from the release (doc/notes/rtl-03: the
+   gear kick after GEAR's fall holds LOCKWIN low for up to ~20 cycles, and a lock declared before it
+   was lost at once, in a loop of recalibrations).
 4. The two flops of each crossing delay what the logic sees: the decision that the model makes at
    REF cycle k (its lockwin[k], its windows ending at k) is made on the REF rising edge 3 cycles
    later, so BOOST and GEAR end 2 cycles after the model's and locked rises 3 cycles after the
