@@ -1,8 +1,7 @@
 # tb
 
 The logic's self-checking bench: `kilnpll_ctrl` (rtl/) in Icarus, closed by cocotb around the plant,
-a Python model of what the logic sees of the analog part. Its reset test is not built yet (its row
-stands in `signoff/pending`).
+a Python model of what the logic sees of the analog part; and its reset test (below).
 
 | file | what |
 |---|---|
@@ -51,6 +50,15 @@ the map swapped to 125 C, four ratio writes: each ends in lock or cal_fail, neve
 lol, recalibration, relock, lol cleared by writing 1); `lol_repeat_tt_125` (three kicks, each after relock:
 cal_fail with LOL_REPEAT at the third); `ratio_mid_search_tt_125` (the calibration
 finishes under its latched N, then the new ratio); `jitter_n8_tt_125` (DIV at the logic's pin +-20 ps
-through a cold start, then moved onto REF's rising edge +-50 ps for eight lock windows); and
+through a cold start, then moved onto REF's rising edge +-50 ps for sixteen lock windows); and
 `overrides_tt_125`. A lock counts when locked is set and the plant's phase error stays within 30 ps
 (the model's rule) for the 64 cycles that follow.
+
+## The reset test
+
+`reset.py` (bench `reset`, row logic_reset) and `reset_cocotb.py`, its cocotb test: kilnpll_ctrl in
+Icarus (cocotb 2.1) from 20 fixed seeds of random contents in every flop and memory word (the
+variables the rtl's always_ff blocks assign; DIV toggling on even seeds, still on odd ones) and
+from Icarus's all-X start; rst_n low for 5 REF cycles with REF running; every output bit read at
+the end of the reset and 4 cycles after its release. Prints unknown_outputs, seeds and cpu_min;
+exits non-zero when Icarus or cocotb can't run or a run gives no reading.
