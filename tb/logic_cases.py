@@ -73,8 +73,8 @@ def loop_values(corner_name):
 
 
 def model_relock(map_name, n):
-    """The model's relock to N from N's entry on this map (REF cycles: tap preset + the worst release
-    over the model's start phases), at the corner's own R, C and pump unit."""
+    """The model's relock to N from N's entry on this map (REF cycles: the write's edge, the tap preset
+    and the worst release over the model's start phases), at the corner's own R, C and pump unit."""
     key = (map_name, n)
     if key not in _model_relock:
         m = band_map(map_name)
@@ -84,7 +84,7 @@ def model_relock(map_name, n):
         worst = max(corner.release(m.bmap, cal, lv, n, lv["r_ohm"], lv["c1_f"], lv["c2_f"], lv["icp_unit_a"],
                                    x * t_vco)[0] for x in corner.START_PHASES_VCO)
         pre = corner.preset_cycles(lv["preset_settle_s"]["tap_to_tap"], plant_mod.F_REF)
-        _model_relock[key] = pre + worst
+        _model_relock[key] = corner.WRITE_CYCLES + pre + worst
     return _model_relock[key]
 
 
@@ -716,7 +716,8 @@ async def logic_bench(dut):
             json.dump(results, fh, indent=1)
         if os.environ.get("LOGIC_DUMP"):          # while designing: each cycle's outputs and DIV's falls
             with open(os.path.join(os.environ["LOGIC_DUMP"], f"{name}.json"), "w") as fh:
-                json.dump({"history": h.history, "falls_ps": [t * 1e12 for t in (h.plant.falls if h.plant else [])],
+                json.dump({"history": h.history, "errors_ps": [(t * 1e12, e * 1e12) for t, e in
+                                                                (h.plant.errors if h.plant else [])], "falls_ps": [t * 1e12 for t in (h.plant.falls if h.plant else [])],
                            "t_first_ps": h.t_first, "applied": h.applied}, fh)
             h.applied = []
         dut._log.info(f"{verdict} {name}: {reason}")
