@@ -1,0 +1,68 @@
+# logic-bench-01: the logic bench closed around the model
+
+What was built (branch logic):
+- `tb/bandmaps.py`: the band maps `tests/cases/bandmap_<corner>_<temp>.json` from the six osc runs
+  of doc/notes/osc-07 (their command.log's `# bands:` taps line and 32 `# band NN:` lines; tt and
+  ss 125 C on c7746dd, ff -40 C on b5ddbb8, ss -40 C on df2b46c, tt -40 C and ff 125 C on
+  f11b339), and the loop values `tests/cases/loopvalues_<corner>.json` from the model bench's
+  measured dict (doc/notes/model-bench-09: tt 25 C and ff -40 C on be78d40, ss 125 C on 9879016).
+  Each file says which run and script made it.
+- `tb/plant.py`: ring, divider, gain counter, preset and the closed loop as logic-interface.md's
+  "plant's view" says (tb/README.md has the details). Taps 1, 2, 4, 5, 6 are interpolated with ln f
+  linear in the tap voltage between the osc runs' taps 0, 3 and 7. The loop is model.discrete's
+  `Loop`, to which two things were added without changing its behaviour or tests: `gear_by_caller`
+  (BOOST and GEAR are left to the caller, the RTL) and `div_remaining` (the loop starts from the
+  divider's state), and `run_until(t)` (the loop extended to a time, not to an edge count).
+- `tb/logic.py` and `tb/logic_cases.py`: bench `logic` (cocotb 2.1.0, Icarus 13), 49 cases
+  (tb/README.md lists them), each PASS or FAIL with its reason; `failures`, `cal_fail_cases`,
+  `cases`, `cpu_min`; exit 1 when Icarus or cocotb cannot run or a case has no verdict.
+- The fault `tests/faults/logic_trim_floor.patch` ([[fault]] logic_trim_floor, fails
+  spec:logic_bench): the trim division without its half-up term.
+- Tests: tests/test_logic_plant.py (24: the osc log parse with known answers and with a band
+  missing, a line garbled, taps not rising, no taps line, a band slower than the one below; a map
+  file missing or garbled; the ln-f interpolation; search-window and gain counts against the model's
+  floors; RSTB's hold; the closed loop's settling and the sign of its error; run_until against run;
+  gear_by_caller; the bench's summary, a missing verdict, a garbled record).
+
+## Runs
+
+All on the merge of rtl 44d5e8d into logic (commit bd980c3), no ngspice.
+- `signoff sim signoff/kilnpll.toml logic --corner tt --out /work/runs/logic-2`: failures = 0,
+  cal_fail_cases = 2, cases = 49; rows logic_bench and logic_unreachable met; cpu_min = 0.931 with
+  the machine's load average at 7.5-9.7 on 8 cores (one fault run beside it); 56,800 REF cycles
+  simulated in all (the cases' own counts).
+- The same by hand (`python3 tb/logic.py`, load 7.2): cpu_min = 0.905.
+- Cold start, ENABLE's edge to the later of locked and the plant's phase error inside 30 ps for
+  good: 491-627 cycles (1.96-2.51 us, row 3.0 us) over the six maps and N = 8..12, the longest at
+  ss -40 C N = 8; every entry (band, trim, saturation, tap) and both gain counts equal
+  model.corner.calibrate on the same map.
+- Relock from the table: 88-152 cycles at tt 125 C and ff -40 C, 147-210 at ss 125 C (the model's
+  own relock from the same entries, model.corner.release at the corner's R, C and pump: 87-149 and
+  94-200); limit 220.
+- Faulted copy (git archive of bd980c3, the patch applied): failures = 27 (trim one code low in 17
+  cold starts and in every case that calibrates such a ratio), cpu_min = 0.806.
+- pytest: 600 passed.
+
+Design failures on the way (their notes): logic-bench-02 (a DIV edge of the last case hid the next
+case's first fall), logic-bench-03 (the jitter case never put DIV across the sampling edge). The
+lock-before-gear-kick loop that the bench found on a stand-in that followed the interface literally
+is the RTL's doc/notes/rtl-03, fixed there.
+
+## Seen and left
+
+- The RTL releases the divider with RSTB on the release's REF rising edge, so DIV's first fall
+  comes about 1.85-1.89 ns after REF's fall (cold_tt_125_n10, cold_ss_125_n12), where
+  model.corner.release starts within +-1/2 ring period: the model's cold_lock and relock figures do
+  not cover that start (the bench's own releases stay inside the rows). Sent to the RTL's author
+  (rtl-bugs L1); the model was not changed.
+- Relock at ss 125 C reads 209-210 cycles against the budget of 220 (the model's 199-200).
+- The loop values of a corner (model bench at one temperature) serve both of its maps.
+
+## Not done
+
+- signoff's own faults check was not run (it reruns the sign-off's rows); the patch was applied to
+  a clean copy and the bench run by hand.
+- No case with BOOST and GEAR apart (the plant refuses it: the model moves them together), and none
+  with a band change while the loop is closed.
+- The R10 binary-crossing slip cannot show in a zero-delay RTL simulation (all bits move together),
+  so it is not a fault here.
