@@ -29,7 +29,7 @@ What was built (branch logic):
 All on the merge of rtl 44d5e8d into logic (commit bd980c3), no ngspice.
 - `signoff sim signoff/kilnpll.toml logic --corner tt --out /work/runs/logic-2`: failures = 0,
   cal_fail_cases = 2, cases = 49; rows logic_bench and logic_unreachable met; cpu_min = 0.931 with
-  the machine's load average at 7.5-9.7 on 8 cores (one fault run beside it); 56,800 REF cycles
+  the machine's load average at 7.5-9.7 on 8 cores (one fault run beside it); 51,571 REF cycles
   simulated in all (the cases' own counts).
 - The same by hand (`python3 tb/logic.py`, load 7.2): cpu_min = 0.905.
 - Cold start, ENABLE's edge to the later of locked and the plant's phase error inside 30 ps for
