@@ -27,7 +27,7 @@ What was built (branch logic):
 ## Runs
 
 All on the merge of rtl 44d5e8d into logic (commit bd980c3), no ngspice.
-- `signoff sim signoff/kilnpll.toml logic --corner tt --out /work/runs/logic-2`: failures = 0,
+- `signoff sim signoff/kilnpll.toml logic --corner tt --out runs/logic-2` (a scratch folder outside the project): failures = 0,
   cal_fail_cases = 2, cases = 49; rows logic_bench and logic_unreachable met; cpu_min = 0.931 with
   the machine's load average at 7.5-9.7 on 8 cores (one fault run beside it); 51,571 REF cycles
   simulated in all (the cases' own counts).
