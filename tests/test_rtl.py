@@ -181,6 +181,19 @@ def test_cal_all_then_relock_from_the_table(seq_vvp):
     assert all(entries[p]["valid"] == 1 for p in range(5))
 
 
+def test_ratio_written_mid_search_finishes_under_the_latched_n(seq_vvp):
+    # R8: RATIO written inside the search for N = 12; the entry is stored for N = 12, then N = 9 is
+    # calibrated in full (no entry) and released
+    ev = seq(seq_vvp, "+midratio=1", "+cycles=1000")
+    assert int(first(ev, "ratio_write")[1]) < 20 + 20 + 234
+    rels = [fields(e) for e in ev if e[0] == "release"]
+    assert len(rels) == 1 and rels[0]["release"] == 1 + 20 + 2 * (20 + 234 + 104 + 25) + 20
+    assert rels[0]["p"] == 1 and rels[0]["band"] == 10
+    entries = {int(e[1]): fields(e) for e in ev if e[0] == "entry"}
+    assert (entries[4]["valid"], entries[4]["band"]) == (1, 19)
+    assert (entries[1]["valid"], entries[1]["band"]) == (1, 10)
+
+
 def test_target_above_every_band_fails_band31_slow(seq_vvp):
     ev = seq(seq_vvp, "+f0=0.5", "+kband=0.05")
     fail = fields(first(ev, "cal_fail"))

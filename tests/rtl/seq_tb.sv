@@ -3,7 +3,8 @@
 // DIV = the ring divided by N (held high while RSTB is low), C[9:0] = ring cycles while GATE is
 // high; once PFDEN is high and PRE low the loop is taken as locked (DIV at exactly 250 MHz, edges
 // 2 ns from REF's rising edge) and LOCKWIN is high, unless +nolockwin. Plusargs: +f0= +kband=
-// +kvolt= +p=RATIO +calall +relock=Q (a RATIO write 100 cycles after lock) +lol +cycles=N.
+// +kvolt= +p=RATIO +calall +relock=Q (a RATIO write 100 cycles after lock) +midratio=Q (a RATIO
+// write 100 cycles after ENABLE's, inside the band search) +lol +cycles=N.
 // Prints events with the REF edge at which the output changed, counted from the edge that takes
 // the ENABLE write (the events are seen on the edge after).
 `timescale 1ps/1ps
@@ -19,7 +20,7 @@ module seq_tb;
   always #2000 clk = ~clk;
 
   real f0, kband, kvolt, v[8];
-  integer pr, relock_to, ncycles, cyc, t_en;
+  integer pr, relock_to, mid_to, ncycles, cyc, t_en;
   logic nolockwin, calall;
   initial begin
     v[0] = 0.08; v[1] = 0.12; v[2] = 0.16; v[3] = 0.20; v[4] = 0.24; v[5] = 0.28; v[6] = 0.32; v[7] = 0.36;
@@ -28,6 +29,7 @@ module seq_tb;
     if (!$value$plusargs("kvolt=%f", kvolt)) kvolt = 4.0;
     if (!$value$plusargs("p=%d", pr)) pr = 4;
     if (!$value$plusargs("relock=%d", relock_to)) relock_to = -1;
+    if (!$value$plusargs("midratio=%d", mid_to)) mid_to = -1;
     if (!$value$plusargs("cycles=%d", ncycles)) ncycles = 1200;
     nolockwin = $test$plusargs("nolockwin");
     calall = $test$plusargs("calall");
@@ -90,6 +92,11 @@ module seq_tb;
     #20000;
     wreg(4'h1, 8'(pr));
     wreg(4'h0, calall ? 8'h03 : 8'h01);
+    if (mid_to >= 0) begin
+      repeat (100) @(posedge clk);
+      $display("ratio_write %0d", cyc + 1 - t_en);
+      wreg(4'h1, 8'(mid_to));
+    end
     if (relock_to >= 0) begin
       wait (t_lock > 0);
       repeat (100) @(posedge clk);
