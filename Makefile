@@ -37,7 +37,8 @@ loop-full: netlists
 
 # The logic (rtl/): read by Icarus 13, Verilator and Yosys's read_slang (synth, no latch); any
 # warning or error fails (Yosys's own `Warning:` lines; ABC's note that a network it maps is
-# combinational is how synth always calls it). Prints the generic cell count of kilnpll_ctrl.
+# combinational is how synth always calls it). Prints the generic cell count of kilnpll_ctrl and
+# leaves the generic netlist in build/rtl/kilnpll_ctrl_syn.v (tests/test_rtl.py simulates it).
 RTL := $(sort $(wildcard rtl/*.sv))
 rtl-lint:
 	@mkdir -p build/rtl
@@ -47,7 +48,7 @@ rtl-lint:
 	  if [ $$rc -ne 0 ] || [ -s build/rtl/iverilog.log ]; then echo "rtl-lint: Icarus failed or warned"; exit 1; fi
 	@rc=0; verilator --lint-only -Wall --top-module kilnpll_ctrl $(RTL) >build/rtl/verilator.log 2>&1 || rc=$$?; \
 	  if [ $$rc -ne 0 ] || grep -q '^%' build/rtl/verilator.log; then cat build/rtl/verilator.log; echo "rtl-lint: Verilator failed or warned"; exit 1; fi
-	@rc=0; yosys -q -l build/rtl/yosys.log -p 'read_slang --top kilnpll_ctrl $(RTL); synth -top kilnpll_ctrl; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR* t:$$sr*; tee -q -o build/rtl/yosys_stat.txt stat' >/dev/null 2>&1 || rc=$$?; \
+	@rc=0; yosys -q -l build/rtl/yosys.log -p 'read_slang --top kilnpll_ctrl $(RTL); synth -top kilnpll_ctrl; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR* t:$$sr*; tee -q -o build/rtl/yosys_stat.txt stat; write_verilog -noattr build/rtl/kilnpll_ctrl_syn.v' >/dev/null 2>&1 || rc=$$?; \
 	  if [ $$rc -ne 0 ] || grep -q -e '^Warning:' -e '^ERROR:' -e 'Latch inferred' build/rtl/yosys.log; then grep -e '^Warning:' -e '^ERROR:' -e 'Latch inferred' build/rtl/yosys.log; echo "rtl-lint: Yosys failed or warned (log build/rtl/yosys.log)"; exit 1; fi
 	@cells=$$(awk '$$2 == "cells" {n = $$1} END {print n}' build/rtl/yosys_stat.txt); \
 	  test -n "$$cells" || { echo "rtl-lint: no cell count in build/rtl/yosys_stat.txt"; exit 1; }; \

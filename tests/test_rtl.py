@@ -23,10 +23,14 @@ def run(cmd, **kw):
 
 
 # ---------------------------------------------------------------------------------------- lint
-def test_rtl_lint_clean():
-    r = run(["make", "-s", "rtl-lint"])
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert "generic cells, no latch" in r.stdout
+@pytest.fixture(scope="module")
+def lint():
+    return run(["make", "-s", "rtl-lint"])
+
+
+def test_rtl_lint_clean(lint):
+    assert lint.returncode == 0, lint.stdout + lint.stderr
+    assert "generic cells, no latch" in lint.stdout
 
 
 def test_rtl_lint_fails_on_a_warning(tmp_path):
@@ -192,6 +196,18 @@ def test_ratio_written_mid_search_finishes_under_the_latched_n(seq_vvp):
     entries = {int(e[1]): fields(e) for e in ev if e[0] == "entry"}
     assert (entries[4]["valid"], entries[4]["band"]) == (1, 19)
     assert (entries[1]["valid"], entries[1]["band"]) == (1, 10)
+
+
+def test_synthesised_netlist_runs_as_the_rtl(lint, seq_vvp, tmp_path):
+    # Yosys's generic netlist (rtl-lint) with its cell models, on the plain plant: the same events
+    assert lint.returncode == 0, lint.stdout + lint.stderr
+    simcells = Path(run(["yosys-config", "--datdir"]).stdout.strip()) / "simcells.v"
+    syn_vvp = tmp_path / "syn.vvp"
+    r = run(["iverilog", "-g2012", "-o", str(syn_vvp), str(ROOT / "tests/rtl/seq_tb.sv"),
+             str(ROOT / "build/rtl/kilnpll_ctrl_syn.v"), str(simcells)])
+    assert r.returncode == 0, r.stdout + r.stderr
+    for args in ([], ["+calall", "+relock=2", "+cycles=2600"], ["+f0=3.2"], ["+lol", "+cycles=1800"]):
+        assert seq(syn_vvp, *args) == seq(seq_vvp, *args), args
 
 
 def test_target_above_every_band_fails_band31_slow(seq_vvp):

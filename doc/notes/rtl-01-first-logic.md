@@ -24,6 +24,9 @@ F8 and the rules in rtl/README.md, each built where that file says.
   entry 21 edges after the RATIO write; BAND31_SLOW at 381, BAND0_FAST at 433, NO_LOCK after two
   releases of 200, LOL_REPEAT at the third loss of lock; band 0 with the target below tap 3 locks
   at tap 2.
+- Yosys's generic netlist (rtl-lint's `write_verilog`, with Yosys's simcells.v) on the same plant
+  gives the same events as the RTL in the cold start, CAL_ALL with a relock, band 0 below tap 3 and
+  repeated loss of lock (tests/test_rtl.py): no difference between simulation and synthesis there.
 - Bench reset, `signoff sim signoff/kilnpll.toml reset --corner tt` (no corner bears on it), commit
   2657f5e: unknown_outputs = 0 over 21 runs (20 seeds of random flop contents, 91 objects each, and
   the all-X start; 33 output bits each), row logic_reset met; cpu_min = 0.247 with the machine's
