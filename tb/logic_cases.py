@@ -38,6 +38,7 @@ RELOCK_BUDGET = 220          # architecture.md: relock from a valid entry
 SETTLED_S = corner.SETTLED_S
 RESET_RELEASE = 4            # REF cycles after rst_n rises before the first bus write
 JITTER_WINDOWS = 16         # lock windows with DIV on REF's sampling edge in the jitter case
+BUSY_CHECK_AT = 30           # cycles after ENABLE at which a cold start's STATUS is read
 CONFIRM = 64                 # cycles past the lock flag that a case keeps running (phase error, no loss)
 ID = 0x6B
 CTRL, RATIO, STATUS, CAUSE, BAND, TRIM, TAP, TSEL, TBAND, TTRIM, TTAP, C3, C7, CHI, IDR, NONE = range(16)
@@ -313,7 +314,11 @@ async def cold_start(h, map_name, n, cal_all=False, extra=0):
     t0 = get_sim_time("ps")
     await h.write(CTRL, ENABLE | (CAL_ALL if cal_all else 0) | extra)
     t_en = get_sim_time("ps") - 20            # the rising edge that sampled the write (+1 ps)
-    limit = (COLD_CYCLES if not cal_all else 5 * COLD_CYCLES) + 200
+    await h.cycles(BUSY_CHECK_AT)             # inside the start or the search: busy, not locked
+    st = await h.read(STATUS)
+    check(st & (ST_BUSY | ST_LOCKED | ST_FAIL | ST_DONE) == ST_BUSY,
+          f"N={n}: STATUS 0x{st:02X} {BUSY_CHECK_AT} cycles after ENABLE (busy alone expected)")
+    limit = (COLD_CYCLES if not cal_all else 5 * COLD_CYCLES) + 200 - BUSY_CHECK_AT
     k = await wait_lock(h, limit, f"N={n}")
     cycles = await confirm_lock(h, f"N={n}", t_en)
     return m, cycles, t0
@@ -364,6 +369,21 @@ async def case_cal_all(h, map_name, n0, steps):
         await check_entry(h, m, n, what)
     check(not fails, "; ".join(fails))
     return "; ".join(notes)
+
+
+async def case_cal_all_running(h, map_name, n):
+    """CAL_ALL written while locked: all five ratios calibrated now, then N locked again."""
+    m, cycles, _ = await cold_start(h, map_name, n)
+    await h.write(CTRL, ENABLE | CAL_ALL)
+    t_s = get_sim_time("ps") - 20
+    k = await h.until(lambda o: not o["locked"], 4)
+    check(k is not None, "CAL_ALL while locked: locked stayed 1")
+    await wait_lock(h, 5 * COLD_CYCLES, "CAL_ALL while locked")
+    c = await confirm_lock(h, "CAL_ALL while locked", t_s)
+    for nn in range(8, 13):
+        await check_entry(h, m, nn, "CAL_ALL while locked")
+    await check_locked_status(h, m, n, "CAL_ALL while locked")
+    return f"five entries and lock at N={n} {c:.0f} cycles after the write"
 
 
 async def case_visits(h, map_name):
@@ -428,7 +448,14 @@ async def case_zero_count(h, map_name):
     await h.write(RATIO, 2)
     await h.write(CTRL, ENABLE)
     k = await expect_fail(h, "ZERO_COUNT", COLD_CYCLES + 200, "ring stopped")
-    return f"cal_fail ZERO_COUNT after {k} cycles"
+    # ENABLE falling and rising again clears CAUSE and cal_fail at once
+    h.plant.set_map(band_map(map_name))
+    await h.write(CTRL, 0)
+    await h.write(CTRL, ENABLE)
+    await h.cycles(2)
+    cause, st = await h.read(CAUSE), await h.read(STATUS)
+    check(cause == 0 and not st & ST_FAIL, f"ENABLE again after ZERO_COUNT: CAUSE 0x{cause:02X} STATUS 0x{st:02X}")
+    return f"cal_fail ZERO_COUNT after {k} cycles; ENABLE again cleared CAUSE and cal_fail"
 
 
 async def case_dc_nonpos(h, map_name):
@@ -669,6 +696,7 @@ def case_list():
         ("cal_all_steps_ss_125", case_cal_all, ("ss_125", 12, (11, 10, 9, 8))),
         ("cal_all_steps_ff_-40", case_cal_all, ("ff_-40", 8, (9, 10, 11, 12))),
         ("visits_tt_125", case_visits, ("tt_125",)),
+        ("cal_all_while_locked_tt_-40", case_cal_all_running, ("tt_-40", 9)),
         ("above_every_band", case_unreachable, ("tt_125", 0.5, 12, "BAND31_SLOW")),
         ("below_every_band", case_unreachable, ("tt_125", 3.0, 8, "BAND0_FAST")),
         ("ring_stopped", case_zero_count, ("tt_125",)),

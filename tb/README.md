@@ -39,11 +39,12 @@ a Python model of what the logic sees of the analog part; and its reset test (be
 
 `registers` (reset values, ID, unused bits, read-only addresses, RATIO 5..7 ignored); `cold_<map>_n<N>`
 for the six maps and N = 8..12 (entry and gain counts equal `model.corner.calibrate`, STATUS, the
-pins, lock within 3.0 us); `cal_all_steps_<map>` (CAL_ALL fills the five entries; ratio steps up
+pins, STATUS busy alone 30 cycles in, lock within 3.0 us); `cal_all_steps_<map>` (CAL_ALL fills the five entries; ratio steps up
 and down relock from the table within 220 cycles where the model's own relock is within 220, else
-the 1.0 us row); `visits_tt_125` (design review R5); `above_every_band` and `below_every_band` (map
+the 1.0 us row); `visits_tt_125` (design review R5); `cal_all_while_locked_tt_-40` (CAL_ALL written while locked: five
+entries now, then the ratio locked again); `above_every_band` and `below_every_band` (map
 x0.5 and x3: cal_fail with BAND31_SLOW / BAND0_FAST, loop open at tap 4; then RECAL on the real map
-clears CAUSE and locks); `ring_stopped` (ZERO_COUNT); `dc_not_positive` (taps 4..7 flat: DC_NONPOS);
+clears CAUSE and locks); `ring_stopped` (ZERO_COUNT; ENABLE again clears CAUSE and cal_fail); `dc_not_positive` (taps 4..7 flat: DC_NONPOS);
 `no_lock_dead_pump` (NO_LOCK after two calibrations); `stale_<corner>` (CAL_ALL on the -40 C map,
 the map swapped to 125 C, four ratio writes: each ends in lock or cal_fail, never a wait) and
 `stale_beyond_drift_ss` (the 125 C map x0.9); `lol_kick_tt_125` (a phase kick of 2.5 DIV periods:
