@@ -13,7 +13,7 @@ What was built (branch logic):
   `Loop`, to which two things were added without changing its behaviour or tests: `gear_by_caller`
   (BOOST and GEAR are left to the caller, the RTL) and `div_remaining` (the loop starts from the
   divider's state), and `run_until(t)` (the loop extended to a time, not to an edge count).
-- `tb/logic.py` and `tb/logic_cases.py`: bench `logic` (cocotb 2.1.0, Icarus 13), 49 cases
+- `tb/logic.py` and `tb/logic_cases.py`: bench `logic` (cocotb 2.1.0, Icarus 13), 50 cases
   (tb/README.md lists them), each PASS or FAIL with its reason; `failures`, `cal_fail_cases`,
   `cases`, `cpu_min`; exit 1 when Icarus or cocotb cannot run or a case has no verdict.
 - The fault `tests/faults/logic_trim_floor.patch` ([[fault]] logic_trim_floor, fails
@@ -26,12 +26,13 @@ What was built (branch logic):
 
 ## Runs
 
-All on the merge of rtl 44d5e8d into logic (commit bd980c3), no ngspice.
-- `signoff sim signoff/kilnpll.toml logic --corner tt --out runs/logic-2` (a scratch folder outside the project): failures = 0,
-  cal_fail_cases = 2, cases = 49; rows logic_bench and logic_unreachable met; cpu_min = 0.931 with
-  the machine's load average at 7.5-9.7 on 8 cores (one fault run beside it); 51,571 REF cycles
-  simulated in all (the cases' own counts).
-- The same by hand (`python3 tb/logic.py`, load 7.2): cpu_min = 0.905.
+On commit ffc395e (the RTL of rtl 3b6b054, whose rtl/*.sv are those of 44d5e8d), no ngspice.
+- `signoff sim signoff/kilnpll.toml logic --corner tt --out runs/logic-3` (a scratch folder
+  outside the project): failures = 0, cal_fail_cases = 2, cases = 50; rows logic_bench and
+  logic_unreachable met; cpu_min = 1.13 with the machine's load average at 7.7-10.5 on 8 cores
+  (pytest beside it); 54,275 REF cycles simulated in all (the cases' own counts).
+- Commit bd980c3 (49 cases, before the CAL_ALL-while-locked case): cpu_min = 0.931 (signoff sim,
+  load 7.5-9.7, one fault run beside it) and 0.905 by hand (load 7.2), 51,571 REF cycles.
 - Cold start, ENABLE's edge to the later of locked and the plant's phase error inside 30 ps for
   good: 491-627 cycles (1.96-2.51 us, row 3.0 us) over the six maps and N = 8..12, the longest at
   ss -40 C N = 8; every entry (band, trim, saturation, tap) and both gain counts equal
@@ -39,9 +40,10 @@ All on the merge of rtl 44d5e8d into logic (commit bd980c3), no ngspice.
 - Relock from the table: 88-152 cycles at tt 125 C and ff -40 C, 147-210 at ss 125 C (the model's
   own relock from the same entries, model.corner.release at the corner's R, C and pump: 87-149 and
   94-200); limit 220.
-- Faulted copy (git archive of bd980c3, the patch applied): failures = 27 (trim one code low in 17
-  cold starts and in every case that calibrates such a ratio), cpu_min = 0.806.
-- pytest: 600 passed.
+- Faulted copy (git archive of ffc395e, the patch applied): failures = 28 (trim one code low in 17
+  cold starts and in every case that calibrates such a ratio), cpu_min = 1.18 (load 9.9); on
+  bd980c3: 27 of 49.
+- pytest: 602 passed (ffc395e).
 
 Design failures on the way (their notes): logic-bench-02 (a DIV edge of the last case hid the next
 case's first fall), logic-bench-03 (the jitter case never put DIV across the sampling edge). The
