@@ -359,6 +359,7 @@ module kilnpll_seq (
   endfunction
 
   // outputs of the next state, registered (glitch-free RSTB, GATE, PRE, PFDEN)
+  logic       rstb_q, rel_early;     // RSTB's two flops (see rstb below)
   logic       en_d, pfden_d, pre_d, boost_d, gear_d, rstb_d, gate_d, locked_d;
   logic [2:0] sel_d, p_d;
   logic [4:0] band_d, trim_d;
@@ -408,7 +409,7 @@ module kilnpll_seq (
       tap_u <= '0; band_u <= '0; trim_u <= '0; cal_fail_q <= 1'b0; lol_q <= 1'b0; cause_q <= '0;
       valid_q <= '0; tband_q <= '0; ttrim_q <= '0; tsat_q <= '0; ttap_q <= '0;
       en <= 1'b0; pfden <= 1'b0; pre <= 1'b0; sel <= '0; boost <= 1'b0; gear <= 1'b0;
-      band <= '0; trim <= '0; p <= '0; rstb <= 1'b0; gate <= 1'b0; locked <= 1'b0;
+      band <= '0; trim <= '0; p <= '0; rstb_q <= 1'b0; gate <= 1'b0; locked <= 1'b0;
     end else begin
       st <= st_n; cnt <= cnt_n; win <= win_n; band_cal <= band_cal_n; p_cal <= p_cal_n;
       p_use <= p_use_n; calall_act <= calall_act_n; path0 <= path0_n;
@@ -420,9 +421,21 @@ module kilnpll_seq (
       cal_fail_q <= cal_fail_n; lol_q <= lol_n; cause_q <= cause_n;
       valid_q <= valid_n; tband_q <= tband_n; ttrim_q <= ttrim_n; tsat_q <= tsat_n; ttap_q <= ttap_n;
       en <= en_d; pfden <= pfden_d; pre <= pre_d; sel <= sel_d; boost <= boost_d; gear <= gear_d;
-      band <= band_d; trim <= trim_d; p <= p_d; rstb <= rstb_d; gate <= gate_d; locked <= locked_d;
+      band <= band_d; trim <= trim_d; p <= p_d; rstb_q <= rstb_d; gate <= gate_d; locked <= locked_d;
     end
   end
+
+  // RSTB at release rises on REF's falling edge half a cycle before the release edge (the one flop
+  // on REF's falling edge): the divider's first fall then comes N ring cycles later, at REF's first
+  // falling edge after the release, within the model's start phases (+-1/2 ring period,
+  // model.corner.START_PHASES_VCO). Rising with the release edge, it came half a REF period late
+  // (+1.9 ns, rtl-bugs L1; doc/notes/rtl-05). The OR of the two flops cannot glitch: rel_early
+  // rises half a cycle before rstb_q and falls half a cycle after it.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) rel_early <= 1'b0;
+    else        rel_early <= (st == S_RPRE) && (cnt == PRESET - 9'd1);
+  end
+  assign rstb = rstb_q | rel_early;
 
   assign cal_fail = cal_fail_q;
   assign cause    = cause_q;

@@ -73,6 +73,10 @@ module seq_tb;
   endtask
 
   logic pfden_q = 1'b0, locked_q = 1'b0, fail_q = 1'b0, en_q = 1'b0;
+  // RSTB's last rise before each PFDEN rise: how far ahead of the release edge it came (ps)
+  time t_rstb = 0;
+  always @(posedge rstb) t_rstb = $time;
+  always @(posedge pfden) $display("rstb_lead %0d", $time - t_rstb);
   integer t_lock = -1;
   always @(posedge clk) begin
     cyc <= cyc + 1;

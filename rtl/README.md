@@ -78,6 +78,11 @@ The write of ENABLE is taken on edge W; EN rises on edge W + 1.
 | lock-tap preset | 20 | PRE, SEL = lock tap, BAND, T, P of the entry, RSTB low | PRESET_MIN |
 | release | until lock, <= 200 | PFDEN, RSTB high, BOOST and GEAR until LOCKWIN has held 8 (<= 256) | GEAR_HOLD, GEAR_MAX |
 
+At release RSTB rises on REF's falling edge half a cycle before the release edge (PRE falls,
+PFDEN, BOOST and GEAR rise on the release edge): the divider's first fall comes N ring cycles
+later, at REF's first falling edge after the release, as model.corner.release assumes (start
+phases within +-1/2 ring period). Everywhere else RSTB moves on REF's rising edge.
+
 Cold start, ENABLE's edge to release: 1 + 20 + 20 + 234 + 104 + 25 + 20 = 424 cycles (448 with the
 count at tap 0); with CAL_ALL each further ratio adds 20 + 234 + 104 + 25. A relock from a valid
 entry: 1 + 20 cycles from the RATIO write's edge to release.
@@ -128,6 +133,14 @@ windows of 32 cycles. BOOST and GEAR fall when LOCKWIN has held 8 cycles or at c
   rare losses of lock far apart never add up to a failure).
 
 ## Clock crossings
+
+Every flop is on REF's rising edge except the DIV counter's (DIV's falling edge) and one on REF's
+falling edge, `rel_early` in kilnpll_seq, which raises RSTB half a cycle before the release edge
+(doc/notes/rtl-05). The interface said every flop but the DIV counter's is on REF's rising edge;
+this one is the change, made by the RTL's author as the interface allows, after the logic bench
+found the release half a REF period late (rtl-bugs L1). RSTB is the OR of that flop and its
+rising-edge flop, which never change on the same edge (no glitch); the path into `rel_early` is a
+half-cycle path (2 ns) for the flow.
 
 - DIV: a 10-bit binary counter on DIV's falling edge, its Gray code in flops (`kilnpll_divcnt`),
   two flops on REF rising (`kilnpll_sync2`), back to binary on REF (R10). In lock DIV falls near
