@@ -12,7 +12,7 @@ cycles).
 Cause: with rising-edge flops only, RSTB can rise only on REF's rising edge, half a period from the
 falling edges that the PFD compares.
 
-Fix (commit after 3b6b054, rtl/kilnpll_seq.sv `rel_early`): one flop on REF's falling edge raises
+Fix (commit d59c47b, rtl/kilnpll_seq.sv `rel_early`): one flop on REF's falling edge raises
 RSTB in the middle of the lock-tap preset's last cycle, half a cycle before the release edge;
 RSTB = that flop OR the rising-edge flop, which overlap by half a cycle on each side, so RSTB rises
 once and cannot glitch. The first fall then comes at REF's first falling edge after the release
