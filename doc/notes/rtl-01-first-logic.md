@@ -10,17 +10,17 @@ F8 and the rules in rtl/README.md, each built where that file says.
 
 ## Figures
 
-- Lint (`make rtl-lint`, commit 2657f5e): Icarus 13 (`-g2012 -Wall`), Verilator 5.046
+- Lint (`make rtl-lint`, commit 2892b3e): Icarus 13 (`-g2012 -Wall`), Verilator 5.046
   (`--lint-only -Wall`) and Yosys 0.69 (`read_slang`, `synth -top kilnpll_ctrl`, `check -assert`)
-  give no warning; no waiver. 5,708 generic cells, 611 of them flops, no latch. By module
-  (`read_slang --keep-hierarchy`, 5,773 in all): kilnpll_log2 1,961, kilnpll_seq 1,820,
-  kilnpll_tap 1,353, kilnpll_trim 333, kilnpll_regs 211, the DIV counter, its flops and the Gray
-  decoder 91, the reset and LOCKWIN flops 4.
+  give no warning; no waiver. 5,712 generic cells, 612 of them flops (one on REF's falling edge,
+  20 on DIV's), no latch. By module (`read_slang --keep-hierarchy`, 5,800 in all): kilnpll_log2
+  1,961, kilnpll_seq 1,847, kilnpll_tap 1,353, kilnpll_trim 333, kilnpll_regs 211, the DIV counter,
+  its flops and the Gray decoder 91, the reset and LOCKWIN flops 4.
 - Engines against model.corner (tests/test_rtl.py, 1,510 cases: 1,500 fixed-seed random counts
   over N = 8..12, half of them near the target, and 10 edges): lock tap, trim and saturation equal
   model.corner.lock_tap and trim_code on every case; the engines finish 23 cycles after start.
 - Sequencer around a plain plant (tests/rtl/seq_tb.sv, Icarus): release 424 REF edges after the
-  ENABLE write's edge, locked 67 after release; CAL_ALL releases at 1,956; a relock from a valid
+  ENABLE write's edge, RSTB 2 ns before it, locked 67 after release; CAL_ALL releases at 1,956; a relock from a valid
   entry 21 edges after the RATIO write; BAND31_SLOW at 381, BAND0_FAST at 433, NO_LOCK after two
   releases of 200, LOL_REPEAT at the third loss of lock; band 0 with the target below tap 3 locks
   at tap 2.
@@ -28,9 +28,10 @@ F8 and the rules in rtl/README.md, each built where that file says.
   gives the same events as the RTL in the cold start, CAL_ALL with a relock, band 0 below tap 3 and
   repeated loss of lock (tests/test_rtl.py): no difference between simulation and synthesis there.
 - Bench reset, `signoff sim signoff/kilnpll.toml reset --corner tt` (no corner bears on it), commit
-  2657f5e: unknown_outputs = 0 over 21 runs (20 seeds of random flop contents, 91 objects each, and
-  the all-X start; 33 output bits each), row logic_reset met; cpu_min = 0.247 with the machine's
-  load average at 9.7 on 8 cores (about 0.7 s of CPU a run).
+  2892b3e: unknown_outputs = 0 over 21 runs (20 seeds of random flop contents, 92 objects each, and
+  the all-X start; 33 output bits each), row logic_reset met; cpu_min = 0.258 with the machine's
+  load average at 10.6 on 8 cores (about 0.7 s of CPU a run; 0.247 on 2657f5e, before the
+  falling-edge flop, at a load of 9.7).
 
 ## Design failures on the way
 
@@ -38,6 +39,7 @@ F8 and the rules in rtl/README.md, each built where that file says.
 - doc/notes/rtl-03: lock declared before the gear kick was over (found by the logic bench's
   stand-in, rtl-bugs L0).
 - doc/notes/rtl-04: the reset bench's first deposit into nets hid the reset.
+- doc/notes/rtl-05: the release started the divider half a REF period late (rtl-bugs L1).
 
 ## Not done
 
