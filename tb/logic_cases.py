@@ -21,7 +21,7 @@ import traceback
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Event, RisingEdge, Timer
+from cocotb.triggers import Edge, Event, RisingEdge, Timer
 from cocotb.types import LogicArray
 from cocotb.utils import get_sim_time
 
@@ -128,22 +128,27 @@ class Harness:
         return out
 
     async def _plant_task(self):
+        """Each half REF cycle: read the outputs 1 ps after the edge, let the plant answer the half
+        cycle, drive its edges at their times. Cycles, history and waits count rising edges."""
         d = self.dut
         while True:
-            await RisingEdge(d.clk)
+            await Edge(d.clk)
+            rising = bool(d.clk.value)
             await Timer(1, "ps")
             now = get_sim_time("ps")
             self._apply_due(now)
-            self.cycle += 1
+            if rising:
+                self.cycle += 1
             if self.plant is None or self.error is not None:
                 continue
             try:
                 out = self.read_outputs()
-                self.out = out
-                if not self.history:
-                    self.t_first = now
-                self.history.append(out)
-                events, gcnt = self.plant.step(now * 1e-12, out)
+                if rising:
+                    self.out = out
+                    if not self.history:
+                        self.t_first = now
+                    self.history.append(out)
+                events, gcnt = self.plant.step(now * 1e-12, out, T_PS / 2 * 1e-12)
             except Exception as exc:          # the case reads self.error and fails with it
                 self.error = f"{type(exc).__name__}: {exc}"
                 for _, ev in self.waits:
@@ -157,11 +162,12 @@ class Harness:
                     tps += off + rng.uniform(-hw, hw)
                 heapq.heappush(self.heap, (max(int(round(tps)), now), self.seq, sig, val, self.gen))
                 self.seq += 1
-            for pred, ev in list(self.waits):
-                if pred(out):
-                    ev.set()
-            next_rise = now - 1 + T_PS
-            while self.heap and self.heap[0][0] < next_rise:
+            if rising:
+                for pred, ev in list(self.waits):
+                    if pred(out):
+                        ev.set()
+            next_edge = now - 1 + T_PS // 2
+            while self.heap and self.heap[0][0] < next_edge:
                 t, _, sig, val, gen = heapq.heappop(self.heap)
                 now2 = get_sim_time("ps")
                 if t > now2:

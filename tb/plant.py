@@ -17,8 +17,9 @@ PRE, SEL, BOOST, GEAR, BAND, T, P, RSTB and GATE.
   discrete loop of model.discrete (Loop, its BOOST and GEAR left to the RTL); with both low the filter
   holds its charge. LOCKWIN is the loop's (the last UP/DN difference under 60 ps, at each PFD reset)
   and low while PFDEN is low.
-- The logic's outputs change just after REF's rising edge: a cycle's values hold from one rising
-  edge to the next, and the plant answers each cycle from the values read just after its edge.
+- The logic's outputs change just after REF's edges (all on the rising edge but RSTB, which may also
+  rise on the falling edge before a release: rtl/README.md): the plant answers each half REF cycle
+  from the values read just after the edge that starts it.
 
 Time is in seconds here; REF rises at k T_REF and falls at (k + 1/2) T_REF, where the PFD works.
 """
@@ -196,13 +197,14 @@ class Plant:
         return discrete.Filter(self.lv["r_ohm"], self.lv["c1_f"], self.lv["c2_f"])
 
     # -- one REF cycle -------------------------------------------------------------------------
-    def step(self, t0, ctl):
-        """Answer one REF cycle [t0, t0 + T_REF) with the controls read at t0 (just after REF rose).
+    def step(self, t0, ctl, length=T_REF):
+        """Answer [t0, t0 + length) (a REF cycle or half of one) with the controls read at t0 (just
+        after a REF edge).
 
-        Returns (events, gcnt): events are (time, 'div' | 'lockwin', value) in time order inside the
-        cycle; gcnt is the counter's pin value for the cycle (None: X, GATE high)."""
+        Returns (events, gcnt): events are (time, 'div' | 'lockwin', value) in time order (a DIV rise
+        may come after the interval); gcnt is the counter's pin value for it (None: X, GATE high)."""
         n = self._n(ctl)
-        t1 = t0 + T_REF
+        t1 = t0 + length
         events = []
         closed = bool(ctl["en"] and ctl["pfden"] and not ctl["pre"])
         if ctl["boost"] != ctl["gear"] and closed:
@@ -223,12 +225,14 @@ class Plant:
                 self.dphase, self.div = 0.0, 1
             self.dphase -= self.pending_kick
             self.pending_kick = 0.0
-        if closed and self.loop is None:
-            self._close_loop(t0, ctl, n, events)
-        elif closed:
+        if closed and self.loop is None and self._ref_fall_after(t0) < t1:
+            self._close_loop(t0, t1, ctl, n, events)
+        elif closed and self.loop is not None:
             self._closed_cycle(t0, t1, ctl, n, rst_rise, events)
+        elif closed:                  # PFDEN rose on a half cycle with no REF fall: the PFD waits
+            self._open_cycle(t0, dict(ctl, pre=0, pfden=0), n, events, length)
         else:
-            self._open_cycle(t0, ctl, n, events)
+            self._open_cycle(t0, ctl, n, events, length)
         self.prev = dict(ctl)
         events.sort(key=lambda e: e[0])
         if not ctl["rstb"]:
@@ -284,13 +288,17 @@ class Plant:
         self.dphase, self.div = d + (total - pos), level
 
     # -- the closed loop ------------------------------------------------------------------------
-    def _close_loop(self, t0, ctl, n, events):
+    @staticmethod
+    def _ref_fall_after(t0):
+        """The first REF fall (at (k + 1/2) T_REF) after t0."""
+        t_f = t0 + T_REF / 2 - (t0 % T_REF)
+        return t_f + T_REF if t_f <= t0 else t_f
+
+    def _close_loop(self, t0, t1, ctl, n, events):
         """PFDEN rises with PRE low: the model's loop from the next REF fall, the divider as it stands.
         Up to the REF fall the filter holds (no pump current before the PFD's first edge); a DIV fall
         before it starts the loop there (e0 < 0)."""
-        t_f = t0 + T_REF / 2 - (t0 % T_REF)          # the REF fall inside this cycle
-        if t_f <= t0:
-            t_f += T_REF
+        t_f = self._ref_fall_after(t0)
         ring = self.map.rings[ctl["band"]]
         pump = discrete.Pump(self._icp(ctl["trim"]), self.lv["updn_mismatch"], self.lv["boost_gain"])
         kw = dict(boost=bool(ctl["boost"]), gear_by_caller=True)
@@ -321,7 +329,7 @@ class Plant:
         self.loop_t0 = t_f
         self.loop_div_seen = 0
         self.loop_reset_seen = 0
-        self._closed_cycle(t0, t0 + T_REF, ctl, n, False, events)
+        self._closed_cycle(t0, t1, ctl, n, False, events)
 
     def _closed_cycle(self, t0, t1, ctl, n, rst_rise, events):
         lp = self.loop

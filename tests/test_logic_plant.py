@@ -226,6 +226,29 @@ def test_settle_time_is_after_the_last_excursion(tt):
     assert p.settle_time(30e-12) == 1.0
 
 
+def test_half_cycle_steps_start_the_divider_at_the_falling_edge(tt):
+    """Half-cycle steps (the harness's): RSTB rising on REF's falling edge half a cycle before the
+    release starts the divider there, so with the ring at N x 250 MHz DIV's first fall meets REF's
+    first fall after the release (the model's start), not 2 ns after it."""
+    m, lv = tt
+    exp = plant.expected_entry(m, 10)
+    p = plant.Plant(m, lv)
+    h = T / 2
+    k = 0
+    c = ctl(band=exp["band"], sel=exp["tap"], trim=exp["trim"], rstb=0)
+    for _ in range(121):                                      # 60.5 cycles of preset, RSTB low
+        p.step(k * h + 1e-12, c, h)
+        k += 1
+    p.step(k * h + 1e-12, dict(c, rstb=1), h)                 # REF falls: RSTB rises
+    k += 1
+    c = dict(c, rstb=1, pre=0, pfden=1, boost=1, gear=1)
+    for _ in range(4):
+        p.step(k * h + 1e-12, c, h)
+        k += 1
+    t_err = m.bmap.f(exp["band"], exp["tap"]) / 2.5e9 - 1      # the tap's start error (-0.6 %)
+    assert abs(p.errors[0][1]) < 0.1e-9 and abs(p.errors[0][1]) == pytest.approx(abs(t_err) * 4e-9, rel=0.05)
+
+
 def test_boost_gear_differing_is_refused(tt):
     m, lv = tt
     d = Driver(plant.Plant(m, lv))
