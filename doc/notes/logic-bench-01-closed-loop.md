@@ -18,32 +18,40 @@ What was built (branch logic):
   `cases`, `cpu_min`; exit 1 when Icarus or cocotb cannot run or a case has no verdict.
 - The fault `tests/faults/logic_trim_floor.patch` ([[fault]] logic_trim_floor, fails
   spec:logic_bench): the trim division without its half-up term.
-- Tests: tests/test_logic_plant.py (24: the osc log parse with known answers and with a band
+- Tests: tests/test_logic_plant.py (25: the osc log parse with known answers and with a band
   missing, a line garbled, taps not rising, no taps line, a band slower than the one below; a map
   file missing or garbled; the ln-f interpolation; search-window and gain counts against the model's
-  floors; RSTB's hold; the closed loop's settling and the sign of its error; run_until against run;
+  floors; RSTB's hold; the divider's start when RSTB rises on REF's falling edge; the closed loop's
+  settling and the sign of its error; run_until against run;
   gear_by_caller; the bench's summary, a missing verdict, a garbled record).
 
 ## Runs
 
-On commit ffc395e (the RTL of rtl 3b6b054, whose rtl/*.sv are those of 44d5e8d), no ngspice.
-- `signoff sim signoff/kilnpll.toml logic --corner tt --out runs/logic-3` (a scratch folder
+No ngspice. The last: commit 4b366a6 (the plant in half REF cycles; the RTL of rtl 9b6551a, whose
+rtl/*.sv are those of d59c47b, with RSTB raised on REF's falling edge before a release, rtl-05).
+- `signoff sim signoff/kilnpll.toml logic --corner tt --out runs/logic-4` (a scratch folder
   outside the project): failures = 0, cal_fail_cases = 2, cases = 50; rows logic_bench and
-  logic_unreachable met; cpu_min = 1.13 with the machine's load average at 7.7-10.5 on 8 cores
-  (pytest beside it); 54,275 REF cycles simulated in all (the cases' own counts).
-- Commit bd980c3 (49 cases, before the CAL_ALL-while-locked case): cpu_min = 0.931 (signoff sim,
-  load 7.5-9.7, one fault run beside it) and 0.905 by hand (load 7.2), 51,571 REF cycles.
+  logic_unreachable met; cpu_min = 1.589 with the machine's load average at 8.4-12.1 on 8 cores
+  (pytest beside it); 54,054 REF cycles simulated in all (the cases' own counts), 108,108 plant
+  steps of half a cycle. By hand (`python3 tb/logic.py`, load 9.0-10.5): cpu_min = 1.587.
 - Cold start, ENABLE's edge to the later of locked and the plant's phase error inside 30 ps for
-  good: 491-627 cycles (1.96-2.51 us, row 3.0 us) over the six maps and N = 8..12, the longest at
-  ss -40 C N = 8; every entry (band, trim, saturation, tap) and both gain counts equal
+  good: 491-616 cycles (1.96-2.46 us, row 3.0 us) over the six maps and N = 8..12, the longest at
+  ss -40 C N = 9; every entry (band, trim, saturation, tap) and both gain counts equal
   model.corner.calibrate on the same map.
-- Relock from the table: 88-152 cycles at tt 125 C and ff -40 C, 147-210 at ss 125 C (the model's
-  own relock from the same entries, model.corner.release at the corner's R, C and pump: 87-149 and
-  94-200); limit 220.
-- Faulted copy (git archive of ffc395e, the patch applied): failures = 28 (trim one code low in 17
-  cold starts and in every case that calibrates such a ratio), cpu_min = 1.18 (load 9.9); on
-  bd980c3: 27 of 49.
-- pytest: 602 passed (ffc395e).
+- Relock from the table: 88-138 cycles at tt 125 C and ff -40 C, 88-194 at ss 125 C; the model's
+  own relock from the same entries (model.corner.release at the corner's R, C and pump, plus the
+  write's edge and the preset): 87-149 and 94-200; limit 220.
+- The first phase errors after release: +24, +42, +53 ps (cold_tt_125_n10) and -56, -103, -136 ps
+  (cold_ss_125_n12), inside the model's start of +-1/2 ring period.
+- Faulted copy (git archive of 4b366a6, the patch applied): failures = 28 (trim one code low in 17
+  cold starts and in every case that calibrates such a ratio), cpu_min = 1.231 (load 10.3).
+- pytest: 603 passed (4b366a6).
+
+Earlier, with one step a REF cycle and the RTL's RSTB on the rising edge only (commit ffc395e, rtl
+44d5e8d): the same 50 verdicts, cpu_min = 1.13 (signoff sim, load 7.7-10.5), 54,275 cycles; cold
+start 491-627 cycles, relock 88-152 (tt, ff) and 147-210 (ss 125 C); first phase errors +1890 and
++1850 ps (the divider started on the release's rising edge, rtl-bugs L1, fixed by rtl-05). The half
+steps cost about 0.4 CPU minutes more.
 
 Design failures on the way (their notes): logic-bench-02 (a DIV edge of the last case hid the next
 case's first fall), logic-bench-03 (the jitter case never put DIV across the sampling edge). The
@@ -52,12 +60,10 @@ is the RTL's doc/notes/rtl-03, fixed there.
 
 ## Seen and left
 
-- The RTL releases the divider with RSTB on the release's REF rising edge, so DIV's first fall
-  comes about 1.85-1.89 ns after REF's fall (cold_tt_125_n10, cold_ss_125_n12), where
-  model.corner.release starts within +-1/2 ring period: the model's cold_lock and relock figures do
-  not cover that start (the bench's own releases stay inside the rows). Sent to the RTL's author
-  (rtl-bugs L1); the model was not changed.
-- Relock at ss 125 C reads 209-210 cycles against the budget of 220 (the model's 199-200).
+- The releases of the RTL before d59c47b started the divider on the release's REF rising edge, 2 ns
+  off the PFD's edges (rtl-bugs L1); fixed in the RTL (rtl-05), and the plant answers half cycles
+  since 4b366a6 so that RSTB's falling-edge rise is seen when it happens.
+- Relock at ss 125 C reads 193-194 cycles against the budget of 220 (the model's 199-200).
 - The loop values of a corner (model bench at one temperature) serve both of its maps.
 
 ## Not done
