@@ -32,8 +32,8 @@ rtl/*.sv are those of d59c47b, with RSTB raised on REF's falling edge before a r
 - `signoff sim signoff/kilnpll.toml logic --corner tt --out runs/logic-4` (a scratch folder
   outside the project): failures = 0, cal_fail_cases = 2, cases = 50; rows logic_bench and
   logic_unreachable met; cpu_min = 1.589 with the machine's load average at 8.4-12.1 on 8 cores
-  (pytest beside it); 54,054 REF cycles simulated in all (the cases' own counts), 108,108 plant
-  steps of half a cycle. By hand (`python3 tb/logic.py`, load 9.0-10.5): cpu_min = 1.587.
+  (pytest beside it); 54,054 REF cycles simulated in all (the cases' own counts), the plant
+  answering each half cycle. By hand (`python3 tb/logic.py`, load 9.0-10.5): cpu_min = 1.587.
 - Cold start, ENABLE's edge to the later of locked and the plant's phase error inside 30 ps for
   good: 491-616 cycles (1.96-2.46 us, row 3.0 us) over the six maps and N = 8..12, the longest at
   ss -40 C N = 9; every entry (band, trim, saturation, tap) and both gain counts equal
@@ -51,7 +51,7 @@ Earlier, with one step a REF cycle and the RTL's RSTB on the rising edge only (c
 44d5e8d): the same 50 verdicts, cpu_min = 1.13 (signoff sim, load 7.7-10.5), 54,275 cycles; cold
 start 491-627 cycles, relock 88-152 (tt, ff) and 147-210 (ss 125 C); first phase errors +1890 and
 +1850 ps (the divider started on the release's rising edge, rtl-bugs L1, fixed by rtl-05). The half
-steps cost about 0.4 CPU minutes more.
+steps read 1.59 CPU minutes against 1.13 at a similar load.
 
 Design failures on the way (their notes): logic-bench-02 (a DIV edge of the last case hid the next
 case's first fall), logic-bench-03 (the jitter case never put DIV across the sampling edge). The
