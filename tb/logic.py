@@ -3,7 +3,8 @@
     python3 tb/logic.py            every case (tb/logic_cases.py)
     LOGIC_CASES=cold_tt,lol python3 tb/logic.py     the cases whose names start so (while designing)
 
-Prints each case's verdict (`# PASS name: ...` / `# FAIL name: ...`), then
+Prints each case's verdict (`# PASS name: ...` / `# FAIL name: ...`; a case also fails when one of
+its releases started DIV outside model.corner.release's start, tb/plant.py), then
     failures = N         cases that failed (row logic_bench)
     cal_fail_cases = M   cases with a target outside every band where cal_fail came with the right cause,
                          the loop open at tap 4 and STATUS right (row logic_unreachable; the case's
@@ -62,6 +63,8 @@ def summarise(planned, results):
         "cal_fail_cases": sum(1 for name in planned if name in by_name and by_name[name].get("cal_fail_case")),
         "cases": len(planned),
     }
+    lines.append(f"# releases whose first phase error was checked against the model's start: "
+                 f"{sum(r.get('releases', 0) for r in by_name.values())}")
     if failing:
         lines.append("# failing cases: " + ", ".join(failing))
     return lines, figures, complete

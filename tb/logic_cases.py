@@ -187,6 +187,16 @@ class Harness:
             if self.applied is not None:
                 self.applied.append((now, sig, val))
 
+    def starts_checked(self):
+        """'' when every release of the case started DIV within the model's assumption (the first phase
+        error within half a ring period + the tap's frequency error over one REF period + the plant's
+        margin), else the first that did not."""
+        for r in (self.plant.releases if self.plant else []):
+            if abs(r["e0"]) > r["bound"]:
+                return (f"release at {r['t'] * 1e9:.1f} ns (N={r['n']}): first phase error {r['e0'] * 1e12:+.0f} ps, "
+                        f"outside the model's start (+-{r['bound'] * 1e12:.0f} ps)")
+        return ""
+
     # -- waits ----------------------------------------------------------------------------------
     async def cycles(self, k):
         """Wait k REF cycles (from just after a rising edge to just after a later one)."""
@@ -743,9 +753,13 @@ async def logic_bench(dut):
             verdict, reason = "FAIL", f"{type(exc).__name__}: {exc} ({traceback.format_exc(limit=3).splitlines()[-3].strip()})"
         if h.error is not None and verdict == "PASS":
             verdict, reason = "FAIL", f"plant: {h.error}"
+        starts = h.starts_checked()
+        if starts and verdict == "PASS":
+            verdict, reason = "FAIL", starts
         results.append({"case": name, "verdict": verdict, "reason": reason, "cycles": h.cycle - c0,
                         "cpu_s": round(time.process_time() - t0, 2),
-                        "cal_fail_case": bool(h.cal_fail_seen)})
+                        "cal_fail_case": bool(h.cal_fail_seen),
+                        "releases": len(h.plant.releases) if h.plant else 0})
         with open(out_path, "w") as fh:
             json.dump(results, fh, indent=1)
         if os.environ.get("LOGIC_DUMP"):          # while designing: each cycle's outputs and DIV's falls

@@ -37,6 +37,8 @@ SETTLED_V = 2e-3          # V: the measured preset settling time is to within 2 
 SUBSTEPS = 64             # sub-steps a REF cycle for the ring's phase while VCTRL moves (62.5 ps each)
 COUNT_BITS = 10
 HELD = 1e18               # the loop's DIV countdown while RSTB holds the divider
+START_MARGIN = 20e-12     # s: the start check's margin: the plant reads the logic 1 ps after its edges and
+                          # puts edges on whole ps; its divider has no delay of its own
 
 
 class PlantError(Exception):
@@ -171,6 +173,8 @@ class Plant:
         self.loop_reset_seen = 0
         self.lockwin = 0
         self.errors = []           # (time of DIV's fall, phase error to the nearest REF fall) while closed
+        self.releases = []         # each closing of the loop: its first phase error and the model's bound
+        self._start = None         # the closing whose first phase error is not in yet
         self.falls = []            # times of DIV's falls at the PFD (the logic's pin may add jitter)
         self.pending_kick = 0.0
 
@@ -329,6 +333,11 @@ class Plant:
         self.loop_t0 = t_f
         self.loop_div_seen = 0
         self.loop_reset_seen = 0
+        # model.corner.release starts within +-1/2 ring period; the ring's frequency error at the tap
+        # moves DIV's first fall by that error over one REF period
+        f0 = float(ring.f(self.v2))
+        self._start = {"t": t_f, "n": n, "f_start": f0,
+                       "bound": 0.5 / f0 + abs(f0 / (n * F_REF) - 1) * T_REF + START_MARGIN}
         self._closed_cycle(t0, t1, ctl, n, False, events)
 
     def _closed_cycle(self, t0, t1, ctl, n, rst_rise, events):
@@ -358,6 +367,10 @@ class Plant:
             e = (ta - self.loop_t0 + T_REF / 2) % T_REF - T_REF / 2
             self.errors.append((ta, e))
         self.loop_div_seen = len(lp.div_times)
+        if self._start is not None and lp.div_times and lp.ref_times:
+            self._start["e0"] = lp.div_times[0] - lp.ref_times[0]
+            self.releases.append(self._start)
+            self._start = None
         for t, lw in lp.resets[self.loop_reset_seen:]:
             events.append((t + self.loop_t0, "lockwin", int(lw)))
         self.loop_reset_seen = len(lp.resets)

@@ -247,6 +247,23 @@ def test_half_cycle_steps_start_the_divider_at_the_falling_edge(tt):
         k += 1
     t_err = m.bmap.f(exp["band"], exp["tap"]) / 2.5e9 - 1      # the tap's start error (-0.6 %)
     assert abs(p.errors[0][1]) < 0.1e-9 and abs(p.errors[0][1]) == pytest.approx(abs(t_err) * 4e-9, rel=0.05)
+    (r,) = p.releases
+    assert abs(r["e0"]) <= r["bound"] and r["e0"] == pytest.approx(p.errors[0][1], abs=1e-15)
+    assert r["bound"] == pytest.approx(0.5 / m.bmap.f(exp["band"], exp["tap"]) + abs(t_err) * 4e-9 + 20e-12, rel=1e-3)
+
+
+def test_release_on_the_rising_edge_is_outside_the_model_start(tt):
+    """RSTB rising with PFDEN on the release's rising edge: DIV's first fall comes about 2 ns after
+    REF's, outside the start that the model assumes."""
+    m, lv = tt
+    exp = plant.expected_entry(m, 10)
+    p = plant.Plant(m, lv)
+    d = Driver(p)
+    c = ctl(band=exp["band"], sel=exp["tap"], trim=exp["trim"], rstb=0)
+    d.run(c, 60)
+    d.run(dict(c, rstb=1, pre=0, pfden=1, boost=1, gear=1), 3)
+    (r,) = p.releases
+    assert r["e0"] > r["bound"] and r["e0"] == pytest.approx(2e-9, abs=0.15e-9)
 
 
 def test_boost_gear_differing_is_refused(tt):
@@ -292,6 +309,7 @@ def test_summary_counts_failures_and_cal_fail_cases():
     lines, fig, complete = summarise(["a", "up", "down", "b"], res)
     assert fig == {"failures": 2, "cal_fail_cases": 1, "cases": 4} and complete
     assert lines[-1] == "# failing cases: down, b"
+    assert "checked against the model's start: 0" in lines[-2]
     lines, fig, complete = summarise(["b", "a", "c"], res[::-1])
     assert fig["failures"] == 2 and not complete and "# NO VERDICT c" in lines
 

@@ -31,8 +31,9 @@ a Python model of what the logic sees of the analog part; and its reset test (be
   corner; `gear_by_caller`, so BOOST and GEAR are the RTL's, which must move them together); both low,
   the filter holds. LOCKWIN: the loop's (the last UP/DN difference under 60 ps, set at each PFD
   reset), low while PFDEN is low.
-- The logic's outputs are read 1 ps after each REF rising edge and answered for that cycle; DIV and
-  LOCKWIN edges are driven at their own ps times. The loop values come from the model bench at
+- The logic's outputs are read 1 ps after each REF edge (rising and falling: RSTB may rise on the
+  falling edge before a release) and answered for that half cycle; DIV and LOCKWIN edges are driven
+  at their own ps times. The loop values come from the model bench at
   tt 25 C, ss 125 C and ff -40 C and serve both temperatures' maps of their corner.
 
 ## The cases
@@ -53,7 +54,10 @@ cal_fail with LOL_REPEAT at the third); `ratio_mid_search_tt_125` (the calibrati
 finishes under its latched N, then the new ratio); `jitter_n8_tt_125` (DIV at the logic's pin +-20 ps
 through a cold start, then moved onto REF's rising edge +-50 ps for sixteen lock windows); and
 `overrides_tt_125`. A lock counts when locked is set and the plant's phase error stays within 30 ps
-(the model's rule) for the 64 cycles that follow.
+(the model's rule) for the 64 cycles that follow. In every case, each release's first phase error
+must lie within model.corner.release's start: half a ring period, plus the tap's frequency error
+over one REF period, plus 20 ps for the plant's 1 ps reading delay and whole-ps edges (its divider
+has no delay of its own); a release outside it fails the case.
 
 ## The reset test
 
