@@ -58,6 +58,7 @@ def test_rtl_lint_fails_without_a_tool(tmp_path):
     env = dict(os.environ, PATH=str(bin_dir))
     r = run([str(bin_dir / "make"), "-s", "rtl-lint"], env=env)
     assert r.returncode != 0
+    assert "Verilator failed or warned" in r.stdout + r.stderr
 
 
 # ---------------------------------------------------------------------------------------- engines
