@@ -6,7 +6,7 @@ CELLS := bias pfd cp lpf vco_stage vco_v2i tapbuf dbl outbuf div gcnt
 SCH := $(wildcard $(addprefix cells/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all netlists test pytest signoff clean loop-full
+.PHONY: all netlists test pytest signoff clean loop-full oscmm-100 oscmm-100-4g oscmm-100-5g oscmm-100-6g
 all: netlists
 	$(PYTHON) doc/datasheet.py
 
@@ -34,3 +34,15 @@ clean:
 CORNER ?= tt
 loop-full: netlists
 	LOOP_FULL=1 signoff sim signoff/kilnpll.toml loop --corner $(CORNER) --out build/loop-full-$(CORNER)
+
+# The mismatch bench with 100 seeds at 4, 5 and 6 GHz out (ring 2.0, 2.5, 3.0 GHz) at tt, 25 C, plain
+# wires: benches/oscmm.py through signoff's environment with OSCMM_SEEDS and OSCMM_TARGETS, one run a
+# frequency (`make -j2 oscmm-100` runs two at a time). Outside CI; its results are recorded in doc/notes/.
+OSCMM_POINT := --corner tt --at cw=1.5e-16 --at cspine=5e-14
+oscmm-100: oscmm-100-4g oscmm-100-5g oscmm-100-6g
+oscmm-100-4g: netlists
+	OSCMM_SEEDS=100 OSCMM_TARGETS=2.0e9 signoff sim signoff/kilnpll.toml oscmm $(OSCMM_POINT) --out build/oscmm-100-4g
+oscmm-100-5g: netlists
+	OSCMM_SEEDS=100 OSCMM_TARGETS=2.5e9 signoff sim signoff/kilnpll.toml oscmm $(OSCMM_POINT) --out build/oscmm-100-5g
+oscmm-100-6g: netlists
+	OSCMM_SEEDS=100 OSCMM_TARGETS=3.0e9 signoff sim signoff/kilnpll.toml oscmm $(OSCMM_POINT) --out build/oscmm-100-6g
