@@ -137,9 +137,10 @@ def ring_frequency(t, nodes, vdd, start, stop):
     return 1.0 / float(np.mean(periods))
 
 
-def run(corner, folder, points, periods, tap_volts, nbv, name):
-    """[(vctrl, f_ring)] of each (band, tap) point, in one run."""
-    ngrun.run_stepped(lambda step: deck(corner, points, periods, tap_volts, nbv, name, step), STEPS,
+def run(corner, folder, points, periods, tap_volts, nbv, name, steps=STEPS):
+    """[(vctrl, f_ring)] of each (band, tap) point, in one run (`steps`: the largest time step, then the
+    finer ones a stalled run is repeated at)."""
+    ngrun.run_stepped(lambda step: deck(corner, points, periods, tap_volts, nbv, name, step), steps,
                       folder, name)
     table = ngrun.read_table(folder / f"{name}.txt", ["vctrl", "clkout"] + NODES)
     t, vdd = table["time"], corner.vdd

@@ -17,14 +17,14 @@ Calibration, as the chip leaves it: the band that the search picks for the ring'
 at the search tap (kvco.RECORDED's pick where this point is recorded, confirmed on this run's own
 tap-3 frequencies of the band and the band above; kvco's search run where not), and the VCTRL that
 puts the nominal ring at the target, interpolated between the band's taps (the `tune` run, kvco.run:
-every ring node, taps 0..7). A nominal run (no offsets) at that VCTRL reads the reading's own floor.
+every ring node, TUNE_TAPS). A nominal run (no offsets) at that VCTRL reads the reading's own floor.
 A seed's offsets in vco_v2i move its ring by up to 13 % at that VCTRL (their own calibration error,
 which the chip's loop takes out), so each seed starts at its own VCTRL: where its converter and its
 stages' starve devices, with the seed's offsets, give the nominal ring's delay measure (the sum of
 1/I over the starve currents) at the calibrated VCTRL, from one DC sweep of every seed's converter
 (first_vctrl). A seed whose ring still lands more than FREQ_TOLERANCE off the target runs again with
 VCTRL moved along the nominal ring's tuning curve scaled by the seed's frequency ratio (the nominal
-Kvco; one band step towards the target where that leaves taps 0..7), printed, up to CORRECTIONS
+Kvco; one band step towards the target where that leaves the measured taps), printed, up to CORRECTIONS
 times; still off, the bench fails.
 
 The figure: at the spine (CLKOUT, crossing VDD/2), the output's rising edges and its falling edges,
@@ -63,12 +63,17 @@ TARGET_HZ = 2.0e9        # the ring as calibration leaves it for 4 GHz at the ou
 MISMATCHED = ("vco_stage", "vco_v2i", "tapbuf", "dbl", "outbuf")   # every leaf of the ring and the output path
 FREQ_TOLERANCE = 0.02    # a seed's ring further off the target than this is run again at a corrected VCTRL
 CORRECTIONS = 3          # at most this many runs again a seed
-START = 2.5e-9           # the ring's own start from the supply ramp (see doc/notes/oscmm-01)
+BITS_AT = 0.7e-9         # the band's bits rise (tanh, 10 ps) once the supply is up (98 % at 0.7 ns: ring.VDD_UP)
+START = 2.2e-9           # the ring's own start from the supply ramp: settled from 2.0-2.1 ns (doc/notes/oscmm-01)
 CYCLES = 4               # ring cycles read after START
 SPARE = 0.5              # ring cycles more in the run, so that the last read edge is inside it
-STEPS = [3e-12, 2e-12]   # largest time step, and the rerun's on a stall: osc's band run's warm steps (83 steps a
-                         # 4 GHz output cycle), at every temperature: osc's band run steps at 2 ps below 0 C
-                         # after 3 ps stalled in its 230-ns runs; a seed's run is 5.3 ns (doc/notes/oscmm-01)
+STEPS = [3e-12, 2e-12]       # largest time step, and the rerun's on a stall, at 0 C and above: osc's band run's
+                             # (83 steps a 4 GHz output cycle)
+STEPS_COLD = [2e-12, 1.5e-12]  # below 0 C, as osc's band run: at ff -40 C 3 ps stalled in every seed's run (at
+                               # 2.1-3.8 ns of 5.3) and in the tune run, and 2.5 ps too (doc/notes/oscmm-01)
+TUNE_TAPS = (7, 5, 4, 3, 1)  # the calibrated band's taps in the tune run (from tap 7 down, where the ring starts
+                             # fastest): the target lies between taps 3 and 5 at every corner; taps 7 and 1
+                             # carry the curve for a seed's correction
 PREDICT_STEP = 2e-3     # V: the VCTRL sweep of first_vctrl
 STARVE_DRAIN = 0.15      # of VDD: the starve devices' drains in first_vctrl (NMOS; the PMOS at 1 - this)
 VECTORS = ["vctrl", "ck", "ip", "clkout"]
@@ -201,24 +206,28 @@ def _copy(cell, parts, name, rng, where, sigma):
 
 # ---- the reading --------------------------------------------------------------------------------------
 
-def alternate_error(edges, anchors, start, cycles):
-    """Signed mean(even) - mean(odd) of the periods between like output edges (s): `cycles` ring
-    cycles (2*cycles periods) from the first like edge after the first anchor edge (IP rising) at or
-    after `start`. Raises MeasureError when the edges do not hold that many periods."""
-    edges, anchors = np.asarray(edges, dtype=float), np.asarray(anchors, dtype=float)
-    if edges.ndim != 1 or anchors.ndim != 1 or not np.all(np.isfinite(edges)) or not np.all(np.isfinite(anchors)):
-        raise measure.MeasureError("edges and anchors must be finite 1-D lists of times")
-    if np.any(np.diff(edges) <= 0) or np.any(np.diff(anchors) <= 0):
-        raise measure.MeasureError("edge times must rise")
-    after = anchors[anchors >= start]
-    if len(after) == 0:
-        raise measure.MeasureError(f"no anchor edge after {start * 1e9:.3f} ns: the ring stopped")
-    first = edges[edges > after[0]]
+def alternate_error(edges, rising, falling, start, cycles):
+    """Signed mean(even) - mean(odd) of the periods between like output edges (s) over `cycles` ring
+    cycles (2*cycles periods), "even" beginning at the first like edge after a rising anchor edge (IP
+    rising). The read begins at the first anchor edge of either kind at or after `start` (IP falling
+    comes half a ring cycle after IP rising: read from there, the first like edge begins an odd period
+    and the sign is turned). Raises MeasureError when the edges do not hold that many periods."""
+    edges, rising, falling = (np.asarray(x, dtype=float) for x in (edges, rising, falling))
+    for x in (edges, rising, falling):
+        if x.ndim != 1 or not np.all(np.isfinite(x)):
+            raise measure.MeasureError("edges and anchors must be finite 1-D lists of times")
+        if np.any(np.diff(x) <= 0):
+            raise measure.MeasureError("edge times must rise")
+    up, down = rising[rising >= start], falling[falling >= start]
+    if len(up) == 0 or len(down) == 0:
+        raise measure.MeasureError(f"no anchor edges of both kinds after {start * 1e9:.3f} ns: the ring stopped")
+    anchor, sign = (up[0], 1.0) if up[0] < down[0] else (down[0], -1.0)
+    first = edges[edges > anchor]
     if len(first) < 2 * cycles + 1:
-        raise measure.MeasureError(f"{len(first)} output edges after {after[0] * 1e9:.3f} ns, where {cycles} ring "
+        raise measure.MeasureError(f"{len(first)} output edges after {anchor * 1e9:.3f} ns, where {cycles} ring "
                                    f"cycles need {2 * cycles + 1}")
     periods = np.diff(first[:2 * cycles + 1])
-    return float(np.mean(periods[0::2]) - np.mean(periods[1::2]))
+    return sign * float(np.mean(periods[0::2]) - np.mean(periods[1::2]))
 
 
 def edges_per_cycle(ring_edges, out_edges):
@@ -259,23 +268,26 @@ def summary(errors):
 
 def read_seed(table, vdd, start, cycles, target):
     """(f_ring, rise error, fall error, VCTRL) of one seed's run from its table (time, vctrl, ck, ip,
-    clkout): the ring's frequency from CK's rising edges after `start` (over the read cycles, or all
-    there are), and the alternate-period errors only where the ring is within FREQ_TOLERANCE of
+    clkout): the ring's frequency from all of CK's rising edges after `start`, and the alternate-period errors only where the ring is within FREQ_TOLERANCE of
     `target` (else None: the seed is run again at a corrected VCTRL)."""
     t, hyst = table["time"], 0.1 * vdd
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
-    ip = measure.crossings(t, table["ip"], vdd / 2, "rise", hyst)
-    ck, ip = ck[ck >= start], ip[ip >= start]
-    if len(ck) < 2 or len(ip) < 1:
-        raise ngrun.RunError(f"{len(ck)} CK and {len(ip)} IP rising edges after {start * 1e9:.2f} ns: the ring stopped")
-    read = ck[:cycles + 1]
+    ip_up = measure.crossings(t, table["ip"], vdd / 2, "rise", hyst)
+    ip_down = measure.crossings(t, table["ip"], vdd / 2, "fall", hyst)
+    ck, ip_up, ip_down = ck[ck >= start], ip_up[ip_up >= start], ip_down[ip_down >= start]
+    if len(ck) < 2 or len(ip_up) < 1 or len(ip_down) < 1:
+        raise ngrun.RunError(f"{len(ck)} CK rising and {len(ip_up)} / {len(ip_down)} IP rising / falling edges after "
+                             f"{start * 1e9:.2f} ns: the ring stopped")
+    # CK's rising edges after `start` to the run's end (at least `cycles` of them where the run is as long as
+    # stop_time makes it): the ring's frequency, and the cycles the doubler must give two edges in
+    read = ck
     f_ring = measure.frequency(read, len(read) - 1)
     vctrl = float(np.mean(table["vctrl"][t >= start]))
     if abs(f_ring / target - 1) > FREQ_TOLERANCE:
         return f_ring, None, None, vctrl
-    if len(read) < cycles + 1:
+    if len(read) < cycles:
         raise ngrun.RunError(f"{len(read)} CK rising edges after {start * 1e9:.2f} ns, where {cycles} cycles need "
-                             f"{cycles + 1}: the run is short or the ring stalls")
+                             f"{cycles}: the run is short or the ring stalls")
     errors = []
     for edge in ("rise", "fall"):
         out = measure.crossings(t, table["clkout"], vdd / 2, edge, hyst)
@@ -283,7 +295,7 @@ def read_seed(table, vdd, start, cycles, target):
         doubled = edges_per_cycle(read, out)
         if abs(doubled - 2) > 0.01:
             raise ngrun.RunError(f"{doubled:.3f} output {edge} edges a ring cycle, not 2: the doubler does not double")
-        errors.append(alternate_error(out, ip, start, cycles))
+        errors.append(alternate_error(out, ip_up, ip_down, start, cycles))
     return f_ring, errors[0], errors[1], vctrl
 
 
@@ -295,11 +307,12 @@ def cpu_minutes():
 
 
 def stop_time(target, cycles=CYCLES):
-    """The run's end: START, then `cycles` + 1 ring cycles (the read begins at the first IP edge after
-    START, up to one cycle in; the first like output edge after it within 0.33 cycles: doc/notes/oscmm-01)
-    and SPARE, at the slowest ring that is read (FREQ_TOLERANCE below the target)."""
+    """The run's end: START, then `cycles` ring cycles and half a cycle (the read begins at the first IP
+    edge of either kind after START, up to half a cycle in) and SPARE (the first like output edge after
+    that edge comes 0.07-0.33 cycles later at 2 GHz: doc/notes/oscmm-01), at the slowest ring that is read
+    (FREQ_TOLERANCE below the target)."""
     slowest = target * (1 - FREQ_TOLERANCE)
-    return START + (cycles + 1 + SPARE) / slowest
+    return START + (cycles + 0.5 + SPARE) / slowest
 
 
 def seed_deck(corner, cells_text, vco_text, seed, band, vctrl, nbv, target, name, step):
@@ -316,7 +329,7 @@ def seed_deck(corner, cells_text, vco_text, seed, band, vctrl, nbv, target, name
              f"bnbv nbv_s 0 V={nbv:.6f}*{up}", f"rnbv nbv_s nbv {ring.NBV_R}", f"cnbv nbv 0 {ring.NBV_C}"]
     for bit in range(5):
         high = vdd * ((band >> bit) & 1)
-        lines += [f"bb{bit} b{bit}_s 0 V={ring.staircase([0.0, high], [0.0, ring.EN_AT], 10e-12)}",
+        lines += [f"bb{bit} b{bit}_s 0 V={ring.staircase([0.0, high], [0.0, BITS_AT], 10e-12)}",
                   f"rb{bit} b{bit}_s b{bit} 500", f"cb{bit} b{bit} 0 1f"]
     lines += [f"xvco vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip in qp qn ck vco_mm{seed}",
               f"xdbl vdd 0 ip in qp qn dbl dbl_mm{seed}",
@@ -329,7 +342,7 @@ def seed_deck(corner, cells_text, vco_text, seed, band, vctrl, nbv, target, name
 
 def run_seed(corner, folder, cells_text, vco_text, seed, band, vctrl, nbv, target, name):
     """(f_ring, rise error, fall error, VCTRL, step) of one seed at one VCTRL."""
-    steps = STEPS
+    steps = STEPS if corner.temp >= 0 else STEPS_COLD
     log, step = ngrun.run_stepped(lambda s: seed_deck(corner, cells_text, vco_text, seed, band, vctrl, nbv, target,
                                                       name, s), steps, folder, name)
     ring.check_temp(log, corner.temp, name)
@@ -338,22 +351,23 @@ def run_seed(corner, folder, cells_text, vco_text, seed, band, vctrl, nbv, targe
 
 
 class Tuning:
-    """The nominal ring's tuning curve in the calibrated band (VCTRL and frequency at taps 0..7, the tune
+    """The nominal ring's tuning curve in the calibrated band (VCTRL and frequency at TUNE_TAPS, the tune
     run), and the fitted tap-3 frequency of every band (kvco.pick_band's fit), which carries the curve
     to a neighbouring band by its frequency ratio (Kvco/f is flat across bands: architecture.md)."""
 
     def __init__(self, band, volts, freqs, fitted):
         self.band, self.volts, self.freqs, self.fitted = band, np.asarray(volts, float), np.asarray(freqs, float), fitted
-        if len(self.volts) != 8 or np.any(np.diff(self.volts) <= 0) or np.any(np.diff(self.freqs) <= 0):
-            raise measure.MeasureError("the nominal ring's frequency does not rise with VCTRL over taps 0..7")
+        if len(self.volts) < 2 or len(self.volts) != len(self.freqs) or np.any(np.diff(self.volts) <= 0) \
+                or np.any(np.diff(self.freqs) <= 0):
+            raise measure.MeasureError("the nominal ring's frequency does not rise with VCTRL over its taps")
 
     def frequency(self, band, vctrl):
-        """The nominal ring at this band and VCTRL (linear between taps, clipped to taps 0..7)."""
+        """The nominal ring at this band and VCTRL (linear between its taps, clipped to their ends)."""
         return float(np.interp(vctrl, self.volts, self.freqs)) * self.fitted[band] / self.fitted[self.band]
 
     def solve(self, band, freq):
         """The VCTRL at which the nominal ring of `band` runs at `freq`, and -1, 0 or +1 where that lies
-        below tap 0, within the taps, or above tap 7."""
+        below its lowest tap, within its taps, or above its highest."""
         scaled = self.freqs * self.fitted[band] / self.fitted[self.band]
         if freq < scaled[0]:
             return float(self.volts[0]), -1
@@ -366,7 +380,8 @@ def correction(tuning, band, vctrl, f_seed, target):
     """The next (band, VCTRL) for a seed whose ring ran at f_seed at (band, vctrl): the seed's ring taken
     as the nominal's tuning curve times its measured ratio r = f_seed / f_nom(band, vctrl), VCTRL moved
     along it to where the nominal ring runs at target / r (the nominal Kvco, scaled by r). Where that
-    lies past tap 0 or tap 7, the band one step towards the target, as the chip's search would move it."""
+    lies past the curve's lowest or highest tap, the band one step towards the target, as the chip's search
+    would move it."""
     if not (f_seed > 0 and np.isfinite(f_seed)):
         raise measure.MeasureError(f"a seed's ring frequency is {f_seed!r}")
     ratio = f_seed / tuning.frequency(band, vctrl)
@@ -379,7 +394,7 @@ def correction(tuning, band, vctrl, f_seed, target):
 
 def calibrate(corner, folder, taps, nbv, target, label):
     """(Tuning, VCTRL) that put the nominal ring at `target`: the search's band, confirmed on this run's
-    tap-3 frequencies of it and the band above, and VCTRL interpolated over its taps 0..7."""
+    tap-3 frequencies of it and the band above, and VCTRL interpolated over its taps from tap 3 up."""
     key = {2.0e9: "2g", 3.0e9: "3g"}.get(target)
     record = kvco.recorded(corner)
     if record is not None and key is not None:
@@ -394,10 +409,11 @@ def calibrate(corner, folder, taps, nbv, target, label):
         how = "the search run's fit"
     _, fitted, _ = kvco.pick_band(kvco.SEARCH_BANDS, freqs, target)
     for attempt in range(3):
-        # the band above at the search tap, then the band from tap 7 down (the ring starts fastest there)
-        points = ([(band + 1, ring.TAP)] if band < 31 else []) + [(band, k) for k in range(7, -1, -1)]
+        # the band above at the search tap, then the band's TUNE_TAPS
+        points = ([(band + 1, ring.TAP)] if band < 31 else []) + [(band, k) for k in TUNE_TAPS]
         periods = {b: 1 / fitted[b] for b, _ in points}
-        found = kvco.run(corner, folder, points, periods, taps, nbv, f"tune{label}_{attempt}")
+        found = kvco.run(corner, folder, points, periods, taps, nbv, f"tune{label}_{attempt}",
+                         steps=STEPS if corner.temp >= 0 else STEPS_COLD)
         tap3 = {b: f for (b, k), (_, f) in zip(points, found) if k == ring.TAP}
         for (b, k), (v, f) in zip(points, found):
             print(f"# tune{label}: band {b}, tap {k}: VCTRL {v:.5f} V, ring {f / 1e9:.5f} GHz")
@@ -412,7 +428,8 @@ def calibrate(corner, folder, taps, nbv, target, label):
         raise measure.MeasureError(f"{target / 1e9:.2f} GHz: the band did not settle in three tune runs")
     curve = sorted((k, v, f) for (b, k), (v, f) in zip(points, found) if b == band)
     tuning = Tuning(band, [v for _, v, _ in curve], [f for _, _, f in curve], fitted)
-    vctrl, kv = ring.solve(tuning.volts[ring.TAP:], tuning.freqs[ring.TAP:], target)
+    above = [k >= ring.TAP for k, _, _ in curve]
+    vctrl, kv = ring.solve(tuning.volts[above], tuning.freqs[above], target)
     print(f"# tune{label}: band {band} ({how}); VCTRL {vctrl:.5f} V for {target / 1e9:.3f} GHz, Kvco {kv / 1e9:.3f} GHz/V")
     return tuning, vctrl
 

@@ -28,42 +28,53 @@ def doubled_edges(first, count, even, odd):
 
 
 def test_alternate_error_known_answer():
-    # periods 252 and 248 ps from the first edge after the anchor: +4 ps (not 2, not 8, not -4)
-    anchors = np.arange(10) * T + 1e-9
+    # periods 252 and 248 ps from the first edge after IP rises: +4 ps (not 2, not 8, not -4)
+    rising = np.arange(10) * T + 1e-9
     edges = doubled_edges(1e-9 + 36e-12, 20, 252e-12, 248e-12)
-    assert oscmm.alternate_error(edges, anchors, 1e-9, 3) == pytest.approx(4e-12, abs=1e-18)
+    assert oscmm.alternate_error(edges, rising, rising + T / 2, 1e-9, 3) == pytest.approx(4e-12, abs=1e-18)
 
 
-def test_alternate_error_counts_even_from_the_anchor():
-    # the 252-ps period begins at the first edge after the anchor, whatever came before the anchor
-    anchors = np.arange(10) * T + 1e-9
+def test_alternate_error_counts_even_from_the_rising_anchor():
+    # the 252-ps period begins at the first edge after IP rises, whatever came before
+    rising = np.arange(10) * T + 1e-9
     edges = doubled_edges(1e-9 + 36e-12 - 248e-12, 22, 248e-12, 252e-12)
-    assert oscmm.alternate_error(edges, anchors, 1e-9, 3) == pytest.approx(4e-12, abs=1e-18)
-    # anchored 100 ps later, the first edge after the anchor begins a 248-ps period: the sign follows the
-    # edge that the anchor names (a swapped even and odd reads -4 ps)
-    shifted = anchors + 100e-12
-    assert oscmm.alternate_error(edges, shifted, 1e-9, 3) == pytest.approx(-4e-12, abs=1e-18)
+    assert oscmm.alternate_error(edges, rising, rising + T / 2, 1e-9, 3) == pytest.approx(4e-12, abs=1e-18)
+    # anchors 100 ps later: the first edge after IP rises begins a 248-ps period; a reading that swapped
+    # even and odd would read -4 ps here
+    assert oscmm.alternate_error(edges, rising + 100e-12, rising + 100e-12 + T / 2, 1e-9, 3) == \
+        pytest.approx(-4e-12, abs=1e-18)
+
+
+def test_alternate_error_read_from_a_falling_anchor_keeps_the_sign():
+    # START falls after IP's rising edge and before its falling one: the read starts at IP falling, whose
+    # first like edge begins the odd (248-ps) period, and the sign is turned: still +4 ps
+    rising = np.arange(10) * T + 1e-9
+    edges = doubled_edges(1e-9 + 36e-12, 24, 252e-12, 248e-12)
+    assert oscmm.alternate_error(edges, rising, rising + T / 2, 1.1e-9, 3) == pytest.approx(4e-12, abs=1e-18)
+    # and from IP rising again after the next rising edge
+    assert oscmm.alternate_error(edges, rising, rising + T / 2, 1.3e-9, 3) == pytest.approx(4e-12, abs=1e-18)
 
 
 def test_alternate_error_reads_only_the_asked_cycles():
     # a start-up transient before `start` and a different pair after the read cycles are not read
-    anchors = np.arange(12) * T
+    rising = np.arange(12) * T
     edges = doubled_edges(36e-12, 24, 252e-12, 248e-12)
     edges[:3] -= np.array([30e-12, 20e-12, 10e-12])     # the start, before 1 ns
     edges[16:] += 50e-12                                 # after 3 cycles from the anchor at 1 ns
-    assert oscmm.alternate_error(edges, anchors, 1e-9, 3) == pytest.approx(4e-12, abs=1e-18)
+    assert oscmm.alternate_error(edges, rising, rising + T / 2, 1e-9, 3) == pytest.approx(4e-12, abs=1e-18)
 
 
-@pytest.mark.parametrize("edges, anchors", [
-    (np.array([]), np.arange(5) * T),                                  # no output edges
-    (doubled_edges(36e-12, 6, 252e-12, 248e-12), np.arange(5) * T),    # too few for 3 cycles
-    (doubled_edges(36e-12, 20, 252e-12, 248e-12), np.array([])),       # no anchor: the ring stopped
-    (np.array([1e-9, np.nan, 2e-9]), np.arange(5) * T),                # garbled
-    (doubled_edges(36e-12, 20, 252e-12, 248e-12)[::-1], np.arange(5) * T),   # time running backwards
+@pytest.mark.parametrize("edges, rising, falling", [
+    (np.array([]), np.arange(5) * T, np.arange(5) * T + T / 2),                                  # no output edges
+    (doubled_edges(36e-12, 6, 252e-12, 248e-12), np.arange(5) * T, np.arange(5) * T + T / 2),    # too few
+    (doubled_edges(36e-12, 20, 252e-12, 248e-12), np.array([]), np.arange(5) * T + T / 2),       # the ring stopped
+    (doubled_edges(36e-12, 20, 252e-12, 248e-12), np.arange(5) * T, np.array([])),
+    (np.array([1e-9, np.nan, 2e-9]), np.arange(5) * T, np.arange(5) * T + T / 2),                # garbled
+    (doubled_edges(36e-12, 20, 252e-12, 248e-12)[::-1], np.arange(5) * T, np.arange(5) * T + T / 2),  # backwards
 ])
-def test_alternate_error_refuses_missing_or_garbled_edges(edges, anchors):
+def test_alternate_error_refuses_missing_or_garbled_edges(edges, rising, falling):
     with pytest.raises(measure.MeasureError):
-        oscmm.alternate_error(edges, anchors, 0.0, 3)
+        oscmm.alternate_error(edges, rising, falling, 0.0, 3)
 
 
 def test_seed_error_is_the_larger_magnitude():
@@ -320,10 +331,10 @@ def test_the_seed_deck_names_the_copies_and_reads_what_it_writes(built_cells, tm
         assert ("+0.700000" in line) == bool(high)
     stop = float(next(x for x in deck.splitlines() if x.startswith(".tran")).split()[2])
     assert stop == pytest.approx(oscmm.stop_time(2.0e9))
-    # the read's span (the anchor within a cycle of START, the first like edge 0.33 cycles after it,
+    # the read's span (the anchor within half a cycle of START, the first like edge 0.33 cycles after it,
     # CYCLES cycles) fits before the end at the slowest ring that is read
     slowest = 2.0e9 * (1 - oscmm.FREQ_TOLERANCE)
-    assert oscmm.START + (1 + 0.33 + oscmm.CYCLES) / slowest < stop
+    assert oscmm.START + (0.5 + 0.33 + oscmm.CYCLES) / slowest < stop
 
 
 # ---- calibration of each seed ---------------------------------------------------------------------------
@@ -383,7 +394,9 @@ def test_tuning_refuses_a_curve_that_does_not_rise():
     with pytest.raises(measure.MeasureError):
         oscmm.Tuning(19, TAPS, FREQS[::-1], FITTED)
     with pytest.raises(measure.MeasureError):
-        oscmm.Tuning(19, TAPS[:7], FREQS[:7], FITTED)
+        oscmm.Tuning(19, TAPS[:1], FREQS[:1], FITTED)
+    with pytest.raises(measure.MeasureError):
+        oscmm.Tuning(19, TAPS, FREQS[:7], FITTED)
 
 
 def test_correction_moves_vctrl_along_the_scaled_curve():
