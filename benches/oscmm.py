@@ -586,8 +586,9 @@ def main():
     taps, nbv = [float(v) for v in sources["vpre"]], sources["nbv"]
     print(f"# bias by its operating point at {corner.name}, {corner.temp:g} C: VPRE at taps 0..7 "
           + " ".join(f"{v:.5f}" for v in taps) + f" V, NBV {nbv:.5f} V")
-    print(f"# read: output (spine) rising and falling edges, {CYCLES} ring cycles from the first IP rising edge after "
-          f"{START * 1e9:g} ns; a seed's error is the larger of |mean(even) - mean(odd)| over the two")
+    print(f"# read: output (spine) rising and falling edges, {CYCLES} ring cycles from the first IP edge of either kind "
+          f"after {START * 1e9:g} ns, even periods from the first like edge after IP rises; a seed's error is the larger "
+          "of |mean(even) - mean(odd)| over the two")
     figures = None
     for target in targets:
         label = "" if len(targets) == 1 else f"_{target / 1e9:.1f}g"

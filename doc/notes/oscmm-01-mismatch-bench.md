@@ -90,7 +90,7 @@ with the least starve current of any seed. Their errors (3.5 and 1.3 ps at tt) a
 
 `signoff sim signoff/kilnpll.toml oscmm --corner C --out .../oscmm-C` at tt, ss and ff; each runs the
 plain point and the _w2 point (cw = 0.3 fF, cspine = 100 fF) side by side, two ngspice at a time.
-Commit fee9289 (the bench's code as it stands; later commits add documents only). The machine
+Commit fee9289 (later commits change no deck, reading or figure: documents and one printed comment line). The machine
 was shared with the other members' runs, load average 8.2-8.9 on 8 cores throughout, so CPU minutes
 read high (ci-time.md: up to 1.8 times). There is no last CI figure: the bench is new.
 
