@@ -37,7 +37,8 @@ loop-full: netlists
 
 # The mismatch bench with 100 seeds at 4, 5 and 6 GHz out (ring 2.0, 2.5, 3.0 GHz) at tt, 25 C, plain
 # wires: benches/oscmm.py through signoff's environment with OSCMM_SEEDS and OSCMM_TARGETS, one run a
-# frequency (`make -j2 oscmm-100` runs two at a time). Outside CI; its results are recorded in doc/notes/.
+# frequency (`make -k -j2 oscmm-100` runs two at a time, and each frequency even where another misses the
+# row: signoff sim exits 1 then). Outside CI; its results are recorded in doc/notes/.
 OSCMM_POINT := --corner tt --at cw=1.5e-16 --at cspine=5e-14
 oscmm-100: oscmm-100-4g oscmm-100-5g oscmm-100-6g
 oscmm-100-4g: netlists

@@ -76,7 +76,7 @@ How the figures are made:
   threshold offset (DELVTRAND, 15 mV/sqrt(nfin)) on every device, 20 seeds at 4 GHz out, each seed at
   the calibrated band and its own VCTRL for 2.0 GHz (the bias by its operating point, off the
   mismatch); the worst seed's alternate-period error at the spine, rising or falling edges
-  (doc/notes/oscmm-01). `make -j2 oscmm-100` runs 100 seeds at 4, 5 and 6 GHz at tt.
+  (doc/notes/oscmm-01). `make -k -j2 oscmm-100` runs 100 seeds at 4, 5 and 6 GHz at tt.
 - **loop**: two runs at every corner. A settling run from the chip's presets (pfd, cp, lpf and bias
   on transistors; the ring and divider behavioural, fitted to the bench's own ring runs), judged on its
   last 16 cycles; then ten reference cycles of the whole loop on transistors, started in lock with a
