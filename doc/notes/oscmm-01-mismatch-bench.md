@@ -146,4 +146,4 @@ the process. Doubled wires add 0-0.4 ps. The signed means (rise -0.37 to -0.43 p
   duty of IP and QP under the dummy tap buffers' different loads (equal by construction here).
 - A search per seed (the chip's calibration, F11's wording) was not built: seeds keep the nominal
   band. Seeds 3 and 17 sit at tap 0 for it.
-- The results of `make oscmm-100` are in `oscmm-03-hundred-seeds.md` if it was run.
+- 100 seeds (`make oscmm-100`) ran at tt only: `oscmm-03-hundred-seeds.md`.
