@@ -57,16 +57,17 @@ is why matching it matches the frequency. In all six runs below every seed lande
 more than 2 % off runs again with VCTRL moved along the nominal tuning curve scaled by its frequency
 ratio, a band step towards the target where that leaves the curve's taps, at most three times.
 
-Seeds 3 and 17 need VCTRL at or below tap 0 (0.198-0.220 V) at tt and ff: the sweep starts them at
-tap 0, where they ran +1.8 % (seed 17, tt) or within 1 %. The chip's search would put them a band or
-more lower, near tap 3; the bench keeps the nominal band as its brief sets, so these two seeds run
-with the least starve current of any seed. Their errors (3.5 and 1.3 ps at tt) are not the worst.
+Seeds 3 and 17 need VCTRL at or below tap 0 (0.199-0.220 V) at tt, ff and ss with doubled wires: the
+sweep starts them at tap 0, where they ran +1.8 % (seed 17, tt) or within 1 %. The chip's search
+would put them a band or more lower, near tap 3; the bench keeps the nominal band (set so for the
+bench's cost), so these two seeds run with the least starve current of any seed. Their errors (3.5
+and 1.3 ps at tt) are not the worst.
 
 ## Schedule, step and the reading's floor
 
 - Supply up about 0.5 ns (tanh), the band's bits at 0.7 ns (98 % of the supply), VCTRL and NBV with
-  the supply. In 8-12 ns runs of seed 18 (the worst) and the nominal ring at tt with doubled wires,
-  ss and ff, each read cycle by cycle: seed 18's errors are within the floor below from the cycle
+  the supply. In 8-12 ns runs of seed 18 (the worst) and the nominal ring at tt with doubled wires
+  (the bits at 1.2 ns there, the first cut's), ss and ff, each read cycle by cycle: seed 18's errors are within the floor below from the cycle
   that begins at 2.08-2.19 ns on (ss: -6.00 ps for the cycle from 1.66 ns, -6.44 from 2.16 ns, then
   -6.17..-6.41); the read starts at 2.2 ns. The run ends at 2.2 ns + 5 ring cycles at 1.96 GHz
   (4.751 ns).
@@ -90,8 +91,8 @@ with the least starve current of any seed. Their errors (3.5 and 1.3 ps at tt) a
 
 `signoff sim signoff/kilnpll.toml oscmm --corner C --out .../oscmm-C` at tt, ss and ff; each runs the
 plain point and the _w2 point (cw = 0.3 fF, cspine = 100 fF) side by side, two ngspice at a time.
-Commit fee9289 (later commits change no deck, reading or figure: documents and one printed comment line). The machine
-was shared with the other members' runs, load average 8.2-8.9 on 8 cores throughout, so CPU minutes
+Commit fee9289 (later commits change no deck, reading or figure: documents and one printed comment
+line). The machine was shared with the other members' runs, load average 8.2-8.9 on 8 cores throughout, so CPU minutes
 read high (ci-time.md: up to 1.8 times). There is no last CI figure: the bench is new.
 
 | point | step | points a seed run | seed runs | alt_period_err_ps (seed) | mean | sigma | rms rise / fall (ps) | cpu_min |
@@ -104,9 +105,9 @@ read high (ci-time.md: up to 1.8 times). There is no last CI figure: the bench i
 | ff -40 C, doubled wires | 2 ps | 2,385 | 21 | 5.648 (18) | 2.272 | 1.305 | 1.98 / 2.20 | 2.85 |
 
 Each run: bias_taps (one operating point), the tune run (6 points, 3,520 points at 3 ps, 18 s at tt),
-the nominal ring, first_vctrl (one DC sweep), 20 seeds. A seed's run took 4.2-9.3 s of ngspice's
-analysis time at 3 ps (1,593 points; 2.7-5.8 ms a point with the machine's load) and 6.3-7.2 s at 2 ps
-(2,385 points). The six runs come to 14.5 CPU minutes against the plan's 24 (4 a run).
+the nominal ring, first_vctrl (one DC sweep), 20 seeds. A seed's run took 3.8-9.9 s of ngspice's
+analysis time at 3 ps (1,593 points; 2.4-6.2 ms a point with the machine's load) and 5.6-11.0 s at 2
+ps (2,385 points). The six runs come to 14.5 CPU minutes against the plan's 24 (4 a run).
 
 Every seed's signed rise / fall errors (ps), seed 0 the nominal ring:
 
@@ -135,15 +136,13 @@ Every seed's signed rise / fall errors (ps), seed 0 the nominal ring:
 | 20 | -1.49 / -1.58 | -1.48 / -1.69 | -1.00 / -2.03 | -1.01 / -2.21 | -1.64 / -1.35 | -1.70 / -1.42 |
 
 The same draws give nearly the same errors at every corner: the error is the devices' offsets, not
-the process. Doubled wires add 0-0.4 ps. The signed means (rise -0.37 to -0.43 ps, fall -0.82 to
--0.85 ps) are within one standard error of the mean of 20 (0.5 ps) of zero.
+the process. Doubled wires move a seed's error by -0.06 to +0.51 ps (ss), -0.06 to +0.34 (tt), -0.05 to
++0.15 (ff). The signed means (rise -0.37 to -0.43 ps, fall -0.82 to -0.85 ps) lie within two standard
+errors of the mean of 20 (0.5 ps) of zero; 100 seeds at tt give +0.03 / +0.06 ps (oscmm-03).
 
 ## Not done
 
-- The doubled-wire point of each corner runs beside the plain one in the same `signoff sim`: the
-  runs above were made two ngspice at a time, as the brief allows, and no other way.
-- The bias cell's own mismatch is not in the run (above); neither are supply noise, noise, or the
-  duty of IP and QP under the dummy tap buffers' different loads (equal by construction here).
+- The bias cell's own mismatch is not in the run (above); neither are supply noise and device noise.
 - A search per seed (the chip's calibration, F11's wording) was not built: seeds keep the nominal
   band. Seeds 3 and 17 sit at tap 0 for it.
 - 100 seeds (`make oscmm-100`) ran at tt only: `oscmm-03-hundred-seeds.md`.
