@@ -228,13 +228,13 @@ def test_every_device_gets_a_delvtrand_and_the_rest_is_kept():
 
 
 def test_sigma_scales_as_one_over_root_nfin():
-    text = CELLS.replace("N2 Y A VDD", "\n".join(f"N{k} Y A VSS VSS nmos_lvt l=20n nfin=1" for k in range(3, 2003))
-                         + "\n" + "\n".join(f"M{k} Y A VDD VDD pmos_lvt l=20n nfin=16" for k in range(2003, 4003)) + "\nN2 Y A VDD")
-    text = text.replace("\nM", "\nN")
-    _, record = copy(11, text)
+    # 2000 one-fin and 2000 sixteen-fin devices: 15 mV and 15/4 mV to 6 % (the estimate's spread is 1.6 %)
+    devices = [f"N{k} Y A VSS VSS nmos_lvt l=20n nfin=1" for k in range(2000)]
+    devices += [f"N{k} Y A VDD VDD pmos_lvt l=20n nfin=16" for k in range(2000, 4000)]
+    _, record = oscmm.mismatched_copy("inv", ".subckt inv VDD VSS A Y", devices, "inv_x", np.random.default_rng(11), "xi")
     one = np.array([v for _, _, n, v in record if n == 1])
     sixteen = np.array([v for _, _, n, v in record if n == 16])
-    assert len(one) > 1900 and len(sixteen) > 1900
+    assert len(one) == 2000 and len(sixteen) == 2000
     assert np.std(one) == pytest.approx(15e-3, rel=0.06)
     assert np.std(sixteen) == pytest.approx(15e-3 / 4, rel=0.06)
     assert abs(np.mean(one)) < 3 * 15e-3 / math.sqrt(len(one))
