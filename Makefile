@@ -6,7 +6,7 @@ CELLS := bias pfd cp lpf vco_stage vco_v2i tapbuf dbl outbuf div gcnt
 SCH := $(wildcard $(addprefix cells/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
 
-.PHONY: all netlists test pytest signoff clean loop-full rtl-lint
+.PHONY: all netlists test pytest signoff clean loop-full rtl-lint oscmm-100 oscmm-100-4g oscmm-100-5g oscmm-100-6g
 all: netlists
 	$(PYTHON) doc/datasheet.py
 
@@ -53,3 +53,16 @@ rtl-lint:
 	@cells=$$(awk '$$2 == "cells" {n = $$1} END {print n}' build/rtl/yosys_stat.txt); \
 	  test -n "$$cells" || { echo "rtl-lint: no cell count in build/rtl/yosys_stat.txt"; exit 1; }; \
 	  echo "rtl-lint: clean in Icarus, Verilator and Yosys; kilnpll_ctrl synthesises to $$cells generic cells, no latch"
+
+# The mismatch bench with 100 seeds at 4, 5 and 6 GHz out (ring 2.0, 2.5, 3.0 GHz) at tt, 25 C, plain
+# wires: benches/oscmm.py through signoff's environment with OSCMM_SEEDS and OSCMM_TARGETS, one run a
+# frequency (`make -k -j2 oscmm-100` runs two at a time, and each frequency even where another misses the
+# row: signoff sim exits 1 then). Outside CI; its results are recorded in doc/notes/.
+OSCMM_POINT := --corner tt --at cw=1.5e-16 --at cspine=5e-14
+oscmm-100: oscmm-100-4g oscmm-100-5g oscmm-100-6g
+oscmm-100-4g: netlists
+	OSCMM_SEEDS=100 OSCMM_TARGETS=2.0e9 signoff sim signoff/kilnpll.toml oscmm $(OSCMM_POINT) --out build/oscmm-100-4g
+oscmm-100-5g: netlists
+	OSCMM_SEEDS=100 OSCMM_TARGETS=2.5e9 signoff sim signoff/kilnpll.toml oscmm $(OSCMM_POINT) --out build/oscmm-100-5g
+oscmm-100-6g: netlists
+	OSCMM_SEEDS=100 OSCMM_TARGETS=3.0e9 signoff sim signoff/kilnpll.toml oscmm $(OSCMM_POINT) --out build/oscmm-100-6g
