@@ -109,6 +109,9 @@ PROBE_GUARD = 0.3e-9        # running, as in lock; in a CI run at ff the ring's 
 OPEN_LOOP_LIMIT = 0.01      # fails beyond 1 %
 STEP_LAG = 150e-12          # the phase step: REF falls this long before DIV's next fall (DIV lags)
 CYCLES = 11                 # REF edges judged: edge 0 (the step) and ten cycles after it
+TAIL = 0.5e-9               # the run ends this long after release + (CYCLES + 1) reference cycles: the last judged REF
+                            # edge comes ~1.1 ns before (DIV's first fall ~2.9 ns after the release, its edge <= 0.2 ns
+                            # after REF's); 1.5 ns ran a nanosecond that no figure reads (loop-12)
 POWER_CYCLES = 8            # power over the last 8 cycles
 SIGN_DEADBAND = 10e-12      # a correction's sign is judged only where |phase error| > 10 ps (static offset <= 5 ps)
 STEPS = [3e-12, 2e-12]
@@ -427,8 +430,9 @@ def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, slow_
     release = release_time(corner)
     levels = dict(EN=[(0, 0), (EN_RISE, 1)], RSTB=[(0, 0), (release, 1)], PRE=0, GEAR=0, BOOST=0, GATE=0,
                   **bit_levels(band, trim, tap, N))
-    # DIV first falls ~3 ns after RSTB (first cut: 2.96 ns at tt); the last judged edge ~47 ns after the release
-    t_stop = release + (CYCLES + 1) * T_REF + 1.5e-9
+    # DIV first falls ~3 ns after RSTB (first cut: 2.96 ns at tt; 2.91 at ff -40 C, loop-12); the last judged edge
+    # ~47 ns after the release, and the run ends TAIL after 48 ns
+    t_stop = release + (CYCLES + 1) * T_REF + TAIL
     lines = [f"* loop bench transistor run at {corner.name}: N = {N}, band {band}, trim {trim}, C1 {v_c1:.5f} V, C2 {v_c2:.5f} V",
              corner.includes("vco.spice"), f'.include "{ngrun.ROOT / "spice" / "behavioural.spice"}"', text,
              # supply up from the start, no operating point (uic): only C1, C2 and the slow nodes are preset

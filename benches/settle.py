@@ -10,10 +10,13 @@ The logic (rtl/) is not in the run, so the bench sequences its pins as the logic
   - release, at a fixed time between two REF edges: PRE low, PFDEN high, and BOOST and GEAR high
     from gear_beh (spice/behavioural.spice), which holds them until LOCKWIN has been high at 8 REF
     rising edges in a row, or for 256 reference cycles at most (a window that the bench drives);
-  - the run stops once settled: the bench's lock monitor (an XOR of REF and DIV at the PFD's pins,
-    averaged over 8 ns, is 2|error|/T) has read under SETTLED_PS at SETTLED_EDGES REF rising edges
-    in a row (ngspice's `stop when` on its counter, a second gear_beh), or after MAX_CYCLES reference
-    cycles from the release. lock_phase_ps is then measured from the edges, not from the monitor.
+  - the run stops once settled: the bench's lock monitor (REF and DIV at the PFD's pins, each through
+    a comparator at VDD/2, their XOR averaged through two 8 ns poles: 2|error|/T) has read under
+    SETTLED_PS at SETTLED_EDGES REF rising edges in a row (ngspice's `stop when` on its counter, a
+    second gear_beh), or after MAX_CYCLES reference cycles from the release. lock_phase_ps is then
+    measured from the edges, not from the monitor. The monitor reads the edges' own error; its first
+    cut (the XOR of the raw waveforms) read the edges' overlap as error too, 4-6 ps over the edges'
+    at 12-16 ps, so that at ss it never counted and the run went to MAX_CYCLES (doc/notes/loop-12).
 The transistor blocks see the same pins, drivers and loads as in the chip (spice/kilnpll.spice):
 REF through its source impedance, VCTRL loaded with the ring converter's two gates, NBV with its
 mirror's gate.
@@ -38,7 +41,7 @@ SETTLED_PS = 20e-12         # the lock monitor's threshold (lock_phase_ps is jud
 JUDGED = 16                 # lock_phase_ps: the last 16 cycles
 SETTLED_EDGES = JUDGED      # stop once under it at this many REF rising edges in a row: the judged cycles
                             # are then all in (24 ran 8 cycles more, about 3 % of the run, loop-10)
-MONITOR_TAU = 8e-9          # the monitor's averaging time constant
+MONITOR_TAU = 8e-9          # the monitor's averaging time constant (each of its two poles)
 MAX_CYCLES = 400            # or after this many reference cycles from the release
 # Largest time step: no ring edges here; REF's edges (breakpoints) and DIV's (div_ph's step guard GD, which
 # cuts the step ahead of each DIV edge) bring it down. In quiet time the limit sets the step: at 20 ps it

@@ -187,16 +187,26 @@ Bo OUT VSS V = v(VDD,VSS)*((1-v(g)) + v(g)*0.5*(1-tanh(30*sin(6.283185307*v(u)))
 Bp PFDEN VSS V = v(VDD,VSS)*v(g)*0.5*(1+tanh((time*1e9 - v(td) - 1.5)/0.02))
 .ends ref_step
 
-* Lock monitor for the settling run (test equipment, not a block of the chip): the XOR of REF and DIV
-* (each normalised to VDD), averaged with time constant tau, reads 2|e|/T for two square waves whose
-* edges are e apart. LK is high while that average is under thr (= 2*e_max/T); S counts the REF rising
-* edges in a row with LK high (gear_beh's counter) while WIN is high.
+* Lock monitor for the settling run (test equipment, not a block of the chip). REF and DIV each pass a
+* comparator at VDD/2 (RH, DH: transitions of about 1 ps on REF's 16 ps fall and 4 ps on DIV's 47 ps),
+* and their XOR X is high for exactly |e| at each edge pair e apart. Averaged through two poles of
+* time constant tau, AV2 reads 2|e|/T with under 1 % of ripple. LK is high while AV2 is under thr
+* (= 2*e_max/T); S counts the REF rising edges in a row with LK high (gear_beh's counter) while WIN is
+* high. The XOR of the raw waveforms (the first cut) read the edges' overlap as error as well: 4-6 ps
+* over the edges' own at 12-16 ps, so that at ss it never counted (doc/notes/loop-12). The averages
+* sit on 1 fF: on a 1 F capacitor the comparators' sharp X would set the step through its charge's
+* truncation error.
 .subckt lockmon VDD VSS REF DIV WIN S thr=0.01 tau=8e-9
-Bx x VSS V = (v(REF,VSS)/v(VDD,VSS))*(1-v(DIV,VSS)/v(VDD,VSS)) + (v(DIV,VSS)/v(VDD,VSS))*(1-v(REF,VSS)/v(VDD,VSS))
-Bav VSS av I = (v(x)-v(av))/{tau}
-Cav av VSS 1
-Rav av VSS 1e12
-Blk LK VSS V = v(VDD,VSS)*0.5*(1+tanh(({thr}-v(av))/0.0005))
+Brh rh VSS V = 0.5*(1+tanh((v(REF,VSS)-0.5*v(VDD,VSS))/(0.03*v(VDD,VSS))))
+Bdh dh VSS V = 0.5*(1+tanh((v(DIV,VSS)-0.5*v(VDD,VSS))/(0.03*v(VDD,VSS))))
+Bx x VSS V = v(rh)*(1-v(dh)) + v(dh)*(1-v(rh))
+Bav VSS av I = 1e-15*(v(x)-v(av))/{tau}
+Cav av VSS 1f
+Rav av VSS 1e18
+Bav2 VSS av2 I = 1e-15*(v(av)-v(av2))/{tau}
+Cav2 av2 VSS 1f
+Rav2 av2 VSS 1e18
+Blk LK VSS V = v(VDD,VSS)*0.5*(1+tanh(({thr}-v(av2))/0.0005))
 Xc VDD VSS REF LK WIN q S gear_beh
 Cq q VSS 1f
 .ends lockmon

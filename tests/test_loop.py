@@ -627,6 +627,19 @@ def test_lockmon_counts_edges_only_while_the_clocks_are_close(tmp_path, offset, 
     assert got["s"] == (pytest.approx(12, abs=0.01) if settled else pytest.approx(0, abs=0.01))
 
 
+@pytest.mark.parametrize("offset, settled", [(17e-12, True), (-17e-12, True), (23e-12, False), (-23e-12, False)])
+def test_lockmon_reads_the_edges_own_error_with_slow_div_edges(tmp_path, offset, settled):
+    # div_ph's DIV falls over about 47 ps (10-90 %) at the PFD's pin, REF over 16 ps: the XOR of the raw
+    # waveforms read their overlap as error as well (4-6 ps at 12-16 ps apart, doc/notes/loop-12), so
+    # that 17 ps apart read over 20 ps and never counted; 23 ps apart must still not count
+    body = "\n".join(["vdd vdd 0 0.7", "vref ref 0 PULSE(0.7 0 1n 20p 20p 1.98n 4n)",
+                      f"vdiv div 0 PULSE(0.7 0 {1e-9 + offset - 20e-12:.4e} 60p 60p 1.94n 4n)",
+                      "vwin win 0 PWL(0 0 20n 0 20.03n 0.7)", "xm vdd 0 ref div win s lockmon thr=0.01 tau=8e-9",
+                      ".tran 1p 70n 0 10p uic"])
+    got = ngspice_measures(tmp_path, body, ["meas tran s find v(s) at=68.5n"])
+    assert got["s"] == (pytest.approx(12, abs=0.01) if settled else pytest.approx(0, abs=0.01))
+
+
 # ---- the model comparison's call, with stand-ins for benches/blocks.py and model/loop.py -----------
 
 def stand_ins(monkeypatch, calls):
