@@ -48,6 +48,13 @@ NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
 BIAS_POINTS = 16        # bias points over one cycle for .noise
 STEPS = [4e-12, 3e-12, 2e-12]  # largest time step (83 a cycle at 3.0 GHz; 5 ps stalled at the start, tt),
                         # and the finer ones a stalled run is repeated at (3 ps stalled at ff -40 C, a CI run)
+STEPS_COLD = STEPS[1:]  # below COLD: 4 ps stalled in the ring's start at both ff -40 C points in every recorded
+COLD = 0.0              # run (4 of 4, model-bench-09's and -08's), and a stalled start cost 3-5 CPU s (model-bench-10)
+
+
+def steps(corner):
+    """The ISF run's step limits at this corner, the first first."""
+    return STEPS_COLD if corner.temp < COLD else STEPS
 
 
 class IsfError(measure.MeasureError):
@@ -290,7 +297,7 @@ def bias_points(table, rises_b, count=BIAS_POINTS):
 def run(corner, folder, band, vctrl, nbv, period_guess, name="isf"):
     """Run the kick deck and extract the ISF; returns extract()'s dict plus 'bias' (bias_points)."""
     _, kicks, charges = deck(corner, band, vctrl, nbv, period_guess, name=name)
-    ngrun.run_stepped(lambda step: deck(corner, band, vctrl, nbv, period_guess, name=name, step=step)[0], STEPS,
+    ngrun.run_stepped(lambda step: deck(corner, band, vctrl, nbv, period_guess, name=name, step=step)[0], steps(corner),
                       folder, name)
     table = ngrun.read_table(folder / f"{name}.txt", columns())
     found = extract(table, corner.vdd, kicks, charges)

@@ -637,6 +637,11 @@ def main():
     began = time.monotonic()
     target = N * F_REF
     vdd = corner.vdd
+    parts, clock = {}, [cpu_minutes()]
+
+    def lap(name):
+        now = cpu_minutes()
+        parts[name], clock[0] = now - clock[0], now
 
     # 1. ring: the band, the lock voltage and the Kvco there
     nbv = bias_nbv(corner, folder)
@@ -652,6 +657,7 @@ def main():
     vlock, kvco = lock
     print(f"# ring at {corner.name}: band {band}, lock VCTRL {vlock:.4f} V for {target / 1e9:.3f} GHz, "
           f"Kvco {kvco / 1e9:.3f} GHz/V (ring), {2 * kvco / 1e9:.3f} GHz/V at the output")
+    lap("ring runs")
 
     # 2. pump current per code, and the trim law's code
     presets = [tap_volts(vdd, k) for k in range(8)]
@@ -661,6 +667,7 @@ def main():
           f"DN {currents['dn0'] * 1e6:.2f} / {currents['dn31'] * 1e6:.2f} uA at T = 0 / 31; Iu {iu * 1e6:.3f} uA, "
           f"B {base:.2f}; trim law (Icp*Kvco/N = {LOOP_GAIN / 1e3:g} mA*MHz/V): T = {trim}{' (saturated)' if saturated else ''}, "
           f"Icp {iu * (base + trim) * 1e6:.1f} uA")
+    lap("pump currents")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         # 3. static phase at taps 0..7
@@ -672,6 +679,7 @@ def main():
               f"charge {', '.join(f'{x * 1e15:+.4f}' for x in r['charges'])} fC a cycle, zero at {r['zero'] * 1e12:+.3f} ps")
     zeros = [r["zero"] for r in results]
     worst, k = pumpmeas.worst_magnitude(zeros)
+    lap("static phase")
     print(f"# worst at tap {k}: {zeros[k] * 1e12:+.3f} ps (positive: DIV lags REF in lock)")
 
     # 4. spur at the lock voltage, DIV at the zero-charge offset interpolated between the taps
@@ -688,6 +696,8 @@ def main():
     for h, (a, s) in enumerate(zip(amps, spurs), 1):
         print(f"# VCTRL at {h * F_REF / 1e6:.0f} MHz: {a * 1e6:.3f} uV; spur {s:.1f} dBc "
               f"(20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = {2 * kvco / 1e9:.3f} GHz/V)")
+    lap("spur")
+    print("# cpu minutes by part: " + ", ".join(f"{name} {minutes:.2f}" for name, minutes in parts.items()))
     print(f"# wall time {time.monotonic() - began:.0f} s")
     # static phase: the pump bench's transient per tap; spur: the spur transient with this bench's Kvco
     ngrun.print_figure("static_phase_err_ps", worst * 1e12)
