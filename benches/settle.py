@@ -49,14 +49,10 @@ MAX_CYCLES = 400            # or after this many reference cycles from the relea
 # 40 ps and above at a DIV edge (loop-06, loop-11), and at ff -40 C at 20 ps too (loop-10).
 STEP = 40e-12
 STEPS = [STEP, STEP / 2, STEP / 4, STEP / 8]  # and the reruns of a run that stalls
-# Below 0 C the run starts at 20 ps with the guard 50 ps ahead of DIV's edge (GUARD_COLD): at ff -40 C it
-# stalled at 20 ps in every run without the guard (3 of 3, loop-10), with the guard 30 ps ahead at 40 ps and
-# again at 20 ps (152-164 ns, loop-11, loop-12), and ran at 10 ps (loop-11's runs). 50 ps ahead gives the
-# guard two and a half steps of 20 ps to cut the step in: the whole run at 20 ps, a third fewer steps, each
-# cycle's error within 0.08 ps of the 10 ps run's (loop-12)
-STEPS_COLD = [STEP / 2, STEP / 4, STEP / 8]
-GUARD = 30e-12              # div_ph's `early`: its guard edge this long ahead of DIV's (40 ps; 60 ps stalled, loop-11)
-GUARD_COLD = 50e-12         # below COLD
+# Below 0 C the run starts at 10 ps: at ff -40 C it stalled at 20 ps in every run without the guard (3 of 3,
+# loop-10), and with it at 40 ps and again at 20 ps (152 ns, loop-11); with the guard 50 ps ahead at 20 ps
+# it stalled at 256 ns (loop-12)
+STEPS_COLD = [STEP / 4, STEP / 8]
 COLD = 0.0                  # C
 VCTRL_LOAD = "{0.3f*kc}"    # vco_v2i's gates on VCTRL (slvt l=40n and lvt l=320n, one fin each) and wire
 NBV_LOAD = "{3f*kc}"        # vco_v2i's NBV mirror gate (lvt l=80n, 32 fins)
@@ -131,7 +127,7 @@ def deck(corner, volts, freqs, n, tap, trim, step=STEP):
              "xcp vdd 0 up upb dn dnb nb t0 t1 t2 t3 t4 boost vctrl cp",
              "xlpf vdd 0 vctrl vpre pre gear lpf",
              f"xvco vdd 0 vctrl ph vco_ph {taps} fnom={target:.6e}",
-             f"xdiv vdd 0 ph rstb div div_ph n={n} fnom={target:.6e} trst={t_rstb:.6e} early={guard(corner):.3e}",
+             f"xdiv vdd 0 ph rstb div div_ph n={n} fnom={target:.6e} trst={t_rstb:.6e}",
              # BOOST and GEAR: one sequencer output drives both pins (each 500 ohm inside gear_beh)
              "xgear vdd 0 ref lockwin gwin gearq gcount gear_beh",
              "rboost gearq boost 1", "rgear gearq gear 1",
@@ -230,11 +226,6 @@ def run_stepped(make_deck, steps, folder, name):
                 raise
             print(f"# {name}: stalled at a {step * 1e12:g} ps step limit; run again at {steps[k + 1] * 1e12:g} ps", flush=True)
     raise ngrun.RunError(f"{name}: no time step given")
-
-
-def guard(corner):
-    """How far ahead of DIV's edge div_ph's step guard runs at this corner: GUARD_COLD below COLD."""
-    return GUARD_COLD if corner.temp < COLD else GUARD
 
 
 def steps(corner):

@@ -188,14 +188,14 @@ Bp PFDEN VSS V = v(VDD,VSS)*v(g)*0.5*(1+tanh((time*1e9 - v(td) - 1.5)/0.02))
 .ends ref_step
 
 * Lock monitor for the settling run (test equipment, not a block of the chip). REF and DIV each pass a
-* comparator at VDD/2 (RH, DH: transitions of about 1 ps on REF's 16 ps fall and 4 ps on DIV's 47 ps),
-* and their XOR X is high for exactly |e| at each edge pair e apart. Averaged through two poles of
-* time constant tau, AV2 reads 2|e|/T with under 1 % of ripple. LK is high while AV2 is under thr
-* (= 2*e_max/T); S counts the REF rising edges in a row with LK high (gear_beh's counter) while WIN is
-* high. The XOR of the raw waveforms (the first cut) read the edges' overlap as error as well: 4-6 ps
-* over the edges' own at 12-16 ps, so that at ss it never counted (doc/notes/loop-12). The averages
-* sit on 1 fF: on a 1 F capacitor the comparators' sharp X would set the step through its charge's
-* truncation error.
+* comparator at VDD/2 (RH, DH: 1.3 ps on REF's 16 ps fall at the PFD's pin, 4 ps on DIV's 47 ps), and
+* their XOR X is high for |e| at each pair of edges e apart. Averaged through two poles of time constant
+* tau, AV2 reads 2|e|/T, about 4 reference cycles late, with under 3 % of ripple (one pole: 24 %). LK
+* is high while AV2 is under thr (= 2*e_max/T); S counts the REF rising edges in a row with LK high
+* (gear_beh's counter) while WIN is high. The XOR of the raw waveforms (the first cut) read the edges'
+* overlap as error as well, 4-6 ps over the edges' own at 12-16 ps, so that at ss it never counted
+* (doc/notes/loop-12). The averages sit on 1 fF, their charges under the settling run's chgtol: the
+* run took 20,002 steps to 300 ns at tt, the first cut 20,022.
 .subckt lockmon VDD VSS REF DIV WIN S thr=0.01 tau=8e-9
 Brh rh VSS V = 0.5*(1+tanh((v(REF,VSS)-0.5*v(VDD,VSS))/(0.03*v(VDD,VSS))))
 Bdh dh VSS V = 0.5*(1+tanh((v(DIV,VSS)-0.5*v(VDD,VSS))/(0.03*v(VDD,VSS))))

@@ -2,7 +2,6 @@
 transistor run's measurements (count and sign errors, open loop, charge), the model comparison, the
 settling run's phase figures, the deck texts, and the command line."""
 
-import re
 import sys
 import types
 from pathlib import Path
@@ -471,7 +470,6 @@ def test_settling_deck_sequences_the_presets(tmp_path):
     assert settle.rstb_time(12, freqs[3]) + 3 / freqs[3] == pytest.approx(first_ref + settle.START_LAG, abs=1e-15)
     assert settle.release_time() == pytest.approx(first_ref - 1e-9, abs=1e-15)
     assert f"stop when v(lcount) > {settle.SETTLED_EDGES - 0.5}" in text
-    assert re.search(r"(?m)^xdiv vdd 0 ph rstb div div_ph .* early=3\.000e-11$", text)    # the guard at 25 C
 
 
 # ---- the settling run's figures -------------------------------------------------------------------
@@ -780,18 +778,13 @@ def test_read_points_reads_each_point_and_checks_vctrl_against_the_bias(tmp_path
         loop.read_points(off, VDD, points, loop.start_time(at, points), at, BIAS["vpre"])
 
 
-def test_settling_run_steps_from_40_ps_down_and_from_20_ps_below_0_c():
+def test_settling_run_steps_from_40_ps_down_and_from_10_ps_below_0_c():
     # div_ph's step guard lets the run start at 40 ps; a stalled run is repeated at half the limit. ff -40 C
-    # stalled at 40 and 20 ps with the guard 30 ps ahead (loop-11): below 0 C the run starts at 20 ps with
-    # the guard 50 ps ahead (loop-12)
+    # stalled at 40 and 20 ps with the guard too (loop-11, loop-12): below 0 C the run starts at 10 ps
     for temp in (25.0, 125.0, 0.0):
-        corner = types.SimpleNamespace(temp=temp)
-        assert settle.steps(corner) == pytest.approx([40e-12, 20e-12, 10e-12, 5e-12])
-        assert settle.guard(corner) == pytest.approx(30e-12)
-    for temp in (-40.0, -0.5):
-        corner = types.SimpleNamespace(temp=temp)
-        assert settle.steps(corner) == pytest.approx([20e-12, 10e-12, 5e-12])
-        assert settle.guard(corner) == pytest.approx(50e-12)
+        assert settle.steps(types.SimpleNamespace(temp=temp)) == pytest.approx([40e-12, 20e-12, 10e-12, 5e-12])
+    assert settle.steps(types.SimpleNamespace(temp=-40.0)) == pytest.approx([10e-12, 5e-12])
+    assert settle.steps(types.SimpleNamespace(temp=-0.5)) == pytest.approx([10e-12, 5e-12])
 
 
 def test_div_ph_step_guard_comes_before_each_div_edge(tmp_path):

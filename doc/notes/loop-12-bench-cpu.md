@@ -1,0 +1,139 @@
+# Loop 12: a lock monitor that reads the edges, ff's settling run at 20 ps
+
+Case: the loop bench cost 14.0 / 17.0 / 14.2 CPU minutes at tt / ss / ff in the last CI (commit
+9483755, doc/ci-time.md; budget 15 a run): ring runs 0.5 / 0.5 / 0.9, settling run 8.0 / 11.8 / 5.8
+(252, 399 and 105 reference cycles), transistor run 5.3 / 4.6 / 7.4. At ss the settling run went to
+its 400-cycle end because its lock monitor never counted (loop-11). The sign-off must make room for
+about 45 CPU minutes of new benches; the aim for the loop is 40 for its three runs.
+
+## Why the lock monitor never counted at ss
+
+The monitor (spice/behavioural.spice, lockmon) averaged the XOR of the raw REF and DIV waveforms at
+the PFD's pins, r(1-d) + d(1-r), and read that average as 2|e|/T. Where the two edges overlap the
+product is not a logic XOR: REF falls over 16 ps (10-90 %) and div_ph's DIV over 47 ps, so at 12-16
+ps apart the mixed parts of both edges add to the pulse. Read from loop-11's final settling tables
+(tt and ss at 9c45ca0, ff at cd5f3c8), over each run's last 16 cycles:
+
+| corner | edges' own mean error | raw XOR, as ps | logic XOR of the same waveforms, as ps |
+|---|---|---|---|
+| tt | -12.11 ps | 18.70 | 12.58 |
+| ss | -16.44 ps | 21.07 | 17.16 |
+| ff | +12.51 ps | 19.13 | 12.81 |
+
+So the raw XOR read 4-6 ps over the edges. At ss the error levels towards -13.8 ps (an exponential
+tail, e(k) = -13.78 - 6.12 exp(-(k - 319)/85.6) ps fits cycles 319-398 within 0.03 ps), the monitor
+read over its 20 ps there to the end, and the run went to MAX_CYCLES; at tt it counted only once
+the edges were under about 13 ps (cycle 236), 40 cycles after the edges were under 20 ps.
+
+## What was changed
+
+1. **The lock monitor reads the edges' own error** (lockmon): REF and DIV each pass a comparator at
+   VDD/2 (tanh over 3 % of VDD: 1.3 ps on REF's fall, 4 ps on DIV's), their XOR is averaged
+   through two poles of 8 ns (ripple 2.9 % of the reading over a cycle in a scratch run at tt, 250-284
+   ns, the error still falling; 24 % through one pole, which the counter sampled at REF's edges), and the averages sit on 1 fF (on 1 F the charge's
+   truncation error of a sharp XOR would cut the step). The rule is the one benches/settle.py always
+   stated: stop once the monitor has read under SETTLED_PS (20 ps) at 16 REF edges in a row, or at
+   400 cycles; lock_phase_ps is still the largest |error| of the edges over the last 16 cycles. The
+   monitor lags the edges by about 4 cycles (two poles of 2 cycles), so it stops the run a few
+   cycles after the edges are under 20 ps. Read offline on loop-11's tables, the new monitor stops at
+   cycles 216 (tt), 337 (ss) and 104 (ff); the runs below stopped at 216 and 337.
+   tests/test_loop.py: DIV with 60 ps edges 17 ps from REF must count and 23 ps must not (the old
+   monitor failed the first, at -17 ps).
+2. **The transistor run ends 0.5 ns after release + 12 reference cycles** (loop.TAIL; was 1.5 ns):
+   the last judged REF edge comes at about release + 46.9 ns (DIV's first fall 2.9 ns after the
+   release at tt and ff), its DIV edge within 0.2 ns; the nanosecond after it was read by no figure.
+   A DIV edge missing from the run fails measure.phase_errors. 19,857 to 19,524 steps.
+3. **Below 0 C the settling run starts at 20 ps with the step guard 50 ps ahead** (settle.GUARD_COLD,
+   div_ph's `early`; was 10 ps with the guard 30 ps ahead). With the guard 30 ps ahead the ff -40 C
+   deck stalled at 20 ps at 164 ns ("timestep too small ... node ref", a scratch run of this round
+   on loop-11's deck; loop-11: 152 ns); 50 ps ahead gives the guard two and a half steps to cut the
+   step in. tt and ss keep 40 ps and 30 ps (60 ps stalled, loop-11).
+
+## Runs
+
+`signoff sim signoff/kilnpll.toml loop --corner C` (tt 25 C, ss 125 C, ff -40 C), 8 cores shared with
+six to eight other ngspice runs (load average 8.5-10.3), so the CPU minutes read high (ci-time.md);
+the steps do not depend on the load. "CI": commit 9483755's CI run (doc/ci-time.md); "loop-11":
+loop-11's final runs, whose decks the CI ran; "this": commit cb1da5c (changes 1 and 2) at tt and ss,
+ADD at ff.
+
+CPU minutes as the bench prints them:
+
+| corner | run | ring runs | settling run | transistor run | model | cpu_min |
+|---|---|---|---|---|---|---|
+| tt | CI | 0.5 | 8.0 (252 cycles) | 5.3 | | 14.0 |
+| tt | loop-11, again (load 2-4) | 0.58 | 9.46 (252) | 5.41 | 0.05 | 15.57 |
+| tt | this (load 8.5-10) | 0.54 | 7.20 (216) | 4.67 | 0.06 | 12.52 |
+| ss | CI | 0.5 | 11.8 (399) | 4.6 | | 17.0 |
+| ss | loop-11, again (load 2-4) | 0.53 | 13.11 (399) | 4.63 | 0.05 | 18.39 |
+| ss | this (load 8.5-10) | 0.48 | 10.11 (337) | 4.92 | 0.06 | 15.63 |
+| ff | CI | 0.9 | 5.8 (105, 10 ps) | 7.4 | | 14.2 |
+| ff | loop-11 | 1.11 | 6.27 (105, 10 ps) | 7.39 | 0.03 | 14.86 |
+| ff | this, change 1 and 2 only | ADD |
+| ff | this | ADD |
+
+Time steps (accepted, rejected; Newton iterations) from the runs' logs:
+
+| corner | run | settling run | transistor run |
+|---|---|---|---|
+| tt | loop-11 | 75,296, 21,947 (307,278) | 19,857 |
+| tt | this | 65,448, 19,047 (264,132): -13 % | 19,524 |
+| ss | loop-11 | 109,334, 30,808 (443,045) | 19,857 |
+| ss | this | 93,304, 26,207 (371,832): -15 % | 19,524 |
+| ff | loop-11 | 70,871, 9,397 (10 ps) | 29,773 (2 ps) |
+| ff | this | ADD | ADD |
+
+From the steps, a CI run of this change would cost about tt 0.5 + 6.9 + 5.2 = 12.6, ss 0.5 + 10.1 +
+4.5 = 15.1 and ff ADD (the CI's minutes scaled by the steps; an estimate, not a CI run).
+
+## Figures
+
+| corner | run | start_phase_ps | lock_phase_ps | cycles | count_err | power_mw | model_err_pct |
+|---|---|---|---|---|---|---|---|
+| tt | CI, loop-11 | 249.00 | 12.90 | 252 | 0 | 0.6482 | 1.36 |
+| tt | this | 248.99 | 19.19 | 216 | 0 | 0.6482 | 2.18 |
+| ss | loop-11 | 249.06 | 16.68 | 399 | 0 | 0.5291 | 11.94 |
+| ss | this | 249.40 | 19.77 | 337 | 0 | 0.5291 | 12.15 |
+| ff | loop-11 | 248.78 | 17.14 | 105 | 0 | 0.8417 | 2.01 |
+| ff | this | ADD |
+
+What moved, and why:
+- **lock_phase_ps: tt 12.90 to 19.19, ss 16.68 to 19.77.** The row means what it meant: the largest
+  |phase error| over the last 16 cycles of a run that stops once the lock monitor has held under
+  20 ps for 16 REF edges, the tail falling monotonically towards the static offset (tt -6.0 ps, ss
+  -13.8 ps, ff +2.9 ps by the fits above), so that |error| stays under the figure from then on and
+  under the row's 30 ps. What moved is the monitor: it now reads the edges, so the run stops when the
+  edges are under 20 ps, not when they are under 13 ps (tt) or at the 400-cycle end (ss). The judged
+  window is earlier on the same tail: each run's per-cycle errors are those of loop-11's runs within
+  0.07 ps (tt) and 0.09 ps from the 10th edge on (ss; 0.34 ps at the first edge, start_phase_ps, the
+  size loop-11 saw between its 20 and 40 ps runs there), and the monitor's nodes change no circuit.
+- **model_err_pct: tt 1.36 to 2.18, ss 11.94 to 12.15.** The transistor run starts from the settling
+  run's settled C1, C2 and slow nodes (means over its last 16 cycles), which now come from 36 (tt) and
+  62 (ss) cycles earlier on the tail: at tt C1 0.35422 V and C2 0.35391 V. The transistor run's
+  state at its first edge moved with them (v1 -1.11 mV, v2 -1.32 mV against -1.20 and -1.39). The
+  comparison recomputed offline from the transistor tables with the printed loop values gives the
+  bench's figures for both runs (1.364 and 2.185), so the move is the transistor run's start, as
+  loop-11's 1.83 to 1.36 was.
+
+## Tried and not kept
+
+- **The transistor run at 3 ps at ff -40 C** (loop-11's deck, scratch): stalled at 7.7 ps in the
+  bias's start ("trouble with node xdut.xbias.pg", all nodes from 0 V with the supply up); with a
+  breakpoint every 1 ps over the first 200 ps it passed there and stalled at 0.69 ns, the same node.
+  Left at 2 ps below 0 C.
+- **Releasing the transistor run at 4 ns** (was 10 ns; scratch decks of loop-11's runs, released at
+  4 ns and ending 6 ns sooner): 11-12 % fewer steps (tt 17,524 against 19,857; ff 26,773 against
+  29,773 at 2 ps) and count_err and power_mw unchanged, but model_err_pct moved +0.33 (tt), +1.68
+  (ss) and -0.12 (ff) and the phase errors by up to 1.9 (tt) and 4 ps (ss). The cause is VCTRL's start:
+  at t = 0 the converter's nodes charge from 0 V and pull VCTRL 0.78 mV under its preset (ff), and it
+  then relaxes towards C1 through R with about 8 ns (R times C2 in series with C1): 0.35763 V at
+  0.01 ns, 0.35790 at 10 ns, 0.35797 at 16 ns against C1's 0.35803 (ff); the ring's frequency rose
+  0.08 % from 1 to 10 ns with it. Released at 4 ns, the loop starts 0.2 mV further from C1. Kept at
+  10 ns. Presetting VCTRL so that it lands at C1 after the kick would let the release come sooner;
+  the converter's start from 0 V is the cause to remove. Not done.
+
+## Not done
+
+- The settling run's 24 preset cycles (loop-11: 1-3 % of the run) and the ring runs were left.
+- No CI run, no `make loop-full`. The datasheet's loop rows (doc/datasheet.md, written by `make`)
+  still carry the figures of the runs before this change.
