@@ -1,4 +1,4 @@
-# Loop 12: a lock monitor that reads the edges, ff's settling run at 20 ps
+# Loop 12: a lock monitor that reads the edges
 
 Case: the loop bench cost 14.0 / 17.0 / 14.2 CPU minutes at tt / ss / ff in the last CI (commit
 9483755, doc/ci-time.md; budget 15 a run): ring runs 0.5 / 0.5 / 0.9, settling run 8.0 / 11.8 / 5.8
@@ -29,9 +29,11 @@ the edges were under about 13 ps (cycle 236), 40 cycles after the edges were und
 
 1. **The lock monitor reads the edges' own error** (lockmon): REF and DIV each pass a comparator at
    VDD/2 (tanh over 3 % of VDD: 1.3 ps on REF's fall, 4 ps on DIV's), their XOR is averaged
-   through two poles of 8 ns (ripple 2.9 % of the reading over a cycle in a scratch run at tt, 250-284
-   ns, the error still falling; 24 % through one pole, which the counter sampled at REF's edges), and the averages sit on 1 fF (on 1 F the charge's
-   truncation error of a sharp XOR would cut the step). The rule is the one benches/settle.py always
+   through two poles of 8 ns (ripple 2.9 % of the reading over a cycle in a scratch run at tt,
+   250-284 ns, the error still falling; 24 % through one pole, which the counter sampled at REF's
+   edges), and the averages sit on 1 fF, their charges under the run's chgtol (1e-16), so that they do
+   not set the step: the scratch run took 20,002 steps to 300 ns against the first cut's 20,022, each
+   cycle's error within 0.07 ps of loop-11's tt run. The rule is the one benches/settle.py always
    stated: stop once the monitor has read under SETTLED_PS (20 ps) at 16 REF edges in a row, or at
    400 cycles; lock_phase_ps is still the largest |error| of the edges over the last 16 cycles. The
    monitor lags the edges by about 4 cycles (two poles of 2 cycles), so it stops the run a few
@@ -43,19 +45,15 @@ the edges were under about 13 ps (cycle 236), 40 cycles after the edges were und
    the last judged REF edge comes at about release + 46.9 ns (DIV's first fall 2.9 ns after the
    release at tt and ff), its DIV edge within 0.2 ns; the nanosecond after it was read by no figure.
    A DIV edge missing from the run fails measure.phase_errors. 19,857 to 19,524 steps.
-3. **Below 0 C the settling run starts at 20 ps with the step guard 50 ps ahead** (settle.GUARD_COLD,
-   div_ph's `early`; was 10 ps with the guard 30 ps ahead). With the guard 30 ps ahead the ff -40 C
-   deck stalled at 20 ps at 164 ns ("timestep too small ... node ref", a scratch run of this round
-   on loop-11's deck; loop-11: 152 ns); 50 ps ahead gives the guard two and a half steps to cut the
-   step in. tt and ss keep 40 ps and 30 ps (60 ps stalled, loop-11).
 
 ## Runs
 
 `signoff sim signoff/kilnpll.toml loop --corner C` (tt 25 C, ss 125 C, ff -40 C), 8 cores shared with
 six to eight other ngspice runs (load average 8.5-10.3), so the CPU minutes read high (ci-time.md);
 the steps do not depend on the load. "CI": commit 9483755's CI run (doc/ci-time.md); "loop-11":
-loop-11's final runs, whose decks the CI ran; "this": commit cb1da5c (changes 1 and 2) at tt and ss,
-ADD at ff.
+loop-11's final runs, whose decks the CI ran; "this": commit cb1da5c (changes 1 and 2) at every
+corner, whose decks are those of the branch's last commit (later commits change comments, notes and
+other benches). ff ran with six to nine others (load average 7.6-9).
 
 CPU minutes as the bench prints them:
 
@@ -69,8 +67,7 @@ CPU minutes as the bench prints them:
 | ss | this (load 8.5-10) | 0.48 | 10.11 (337) | 4.92 | 0.06 | 15.63 |
 | ff | CI | 0.9 | 5.8 (105, 10 ps) | 7.4 | | 14.2 |
 | ff | loop-11 | 1.11 | 6.27 (105, 10 ps) | 7.39 | 0.03 | 14.86 |
-| ff | this, change 1 and 2 only | ADD |
-| ff | this | ADD |
+| ff | this (load 7.6-9) | 0.94 | 5.67 (105, 10 ps) | 6.85 | 0.06 | 13.56 |
 
 Time steps (accepted, rejected; Newton iterations) from the runs' logs:
 
@@ -81,10 +78,11 @@ Time steps (accepted, rejected; Newton iterations) from the runs' logs:
 | ss | loop-11 | 109,334, 30,808 (443,045) | 19,857 |
 | ss | this | 93,304, 26,207 (371,832): -15 % | 19,524 |
 | ff | loop-11 | 70,871, 9,397 (10 ps) | 29,773 (2 ps) |
-| ff | this | ADD | ADD |
+| ff | this | 70,889, 9,447 (213,912; 10 ps) | 29,273 (2 ps) |
 
 From the steps, a CI run of this change would cost about tt 0.5 + 6.9 + 5.2 = 12.6, ss 0.5 + 10.1 +
-4.5 = 15.1 and ff ADD (the CI's minutes scaled by the steps; an estimate, not a CI run).
+4.5 = 15.1 and ff 0.9 + 5.8 + 7.3 = 14.0, 41.7 for the three (the CI's minutes scaled by the steps;
+an estimate, not a CI run). This round's three runs printed 41.7 on the loaded machine.
 
 ## Figures
 
@@ -95,7 +93,7 @@ From the steps, a CI run of this change would cost about tt 0.5 + 6.9 + 5.2 = 12
 | ss | loop-11 | 249.06 | 16.68 | 399 | 0 | 0.5291 | 11.94 |
 | ss | this | 249.40 | 19.77 | 337 | 0 | 0.5291 | 12.15 |
 | ff | loop-11 | 248.78 | 17.14 | 105 | 0 | 0.8417 | 2.01 |
-| ff | this | ADD |
+| ff | this | 248.59 | 17.14 | 105 | 0 | 0.8417 | 2.01 |
 
 What moved, and why:
 - **lock_phase_ps: tt 12.90 to 19.19, ss 16.68 to 19.77.** The row means what it meant: the largest
@@ -105,8 +103,12 @@ What moved, and why:
   under the row's 30 ps. What moved is the monitor: it now reads the edges, so the run stops when the
   edges are under 20 ps, not when they are under 13 ps (tt) or at the 400-cycle end (ss). The judged
   window is earlier on the same tail: each run's per-cycle errors are those of loop-11's runs within
-  0.07 ps (tt) and 0.09 ps from the 10th edge on (ss; 0.34 ps at the first edge, start_phase_ps, the
-  size loop-11 saw between its 20 and 40 ps runs there), and the monitor's nodes change no circuit.
+  0.07 ps (tt), and from the 10th edge on within 0.09 ps (ss) and 0.04 ps (ff), and the monitor's
+  nodes change no circuit. At ff the run stopped at the same cycle as before (105), and lock_phase_ps
+  is the same.
+- **start_phase_ps: ss 249.06 to 249.40, ff 248.78 to 248.59 (tt -0.01).** The first edge after the
+  release, where the PFD's pulses are widest: the monitor's nodes join the time-step control, and the
+  first edge moves by the amount loop-11 saw there between its 20 and 40 ps runs (0.33 ps at ss).
 - **model_err_pct: tt 1.36 to 2.18, ss 11.94 to 12.15.** The transistor run starts from the settling
   run's settled C1, C2 and slow nodes (means over its last 16 cycles), which now come from 36 (tt) and
   62 (ss) cycles earlier on the tail: at tt C1 0.35422 V and C2 0.35391 V. The transistor run's
@@ -117,6 +119,16 @@ What moved, and why:
 
 ## Tried and not kept
 
+- **The ff -40 C settling run at 20 ps with the step guard 50 ps ahead of DIV's edge** (div_ph's
+  `early`, was 30 ps; the run is at 10 ps below 0 C). With the guard 30 ps ahead the deck stalled at
+  20 ps at 164 ns ("timestep too small ... node ref", scratch run on loop-11's deck; loop-11: 152
+  ns). 50 ps ahead ran a scratch deck to 250 ns at 20 ps: 22,301 steps against 33,344 at 10 ps, each
+  cycle's error within 0.08 ps. The bench run (commit a95c48f) then stalled at 256.04 ns, 36 ps after
+  a rising edge of REF (node ref; 22,949 steps lost) and ran again at 10 ps; it was stopped and the
+  change taken back (a0dad16).
+- **The transistor run with the bias preset from its own operating point** (all 32 of the bias's
+  nodes by .ic from an .op of the bias alone at ff -40 C, EN high from t = 0, 3 ps): stalled at the
+  same 7.7 ps, node xdut.xbias.pg. (An .op of the whole loop at ff -40 C fails, known.md.)
 - **The transistor run at 3 ps at ff -40 C** (loop-11's deck, scratch): stalled at 7.7 ps in the
   bias's start ("trouble with node xdut.xbias.pg", all nodes from 0 V with the supply up); with a
   breakpoint every 1 ps over the first 200 ps it passed there and stalled at 0.69 ns, the same node.
@@ -125,12 +137,12 @@ What moved, and why:
   4 ns and ending 6 ns sooner): 11-12 % fewer steps (tt 17,524 against 19,857; ff 26,773 against
   29,773 at 2 ps) and count_err and power_mw unchanged, but model_err_pct moved +0.33 (tt), +1.68
   (ss) and -0.12 (ff) and the phase errors by up to 1.9 (tt) and 4 ps (ss). The cause is VCTRL's start:
-  at t = 0 the converter's nodes charge from 0 V and pull VCTRL 0.78 mV under its preset (ff), and it
-  then relaxes towards C1 through R with about 8 ns (R times C2 in series with C1): 0.35763 V at
-  0.01 ns, 0.35790 at 10 ns, 0.35797 at 16 ns against C1's 0.35803 (ff); the ring's frequency rose
-  0.08 % from 1 to 10 ns with it. Released at 4 ns, the loop starts 0.2 mV further from C1. Kept at
-  10 ns. Presetting VCTRL so that it lands at C1 after the kick would let the release come sooner;
-  the converter's start from 0 V is the cause to remove. Not done.
+  at t = 0 VCTRL falls 0.78 mV under its preset as the nodes around it start from 0 V (ff: preset
+  0.35841 V, 0.35763 V at 0.01 ns), then relaxes towards C1 through R (R times C2 in series with C1:
+  6.2 ns at ff, 9.6 ns at tt): 0.35790 V at 10 ns, 0.35797 at 16 ns against C1's 0.35803; the ring's
+  frequency rose 0.08 % from 1 to 10 ns with it. Released at 4 ns, the loop starts 0.2 mV further
+  from C1, and the comparison's v2 moved with it (-1.55 against -1.39 mV at tt). Kept at 10 ns. Which
+  nodes take the charge, and a start that leaves VCTRL at C1, were not looked into.
 
 ## Not done
 
