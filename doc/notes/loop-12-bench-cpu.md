@@ -141,8 +141,15 @@ What moved, and why:
   0.35841 V, 0.35763 V at 0.01 ns), then relaxes towards C1 through R (R times C2 in series with C1:
   6.2 ns at ff, 9.6 ns at tt): 0.35790 V at 10 ns, 0.35797 at 16 ns against C1's 0.35803; the ring's
   frequency rose 0.08 % from 1 to 10 ns with it. Released at 4 ns, the loop starts 0.2 mV further
-  from C1, and the comparison's v2 moved with it (-1.55 against -1.39 mV at tt). Kept at 10 ns. Which
-  nodes take the charge, and a start that leaves VCTRL at C1, were not looked into.
+  from C1, and the comparison's v2 moved with it (-1.55 against -1.39 mV at tt). Which nodes take
+  the charge was not looked into.
+- **Holding VCTRL at C1 for the first nanosecond and releasing at 4 ns** (scratch decks of this
+  change's tt and ss runs: a bench source into VCTRL through 100 ohm, let go over 50 ps at 1 ns, so
+  that the start's kick is taken by the source): VCTRL then sits within 0.05 mV of C1 at tt, but at ss
+  the idle pump's leakage still moves it 0.17 mV in 8 ns, and model_err_pct moved +0.24 (tt, 2.42) and
+  +1.22 (ss, 13.38) against this change's 10 ns runs, the phase errors by up to 3.6 ps. The
+  comparison follows the transistor run's start state by a point or two at ss, so the release stays
+  at 10 ns, as the CI's figures were made. An ff scratch run was stopped unfinished.
 
 ## Not done
 
