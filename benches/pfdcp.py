@@ -21,8 +21,9 @@ Runs, in this order (at most two ngspice processes at once):
 3. static phase (pfd, cp at T, lpf, bias, vco_v2i as VCTRL's load): one transient per tap from its
    own operating point, four taps a deck, two decks at once; REF through 200 ohm, DIV from a copy of
    the divider's output stage; one reference cycle at each of two offsets 15.8 ps apart about the
-   predicted zero (a tap whose zero is outside them runs once more, 15.8 ps further on its side); the
-   charge per cycle into the filter is the pump's output current over a whole cycle; the offset
+   predicted zero (a tap whose zero is outside them runs once more, 15.8 ps further on its side, and
+   if it is still outside, at the zero of the line through its two nearest offsets, 7.9 ps on, up to
+   three times); the charge per cycle into the filter is the pump's output current over a whole cycle; the offset
    (measured at the PFD's pins) at zero charge is interpolated between the offsets that bracket it;
    the figure is the worst |offset| over taps 0..7.
 4. spur: the same circuit preset at the lock voltage, DIV at the zero-charge offset interpolated
@@ -78,6 +79,11 @@ R_PRESET = 1e3                  # the bench's source at the lpf's VPRE
 # zero is not runs again at WIDE's offset on its side (out to ~24 ps, past the row's 20 ps).
 OFFSETS = (-7.9e-12, 7.9e-12)
 WIDE = (-23.7e-12, 23.7e-12)
+# A tap whose zero lies past WIDE's offset too (a pump far off, as a planted fault makes it) is run
+# again at the zero of the line through its two offsets nearest it, STEP_MARGIN further on, up to
+# FAR_ROUNDS more times and never past +-REACH (a quarter of T_REF): the figure is then interpolated
+# between measured offsets, as every other, instead of the bench stopping with no figure.
+FAR_ROUNDS, STEP_MARGIN, REACH = 3, 7.9e-12, 1e-9
 REPEAT = 1                      # cycles at each offset; the last of them is measured
 LEAD = 0                        # extra cycles at the first offset after PFDEN rises (none: the first
                                 # cycle after release reads 0.05-0.8 ps off steady state, pfdcp-01)
@@ -293,7 +299,7 @@ def zero_of(result):
 
 
 def merge(first, second):
-    """One tap's points of two runs (OFFSETS and WIDE) together."""
+    """One tap's points of two runs (OFFSETS and a further offset) together."""
     return {**first, "offsets": np.concatenate((first["offsets"], second["offsets"])),
             "charges": np.concatenate((first["charges"], second["charges"]))}
 
@@ -307,7 +313,8 @@ def predicted_zero(currents, k, icp):
 def static_phase(corner, folder, trim, presets, centres, pool):
     """Zero-charge offsets at each preset, two ngspice runs at once, each at OFFSETS about the mean of
     its presets' centres (the leakage's predicted zeros, to 0.1 ps); taps whose zero lies outside
-    them are run again at the WIDE offset on their side."""
+    them are run again at the WIDE offset on their side, and those still outside at the offset that
+    their own points point to (FAR_ROUNDS)."""
     half = (len(presets) + 1) // 2
     parts = [(slice(0, half), "spe_a"), (slice(half, len(presets)), "spe_b")]
     jobs = []
@@ -331,17 +338,49 @@ def static_phase(corner, folder, trim, presets, centres, pool):
                 raise
             # the charge is on one side of zero at both offsets: one more offset on the far side
             missed[k] = wide[k][0] if r["charges"][0] > 0 else wide[k][-1]
-    sides = sorted(set(missed.values()))
-    sides = [(side, [k for k in missed if missed[k] == side]) for side in sides]
-    jobs = [(side, taps, pool.submit(run_pump, corner, folder, trim, [presets[k] for k in taps], (side,),
-                                     f"spe_w{n}")) for n, (side, taps) in enumerate(sides)]
-    for side, taps, job in jobs:
-        print(f"# zero not between {OFFSETS[0] * 1e12:g} and {OFFSETS[-1] * 1e12:g} ps at taps {taps}: "
-              f"again at {side * 1e12:g} ps")
-        for k, r in zip(taps, job.result()):
-            results[k] = merge(results[k], r)
-            results[k]["zero"] = zero_of(results[k])
+    for attempt in range(1 + FAR_ROUNDS):
+        if not missed:
+            break
+        sides = sorted(set(missed.values()))
+        sides = [(side, [k for k in missed if missed[k] == side]) for side in sides]
+        jobs = [(side, taps, pool.submit(run_pump, corner, folder, trim, [presets[k] for k in taps], (side,),
+                                         f"spe_w{n}" if attempt == 0 else f"spe_f{attempt}_{n}"))
+                for n, (side, taps) in enumerate(sides)]
+        further = {}
+        for side, taps, job in jobs:
+            if attempt == 0:
+                print(f"# zero not between {OFFSETS[0] * 1e12:g} and {OFFSETS[-1] * 1e12:g} ps at taps {taps}: "
+                      f"again at {side * 1e12:g} ps")
+            else:
+                print(f"# zero still not bracketed at taps {taps}: again at {side * 1e12:.1f} ps (the line "
+                      f"through the two offsets nearest it, {STEP_MARGIN * 1e12:g} ps on)")
+            for k, r in zip(taps, job.result()):
+                results[k] = merge(results[k], r)
+                try:
+                    results[k]["zero"] = zero_of(results[k])
+                except measure.MeasureError as error:
+                    if "no bracket" not in str(error) or attempt == FAR_ROUNDS:
+                        raise
+                    # the next offset is nominal (DIV's source); the measured ones carry the tap's shift
+                    further[k] = pumpmeas.step_past(results[k]["offsets"], results[k]["charges"],
+                                                    STEP_MARGIN) - results[k]["shift"]
+        missed = far_sides(further)
     return results
+
+
+def far_sides(further):
+    """Each tap's next nominal offset {tap: seconds} made one per side, so that the taps of a side share
+    a run: the farthest of that side's (to 0.1 ps), which lands past each of their zeros. An offset
+    past +-REACH is an error."""
+    for k, x in further.items():
+        if abs(x) > REACH:
+            raise measure.MeasureError(f"tap {k}: the charge per cycle points to a zero at {x * 1e12:.0f} ps, "
+                                       f"past +-{REACH * 1e12:.0f} ps: the pump does not regulate")
+    low = [x for x in further.values() if x < 0]
+    high = [x for x in further.values() if x >= 0]
+    side = {False: round(min(low) * 1e13) / 1e13 if low else None,
+            True: round(max(high) * 1e13) / 1e13 if high else None}
+    return {k: side[x >= 0] for k, x in further.items()}
 
 
 # ---- ring runs ------------------------------------------------------------------------------------

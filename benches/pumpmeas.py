@@ -80,6 +80,32 @@ def zero_charge_offset(offsets, charge):
     return float(offsets[k] - charge[k] * (offsets[k + 1] - offsets[k]) / (charge[k + 1] - charge[k]))
 
 
+def step_past(offsets, charge, margin):
+    """The next offset to run when the charge per cycle has one sign at every offset so far: the zero
+    of the straight line through the two offsets nearest it (the two lowest when the charge is above
+    zero, the two highest when below; the charge rises with DIV's lag at about Icp), `margin` further
+    on, so that the next point lands past the zero. The line's slope must be positive."""
+    offsets, charge = np.asarray(offsets, dtype=float), np.asarray(charge, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charge.shape or len(offsets) < 2:
+        raise MeasureError(f"offsets and charges must be equal 1-D arrays of two or more, not {offsets.shape} and {charge.shape}")
+    _finite("step_past", offsets, charge, [margin])
+    if not margin > 0:
+        raise MeasureError(f"step_past: margin {margin:g} s is not positive")
+    order = np.argsort(offsets)
+    offsets, charge = offsets[order], charge[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two offsets are the same")
+    if np.all(charge > 0):
+        (o1, o2), (q1, q2), side = offsets[:2], charge[:2], -1
+    elif np.all(charge < 0):
+        (o1, o2), (q1, q2), side = offsets[-2:], charge[-2:], 1
+    else:
+        raise MeasureError("the charge per cycle is not of one sign at every offset: the zero is bracketed")
+    if not q2 > q1:
+        raise MeasureError("the charge per cycle does not rise as DIV lags more: no zero to step towards")
+    return float(o1 - q1 * (o2 - o1) / (q2 - q1) + side * margin)
+
+
 def worst_magnitude(values):
     """The largest |value| of a list (one per tap), and its index."""
     values = np.asarray(values, dtype=float)

@@ -322,3 +322,111 @@ def test_event_grid_fine_over_the_pulses_coarse_elsewhere():
     rise = times[times > 2.5e-9]
     assert len(rise) == 8 and rise[0] == pytest.approx(3e-9 - 20e-12) and np.allclose(np.diff(rise), pfdcp.GRID)
     assert pfdcp.event_grid([(ref, 240e-12, True)], pfdcp.FINE_STEP) == []
+
+
+# step_past: the zero of the line through the two offsets nearest it, a margin further on
+
+def test_step_past_below_the_offsets():
+    # zero at -40 ps, charge above zero at -8 and +8 ps: the next offset is 7.9 ps below -40
+    offsets = np.array([8, -8]) * PS
+    got = pumpmeas.step_past(offsets, line(offsets, zero=-40 * PS), 7.9 * PS)
+    assert_allclose(got, -47.9 * PS, rtol=1e-9)
+
+
+def test_step_past_above_the_offsets():
+    offsets = np.array([-8, 8]) * PS
+    got = pumpmeas.step_past(offsets, line(offsets, zero=30 * PS), 7.9 * PS)
+    assert_allclose(got, 37.9 * PS, rtol=1e-9)
+
+
+def test_step_past_uses_the_two_offsets_nearest_the_zero():
+    # a bent curve: the line through -24 and -8 ps (the two lowest) gives the answer, not +8's
+    offsets = np.array([8, -24, -8]) * PS
+    charge = line(offsets, zero=-60 * PS) + 0.01 * FC * (offsets / PS / 8) ** 2
+    q24, q8 = charge[1], charge[2]
+    want = -24 * PS - q24 * 16 * PS / (q8 - q24) - 5 * PS
+    assert_allclose(pumpmeas.step_past(offsets, charge, 5 * PS), want, rtol=1e-9)
+
+
+@pytest.mark.parametrize("offsets, charge, margin, says", [
+    ([-8e-12, 8e-12], [-0.1e-15, 0.3e-15], 7.9e-12, "bracketed"),      # the zero is already between them
+    ([-8e-12, 8e-12], [0.3e-15, 0.1e-15], 7.9e-12, "does not rise"),   # a swapped pump has no zero to step to
+    ([-8e-12, -8e-12], [0.1e-15, 0.3e-15], 7.9e-12, "same"),
+    ([-8e-12], [0.1e-15], 7.9e-12, "two or more"),
+    ([-8e-12, 8e-12], [0.1e-15, NAN], 7.9e-12, "not a number"),
+    ([-8e-12, 8e-12], [0.1e-15, 0.3e-15], 0.0, "not positive"),
+])
+def test_step_past_refuses(offsets, charge, margin, says):
+    with pytest.raises(MeasureError, match=says):
+        pumpmeas.step_past(offsets, charge, margin)
+
+
+def test_far_sides_one_offset_a_side_the_farthest():
+    # taps 0 and 2 below (-80.04 and -95.96 ps: both run at -96.0), tap 5 above; in both orders
+    further = {0: -80.04e-12, 2: -95.96e-12, 5: 41.0e-12}
+    want = {0: -96.0e-12, 2: -96.0e-12, 5: 41.0e-12}
+    for order in (further, dict(reversed(list(further.items())))):
+        got = pfdcp.far_sides(order)
+        assert got.keys() == want.keys()
+        assert_allclose([got[k] for k in want], list(want.values()), rtol=1e-9)
+    assert pfdcp.far_sides({}) == {}
+
+
+def test_far_sides_refuses_an_offset_past_reach():
+    with pytest.raises(MeasureError, match="does not regulate"):
+        pfdcp.far_sides({3: -1.2e-9})
+
+
+class _NowPool:
+    """A pool that runs each job as it is submitted."""
+
+    class _Done:
+        def __init__(self, value):
+            self.value = value
+
+        def result(self):
+            return self.value
+
+    def submit(self, fn, *args):
+        return self._Done(fn(*args))
+
+
+def _fake_pump(zeros, shift=4 * PS, calls=None):
+    """run_pump's stand-in: each preset k's charge per cycle is 0.02 fC/ps * (offset - zeros[k]), the
+    measured offsets `shift` after the nominal ones."""
+    def run_pump(corner, folder, trim, presets, offsets, name):
+        if calls is not None:
+            calls.append((name, tuple(presets), tuple(offsets)))
+        measured = np.asarray(offsets) + shift
+        return [{"preset": v, "vctrl": v, "offsets": measured, "shift": shift,
+                 "charges": 0.02 * FC / PS * (measured - zeros[int(v)])} for v in presets]
+    return run_pump
+
+
+def test_static_phase_follows_a_zero_far_past_wide(monkeypatch):
+    # taps 0..3 at -83 ps, 4..7 at -60 ps, all predicted at -52 ps: OFFSETS and WIDE miss them all
+    zeros = [-83 * PS] * 4 + [-60 * PS] * 4
+    calls = []
+    monkeypatch.setattr(pfdcp, "run_pump", _fake_pump(zeros, calls=calls))
+    results = pfdcp.static_phase(None, None, 0, list(range(8)), np.full(8, -52 * PS), _NowPool())
+    assert_allclose([r["zero"] for r in results], zeros, rtol=1e-9)
+    names = [name for name, *_ in calls]
+    assert names[:3] == ["spe_a", "spe_b", "spe_w0"] and names[3].startswith("spe_f1_")
+    assert len(calls) <= 2 + 1 + pfdcp.FAR_ROUNDS
+
+
+def test_static_phase_near_zero_runs_as_before(monkeypatch):
+    # every zero inside OFFSETS: two runs, no further one
+    zeros = [-3 * PS] * 8
+    calls = []
+    monkeypatch.setattr(pfdcp, "run_pump", _fake_pump(zeros, shift=0.3 * PS, calls=calls))
+    results = pfdcp.static_phase(None, None, 0, list(range(8)), np.zeros(8), _NowPool())
+    assert_allclose([r["zero"] for r in results], zeros, rtol=1e-9)
+    assert [name for name, *_ in calls] == ["spe_a", "spe_b"]
+
+
+def test_static_phase_gives_up_past_reach(monkeypatch):
+    zeros = [-3 * PS] * 7 + [-2.0e-9]
+    monkeypatch.setattr(pfdcp, "run_pump", _fake_pump(zeros))
+    with pytest.raises(MeasureError, match="does not regulate"):
+        pfdcp.static_phase(None, None, 0, list(range(8)), np.zeros(8), _NowPool())

@@ -1,0 +1,41 @@
+# pfdcp: a zero far past the offsets stopped the bench with no figure
+
+**Case.** With the planted fault fault-circuit-1 (tests/faults/cp_up_switch_fins.patch: cp's UP
+source switch at 64 fins for 16) the bench at ss stopped: "the charge per cycle is above zero at
+every offset from -71.9 to -40.3 ps: no bracket" (`signoff sim signoff/kilnpll.toml pfdcp --corner
+ss --at temp=125` on a patched copy of 64b1339). static_phase got no figure, and signoff counts a
+fault that only crashes its bench as not caught.
+
+**Cause.** The static runs place their two offsets (15.8 ps apart) about the zero that the idle
+pump's leakage predicts, and a tap whose zero lies outside them ran once more at WIDE's offset,
+15.8 ps further on; past that the bench raised. The prediction counts only the leakage (-52.6 ps at
+tap 0 with the fault), while the faulty pump's UP current also ran 18 % over DN's (23.10 against
+19.45 uA at T = 31), and the zero lay at -97 ps, past the one further offset (-76.2 ps nominal).
+
+**Fix.** `static_phase` goes on for a tap still outside (FAR_ROUNDS = 3 more runs at most): the
+next offset is the zero of the straight line through the tap's two offsets nearest it, STEP_MARGIN
+= 7.9 ps further on (`pumpmeas.step_past`); the taps of one side share a run at the farthest of
+their offsets (`far_sides`), and an offset past +-1 ns (a quarter of the reference period) is an
+error ("the pump does not regulate"). The figure is still interpolated between two measured offsets
+that bracket the zero, never extrapolated. A design whose zeros lie within WIDE runs exactly as
+before (the first two decks and the WIDE run are unchanged), so no committed figure moves.
+
+Tests (tests/test_pfdcp.py): step_past's known answers on both sides, on a bent curve (the two
+offsets nearest the zero, not the others), and its refusals (a zero already bracketed, a falling
+charge, equal offsets, one offset, a NaN, no margin); far_sides in both orders and past its reach;
+static_phase with a stand-in pump whose zeros are known: -83 and -60 ps found from a -52 ps
+prediction in one extra run, a near zero in the first two runs only, and a zero at -2 ns refused.
+
+**Runs** (8 cores shared with other runs, load average 6-9.3):
+
+| run | commit | static_phase | runs past WIDE | CPU min |
+|---|---|---|---|---|
+| ss, fault-circuit-1, main point | 64b1339 + this bench + the patch | 96.94 ps (tap 0; zeros -94.2..-96.9) | 1 (-109.1 ps nominal) | 3.62 |
+| ss, fault-circuit-1, doubled wires | same | 101.82 ps | 1 | 4.22 |
+| ss, clean, main point | 64b1339 + this bench | 12.02 ps (tap 0), every zero within the first two offsets | 0 | 1.34 |
+
+The last CI's printout (9483755) names only the rows that failed, so its ss figure for this row is
+not at hand; pfdcp-04 read 13.60 ps at ss with an earlier pump.
+
+Not run: the clean bench at tt and ff after this change (its path there is the one the tests show
+unchanged), and a fault whose zero lies on the positive side (the tests hold that side).
