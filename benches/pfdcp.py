@@ -21,9 +21,9 @@ Runs, in this order (at most two ngspice processes at once):
 3. static phase (pfd, cp at T, lpf, bias, vco_v2i as VCTRL's load): one transient per tap from its
    own operating point, four taps a deck, two decks at once; REF through 200 ohm, DIV from a copy of
    the divider's output stage; one reference cycle at each of two offsets 15.8 ps apart about the
-   predicted zero (a tap whose zero is outside them runs once more, 15.8 ps further on its side, and
-   if it is still outside, at the zero of the line through its two nearest offsets, 7.9 ps on, up to
-   three times); the charge per cycle into the filter is the pump's output current over a whole cycle; the offset
+   predicted zero (a tap whose zero is outside them runs once more, 15.8 ps further on its side, or
+   at the zero of the line through its two nearest offsets, 7.9 ps on, where that lies further out,
+   and so again while it is outside, up to three times); the charge per cycle into the filter is the pump's output current over a whole cycle; the offset
    (measured at the PFD's pins) at zero charge is interpolated between the offsets that bracket it;
    the figure is the worst |offset| over taps 0..7.
 4. spur: the same circuit preset at the lock voltage, DIV at the zero-charge offset interpolated
@@ -80,9 +80,10 @@ R_PRESET = 1e3                  # the bench's source at the lpf's VPRE
 OFFSETS = (-7.9e-12, 7.9e-12)
 WIDE = (-23.7e-12, 23.7e-12)
 # A tap whose zero lies past WIDE's offset too (a pump far off, as a planted fault makes it) is run
-# again at the zero of the line through its two offsets nearest it, STEP_MARGIN further on, up to
-# FAR_ROUNDS more times and never past +-REACH (a quarter of T_REF): the figure is then interpolated
-# between measured offsets, as every other, instead of the bench stopping with no figure.
+# again at the zero of the line through its two offsets nearest it, STEP_MARGIN further on (in place
+# of WIDE's where that line already points past it), up to FAR_ROUNDS more times and never past
+# +-REACH (a quarter of T_REF): the figure is then interpolated between measured offsets, as every
+# other, instead of the bench stopping with no figure.
 FAR_ROUNDS, STEP_MARGIN, REACH = 3, 7.9e-12, 1e-9
 REPEAT = 1                      # cycles at each offset; the last of them is measured
 LEAD = 0                        # extra cycles at the first offset after PFDEN rises (none: the first
@@ -313,8 +314,8 @@ def predicted_zero(currents, k, icp):
 def static_phase(corner, folder, trim, presets, centres, pool):
     """Zero-charge offsets at each preset, two ngspice runs at once, each at OFFSETS about the mean of
     its presets' centres (the leakage's predicted zeros, to 0.1 ps); taps whose zero lies outside
-    them are run again at the WIDE offset on their side, and those still outside at the offset that
-    their own points point to (FAR_ROUNDS)."""
+    them are run again at the WIDE offset on their side (or at the offset that their own points point
+    to, where that lies further out), and those still outside at the latter (FAR_ROUNDS)."""
     half = (len(presets) + 1) // 2
     parts = [(slice(0, half), "spe_a"), (slice(half, len(presets)), "spe_b")]
     jobs = []
@@ -329,15 +330,23 @@ def static_phase(corner, folder, trim, presets, centres, pool):
     for (shifted, _), (part, _) in zip(jobs, parts):
         for k in range(len(presets))[part]:
             wide[k] = (shifted[0] + WIDE[0] - OFFSETS[0], shifted[-1] + WIDE[-1] - OFFSETS[-1])
-    missed = {}
+    missed, further = {}, {}
     for k, r in enumerate(results):
         try:
             r["zero"] = zero_of(r)
         except measure.MeasureError as error:
             if "no bracket" not in str(error):
                 raise
-            # the charge is on one side of zero at both offsets: one more offset on the far side
-            missed[k] = wide[k][0] if r["charges"][0] > 0 else wide[k][-1]
+            # the charge is on one side of zero at both offsets: one more offset on the far side, WIDE's,
+            # or the one that the tap's own points point to where that lies further out
+            below = r["charges"][0] > 0
+            side = wide[k][0] if below else wide[k][-1]
+            reach = pumpmeas.step_past(r["offsets"], r["charges"], STEP_MARGIN) - r["shift"]
+            if (reach < side) if below else (reach > side):
+                further[k] = reach
+            else:
+                missed[k] = side
+    missed |= far_sides(further)
     for attempt in range(1 + FAR_ROUNDS):
         if not missed:
             break
@@ -346,11 +355,12 @@ def static_phase(corner, folder, trim, presets, centres, pool):
         jobs = [(side, taps, pool.submit(run_pump, corner, folder, trim, [presets[k] for k in taps], (side,),
                                          f"spe_w{n}" if attempt == 0 else f"spe_f{attempt}_{n}"))
                 for n, (side, taps) in enumerate(sides)]
-        further = {}
+        first_far, further = further, {}
         for side, taps, job in jobs:
             if attempt == 0:
                 print(f"# zero not between {OFFSETS[0] * 1e12:g} and {OFFSETS[-1] * 1e12:g} ps at taps {taps}: "
-                      f"again at {side * 1e12:g} ps")
+                      f"again at {side * 1e12:g} ps" + (" (the line through its two offsets, "
+                      f"{STEP_MARGIN * 1e12:g} ps on: past WIDE's)" if set(taps) <= set(first_far) else ""))
             else:
                 print(f"# zero still not bracketed at taps {taps}: again at {side * 1e12:.1f} ps (the line "
                       f"through the two offsets nearest it, {STEP_MARGIN * 1e12:g} ps on)")

@@ -404,15 +404,36 @@ def _fake_pump(zeros, shift=4 * PS, calls=None):
 
 
 def test_static_phase_follows_a_zero_far_past_wide(monkeypatch):
-    # taps 0..3 at -83 ps, 4..7 at -60 ps, all predicted at -52 ps: OFFSETS and WIDE miss them all
+    # all predicted at -52 ps (OFFSETS -59.9 and -44.1 nominal, WIDE -75.7): taps 0..3 at -83 ps, past
+    # WIDE, run next at their line's zero 7.9 ps on (-90.9 measured, -94.9 nominal); taps 4..7 at -60 ps,
+    # within WIDE, at WIDE's offset as before
     zeros = [-83 * PS] * 4 + [-60 * PS] * 4
     calls = []
     monkeypatch.setattr(pfdcp, "run_pump", _fake_pump(zeros, calls=calls))
     results = pfdcp.static_phase(None, None, 0, list(range(8)), np.full(8, -52 * PS), _NowPool())
     assert_allclose([r["zero"] for r in results], zeros, rtol=1e-9)
-    names = [name for name, *_ in calls]
-    assert names[:3] == ["spe_a", "spe_b", "spe_w0"] and names[3].startswith("spe_f1_")
-    assert len(calls) <= 2 + 1 + pfdcp.FAR_ROUNDS
+    assert [(name, presets) for name, presets, _ in calls[2:]] == [("spe_w0", (0, 1, 2, 3)), ("spe_w1", (4, 5, 6, 7))]
+    assert_allclose([calls[2][2][0], calls[3][2][0]], [-94.9 * PS, -75.7 * PS], rtol=1e-9)
+
+
+def test_static_phase_steps_again_where_the_line_falls_short(monkeypatch):
+    # the charge's slope falls to a third below -60 ps, so the line through the first two offsets
+    # points to -80 ps while the zero is at -120 ps: a second step, then bracketed
+    s1, x0, zero = 0.02 * FC / PS, -60 * PS, -120 * PS
+    q0 = s1 / 3 * (x0 - zero)
+    calls = []
+
+    def run_pump(corner, folder, trim, presets, offsets, name):
+        calls.append((name, tuple(presets), tuple(offsets)))
+        x = np.asarray(offsets, dtype=float)
+        q = np.where(x > x0, q0 + s1 * (x - x0), s1 / 3 * (x - zero))
+        return [{"preset": v, "vctrl": v, "offsets": x, "shift": 0.0, "charges": q} for v in presets]
+
+    monkeypatch.setattr(pfdcp, "run_pump", run_pump)
+    results = pfdcp.static_phase(None, None, 0, list(range(8)), np.full(8, -52 * PS), _NowPool())
+    assert_allclose([r["zero"] for r in results], [zero] * 8, rtol=1e-9)
+    assert [name for name, *_ in calls] == ["spe_a", "spe_b", "spe_w0", "spe_f1_0"]
+    assert calls[2][2][0] == pytest.approx(-87.9 * PS, rel=1e-9) and calls[3][2][0] < zero
 
 
 def test_static_phase_near_zero_runs_as_before(monkeypatch):
