@@ -12,27 +12,36 @@ pump's leakage predicts, and a tap whose zero lies outside them ran once more at
 tap 0 with the fault), while the faulty pump's UP current also ran 18 % over DN's (23.10 against
 19.45 uA at T = 31), and the zero lay at -97 ps, past the one further offset (-76.2 ps nominal).
 
-**Fix.** `static_phase` goes on for a tap still outside (FAR_ROUNDS = 3 more runs at most): the
-next offset is the zero of the straight line through the tap's two offsets nearest it, STEP_MARGIN
-= 7.9 ps further on (`pumpmeas.step_past`); the taps of one side share a run at the farthest of
-their offsets (`far_sides`), and an offset past +-1 ns (a quarter of the reference period) is an
-error ("the pump does not regulate"). The figure is still interpolated between two measured offsets
-that bracket the zero, never extrapolated. A design whose zeros lie within WIDE runs exactly as
-before (the first two decks and the WIDE run are unchanged), so no committed figure moves.
+**Fix.** A tap outside the first two offsets runs next at WIDE's offset as before, or, where the
+straight line through its two offsets already points past WIDE's, at that line's zero, STEP_MARGIN
+= 7.9 ps further on (`pumpmeas.step_past`); a tap still outside runs again at the line through its
+two offsets nearest the zero, up to FAR_ROUNDS = 3 more runs. The taps of one side share a run at
+the farthest of their offsets (`far_sides`), and an offset past +-1 ns (a quarter of the reference
+period) is an error ("the pump does not regulate"). The figure is still interpolated between two
+measured offsets that bracket the zero, never extrapolated. A design whose zeros lie within the
+first two offsets, or whose line points inside WIDE's, runs exactly as before (the same decks at
+the same offsets), so no committed figure moves.
 
 Tests (tests/test_pfdcp.py): step_past's known answers on both sides, on a bent curve (the two
 offsets nearest the zero, not the others), and its refusals (a zero already bracketed, a falling
 charge, equal offsets, one offset, a NaN, no margin); far_sides in both orders and past its reach;
-static_phase with a stand-in pump whose zeros are known: -83 and -60 ps found from a -52 ps
-prediction in one extra run, a near zero in the first two runs only, and a zero at -2 ns refused.
+static_phase with a stand-in pump whose zeros are known: -83 ps (past WIDE: one run at the line's
+offset) and -60 ps (within WIDE: at WIDE's) from a -52 ps prediction; a charge whose slope falls to
+a third, so that the first line falls short and a second step is taken; a near zero in the first
+two runs only; a zero at -2 ns refused.
 
-**Runs** (8 cores shared with other runs, load average 6-9.3):
+**Runs** (8 cores shared with other runs, load average 7-11):
 
-| run | commit | static_phase | runs past WIDE | CPU min |
+| run | bench | static_phase | pump decks past the first two | CPU min |
 |---|---|---|---|---|
-| ss, fault-circuit-1, main point | 64b1339 + this bench + the patch | 96.94 ps (tap 0; zeros -94.2..-96.9) | 1 (-109.1 ps nominal) | 3.62 |
-| ss, fault-circuit-1, doubled wires | same | 101.82 ps | 1 | 4.22 |
-| ss, clean, main point | 64b1339 + this bench | 12.02 ps (tap 0), every zero within the first two offsets | 0 | 1.34 |
+| ss, fault-circuit-1, main point | first fix (WIDE, then the line) | 96.94 ps (tap 0; zeros -94.2..-96.9) | 3 (WIDE x2, -109.1 ps) | 3.62 |
+| ss, fault-circuit-1, doubled wires | same | 101.82 ps | 3 | 4.22 |
+| tt / ss / ff, fault-circuit-1 (signoff, --items=static_phase) | same | 39.80 / 96.94 / 48.64 ps | 3 each | 3.07 / 2.65 / 2.94 |
+| tt / ss / ff, fault-circuit-1 (signoff, --items=static_phase) | as committed (the line first where it points past WIDE) | 39.82 / 96.94 / 48.58 ps | 1 each | 2.36 / 2.27 / 3.19 |
+| ss, clean, main point | first fix | 12.02 ps (tap 0), every zero within the first two offsets | 0 | 1.34 |
+
+The two versions agree to 0.07 ps on the faulty pump, where they interpolate between different
+offsets. The clean run took the unchanged path.
 
 The last CI's printout (9483755) names only the rows that failed, so its ss figure for this row is
 not at hand; pfdcp-04 read 13.60 ps at ss with an earlier pump.

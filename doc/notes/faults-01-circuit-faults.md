@@ -1,0 +1,86 @@
+# faults: the two planted circuit faults (fault-circuit-1, fault-circuit-2)
+
+The specification's check asks for four [[fault]] entries, two of them in circuits and one of those
+moving a row of the model. These are the two in circuits, each a patch in tests/faults/ that
+signoff applies to a copy of the project (`patch -p1`), rebuilt with `make -s netlists`; each
+[[fault]] in signoff/kilnpll.toml names the one row that must go from pass to fail. A [[fault]]
+reruns its row at every corner (tt, ss, ff), so each is aimed at a short bench.
+
+## fault-circuit-1: cp's UP source switch at 64 fins (static_phase, pfdcp bench)
+
+The slip: in cells/cp.sch the UP source switch NSUA is drawn with the 64 fins of the mirror device
+NUA beside it, for 16 (1 switch fin per 4 mirror fins). Off between the pulses, it leaks about four
+times as much into the filter, and with its smaller drop UP's pulse current rises over DN's.
+
+| pfdcp at ss, 125 C | without (64b1339 + pfdcp-05's bench) | with the slip |
+|---|---|---|
+| idle pump's net leakage into OUT, tap 0 (from the predicted zero) | 41 nA | 229 nA |
+| UP / DN at T = 31 | 19.64 / 19.65 uA | 23.10 / 19.45 uA |
+| zero-charge offset, taps 0..7 | -12.0 .. -7.2 ps | -96.9 .. -94.2 ps |
+| static_phase (at most 20 ps) | 12.02 ps | 96.94 ps |
+| ref_spur (at most -35 dBc) | -64.2 dBc | -48.0 dBc |
+
+At tt and ff, where the idle leakage is small, the slip reads 39.82 and 48.58 ps: UP's current at
+T = 31 is 29.38 against DN's 24.89 uA at tt and 38.79 against 32.29 at ff (18 and 20 % over). With
+the doubled wires at ss it reads 101.82 ps (static_phase_w2). The first run with the slip ended
+with no figure: its zero lay past the one further offset that the bench then ran, and a fault that
+only stops its bench is no catch; the bench now follows such a zero to a measured figure
+(pfdcp-05-far-zero.md).
+
+## fault-circuit-2: the filter's C2 written 10p for 1p (peaking, model bench)
+
+The slip: in cells/lpf.sch C2's value is `{10p*kc}` for `{1p*kc}`. The model bench reads R, C1 and
+C2 from the built netlist (benches/lpfread.py), so the model's loop takes the third pole at
+1/(2 pi R C1 C2/(C1 + C2)) = 2.2 MHz (R = 10k, C1 = 25p), under the loop's 10-12 MHz bandwidth,
+for 16.6 MHz; the least phase margin over the spread reads 19.5 deg at tt. The model bench's own
+block runs see it too: its preset of both capacitors from 0 V takes 35.0 ns at tt.
+
+| model bench | tt without (doc/datasheet.md: `make` at tt) | tt with | ss with | ff with |
+|---|---|---|---|---|
+| peaking (at most 1.5 dB) | 0.934 dB | 9.385 dB | 9.369 dB | 9.315 dB |
+| bw_low (at least 6 MHz) | 10.37 MHz | 4.32 MHz | 4.42 MHz | 4.32 MHz |
+| relock (at most 1 us) | 0.848 us | 1.024 us | 1.000 us | 0.960 us |
+| jitter (at most 5 ps; pending) | 9.37 ps (also the last CI's, 9483755) | 19.2 ps | | |
+
+Peaking is the row named: the slip moves it by 8 dB at every corner, far from its bar, where bw_low
+and relock move by less (relock only 2 % over at tt and on its bar at ss).
+
+## Checked
+
+- Each patch applies to a clean copy of the tree (`git archive` of the commit into a scratch folder,
+  `patch -p1`, then `make -s netlists`: cp.spice carries `NSUA ... nfin=64`, lpf.spice `C2 VCTRL VSS
+  {10p*kc}`).
+- The row fails with it, by a plain `signoff sim` of its bench on the patched copy: pfdcp at ss,
+  125 C (static_phase 96.94 ps, CPU 3.62 min; its doubled-wire point 101.82 ps, 4.22 min); model at
+  tt, 25 C (peaking 9.385 dB, CPU 3.82 min).
+- Then by signoff itself, the way its faults check reruns a row:
+  `signoff run signoff/kilnpll.toml --only =spec --items=ROW -j 1` in the patched copy, the same
+  command line that the faults check gives the copy (its `-j` is the cores over the faults).
+  See the table below.
+- A `signoff run --only faults` alone would run the whole spec check again first, unpatched, for the
+  items to compare with (signoff takes them from the same run's spec check when there is one, as in
+  CI): that costs a whole sign-off, and was not run here.
+
+## CPU of the faults' reruns
+
+Each rerun by `signoff run signoff/kilnpll.toml --only =spec --items=ROW -j 1` in the patched copy
+(the faults check's own command line), timed by /usr/bin/time around it:
+
+| fault | row | verdict (tt / ss / ff) | cpu_min per run (tt / ss / ff) | CPU minutes in all | wall |
+|---|---|---|---|---|---|
+| fault-circuit-1 | static_phase | fail: 39.82 / 96.94 / 48.58 ps | 2.36 / 2.27 / 3.19 | 7.86 | 7.9 min |
+| fault-circuit-2 | peaking | fail: 9.385 / 9.369 / 9.315 dB | 3.35 / 2.74 / 5.22 | 11.38 | 15.2 min |
+| both | | | | 19.2 | |
+
+The machine was shared (load average 7-11 on 8 cores) while these ran, so the minutes read high; the
+last CI's clean runs at the same corners read 1.9 / 1.6 / 2.4 (pfdcp) and 3.2 / 2.9 / 4.6 (model).
+The pfdcp reruns with the slip each run one pump deck more than a clean run (all eight taps at the
+line's offset); before pfdcp-05's second change (WIDE's offset first, then the line's) they ran three
+more and cost 3.07 / 2.65 / 2.94 (8.7 in all) with the same figures to 0.07 ps.
+
+The two leave about 0.8 of the 20 CPU minutes that the plan gives the faults' reruns (doc/ci-time.md)
+for fault-logic and fault-layout, on this loaded machine; the model bench's three runs are 60 % of it.
+What would give room, not done: a cheaper model bench (its runs for the phase noise, isf, additive, noise_ring and
+noise_fm, serve only the jitter rows and cost 1.41 / 0.90 / 2.45 of these reruns' minutes at tt /
+ss / ff), or a catch on one
+corner, which signoff does not offer (a [[fault]] reruns its row at every corner).
