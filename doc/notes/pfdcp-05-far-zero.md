@@ -30,7 +30,7 @@ offset) and -60 ps (within WIDE: at WIDE's) from a -52 ps prediction; a charge w
 a third, so that the first line falls short and a second step is taken; a near zero in the first
 two runs only; a zero at -2 ns refused.
 
-**Runs** (8 cores shared with other runs, load average 7-11):
+**Runs** (8 cores shared with other runs, load average 2-11):
 
 | run | bench | static_phase | pump decks past the first two | CPU min |
 |---|---|---|---|---|
@@ -39,6 +39,8 @@ two runs only; a zero at -2 ns refused.
 | tt / ss / ff, fault-circuit-1 (signoff, --items=static_phase) | same | 39.80 / 96.94 / 48.64 ps | 3 each | 3.07 / 2.65 / 2.94 |
 | tt / ss / ff, fault-circuit-1 (signoff, --items=static_phase) | as committed (the line first where it points past WIDE) | 39.82 / 96.94 / 48.58 ps | 1 each | 2.36 / 2.27 / 3.19 |
 | ss, clean, main point | first fix | 12.02 ps (tap 0), every zero within the first two offsets | 0 | 1.34 |
+| ss, clean, doubled wires | as committed | 12.16 ps (tap 0); taps 0 and 1 outside the first two offsets, their line inside WIDE's: WIDE's run (-33.1 ps), as before | 1 | 2.18 |
+| tt, clean, main point | as committed | 3.129 ps (tap 0), as the datasheet's 3.129 (`make` at tt) | 0 | 1.56 |
 
 The two versions agree to 0.07 ps on the faulty pump, where they interpolate between different
 offsets. The clean run took the unchanged path.
@@ -46,5 +48,7 @@ offsets. The clean run took the unchanged path.
 The last CI's printout (9483755) names only the rows that failed, so its ss figure for this row is
 not at hand; pfdcp-04 read 13.60 ps at ss with an earlier pump.
 
-Not run: the clean bench at tt and ff after this change (its path there is the one the tests show
-unchanged), and a fault whose zero lies on the positive side (the tests hold that side).
+The clean bench at ff hot (crossings-01, as committed) also kept its zeros within the first two
+offsets. Not run: the clean bench at the ff corner and at ss's main point after the second change
+(their paths are the ones the tests show unchanged), and a fault whose zero lies on the positive
+side (the tests hold that side).
