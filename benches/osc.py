@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Bench osc: the oscillator-doubler on transistors (bias, ring, doubler, output buffer into the spine),
-the divider and its gain counter, and the drift of the bands the search picks, at signoff's corner.
+"""Bench osc: the oscillator-doubler on transistors (ring, doubler, output buffer into the spine, at the
+bias cell's operating point), the divider and its gain counter, and the drift of the bands the search
+picks, at signoff's corner.
 
 Runs (each figure's comment lines name the run that made it):
 - `bands`: every band at taps 0, 3 and 7 in one run (one start-up; 3 ps steps, 2 ps below 0 C, and a
@@ -12,9 +13,9 @@ Runs (each figure's comment lines name the run that made it):
   temperature (ring.bias_taps: VPRE at each tap with PRE high, as in calibration, and NBV), from bench
   sources onto C2's 1 pF and NBV's filter capacitor: the ring's frequency at a tap is a DC point of the
   bias, and the bias's 64 devices cost 40 % of every time step and its filtered NBV start 24-50 ns of
-  the run (doc/notes/osc-07). The bias itself is judged where it moves the ring: in the drift run
-  below (its reference and NBV's filter follow the supply and the temperature there), in the loop
-  bench's transistor run and in pfdcp.
+  the run (doc/notes/osc-07). The bias's own temperature and supply behaviour reaches the ring through
+  its operating point in the drift run below; its dynamics (NBV's filtered start, VPRE's buffer) are
+  judged in the loop bench's transistor run and in pfdcp.
 - `div_slow`, `div_fast`: the divider on its own, its CK from a tap buffer driven like a ring node by a
   bench source through 1 kohm, at the slowest ring frequency of `bands` (band 0, tap 0) and at the
   fastest (band 31, tap 7): N = 8..12 each, the idle gain counter replaced by its clock input's load.
@@ -22,7 +23,11 @@ Runs (each figure's comment lines name the run that made it):
   its clock input's load, read after two short gated windows, each after an RSTB pulse.
 - `drift`: for each ratio N = 8..12, the band that the search picks at this temperature (from `bands`),
   run at the other end of -40..125 C with the supply 5 % up, then 5 % down, at taps 0 and 7; only at
-  -40 and 125 C (at an inner temperature there is no other end, and no figure).
+  -40 and 125 C (at an inner temperature there is no other end, and no figure). The bias cell sits in
+  it by its operating point at that temperature and at each supply (ring.bias_taps: its reference,
+  ladder and NBV there), VCTRL and NBV stepping with the supply: with the bias on transistors the run
+  waited 24-50 ns for NBV's filtered start and 12 ns after the supply step, and its drift figures
+  agreed with this run's within 0.11 % a point at all six corners (doc/notes/osc-09).
 With the wires doubled (the _w2 points) only `bands` runs: no row holds the divider's, the counter's
 or the drift's figures there.
 
@@ -63,6 +68,11 @@ CLOCK_R = "1k"           # the bench source's impedance into the tap buffer, abo
 CLOCK_SWING = 0.4        # the source swings 0.1..0.9 VDD, as a starved ring node does
 GCNT_CK_LOAD = "{0.25f*kc}"  # the idle counter's clock input: 4 fins of gate in its clock gate
 DRIFT_SUPPLY = (1.05, 0.95)
+DRIFT_START = 10e-9      # the drift run's first point (a fast band at tap 0, the supply 5 % up) after the ring's own
+                         # start: at ss, 125 C (band 25) its periods still crept up from -0.054 % at 5-6 ns to -0.011 %
+                         # at 9-10 ns of their value at 16-20 ns (a 3 ns time constant); at tt, 125 C within 0.02 %
+                         # from 4 ns (doc/notes/osc-09). The band run's start (ring.START_SOURCES, band 0) is checked
+                         # by check_start
 RESETTLE = 0.3           # %: the first point after the supply step, measured again at the end, must agree
 START_CHECK = 0.05       # %: the band run's first point, measured again at its end, must agree (a start-up cut
                          # short read band 0 0.95 % slow at ss 125 C; one period's scatter is about 0.01 %)
@@ -191,12 +201,13 @@ def drift(corner, folder, table):
     scales = [up] * len(points)
     points += [(b, 7) for b in chosen] + [(b, 0) for b in reversed(chosen)] + [(chosen[0], 7)]
     scales += [down] * (len(points) - len(scales))
-    found = ring.run(corner, folder, points, name="drift", divider=False, scales=scales, temp=other)
-    # the first point after the supply step, measured again at the end of the run: the bias has re-settled
+    found = ring.run(corner, folder, points, name="drift", divider=False, scales=scales, temp=other, bias=False,
+                     start=DRIFT_START)
+    # the first point after the supply step, measured again at the end of the run: the ring has re-settled
     after, again = found[len(chosen) * 2][1], found[-1][1]
     if abs(again / after - 1) * 100 > RESETTLE:
         raise ngrun.RunError(f"drift: band {chosen[0]} at tap 7 read {after / 1e9:.4f} GHz after the supply step and "
-                             f"{again / 1e9:.4f} GHz at the end: the bias had not re-settled")
+                             f"{again / 1e9:.4f} GHz at the end: the ring had not re-settled after the supply step")
     freq = {(b, k, s): f for (b, k), s, (_, f, _) in zip(points, scales, found)}
     print(f"# run drift ({corner.name}, bands picked at {corner.temp:g} C, run at {other} C, supply x{up} then x{down}; "
           f"tap 7 of band {chosen[0]} after the step and at the end {after / 1e9:.4f} / {again / 1e9:.4f} GHz)")

@@ -7,8 +7,9 @@ spine, and the divider on CK, with the bias cell in one of two ways:
   high as in calibration, VPRE driving the ring's vco_v2i), VCTRL through C2's 1 pF as the lpf gives it in
   calibration, NBV on the bias's filter capacitor CF. A point's ring is then at the same DC point,
   without the bias's 64 devices in every time step (40 % of a step's cost) and without its 24-50 ns
-  filtered start; the ring's own start (START_SOURCES) follows. The bias itself is judged where it
-  moves the ring: the drift run (osc), the loop bench's transistor run and pfdcp.
+  filtered start; the ring's own start (START_SOURCES) follows. At a supply other than the corner's
+  (osc's drift run) the operating point is the bias's at that supply, and VCTRL and NBV step with the
+  supply. The bias's dynamics are judged in the loop bench's transistor run and pfdcp.
 
 Each run visits a list of (band, tap) points in turn; for each it gives the mean VCTRL, the ring's
 frequency (CK rising edges) and the output's frequency at the spine (CLKOUT rising edges), over the
@@ -106,12 +107,14 @@ START_SOURCES = 5e-9    # the ring's own start: the supply rises about VDD_UP, V
 TAP_SETTLE_SOURCES = 1.0e-9  # more where the tap changes: VCTRL steps (tanh, VCTRL_EDGE) centred VCTRL_DELAY
                              # into the point and settles through VCTRL_R and VCTRL_C (0.1 ns x kc): 1.5 ns
                              # after the change is 12 time constants at ss, 2 uV of a 0.28 V step
+SUPPLY_SETTLE_SOURCES = 1.5e-9  # more where the supply steps (drift run): TRIAL
 VCTRL_R = "100"         # the bench source's impedance into VCTRL, and C2 of the lpf (cells/lpf.sch) on it,
 VCTRL_C = "{1p*kc}"     # as VCTRL sees the bias's VPRE through the lpf's PRE switch in calibration
 VCTRL_EDGE = 30e-12
 VCTRL_DELAY = 0.1e-9
 NBV_R = "10"            # NBV on the bias's filter capacitor CF (cells/bias.sch, 10 pF x kc); the source
 NBV_C = "{10p*kc}"      # behind 10 ohm follows the supply's rise within 0.12 ns x kc
+SWEEP_STEPS = 5          # bias_taps at a scaled supply: steps of the supply's DC sweep from the corner's (1 % each)
 SOURCE_TOLERANCE = 1e-3  # V: a measured VCTRL further from its tap's VPRE (bias_taps) means the source is not there
 # Largest time step without the bias, and the rerun's: STEPS at 0 C and above (4 ps stalled at tt 125 C,
 # at 212 ns of 231, node vctrl), STEPS_COLD below 0 C (3 ps stalled at ff -40 C without the bias too:
@@ -180,12 +183,13 @@ def dwells(points, first=FIRST_DWELL, scales=None, corner=None, bias=True):
     plus TAP_SETTLE where the tap rises from the point before (TAP_SETTLE_DOWN where it falls) and
     SUPPLY_SETTLE where the supply scale (`scales`, one a point) changes. Measuring times are sized to
     `corner` (see measuring), or to any corner without it. Without the bias cell in the run (`bias`
-    False) a tap change either way takes TAP_SETTLE_SOURCES."""
+    False) a tap change either way takes TAP_SETTLE_SOURCES, a supply step SUPPLY_SETTLE_SOURCES."""
     scales = scales or [1.0] * len(points)
     up, down = (TAP_SETTLE, TAP_SETTLE_DOWN) if bias else (TAP_SETTLE_SOURCES, TAP_SETTLE_SOURCES)
+    supply = SUPPLY_SETTLE if bias else SUPPLY_SETTLE_SOURCES
     return [first if i == 0 else SETTLE + measuring(band, corner, tap, scales[i])
             + (up if tap > points[i - 1][1] else down if tap < points[i - 1][1] else 0.0)
-            + (SUPPLY_SETTLE if scales[i] != scales[i - 1] else 0.0)
+            + (supply if scales[i] != scales[i - 1] else 0.0)
             for i, (band, tap) in enumerate(points)]
 
 
@@ -235,38 +239,67 @@ def pin_wave(vdd, steps, bit, supply=((0.0, 1.0),), edge=30e-12):
 
 def staircase(levels, times, tau):
     """A smooth staircase for a B source: levels[0] until times[1], then each next level, as tanh steps
-    of time constant tau (a PWL's breakpoints can stall ngspice's step on ASAP7: doc/notes/vco-07). The
-    osc bench's VCTRL without the bias, and the model and loop benches' ring runs (kvco.ring_lines)."""
+    of time constant tau (one for every step, or a list with one a level) (a PWL's breakpoints can stall
+    ngspice's step on ASAP7: doc/notes/vco-07). The osc bench's VCTRL and NBV without the bias, and the
+    model and loop benches' ring runs (kvco.ring_lines)."""
+    taus = list(tau) if isinstance(tau, (list, tuple, np.ndarray)) else [tau] * len(levels)
+    if len(taus) != len(levels) or len(times) != len(levels):
+        raise ValueError("a staircase needs one time (and one tau, if a list) a level")
     terms = [f"{levels[0]:.6f}"]
-    for when, before, after in zip(times[1:], levels[:-1], levels[1:]):
+    for when, before, after, edge in zip(times[1:], levels[:-1], levels[1:], taus[1:]):
         if after != before:
-            terms.append(f"{after - before:+.6f}*0.5*(1+tanh((time-{when:.6e})/{tau:.3e}))")
+            terms.append(f"{after - before:+.6f}*0.5*(1+tanh((time-{when:.6e})/{edge:.3e}))")
     return "".join(terms)
 
 
-def bias_taps(corner, folder, temp=None):
+def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps"):
     """{'vpre': [8], 'nbv': float}: the bias's operating point at each tap (EN and PRE high), from one
     operating point of eight bias cells, one at each tap, each with VPRE and NBV driving a vco_v2i, as
-    the bias drives the ring with it in the run; at `temp` if given. blocks.bias_op puts the lpf (PRE
+    the bias drives the ring with it in the run; at `temp` if given, and at the supply `scale` times the
+    corner's (the drift run's 5 % up and down: the bias's reference, ladder and NBV at that supply). blocks.bias_op puts the lpf (PRE
     high) between VPRE and the v2i: its VPRE agreed with this one's to 5 nV (tt 125 C, ss -40 C, ss
     125 C), and the osc bench's cells hold no lpf. One operating point of the eight, in ngspice's default
     order (gmin stepping first): 3-11 s at every corner and temperature of the sign-off, where
     blocks.bias_op (eight points, source stepping first and the default order where that fails) took
     155 s at tt -40 C and 191 s at ss -40 C, and this deck by source stepping first 205 s at ss -40 C
     (doc/notes/osc-07)."""
-    vdd = corner.vdd
-    lines = ["* bias_taps: the bias at taps 0..7, one cell a tap", corner.includes(), f"vdd vdd 0 DC {vdd}"]
+    if not (isinstance(scale, (int, float)) and 0.5 < scale < 1.5):
+        raise ValueError(f"bias_taps: a supply scale near 1, not {scale!r}")
+    nominal, vdd = corner.vdd, float(f"{corner.vdd * scale:.6g}")
+    swept = vdd != nominal
+    lines = [f"* {name}: the bias at taps 0..7, one cell a tap, supply {vdd:g} V", corner.includes(), f"vdd vdd 0 DC {nominal}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
     for tap in range(8):
-        lines += [f"vs{bit}_{tap} sel{bit}_{tap} 0 DC {vdd * ((tap >> bit) & 1)}" for bit in range(3)]
+        if swept:
+            # the select pins follow the swept supply
+            lines += [f"es{bit}_{tap} sel{bit}_{tap} 0 vdd 0 1" if (tap >> bit) & 1 else f"vs{bit}_{tap} sel{bit}_{tap} 0 DC 0"
+                      for bit in range(3)]
+        else:
+            lines += [f"vs{bit}_{tap} sel{bit}_{tap} 0 DC {vdd * ((tap >> bit) & 1)}" for bit in range(3)]
         lines += [f"xbias{tap} vdd 0 vdd vdd sel0_{tap} sel1_{tap} sel2_{tap} nb{tap} nbv{tap} vpre{tap} bias",
                   f"xv2i{tap} vdd 0 vpre{tap} nbv{tap} vn{tap} vp{tap} vco_v2i"]
-    lines += [".control", "op"] + [f"print v(vpre{tap}) v(nbv{tap})" for tap in range(8)] + [".endc", ".end"]
-    names = [f"v({node}{tap})" for tap in range(8) for node in ("vpre", "nbv")]
-    found, log = spicerun.run_analysis("\n".join(lines) + "\n", folder, "bias_taps", values=names, fast=False)
+    if swept:
+        # At a supply off the corner's, a DC sweep of the supply from the corner's operating point (found
+        # as in the plain case) to the scaled one, each step from the one before: at ss, -40 C and 5 %
+        # up, the operating point on its own failed (gmin and source stepping; doc/notes/osc-09)
+        step = (vdd - nominal) / SWEEP_STEPS
+        lines += [".control", f"dc vdd {nominal:.6g} {vdd:.6g} {step:.6g}", "let last = length(v(vdd)) - 1",
+                  "let supply = v(vdd)[last]", "print supply"]
+        for tap in range(8):
+            lines += [f"let vpre{tap} = v(vpre{tap})[last]", f"let nbv{tap} = v(nbv{tap})[last]", f"print vpre{tap} nbv{tap}"]
+        lines += [".endc", ".end"]
+        names = ["supply"] + [f"{node}{tap}" for tap in range(8) for node in ("vpre", "nbv")]
+    else:
+        lines += [".control", "op"] + [f"print v(vpre{tap}) v(nbv{tap})" for tap in range(8)] + [".endc", ".end"]
+        names = [f"v({node}{tap})" for tap in range(8) for node in ("vpre", "nbv")]
+    found, log = spicerun.run_analysis("\n".join(lines) + "\n", folder, name, values=names, fast=False)
+    if swept:
+        if abs(found["supply"][0] - vdd) > 1e-6:
+            raise measure.MeasureError(f"bias_taps: the sweep ended at {found['supply'][0]:.6g} V, not at {vdd:.6g} V")
+        found = {f"v({key})": value for key, value in found.items()}
     if temp is not None:
-        check_temp(log, temp, "bias_taps")
+        check_temp(log, temp, name)
     vpre = np.array([found[f"v(vpre{tap})"][0] for tap in range(8)])
     nbv = np.array([found[f"v(nbv{tap})"][0] for tap in range(8)])
     if not np.all(np.isfinite(vpre)) or np.any(np.diff(vpre) <= 0):
@@ -286,13 +319,17 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
     `first` is the first point's dwell; `scales` the supply of each point, as a share of the corner's;
     the dwells are sized to the corner (measuring);
     `temp` a temperature other than the corner's (`.temp` after the corner's header overrides its own).
-    With `sources` (bias_taps' operating point) the bias cell is not in the deck: VCTRL steps through
-    the taps' VPRE from a bench source behind VCTRL_R onto VCTRL_C, NBV sits at its level on NBV_C."""
+    With `sources` ({supply scale: bias_taps' operating point at that supply}, one for each scale of
+    `scales`) the bias cell is not in the deck: VCTRL steps through the taps' VPRE from a bench source
+    behind VCTRL_R onto VCTRL_C, NBV sits at its level on NBV_C; where the supply steps, both step to
+    the operating point at the new supply with it (its tanh, SUPPLY_EDGE, centred SUPPLY_DELAY in)."""
     vdd = corner.vdd
     scales = list(scales or [1.0] * len(points))
     bias = sources is None
-    if not bias and (divider or any(s != 1.0 for s in scales)):
-        raise ValueError("a deck without the bias cell holds no divider and no supply step")
+    if not bias and divider:
+        raise ValueError("a deck without the bias cell holds no divider")
+    if not bias and (missing := sorted(set(scales) - set(sources))):
+        raise ValueError(f"no operating point of the bias at the supply scale {missing}")
     stop = stop or windows(points, first, scales, corner, bias)[1]
     begins = changes(points, first, scales, corner, bias)
     band_steps = [(when, band) for when, (band, _) in zip(begins, points)]
@@ -318,10 +355,16 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
         # the bias by its operating point: both sources rise with the supply (VDD_UP), VCTRL steps to
         # each point's tap VCTRL_DELAY into the point
         up = f"0.5*(1+tanh((time-{VDD_UP:.3e})/0.1e-9))"
-        levels = [float(sources["vpre"][tap]) for _, tap in points]
-        lines += [f"bvc vc_s 0 V=({staircase(levels, [when + VCTRL_DELAY for when in begins], VCTRL_EDGE)})*{up}",
+        levels = [float(sources[scale]["vpre"][tap]) for (_, tap), scale in zip(points, scales)]
+        moved = [i > 0 and scales[i] != scales[i - 1] for i in range(len(points))]
+        times = [when + (SUPPLY_DELAY if step else VCTRL_DELAY) for when, step in zip(begins, moved)]
+        edges = [SUPPLY_EDGE if step else VCTRL_EDGE for step in moved]
+        nbv = [float(sources[scale]["nbv"]) for scale in scales]
+        lines += [f"bvc vc_s 0 V=({staircase(levels, times, edges)})*{up}",
                   f"rvc vc_s vctrl {VCTRL_R}", f"cvc vctrl 0 {VCTRL_C}",
-                  f"bnbv nbv_s 0 V={sources['nbv']:.6f}*{up}", f"rnbv nbv_s nbv {NBV_R}", f"cnbv nbv 0 {NBV_C}"]
+                  f"bnbv nbv_s 0 V={nbv[0]:.6f}*{up}" if len(set(nbv)) == 1 else
+                  f"bnbv nbv_s 0 V=({staircase(nbv, [when + SUPPLY_DELAY for when in begins], SUPPLY_EDGE)})*{up}",
+                  f"rnbv nbv_s nbv {NBV_R}", f"cnbv nbv 0 {NBV_C}"]
     for bit in range(5):
         lines += pwl(f"b{bit}", band_steps, bit)
     if bias:
@@ -355,22 +398,27 @@ def check_temp(log, temp, what):
         raise ngrun.RunError(f"{what}: ran at TEMP {found or 'not stated'}, not at {temp:g} C")
 
 
-def run(corner, folder, points, name="ring", divider=True, scales=None, temp=None, bias=True):
+def run(corner, folder, points, name="ring", divider=True, scales=None, temp=None, bias=True, start=START_SOURCES):
     """[(vctrl, f_ring, f_out)] for each (band, tap) point, measured in one run; `scales` and `temp` as
     in deck(). With `bias` the bias cell is in the run and the first point waits for its start-up at the
     run's temperature; without it, VCTRL and NBV are at the bias's operating point (bias_taps) and the
-    first point waits START_SOURCES. Every window is sized to the corner (measuring, start)."""
+    first point waits `start` (START_SOURCES unless given); with `scales`, the bias's operating point is
+    found at each supply.
+    Every window is sized to the corner (measuring, start)."""
     at = corner.temp if temp is None else temp
     scales = list(scales or [1.0] * len(points))
     if bias:
         sources, volts, steps = None, None, STEPS if at >= 0 else STEPS_COLD
         first = first_dwell(at, points[0][0], corner, points[0][1], scales[0])
     else:
-        sources = bias_taps(corner, folder, temp)
-        volts, steps = sources["vpre"], STEPS_SOURCES if at >= 0 else STEPS_SOURCES_COLD
-        first = START_SOURCES + measuring(points[0][0], corner, points[0][1], scales[0])
-        print(f"# {name}: the bias by its operating point at {corner.name}, {at:g} C: VPRE at taps 0..7 "
-              + " ".join(f"{v:.5f}" for v in volts) + f" V, NBV {sources['nbv']:.5f} V", flush=True)
+        once = len(set(scales)) == 1 and scales[0] == 1.0
+        sources = {scale: bias_taps(corner, folder, temp, scale, "bias_taps" if once else f"{name}_bias_taps_x{scale:g}")
+                   for scale in sorted(set(scales))}
+        volts, steps = {scale: op["vpre"] for scale, op in sources.items()}, STEPS_SOURCES if at >= 0 else STEPS_SOURCES_COLD
+        first = start + measuring(points[0][0], corner, points[0][1], scales[0])
+        for scale, op in sources.items():
+            print(f"# {name}: the bias by its operating point at {corner.name}, {at:g} C, supply x{scale:g}: VPRE at "
+                  "taps 0..7 " + " ".join(f"{v:.5f}" for v in op["vpre"]) + f" V, NBV {op['nbv']:.5f} V", flush=True)
     log, _ = ngrun.run_stepped(lambda step: deck(corner, points, name=name, divider=divider, step=step, first=first,
                                                  scales=scales, temp=temp, sources=sources)[0], steps, folder, name)
     check_temp(log, at, name)
@@ -380,9 +428,9 @@ def run(corner, folder, points, name="ring", divider=True, scales=None, temp=Non
 
 def read(table, vdd, points, first=FIRST_DWELL, scales=None, corner=None, volts=None):
     """[(vctrl, f_ring, f_out)] of each point from a run's table, over the windows that `first`,
-    `scales` and `corner` give (as the deck was built). `volts`, the bias's VPRE at each tap by its
-    operating point, says that the bias was not in the run (the schedule without it), and each VCTRL
-    must then also be within SOURCE_TOLERANCE of its tap's."""
+    `scales` and `corner` give (as the deck was built). `volts` ({supply scale: the bias's VPRE at each
+    tap by its operating point at that supply}) says that the bias was not in the run (the schedule
+    without it), and each VCTRL must then also be within SOURCE_TOLERANCE of its tap's at its supply."""
     t, hyst = table["time"], 0.1 * vdd
     scales = scales or [1.0] * len(points)
     ck = measure.crossings(t, table["ck"], vdd / 2, "rise", hyst)
@@ -407,8 +455,8 @@ def read(table, vdd, points, first=FIRST_DWELL, scales=None, corner=None, volts=
         if abs(vctrl - tap_volts(vdd * scale, k)) > TAP_TOLERANCE * vdd:
             raise ngrun.RunError(f"band {band}, tap {k}: VCTRL is {vctrl:.3f} V, not near its tap's {tap_volts(vdd * scale, k):.3f} V: "
                                  "the bias has not reached its tap")
-        if volts is not None and abs(vctrl - volts[k]) > SOURCE_TOLERANCE:
-            raise ngrun.RunError(f"band {band}, tap {k}: VCTRL is {vctrl:.4f} V, not at the bias's {volts[k]:.4f} V for its tap")
+        if volts is not None and abs(vctrl - volts[scale][k]) > SOURCE_TOLERANCE:
+            raise ngrun.RunError(f"band {band}, tap {k}: VCTRL is {vctrl:.4f} V, not at the bias's {volts[scale][k]:.4f} V for its tap")
         found.append((vctrl, f_ring, measure.frequency(out_edges, len(out_edges) - 1)))
     return found
 

@@ -237,7 +237,7 @@ def test_the_counter_runs_without_the_divider(tmp_path):
 
 def test_the_band_deck_holds_the_bias_by_its_operating_point(tmp_path):
     corner = tt_corner(tmp_path, 125)
-    sources = {"vpre": np.array([0.2101, 0.2513, 0.2920, 0.3324, 0.3726, 0.4127, 0.4529, 0.4931]), "nbv": 0.2566}
+    sources = {1.0: {"vpre": np.array([0.2101, 0.2513, 0.2920, 0.3324, 0.3726, 0.4127, 0.4529, 0.4931]), "nbv": 0.2566}}
     points = [(0, 0), (1, 0), (1, 3), (0, 0)]
     text, stop = ring.deck(corner, points, divider=False, first=10e-9, sources=sources)
     assert "xbias" not in text and "ven" not in text and "vsel0" not in text and "vgate" not in text
@@ -254,8 +254,90 @@ def test_the_band_deck_holds_the_bias_by_its_operating_point(tmp_path):
     assert stop == pytest.approx(ring.windows(points, first=10e-9, corner=corner, bias=False)[1], abs=1e-18)
     with pytest.raises(ValueError):
         ring.deck(corner, points, divider=True, first=10e-9, sources=sources)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="no operating point of the bias at the supply scale"):
         ring.deck(corner, points[:2], divider=False, first=10e-9, scales=[1.05, 0.95], sources=sources)
+
+
+# the drift run without the bias cell: the bias's operating point at each supply (ring.bias_taps)
+OP_UP = {"vpre": np.array([0.2201, 0.2625, 0.3048, 0.3470, 0.3890, 0.4311, 0.4731, 0.5153]), "nbv": 0.3089}
+OP_DOWN = {"vpre": np.array([0.1992, 0.2375, 0.2757, 0.3138, 0.3519, 0.3899, 0.4280, 0.4661]), "nbv": 0.3082}
+
+
+def test_the_drift_deck_steps_vctrl_and_nbv_with_the_supply(tmp_path):
+    corner = tt_corner(tmp_path, 125)
+    points, scales = [(18, 0), (18, 7), (18, 7), (18, 0)], [1.05, 1.05, 0.95, 0.95]
+    text, stop = ring.deck(corner, points, divider=False, first=10e-9, scales=scales, temp=-40,
+                           sources={1.05: OP_UP, 0.95: OP_DOWN})
+    assert "xbias" not in text and "ven" not in text
+    begins = ring.changes(points, first=10e-9, scales=scales, corner=corner, bias=False)
+    line = lambda name: next(l for l in text.split("\n") if l.startswith(name + " "))
+    value = lambda name, t: eval(line(name).split("V=", 1)[1].replace("time", "t"), {"tanh": math.tanh, "t": t})
+    # the bench supply, VCTRL and NBV: at the operating point of the supply up, then of the supply down
+    assert value("bvdd", begins[1] + 0.5e-9) == pytest.approx(0.7 * 1.05, rel=1e-6)
+    assert value("bvdd", begins[2] + 1.5e-9) == pytest.approx(0.7 * 0.95, rel=1e-6)
+    assert value("bvc", begins[1] - 0.1e-9) == pytest.approx(OP_UP["vpre"][0], abs=1e-6)
+    assert value("bvc", begins[2] - 0.5e-9) == pytest.approx(OP_UP["vpre"][7], abs=1e-6)
+    assert value("bvc", begins[3] - 0.1e-9) == pytest.approx(OP_DOWN["vpre"][7], abs=1e-6)
+    assert value("bvc", stop) == pytest.approx(OP_DOWN["vpre"][0], abs=1e-6)
+    assert value("bnbv", begins[2] - 0.5e-9) == pytest.approx(OP_UP["nbv"], abs=1e-6)
+    assert value("bnbv", stop) == pytest.approx(OP_DOWN["nbv"], abs=1e-6)
+    # VCTRL and NBV step with the supply, centred where the supply's step is
+    centre = begins[2] + ring.SUPPLY_DELAY
+    assert value("bvdd", centre) == pytest.approx(0.7, rel=1e-6)
+    assert value("bvc", centre) == pytest.approx((OP_UP["vpre"][7] + OP_DOWN["vpre"][7]) / 2, abs=1e-6)
+    assert value("bnbv", centre) == pytest.approx((OP_UP["nbv"] + OP_DOWN["nbv"]) / 2, abs=1e-6)
+    # the supply step is given SUPPLY_SETTLE_SOURCES, not the bias's SUPPLY_SETTLE
+    assert begins[3] - begins[2] == pytest.approx(ring.SETTLE + ring.SUPPLY_SETTLE_SOURCES + ring.measuring(18, corner, 7, 0.95), abs=1e-18)
+    assert ring.SUPPLY_SETTLE_SOURCES < ring.SUPPLY_SETTLE
+
+
+def test_drift_runs_without_the_bias_cell_at_the_other_end(monkeypatch, capsys):
+    class Corner:
+        temp, name = 125.0, "tt"
+    seen = {}
+    def run(corner, folder, points, name, divider, scales, temp, bias, start):
+        seen.update(points=points, scales=scales, temp=temp, bias=bias, divider=divider, start=start)
+        return [(0.3, 2.0e9 if k == 0 else 3.5e9, 0.0) for _, k in points]
+    monkeypatch.setattr(ring, "run", run)
+    table = {b: {ring.TAP: (0.0, F3[b], 0.0)} for b in range(32)}
+    margin = osc.drift(Corner(), None, table)
+    assert seen["bias"] is False and seen["divider"] is False and seen["temp"] == -40 and seen["start"] == osc.DRIFT_START
+    assert sorted(set(seen["scales"])) == [0.95, 1.05]
+    assert margin == pytest.approx(100 * min(math.log(3.5 / 3.0), math.log(2.0 / 2.0)) - 100 / 64, rel=1e-9)
+
+
+def test_bias_taps_sweeps_the_supply_to_its_scale(tmp_path, monkeypatch):
+    seen = {}
+    def run_analysis(text, folder, name, values=(), files=(), fast=True):
+        seen.update(text=text, name=name)
+        raise ngrun.RunError("stop here")
+    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
+    with pytest.raises(ngrun.RunError):
+        ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, temp=-40, scale=0.95, name="drift_bias_taps_x0.95")
+    text = seen["text"]
+    assert seen["name"] == "drift_bias_taps_x0.95" and ".temp -40" in text
+    # from the corner's own operating point down to 0.665 V, the select pins following the supply
+    assert "vdd vdd 0 DC 0.7\n" in text and "dc vdd 0.7 0.665 -0.007\n" in text
+    assert "es0_5 sel0_5 0 vdd 0 1" in text and "vs1_5 sel1_5 0 DC 0" in text and "es2_5 sel2_5 0 vdd 0 1" in text
+    for bad in (0.0, 2.0, float("nan"), "0.95", None):
+        with pytest.raises(ValueError):
+            ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, scale=bad)
+
+
+@pytest.mark.parametrize("ended, ok", [(0.665, True), (0.6717, False), (0.7, False)])
+def test_bias_taps_reads_the_end_of_the_sweep_and_nowhere_else(tmp_path, monkeypatch, ended, ok):
+    vpre = [0.1992, 0.2375, 0.2757, 0.3138, 0.3519, 0.3899, 0.4280, 0.4661]
+    def run_analysis(text, folder, name, values=(), files=(), fast=True):
+        found = {"supply": [ended]} | {f"vpre{k}": [v] for k, v in enumerate(vpre)} | {f"nbv{k}": [0.3082] for k in range(8)}
+        assert sorted(values) == sorted(found)
+        return found, "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
+    if ok:
+        found = ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, temp=-40, scale=0.95)
+        assert list(found["vpre"]) == vpre and found["nbv"] == pytest.approx(0.3082)
+    else:
+        with pytest.raises(measure.MeasureError, match="the sweep ended at"):
+            ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, temp=-40, scale=0.95)
 
 
 def fake_op(monkeypatch, vpre, nbv):

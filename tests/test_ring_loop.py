@@ -149,14 +149,24 @@ def test_read_checks_vctrl_against_the_bias_operating_point():
     # ring_table holds 0.30 V then 0.40 V; with the operating point's VPRE at taps 2 and 5 the windows
     # are those of a deck without the bias (a tap change takes TAP_SETTLE_SOURCES)
     volts = OP[:2] + [0.3003] + OP[3:5] + [0.3996] + OP[6:]
-    found = ring.read(ring_table(), VDD, POINTS, first=FIRST, volts=volts)
+    found = ring.read(ring_table(), VDD, POINTS, first=FIRST, volts={1.0: volts})
     assert [v for v, _, _ in found] == [pytest.approx(0.30, rel=1e-9), pytest.approx(0.40, rel=1e-9)]
     # 2 mV off at either tap: the source is not at the bias's level (a wrong operating point)
     for k in (2, 5):
         off = list(volts)
         off[k] += 2e-3 if k == 2 else -2e-3
         with pytest.raises(ngrun.RunError, match=f"band 7, tap {k}: VCTRL is .* not at the bias's"):
-            ring.read(ring_table(), VDD, POINTS, first=FIRST, volts=off)
+            ring.read(ring_table(), VDD, POINTS, first=FIRST, volts={1.0: off})
+
+
+def test_read_checks_vctrl_against_the_operating_point_at_its_own_supply():
+    # the second point is at the supply 5 % down: its VCTRL is judged against the operating point there
+    low = OP[:2] + [0.3003] + OP[3:5] + [0.3996] + OP[6:]
+    high = OP[:2] + [0.3003] + OP[3:5] + [0.4196] + OP[6:]
+    found = ring.read(ring_table(), VDD, POINTS, first=FIRST, scales=[1.05, 0.95], volts={1.05: high, 0.95: low})
+    assert [v for v, _, _ in found] == [pytest.approx(0.30, rel=1e-9), pytest.approx(0.40, rel=1e-9)]
+    with pytest.raises(ngrun.RunError, match="band 7, tap 5: VCTRL is .* not at the bias's 0.4196"):
+        ring.read(ring_table(), VDD, POINTS, first=FIRST, scales=[1.05, 0.95], volts={1.05: low, 0.95: high})
 
 
 def test_a_tap_change_without_the_bias_settles_alike_either_way():
@@ -176,3 +186,14 @@ def test_staircase_steps_to_each_level():
     assert [at(t) for t in (5e-9, 15e-9, 25e-9, 35e-9)] == [pytest.approx(v, abs=1e-9) for v in (0.21, 0.33, 0.33, 0.49)]
     assert at(10e-9) == pytest.approx(0.27, abs=1e-9)          # centred on its time
     assert expr.count("tanh") == 2                              # no term where the level holds
+
+
+def test_staircase_takes_one_edge_a_level_and_refuses_a_ragged_list():
+    expr = ring.staircase([0.2, 0.3, 0.4], [0.0, 10e-9, 20e-9], [30e-12, 30e-12, 0.3e-9]).replace("time", "t")
+    at = lambda t: eval(expr, {"tanh": math.tanh, "t": t})
+    assert at(10e-9 + 30e-12) == pytest.approx(0.25 + 0.05 * math.tanh(1), abs=1e-9)
+    assert at(20e-9 + 0.3e-9) == pytest.approx(0.35 + 0.05 * math.tanh(1), abs=1e-9)   # the slower edge of the second step
+    with pytest.raises(ValueError):
+        ring.staircase([0.2, 0.3, 0.4], [0.0, 10e-9, 20e-9], [30e-12, 30e-12])
+    with pytest.raises(ValueError):
+        ring.staircase([0.2, 0.3, 0.4], [0.0, 10e-9], 30e-12)
