@@ -4,7 +4,7 @@ bias cell's operating point), the divider and its gain counter, and the drift of
 picks, at signoff's corner.
 
 Runs (each figure's comment lines name the run that made it):
-- `bands`: every band at taps 0, 3 and 7 in one run (one start-up; 3 ps steps, 2 ps below 0 C, and a
+- `bands`: every band at taps 0, 3 and 7 in one run (one start-up; 3 ps steps, 2.5 ps below 0 C, and a
   run that stalls is repeated at the finer step), then band 0 at tap 0 again, which must agree with its first reading; the
   ring's frequency from CK, the output's at the spine, and the doubler checked to give two output
   edges a ring cycle. Each window holds two periods of the slowest ring that its band and tap reach at

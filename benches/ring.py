@@ -107,7 +107,10 @@ START_SOURCES = 5e-9    # the ring's own start: the supply rises about VDD_UP, V
 TAP_SETTLE_SOURCES = 1.0e-9  # more where the tap changes: VCTRL steps (tanh, VCTRL_EDGE) centred VCTRL_DELAY
                              # into the point and settles through VCTRL_R and VCTRL_C (0.1 ns x kc): 1.5 ns
                              # after the change is 12 time constants at ss, 2 uV of a 0.28 V step
-SUPPLY_SETTLE_SOURCES = 1.5e-9  # more where the supply steps (drift run): TRIAL
+SUPPLY_SETTLE_SOURCES = 1.5e-9  # more where the supply steps without the bias (drift run): the step is centred
+                                # SUPPLY_DELAY in, VCTRL and NBV step with it; the ring's periods were within
+                                # 0.03 % of their settled value from 1.3-1.4 ns after the step's centre (tt and ss
+                                # at -40 C, ss and ff at 125 C), and the window begins 1.4 ns after it (osc-09)
 VCTRL_R = "100"         # the bench source's impedance into VCTRL, and C2 of the lpf (cells/lpf.sch) on it,
 VCTRL_C = "{1p*kc}"     # as VCTRL sees the bias's VPRE through the lpf's PRE switch in calibration
 VCTRL_EDGE = 30e-12
@@ -116,11 +119,15 @@ NBV_R = "10"            # NBV on the bias's filter capacitor CF (cells/bias.sch,
 NBV_C = "{10p*kc}"      # behind 10 ohm follows the supply's rise within 0.12 ns x kc
 SWEEP_STEPS = 5          # bias_taps at a scaled supply: steps of the supply's DC sweep from the corner's (1 % each)
 SOURCE_TOLERANCE = 1e-3  # V: a measured VCTRL further from its tap's VPRE (bias_taps) means the source is not there
-# Largest time step without the bias, and the rerun's: STEPS at 0 C and above (4 ps stalled at tt 125 C,
-# at 212 ns of 231, node vctrl), STEPS_COLD below 0 C (3 ps stalled at ff -40 C without the bias too:
-# doc/notes/osc-07)
+# Largest time step without the bias, and the reruns': STEPS at 0 C and above (4 ps stalled at tt 125 C,
+# at 212 ns of 231, node vctrl); below 0 C 2.5 ps, then 2 and 1.5 ps. 3 ps stalled at ff -40 C (2.75 ns,
+# doc/notes/osc-07) and at tt -40 C (208 ns: band 20, tap 7, in its window); 2.5 ps ran the band runs of tt
+# -40 C, ss -40 C and ff -40 C with doubled wires and the drift runs at -40 C, and stalled at 10.9 ns in ff
+# -40 C's band run (band 1, tap 0), whose rerun at 2 ps costs 4,390 points more than a 2 ps start. Against
+# 2 ps the band frequencies read 0.005-0.016 % lower on average (trap's error, about the square of the
+# step: doc/notes/osc-05), at most 0.10 % (doc/notes/osc-09)
 STEPS_SOURCES = STEPS
-STEPS_SOURCES_COLD = STEPS_COLD
+STEPS_SOURCES_COLD = [2.5e-12, 2e-12, 1.5e-12]
 VECTORS = ["vctrl", "ck", "clkout", "div"]
 # With no divider in the deck, CK carries a capacitor that stands for the divider's clock input:
 # 17 fins of gate (13 in cells/div.sch, 4 in the clock gate of cells/gcnt.sch) and its wire.

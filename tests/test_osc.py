@@ -387,3 +387,16 @@ def test_bias_taps_deck_loads_each_cell_with_the_ring_s_v2i(tmp_path, monkeypatc
     assert "xv2i3 vdd 0 vpre3 nbv3 vn3 vp3 vco_v2i" in text
     assert "vs0_5 sel0_5 0 DC 0.7" in text and "vs1_5 sel1_5 0 DC 0" in text and "vs2_5 sel2_5 0 DC 0.7" in text
     assert ".temp -40" in text
+
+
+@pytest.mark.parametrize("temp, steps", [(-40, [2.5e-12, 2e-12, 1.5e-12]), (125, [3e-12, 2e-12])])
+def test_a_run_without_the_bias_steps_at_2p5_ps_when_cold_and_falls_back_finer(tmp_path, monkeypatch, temp, steps):
+    seen = {}
+    monkeypatch.setattr(ring, "bias_taps", lambda corner, folder, temp, scale, name: {"vpre": np.array(VPRE_TT125), "nbv": 0.2566})
+    def run_stepped(make_deck, tried, folder, name):
+        seen.update(steps=list(tried), first=make_deck(tried[0]))
+        raise ngrun.RunError("stop here")
+    monkeypatch.setattr(ring.ngrun, "run_stepped", run_stepped)
+    with pytest.raises(ngrun.RunError, match="stop here"):
+        ring.run(tt_corner(tmp_path, temp), tmp_path, [(0, 0), (1, 0)], name="bands", divider=False, bias=False)
+    assert seen["steps"] == steps and f" 0 {steps[0]:.3g}\n" in seen["first"]
