@@ -263,7 +263,8 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps"):
     """{'vpre': [8], 'nbv': float}: the bias's operating point at each tap (EN and PRE high), from one
     operating point of eight bias cells, one at each tap, each with VPRE and NBV driving a vco_v2i, as
     the bias drives the ring with it in the run; at `temp` if given, and at the supply `scale` times the
-    corner's (the drift run's 5 % up and down: the bias's reference, ladder and NBV at that supply). blocks.bias_op puts the lpf (PRE
+    corner's (the drift run's 5 % up and down: the bias's reference, ladder and NBV at that supply, by a
+    DC sweep of the supply from the corner's, SWEEP_STEPS steps). blocks.bias_op puts the lpf (PRE
     high) between VPRE and the v2i: its VPRE agreed with this one's to 5 nV (tt 125 C, ss -40 C, ss
     125 C), and the osc bench's cells hold no lpf. One operating point of the eight, in ngspice's default
     order (gmin stepping first): 3-11 s at every corner and temperature of the sign-off, where

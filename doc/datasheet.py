@@ -28,7 +28,7 @@ BEGIN, END = "<!-- RESULTS_BEGIN: written by doc/datasheet.py -->", "<!-- RESULT
 
 # Which run makes each figure (a figure's bench is its first word).
 RUN = {
-    "osc": "osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own",
+    "osc": "osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own",
     "model": "model (model/), fed by the model bench's block runs on transistors",
     "pfdcp": "pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco",
     "loop.lock_phase_ps": "loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs)",

@@ -63,7 +63,8 @@ How the figures are made:
   and 7 in one run, VCTRL and NBV at the bias cell's operating point of each tap; the divider and
   the gain counter on their own from a tap buffer driven at the slowest and fastest ring frequency;
   the bands the search picks run again at the other end of -40..125 C with the supply 5 % up and
-  down, the bias cell on transistors in that run (drift_margin_pct).
+  down, VCTRL and NBV at the bias cell's operating point at that temperature and supply
+  (drift_margin_pct).
 - **model** (the phase-domain model, `model/`): fed by the model bench's block runs at the same
   corner (ring bands and Kvco near 2.0 and 3.0 GHz, the ISF from charge kicks, device noise by .noise,
   the pump's current, mismatch and noise, preset settling, R and C from the netlist); cold start with
