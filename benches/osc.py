@@ -27,7 +27,7 @@ Runs (each figure's comment lines name the run that made it):
   it by its operating point at that temperature and at each supply (ring.bias_taps: its reference,
   ladder and NBV there), VCTRL and NBV stepping with the supply: with the bias on transistors the run
   waited 24-50 ns for NBV's filtered start and 12 ns after the supply step, and its drift figures
-  agreed with this run's within 0.11 % a point at all six corners (doc/notes/osc-09).
+  agreed with this run's within 0.12 % a point at all six corners (doc/notes/osc-09).
 With the wires doubled (the _w2 points) only `bands` runs: no row holds the divider's, the counter's
 or the drift's figures there.
 

@@ -21,7 +21,7 @@ a time (tt 125 C first, then ss and the cold corners), what was kept and what no
   steps from the corner's operating point (found as before), the select pins following the supply; it
   fails where the sweep does not end at the scaled supply. The plain operating point at ss, 125 C's
   other end (-40 C) with the supply 5 % up failed (gmin stepping, source stepping and the transient
-  operating point: "Transient op failed, timestep too small"); the sweep found it in 12.8 s, and at
+  operating point: "Transient op failed, timestep too small"); the sweep found it (12.8 s on a loaded machine; each operating point or sweep of bias_taps takes 3-6 CPU seconds), and at
   5 % down the sweep and the plain operating point agreed to 1 uV.
 - Runs without the bias below 0 C (the band runs of the -40 C corners, the drift runs of the 125 C
   corners) step at 2.5 ps, then 2 ps and 1.5 ps on a stall (`ring.STEPS_SOURCES_COLD`; was 2 ps, then
@@ -110,8 +110,73 @@ minutes) and runs at 2 ps as before.
 
 ## Runs of the committed code (`signoff sim ... osc`)
 
-FILLED BELOW
+Commit 60d920b (the benches as committed; the later commits change documents only), `signoff sim
+signoff/kilnpll.toml osc --corner C --at temp=T -j 1`, one ngspice at a time in each, three of these
+at a time. The plain runs and ff -40 C's doubled-wire run shared the 8 cores with other members' runs
+(load average 7-11); ss 125 C's and tt 25 C's doubled-wire runs ran on a nearly quiet machine (load 1-5),
+where the same deck costs 15-20 % less (tt 25 C's band run, the same deck as the CI's: 4.76 against the
+CI's 6.0). The doubled-wire points at tt 125 C, tt -40 C, ss -40 C and ff 125 C, which `--at temp`
+adds and which are no sign-off points, were ended unfinished. CPU minutes are the bench's own; the CI's
+are doc/ci-time.md's (commit 9483755), the parts and points osc-07's runs of the same decks.
+
+| run | CI cpu_min | cpu_min | band run: CPU, points | divider and counter | drift run: CPU, points (osc-07's) |
+|---|---|---|---|---|---|
+| tt 125 C | 13.9 | 9.15 | 5.06, 77,590 (the CI's deck) | 2.22 | 1.87, 21,537 at 2.5 ps, at -40 C (5.31, 48,410) |
+| ss 125 C | 14.7 | 11.09 | 5.67, 77,590 (the CI's deck) | 3.48 | 1.94, 19,585 at 2.5 ps (5.83, 54,972) |
+| ff 125 C | 14.2 | 10.53 | 6.19, 77,590 (the CI's deck) | 1.86 | 2.48, 33,434 at 2 ps: 2.5 ps stalled at 7.95 ns (5.52, 50,956) |
+| tt -40 C | 14.7 | 10.02 | 6.69, 92,931 at 2.5 ps (116,008) | 2.17 | 1.16, 17,778 at 3 ps, at 125 C (3.67, 32,798) |
+| ss -40 C | 15.4 | 9.50 | 5.48, 92,931 at 2.5 ps | 2.65 | 1.37, 16,338 (4.69, 36,691) |
+| ff -40 C | 14.9 | 10.69 | 7.28, 116,008 at 2 ps: 2.5 ps stalled at 10.9 ns (the CI's deck) | 1.83 | 1.58, 22,055 (4.38, 34,126) |
+| tt 25 C, doubled wires | 6.0 | 4.76 | 77,590 (the CI's deck), quiet machine | - | - |
+| ss 125 C, doubled wires | 5.8 | 5.10 | 77,590 (the CI's deck), quiet machine | - | - |
+| ff -40 C, doubled wires | 8.6 | 7.53 | 92,931 at 2.5 ps (116,008) | - | - |
+| nine runs | 108.1 | 78.4 | | | |
+
+The divider and counter runs are the CI's decks (50,822 / 66,875 / 38,904 / 50,772 / 66,599 / 38,932
+points, as osc-07's runs to 4 points). With the two quiet runs at the load of the others (about +1.9),
+the nine come to about 80 CPU minutes; the aim of 75 is not met.
+
+Figures (rows: range_low <= 4, range_high >= 6, band_overlap >= 25, divider_follows = 0,
+search_margin >= 0, gain_count <= 1, drift_margin >= 0, and the _w2 rows), the CI's (osc-07's table,
+the same decks) in brackets; "=" where the run is the CI's deck and every digit agrees:
+
+| run | fout_min_ghz | fout_max_ghz | overlap_min_pct | kvco_min_per_v | search_margin_pct | div_err | gain_count_err | drift_margin_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt 125 C | 2.07527 (=) | 9.30591 (=) | 542.567 (=) | 1.34102 (=) | 17.992 (=) | 0 (0) | 1 (1) | 13.5245 (13.518) |
+| ss 125 C | 1.47795 (=) | 7.07438 (=) | 303.926 (=) | 1.08851 (=) | 11.1056 (=) | 0 (0) | 1 (1) | 5.89702 (5.87002) |
+| ff 125 C | 2.98781 (=) | 11.9018 (=) | 904.285 (=) | 1.50148 (=) | 23.4811 (=) | 0 (0) | 0 (0) | 20.5848 (20.6175) |
+| tt -40 C | 2.01441 (2.01446) | 10.8283 (10.8328) | 763.825 (762.405) | 1.90393 (1.90559) | 36.1948 (36.1788) | 0 (0) | 0 (0) | 9.61599 (9.63656) |
+| ss -40 C | 1.44897 (1.44901) | 8.01654 (8.01898) | 424.831 (424.532) | 1.52907 (1.53047) | 24.3088 (24.3186) | 0 (0) | 0 (0) | 6.5679 (6.58046) |
+| ff -40 C | 2.86448 (=) | 14.243 (=) | 1313.12 (=) | 2.17797 (=) | 45.8822 (=) | 0 (0) | 0 (0) | 13.9449 (13.9625) |
+| tt 25 C, doubled wires | 2.01329 (=) | 9.41662 (=) | 764.494 (=) | 1.62459 (=) | 28.0313 (=) | - | - | - |
+| ss 125 C, doubled wires | 1.46476 | 6.63063 | 363.003 | 1.0886 | 12.174 | - | - | - |
+| ff -40 C, doubled wires | 2.83219 (2.8321) | 13.4171 (13.4294) | 1514.64 (1507.9) | 2.18258 (2.18377) | 47.1362 (47.1722) | - | - | - |
+
+ss 125 C with doubled wires is the CI's deck (3 ps, the bias by its operating point) but osc-07 did
+not run it, and the CI's figures of it are not kept here; the older deck with the bias in the run
+read 1.46453, 6.63089, 363.019, 1.08848, 12.1863 (osc-06). check_start (band 0, tap 0 first and last)
+held in every run: tt 125 C 1.03767 / 1.03761 GHz, ss 125 C 0.73898 / 0.73898, ff 125 C 1.49387 /
+1.49390, tt -40 C 1.00724 / 1.00722, ss -40 C 0.72450 / 0.72449, ff -40 C 1.43230 / 1.43225; with
+doubled wires tt 25 C 1.00669 / 1.00663, ss 125 C 0.73237 / 0.73237, ff -40 C 1.41614 / 1.41602.
+Every margin to its limit is as before.
+
+The drift runs' points against osc-07's (read again from their tables): tt 125 C worst +0.033 %
+(rms 0.014 %), ss 125 C -0.117 % (0.041 %; the first point after the supply step, where the run with
+the bias had not re-settled, above), ff 125 C -0.055 % (0.022 %), tt -40 C +0.048 % (0.021 %), ss -40 C
++0.048 % (0.020 %), ff -40 C +0.042 % (0.018 %). The margins move by -0.033 to +0.027: the V_lo
+case that sets each moves with VCTRL's 0.1 mV (above) and, at -40 C, with the 2.5 ps step (lower
+frequencies, a higher margin at ss 125 C).
 
 ## Not done
 
-FILLED BELOW
+- osc <= 75 for the nine runs: 78.4 measured, about 80 at one load (above). Of the 78.4 the band runs
+  take 53.8 (77,590 points warm, 92,931 cold, 116,008 at ff -40 C whose 2.5 ps run stalls), sized by
+  the window rule (two periods of the slowest ring at any corner) and the largest step that runs;
+  the divider and counter runs 14.2 (their decks unchanged); the drift runs 10.4.
+- The cause of the stalls (3 ps cold, 2.5 ps at ff -40 C's band run and ff 125 C's drift run at
+  -40 C) is not found. Two options at ff -40 C, 2.5 ps (scratch): itl4 = 20 stalled at the same
+  instant (10.8956 ns, 1,414 iterations at the last point); cshunt = 1e-19 (98 capacitors, every
+  netlist node) stalled at 9.10 ns.
+- The band rows of ff -40 C keep their 2 ps figures (its 2.5 ps run stalls); at 2.5 ps ff -40 C
+  with doubled wires reads fout_max 0.091 % under its 2 ps figure.
+- signoff/pending and doc/ci-time.md are not edited here.
