@@ -39,20 +39,20 @@ module kilnpll_tap (
   endfunction
 
   // k >= j exactly when 8 log2(T/a) + 7 log2(b/a) >= j * 2 log2(b/a): after log2 b, j = 1..7 is
-  // tested one a cycle against a running sum (v = the left side, step = 2 log2(b/a) > 0)
+  // tested one a cycle against a running sum. log2 a (held) and log2 b (the idle engine's output)
+  // stay put through the tests, so the left side v and the step are wires; only the sum is a flop.
   logic [33:0] la;
   logic        for_b;          // the engine is working on b
   logic        testing;        // the seven tests run
   logic [2:0]  j;              // the test of this cycle
-  logic signed [39:0] v, step, acc;
-  logic signed [39:0] d_t, d_b;
+  logic signed [39:0] d_t, d_b, v, acc;
   assign d_t = 40'(signed'({1'b0, log2t(n)})) - 40'(signed'({1'b0, la}));
   assign d_b = 40'(signed'({1'b0, lg_l})) - 40'(signed'({1'b0, la}));
+  assign v   = (d_t <<< 3) + (d_b <<< 3) - d_b;          // 8 log2(T/a) + 7 log2(b/a)
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      la <= '0; for_b <= 1'b0; busy <= 1'b0; tap <= '0; testing <= 1'b0; j <= '0;
-      v <= '0; step <= '0; acc <= '0;
+      la <= '0; for_b <= 1'b0; busy <= 1'b0; tap <= '0; testing <= 1'b0; j <= '0; acc <= '0;
     end else begin
       if (start_a) begin
         for_b <= 1'b0;
@@ -61,15 +61,13 @@ module kilnpll_tap (
         busy    <= 1'b1;
         testing <= 1'b0;
       end else if (busy && !testing && !lg_busy) begin
-        v       <= (d_t <<< 3) + (d_b <<< 3) - d_b;     // 8 log2(T/a) + 7 log2(b/a)
-        step    <= d_b <<< 1;
-        acc     <= d_b <<< 1;                          // j = 1
+        acc     <= d_b <<< 1;                          // j = 1: 2 log2(b/a)
         j       <= 3'd1;
         tap     <= 3'd0;
         testing <= 1'b1;
       end else if (testing) begin
         if (v >= acc) tap <= j;                        // the tests pass up to k and fail above
-        acc <= acc + step;
+        acc <= acc + (d_b <<< 1);
         j   <= j + 3'd1;
         if (j == 3'd7) begin
           testing <= 1'b0;
