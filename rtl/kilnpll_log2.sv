@@ -12,80 +12,86 @@ module kilnpll_log2 (
   output logic        busy,
   output logic [33:0] l          // log2 x, 30 fraction bits
 );
-  // log2(1 + 2^-k) in 30 fraction bits
-  function automatic logic [29:0] c(input logic [4:0] k);
-    case (k)
-      5'd1 : c = 30'd628098702;
-      5'd2 : c = 30'd345667660;
-      5'd3 : c = 30'd182455581;
-      5'd4 : c = 30'd93912511;
-      5'd5 : c = 30'd47667823;
-      5'd6 : c = 30'd24017256;
-      5'd7 : c = 30'd12055174;
-      5'd8 : c = 30'd6039314;
-      5'd9 : c = 30'd3022600;
-      5'd10: c = 30'd1512037;
-      5'd11: c = 30'd756203;
-      5'd12: c = 30'd378148;
-      5'd13: c = 30'd189085;
-      5'd14: c = 30'd94546;
-      5'd15: c = 30'd47274;
-      5'd16: c = 30'd23637;
-      5'd17: c = 30'd11819;
-      5'd18: c = 30'd5909;
-      5'd19: c = 30'd2955;
-      5'd20: c = 30'd1477;
-      5'd21: c = 30'd739;
-      5'd22: c = 30'd369;
-      5'd23: c = 30'd185;
-      5'd24: c = 30'd92;
-      5'd25: c = 30'd46;
-      5'd26: c = 30'd23;
-      5'd27: c = 30'd12;
-      5'd28: c = 30'd6;
-      default: c = 30'd0;
+  // log2(1 + 2^-k) in 30 fraction bits, for the cycle's two steps k = 2i + 1 and 2i + 2
+  function automatic logic [29:0] c_odd(input logic [3:0] ii);
+    case (ii)
+      4'd0 : c_odd = 30'd628098702;    // k = 1
+      4'd1 : c_odd = 30'd182455581;    // k = 3
+      4'd2 : c_odd = 30'd47667823;    // k = 5
+      4'd3 : c_odd = 30'd12055174;    // k = 7
+      4'd4 : c_odd = 30'd3022600;    // k = 9
+      4'd5 : c_odd = 30'd756203;    // k = 11
+      4'd6 : c_odd = 30'd189085;    // k = 13
+      4'd7 : c_odd = 30'd47274;    // k = 15
+      4'd8 : c_odd = 30'd11819;    // k = 17
+      4'd9 : c_odd = 30'd2955;    // k = 19
+      4'd10: c_odd = 30'd739;    // k = 21
+      4'd11: c_odd = 30'd185;    // k = 23
+      4'd12: c_odd = 30'd46;    // k = 25
+      4'd13: c_odd = 30'd12;    // k = 27
+      default: c_odd = 30'd0;
+    endcase
+  endfunction
+  function automatic logic [29:0] c_even(input logic [3:0] ii);
+    case (ii)
+      4'd0 : c_even = 30'd345667660;   // k = 2
+      4'd1 : c_even = 30'd93912511;   // k = 4
+      4'd2 : c_even = 30'd24017256;   // k = 6
+      4'd3 : c_even = 30'd6039314;   // k = 8
+      4'd4 : c_even = 30'd1512037;   // k = 10
+      4'd5 : c_even = 30'd378148;   // k = 12
+      4'd6 : c_even = 30'd94546;   // k = 14
+      4'd7 : c_even = 30'd23637;   // k = 16
+      4'd8 : c_even = 30'd5909;   // k = 18
+      4'd9 : c_even = 30'd1477;   // k = 20
+      4'd10: c_even = 30'd369;   // k = 22
+      4'd11: c_even = 30'd92;   // k = 24
+      4'd12: c_even = 30'd23;   // k = 26
+      4'd13: c_even = 30'd6;   // k = 28
+      default: c_even = 30'd0;
     endcase
   endfunction
 
   logic [31:0] y;                // m, Q2.30, 1 <= y <= 2
   logic [31:0] z;                // the sum taken, Q2.30
   logic [3:0]  ip;               // s + 1
-  logic [4:0]  k;                // the first of this cycle's two steps
+  logic [3:0]  i;                // this cycle's steps are k = 2i + 1 and 2i + 2
   localparam logic [31:0] TWO = 32'h8000_0000;
 
   // leading one of x
   logic [3:0] s;
   always_comb begin
     s = 4'd0;
-    for (int i = 0; i < 10; i++) if (x[i]) s = 4'(i);
+    for (int b = 0; b < 10; b++) if (x[b]) s = 4'(b);
   end
 
   logic [31:0] t1, y1, z1, t2, y2, z2;
-  logic [4:0]  k1;
-  assign k1 = k + 5'd1;
+  logic [4:0]  k, k1;
+  assign k  = {i, 1'b1};
+  assign k1 = {i, 1'b0} + 5'd2;
   always_comb begin
     t1 = y + (y >> k);
     y1 = (t1 <= TWO) ? t1 : y;
-    z1 = (t1 <= TWO) ? z + {2'b0, c(k)} : z;
+    z1 = (t1 <= TWO) ? z + {2'b0, c_odd(i)} : z;
     t2 = y1 + (y1 >> k1);
     y2 = (t2 <= TWO) ? t2 : y1;
-    z2 = (t2 <= TWO) ? z1 + {2'b0, c(k1)} : z1;
+    z2 = (t2 <= TWO) ? z1 + {2'b0, c_even(i)} : z1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      y <= '0; z <= '0; ip <= '0; k <= '0; busy <= 1'b0;
+      y <= '0; z <= '0; ip <= '0; i <= '0; busy <= 1'b0;
     end else if (start) begin
       y    <= {22'b0, x} << (5'd30 - {1'b0, s});   // the leading one at 2^30: 1 <= y < 2
       z    <= '0;
       ip   <= s + 4'd1;
-      k    <= 5'd1;
+      i    <= 4'd0;
       busy <= 1'b1;
     end else if (busy) begin
       y <= y2;
       z <= z2;
-      k <= k + 5'd2;
-      if (k == 5'd27) busy <= 1'b0;      // steps 27 and 28 were the last
+      i <= i + 4'd1;
+      if (i == 4'd13) busy <= 1'b0;      // steps 27 and 28 were the last
     end
   end
 
