@@ -19,7 +19,7 @@ so. `make rtl-lint` reads it in Icarus 13, Verilator (`--lint-only -Wall`) and Y
 | `kilnpll_tap.sv` | the lock tap, seven tests in log2 |
 | `kilnpll_log2.sv` | log2 of a 10-bit count by shift and add, 14 cycles |
 
-Synthesis (`yosys read_slang; synth -top kilnpll_ctrl`): 5,712 generic cells, 612 of them flops,
+Synthesis (`yosys read_slang; synth -top kilnpll_ctrl`): 5,270 generic cells, 538 of them flops,
 no latch (doc/notes/rtl-01 has the parts).
 
 The reset bench (`tb/reset.py`, signoff bench `reset`, row logic_reset) starts kilnpll_ctrl in

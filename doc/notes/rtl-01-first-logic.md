@@ -10,12 +10,14 @@ F8 and the rules in rtl/README.md, each built where that file says.
 
 ## Figures
 
-- Lint (`make rtl-lint`, commit 2892b3e): Icarus 13 (`-g2012 -Wall`), Verilator 5.046
+- Lint (`make rtl-lint`, commit 2e6e279): Icarus 13 (`-g2012 -Wall`), Verilator 5.046
   (`--lint-only -Wall`) and Yosys 0.69 (`read_slang`, `synth -top kilnpll_ctrl`, `check -assert`)
-  give no warning; no waiver. 5,712 generic cells, 612 of them flops (one on REF's falling edge,
-  20 on DIV's), no latch. By module (`read_slang --keep-hierarchy`, 5,800 in all): kilnpll_log2
-  1,961, kilnpll_seq 1,847, kilnpll_tap 1,353, kilnpll_trim 333, kilnpll_regs 211, the DIV counter,
-  its flops and the Gray decoder 91, the reset and LOCKWIN flops 4.
+  give no warning; no waiver. 5,270 generic cells, 538 of them flops (one on REF's falling edge,
+  20 on DIV's), no latch. By module (`read_slang --keep-hierarchy`, 5,317 in all): kilnpll_seq
+  1,823, kilnpll_log2 1,633, kilnpll_tap 1,222, kilnpll_trim 333, kilnpll_regs 211, the DIV
+  counter, its flops and the Gray decoder 91, the reset and LOCKWIN flops 4. On the way: 5,708 on
+  2657f5e; the tap's left side and step as wires (80 flops) gave 5,595, the log2 tables indexed
+  by the step pair (two tables of 14 in place of two of 28) 5,270.
 - Engines against model.corner (tests/test_rtl.py, 1,510 cases: 1,500 fixed-seed random counts
   over N = 8..12, half of them near the target, and 10 edges): lock tap, trim and saturation equal
   model.corner.lock_tap and trim_code on every case; the engines finish 23 cycles after start.
@@ -28,10 +30,10 @@ F8 and the rules in rtl/README.md, each built where that file says.
   gives the same events as the RTL in the cold start, CAL_ALL with a relock, band 0 below tap 3 and
   repeated loss of lock (tests/test_rtl.py): no difference between simulation and synthesis there.
 - Bench reset, `signoff sim signoff/kilnpll.toml reset --corner tt` (no corner bears on it), commit
-  2892b3e: unknown_outputs = 0 over 21 runs (20 seeds of random flop contents, 92 objects each, and
-  the all-X start; 33 output bits each), row logic_reset met; cpu_min = 0.258 with the machine's
-  load average at 10.6 on 8 cores (about 0.7 s of CPU a run; 0.247 on 2657f5e, before the
-  falling-edge flop, at a load of 9.7).
+  2e6e279: unknown_outputs = 0 over 21 runs (20 seeds of random flop contents, 92 objects each, and
+  the all-X start; 33 output bits each), row logic_reset met (the last CI had no figure: the bench
+  was not built); cpu_min = 0.194 with the machine's load average at 8.3 on 8 cores (about 0.55 s of
+  CPU a run; 0.247 on 2657f5e at a load of 9.7 and 0.258 on 2892b3e at 10.6, the same 21 runs).
 
 ## Design failures on the way
 
