@@ -49,7 +49,7 @@ F8 and the rules in rtl/README.md, each built where that file says.
   its figures.
 - The flow (ORFS, slack and routing rows) was not run: the cell count above is Yosys's generic
   cells, not ASAP7's.
-- log2 takes two shift-and-add steps a cycle (1,961 cells); one step a cycle would take about half
+- log2 takes two shift-and-add steps a cycle (1,633 cells); one step a cycle would take about half
   the cells and 14 more cycles in the cold start. Not tried.
 - A planted non-reset flop did not show in the reset bench: every output of kilnpll_seq is decoded
   from the state, and an X state falls to IDLE through the case's default, so a flop left out of
