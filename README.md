@@ -16,7 +16,7 @@ resistors and capacitors and estimated wire loads.
    |  +-----+        +-----+      +-----+       +-----------------+
    |   EN ^  LOCKWIN  T[4:0],BOOST  PRE,GEAR        BAND[4:0] ^   | CK (fundamental, tap buffer)
    |  +----------------------------------------------------------+---------------------------+
-   |  | logic (not built yet): registers, sequencer, band search, gain trim, band table, lock  |
+   |  | logic (rtl/, kilnpll_ctrl): registers, sequencer, band search, gain trim, band table, lock |
    |  +---------------------------------------------------------------+------------------------+
    |     bias: Iref = V/R, NB/NBV mirrors, 8-tap VPRE divider (SEL[2:0]), buffered | P[2:0] RSTB GATE
    |                                                                            v       ^ C[9:0]
@@ -78,6 +78,14 @@ How the figures are made:
   the calibrated band and its own VCTRL for 2.0 GHz (the bias by its operating point, off the
   mismatch); the worst seed's alternate-period error at the spine, rising or falling edges
   (doc/notes/oscmm-01). `make -k -j2 oscmm-100` runs 100 seeds at 4, 5 and 6 GHz at tt.
+- **logic** (RTL, cocotb on Icarus): `kilnpll_ctrl` (rtl/) closed around the phase-domain model
+  (tb/plant.py: the band maps of recorded osc runs at the six corner points, the loop's values of the
+  model bench's block runs, the discrete loop of model/ with BOOST and GEAR as the RTL drives them):
+  50 cases (cold start at every ratio and map, relock up and down, CAL_ALL, targets above and below
+  every band, stale entries, loss of lock, a ratio written mid-search, DIV jittered around REF's
+  sampling edge, every register); every table entry checked against the model's calibration
+  (doc/notes/logic-bench-01). **reset** (Icarus): 21 starts from random or unknown state, reset, every
+  output checked for X and Z.
 - **loop**: two runs at every corner. A settling run from the chip's presets (pfd, cp, lpf and bias
   on transistors; the ring and divider behavioural, fitted to the bench's own ring runs), judged on its
   last 16 cycles; then ten reference cycles of the whole loop on transistors, started in lock with a
@@ -93,11 +101,16 @@ How the figures are made:
 - `make test` is CI: it builds everything from source, runs pytest, then
   `signoff run signoff/kilnpll.toml`, whole (`.ci/run` installs what it uses and calls it).
 - `make loop-full CORNER=tt` runs the whole loop on transistors from the presets at one corner.
+- `make rtl-lint` reads the logic in Icarus, Verilator (`--lint-only -Wall`) and Yosys (read_slang,
+  synth) and fails on any warning. `make -k -j2 oscmm-100` runs the mismatch bench with 100 seeds at
+  4, 5 and 6 GHz at tt; `make crossings` runs each block's shortest bench at the crossed corners (ss
+  -40 C and ff 125 C at 0.665 V, passives crossed); both are outside CI, their results in doc/notes/.
 - `python3 -m model.loop --icp A --r OHM --c1 F --c2 F --kvco HZ_PER_V --n N --fref HZ` prints a
   loop's bw_mhz, peaking_db, phase_margin_deg and settle_ns (Kvco at the divider's input).
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
-Python 3 with numpy, scipy, control, matplotlib and pytest, and **signoff**, the sign-off command
+Icarus Verilog 13, Verilator, Yosys (with read_slang), Python 3 with numpy, scipy, control,
+matplotlib, pytest and cocotb, and **signoff**, the sign-off command
 that judges the benches' figures against the locked limits in `signoff/kilnpll.limits.toml`. The last
 line of `signoff run` is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list, which is not a sign-off.
@@ -108,9 +121,11 @@ everything that failed is on the pending list, which is not a sign-off.
 |---|---|
 | `cells/` | the eleven leaf cells as xschem schematics, and the FinFET symbols (`doc/cells.md`: drawing rules and ports) |
 | `spice/` | `vco.spice` and `kilnpll.spice`, hand-written above the leaves; `behavioural.spice`, the B-source views |
-| `benches/` | `osc.py`, `pfdcp.py`, `loop.py` (the loop bench, and with `model` the model bench, whose block runs are in `blocks.py`), and the measurement code they share |
+| `benches/` | `osc.py`, `oscmm.py`, `pfdcp.py`, `loop.py` (the loop bench, and with `model` the model bench, whose block runs are in `blocks.py`), and the measurement code they share |
 | `model/` | the phase-domain model: linear loop, discrete-time loop, cold start and relock, phase noise and jitter |
 | `signoff/` | `kilnpll.toml`, the locked limits' copy, and `pending` |
 | `tests/` | pytest of the measurement code, the model and the netlists; `cases/`, `fixtures/`, `faults/` |
 | `doc/` | datasheet, port note, review table (`design_review.rst`), CI time, design notes (`doc/notes/`), plots |
-| `rtl/`, `tb/`, `flow/` | the logic, its benches and flow: not built yet (see `signoff/pending`) |
+| `rtl/` | the calibration and control logic `kilnpll_ctrl`, SystemVerilog, one module a file (rtl/README.md: registers, sequence, crossings) |
+| `tb/` | the logic bench (cocotb on Icarus around the model: `logic.py`, `logic_cases.py`, `plant.py`, `bandmaps.py`) and the reset bench (`reset.py`) |
+| `flow/` | the logic's OpenROAD flow: not built yet (see `signoff/pending`) |
