@@ -114,7 +114,7 @@ Plan review (R1-R15)
      - high
      - Tap input nfin >= 8 (16 built), symmetric XOR; duty trim on I's tap if sizing misses.
      - rows alt_period, alt_period_w2 (bench oscmm).
-     - open: oscmm is built (oscmm-01); the worst of 20 seeds is 5.6-6.4 ps at every corner against the 4 ps row, per-edge sigma 0.70-0.95 ps against 0.35 (oscmm-02); the fix is not made
+     - open: oscmm is built (oscmm-01); the worst of 20 seeds is 5.6-6.4 ps at every corner against the 4 ps row, per-edge sigma 0.70-0.95 ps against 0.35 (oscmm-02); three attempts at tt (oscmm-04): tap buffers' input at 2x fins 4.91 ps (bands -3 to -10 %), the stage's input pair at 2x fins 5.88 ps, a duty trim on I and Q from comparators on RC-averaged I and Q 2.11 ps (1.90 at ss, 2.30 with doubled wires; a bound, not built); the fix is not made
 
 Second reading of the plan (C1-C4)
 ----------------------------------
@@ -232,7 +232,7 @@ Review of the first cut (F1-F11)
      - medium
      - Larger tap-buffer and ring input devices or the duty trim on I's tap if the worst of 20 passes 3 ps; each seed's band and VCTRL found as calibration would.
      - rows alt_period, alt_period_w2 (bench oscmm).
-     - open: oscmm is built (oscmm-01); the worst of 20 seeds is 5.6-6.4 ps at every corner against the 4 ps row, per-edge sigma 0.70-0.95 ps against 0.35 (oscmm-02); the fix is not made
+     - open: oscmm is built (oscmm-01); the worst of 20 seeds is 5.6-6.4 ps at every corner against the 4 ps row, per-edge sigma 0.70-0.95 ps against 0.35 (oscmm-02); three attempts at tt (oscmm-04): tap buffers' input at 2x fins 4.91 ps (bands -3 to -10 %), the stage's input pair at 2x fins 5.88 ps, a duty trim on I and Q from comparators on RC-averaged I and Q 2.11 ps (1.90 at ss, 2.30 with doubled wires; a bound, not built); the fix is not made
 
 Findings of the model and the benches at the corners (M1, M2)
 -------------------------------------------------------------
