@@ -137,8 +137,8 @@ windows of 32 cycles. BOOST and GEAR fall when LOCKWIN has held 8 cycles or at c
 Every flop is on REF's rising edge except the DIV counter's (DIV's falling edge) and one on REF's
 falling edge, `rel_early` in kilnpll_seq, which raises RSTB half a cycle before the release edge
 (doc/notes/rtl-05). The interface said every flop but the DIV counter's is on REF's rising edge;
-this one is the change, made by the RTL's author as the interface allows, after the logic bench
-found the release half a REF period late (rtl-bugs L1). RSTB is the OR of that flop and its
+this one is the change, recorded here as the interface asks, since the logic bench showed the
+release half a REF period late (its report L1). RSTB is the OR of that flop and its
 rising-edge flop, which never change on the same edge (no glitch); the path into `rel_early` is a
 half-cycle path (2 ns) for the flow.
 

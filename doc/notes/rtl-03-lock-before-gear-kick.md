@@ -1,7 +1,7 @@
 # rtl-03: lock declared before the gear kick, then lost, in a loop
 
-Found by the logic bench's author with a behavioural stand-in that followed the interface literally
-(rtl-bugs L0), on tb/plant.py's loop (model.discrete, LOCKWIN = the last UP/DN difference under
+Found with the logic bench's behavioural stand-in, which followed the interface literally (the
+bench's report L0), on tb/plant.py's loop (model.discrete, LOCKWIN = the last UP/DN difference under
 60 ps): cold starts at tt -40 and 125 C, ss -40 and 125 C (16 cases) ended BOOST and GEAR at release
 + 66 (LOCKWIN held 8), declared lock at + 74 (two windows of 32, LOCKWIN held 16 since release),
 then the gear kick (signoff/pending `gear-kick`: the phase error grows from about -42 to -73 ps in
