@@ -35,6 +35,10 @@ F8 and the rules in rtl/README.md, each built where that file says.
   was not built); cpu_min = 0.194 with the machine's load average at 8.3 on 8 cores (about 0.55 s of
   CPU a run; 0.247 on 2657f5e at a load of 9.7 and 0.258 on 2892b3e at 10.6, the same 21 runs).
 
+- The logic bench (tb/logic.py of branch logic at 6de721e, run outside it with rtl/*.sv of 34a74c1,
+  after the two area changes): failures = 0, cal_fail_cases = 2, 50 cases, cpu_min = 1.327 (load
+  average about 8 on 8 cores). The bench's own runs are in its notes (logic-bench-01..03).
+
 ## Design failures on the way
 
 - doc/notes/rtl-02: the lock tap in exact integers (21,850 cells).
@@ -46,8 +50,8 @@ F8 and the rules in rtl/README.md, each built where that file says.
 
 ## Not done
 
-- The logic bench (tb/logic.py) is another branch's; the RTL's cases against the model's plant are
-  its figures.
+- The logic bench (tb/logic.py) is another branch's; its figures are its own, the run above only
+  checks the area changes against it.
 - The flow (ORFS, slack and routing rows) was not run: the cell count above is Yosys's generic
   cells, not ASAP7's.
 - log2 takes two shift-and-add steps a cycle (1,633 cells); one step a cycle would take about half
