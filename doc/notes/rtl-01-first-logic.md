@@ -37,7 +37,7 @@ F8 and the rules in rtl/README.md, each built where that file says.
 
 - The logic bench (tb/logic.py of branch logic at 6de721e, run outside it with rtl/*.sv of 34a74c1,
   after the two area changes): failures = 0, cal_fail_cases = 2, 50 cases, cpu_min = 1.327 (load
-  average about 8 on 8 cores). The bench's own runs are in its notes (logic-bench-01..03).
+  average 4-6 on 8 cores). The bench's own runs are in its notes (logic-bench-01..03).
 
 ## Design failures on the way
 
