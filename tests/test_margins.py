@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT / "doc"))
 import margins  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "margins_values.csv"
-LIMITS = {"spec": [
+LIMITS = {"corner": [{"name": "tt", "temp": 25}, {"name": "ss", "temp": 125}, {"name": "ff", "temp": -40}],
+          "spec": [
     {"name": "range_high", "min": 6.0, "unit": "GHz"}, {"name": "range_high_w2", "min": 6.0, "unit": "GHz"},
     {"name": "static_phase", "max": 20, "unit": "ps"}, {"name": "static_phase_w2", "max": 20, "unit": "ps"},
     {"name": "bw_low", "min": 6, "unit": "MHz"}, {"name": "bw_low_w2", "min": 6, "unit": "MHz"},
@@ -28,6 +29,9 @@ def test_margin_sign_of_min_and_max_rows():
 def test_worst_in_both_orders():
     row_min, row_max = {"name": "a", "min": 6.0}, {"name": "b", "max": 20}
     assert margins.worst([7.5, 6.5], row_min) == 6.5
+    assert margins.plain_beside([(7.5, -40.0), (6.5, 125.0)], set(), row_min) == (6.5, True)
+    assert margins.plain_beside([(6.5, 125.0), (7.5, -40.0)], set(), row_min) == (6.5, True)
+    assert margins.plain_beside([(6.5, 125.0), (7.5, -40.0)], {-40.0}, row_min) == (7.5, False)
     assert margins.worst([6.5, 7.5], row_min) == 6.5
     assert margins.worst([12, 15], row_max) == 15
     assert margins.worst([15, 12], row_max) == 15
@@ -37,7 +41,10 @@ def test_table_from_known_values():
     lines = margins.table(margins.read_values(CASE), LIMITS)
     by = {(c[1].strip(), c[2].strip()): [x.strip() for x in c] for c in (line.split("|") for line in lines[2:])}
     tt = by[("range_high", "tt")]
-    assert tt[4] == "6.5 GHz" and tt[5] == "+0.5" and tt[6] == "6.25 GHz" and tt[7] == "+0.25" and tt[8] == "-0.25"
+    assert tt[4] == "6.5 GHz *" and tt[5] == "+0.5" and tt[6] == "6.25 GHz" and tt[7] == "+0.25" and tt[8] == "-0.25"
+    # ss doubled wires at 125 C beside the plain run at 125 C (7.0), ff's at -40 C beside -40 C's (14.0)
+    hs, hf = by[("range_high", "ss")], by[("range_high", "ff")]
+    assert hs[4] == "7 GHz" and hs[8] == "-0.25" and hf[4] == "14 GHz" and hf[8] == "-0.5"
     ss = by[("static_phase", "ss")]
     assert ss[5] == "+8" and ss[7] == "+5" and ss[8] == "-3"
     ff = by[("bw_low", "ff")]

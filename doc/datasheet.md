@@ -169,4 +169,52 @@ The pfdcp bench at tt (transistors):
 ## 6. Margins at plain and doubled wire loads
 
 <!-- MARGINS_BEGIN: written by doc/margins.py -->
+Each row that the specification holds with the wire loads and the spine doubled (NAME_w2, cw = 0.3 fF
+a net, spine 100 fF), beside its plain row (cw = 0.15 fF, spine 50 fF), at every corner: the figure, its
+margin to the limit in the row's unit (negative where the row is missed) and how the margin moved from
+plain to doubled. Figures from the CI run on e65c649 (`.ci/run` on a clean clone, 2026-12-21 21:11-21:45): `signoff run`, its spec/values.csv. The doubled-wire runs
+are at each corner's own temperature (tt 25 C, ss 125 C, ff -40 C); osc's plain rows run at -40 and
+125 C, so the plain figure beside a doubled one is the plain run at the same temperature (ss, ff), and
+at tt, where no plain osc run is at 25 C, the worst of -40 and 125 C (marked *). Each figure's run is
+its bench's: osc, oscmm and pfdcp on transistors, the model's rows from the model fed by the model
+bench's block runs.
+
+| row | corner | limit | plain | margin | doubled wires | margin | moved |
+|---|---|---|---|---|---|---|---|
+| range_low | tt | <= 4 GHz | 2.075 GHz * | +1.925 | 2.013 GHz | +1.987 | +0.06198 |
+| range_low | ss | <= 4 GHz | 1.478 GHz | +2.522 | 1.465 GHz | +2.535 | +0.01319 |
+| range_low | ff | <= 4 GHz | 2.864 GHz | +1.136 | 2.832 GHz | +1.168 | +0.03229 |
+| range_high | tt | >= 6 GHz | 9.306 GHz * | +3.306 | 9.417 GHz | +3.417 | +0.1107 |
+| range_high | ss | >= 6 GHz | 7.074 GHz | +1.074 | 6.631 GHz | +0.6306 | -0.4437 |
+| range_high | ff | >= 6 GHz | 14.24 GHz | +8.243 | 13.42 GHz | +7.417 | -0.8259 |
+| band_overlap | tt | >= 25 % | 542.6 % * | +517.6 | 764.5 % | +739.5 | +221.9 |
+| band_overlap | ss | >= 25 % | 303.9 % | +278.9 | 363 % | +338 | +59.08 |
+| band_overlap | ff | >= 25 % | 1313 % | +1288 | 1515 % | +1490 | +201.5 |
+| alt_period | tt | <= 4 ps | 5.915 ps | -1.915 | 5.856 ps | -1.856 | +0.05967 |
+| alt_period | ss | <= 4 ps | 6.223 ps | -2.223 | 6.404 ps | -2.404 | -0.1815 |
+| alt_period | ff | <= 4 ps | 5.671 ps | -1.671 | 5.648 ps | -1.648 | +0.02346 |
+| static_phase | tt | <= 20 ps | 3.129 ps | +16.87 | 2.753 ps | +17.25 | +0.3752 |
+| static_phase | ss | <= 20 ps | 12.02 ps | +7.984 | 12.16 ps | +7.845 | -0.1392 |
+| static_phase | ff | <= 20 ps | 5.455 ps | +14.54 | 4.474 ps | +15.53 | +0.9814 |
+| ref_spur | tt | <= -35 dBc | -79.19 dBc | +44.19 | -77.52 dBc | +42.52 | -1.673 |
+| ref_spur | ss | <= -35 dBc | -64.25 dBc | +29.25 | -64.9 dBc | +29.9 | +0.6507 |
+| ref_spur | ff | <= -35 dBc | -74.47 dBc | +39.47 | -73.41 dBc | +38.41 | -1.056 |
+| cold_lock | tt | <= 3 us | 2.464 us | +0.536 | 2.484 us | +0.516 | -0.02 |
+| cold_lock | ss | <= 3 us | 2.4 us | +0.6 | 2.316 us | +0.684 | +0.084 |
+| cold_lock | ff | <= 3 us | 2.46 us | +0.54 | 2.444 us | +0.556 | +0.016 |
+| relock | tt | <= 1 us | 0.852 us | +0.148 | 0.872 us | +0.128 | -0.02 |
+| relock | ss | <= 1 us | 0.788 us | +0.212 | 0.704 us | +0.296 | +0.084 |
+| relock | ff | <= 1 us | 0.848 us | +0.152 | 0.832 us | +0.168 | +0.016 |
+| bw_low | tt | >= 6 MHz | 10.37 MHz | +4.368 | 10.5 MHz | +4.505 | +0.1367 |
+| bw_low | ss | >= 6 MHz | 10.74 MHz | +4.743 | 10.79 MHz | +4.792 | +0.0487 |
+| bw_low | ff | >= 6 MHz | 10.37 MHz | +4.369 | 10.29 MHz | +4.294 | -0.075 |
+| bw_high | tt | <= 14 MHz | 11.88 MHz | +2.12 | 11.86 MHz | +2.142 | +0.0221 |
+| bw_high | ss | <= 14 MHz | 11.83 MHz | +2.168 | 13.1 MHz | +0.8984 | -1.269 |
+| bw_high | ff | <= 14 MHz | 11.67 MHz | +2.331 | 11.58 MHz | +2.419 | +0.0884 |
+| peaking | tt | <= 1.5 dB | 0.9344 dB | +0.5656 | 0.9245 dB | +0.5755 | +0.009894 |
+| peaking | ss | <= 1.5 dB | 0.914 dB | +0.586 | 1.101 dB | +0.3988 | -0.1872 |
+| peaking | ff | <= 1.5 dB | 0.9343 dB | +0.5657 | 0.9398 dB | +0.5602 | -0.005534 |
+| jitter | tt | <= 5 ps | 9.375 ps | -4.375 | 9.833 ps | -4.833 | -0.4579 |
+| jitter | ss | <= 5 ps | 9.004 ps | -4.004 | 7.338 ps | -2.338 | +1.666 |
+| jitter | ff | <= 5 ps | 9.004 ps | -4.004 | 9.025 ps | -4.025 | -0.02085 |
 <!-- MARGINS_END -->
