@@ -298,7 +298,7 @@ module kilnpll_seq (
             held_n   = lockwin_s ? ((held == 5'd31) ? held : held + 5'd1) : 5'd0;
             // the lock's 16 restart when GEAR falls: the gear kick (signoff/pending gear-kick)
             // drops LOCKWIN for up to ~20 cycles after it, and a lock declared before that would
-            // be lost at once (the logic bench's report L0, doc/notes/rtl-03)
+            // be lost at once (doc/notes/rtl-03)
             held_l_n = (lockwin_s && !boost_on) ? ((held_l == 5'd31) ? held_l : held_l + 5'd1) : 5'd0;
             low_n    = lockwin_s ? 4'd0 : ((low == 4'd15) ? low : low + 4'd1);
           end
@@ -429,7 +429,7 @@ module kilnpll_seq (
   // on REF's falling edge): the divider's first fall then comes N ring cycles later, at REF's first
   // falling edge after the release, within the model's start phases (+-1/2 ring period,
   // model.corner.START_PHASES_VCO). Rising with the release edge, it came half a REF period late
-  // (+1.9 ns, the logic bench's report L1; doc/notes/rtl-05). The OR of the two flops cannot
+  // (+1.9 ns; doc/notes/rtl-05). The OR of the two flops cannot
   // glitch: rel_early rises half a cycle before rstb_q and falls half a cycle after it.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) rel_early <= 1'b0;

@@ -1,5 +1,5 @@
-"""The analog part of kilnpll as the logic sees it, one REF cycle at a time (logic-interface.md, "the
-plant's view"): DIV's edges at their times, the gain counter C[9:0] and LOCKWIN, answering EN, PFDEN,
+"""The analog part of kilnpll as the logic sees it, one REF cycle at a time (rtl/README.md's
+interface): DIV's edges at their times, the gain counter C[9:0] and LOCKWIN, answering EN, PFDEN,
 PRE, SEL, BOOST, GEAR, BAND, T, P, RSTB and GATE.
 
 - The ring: f(band, VCTRL) from a band map (tb/bandmaps.py's files). The osc runs measure taps 0, 3

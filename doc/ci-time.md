@@ -9,84 +9,82 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-From the whole `.ci/run` on a clean clone of commit 9483755 with an empty HOME (8 cores, the sign-off's
-own runs only, eight at a time as signoff hands out the cores; nothing else ran on the machine). It
-ended green (exit 0): pytest 550 passed, SIGNOFF OPEN, 30 of 40 spec items passed and every other on
-signoff/pending. The run before it, on commit b3b3515 (the same decks: the commits between them move
-the model and loop benches' common ring-deck lines into one function and change documents), gave
-196.5 CPU minutes with two or three scratch band runs beside it for 11 of its 36 minutes, and the
-same figure in every row. The last landing's column is the CI run on commit 91bc3d6.
+From the whole `.ci/run` on a clean clone of commit e65c649 with an empty HOME (8 cores; started at
+21:11, ended at 21:45 on 2026-12-21). For its first 10 minutes a study of the alternate period (up to
+three oscmm runs at tt, oscmm-04) shared the machine; after that nothing else ran. It ended green
+(exit 0): pytest 697 passed, SIGNOFF OPEN, 33 of 40 spec items passed and the faults check 3 of 3,
+every other item on signoff/pending. The commits after e65c649 change documents, comments and
+signoff/pending only (the RTL's change after it is two comments). The last landing's column is the CI
+run on 9483755.
 
 | bench | run | CPU minutes | budget | the last landing's |
 |---|---|---|---|---|
-| osc | tt -40 C / 125 C | 14.7 / 13.9 | 6 | 21.4 / 18.4 |
-| osc | ss -40 C / 125 C | 15.4 / 14.7 | 6 | 22.7 / 19.6 |
-| osc | ff -40 C / 125 C | 14.9 / 14.2 | 6 | 21.7 / 19.1 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 6.0 / 5.8 / 8.6 | 6 | 10.1 / 10.2 / 15.2 |
-| model | tt / tt doubled wires | 3.2 / 2.8 | 3 | 4.9 / 4.3 |
-| model | ss / ss doubled wires | 2.9 / 2.9 | 3 | 4.4 / 4.0 |
-| model | ff / ff doubled wires | 4.6 / 3.6 | 3 | 6.9 / 4.9 |
-| pfdcp | tt / tt doubled wires | 1.9 / 1.9 | 2 | 2.0 / 1.9 |
-| pfdcp | ss / ss doubled wires | 1.6 / 2.1 | 2 | 2.0 / 2.5 |
-| pfdcp | ff / ff doubled wires | 2.4 / 1.9 | 2 | 2.4 / 2.1 |
-| loop | tt / ss / ff | 14.0 / 17.0 / 14.2 | 15 | 18.6 / 23.9 / 19.0 |
-| all | 24 runs | **185.0** (196.5 on b3b3515, shared) | 185 (the budgets' sum for every bench of the plan); 200 the plan's whole | 262 |
+| osc | tt -40 C / 125 C | 8.5 / 7.9 | 6 | 14.7 / 13.9 |
+| osc | ss -40 C / 125 C | 8.7 / 8.1 | 6 | 15.4 / 14.7 |
+| osc | ff -40 C / 125 C | 10.2 / 8.6 | 6 | 14.9 / 14.2 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 4.5 / 4.1 / 5.5 | 6 | 6.0 / 5.8 / 8.6 |
+| oscmm | tt / ss / ff | 2.3 / 1.8 / 2.6 | 4 | new |
+| oscmm | doubled wires: tt / ss / ff | 1.8 / 1.8 / 3.0 | 4 | new |
+| model | tt / tt doubled wires | 3.0 / 2.7 | 3 | 3.2 / 2.8 |
+| model | ss / ss doubled wires | 2.6 / 2.6 | 3 | 2.9 / 2.9 |
+| model | ff / ff doubled wires | 4.1 / 3.1 | 3 | 4.6 / 3.6 |
+| pfdcp | tt / tt doubled wires | 1.2 / 1.2 | 2 | 1.9 / 1.9 |
+| pfdcp | ss / ss doubled wires | 1.2 / 1.6 | 2 | 1.6 / 2.1 |
+| pfdcp | ff / ff doubled wires | 1.6 / 1.6 | 2 | 2.4 / 1.9 |
+| loop | tt / ss / ff | 11.0 / 12.8 / 11.8 | 15 | 14.0 / 17.0 / 14.2 |
+| logic | tt (no corners: the band maps inside, 50 cases) | 1.3 | logic + reset + flow 12 | new |
+| reset | tt (no corners: 21 Icarus runs) | 0.2 | (the same 12) | new |
+| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 2.0 / 2.0 / 2.3 | the faults' reruns 20 | new |
+| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.7 / 2.5 / 4.4 | (the same 20) | new |
+| faults | logic_trim_floor: logic, patched | 1.1 | (the same 20) | new |
+| all | 32 bench runs and 7 fault reruns | **160.0** (142.9 + 17.1) | 200 (the plan's whole) | 185.0 (24 runs, no faults) |
 
-By bench: osc 108.1 (nine runs), loop 45.2, model 20.0, pfdcp 11.7. osc's band run: 5.8-6.4 CPU
-minutes warm (77,590 points at 3 ps) and 8.4-9.2 at -40 C (116,008 at 2 ps); the divider, counter and
-drift runs 6.0-8.7 more (the drift run at -40 C, for the 125 C points, steps at 2 ps). The loop's
-parts (ring runs, settling run, transistor run): tt 0.5 / 8.0 / 5.3, ss 0.5 / 11.8 / 4.6, ff 0.9 /
-5.8 / 7.4; the settling run held 252, 399 and 105 reference cycles.
+By bench: osc 66.0 (nine runs), loop 35.6, model 18.1, oscmm 13.2, pfdcp 8.4, logic 1.3, reset 0.2; the
+faults' reruns 17.1 (pfdcp 6.3, model 9.7, logic 1.1). The loop's parts (ring runs, settling run,
+transistor run): tt 0.5 / 6.0 / 4.4, ss 0.4 / 8.5 / 3.7, ff 0.8 / 5.3 / 5.7. The model bench's ff
+run: tune 1.8, ISF 1.2, output path 0.4, preset 0.3 (its ring decks at 2 ps after a stall at 3 ps,
+model-bench-10). The figures read lower than the notes' runs of the same decks, which shared the
+cores with 6-10 other runs (up to 1.8 times, above).
 
-Wall time of that `.ci/run`: 33.7 minutes (18:29 to 19:03; the sign-off's spec group 33.0 of them; the
-run on b3b3515: 35.9). On a 2-core machine the same 185 CPU minutes take about 93 minutes and the
-install, netlists and pytest about 2 more: inside the 120 at which a landing's CI is stopped, with
-about 25 to spare.
+Wall time of that `.ci/run`: 34.0 minutes (the sign-off's spec group 25.5 of them, its faults check
+7.1). On a 2-core machine the same 160 CPU minutes take about 80 minutes and the install, netlists and
+pytest about 3 more: inside the 120 at which a landing's CI is stopped, with about 35 to spare.
 
-The sum is inside the 200 of the plan, by 15 CPU minutes (3.5 in the shared run on b3b3515). The
-per-run budgets of osc (6), the loop (15, missed at ss), model's at ff (3) and pfdcp's at ff (2) are not met; their
-measured figures and the reasons are below. The benches that the plan still adds (oscmm's six runs
-at 4, logic, reset and flow at 12 together, the faults' reruns at 20) do not fit in what is left:
-they need further cuts in osc and the loop, which the sections below name.
+The sum is inside the 200 of the plan by 40 CPU minutes, which the flow (issue 8, within logic + reset +
+flow's 12) and the layout fault's rerun still need. Per run, osc (6) is still missed by every plain run
+(7.9-10.2) and model at ff (3) by 4.1; the loop, oscmm and pfdcp are inside their budgets.
 
 ## What this landing cut
 
-- osc (osc-07): the band run holds the bias cell by its operating point (ring.bias_taps: eight bias
-  cells at the eight taps in one operating point, each loading a vco_v2i), VCTRL and NBV from bench
-  sources through C2 and CF, the ring, doubler and output buffer into the spine on transistors: no 64
-  bias devices in each step, no 24-50 ns wait for NBV's filtered start, tap changes settled in 1 ns.
-  Every band within 0.09 % of the old deck's (rms 0.010-0.020 %), every row as before. The drift run
-  keeps the bias cell on transistors (known.md). 113.7 CPU minutes for the nine runs, against 158.
-- model (model-bench-09): no search run at the sign-off's recorded points (the tuning run confirms the
-  recorded picks by the search's rule, and a record that does not hold brings the search run back),
-  output-path kicks two a ring cycle, ISF kicks 2.5 cycles apart: 21.3 against 29.4.
-- loop (loop-11): ring runs with VCTRL and NBV from the bias's operating point (0.4-1.1 CPU minutes,
-  were 2.7-3.5); the settling run at a 40 ps step limit with div_ph's step guard, which shortens the
-  step ahead of each DIV edge; ff's settling run at 10 ps from its start: 48.8 against 61.5.
-- Tried and not kept: a 0.3 ns band settle without the bias (osc-08: slow bands at ss read up to
-  0.13 % off); the drift run from presets by .ic (osc-07: the ring still settled with a 3 ns time
-  constant, and a 20 ns wait saves 10-25 ns of the drift run); 3 ps below 0 C without the bias (osc-07,
-  and at tt -40 C in osc-08's study: stalled); reltol = 3e-3 in the band run (osc-08's study: 3.36
-  Newton iterations a step, as at the default).
+- osc (osc-09): the drift run holds the bias by its operating point at the other temperature and each
+  supply (ring.bias_taps, swept from the corner's supply): no filtered NBV start, 1.5 ns after a supply
+  step; every drift point within 0.12 % of the run with the bias on transistors, the worst where that
+  run had not re-settled. Runs below 0 C step at 2.5 ps (2 ps after a stall; ff -40 C's band run stalls
+  at 10.9 ns and runs at 2 ps as before): 66.0 CPU minutes against 108.1.
+- loop (loop-12): the settling run's lock monitor reads the edges' own error (comparators before the
+  XOR, two 8 ns poles), so at ss it stops once settled (337 cycles, was its 400-cycle end); the
+  transistor run ends 0.5 ns after its last cycle: 35.6 against 45.2. lock_phase_ps is now judged
+  about 4 cycles after the edges are under 20 ps (19.2 ps at tt, was 12.9 on the same falling tail).
+- model (model-bench-10): the ISF run starts at 3 ps below 0 C (its 4 ps start stalled in every run).
+- The earlier landings' cuts (osc-07, model-bench-09, loop-11) stand; their notes hold the figures.
+- Tried and not kept: the ff settling run at 20 ps (stalled at 256 ns), the ff transistor run at 3 ps
+  (stalls in the bias's start), the transistor run released at 4 ns (model_err_pct moves by up to 1.7
+  points at ss) (loop-12); 3 ps cold band runs, the divider runs' windows (osc-09).
 
 ## Why the per-run budgets are not met
 
 - The ring decks cost 4-9 ms a time step and stall ("timestep too small") at a largest step of 4 ps
-  and above, so they run at 3 ps (2 ps below 0 C), 66-150 steps a ring cycle against the plan's 50
-  (osc-02). A study of ngspice's options found none that runs them at 6-10 ps for less CPU (osc-05).
-  Every step is taken at the limit (no step is rejected) with 3.3 Newton iterations each, and 91 % of
-  the time is device evaluation (the band run's log at tt -40 C). At ff -40 C the stall at 3 ps comes
-  in the running ring (2.75 ns, "trouble with node vctrl"), not at its start.
+  and above warm and 3 ps cold, so they run at 3 ps (2.5 ps below 0 C, 2 ps after a stall), 66-150
+  steps a ring cycle against the plan's 50 (osc-02, osc-09). A study of ngspice's options found none
+  that runs them at 6-10 ps for less CPU (osc-05). Every step is taken at the limit with 3.3 Newton
+  iterations each, and 91 % of the time is device evaluation. At -40 C the stall comes in the running
+  ring (ff at 2.75 ns, tt at 208 ns), not at its start.
 - With the step fixed, the cost follows the simulated time: windows of two periods of the slowest
   ring any corner runs (0.72 GHz at ss, band 0, tap 0; 172 ns of the band run's 231), a 0.5 ns settle
-  after each of 96 band changes, and in the drift run the bias's filtered start (24-50 ns), 4.5 ns after
-  each tap change and 12 ns after each supply step.
-- loop: the settling run holds 105-399 reference cycles at up to 40 ps a step; at ss its lock monitor
-  reads above the edges' own error and never counts, so the run goes to its 400-cycle end (loop-11).
+  after each of 96 band changes; the divider and counter runs (1.8-3.2) are what the divider's restart
+  takes at each ratio.
 
-What would meet them, not done: a ring deck that ngspice can step at 6-10 ps; cold runs at 3 ps; a
-settling run whose tail ends sooner (the gear kick, signoff/pending: gear-kick) and a lock monitor that
-reads the edges' error.
+What would meet them, not done: a ring deck that ngspice can step at 6-10 ps, or at 3 ps at -40 C.
 
 ## ms per time step at tt (first landing's measurements, still the cost model)
 

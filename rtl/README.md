@@ -138,7 +138,7 @@ Every flop is on REF's rising edge except the DIV counter's (DIV's falling edge)
 falling edge, `rel_early` in kilnpll_seq, which raises RSTB half a cycle before the release edge
 (doc/notes/rtl-05). The interface said every flop but the DIV counter's is on REF's rising edge;
 this one is the change, recorded here as the interface asks, since the logic bench showed the
-release half a REF period late (its report L1). RSTB is the OR of that flop and its
+release half a REF period late. RSTB is the OR of that flop and its
 rising-edge flop, which never change on the same edge (no glitch); the path into `rel_early` is a
 half-cycle path (2 ns) for the flow.
 
@@ -157,7 +157,7 @@ half-cycle path (2 ns) for the flow.
 ## Differences from model/corner.py
 
 Items 1 and 3 were differences when the RTL was first built; model/corner.py counts them since
-main's ef343b7 (the write's edge, `TAP_CYCLES` in the cold start, lock's 16 from GEAR's fall).
+commit ef343b7 (the write's edge, `TAP_CYCLES` in the cold start, lock's 16 from GEAR's fall).
 
 1. The read of c7, the checks, the lock tap and the trim take `TAP_CYCLES` = 25 REF cycles (100 ns)
    between the end of the gain count at tap 7 (or 0) and the lock-tap preset. Cold start before

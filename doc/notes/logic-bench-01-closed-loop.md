@@ -7,8 +7,8 @@ What was built (branch logic):
   f11b339), and the loop values `tests/cases/loopvalues_<corner>.json` from the model bench's
   measured dict (doc/notes/model-bench-09: tt 25 C and ff -40 C on be78d40, ss 125 C on 9879016).
   Each file says which run and script made it.
-- `tb/plant.py`: ring, divider, gain counter, preset and the closed loop as logic-interface.md's
-  "plant's view" says (tb/README.md has the details). Taps 1, 2, 4, 5, 6 are interpolated with ln f
+- `tb/plant.py`: ring, divider, gain counter, preset and the closed loop as the RTL's ports
+  see them (rtl/README.md; tb/README.md has the details). Taps 1, 2, 4, 5, 6 are interpolated with ln f
   linear in the tap voltage between the osc runs' taps 0, 3 and 7. The loop is model.discrete's
   `Loop`, to which two things were added without changing its behaviour or tests: `gear_by_caller`
   (BOOST and GEAR are left to the caller, the RTL) and `div_remaining` (the loop starts from the
@@ -18,7 +18,7 @@ What was built (branch logic):
   `cases`, `cpu_min`; exit 1 when Icarus or cocotb cannot run or a case has no verdict. Every
   release's first phase error is checked against model.corner.release's start (half a ring period
   + the tap's frequency error over one REF period + 20 ps for the plant's reading delay and
-  whole-ps edges), as main decided after rtl-bugs L1; a release outside it fails its case.
+  whole-ps edges), added after the start found late in the first runs (rtl-05); a release outside it fails its case.
 - The fault `tests/faults/logic_trim_floor.patch` ([[fault]] logic_trim_floor, fails
   spec:logic_bench): the trim division without its half-up term.
 - Tests: tests/test_logic_plant.py (26: the osc log parse with known answers and with a band
@@ -61,7 +61,7 @@ release, rtl-05).
 Earlier, with one step a REF cycle and the RTL's RSTB on the rising edge only (commit ffc395e, rtl
 44d5e8d): the same 50 verdicts, cpu_min = 1.13 (signoff sim, load 7.7-10.5), 54,275 cycles; cold
 start 491-627 cycles, relock 88-152 (tt, ff) and 147-210 (ss 125 C); first phase errors +1890 and
-+1850 ps (the divider started on the release's rising edge, rtl-bugs L1, fixed by rtl-05). The half
++1850 ps (the divider started on the release's rising edge, fixed by rtl-05). The half
 steps read 1.59 CPU minutes against 1.13 at a similar load.
 
 Design failures on the way (their notes): logic-bench-02 (a DIV edge of the last case hid the next
@@ -72,7 +72,7 @@ is the RTL's doc/notes/rtl-03, fixed there.
 ## Seen and left
 
 - The releases of the RTL before d59c47b started the divider on the release's REF rising edge, 2 ns
-  off the PFD's edges (rtl-bugs L1); fixed in the RTL (rtl-05), and the plant answers half cycles
+  off the PFD's edges; fixed in the RTL (rtl-05), and the plant answers half cycles
   since 4b366a6 so that RSTB's falling-edge rise is seen when it happens.
 - Relock at ss 125 C reads 193-194 cycles against the budget of 220 (the model's 199-200).
 - The loop values of a corner (model bench at one temperature) serve both of its maps.

@@ -43,10 +43,10 @@ F8 and the rules in rtl/README.md, each built where that file says.
 
 - doc/notes/rtl-02: the lock tap in exact integers (21,850 cells).
 - doc/notes/rtl-03: lock declared before the gear kick was over (found by the logic bench's
-  stand-in, the logic bench's report L0).
+  stand-in).
 - doc/notes/rtl-04: the reset bench's first deposit into nets hid the reset.
-- doc/notes/rtl-05: the release started the divider half a REF period late (the logic bench's
-  report L1).
+- doc/notes/rtl-05: the release started the divider half a REF period late (found by the logic
+  bench).
 
 ## Not done
 

@@ -1,6 +1,6 @@
 # rtl-05: the release started the divider half a REF period late
 
-Found by the logic bench (its report L1, branch logic, on rtl 44d5e8d): at every release RSTB rose
+Found by the logic bench (on the RTL at 44d5e8d): at every release RSTB rose
 on the release edge, a REF rising edge, so the divider's first fall came N ring cycles (about one
 REF period) later, near the next REF rising edge. The PFD compares falling edges: it saw REF fall
 2 ns after the release and DIV about 1.85-1.89 ns after that (cold_tt_125_n10: first phase errors
