@@ -4,7 +4,7 @@ Design review table
 The project's one review table. It holds every finding of the reviews of kilnpll: the first plan
 (R1-R15, read by three readers, each hunting one kind of failure), the second reading of the plan
 (cases C1-C4), the review of the first cut on transistors (F1-F11), and the
-findings of the model and the benches at the corners (M1, M2). For each: the failing case, its
+findings of the model, the benches at the corners and the logic (M1-M7). For each: the failing case, its
 severity, the fix, the test or run that guards it, and where it stands. A guard named here is built
 and runs in CI unless the status says otherwise; every open item is also a row of
 ``signoff/pending``.
@@ -108,7 +108,7 @@ Plan review (R1-R15)
      - low
      - Measure ms a step; CPU budget per bench run; two-run loop; short windows.
      - doc/ci-time.md: CPU minutes of every bench run and the CI wall time.
-     - sum met: 185.0 CPU minutes in the CI run on 9483755, 33.7 minutes on 8 cores (doc/ci-time.md); open: the per-run budgets of osc, the loop, and model and pfdcp at ff (signoff/pending: ci-time)
+     - sum met: 160.0 CPU minutes in the CI run on e65c649 (32 bench runs and the faults' reruns), 34.0 minutes on 8 cores (doc/ci-time.md); open: the per-run budgets of osc's plain runs and of model at ff (signoff/pending: ci-time)
    * - R15
      - 4 GHz output with 2-fin tap devices: worst alternate period of 32 about 6.6 ps.
      - high
@@ -196,7 +196,7 @@ Review of the first cut (F1-F11)
      - high
      - The whole sign-off within 200 CPU minutes, with per-run budgets; the whole transistor loop a make target.
      - doc/ci-time.md: CPU minutes of every bench run, the sum, the wall time.
-     - sum met: 185.0 CPU minutes in the CI run on 9483755, 33.7 minutes on 8 cores (doc/ci-time.md); open: the per-run budgets of osc, the loop, and model and pfdcp at ff (signoff/pending: ci-time)
+     - sum met: 160.0 CPU minutes in the CI run on e65c649 (32 bench runs and the faults' reruns), 34.0 minutes on 8 cores (doc/ci-time.md); open: the per-run budgets of osc's plain runs and of model at ff (signoff/pending: ci-time)
    * - F6
      - ss 0.665 V, top band, calibrated cold with the target a full step above tap 3, then hot: a drift check at the lock voltage passes while the hot band tops out 1.8 % below the target.
      - high
@@ -208,7 +208,7 @@ Review of the first cut (F1-F11)
      - low
      - Transistor run from .ic with RSTB at the first REF edge; the idle gain counter out of the loop deck (leaf gcnt, replaced by its clock load); the settling run with a phase-integrating ring and divider.
      - doc/ci-time.md.
-     - sum met: 185.0 CPU minutes in the CI run on 9483755, 33.7 minutes on 8 cores (doc/ci-time.md); open: the per-run budgets of osc, the loop, and model and pfdcp at ff (signoff/pending: ci-time)
+     - sum met: 160.0 CPU minutes in the CI run on e65c649 (32 bench runs and the faults' reruns), 34.0 minutes on 8 cores (doc/ci-time.md); open: the per-run budgets of osc's plain runs and of model at ff (signoff/pending: ci-time)
    * - F8
      - Relock at ss with kr = kc = 1.2: the lock tap starts 2.3-2.5 % off, the trimmed gain is 1/1.2 of target, BOOST ends at cycle 128: lock at 0.87-1.05 us against the 1.0 us row.
      - high
@@ -234,8 +234,8 @@ Review of the first cut (F1-F11)
      - rows alt_period, alt_period_w2 (bench oscmm).
      - open: oscmm is built (oscmm-01); the worst of 20 seeds is 5.6-6.4 ps at every corner against the 4 ps row, per-edge sigma 0.70-0.95 ps against 0.35 (oscmm-02); three attempts at tt (oscmm-04): tap buffers' input at 2x fins 4.91 ps (bands -3 to -10 %), the stage's input pair at 2x fins 5.88 ps, a duty trim on I and Q from comparators on RC-averaged I and Q 2.11 ps (1.90 at ss, 2.30 with doubled wires; a bound, not built); the fix is not made
 
-Findings of the model and the benches at the corners (M1, M2)
--------------------------------------------------------------
+Findings of the model, the benches at the corners and the logic (M1-M7)
+-----------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -259,3 +259,33 @@ Findings of the model and the benches at the corners (M1, M2)
      - Not made: find the current through the filter resistor; a filter with under 0.1 mV DC drop; osc's drift run with PRE low (doc/notes/bias-13).
      - none yet.
      - open (signoff/pending: nbv-pre-offset)
+   * - M3
+     - Every cold start with a gear kick (16 of the logic bench's first cases): LOCKWIN's 16 cycles counted from release declare lock just before BOOST and GEAR end; the gear kick then drops LOCKWIN for 8 cycles, loss of lock, recalibration, and the same again.
+     - high
+     - Lock counts LOCKWIN's 16 cycles from the end of BOOST and GEAR (rtl/kilnpll_seq.sv; doc/notes/rtl-03); the model counts the same (model.corner.lock_cycle).
+     - logic bench cold starts at every ratio and map must lock; tests/test_model_corner.py (lock from the end of GEAR).
+     - built: every cold start locks (logic-bench-01)
+   * - M4
+     - Every release: RSTB rose with the release's REF rising edge, so the divider's first fall came near REF's next rising edge, 1.85-1.89 ns after the PFD's REF fall, outside the model's start phases (+-1/2 ring period).
+     - medium
+     - RSTB rises from a flop on REF's falling edge half a cycle before the release (doc/notes/rtl-05); the flow must time that half-cycle path.
+     - logic bench: every release's first phase error inside the model's start assumption (a copy without the fix fails it); tests/test_rtl.py checks RSTB's lead.
+     - built in the logic and its bench; the flow's timing open (issue 8: flow)
+   * - M5
+     - Alternate period at 4 GHz out, every corner: the worst of 20 mismatch seeds is 5.65-6.40 ps against the 4 ps row; the ring stages' input pair and the tap buffers set it (oscmm-02).
+     - high
+     - A duty trim on I and Q (two comparators on RC-averaged I and Q, a 5-bit signed code on each of their tap buffers, the logic to set it) meets it in a scratch bound (2.11 ps at tt); sizing does not (oscmm-04). Not built.
+     - rows alt_period, alt_period_w2 (oscmm at every corner).
+     - open (signoff/pending: kilnpll:spec:alt_period, alt_period_w2)
+   * - M6
+     - Crossed corners (`make crossings`): at ss -40 C, 0.665 V, kr = kc = 0.8 the drift margin reads -4.14 % and pfdcp's static-phase decks find no operating point; at ff 125 C, 0.665 V, kr = kc = 1.2 static phase reads 22.05 ps (leakage against a 9.2 uA pump).
+     - medium
+     - Not made (doc/notes/crossings-01).
+     - `make crossings` (outside CI).
+     - open (signoff/pending: crossing-drift-ss-cold, crossing-pfdcp-ss-cold, crossing-static-phase-ff-hot)
+   * - M7
+     - The pfdcp bench stopped ("no bracket") when a slip moved the zero-charge offset far from its first points, so a planted pump fault crashed the bench instead of failing its row.
+     - low
+     - The bench follows a zero that lies past its first offsets until it finds it (doc/notes/pfdcp-06).
+     - fault cp_up_switch_fins (static_phase fails at every corner); tests/test_pfdcp.py.
+     - built
