@@ -54,7 +54,7 @@ Plan review (R1-R15)
      - medium
      - Entries written at each calibration; a first visit calibrates in full; CAL_ALL fills all five.
      - logic bench cases first visit, return visit, CAL_ALL.
-     - built: logic bench visits_tt_125, cal_all_steps_* and cal_all_while_locked_tt_-40 pass (doc/notes/logic-bench-01, commit ffc395e)
+     - built: logic bench ``visits_tt_125``, ``cal_all_steps_*`` and ``cal_all_while_locked_tt_-40`` pass (doc/notes/logic-bench-01, commit ffc395e)
    * - R6
      - ss at 125 C: the top band falls below 3.0 GHz; steps grow as f^2 so the top pairs gap (also R13).
      - high
@@ -72,7 +72,7 @@ Plan review (R1-R15)
      - high
      - N latched at calibration start; loss of lock invalidates the entry and recalibrates; two failures set cal_fail. Drift rule of the band plan (F2, F6).
      - osc own row drift_margin; logic bench cases stale entry and ratio written mid-search.
-     - built: osc drift_margin; logic bench stale_tt, stale_ss, stale_ff, stale_beyond_drift_ss and ratio_mid_search_tt_125 pass (logic-bench-01)
+     - built: osc drift_margin; logic bench ``stale_tt``, ``stale_ss``, ``stale_ff``, ``stale_beyond_drift_ss`` and ``ratio_mid_search_tt_125`` pass (logic-bench-01)
    * - R9
      - Any corner: dc of 3-6 counts, one count 17-30 % of the loop gain.
      - high
@@ -84,7 +84,7 @@ Plan review (R1-R15)
      - high
      - Count DIV falling, sample on REF rising; asynchronous clock groups with a max delay on the Gray bits; LOCKWIN also needed for lock.
      - logic bench with DIV jittered around the sampling edge; flow rows.
-     - logic bench built: jitter_n8_tt_125 passes (DIV on REF's rising edge +-50 ps, 16 windows; logic-bench-01, -03); open: the flow rows
+     - logic bench built: ``jitter_n8_tt_125`` passes (DIV on REF's rising edge +-50 ps, 16 windows; logic-bench-01, -03); open: the flow rows
    * - R11
      - ss, trim perfect: the third pole moves with 1/(kr kc) to 7.7 MHz against a 5.8 MHz crossover: 1.67 dB.
      - high
@@ -134,7 +134,7 @@ Second reading of the plan (C1-C4)
      - high
      - No lock within 200 reference cycles of release invalidates the entry and recalibrates; two such failures set cal_fail with their own cause (rtl/README.md).
      - logic bench case stale entry (must end in lock or cal_fail).
-     - built: stale_* cases end in lock, no_lock_dead_pump in cal_fail NO_LOCK after two calibrations (logic-bench-01)
+     - built: ``stale_*`` cases end in lock, ``no_lock_dead_pump`` in cal_fail NO_LOCK after two calibrations (logic-bench-01)
    * - C2
      - The plan's Kvco/f of 0.45 /V: a search that ends on the fastest band still slow at tap 3 leaves the target a full step above, out of reach of taps 3..7.
      - high
