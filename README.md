@@ -36,14 +36,14 @@ Each figure names its run; tt is 7nm_TT, 0.70 V, 25 C, kr = kc = 1, 0.15 fF a ne
 
 | figure | tt | limit | run (tt) |
 |---|---|---|---|
-| osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.overlap_min_pct | 645.8 | >= 25 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.search_margin_pct | 26.8 | >= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| model.cold_lock_us | 2.36 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
-| model.relock_us | 0.848 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
+| osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.overlap_min_pct | 645.8 | >= 25 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.search_margin_pct | 26.8 | >= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| model.cold_lock_us | 2.464 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
+| model.relock_us | 0.852 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
 | model.bw_min_mhz | 10.37 | >= 6 | model (model/), fed by the model bench's block runs on transistors |
 | model.bw_max_mhz | 11.88 | <= 14 | model (model/), fed by the model bench's block runs on transistors |
 | model.peaking_db | 0.9344 | <= 1.5 | model (model/), fed by the model bench's block runs on transistors |
@@ -51,10 +51,10 @@ Each figure names its run; tt is 7nm_TT, 0.70 V, 25 C, kr = kc = 1, 0.15 fF a ne
 | pfdcp.static_phase_err_ps | 3.129 | <= 20 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
 | pfdcp.ref_spur_dbc | -79.19 | <= -35 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
 | loop.start_phase_ps | 249 | >= 150 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
-| loop.lock_phase_ps | 12.9 | <= 30 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
+| loop.lock_phase_ps | 19.19 | <= 30 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
 | loop.count_err | 0 | >= 0 and <= 0 | loop bench, transistor run: the whole loop on transistors, started in lock with a phase step |
 | loop.power_mw | 0.6482 | <= 12 | loop bench, transistor run: the whole loop on transistors |
-| loop.model_err_pct | 1.364 | <= 20 | loop bench: the model against the transistor run's phase-step response |
+| loop.model_err_pct | 2.185 | <= 20 | loop bench: the model against the transistor run's phase-step response |
 <!-- RESULTS_END -->
 
 How the figures are made:

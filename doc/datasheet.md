@@ -11,14 +11,14 @@ Each figure with a row of the specification or of the project, at tt, with the r
 
 | figure | tt | limit | run (tt) |
 |---|---|---|---|
-| osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.overlap_min_pct | 645.8 | >= 25 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.search_margin_pct | 26.8 | >= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run on transistors); the divider and counter on their own |
-| model.cold_lock_us | 2.36 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
-| model.relock_us | 0.848 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
+| osc.fout_min_ghz | 2.034 | <= 4 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.fout_max_ghz | 10.03 | >= 6 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.overlap_min_pct | 645.8 | >= 25 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.search_margin_pct | 26.8 | >= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.div_err | 0 | >= 0 and <= 0 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| osc.gain_count_err | 0 | >= 0 and <= 1 | osc bench, transistors: ring, doubler, output buffer, the bias by its operating point (in the drift run at that temperature and supply); the divider and counter on their own |
+| model.cold_lock_us | 2.464 | <= 3 | model (model/), fed by the model bench's block runs on transistors |
+| model.relock_us | 0.852 | <= 1 | model (model/), fed by the model bench's block runs on transistors |
 | model.bw_min_mhz | 10.37 | >= 6 | model (model/), fed by the model bench's block runs on transistors |
 | model.bw_max_mhz | 11.88 | <= 14 | model (model/), fed by the model bench's block runs on transistors |
 | model.peaking_db | 0.9344 | <= 1.5 | model (model/), fed by the model bench's block runs on transistors |
@@ -26,10 +26,10 @@ Each figure with a row of the specification or of the project, at tt, with the r
 | pfdcp.static_phase_err_ps | 3.129 | <= 20 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
 | pfdcp.ref_spur_dbc | -79.19 | <= -35 | pfdcp bench, transistors: pfd, cp, lpf, bias; ring runs for Kvco |
 | loop.start_phase_ps | 249 | >= 150 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
-| loop.lock_phase_ps | 12.9 | <= 30 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
+| loop.lock_phase_ps | 19.19 | <= 30 | loop bench, settling run: pfd, cp, lpf, bias on transistors, ring and divider behavioural (fitted to its ring runs) |
 | loop.count_err | 0 | >= 0 and <= 0 | loop bench, transistor run: the whole loop on transistors, started in lock with a phase step |
 | loop.power_mw | 0.6482 | <= 12 | loop bench, transistor run: the whole loop on transistors |
-| loop.model_err_pct | 1.364 | <= 20 | loop bench: the model against the transistor run's phase-step response |
+| loop.model_err_pct | 2.185 | <= 20 | loop bench: the model against the transistor run's phase-step response |
 
 ## 2. Bands
 
@@ -82,24 +82,24 @@ transistors from lock with a phase step, and the model's response to the same st
     ring run band27: band 27 at tap 3: 2.8616 GHz, band 28: 3.0198 GHz
     ring run band27: taps 0.2098 V 2.5032 GHz, 0.2503 V 2.5697 GHz, 0.2907 V 2.6838 GHz, 0.3309 V 2.8616 GHz, 0.3710 V 3.1020 GHz, 0.4110 V 3.3887 GHz, 0.4511 V 3.6891 GHz, 0.4912 V 3.9812 GHz
     ring runs: VCTRL for 3.000 GHz 0.3540 V, Kvco there 6.115 GHz/V (the spline's slope; the taps' chord 5.993)
-    cpu of the ring runs: 0.66 min
+    cpu of the ring runs: 0.59 min
     calibration: counts 366 (tap 3) and 509 (tap 7) in 128 ns, dc 143; lock tap 4 (3.1020 GHz, +3.40 % off); K 157 (model/corner.py, from 5.75 mA*MHz/V), B+T = round(K*N/dc) = 13, T = 11
     settling run: largest time step 40 ps
-    settling run: 252 cycles after release; settled C1 0.35409 V, C2 0.35393 V, xcp.ng 0.2385 V, xcp.pb 0.4547 V, xcp.vrep 0.3584 V, nbv 0.2910 V, xbias.end 0.6999 V
-    cpu of the settling run: 8.56 min
+    settling run: 216 cycles after release; settled C1 0.35422 V, C2 0.35391 V, xcp.ng 0.2385 V, xcp.pb 0.4547 V, xcp.vrep 0.3627 V, nbv 0.2910 V, xbias.end 0.6998 V
+    cpu of the settling run: 6.20 min
     transistor run: gain counter replaced by 0.180 fF of CK load
-    transistor run, open loop (11.00..16.35 ns: divider running, pump idle): ring 2.99113 GHz, -0.296 % off 3.000
+    transistor run, open loop (11.00..16.35 ns: divider running, pump idle): ring 2.99146 GHz, -0.285 % off 3.000
     transistor run: 0 output-count and 0 sign errors
-    cpu of the transistor run: 4.97 min
+    cpu of the transistor run: 3.66 min
     settling run (pfd, cp, lpf, bias on transistors; ring and divider fitted to this corner's ring runs):
     settling run, the last 16 reference cycles:
-    transistor run (whole loop on transistors, 10 cycles after a 159 ps step): output-count and sign errors
+    transistor run (whole loop on transistors, 10 cycles after a 158 ps step): output-count and sign errors
     transistor run, supply power over its last 8 cycles:
-    cpu minutes so far: ring runs 0.66, settling run 8.56, transistor run 4.97; all 14.26
-    model: LoopValues(icp=9.97455921935e-06, r=10000.0, c1=2.500015e-11, c2=1.00015e-12, kvco=6114930645.153367, n=12, fref=250000000.0), v1 -1.20 mV, v2 -1.39 mV; errors 159.5, 159.6, 152.2, 140.2, 125.7, 110.5, 95.6, 81.8, 69.6, 59.1, 50.4 ps
+    cpu minutes so far: ring runs 0.59, settling run 6.20, transistor run 3.66; all 10.50
+    model: LoopValues(icp=9.97455921935e-06, r=10000.0, c1=2.500015e-11, c2=1.00015e-12, kvco=6114930645.153367, n=12, fref=250000000.0), v1 -1.11 mV, v2 -1.32 mV; errors 157.9, 157.6, 149.8, 137.4, 122.7, 107.2, 92.2, 78.3, 66.0, 55.5, 46.8 ps
     cpu of the model comparison: 0.05 min
     model (model.loop.phase_step_response) against the transistor run, largest gap as % of the step:
-    cpu minutes: ring runs 0.66, settling run 8.56, transistor run 4.97, model comparison 0.05
+    cpu minutes: ring runs 0.59, settling run 6.20, transistor run 3.66, model comparison 0.05
     this bench run (ring runs, settling, transistor, model; python and ngspice):
 
 ![lock](plots/lock_tt.png)
@@ -121,17 +121,17 @@ The phase-domain model at tt, from the model bench's block runs at tt (every fig
     c2_f: 1.00015e-12
     preset_settle_s: {"from0": 2.93476061555e-08, "tap_to_tap": 2.61812e-08}
     l1m_bias_dbc: none (its S_phi at 1 MHz is 0: the flicker part, whose DC share is under the white level's there)
-    cpu_min of bias_op: 0.017
+    cpu_min of bias_op: 0.020
     cpu_min of search: 0.000
-    cpu_min of tune: 1.620
-    cpu_min of isf: 0.948
-    cpu_min of additive: 0.365
-    cpu_min of noise_ring: 0.035
-    cpu_min of noise_fm: 0.016
-    cpu_min of pump: 0.145
-    cpu_min of preset: 0.123
-    cpu_min of model: 0.181
-    wall time 208 s
+    cpu_min of tune: 1.249
+    cpu_min of isf: 0.946
+    cpu_min of additive: 0.360
+    cpu_min of noise_ring: 0.044
+    cpu_min of noise_fm: 0.022
+    cpu_min of pump: 0.139
+    cpu_min of preset: 0.199
+    cpu_min of model: 0.225
+    wall time 193 s
 
 Phase noise by source at the 6 GHz output, N = 12, ss (model, from the model bench at ss). The
 random jitter is an estimate from simulated sensitivities and device noise: ngspice's devices are
@@ -164,7 +164,8 @@ The pfdcp bench at tt (transistors):
     VCTRL at 500 MHz: 4.201 uV; spur -86.3 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
     VCTRL at 750 MHz: 3.933 uV; spur -90.4 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
     VCTRL at 1000 MHz: 3.753 uV; spur -93.3 dBc (20*log10(Kvco_out*A/(2*f)), Kvco_out = 2*Kvco = 11.515 GHz/V)
-    wall time 78 s
+    cpu minutes by part: ring runs 0.40, pump currents 0.02, static phase 1.01, spur 0.20
+    wall time 69 s
 
 ## 6. Margins at plain and doubled wire loads
 
