@@ -67,7 +67,7 @@ oscmm-100-5g: netlists
 oscmm-100-6g: netlists
 	OSCMM_SEEDS=100 OSCMM_TARGETS=3.0e9 signoff sim signoff/kilnpll.toml oscmm $(OSCMM_POINT) --out build/oscmm-100-6g
 
-# Crossed corners (issue 7), outside CI: each block's shortest bench once at ss -40 C and once at
+# Crossed corners, outside CI: each block's shortest bench once at ss -40 C and once at
 # ff 125 C, both at 0.665 V, with the passives crossed against the transistors (kr = kc = 0.8 at ss,
 # 1.2 at ff) and the plain wire loads: pfdcp for pfd, cp, lpf and bias; osc for vco_stage, vco_v2i,
 # tapbuf, dbl, outbuf, div and gcnt; the model bench for the loop. One folder a run,

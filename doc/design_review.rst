@@ -269,8 +269,8 @@ Findings of the model, the benches at the corners and the logic (M1-M7)
      - Every release: RSTB rose with the release's REF rising edge, so the divider's first fall came near REF's next rising edge, 1.85-1.89 ns after the PFD's REF fall, outside the model's start phases (+-1/2 ring period).
      - medium
      - RSTB rises from a flop on REF's falling edge half a cycle before the release (doc/notes/rtl-05); the flow must time that half-cycle path.
-     - logic bench: every release's first phase error inside the model's start assumption (a copy without the fix fails it); tests/test_rtl.py checks RSTB's lead.
-     - built in the logic and its bench; the flow's timing open (issue 8: flow)
+     - logic bench: every release's first phase error inside the model's start assumption (a copy without the fix fails it); tests/test_rtl.py checks that RSTB rises half a cycle before the release.
+     - built in the logic and its bench; the flow's timing open (signoff/pending: flow)
    * - M5
      - Alternate period at 4 GHz out, every corner: the worst of 20 mismatch seeds is 5.65-6.40 ps against the 4 ps row; the ring stages' input pair and the tap buffers set it (oscmm-02).
      - high

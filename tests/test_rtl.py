@@ -144,7 +144,7 @@ def seq(vvp, *args):
     for line in r.stdout.splitlines():
         f = line.split()
         if f and f[0] in ("en", "release", "locked", "unlocked", "cal_fail", "ratio_write", "status", "entry",
-                          "rstb_lead"):
+                          "rstb_ahead"):
             events.append(f)
     return events
 
@@ -169,7 +169,7 @@ def test_cold_start_cycles_and_entry(seq_vvp):
     # two 32-cycle windows after release, decided 3 edges after the window's end
     assert int(first(ev, "locked")[1]) == 424 + 67
     # RSTB rises on REF's falling edge half a cycle before the release edge (doc/notes/rtl-05)
-    assert int(first(ev, "rstb_lead")[1]) == 2000
+    assert int(first(ev, "rstb_ahead")[1]) == 2000
     st = fields(first(ev, "status"))
     assert st["status"] == 0b000011 and st["cause"] == 0 and st["c3"] == 373 and st["c7"] == 455
     assert st["id"] == 0x6B

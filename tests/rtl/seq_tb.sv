@@ -76,7 +76,7 @@ module seq_tb;
   // RSTB's last rise before each PFDEN rise: how far ahead of the release edge it came (ps)
   time t_rstb = 0;
   always @(posedge rstb) t_rstb = $time;
-  always @(posedge pfden) $display("rstb_lead %0d", $time - t_rstb);
+  always @(posedge pfden) $display("rstb_ahead %0d", $time - t_rstb);
   integer t_lock = -1;
   always @(posedge clk) begin
     cyc <= cyc + 1;

@@ -56,7 +56,7 @@ Wall time: 34.0 minutes on e65c649 (the spec group 25.5 of them, the faults chec
 netlists and pytest about 3 more: inside the 120 at which a landing's CI is stopped, with about 30 to
 spare.
 
-The sum is inside the 200 of the plan by 29-40 CPU minutes, which the flow (issue 8, within logic + reset
+The sum is inside the 200 of the plan by 29-40 CPU minutes, which the flow (not built yet; within logic + reset
 + flow's 12) and the layout fault's rerun still need. Per run, osc (6) is still missed by every plain run
 (7.9-12.2) and model at ff (3) by 3.5-4.1; the loop, oscmm and pfdcp are inside their budgets (pfdcp at ff
 2.0 in the second run, at its budget).

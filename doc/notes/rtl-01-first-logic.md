@@ -5,7 +5,7 @@ the Makefile target `rtl-lint`, tests/test_rtl.py, and the reset bench (tb/reset
 test tb/reset_cocotb.py; bench `reset` in signoff/kilnpll.toml; cocotb 2.1.0 and the three HDL
 tools in .ci/run).
 
-Why: issue 7 (the calibration logic closed around the model); the review's rules R5, R7, R8, R10,
+Why: the calibration logic closed around the model; the review's rules R5, R7, R8, R10,
 F8 and the rules in rtl/README.md, each built where that file says.
 
 ## Figures

@@ -17,7 +17,7 @@ RSTB in the middle of the lock-tap preset's last cycle, half a cycle before the 
 RSTB = that flop OR the rising-edge flop, which overlap by half a cycle on each side, so RSTB rises
 once and cannot glitch. The first fall then comes at REF's first falling edge after the release
 (within the ring's frequency error: N ring cycles at the tap's start error of up to ~2.5 % is
-within +-0.1 ns). tests/test_rtl.py checks the lead (2.000 ns) in the cold start and in a relock;
+within +-0.1 ns). tests/test_rtl.py checks that RSTB rises 2.000 ns before the release in the cold start and in a relock;
 the windows of the search and the gain counts keep RSTB on the rising edge (their counts are
 model.corner's). The logic bench's rerun of the releases is its own.
 
