@@ -237,52 +237,38 @@ class Loop:
         self.div_times.append(self.t)
         self.remaining = float(self.n)
 
+    def _event(self, t_end=math.inf):
+        """Advance to the next event: DIV's edge, REF's edge or t_end, whichever comes first."""
+        if self.remaining <= 0:
+            self._div_event()
+            return
+        i = self._current()
+        tau_ref = self.kr * self.t_ref - self.t
+        tau = min(tau_ref, t_end - self.t)
+        a = self._advance(i, tau)
+        if a >= self.remaining:
+            self._move(i, self._time_to(i, self.remaining, tau))
+            self._div_event()
+            return
+        self._move(i, tau)
+        self.remaining -= a
+        if tau == tau_ref:
+            self.t = self.kr * self.t_ref
+            self._ref_event()
+        else:
+            self.t = t_end
+
     def run(self, cycles):
         """Extend the run until REF and DIV edges 0..cycles exist; returns self."""
         while len(self.ref_times) <= cycles or len(self.div_times) <= cycles:
-            i = self._current()
-            tau_ref = self.kr * self.t_ref - self.t
-            if self.remaining <= 0:
-                self._div_event()
-                continue
-            a = self._advance(i, tau_ref)
-            if a >= self.remaining:
-                tau = self._time_to(i, self.remaining, tau_ref)
-                self._move(i, tau)
-                self._div_event()
-            else:
-                self._move(i, tau_ref)
-                self.t = self.kr * self.t_ref
-                self.remaining -= a
-                self._ref_event()
+            self._event()
         return self
 
     def run_until(self, t_end):
         """Extend the run to time t_end: every event before t_end, then the state at t_end; returns self."""
-        while True:
-            if self.remaining <= 0:
-                self._div_event()
-                continue
-            tau_end = t_end - self.t
-            if tau_end <= 0:
-                return self
-            i = self._current()
-            tau_ref = self.kr * self.t_ref - self.t
-            tau = min(tau_ref, tau_end)
-            a = self._advance(i, tau)
-            if a >= self.remaining:
-                self._move(i, self._time_to(i, self.remaining, tau))
-                self._div_event()
-            elif tau_ref <= tau_end:
-                self._move(i, tau)
-                self.t = self.kr * self.t_ref
-                self.remaining -= a
-                self._ref_event()
-            else:
-                self._move(i, tau)
-                self.t = t_end
-                self.remaining -= a
-                return self
+        while self.remaining <= 0 or self.t < t_end:
+            self._event(t_end)
+        return self
 
     def errors(self, cycles=None):
         """e_k = d_k - t_k for k = 0..cycles (s)."""
