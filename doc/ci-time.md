@@ -9,57 +9,57 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-From two whole `.ci/run`s on clean clones with an empty HOME (8 cores): commit e65c649 (started at
-21:11, ended at 21:45 on 2026-12-21) and commit 9fe4faf, this landing's last CI (22:10 to 22:44, nothing
-else on the machine; the same decks and code: the commits between them change documents, comments,
-signoff/pending's reasons and the generated datasheet). For e65c649's first 10 minutes a study of the alternate period (up to
-three oscmm runs at tt, oscmm-04) shared the machine; after that nothing else ran. It ended green
-(exit 0): pytest 697 passed, SIGNOFF OPEN, 33 of 40 spec items passed and the faults check 3 of 3,
-every other item on signoff/pending; 9fe4faf's ended the same, with the same figures (the margin table and every row's range over its points compared). The
-same runs read up to 25 % apart between the two (osc higher and the loop lower in the second): each
-run's CPU depends on which runs share the machine with it (memory and clock, not only the count of
-runs), so a budget is judged on both. The RTL's change after e65c649 is two comments. The last
-landing's column is the CI run on 9483755.
+From three whole `.ci/run`s on clean clones with an empty HOME (8 cores), each green (exit 0: pytest
+697 passed, SIGNOFF OPEN, 33 of 40 spec items passed and the faults check 3 of 3, every other item on
+signoff/pending), with the same figures in every row (the margin table and each row's range over its
+points compared): e65c649 (21:11 to 21:45 on 2026-12-21; for its first 10 minutes up to three oscmm
+runs of a study, oscmm-04, shared the machine), 9fe4faf (22:10 to 22:44) and 5f845fd, this landing's
+last (23:04 to 23:42; nothing else on the machine in either). The code is the same in all three but for
+comments, documents and, in 5f845fd, model/discrete.py's run and run_until sharing one event step (the
+model's figures unchanged). The same run reads up to 25 % apart between them: each run's CPU depends on
+which runs share the machine with it (memory and clock, not only the count of runs), so a budget is
+judged on all three. The table gives e65c649's and 5f845fd's runs; 9fe4faf's read 171.4 in all (151.3
+for the bench runs, 20.1 for the faults' reruns). The last landing's column is the CI run on 9483755.
 
-| bench | run | CPU minutes (e65c649) | budget | CPU minutes (9fe4faf) | the last landing's |
+| bench | run | CPU minutes (e65c649) | budget | CPU minutes (5f845fd) | the last landing's |
 |---|---|---|---|---|---|
-| osc | tt -40 C / 125 C | 8.5 / 7.9 | 6 | 10.1 / 9.6 | 14.7 / 13.9 |
-| osc | ss -40 C / 125 C | 8.7 / 8.1 | 6 | 10.7 / 9.9 | 15.4 / 14.7 |
-| osc | ff -40 C / 125 C | 10.2 / 8.6 | 6 | 12.2 / 10.1 | 14.9 / 14.2 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 4.5 / 4.1 / 5.5 | 6 | 5.9 / 5.7 / 6.7 | 6.0 / 5.8 / 8.6 |
-| oscmm | tt / ss / ff | 2.3 / 1.8 / 2.6 | 4 | 2.4 / 1.9 / 3.5 | new |
-| oscmm | doubled wires: tt / ss / ff | 1.8 / 1.8 / 3.0 | 4 | 2.4 / 2.5 / 3.3 | new |
-| model | tt / tt doubled wires | 3.0 / 2.7 | 3 | 2.3 / 2.2 | 3.2 / 2.8 |
-| model | ss / ss doubled wires | 2.6 / 2.6 | 3 | 2.1 / 2.1 | 2.9 / 2.9 |
-| model | ff / ff doubled wires | 4.1 / 3.1 | 3 | 3.5 / 2.6 | 4.6 / 3.6 |
-| pfdcp | tt / tt doubled wires | 1.2 / 1.2 | 2 | 1.5 / 1.4 | 1.9 / 1.9 |
-| pfdcp | ss / ss doubled wires | 1.2 / 1.6 | 2 | 1.7 / 1.5 | 1.6 / 2.1 |
-| pfdcp | ff / ff doubled wires | 1.6 / 1.6 | 2 | 2.0 / 1.3 | 2.4 / 1.9 |
-| loop | tt / ss / ff | 11.0 / 12.8 / 11.8 | 15 | 8.6 / 10.6 / 9.5 | 14.0 / 17.0 / 14.2 |
-| logic | tt (no corners: the band maps inside, 50 cases) | 1.3 | logic + reset + flow 12 | 1.2 | new |
+| osc | tt -40 C / 125 C | 8.5 / 7.9 | 6 | 10.0 / 9.3 | 14.7 / 13.9 |
+| osc | ss -40 C / 125 C | 8.7 / 8.1 | 6 | 10.1 / 9.8 | 15.4 / 14.7 |
+| osc | ff -40 C / 125 C | 10.2 / 8.6 | 6 | 11.3 / 10.2 | 14.9 / 14.2 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 4.5 / 4.1 / 5.5 | 6 | 5.5 / 5.3 / 5.9 | 6.0 / 5.8 / 8.6 |
+| oscmm | tt / ss / ff | 2.3 / 1.8 / 2.6 | 4 | 2.3 / 2.3 / 2.7 | new |
+| oscmm | doubled wires: tt / ss / ff | 1.8 / 1.8 / 3.0 | 4 | 1.8 / 1.8 / 2.7 | new |
+| model | tt / tt doubled wires | 3.0 / 2.7 | 3 | 2.7 / 2.8 | 3.2 / 2.8 |
+| model | ss / ss doubled wires | 2.6 / 2.6 | 3 | 2.6 / 2.8 | 2.9 / 2.9 |
+| model | ff / ff doubled wires | 4.1 / 3.1 | 3 | 4.5 / 3.3 | 4.6 / 3.6 |
+| pfdcp | tt / tt doubled wires | 1.2 / 1.2 | 2 | 1.2 / 1.3 | 1.9 / 1.9 |
+| pfdcp | ss / ss doubled wires | 1.2 / 1.6 | 2 | 1.2 / 1.6 | 1.6 / 2.1 |
+| pfdcp | ff / ff doubled wires | 1.6 / 1.6 | 2 | 1.7 / 1.4 | 2.4 / 1.9 |
+| loop | tt / ss / ff | 11.0 / 12.8 / 11.8 | 15 | 12.6 / 15.4 / 14.1 | 14.0 / 17.0 / 14.2 |
+| logic | tt (no corners: the band maps inside, 50 cases) | 1.3 | logic + reset + flow 12 | 1.6 | new |
 | reset | tt (no corners: 21 Icarus runs) | 0.2 | (the same 12) | 0.2 | new |
-| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 2.0 / 2.0 / 2.3 | the faults' reruns 20 | 2.2 / 2.5 / 3.1 | new |
-| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.7 / 2.5 / 4.4 | (the same 20) | 3.2 / 2.9 / 4.7 | new |
-| faults | logic_trim_floor: logic, patched | 1.1 | (the same 20) | 1.3 | new |
-| all | 32 bench runs and 7 fault reruns | **160.0** (142.9 + 17.1) | 200 (the plan's whole) | **171.4** (151.3 + 20.1) | 185.0 (24 runs, no faults) |
+| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 2.0 / 2.0 / 2.3 | the faults' reruns 20 | 2.6 / 2.4 / 3.2 | new |
+| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.7 / 2.5 / 4.4 | (the same 20) | 3.4 / 3.1 / 4.5 | new |
+| faults | logic_trim_floor: logic, patched | 1.1 | (the same 20) | 1.4 | new |
+| all | 32 bench runs and 7 fault reruns | **160.0** (142.9 + 17.1) | 200 (the plan's whole) | **182.5** (161.9 + 20.6) | 185.0 (24 runs, no faults) |
 
-By bench (e65c649 / 9fe4faf): osc 66.0 / 81.0 (nine runs), loop 35.6 / 28.7, model 18.1 / 14.8, oscmm
-13.2 / 16.0, pfdcp 8.4 / 9.5, logic 1.3 / 1.2, reset 0.2 / 0.2; the faults' reruns 17.1 / 20.1 (pfdcp 6.3
-/ 7.9, model 9.7 / 10.8, logic 1.1 / 1.3). The e65c649 run's parts follow. The loop's parts (ring runs, settling run,
+By bench (e65c649 / 5f845fd): osc 66.0 / 77.3 (nine runs), loop 35.6 / 42.1, model 18.1 / 18.6, oscmm
+13.2 / 13.6, pfdcp 8.4 / 8.4, logic 1.3 / 1.6, reset 0.2 / 0.2; the faults' reruns 17.1 / 20.6 (pfdcp 6.3
+/ 8.1, model 9.7 / 11.0, logic 1.1 / 1.4). The e65c649 run's parts follow. The loop's parts (ring runs, settling run,
 transistor run): tt 0.5 / 6.0 / 4.4, ss 0.4 / 8.5 / 3.7, ff 0.8 / 5.3 / 5.7. The model bench's ff
 run: tune 1.8, ISF 1.2, output path 0.4, preset 0.3 (its ring decks at 2 ps after a stall at 3 ps,
 model-bench-10). The figures read lower than the notes' runs of the same decks, which shared the
 cores with 6-10 other runs (up to 1.8 times, above).
 
 Wall time: 34.0 minutes on e65c649 (the spec group 25.5 of them, the faults check 7.1), 34.1 on 9fe4faf
-(24.7 and 7.7). On a 2-core machine the larger, 171.4 CPU minutes, take about 86 minutes and the install,
-netlists and pytest about 3 more: inside the 120 at which a landing's CI is stopped, with about 30 to
-spare.
+(24.7 and 7.7), 38.1 on 5f845fd (28.7 and 7.7). On a 2-core machine the largest, 182.5 CPU minutes, take
+about 91 minutes and the install, netlists and pytest about 3 more: inside the 120 at which a landing's
+CI is stopped, with about 25 to spare.
 
-The sum is inside the 200 of the plan by 29-40 CPU minutes, which the flow (not built yet; within logic + reset
-+ flow's 12) and the layout fault's rerun still need. Per run, osc (6) is still missed by every plain run
-(7.9-12.2) and model at ff (3) by 3.5-4.1; the loop, oscmm and pfdcp are inside their budgets (pfdcp at ff
-2.0 in the second run, at its budget).
+The sum is inside the 200 of the plan by 17-40 CPU minutes, which the flow (not built yet; within logic +
+reset + flow's 12) and the layout fault's rerun still need. Per run, osc (6) is still missed by every
+plain run (7.9-12.2), model at ff (3) by 3.5-4.5 and the loop at ss (15) by 15.4 in 5f845fd's run; the
+faults' reruns (20) read 17.1-20.6; oscmm and pfdcp are inside their budgets.
 
 ## What this landing cut
 

@@ -173,7 +173,7 @@ The pfdcp bench at tt (transistors):
 Each row that the specification holds with the wire loads and the spine doubled (NAME_w2, cw = 0.3 fF
 a net, spine 100 fF), beside its plain row (cw = 0.15 fF, spine 50 fF), at every corner: the figure, its
 margin to the limit in the row's unit (negative where the row is missed) and how the margin moved from
-plain to doubled. Figures from the CI run on 9fe4faf (`.ci/run` on a clean clone, 2026-12-21 22:10-22:44; the run on e65c649 gave the same table): `signoff run`, its spec/values.csv. The doubled-wire runs
+plain to doubled. Figures from the CI run on 5f845fd (`.ci/run` on a clean clone, 2026-12-21 23:04-23:42; the runs on e65c649 and 9fe4faf gave the same table): `signoff run`, its spec/values.csv. The doubled-wire runs
 are at each corner's own temperature (tt 25 C, ss 125 C, ff -40 C); osc's plain rows run at -40 and
 125 C, so the plain figure beside a doubled one is the plain run at the same temperature (ss, ff), and
 at tt, where no plain osc run is at 25 C, the worst of -40 and 125 C (marked *). Each figure's run is
