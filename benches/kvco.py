@@ -166,7 +166,7 @@ def pick_band(bands, freqs, target):
     from a quadratic fit of 1/f over the measured bands (0..31), and how the search ends: "" (the
     target lies between two bands), "top_slow" (band 31 is still slower than the target) or
     "bottom_fast" (band 0 is already faster): the chip flags cal_fail in the last two
-    (architecture.md, Logic), and the pick is then band 31 or band 0."""
+    (the logic's search), and the pick is then band 31 or band 0."""
     bands, freqs = np.asarray(bands, float), np.asarray(freqs, float)
     if len(bands) < 3 or len(bands) != len(freqs) or np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
         raise SearchError("the search needs three or more bands whose frequency rises with the code")

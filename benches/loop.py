@@ -61,7 +61,7 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 TARGET = N * F_REF
 
-# ---- trim law (architecture.md, Loop) ------------------------------------------------------------
+# ---- trim law ------------------------------------------------------------------------------
 # K is the design constant of B+T = round(K*N/dc), dc the gain counts at tap 7 less tap 3:
 # Kvco = dc/(WINDOW*(V7 - V3)), so B+T = G*N*WINDOW*(V7 - V3)/(Iu*dc) for a target loop gain G.
 WINDOW = 32 * T_REF         # gain counter window, 128 ns
@@ -298,7 +298,7 @@ def predict_band(bands, freqs, target):
 
 def next_band(band, f_band, f_above, target):
     """The band to measure next when `band` is not the search's answer: 1/f is linear in the code
-    (architecture.md, band plan), so the two measured bands at tap 3 (f_above None at band 31: one band
+    (the band plan), so the two measured bands at tap 3 (f_above None at band 31: one band
     down) predict it; always at least one band away, in the direction that the measurement shows."""
     if not (np.isfinite(f_band) and f_band > 0) or (f_above is not None and not (np.isfinite(f_above) and f_above > f_band)):
         raise BenchError(f"band {band}: tap-3 frequencies {f_band}, {f_above} do not rise with the band")

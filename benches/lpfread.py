@@ -1,7 +1,7 @@
 """The loop filter's R, C1 and C2 read from the leaf netlist (the lpf subcircuit), at a corner's kr
 and kc.
 
-The lpf is R in series with C1 from VCTRL to VSS, and C2 across (architecture.md): R is the sum of
+The lpf is R in series with C1 from VCTRL to VSS, and C2 across: R is the sum of
 the resistors on the one resistor path from VCTRL to the node of the capacitor that ends it (C1);
 C2 is every capacitor from VCTRL to VSS; C1 every capacitor from that end node to VSS. GEAR's switch
 and the preset devices are transistors and are not counted. Values are SPICE numbers or {expressions}

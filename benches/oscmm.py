@@ -353,7 +353,7 @@ def run_seed(corner, folder, cells_text, vco_text, seed, band, vctrl, nbv, targe
 class Tuning:
     """The nominal ring's tuning curve in the calibrated band (VCTRL and frequency at TUNE_TAPS, the tune
     run), and the fitted tap-3 frequency of every band (kvco.pick_band's fit), which carries the curve
-    to a neighbouring band by its frequency ratio (Kvco/f is flat across bands: architecture.md)."""
+    to a neighbouring band by its frequency ratio (Kvco/f is flat across bands)."""
 
     def __init__(self, band, volts, freqs, fitted):
         self.band, self.volts, self.freqs, self.fitted = band, np.asarray(volts, float), np.asarray(freqs, float), fitted

@@ -1,6 +1,6 @@
 """The model at one corner: calibration, cold start, relock, bandwidth and peaking after trim, jitter.
 
-figures(measured) runs the chip's calibration sequence (architecture.md, Logic) on the measured band
+figures(measured) runs the chip's calibration sequence on the measured band
 map for N = 8..12, closes the discrete-time loop (model.discrete) from the lock tap for each crossed
 kr/kc pair and a fixed set of start phases, and evaluates the linear loop (model.loop) after trim.
 phase_noise(measured, n) shapes the measured noise sources by the loop and refers them to the output.
@@ -32,7 +32,7 @@ TAP_SPAN_NOMINAL = 0.4 * VDD_NOMINAL * (GAIN_TAPS[1] - GAIN_TAPS[0]) / 7   # V, 
 GATE_S = 32 / 250e6                      # gain counter window, 32 REF cycles (128 ns)
 TRIM_K = round(TARGET_LOOP_GAIN * TAP_SPAN_NOMINAL * GATE_S / ICP_UNIT_NOMINAL)   # = 157
 
-# ---- the calibration sequence (architecture.md, Logic), REF cycles ----
+# ---- the calibration sequence, REF cycles ----------------------------
 START_CYCLES = 20               # bias and ring start, PFDEN low
 PRESET_MIN = 20                 # a preset phase lasts max(20, ceil(settle / T_REF))
 SEARCH_TAP = 3

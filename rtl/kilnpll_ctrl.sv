@@ -1,4 +1,4 @@
-// kilnpll_ctrl: the calibration and control logic of kilnpll (architecture.md, Logic; the
+// kilnpll_ctrl: the calibration and control logic of kilnpll (the
 // interface and the rules in rtl/README.md). REF (250 MHz) clocks every flop but the DIV
 // counter's, which counts DIV's falling edges (R10).
 module kilnpll_ctrl (

@@ -34,7 +34,7 @@ from tb import plant as plant_mod  # noqa: E402
 T_PS = 4000
 COLD_CYCLES = 750            # cold_lock row: 3.0 us
 RELOCK_ROW = 250             # relock row: 1.0 us
-RELOCK_BUDGET = 220          # architecture.md: relock from a valid entry
+RELOCK_BUDGET = 220          # relock from a valid entry (REF cycles)
 SETTLED_S = corner.SETTLED_S
 RESET_RELEASE = 4            # REF cycles after rst_n rises before the first bus write
 JITTER_WINDOWS = 16         # lock windows with DIV on REF's sampling edge in the jitter case

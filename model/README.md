@@ -42,7 +42,7 @@ taps, its end segments extended, VCTRL held within 0..VDD. BOOST multiplies Icp 
 boost gain and GEAR halves R, from release until LOCKWIN (last UP/DN difference under 60 ps) has
 held 8 cycles, 256 at most. The phase error is e_k = d_k - t_k, positive when DIV lags.
 
-Calibration (`corner.calibrate`, architecture.md's Logic table): the band map is 1/f = a_k + b_k
+Calibration (`corner.calibrate`, the logic's sequence in rtl/README.md): the band map is 1/f = a_k + b_k
 band at each tap k, fitted over the measured bands and passing through them; the search keeps a
 bank bit when DIV counts fewer than W in a W-cycle window at tap 3 (floor(f W / (fref N)) < W,
 windows 32/32/32/64/64), so it ends on the fastest band whose tap 3 is below N fref; the gain
