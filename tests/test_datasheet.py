@@ -1,0 +1,239 @@
+"""doc/datasheet.py: its readers of the runs' logs and the project's files, and its run scheduler."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet as ds  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def case(name):
+    return (CASES / f"datasheet_{name}").read_text()
+
+
+# ---- logs ----
+
+def test_parse_log_known_answer():
+    figures, notes = ds.parse_log(case("pfdcp.log"), "pfdcp")
+    assert figures["static_phase_err_ps"] == pytest.approx(3.12873)
+    assert figures["ref_spur_dbc"] == pytest.approx(-79.1931)
+    assert notes[0].startswith("bias at its operating point")
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "x = 1.5 ps\n", "x = nan\n", "x = 1.0\nx = 2.0\n",
+                                  "x = 0x10\n"])
+def test_parse_log_refuses_a_garbled_or_empty_log(text):
+    with pytest.raises(ds.ReadError):
+        ds.parse_log(text, "case")
+
+
+def test_parse_log_keeps_a_figure_printed_twice_alike():
+    figures, _ = ds.parse_log("x = 1.0\nx = 1.0\ny = -2e-3\n", "case")
+    assert figures == {"x": 1.0, "y": -0.002}
+
+
+def test_parse_summary_statuses():
+    status = ds.parse_summary(case("summary.log"))
+    assert status["cold_lock"] == "met" and status["jitter"] == "missed" and status["jitter_stretch"] == "missed"
+    assert ds.parse_summary("row drift_margin, not measured: no value\n") == {"drift_margin": "not measured"}
+
+
+def test_refusal():
+    summary = case("summary.log")      # misses jitter, jitter_stretch and jitter_w2
+    args = ({"jitter", "jitter_w2"}, set(), {"jitter_stretch"})
+    assert ds.refusal("m", "ss", 1, summary, *args) is None
+    assert ds.refusal("m", "ss", 0, "", *args) is None
+    assert "jitter_w2" in ds.refusal("m", "ss", 1, summary, {"jitter"}, set(), {"jitter_stretch"})
+    assert ds.refusal("m", "ss", 1, summary, {"jitter"}, {"jitter_w2"}, {"jitter_stretch"}) is None
+    assert ds.refusal("m", "ss", 2, summary, *args) is not None          # a fault, whatever it missed
+    assert ds.refusal("m", "ss", -9, "", *args) is not None
+
+
+def test_osc_bands_known_answer():
+    figures, notes = ds.parse_log(case("osc.log"), "osc")
+    bands = ds.osc_bands(notes, figures)
+    assert sorted(bands) == list(range(32)) and sorted(bands[0]) == [0, 3, 7]
+    assert bands[0][0] == (0.210, 1.0168, 2.0338)
+    assert bands[31][7] == (0.491, 5.0158, 10.0308)
+    assert bands[27][3][2] == pytest.approx(5.7214)
+
+
+def test_osc_bands_refuses_a_missing_band_or_a_figure_that_disagrees():
+    figures, notes = ds.parse_log(case("osc.log"), "osc")
+    with pytest.raises(ds.ReadError):
+        ds.osc_bands([n for n in notes if not n.startswith("band 17:")], figures)
+    swapped = dict(figures, band05_tap3_ghz=figures["band05_tap7_ghz"], band05_tap7_ghz=figures["band05_tap3_ghz"])
+    with pytest.raises(ds.ReadError):
+        ds.osc_bands(notes, swapped)
+
+
+# ---- the loop bench ----
+
+class FakeRun:
+    def __init__(self, name, folder="case"):
+        self.figures, self.notes = ds.parse_log(case(name), folder)
+        self.folder = folder
+
+    def one(self, pattern, what):
+        return ds.one(self.notes, pattern, what)
+
+    def __getitem__(self, name):
+        return self.figures[name]
+
+
+def test_loop_figures_known_answer():
+    f = ds.loop_figures(FakeRun("loop.log"))
+    assert (f["c_lo"], f["tap_lo"], f["c_hi"], f["tap_hi"], f["dc"]) == (366, 3, 509, 7, 143)
+    assert (f["lock_tap"], f["lock_tap_off_pct"], f["code"], f["trim"], f["k"]) == (4, 3.40, 13, 11, 157)
+    assert (f["band"], f["vlock"], f["kvco_ghz"]) == (27, 0.3540, 6.115)
+    assert f["settle_cycles"] == 216 and (f["step_cycles"], f["step_ps"]) == (10, 158)
+    assert f["open_off_pct"] == -0.285 and f["nbv"] == 0.29107 and f["vpre"][0] == 0.2098 and f["vpre"][7] == 0.4912
+
+
+def test_loop_cycles_and_model_response():
+    run = FakeRun("loop.log")
+    settle, step = ds.cycles(run.notes, "settling"), ds.cycles(run.notes, "transistor")
+    assert settle[0] == (0, 248.99, 0.3708) and settle[2][1] == -97.67 and settle[-1][0] == 215
+    assert step[0] == (0, 157.87, 0.3540) and len(step) == 11
+    model = ds.model_response(run.notes)
+    assert model[0] == 157.9 and model[-1] == 46.8 and len(model) == 11
+
+
+def test_loop_readers_refuse_missing_lines():
+    run = FakeRun("loop.log")
+    run.notes = [n for n in run.notes if not n.startswith("calibration:")]
+    with pytest.raises(ds.ReadError):
+        ds.loop_figures(run)
+    with pytest.raises(ds.ReadError):
+        ds.cycles(["settling run: 216 cycles after release"], "settling")
+    with pytest.raises(ds.ReadError):
+        ds.model_response(["model: errors 1.0, x ps"])
+    with pytest.raises(ds.ReadError):
+        ds.one(["a 1", "a 2"], r"^a (\d)", "twice")
+
+
+def test_pump_figures_known_answer():
+    f = ds.pump_figures(FakeRun("pfdcp.log"))
+    assert (f["up0"], f["up31"], f["dn0"], f["dn31"]) == (1.60, 24.86, 1.61, 24.89)
+    assert (f["iu"], f["trim"], f["icp"], f["saturated"]) == (0.751, 14, 12.1, False)
+    assert f["taps"][0] == (0.2099, -3.129) and f["taps"][7] == (0.4900, -2.237)
+    assert f["spurs"][0] == (250, 4.765, -79.2) and len(f["spurs"]) == 4
+    assert (f["band"], f["vlock"], f["kvco_ghz"]) == (27, 0.3551, 5.758)
+
+
+def test_pump_figures_refuse_a_missing_tap():
+    run = FakeRun("pfdcp.log")
+    run.notes = [n for n in run.notes if not n.startswith("tap 5:")]
+    with pytest.raises(ds.ReadError):
+        ds.pump_figures(run)
+
+
+def test_logic_figures():
+    run = FakeRun("logic.log")
+    f = ds.logic_figures(run)
+    assert f["failed"] == [] and len(f["lines"]) == 50
+    assert (12, 563, 2.254) in f["cold"]["tt -40 C"] and len(f["cold"]) == 6
+    assert ds.value_range(b for _, b in f["relock"]) == (88, 194)
+    run.notes = run.notes[1:]
+    with pytest.raises(ds.ReadError):
+        ds.logic_figures(run)
+
+
+def test_value_range_in_both_orders():
+    assert ds.value_range([5, 3, 9]) == (3, 9)
+    assert ds.value_range([9, 3, 5]) == (3, 9)
+    with pytest.raises(ds.ReadError):
+        ds.value_range([])
+
+
+# ---- project files ----
+
+def test_parse_pending():
+    got = ds.parse_pending("# head\n\nkilnpll:spec:jitter   model bench: 9.37 ps\nflow   not built\n")
+    assert got == [("kilnpll:spec:jitter", "model bench: 9.37 ps"), ("flow", "not built")]
+    with pytest.raises(ds.ReadError):
+        ds.parse_pending("kilnpll:spec:jitter\n")
+
+
+def test_margins_table():
+    text = case("margins.md")
+    run, rows = ds.margins_table(text)
+    assert run == "the CI run on 5f845fd"
+    assert rows[("range_low", "tt")] == ("<= 4 GHz", "2.075 GHz *", "+1.925", "2.013 GHz", "+1.987")
+    assert rows[("jitter", "ss")][4] == "-2.338"
+    with pytest.raises(ds.ReadError):
+        ds.margins_table("no table here")
+
+
+def test_subckt_ports_and_devices():
+    text = ("* top\n.subckt top VDD VSS A\n+ B C\nN1 A B VSS VSS nmos_lvt l=20n nfin=2\nR1 A B {1k*kr} m=1\n"
+            "C1 A VSS {1p*kc} m=1\nCW1 A VSS {cw} m=1\n.ends\n")
+    assert ds.subckt_ports(text, "top") == ["VDD", "VSS", "A", "B", "C"]
+    assert ds.device_counts(text) == (1, 1, 1)
+    with pytest.raises(ds.ReadError):
+        ds.subckt_ports(text, "other")
+    with pytest.raises(ds.ReadError):
+        ds.device_counts("R1 A B 1k\n")
+
+
+def test_sv_ports():
+    text = ("module m (\n  input  logic       clk,  // REF\n  input  logic [3:0] addr,\n"
+            "  output logic [7:0] rdata\n);\nendmodule\n")
+    assert ds.sv_ports(text, "m") == [("input", 1, "clk", "REF"), ("input", 4, "addr", ""), ("output", 8, "rdata", "")]
+    with pytest.raises(ds.ReadError):
+        ds.sv_ports(text.replace("logic [3:0] addr", "wire addr"), "m")
+    with pytest.raises(ds.ReadError):
+        ds.sv_ports(text, "other")
+
+
+def test_register_table():
+    text = "## Registers (8 bits)\n\n| addr | name |\n|---|---|\n| 0x0 | CTRL |\n\nWhat a write does\n## Sequence\n"
+    assert ds.register_table(text) == ["| addr | name |", "|---|---|", "| 0x0 | CTRL |"]
+    with pytest.raises(ds.ReadError):
+        ds.register_table("## Registers\n\nno table\n")
+
+
+# ---- the scheduler ----
+
+def test_simulate_never_holds_more_than_four_cores(monkeypatch, tmp_path):
+    live, most, started = [], [0], []
+
+    class Proc:
+        def __init__(self, argv, **_):
+            self.bench, self.polls, self.returncode = argv[3], 3, None
+            live.append(self)
+            started.append(self.bench)
+            most[0] = max(most[0], sum(ds.HOLDS.get(p.bench, 1) for p in live))
+
+        def poll(self):
+            self.polls -= 1
+            if self.polls <= 0 and self.returncode is None:
+                self.returncode = 0
+                live.remove(self)
+            return self.returncode
+
+    monkeypatch.setattr(ds, "BUILD", tmp_path)
+    monkeypatch.setattr(ds.subprocess, "Popen", Proc)
+    monkeypatch.setattr(ds.time, "sleep", lambda s: None)
+    ds.simulate()
+    assert sorted(started) == sorted(b for _, b, _ in ds.RUNS)
+    assert most[0] == ds.CORES
+    assert started[0] == "loop"                 # the longest first
+
+
+def test_simulate_stops_on_a_run_that_faults(monkeypatch, tmp_path):
+    class Proc:
+        def __init__(self, argv, **_):
+            self.returncode = 2
+
+        def poll(self):
+            return self.returncode
+
+    monkeypatch.setattr(ds, "BUILD", tmp_path)
+    monkeypatch.setattr(ds.subprocess, "Popen", Proc)
+    with pytest.raises(SystemExit):
+        ds.simulate()
