@@ -231,6 +231,8 @@ def simulate(runs=RUNS):
     """Every run through `signoff sim`, each in its own folder (its printout beside it, FOLDER.log),
     never more than CORES cores at once, the longest first. After a run that can't serve nothing more
     starts, and the datasheet stops once the others end."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "sources.txt").write_text(sources())
     queue = sorted(runs, key=lambda run: -COST[run[1]])
     running, failures = {}, []
     while queue or running:
@@ -254,6 +256,25 @@ def simulate(runs=RUNS):
                 failures.append(why)
     if failures:
         sys.exit("\n".join(failures))
+
+
+SOURCES = ["cells", "spice", "benches", "model", "rtl", "tb", "flow", "signoff", "Makefile", "xschemrc"]
+
+
+def sources():
+    """The commit the runs start from, and the source files that differ from it (the tree is shared)."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT, capture_output=True,
+                             text=True, check=True)
+    return head.stdout.strip() + "\n" + changed.stdout
+
+
+def parse_sources(text):
+    """(commit, [changed source files]) of build/datasheet/sources.txt."""
+    lines = text.split("\n")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", lines[0]):
+        raise ReadError(f"build/datasheet/sources.txt: no commit in {lines[0]!r}")
+    return lines[0], [line[3:] for line in lines[1:] if line.strip()]
 
 
 def parse_log(text, where):
@@ -440,6 +461,13 @@ def logic_figures(run):
         raise ReadError("logic: no cold start or no relock case")
     return {"lines": lines, "cold": cold, "relock": relock,
             "failed": [name for verdict, name, _ in lines if verdict == "FAIL"]}
+
+
+def trim_mid():
+    """The pump code at which the model bench measures BOOST, mismatch and noise (benches/blocks.py)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    return blocks.TRIM_MID
 
 
 def model_extras(run):
@@ -672,9 +700,9 @@ def blocks_section(R, ctx):
         f"sinks; a replica amplifier sets DN equal to UP at the present VCTRL and keeps the off twins at VCTRL, so "
         f"turning on moves no charge. At VCTRL {pump['v']:.4f} V (pfdcp bench, tt): UP {pump['up0']:.2f} / "
         f"{pump['up31']:.2f} uA and DN {pump['dn0']:.2f} / {pump['dn31']:.2f} uA at T = 0 / 31, a code step of "
-        f"{pump['iu']:.3f} uA; the trim law's code there is T = {pump['trim']} (Icp {pump['icp']:.1f} uA). BOOST gives "
-        f"x{meas['boost_gain']:.2f} and UP and DN part by {100 * meas['updn_mismatch']:+.2f} % (the model bench's pump "
-        f"runs, tt). {n('cp')}.")
+        f"{pump['iu']:.3f} uA; the trim law's code there is T = {pump['trim']} (Icp {pump['icp']:.1f} uA). At T = {ctx['trim_mid']}, "
+        f"BOOST gives x{meas['boost_gain']:.2f} and UP and DN part by {100 * meas['updn_mismatch']:+.2f} % (the model "
+        f"bench's pump runs, tt). {n('cp')}.")
     out.append(
         f"**lpf** is the passive second-order filter: R = {r / 1e3:g} kohm x kr (two halves) in series with C1 = "
         f"{c1 * 1e12:.4g} pF x kc, C2 = {c2 * 1e12:.4g} pF x kc across (read from the built netlist by the model bench, "
@@ -830,7 +858,11 @@ def read_all():
         "ports_analog": subckt_ports((ROOT / "spice" / "kilnpll.spice").read_text(), "kilnpll"),
         "ports_logic": sv_ports((ROOT / "rtl" / "kilnpll_ctrl.sv").read_text(), "kilnpll_ctrl"),
         "registers": register_table((ROOT / "rtl" / "README.md").read_text()),
+        "trim_mid": trim_mid(),
     }
+    if not (BUILD / "sources.txt").is_file():
+        raise ReadError("build/datasheet/sources.txt is missing (the runs write it)")
+    ctx["sources"] = parse_sources((BUILD / "sources.txt").read_text())
     path = ROOT / "doc" / "margins.md"
     if not path.is_file():
         raise ReadError("doc/margins.md is missing (doc/margins.py writes it from a sign-off run)")
@@ -880,8 +912,10 @@ def datasheet(R, ctx):
         run = R[folder]
         rows.append((bench, run.where(), RUN[bench], fmt(run["cpu_min"], 3)))
     out += table(["bench", "corner", "run", "CPU minutes"], rows)
-    out += ["", f"In all {sum(R[f]['cpu_min'] for f, _, _ in RUNS):.1f} CPU minutes. Their logs stay in the run "
-            "folders (build/datasheet/).", ""]
+    commit, changed = ctx["sources"]
+    out += ["", f"In all {sum(R[f]['cpu_min'] for f, _, _ in RUNS):.1f} CPU minutes, on the sources of commit {commit}"
+            + (f", with these files changed in the tree: {', '.join(changed)}" if changed else "")
+            + ". Their logs stay in the run folders (build/datasheet/).", ""]
 
     # 2
     out += ["## 2. Figures at tt", "",
@@ -957,7 +991,7 @@ def datasheet(R, ctx):
     def both(name, digits=4, unit=""):
         return [f"{fmt(m_tt[name], digits)}{unit}", f"{fmt(m_ss[name], digits)}{unit}"]
 
-    meas_tt, meas_ss = ctx["measured_tt"], ctx["measured_ss"]
+    meas_tt, meas_ss, mid = ctx["measured_tt"], ctx["measured_ss"], ctx["trim_mid"]
     model_rows = [
         ("cold-start lock, worst", *both("cold_lock_us", unit=" us"), "model", f"{x_tt['cold_lock_case']}; {x_ss['cold_lock_case']}"),
         ("relock after a one-step ratio change, worst", *both("relock_us", unit=" us"), "model", f"{x_tt['relock_case']}; {x_ss['relock_case']}"),
@@ -972,12 +1006,12 @@ def datasheet(R, ctx):
          f"{m_ss['kvco_3g_ghz_per_v']:.3f} GHz/V ({m_ss['band_3g']:g})", "tune run", "ring, at the lock VCTRL"),
         ("Kvco at 2.0 GHz (band)", f"{m_tt['kvco_2g_ghz_per_v']:.3f} GHz/V ({m_tt['band_2g']:g})",
          f"{m_ss['kvco_2g_ghz_per_v']:.3f} GHz/V ({m_ss['band_2g']:g})", "tune run", ""),
-        ("Icp at the law's code, measured / by the law", f"{m_tt['icp_mid_ua']:.2f} / {m_tt['icp_mid_law_ua']:.2f} uA",
+        (f"Icp at T = {mid}, measured / from unit and base", f"{m_tt['icp_mid_ua']:.2f} / {m_tt['icp_mid_law_ua']:.2f} uA",
          f"{m_ss['icp_mid_ua']:.2f} / {m_ss['icp_mid_law_ua']:.2f} uA", "pump run", ""),
         ("pump unit (Iu/2), base", f"{meas_tt['icp_unit_a'] * 1e6:.3f} uA, {meas_tt['icp_base']}",
          f"{meas_ss['icp_unit_a'] * 1e6:.3f} uA, {meas_ss['icp_base']}", "pump run", ""),
-        ("BOOST gain", f"x{meas_tt['boost_gain']:.2f}", f"x{meas_ss['boost_gain']:.2f}", "pump run", ""),
-        ("UP/DN mismatch", f"{100 * meas_tt['updn_mismatch']:+.2f} %", f"{100 * meas_ss['updn_mismatch']:+.2f} %", "pump run", ""),
+        ("BOOST gain", f"x{meas_tt['boost_gain']:.2f}", f"x{meas_ss['boost_gain']:.2f}", "pump run", f"T = {mid}"),
+        ("UP/DN mismatch", f"{100 * meas_tt['updn_mismatch']:+.2f} %", f"{100 * meas_ss['updn_mismatch']:+.2f} %", "pump run", f"T = {mid}, over the taps"),
         ("preset, from 0 V / tap to tap (2 mV)", f"{m_tt['preset_from0_ns']:.1f} / {m_tt['preset_tap_ns']:.1f} ns",
          f"{m_ss['preset_from0_ns']:.1f} / {m_ss['preset_tap_ns']:.1f} ns", "preset run", "20 REF cycles allowed"),
         ("PFD reset pulse", f"{m_tt['pfd_pulse_ps']:.1f} ps", f"{m_ss['pfd_pulse_ps']:.1f} ps", "pfd_pulse run", ""),

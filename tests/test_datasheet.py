@@ -237,3 +237,10 @@ def test_simulate_stops_on_a_run_that_faults(monkeypatch, tmp_path):
     monkeypatch.setattr(ds.subprocess, "Popen", Proc)
     with pytest.raises(SystemExit):
         ds.simulate()
+
+
+def test_parse_sources():
+    assert ds.parse_sources("aa37cec\n M cells/cp.sch\n?? flow/run.py\n") == ("aa37cec", ["cells/cp.sch", "flow/run.py"])
+    assert ds.parse_sources("aa37cec\n") == ("aa37cec", [])
+    with pytest.raises(ds.ReadError):
+        ds.parse_sources("\n M cells/cp.sch\n")
