@@ -217,6 +217,7 @@ def test_simulate_never_holds_more_than_four_cores(monkeypatch, tmp_path):
             return self.returncode
 
     monkeypatch.setattr(ds, "BUILD", tmp_path)
+    monkeypatch.setattr(ds, "sources", lambda: "aa37cec\n")
     monkeypatch.setattr(ds.subprocess, "Popen", Proc)
     monkeypatch.setattr(ds.time, "sleep", lambda s: None)
     ds.simulate()
@@ -234,6 +235,7 @@ def test_simulate_stops_on_a_run_that_faults(monkeypatch, tmp_path):
             return self.returncode
 
     monkeypatch.setattr(ds, "BUILD", tmp_path)
+    monkeypatch.setattr(ds, "sources", lambda: "aa37cec\n")
     monkeypatch.setattr(ds.subprocess, "Popen", Proc)
     with pytest.raises(SystemExit):
         ds.simulate()
