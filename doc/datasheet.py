@@ -11,7 +11,6 @@
 
 import json
 import re
-import shutil
 import subprocess
 import sys
 import textwrap
@@ -612,7 +611,10 @@ def plots(R, bands, measured_ss):
     layout = R["flow"].dir / "layout.png"
     if not layout.is_file() or layout.read_bytes()[:8] != b"\x89PNG\r\n\x1a\n":
         raise ReadError(f"flow: {layout.relative_to(ROOT)} is missing or not a PNG")
-    shutil.copyfile(layout, folder / "logic_layout.png")
+    from PIL import Image
+    with Image.open(layout) as image:
+        image.thumbnail((640, 640))
+        image.save(folder / "logic_layout.png", optimize=True)
     for stale in folder.glob("*.png"):
         if stale.name not in PLOTS:
             stale.unlink()
@@ -776,22 +778,42 @@ def blocks_section(R, ctx):
         f"band; cold start to lock {'-'.join(map(str, value_range(x[1] for v in lg['cold'].values() for x in v)))} "
         f"REF cycles over the six corner maps; relock {'-'.join(map(str, value_range(b for _, b in lg['relock'])))} "
         f"cycles. The reset bench finds "
-        f"{R['reset']['unknown_outputs']:g} unknown outputs after {R['reset']['seeds']:g} starts. Routed: section 9.")
+        f"{R['reset']['unknown_outputs']:g} unknown outputs after {R['reset']['seeds']:g} starts. Routed on asap7 (flow "
+        f"bench): die {fmt(R['flow']['die_width_um'])} x {fmt(R['flow']['die_height_um'])} um, "
+        f"{R['flow']['cells']:g} standard cells, {fmt(R['flow']['power_mw'], 3)} mW at the fast corner (section 9).")
     return out
 
 
+FLOW_ROWS = [
+    ("setup_slack_ns", "worst setup slack, slow and fast corners, 5 % derate", "ns"),
+    ("setup_slack_slow_ns", "setup slack, slow corner", "ns"),
+    ("setup_slack_fast_ns", "setup slack, fast corner", "ns"),
+    ("hold_slack_ns", "worst hold slack, slow and fast corners, 5 % derate", "ns"),
+    ("hold_slack_slow_ns", "hold slack, slow corner", "ns"),
+    ("hold_slack_fast_ns", "hold slack, fast corner", "ns"),
+    ("gray_slack_ns", "worst slack of the Gray bits against their max delay (DIV to REF)", "ns"),
+    ("rel_early_slack_ns", "worst slack of the half-cycle path into rel_early", "ns"),
+    ("route_violations", "DRC violations left by the router", ""),
+    ("cells", "standard cells (without tap cells)", ""),
+    ("tap_cells", "tap cells", ""),
+    ("cell_area_um2", "standard-cell area", "um2"),
+    ("power_mw", "power, fast corner, inputs at 0.1 toggles a REF cycle", "mW"),
+    ("cpu_min", "CPU minutes of the run", ""),
+]
+
+
 def flow_rows(flow):
-    """The routed logic's figures as the flow bench prints them."""
-    f = flow.figures
-    names = [("setup_slack_ns", "worst setup slack, slow and fast corners, 5 % derate", "ns"),
-             ("hold_slack_ns", "worst hold slack, slow and fast corners, 5 % derate", "ns"),
-             ("route_violations", "DRC violations left by the router", "")]
-    rows = [(label, fmt(flow[name]) + (f" {unit}" if unit else ""), name) for name, label, unit in names]
-    for name in sorted(f):
-        if name in {n for n, _, _ in names} or name == "cpu_min":
-            continue
-        rows.append((name.replace("_", " "), fmt(f[name]), name))
-    rows.append(("CPU minutes of the run", fmt(flow["cpu_min"], 3), "cpu_min"))
+    """The routed logic's figures as the flow bench prints them: die and core first, then FLOW_ROWS,
+    then any other figure it printed; a figure of FLOW_ROWS that it did not print fails."""
+    rows = []
+    for part in ("die", "core"):
+        w, h, a = flow[f"{part}_width_um"], flow[f"{part}_height_um"], flow[f"{part}_area_um2"]
+        rows.append((f"{part} size", f"{fmt(w)} x {fmt(h)} um, {fmt(a)} um2",
+                     f"{part}_width_um, {part}_height_um, {part}_area_um2"))
+    for name, label, unit in FLOW_ROWS:
+        rows.append((label, fmt(flow[name]) + (f" {unit}" if unit else ""), name))
+    shown = {n for n, _, _ in FLOW_ROWS} | {f"{p}_{k}" for p in ("die", "core") for k in ("width_um", "height_um", "area_um2")}
+    rows += [(name.replace("_", " "), fmt(value), name) for name, value in sorted(flow.figures.items()) if name not in shown]
     return rows
 
 

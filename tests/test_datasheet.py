@@ -82,6 +82,8 @@ class FakeRun:
         return ds.one(self.notes, pattern, what)
 
     def __getitem__(self, name):
+        if name not in self.figures:
+            raise ds.ReadError(f"no {name}")
         return self.figures[name]
 
 
@@ -246,3 +248,15 @@ def test_parse_sources():
     assert ds.parse_sources("aa37cec\n") == ("aa37cec", [])
     with pytest.raises(ds.ReadError):
         ds.parse_sources("\n M cells/cp.sch\n")
+
+
+def test_flow_rows():
+    run = FakeRun("flow.log")
+    rows = {printed: value for _, value, printed in ds.flow_rows(run)}
+    assert rows["die_width_um, die_height_um, die_area_um2"] == "60 x 50 um, 3000 um2"
+    assert rows["core_width_um, core_height_um, core_area_um2"] == "55 x 45 um, 2475 um2"
+    assert rows["setup_slack_ns"] == "0.5 ns" and rows["hold_slack_fast_ns"] == "0.02 ns"
+    assert rows["power_mw"] == "0.5 mW" and rows["cells"] == "3000" and rows["extra_figure"] == "7"
+    del run.figures["core_height_um"]
+    with pytest.raises(ds.ReadError):
+        ds.flow_rows(run)
