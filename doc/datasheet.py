@@ -941,8 +941,9 @@ def datasheet(R, ctx):
 
     # 2
     out += ["## 2. Figures at tt", "",
-            "Each row of the specification and of the project, its figure at tt with signoff's status at that point, "
-            "its limit, and the run that made it (where the row is held at other temperatures or corners, it says so):", ""]
+            "Each row of the specification and of the project, its figure at tt with signoff's status at that point (a "
+            "doubled-wire row: by its margin in doc/margins.md), its limit, and the run that made it (where the row is "
+            "held at other temperatures or corners, it says so):", ""]
     out += table(["row", "figure", "tt", "limit", "status", "run"], results_rows(R, ctx["w2_run"], ctx["w2"]))
 
     # 3
