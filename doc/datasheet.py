@@ -31,9 +31,10 @@ RUNS = [("osc_tt", "osc", "tt"), ("osc_ss", "osc", "ss"), ("osc_ff", "osc", "ff"
         ("loop_tt", "loop", "tt"), ("oscmm_tt", "oscmm", "tt"), ("logic", "logic", None),
         ("reset", "reset", None), ("flow", "flow", None)]
 CORES = 4
-# CPU minutes of a run (the longest start first); cores a run holds (pfdcp runs two ngspice)
+# CPU minutes of a run (the longest start first); cores a run holds (pfdcp runs two ngspice, the
+# flow NUM_CORES = 2)
 COST = {"loop": 12, "osc": 10, "flow": 5, "model": 3, "oscmm": 2.5, "pfdcp": 1.5, "logic": 1.5, "reset": 0.2}
-HOLDS = {"pfdcp": 2}
+HOLDS = {"pfdcp": 2, "flow": 2}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 BEGIN, END = "<!-- RESULTS_BEGIN: written by doc/datasheet.py -->", "<!-- RESULTS_END -->"
@@ -631,14 +632,17 @@ def not_met_section(R):
         if row is None:
             raise ReadError(f"signoff/pending lists {name}, which no [[spec]] holds")
         bench, figure = row["figure"].split(".", 1)
-        here = []
+        here, verdicts = [], []
         for folder, run in R.items():
             if run.bench == bench and figure in run.figures and "cw" not in row.get("at", {}):
                 here.append(f"{fmt(run[figure])} ({run.where()})")
+                verdicts.append(f"{run.status.get(name, 'not judged')} ({run.where()})")
         got = ", ".join(here) if here else ("no figure in this datasheet's runs (doubled wires: doc/margins.md)"
                                              if "cw" in row.get("at", {}) else "no figure")
-        lines.append((name, row["figure"], bound(row), got, "**not met**", record))
-    return table(["row", "figure", "limit", "figure in this datasheet's runs", "status", "record (signoff/pending)"], lines)
+        status = ", ".join(f"**{v}**" if not v.startswith("met") else v for v in verdicts) or "**not met**"
+        lines.append((name, row["figure"], bound(row), got, status, record))
+    return table(["row", "figure", "limit", "figure in this datasheet's runs", "signoff's status there",
+                  "record (signoff/pending)"], lines)
 
 
 def blocks_section(R, ctx):
@@ -948,8 +952,9 @@ def datasheet(R, ctx):
 
     # 3
     out += ["", "## 3. Rows not met", "",
-            "Every row that `signoff/pending` lists as not met, with its limit, its figure in this datasheet's runs, "
-            "and the record that stands there (best figures at every corner, attempts):", ""]
+            "Every row that `signoff/pending` lists as not met, with its limit, its figure in this datasheet's runs "
+            "with signoff's status there, and the record that stands in `signoff/pending` (best figures at every "
+            "corner, attempts):", ""]
     out += not_met_section(R)
     others = [(key, text) for key, text in pending() if not key.startswith("kilnpll:spec:")]
     out += ["", "The other items of `signoff/pending` (parts not built, crossed corners that fail, review cases still "
@@ -1154,7 +1159,8 @@ def datasheet(R, ctx):
             "(doc/notes/oscmm-04), not built.",
             "- Extraction of any analog layout: there is none; every analog figure is from the schematics with "
             "estimated wire loads, and the doubled-wire rows (section 13) stand where an extraction would.",
-            "- The flow's LVS of the routed logic, and the layout fault (signoff/pending).",
+            "- LVS and KLayout DRC of the routed logic (the flow's `make lvs` fails as installed and is not used: "
+            "flow/README.md), IR drop, and the layout fault (signoff/pending).",
             "- Only tt (and ss for the model) in this datasheet's runs for the loop, model, pump and mismatch benches; "
             "every corner of every row runs in `signoff run` (its figures for the doubled wires: section 13).", "",
             "Where the make targets' results are recorded: `make loop-full` in doc/notes/ when it is run (none yet); "
