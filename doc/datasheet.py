@@ -11,6 +11,7 @@
 
 import json
 import re
+import shutil
 import subprocess
 import sys
 import textwrap
@@ -35,6 +36,7 @@ CORES = 4
 # flow NUM_CORES = 2)
 COST = {"loop": 12, "osc": 10, "flow": 5, "model": 3, "oscmm": 2.5, "pfdcp": 1.5, "logic": 1.5, "reset": 0.2}
 HOLDS = {"pfdcp": 2, "flow": 2}
+NO_CORNERS = {bench for _, bench, corner in RUNS if corner is None}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 BEGIN, END = "<!-- RESULTS_BEGIN: written by doc/datasheet.py -->", "<!-- RESULTS_END -->"
@@ -525,7 +527,8 @@ def results_rows(R, w2_run, w2):
         if "temp" in row.get("at", {}):
             held.append("held at " + " and ".join(f"{t:g}" for t in row["at"]["temp"]) + " C")
         if row.get("corners"):
-            held.append("held at " + ", ".join(row["corners"]) + " only")
+            held.append("held at " + ", ".join(row["corners"]) + " only" if bench not in NO_CORNERS else
+                        "held once" + (" (the flow times its own slow and fast corners)" if bench == "flow" else ""))
         label = name + (" (stretch)" if row.get("stretch") else "") + (" (project)" if name in own else "")
         unit = f" {row['unit']}" if row.get("unit") else ""
         if "cw" in row.get("at", {}):
@@ -568,7 +571,7 @@ def plots(R, bands, measured_ss):
 
     folder = ROOT / "doc" / "plots"
     folder.mkdir(exist_ok=True)
-    fig, axes = plt.subplots(1, 3, figsize=(11, 4), dpi=90, sharey=True, layout="constrained")
+    fig, axes = plt.subplots(1, 3, figsize=(11, 4), dpi=80, sharey=True, layout="constrained")
     cmap = plt.get_cmap("viridis")
     for ax, c in zip(axes, ("tt", "ss", "ff")):
         for b, row in sorted(bands[c].items()):
@@ -612,10 +615,7 @@ def plots(R, bands, measured_ss):
     layout = R["flow"].dir / "layout.png"
     if not layout.is_file() or layout.read_bytes()[:8] != b"\x89PNG\r\n\x1a\n":
         raise ReadError(f"flow: {layout.relative_to(ROOT)} is missing or not a PNG")
-    from PIL import Image
-    with Image.open(layout) as image:
-        image.thumbnail((640, 640))
-        image.save(folder / "logic_layout.png", optimize=True)
+    shutil.copyfile(layout, folder / "logic_layout.png")
     for stale in folder.glob("*.png"):
         if stale.name not in PLOTS:
             stale.unlink()
@@ -623,7 +623,7 @@ def plots(R, bands, measured_ss):
 
 # ---- sections -------------------------------------------------------------------------------------
 
-def not_met_section(R):
+def not_met_section(R, w2_run, w2):
     """Every row that signoff/pending lists, with its limit, this datasheet's figure and the record."""
     rows = {row["name"]: row for row in spec_rows()}
     lines = []
@@ -637,8 +637,11 @@ def not_met_section(R):
             if run.bench == bench and figure in run.figures and "cw" not in row.get("at", {}):
                 here.append(f"{fmt(run[figure])} ({run.where()})")
                 verdicts.append(f"{run.status.get(name, 'not judged')} ({run.where()})")
-        got = ", ".join(here) if here else ("no figure in this datasheet's runs (doubled wires: doc/margins.md)"
-                                             if "cw" in row.get("at", {}) else "no figure")
+        if "cw" in row.get("at", {}) and (name[:-3], "tt") in w2:
+            got = w2[(name[:-3], "tt")]
+            here.append(f"{got[3]} (tt, wires and spine doubled: {w2_run}, doc/margins.md)")
+            verdicts.append(f"{'missed' if got[4].startswith('-') else 'met'} (margin {got[4]})")
+        got = ", ".join(here) if here else "no figure"
         status = ", ".join(f"**{v}**" if not v.startswith("met") else v for v in verdicts) or "**not met**"
         lines.append((name, row["figure"], bound(row), got, status, record))
     return table(["row", "figure", "limit", "figure in this datasheet's runs", "signoff's status there",
@@ -955,7 +958,7 @@ def datasheet(R, ctx):
             "Every row that `signoff/pending` lists as not met, with its limit, its figure in this datasheet's runs "
             "with signoff's status there, and the record that stands in `signoff/pending` (best figures at every "
             "corner, attempts):", ""]
-    out += not_met_section(R)
+    out += not_met_section(R, ctx["w2_run"], ctx["w2"])
     others = [(key, text) for key, text in pending() if not key.startswith("kilnpll:spec:")]
     out += ["", "The other items of `signoff/pending` (parts not built, crossed corners that fail, review cases still "
             "open):", ""]
@@ -1116,8 +1119,10 @@ def datasheet(R, ctx):
         ("relock after a one-step ratio change", "{}-{} REF cycles".format(*value_range(b for _, b in lg["relock"])), "logic bench"),
         ("outputs unknown after reset", f"{rs['unknown_outputs']:g} in {rs['seeds']:g} starts", "reset bench"),
     ])
-    out += ["", "The routed logic (flow bench: kilnpll_ctrl through the kit's stock OpenROAD flow on asap7), as its run "
-            "prints it:", ""]
+    out += ["", "The routed logic (flow bench: kilnpll_ctrl through the kit's stock OpenROAD flow on asap7, timed with "
+            "the flow's extracted parasitics at its slow and fast Liberty corners), as its run prints it. Its power is "
+            "an estimate from propagated activity, and is not in the loop bench's power_mw, which is the analog "
+            "part's:", ""]
     out += table(["figure", "value", "printed as"], flow_rows(fl))
     out += ["", "![routed logic](plots/logic_layout.png)", ""]
 
@@ -1160,12 +1165,12 @@ def datasheet(R, ctx):
             "- Extraction of any analog layout: there is none; every analog figure is from the schematics with "
             "estimated wire loads, and the doubled-wire rows (section 13) stand where an extraction would.",
             "- LVS and KLayout DRC of the routed logic (the flow's `make lvs` fails as installed and is not used: "
-            "flow/README.md), IR drop, and the layout fault (signoff/pending).",
+            "flow/README.md), and IR drop.",
             "- Only tt (and ss for the model) in this datasheet's runs for the loop, model, pump and mismatch benches; "
             "every corner of every row runs in `signoff run` (its figures for the doubled wires: section 13).", "",
             "Where the make targets' results are recorded: `make loop-full` in doc/notes/ when it is run (none yet); "
             "`make crossings` in doc/notes/crossings-01; `make oscmm-100` in doc/notes/oscmm-03; `make rtl-lint` in "
-            "doc/notes/rtl-01; the CI runs' CPU minutes in doc/ci-time.md; each design failure, with its cause and fix, "
+            "doc/notes/rtl-01; the flow's settings and runs in doc/notes/flow-01 and flow-02; the CI runs' CPU minutes in doc/ci-time.md; each design failure, with its cause and fix, "
             "in doc/notes/.", ""]
     return out
 
