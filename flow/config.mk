@@ -36,8 +36,7 @@ export SKIP_REPORT_METRICS = 1
 export OR_SEED          = 1
 export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -no_pin_access
 
-# finish: no fill cells, no metal fill, no IR-drop analysis
-export FILL_CELLS       =
+# finish: the platform's fill and decap cells after routing; no metal fill, no IR-drop analysis
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 

@@ -86,7 +86,7 @@ set_power_activity -input -activity 0.1 -duty 0.5 -clock [get_clocks REF]
 set power [sta::design_power [sta::find_scene fast]]
 puts "kilnpll power fast [format %.6f [expr {[lindex $power 3] * 1e3}]] mW"
 
-# floorplan and cells: standard cells with and without the tap cells (no fill is placed)
+# floorplan and cells: standard cells, tap cells and fill cells apart
 set block [ord::get_db_block]
 foreach {key rect} [list die [$block getDieArea] core [$block getCoreArea]] {
   set w [ord::dbu_to_microns [$rect dx]]
@@ -95,6 +95,7 @@ foreach {key rect} [list die [$block getDieArea] core [$block getCoreArea]] {
 }
 set cells 0
 set taps 0
+set fills 0
 set other 0
 set area 0.0
 foreach inst [$block getInsts] {
@@ -102,6 +103,8 @@ foreach inst [$block getInsts] {
   set type [$master getType]
   if { $type == "CORE_WELLTAP" || [string match "ENDCAP*" $type] } {
     incr taps
+  } elseif { $type == "CORE_SPACER" } {
+    incr fills
   } elseif { [string match "CORE*" $type] } {
     incr cells
     set area [expr {$area + [ord::dbu_to_microns [$master getWidth]] \
@@ -112,5 +115,6 @@ foreach inst [$block getInsts] {
 }
 puts "kilnpll cells $cells"
 puts "kilnpll tap_cells $taps"
+puts "kilnpll fill_cells $fills"
 puts "kilnpll other_instances $other"
 puts "kilnpll cell_area [format %.3f $area] um2"

@@ -140,6 +140,7 @@ def figures(rep, route_log, drc_report):
                core_width_um=cw, core_height_um=ch, core_area_um2=cw * ch)
     fig["cells"] = count(rep, "cells")
     fig["tap_cells"] = count(rep, "tap_cells")
+    fig["fill_cells"] = count(rep, "fill_cells")
     if count(rep, "other_instances") != 0:
         raise FlowError("instances that are neither standard nor tap cells")
     (area,), unit = _entry(rep, "cell_area", None, 1)

@@ -42,7 +42,7 @@ def test_report_known_answers():
     assert fig["die_width_um"] == pytest.approx(50.995)
     assert fig["die_area_um2"] == pytest.approx(50.995 * 50.995)
     assert fig["core_area_um2"] == pytest.approx(48.924 * 48.87)
-    assert fig["cells"] == 7019 and fig["tap_cells"] == 453
+    assert fig["cells"] == 7019 and fig["tap_cells"] == 453 and fig["fill_cells"] == 14264
     assert fig["cell_area_um2"] == pytest.approx(780.467)
     assert fig["power_mw"] == pytest.approx(1.070537)
 
@@ -124,6 +124,7 @@ def test_route_log_with_no_count():
     ("rel_early_capture slow 2000.000", "rel_early_capture slow 4000.000"),   # a full cycle
     ("unannotated_loaded_drivers 0", "unannotated_loaded_drivers 3"),
     ("kilnpll power fast 1.070537 mW\n", ""),                          # missing
+    ("kilnpll fill_cells 14264\n", ""),                                # missing
 ])
 def test_bad_report_fails(old, new):
     text = report_text()

@@ -29,8 +29,9 @@ needs can't be read; a failure prints `cpu_min` only.
   takes 14 CPU seconds, not 70). Placement is neither timing- nor routability-driven, and there is
   no last-gasp repair and no repair after global routing: the timing is met with room to spare.
 - The detailed router takes the access points that global routing computed (`-no_pin_access`),
-  with OR_SEED = 1, the flow's only seed. No fill cells, no metal fill, no IR-drop analysis, no
-  per-stage metric reports (SKIP_REPORT_METRICS): the figures come from report.tcl.
+  with OR_SEED = 1, the flow's only seed. The platform's fill and decap cells fill the rows after
+  routing. No metal fill, no IR-drop analysis, no per-stage metric reports (SKIP_REPORT_METRICS):
+  the figures come from report.tcl.
 - NUM_CORES = 2.
 
 The flow's `make lvs` fails as installed and is not used; nor is its KLayout DRC.
@@ -61,7 +62,8 @@ against the max delay at each corner, and run.py fails unless all ten are.
     gray_slack_ns                      the Gray bits against their max delay, worst of both corners
     rel_early_slack_ns                 the half-cycle path into rel_early, worst of both corners
     die_width_um, die_height_um, die_area_um2, core_width_um, core_height_um, core_area_um2
-    cells                              standard cells, the flow's buffers and clock tree included, tap cells not (no fill is placed)
+    cells                              standard cells, the flow's buffers and clock tree included, tap and fill cells not
+    fill_cells                         the fill and decap cells placed after routing
     tap_cells, cell_area_um2           the tap cells; the area of `cells`
     power_mw                           report_power's total at the fast corner (below)
     cpu_min                            CPU minutes of run.py and every child (getrusage)
