@@ -1,4 +1,4 @@
-# kilnpll: `make` builds the netlists and runs the typical benches into doc/datasheet.md;
+# kilnpll: `make` builds the netlists and runs the datasheet's benches into doc/datasheet.md;
 # `make test` is CI: everything from source, pytest, then the whole sign-off.
 SHELL := /bin/bash
 PYTHON ?= python3

@@ -4,7 +4,8 @@ Design review table
 The project's one review table. It holds every finding of the reviews of kilnpll: the first plan
 (R1-R15, read by three readers, each hunting one kind of failure), the second reading of the plan
 (cases C1-C4), the review of the first cut on transistors (F1-F11), and the
-findings of the model, the benches at the corners and the logic (M1-M7). For each: the failing case, its
+findings of the model, the benches at the corners and the logic (M1-M7), and of the logic's flow
+(L1-L2). For each: the failing case, its
 severity, the fix, the test or run that guards it, and where it stands. A guard named here is built
 and runs in CI unless the status says otherwise; every open item is also a row of
 ``signoff/pending``.
@@ -82,9 +83,9 @@ Plan review (R1-R15)
    * - R10
      - Locked at N = 8: DIV rising meets REF rising at the Gray counter's sampling edge; the flow timed the crossing as synchronous.
      - high
-     - Count DIV falling, sample on REF rising; asynchronous clock groups with a max delay on the Gray bits; LOCKWIN also needed for lock.
-     - logic bench with DIV jittered around the sampling edge; flow rows.
-     - logic bench built: ``jitter_n8_tt_125`` passes (DIV on REF's rising edge +-50 ps, 16 windows; logic-bench-01, -03); open: the flow rows
+     - Count DIV falling, sample on REF rising; the two clocks kept apart, with a max delay of one DIV period on the Gray bits (L1: by max delays and hold false paths, not clock groups); LOCKWIN also needed for lock.
+     - logic bench with DIV jittered around the sampling edge; flow rows slack_setup, slack_hold, route_violations (flow/run.py fails unless all ten Gray bits are timed against the max delay at both corners).
+     - built: ``jitter_n8_tt_125`` passes (DIV on REF's rising edge +-50 ps, 16 windows; logic-bench-01, -03); the flow's rows met (Gray bits 1.437 ns inside their bound, setup 0.023 ns, hold 0.024 ns, 0 violations; flow-01)
    * - R11
      - ss, trim perfect: the third pole moves with 1/(kr kc) to 7.7 MHz against a 5.8 MHz crossover: 1.67 dB.
      - high
@@ -270,7 +271,7 @@ Findings of the model, the benches at the corners and the logic (M1-M7)
      - medium
      - RSTB rises from a flop on REF's falling edge half a cycle before the release (doc/notes/rtl-05); the flow must time that half-cycle path.
      - logic bench: every release's first phase error inside the model's start assumption (a copy without the fix fails it); tests/test_rtl.py checks that RSTB rises half a cycle before the release.
-     - built in the logic and its bench; the flow's timing open (signoff/pending: flow)
+     - built in the logic and its bench; the flow times the half-cycle path into rel_early (captured at REF's fall, slack 1.587 ns at the slow corner; flow-01) and RSTB's early rise at the port (0.023 ns, the block's worst setup path)
    * - M5
      - Alternate period at 4 GHz out, every corner: the worst of 20 mismatch seeds is 5.65-6.40 ps against the 4 ps row; the ring stages' input pair and the tap buffers set it (oscmm-02).
      - high
@@ -289,3 +290,29 @@ Findings of the model, the benches at the corners and the logic (M1-M7)
      - The bench follows a zero that lies past its first offsets until it finds it (doc/notes/pfdcp-06).
      - fault cp_up_switch_fins (static_phase fails at every corner); tests/test_pfdcp.py.
      - built
+
+Findings of the logic's flow (L1-L2)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - guard
+     - status
+   * - L1
+     - The flow's constraints as first written: with the two clocks in asynchronous clock groups and a max delay on the Gray bits, OpenSTA reported the Gray paths as unconstrained (clock groups outrank a max delay, as false paths do), so a Gray skew of any size would have passed.
+     - high
+     - No clock groups: a max delay of one DIV period (clock latency ignored) on the Gray bits and on the synchronised reset into the DIV counter, with hold false paths both ways (flow/kilnpll_ctrl.sdc; doc/notes/flow-01).
+     - report.tcl counts the Gray endpoints timed against the max delay at each corner and flow/run.py fails unless all ten are (tests/test_flow.py: a report with the max delay dropped fails).
+     - built
+   * - L2
+     - CI time: the stock flow costs 14-17.5 CPU minutes a run, 11-12 of them the detailed router's first two passes (each reroutes every net, about 4.5 CPU minutes on this netlist, whatever is left after the first), against the plan's 12 for logic, reset and flow together; its fault's rerun, a whole flow again, took 14.7 more.
+     - low
+     - The flow's settings that cost without serving the figures taken out (pin access once, no timing- or routability-driven placement, no per-stage reports; flow-02); the layout fault is a slip that ends the router after its first pass (8.5-9.5 CPU minutes). Fewer cells in the logic would cut the router's passes; not tried.
+     - doc/ci-time.md (CPU minutes of every run).
+     - open (signoff/pending: ci-time)

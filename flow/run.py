@@ -228,7 +228,7 @@ def main():
         print(f"cpu_min = {cpu_minutes():.3f}")
         return 1
     print("# slack: routed, OpenRCX parasitics, 5 % derate; worst of slow and fast")
-    print("# power: fast corner, inputs at 0.1 toggles a REF cycle; cells: without tap cells")
+    print("# power: fast corner, inputs at 0.1 toggles a REF cycle; cells: without tap and fill cells")
     for name, value in fig.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_min = {cpu_minutes():.3f}")

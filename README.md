@@ -115,13 +115,19 @@ How the figures are made:
   last 16 cycles; then ten reference cycles of the whole loop on transistors, started in lock with a
   phase step, for the cycle count, the sign of each correction, the power and the model's agreement.
   The whole loop on transistors from the presets (44 minutes at tt) is `make loop-full`.
+- **flow** (the logic's one layout): `kilnpll_ctrl` from its RTL through the stock OpenROAD-flow-scripts
+  asap7 platform to a routed, filled block (flow/README.md: settings and constraints), REF at 4 ns and
+  DIV at 1.6 ns, timed on OpenRCX parasitics at the platform's slow and fast corners with a 5 % derate;
+  setup and hold slack, the router's DRC violations, size, cells and power. The flow's `make lvs` fails
+  as installed and is not used; its KLayout DRC and IR-drop analysis are not run.
 
 ![lock](doc/plots/lock_tt.png)
 
 ## Use
 
-- `make` builds the leaf netlists from the schematics and runs the benches at tt (and the model
-  bench at ss) into `doc/datasheet.md`, `doc/plots/` and the results above.
+- `make` builds the leaf netlists from the schematics and runs the benches (osc at tt, ss and ff, the
+  model bench at tt and ss, pfdcp, loop and oscmm at tt, the logic, reset and flow benches) into
+  `doc/datasheet.md`, `doc/plots/` and the results above.
 - `make test` is CI: it builds everything from source, runs pytest, then
   `signoff run signoff/kilnpll.toml`, whole (`.ci/run` installs what it uses and calls it).
 - `make loop-full CORNER=tt` runs the whole loop on transistors from the presets at one corner.
@@ -133,7 +139,8 @@ How the figures are made:
   loop's bw_mhz, peaking_db, phase_margin_deg and settle_ns (Kvco at the divider's input).
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
-Icarus Verilog 13, Verilator, Yosys (with read_slang), Python 3 with numpy, scipy, control,
+Icarus Verilog 13, Verilator, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts' asap7
+platform ($FLOW_HOME), KLayout's Python module ($PYTHON_EXE), Python 3 with numpy, scipy, control,
 matplotlib, pytest and cocotb, and **signoff**, the sign-off command
 that judges the benches' figures against the locked limits in `signoff/kilnpll.limits.toml`. The last
 line of `signoff run` is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
@@ -152,4 +159,4 @@ everything that failed is on the pending list, which is not a sign-off.
 | `doc/` | datasheet, port note, review table (`design_review.rst`), CI time, design notes (`doc/notes/`), plots |
 | `rtl/` | the calibration and control logic `kilnpll_ctrl`, SystemVerilog, one module a file (rtl/README.md: registers, sequence, crossings) |
 | `tb/` | the logic bench (cocotb on Icarus around the model: `logic.py`, `logic_cases.py`, `plant.py`, `bandmaps.py`) and the reset bench (`reset.py`) |
-| `flow/` | the logic's OpenROAD flow: not built yet (see `signoff/pending`) |
+| `flow/` | the logic's stock OpenROAD flow: `run.py` (bench `flow`), `config.mk`, the constraints `kilnpll_ctrl.sdc`, `report.tcl` |

@@ -2,8 +2,8 @@
 
 What was built: flow/ (run.py, config.mk, kilnpll_ctrl.sdc, report.tcl, README.md), the bench
 `flow` in signoff/kilnpll.toml (rows slack_setup, slack_hold, route_violations), tests/test_flow.py
-with its cases (tests/cases/flow_*), and the layout fault flow_gray_max_delay_ns
-(tests/faults/flow_gray_max_delay_ns.patch). flow/README.md has the settings, the constraints and
+with its cases (tests/cases/flow_*), and the layout fault flow_router_end_iter
+(tests/faults/flow_router_end_iter.patch). flow/README.md has the settings, the constraints and
 what each figure counts.
 
 ## Settings and why
@@ -19,8 +19,11 @@ what each figure counts.
 - The router takes global routing's access points (`-no_pin_access`); without, it ran pin access a
   second time (68 CPU s).
 - No timing- or routability-driven placement, no last-gasp or post-global-route repair, no
-  per-stage metric reports, no fill, no IR drop: the timing has room at both corners (below), and
-  the metric reports alone took about 30 CPU s over the placement stages.
+  per-stage metric reports, no IR drop: the timing has room at both corners (below), and the metric
+  reports alone took about 30 CPU s over the placement stages. The platform's fill and decap cells
+  fill the rows after routing (5_3_fillcell, under 1 CPU s): the first version left them out; with
+  them every figure but the cell count reads the same (a scratch run on f53d69a's flow with fill:
+  15.4 CPU minutes, slack and routing as below).
 - NUM_CORES = 2: one thread took the same CPU time (the router's passes 4:25 and 5:00 on one
   thread, 4:38 and 4:40 on two, the same violations after each).
 
@@ -43,7 +46,9 @@ flow-02) gave the same figures.
   of clock tree, 103 ps clock to output, 87 ps of gate and output buffer, against 0.4 ns after the
   fall. Worst hold: the second flop of a Gray bit's synchroniser at the fast corner.
 - Die 50.995 x 50.995 um (2,600 um2), core 48.924 x 48.870 um (2,391 um2); 6,999 standard cells
-  (the flow's buffers and clock tree included, tap cells not; no fill) of 779 um2, and 453 tap cells.
+  (the flow's buffers and clock tree included, tap and fill cells not) of 779 um2, 453 tap cells,
+  and 14,264 fill and decap cells (`signoff sim signoff/kilnpll.toml flow` on 8b74adf: the same
+  slack and routing figures, cpu_min 17.5 with two flows and other runs on the machine).
 - Power 1.09 mW at the fast corner (report_power, inputs toggling 0.1 a REF cycle, clocks at their
   SDC rates; an estimate, not from a simulation's activity).
 - cpu_min 15.58 (14.07 in r1 on the same layout, with less load on the machine); flow-02.
@@ -69,10 +74,18 @@ flow-02) gave the same figures.
 
 ## The layout fault
 
-The slip: the Gray bits' max delay written 1.6, a figure in ns, in the ps SDC. The flow then bounds
-each Gray bit at 1.6 ps, less than the DIV flop's clock-to-output delay. Run on a scratch clone at
-bb49173 (`signoff sim signoff/kilnpll.toml flow`): setup_slack_ns -0.142 (the Gray paths at the slow
-corner; -0.061 at the fast one), gray_slack_ns -0.142, hold 0.0248 ns and 0 violations (clean:
-0.0244 ns, 0), row slack_setup missed; cpu_min 14.68, against 14.07 and 15.58 for the clean flow on
-one layout. The flow's repair resized a few cells on the Gray paths (7,003 cells against 6,999), so
-the router met a slightly different layout: 709 CPU s against 668 and 758.
+First version, caught and not kept for its cost: the Gray bits' max delay written 1.6, a figure in
+ns, in the ps SDC. The flow then bounds each Gray bit at 1.6 ps, less than the DIV flop's
+clock-to-output delay. Run on a scratch clone at bb49173 (`signoff sim signoff/kilnpll.toml flow`):
+setup_slack_ns -0.142 (the Gray paths at the slow corner; -0.061 at the fast one), gray_slack_ns
+-0.142, hold 0.0248 ns and 0 violations (clean: 0.0244 ns, 0), row slack_setup missed; cpu_min
+14.68, a whole flow's cost on top of the bench's own (flow-02).
+
+The fault in CI, flow_router_end_iter: a debugging cap on the detailed router's passes,
+`-droute_end_iter 0`, left in flow/config.mk from a look at the router's first pass. The router stops
+after that pass and the layout keeps its DRC violations; the flow goes on to the end. Run on a
+scratch clone of 8b74adf with the patch applied (`python3 flow/run.py`): route_violations 1052
+(445 end-of-line keep-out, 165 metal spacing, 112 shorts, 61 end-of-line spacing, 3 cut spacing and
+266 regions marked for recheck, on M1 and M2), row route_violations missed; slack as the clean flow
+(setup 0.0216 ns, hold 0.0243 ns); cpu_min 9.45 (8.45 in a first run on f53d69a's flow). A cap of 1
+ran two passes (129 violations) at the clean flow's cost (13.7).

@@ -27,7 +27,8 @@ search, cost updates and memory allocation.
 Each run shared the machine with other runs, which moves a CPU figure by a few per cent; the same
 layout on one and two threads (c1, r1) gave the same counts after every pass.
 
-Not mended: the flow's figures are met (flow-01), but its two runs take about 29 CPU minutes of
-CI's 200 where the plan had 12 for logic, reset and flow together and 20 for all the faults'
-reruns. What would move it, not tried: fewer cells in the logic itself (its 538 flops are ASAP7's
+Not mended: the flow's figures are met (flow-01), but its run takes 14-17.5 CPU minutes where the
+plan had 12 for logic, reset and flow together. The layout fault's rerun, first a whole flow (the
+Gray unit slip, 14.7), is now a slip that ends the router after its first pass (flow_router_end_iter,
+8.5-9.5 CPU minutes): the two runs take about 23-27 CPU minutes of CI's 200, not 29-30. What would move it, not tried: fewer cells in the logic itself (its 538 flops are ASAP7's
 only resettable flop, with a set pin that takes a tie cell each and an inverted output).
