@@ -27,19 +27,19 @@ printed:
 
 | bench | corner | run | CPU minutes |
 |---|---|---|---|
-| osc | tt, 0.7 V, 25 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 3.83 |
-| osc | ss, 0.665 V, 125 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 4.69 |
-| osc | ff, 0.735 V, -40 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 6.02 |
-| model | tt, 0.7 V, 25 C | model, fed by the model bench's block runs on transistors | 1.85 |
-| model | ss, 0.665 V, 125 C | model, fed by the model bench's block runs on transistors | 1.6 |
-| pfdcp | tt, 0.7 V, 25 C | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) | 0.755 |
-| loop | tt, 0.7 V, 25 C | loop bench: ring runs, settling run (ring and divider behavioural), whole loop on transistors, model | 6.24 |
-| oscmm | tt, 0.7 V, 25 C | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) | 1.21 |
-| logic | no corners | logic bench (RTL in Icarus, closed around the model) | 0.642 |
-| reset | no corners | reset bench (RTL in Icarus) | 0.107 |
-| flow | no corners | flow bench (the logic through OpenROAD on asap7, routed) | 15.6 |
+| osc | tt, 0.7 V, 25 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 3.62 |
+| osc | ss, 0.665 V, 125 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 4.63 |
+| osc | ff, 0.735 V, -40 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 5.64 |
+| model | tt, 0.7 V, 25 C | model, fed by the model bench's block runs on transistors | 1.51 |
+| model | ss, 0.665 V, 125 C | model, fed by the model bench's block runs on transistors | 1.33 |
+| pfdcp | tt, 0.7 V, 25 C | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) | 1.29 |
+| loop | tt, 0.7 V, 25 C | loop bench: ring runs, settling run (ring and divider behavioural), whole loop on transistors, model | 5.86 |
+| oscmm | tt, 0.7 V, 25 C | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) | 1.3 |
+| logic | no corners | logic bench (RTL in Icarus, closed around the model) | 1.09 |
+| reset | no corners | reset bench (RTL in Icarus) | 0.162 |
+| flow | no corners | flow bench (the logic through OpenROAD on asap7, routed) | 16.6 |
 
-In all 42.6 CPU minutes, on the sources of commit e6d5d7d. Their logs stay in the run folders
+In all 43.1 CPU minutes, on the sources of commit ab1f422. Their logs stay in the run folders
 (build/datasheet/).
 
 ## 2. Figures at tt
@@ -100,7 +100,7 @@ attempts):
 
 | row | figure | limit | figure in this datasheet's runs | signoff's status there | record (signoff/pending) |
 |---|---|---|---|---|---|
-| jitter | model.jitter_ps | <= 5 ps | 9.375 (tt, 0.7 V, 25 C), 9.004 (ss, 0.665 V, 125 C) | **missed (tt, 0.7 V, 25 C)**, **missed (ss, 0.665 V, 125 C)** | model bench: 9.37 ps at tt, 9.00 at ss, 9.00 at ff (the CI run on 9483755) (10 kHz-100 MHz, 6 GHz, an estimate from .noise and the ISF); vco_v2i's diode noise sets 8.9 ps of it (attempts: doc/notes/bias-11 (the bias, fixed), vco-09, vco-10) |
+| jitter | model.jitter_ps | <= 5 ps | 9.375 (tt, 0.7 V, 25 C), 9.004 (ss, 0.665 V, 125 C) | **missed (tt, 0.7 V, 25 C)**, **missed (ss, 0.665 V, 125 C)** | model bench: 9.37 ps at tt, 9.00 at ss, 9.00 at ff (the CI run on 5f845fd; 10 kHz-100 MHz, 6 GHz, an estimate from .noise and the ISF) against 5; vco_v2i's diode noise sets 8.9 ps of it (analysis: doc/notes/vco-09); attempts: bias-11 (the bias's NBV filtered: 28-30 ps to 9.0-9.4 ps, kept), vco-10 (vco_v2i scaled 8x: not verified, the model bench's ISF deck lost step, taken back); the fix, the converter's diodes at >= 2.0 of a first-cut stage's header current with the ISF deck's rings on their own sources, is not built |
 | jitter_w2 | model.jitter_ps | <= 5 ps | 9.833 ps (tt, wires and spine doubled: the CI run on 5f845fd, doc/margins.md) | **missed (margin -4.833)** | as jitter, with doubled wires (model bench): 9.83 ps at tt, 7.34 at ss, 9.03 at ff |
 | alt_period | oscmm.alt_period_err_ps | <= 4 ps | 5.915 (tt, 0.7 V, 25 C) | **missed (tt, 0.7 V, 25 C)** | oscmm bench: 5.92 ps at tt, 6.22 at ss, 5.67 at ff (worst of 20 seeds, 4 GHz out, signoff sim runs on fee9289) against 4; per-edge sigma 0.70-0.95 ps against the plan's 0.35, from the ring stages (50-63 % of the variance) and the tap buffers (33-41 %) (doc/notes/oscmm-02); three attempts (doc/notes/oscmm-04, at tt): the tap buffers' first inverter at 32 fins 4.91 ps (bands -3 to -10 %), the stage input pair at 64 fins 5.88 ps, and a duty trim on I and Q (a scratch bound with each tap's code picked as a comparator on RC-averaged I and Q would) 2.11 ps; the trim is the fix that meets the row: a 5-bit signed code on each of I and Q, two offset-cancelled comparators, RC averaging, logic and ports, not built |
 | alt_period_w2 | oscmm.alt_period_err_ps | <= 4 ps | 5.856 ps (tt, wires and spine doubled: the CI run on 5f845fd, doc/margins.md) | **missed (margin -1.856)** | as alt_period with doubled wires (oscmm bench): 5.86 ps at tt, 6.40 at ss, 5.65 at ff |
@@ -112,7 +112,7 @@ The other items of `signoff/pending` (parts not built, crossed corners that fail
 | crossing-drift-ss-cold | make crossings: osc drift_margin -4.14 % at ss -40 C, 0.665 V, kr = kc = 0.8: bands picked at -40 C do not reach their targets at 125 C with the supply at 0.632 V (doc/notes/crossings-01) |
 | crossing-pfdcp-ss-cold | make crossings: pfdcp gives no figure at ss -40 C, 0.665 V, kr = kc = 0.8: the static-phase decks' operating points fail (crossings-01, pfd-05) |
 | crossing-static-phase-ff-hot | make crossings: static_phase 22.05 ps (row 20) at ff 125 C, 0.665 V, kr = kc = 1.2: about 42 nA of leakage against a 9.2 uA pump (crossings-01) |
-| ci-time | the sign-off's sum is inside its 200 CPU minutes (160.0, 171.4 and 182.5 in the CI runs on e65c649, 9fe4faf and 5f845fd, the same code: 142.9-161.9 for 32 bench runs and 17.1-20.6 for the faults' 7 reruns; 34-38 minutes on 8 cores; doc/ci-time.md), but per-run budgets are not met: osc's plain runs 7.9-12.2 against 6 (the ring decks stall at a step of 4 ps and above warm, 3 ps cold: osc-02, osc-05, osc-08, osc-09), model at ff 3.5-4.5 against 3 (its ring decks at 2 ps after a stall at 3 ps, model-bench-10), the loop at ss 12.8-15.4 against 15 and the faults' reruns 17.1-20.6 against 20; the flow and the layout fault, still to come, need part of the 17-40 left |
+| ci-time | the per-run budgets are not met: osc's plain runs 7.9-12.2 CPU minutes against 6 (the ring decks stall at a step of 4 ps and above warm, 3 ps cold: osc-02, osc-05, osc-08, osc-09), model at ff 3.5-4.5 against 3 (model-bench-10), the loop at ss 12.8-15.4 against 15 (the CI runs on e65c649, 9fe4faf and 5f845fd), and the flow 14-17.5 against logic, reset and flow's 12 together, with its fault's rerun 8.5-9.5 beside the other faults' 17.1-20.6 against 20 (the router's two full passes: flow-02, design review L2); the sum with the flow and its fault: doc/ci-time.md, from the landing's CI |
 | f10-v2i-noise | design review F10's criterion, bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz: the bias meets it (bias-11); vco_v2i's diode noise stays above it (vco-09, vco-10) |
 | gear-kick | when BOOST and GEAR end the phase error grows as the C1 tail's slew must now come from a quarter of the pump current: the model holds it (x1.6, -47 to -74 ps at tt, model-04's filter); the settling run's is larger (-63 to -101 ps, x2.0, loop bench at tt, same filter), and the excess's cause (GEAR's switch charge or the pump's settling) is not found |
 | nbv-pre-offset | NBV falls 0.6-1.3 mV when PRE falls after calibration (bias-13), about 1.2 % of ring frequency at tt that the drift margin does not yet count; its cause is the off bypass switch NS1 (64 fins), which leaks 9-21 pA from NBV through the 80 Mohm filter resistor; the fix (a narrower switch, or one with no gate voltage on its NBV side) is not made |
@@ -363,11 +363,12 @@ estimate from propagated activity, and is not in the loop bench's power_mw, whic
 | worst slack of the Gray bits against their max delay (DIV to REF) | 1.437 ns | gray_slack_ns |
 | worst slack of the half-cycle path into rel_early | 1.587 ns | rel_early_slack_ns |
 | DRC violations left by the router | 0 | route_violations |
-| standard cells (without tap cells) | 6999 | cells |
+| standard cells (without tap and fill cells) | 6999 | cells |
 | tap cells | 453 | tap_cells |
+| fill and decap cells, placed after routing | 1.426e+04 | fill_cells |
 | standard-cell area | 779.1 um2 | cell_area_um2 |
 | power, fast corner, inputs at 0.1 toggles a REF cycle | 1.085 mW | power_mw |
-| CPU minutes of the run | 15.62 | cpu_min |
+| CPU minutes of the run | 16.62 | cpu_min |
 
 ![routed logic](plots/logic_layout.png)
 
