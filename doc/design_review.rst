@@ -109,7 +109,7 @@ Plan review (R1-R15)
      - low
      - Measure ms a step; CPU budget per bench run; two-run loop; short windows.
      - doc/ci-time.md: CPU minutes of every bench run and the CI wall time.
-     - sum met: 160.0-182.5 CPU minutes in the CI runs on e65c649, 9fe4faf and 5f845fd (32 bench runs and the faults' reruns), 34-38 minutes on 8 cores (doc/ci-time.md); open: the per-run budgets of osc's plain runs, model at ff, the loop at ss and the faults' reruns (signoff/pending: ci-time)
+     - sum met: 127.1 CPU minutes in the CI run on 9c7f644 with the flow and its fault (33 bench runs and 8 fault reruns, 25 minutes on 8 cores); 160.0-182.5 in the last landing's CIs without the flow (doc/ci-time.md); open: the per-run budgets of osc's plain runs, model at ff, the loop at ss and the flow (signoff/pending: ci-time)
    * - R15
      - 4 GHz output with 2-fin tap devices: worst alternate period of 32 about 6.6 ps.
      - high
@@ -197,7 +197,7 @@ Review of the first cut (F1-F11)
      - high
      - The whole sign-off within 200 CPU minutes, with per-run budgets; the whole transistor loop a make target.
      - doc/ci-time.md: CPU minutes of every bench run, the sum, the wall time.
-     - sum met: 160.0-182.5 CPU minutes in the CI runs on e65c649, 9fe4faf and 5f845fd (32 bench runs and the faults' reruns), 34-38 minutes on 8 cores (doc/ci-time.md); open: the per-run budgets of osc's plain runs, model at ff, the loop at ss and the faults' reruns (signoff/pending: ci-time)
+     - sum met: 127.1 CPU minutes in the CI run on 9c7f644 with the flow and its fault (33 bench runs and 8 fault reruns, 25 minutes on 8 cores); 160.0-182.5 in the last landing's CIs without the flow (doc/ci-time.md); open: the per-run budgets of osc's plain runs, model at ff, the loop at ss and the flow (signoff/pending: ci-time)
    * - F6
      - ss 0.665 V, top band, calibrated cold with the target a full step above tap 3, then hot: a drift check at the lock voltage passes while the hot band tops out 1.8 % below the target.
      - high
@@ -209,7 +209,7 @@ Review of the first cut (F1-F11)
      - low
      - Transistor run from .ic with RSTB at the first REF edge; the idle gain counter out of the loop deck (leaf gcnt, replaced by its clock load); the settling run with a phase-integrating ring and divider.
      - doc/ci-time.md.
-     - sum met: 160.0-182.5 CPU minutes in the CI runs on e65c649, 9fe4faf and 5f845fd (32 bench runs and the faults' reruns), 34-38 minutes on 8 cores (doc/ci-time.md); open: the per-run budgets of osc's plain runs, model at ff, the loop at ss and the faults' reruns (signoff/pending: ci-time)
+     - sum met: 127.1 CPU minutes in the CI run on 9c7f644 with the flow and its fault (33 bench runs and 8 fault reruns, 25 minutes on 8 cores); 160.0-182.5 in the last landing's CIs without the flow (doc/ci-time.md); open: the per-run budgets of osc's plain runs, model at ff, the loop at ss and the flow (signoff/pending: ci-time)
    * - F8
      - Relock at ss with kr = kc = 1.2: the lock tap starts 2.3-2.5 % off, the trimmed gain is 1/1.2 of target, BOOST ends at cycle 128: lock at 0.87-1.05 us against the 1.0 us row.
      - high
@@ -311,7 +311,7 @@ Findings of the logic's flow (L1-L2)
      - report.tcl counts the Gray endpoints timed against the max delay at each corner and flow/run.py fails unless all ten are (tests/test_flow.py: a report with the max delay dropped fails).
      - built
    * - L2
-     - CI time: the stock flow costs 14-17.5 CPU minutes a run, 11-12 of them the detailed router's first two passes (each reroutes every net, about 4.5 CPU minutes on this netlist, whatever is left after the first), against the plan's 12 for logic, reset and flow together; its fault's rerun, a whole flow again, took 14.7 more.
+     - CI time: the stock flow costs 14-17.5 CPU minutes a run (16.6 in the CI run on 9c7f644), 11-12 of them the detailed router's first two passes (each reroutes every net, about 4.5 CPU minutes on this netlist, whatever is left after the first), against the plan's 12 for logic, reset and flow together; its fault's rerun, a whole flow again, took 14.7 more.
      - low
      - The flow's settings that cost without serving the figures taken out (pin access once, no timing- or routability-driven placement, no per-stage reports; flow-02); the layout fault is a slip that ends the router after its first pass (8.5-9.5 CPU minutes). Fewer cells in the logic would cut the router's passes; not tried.
      - doc/ci-time.md (CPU minutes of every run).

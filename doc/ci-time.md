@@ -9,59 +9,58 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-From three whole `.ci/run`s on clean clones with an empty HOME (8 cores), each green (exit 0: pytest
-697 passed, SIGNOFF OPEN, 33 of 40 spec items passed and the faults check 3 of 3, every other item on
-signoff/pending), with the same figures in every row (the margin table and each row's range over its
-points compared): e65c649 (21:11 to 21:45 on 2026-12-21; for its first 10 minutes up to three oscmm
-runs of a study, oscmm-04, shared the machine), 9fe4faf (22:10 to 22:44) and 5f845fd, this landing's
-last (23:04 to 23:42; nothing else on the machine in either). The code is the same in all three but for
-comments, documents and, in 5f845fd, model/discrete.py's run and run_until sharing one event step (the
-model's figures unchanged). The same run reads up to 25 % apart between them: each run's CPU depends on
-which runs share the machine with it (memory and clock, not only the count of runs), so a budget is
-judged on all three. The table gives e65c649's and 5f845fd's runs; 9fe4faf's read 171.4 in all (151.3
-for the bench runs, 20.1 for the faults' reruns). The last landing's column is the CI run on 9483755.
+From the whole `.ci/run` on a clean clone of 9c7f644 with an empty HOME (8 cores, 03:21 to 03:46 on
+2026-12-22, nothing else on the machine): green (exit 0: pytest 758 passed, SIGNOFF OPEN, 36 of 40 spec
+items passed and the faults check 4 of 4, every other item on signoff/pending). Its figures are those of
+the three CIs of the last landing in every row that they share (the margin table, doc/margins.md, is the
+same to the last digit). The analog benches' code is the same as 5f845fd's, yet every run read 35-55 %
+less CPU than in that landing's CIs: the machine, not the code, sets the figure (the same run read up to 25
+% apart between the last landing's three CIs), so a budget is judged on the highest reading the project
+has. The table gives this landing's run beside 5f845fd's (the highest of the last landing's three).
 
-| bench | run | CPU minutes (e65c649) | budget | CPU minutes (5f845fd) | the last landing's |
-|---|---|---|---|---|---|
-| osc | tt -40 C / 125 C | 8.5 / 7.9 | 6 | 10.0 / 9.3 | 14.7 / 13.9 |
-| osc | ss -40 C / 125 C | 8.7 / 8.1 | 6 | 10.1 / 9.8 | 15.4 / 14.7 |
-| osc | ff -40 C / 125 C | 10.2 / 8.6 | 6 | 11.3 / 10.2 | 14.9 / 14.2 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 4.5 / 4.1 / 5.5 | 6 | 5.5 / 5.3 / 5.9 | 6.0 / 5.8 / 8.6 |
-| oscmm | tt / ss / ff | 2.3 / 1.8 / 2.6 | 4 | 2.3 / 2.3 / 2.7 | new |
-| oscmm | doubled wires: tt / ss / ff | 1.8 / 1.8 / 3.0 | 4 | 1.8 / 1.8 / 2.7 | new |
-| model | tt / tt doubled wires | 3.0 / 2.7 | 3 | 2.7 / 2.8 | 3.2 / 2.8 |
-| model | ss / ss doubled wires | 2.6 / 2.6 | 3 | 2.6 / 2.8 | 2.9 / 2.9 |
-| model | ff / ff doubled wires | 4.1 / 3.1 | 3 | 4.5 / 3.3 | 4.6 / 3.6 |
-| pfdcp | tt / tt doubled wires | 1.2 / 1.2 | 2 | 1.2 / 1.3 | 1.9 / 1.9 |
-| pfdcp | ss / ss doubled wires | 1.2 / 1.6 | 2 | 1.2 / 1.6 | 1.6 / 2.1 |
-| pfdcp | ff / ff doubled wires | 1.6 / 1.6 | 2 | 1.7 / 1.4 | 2.4 / 1.9 |
-| loop | tt / ss / ff | 11.0 / 12.8 / 11.8 | 15 | 12.6 / 15.4 / 14.1 | 14.0 / 17.0 / 14.2 |
-| logic | tt (no corners: the band maps inside, 50 cases) | 1.3 | logic + reset + flow 12 | 1.6 | new |
-| reset | tt (no corners: 21 Icarus runs) | 0.2 | (the same 12) | 0.2 | new |
-| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 2.0 / 2.0 / 2.3 | the faults' reruns 20 | 2.6 / 2.4 / 3.2 | new |
-| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.7 / 2.5 / 4.4 | (the same 20) | 3.4 / 3.1 / 4.5 | new |
-| faults | logic_trim_floor: logic, patched | 1.1 | (the same 20) | 1.4 | new |
-| all | 32 bench runs and 7 fault reruns | **160.0** (142.9 + 17.1) | 200 (the plan's whole) | **182.5** (161.9 + 20.6) | 185.0 (24 runs, no faults) |
+| bench | run | CPU minutes (9c7f644) | budget | CPU minutes (5f845fd) |
+|---|---|---|---|---|
+| osc | tt -40 C / 125 C | 5.5 / 4.8 | 6 | 10.0 / 9.3 |
+| osc | ss -40 C / 125 C | 5.2 / 5.5 | 6 | 10.1 / 9.8 |
+| osc | ff -40 C / 125 C | 6.3 / 5.4 | 6 | 11.3 / 10.2 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 2.8 / 3.0 / 3.2 | 6 | 5.5 / 5.3 / 5.9 |
+| oscmm | tt / ss / ff | 1.3 / 1.2 / 1.8 | 4 | 2.3 / 2.3 / 2.7 |
+| oscmm | doubled wires: tt / ss / ff | 1.3 / 1.3 / 1.9 | 4 | 1.8 / 1.8 / 2.7 |
+| model | tt / tt doubled wires | 1.8 / 1.7 | 3 | 2.7 / 2.8 |
+| model | ss / ss doubled wires | 1.6 / 1.6 | 3 | 2.6 / 2.8 |
+| model | ff / ff doubled wires | 3.2 / 2.1 | 3 | 4.5 / 3.3 |
+| pfdcp | tt / tt doubled wires | 0.8 / 0.9 | 2 | 1.2 / 1.3 |
+| pfdcp | ss / ss doubled wires | 0.9 / 1.2 | 2 | 1.2 / 1.6 |
+| pfdcp | ff / ff doubled wires | 1.1 / 1.0 | 2 | 1.7 / 1.4 |
+| loop | tt / ss / ff | 6.9 / 8.2 / 7.1 | 15 | 12.6 / 15.4 / 14.1 |
+| logic | no corners (the band maps inside, 50 cases) | 0.7 | logic + reset + flow 12 | 1.6 |
+| reset | no corners (21 Icarus runs) | 0.1 | (the same 12) | 0.2 |
+| flow | no corners (the stock OpenROAD flow, routed; NUM_CORES 2) | 16.6 | (the same 12) | new |
+| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 1.1 / 1.1 / 1.6 | the faults' reruns 20 | 2.6 / 2.4 / 3.2 |
+| faults | lpf_c2_value: model at tt / ss / ff, patched | 1.7 / 1.5 / 2.8 | (the same 20) | 3.4 / 3.1 / 4.5 |
+| faults | logic_trim_floor: logic, patched | 0.6 | (the same 20) | 1.4 |
+| faults | flow_router_end_iter: flow, patched | 8.7 | (the same 20) | new |
+| all | 33 bench runs and 8 fault reruns | **127.1** (108.0 + 19.1) | 200 (the plan's whole) | **182.5** (161.9 + 20.6), without the flow |
 
-By bench (e65c649 / 5f845fd): osc 66.0 / 77.3 (nine runs), loop 35.6 / 42.1, model 18.1 / 18.6, oscmm
-13.2 / 13.6, pfdcp 8.4 / 8.4, logic 1.3 / 1.6, reset 0.2 / 0.2; the faults' reruns 17.1 / 20.6 (pfdcp 6.3
-/ 8.1, model 9.7 / 11.0, logic 1.1 / 1.4). The e65c649 run's parts follow. The loop's parts (ring runs, settling run,
-transistor run): tt 0.5 / 6.0 / 4.4, ss 0.4 / 8.5 / 3.7, ff 0.8 / 5.3 / 5.7. The model bench's ff
-run: tune 1.8, ISF 1.2, output path 0.4, preset 0.3 (its ring decks at 2 ps after a stall at 3 ps,
-model-bench-10). The figures read lower than the notes' runs of the same decks, which shared the
-cores with 6-10 other runs (up to 1.8 times, above).
+By bench (9c7f644): osc 41.8 (nine runs), loop 22.2, flow 16.6, model 11.9, oscmm 8.7, pfdcp 6.0, logic
+0.7, reset 0.1; the faults' reruns 19.1 (pfdcp 3.8, model 6.0, logic 0.6, flow 8.7). The whole `.ci/run`
+took 126.1 CPU minutes of user time and 2.5 of system time (`time`), pytest and the netlists included.
 
-Wall time: 34.0 minutes on e65c649 (the spec group 25.5 of them, the faults check 7.1), 34.1 on 9fe4faf
-(24.7 and 7.7), 38.1 on 5f845fd (28.7 and 7.7). On a 2-core machine the largest, 182.5 CPU minutes, take
-about 91 minutes and the install, netlists and pytest about 3 more: inside the 120 at which a landing's
-CI is stopped, with about 25 to spare.
+The flow's own runs read 14.1-17.5 CPU minutes on this machine while it was designed (flow-01, flow-02),
+the patched flow 8.5-9.5. With the flow at its highest and the rest at the last landing's highest
+readings (182.5), the sum would be about 209: over the 200, which is why the layout fault stops the
+router after one pass (a whole flow again took 14.7) and why ci-time stays on signoff/pending (below).
 
-The sum is inside the 200 of the plan by 17-40 CPU minutes, which the flow (not built yet; within logic +
-reset + flow's 12) and the layout fault's rerun still need. Per run, osc (6) is still missed by every
-plain run (7.9-12.2), model at ff (3) by 3.5-4.5 and the loop at ss (15) by 15.4 in 5f845fd's run; the
-faults' reruns (20) read 17.1-20.6; oscmm and pfdcp are inside their budgets.
+Wall time: 25.0 minutes on 8 cores (the spec group 18.4 of them, the faults check 5.6). On a 2-core
+machine this run's 127 CPU minutes take about 64 minutes and the install, netlists and pytest about 3
+more; at the last landing's highest readings with the flow, about 105 in all: inside the 120 at which a
+landing's CI is stopped.
 
-## What this landing cut
+Per run, on this run: osc's ff -40 C (6.3 against 6), model at ff (3.2 against 3) and the flow (16.6
+against logic, reset and flow's 12) are over their budgets; on the last landing's readings every plain osc
+run, model at ff and the loop at ss were over too.
+
+## What the last landing cut
 
 - osc (osc-09): the drift run holds the bias by its operating point at the other temperature and each
   supply (ring.bias_taps, swept from the corner's supply): no filtered NBV start, 1.5 ns after a supply
@@ -91,7 +90,14 @@ faults' reruns (20) read 17.1-20.6; oscmm and pfdcp are inside their budgets.
   after each of 96 band changes; the divider and counter runs (1.8-3.2) are what the divider's restart
   takes at each ratio.
 
-What would meet them, not done: a ring deck that ngspice can step at 6-10 ps, or at 3 ps at -40 C.
+- The flow: 11-12 of its 14-17.5 CPU minutes are the detailed router's first two passes, each of which
+  reroutes every net of the logic (about 7,000 cells after the flow's buffers, 4-5 CPU minutes a pass);
+  the router goes on to a second only when the first leaves violations, and on this netlist every
+  setting tried left 1,000-1,170 (flow-02, design review L2).
+
+What would meet them, not done: a ring deck that ngspice can step at 6-10 ps, or at 3 ps at -40 C; for
+the flow, fewer cells in the logic (each of its 538 flops is ASAP7's one resettable flop, with an
+inverter and a tie cell beside it).
 
 ## ms per time step at tt (first landing's measurements, still the cost model)
 

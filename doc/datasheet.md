@@ -54,15 +54,15 @@ at other temperatures or corners, it says so):
 | range_high | osc.fout_max_ghz | 10.03 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | band_overlap | osc.overlap_min_pct | 645.8 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | divider_follows | osc.div_err | 0 | >= 0 and <= 0 | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| range_low_w2 | osc.fout_min_ghz | 2.013 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
-| range_high_w2 | osc.fout_max_ghz | 9.417 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
-| band_overlap_w2 | osc.overlap_min_pct | 764.5 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
+| range_low_w2 | osc.fout_min_ghz | 2.013 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| range_high_w2 | osc.fout_max_ghz | 9.417 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| band_overlap_w2 | osc.overlap_min_pct | 764.5 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | alt_period | oscmm.alt_period_err_ps | 5.915 ps | <= 4 ps | missed, pending | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) |
-| alt_period_w2 | oscmm.alt_period_err_ps | 5.856 ps | <= 4 ps | missed, pending | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
+| alt_period_w2 | oscmm.alt_period_err_ps | 5.856 ps | <= 4 ps | missed, pending | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | static_phase | pfdcp.static_phase_err_ps | 3.129 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
 | ref_spur | pfdcp.ref_spur_dbc | -79.19 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
-| static_phase_w2 | pfdcp.static_phase_err_ps | 2.753 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
-| ref_spur_w2 | pfdcp.ref_spur_dbc | -77.52 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
+| static_phase_w2 | pfdcp.static_phase_err_ps | 2.753 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| ref_spur_w2 | pfdcp.ref_spur_dbc | -77.52 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | cold_lock | model.cold_lock_us | 2.464 us | <= 3 us | met | model, fed by the model bench's block runs on transistors |
 | relock | model.relock_us | 0.852 us | <= 1 us | met | model, fed by the model bench's block runs on transistors |
 | bw_low | model.bw_min_mhz | 10.37 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
@@ -70,12 +70,12 @@ at other temperatures or corners, it says so):
 | peaking | model.peaking_db | 0.9344 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
 | jitter | model.jitter_ps | 9.375 ps | <= 5 ps | missed, pending | model, fed by the model bench's block runs on transistors |
 | jitter_stretch (stretch) | model.jitter_ps | 9.375 ps | <= 4 ps | missed (stretch: gates nothing) | model, fed by the model bench's block runs on transistors |
-| cold_lock_w2 | model.cold_lock_us | 2.484 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
-| relock_w2 | model.relock_us | 0.872 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
-| bw_low_w2 | model.bw_min_mhz | 10.5 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
-| bw_high_w2 | model.bw_max_mhz | 11.86 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
-| peaking_w2 | model.peaking_db | 0.9245 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
-| jitter_w2 | model.jitter_ps | 9.833 ps | <= 5 ps | missed, pending | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 5f845fd (doc/margins.md) |
+| cold_lock_w2 | model.cold_lock_us | 2.484 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| relock_w2 | model.relock_us | 0.872 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| bw_low_w2 | model.bw_min_mhz | 10.5 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| bw_high_w2 | model.bw_max_mhz | 11.86 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| peaking_w2 | model.peaking_db | 0.9245 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| jitter_w2 | model.jitter_ps | 9.833 ps | <= 5 ps | missed, pending | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | lock_typical | loop.lock_phase_ps | 19.19 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
 | lock_every_corner | loop.lock_phase_ps | 19.19 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
 | lock_start | loop.start_phase_ps | 249 ps | >= 150 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
@@ -101,9 +101,9 @@ attempts):
 | row | figure | limit | figure in this datasheet's runs | signoff's status there | record (signoff/pending) |
 |---|---|---|---|---|---|
 | jitter | model.jitter_ps | <= 5 ps | 9.375 (tt, 0.7 V, 25 C), 9.004 (ss, 0.665 V, 125 C) | **missed (tt, 0.7 V, 25 C)**, **missed (ss, 0.665 V, 125 C)** | model bench: 9.37 ps at tt, 9.00 at ss, 9.00 at ff (the CI run on 5f845fd; 10 kHz-100 MHz, 6 GHz, an estimate from .noise and the ISF) against 5; vco_v2i's diode noise sets 8.9 ps of it (analysis: doc/notes/vco-09); attempts: bias-11 (the bias's NBV filtered: 28-30 ps to 9.0-9.4 ps, kept), vco-10 (vco_v2i scaled 8x: not verified, the model bench's ISF deck lost step, taken back); the fix, the converter's diodes at >= 2.0 of a first-cut stage's header current with the ISF deck's rings on their own sources, is not built |
-| jitter_w2 | model.jitter_ps | <= 5 ps | 9.833 ps (tt, wires and spine doubled: the CI run on 5f845fd, doc/margins.md) | **missed (margin -4.833)** | as jitter, with doubled wires (model bench): 9.83 ps at tt, 7.34 at ss, 9.03 at ff |
+| jitter_w2 | model.jitter_ps | <= 5 ps | 9.833 ps (tt, wires and spine doubled: the CI run on 9c7f644, doc/margins.md) | **missed (margin -4.833)** | as jitter, with doubled wires (model bench): 9.83 ps at tt, 7.34 at ss, 9.03 at ff |
 | alt_period | oscmm.alt_period_err_ps | <= 4 ps | 5.915 (tt, 0.7 V, 25 C) | **missed (tt, 0.7 V, 25 C)** | oscmm bench: 5.92 ps at tt, 6.22 at ss, 5.67 at ff (worst of 20 seeds, 4 GHz out, signoff sim runs on fee9289) against 4; per-edge sigma 0.70-0.95 ps against the plan's 0.35, from the ring stages (50-63 % of the variance) and the tap buffers (33-41 %) (doc/notes/oscmm-02); three attempts (doc/notes/oscmm-04, at tt): the tap buffers' first inverter at 32 fins 4.91 ps (bands -3 to -10 %), the stage input pair at 64 fins 5.88 ps, and a duty trim on I and Q (a scratch bound with each tap's code picked as a comparator on RC-averaged I and Q would) 2.11 ps; the trim is the fix that meets the row: a 5-bit signed code on each of I and Q, two offset-cancelled comparators, RC averaging, logic and ports, not built |
-| alt_period_w2 | oscmm.alt_period_err_ps | <= 4 ps | 5.856 ps (tt, wires and spine doubled: the CI run on 5f845fd, doc/margins.md) | **missed (margin -1.856)** | as alt_period with doubled wires (oscmm bench): 5.86 ps at tt, 6.40 at ss, 5.65 at ff |
+| alt_period_w2 | oscmm.alt_period_err_ps | <= 4 ps | 5.856 ps (tt, wires and spine doubled: the CI run on 9c7f644, doc/margins.md) | **missed (margin -1.856)** | as alt_period with doubled wires (oscmm bench): 5.86 ps at tt, 6.40 at ss, 5.65 at ff |
 
 The other items of `signoff/pending` (parts not built, crossed corners that fail, review cases still open):
 
@@ -112,7 +112,7 @@ The other items of `signoff/pending` (parts not built, crossed corners that fail
 | crossing-drift-ss-cold | make crossings: osc drift_margin -4.14 % at ss -40 C, 0.665 V, kr = kc = 0.8: bands picked at -40 C do not reach their targets at 125 C with the supply at 0.632 V (doc/notes/crossings-01) |
 | crossing-pfdcp-ss-cold | make crossings: pfdcp gives no figure at ss -40 C, 0.665 V, kr = kc = 0.8: the static-phase decks' operating points fail (crossings-01, pfd-05) |
 | crossing-static-phase-ff-hot | make crossings: static_phase 22.05 ps (row 20) at ff 125 C, 0.665 V, kr = kc = 1.2: about 42 nA of leakage against a 9.2 uA pump (crossings-01) |
-| ci-time | the per-run budgets are not met: osc's plain runs 7.9-12.2 CPU minutes against 6 (the ring decks stall at a step of 4 ps and above warm, 3 ps cold: osc-02, osc-05, osc-08, osc-09), model at ff 3.5-4.5 against 3 (model-bench-10), the loop at ss 12.8-15.4 against 15 (the CI runs on e65c649, 9fe4faf and 5f845fd), and the flow 14-17.5 against logic, reset and flow's 12 together, with its fault's rerun 8.5-9.5 beside the other faults' 17.1-20.6 against 20 (the router's two full passes: flow-02, design review L2); the sum with the flow and its fault: doc/ci-time.md, from the landing's CI |
+| ci-time | the sum is inside its 200 CPU minutes (127.1 in the CI run on 9c7f644, with the flow and its fault; the last landing's three CIs read 160.0-182.5 without them on the same analog benches, and with the flow at its highest the sum would be about 209), but per-run budgets are not met: osc's plain runs 4.8-6.3 CPU minutes on 9c7f644 and 7.9-12.2 in the last landing's CIs against 6 (the ring decks stall at a step of 4 ps and above warm, 3 ps cold: osc-02, osc-05, osc-08, osc-09), model at ff 3.2 (3.5-4.5) against 3 (model-bench-10), the loop at ss 8.2 (12.8-15.4) against 15, and the flow 14.1-17.5 against logic, reset and flow's 12 together (the router's two full passes: flow-02, design review L2); doc/ci-time.md |
 | f10-v2i-noise | design review F10's criterion, bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz: the bias meets it (bias-11); vco_v2i's diode noise stays above it (vco-09, vco-10) |
 | gear-kick | when BOOST and GEAR end the phase error grows as the C1 tail's slew must now come from a quarter of the pump current: the model holds it (x1.6, -47 to -74 ps at tt, model-04's filter); the settling run's is larger (-63 to -101 ps, x2.0, loop bench at tt, same filter), and the excess's cause (GEAR's switch charge or the pump's settling) is not found |
 | nbv-pre-offset | NBV falls 0.6-1.3 mV when PRE falls after calibration (bias-13), about 1.2 % of ring frequency at tt that the drift margin does not yet count; its cause is the off bypass switch NS1 (64 fins), which leaks 9-21 pA from NBV through the 80 Mohm filter resistor; the fix (a narrower switch, or one with no gate voltage on its NBV side) is not made |
@@ -575,7 +575,7 @@ rtl/README.md holds them with the sequence they drive:
 Each row that the specification holds with the wire loads and the spine doubled (NAME_w2, cw = 0.3 fF
 a net, spine 100 fF), beside its plain row (cw = 0.15 fF, spine 50 fF), at every corner: the figure, its
 margin to the limit in the row's unit (negative where the row is missed) and how the margin moved from
-plain to doubled. Figures from the CI run on 5f845fd (`.ci/run` on a clean clone, 2026-12-21 23:04-23:42; the runs on e65c649 and 9fe4faf gave the same table): `signoff run`, its spec/values.csv. The doubled-wire runs
+plain to doubled. Figures from the CI run on 9c7f644 (`.ci/run` on a clean clone, 2026-12-22 03:21-03:46; the runs on e65c649, 9fe4faf and 5f845fd gave the same table): `signoff run`, its spec/values.csv. The doubled-wire runs
 are at each corner's own temperature (tt 25 C, ss 125 C, ff -40 C); osc's plain rows run at -40 and
 125 C, so the plain figure beside a doubled one is the plain run at the same temperature (ss, ff), and
 at tt, where no plain osc run is at 25 C, the worst of -40 and 125 C (marked *). Each figure's run is
