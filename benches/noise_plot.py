@@ -2,7 +2,7 @@
 """Plot the ring's open-loop phase noise by source from a model-bench run's measured.json:
 L(f) = S_phi/2 in dBc/Hz at the ring's fundamental (3.0 GHz point), one line a source.
 
-    python3 benches/noise_plot.py RUN_FOLDER/measured.json doc/plots/model_noise_tt.png
+    python3 benches/noise_plot.py RUN_FOLDER/measured.json build/noise_tt.png
 """
 
 import json

@@ -116,6 +116,7 @@ The other items of `signoff/pending` (parts not built, crossed corners that fail
 | f10-v2i-noise | design review F10's criterion, bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz: the bias meets it (bias-11); vco_v2i's diode noise stays above it (vco-09, vco-10) |
 | gear-kick | when BOOST and GEAR end the phase error grows as the C1 tail's slew must now come from a quarter of the pump current: the model holds it (x1.6, -47 to -74 ps at tt, model-04's filter); the settling run's is larger (-63 to -101 ps, x2.0, loop bench at tt, same filter), and the excess's cause (GEAR's switch charge or the pump's settling) is not found |
 | nbv-pre-offset | NBV falls 0.6-1.3 mV when PRE falls after calibration (bias-13), about 1.2 % of ring frequency at tt that the drift margin does not yet count; its cause is the off bypass switch NS1 (64 fins), which leaks 9-21 pA from NBV through the 80 Mohm filter resistor; the fix (a narrower switch, or one with no gate voltage on its NBV side) is not made |
+| tapbuf-load | spice/vco.spice says all eight tap buffers see the same load, but its three dummies drive 0.35 fF (one 4+4-fin inverter input) while the I and Q taps each drive 4 + 3 fins of the doubler and CK drives the divider and the gain counter (found in the port note's reading of the netlists); what the unequal loads do to the ring nodes' matching and the alternate period is not measured |
 
 ## 4. Tuning
 
