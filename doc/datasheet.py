@@ -34,7 +34,7 @@ RUNS = [("osc_tt", "osc", "tt"), ("osc_ss", "osc", "ss"), ("osc_ff", "osc", "ff"
 CORES = 4
 # CPU minutes of a run (the longest start first); cores a run holds (pfdcp runs two ngspice, the
 # flow NUM_CORES = 2)
-COST = {"loop": 12, "osc": 10, "flow": 5, "model": 3, "oscmm": 2.5, "pfdcp": 1.5, "logic": 1.5, "reset": 0.2}
+COST = {"loop": 12, "osc": 10, "flow": 15, "model": 3, "oscmm": 2.5, "pfdcp": 1.5, "logic": 1.5, "reset": 0.2}
 HOLDS = {"pfdcp": 2, "flow": 2}
 NO_CORNERS = {bench for _, bench, corner in RUNS if corner is None}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

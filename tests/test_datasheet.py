@@ -225,7 +225,7 @@ def test_simulate_never_holds_more_than_four_cores(monkeypatch, tmp_path):
     ds.simulate()
     assert sorted(started) == sorted(b for _, b, _ in ds.RUNS)
     assert most[0] == ds.CORES
-    assert started[0] == "loop"                 # the longest first
+    assert started[0] == "flow"                 # the longest first (COST: flow 15, loop 12)
 
 
 def test_simulate_stops_on_a_run_that_faults(monkeypatch, tmp_path):
