@@ -112,7 +112,7 @@ The other items of `signoff/pending` (parts not built, crossed corners that fail
 | crossing-drift-ss-cold | make crossings: osc drift_margin -4.14 % at ss -40 C, 0.665 V, kr = kc = 0.8: bands picked at -40 C do not reach their targets at 125 C with the supply at 0.632 V (doc/notes/crossings-01) |
 | crossing-pfdcp-ss-cold | make crossings: pfdcp gives no figure at ss -40 C, 0.665 V, kr = kc = 0.8: the static-phase decks' operating points fail (crossings-01, pfd-05) |
 | crossing-static-phase-ff-hot | make crossings: static_phase 22.05 ps (row 20) at ff 125 C, 0.665 V, kr = kc = 1.2: about 42 nA of leakage against a 9.2 uA pump (crossings-01) |
-| ci-time | the sum is inside its 200 CPU minutes (127.1 in the CI run on 9c7f644, with the flow and its fault; the last landing's three CIs read 160.0-182.5 without them on the same analog benches, and with the flow at its highest the sum would be about 209), but per-run budgets are not met: osc's plain runs 4.8-6.3 CPU minutes on 9c7f644 and 7.9-12.2 in the last landing's CIs against 6 (the ring decks stall at a step of 4 ps and above warm, 3 ps cold: osc-02, osc-05, osc-08, osc-09), model at ff 3.2 (3.5-4.5) against 3 (model-bench-10), the loop at ss 8.2 (12.8-15.4) against 15, and the flow 14.1-17.5 against logic, reset and flow's 12 together (the router's two full passes: flow-02, design review L2); doc/ci-time.md |
+| ci-time | the sum is inside its 200 CPU minutes (127.1 and 124.0 in the CI runs on 9c7f644 and 7a9e5f6, with the flow and its fault; the last landing's three CIs read 160.0-182.5 without them on the same analog benches, and with the flow at its highest the sum would be about 209), but per-run budgets are not met: osc's plain runs 4.8-6.3 CPU minutes on 9c7f644 and 7.9-12.2 in the last landing's CIs against 6 (the ring decks stall at a step of 4 ps and above warm, 3 ps cold: osc-02, osc-05, osc-08, osc-09), model at ff 3.2 (3.5-4.5) against 3 (model-bench-10), the loop at ss 8.2 (12.8-15.4) against 15, and the flow 14.1-17.5 against logic, reset and flow's 12 together (the router's two full passes: flow-02, design review L2); doc/ci-time.md |
 | f10-v2i-noise | design review F10's criterion, bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz: the bias meets it (bias-11); vco_v2i's diode noise stays above it (vco-09, vco-10) |
 | gear-kick | when BOOST and GEAR end the phase error grows as the C1 tail's slew must now come from a quarter of the pump current: the model holds it (x1.6, -47 to -74 ps at tt, model-04's filter); the settling run's is larger (-63 to -101 ps, x2.0, loop bench at tt, same filter), and the excess's cause (GEAR's switch charge or the pump's settling) is not found |
 | nbv-pre-offset | NBV falls 0.6-1.3 mV when PRE falls after calibration (bias-13), about 1.2 % of ring frequency at tt that the drift margin does not yet count; its cause is the off bypass switch NS1 (64 fins), which leaks 9-21 pA from NBV through the 80 Mohm filter resistor; the fix (a narrower switch, or one with no gate voltage on its NBV side) is not made |
