@@ -38,28 +38,31 @@ TAP_TOLERANCE = 0.005   # of VDD: VCTRL further from its tap's voltage means the
 
 # The search run's tap-3 frequencies at SEARCH_BANDS (GHz) and the bands that the tuning run settled
 # on for 2.0 and 3.0 GHz, at each point of the sign-off in the recorded runs (point: corner, VDD,
-# temperature, kr, kc, cw, cspine; runs of doc/notes/model-bench-09). At a recorded point the tuning
-# run starts from those bands with no search run; the recorded frequencies size its windows as the
-# search's fit would. The picks are then confirmed on that run's own tap-3 frequencies by the
-# search's rule (confirm); where one does not hold, the search run follows and the bench goes on as
-# at a point not recorded. A record never sets a figure: every band is measured.
+# temperature, kr, kc, cw, cspine). At a recorded point the tuning run starts from those bands with no
+# search run; the recorded frequencies size its windows as the search's fit would. The picks are then
+# confirmed on that run's own tap-3 frequencies by the search's rule (confirm); where one does not
+# hold, the search run follows and the bench goes on as at a point not recorded. A record never sets
+# a figure: every band is measured.
+# Every entry: the cells of commit 72d76f6 (the 4x ring), one search run (run at tap 3 over
+# SEARCH_BANDS, the bias by ring.bias_taps, 3 ps then 2 ps, 2 ps then 1.5 ps at -40 C), the picks
+# by pick_band, each pick and the band above run at tap 3 and held by confirm with no move
+# (doc/notes/oscmm-05, its record runs).
 RECORDED = {
-    # tt and tt with doubled wires: runs at commit ba11d7c (tt's 2.0 GHz pick was the fit's 18, moved to 19)
+    # tt; tt with doubled wires
     ("tt", 0.70, 25.0, 1.0, 1.0, 0.15e-15, 50e-15):
-        ((1.4142733, 1.6896163, 2.0734372, 2.7118476, 3.6467499), {"2g": 19, "3g": 27}),
+        ((1.4310147, 1.7246859, 2.1178480, 2.7977981, 3.8475171), {"2g": 18, "3g": 27}),
     ("tt", 0.70, 25.0, 1.0, 1.0, 0.30e-15, 100e-15):
-        ((1.3931031, 1.6491582, 2.0199582, 2.6082857, 3.4206422), {"2g": 19, "3g": 28}),
-    # ss and ss with doubled wires: search runs at ba11d7c's cells, picks confirmed by the tune runs of
-    # commit be78d40 (31 on the rail)
+        ((1.4253948, 1.7134666, 2.1031189, 2.7681460, 3.7768431), {"2g": 18, "3g": 27}),
+    # ss; ss with doubled wires
     ("ss", 0.665, 125.0, 1.2, 1.2, 0.15e-15, 50e-15):
-        ((1.0002359, 1.2133944, 1.5220752, 2.0622594, 2.9002118), {"2g": 25, "3g": 31}),
+        ((1.0107884, 1.2360044, 1.5526537, 2.1257184, 3.0631996), {"2g": 24, "3g": 30}),
     ("ss", 0.665, 125.0, 1.2, 1.2, 0.30e-15, 100e-15):
-        ((0.9866995, 1.1865357, 1.4852409, 1.9848981, 2.7174834), {"2g": 26, "3g": 31}),
-    # ff and ff with doubled wires: runs at ba11d7c
+        ((1.0071642, 1.2284615, 1.5424919, 2.1042330, 3.0079319), {"2g": 25, "3g": 30}),
+    # ff; ff with doubled wires (search runs stalled at 2 ps, ran at 1.5 ps)
     ("ff", 0.735, -40.0, 0.8, 0.8, 0.15e-15, 50e-15):
-        ((2.0806183, 2.4309089, 2.8988108, 3.6186891, 4.5747480), {"2g": 6, "3g": 20}),
+        ((2.1077210, 2.4832906, 2.9624211, 3.7324203, 4.8084163), {"2g": 5, "3g": 20}),
     ("ff", 0.735, -40.0, 0.8, 0.8, 0.30e-15, 100e-15):
-        ((2.0460631, 2.3682739, 2.8203302, 3.4797699, 4.3058925), {"2g": 7, "3g": 21}),
+        ((2.0987525, 2.4661963, 2.9414082, 3.6938226, 4.7274692), {"2g": 5, "3g": 20}),
 }
 
 

@@ -438,7 +438,9 @@ def search(corner, folder, taps, nbv, label):
     """The ring's tap-3 frequency at kvco.SEARCH_BANDS (Hz), for a point that kvco.RECORDED does not hold."""
     periods = {b: 1 / ring.slowest(b) / kvco.MEASURE_PERIODS for b in kvco.SEARCH_BANDS}
     points = [(b, ring.TAP) for b in kvco.SEARCH_BANDS[::-1]]
-    found = kvco.run(corner, folder, points, periods, taps, nbv, f"search{label}")[::-1]
+    # below 0 C the cold steps, as the tune run: at ff -40 C 3 ps and 2 ps both stalled at node nbv (1.4-1.8 ns)
+    found = kvco.run(corner, folder, points, periods, taps, nbv, f"search{label}",
+                     steps=STEPS if corner.temp >= 0 else STEPS_COLD)[::-1]
     for b, (v, f) in zip(kvco.SEARCH_BANDS, found):
         print(f"# search{label}: band {b} at tap {ring.TAP}: VCTRL {v:.4f} V, ring {f / 1e9:.4f} GHz")
     return [f for _, f in found]
