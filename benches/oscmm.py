@@ -231,12 +231,23 @@ def alternate_error(edges, rising, falling, start, cycles):
 
 
 def edges_per_cycle(ring_edges, out_edges):
-    """Output like edges per ring cycle between the first and last ring edge."""
+    """Output like edges per ring cycle, over the whole ring cycles of a window that begins a quarter ring
+    cycle after the first output edge past the first ring edge (midway between two like edges of a
+    working doubler) and ends before the last ring edge. A window bounded by ring edges counted an
+    output edge that fell 0.1 ps after its first ring edge twice (9 in 4 cycles: ss, doubled wires)."""
     ring_edges, out_edges = np.asarray(ring_edges, dtype=float), np.asarray(out_edges, dtype=float)
-    if len(ring_edges) < 2:
-        raise measure.MeasureError("fewer than two ring edges: the ring stopped")
-    inside = np.sum((out_edges > ring_edges[0]) & (out_edges <= ring_edges[-1]))
-    return float(inside / (len(ring_edges) - 1))
+    if len(ring_edges) < 3:
+        raise measure.MeasureError("fewer than three ring edges: the ring stopped")
+    later = out_edges[out_edges > ring_edges[0]]
+    if len(later) == 0:
+        return 0.0
+    period = (ring_edges[-1] - ring_edges[0]) / (len(ring_edges) - 1)
+    begin = later[0] + period / 4
+    cycles = int(np.floor((ring_edges[-1] - begin) / period))
+    if cycles < 1:
+        raise measure.MeasureError("no whole ring cycle after the first output edge: the run is short")
+    inside = np.sum((out_edges > begin) & (out_edges <= begin + cycles * period))
+    return float(inside / cycles)
 
 
 def seed_error(rise, fall):

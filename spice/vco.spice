@@ -7,10 +7,10 @@
 * inversion of the loop. Each stage is an eighth of the period: stage 1 to stage 3 is 90 degrees.
 * Needs the leaf netlists vco_stage, vco_v2i and tapbuf (build/cells/*.spice, from cells/*.sch).
 *
-* Loading: every ring node carries exactly one tapbuf. The five used ones (IP IN QP QN CK) drive the
-* doubler and the divider outside this cell; the three dummies (stage 2's other side, stage 4's
-* pair) drive a {cw} wire and a {0.35f*kc} capacitor that stands for one 4+4-fin inverter input,
-* so that all eight tapbufs and all eight ring nodes see the same load.
+* Loading: every ring node carries one tapbuf, and every tapbuf output the load of a used one. IP IN QP
+* QN each drive a doubler input (4 + 3 fins of slvt gate: 0.445 fF as an edge's charge at tt, and its
+* wire), CK the divider's clock input (17 fins and wire, 1.0 fF: ring.DIV_CK_LOAD); D4P and D4N carry a
+* doubler input's, D2 (CK's other side) the divider's.
 .subckt vco VDD VSS VCTRL NBV B0 B1 B2 B3 B4 IP IN QP QN CK
 * control: VCTRL (loop filter node, gates only) to the starve biases VN, VP
 xvco_v2i VDD VSS VCTRL NBV VN VP vco_v2i
@@ -25,14 +25,13 @@ xtapbuf_in VDD VSS R1N IN tapbuf
 xtapbuf_ck VDD VSS R2P CK tapbuf
 xtapbuf_qp VDD VSS R3P QP tapbuf
 xtapbuf_qn VDD VSS R3N QN tapbuf
-* dummies: same cell, output loaded like a used one
+* dummies: same cell, output loaded as a used tap's
 xtapbuf_d2 VDD VSS R2N D2 tapbuf
 xtapbuf_d4p VDD VSS R4P D4P tapbuf
 xtapbuf_d4n VDD VSS R4N D4N tapbuf
-CD2 D2 VSS {0.35f*kc}
-CD4P D4P VSS {0.35f*kc}
-CD4N D4N VSS {0.35f*kc}
-CWD2 D2 VSS {cw}
+CD2 D2 VSS {1.0f*kc}
+CD4P D4P VSS {0.445f*kc}
+CD4N D4N VSS {0.445f*kc}
 CWD4P D4P VSS {cw}
 CWD4N D4N VSS {cw}
 * wire load on the ring nodes between the cells and on the bias nets

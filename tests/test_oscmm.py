@@ -433,3 +433,27 @@ def test_starve_devices_of_the_built_stage(built_cells):
     assert sorted(side for _, side in found) == ["n", "p"]
     with pytest.raises(oscmm.MismatchError):
         oscmm.starve_devices([line for line, _ in found[:1]])
+
+
+# ---- the doubler's edge count ------------------------------------------------------------------------
+
+def test_edges_per_cycle_with_an_output_edge_at_a_ring_edge():
+    # ss with doubled wires: an output fall 0.1 ps after the first CK edge, periods 250.1 / 249.7 ps
+    ck = 2.3e-9 + np.array([0.0, 500.0, 999.8, 1499.8, 1999.8]) * 1e-12
+    out = doubled_edges(ck[0] + 0.1e-12, 10, 250.1e-12, 249.7e-12)
+    assert oscmm.edges_per_cycle(ck, out) == pytest.approx(2.0)
+
+
+def test_edges_per_cycle_known_answers():
+    ck = 2.0e-9 + np.arange(6) * T
+    assert oscmm.edges_per_cycle(ck, doubled_edges(2.07e-9, 12, T / 2, T / 2)) == pytest.approx(2.0)
+    assert oscmm.edges_per_cycle(ck, doubled_edges(2.07e-9, 6, T, T)) == pytest.approx(1.0)
+    glitch = np.sort(np.append(doubled_edges(2.07e-9, 12, T / 2, T / 2), 2.07e-9 + 1.3 * T))
+    assert oscmm.edges_per_cycle(ck, glitch) == pytest.approx(2.25)
+    assert oscmm.edges_per_cycle(ck, np.array([])) == 0.0
+
+
+@pytest.mark.parametrize("ck", [np.array([2.0e-9]), 2.0e-9 + np.arange(2) * T])
+def test_edges_per_cycle_refuses_a_stopped_ring(ck):
+    with pytest.raises(measure.MeasureError):
+        oscmm.edges_per_cycle(ck, doubled_edges(2.07e-9, 12, T / 2, T / 2))
