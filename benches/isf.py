@@ -1,11 +1,13 @@
 """The ring's impulse sensitivity function (ISF) from charge kicks, and the ring nodes' phase noise
 from the ISF and the device noise at the cycle's bias points (Hajimiri and Lee's formulation).
 
-Kick run: two identical rings (spice/vco.spice) in one deck share VCTRL, NBV, the band bits and the
-supply; ring A's node R1P takes short Gaussian charge kicks of +-KICK_Q, KICK_SPACING cycles
-apart, at phases that step through the cycle, and ring B is never kicked. Each ring node's
-crossing in A minus the same crossing in B is A's phase lead; both rings share the simulator's time
-steps and every slow drift, so the difference is the kicks' alone. A kick's phase step is the mean
+Kick run: two identical rings (spice/vco.spice) in one deck, each with VCTRL and NBV from sources of
+its own (its own R and C), sharing only the supply and the band bits; ring A's node R1P takes short
+Gaussian charge kicks of +-KICK_Q, KICK_SPACING cycles apart, at phases that step through the cycle,
+and ring B is never kicked. Each ring node's crossing in A minus the same crossing in B is A's phase
+lead; both rings share the simulator's time steps and every slow drift, so the difference is the
+kicks' alone. Shared through 1 kohm, VCTRL and NBV let the kicked ring's converter pull the other
+(doc/notes/vco-10, vco-11). A kick's phase step is the mean
 lead read 2.0-2.45 cycles after it less the mean over the half cycle before it, and
 Gamma(x)/q_max = d(phi)/d(q) at the kick's phase x (from ring B's R1P rising crossing).
 
@@ -184,9 +186,9 @@ def node_phase_noise(g, spectra, white, freqs):
 
 
 def deck(corner, band, vctrl, nbv, period, name="isf", step=STEPS[0]):
-    """The kick deck: rings A and B at `band`, VCTRL and NBV held by bench sources (the loop filter
-    and the bias line), the used taps loaded like the doubler's and divider's inputs, the unused
-    ones by vco.spice's own dummies."""
+    """The kick deck: rings A and B at `band`, each ring's VCTRL and NBV held by bench sources of its own
+    (the loop filter and the bias line), the used taps loaded like the doubler's and divider's inputs,
+    the unused ones by vco.spice's own dummies."""
     vdd = corner.vdd
     kicks = kick_times(SETTLE, period)
     charges = kick_charges()
@@ -194,18 +196,21 @@ def deck(corner, band, vctrl, nbv, period, name="isf", step=STEPS[0]):
     up = f"0.5*(1+tanh((time-0.5e-9)/0.1e-9))"
     lines = [f"* {name}: ring ISF by charge kicks, band {band}, VCTRL {vctrl:.4f} V, at {corner.name}",
              corner.includes("vco.spice"),
-             f"bvdd vdd 0 V={vdd}*{up}",
-             # VCTRL: the loop filter's C2 and a source (the filter's charge) behind 1 k
-             f"vvc vc_s 0 {vctrl:.6f}", "rvc vc_s vctrl 1k", "cvc vctrl 0 {1p*kc}",
-             # NBV: the bias line at its operating point at this corner, rising with the supply
-             f"bnbv nbv_s 0 V={nbv:.6f}*{up}", "rnbv nbv_s nbv 1k", "cnbv nbv 0 {0.1p*kc}"]
+             f"bvdd vdd 0 V={vdd}*{up}"]
+    for ring in "ab":
+        # each ring's own sources: VCTRL, the loop filter's C2 and a source (the filter's charge) behind 1 k;
+        # NBV, the bias line at its operating point at this corner, rising with the supply
+        lines += [f"vvc{ring} vc{ring}_s 0 {vctrl:.6f}", f"rvc{ring} vc{ring}_s vctrl{ring} 1k",
+                  f"cvc{ring} vctrl{ring} 0 {{1p*kc}}",
+                  f"bnbv{ring} nbv{ring}_s 0 V={nbv:.6f}*{up}", f"rnbv{ring} nbv{ring}_s nbv{ring} 1k",
+                  f"cnbv{ring} nbv{ring} 0 {{0.1p*kc}}"]
     for bit in range(5):
         # each bank bit low until the supply is up (a bit high at 0 V floats the plates: ring.py)
         high = vdd if band >> bit & 1 else 0.0
         lines += [f"bb{bit} b{bit}_s 0 V={high}*0.5*(1+tanh((time-1.2e-9)/10e-12))", f"rb{bit} b{bit}_s b{bit} 500",
                   f"cb{bit} b{bit} 0 1f"]
     for ring in "ab":
-        lines += [f"x{ring} vdd 0 vctrl nbv b0 b1 b2 b3 b4 ip{ring} in{ring} qp{ring} qn{ring} ck{ring} vco"]
+        lines += [f"x{ring} vdd 0 vctrl{ring} nbv{ring} b0 b1 b2 b3 b4 ip{ring} in{ring} qp{ring} qn{ring} ck{ring} vco"]
         lines += [f"c{tap}{ring} {tap}{ring} 0 {{0.35f*kc}}" for tap in ("ip", "in", "qp", "qn")]
         lines += [f"cck{ring} ck{ring} 0 {{1.0f*kc}}"]
     # the kicks: Gaussian charge pulses into ring A's node R1P (a bench probe, not part of the circuit)
