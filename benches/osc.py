@@ -201,8 +201,9 @@ def drift(corner, folder, table):
     scales = [up] * len(points)
     points += [(b, 7) for b in chosen] + [(b, 0) for b in reversed(chosen)] + [(chosen[0], 7)]
     scales += [down] * (len(points) - len(scales))
+    # NBV as it holds in lock at the other end: vco_v2i's gate current through the filter resistor counted
     found = ring.run(corner, folder, points, name="drift", divider=False, scales=scales, temp=other, bias=False,
-                     start=DRIFT_START)
+                     start=DRIFT_START, gate_leak=True)
     # the first point after the supply step, measured again at the end of the run: the ring has re-settled
     after, again = found[len(chosen) * 2][1], found[-1][1]
     if abs(again / after - 1) * 100 > RESETTLE:

@@ -20,9 +20,11 @@ bound of every band and tap).
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
+import lpfread
 import measure
 import ngrun
 import spicerun
@@ -259,7 +261,7 @@ def staircase(levels, times, tau):
     return "".join(terms)
 
 
-def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps"):
+def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", gate_leak=False):
     """{'vpre': [8], 'nbv': float}: the bias's operating point at each tap (EN and PRE high), from one
     operating point of eight bias cells, one at each tap, each with VPRE and NBV driving a vco_v2i, as
     the bias drives the ring with it in the run; at `temp` if given, and at the supply `scale` times the
@@ -270,12 +272,18 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps"):
     order (gmin stepping first): 3-11 s at every corner and temperature of the sign-off, where
     blocks.bias_op (eight points, source stepping first and the default order where that fails) took
     155 s at tt -40 C and 191 s at ss -40 C, and this deck by source stepping first 205 s at ss -40 C
-    (doc/notes/osc-07)."""
+    (doc/notes/osc-07). With `gate_leak`, also 'nbv_lock' [8]: NBV at each tap as it holds in lock, when
+    the bypass NS1 is open and vco_v2i's gate current flows through the filter resistor RF (read from the
+    bias cell's netlist): the operating point's NBV less RF times the current into vco_v2i's NBV pin,
+    sensed there (lock_nbv). NS1's own off-state leakage through RF is not counted (bias-13)."""
     if not (isinstance(scale, (int, float)) and 0.5 < scale < 1.5):
         raise ValueError(f"bias_taps: a supply scale near 1, not {scale!r}")
     nominal, vdd = corner.vdd, float(f"{corner.vdd * scale:.6g}")
     swept = vdd != nominal
-    lines = [f"* {name}: the bias at taps 0..7, one cell a tap, supply {vdd:g} V", corner.includes(), f"vdd vdd 0 DC {nominal}"]
+    # rshunt: 10 Tohm from every node to ground (30 fA at NBV, beside pA of gate current) lets the operating
+    # point converge at ss -40 C with the 20x vco_v2i, where gmin and source stepping both failed (vco-11)
+    lines = [f"* {name}: the bias at taps 0..7, one cell a tap, supply {vdd:g} V", corner.includes(), ".options rshunt=1e13",
+             f"vdd vdd 0 DC {nominal}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
     for tap in range(8):
@@ -285,8 +293,11 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps"):
                       for bit in range(3)]
         else:
             lines += [f"vs{bit}_{tap} sel{bit}_{tap} 0 DC {vdd * ((tap >> bit) & 1)}" for bit in range(3)]
+        pin = f"nbvg{tap}" if gate_leak else f"nbv{tap}"
         lines += [f"xbias{tap} vdd 0 vdd vdd sel0_{tap} sel1_{tap} sel2_{tap} nb{tap} nbv{tap} vpre{tap} bias",
-                  f"xv2i{tap} vdd 0 vpre{tap} nbv{tap} vn{tap} vp{tap} vco_v2i"]
+                  f"xv2i{tap} vdd 0 vpre{tap} {pin} vn{tap} vp{tap} vco_v2i"]
+        if gate_leak:
+            lines.append(f"vleak{tap} nbv{tap} {pin} 0")
     if swept:
         # At a supply off the corner's, a DC sweep of the supply from the corner's operating point (found
         # as in the plain case) to the scaled one, each step from the one before: at ss, -40 C and 5 %
@@ -296,16 +307,22 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps"):
                   "let supply = v(vdd)[last]", "print supply"]
         for tap in range(8):
             lines += [f"let vpre{tap} = v(vpre{tap})[last]", f"let nbv{tap} = v(nbv{tap})[last]", f"print vpre{tap} nbv{tap}"]
+            if gate_leak:
+                lines += [f"let ileak{tap} = i(vleak{tap})[last]", f"print ileak{tap}"]
         lines += [".endc", ".end"]
         names = ["supply"] + [f"{node}{tap}" for tap in range(8) for node in ("vpre", "nbv")]
+        names += [f"ileak{tap}" for tap in range(8)] if gate_leak else []
     else:
-        lines += [".control", "op"] + [f"print v(vpre{tap}) v(nbv{tap})" for tap in range(8)] + [".endc", ".end"]
+        lines += [".control", "op"] + [f"print v(vpre{tap}) v(nbv{tap})" for tap in range(8)]
+        lines += [f"print i(vleak{tap})" for tap in range(8)] if gate_leak else []
+        lines += [".endc", ".end"]
         names = [f"v({node}{tap})" for tap in range(8) for node in ("vpre", "nbv")]
+        names += [f"i(vleak{tap})" for tap in range(8)] if gate_leak else []
     found, log = spicerun.run_analysis("\n".join(lines) + "\n", folder, name, values=names, fast=False)
     if swept:
         if abs(found["supply"][0] - vdd) > 1e-6:
             raise measure.MeasureError(f"bias_taps: the sweep ended at {found['supply'][0]:.6g} V, not at {vdd:.6g} V")
-        found = {f"v({key})": value for key, value in found.items()}
+        found = {(f"i(v{key})" if key.startswith("ileak") else f"v({key})"): value for key, value in found.items()}
     if temp is not None:
         check_temp(log, temp, name)
     vpre = np.array([found[f"v(vpre{tap})"][0] for tap in range(8)])
@@ -316,7 +333,31 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps"):
         raise measure.MeasureError(f"bias_taps: VPRE {np.round(vpre, 4)} is not at the taps {np.round(tap_volts(vdd, np.arange(8)), 4)}")
     if not np.all(np.isfinite(nbv)) or np.ptp(nbv) > 1e-4 or not 0 < np.median(nbv) < vdd:
         raise measure.MeasureError(f"bias_taps: NBV is not one level at every tap: {nbv}")
-    return {"vpre": vpre, "nbv": float(np.median(nbv))}
+    found_op = {"vpre": vpre, "nbv": float(np.median(nbv))}
+    if gate_leak:
+        leak = np.array([found[f"i(vleak{tap})"][0] for tap in range(8)])
+        found_op.update(leak=leak, nbv_lock=lock_nbv(nbv, leak, filter_ohm(corner)))
+    return found_op
+
+
+def filter_ohm(corner):
+    """NBV's filter resistor RF (ohm) in the bias cell of the corner's netlist, at its kr."""
+    _, body = lpfread.subckt(Path(corner.netlist).read_text(), "bias")
+    lines = [words for words in body if words[0].lower() == "rf"]
+    if len(lines) != 1:
+        raise measure.MeasureError("the bias cell holds no single filter resistor RF")
+    return lpfread.element_value(lines[0], corner.params)
+
+
+def lock_nbv(nbv, leak, rf):
+    """NBV in lock at each tap: the operating point's (NS1 closing RF) less RF times the current into
+    vco_v2i's NBV pin (A, positive into the gates; the kit's gate current flows out of them when hot)."""
+    nbv, leak = np.asarray(nbv, float), np.asarray(leak, float)
+    if nbv.shape != leak.shape or not np.all(np.isfinite(leak)) or not rf > 0:
+        raise measure.MeasureError(f"lock_nbv: NBV {nbv}, gate current {leak}, RF {rf}")
+    if np.any(np.abs(leak) * rf > 0.02):
+        raise measure.MeasureError(f"lock_nbv: {np.max(np.abs(leak)) * 1e12:.1f} pA through RF moves NBV by over 20 mV")
+    return nbv - rf * leak
 
 
 def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), stop=None, saves=(), divider=True,
@@ -367,11 +408,14 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
         moved = [i > 0 and scales[i] != scales[i - 1] for i in range(len(points))]
         times = [when + (SUPPLY_DELAY if step else VCTRL_DELAY) for when, step in zip(begins, moved)]
         edges = [SUPPLY_EDGE if step else VCTRL_EDGE for step in moved]
-        nbv = [float(sources[scale]["nbv"]) for scale in scales]
+        # NBV: one level at each supply, or with the gate current through RF counted (bias_taps' nbv_lock) the
+        # point's tap's, stepping with VCTRL
+        nbv = [float(sources[scale]["nbv_lock"][tap]) if "nbv_lock" in sources[scale] else float(sources[scale]["nbv"])
+               for (_, tap), scale in zip(points, scales)]
         lines += [f"bvc vc_s 0 V=({staircase(levels, times, edges)})*{up}",
                   f"rvc vc_s vctrl {VCTRL_R}", f"cvc vctrl 0 {VCTRL_C}",
                   f"bnbv nbv_s 0 V={nbv[0]:.6f}*{up}" if len(set(nbv)) == 1 else
-                  f"bnbv nbv_s 0 V=({staircase(nbv, [when + SUPPLY_DELAY for when in begins], SUPPLY_EDGE)})*{up}",
+                  f"bnbv nbv_s 0 V=({staircase(nbv, times, edges)})*{up}",
                   f"rnbv nbv_s nbv {NBV_R}", f"cnbv nbv 0 {NBV_C}"]
     for bit in range(5):
         lines += pwl(f"b{bit}", band_steps, bit)
@@ -406,12 +450,13 @@ def check_temp(log, temp, what):
         raise ngrun.RunError(f"{what}: ran at TEMP {found or 'not stated'}, not at {temp:g} C")
 
 
-def run(corner, folder, points, name="ring", divider=True, scales=None, temp=None, bias=True, start=START_SOURCES):
+def run(corner, folder, points, name="ring", divider=True, scales=None, temp=None, bias=True, start=START_SOURCES,
+        gate_leak=False):
     """[(vctrl, f_ring, f_out)] for each (band, tap) point, measured in one run; `scales` and `temp` as
     in deck(). With `bias` the bias cell is in the run and the first point waits for its start-up at the
     run's temperature; without it, VCTRL and NBV are at the bias's operating point (bias_taps) and the
     first point waits `start` (START_SOURCES unless given); with `scales`, the bias's operating point is
-    found at each supply.
+    found at each supply, and with `gate_leak` NBV is each tap's in lock (bias_taps' nbv_lock).
     Every window is sized to the corner (measuring, start)."""
     at = corner.temp if temp is None else temp
     scales = list(scales or [1.0] * len(points))
@@ -420,13 +465,18 @@ def run(corner, folder, points, name="ring", divider=True, scales=None, temp=Non
         first = first_dwell(at, points[0][0], corner, points[0][1], scales[0])
     else:
         once = len(set(scales)) == 1 and scales[0] == 1.0
-        sources = {scale: bias_taps(corner, folder, temp, scale, "bias_taps" if once else f"{name}_bias_taps_x{scale:g}")
+        sources = {scale: bias_taps(corner, folder, temp, scale, "bias_taps" if once else f"{name}_bias_taps_x{scale:g}",
+                                    gate_leak=gate_leak)
                    for scale in sorted(set(scales))}
         volts, steps = {scale: op["vpre"] for scale, op in sources.items()}, STEPS_SOURCES if at >= 0 else STEPS_SOURCES_COLD
         first = start + measuring(points[0][0], corner, points[0][1], scales[0])
         for scale, op in sources.items():
             print(f"# {name}: the bias by its operating point at {corner.name}, {at:g} C, supply x{scale:g}: VPRE at "
                   "taps 0..7 " + " ".join(f"{v:.5f}" for v in op["vpre"]) + f" V, NBV {op['nbv']:.5f} V", flush=True)
+            if "nbv_lock" in op:
+                print(f"# {name}: vco_v2i's gate current through RF in lock, taps 0..7: " + " ".join(
+                    f"{i * 1e12:+.2f}" for i in op["leak"]) + " pA into its NBV pin; NBV in lock " +
+                    " ".join(f"{v:.5f}" for v in op["nbv_lock"]) + " V", flush=True)
     log, _ = ngrun.run_stepped(lambda step: deck(corner, points, name=name, divider=divider, step=step, first=first,
                                                  scales=scales, temp=temp, sources=sources)[0], steps, folder, name)
     check_temp(log, at, name)

@@ -295,13 +295,14 @@ def test_drift_runs_without_the_bias_cell_at_the_other_end(monkeypatch, capsys):
     class Corner:
         temp, name = 125.0, "tt"
     seen = {}
-    def run(corner, folder, points, name, divider, scales, temp, bias, start):
-        seen.update(points=points, scales=scales, temp=temp, bias=bias, divider=divider, start=start)
+    def run(corner, folder, points, name, divider, scales, temp, bias, start, gate_leak):
+        seen.update(points=points, scales=scales, temp=temp, bias=bias, divider=divider, start=start, gate_leak=gate_leak)
         return [(0.3, 2.0e9 if k == 0 else 3.5e9, 0.0) for _, k in points]
     monkeypatch.setattr(ring, "run", run)
     table = {b: {ring.TAP: (0.0, F3[b], 0.0)} for b in range(32)}
     margin = osc.drift(Corner(), None, table)
     assert seen["bias"] is False and seen["divider"] is False and seen["temp"] == -40 and seen["start"] == osc.DRIFT_START
+    assert seen["gate_leak"] is True                       # NBV as in lock: vco_v2i's gate current through RF
     assert sorted(set(seen["scales"])) == [0.95, 1.05]
     assert margin == pytest.approx(100 * min(math.log(3.5 / 3.0), math.log(2.0 / 2.0)) - 100 / 64, rel=1e-9)
 
@@ -392,7 +393,7 @@ def test_bias_taps_deck_loads_each_cell_with_the_ring_s_v2i(tmp_path, monkeypatc
 @pytest.mark.parametrize("temp, steps", [(-40, [2.5e-12, 2e-12, 1.5e-12]), (125, [3e-12, 2e-12])])
 def test_a_run_without_the_bias_steps_at_2p5_ps_when_cold_and_falls_back_finer(tmp_path, monkeypatch, temp, steps):
     seen = {}
-    monkeypatch.setattr(ring, "bias_taps", lambda corner, folder, temp, scale, name: {"vpre": np.array(VPRE_TT125), "nbv": 0.2566})
+    monkeypatch.setattr(ring, "bias_taps", lambda corner, folder, temp, scale, name, gate_leak=False: {"vpre": np.array(VPRE_TT125), "nbv": 0.2566})
     def run_stepped(make_deck, tried, folder, name):
         seen.update(steps=list(tried), first=make_deck(tried[0]))
         raise ngrun.RunError("stop here")
@@ -400,3 +401,60 @@ def test_a_run_without_the_bias_steps_at_2p5_ps_when_cold_and_falls_back_finer(t
     with pytest.raises(ngrun.RunError, match="stop here"):
         ring.run(tt_corner(tmp_path, temp), tmp_path, [(0, 0), (1, 0)], name="bands", divider=False, bias=False)
     assert seen["steps"] == steps and f" 0 {steps[0]:.3g}\n" in seen["first"]
+
+
+# ---- NBV in lock: vco_v2i's gate current through the bias's filter resistor (drift run) -----------------
+
+def test_lock_nbv_counts_the_gate_current_through_rf():
+    nbv = np.full(8, 0.25065)
+    leak = np.linspace(-48e-12, -44e-12, 8)                 # ff 125 C: the gates' current flows out of them
+    got = ring.lock_nbv(nbv, leak, 64e6)
+    assert got[0] == pytest.approx(0.25065 + 3.072e-3, abs=1e-9) and got[-1] == pytest.approx(0.25065 + 2.816e-3, abs=1e-9)
+    assert ring.lock_nbv(nbv, -leak, 64e6)[0] == pytest.approx(0.25065 - 3.072e-3, abs=1e-9)   # into the gates: lower
+    for bad in (np.full(8, np.nan), np.zeros(7), np.full(8, 1e-9)):  # garbled, short, or over 20 mV through RF
+        with pytest.raises(measure.MeasureError):
+            ring.lock_nbv(nbv, bad, 64e6)
+
+
+def test_filter_resistor_read_from_the_bias_netlist(tmp_path):
+    corner = tt_corner(tmp_path, 125)
+    corner.params["kr"] = 1.2
+    (tmp_path / "cells.spice").write_text(".subckt bias VDD VSS NBV\nRF NVD NBV {80Meg*kr} m=1\nCF NBV VSS {10p*kc} m=1\n.ends\n")
+    assert ring.filter_ohm(corner) == pytest.approx(96e6, rel=1e-12)
+    (tmp_path / "cells.spice").write_text(".subckt bias VDD VSS NBV\nCF NBV VSS {10p*kc} m=1\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        ring.filter_ohm(corner)
+
+
+def test_bias_taps_senses_the_gate_current_into_each_vco_v2i(tmp_path, monkeypatch):
+    corner = tt_corner(tmp_path, 125)
+    (tmp_path / "cells.spice").write_text(".subckt bias VDD VSS NBV\nRF NVD NBV {80Meg*kr} m=1\n.ends\n")
+    seen = {}
+    def run_analysis(text, folder, name, values=(), files=(), fast=True):
+        seen["text"] = text
+        found = ({f"v(vpre{k})": [v] for k, v in enumerate(VPRE_TT125)} | {f"v(nbv{k})": [0.25660] for k in range(8)}
+                 | {f"i(vleak{k})": [-24e-12 + 1e-12 * k] for k in range(8)})
+        if missing := [name for name in values if name not in found]:
+            raise ngrun.RunError(f"'{missing[0]}' was never printed")
+        return found, "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
+    found = ring.bias_taps(corner, tmp_path, gate_leak=True)
+    assert "xv2i3 vdd 0 vpre3 nbvg3 vn3 vp3 vco_v2i" in seen["text"] and "vleak3 nbv3 nbvg3 0" in seen["text"]
+    assert found["nbv"] == pytest.approx(0.25660)            # the operating point's, for calibration's runs
+    assert found["nbv_lock"][0] == pytest.approx(0.25660 + 1.92e-3, abs=1e-9)
+    assert found["nbv_lock"][7] == pytest.approx(0.25660 + 1.36e-3, abs=1e-9)
+    plain = ring.bias_taps(corner, tmp_path)
+    assert "nbv_lock" not in plain and "vleak" not in seen["text"]
+
+
+def test_the_drift_deck_holds_each_taps_nbv_in_lock(tmp_path):
+    corner = tt_corner(tmp_path, 125)
+    lock = dict(OP_UP, nbv_lock=OP_UP["nbv"] + np.linspace(1e-3, 2e-3, 8))
+    points, scales = [(18, 0), (18, 7), (18, 0)], [1.05] * 3
+    text, stop = ring.deck(corner, points, divider=False, first=10e-9, scales=scales, temp=-40, sources={1.05: lock})
+    begins = ring.changes(points, first=10e-9, scales=scales, corner=corner, bias=False)
+    line = next(l for l in text.split("\n") if l.startswith("bnbv "))
+    value = lambda t: eval(line.split("V=", 1)[1].replace("time", "t"), {"tanh": math.tanh, "t": t})
+    assert value(begins[1] - 0.1e-9) == pytest.approx(OP_UP["nbv"] + 1e-3, abs=1e-6)
+    assert value(begins[2] - 0.1e-9) == pytest.approx(OP_UP["nbv"] + 2e-3, abs=1e-6)
+    assert value(stop) == pytest.approx(OP_UP["nbv"] + 1e-3, abs=1e-6)
