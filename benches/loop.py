@@ -113,6 +113,7 @@ TAIL = 0.5e-9               # the run ends this long after release + (CYCLES + 1
                             # edge comes ~1.1 ns before (DIV's first fall ~2.9 ns after the release, its edge <= 0.2 ns
                             # after REF's); 1.5 ns ran a nanosecond that no figure reads (loop-12)
 POWER_CYCLES = 8            # power over the last 8 cycles
+NBV_HOLD = 1e-9             # NBV held at its preset this long: 10 x ron*CF (10 ohm, 10 pF)
 SIGN_DEADBAND = 10e-12      # a correction's sign is judged only where |phase error| > 10 ps (static offset <= 5 ps)
 STEPS = [3e-12, 2e-12]
 STEPS_COLD = [2e-12, 1.5e-12]  # below 0 C: 3 ps stalled in the bias's start at ff -40 C (loop-07)
@@ -415,10 +416,72 @@ def dut_line(names):
 
 
 TRANSISTOR_VECTORS = ["ref", "div", "clkout", "xdut.vctrl", "xdut.xlpf.x", "xdut.ck", "i(vdd)"]
+METER = "vm_"               # a block's supply meter: a 0 V source in series with its VDD pin
+METERED = [("kilnpll.spice", "kilnpll", "xdut"), ("vco.spice", "vco", "xdut.xvco")]
+
+
+def metered(text, subckt):
+    """`text` with every instance of .subckt `subckt` whose first pin is VDD fed through a meter of its
+    own (METER + instance, from VDD to VDD_instance), and those instances' names in order."""
+    lines = text.split("\n")
+    begin = next((i for i, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{subckt}\s", line)), None)
+    if begin is None:
+        raise BenchError(f"no .subckt {subckt} to meter")
+    end = next((i for i in range(begin + 1, len(lines)) if re.match(r"(?i)^\.ends\b", lines[i])), None)
+    if end is None:
+        raise BenchError(f".subckt {subckt} has no .ends")
+    out, names = lines[:begin + 1], []
+    for line in lines[begin + 1:end]:
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "xX" and words[1] == "VDD":
+            name = words[0].lower()
+            names.append(name)
+            out += [f"{METER}{name} VDD VDD_{name} 0", re.sub(r"^(\s*\S+\s+)VDD\b", rf"\g<1>VDD_{name}", line)]
+        else:
+            out.append(line)
+    if not names:
+        raise BenchError(f".subckt {subckt} has no instance on VDD to meter")
+    return "\n".join(out + lines[end:]), names
+
+
+def meters(cells_text):
+    """The transistor run's supply meters: [(block, vector)], the top's instances first, then the vco's."""
+    found = []
+    for level, subckt, path in METERED:
+        text = (ngrun.ROOT / "spice" / level).read_text()
+        if subckt == "kilnpll":
+            text, _ = top_text(cells_text, text)
+        inside = path.partition(".")[2]
+        found += [(f"{inside}.{name}" if inside else name, f"i(v.{path}.{METER}{name})") for name in metered(text, subckt)[1]]
+    return found
+
+
+def block_powers(t, table, vdd, start, stop, blocks):
+    """{block: mean power (W)} over [start, stop] from each block's meter column, and the rest of the
+    supply's power: the total less the top's meters (the bench's own loads on VDD)."""
+    missing = [name for name in blocks if name not in table]
+    if missing:
+        raise BenchError(f"the transistor run wrote no meter for {', '.join(missing)}")
+    power = {name: measure.mean_power(t, table[name], vdd, start, stop) for name in blocks}
+    total = measure.mean_power(t, -table["idd"], vdd, start, stop)
+    top = sum(power[name] for name in blocks if "." not in name)
+    return power, total - top
 
 
 def transistor_steps(corner):
     return STEPS_COLD if corner.temp < COLD else STEPS
+
+
+def nbv_hold(slow_nodes):
+    """NBV held at its preset through a switch for the ring's start (NBV_HOLD), then let go. Hazard: the
+    run's first step kicks NBV through vco_v2i's 1760 gate fins (+1.3 to +1.5 mV at tt, with VP, VN and
+    the degeneration node preset or not) and CF holds the kick for RF*CF = 0.8 ms: the ring ran 1.5 %
+    fast in the open-loop probe (doc/notes/loop-13). The chip's NBV is settled before PRE falls."""
+    if not slow_nodes or "nbv" not in slow_nodes:
+        return []
+    return [f"vnbvhold nbv_hold 0 DC {slow_nodes['nbv']:.5f}",
+            f"vnbvgate nbv_gate 0 PWL(0 1 {NBV_HOLD:.4e} 1 {NBV_HOLD + 50e-12:.4e} 0)",
+            "snbvhold xdut.nbv nbv_hold nbv_gate 0 nbv_sw", ".model nbv_sw sw vt=0.5 vh=0.1 ron=10 roff=1e13"]
 
 
 def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, slow_nodes=None):
@@ -426,7 +489,9 @@ def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, slow_
     bias's slow nodes (`slow_nodes`, {"xcp.ng": volts, "nbv": volts, ...}, the settling run's names of
     settle.SLOW_NODES, each under xdut here) preset, uic."""
     vdd = corner.vdd
-    text, load = top_text(cells_text)
+    text, load = metered(top_text(cells_text)[0], "kilnpll")[0], top_text(cells_text)[1]
+    vco_text = metered((ngrun.ROOT / "spice" / "vco.spice").read_text(), "vco")[0]
+    vectors = TRANSISTOR_VECTORS + [vector for _, vector in meters(cells_text)]
     release = release_time(corner)
     levels = dict(EN=[(0, 0), (EN_RISE, 1)], RSTB=[(0, 0), (release, 1)], PRE=0, GEAR=0, BOOST=0, GATE=0,
                   **bit_levels(band, trim, tap, N))
@@ -434,7 +499,8 @@ def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, slow_
     # ~47 ns after the release, and the run ends TAIL after 48 ns
     t_stop = release + (CYCLES + 1) * T_REF + TAIL
     lines = [f"* loop bench transistor run at {corner.name}: N = {N}, band {band}, trim {trim}, C1 {v_c1:.5f} V, C2 {v_c2:.5f} V",
-             corner.includes("vco.spice"), f'.include "{ngrun.ROOT / "spice" / "behavioural.spice"}"', text,
+             corner.includes(), "* spice/vco.spice, each instance on a supply meter of its own", vco_text,
+             f'.include "{ngrun.ROOT / "spice" / "behavioural.spice"}"', "* spice/kilnpll.spice, metered so", text,
              # supply up from the start, no operating point (uic): only C1, C2 and the slow nodes are preset
              f"vdd vdd 0 {vdd}", dut_line(ports()),
              # REF and PFDEN from the bench's trigger on DIV's first fall after the release (ref_step)
@@ -444,13 +510,14 @@ def transistor_deck(corner, cells_text, band, trim, tap, v_c1, v_c2, step, slow_
              "cspine clkout 0 {cspine}",
              "cdiv div 0 {0.5f*kc}", "clockwin lockwin 0 {0.5f*kc}",
              *(f"cc{k} c{k} 0 {{0.5f*kc}}" for k in range(10)),
+             *nbv_hold(slow_nodes),
              f".ic v(xdut.vctrl)={v_c2:.5f} v(xdut.xlpf.x)={v_c1:.5f}"
              + "".join(f" v(xdut.{node})={volts:.5f}" for node, volts in sorted((slow_nodes or {}).items())),
              f".tran 1p {t_stop:.6e} 0 {step:.3g} uic",
              ".control", "set numdgt=12",
-             "save " + " ".join(v if v.startswith("i(") else f"v({v})" for v in TRANSISTOR_VECTORS),
+             "save " + " ".join(v if v.startswith("i(") else f"v({v})" for v in vectors),
              "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
-             "wrdata transistor.txt " + " ".join(v if v.startswith("i(") else f"v({v})" for v in TRANSISTOR_VECTORS),
+             "wrdata transistor.txt " + " ".join(v if v.startswith("i(") else f"v({v})" for v in vectors),
              ".endc", ".end"]
     return "\n".join(lines) + "\n", load
 
@@ -609,7 +676,8 @@ def loop_bench():
     log, _ = ngrun.run_stepped(lambda step: transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], step,
                                                             fig["slow_nodes"])[0], transistor_steps(corner), folder, "transistor")
     check_presets(log)
-    table = ngrun.read_table(folder / "transistor.txt", ["ref", "div", "clkout", "vctrl", "c1", "ck", "idd"])
+    blocks = [name for name, _ in meters(cells_text)]
+    table = ngrun.read_table(folder / "transistor.txt", ["ref", "div", "clkout", "vctrl", "c1", "ck", "idd"] + blocks)
     _, load = transistor_deck(corner, cells_text, band, trim, tap, fig["v_c1"], fig["v_c2"], STEPS[0])
     release = release_time(corner)
     t, refs, divs, outs = read_transistor(table, corner.vdd, release)
@@ -629,6 +697,7 @@ def loop_bench():
     outs_err = measure.count_errors(refs, outs, 2 * N)
     signs = sign_errors(errors[:-1], charge)
     power = measure.mean_power(t, -table["idd"], corner.vdd, refs[-1 - POWER_CYCLES], refs[-1])
+    by_block, rest = block_powers(t, table, corner.vdd, refs[-1 - POWER_CYCLES], refs[-1], blocks)
     for k, (r, e) in enumerate(zip(refs, errors)):
         q = f", charge {charge[k] * 1e15:8.2f} fC" if k < len(charge) else ""
         print(f"# transistor cycle {k:2d}: REF {r * 1e9:8.3f} ns, error {e * 1e12:8.2f} ps, VCTRL {np.interp(r, t, table['vctrl']):.4f} V{q}")
@@ -644,6 +713,10 @@ def loop_bench():
     ngrun.print_figure("count_err", outs_err + signs)
     print(f"# transistor run, supply power over its last {POWER_CYCLES} cycles:")
     ngrun.print_figure("power_mw", power * 1e3)
+    print(f"# transistor run, power by block over the same cycles (each instance's supply meter; the vco's inside "
+          f"it; the rest is the bench's own load on the supply, {rest * 1e3:.4f} mW):")
+    for name, watts in by_block.items():
+        ngrun.print_figure(f"power_{name.replace('.', '_')}_mw", watts * 1e3)
     print(f"# cpu minutes so far: ring runs {cpu_ring:.2f}, settling run {cpu_settle:.2f}, transistor run {cpu_transistor:.2f}; "
           f"all {cpu_minutes():.2f}", flush=True)
 

@@ -164,6 +164,32 @@ def device_counts(text):
     return n, r, c
 
 
+def device_sizes(text):
+    """{name: value} of a built leaf netlist: a transistor's fins (nfin times m), a resistor's or
+    capacitor's value in ohms or farads at kr = kc = 1 (the {v*kr} / {v*kc} form); the {cw} wires left out."""
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "k": 1e3, "meg": 1e6, "": 1.0}
+    sizes = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or line.startswith(("*", "+", ".")) or "{cw}" in words:
+            continue
+        name = words[0]
+        if name[0] in "Nn":
+            fins = re.search(r"(?i)\bnfin\s*=\s*(\d+)(?![\w.])", line)
+            mult = re.search(r"(?i)\bm\s*=\s*(\d+)(?![\w.])", line)
+            if not fins or (re.search(r"(?i)\bm\s*=", line) and not mult):
+                raise ReadError(f"a transistor with no whole nfin or m: {line.strip()}")
+            sizes[name] = int(fins[1]) * (int(mult[1]) if mult else 1)
+        elif name[0] in "RrCc":
+            value = re.fullmatch(r"(?i)\{([0-9.]+)(meg|[fpnk]?)\*k[rc]\}", words[3]) if len(words) > 3 else None
+            if not value:
+                raise ReadError(f"a resistor or capacitor not in the {{value*kr}} form: {line.strip()}")
+            sizes[name] = float(value[1]) * units[value[2].lower()]
+    if not sizes:
+        raise ReadError("a netlist with no device")
+    return sizes
+
+
 def sv_ports(text, module):
     """[(direction, width, name, comment)] of an ANSI module header; a line of the header that is not
     a port fails."""
@@ -496,6 +522,35 @@ def value_range(values):
 
 # ---- formatting -----------------------------------------------------------------------------------
 
+POWER_CYCLES = 8                # benches/loop.py's POWER_CYCLES
+POWER_BLOCKS = [("bias", "xbias", 1), ("pfd", "xpfd", 1), ("cp", "xcp", 1), ("lpf", "xlpf", 1),
+                ("vco_v2i", "xvco_xvco_v2i", 1), ("vco_stage (four)", "xvco_xvco_stage", 4),
+                ("tapbuf (eight: five used, three dummies)", "xvco_xtapbuf_", 8), ("dbl", "xdbl", 1),
+                ("outbuf, into the spine", "xout", 1), ("div", "xdiv", 1)]
+
+
+def power_rows(run):
+    """The loop bench's power by block (figures power_<meter>_mw) as table rows, each block's meters
+    summed, with the vco's own meter against its cells' and the total against the blocks'."""
+    meters = {k[len("power_"):-len("_mw")]: v for k, v in run.figures.items()
+              if k.startswith("power_") and k.endswith("_mw") and k != "power_mw"}
+    rows, total, blocks = [], run["power_mw"], 0.0
+    for label, prefix, count in POWER_BLOCKS:
+        found = [v for k, v in meters.items() if (k == prefix if count == 1 else k.startswith(prefix))]
+        if len(found) != count:
+            raise ReadError(f"{run.folder}: {len(found)} power meters for {label}, not {count}")
+        rows.append((label, f"{sum(found):.4f}", f"{100 * sum(found) / total:.1f} %"))
+        blocks += sum(found)
+    if "xvco" not in meters:
+        raise ReadError(f"{run.folder}: no power meter on the vco")
+    inside = sum(v for k, v in meters.items() if k.startswith("xvco_"))
+    if abs(inside - meters["xvco"]) > 0.01 * meters["xvco"]:
+        raise ReadError(f"{run.folder}: the vco's cells draw {inside:.4f} mW, its own meter {meters['xvco']:.4f}")
+    rows.append(("the bench's own loads on the supply", f"{total - blocks:.4f}", f"{100 * (total - blocks) / total:.1f} %"))
+    rows.append(("total (power_mw)", f"{total:.4f}", "100 %"))
+    return rows
+
+
 def fmt(x, digits=4):
     return f"{x:.{digits}g}"
 
@@ -653,6 +708,10 @@ def blocks_section(R, ctx):
     its range; each figure with its run."""
     loop, pump, m_tt, m_ss = ctx["loop"], ctx["pump"], R["model_tt"], R["model_ss"]
     dev = ctx["devices"]
+    st, vi, tb = (ctx["sizes"][cell] for cell in ("vco_stage", "vco_v2i", "tapbuf"))
+    x_tt, x_ss = ctx["model_tt"], ctx["model_ss"]
+    bank_caps = ", ".join(f"{st['C%d' % (2 * k + 1)] * 1e15:.4g}" for k in range(5))
+    bank_fins = ", ".join(str(st["N%d" % (11 + 2 * k)]) for k in range(5))
     osc = {c: R[f"osc_{c}"] for c in ("tt", "ss", "ff")}
     bands = ctx["bands"]
     meas = ctx["measured_tt"]
@@ -720,17 +779,21 @@ def blocks_section(R, ctx):
         f"bias's buffer presets both capacitors (PREB is made inside). {n('lpf')}.")
     out.append(
         f"**vco_stage** is one of the ring's four pseudo-differential current-starved stages: an inverter pair "
-        f"(32 fins, l = 40 nm) with cross-coupled keepers (16 fins) between a 128-fin header and footer, which mirror "
-        f"vco_v2i's VP and VN diodes 9.8 times. Each output carries a 5-bit bank (1.55, 2.92, 5.63, 10.97, 21.52 fF "
-        f"x kc for bits 0..4) through PMOS switches: a set BAND bit turns its switch off and removes its capacitor, "
+        f"({st['N1']} fins, l = 40 nm) with cross-coupled keepers ({st['N5']} fins) between a {st['N10']}-fin header and "
+        f"footer, which mirror vco_v2i's VP and VN diodes {st['N10'] / vi['N4']:.2f} times. Each output carries a 5-bit "
+        f"bank ({bank_caps} fF x kc for bits 0..4, through {bank_fins}-fin PMOS switches) and a fixed "
+        f"{st['C11'] * 1e15:.4g} fF: a set BAND bit turns its switch off and removes its capacitor, "
         f"so the frequency rises with BAND (BAND = 31 the fastest). Range over the bands at taps {taps[0]} and "
         f"{taps[-1]}: {span('tt')}; {span('ss')}; {span('ff')} (osc bench). The top band step at tap 3 is "
         f"{step_top('tt')} at tt, {step_top('ss')} at ss and {step_top('ff')} at ff (osc bench). {n('vco_stage')}.")
     out.append(
         f"**vco_v2i** turns VCTRL into the starve biases VP and VN of all four stages: VCTRL up raises the current and "
-        f"the frequency. Its floor comes from NBV (12 plain units, and 32 units degenerated by 20 kohm x kr, whose "
-        f"current rises about as kT/q), an NMOS input (4 fins, l = 160 nm) adds current as VCTRL rises, and a PMOS "
-        f"input takes it away at the low end; the temperature coefficients of the floor and of the NMOS input flatten "
+        f"the frequency. Its diodes ({vi['N4']} fins, l = 40 nm) carry {vi['N4'] / (st['N10'] / 4 / 9.846):.2f} times a "
+        f"first-cut stage's header current (a 128-fin header on a 13-fin diode), so that their noise stays a small "
+        f"part of the jitter (design review G1, H4). Its floor comes from NBV ({vi['N1'] // 2} plain units of the bias's "
+        f"2-fin NBV device, and {vi['N7'] // 2} units degenerated by {vi['RS'] / 1e3:g} kohm x kr, whose current rises "
+        f"about as kT/q), an NMOS input ({vi['N2']} fins, l = 160 nm) adds current as VCTRL rises, and a PMOS input "
+        f"({vi['N3']} fins) takes it away at the low end; the temperature coefficients of the floor and of the NMOS input flatten "
         f"the ring over -40..125 C. At tt the ring's gain at 3.0 GHz is {loop['kvco_ghz']:.3f} GHz/V at "
         f"{loop['vlock']:.4f} V (the loop bench's ring runs), {m_tt['kvco_3g_ghz_per_v']:.3f} GHz/V at 3.0 GHz and "
         f"{m_tt['kvco_2g_ghz_per_v']:.3f} GHz/V at 2.0 GHz (the model bench's tune runs; at ss "
@@ -739,10 +802,11 @@ def blocks_section(R, ctx):
         f"{osc['ff']['kvco_min_per_v']:.3f} at ff (osc bench). The bands the search picks keep "
         f"{osc['ss']['drift_margin_pct']:.2f} % of tuning at the other end of the temperature range with the supply 5 % "
         f"up and down at ss (picked at 125 C) and {osc['ff']['drift_margin_pct']:.2f} % at ff (picked at -40 C) "
-        f"(osc bench, drift_margin_pct). Its diodes' noise sets most of the jitter (section 6). {n('vco_v2i')}.")
+        f"(osc bench, drift_margin_pct). Its noise gives {x_tt['jitter_by_source_ps']['vco_v2i']:.2f} ps rms of the "
+        f"jitter at tt and {x_ss['jitter_by_source_ps']['vco_v2i']:.2f} ps at ss (section 6). {n('vco_v2i')}.")
     mm = ctx["oscmm"]
     out.append(
-        f"**tapbuf** is an inverter pair (16 fins, then 8) from a ring node to the doubler or the divider. All eight "
+        f"**tapbuf** is an inverter pair ({tb['N1']} fins, then {tb['N3']}) from a ring node to the doubler or the divider. All eight "
         f"ring nodes carry one, so the ring is loaded evenly: five are used (IP and IN from stage 1, QP and QN from "
         f"stage 3, CK from stage 2) and three are dummies with the same load. With threshold offsets on every device of the ring, tap "
         f"buffers, doubler and output buffer, the alternate-period error at 4 GHz is {R['oscmm_tt']['alt_period_err_ps']:.2f} "
@@ -885,6 +949,8 @@ def read_all():
         "measured_tt": measured_tt, "measured_ss": measured_ss, "model_tt": model_tt, "model_ss": model_ss,
         "devices": {cell: device_counts((ROOT / "build" / "cells" / f"{cell}.spice").read_text())
                     for cell in ("bias", "pfd", "cp", "lpf", "vco_stage", "vco_v2i", "tapbuf", "dbl", "outbuf", "div", "gcnt")},
+        "sizes": {cell: device_sizes((ROOT / "build" / "cells" / f"{cell}.spice").read_text())
+                  for cell in ("vco_stage", "vco_v2i", "tapbuf")},
         "ports_analog": subckt_ports((ROOT / "spice" / "kilnpll.spice").read_text(), "kilnpll"),
         "ports_logic": sv_ports((ROOT / "rtl" / "kilnpll_ctrl.sv").read_text(), "kilnpll_ctrl"),
         "registers": register_table((ROOT / "rtl" / "README.md").read_text()),
@@ -1012,6 +1078,10 @@ def datasheet(R, ctx):
         ("model against the transistor run", f"{L['model_err_pct']:.2f} % of the step (largest gap)", "model"),
     ]
     out += table(["figure", "value", "run"], lock_rows)
+    out += ["", f"Power by block over the same {POWER_CYCLES} locked cycles of the transistor run (a 0 V supply meter "
+            "on each instance of spice/kilnpll.spice and, inside the vco, on each of its cells), "
+            f"{corner_short('tt')}, 6 GHz out:", ""]
+    out += table(["block", "mW", "share of the total"], power_rows(L))
     out += ["", "![lock transient with the model](plots/lock_tt.png)", ""]
 
     # 6
@@ -1053,14 +1123,6 @@ def datasheet(R, ctx):
          f"{m_ss['gamma_rms']:.3f} ({m_ss['isf_ring_ghz']:.3f} GHz)", "isf run", "charge kicks"),
     ]
     out += table(["figure", "tt", "ss", "run", "case (tt; ss)"], model_rows)
-    out += ["", "The jitter by source (ps rms, 10 kHz-100 MHz at 6 GHz, N = 12): an estimate from the ISF, .noise at the "
-            "cycle's bias points and the measured gains to the ring's frequency, shaped by the linear loop (model, from "
-            "the model bench at each corner). Sources add in power:", ""]
-    src_tt, src_ss = x_tt["jitter_by_source_ps"], x_ss["jitter_by_source_ps"]
-    if set(src_tt) != set(src_ss):
-        raise ReadError("the model's jitter sources differ between tt and ss")
-    out += table(["source", "tt", "ss"], [(s, f"{src_tt[s]:.3f}", f"{src_ss[s]:.3f}") for s in src_tt]
-                 + [("total", f"{m_tt['jitter_ps']:.3f}", f"{m_ss['jitter_ps']:.3f}")])
     out += ["", "Phase noise at 1 MHz at the ring's fundamental, by source (model bench; an estimate):", ""]
     l1m = sorted({k for k in m_tt.figures if k.startswith("l1m_")} | {k for k in m_ss.figures if k.startswith("l1m_")})
     out += table(["source", "tt", "ss"], [(k[4:-4], *[f"{R[f][k]:.1f} dBc/Hz" if k in R[f].figures else "none (0 at 1 MHz)"
@@ -1069,6 +1131,14 @@ def datasheet(R, ctx):
     out += table(["N", "band tt", "trim tt", "lock tap tt", "band ss", "trim ss", "lock tap ss"],
                  [(n, f"{m_tt[f'band_n{n}']:g}", f"{m_tt[f'trim_n{n}']:g}", f"{m_tt[f'tap_n{n}']:g}",
                    f"{m_ss[f'band_n{n}']:g}", f"{m_ss[f'trim_n{n}']:g}", f"{m_ss[f'tap_n{n}']:g}") for n in range(8, 13)])
+    out += ["", "The jitter by source (ps rms, 10 kHz-100 MHz at 6 GHz, N = 12): an estimate from the ISF, .noise at the "
+            "cycle's bias points and the measured gains to the ring's frequency, shaped by the linear loop (model, from "
+            "the model bench at each corner). Sources add in power:", ""]
+    src_tt, src_ss = x_tt["jitter_by_source_ps"], x_ss["jitter_by_source_ps"]
+    if set(src_tt) != set(src_ss):
+        raise ReadError("the model's jitter sources differ between tt and ss")
+    out += table(["source", "tt", "ss"], [(s, f"{src_tt[s]:.3f}", f"{src_ss[s]:.3f}") for s in src_tt]
+                 + [("total", f"{m_tt['jitter_ps']:.3f}", f"{m_ss['jitter_ps']:.3f}")])
     out += ["", f"Phase noise by source at the 6 GHz output, N = 12, {corner_short('ss')} (model, from the model bench at "
             "ss; an estimate):", "", "![phase noise by source](plots/phase_noise_ss.png)", ""]
 

@@ -260,3 +260,55 @@ def test_flow_rows():
     del run.figures["core_height_um"]
     with pytest.raises(ds.ReadError):
         ds.flow_rows(run)
+
+
+class Figures(dict):
+    folder = "loop_tt"
+
+    @property
+    def figures(self):
+        return self
+
+
+def power_run(*drop):
+    figs = {"power_mw": 3.0, "power_xbias_mw": 0.1, "power_xpfd_mw": 0.01, "power_xcp_mw": 0.05, "power_xlpf_mw": 0.0,
+            "power_xvco_mw": 2.0, "power_xvco_xvco_v2i_mw": 0.8, "power_xdbl_mw": 0.2, "power_xout_mw": 0.4,
+            "power_xdiv_mw": 0.14}
+    figs |= {f"power_xvco_xvco_stage{k}_mw": 0.25 for k in range(1, 5)}
+    figs |= {f"power_xvco_xtapbuf_{n}_mw": 0.025 for n in ("ip", "in", "ck", "qp", "qn", "d2", "d4p", "d4n")}
+    for name in drop:
+        figs.pop(name)
+    return Figures(figs)
+
+
+def test_power_rows_sum_each_block_and_keep_the_rest():
+    rows = {label: (mw, share) for label, mw, share in ds.power_rows(power_run())}
+    assert rows["vco_stage (four)"] == ("1.0000", "33.3 %")
+    assert rows["tapbuf (eight: five used, three dummies)"][0] == "0.2000"
+    assert rows["vco_v2i"][0] == "0.8000" and rows["bias"][0] == "0.1000"
+    assert rows["the bench's own loads on the supply"][0] == "0.1000"     # 3.0 less the blocks' 2.9
+    assert rows["total (power_mw)"] == ("3.0000", "100 %")
+
+
+def test_power_rows_refuse_a_missing_meter_or_a_vco_that_does_not_add_up():
+    with pytest.raises(ds.ReadError, match="3 power meters for vco_stage"):
+        ds.power_rows(power_run("power_xvco_xvco_stage2_mw"))
+    run = power_run()
+    run["power_xvco_mw"] = 2.5
+    with pytest.raises(ds.ReadError, match="its own meter 2.5000"):
+        ds.power_rows(run)
+
+
+def test_device_sizes_read_fins_and_values():
+    text = (".subckt top VDD VSS A\nN1 A B VSS VSS nmos_lvt l=40n nfin=128\nN2 A B VDD VDD pmos_lvt l=20n nfin=3 m=2\n"
+            "RS A B {1k*kr} m=1\nC1 A X {6.2f*kc} m=1\nRF A B {80Meg*kr} m=1\nCW1 A VSS {cw} m=1\n.ends\n")
+    sizes = ds.device_sizes(text)
+    assert sizes == {"N1": 128, "N2": 6, "RS": pytest.approx(1e3), "C1": pytest.approx(6.2e-15), "RF": pytest.approx(80e6)}
+    with pytest.raises(ds.ReadError, match="no whole nfin"):
+        ds.device_sizes(text.replace("nfin=128", "nfin=1.5"))
+    with pytest.raises(ds.ReadError, match="no whole nfin or m"):
+        ds.device_sizes(text.replace("nfin=3 m=2", "nfin=3 m=2.5"))
+    with pytest.raises(ds.ReadError, match="form"):
+        ds.device_sizes(text.replace("{1k*kr}", "1k"))
+    with pytest.raises(ds.ReadError, match="no device"):
+        ds.device_sizes(".subckt top A\n.ends\n")

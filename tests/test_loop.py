@@ -439,6 +439,9 @@ def test_transistor_deck_wires_kilnpll_and_sets_its_pins(tmp_path):
     text, _ = loop.transistor_deck(signoff_corner(tmp_path), GCNT, band=5, trim=11, tap=3, v_c1=0.35, v_c2=0.351, step=3e-12)
     dut = next(line.split() for line in text.split("\n") if line.startswith("xdut "))
     assert dut[-1] == "kilnpll"
+    assert "vm_xbias VDD VDD_xbias 0" in text and "vm_xvco_v2i VDD VDD_xvco_v2i 0" in text
+    assert text.count("i(v.xdut.xvco.vm_xtapbuf_") == 2 * 8                   # saved and written
+    assert 'vco.spice"' not in text                                          # inlined, metered
     assert dut[1:-1] == ["vdd" if p == "VDD" else "0" if p == "VSS" else p.lower() for p in loop.ports()]
     level = levels(text)
     assert [level[f"b{k}"] for k in range(5)] == [VDD, 0, VDD, 0, 0]             # band 5
@@ -800,3 +803,53 @@ def test_div_ph_step_guard_comes_before_each_div_edge(tmp_path):
             assert got[f"d{e}{k}"] - got[f"g{e}{k}"] == pytest.approx(50e-12, abs=1e-12)
     assert got["dfall1"] == pytest.approx(5.015e-9 + 3 / 3e9, abs=2e-12)          # DIV's own edge: N/4 cycles after release
     assert got["drise1"] == pytest.approx(5.015e-9 + 3 / 3e9 + 2e-9, abs=2e-12)
+
+
+SUPPLIES = "\n".join([".subckt top VDD VSS A Y", "xa VDD VSS A M inv", "xb VSS VDD M Y inv", "xc VDD VSS M Y inv",
+                      "cl Y VSS 1f", ".ends top", "xother VDD VSS A Y inv"])
+
+
+def test_metered_puts_each_instance_on_vdd_behind_its_own_meter():
+    text, names = loop.metered(SUPPLIES, "top")
+    assert names == ["xa", "xc"]                                    # xb's first pin is VSS; xother is outside
+    lines = text.split("\n")
+    assert lines[1:5] == ["vm_xa VDD VDD_xa 0", "xa VDD_xa VSS A M inv", "xb VSS VDD M Y inv", "vm_xc VDD VDD_xc 0"]
+    assert lines[5] == "xc VDD_xc VSS M Y inv" and lines[-1] == "xother VDD VSS A Y inv"
+    with pytest.raises(loop.BenchError, match="no .subckt vco"):
+        loop.metered(SUPPLIES, "vco")
+    with pytest.raises(loop.BenchError, match="no .ends"):
+        loop.metered(SUPPLIES.replace(".ends top", ""), "top")
+    with pytest.raises(loop.BenchError, match="no instance on VDD"):
+        loop.metered(SUPPLIES.replace("xa VDD", "xa VSS").replace("xc VDD", "xc VSS"), "top")
+
+
+def test_meters_name_the_top_and_the_vco_blocks():
+    found = dict(loop.meters(GCNT))
+    assert found["xbias"] == "i(v.xdut.vm_xbias)" and found["xvco"] == "i(v.xdut.vm_xvco)"
+    assert found["xvco.xvco_v2i"] == "i(v.xdut.xvco.vm_xvco_v2i)"
+    assert sum(name.startswith("xvco.xvco_stage") for name in found) == 4
+    assert sum(name.startswith("xvco.xtapbuf") for name in found) == 8
+    assert "xgcnt" not in found                                      # the idle counter is a load here, not a block
+
+
+def test_block_powers_from_meters_and_the_rest():
+    t = np.linspace(0, 10e-9, 101)
+    table = {"idd": -np.full_like(t, 3e-3), "xa": np.full_like(t, 1e-3), "xb": np.where(t < 5e-9, 0.0, 2e-3),
+             "xb.inner": np.full_like(t, 0.5e-3)}
+    power, rest = loop.block_powers(t, table, 0.7, 0, 10e-9, ["xa", "xb", "xb.inner"])
+    assert power["xa"] == pytest.approx(0.7e-3) and power["xb"] == pytest.approx(0.7e-3, rel=0.02)
+    assert power["xb.inner"] == pytest.approx(0.35e-3)
+    assert rest == pytest.approx(2.1e-3 - 1.4e-3, abs=0.02e-3)      # the inner meter is inside xb, not added again
+    with pytest.raises(loop.BenchError, match="no meter for xc"):
+        loop.block_powers(t, table, 0.7, 0, 10e-9, ["xa", "xc"])
+
+
+def test_transistor_deck_holds_nbv_at_its_preset_while_the_ring_starts(tmp_path):
+    slow = {"xcp.ng": 0.3, "xcp.pb": 0.41, "xcp.vrep": 0.352, "nbv": 0.291, "xbias.end": 0.7}
+    text, _ = loop.transistor_deck(signoff_corner(tmp_path), GCNT, band=5, trim=11, tap=3, v_c1=0.35, v_c2=0.351,
+                                   step=3e-12, slow_nodes=slow)
+    assert "vnbvhold nbv_hold 0 DC 0.29100" in text and "snbvhold xdut.nbv nbv_hold nbv_gate 0 nbv_sw" in text
+    assert f"PWL(0 1 {loop.NBV_HOLD:.4e} 1 {loop.NBV_HOLD + 50e-12:.4e} 0)" in text
+    assert loop.NBV_HOLD < loop.RELEASE                                          # let go before the divider runs
+    bare, _ = loop.transistor_deck(signoff_corner(tmp_path), GCNT, band=5, trim=11, tap=3, v_c1=0.35, v_c2=0.351, step=3e-12)
+    assert "snbvhold" not in bare
