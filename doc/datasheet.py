@@ -808,7 +808,8 @@ def blocks_section(R, ctx):
     out.append(
         f"**tapbuf** is an inverter pair ({tb['N1']} fins, then {tb['N3']}) from a ring node to the doubler or the divider. All eight "
         f"ring nodes carry one, so the ring is loaded evenly: five are used (IP and IN from stage 1, QP and QN from "
-        f"stage 3, CK from stage 2) and three are dummies with the same load. With threshold offsets on every device of the ring, tap "
+        f"stage 3, CK from stage 2) and three are dummies whose outputs carry a used tap's load (a doubler input on "
+        f"stage 4's pair, the divider's clock input on stage 2's other side). With threshold offsets on every device of the ring, tap "
         f"buffers, doubler and output buffer, the alternate-period error at 4 GHz is {R['oscmm_tt']['alt_period_err_ps']:.2f} "
         f"ps worst of {R['oscmm_tt']['samples']:g} seeds, mean {R['oscmm_tt']['alt_period_mean_ps']:.2f} ps (oscmm bench, "
         f"tt; the row is not met: section 3). {n('tapbuf')}.")
