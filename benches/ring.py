@@ -322,7 +322,7 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", gate_leak=
     if swept:
         if abs(found["supply"][0] - vdd) > 1e-6:
             raise measure.MeasureError(f"bias_taps: the sweep ended at {found['supply'][0]:.6g} V, not at {vdd:.6g} V")
-        found = {(f"i(v{key})" if key.startswith("ileak") else f"v({key})"): value for key, value in found.items()}
+        found = {(f"i(v{key[1:]})" if key.startswith("ileak") else f"v({key})"): value for key, value in found.items()}
     if temp is not None:
         check_temp(log, temp, name)
     vpre = np.array([found[f"v(vpre{tap})"][0] for tap in range(8)])

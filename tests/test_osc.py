@@ -458,3 +458,19 @@ def test_the_drift_deck_holds_each_taps_nbv_in_lock(tmp_path):
     assert value(begins[1] - 0.1e-9) == pytest.approx(OP_UP["nbv"] + 1e-3, abs=1e-6)
     assert value(begins[2] - 0.1e-9) == pytest.approx(OP_UP["nbv"] + 2e-3, abs=1e-6)
     assert value(stop) == pytest.approx(OP_UP["nbv"] + 1e-3, abs=1e-6)
+
+
+def test_bias_taps_reads_the_gate_current_at_the_end_of_the_sweep(tmp_path, monkeypatch):
+    corner = tt_corner(tmp_path, 125)
+    (tmp_path / "cells.spice").write_text(".subckt bias VDD VSS NBV\nRF NVD NBV {80Meg*kr} m=1\n.ends\n")
+    seen = {}
+    def run_analysis(text, folder, name, values=(), files=(), fast=True):
+        seen["text"] = text
+        found = ({"supply": [0.665]} | {f"vpre{k}": [v] for k, v in enumerate(VPRE_TT125)} | {f"nbv{k}": [0.3082] for k in range(8)}
+                 | {f"ileak{k}": [2e-12] for k in range(8)})
+        assert sorted(values) == sorted(found)
+        return found, "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
+    found = ring.bias_taps(corner, tmp_path, temp=-40, scale=0.95, gate_leak=True)
+    assert "let ileak3 = i(vleak3)[last]" in seen["text"]
+    assert found["nbv_lock"] == pytest.approx(np.full(8, 0.3082 - 0.16e-3), abs=1e-9)
