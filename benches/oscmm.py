@@ -67,8 +67,9 @@ BITS_AT = 0.7e-9         # the band's bits rise (tanh, 10 ps) once the supply is
 START = 2.2e-9           # the ring's own start from the supply ramp: settled from 2.0-2.1 ns (doc/notes/oscmm-01)
 CYCLES = 4               # ring cycles read after START
 SPARE = 0.5              # ring cycles more in the run, so that the last read edge is inside it
-STEPS = [3e-12, 2e-12]       # largest time step, and the rerun's on a stall, at 0 C and above: osc's band run's
-                             # (83 steps a 4 GHz output cycle)
+STEPS = [2e-12, 1.5e-12]     # largest time step, and the rerun's on a stall, at 0 C and above: on the 4x ring
+                             # 3 ps read seeds up to 0.56 ps off their 1 ps reading (tt), 2 ps within 0.015 ps
+                             # (doc/notes/oscmm-05)
 STEPS_COLD = [2e-12, 1.5e-12]  # below 0 C, as osc's band run: at ff -40 C 3 ps stalled in every seed's run (at
                                # 2.1-3.8 ns of 5.3) and in the tune run, and 2.5 ps too (doc/notes/oscmm-01)
 TUNE_TAPS = (7, 5, 4, 3, 1)  # the calibrated band's taps in the tune run (from tap 7 down, where the ring starts
