@@ -106,7 +106,7 @@ def search_run(corner, folder, tap_volts, nbv):
     periods = {b: 1 / ring.SLOWEST[0] + (1 / ring.SLOWEST[1] - 1 / ring.SLOWEST[0]) * b / 31 for b in kvco.SEARCH_BANDS}
     periods = {b: p / kvco.MEASURE_PERIODS for b, p in periods.items()}
     points = [(b, ring.TAP) for b in kvco.SEARCH_BANDS[::-1]]
-    found = kvco.run(corner, folder, points, periods, tap_volts, nbv, "search")
+    found = kvco.run(corner, folder, points, periods, tap_volts, nbv, "search", steps=kvco.steps(corner))
     found = found[::-1]
     for band, (v, f) in zip(kvco.SEARCH_BANDS, found):
         print(f"# search run: band {band} at tap {ring.TAP}: VCTRL {v:.4f} V, ring {f / 1e9:.4f} GHz")
@@ -157,7 +157,7 @@ def ring_tuning(corner, folder, clock, tap_volts, nbv):
         # tap-major from tap 7, where the ring starts fastest; bands up, then down
         points = [(b, k) for i, k in enumerate(range(7, -1, -1)) for b in (bands if i % 2 == 0 else bands[::-1])]
         if points:
-            found = kvco.run(corner, folder, points, periods, tap_volts, nbv, f"tune{attempt}")
+            found = kvco.run(corner, folder, points, periods, tap_volts, nbv, f"tune{attempt}", steps=kvco.steps(corner))
             for b in bands:
                 table[b], volts[b] = [None] * 8, [None] * 8
             for (b, k), (v, f) in zip(points, found):

@@ -85,7 +85,9 @@ GUESS = {"tt": 27, "ss": 31, "ff": 20}
 # within 0.2 % of its frequency 1.6 ns after the supply (doc/notes/model-bench-03). The bias itself is
 # judged on transistors in the settling run (its start from EN, PRE driving VPRE through the lpf) and in
 # the transistor run (NB, NBV and VPRE in the whole loop).
-RING_START = kvco.FIRST_DWELL  # the first point's first window begins here (2.5 ns; checked: START_AGREE)
+RING_START = 5e-9           # the first point's first window begins here (checked: START_AGREE). Hazard: the bank's
+                            # floating plates (bits set at 1.2 ns) settle slowly; at ss 125 C, band 31, the 4x ring ran
+                            # 3.078 / 3.061 / 3.055 / 3.053 GHz at 2, 3, 5, 8 ns, and kvco's 2.5 ns failed the check (loop-14)
 BAND_SETTLE = 0.5e-9        # a band change settles in < 0.5 ns
 TAP_SETTLE = BAND_SETTLE + kvco.TAP_SETTLE  # a tap change: VCTRL's step is centred 0.1 ns in, its RC 0.1 ns
 TAP_AT = kvco.VCTRL_AT      # VCTRL's step is centred this long after its point begins (kvco.ring_lines; the bank bits' 40 ps)
@@ -474,7 +476,7 @@ def transistor_steps(corner):
 
 def nbv_hold(slow_nodes):
     """NBV held at its preset through a switch for the ring's start (NBV_HOLD), then let go. Hazard: the
-    run's first step kicks NBV through vco_v2i's 1760 gate fins (+1.3 to +1.5 mV at tt, with VP, VN and
+    run's first step kicks NBV through vco_v2i's gates on it (+1.3 to +1.5 mV at tt with the 20x converter, VP, VN and
     the degeneration node preset or not) and CF holds the kick for RF*CF = 0.8 ms: the ring ran 1.5 %
     fast in the open-loop probe (doc/notes/loop-13). The chip's NBV is settled before PRE falls."""
     if not slow_nodes or "nbv" not in slow_nodes:

@@ -54,8 +54,8 @@ STEPS = [STEP, STEP / 2, STEP / 4, STEP / 8]  # and the reruns of a run that sta
 # it stalled at 256 ns (loop-12)
 STEPS_COLD = [STEP / 4, STEP / 8]
 COLD = 0.0                  # C
-VCTRL_LOAD = "{0.3f*kc}"    # vco_v2i's gates on VCTRL (slvt l=40n and lvt l=320n, one fin each) and wire
-NBV_LOAD = "{3f*kc}"        # vco_v2i's NBV mirror gate (lvt l=80n, 32 fins)
+VCTRL_LOAD = "{31f*kc}"     # vco_v2i's gates on VCTRL (N2, N3: 128 fins at l=160n, 32 at l=320n): 31.4 fF by AC at tt
+NBV_LOAD = "{125f*kc}"      # vco_v2i's NBV mirror gates (N1, N7: 2816 fins at l=80n): 124.6 fF by AC at tt
 VECTORS = ["ref", "div", "vctrl", "xlpf.x", "lockwin", "boost", "gcount", "lcount"]
 # The pump's slow nodes (its replica amplifier's capacitors: settles 42 ns after the bias at tt,
 # 59 ns at ss, cp-01-measured.md), handed with C1 and C2 to the transistor run as its start in lock

@@ -73,14 +73,14 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l33 lab=SN}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l34 lab=VN}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l36 lab=VSS}
-T {footer, 512 fins l=40n: 1.97x the VN diode of vco_v2i; shared by both sides,
+T {footer, 512 fins l=40n: 1.23x the VN diode of vco_v2i; shared by both sides,
 which pull down in turn. Sized to starve lightly: d ln f / d ln I is 0.4..0.75} 1980 45 0 0 0.15 0.15 {}
 C {pfet.sym} 2000 -150 0 0 {name=N10 model=pmos_lvt l=40n nfin=512}
 C {devices/lab_pin.sym} 2020 -180 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l38 lab=VP}
 C {devices/lab_pin.sym} 2020 -120 0 1 {name=l39 lab=SP}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=l40 lab=VDD}
-T {header, 512 fins l=40n: 1.97x the VP diode; rise and fall starved alike} 1980 -105 0 0 0.15 0.15 {}
+T {header, 512 fins l=40n: 1.23x the VP diode; rise and fall starved alike} 1980 -105 0 0 0.15 0.15 {}
 C {pfet.sym} 0 300 0 0 {name=N11 model=pmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l42 lab=B0}

@@ -120,6 +120,11 @@ def test_recorded_only_at_its_own_point(monkeypatch):
         assert kvco.recorded(type("Other", (_Point,), change)()) is None
 
 
+def kvco_steps(corner):
+    import kvco
+    return kvco.steps(corner)
+
+
 def _fake_ring():
     """A ring for ring_tuning's tests: its tap-3 frequency rises 4 % a band from 1.2 GHz at band 0, each
     tap 5 % over the one below. Returns (freq, taps, runs, fake_run): fake_run stands for kvco.run and
@@ -128,7 +133,8 @@ def _fake_ring():
     taps = [0.21 + 0.04 * k for k in range(8)]
     runs = []
 
-    def fake_run(corner, folder, points, periods, tap_volts, nbv, name):
+    def fake_run(corner, folder, points, periods, tap_volts, nbv, name, steps=None):
+        assert steps == kvco_steps(corner)
         runs.append((name, list(points)))
         return [(tap_volts[k], freq(b, k)) for b, k in points]
 
@@ -283,7 +289,8 @@ def test_ring_tuning_measures_only_the_band_a_moved_pick_needs(monkeypatch):
 
     monkeypatch.setattr(kvco, "run", fake_run)
     monkeypatch.setattr(kvco, "pick_band", fit_one_low_at_2g)
-    table, volts, picks, ends = blocks.ring_tuning(None, None, blocks.Clock(), taps, 0.29)
+    unrecorded = type("Unrecorded", (_Point,), {"vdd": 0.71})()        # no RECORDED entry: the search runs
+    table, volts, picks, ends = blocks.ring_tuning(unrecorded, None, blocks.Clock(), taps, 0.29)
     assert picks == {"2g": true_pick(2.0e9), "3g": true_pick(3.0e9)} and not any(ends.values())
     assert [name for name, _ in runs] == ["search", "tune0", "tune1"]
     assert {b for b, _ in runs[2][1]} == {true_pick(2.0e9) + 1}          # only the band not yet run
@@ -293,3 +300,11 @@ def test_ring_tuning_measures_only_the_band_a_moved_pick_needs(monkeypatch):
     for band, row in table.items():
         assert_allclose(row, [freq(band, k) for k in range(8)])
     assert_allclose(volts, taps)
+
+
+def test_ring_runs_take_the_cold_steps_below_0_c():
+    import types
+    import kvco
+    assert kvco.steps(types.SimpleNamespace(temp=-40.0)) == kvco.STEPS_COLD == [2e-12, 1.5e-12]
+    assert kvco.steps(types.SimpleNamespace(temp=25.0)) == kvco.STEPS == [3e-12, 2e-12]
+    assert kvco.steps(types.SimpleNamespace(temp=0.0)) == kvco.STEPS

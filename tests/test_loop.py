@@ -712,9 +712,9 @@ def test_schedule_at_a_corner_takes_each_taps_window_and_the_corners_start():
     assert lengths == pytest.approx([ring.measuring(20, at, 3), ring.measuring(20, at, 7)], rel=1e-12)
     assert lengths[1] < lengths[0] < ring.measuring(20)          # tap 7 faster than tap 3, both under the bound
     assert stop == pytest.approx(30e-9 + 2 * loop.TAP_SETTLE + sum(lengths), rel=1e-12)
-    # the first point's two windows follow RING_START (2.5 ns: VCTRL and NBV from bench sources)
+    # the first point's two windows follow RING_START (5 ns: the bank's floating plates settle, loop-14)
     assert loop.start_time(at, points) == pytest.approx(loop.RING_START + 2 * ring.measuring(20, at, 0), rel=1e-12)
-    assert loop.RING_START == pytest.approx(2.5e-9)
+    assert loop.RING_START == pytest.approx(5e-9)
 
 
 # ---- ring runs: VCTRL and NBV from the bias's operating point ---------------------------------------

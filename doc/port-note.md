@@ -19,9 +19,9 @@ numbers against the built netlists):
 
 | block | the 120 GHz paper | kilnpll |
 |---|---|---|
-| oscillator | LC cross-coupled tank (VCO1) or differential Colpitts (VCO2) near 60 GHz, differential output (section II, Fig. 2) | ring of 4 pseudo-differential starved stages, the last fed back crossed; inverters 32 fins, keepers 16, header and footer 128; I from stage 1, Q from stage 3, CK from stage 2 |
-| tuning | one varactor pair on the tank, Vtune 0-1.5 V (section II) | VCTRL through vco_v2i to the headers and footers, and a 5-bit bank on each of the 8 ring nodes: 1.55, 2.921, 5.63, 10.965, 21.522 fF x kc behind PMOS switches of 2, 4, 8, 16, 32 fins; a set BAND bit removes its capacitor, so frequency rises with BAND |
-| doubler | common-source pair driven by the fundamental, drains joined; the second harmonic taken at the common drain, where the fundamental cancels (section II) | static XNOR of I and Q, 8 devices (slvt, PMOS 4 fins, NMOS 3), its inputs from 8 tap buffers of 16 + 16 then 8 + 8 fins, into an output buffer of 7 + 5 then 72 + 54 fins |
+| oscillator | LC cross-coupled tank (VCO1) or differential Colpitts (VCO2) near 60 GHz, differential output (section II, Fig. 2) | ring of 4 pseudo-differential starved stages, the last fed back crossed; inverters 128 fins, keepers 64, header and footer 512; I from stage 1, Q from stage 3, CK from stage 2 |
+| tuning | one varactor pair on the tank, Vtune 0-1.5 V (section II) | VCTRL through vco_v2i to the headers and footers, and a 5-bit bank on each of the 8 ring nodes: 6.2, 11.684, 22.52, 43.86, 86.088 fF x kc behind PMOS switches of 8, 16, 32, 64, 128 fins; a set BAND bit removes its capacitor, so frequency rises with BAND |
+| doubler | common-source pair driven by the fundamental, drains joined; the second harmonic taken at the common drain, where the fundamental cancels (section II) | static XNOR of I and Q, 8 devices (slvt, PMOS 4 fins, NMOS 3), its inputs from 8 tap buffers of 64 + 64 then 32 + 32 fins, into an output buffer of 7 + 5 then 72 + 54 fins |
 | divider | V-band LC injection-locked divider with its own varactor (Fig. 4), then 9 CML divide-by-two stages: 1024, fixed (section II) | 3 modular 2/3 cells of TSPC flops, 84 transistors, N = 8 + 4 P2 + 2 P1 + P0, 8 to 15 (8 to 12 used); beside it a 10-bit gain counter of static master-slave bits, 166 transistors |
 
 The figures, each of kilnpll's with its run and corner (osc, oscmm, pfdcp and loop benches on
