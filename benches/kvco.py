@@ -44,26 +44,27 @@ TAP_TOLERANCE = 0.005   # of VDD: VCTRL further from its tap's voltage means the
 # confirmed on that run's own tap-3 frequencies by the search's rule (confirm); where one does not
 # hold, the search run follows and the bench goes on as at a point not recorded. A record never sets
 # a figure: every band is measured.
-# Every entry: the cells of commit 72d76f6 (the 4x ring), one search run (run at tap 3 over
-# SEARCH_BANDS, the bias by ring.bias_taps, 3 ps then 2 ps, 2 ps then 1.5 ps at -40 C), the picks
-# by pick_band, each pick and the band above run at tap 3 and held by confirm with no move
-# (doc/notes/oscmm-05, its record runs).
+# Every entry: the cells of commit d8cea97 (the 4x ring, vco_v2i at 32x), one search run (run at
+# tap 3 over SEARCH_BANDS, the bias by ring.bias_taps, 2 ps and 1.5 ps on a stall as oscmm's runs),
+# the picks by pick_band, each pick and the band above run at tap 3 and held by confirm with no move
+# (doc/notes/oscmm-05, its record runs; on 72d76f6's 20x converter the same picks, frequencies within
+# 0.08 %).
 RECORDED = {
     # tt; tt with doubled wires
     ("tt", 0.70, 25.0, 1.0, 1.0, 0.15e-15, 50e-15):
-        ((1.4310147, 1.7246859, 2.1178480, 2.7977981, 3.8475171), {"2g": 18, "3g": 27}),
+        ((1.4312678, 1.7252092, 2.1182662, 2.7981067, 3.8477873), {"2g": 18, "3g": 27}),
     ("tt", 0.70, 25.0, 1.0, 1.0, 0.30e-15, 100e-15):
-        ((1.4253948, 1.7134666, 2.1031189, 2.7681460, 3.7768431), {"2g": 18, "3g": 27}),
+        ((1.4257647, 1.7140515, 2.1038141, 2.7691675, 3.7789734), {"2g": 18, "3g": 27}),
     # ss; ss with doubled wires
     ("ss", 0.665, 125.0, 1.2, 1.2, 0.15e-15, 50e-15):
-        ((1.0107884, 1.2360044, 1.5526537, 2.1257184, 3.0631996), {"2g": 24, "3g": 30}),
+        ((1.0108439, 1.2374014, 1.5532112, 2.1264253, 3.0654609), {"2g": 24, "3g": 30}),
     ("ss", 0.665, 125.0, 1.2, 1.2, 0.30e-15, 100e-15):
-        ((1.0071642, 1.2284615, 1.5424919, 2.1042330, 3.0079319), {"2g": 25, "3g": 30}),
-    # ff; ff with doubled wires (search runs stalled at 2 ps, ran at 1.5 ps)
+        ((1.0073284, 1.2294728, 1.5432656, 2.1048827, 3.0101592), {"2g": 25, "3g": 30}),
+    # ff; ff with doubled wires (the search runs stalled at 2 ps and ran at 1.5 ps)
     ("ff", 0.735, -40.0, 0.8, 0.8, 0.15e-15, 50e-15):
-        ((2.1077210, 2.4832906, 2.9624211, 3.7324203, 4.8084163), {"2g": 5, "3g": 20}),
+        ((2.1081700, 2.4838424, 2.9629223, 3.7328738, 4.8085454), {"2g": 5, "3g": 20}),
     ("ff", 0.735, -40.0, 0.8, 0.8, 0.30e-15, 100e-15):
-        ((2.0987525, 2.4661963, 2.9414082, 3.6938226, 4.7274692), {"2g": 5, "3g": 20}),
+        ((2.0991872, 2.4666969, 2.9418228, 3.6942515, 4.7275711), {"2g": 5, "3g": 20}),
 }
 
 
