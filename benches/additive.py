@@ -43,6 +43,12 @@ STRIDE = POINTS // 2 + 1  # offset steps from one kick to the next (schedule()):
                           # largest move (tt, the one-a-cycle schedule of commit ba11d7c)
 START = 1.5e-9          # first kick (the paths settle after the supply ramp)
 STEPS = [3e-12, 2e-12]
+STEPS_COLD = [2e-12, 1.5e-12]  # below 0 C: the 4x ring stalled at node r1p at 3 and 2 ps at ff -40 C (vco-11)
+
+
+def steps(corner):
+    """The additive run's step limits at this corner, the first first."""
+    return STEPS if corner.temp >= 0 else STEPS_COLD
 FWHITE = 1e8            # Hz: the sensed currents' white level (a node held by a source is not shaped)
 NODES = {                # node in path A: (cell, label, E_n output edges a cycle it shares, R_n rising)
     "xtipa.m": ("tapbuf", "tap_m", 1, 1), "ipa": ("tapbuf", "tap_out", 1, 1), "dbla": ("dbl", "dbl_out", 4, 2),
@@ -216,7 +222,7 @@ def combine(h2, hr, spectra, step, shared, rising, f_out):
 def run(corner, folder, period, slope, name="additive"):
     """{cell: S_phi over noise.grid()} at the output (2 f_ring), and {node label: per-edge rms jitter, s}."""
     _, kicks = deck(corner, period, slope, name=name)
-    ngrun.run_stepped(lambda step: deck(corner, period, slope, name=name, step=step)[0], STEPS, folder, name)
+    ngrun.run_stepped(lambda step: deck(corner, period, slope, name=name, step=step)[0], steps(corner), folder, name)
     table = ngrun.read_table(Path(folder) / f"{name}.txt", COLUMNS)
     h = sensitivities(table, corner.vdd, kicks, period)
     text, files, index = noise_deck(corner, bias_points(table, kicks), f"{name}_nz")

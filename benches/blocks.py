@@ -46,7 +46,10 @@ TRIM_MID = 16          # the pump code for mismatch, BOOST and noise: the trim l
 LOCK_TAP = 4           # the centre tap (SEL while locked; PRE is low then)
 SETTLE_BAND = 2e-3     # V: preset settled when VCTRL and C1 are within this of the tap
 PRESET_SEGMENT = 120e-9   # each preset step (30 REF cycles; the plan allows 20)
-PRESET_STEPS = [100e-12, 50e-12]  # largest time step, and the finer one a stalled run is repeated at
+PRESET_STEPS = [100e-12, 50e-12, 40e-12, 30e-12, 10e-12]  # largest time step, and the finer ones a stalled run is
+                          # repeated at. Hazard: at ff -40 C the run stalls at EN's edge (1.2-1.3 ns) at some limits
+                          # and not others: 100, 70, 50, 25 and 20 ps stalled, 40, 30 and 10 ran (d8cea97's cells;
+                          # the first cut's stalled at 100 and 25, ran at 50); a stall there costs under a CPU second
                                   # (tt: 100 ps and 50 ps read the same to 0.1 ns; 200 ps stalled)
 REF_FLOOR_DBC = -150.0
 

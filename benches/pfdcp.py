@@ -405,7 +405,13 @@ RING_SETTLE = 0.5e-9            # after a band change
 RING_VSETTLE = 1.0e-9           # after a VCTRL change (200 ohm into 1 pF and the converter)
 R_VCTRL = 200                   # the bench's source into VCTRL in the ring runs
 RING_STEPS = [5e-12, 3.3e-12, 2e-12]   # 50 steps a cycle at 4 GHz; finer ones for a stalled run (ff: ngspice stalls at 5 ps after an edge at -40 C)
-RING_STEPS_COLD = RING_STEPS[1:]       # below 0 C: every ring run at ff stalled at 5 ps (the CI's and pfdcp-04's)
+RING_STEPS_COLD = [2e-12, 1.5e-12]     # below 0 C: every first-cut ring run at ff stalled at 5 ps (the CI's and
+                                       # pfdcp-04's); on the 4x ring at 3.3 and 2 ps too (node nbv, 1.4-1.8 ns; vco-11)
+def ring_steps(corner):
+    """The ring runs' step limits at this corner, the first first."""
+    return RING_STEPS_COLD if corner.temp < 0 else RING_STEPS
+
+
 KV_SPAN = ((0.03, 0.06), (0.09, 0.12))   # of 0.7 V, scaled to the supply: VCTRL above tap 3 for the Kvco runs
 RING_VECTORS = ["vctrl", "ck", "nbv"]
 # Points near the target (the search's guess and the Kvco runs) are measured over 1.25 ns: three
@@ -489,7 +495,7 @@ def ring_deck(corner, points, name, step, nbv, span=None):
 
 def run_ring(corner, folder, points, name, nbv, span=None):
     """[(vctrl, f_ring)] at each (band, VCTRL) point, from one run."""
-    steps = RING_STEPS_COLD if corner.temp < 0 else RING_STEPS
+    steps = ring_steps(corner)
     ngrun.run_stepped(lambda step: ring_deck(corner, points, name, step, nbv, span), steps, folder, name)
     return read_ring(ngrun.read_table(folder / f"{name}.txt", RING_VECTORS), corner.vdd, points, span)
 

@@ -308,3 +308,10 @@ def test_ring_runs_take_the_cold_steps_below_0_c():
     assert kvco.steps(types.SimpleNamespace(temp=-40.0)) == kvco.STEPS_COLD == [2e-12, 1.5e-12]
     assert kvco.steps(types.SimpleNamespace(temp=25.0)) == kvco.STEPS == [3e-12, 2e-12]
     assert kvco.steps(types.SimpleNamespace(temp=0.0)) == kvco.STEPS
+
+
+def test_additive_run_takes_the_cold_steps_below_0_c():
+    import types
+    import additive
+    assert additive.steps(types.SimpleNamespace(temp=-40.0)) == additive.STEPS_COLD == [2e-12, 1.5e-12]
+    assert additive.steps(types.SimpleNamespace(temp=25.0)) == additive.STEPS == [3e-12, 2e-12]

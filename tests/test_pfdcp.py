@@ -451,3 +451,9 @@ def test_static_phase_gives_up_past_reach(monkeypatch):
     monkeypatch.setattr(pfdcp, "run_pump", _fake_pump(zeros))
     with pytest.raises(MeasureError, match="does not regulate"):
         pfdcp.static_phase(None, None, 0, list(range(8)), np.zeros(8), _NowPool())
+
+
+def test_ring_runs_take_the_cold_steps_below_0_c():
+    import types
+    assert pfdcp.ring_steps(types.SimpleNamespace(temp=-40.0)) == pfdcp.RING_STEPS_COLD == [2e-12, 1.5e-12]
+    assert pfdcp.ring_steps(types.SimpleNamespace(temp=125.0)) == pfdcp.RING_STEPS == [5e-12, 3.3e-12, 2e-12]

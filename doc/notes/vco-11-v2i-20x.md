@@ -120,3 +120,33 @@ vco_v2i's share is over 2 ps at tt (2.38) and ss with doubled wires (2.37). Its 
 scales as the square root of its current, so 1.5x (30x of the first cut, diodes at 3.0 of a
 first-cut header's current) would give about 1.94 and 1.93 ps, for 1.5 times the converter's
 current and 1.5 times its gates on NBV (about 4.4 mV at ff 125 C through RF). Not made here.
+
+## Then: 32x (commit d8cea97)
+
+vco_v2i at 32x a first-cut converter (diodes 416 fins, 3.25 of a first-cut header's current; the
+ring's headers and footers mirror them 1.23 times; RS 625 ohm x kr), the ring's current unchanged.
+Model bench (runs lead-model-32x, benches of d8cea97 on its cells; jitter by source from
+`model.corner.figures` on each run's measured.json), ps rms at 6 GHz:
+
+| point | jitter | vco_v2i | lpf R | cp | ring | CPU min |
+|---|---|---|---|---|---|---|
+| tt | 2.93 | 1.88 | 1.87 | 1.00 | 0.72 | 2.87 |
+| tt, doubled wires | 2.91 | 1.78 | 1.86 | 1.13 | 0.74 | 2.41 |
+| ss | 2.46 | 1.46 | 1.52 | 0.82 | 0.95 | 2.05 |
+| ss, doubled wires | 2.78 | 1.88 | 1.48 | 0.93 | 1.04 | 1.81 |
+
+At ff (-40 C) both points stopped in the ISF run: "timestep too small ... node vctrla" at 1.3-1.4 ns
+at 3 ps and at 2 ps, the ISF's cold steps then. The cold steps are now 2 and 1.5 ps (benches/isf.py),
+as the ring runs' (kvco.STEPS_COLD: the tune run stalled at 3 and 2 ps there too, and ran at 1.5).
+The converter draws 1.6 times 20x's: the loop bench's transistor run at tt gave vco_v2i 0.728 mW at 20x
+(lead-loop-tt2); its gates on NBV are 2816 fins, 125 fF by AC at tt (settle.NBV_LOAD).
+
+At ff the model bench then stopped in the additive run (node r1p at 3 and 2 ps; now additive's cold
+steps, 2 and 1.5 ps) and in the preset run: "timestep too small ... node en" at EN's edge (1.2-1.3
+ns). The preset run's stall depends on the step limit and not on the converter: on d8cea97's cells
+100, 70, 50, 25 and 20 ps stalled and 40, 30 and 10 ps ran (the doubled-wire point: 50 stalled, 40
+and 30 ran); with vco_v2i taken out of the deck 25 ps still stalled, and the first cut's cells
+stalled at 100 and 25 ps and ran at 50. Its step list is now 100, 50, 40, 30, 10 ps
+(blocks.PRESET_STEPS); a stall there costs under a CPU second. pfdcp's ring runs at ff stalled at
+3.3 and 2 ps (node nbv, 1.4-1.8 ns) and take 2 and 1.5 ps below 0 C (run lead-pfdcp-ff: static
+phase 5.45 / 4.47 ps, spur -75.0 / -73.6 dBc, plain / doubled wires; 1.41 / 1.48 CPU minutes).
