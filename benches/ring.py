@@ -261,32 +261,18 @@ def staircase(levels, times, tau):
     return "".join(terms)
 
 
-def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", gate_leak=False):
-    """{'vpre': [8], 'nbv': float}: the bias's operating point at each tap (EN and PRE high), from one
-    operating point of eight bias cells, one at each tap, each with VPRE and NBV driving a vco_v2i, as
-    the bias drives the ring with it in the run; at `temp` if given, and at the supply `scale` times the
-    corner's (the drift run's 5 % up and down: the bias's reference, ladder and NBV at that supply, by a
-    DC sweep of the supply from the corner's, SWEEP_STEPS steps). blocks.bias_op puts the lpf (PRE
-    high) between VPRE and the v2i: its VPRE agreed with this one's to 5 nV (tt 125 C, ss -40 C, ss
-    125 C), and the osc bench's cells hold no lpf. One operating point of the eight, in ngspice's default
-    order (gmin stepping first): 3-11 s at every corner and temperature of the sign-off, where
-    blocks.bias_op (eight points, source stepping first and the default order where that fails) took
-    155 s at tt -40 C and 191 s at ss -40 C, and this deck by source stepping first 205 s at ss -40 C
-    (doc/notes/osc-07). With `gate_leak`, also 'nbv_lock' [8]: NBV at each tap as it holds in lock, when
-    the bypass NS1 is open and vco_v2i's gate current flows through the filter resistor RF (read from the
-    bias cell's netlist): the operating point's NBV less RF times the current into vco_v2i's NBV pin,
-    sensed there (lock_nbv). NS1's own off-state leakage through RF is not counted (bias-13)."""
-    if not (isinstance(scale, (int, float)) and 0.5 < scale < 1.5):
-        raise ValueError(f"bias_taps: a supply scale near 1, not {scale!r}")
-    nominal, vdd = corner.vdd, float(f"{corner.vdd * scale:.6g}")
+def bias_taps_deck(corner, taps, vdd, temp, name, gate_leak):
+    """bias_taps' deck for `taps` (one bias cell and vco_v2i a tap) at the supply `vdd`, and the names it
+    prints: an operating point, or at a supply off the corner's a DC sweep to it."""
+    nominal = corner.vdd
     swept = vdd != nominal
     # rshunt: 10 Tohm from every node to ground (30 fA at NBV, beside pA of gate current) lets the operating
     # point converge at ss -40 C with the 20x vco_v2i, where gmin and source stepping both failed (vco-11)
-    lines = [f"* {name}: the bias at taps 0..7, one cell a tap, supply {vdd:g} V", corner.includes(), ".options rshunt=1e13",
-             f"vdd vdd 0 DC {nominal}"]
+    lines = [f"* {name}: the bias at taps {', '.join(str(t) for t in taps)}, one cell a tap, supply {vdd:g} V",
+             corner.includes(), ".options rshunt=1e13", f"vdd vdd 0 DC {nominal}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
-    for tap in range(8):
+    for tap in taps:
         if swept:
             # the select pins follow the swept supply
             lines += [f"es{bit}_{tap} sel{bit}_{tap} 0 vdd 0 1" if (tap >> bit) & 1 else f"vs{bit}_{tap} sel{bit}_{tap} 0 DC 0"
@@ -305,20 +291,58 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", gate_leak=
         step = (vdd - nominal) / SWEEP_STEPS
         lines += [".control", f"dc vdd {nominal:.6g} {vdd:.6g} {step:.6g}", "let last = length(v(vdd)) - 1",
                   "let supply = v(vdd)[last]", "print supply"]
-        for tap in range(8):
+        for tap in taps:
             lines += [f"let vpre{tap} = v(vpre{tap})[last]", f"let nbv{tap} = v(nbv{tap})[last]", f"print vpre{tap} nbv{tap}"]
             if gate_leak:
                 lines += [f"let ileak{tap} = i(vleak{tap})[last]", f"print ileak{tap}"]
         lines += [".endc", ".end"]
-        names = ["supply"] + [f"{node}{tap}" for tap in range(8) for node in ("vpre", "nbv")]
-        names += [f"ileak{tap}" for tap in range(8)] if gate_leak else []
+        names = ["supply"] + [f"{node}{tap}" for tap in taps for node in ("vpre", "nbv")]
+        names += [f"ileak{tap}" for tap in taps] if gate_leak else []
     else:
-        lines += [".control", "op"] + [f"print v(vpre{tap}) v(nbv{tap})" for tap in range(8)]
-        lines += [f"print i(vleak{tap})" for tap in range(8)] if gate_leak else []
+        lines += [".control", "op"] + [f"print v(vpre{tap}) v(nbv{tap})" for tap in taps]
+        lines += [f"print i(vleak{tap})" for tap in taps] if gate_leak else []
         lines += [".endc", ".end"]
-        names = [f"v({node}{tap})" for tap in range(8) for node in ("vpre", "nbv")]
-        names += [f"i(vleak{tap})" for tap in range(8)] if gate_leak else []
-    found, log = spicerun.run_analysis("\n".join(lines) + "\n", folder, name, values=names, fast=False)
+        names = [f"v({node}{tap})" for tap in taps for node in ("vpre", "nbv")]
+        names += [f"i(vleak{tap})" for tap in taps] if gate_leak else []
+    return "\n".join(lines) + "\n", names
+
+
+def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", gate_leak=False):
+    """{'vpre': [8], 'nbv': float}: the bias's operating point at each tap (EN and PRE high), from one
+    operating point of eight bias cells, one at each tap, each with VPRE and NBV driving a vco_v2i, as
+    the bias drives the ring with it in the run; at `temp` if given, and at the supply `scale` times the
+    corner's (the drift run's 5 % up and down: the bias's reference, ladder and NBV at that supply, by a
+    DC sweep of the supply from the corner's, SWEEP_STEPS steps). blocks.bias_op puts the lpf (PRE
+    high) between VPRE and the v2i: its VPRE agreed with this one's to 5 nV (tt 125 C, ss -40 C, ss
+    125 C), and the osc bench's cells hold no lpf. One operating point of the eight, in ngspice's default
+    order (gmin stepping first): 3-11 s at every corner and temperature of the sign-off, where
+    blocks.bias_op (eight points, source stepping first and the default order where that fails) took
+    155 s at tt -40 C and 191 s at ss -40 C, and this deck by source stepping first 205 s at ss -40 C
+    (doc/notes/osc-07); where the eight's operating point fails, one deck a tap (vco-11). With `gate_leak`, also 'nbv_lock' [8]: NBV at each tap as it holds in lock, when
+    the bypass NS1 is open and vco_v2i's gate current flows through the filter resistor RF (read from the
+    bias cell's netlist): the operating point's NBV less RF times the current into vco_v2i's NBV pin,
+    sensed there (lock_nbv). NS1's own off-state leakage through RF is not counted (bias-13)."""
+    if not (isinstance(scale, (int, float)) and 0.5 < scale < 1.5):
+        raise ValueError(f"bias_taps: a supply scale near 1, not {scale!r}")
+    nominal, vdd = corner.vdd, float(f"{corner.vdd * scale:.6g}")
+    swept = vdd != nominal
+    text, names = bias_taps_deck(corner, range(8), vdd, temp, name, gate_leak)
+    try:
+        found, log = spicerun.run_analysis(text, folder, name, values=names, fast=False)
+        logs = [log]
+    except ngrun.RunError as error:
+        # Hazard: with the 32x vco_v2i the eight cells' one operating point failed at ss -40 C (gmin and
+        # source stepping and the transient start), where each cell's own converged (vco-11): a tap a deck
+        print(f"# {name}: the eight taps' operating point failed ({str(error).splitlines()[0][:120]}); one deck a tap")
+        found, logs = {}, []
+        for tap in range(8):
+            text, names = bias_taps_deck(corner, [tap], vdd, temp, f"{name}_tap{tap}", gate_leak)
+            one, log = spicerun.run_analysis(text, folder, f"{name}_tap{tap}", values=names, fast=False)
+            if swept and "supply" in found and abs(one["supply"][0] - found["supply"][0]) > 1e-9:
+                raise measure.MeasureError(f"bias_taps: tap {tap}'s sweep ended at {one['supply'][0]:.6g} V")
+            found |= one
+            logs.append(log)
+    log = "\n".join(logs)
     if swept:
         if abs(found["supply"][0] - vdd) > 1e-6:
             raise measure.MeasureError(f"bias_taps: the sweep ended at {found['supply'][0]:.6g} V, not at {vdd:.6g} V")

@@ -310,7 +310,8 @@ def test_drift_runs_without_the_bias_cell_at_the_other_end(monkeypatch, capsys):
 def test_bias_taps_sweeps_the_supply_to_its_scale(tmp_path, monkeypatch):
     seen = {}
     def run_analysis(text, folder, name, values=(), files=(), fast=True):
-        seen.update(text=text, name=name)
+        seen.setdefault("text", text)                      # the eight taps' deck, before any fallback
+        seen.setdefault("name", name)
         raise ngrun.RunError("stop here")
     monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
     with pytest.raises(ngrun.RunError):
@@ -377,7 +378,8 @@ def test_bias_taps_refuses_a_wrong_or_missing_point(tmp_path, monkeypatch, vpre,
 def test_bias_taps_deck_loads_each_cell_with_the_ring_s_v2i(tmp_path, monkeypatch):
     seen = {}
     def run_analysis(text, folder, name, values=(), files=(), fast=True):
-        seen.update(text=text, fast=fast)
+        seen.setdefault("text", text)
+        seen.setdefault("fast", fast)
         raise ngrun.RunError("stop here")
     monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
     with pytest.raises(ngrun.RunError):
@@ -388,6 +390,27 @@ def test_bias_taps_deck_loads_each_cell_with_the_ring_s_v2i(tmp_path, monkeypatc
     assert "xv2i3 vdd 0 vpre3 nbv3 vn3 vp3 vco_v2i" in text
     assert "vs0_5 sel0_5 0 DC 0.7" in text and "vs1_5 sel1_5 0 DC 0" in text and "vs2_5 sel2_5 0 DC 0.7" in text
     assert ".temp -40" in text
+
+
+def test_bias_taps_falls_back_to_a_deck_a_tap_when_the_eight_fail(tmp_path, monkeypatch):
+    names = []
+    def run_analysis(text, folder, name, values=(), files=(), fast=True):
+        names.append(name)
+        if name == "bias_taps":
+            raise ngrun.RunError("bias_taps: Error: Transient op failed, timestep too small")
+        tap = int(name.rsplit("tap", 1)[1])
+        assert text.count(" bias\n") == 1 and f"xv2i{tap} vdd 0 vpre{tap} nbv{tap} vn{tap} vp{tap} vco_v2i" in text
+        assert sorted(values) == sorted([f"v(vpre{tap})", f"v(nbv{tap})"])
+        return {f"v(vpre{tap})": [VPRE_TT125[tap]], f"v(nbv{tap})": [0.2566]}, "Doing analysis at TEMP = 125.000000\n"
+    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
+    found = ring.bias_taps(tt_corner(tmp_path, 125), tmp_path)
+    assert names == ["bias_taps"] + [f"bias_taps_tap{k}" for k in range(8)]
+    assert list(found["vpre"]) == VPRE_TT125 and found["nbv"] == pytest.approx(0.2566)
+    def failing(text, folder, name, values=(), files=(), fast=True):
+        raise ngrun.RunError(f"{name}: failed")
+    monkeypatch.setattr(ring.spicerun, "run_analysis", failing)
+    with pytest.raises(ngrun.RunError, match="bias_taps_tap0"):                  # a tap that fails on its own fails
+        ring.bias_taps(tt_corner(tmp_path, 125), tmp_path)
 
 
 @pytest.mark.parametrize("temp, steps", [(-40, [2.5e-12, 2e-12, 1.5e-12]), (125, [3e-12, 2e-12])])
