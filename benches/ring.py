@@ -127,9 +127,10 @@ SOURCE_TOLERANCE = 1e-3  # V: a measured VCTRL further from its tap's VPRE (bias
 # -40 C, ss -40 C and ff -40 C with doubled wires and the drift runs at -40 C, and stalled at 10.9 ns in ff
 # -40 C's band run (band 1, tap 0), whose rerun at 2 ps costs 4,390 points more than a 2 ps start. Against
 # 2 ps the band frequencies read 0.005-0.016 % lower on average (trap's error, about the square of the
-# step: doc/notes/osc-05), at most 0.10 % (doc/notes/osc-09)
+# step: doc/notes/osc-05), at most 0.10 % (doc/notes/osc-09). On the 4x ring with the 32x converter ff -40 C's
+# band run stalled at 2.5, 2 and 1.5 ps (at 218 ns, node vctrl) and ran at 1 ps (6.5 CPU minutes; vco-11)
 STEPS_SOURCES = STEPS
-STEPS_SOURCES_COLD = [2.5e-12, 2e-12, 1.5e-12]
+STEPS_SOURCES_COLD = [2.5e-12, 2e-12, 1e-12]
 VECTORS = ["vctrl", "ck", "clkout", "div"]
 # With no divider in the deck, CK carries a capacitor that stands for the divider's clock input:
 # 17 fins of gate (13 in cells/div.sch, 4 in the clock gate of cells/gcnt.sch) and its wire.

@@ -4,8 +4,8 @@ Design review table
 The project's one review table. It holds every finding of the reviews of kilnpll: the first plan
 (R1-R15, read by three readers, each hunting one kind of failure), the second reading of the plan
 (cases C1-C4), the review of the first cut on transistors (F1-F11), and the
-findings of the model, the benches at the corners and the logic (M1-M7), and of the logic's flow
-(L1-L2). For each: the failing case, its
+findings of the model, the benches at the corners and the logic (M1-M7), of the logic's flow
+(L1-L2), and the third review's cases of the oscillator (G1, G3, H4). For each: the failing case, its
 severity, the fix, the test or run that guards it, and where it stands. A guard named here is built
 and runs in CI unless the status says otherwise; every open item is also a row of
 ``signoff/pending``.
@@ -277,7 +277,7 @@ Findings of the model, the benches at the corners and the logic (M1-M7)
      - high
      - A duty trim on I and Q (two comparators on RC-averaged I and Q, a 5-bit signed code on each of their tap buffers, the logic to set it) meets it in a scratch bound (2.11 ps at tt); sizing does not (oscmm-04). Not built.
      - rows alt_period, alt_period_w2 (oscmm at every corner).
-     - open (signoff/pending: kilnpll:spec:alt_period, alt_period_w2)
+     - built another way: the ring and tap buffers at 4x (G3 below); the duty trim is not built
    * - M6
      - Crossed corners (`make crossings`): at ss -40 C, 0.665 V, kr = kc = 0.8 the drift margin reads -4.14 % and pfdcp's static-phase decks find no operating point; at ff 125 C, 0.665 V, kr = kc = 1.2 static phase reads 22.05 ps (leakage against a 9.2 uA pump).
      - medium
@@ -316,3 +316,38 @@ Findings of the logic's flow (L1-L2)
      - The flow's settings that cost without serving the figures taken out (pin access once, no timing- or routability-driven placement, no per-stage reports; flow-02); the layout fault is a slip that ends the router after its first pass (8.5-9.5 CPU minutes). Fewer cells in the logic would cut the router's passes; not tried.
      - doc/ci-time.md (CPU minutes of every run).
      - open (signoff/pending: ci-time)
+
+Third review: noise and matching (G1, G3, H4)
+---------------------------------------------
+
+The review's cases that the oscillator carries; G2, G4-G6 and H1-H3 (the pump, the filter, the
+crossed corners and the datasheet's form) are not yet in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 25 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - guard
+     - status
+   * - G1
+     - Every corner, 6 GHz: jitter 9.0-9.4 ps (model) against 5, of which vco_v2i gave 8.9: one diode pair at 1/9.8 of a stage's header current set VP and VN for all four stages, so its current noise reached the ring 16 dB above the headers' own, and correlated. The converter scaled 8x was never measured: the model bench's ISF deck, whose two rings shared VCTRL and NBV through 1 kohm, lost step (vco-10).
+     - high
+     - vco_v2i at 32x a first-cut converter, every device at its current density (diodes 416 fins, 3.25 of a first-cut header's current; the 4x ring mirrors them 1.23 times; RS 625 ohm x kr); the ISF deck drives each ring from its own VCTRL and NBV sources; the gates' current through NBV's filter resistor counted in osc's drift run; the ring benches' cold steps (doc/notes/vco-11).
+     - rows jitter, jitter_w2 at every corner (model bench); tests/test_isf_deck.py (the deck's rings on their own sources, in step, and the ISF's known answer on stand-in cells); tests/test_ring_sizes.py; the datasheet's jitter-by-source table.
+     - built: jitter 2.93 / 2.91 ps at tt, 2.46 / 2.78 at ss, 3.11 / 2.98 at ff (plain / doubled wires), vco_v2i's share 1.46-1.88 ps (model bench on d8cea97's cells, ff with eba47bc's steps; vco-11); F10's 10 dB criterion at 1 MHz is still not met (signoff/pending: f10-v2i-noise)
+   * - G3
+     - tt, ss, ff, 4 GHz: alternate period 5.7-6.4 ps worst of 20 seeds against 4; per-edge sigma 0.70-0.95 ps against 0.35, from the stages' input pairs (50-63 %) and the tap buffers (33-41 %); the input pair doubled alone left 5.88 ps (oscmm-04).
+     - high
+     - Every device of vco_stage (bank switches and capacitors included) and of tapbuf at 4x its fins and current, at the same current densities, so bands and Kvco/f stay; the three dummy tap buffers loaded as the used ones (doc/notes/oscmm-05; the duty trim, oscmm-04's bound, is not needed).
+     - rows alt_period, alt_period_w2 (oscmm at every corner); tests/test_ring_sizes.py (every device at 4x the first cut); `make -k -j2 oscmm-100` (outside CI).
+     - built: 2.48-2.94 ps worst of 20 seeds at tt, ss and ff, plain and doubled wires (oscmm runs on d8cea97's cells, oscmm-05), the doubler and output buffer now 23-40 % of the variance, not the 4-8 % the review assumed; `make -k -j2 oscmm-100` at tt in doc/notes/OSCMM100_NOTE
+   * - H4
+     - The duty-trim route for the alternate period keeps the ring at the first cut's current, and G1's ratio of 0.8 of a stage's header current then gives the converter 7.84x its current and 3.2 ps of jitter against its 2 ps share.
+     - medium
+     - The converter sized in absolute terms: its diodes at 2.0 or more of a first-cut stage's header current (3.25 built, with G1).
+     - tests/test_ring_sizes.py (diodes at least twice a first-cut header's fins at the same length, mirror at most 2); rows jitter, jitter_w2.
+     - built

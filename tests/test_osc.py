@@ -413,7 +413,7 @@ def test_bias_taps_falls_back_to_a_deck_a_tap_when_the_eight_fail(tmp_path, monk
         ring.bias_taps(tt_corner(tmp_path, 125), tmp_path)
 
 
-@pytest.mark.parametrize("temp, steps", [(-40, [2.5e-12, 2e-12, 1.5e-12]), (125, [3e-12, 2e-12])])
+@pytest.mark.parametrize("temp, steps", [(-40, [2.5e-12, 2e-12, 1e-12]), (125, [3e-12, 2e-12])])
 def test_a_run_without_the_bias_steps_at_2p5_ps_when_cold_and_falls_back_finer(tmp_path, monkeypatch, temp, steps):
     seen = {}
     monkeypatch.setattr(ring, "bias_taps", lambda corner, folder, temp, scale, name, gate_leak=False: {"vpre": np.array(VPRE_TT125), "nbv": 0.2566})

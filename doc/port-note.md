@@ -39,7 +39,7 @@ transistors; the model fed by the model bench's block runs; "CI" is the sign-off
 | alternate period | not given | under 0.001 ps with ideal quadrature inputs (dbl-01, 40 runs); 5.92 ps at tt, 6.22 at ss, 5.67 at ff, worst of 20 mismatch seeds at 4 GHz (oscmm, CI): **misses the 4 ps row** |
 | divider range | ILFD locks over about 10 GHz near 60 GHz at about 0 dBm in (section III, Fig. 8) | all five ratios from 0.5 GHz (ss 125 C) or 0.7 GHz (ff 125 C) to 9 GHz, the highest tried (div-01); div_err 0 at every corner up to the ring's fastest point, 7.1 GHz at ff -40 C (osc, CI) |
 | divider power | ILFD core 6 mA from 0.8 V, its buffer 6 mA from 1 V (section III) | 4.2 uW at 3 GHz, N = 12, with the idle counter; 12.1 uW counting (div-01, tt) |
-| loop | 59.18 MHz reference (Table 1); PLL1 127.3 mW (section III, Table 1) | 250 MHz reference; bandwidth 10.4-11.9 MHz, peaking 0.93 dB (model, tt); 0.648 mW in all (loop, transistor run, tt, 6 GHz); ring, doubler, output buffer and spine alone 0.39-0.85 mW from band 0 tap 0 to band 31 tap 7 (oscmm-04's ring runs, tt) |
+| loop | 59.18 MHz reference (Table 1); PLL1 127.3 mW (section III, Table 1) | 250 MHz reference; bandwidth 10.8-11.5 MHz, peaking 0.91 dB (model, tt); 2.83 mW in all (loop, transistor run, tt, 6 GHz), of it the ring's four stages 1.23 mW and vco_v2i about 1.2 mW (the loop bench's supply meters; datasheet, section 5) |
 
 ## Oscillator: LC tank with varactor -> four-stage banded ring at half the output
 
@@ -55,11 +55,12 @@ transistors; the model fed by the model bench's block runs; "CI" is the sign-off
   stage 1 and stage 3 are 90 degrees apart: the I and Q that the doubler needs (a three-stage
   ring, as in the 180 nm paper, has no such pair). An LC oscillator needs a second tank or a
   polyphase network for that; the paper's doubler needs only the differential fundamental.
-- Noise, the price. A ring's phase noise is far above a tank's. The ring's own nodes give -88 dBc/Hz
-  at 1 MHz (3 GHz), but the jitter row is missed by the converter: vco_v2i's single diode pair, at
-  1/9.8 of a stage's header current, gives -72.7 dBc/Hz and 8.9 ps of the 9.37 ps (vco-09, vco-10;
-  on `signoff/pending` as jitter). The loop (10.4-11.9 MHz, model, tt) suppresses only the noise
-  inside its bandwidth.
+- Noise, the price. A ring's phase noise is far above a tank's. On the first cut the jitter row was
+  missed by the converter: vco_v2i's single diode pair at 1/9.8 of a stage's header current gave
+  8.9 ps of 9.37 (vco-09). With the ring at 4x and vco_v2i at 32x (its diodes at 3.25 of a first-cut
+  header's current) the ring's own nodes give -95.1 dBc/Hz and vco_v2i -86.3 dBc/Hz at 1 MHz (3 GHz,
+  tt), and the jitter is 2.46-3.11 ps at the three corners, vco_v2i's share 1.46-1.88 ps (model
+  bench, vco-11). The loop (10.8-11.5 MHz at tt, model) suppresses only the noise inside its bandwidth.
 
 ## Doubler: common-source pair with a common drain -> XOR edge combiner
 
@@ -76,11 +77,11 @@ transistors; the model fed by the model bench's block runs; "CI" is the sign-off
   IP <-> IN, QP <-> QN, so with matched inputs alternate periods are equal (dbl-01).
 - The cost: every output edge is an input edge. Rising spine edges come from Q's, falling ones from
   I's, so fall-to-fall periods carry twice I's duty error and rise-to-rise twice Q's (dbl-01). With
-  threshold mismatch the ring stages carry 50-63 % of its variance and the 16 + 16-fin tap buffers
-  33-41 % (oscmm-02), and the row misses at every corner. Three attempts (oscmm-04, tt): tap inputs
-  at 32 + 32 fins 4.91 ps (bands -3 to -10 %), stage input pair at 64 fins 5.88 ps, and a duty trim
-  on I and Q from comparators on RC-averaged taps, 2.11 ps as a bound. The trim is the fix that
-  meets the row; it is not built (`signoff/pending`, alt_period).
+  threshold mismatch the first cut's ring stages carried 50-63 % of its variance and its 16 + 16-fin
+  tap buffers 33-41 % (oscmm-02), and the row missed at every corner (5.65-6.40 ps worst of 20). With
+  every device of the stages and tap buffers at 4x its fins and current the worst of 20 is 2.48-2.94
+  ps at tt, ss and ff (oscmm-05); the doubler and output buffer, not scaled, now carry 23-40 % of
+  the variance. The duty trim on I and Q (oscmm-04, a bound of 2.11 ps) is not built.
 
 ## Divider: injection-locked divider + nine CML stages -> one TSPC programmable divider
 
