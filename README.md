@@ -87,8 +87,8 @@ How the figures are made:
   and 7 in one run, VCTRL and NBV at the bias cell's operating point of each tap; the divider and
   the gain counter on their own from a tap buffer driven at the slowest and fastest ring frequency;
   the bands the search picks run again at the other end of -40..125 C with the supply 5 % up and
-  down, VCTRL and NBV at the bias cell's operating point at that temperature and supply
-  (drift_margin_pct).
+  down, VCTRL at the bias cell's operating point at that temperature and supply and NBV as it
+  holds there in lock, vco_v2i's gate current through the filter resistor counted (drift_margin_pct).
 - **model** (the phase-domain model, `model/`): fed by the model bench's block runs at the same
   corner (ring bands and Kvco near 2.0 and 3.0 GHz, the ISF from charge kicks, device noise by .noise,
   the pump's current, mismatch and noise, preset settling, R and C from the netlist); cold start with
@@ -113,7 +113,8 @@ How the figures are made:
 - **loop**: two runs at every corner. A settling run from the chip's presets (pfd, cp, lpf and bias
   on transistors; the ring and divider behavioural, fitted to the bench's own ring runs), judged on its
   last 16 cycles; then ten reference cycles of the whole loop on transistors, started in lock with a
-  phase step, for the cycle count, the sign of each correction, the power and the model's agreement.
+  phase step, for the cycle count, the sign of each correction, the power (and by block, from a
+  supply meter on each block) and the model's agreement.
   The whole loop on transistors from the presets (44 minutes at tt) is `make loop-full`.
 - **flow** (the logic's one layout): `kilnpll_ctrl` from its RTL through the stock OpenROAD-flow-scripts
   asap7 platform to a routed, filled block (flow/README.md: settings and constraints), REF at 4 ns and
