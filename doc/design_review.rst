@@ -344,7 +344,7 @@ crossed corners and the datasheet's form) are not yet in this table.
      - high
      - Every device of vco_stage (bank switches and capacitors included) and of tapbuf at 4x its fins and current, at the same current densities, so bands and Kvco/f stay; the three dummy tap buffers loaded as the used ones (doc/notes/oscmm-05; the duty trim, oscmm-04's bound, is not needed).
      - rows alt_period, alt_period_w2 (oscmm at every corner); tests/test_ring_sizes.py (every device at 4x the first cut); `make -k -j2 oscmm-100` (outside CI).
-     - built: 2.48-2.94 ps worst of 20 seeds at tt, ss and ff, plain and doubled wires (oscmm runs on d8cea97's cells, oscmm-05), the doubler and output buffer now 23-40 % of the variance, not the 4-8 % the review assumed; `make -k -j2 oscmm-100` at tt in doc/notes/OSCMM100_NOTE
+     - built: 2.48-2.94 ps worst of 20 seeds at tt, ss and ff, plain and doubled wires (oscmm runs on d8cea97's cells, oscmm-05), the doubler and output buffer now 23-40 % of the variance, not the 4-8 % the review assumed; `make -k -j2 oscmm-100` at tt: 2.65, 2.11 and 1.90 ps worst of 100 at 4, 5 and 6 GHz (doc/notes/oscmm-08)
    * - H4
      - The duty-trim route for the alternate period keeps the ring at the first cut's current, and G1's ratio of 0.8 of a stage's header current then gives the converter 7.84x its current and 3.2 ps of jitter against its 2 ps share.
      - medium
