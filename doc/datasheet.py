@@ -546,7 +546,8 @@ def power_rows(run):
     inside = sum(v for k, v in meters.items() if k.startswith("xvco_"))
     if abs(inside - meters["xvco"]) > 0.01 * meters["xvco"]:
         raise ReadError(f"{run.folder}: the vco's cells draw {inside:.4f} mW, its own meter {meters['xvco']:.4f}")
-    rows.append(("the bench's own loads on the supply", f"{total - blocks:.4f}", f"{100 * (total - blocks) / total:.1f} %"))
+    rest = round(total - blocks, 4) + 0.0            # + 0.0: a rest that rounds to zero prints unsigned
+    rows.append(("the bench's own loads on the supply", f"{rest:.4f}", f"{round(100 * rest / total, 1) + 0.0:.1f} %"))
     rows.append(("total (power_mw)", f"{total:.4f}", "100 %"))
     return rows
 

@@ -27,19 +27,19 @@ printed:
 
 | bench | corner | run | CPU minutes |
 |---|---|---|---|
-| osc | tt, 0.7 V, 25 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 3.62 |
-| osc | ss, 0.665 V, 125 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 4.63 |
-| osc | ff, 0.735 V, -40 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 5.64 |
-| model | tt, 0.7 V, 25 C | model, fed by the model bench's block runs on transistors | 1.51 |
-| model | ss, 0.665 V, 125 C | model, fed by the model bench's block runs on transistors | 1.33 |
-| pfdcp | tt, 0.7 V, 25 C | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) | 1.29 |
-| loop | tt, 0.7 V, 25 C | loop bench: ring runs, settling run (ring and divider behavioural), whole loop on transistors, model | 5.86 |
-| oscmm | tt, 0.7 V, 25 C | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) | 1.3 |
-| logic | no corners | logic bench (RTL in Icarus, closed around the model) | 1.09 |
-| reset | no corners | reset bench (RTL in Icarus) | 0.162 |
-| flow | no corners | flow bench (the logic through OpenROAD on asap7, routed) | 16.6 |
+| osc | tt, 0.7 V, 25 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 5.99 |
+| osc | ss, 0.665 V, 125 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 8.55 |
+| osc | ff, 0.735 V, -40 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 12.2 |
+| model | tt, 0.7 V, 25 C | model, fed by the model bench's block runs on transistors | 2.36 |
+| model | ss, 0.665 V, 125 C | model, fed by the model bench's block runs on transistors | 1.87 |
+| pfdcp | tt, 0.7 V, 25 C | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) | 1.37 |
+| loop | tt, 0.7 V, 25 C | loop bench: ring runs, settling run (ring and divider behavioural), whole loop on transistors, model | 7.08 |
+| oscmm | tt, 0.7 V, 25 C | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) | 2.1 |
+| logic | no corners | logic bench (RTL in Icarus, closed around the model) | 0.839 |
+| reset | no corners | reset bench (RTL in Icarus) | 0.17 |
+| flow | no corners | flow bench (the logic through OpenROAD on asap7, routed) | 15.7 |
 
-In all 43.1 CPU minutes, on the sources of commit ab1f422. Their logs stay in the run folders
+In all 58.2 CPU minutes, on the sources of commit 58ca6a1. Their logs stay in the run folders
 (build/datasheet/).
 
 ## 2. Figures at tt
@@ -50,47 +50,47 @@ at other temperatures or corners, it says so):
 
 | row | figure | tt | limit | status | run |
 |---|---|---|---|---|---|
-| range_low | osc.fout_min_ghz | 2.034 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| range_high | osc.fout_max_ghz | 10.03 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| band_overlap | osc.overlap_min_pct | 645.8 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| range_low | osc.fout_min_ghz | 2.05 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| range_high | osc.fout_max_ghz | 10.58 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| band_overlap | osc.overlap_min_pct | 560 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | divider_follows | osc.div_err | 0 | >= 0 and <= 0 | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | range_low_w2 | osc.fout_min_ghz | 2.013 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | range_high_w2 | osc.fout_max_ghz | 9.417 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | band_overlap_w2 | osc.overlap_min_pct | 764.5 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| alt_period | oscmm.alt_period_err_ps | 5.915 ps | <= 4 ps | missed, pending | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) |
-| alt_period_w2 | oscmm.alt_period_err_ps | 5.856 ps | <= 4 ps | missed, pending | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| static_phase | pfdcp.static_phase_err_ps | 3.129 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
-| ref_spur | pfdcp.ref_spur_dbc | -79.19 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
+| alt_period | oscmm.alt_period_err_ps | 2.649 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) |
+| alt_period_w2 | oscmm.alt_period_err_ps | 5.856 ps | <= 4 ps | missed | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| static_phase | pfdcp.static_phase_err_ps | 3.389 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
+| ref_spur | pfdcp.ref_spur_dbc | -79.2 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
 | static_phase_w2 | pfdcp.static_phase_err_ps | 2.753 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | ref_spur_w2 | pfdcp.ref_spur_dbc | -77.52 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | cold_lock | model.cold_lock_us | 2.464 us | <= 3 us | met | model, fed by the model bench's block runs on transistors |
 | relock | model.relock_us | 0.852 us | <= 1 us | met | model, fed by the model bench's block runs on transistors |
-| bw_low | model.bw_min_mhz | 10.37 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
-| bw_high | model.bw_max_mhz | 11.88 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors |
-| peaking | model.peaking_db | 0.9344 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
-| jitter | model.jitter_ps | 9.375 ps | <= 5 ps | missed, pending | model, fed by the model bench's block runs on transistors |
-| jitter_stretch (stretch) | model.jitter_ps | 9.375 ps | <= 4 ps | missed (stretch: gates nothing) | model, fed by the model bench's block runs on transistors |
+| bw_low | model.bw_min_mhz | 10.75 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
+| bw_high | model.bw_max_mhz | 11.46 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors |
+| peaking | model.peaking_db | 0.907 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
+| jitter | model.jitter_ps | 2.943 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors |
+| jitter_stretch (stretch) | model.jitter_ps | 2.943 ps | <= 4 ps | met | model, fed by the model bench's block runs on transistors |
 | cold_lock_w2 | model.cold_lock_us | 2.484 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | relock_w2 | model.relock_us | 0.872 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | bw_low_w2 | model.bw_min_mhz | 10.5 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | bw_high_w2 | model.bw_max_mhz | 11.86 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
 | peaking_w2 | model.peaking_db | 0.9245 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| jitter_w2 | model.jitter_ps | 9.833 ps | <= 5 ps | missed, pending | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| lock_typical | loop.lock_phase_ps | 19.19 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
-| lock_every_corner | loop.lock_phase_ps | 19.19 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
-| lock_start | loop.start_phase_ps | 249 ps | >= 150 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
+| jitter_w2 | model.jitter_ps | 9.833 ps | <= 5 ps | missed | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| lock_typical | loop.lock_phase_ps | 18.72 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
+| lock_every_corner | loop.lock_phase_ps | 18.72 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
+| lock_start | loop.start_phase_ps | 249.4 ps | >= 150 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
 | lock_count | loop.count_err | 0 | >= 0 and <= 0 | met | loop bench, transistor run (whole loop on transistors, from lock with a phase step) |
-| model_agreement | loop.model_err_pct | 2.185 % | <= 20 % | met | loop bench: the model against the transistor run's phase-step response |
-| power | loop.power_mw | 0.6482 mW | <= 12 mW | met | loop bench, transistor run (whole loop on transistors); held at tt only |
+| model_agreement | loop.model_err_pct | 1.205 % | <= 20 % | met | loop bench: the model against the transistor run's phase-step response |
+| power | loop.power_mw | 2.834 mW | <= 12 mW | met | loop bench, transistor run (whole loop on transistors); held at tt only |
 | logic_bench | logic.failures | 0 | >= 0 and <= 0 | met | logic bench (RTL in Icarus, closed around the model), no corners; held once |
 | logic_unreachable | logic.cal_fail_cases | 2 | >= 1 | met | logic bench (RTL in Icarus, closed around the model), no corners; held once |
 | logic_reset | reset.unknown_outputs | 0 | >= 0 and <= 0 | met | reset bench (RTL in Icarus), no corners; held once |
 | slack_setup | flow.setup_slack_ns | 0.02319 ns | >= 0 ns | met | flow bench (the logic through OpenROAD on asap7, routed), no corners; held once (the flow times its own slow and fast corners) |
 | slack_hold | flow.hold_slack_ns | 0.02443 ns | >= 0 ns | met | flow bench (the logic through OpenROAD on asap7, routed), no corners; held once (the flow times its own slow and fast corners) |
 | route_violations | flow.route_violations | 0 | >= 0 and <= 0 | met | flow bench (the logic through OpenROAD on asap7, routed), no corners; held once (the flow times its own slow and fast corners) |
-| search_margin (project) | osc.search_margin_pct | 26.8 % | >= 0 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| search_margin (project) | osc.search_margin_pct | 25.72 % | >= 0 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | gain_count (project) | osc.gain_count_err | 0 | >= 0 and <= 1 | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| drift_margin (project) | osc.drift_margin_pct | not measured at 25 C | >= 0 % | - | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own); ss, 0.665 V, 125 C: 5.897 %, ff, 0.735 V, -40 C: 13.94 %; held at -40 and 125 C |
+| drift_margin (project) | osc.drift_margin_pct | not measured at 25 C | >= 0 % | - | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own); ss, 0.665 V, 125 C: 11.18 %, ff, 0.735 V, -40 C: 6.211 %; held at -40 and 125 C |
 
 ## 3. Rows not met
 
@@ -100,10 +100,6 @@ attempts):
 
 | row | figure | limit | figure in this datasheet's runs | signoff's status there | record (signoff/pending) |
 |---|---|---|---|---|---|
-| jitter | model.jitter_ps | <= 5 ps | 9.375 (tt, 0.7 V, 25 C), 9.004 (ss, 0.665 V, 125 C) | **missed (tt, 0.7 V, 25 C)**, **missed (ss, 0.665 V, 125 C)** | model bench: 9.37 ps at tt, 9.00 at ss, 9.00 at ff (the CI run on 5f845fd; 10 kHz-100 MHz, 6 GHz, an estimate from .noise and the ISF) against 5; vco_v2i's diode noise sets 8.9 ps of it (analysis: doc/notes/vco-09); attempts: bias-11 (the bias's NBV filtered: 28-30 ps to 9.0-9.4 ps, kept), vco-10 (vco_v2i scaled 8x: not verified, the model bench's ISF deck lost step, taken back); the fix, the converter's diodes at >= 2.0 of a first-cut stage's header current with the ISF deck's rings on their own sources, is not built |
-| jitter_w2 | model.jitter_ps | <= 5 ps | 9.833 ps (tt, wires and spine doubled: the CI run on 9c7f644, doc/margins.md) | **missed (margin -4.833)** | as jitter, with doubled wires (model bench): 9.83 ps at tt, 7.34 at ss, 9.03 at ff |
-| alt_period | oscmm.alt_period_err_ps | <= 4 ps | 5.915 (tt, 0.7 V, 25 C) | **missed (tt, 0.7 V, 25 C)** | oscmm bench: 5.92 ps at tt, 6.22 at ss, 5.67 at ff (worst of 20 seeds, 4 GHz out, signoff sim runs on fee9289) against 4; per-edge sigma 0.70-0.95 ps against the plan's 0.35, from the ring stages (50-63 % of the variance) and the tap buffers (33-41 %) (doc/notes/oscmm-02); three attempts (doc/notes/oscmm-04, at tt): the tap buffers' first inverter at 32 fins 4.91 ps (bands -3 to -10 %), the stage input pair at 64 fins 5.88 ps, and a duty trim on I and Q (a scratch bound with each tap's code picked as a comparator on RC-averaged I and Q would) 2.11 ps; the trim is the fix that meets the row: a 5-bit signed code on each of I and Q, two offset-cancelled comparators, RC averaging, logic and ports, not built |
-| alt_period_w2 | oscmm.alt_period_err_ps | <= 4 ps | 5.856 ps (tt, wires and spine doubled: the CI run on 9c7f644, doc/margins.md) | **missed (margin -1.856)** | as alt_period with doubled wires (oscmm bench): 5.86 ps at tt, 6.40 at ss, 5.65 at ff |
 
 The other items of `signoff/pending` (parts not built, crossed corners that fail, review cases still open):
 
@@ -113,10 +109,10 @@ The other items of `signoff/pending` (parts not built, crossed corners that fail
 | crossing-pfdcp-ss-cold | make crossings: pfdcp gives no figure at ss -40 C, 0.665 V, kr = kc = 0.8: the static-phase decks' operating points fail (crossings-01, pfd-05) |
 | crossing-static-phase-ff-hot | make crossings: static_phase 22.05 ps (row 20) at ff 125 C, 0.665 V, kr = kc = 1.2: about 42 nA of leakage against a 9.2 uA pump (crossings-01) |
 | ci-time | the sum is inside its 200 CPU minutes (127.1 and 124.0 in the CI runs on 9c7f644 and 7a9e5f6, with the flow and its fault; the last landing's three CIs read 160.0-182.5 without them on the same analog benches, and with the flow at its highest the sum would be about 209), but per-run budgets are not met: osc's plain runs 4.8-6.3 CPU minutes on 9c7f644 and 7.9-12.2 in the last landing's CIs against 6 (the ring decks stall at a step of 4 ps and above warm, 3 ps cold: osc-02, osc-05, osc-08, osc-09), model at ff 3.2 (3.5-4.5) against 3 (model-bench-10), the loop at ss 8.2 (12.8-15.4) against 15, and the flow 14.1-17.5 against logic, reset and flow's 12 together (the router's two full passes: flow-02, design review L2); doc/ci-time.md |
-| f10-v2i-noise | design review F10's criterion, bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz: the bias meets it (bias-11); vco_v2i's diode noise stays above it (vco-09, vco-10) |
+| f10-v2i-noise | design review F10's criterion, bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz: the bias meets it (bias-11); vco_v2i at 32x stays above the ring's own, whose noise the 4x ring took down by 6 dB as well: -86.3 against -95.1 dBc/Hz at tt, -88.6 against -92.9 at ss, -86.8 against -96.3 at ff (model bench on d8cea97's cells, the ring's fundamental; vco-11); the jitter rows it was set for are met (vco_v2i 1.46-1.88 ps of 2.46-3.11) |
 | gear-kick | when BOOST and GEAR end the phase error grows as the C1 tail's slew must now come from a quarter of the pump current: the model holds it (x1.6, -47 to -74 ps at tt, model-04's filter); the settling run's is larger (-63 to -101 ps, x2.0, loop bench at tt, same filter), and the excess's cause (GEAR's switch charge or the pump's settling) is not found |
-| nbv-pre-offset | NBV falls 0.6-1.3 mV when PRE falls after calibration (bias-13), about 1.2 % of ring frequency at tt that the drift margin does not yet count; its cause is the off bypass switch NS1 (64 fins), which leaks 9-21 pA from NBV through the 80 Mohm filter resistor; the fix (a narrower switch, or one with no gate voltage on its NBV side) is not made |
-| tapbuf-load | spice/vco.spice says all eight tap buffers see the same load, but its three dummies drive 0.35 fF (one 4+4-fin inverter input) while the I and Q taps each drive 4 + 3 fins of the doubler and CK drives the divider and the gain counter (found in the port note's reading of the netlists); what the unequal loads do to the ring nodes' matching and the alternate period is not measured |
+| nbv-pre-offset | NBV falls 0.6-1.3 mV when PRE falls after calibration (bias-13), about 1.2 % of ring frequency at tt that the drift margin does not yet count; its cause is the off bypass switch NS1 (64 fins), which leaks 9-21 pA from NBV through the 80 Mohm filter resistor; the fix (a narrower switch, or one with no gate voltage on its NBV side) is not made; vco_v2i's gate current through RF moves NBV too (+1.9 mV at tt 125 C, +3.0 mV at ff 125 C with the 20x converter, vco-11), and that part is now counted in osc's drift run |
+| third-review-open | design review G2 (pump and filter: Icp x4, R / 4, C1 75 p, C2 1.25 p), G4 (the crossed corners), G5 (nbv-pre-offset), G6 (the datasheet's lock, model and pump sections as tables; source files' banners), H1 (C1 x3 for the low-gain peaking), H2 (the pump's low-leakage source switches) and H3 (the preset within 20 REF cycles on the larger C1) are not made, and not yet in doc/design_review.rst |
 
 ## 4. Tuning
 
@@ -126,38 +122,38 @@ each tap):
 
 | BAND | tt tap 0 | tt tap 3 | tt tap 7 | ss tap 0 | ss tap 3 | ss tap 7 | ff tap 0 | ff tap 3 | ff tap 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 2.034 | 2.328 | 3.250 | 1.478 | 1.623 | 1.998 | 2.865 | 3.496 | 5.568 |
-| 1 | 2.082 | 2.383 | 3.327 | 1.515 | 1.664 | 2.049 | 2.925 | 3.569 | 5.684 |
-| 2 | 2.130 | 2.439 | 3.405 | 1.553 | 1.706 | 2.100 | 2.986 | 3.644 | 5.803 |
-| 3 | 2.183 | 2.499 | 3.489 | 1.595 | 1.751 | 2.157 | 3.052 | 3.724 | 5.929 |
-| 4 | 2.234 | 2.557 | 3.571 | 1.634 | 1.795 | 2.211 | 3.117 | 3.803 | 6.055 |
-| 5 | 2.292 | 2.624 | 3.664 | 1.680 | 1.845 | 2.273 | 3.188 | 3.890 | 6.192 |
-| 6 | 2.351 | 2.692 | 3.759 | 1.727 | 1.897 | 2.336 | 3.261 | 3.980 | 6.335 |
-| 7 | 2.416 | 2.765 | 3.861 | 1.778 | 1.953 | 2.406 | 3.340 | 4.075 | 6.484 |
-| 8 | 2.468 | 2.828 | 3.951 | 1.821 | 2.000 | 2.463 | 3.410 | 4.161 | 6.623 |
-| 9 | 2.542 | 2.910 | 4.064 | 1.878 | 2.063 | 2.542 | 3.496 | 4.265 | 6.787 |
-| 10 | 2.614 | 2.993 | 4.181 | 1.936 | 2.127 | 2.621 | 3.584 | 4.373 | 6.957 |
-| 11 | 2.695 | 3.084 | 4.308 | 2.001 | 2.198 | 2.709 | 3.679 | 4.488 | 7.137 |
-| 12 | 2.771 | 3.174 | 4.434 | 2.062 | 2.266 | 2.794 | 3.774 | 4.604 | 7.322 |
-| 13 | 2.862 | 3.276 | 4.577 | 2.136 | 2.348 | 2.894 | 3.880 | 4.732 | 7.522 |
-| 14 | 2.955 | 3.383 | 4.725 | 2.212 | 2.431 | 2.997 | 3.989 | 4.865 | 7.731 |
-| 15 | 3.057 | 3.499 | 4.887 | 2.297 | 2.523 | 3.112 | 4.107 | 5.008 | 7.954 |
-| 16 | 3.122 | 3.578 | 5.002 | 2.350 | 2.583 | 3.188 | 4.193 | 5.113 | 8.128 |
-| 17 | 3.240 | 3.709 | 5.183 | 2.446 | 2.688 | 3.319 | 4.324 | 5.272 | 8.375 |
-| 18 | 3.359 | 3.846 | 5.374 | 2.546 | 2.798 | 3.455 | 4.460 | 5.437 | 8.635 |
-| 19 | 3.492 | 3.997 | 5.583 | 2.658 | 2.921 | 3.606 | 4.608 | 5.616 | 8.912 |
-| 20 | 3.623 | 4.148 | 5.796 | 2.767 | 3.044 | 3.759 | 4.758 | 5.799 | 9.201 |
-| 21 | 3.778 | 4.325 | 6.040 | 2.901 | 3.190 | 3.938 | 4.926 | 6.002 | 9.515 |
-| 22 | 3.941 | 4.511 | 6.298 | 3.041 | 3.345 | 4.129 | 5.104 | 6.218 | 9.850 |
-| 23 | 4.124 | 4.720 | 6.584 | 3.202 | 3.519 | 4.345 | 5.299 | 6.453 | 10.210 |
-| 24 | 4.286 | 4.908 | 6.853 | 3.343 | 3.677 | 4.544 | 5.480 | 6.675 | 10.564 |
-| 25 | 4.506 | 5.155 | 7.190 | 3.538 | 3.889 | 4.802 | 5.706 | 6.945 | 10.975 |
-| 26 | 4.739 | 5.421 | 7.555 | 3.747 | 4.119 | 5.084 | 5.946 | 7.236 | 11.419 |
-| 27 | 5.005 | 5.721 | 7.960 | 3.988 | 4.382 | 5.403 | 6.212 | 7.556 | 11.897 |
-| 28 | 5.279 | 6.035 | 8.392 | 4.239 | 4.658 | 5.743 | 6.489 | 7.891 | 12.413 |
-| 29 | 5.610 | 6.408 | 8.885 | 4.547 | 4.992 | 6.139 | 6.808 | 8.271 | 12.972 |
-| 30 | 5.972 | 6.817 | 9.428 | 4.886 | 5.361 | 6.580 | 7.154 | 8.687 | 13.584 |
-| 31 | 6.394 | 7.287 | 10.031 | 5.284 | 5.787 | 7.074 | 7.543 | 9.147 | 14.243 |
+| 0 | 2.050 | 2.347 | 3.276 | 1.488 | 1.634 | 2.012 | 2.890 | 3.528 | 5.620 |
+| 1 | 2.103 | 2.407 | 3.360 | 1.529 | 1.679 | 2.067 | 2.957 | 3.609 | 5.749 |
+| 2 | 2.152 | 2.464 | 3.440 | 1.567 | 1.721 | 2.119 | 3.021 | 3.687 | 5.872 |
+| 3 | 2.210 | 2.530 | 3.533 | 1.613 | 1.771 | 2.180 | 3.093 | 3.775 | 6.012 |
+| 4 | 2.258 | 2.585 | 3.610 | 1.650 | 1.812 | 2.232 | 3.154 | 3.849 | 6.130 |
+| 5 | 2.322 | 2.658 | 3.712 | 1.700 | 1.867 | 2.299 | 3.234 | 3.946 | 6.283 |
+| 6 | 2.383 | 2.728 | 3.809 | 1.748 | 1.919 | 2.364 | 3.310 | 4.039 | 6.430 |
+| 7 | 2.454 | 2.809 | 3.923 | 1.803 | 1.982 | 2.440 | 3.398 | 4.146 | 6.599 |
+| 8 | 2.500 | 2.862 | 3.999 | 1.841 | 2.021 | 2.492 | 3.455 | 4.216 | 6.712 |
+| 9 | 2.578 | 2.952 | 4.123 | 1.902 | 2.090 | 2.575 | 3.551 | 4.333 | 6.896 |
+| 10 | 2.654 | 3.038 | 4.244 | 1.962 | 2.156 | 2.657 | 3.643 | 4.445 | 7.073 |
+| 11 | 2.742 | 3.139 | 4.385 | 2.033 | 2.234 | 2.753 | 3.750 | 4.575 | 7.277 |
+| 12 | 2.816 | 3.224 | 4.505 | 2.092 | 2.299 | 2.835 | 3.839 | 4.684 | 7.451 |
+| 13 | 2.916 | 3.338 | 4.664 | 2.173 | 2.388 | 2.945 | 3.958 | 4.828 | 7.678 |
+| 14 | 3.013 | 3.449 | 4.819 | 2.252 | 2.474 | 3.051 | 4.073 | 4.967 | 7.898 |
+| 15 | 3.127 | 3.581 | 5.001 | 2.345 | 2.578 | 3.179 | 4.207 | 5.130 | 8.152 |
+| 16 | 3.172 | 3.632 | 5.080 | 2.384 | 2.619 | 3.233 | 4.261 | 5.197 | 8.264 |
+| 17 | 3.299 | 3.777 | 5.280 | 2.488 | 2.734 | 3.376 | 4.408 | 5.375 | 8.542 |
+| 18 | 3.424 | 3.920 | 5.479 | 2.591 | 2.848 | 3.517 | 4.550 | 5.548 | 8.814 |
+| 19 | 3.572 | 4.089 | 5.714 | 2.715 | 2.985 | 3.684 | 4.718 | 5.752 | 9.132 |
+| 20 | 3.699 | 4.235 | 5.919 | 2.822 | 3.103 | 3.833 | 4.862 | 5.926 | 9.406 |
+| 21 | 3.872 | 4.433 | 6.194 | 2.970 | 3.265 | 4.032 | 5.053 | 6.158 | 9.767 |
+| 22 | 4.045 | 4.630 | 6.466 | 3.117 | 3.428 | 4.233 | 5.242 | 6.387 | 10.123 |
+| 23 | 4.252 | 4.868 | 6.793 | 3.297 | 3.628 | 4.476 | 5.466 | 6.658 | 10.540 |
+| 24 | 4.395 | 5.029 | 7.026 | 3.423 | 3.764 | 4.652 | 5.619 | 6.843 | 10.836 |
+| 25 | 4.641 | 5.310 | 7.410 | 3.640 | 4.001 | 4.943 | 5.877 | 7.155 | 11.312 |
+| 26 | 4.889 | 5.593 | 7.799 | 3.862 | 4.245 | 5.242 | 6.134 | 7.466 | 11.788 |
+| 27 | 5.194 | 5.940 | 8.268 | 4.137 | 4.547 | 5.605 | 6.444 | 7.838 | 12.349 |
+| 28 | 5.468 | 6.250 | 8.696 | 4.388 | 4.820 | 5.944 | 6.716 | 8.166 | 12.852 |
+| 29 | 5.849 | 6.682 | 9.271 | 4.739 | 5.202 | 6.403 | 7.089 | 8.613 | 13.512 |
+| 30 | 6.247 | 7.130 | 9.864 | 5.111 | 5.605 | 6.881 | 7.467 | 9.065 | 14.182 |
+| 31 | 6.744 | 7.687 | 10.580 | 5.575 | 6.106 | 7.461 | 7.932 | 9.617 | 14.973 |
 
 The VCTRL of each tap at each corner (the bias cell's operating point, osc bench):
 
@@ -172,14 +168,14 @@ run`; the drift margin moves the bands picked at this end to the other, so it ha
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest output, GHz | 2.034 | 1.478 | 2.864 |
-| highest output, GHz | 10.03 | 7.074 | 14.24 |
-| least band overlap, % of a step | 645.8 | 303.9 | 1313 |
-| search margin, % | 26.8 | 11.11 | 45.88 |
-| least Kvco/f, /V | 1.621 | 1.089 | 2.178 |
+| lowest output, GHz | 2.05 | 1.488 | 2.89 |
+| highest output, GHz | 10.58 | 7.461 | 14.97 |
+| least band overlap, % of a step | 560 | 261 | 1132 |
+| search margin, % | 25.72 | 10.13 | 44.86 |
+| least Kvco/f, /V | 1.62 | 1.085 | 2.177 |
 | ratios dividing wrongly | 0 | 0 | 0 |
-| gain counter's largest error, counts | 0 | 1 | 0 |
-| drift margin, % | not measured | 5.897 | 13.94 |
+| gain counter's largest error, counts | 0 | 0 | 0 |
+| drift margin, % | not measured | 11.18 | 6.211 |
 
 ![tuning curves at tt, ss and ff](plots/tuning_corners.png)
 
@@ -193,18 +189,36 @@ loop on transistors from lock with a phase step, and the model's response to the
 | figure | value | run |
 |---|---|---|
 | band (the search's, tap 3) | 27 | ring runs |
-| VCTRL for 3.0 GHz, Kvco there | 0.3540 V, 6.115 GHz/V (ring) | ring runs |
-| gain counts, dc | 366 (tap 3) and 509 (tap 7) in 128 ns, dc 143 | ring runs |
+| VCTRL for 3.0 GHz, Kvco there | 0.3356 V, 5.664 GHz/V (ring) | ring runs |
+| gain counts, dc | 380 (tap 3) and 529 (tap 7) in 128 ns, dc 149 | ring runs |
 | trim code | B + T = round(157 N / dc) = 13, T = 11 | trim law |
-| lock tap | 4 (3.1020 GHz, +3.40 % off) | ring runs |
-| start phase error | 249.0 ps | settling run |
-| settling | 216 reference cycles after release | settling run |
-| lock phase error (last 16 cycles) | 19.19 ps | settling run |
-| ring, open loop | 2.9915 GHz (-0.285 % off 3.0) | transistor run |
-| phase step | 158 ps, 10 cycles | transistor run |
+| lock tap | 3 (2.9701 GHz, -1.00 % off) | ring runs |
+| start phase error | 249.4 ps | settling run |
+| settling | 126 reference cycles after release | settling run |
+| lock phase error (last 16 cycles) | 18.72 ps | settling run |
+| ring, open loop | 2.9948 GHz (-0.174 % off 3.0) | transistor run |
+| phase step | 155 ps, 10 cycles | transistor run |
 | output-count and sign errors | 0 | transistor run |
-| supply power, locked, 6 GHz | 0.648 mW | transistor run |
-| model against the transistor run | 2.18 % of the step (largest gap) | model |
+| supply power, locked, 6 GHz | 2.834 mW | transistor run |
+| model against the transistor run | 1.21 % of the step (largest gap) | model |
+
+Power by block over the same 8 locked cycles of the transistor run (a 0 V supply meter on each instance of
+spice/kilnpll.spice and, inside the vco, on each of its cells), tt, 0.7 V, 25 C, 6 GHz out:
+
+| block | mW | share of the total |
+|---|---|---|
+| bias | 0.0132 | 0.5 % |
+| pfd | 0.0020 | 0.1 % |
+| cp | 0.0249 | 0.9 % |
+| lpf | 0.0000 | 0.0 % |
+| vco_v2i | 1.1649 | 41.1 % |
+| vco_stage (four) | 1.2295 | 43.4 % |
+| tapbuf (eight: five used, three dummies) | 0.2067 | 7.3 % |
+| dbl | 0.0056 | 0.2 % |
+| outbuf, into the spine | 0.1827 | 6.4 % |
+| div | 0.0043 | 0.2 % |
+| the bench's own loads on the supply | 0.0000 | 0.0 % |
+| total (power_mw) | 2.8338 | 100 % |
 
 ![lock transient with the model](plots/lock_tt.png)
 
@@ -216,25 +230,43 @@ kr/kc pairs, jitter from 10 kHz to 100 MHz at 6 GHz); the measured inputs are th
 
 | figure | tt | ss | run | case (tt; ss) |
 |---|---|---|---|---|
-| cold-start lock, worst | 2.464 us | 2.4 us | model | N=12 kr=1.2 kc=1.2 e0=+0.25Tvco; N=8 kr=1.2 kc=1.2 e0=+0.5Tvco |
-| relock after a one-step ratio change, worst | 0.852 us | 0.788 us | model | 11->12: N=12 kr=1.2 kc=1.2 e0=+0.25Tvco; 9->8: N=8 kr=1.2 kc=1.2 e0=+0.5Tvco |
-| least -3 dB bandwidth after trim | 10.37 MHz | 10.74 MHz | model | N=8 kr=1.2 kc=1.2; N=8 kr=1.2 kc=1.2 |
-| greatest -3 dB bandwidth after trim | 11.88 MHz | 11.83 MHz | model | N=11 kr=0.8 kc=1.2; N=12 kr=0.8 kc=1.2 |
-| greatest peaking | 0.9344 dB | 0.914 dB | model | N=8 kr=0.8 kc=0.8; N=12 kr=1.2 kc=1.2 |
-| least phase margin | 55.27 deg | 55.35 deg | model |  |
-| jitter, 10 kHz-100 MHz, 6 GHz (estimate) | 9.375 ps | 9.004 ps | model | rows jitter: not met |
+| cold-start lock, worst | 2.464 us | 2.356 us | model | N=10 kr=1.2 kc=1.2 e0=-0.5Tvco; N=10 kr=1.2 kc=1.2 e0=+0.5Tvco |
+| relock after a one-step ratio change, worst | 0.852 us | 0.744 us | model | 9->10: N=10 kr=1.2 kc=1.2 e0=-0.5Tvco; 9->10: N=10 kr=1.2 kc=1.2 e0=+0.5Tvco |
+| least -3 dB bandwidth after trim | 10.75 MHz | 10.86 MHz | model | N=11 kr=1.2 kc=1.2; N=10 kr=1.2 kc=1.2 |
+| greatest -3 dB bandwidth after trim | 11.46 MHz | 13.29 MHz | model | N=9 kr=0.8 kc=1.2; N=8 kr=0.8 kc=0.8 |
+| greatest peaking | 0.907 dB | 1.13 dB | model | N=11 kr=0.8 kc=0.8; N=8 kr=1.2 kc=1.2 |
+| least phase margin | 55.91 deg | 53.32 deg | model |  |
+| jitter, 10 kHz-100 MHz, 6 GHz (estimate) | 2.943 ps | 2.391 ps | model | rows jitter: not met |
 | cycles before release (cold start) | 424 | 424 | model | REF cycles |
-| largest start frequency error at release | 3.34 % | 2.46 % | model | lock tap interpolated |
-| Kvco at 3.0 GHz (band) | 5.979 GHz/V (27) | 3.875 GHz/V (31) | tune run | ring, at the lock VCTRL |
-| Kvco at 2.0 GHz (band) | 4.223 GHz/V (19) | 2.667 GHz/V (25) | tune run |  |
+| largest start frequency error at release | 3.34 % | 1.82 % | model | lock tap interpolated |
+| Kvco at 3.0 GHz (band) | 6.248 GHz/V (27) | 4.310 GHz/V (30) | tune run | ring, at the lock VCTRL |
+| Kvco at 2.0 GHz (band) | 4.165 GHz/V (18) | 3.036 GHz/V (24) | tune run |  |
 | Icp at T = 16, measured / from unit and base | 13.69 / 13.48 uA | 10.89 / 10.61 uA | pump run |  |
 | pump unit (Iu/2), base | 0.749 uA, 2 | 0.589 uA, 2 | pump run |  |
 | BOOST gain | x3.96 | x3.88 | pump run | T = 16 |
 | UP/DN mismatch | -0.50 % | -0.64 % | pump run | T = 16, over the taps |
-| preset, from 0 V / tap to tap (2 mV) | 29.3 / 26.2 ns | 50.6 / 45.5 ns | preset run | 20 REF cycles allowed |
+| preset, from 0 V / tap to tap (2 mV) | 29.3 / 26.1 ns | 50.6 / 45.5 ns | preset run | 20 REF cycles allowed |
 | PFD reset pulse | 55.2 ps | 75.2 ps | pfd_pulse run |  |
 | R, C1, C2 (netlist) | 10 k, 25 p, 1 p | 12 k, 30 p, 1.2 p | netlist | kr, kc of the corner |
-| ISF rms (ring at) | 0.605 (2.993 GHz) | 0.599 (2.994 GHz) | isf run | charge kicks |
+| ISF rms (ring at) | 0.318 (2.996 GHz) | 0.090 (2.998 GHz) | isf run | charge kicks |
+
+Phase noise at 1 MHz at the ring's fundamental, by source (model bench; an estimate):
+
+| source | tt | ss |
+|---|---|---|
+| ring_flicker | -125.3 dBc/Hz | none (0 at 1 MHz) |
+| ring_white | -94.3 dBc/Hz | -94.9 dBc/Hz |
+| vco_v2i | -86.3 dBc/Hz | -88.6 dBc/Hz |
+
+The calibration that the model runs at each ratio, on the bands the model bench measured:
+
+| N | band tt | trim tt | lock tap tt | band ss | trim ss | lock tap ss |
+|---|---|---|---|---|---|---|
+| 8 | 18 | 11 | 3 | 24 | 20 | 4 |
+| 9 | 21 | 11 | 3 | 26 | 20 | 4 |
+| 10 | 23 | 11 | 3 | 28 | 20 | 4 |
+| 11 | 25 | 11 | 3 | 29 | 20 | 4 |
+| 12 | 27 | 11 | 3 | 30 | 21 | 4 |
 
 The jitter by source (ps rms, 10 kHz-100 MHz at 6 GHz, N = 12): an estimate from the ISF, .noise at the
 cycle's bias points and the measured gains to the ring's frequency, shaped by the linear loop (model, from the
@@ -242,35 +274,17 @@ model bench at each corner). Sources add in power:
 
 | source | tt | ss |
 |---|---|---|
-| ring_white | 1.507 | 1.733 |
-| ring_flicker | 0.006 | 0.005 |
-| vco_v2i | 9.017 | 8.681 |
-| bias | 0.014 | 0.009 |
-| cp | 0.974 | 0.785 |
-| ref | 0.103 | 0.105 |
-| lpf_r | 1.829 | 1.441 |
-| tapbuf | 0.009 | 0.013 |
-| dbl | 0.013 | 0.022 |
-| outbuf | 0.012 | 0.018 |
-| total | 9.375 | 9.004 |
-
-Phase noise at 1 MHz at the ring's fundamental, by source (model bench; an estimate):
-
-| source | tt | ss |
-|---|---|---|
-| ring_flicker | -131.4 dBc/Hz | -131.0 dBc/Hz |
-| ring_white | -88.8 dBc/Hz | -88.0 dBc/Hz |
-| vco_v2i | -72.7 dBc/Hz | -73.5 dBc/Hz |
-
-The calibration that the model runs at each ratio, on the bands the model bench measured:
-
-| N | band tt | trim tt | lock tap tt | band ss | trim ss | lock tap ss |
-|---|---|---|---|---|---|---|
-| 8 | 19 | 10 | 3 | 25 | 19 | 4 |
-| 9 | 22 | 10 | 3 | 27 | 19 | 4 |
-| 10 | 24 | 10 | 3 | 29 | 19 | 3 |
-| 11 | 26 | 11 | 3 | 30 | 20 | 4 |
-| 12 | 27 | 11 | 4 | 31 | 21 | 4 |
+| ring_white | 0.787 | 0.758 |
+| ring_flicker | 0.009 | 0.002 |
+| vco_v2i | 1.880 | 1.462 |
+| bias | 0.062 | 0.032 |
+| cp | 0.995 | 0.824 |
+| ref | 0.105 | 0.111 |
+| lpf_r | 1.869 | 1.519 |
+| tapbuf | 0.005 | 0.009 |
+| dbl | 0.013 | 0.021 |
+| outbuf | 0.011 | 0.018 |
+| total | 2.943 | 2.391 |
 
 Phase noise by source at the 6 GHz output, N = 12, ss, 0.665 V, 125 C (model, from the model bench at ss; an
 estimate):
@@ -280,39 +294,39 @@ estimate):
 ## 7. Pump and PFD
 
 The pfdcp bench at tt, 0.7 V, 25 C (transistors: pfd, cp, lpf, bias, with the ring's gain from its own ring
-runs, band 27): the pump's currents at the lock voltage 0.3551 V:
+runs, band 27): the pump's currents at the lock voltage 0.3355 V:
 
 | figure | value |
 |---|---|
-| UP at T = 0 / 31 | 1.60 / 24.86 uA |
-| DN at T = 0 / 31 | 1.61 / 24.89 uA |
-| code step (Iu/2), base B | 0.751 uA, 2.14 |
-| Kvco at 3.0 GHz | 5.758 GHz/V (ring) |
-| trim law's code | T = 14, Icp 12.1 uA (Icp Kvco / N = 5.75 mA MHz/V) |
+| UP at T = 0 / 31 | 1.61 / 24.93 uA |
+| DN at T = 0 / 31 | 1.62 / 24.96 uA |
+| code step (Iu/2), base B | 0.753 uA, 2.15 |
+| Kvco at 3.0 GHz | 5.993 GHz/V (ring) |
+| trim law's code | T = 13, Icp 11.4 uA (Icp Kvco / N = 5.75 mA MHz/V) |
 
 The static phase error at each tap: the REF-DIV offset at which the pump's net charge a cycle is zero
 (positive: DIV lags REF in lock):
 
 | tap | VCTRL | static phase |
 |---|---|---|
-| 0 | 0.2099 V | -3.129 ps |
-| 1 | 0.2499 V | -2.799 ps |
-| 2 | 0.2899 V | -2.772 ps |
-| 3 | 0.3299 V | -2.784 ps |
-| 4 | 0.3699 V | -2.813 ps |
-| 5 | 0.4100 V | -2.835 ps |
-| 6 | 0.4500 V | -2.792 ps |
-| 7 | 0.4900 V | -2.237 ps |
+| 0 | 0.2099 V | -3.389 ps |
+| 1 | 0.2499 V | -3.070 ps |
+| 2 | 0.2899 V | -3.044 ps |
+| 3 | 0.3299 V | -3.057 ps |
+| 4 | 0.3699 V | -3.088 ps |
+| 5 | 0.4100 V | -3.111 ps |
+| 6 | 0.4500 V | -3.072 ps |
+| 7 | 0.4900 V | -2.551 ps |
 
-static_phase_err_ps = 3.129 ps, the worst. The reference spur at the output from the locked ripple of VCTRL
+static_phase_err_ps = 3.389 ps, the worst. The reference spur at the output from the locked ripple of VCTRL
 and the measured Kvco, by harmonic:
 
 | harmonic | VCTRL amplitude | spur |
 |---|---|---|
-| 250 MHz | 4.765 uV | -79.2 dBc |
-| 500 MHz | 4.201 uV | -86.3 dBc |
-| 750 MHz | 3.933 uV | -90.4 dBc |
-| 1000 MHz | 3.753 uV | -93.3 dBc |
+| 250 MHz | 4.573 uV | -79.2 dBc |
+| 500 MHz | 3.989 uV | -86.4 dBc |
+| 750 MHz | 3.724 uV | -90.5 dBc |
+| 1000 MHz | 3.548 uV | -93.4 dBc |
 
 ref_spur_dbc = -79.2 dBc.
 
@@ -324,9 +338,9 @@ the ring's frequency (the bias by its operating point, off the mismatch):
 
 | figure | value |
 |---|---|
-| output, ring | 4 GHz, band 19 (2 GHz, VCTRL 0.3311 V nominal) |
-| alternate-period error, worst (seed) | 5.915 ps (18) **not met** (<= 4 ps) |
-| mean, sigma of the seeds' errors | 2.382 ps, 1.350 ps |
+| output, ring | 4 GHz, band 18 (2 GHz, VCTRL 0.3402 V nominal) |
+| alternate-period error, worst (seed) | 2.649 ps (18) **not met** (<= 4 ps) |
+| mean, sigma of the seeds' errors | 1.249 ps, 0.597 ps |
 | seeds | 20 |
 
 ## 9. Logic
@@ -369,7 +383,7 @@ estimate from propagated activity, and is not in the loop bench's power_mw, whic
 | fill and decap cells, placed after routing | 1.426e+04 | fill_cells |
 | standard-cell area | 779.1 um2 | cell_area_um2 |
 | power, fast corner, inputs at 0.1 toggles a REF cycle | 1.085 mW | power_mw |
-| CPU minutes of the run | 16.62 | cpu_min |
+| CPU minutes of the run | 15.74 | cpu_min |
 
 ![routed logic](plots/logic_layout.png)
 
@@ -386,8 +400,8 @@ bypassed while PRE is high, for about 70 ns after EN rises, and while EN is low.
 low turns every leg off with NB = NBV = 0 V. VPRE = (0.30 + 0.40 k/7) VDD for k = 4 SEL2 + 2 SEL1 + SEL0, from
 a ratio-metric divider through a complementary-input buffer that drives only while PRE and EN are high: SEL up
 raises VPRE. At tt NBV is 0.2911 V and VPRE at taps 0..7 is 0.2098, 0.2503, 0.2907, 0.3309, 0.3710, 0.4110,
-0.4511, 0.4912 V (the loop bench's operating point); the pump's code step of 0.751 uA is Iu/2 (pfdcp bench,
-tt). The preset settles to 2 mV from 0 V in 29.3 ns and from tap to tap in 26.2 ns at tt, 50.6 and 45.5 ns at
+0.4511, 0.4912 V (the loop bench's operating point); the pump's code step of 0.753 uA is Iu/2 (pfdcp bench,
+tt). The preset settles to 2 mV from 0 V in 29.3 ns and from tap to tap in 26.1 ns at tt, 50.6 and 45.5 ns at
 ss (the model bench's preset run), inside the 20 reference cycles (80 ns) that the logic gives it. Locked it
 draws 13.2 uW at tt (doc/notes/bias-12). 64 transistors, 13 resistors, 3 capacitors (built netlist).
 
@@ -405,8 +419,8 @@ for T = T[4:0] = 0..31, so T up raises Icp, and BOOST multiplies it by about 4 (
 diode's 128 fins off, so the outputs mirror four times the current). Its current comes from NB: unit legs of
 the bias's unit device sink Iref = Iu (2 + T) from the PMOS diode, whose outputs mirror half of it. UP sources
 into OUT (VCTRL up), DN sinks; a replica amplifier sets DN equal to UP at the present VCTRL and keeps the off
-twins at VCTRL, so turning on moves no charge. At VCTRL 0.3551 V (pfdcp bench, tt): UP 1.60 / 24.86 uA and DN
-1.61 / 24.89 uA at T = 0 / 31, a code step of 0.751 uA; the trim law's code there is T = 14 (Icp 12.1 uA). At
+twins at VCTRL, so turning on moves no charge. At VCTRL 0.3355 V (pfdcp bench, tt): UP 1.61 / 24.93 uA and DN
+1.62 / 24.96 uA at T = 0 / 31, a code step of 0.753 uA; the trim law's code there is T = 13 (Icp 11.4 uA). At
 T = 16, BOOST gives x3.96 and UP and DN part by -0.50 % (the model bench's pump runs, tt). 44 transistors, 3
 capacitors (built netlist).
 
@@ -416,36 +430,41 @@ at 16.55 MHz. GEAR high shorts half of R while the pump is boosted, so the dampi
 to VCTRL and to the R-C1 node, so the bias's buffer presets both capacitors (PREB is made inside). 10
 transistors, 2 resistors, 2 capacitors (built netlist).
 
-**vco_stage** is one of the ring's four pseudo-differential current-starved stages: an inverter pair (32 fins,
-l = 40 nm) with cross-coupled keepers (16 fins) between a 128-fin header and footer, which mirror vco_v2i's VP
-and VN diodes 9.8 times. Each output carries a 5-bit bank (1.55, 2.92, 5.63, 10.97, 21.52 fF x kc for bits
-0..4) through PMOS switches: a set BAND bit turns its switch off and removes its capacitor, so the frequency
-rises with BAND (BAND = 31 the fastest). Range over the bands at taps 0 and 7: 1.017-5.016 GHz ring,
-2.034-10.031 GHz out (tt, 0.7 V, 25 C); 0.739-3.538 GHz ring, 1.478-7.074 GHz out (ss, 0.665 V, 125 C);
-1.432-7.121 GHz ring, 2.865-14.243 GHz out (ff, 0.735 V, -40 C) (osc bench). The top band step at tap 3 is 6.9
-% at tt, 7.9 % at ss and 5.3 % at ff (osc bench). 20 transistors, 12 capacitors (built netlist).
+**vco_stage** is one of the ring's four pseudo-differential current-starved stages: an inverter pair (128
+fins, l = 40 nm) with cross-coupled keepers (64 fins) between a 512-fin header and footer, which mirror
+vco_v2i's VP and VN diodes 1.23 times. Each output carries a 5-bit bank (6.2, 11.68, 22.52, 43.86, 86.09 fF x
+kc for bits 0..4, through 8, 16, 32, 64, 128-fin PMOS switches) and a fixed 21.8 fF: a set BAND bit turns its
+switch off and removes its capacitor, so the frequency rises with BAND (BAND = 31 the fastest). Range over the
+bands at taps 0 and 7: 1.025-5.290 GHz ring, 2.050-10.580 GHz out (tt, 0.7 V, 25 C); 0.744-3.730 GHz ring,
+1.488-7.461 GHz out (ss, 0.665 V, 125 C); 1.445-7.486 GHz ring, 2.890-14.973 GHz out (ff, 0.735 V, -40 C) (osc
+bench). The top band step at tap 3 is 7.8 % at tt, 8.9 % at ss and 6.1 % at ff (osc bench). 20 transistors, 12
+capacitors (built netlist).
 
 **vco_v2i** turns VCTRL into the starve biases VP and VN of all four stages: VCTRL up raises the current and
-the frequency. Its floor comes from NBV (12 plain units, and 32 units degenerated by 20 kohm x kr, whose
-current rises about as kT/q), an NMOS input (4 fins, l = 160 nm) adds current as VCTRL rises, and a PMOS input
-takes it away at the low end; the temperature coefficients of the floor and of the NMOS input flatten the ring
-over -40..125 C. At tt the ring's gain at 3.0 GHz is 6.115 GHz/V at 0.3540 V (the loop bench's ring runs),
-5.979 GHz/V at 3.0 GHz and 4.223 GHz/V at 2.0 GHz (the model bench's tune runs; at ss 3.875 and 2.667); the
-least Kvco/f over the bands is 1.621 /V at tt, 1.089 at ss and 2.178 at ff (osc bench). The bands the search
-picks keep 5.90 % of tuning at the other end of the temperature range with the supply 5 % up and down at ss
-(picked at 125 C) and 13.94 % at ff (picked at -40 C) (osc bench, drift_margin_pct). Its diodes' noise sets
-most of the jitter (section 6). 7 transistors, 1 resistor (built netlist).
+the frequency. Its diodes (416 fins, l = 40 nm) carry 3.25 times a first-cut stage's header current (a 128-fin
+header on a 13-fin diode), so that their noise stays a small part of the jitter (design review G1, H4). Its
+floor comes from NBV (384 plain units of the bias's 2-fin NBV device, and 1024 units degenerated by 0.625 kohm
+x kr, whose current rises about as kT/q), an NMOS input (128 fins, l = 160 nm) adds current as VCTRL rises,
+and a PMOS input (32 fins) takes it away at the low end; the temperature coefficients of the floor and of the
+NMOS input flatten the ring over -40..125 C. At tt the ring's gain at 3.0 GHz is 5.664 GHz/V at 0.3356 V (the
+loop bench's ring runs), 6.248 GHz/V at 3.0 GHz and 4.165 GHz/V at 2.0 GHz (the model bench's tune runs; at ss
+4.310 and 3.036); the least Kvco/f over the bands is 1.620 /V at tt, 1.085 at ss and 2.177 at ff (osc bench).
+The bands the search picks keep 11.18 % of tuning at the other end of the temperature range with the supply 5
+% up and down at ss (picked at 125 C) and 6.21 % at ff (picked at -40 C) (osc bench, drift_margin_pct). Its
+noise gives 1.88 ps rms of the jitter at tt and 1.46 ps at ss (section 6). 7 transistors, 1 resistor (built
+netlist).
 
-**tapbuf** is an inverter pair (16 fins, then 8) from a ring node to the doubler or the divider. All eight
+**tapbuf** is an inverter pair (64 fins, then 32) from a ring node to the doubler or the divider. All eight
 ring nodes carry one, so the ring is loaded evenly: five are used (IP and IN from stage 1, QP and QN from
-stage 3, CK from stage 2) and three are dummies with the same load. With threshold offsets on every device of
-the ring, tap buffers, doubler and output buffer, the alternate-period error at 4 GHz is 5.92 ps worst of 20
-seeds, mean 2.38 ps (oscmm bench, tt; the row is not met: section 3). 4 transistors (built netlist).
+stage 3, CK from stage 2) and three are dummies whose outputs carry a used tap's load (a doubler input on
+stage 4's pair, the divider's clock input on stage 2's other side). With threshold offsets on every device of
+the ring, tap buffers, doubler and output buffer, the alternate-period error at 4 GHz is 2.65 ps worst of 20
+seeds, mean 1.25 ps (oscmm bench, tt; the row is not met: section 3). 4 transistors (built netlist).
 
 **dbl** is a static XOR edge combiner of eight devices: OUT = XNOR(I, Q) at twice the ring's frequency, the
 rising edges made by Q's edges through the PMOS stacks and the falling ones by I's through the NMOS stacks;
 each of IP, IN, QP, QN drives one NMOS and one PMOS gate, so alternate periods see the same path. It has no
-control; its per-edge jitter is 71 fs at tt (the model bench's additive run, an estimate from .noise and
+control; its per-edge jitter is 70 fs at tt (the model bench's additive run, an estimate from .noise and
 kicks). 8 transistors (built netlist).
 
 **outbuf** is two tapered inverters (7 + 5 fins, then 72 + 54) from the doubler into the clock spine (50 fF at
@@ -463,7 +482,7 @@ frequencies). 84 transistors (built netlist).
 **gcnt** is the gain counter on the divider's CK: a latch and NAND make GCK = CK while GATE and RSTB are high,
 and ten static master-slave toggle bits count it in ripple; the count C[9:0] holds while GATE is low and RSTB
 low clears it. The logic reads it at taps 3 and 7 for the trim law. Two gated counts against the CK edges in
-the gate differ by at most 0 at tt, 1 at ss and 0 at ff (osc bench, gain_count_err; the row allows 1). A leaf
+the gate differ by at most 0 at tt, 0 at ss and 0 at ff (osc bench, gain_count_err; the row allows 1). A leaf
 of its own, so that the loop bench replaces it by its clock input's load. 166 transistors (built netlist).
 
 **logic** (kilnpll_ctrl, rtl/) runs on REF: the register bus (section 12), the start-up sequencer, the band
