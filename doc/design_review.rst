@@ -109,7 +109,7 @@ Plan review (R1-R15)
      - low
      - Measure ms a step; CPU budget per bench run; two-run loop; short windows.
      - doc/ci-time.md: CPU minutes of every bench run and the CI wall time.
-     - sum met: 127.1 CPU minutes in the CI run on 9c7f644 with the flow and its fault (33 bench runs and 8 fault reruns, 25 minutes on 8 cores); 160.0-182.5 in the last landing's CIs without the flow (doc/ci-time.md); open: the per-run budgets of osc's plain runs, model at ff, the loop at ss and the flow (signoff/pending: ci-time)
+     - sum met: 163.7 CPU minutes in the CI run on 6e9616e with the flow and its fault (33 bench runs and 8 fault reruns, 28.7 minutes on 8 cores; 127.1 on 9c7f644 before the 4x ring) (doc/ci-time.md); open: the per-run budgets of osc's plain runs and its doubled-wire ff run, model at ff with doubled wires and the flow (signoff/pending: ci-time)
    * - R15
      - 4 GHz output with 2-fin tap devices: worst alternate period of 32 about 6.6 ps.
      - high
@@ -197,7 +197,7 @@ Review of the first cut (F1-F11)
      - high
      - The whole sign-off within 200 CPU minutes, with per-run budgets; the whole transistor loop a make target.
      - doc/ci-time.md: CPU minutes of every bench run, the sum, the wall time.
-     - sum met: 127.1 CPU minutes in the CI run on 9c7f644 with the flow and its fault (33 bench runs and 8 fault reruns, 25 minutes on 8 cores); 160.0-182.5 in the last landing's CIs without the flow (doc/ci-time.md); open: the per-run budgets of osc's plain runs, model at ff, the loop at ss and the flow (signoff/pending: ci-time)
+     - sum met: 163.7 CPU minutes in the CI run on 6e9616e with the flow and its fault (33 bench runs and 8 fault reruns, 28.7 minutes on 8 cores; 127.1 on 9c7f644 before the 4x ring) (doc/ci-time.md); open: the per-run budgets of osc's plain runs and its doubled-wire ff run, model at ff with doubled wires and the flow (signoff/pending: ci-time)
    * - F6
      - ss 0.665 V, top band, calibrated cold with the target a full step above tap 3, then hot: a drift check at the lock voltage passes while the hot band tops out 1.8 % below the target.
      - high
@@ -209,7 +209,7 @@ Review of the first cut (F1-F11)
      - low
      - Transistor run from .ic with RSTB at the first REF edge; the idle gain counter out of the loop deck (leaf gcnt, replaced by its clock load); the settling run with a phase-integrating ring and divider.
      - doc/ci-time.md.
-     - sum met: 127.1 CPU minutes in the CI run on 9c7f644 with the flow and its fault (33 bench runs and 8 fault reruns, 25 minutes on 8 cores); 160.0-182.5 in the last landing's CIs without the flow (doc/ci-time.md); open: the per-run budgets of osc's plain runs, model at ff, the loop at ss and the flow (signoff/pending: ci-time)
+     - sum met: 163.7 CPU minutes in the CI run on 6e9616e with the flow and its fault (33 bench runs and 8 fault reruns, 28.7 minutes on 8 cores; 127.1 on 9c7f644 before the 4x ring) (doc/ci-time.md); open: the per-run budgets of osc's plain runs and its doubled-wire ff run, model at ff with doubled wires and the flow (signoff/pending: ci-time)
    * - F8
      - Relock at ss with kr = kc = 1.2: the lock tap starts 2.3-2.5 % off, the trimmed gain is 1/1.2 of target, BOOST ends at cycle 128: lock at 0.87-1.05 us against the 1.0 us row.
      - high

@@ -54,15 +54,15 @@ at other temperatures or corners, it says so):
 | range_high | osc.fout_max_ghz | 10.58 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | band_overlap | osc.overlap_min_pct | 560 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | divider_follows | osc.div_err | 0 | >= 0 and <= 0 | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| range_low_w2 | osc.fout_min_ghz | 2.013 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| range_high_w2 | osc.fout_max_ghz | 9.417 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| band_overlap_w2 | osc.overlap_min_pct | 764.5 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| range_low_w2 | osc.fout_min_ghz | 2.045 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| range_high_w2 | osc.fout_max_ghz | 10.38 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| band_overlap_w2 | osc.overlap_min_pct | 585.9 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | alt_period | oscmm.alt_period_err_ps | 2.649 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) |
-| alt_period_w2 | oscmm.alt_period_err_ps | 5.856 ps | <= 4 ps | missed | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| alt_period_w2 | oscmm.alt_period_err_ps | 2.628 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | static_phase | pfdcp.static_phase_err_ps | 3.389 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
 | ref_spur | pfdcp.ref_spur_dbc | -79.2 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
-| static_phase_w2 | pfdcp.static_phase_err_ps | 2.753 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| ref_spur_w2 | pfdcp.ref_spur_dbc | -77.52 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| static_phase_w2 | pfdcp.static_phase_err_ps | 2.99 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| ref_spur_w2 | pfdcp.ref_spur_dbc | -77.81 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | cold_lock | model.cold_lock_us | 2.464 us | <= 3 us | met | model, fed by the model bench's block runs on transistors |
 | relock | model.relock_us | 0.852 us | <= 1 us | met | model, fed by the model bench's block runs on transistors |
 | bw_low | model.bw_min_mhz | 10.75 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
@@ -70,12 +70,12 @@ at other temperatures or corners, it says so):
 | peaking | model.peaking_db | 0.907 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
 | jitter | model.jitter_ps | 2.943 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors |
 | jitter_stretch (stretch) | model.jitter_ps | 2.943 ps | <= 4 ps | met | model, fed by the model bench's block runs on transistors |
-| cold_lock_w2 | model.cold_lock_us | 2.484 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| relock_w2 | model.relock_us | 0.872 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| bw_low_w2 | model.bw_min_mhz | 10.5 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| bw_high_w2 | model.bw_max_mhz | 11.86 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| peaking_w2 | model.peaking_db | 0.9245 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
-| jitter_w2 | model.jitter_ps | 9.833 ps | <= 5 ps | missed | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 9c7f644 (doc/margins.md) |
+| cold_lock_w2 | model.cold_lock_us | 2.488 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| relock_w2 | model.relock_us | 0.876 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| bw_low_w2 | model.bw_min_mhz | 10.66 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| bw_high_w2 | model.bw_max_mhz | 11.36 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| peaking_w2 | model.peaking_db | 0.9132 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| jitter_w2 | model.jitter_ps | 2.925 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | lock_typical | loop.lock_phase_ps | 18.72 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
 | lock_every_corner | loop.lock_phase_ps | 18.72 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
 | lock_start | loop.start_phase_ps | 249.4 ps | >= 150 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
@@ -108,7 +108,7 @@ The other items of `signoff/pending` (parts not built, crossed corners that fail
 | crossing-drift-ss-cold | make crossings: osc drift_margin -4.14 % at ss -40 C, 0.665 V, kr = kc = 0.8: bands picked at -40 C do not reach their targets at 125 C with the supply at 0.632 V (doc/notes/crossings-01) |
 | crossing-pfdcp-ss-cold | make crossings: pfdcp gives no figure at ss -40 C, 0.665 V, kr = kc = 0.8: the static-phase decks' operating points fail (crossings-01, pfd-05) |
 | crossing-static-phase-ff-hot | make crossings: static_phase 22.05 ps (row 20) at ff 125 C, 0.665 V, kr = kc = 1.2: about 42 nA of leakage against a 9.2 uA pump (crossings-01) |
-| ci-time | the sum is inside its 200 CPU minutes (127.1 and 124.0 in the CI runs on 9c7f644 and 7a9e5f6, with the flow and its fault; the last landing's three CIs read 160.0-182.5 without them on the same analog benches, and with the flow at its highest the sum would be about 209), but per-run budgets are not met: osc's plain runs 4.8-6.3 CPU minutes on 9c7f644 and 7.9-12.2 in the last landing's CIs against 6 (the ring decks stall at a step of 4 ps and above warm, 3 ps cold: osc-02, osc-05, osc-08, osc-09), model at ff 3.2 (3.5-4.5) against 3 (model-bench-10), the loop at ss 8.2 (12.8-15.4) against 15, and the flow 14.1-17.5 against logic, reset and flow's 12 together (the router's two full passes: flow-02, design review L2); doc/ci-time.md |
+| ci-time | the sum is inside its 200 CPU minutes (163.7 in the CI run on 6e9616e, with the flow and its fault; 127.1 on 9c7f644 before the 4x ring; the same code has read up to 25 % apart between CIs, and at 1.25x this run's analog benches the sum would be about 198), but per-run budgets are not met: osc's plain runs 6.4-13.5 CPU minutes on 6e9616e against 6 (the 4x ring's band and drift runs stall at 2.5 and 2 ps and rerun at 1 ps at ff; the ring decks stall at a step of 4 ps and above warm: osc-02, osc-05, osc-08, osc-09, loop-14), osc's doubled-wire ff run 9.8, model at ff with doubled wires 3.2 against 3 (model-bench-10), and the flow 15.3 (14.1-17.5 while designed) against logic, reset and flow's 12 together (the router's two full passes: flow-02, design review L2); doc/ci-time.md |
 | f10-v2i-noise | design review F10's criterion, bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz: the bias meets it (bias-11); vco_v2i at 32x stays above the ring's own, whose noise the 4x ring took down by 6 dB as well: -86.3 against -95.1 dBc/Hz at tt, -88.6 against -92.9 at ss, -86.8 against -96.3 at ff (model bench on d8cea97's cells, the ring's fundamental; vco-11); the jitter rows it was set for are met (vco_v2i 1.46-1.88 ps of 2.46-3.11) |
 | gear-kick | when BOOST and GEAR end the phase error grows as the C1 tail's slew must now come from a quarter of the pump current: the model holds it (x1.6, -47 to -74 ps at tt, model-04's filter); the settling run's is larger (-63 to -101 ps, x2.0, loop bench at tt, same filter), and the excess's cause (GEAR's switch charge or the pump's settling) is not found |
 | nbv-pre-offset | NBV falls 0.6-1.3 mV when PRE falls after calibration (bias-13), about 1.2 % of ring frequency at tt that the drift margin does not yet count; its cause is the off bypass switch NS1 (64 fins), which leaks 9-21 pA from NBV through the 80 Mohm filter resistor; the fix (a narrower switch, or one with no gate voltage on its NBV side) is not made; vco_v2i's gate current through RF moves NBV too (+1.9 mV at tt 125 C, +3.0 mV at ff 125 C with the 20x converter, vco-11), and that part is now counted in osc's drift run |
@@ -595,7 +595,7 @@ rtl/README.md holds them with the sequence they drive:
 Each row that the specification holds with the wire loads and the spine doubled (NAME_w2, cw = 0.3 fF
 a net, spine 100 fF), beside its plain row (cw = 0.15 fF, spine 50 fF), at every corner: the figure, its
 margin to the limit in the row's unit (negative where the row is missed) and how the margin moved from
-plain to doubled. Figures from the CI run on 9c7f644 (`.ci/run` on a clean clone, 2026-12-22 03:21-03:46; the runs on e65c649, 9fe4faf and 5f845fd gave the same table): `signoff run`, its spec/values.csv. The doubled-wire runs
+plain to doubled. Figures from the CI run on 6e9616e: `signoff run`, its spec/values.csv. The doubled-wire runs
 are at each corner's own temperature (tt 25 C, ss 125 C, ff -40 C); osc's plain rows run at -40 and
 125 C, so the plain figure beside a doubled one is the plain run at the same temperature (ss, ff), and
 at tt, where no plain osc run is at 25 C, the worst of -40 and 125 C (marked *). Each figure's run is
@@ -604,42 +604,42 @@ bench's block runs.
 
 | row | corner | limit | plain | margin | doubled wires | margin | moved |
 |---|---|---|---|---|---|---|---|
-| range_low | tt | <= 4 GHz | 2.075 GHz * | +1.925 | 2.013 GHz | +1.987 | +0.06198 |
-| range_low | ss | <= 4 GHz | 1.478 GHz | +2.522 | 1.465 GHz | +2.535 | +0.01319 |
-| range_low | ff | <= 4 GHz | 2.864 GHz | +1.136 | 2.832 GHz | +1.168 | +0.03229 |
-| range_high | tt | >= 6 GHz | 9.306 GHz * | +3.306 | 9.417 GHz | +3.417 | +0.1107 |
-| range_high | ss | >= 6 GHz | 7.074 GHz | +1.074 | 6.631 GHz | +0.6306 | -0.4437 |
-| range_high | ff | >= 6 GHz | 14.24 GHz | +8.243 | 13.42 GHz | +7.417 | -0.8259 |
-| band_overlap | tt | >= 25 % | 542.6 % * | +517.6 | 764.5 % | +739.5 | +221.9 |
-| band_overlap | ss | >= 25 % | 303.9 % | +278.9 | 363 % | +338 | +59.08 |
-| band_overlap | ff | >= 25 % | 1313 % | +1288 | 1515 % | +1490 | +201.5 |
-| alt_period | tt | <= 4 ps | 5.915 ps | -1.915 | 5.856 ps | -1.856 | +0.05967 |
-| alt_period | ss | <= 4 ps | 6.223 ps | -2.223 | 6.404 ps | -2.404 | -0.1815 |
-| alt_period | ff | <= 4 ps | 5.671 ps | -1.671 | 5.648 ps | -1.648 | +0.02346 |
-| static_phase | tt | <= 20 ps | 3.129 ps | +16.87 | 2.753 ps | +17.25 | +0.3752 |
-| static_phase | ss | <= 20 ps | 12.02 ps | +7.984 | 12.16 ps | +7.845 | -0.1392 |
-| static_phase | ff | <= 20 ps | 5.455 ps | +14.54 | 4.474 ps | +15.53 | +0.9814 |
-| ref_spur | tt | <= -35 dBc | -79.19 dBc | +44.19 | -77.52 dBc | +42.52 | -1.673 |
-| ref_spur | ss | <= -35 dBc | -64.25 dBc | +29.25 | -64.9 dBc | +29.9 | +0.6507 |
-| ref_spur | ff | <= -35 dBc | -74.47 dBc | +39.47 | -73.41 dBc | +38.41 | -1.056 |
-| cold_lock | tt | <= 3 us | 2.464 us | +0.536 | 2.484 us | +0.516 | -0.02 |
-| cold_lock | ss | <= 3 us | 2.4 us | +0.6 | 2.316 us | +0.684 | +0.084 |
-| cold_lock | ff | <= 3 us | 2.46 us | +0.54 | 2.444 us | +0.556 | +0.016 |
-| relock | tt | <= 1 us | 0.852 us | +0.148 | 0.872 us | +0.128 | -0.02 |
-| relock | ss | <= 1 us | 0.788 us | +0.212 | 0.704 us | +0.296 | +0.084 |
-| relock | ff | <= 1 us | 0.848 us | +0.152 | 0.832 us | +0.168 | +0.016 |
-| bw_low | tt | >= 6 MHz | 10.37 MHz | +4.368 | 10.5 MHz | +4.505 | +0.1367 |
-| bw_low | ss | >= 6 MHz | 10.74 MHz | +4.743 | 10.79 MHz | +4.792 | +0.0487 |
-| bw_low | ff | >= 6 MHz | 10.37 MHz | +4.369 | 10.29 MHz | +4.294 | -0.075 |
-| bw_high | tt | <= 14 MHz | 11.88 MHz | +2.12 | 11.86 MHz | +2.142 | +0.0221 |
-| bw_high | ss | <= 14 MHz | 11.83 MHz | +2.168 | 13.1 MHz | +0.8984 | -1.269 |
-| bw_high | ff | <= 14 MHz | 11.67 MHz | +2.331 | 11.58 MHz | +2.419 | +0.0884 |
-| peaking | tt | <= 1.5 dB | 0.9344 dB | +0.5656 | 0.9245 dB | +0.5755 | +0.009894 |
-| peaking | ss | <= 1.5 dB | 0.914 dB | +0.586 | 1.101 dB | +0.3988 | -0.1872 |
-| peaking | ff | <= 1.5 dB | 0.9343 dB | +0.5657 | 0.9398 dB | +0.5602 | -0.005534 |
-| jitter | tt | <= 5 ps | 9.375 ps | -4.375 | 9.833 ps | -4.833 | -0.4579 |
-| jitter | ss | <= 5 ps | 9.004 ps | -4.004 | 7.338 ps | -2.338 | +1.666 |
-| jitter | ff | <= 5 ps | 9.004 ps | -4.004 | 9.025 ps | -4.025 | -0.02085 |
+| range_low | tt | <= 4 GHz | 2.091 GHz * | +1.909 | 2.045 GHz | +1.955 | +0.04647 |
+| range_low | ss | <= 4 GHz | 1.488 GHz | +2.512 | 1.485 GHz | +2.515 | +0.00338 |
+| range_low | ff | <= 4 GHz | 2.89 GHz | +1.11 | 2.882 GHz | +1.118 | +0.00833 |
+| range_high | tt | >= 6 GHz | 9.793 GHz * | +3.793 | 10.38 GHz | +4.384 | +0.5907 |
+| range_high | ss | >= 6 GHz | 7.461 GHz | +1.461 | 7.326 GHz | +1.326 | -0.1343 |
+| range_high | ff | >= 6 GHz | 14.97 GHz | +8.973 | 14.72 GHz | +8.724 | -0.2482 |
+| band_overlap | tt | >= 25 % | 468.2 % * | +443.2 | 585.9 % | +560.9 | +117.7 |
+| band_overlap | ss | >= 25 % | 261 % | +236 | 275.1 % | +250.1 | +14.11 |
+| band_overlap | ff | >= 25 % | 1132 % | +1107 | 1193 % | +1168 | +60.17 |
+| alt_period | tt | <= 4 ps | 2.649 ps | +1.351 | 2.628 ps | +1.372 | +0.02059 |
+| alt_period | ss | <= 4 ps | 2.928 ps | +1.072 | 2.943 ps | +1.057 | -0.01471 |
+| alt_period | ff | <= 4 ps | 2.543 ps | +1.457 | 2.482 ps | +1.518 | +0.06069 |
+| static_phase | tt | <= 20 ps | 3.389 ps | +16.61 | 2.99 ps | +17.01 | +0.3989 |
+| static_phase | ss | <= 20 ps | 12.02 ps | +7.984 | 11.24 ps | +8.756 | +0.7715 |
+| static_phase | ff | <= 20 ps | 5.455 ps | +14.55 | 4.473 ps | +15.53 | +0.9813 |
+| ref_spur | tt | <= -35 dBc | -79.2 dBc | +44.2 | -77.81 dBc | +42.81 | -1.392 |
+| ref_spur | ss | <= -35 dBc | -64.58 dBc | +29.58 | -65.18 dBc | +30.18 | +0.5992 |
+| ref_spur | ff | <= -35 dBc | -75 dBc | +40 | -73.64 dBc | +38.64 | -1.361 |
+| cold_lock | tt | <= 3 us | 2.464 us | +0.536 | 2.488 us | +0.512 | -0.024 |
+| cold_lock | ss | <= 3 us | 2.356 us | +0.644 | 2.364 us | +0.636 | -0.008 |
+| cold_lock | ff | <= 3 us | 2.376 us | +0.624 | 2.412 us | +0.588 | -0.036 |
+| relock | tt | <= 1 us | 0.852 us | +0.148 | 0.876 us | +0.124 | -0.024 |
+| relock | ss | <= 1 us | 0.744 us | +0.256 | 0.752 us | +0.248 | -0.008 |
+| relock | ff | <= 1 us | 0.764 us | +0.236 | 0.8 us | +0.2 | -0.036 |
+| bw_low | tt | >= 6 MHz | 10.75 MHz | +4.753 | 10.66 MHz | +4.663 | -0.0895 |
+| bw_low | ss | >= 6 MHz | 10.86 MHz | +4.864 | 10.82 MHz | +4.817 | -0.0468 |
+| bw_low | ff | >= 6 MHz | 10.19 MHz | +4.188 | 10.21 MHz | +4.21 | +0.0227 |
+| bw_high | tt | <= 14 MHz | 11.46 MHz | +2.539 | 11.36 MHz | +2.638 | +0.0988 |
+| bw_high | ss | <= 14 MHz | 13.29 MHz | +0.7057 | 13.13 MHz | +0.8734 | +0.1677 |
+| bw_high | ff | <= 14 MHz | 10.61 MHz | +3.393 | 11.74 MHz | +2.263 | -1.13 |
+| peaking | tt | <= 1.5 dB | 0.907 dB | +0.593 | 0.9132 dB | +0.5868 | -0.006247 |
+| peaking | ss | <= 1.5 dB | 1.13 dB | +0.3705 | 1.105 dB | +0.3951 | +0.02468 |
+| peaking | ff | <= 1.5 dB | 0.9478 dB | +0.5522 | 0.9461 dB | +0.5539 | +0.001685 |
+| jitter | tt | <= 5 ps | 2.943 ps | +2.057 | 2.925 ps | +2.075 | +0.01794 |
+| jitter | ss | <= 5 ps | 2.391 ps | +2.609 | 2.75 ps | +2.25 | -0.3584 |
+| jitter | ff | <= 5 ps | 3.114 ps | +1.886 | 2.982 ps | +2.018 | +0.1317 |
 <!-- MARGINS_END -->
 
 ## 14. Not run, and where results are recorded
