@@ -668,6 +668,11 @@ def loop_bench():
                   f"BOOST {int(table['boost'][i] > corner.vdd / 2)}, LOCKWIN run {table['gcount'][i]:.0f}")
     print(f"# settling run: {len(fig['refs'])} cycles after release; settled C1 {fig['v_c1']:.5f} V, C2 {fig['v_c2']:.5f} V, "
           + ", ".join(f"{node} {volts:.4f} V" for node, volts in fig["slow_nodes"].items()))
+    print(f"# settling run: the last {settle.JUDGED} errors within {fig['spread'] * 1e12:.2f} ps of each other "
+          f"(settled: under {settle.STILL_PS * 1e12:g} ps)")
+    if fig["spread"] > settle.STILL_PS:
+        raise BenchError(f"the settling run's error had not stopped moving by its end: its last {settle.JUDGED} errors "
+                         f"span {fig['spread'] * 1e12:.2f} ps, over {settle.STILL_PS * 1e12:g} ps")
     if sorted(fig["slow_nodes"]) != sorted(settle.SLOW_NODES):
         raise BenchError(f"the settling run left the slow nodes {sorted(fig['slow_nodes'])}, not {settle.SLOW_NODES}")
     cpu_settle = part("the settling run", clock)

@@ -43,6 +43,11 @@ SETTLED_EDGES = JUDGED      # stop once under it at this many REF rising edges i
                             # are then all in (24 ran 8 cycles more, about 3 % of the run, loop-10)
 MONITOR_TAU = 8e-9          # the monitor's averaging time constant (each of its two poles)
 MAX_CYCLES = 400            # or after this many reference cycles from the release
+# Then the run goes on until the error has stopped moving: the last JUDGED errors within STILL_PS of each
+# other (checked in the deck every CHECK_CYCLES cycles with ngspice's meas, and again by judge from the
+# table). Hazard: under the monitor's 20 ps alone the run stopped on the filter's R*C1 tail, still moving.
+STILL_PS = 2e-12
+CHECK_CYCLES = 4
 # Largest time step: no ring edges here; REF's edges (breakpoints) and DIV's (div_ph's step guard GD, which
 # cuts the step ahead of each DIV edge) bring it down. In quiet time the limit sets the step: at 20 ps it
 # was about 180 of the 360 steps a reference cycle (tt, loop-11). Without the guard the run stalled at
@@ -145,11 +150,41 @@ def deck(corner, volts, freqs, n, tap, trim, step=STEP):
              ".control", "set numdgt=12",
              "save " + " ".join(f"v({v})" for v in VECTORS + SLOW_NODES),
              f"stop when v(lcount) > {SETTLED_EDGES - 0.5}",
-             "run", "rusage all",
+             "run", *still_loop(vdd, t_stop), "rusage all",
              "set wr_singlescale", "set wr_vecnames",
              "wrdata settle.txt " + " ".join(f"v({v})" for v in VECTORS + SLOW_NODES),
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def still_loop(vdd, t_stop):
+    """Control lines: from the monitor's stop, CHECK_CYCLES cycles at a time until the last JUDGED errors
+    (DIV's fall less REF's at the pins, meas at VDD/2) lie within STILL_PS of each other, or t_stop."""
+    half, last = vdd / 2, t_stop - 2 * T_REF
+    return ["let tnow = time[length(time) - 1]",
+            f"while tnow < {last:.6e}",
+            f"  let kend = floor((tnow - {FIRST_REF + 0.2e-9:.6e}) / {T_REF:.6e}) - 1",   # judge's edges: the last REF fall dropped
+            f"  let err = vector({JUDGED})", "  let k = 0",
+            f"  while k < {JUDGED}",
+            f"    let tf = {FIRST_REF:.6e} + (kend - k) * {T_REF:.6e} - {T_REF / 4:.6e}",
+            f"    meas tran still_r when v(ref)={half:.6f} fall=1 from=$&tf",
+            f"    let tf = {FIRST_REF:.6e} + (kend - k) * {T_REF:.6e} - {T_REF / 2:.6e}",
+            f"    meas tran still_d when v(div)={half:.6f} fall=1 from=$&tf",
+            "    let err[k] = still_d - still_r", "    let k = k + 1", "  end",
+            "  let spread = vecmax(err) - vecmin(err)",
+            "  echo still check at $&tnow s: spread $&spread s",
+            f"  if spread < {STILL_PS:.3e}", "    break", "  end",
+            f"  let tnext = tnow + {CHECK_CYCLES * T_REF:.6e}",
+            "  delete all", "  stop when time > $&tnext", "  resume",
+            "  let tnow = time[length(time) - 1]", "end"]
+
+
+def still_spread(errors):
+    """Largest less smallest of the judged errors (s); MeasureError on too few or a non-finite one."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < JUDGED or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"{len(errors)} judged errors, {JUDGED} finite ones wanted")
+    return float(np.max(errors) - np.min(errors))
 
 
 def nearest_errors(refs, divs):
@@ -177,12 +212,16 @@ def judge(table, vdd, judged=JUDGED):
     locked = measure.phase_errors(last, divs, T_REF)
     window = (t >= last[0]) & (t <= last[-1])
     return dict(start_phase=float(start), lock_phase=float(np.max(np.abs(locked))), judged_errors=locked,
+                spread=still_spread(locked),
                 v_c1=float(np.mean(table["xlpf.x"][window])), v_c2=float(np.mean(table["vctrl"][window])),
                 slow_nodes={node: float(np.mean(table[node][window])) for node in SLOW_NODES if node in table},
                 refs=refs[:-1], errors=nearest_errors(refs[:-1], divs))
 
 
 STOPPED = re.compile(r"(?m)^.*condition met: stop\s+when v\(lcount\).*\n(doAnalyses: pause requested\s*\n)?(run simulation interrupted\s*\n)?")
+# the still loop's own stops, each followed by its resume
+STILL_STOPS = re.compile(r"(?m)^\s*\d+\s*:\s*condition met: stop\s+when time > [0-9.eE+-]+\s*\n(doAnalyses: pause requested\s*\n)?"
+                         r"(\s*\n)?((run )?simulation interrupted\s*\n)?")
 
 
 def check_log(text, what):
@@ -192,7 +231,7 @@ def check_log(text, what):
     if not STOPPED.search(text):
         ngrun.check_log(text, what)
         return
-    cleaned = STOPPED.sub("", text, count=1)
+    cleaned = STILL_STOPS.sub("", STOPPED.sub("", text, count=1))
     if bad := ngrun.FATAL.search(cleaned):
         line = cleaned[cleaned.rfind("\n", 0, bad.start()) + 1:cleaned.find("\n", bad.end())].strip()
         raise ngrun.RunError(f"{what}: {line}")

@@ -34,7 +34,7 @@ TRIM_K = round(TARGET_LOOP_GAIN * TAP_SPAN_NOMINAL * GATE_S / ICP_UNIT_NOMINAL) 
 
 # ---- the calibration sequence, REF cycles ----------------------------
 START_CYCLES = 20               # bias and ring start, PFDEN low
-PRESET_MIN = 20                 # a preset phase lasts max(20, ceil(settle / T_REF))
+PRESET_CYCLES = 20              # every VPRE preset: the logic's fixed count (rtl/kilnpll_seq.sv PRESET)
 SEARCH_TAP = 3
 SEARCH_WINDOWS = (32, 32, 32, 64, 64)   # MSB first; each window + 2 cycles (divider reset, read)
 SEARCH_EXTRA = 2
@@ -212,8 +212,12 @@ class BandMap:
 
 # =====================================================================================  calibration
 def preset_cycles(settle_s, fref):
-    """A preset phase: max(20 cycles, ceil(settle / T_REF))."""
-    return max(PRESET_MIN, math.ceil(settle_s * fref - 1e-9))
+    """A preset phase: the logic's PRESET_CYCLES, which the measured settling must fit; ValueError if not
+    (the logic would release with the filter off its tap, a sequence the model does not time)."""
+    if not settle_s <= PRESET_CYCLES / fref:
+        raise ValueError(f"the preset settles in {settle_s * 1e9:.1f} ns, over the logic's {PRESET_CYCLES} REF cycles "
+                         f"({PRESET_CYCLES / fref * 1e9:.0f} ns)")
+    return PRESET_CYCLES
 
 
 def band_search(bmap, n, fref):

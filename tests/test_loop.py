@@ -473,6 +473,7 @@ def test_settling_deck_sequences_the_presets(tmp_path):
     assert settle.rstb_time(12, freqs[3]) + 3 / freqs[3] == pytest.approx(first_ref + settle.START_LAG, abs=1e-15)
     assert settle.release_time() == pytest.approx(first_ref - 1e-9, abs=1e-15)
     assert f"stop when v(lcount) > {settle.SETTLED_EDGES - 0.5}" in text
+    assert "still check at" in text and f"if spread < {settle.STILL_PS:.3e}" in text
 
 
 # ---- the settling run's figures -------------------------------------------------------------------
@@ -518,6 +519,46 @@ def test_judge_fails_on_a_short_run_or_a_missing_divider():
     table["div"] = VDD + 0 * table["div"]
     with pytest.raises(MeasureError):
         settle.judge(table, VDD)
+
+
+@pytest.mark.parametrize("first, last", [(+1.5e-12, -0.5e-12), (-0.5e-12, +1.5e-12)])
+def test_still_spread_is_largest_less_smallest_in_either_order(first, last):
+    errors = np.full(settle.JUDGED, 0.5e-12)
+    errors[0], errors[-1] = first, last
+    assert settle.still_spread(errors) == pytest.approx(2e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors", [np.full(settle.JUDGED - 1, 1e-12), np.r_[np.full(settle.JUDGED - 1, 1e-12), np.nan], []])
+def test_still_spread_refuses_too_few_or_garbled_errors(errors):
+    with pytest.raises(MeasureError):
+        settle.still_spread(errors)
+
+
+def test_judge_gives_the_spread_of_the_judged_errors():
+    errors = np.concatenate([[250e-12, 40e-12], np.linspace(9e-12, 6e-12, 30)])   # a tail still falling 0.1 ps a cycle
+    fig = settle.judge(settling_table(errors), VDD)
+    assert fig["spread"] == pytest.approx(15 * 3e-12 / 29, abs=2e-13)
+
+
+def test_the_still_loop_stops_once_the_errors_have_stopped_moving(tmp_path):
+    # DIV lags REF by 10 ps + 40 ps exp(-t/60 ns): the last 16 errors (15 cycles, 60 ns from the first
+    # at t1) span under 2 ps once 40 ps exp(-t1/60n) (1 - exp(-1)) < 2 ps, t1 > 60n ln(12.6) = 152 ns, so
+    # the check after the last of them, near t1 + 64 ns = 216 ns; checks every 4 cycles from 40 ns
+    t_stop = settle.FIRST_REF + 120 * T
+    body = "\n".join([f"vref ref 0 PULSE(0.7 0 {settle.FIRST_REF - 10e-12:.4e} 20p 20p 1.98n 4n)",
+                       f"bdiv div 0 V = 0.35*(1 + tanh(10*sin(6.2831853*(time - {settle.FIRST_REF:.4e} - 10p - 40p*exp(-time/60n))/4n "
+                       "+ 1.5707963)))",
+                       f".tran 1p {t_stop:.4e} 0 5p uic", ".control", "set numdgt=12", "stop when time > 40n", "run",
+                       *settle.still_loop(VDD, t_stop), "let tend = time[length(time) - 1]", "print tend", ".endc", ".end"])
+    (tmp_path / "s.sp").write_text("* still loop\n" + body + "\n")
+    import re
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", "s.sp"], cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, check=False)
+    settle.check_log(done.stdout.replace("stop  when time > 4e-08", "stop  when v(lcount) > 15.5"), "still")
+    spreads = [float(m[1]) for m in re.finditer(r"still check at \S+ s: spread (\S+) s", done.stdout)]
+    tend = float(re.search(r"(?m)^tend\s*=\s*(\S+)", done.stdout)[1])
+    assert spreads and spreads[-1] < 2e-12 and all(x >= 2e-12 for x in spreads[:-1])
+    assert 212e-9 < tend < 216e-9 + 2 * settle.CHECK_CYCLES * T
 
 
 # ---- command line -------------------------------------------------------------------------------------

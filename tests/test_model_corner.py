@@ -59,11 +59,16 @@ def test_trim_law_ends_and_rounding():
 
 
 # ---------------------------------------------------------------- calibration steps
-def test_preset_cycles():
+def test_preset_cycles_are_the_logics_count():
     assert preset_cycles(70e-9, 250e6) == 20
     assert preset_cycles(80e-9, 250e6) == 20
-    assert preset_cycles(90e-9, 250e6) == 23               # ceil(22.5)
     assert preset_cycles(0.0, 250e6) == 20
+
+
+@pytest.mark.parametrize("settle", [80.5e-9, 160e-9, float("nan")])
+def test_a_preset_over_the_logics_count_fails(settle):
+    with pytest.raises(ValueError, match="over the logic's 20"):
+        preset_cycles(settle, 250e6)
 
 
 def test_lock_tap_interpolates_the_counts_of_taps_3_and_7():
