@@ -5,9 +5,10 @@ The project's one review table. It holds every finding of the reviews of kilnpll
 (R1-R15, read by three readers, each hunting one kind of failure), the second reading of the plan
 (cases C1-C4), the review of the first cut on transistors (F1-F11), and the
 findings of the model, the benches at the corners and the logic (M1-M7), of the logic's flow
-(L1-L2), and the third review's cases of the oscillator (G1, G3, H4). For each: the failing case, its
-severity, the fix, the test or run that guards it, and where it stands. A guard named here is built
-and runs in CI unless the status says otherwise; every open item is also a row of
+(L1-L2), and the third review (G1-G6) with its second reading (H1-H4). For each: the failing case,
+its severity, the fix, the test or run that guards it, and where it stands. Each figure names the
+run or calculation that made it, in the row or in its section's opening sentence. A guard named here
+is built and runs in CI unless the status says otherwise; every open item is also a row of
 ``signoff/pending``.
 
 Severity: **high**, a row of the specification or the chip's function fails in the case;
@@ -15,6 +16,9 @@ Severity: **high**, a row of the specification or the chip's function fails in t
 
 Plan review (R1-R15)
 --------------------
+
+Held on the first plan before any circuit ran: the figures in the failing cases are hand arithmetic
+on the plan's numbers, the loop's rechecked by a small transfer-function and settling calculation.
 
 .. list-table::
    :header-rows: 1
@@ -115,10 +119,12 @@ Plan review (R1-R15)
      - high
      - Tap input nfin >= 8 (16 built), symmetric XOR; duty trim on I's tap if sizing misses.
      - rows alt_period, alt_period_w2 (bench oscmm).
-     - open: oscmm is built (oscmm-01); the worst of 20 seeds is 5.6-6.4 ps at every corner against the 4 ps row, per-edge sigma 0.70-0.95 ps against 0.35 (oscmm-02); three attempts at tt (oscmm-04): tap buffers' input at 2x fins 4.91 ps (bands -3 to -10 %), the stage's input pair at 2x fins 5.88 ps, a duty trim on I and Q from comparators on RC-averaged I and Q 2.11 ps (1.90 at ss, 2.30 with doubled wires; a bound, not built); the fix is not made
+     - met since G3 (the ring and tap buffers at 4x): 2.48-2.94 ps worst of 20 seeds at tt, ss and ff, plain and doubled wires (oscmm bench on d8cea97's cells, oscmm-05); before it, 5.6-6.4 ps (oscmm-02) and three attempts at tt (oscmm-04); the duty trim is not built
 
 Second reading of the plan (C1-C4)
 ----------------------------------
+
+Held on the plan by reading; its figures are the plan's own.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +164,10 @@ Second reading of the plan (C1-C4)
 Review of the first cut (F1-F11)
 --------------------------------
 
+Held on the landed first loop: short runs of single blocks at single corners (bias, ring with the
+bias cell, pump, divider, mismatch) and a transfer-function calculation of the loop on the measured
+gains; each row names which.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 7 25 25 8
@@ -169,19 +179,19 @@ Review of the first cut (F1-F11)
      - guard
      - status
    * - F1
-     - Every corner, N = 12: Kvco/N is 2-4x the plan, the pump sits at T = 0 and the bandwidth is 17 MHz at tt, 22 MHz at ff, over 14 MHz; the trim can only raise Icp; 1.9 dB peaking at ff with crossed passives.
+     - Every corner, N = 12: Kvco/N is 2-4x the plan, the pump sits at T = 0 and the bandwidth is 17 MHz at tt, 22 MHz at ff, over 14 MHz; the trim can only raise Icp; 1.9 dB peaking at ff with crossed passives (transfer-function calculation on the ring runs' Kvco and the pump run's Icp).
      - high
      - Re-set the pump's code range Icp = Iu*(B+T) so that the law reaches the target gain at every corner and crossed pair, two codes to spare each end, mid-code at tt.
      - model rows bw_low, bw_high, peaking (every corner, crossed kr/kc); the model's trim-law test.
      - built: cp-06, Icp = Iu/2*(2+T); with M1's law (taps 3 and 7) T = 11 at tt, N = 12 (loop bench), 6-7 at ff, 19-22 at ss (model bench); bw 10.3-13.1 MHz, peaking <= 1.10 dB (model bench, every corner)
    * - F2
-     - Calibrated at ss -40 C for 3.0 GHz and heated to 125 C: with the bias cell in the run the ring falls 7-14 % at fixed VCTRL and the target lands past tap 7.
+     - Calibrated at ss -40 C for 3.0 GHz and heated to 125 C: with the bias cell in the run the ring falls 7-14 % at fixed VCTRL and the target lands past tap 7 (ring runs with the bias cell, ss).
      - high
      - Flatten the ring's temperature coefficient (vco_v2i, bias), chiefly at the ends of the tuning range.
      - osc own row drift_margin.
      - built: osc drift_margin at -40 and 125 C of every corner (signoff/pending lists any missed)
    * - F3
-     - ss -40 C, PRE at tap 0: the VPRE buffer's input pair is starved; VPRE leaves 0 V after 19 ns and settles with the filter after 67 ns.
+     - ss -40 C, PRE at tap 0: the VPRE buffer's input pair is starved; VPRE leaves 0 V after 19 ns and settles with the filter after 67 ns (bias and lpf run, ss -40 C).
      - medium
      - A buffer input stage that works over taps 0..7 at every corner: any tap to any tap and from 0 V within 20 reference cycles.
      - the model bench measures preset settling at each corner, and cold_lock and relock use it.
@@ -199,44 +209,47 @@ Review of the first cut (F1-F11)
      - doc/ci-time.md: CPU minutes of every bench run, the sum, the wall time.
      - sum met: 163.7 CPU minutes in the CI run on 6e9616e with the flow and its fault (33 bench runs and 8 fault reruns, 28.7 minutes on 8 cores; 127.1 on 9c7f644 before the 4x ring) (doc/ci-time.md); open: the per-run budgets of osc's plain runs and its doubled-wire ff run, model at ff with doubled wires and the flow (signoff/pending: ci-time)
    * - F6
-     - ss 0.665 V, top band, calibrated cold with the target a full step above tap 3, then hot: a drift check at the lock voltage passes while the hot band tops out 1.8 % below the target.
+     - ss 0.665 V, top band, calibrated cold with the target a full step above tap 3, then hot: a drift check at the lock voltage passes while the hot band tops out 1.8 % below the target (ring runs at ss, 0.665 V, -40 and 125 C).
      - high
      - drift_margin_pct measures the chosen band at the other temperature end, supply 5 % up and down, at V_lo and V_hi, against the target, less one search count.
      - osc own row drift_margin.
      - built: osc drift_margin at -40 and 125 C of every corner (signoff/pending lists any missed)
    * - F7
-     - Loop bench: the whole transistor loop costs 45 CPU seconds a reference cycle; a 250-cycle settling run on transistors about 30 CPU minutes; budgets summed past 200.
+     - Loop bench: the whole transistor loop costs 45 CPU seconds a reference cycle (its transistor run at tt); a 250-cycle settling run on transistors about 30 CPU minutes (estimated from the first cut's 7.2 s a cycle); budgets summed past 200.
      - low
      - Transistor run from .ic with RSTB at the first REF edge; the idle gain counter out of the loop deck (leaf gcnt, replaced by its clock load); the settling run with a phase-integrating ring and divider.
      - doc/ci-time.md.
      - sum met: 163.7 CPU minutes in the CI run on 6e9616e with the flow and its fault (33 bench runs and 8 fault reruns, 28.7 minutes on 8 cores; 127.1 on 9c7f644 before the 4x ring) (doc/ci-time.md); open: the per-run budgets of osc's plain runs and its doubled-wire ff run, model at ff with doubled wires and the flow (signoff/pending: ci-time)
    * - F8
-     - Relock at ss with kr = kc = 1.2: the lock tap starts 2.3-2.5 % off, the trimmed gain is 1/1.2 of target, BOOST ends at cycle 128: lock at 0.87-1.05 us against the 1.0 us row.
+     - Relock at ss with kr = kc = 1.2: the lock tap starts 2.3-2.5 % off, the trimmed gain is 1/1.2 of target, BOOST ends at cycle 128: lock at 0.87-1.05 us against the 1.0 us row (discrete-loop calculation on the ss measurements).
      - high
      - BOOST and GEAR held until LOCKWIN has held 8 cycles (at most 256).
      - model rows relock, relock_w2 (the model holds BOOST and GEAR so); the loop's settling run sequences them the same way.
      - built (model rows at every corner); relock met since M1 (0.70-0.87 us, model bench, every corner and doubled wires)
    * - F9
-     - vco_v2i built to Kvco/f >= 0.45 /V: taps 3..7 span 0.152 V at ss, 6.8 % above tap 3, less than the 7.2 % a target can land above it.
+     - vco_v2i built to Kvco/f >= 0.45 /V: taps 3..7 span 0.152 V at ss, 6.8 % above tap 3, less than the 7.2 % a target can land above it (osc bench at ss, and arithmetic on its tap voltages).
      - high
      - Kvco/f >= 0.8 /V over taps 3..7 at ss; drift flattened by the VCTRL current's temperature coefficient.
      - osc rows search_margin and drift_margin; kvco_min_per_v printed.
      - built: osc drift_margin at -40 and 125 C of every corner (signoff/pending lists any missed)
    * - F10
-     - tt and ss, 6 GHz: the bias cell's NBV flicker noise, mirrored 16x into vco_v2i, gives -63 dBc/Hz at 1 MHz and 28-30 ps rms against the 5 ps row.
+     - tt and ss, 6 GHz: the bias cell's NBV flicker noise, mirrored 16x into vco_v2i, gives -63 dBc/Hz at 1 MHz and 28-30 ps rms against the 5 ps row (.noise of the bias cell referred through the ring's measured gain, tt and ss).
      - high
      - Filter the ring's bias lines far below the loop bandwidth, larger bias devices, a lower mirror ratio; bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz.
      - model rows jitter, jitter_w2, jitter_stretch; noise by source in the model bench and the datasheet.
-     - partly: the bias's NBV is filtered (bias-11, -106 dBc/Hz at 1 MHz); vco_v2i's own noise is not (vco-09, vco-10): jitter, f10-v2i-noise on signoff/pending
+     - partly: the bias meets the 10 dB criterion (NBV filtered: -106 dBc/Hz at 1 MHz, model bench, bias-11); vco_v2i at 32x stays above the ring's own noise at 1 MHz (-86.3 against -95.1 dBc/Hz at tt, model bench on d8cea97's cells, vco-11; signoff/pending: f10-v2i-noise); the jitter rows it was set for are met (G1)
    * - F11
-     - tt, 4 GHz, 15 mV/sqrt(nfin) offsets: alternate-period error 0.5-2.6 ps over five seeds; the bias cell's own offsets move the ring 3.2-5.0 GHz.
+     - tt, 4 GHz, 15 mV/sqrt(nfin) offsets: alternate-period error 0.5-2.6 ps over five seeds; the bias cell's own offsets move the ring 3.2-5.0 GHz (mismatch runs of the ring, doubler and output buffer, and of the bias, tt).
      - medium
      - Larger tap-buffer and ring input devices or the duty trim on I's tap if the worst of 20 passes 3 ps; each seed's band and VCTRL found as calibration would.
      - rows alt_period, alt_period_w2 (bench oscmm).
-     - open: oscmm is built (oscmm-01); the worst of 20 seeds is 5.6-6.4 ps at every corner against the 4 ps row, per-edge sigma 0.70-0.95 ps against 0.35 (oscmm-02); three attempts at tt (oscmm-04): tap buffers' input at 2x fins 4.91 ps (bands -3 to -10 %), the stage's input pair at 2x fins 5.88 ps, a duty trim on I and Q from comparators on RC-averaged I and Q 2.11 ps (1.90 at ss, 2.30 with doubled wires; a bound, not built); the fix is not made
+     - met since G3 (the ring and tap buffers at 4x): 2.48-2.94 ps worst of 20 seeds at tt, ss and ff, plain and doubled wires (oscmm bench on d8cea97's cells, oscmm-05); before it, 5.6-6.4 ps (oscmm-02) and three attempts at tt (oscmm-04); the duty trim is not built
 
 Findings of the model, the benches at the corners and the logic (M1-M7)
 -----------------------------------------------------------------------
+
+Found by the model bench, the block benches at the sign-off's corners and the crossed ones
+(`make crossings`), and the logic bench; each row names the run and its note.
 
 .. list-table::
    :header-rows: 1
@@ -249,13 +262,13 @@ Findings of the model, the benches at the corners and the logic (M1-M7)
      - guard
      - status
    * - M1
-     - Relock at every corner, kr = kc = 1.2: the lock tap, interpolated in ln f between the counts at taps 0 and 7, lands a tap low on the converter's S-shaped tuning (start errors to -12.2 % at ff -40 C), and the filter's zero at 0.5 MHz leaves a slow tail (55-60 REF cycles): relock 1.21-1.43 us against 1.0.
+     - Relock at every corner, kr = kc = 1.2: the lock tap, interpolated in ln f between the counts at taps 0 and 7, lands a tap low on the converter's S-shaped tuning (start errors to -12.2 % at ff -40 C), and the filter's zero at 0.5 MHz leaves a slow tail (55-60 REF cycles): relock 1.21-1.43 us against 1.0 (model bench at every corner).
      - high
      - Gain counts at taps 3 and 7, where the search leaves the lock point; lock tap in ln f over taps 3..7; R 10k, C1 25p (zero at 0.64 MHz); target loop gain 5.75 mA*MHz/V (doc/notes/model-04).
      - model rows relock, relock_w2, cold_lock, peaking, bw_low, bw_high at every corner with crossed passives; the lock-tap and trim-law tests (tests/test_model_corner.py, tests/test_loop.py).
      - built: relock 0.85 us at tt, 0.87 with doubled wires (model bench); the other corners in the sign-off's report
    * - M2
-     - Every corner, in lock: NBV settles 0.6-1.3 mV below its level during calibration (PRE high, filter bypassed), and the ring about 1.2 % slower at tt; the drift margin is measured with PRE high.
+     - Every corner, in lock: NBV settles 0.6-1.3 mV below its level during calibration (PRE high, filter bypassed), and the ring about 1.2 % slower at tt (bias operating points, bias-13; pfdcp at tt, pfdcp-04); the drift margin is measured with PRE high.
      - medium
      - Not made: find the current through the filter resistor; a filter with under 0.1 mV DC drop; osc's drift run with PRE low (doc/notes/bias-13).
      - none yet.
@@ -273,7 +286,7 @@ Findings of the model, the benches at the corners and the logic (M1-M7)
      - logic bench: every release's first phase error inside the model's start assumption (a copy without the fix fails it); tests/test_rtl.py checks that RSTB rises half a cycle before the release.
      - built in the logic and its bench; the flow times the half-cycle path into rel_early (captured at REF's fall, slack 1.587 ns at the slow corner; flow-01) and RSTB's early rise at the port (0.023 ns, the block's worst setup path)
    * - M5
-     - Alternate period at 4 GHz out, every corner: the worst of 20 mismatch seeds is 5.65-6.40 ps against the 4 ps row; the ring stages' input pair and the tap buffers set it (oscmm-02).
+     - Alternate period at 4 GHz out, every corner: the worst of 20 mismatch seeds is 5.65-6.40 ps against the 4 ps row; the ring stages' input pair and the tap buffers set it (oscmm bench at tt, ss, ff; oscmm-02).
      - high
      - A duty trim on I and Q (two comparators on RC-averaged I and Q, a 5-bit signed code on each of their tap buffers, the logic to set it) meets it in a scratch bound (2.11 ps at tt); sizing does not (oscmm-04). Not built.
      - rows alt_period, alt_period_w2 (oscmm at every corner).
@@ -293,6 +306,8 @@ Findings of the model, the benches at the corners and the logic (M1-M7)
 
 Findings of the logic's flow (L1-L2)
 ------------------------------------
+
+Found in the flow bench's runs (doc/notes/flow-01, flow-02).
 
 .. list-table::
    :header-rows: 1
@@ -317,11 +332,14 @@ Findings of the logic's flow (L1-L2)
      - doc/ci-time.md (CPU minutes of every run).
      - open (signoff/pending: ci-time)
 
-Third review: noise and matching (G1, G3, H4)
----------------------------------------------
+Third review (G1-G6) and its second reading (H1-H4)
+---------------------------------------------------
 
-The review's cases that the oscillator carries; G2, G4-G6 and H1-H3 (the pump, the filter, the
-crossed corners and the datasheet's form) are not yet in this table.
+The third review was held on the landed model, pump, mismatch and logic benches (their netlists
+read with the model bench's phase noise by source at ss, the lock transient at tt, the margin table,
+the mismatch notes and the crossed-corner runs, the loop recomputed with `python3 -m model.loop`);
+its second reading, by one reader with no part in the fixes, used the loop command line and
+`model.corner.figures` on the landed tt measurements. Each row names the run behind its figures.
 
 .. list-table::
    :header-rows: 1
@@ -338,16 +356,64 @@ crossed corners and the datasheet's form) are not yet in this table.
      - high
      - vco_v2i at 32x a first-cut converter, every device at its current density (diodes 416 fins, 3.25 of a first-cut header's current; the 4x ring mirrors them 1.23 times; RS 625 ohm x kr); the ISF deck drives each ring from its own VCTRL and NBV sources; the gates' current through NBV's filter resistor counted in osc's drift run; the ring benches' cold steps (doc/notes/vco-11).
      - rows jitter, jitter_w2 at every corner (model bench); tests/test_isf_deck.py (the deck's rings on their own sources, in step, and the ISF's known answer on stand-in cells); tests/test_ring_sizes.py; the datasheet's jitter-by-source table.
-     - built: jitter 2.93 / 2.91 ps at tt, 2.46 / 2.78 at ss, 3.11 / 2.98 at ff (plain / doubled wires), vco_v2i's share 1.46-1.88 ps (model bench on d8cea97's cells, ff with eba47bc's steps; vco-11); F10's 10 dB criterion at 1 MHz is still not met (signoff/pending: f10-v2i-noise)
+     - met: jitter 2.93 / 2.91 ps at tt, 2.46 / 2.78 at ss, 3.11 / 2.98 at ff (plain / doubled wires), vco_v2i's share 1.46-1.88 ps (model bench on d8cea97's cells, ff with eba47bc's steps; vco-11); F10's 10 dB criterion at 1 MHz is still not met (signoff/pending: f10-v2i-noise)
+   * - G2
+     - Every corner: R 10 k, C1 25 p, C2 1 p with Icp about 10 uA. The zero at 0.64 MHz leaves a settling tail of tau = R C1 = 250 ns, and the settling run was judged at 19 ps while still on it (loop bench's settling run, tt; static phase 3 ps, pfdcp bench, tt; relock 0.85 of 1.0 us, model bench, tt); the third pole at 16.6 MHz sits 1.5x the bandwidth (transfer-function calculation on the netlist's filter); R's noise near the bandwidth equals the ring's own, -99 dBc/Hz (model bench's noise by source, ss); 42 nA of leakage against a 9.2 uA pump gives 22 ps of static phase at ff 125 C, 0.665 V, kr = kc = 1.2 (`make crossings`, pfdcp; crossings-01; row 20 ps) and 12 ps at ss (pfdcp, the CI run on 6e9616e).
+     - high
+     - Icp x4 (Iu x4), R / 4 (2.5 k), C1 x3 (75 p, after H1), C2 1.25 p: tail 188 ns, third pole 52 MHz, R's noise -6 dB, the leakage error / 4 with low-leakage pump switches (H2); by the loop command line (`python3 -m model.loop`), 10.3 MHz, 0.68 dB and 75 deg at tt, N = 12, and 9.5 MHz, 1.02 dB at N = 8 with the gain 0.83 of target and kr = kc = 0.8. The settling run is judged where the error has stopped moving: its last 16 cycles within 2 ps of each other.
+     - model rows peaking, bw_low, bw_high, relock (every corner, N = 8..12, crossed kr/kc) and their _w2 rows; the loop bench's settling run judged once settled (lock_every_corner); pfdcp's static_phase at every corner and at the ff-hot crossing (`make crossings`, H2).
+     - open: being built
    * - G3
-     - tt, ss, ff, 4 GHz: alternate period 5.7-6.4 ps worst of 20 seeds against 4; per-edge sigma 0.70-0.95 ps against 0.35, from the stages' input pairs (50-63 %) and the tap buffers (33-41 %); the input pair doubled alone left 5.88 ps (oscmm-04).
+     - tt, ss, ff, 4 GHz: alternate period 5.7-6.4 ps worst of 20 seeds against 4; per-edge sigma 0.70-0.95 ps against 0.35, from the stages' input pairs (50-63 %) and the tap buffers (33-41 %); the input pair doubled alone left 5.88 ps (oscmm bench at tt, ss and ff, oscmm-02; the attempts at tt, oscmm-04).
      - high
      - Every device of vco_stage (bank switches and capacitors included) and of tapbuf at 4x its fins and current, at the same current densities, so bands and Kvco/f stay; the three dummy tap buffers loaded as the used ones (doc/notes/oscmm-05; the duty trim, oscmm-04's bound, is not needed).
      - rows alt_period, alt_period_w2 (oscmm at every corner); tests/test_ring_sizes.py (every device at 4x the first cut); `make -k -j2 oscmm-100` (outside CI).
-     - built: 2.48-2.94 ps worst of 20 seeds at tt, ss and ff, plain and doubled wires (oscmm runs on d8cea97's cells, oscmm-05), the doubler and output buffer now 23-40 % of the variance, not the 4-8 % the review assumed; `make -k -j2 oscmm-100` at tt: 2.65, 2.11 and 1.90 ps worst of 100 at 4, 5 and 6 GHz (doc/notes/oscmm-08)
+     - met: 2.48-2.94 ps worst of 20 seeds at tt, ss and ff, plain and doubled wires (oscmm runs on d8cea97's cells, oscmm-05), the doubler and output buffer now 23-40 % of the variance, not the 4-8 % the review assumed; `make -k -j2 oscmm-100` at tt: 2.65, 2.11 and 1.90 ps worst of 100 at 4, 5 and 6 GHz (doc/notes/oscmm-08)
+   * - G4
+     - ss -40 C, 0.665 V, kr = kc = 0.8 (`make crossings`, crossings-01, on the first cut's ring): pfdcp gives no figure, since its static decks' operating points fail, a check that cannot run; the drift rule fails by 4.1 % (osc's drift run: bands picked at -40 C do not reach their targets at 125 C with the supply at 0.632 V). The same case as M6.
+     - medium
+     - pfdcp's decks start from the ring runs' operating point at every crossing; the drift case met by the converter's temperature coefficient, or kept as a listed crossing with its figure.
+     - `make crossings` (outside CI), its figures recorded in doc/notes/.
+     - open: being built
+   * - G5
+     - Every corner, after calibration: NBV falls 0.6-1.3 mV when PRE falls, since the off bypass switch leaks 9-21 pA through the 80 Mohm filter resistor (the bias's operating points, bias-13), 1.2 % of the ring's frequency at tt (pfdcp at tt, pfdcp-04) that the drift margin does not count. The same case as M2.
+     - medium
+     - A bypass switch whose NBV side sees no gate swing, or a narrower one; the drift run reads NBV after PRE falls.
+     - the bias's NBV step when PRE falls, printed at each corner; osc's drift run with NBV read after PRE falls (row drift_margin).
+     - open: being built
+   * - G6
+     - The datasheet's lock, model and pump sections read as bench logs (printed figure lines, a case column of printed dicts), and source files opened with summaries of their runs that cited the plan and review ids by file name.
+     - low
+     - Sections 5 Lock, 6 Model and 7 Pump and PFD of doc/datasheet.py as tables, each introduced by one sentence, the logs left in the run folders; every source file under rtl/, model/, benches/ and tb/ opens with one ruled banner (its path and what it is), the runs' descriptions moved to the folders' README.md, comments that cited the plan or a review id made bare labels or hazard notes.
+     - by reading (style is read at review); tests/test_datasheet.py renders sections 5-7 from the case logs (tables, one sentence each, no figure line of a log).
+     - built in doc/datasheet.py and the sources; doc/datasheet.md takes the new form when it is next written from the runs
+   * - H1
+     - N = 8, kr = kc = 0.8: the search's band locks just above tap 3, where Kvco is 4.22 GHz/V against the law's chord of 4.97, so the trimmed gain is 0.83 of target; with G2's first filter (C1 x2) the loop peaks 1.43 dB at the sign-off's corners (0.07 dB inside the 1.5 dB row) and 1.60 dB at the ss-cold crossing, over it (the second reading: `model.corner.figures` on the landed tt measurements, and the loop command line).
+     - high
+     - C1 x3 (75 p) with C2 1.25 p: 1.02 dB in that case, 1.15 dB at the crossing; tail 188 ns; relock 0.66 us and cold lock 2.27 us (model on the landed tt measurements with the new filter).
+     - model rows peaking, peaking_w2, bw_low, bw_high (every corner, crossed kr/kc); `make crossings` (the model bench at the ss-cold crossing).
+     - open: being built
+   * - H2
+     - ff 125 C, 0.665 V, kr = kc = 1.2: the leakage is in cp's off source switches (lvt, 16 fins); scaled 4x with the current they leak 4x, so 168 nA against 36.8 uA gives 18.3 + 3.7 = 22 ps, still over the 20 ps row; kept at 16 fins, UP and DN part by 5.7 % at ss and BOOST runs them at 16x their density (the second reading's scaling of the crossing's pfdcp run, crossings-01).
+     - high
+     - Low-leakage (rvt) source switches sized for the 4x current, with matched always-on devices; off-state leakage into OUT at most 0.1 % of Icp (about 37 nA) at ff 125 C, 0.665 V.
+     - pfdcp's printed off-state leakage and static_phase at the ff-hot crossing (`make crossings`); rows static_phase, static_phase_w2 at every corner.
+     - open: being built
+   * - H3
+     - ss 125 C, tap 0 to tap 7: the landed preset took 71.2 ns on 41 pF, VPRE there at 20.7 ns and then C1 through the 48-fin PRE switch (the model bench's preset run, ss); on G2's larger C1 it takes about 84-89 ns (scaled from that run), over 20 REF cycles, and the model, which reads the measured preset, charges 22-23 cycles while the logic releases after a fixed 20.
+     - high
+     - The VPRE buffer's output and the PRE switch sized for 76 pF x kc (91 pF at kc = 1.2) within 20 REF cycles, or one preset count measured and shared by the model and the logic.
+     - the model bench's preset run at every corner against the logic's 20-cycle preset; rows cold_lock, relock; the logic bench.
+     - open: being built
    * - H4
-     - The duty-trim route for the alternate period keeps the ring at the first cut's current, and G1's ratio of 0.8 of a stage's header current then gives the converter 7.84x its current and 3.2 ps of jitter against its 2 ps share.
+     - The duty-trim route for the alternate period keeps the ring at the first cut's current, and G1's ratio of 0.8 of a stage's header current then gives the converter 7.84x its current and 3.2 ps of jitter against its 2 ps share (the second reading's scaling of the model bench's jitter by source at tt).
      - medium
      - The converter sized in absolute terms: its diodes at 2.0 or more of a first-cut stage's header current (3.25 built, with G1).
      - tests/test_ring_sizes.py (diodes at least twice a first-cut header's fins at the same length, mirror at most 2); rows jitter, jitter_w2.
-     - built
+     - met, with G1 (rows jitter, jitter_w2 above)
+
+Rows whose status cites figures that the pump and filter change (G2, H1, H2, H3) will move, for
+refreshing once that change has run: R11, R12, F8 and M1 (relock); F1 (trim code, bandwidth,
+peaking); F3 (preset settling, with H3); F10 and G1 (phase noise and jitter: the pump's and R's
+shares move); M6 and G4 (static phase and spur at the crossings); and here G2, H1, H2 and H3 once
+their figures are filled in (peaking, bandwidth, relock, cold lock, static phase, spur, jitter).
