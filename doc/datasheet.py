@@ -813,7 +813,7 @@ def blocks_section(R, ctx):
         f"stage 4's pair, the divider's clock input on stage 2's other side). With threshold offsets on every device of the ring, tap "
         f"buffers, doubler and output buffer, the alternate-period error at 4 GHz is {R['oscmm_tt']['alt_period_err_ps']:.2f} "
         f"ps worst of {R['oscmm_tt']['samples']:g} seeds, mean {R['oscmm_tt']['alt_period_mean_ps']:.2f} ps (oscmm bench, "
-        f"tt; the row is not met: section 3). {n('tapbuf')}.")
+        f"tt; {row_status(R['oscmm_tt'], 'alt_period')}). {n('tapbuf')}.")
     out.append(
         f"**dbl** is a static XOR edge combiner of eight devices: OUT = XNOR(I, Q) at twice the ring's frequency, the "
         f"rising edges made by Q's edges through the PMOS stacks and the falling ones by I's through the NMOS "
@@ -854,6 +854,165 @@ def blocks_section(R, ctx):
         f"{R['reset']['unknown_outputs']:g} unknown outputs after {R['reset']['seeds']:g} starts. Routed on asap7 (flow "
         f"bench): die {fmt(R['flow']['die_width_um'])} x {fmt(R['flow']['die_height_um'])} um, "
         f"{R['flow']['cells']:g} standard cells, {fmt(R['flow']['power_mw'], 3)} mW at the fast corner (section 9).")
+    return out
+
+
+CASE = re.compile(r"^(?:(\d+)->(\d+): )?N=(\d+) kr=(\d+(?:\.\d+)?) kc=(\d+(?:\.\d+)?)(?: e0=([-+]\d+(?:\.\d+)?)Tvco)?$")
+
+
+def case_text(case):
+    """A case of model.corner.figures ('9->10: N=10 kr=1.2 kc=0.8 e0=-0.5Tvco') in words
+    ('N = 9 to 10, kr = 1.2, kc = 0.8, start -0.5 ring period'); a case not in that form fails."""
+    m = CASE.match(case)
+    if not m or (m[1] and m[2] != m[3]):
+        raise ReadError(f"the model's case not read: {case!r}")
+    n = f"N = {m[1]} to {m[2]}" if m[1] else f"N = {m[3]}"
+    kr = f"kr = kc = {m[4]}" if m[4] == m[5] else f"kr = {m[4]}, kc = {m[5]}"
+    start = "" if m[6] is None else f", start {'0' if float(m[6]) == 0 else m[6]} ring period"
+    return f"{n}, {kr}{start}"
+
+
+def row_status(run, row):
+    """signoff's status of a row in a run, with the row's name: 'peaking: met'."""
+    return f"{row}: {run.status.get(row, 'not judged')}"
+
+
+def lock_section(R, ctx):
+    """Section 5: the loop bench at tt, a table by run, the power by block, the lock plot."""
+    L, loop = R["loop_tt"], ctx["loop"]
+    out = ["## 5. Lock", "",
+           f"The loop bench at {corner_short('tt')}, N = 12 (6 GHz out), figure by figure with the run that made it: "
+           "its ring runs and the chip's calibration from them, the settling run from the presets (pfd, cp, lpf and "
+           "bias on transistors, ring and divider behavioural), the transistor run (the whole loop from lock with a "
+           "phase step) and the model against that run:", ""]
+    out += table(["figure", "value", "run"], [
+        ("band (the search's, tap 3)", f"{loop['band']}", "ring runs"),
+        ("VCTRL for 3.0 GHz, Kvco there", f"{loop['vlock']:.4f} V, {loop['kvco_ghz']:.3f} GHz/V (ring)", "ring runs"),
+        ("gain counts, dc", f"{loop['c_lo']} (tap {loop['tap_lo']}) and {loop['c_hi']} (tap {loop['tap_hi']}) in "
+                            f"{loop['window_ns']} ns, dc {loop['dc']}", "ring runs"),
+        ("trim code", f"B + T = round({loop['k']} N / dc) = {loop['code']}, T = {loop['trim']}", "trim law on the ring runs"),
+        ("lock tap", f"{loop['lock_tap']} ({loop['lock_tap_ghz']:.4f} GHz, {loop['lock_tap_off_pct']:+.2f} % off)", "ring runs"),
+        ("start phase error", f"{L['start_phase_ps']:.1f} ps ({row_status(L, 'lock_start')})", "settling run"),
+        ("settling", f"{loop['settle_cycles']} reference cycles after release", "settling run"),
+        ("lock phase error, last 16 cycles", f"{L['lock_phase_ps']:.2f} ps ({row_status(L, 'lock_typical')})", "settling run"),
+        ("ring, open loop", f"{loop['open_ghz']:.4f} GHz ({loop['open_off_pct']:+.3f} % off 3.0)", "transistor run"),
+        ("phase step", f"{loop['step_ps']:.0f} ps, {loop['step_cycles']} cycles", "transistor run"),
+        ("output-count and sign errors", f"{L['count_err']:g} ({row_status(L, 'lock_count')})", "transistor run"),
+        ("supply power, locked, 6 GHz", f"{L['power_mw']:.3f} mW ({row_status(L, 'power')})", "transistor run"),
+        ("model against the transistor run, largest gap", f"{L['model_err_pct']:.2f} % of the step "
+                                                          f"({row_status(L, 'model_agreement')})", "model"),
+    ])
+    out += ["", f"Power by block over the last {POWER_CYCLES} locked cycles of the same transistor run, from a 0 V "
+            "supply meter on each instance of spice/kilnpll.spice and on each cell inside the vco:", ""]
+    out += table(["block", "mW", "share of the total"], power_rows(L))
+    out += ["", "![lock transient with the model](plots/lock_tt.png)", ""]
+    return out
+
+
+def model_section(R, ctx):
+    """Section 6: the model's figures at tt and ss, the measured inputs it reads, phase noise at
+    1 MHz, the calibration by ratio, the jitter by source, the phase-noise plot."""
+    m_tt, m_ss, x_tt, x_ss = R["model_tt"], R["model_ss"], ctx["model_tt"], ctx["model_ss"]
+    meas_tt, meas_ss, mid = ctx["measured_tt"], ctx["measured_ss"], ctx["trim_mid"]
+    out = ["## 6. Model", "",
+           "The phase-domain model at tt and at ss, each fed by the model bench's block runs at its corner, worst "
+           "over N = 8..12, the crossed kr/kc pairs and five start phases, with signoff's status of each row at tt "
+           "and ss:", ""]
+
+    def both(name, unit, digits=4):
+        return f"{fmt(m_tt[name], digits)}{unit}", f"{fmt(m_ss[name], digits)}{unit}"
+
+    def status(row):
+        return f"{row}: {m_tt.status.get(row, 'not judged')}; {m_ss.status.get(row, 'not judged')}"
+
+    def cases(key):
+        return case_text(x_tt[key]), case_text(x_ss[key])
+
+    out += table(["figure", "tt", "ss", "row: status at tt; ss", "worst case at tt", "worst case at ss"], [
+        ("cold-start lock", *both("cold_lock_us", " us"), status("cold_lock"), *cases("cold_lock_case")),
+        ("relock after a one-step ratio change", *both("relock_us", " us"), status("relock"), *cases("relock_case")),
+        ("least -3 dB bandwidth after trim", *both("bw_min_mhz", " MHz"), status("bw_low"), *cases("bw_min_case")),
+        ("greatest -3 dB bandwidth after trim", *both("bw_max_mhz", " MHz"), status("bw_high"), *cases("bw_max_case")),
+        ("greatest peaking", *both("peaking_db", " dB"), status("peaking"), *cases("peaking_case")),
+        ("least phase margin", *both("phase_margin_min_deg", " deg"), "no row", "", ""),
+        ("jitter, 10 kHz-100 MHz, 6 GHz (estimate)", *both("jitter_ps", " ps"), status("jitter"), "N = 12", "N = 12"),
+        ("REF cycles before release, cold start", *both("cycles_before_release", ""), "no row", "", ""),
+        ("largest start frequency error at release", *both("start_err_max_pct", " %", 3), "no row", "", ""),
+    ])
+    out += ["", "The measured inputs that the model reads, each from the model bench's run named beside it at that "
+            "corner:", ""]
+    out += table(["input", "tt", "ss", "run"], [
+        ("Kvco at 3.0 GHz (band)", f"{m_tt['kvco_3g_ghz_per_v']:.3f} GHz/V ({m_tt['band_3g']:g})",
+         f"{m_ss['kvco_3g_ghz_per_v']:.3f} GHz/V ({m_ss['band_3g']:g})", "tune run, ring at the lock VCTRL"),
+        ("Kvco at 2.0 GHz (band)", f"{m_tt['kvco_2g_ghz_per_v']:.3f} GHz/V ({m_tt['band_2g']:g})",
+         f"{m_ss['kvco_2g_ghz_per_v']:.3f} GHz/V ({m_ss['band_2g']:g})", "tune run"),
+        (f"Icp at T = {mid}, measured / from unit and base", f"{m_tt['icp_mid_ua']:.2f} / {m_tt['icp_mid_law_ua']:.2f} uA",
+         f"{m_ss['icp_mid_ua']:.2f} / {m_ss['icp_mid_law_ua']:.2f} uA", "pump run"),
+        ("pump unit (Iu/2), base", f"{meas_tt['icp_unit_a'] * 1e6:.3f} uA, {meas_tt['icp_base']}",
+         f"{meas_ss['icp_unit_a'] * 1e6:.3f} uA, {meas_ss['icp_base']}", "pump run"),
+        (f"BOOST gain at T = {mid}", f"x{meas_tt['boost_gain']:.2f}", f"x{meas_ss['boost_gain']:.2f}", "pump run"),
+        (f"UP/DN mismatch at T = {mid}, over the taps", f"{100 * meas_tt['updn_mismatch']:+.2f} %",
+         f"{100 * meas_ss['updn_mismatch']:+.2f} %", "pump run"),
+        ("preset to 2 mV, from 0 V / tap to tap (20 REF cycles allowed)",
+         f"{m_tt['preset_from0_ns']:.1f} / {m_tt['preset_tap_ns']:.1f} ns",
+         f"{m_ss['preset_from0_ns']:.1f} / {m_ss['preset_tap_ns']:.1f} ns", "preset run"),
+        ("PFD reset pulse", f"{m_tt['pfd_pulse_ps']:.1f} ps", f"{m_ss['pfd_pulse_ps']:.1f} ps", "pfd_pulse run"),
+        ("R, C1, C2 at the corner's kr, kc", f"{meas_tt['r_ohm'] / 1e3:g} k, {meas_tt['c1_f'] * 1e12:.4g} p, "
+         f"{meas_tt['c2_f'] * 1e12:.4g} p", f"{meas_ss['r_ohm'] / 1e3:g} k, {meas_ss['c1_f'] * 1e12:.4g} p, "
+         f"{meas_ss['c2_f'] * 1e12:.4g} p", "the netlist"),
+        ("ISF rms (ring at)", f"{m_tt['gamma_rms']:.3f} ({m_tt['isf_ring_ghz']:.3f} GHz)",
+         f"{m_ss['gamma_rms']:.3f} ({m_ss['isf_ring_ghz']:.3f} GHz)", "isf run, charge kicks"),
+    ])
+    l1m = sorted({k for k in m_tt.figures if k.startswith("l1m_")} | {k for k in m_ss.figures if k.startswith("l1m_")})
+    out += ["", "Phase noise at 1 MHz at the ring's fundamental by source, an estimate from the model bench's .noise "
+            "and ISF runs:", ""]
+    out += table(["source", "tt", "ss"], [(k[4:-4], *[f"{run[k]:.1f} dBc/Hz" if k in run.figures else "none (0 at 1 MHz)"
+                                                       for run in (m_tt, m_ss)]) for k in l1m])
+    out += ["", "The calibration that the model runs at each ratio on the bands that the model bench measured:", ""]
+    out += table(["N", "band tt", "trim tt", "lock tap tt", "band ss", "trim ss", "lock tap ss"],
+                 [(n, f"{m_tt[f'band_n{n}']:g}", f"{m_tt[f'trim_n{n}']:g}", f"{m_tt[f'tap_n{n}']:g}",
+                   f"{m_ss[f'band_n{n}']:g}", f"{m_ss[f'trim_n{n}']:g}", f"{m_ss[f'tap_n{n}']:g}") for n in range(8, 13)])
+    src_tt, src_ss = x_tt["jitter_by_source_ps"], x_ss["jitter_by_source_ps"]
+    if set(src_tt) != set(src_ss):
+        raise ReadError("the model's jitter sources differ between tt and ss")
+    out += ["", "The jitter by source in ps rms (10 kHz-100 MHz at 6 GHz, N = 12, sources adding in power), an estimate "
+            "by the model from the ISF, .noise at the cycle's bias points and the measured gains, shaped by the "
+            "linear loop:", ""]
+    out += table(["source", "tt", "ss"], [(s, f"{src_tt[s]:.3f}", f"{src_ss[s]:.3f}") for s in src_tt]
+                 + [("total", f"{m_tt['jitter_ps']:.3f}", f"{m_ss['jitter_ps']:.3f}")])
+    out += ["", f"Phase noise by source at the 6 GHz output, N = 12, {corner_short('ss')} (model, from the model bench at "
+            "ss; an estimate):", "", "![phase noise by source](plots/phase_noise_ss.png)", ""]
+    return out
+
+
+PUMP_SHOWN = {"static_phase_err_ps", "ref_spur_dbc", "cpu_min"}
+
+
+def pump_section(R, ctx):
+    """Section 7: the pfdcp bench at tt: the pump's figures, the static phase by tap, the spur by
+    harmonic; any other figure the bench printed joins the first table under its own name."""
+    P, pump = R["pfdcp_tt"], ctx["pump"]
+    rows = [
+        ("UP at T = 0 / 31", f"{pump['up0']:.2f} / {pump['up31']:.2f} uA"),
+        ("DN at T = 0 / 31", f"{pump['dn0']:.2f} / {pump['dn31']:.2f} uA"),
+        ("code step (Iu/2), base B", f"{pump['iu']:.3f} uA, {pump['base']:.2f}"),
+        ("Kvco at 3.0 GHz (ring runs)", f"{pump['kvco_ghz']:.3f} GHz/V"),
+        ("trim law's code", f"T = {pump['trim']}{' (saturated)' if pump['saturated'] else ''}, Icp {pump['icp']:.1f} uA "
+                            f"(Icp Kvco / N = {pump['gain']:g} mA MHz/V)"),
+        ("static phase error, worst of taps 0..7", f"{P['static_phase_err_ps']:.3f} ps ({row_status(P, 'static_phase')})"),
+        ("reference spur at the output, largest harmonic", f"{P['ref_spur_dbc']:.1f} dBc ({row_status(P, 'ref_spur')})"),
+    ]
+    rows += [(name, fmt(value)) for name, value in sorted(P.figures.items()) if name not in PUMP_SHOWN]
+    out = ["## 7. Pump and PFD", "",
+           f"The pfdcp bench at {corner_short('tt')} (pfd, cp, lpf and bias on transistors, Kvco from its own ring "
+           f"runs at band {pump['band']}), the pump measured at the lock voltage {pump['vlock']:.4f} V:", ""]
+    out += table(["figure", "value"], rows)
+    out += ["", "The static phase error at each tap, the REF-DIV offset at which the pump's net charge a cycle is zero "
+            "(positive: DIV lags REF in lock):", ""]
+    out += table(["tap", "VCTRL", "static phase"], [(k, f"{v:.4f} V", f"{z:+.3f} ps") for k, (v, z) in sorted(pump["taps"].items())])
+    out += ["", "The reference spur at the output by harmonic, from the locked ripple of VCTRL and the measured Kvco:", ""]
+    out += table(["harmonic", "VCTRL amplitude", "spur"], [(f"{h} MHz", f"{a:.3f} uV", f"{s:.1f} dBc") for h, a, s in pump["spurs"]])
+    out += [""]
     return out
 
 
@@ -981,8 +1140,7 @@ def margins_section():
 
 
 def datasheet(R, ctx):
-    loop, pump, mm, lg = ctx["loop"], ctx["pump"], ctx["oscmm"], ctx["logic"]
-    m_tt, m_ss, x_tt, x_ss = R["model_tt"], R["model_ss"], ctx["model_tt"], ctx["model_ss"]
+    mm, lg = ctx["oscmm"], ctx["logic"]
     bands = ctx["bands"]
     taps = sorted(bands["tt"][0])
     out = ["# kilnpll datasheet", "",
@@ -1055,114 +1213,9 @@ def datasheet(R, ctx):
                             for c in ("tt", "ss", "ff")]) for name, label in names])
     out += ["", "![tuning curves at tt, ss and ff](plots/tuning_corners.png)", ""]
 
-    # 5
-    L = R["loop_tt"]
-    out += ["## 5. Lock", "",
-            f"The loop bench at {corner_short('tt')}, N = 12 (3.0 GHz ring, 6 GHz out): the chip's calibration "
-            "(counts, trim and lock tap from the bench's own ring runs), a settling run from the presets with pfd, cp, "
-            "lpf and bias on transistors (ring and divider behavioural, fitted to the ring runs), then "
-            f"{loop['step_cycles']} reference cycles of the whole loop on transistors from lock with a phase step, and "
-            "the model's response to the same step:", ""]
-    lock_rows = [
-        ("band (the search's, tap 3)", f"{loop['band']}", "ring runs"),
-        ("VCTRL for 3.0 GHz, Kvco there", f"{loop['vlock']:.4f} V, {loop['kvco_ghz']:.3f} GHz/V (ring)", "ring runs"),
-        ("gain counts, dc", f"{loop['c_lo']} (tap {loop['tap_lo']}) and {loop['c_hi']} (tap {loop['tap_hi']}) in "
-                            f"{loop['window_ns']} ns, dc {loop['dc']}", "ring runs"),
-        ("trim code", f"B + T = round({loop['k']} N / dc) = {loop['code']}, T = {loop['trim']}", "trim law"),
-        ("lock tap", f"{loop['lock_tap']} ({loop['lock_tap_ghz']:.4f} GHz, {loop['lock_tap_off_pct']:+.2f} % off)", "ring runs"),
-        ("start phase error", f"{L['start_phase_ps']:.1f} ps", "settling run"),
-        ("settling", f"{loop['settle_cycles']} reference cycles after release", "settling run"),
-        ("lock phase error (last 16 cycles)", f"{L['lock_phase_ps']:.2f} ps", "settling run"),
-        ("ring, open loop", f"{loop['open_ghz']:.4f} GHz ({loop['open_off_pct']:+.3f} % off 3.0)", "transistor run"),
-        ("phase step", f"{loop['step_ps']:.0f} ps, {loop['step_cycles']} cycles", "transistor run"),
-        ("output-count and sign errors", f"{L['count_err']:g}", "transistor run"),
-        ("supply power, locked, 6 GHz", f"{L['power_mw']:.3f} mW", "transistor run"),
-        ("model against the transistor run", f"{L['model_err_pct']:.2f} % of the step (largest gap)", "model"),
-    ]
-    out += table(["figure", "value", "run"], lock_rows)
-    out += ["", f"Power by block over the same {POWER_CYCLES} locked cycles of the transistor run (a 0 V supply meter "
-            "on each instance of spice/kilnpll.spice and, inside the vco, on each of its cells), "
-            f"{corner_short('tt')}, 6 GHz out:", ""]
-    out += table(["block", "mW", "share of the total"], power_rows(L))
-    out += ["", "![lock transient with the model](plots/lock_tt.png)", ""]
-
-    # 6
-    out += ["## 6. Model", "",
-            "The phase-domain model at tt and at ss, each fed by the model bench's block runs at that corner (cold start "
-            "with band search, gain counts and trim, relock, the linear loop after trim over N = 8..12 and the crossed "
-            "kr/kc pairs, jitter from 10 kHz to 100 MHz at 6 GHz); the measured inputs are the model bench's:", ""]
-
-    def both(name, digits=4, unit=""):
-        return [f"{fmt(m_tt[name], digits)}{unit}", f"{fmt(m_ss[name], digits)}{unit}"]
-
-    meas_tt, meas_ss, mid = ctx["measured_tt"], ctx["measured_ss"], ctx["trim_mid"]
-    model_rows = [
-        ("cold-start lock, worst", *both("cold_lock_us", unit=" us"), "model", f"{x_tt['cold_lock_case']}; {x_ss['cold_lock_case']}"),
-        ("relock after a one-step ratio change, worst", *both("relock_us", unit=" us"), "model", f"{x_tt['relock_case']}; {x_ss['relock_case']}"),
-        ("least -3 dB bandwidth after trim", *both("bw_min_mhz", unit=" MHz"), "model", f"{x_tt['bw_min_case']}; {x_ss['bw_min_case']}"),
-        ("greatest -3 dB bandwidth after trim", *both("bw_max_mhz", unit=" MHz"), "model", f"{x_tt['bw_max_case']}; {x_ss['bw_max_case']}"),
-        ("greatest peaking", *both("peaking_db", unit=" dB"), "model", f"{x_tt['peaking_case']}; {x_ss['peaking_case']}"),
-        ("least phase margin", *both("phase_margin_min_deg", unit=" deg"), "model", ""),
-        ("jitter, 10 kHz-100 MHz, 6 GHz (estimate)", *both("jitter_ps", unit=" ps"), "model", "rows jitter: not met"),
-        ("cycles before release (cold start)", *both("cycles_before_release", 4), "model", "REF cycles"),
-        ("largest start frequency error at release", *both("start_err_max_pct", 3, " %"), "model", "lock tap interpolated"),
-        ("Kvco at 3.0 GHz (band)", f"{m_tt['kvco_3g_ghz_per_v']:.3f} GHz/V ({m_tt['band_3g']:g})",
-         f"{m_ss['kvco_3g_ghz_per_v']:.3f} GHz/V ({m_ss['band_3g']:g})", "tune run", "ring, at the lock VCTRL"),
-        ("Kvco at 2.0 GHz (band)", f"{m_tt['kvco_2g_ghz_per_v']:.3f} GHz/V ({m_tt['band_2g']:g})",
-         f"{m_ss['kvco_2g_ghz_per_v']:.3f} GHz/V ({m_ss['band_2g']:g})", "tune run", ""),
-        (f"Icp at T = {mid}, measured / from unit and base", f"{m_tt['icp_mid_ua']:.2f} / {m_tt['icp_mid_law_ua']:.2f} uA",
-         f"{m_ss['icp_mid_ua']:.2f} / {m_ss['icp_mid_law_ua']:.2f} uA", "pump run", ""),
-        ("pump unit (Iu/2), base", f"{meas_tt['icp_unit_a'] * 1e6:.3f} uA, {meas_tt['icp_base']}",
-         f"{meas_ss['icp_unit_a'] * 1e6:.3f} uA, {meas_ss['icp_base']}", "pump run", ""),
-        ("BOOST gain", f"x{meas_tt['boost_gain']:.2f}", f"x{meas_ss['boost_gain']:.2f}", "pump run", f"T = {mid}"),
-        ("UP/DN mismatch", f"{100 * meas_tt['updn_mismatch']:+.2f} %", f"{100 * meas_ss['updn_mismatch']:+.2f} %", "pump run", f"T = {mid}, over the taps"),
-        ("preset, from 0 V / tap to tap (2 mV)", f"{m_tt['preset_from0_ns']:.1f} / {m_tt['preset_tap_ns']:.1f} ns",
-         f"{m_ss['preset_from0_ns']:.1f} / {m_ss['preset_tap_ns']:.1f} ns", "preset run", "20 REF cycles allowed"),
-        ("PFD reset pulse", f"{m_tt['pfd_pulse_ps']:.1f} ps", f"{m_ss['pfd_pulse_ps']:.1f} ps", "pfd_pulse run", ""),
-        ("R, C1, C2 (netlist)", f"{meas_tt['r_ohm'] / 1e3:g} k, {meas_tt['c1_f'] * 1e12:.4g} p, {meas_tt['c2_f'] * 1e12:.4g} p",
-         f"{meas_ss['r_ohm'] / 1e3:g} k, {meas_ss['c1_f'] * 1e12:.4g} p, {meas_ss['c2_f'] * 1e12:.4g} p", "netlist", "kr, kc of the corner"),
-        ("ISF rms (ring at)", f"{m_tt['gamma_rms']:.3f} ({m_tt['isf_ring_ghz']:.3f} GHz)",
-         f"{m_ss['gamma_rms']:.3f} ({m_ss['isf_ring_ghz']:.3f} GHz)", "isf run", "charge kicks"),
-    ]
-    out += table(["figure", "tt", "ss", "run", "case (tt; ss)"], model_rows)
-    out += ["", "Phase noise at 1 MHz at the ring's fundamental, by source (model bench; an estimate):", ""]
-    l1m = sorted({k for k in m_tt.figures if k.startswith("l1m_")} | {k for k in m_ss.figures if k.startswith("l1m_")})
-    out += table(["source", "tt", "ss"], [(k[4:-4], *[f"{R[f][k]:.1f} dBc/Hz" if k in R[f].figures else "none (0 at 1 MHz)"
-                                                       for f in ("model_tt", "model_ss")]) for k in l1m])
-    out += ["", "The calibration that the model runs at each ratio, on the bands the model bench measured:", ""]
-    out += table(["N", "band tt", "trim tt", "lock tap tt", "band ss", "trim ss", "lock tap ss"],
-                 [(n, f"{m_tt[f'band_n{n}']:g}", f"{m_tt[f'trim_n{n}']:g}", f"{m_tt[f'tap_n{n}']:g}",
-                   f"{m_ss[f'band_n{n}']:g}", f"{m_ss[f'trim_n{n}']:g}", f"{m_ss[f'tap_n{n}']:g}") for n in range(8, 13)])
-    out += ["", "The jitter by source (ps rms, 10 kHz-100 MHz at 6 GHz, N = 12): an estimate from the ISF, .noise at the "
-            "cycle's bias points and the measured gains to the ring's frequency, shaped by the linear loop (model, from "
-            "the model bench at each corner). Sources add in power:", ""]
-    src_tt, src_ss = x_tt["jitter_by_source_ps"], x_ss["jitter_by_source_ps"]
-    if set(src_tt) != set(src_ss):
-        raise ReadError("the model's jitter sources differ between tt and ss")
-    out += table(["source", "tt", "ss"], [(s, f"{src_tt[s]:.3f}", f"{src_ss[s]:.3f}") for s in src_tt]
-                 + [("total", f"{m_tt['jitter_ps']:.3f}", f"{m_ss['jitter_ps']:.3f}")])
-    out += ["", f"Phase noise by source at the 6 GHz output, N = 12, {corner_short('ss')} (model, from the model bench at "
-            "ss; an estimate):", "", "![phase noise by source](plots/phase_noise_ss.png)", ""]
-
-    # 7
-    out += ["## 7. Pump and PFD", "",
-            f"The pfdcp bench at {corner_short('tt')} (transistors: pfd, cp, lpf, bias, with the ring's gain from its "
-            f"own ring runs, band {pump['band']}): the pump's currents at the lock voltage {pump['vlock']:.4f} V:", ""]
-    out += table(["figure", "value"], [
-        ("UP at T = 0 / 31", f"{pump['up0']:.2f} / {pump['up31']:.2f} uA"),
-        ("DN at T = 0 / 31", f"{pump['dn0']:.2f} / {pump['dn31']:.2f} uA"),
-        ("code step (Iu/2), base B", f"{pump['iu']:.3f} uA, {pump['base']:.2f}"),
-        ("Kvco at 3.0 GHz", f"{pump['kvco_ghz']:.3f} GHz/V (ring)"),
-        ("trim law's code", f"T = {pump['trim']}{' (saturated)' if pump['saturated'] else ''}, Icp {pump['icp']:.1f} uA "
-                            f"(Icp Kvco / N = {pump['gain']:g} mA MHz/V)"),
-    ])
-    out += ["", "The static phase error at each tap: the REF-DIV offset at which the pump's net charge a cycle is zero "
-            "(positive: DIV lags REF in lock):", ""]
-    out += table(["tap", "VCTRL", "static phase"], [(k, f"{v:.4f} V", f"{z:+.3f} ps") for k, (v, z) in sorted(pump["taps"].items())])
-    out += ["", f"static_phase_err_ps = {R['pfdcp_tt']['static_phase_err_ps']:.3f} ps, the worst. The reference spur at "
-            "the output from the locked ripple of VCTRL and the measured Kvco, by harmonic:", ""]
-    out += table(["harmonic", "VCTRL amplitude", "spur"], [(f"{h} MHz", f"{a:.3f} uV", f"{s:.1f} dBc") for h, a, s in pump["spurs"]])
-    out += ["", f"ref_spur_dbc = {R['pfdcp_tt']['ref_spur_dbc']:.1f} dBc.", ""]
+    out += lock_section(R, ctx)
+    out += model_section(R, ctx)
+    out += pump_section(R, ctx)
 
     # 8
     o = R["oscmm_tt"]
@@ -1172,7 +1225,7 @@ def datasheet(R, ctx):
             "the ring's frequency (the bias by its operating point, off the mismatch):", ""]
     out += table(["figure", "value"], [
         ("output, ring", f"{mm['out_ghz']:g} GHz, band {mm['band']} ({mm['ring_ghz']:g} GHz, VCTRL {mm['vctrl']:.4f} V nominal)"),
-        ("alternate-period error, worst (seed)", f"{o['alt_period_err_ps']:.3f} ps ({mm['seed']}) **not met** (<= 4 ps)"),
+        ("alternate-period error, worst seed", f"{o['alt_period_err_ps']:.3f} ps (seed {mm['seed']}; {row_status(o, 'alt_period')})"),
         ("mean, sigma of the seeds' errors", f"{o['alt_period_mean_ps']:.3f} ps, {o['alt_period_sigma_ps']:.3f} ps"),
         ("seeds", f"{o['samples']:g}"),
     ])

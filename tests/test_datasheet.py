@@ -74,9 +74,10 @@ def test_osc_bands_refuses_a_missing_band_or_a_figure_that_disagrees():
 # ---- the loop bench ----
 
 class FakeRun:
-    def __init__(self, name, folder="case"):
+    def __init__(self, name, folder="case", status=None):
         self.figures, self.notes = ds.parse_log(case(name), folder)
         self.folder = folder
+        self.status = status or {}
 
     def one(self, pattern, what):
         return ds.one(self.notes, pattern, what)
@@ -312,3 +313,159 @@ def test_device_sizes_read_fins_and_values():
         ds.device_sizes(text.replace("{1k*kr}", "1k"))
     with pytest.raises(ds.ReadError, match="no device"):
         ds.device_sizes(".subckt top A\n.ends\n")
+
+
+# ---- sections 5-7: tables, each introduced by one sentence ----
+
+def measured_of(run):
+    """The measured dict's scalars that the model bench prints as '# key: json' lines."""
+    import json
+    out = {}
+    for note in run.notes:
+        key, _, value = note.partition(": ")
+        if key in ("icp_unit_a", "icp_base", "boost_gain", "updn_mismatch", "r_ohm", "c1_f", "c2_f"):
+            out[key] = json.loads(value)
+    return out
+
+
+SOURCES = ("ring_white", "ring_flicker", "vco_v2i", "bias", "cp", "ref", "lpf_r", "tapbuf", "dbl", "outbuf")
+
+
+def model_ctx(runs):
+    tt = {"cold_lock_case": "N=10 kr=1.2 kc=1.2 e0=-0.5Tvco", "relock_case": "9->10: N=10 kr=1.2 kc=1.2 e0=-0.5Tvco",
+          "bw_min_case": "N=11 kr=1.2 kc=1.2", "bw_max_case": "N=9 kr=0.8 kc=1.2", "peaking_case": "N=11 kr=0.8 kc=0.8",
+          "jitter_by_source_ps": dict(zip(SOURCES, (0.787, 0.009, 1.880, 0.062, 0.995, 0.105, 1.869, 0.005, 0.013, 0.011)))}
+    ss = {"cold_lock_case": "N=10 kr=1.2 kc=1.2 e0=+0.5Tvco", "relock_case": "9->10: N=10 kr=1.2 kc=1.2 e0=+0.5Tvco",
+          "bw_min_case": "N=10 kr=1.2 kc=1.2", "bw_max_case": "N=8 kr=0.8 kc=0.8", "peaking_case": "N=8 kr=1.2 kc=1.2",
+          "jitter_by_source_ps": dict(zip(SOURCES, (0.758, 0.002, 1.462, 0.032, 0.824, 0.111, 1.519, 0.009, 0.021, 0.018)))}
+    return {"model_tt": tt, "model_ss": ss, "measured_tt": measured_of(runs["model_tt"]),
+            "measured_ss": measured_of(runs["model_ss"]), "trim_mid": 16}
+
+
+def section_runs():
+    met = {row: "met" for row in ("cold_lock", "relock", "bw_low", "bw_high", "peaking", "jitter", "static_phase",
+                                  "ref_spur", "lock_start", "lock_typical", "lock_count", "power", "model_agreement")}
+    runs = {"model_tt": FakeRun("model_tt.log", "model_tt", dict(met)),
+            "model_ss": FakeRun("model_ss.log", "model_ss", dict(met, peaking="missed")),
+            "pfdcp_tt": FakeRun("pfdcp.log", "pfdcp_tt", met), "loop_tt": FakeRun("loop.log", "loop_tt", met)}
+    runs["loop_tt"].figures.update(power_run().figures)
+    return runs
+
+
+def tables_by_sentence(lines, heading):
+    """[(the sentence before a table, [table rows as cell lists])] of one section; a paragraph before
+    a table that is not one sentence ending in a colon, or a line that is neither prose, table, plot
+    nor blank, fails the test."""
+    assert lines[0] == heading and lines[1] == ""
+    out, prose = [], None
+    for line in lines[2:]:
+        if line.startswith("|"):
+            if prose is not None:
+                assert prose.endswith(":") and prose.count(". ") == 0, prose
+                out.append((prose, []))
+                prose = None
+            if not line.startswith("|---"):
+                out[-1][1].append([c.strip() for c in line.strip("|").split("|")])
+        elif line.startswith("!["):
+            prose = None
+        elif line:
+            assert not ds.FIGURE.match(line), f"a log's figure line: {line}"
+            prose = line
+    assert out
+    return out
+
+
+def cells(tables, first):
+    return {row[0]: row[1:] for _, rows in tables for row in rows if rows and rows[0][0] == first}
+
+
+def test_case_text_in_words():
+    assert ds.case_text("N=10 kr=1.2 kc=1.2 e0=-0.5Tvco") == "N = 10, kr = kc = 1.2, start -0.5 ring period"
+    assert ds.case_text("9->10: N=10 kr=0.8 kc=1.2 e0=+0.25Tvco") == "N = 9 to 10, kr = 0.8, kc = 1.2, start +0.25 ring period"
+    assert ds.case_text("11->10: N=10 kr=1.2 kc=0.8 e0=+0Tvco") == "N = 11 to 10, kr = 1.2, kc = 0.8, start 0 ring period"
+    assert ds.case_text("N=8 kr=0.8 kc=0.8") == "N = 8, kr = kc = 0.8"
+
+
+@pytest.mark.parametrize("bad", ["", "N=10", "N=10 kr=1.2", "9->11: N=10 kr=1.2 kc=1.2", "N=10 kr=x kc=1.2",
+                                 "{'n': 10, 'kr': 1.2}", "N=10 kr=1.2 kc=1.2 e0=0.5"])
+def test_case_text_refuses_a_garbled_case(bad):
+    with pytest.raises(ds.ReadError):
+        ds.case_text(bad)
+
+
+def test_lock_section_is_tables_with_one_sentence_each():
+    runs = section_runs()
+    ctx = {"loop": ds.loop_figures(runs["loop_tt"])}
+    lines = ds.lock_section(runs, ctx)
+    tables = tables_by_sentence(lines, "## 5. Lock")
+    assert len(tables) == 2 and "![lock transient with the model](plots/lock_tt.png)" in lines
+    lock = {row[0]: row[1:] for row in tables[0][1][1:]}
+    assert lock["lock tap"] == ["4 (3.1020 GHz, +3.40 % off)", "ring runs"]
+    assert lock["start phase error"] == ["249.0 ps (lock_start: met)", "settling run"]
+    assert lock["lock phase error, last 16 cycles"] == ["19.19 ps (lock_typical: met)", "settling run"]
+    assert lock["model against the transistor run, largest gap"][1] == "model"
+    assert "tt, 0.7 V, 25 C" in tables[0][0]
+    power = {row[0]: row[1:] for row in tables[1][1][1:]}
+    assert power["total (power_mw)"] == ["3.0000", "100 %"]
+
+
+def test_model_section_known_answer_and_columns_not_swapped():
+    runs = section_runs()
+    lines = ds.model_section(runs, model_ctx(runs))
+    tables = tables_by_sentence(lines, "## 6. Model")
+    assert len(tables) == 5
+    fig = cells(tables, "figure")
+    assert fig["cold-start lock"] == ["2.464 us", "2.356 us", "cold_lock: met; met",
+                                      "N = 10, kr = kc = 1.2, start -0.5 ring period",
+                                      "N = 10, kr = kc = 1.2, start +0.5 ring period"]
+    assert fig["relock after a one-step ratio change"][3] == "N = 9 to 10, kr = kc = 1.2, start -0.5 ring period"
+    assert fig["greatest peaking"][:3] == ["0.907 dB", "1.13 dB", "peaking: met; missed"]
+    assert fig["greatest -3 dB bandwidth after trim"][3:] == ["N = 9, kr = 0.8, kc = 1.2", "N = 8, kr = kc = 0.8"]
+    inputs = cells(tables, "input")
+    assert inputs["Kvco at 3.0 GHz (band)"][:2] == ["6.248 GHz/V (27)", "4.310 GHz/V (30)"]
+    assert inputs["R, C1, C2 at the corner's kr, kc"][:2] == ["10 k, 25 p, 1 p", "12 k, 30 p, 1.2 p"]
+    assert inputs["pump unit (Iu/2), base"][:2] == ["0.749 uA, 2", "0.589 uA, 2"]
+    noise = {row[0]: row[1:] for row in tables[2][1][1:]}
+    assert noise["ring_flicker"] == ["-125.3 dBc/Hz", "none (0 at 1 MHz)"]
+    assert noise["vco_v2i"] == ["-86.3 dBc/Hz", "-88.6 dBc/Hz"]
+    jitter = {row[0]: row[1:] for row in tables[4][1][1:]}
+    assert jitter["vco_v2i"] == ["1.880", "1.462"] and jitter["total"] == ["2.943", "2.391"]
+    assert cells(tables, "N")["12"] == ["27", "11", "3", "30", "21", "4"]
+    assert "plots/phase_noise_ss.png" in "\n".join(lines)
+    text = "\n".join(lines)
+    assert "N=10" not in text and "Tvco" not in text and " = 2.464" not in text
+
+
+def test_model_section_refuses_a_garbled_case_or_unequal_sources():
+    runs = section_runs()
+    ctx = model_ctx(runs)
+    ctx["model_ss"]["peaking_case"] = "{'N': 8}"
+    with pytest.raises(ds.ReadError):
+        ds.model_section(runs, ctx)
+    ctx = model_ctx(runs)
+    del ctx["model_ss"]["jitter_by_source_ps"]["dbl"]
+    with pytest.raises(ds.ReadError, match="jitter sources differ"):
+        ds.model_section(runs, ctx)
+
+
+def test_pump_section_known_answer_and_no_figure_lines():
+    runs = section_runs()
+    ctx = {"pump": ds.pump_figures(runs["pfdcp_tt"])}
+    lines = ds.pump_section(runs, ctx)
+    tables = tables_by_sentence(lines, "## 7. Pump and PFD")
+    assert len(tables) == 3
+    fig = cells(tables, "figure")
+    assert fig["static phase error, worst of taps 0..7"] == ["3.129 ps (static_phase: met)"]
+    assert fig["reference spur at the output, largest harmonic"] == ["-79.2 dBc (ref_spur: met)"]
+    assert fig["UP at T = 0 / 31"] == ["1.60 / 24.86 uA"]
+    taps = cells(tables, "tap")
+    assert taps["0"] == ["0.2099 V", "-3.129 ps"] and taps["7"] == ["0.4900 V", "-2.237 ps"]
+    assert cells(tables, "harmonic")["250 MHz"] == ["4.765 uV", "-79.2 dBc"]
+    assert "0.3551 V" in tables[0][0] and "band 27" in tables[0][0]
+
+
+def test_pump_section_shows_a_further_figure_under_its_name():
+    runs = section_runs()
+    runs["pfdcp_tt"].figures["leak_off_na"] = 12.5
+    lines = ds.pump_section(runs, {"pump": ds.pump_figures(runs["pfdcp_tt"])})
+    assert cells(tables_by_sentence(lines, "## 7. Pump and PFD"), "figure")["leak_off_na"] == ["12.5"]
