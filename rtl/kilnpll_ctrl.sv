@@ -1,6 +1,7 @@
-// kilnpll_ctrl: the calibration and control logic of kilnpll (the
-// interface and the rules in rtl/README.md). REF (250 MHz) clocks every flop but the DIV
-// counter's, which counts DIV's falling edges (R10).
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_ctrl.sv: calibration and control logic of kilnpll, top level
+// -------------------------------------------------------------------------------------------------
+// REF clocks every flop but the DIV counter's, which counts DIV's falling edges.
 module kilnpll_ctrl (
   input  logic       clk,      // REF, 250 MHz
   input  logic       rst_n,    // asynchronous, active low; released synchronously inside
@@ -28,7 +29,7 @@ module kilnpll_ctrl (
   logic rst_n_s;
   kilnpll_rstsync u_rst (.clk, .rst_n, .rst_n_s);
 
-  // DIV: a Gray counter on DIV's falling edge, two flops on REF rising, back to binary (R10)
+  // DIV: a Gray counter on DIV's falling edge, two flops on REF rising, back to binary
   logic [9:0] div_gray, div_gray_s, divb;
   kilnpll_divcnt u_divcnt (.div, .rst_n(rst_n_s), .gray(div_gray));
   kilnpll_sync2 #(.WIDTH(10)) u_divsync (.clk, .rst_n(rst_n_s), .d(div_gray), .q(div_gray_s));

@@ -1,7 +1,10 @@
-// kilnpll_divcnt: counts DIV's falling edges in DIV's own domain (R10: REF rising then samples
-// 2 ns away from them in lock) and presents the count as Gray code from a flop, so that REF's
-// two-flop synchroniser sees at most one bit in motion. 10 bits: a 64-cycle window at the fastest
-// DIV (625 MHz at ff) counts 160, far below the 1024 at which a difference would wrap.
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_divcnt.sv: DIV falling-edge counter, held as Gray code
+// -------------------------------------------------------------------------------------------------
+// Counted on DIV's falling edge, so REF's rising edge samples 2 ns away from it in lock; Gray
+// from a flop, so REF's two-flop synchroniser sees at most one bit in motion. 10 bits: a
+// 64-cycle window at the fastest DIV (625 MHz at ff) counts 160, far below the 1024 at which a
+// difference would wrap.
 module kilnpll_divcnt (
   input  logic       div,
   input  logic       rst_n,   // the synchronised reset: asserts asynchronously, counts from 0

@@ -1,5 +1,6 @@
-// kilnpll_gray2bin: the synchronised Gray count back to binary (each bit the XOR of the Gray bits
-// at and above it), for window differences on REF.
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_gray2bin.sv: Gray count back to binary
+// -------------------------------------------------------------------------------------------------
 module kilnpll_gray2bin (
   input  logic [9:0] gray,
   output logic [9:0] bin

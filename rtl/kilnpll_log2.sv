@@ -1,4 +1,6 @@
-// kilnpll_log2: log2 of a 10-bit count by shift and add, for the lock tap (kilnpll_tap).
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_log2.sv: log2 of a 10-bit count by shift and add
+// -------------------------------------------------------------------------------------------------
 // x = 2^s m with 1 <= m < 2; the greedy product m (1 + 2^-k), k = 1..28, taking a factor when it
 // keeps the product at or below 2, ends within a factor (1 + 2^-28) of 2, so
 //   log2 x = s + 1 - sum of the taken log2(1 + 2^-k)

@@ -1,5 +1,7 @@
-// kilnpll_regs: the register bus on REF (rtl/README.md, Registers): the read/write registers,
-// the write strobes the sequencer acts on, and the read multiplexer (combinational from flops).
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_regs.sv: register bus on REF, write strobes, read multiplexer
+// -------------------------------------------------------------------------------------------------
+// Registers as rtl/README.md lists them; the read multiplexer is combinational from flops.
 module kilnpll_regs (
   input  logic       clk,
   input  logic       rst_n,

@@ -1,5 +1,8 @@
-// kilnpll_rstsync: rst_n asserts asynchronously and is released on the second REF rising edge
-// after it rises, so no flop leaves reset close to a REF edge (interface: released synchronously).
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_rstsync.sv: reset synchroniser on REF
+// -------------------------------------------------------------------------------------------------
+// rst_n asserts asynchronously and is released on the second REF rising edge after it rises, so
+// no flop leaves reset close to a REF edge.
 module kilnpll_rstsync (
   input  logic clk,
   input  logic rst_n,

@@ -1,5 +1,7 @@
-// kilnpll_seq: the calibration and lock sequencer of kilnpll_ctrl (rtl/README.md, Sequence).
-// Cycle counts are model/corner.py's: START_CYCLES 20, PRESET_MIN 20, SEARCH_WINDOWS 32/32/32/64/64
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_seq.sv: calibration and lock sequencer
+// -------------------------------------------------------------------------------------------------
+// Cycle counts as model/corner.py's: START_CYCLES 20, PRESET_MIN 20, SEARCH_WINDOWS 32/32/32/64/64
 // with SEARCH_EXTRA 2 each, GATE_CYCLES 32, LOCK_WINDOW 32 x LOCK_WINDOWS 2, LOCKWIN_HOLD_LOCK 16,
 // and model/discrete.py's GEAR_HOLD 8 and GEAR_MAX 256. Every output is a flop.
 module kilnpll_seq (
@@ -57,7 +59,7 @@ module kilnpll_seq (
   localparam logic [8:0] GATE_CYCLES  = 9'd32;     // gain counter window (128 ns)
   localparam logic [8:0] TAP_CYCLES   = 9'd25;     // read c7 (1), checks and start (1), lock tap (22) and trim (13), write (1)
   localparam logic [8:0] NO_LOCK_AT   = 9'd200;    // rtl/README.md: a release not locked by then
-  localparam logic [8:0] GEAR_MAX     = 9'd256;    // F8: BOOST and GEAR end at 256 cycles at most
+  localparam logic [8:0] GEAR_MAX     = 9'd256;    // BOOST and GEAR end at 256 cycles at most
   localparam logic [4:0] GEAR_HOLD    = 5'd8;      // ... or when LOCKWIN has held 8 cycles
   localparam logic [4:0] LOCK_HOLD    = 5'd16;     // LOCKWIN_HOLD_LOCK
   localparam logic [9:0] LOCK_COUNT   = 10'd32;    // DIV edges in a 32-cycle window in lock
@@ -94,7 +96,7 @@ module kilnpll_seq (
   logic [8:0] cnt, cnt_n;            // cycle within the phase
   logic [2:0] win, win_n;            // search window 0..4 (bit 4 - win)
   logic [4:0] band_cal, band_cal_n;  // bits kept by the search
-  logic [2:0] p_cal, p_cal_n;        // the ratio under calibration (latched, R8)
+  logic [2:0] p_cal, p_cal_n;        // the ratio under calibration (latched)
   logic [2:0] p_use, p_use_n;        // the ratio locked or released
   logic       calall_act, calall_act_n;
   logic       path0, path0_n;        // band 0 still fast at tap 3: a count at tap 0 was taken
@@ -259,7 +261,7 @@ module kilnpll_seq (
             if (f_b0)   cause_n[C_BAND0_FAST] = 1'b1;
           end
           if (calc_done) begin
-            // the entry (R5), then the next ratio of CAL_ALL, or the ratio in RATIO
+            // the entry, then the next ratio of CAL_ALL, or the ratio in RATIO
             valid_n[p_cal] = 1'b1;
             tband_n[p_cal] = band_cal; ttrim_n[p_cal] = trim_res; tsat_n[p_cal] = sat_res;
             ttap_n[p_cal] = tap_res;

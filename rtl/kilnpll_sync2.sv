@@ -1,5 +1,7 @@
-// kilnpll_sync2: two flops on REF rising for a signal from another clock (R10: the DIV counter's
-// Gray bits; LOCKWIN, which the PFD changes near REF's falling edge).
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_sync2.sv: two-flop synchroniser on REF rising
+// -------------------------------------------------------------------------------------------------
+// For the DIV counter's Gray bits and for LOCKWIN, which the PFD changes near REF's falling edge.
 module kilnpll_sync2 #(
   parameter int WIDTH = 1
 ) (

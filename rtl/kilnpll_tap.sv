@@ -1,4 +1,7 @@
-// kilnpll_tap: the lock tap of model.corner.lock_tap,
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_tap.sv: lock tap from the two gain counts
+// -------------------------------------------------------------------------------------------------
+// model.corner.lock_tap:
 //
 //   k = round(3 + 4 ln(T / a) / ln(b / a)), clipped to 0..7,  T = 32 N, a = c3, b = c7 > a > 0,
 //

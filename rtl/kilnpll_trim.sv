@@ -1,7 +1,9 @@
-// kilnpll_trim: the gain-trim law of model.corner.trim_code, B + T = round(K N / dc) with
-// K = TRIM_K = 157 and B = ICP_BASE = 2, rounded half up in integers as
-// floor((2 K N + dc) / (2 dc)), T clipped to 0..31 and saturation flagged. A restoring division,
-// one quotient bit a cycle: 13 cycles from start, inside the lock-tap computation's time.
+// -------------------------------------------------------------------------------------------------
+// rtl/kilnpll_trim.sv: gain-trim law, a restoring division
+// -------------------------------------------------------------------------------------------------
+// model.corner.trim_code: B + T = round(K N / dc) with K = TRIM_K = 157 and B = ICP_BASE = 2,
+// rounded half up in integers as floor((2 K N + dc) / (2 dc)), T clipped to 0..31 and saturation
+// flagged. One quotient bit a cycle: 13 cycles from start, inside the lock-tap computation's time.
 module kilnpll_trim (
   input  logic       clk,
   input  logic       rst_n,
