@@ -1,12 +1,7 @@
-"""The model at one corner: calibration, cold start, relock, bandwidth and peaking after trim, jitter.
-
-figures(measured) runs the chip's calibration sequence on the measured band
-map for N = 8..12, closes the discrete-time loop (model.discrete) from the lock tap for each crossed
-kr/kc pair and a fixed set of start phases, and evaluates the linear loop (model.loop) after trim.
-phase_noise(measured, n) shapes the measured noise sources by the loop and refers them to the output.
-
-CLI: python3 -m model.corner MEASURED.json   prints `name = number` lines and the notes.
-"""
+# --------------------------------------------------------------------------------------------------
+# model/corner.py: the model at one corner, from the measured dict
+# --------------------------------------------------------------------------------------------------
+# python3 -m model.corner MEASURED.json   prints `name = number` lines and the notes
 
 import json
 import math

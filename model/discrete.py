@@ -1,13 +1,8 @@
-"""Discrete-time phase-domain loop: charge per reference cycle, filter state, ring phase, divider edges.
-
-The loop is simulated edge by edge. Between two events (a REF falling edge, a DIV falling edge) the
-pump current I is constant, so the filter has an exact solution, and the ring's phase is the integral
-of f(VCTRL(t)) over the interval. DIV falls each time the ring has made N more cycles. The PFD is the
-three-state machine of a falling-edge NAND-reset PFD: the first edge sets its output (REF: UP, DIV:
-DN), the other edge resets it; a second edge of the same input while set is a cycle slip and keeps the
-output on. Phase error e_k = d_k - t_k (DIV's k-th falling edge minus REF's, positive when DIV lags).
-Everything is in SI units; the ring's phase is counted in cycles of its fundamental.
-"""
+# --------------------------------------------------------------------------------------------------
+# model/discrete.py: discrete-time phase-domain loop, edge by edge
+# --------------------------------------------------------------------------------------------------
+# SI units; the ring's phase in cycles of its fundamental. Phase error e_k = d_k - t_k, DIV's k-th
+# falling edge less REF's: positive when DIV lags.
 
 import math
 from dataclasses import dataclass
@@ -22,7 +17,7 @@ GL_W = _W / 2.0
 
 LOCKWIN_S = 60e-12      # LOCKWIN: the last UP/DN difference under 60 ps (pfd-04)
 GEAR_HOLD = 8           # BOOST and GEAR end when LOCKWIN has held 8 REF cycles ...
-GEAR_MAX = 256          # ... or after 256 REF cycles at most (design review F8)
+GEAR_MAX = 256          # ... or after 256 REF cycles at most
 T_RST = 55e-12          # PFD reset pulse, both pump halves on (pfd-02, tt): sets the mismatch offset
 
 

@@ -1,16 +1,8 @@
-"""The charge-pump loop: linear transfer functions (bandwidth, peaking, phase margin) and the phase step.
-
-Linear loop (phase in radians at the PFD; textbook charge-pump PLL, e.g. Gardner, "Phaselock
-Techniques", chapter on charge-pump loops):
-    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
-    G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / s / N           open loop
-    H(s) = N G / (1 + G)                                      closed loop, input to ring phase
-bw_mhz: where |H/N| falls 3 dB below its DC value; peaking_db: the largest |H/N| in dB;
-phase_margin_deg: 180 deg + arg G at |G| = 1. settle_ns comes from the discrete-time loop
-(model.discrete), since a 250 ps step is sampled once per REF cycle.
-
-CLI: python3 -m model.loop --icp A --r OHM --c1 F --c2 F --kvco HZ_PER_V --n N [--fref HZ]
-"""
+# --------------------------------------------------------------------------------------------------
+# model/loop.py: linear charge-pump loop and the phase step
+# --------------------------------------------------------------------------------------------------
+# python3 -m model.loop --icp A --r OHM --c1 F --c2 F --kvco HZ_PER_V --n N [--fref HZ]
+"""The charge-pump loop: bandwidth, peaking, phase margin and the phase-step response."""
 
 import argparse
 import math

@@ -1,4 +1,6 @@
-"""Plots of the model for the datasheet: phase noise by source, and the phase-step response."""
+# --------------------------------------------------------------------------------------------------
+# model/plots.py: the model's plots for the datasheet
+# --------------------------------------------------------------------------------------------------
 
 import matplotlib
 
