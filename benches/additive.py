@@ -1,29 +1,6 @@
-"""Additive noise of the output path (tap buffers, doubler, output buffer) at the 6 GHz output, for
-the model bench.
-
-Kick run: two identical output paths (four tapbufs from I and Q, dbl, outbuf into the spine), driven
-by the same bench sources that stand for the ring's nodes R1P, R1N, R3P, R3N: the ring's period and
-edge slope (from the kick run of isf.py), through 200 ohm. Path A's nodes take Gaussian charge kicks
-(+-KICK_Q), two a ring cycle, at POINTS offsets spread over a whole ring cycle after I's rising
-crossing. A kick moves the output crossings of the half cycle after it by dt_E (A's crossing less
-B's); for node n at offset d, h2_n(d) = sum_E (dt_E/q)^2 and hr_n(d) = sum over rising E of dt_E/q.
-No kick falls in another's half cycle (schedule()).
-
-Noise: one cell per node, its inputs and its other nodes held at path B's voltages at each offset,
-the node's short-circuit current noise S_n(d, f) (.noise, noise.py's sensing). With independent
-nodes, and E_n the output edges a cycle that node n's noise is shared among (a tap buffer times one
-output edge a cycle, for each output edge one buffer does; the doubler's and output buffer's nodes
-take part in all four):
-
-    white, per output edge: sigma_n^2 = (1/E_n) integral_T h2_n(d) S_n(d, f_w)/2 dd   (f_w = FWHITE)
-    near DC, per rising edge: s_n(f) = (1/R_n) integral_T hr_n(d) sqrt(S_n(d, f)) dd, R_n = 1 | 2
-        (hr: a tap buffer's sum over all crossings, its one timed edge whichever way it goes)
-    S_phi(f) at the output (rising edges, f_out = 2 f_ring) =
-        (2 pi f_out)^2 sum_n (2 sigma_n^2/f_out + s_n(f)^2 - s_n(f_w)^2)
-
-Path I's nodes stand for all four paths' (the cells are alike). The CK tap buffer to the divider is
-in the loop and is not counted here.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/additive.py: additive noise of the output path, by charge kicks
+# --------------------------------------------------------------------------------------------------
 
 from pathlib import Path
 

@@ -1,23 +1,8 @@
 #!/usr/bin/env python3
-"""Bench model, block measurements: the blocks on transistors at signoff's corner ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST), filling the `measured` dict that model.corner reads, then the model's figures.
-
-Runs, in order (each figure's comment names its run):
-  bias_op      bias and vco_v2i operating points at every tap (NBV, NB, VPRE)
-  search       ring (kvco.py) at the search tap in SEARCH_BANDS: the bands the search picks (not run at
-               a point of kvco.RECORDED, whose recorded picks the tune run confirms)
-  tune         ring at the picked bands for 2.0 and 3.0 GHz and one band each side, taps 0..7
-  isf          two rings at the 3.0 GHz band and its lock voltage, 24 charge kicks (isf.py)
-  additive     output path (tapbufs, dbl, outbuf) twice from ring-like sources, kicks on one (additive.py)
-  noise_ring   one stage at 16 bias points of the isf run's cycle (.noise, noise.py)
-  noise_fm     bias and vco_v2i noise referred to VCTRL (.noise)
-  pump_op      bias and cp operating points: current per code, UP/DN over taps 0..7, BOOST
-  pfd_pulse    pfd with the pump as its load, REF and DIV falling together: the reset pulse
-  noise_cp     pump output noise with UP and DN on, and off (.noise)
-  preset       bias and lpf: VPRE brings VCTRL and C1 to a tap from 0 V after EN, and tap to tap
-and reads R, C1, C2 from the netlist. Prints the figures, then cpu_min (own and children's CPU).
-Exits non-zero when a run fails or a measure finds nothing.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/blocks.py: the model bench's block runs on transistors
+# --------------------------------------------------------------------------------------------------
+# python3 benches/loop.py model   (signoff's bench `model`)
 
 import importlib.util
 import json
@@ -45,7 +30,7 @@ TARGETS = {"2g": 2.0e9, "3g": 3.0e9}
 TRIM_MID = 16          # the pump code for mismatch, BOOST and noise: the trim law's mid-code
 LOCK_TAP = 4           # the centre tap (SEL while locked; PRE is low then)
 SETTLE_BAND = 2e-3     # V: preset settled when VCTRL and C1 are within this of the tap
-PRESET_SEGMENT = 120e-9   # each preset step (30 REF cycles; the plan allows 20)
+PRESET_SEGMENT = 120e-9   # each preset step (30 REF cycles; the logic allows 20)
 PRESET_STEPS = [100e-12, 50e-12, 40e-12, 30e-12, 10e-12]  # largest time step, and the finer ones a stalled run is
                           # repeated at. Hazard: at ff -40 C the run stalls at EN's edge (1.2-1.3 ns) at some limits
                           # and not others: 100, 70, 50, 25 and 20 ps stalled, 40, 30 and 10 ran (d8cea97's cells;

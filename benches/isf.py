@@ -1,30 +1,7 @@
-"""The ring's impulse sensitivity function (ISF) from charge kicks, and the ring nodes' phase noise
-from the ISF and the device noise at the cycle's bias points (Hajimiri and Lee's formulation).
-
-Kick run: two identical rings (spice/vco.spice) in one deck, each with VCTRL and NBV from sources of
-its own (its own R and C), sharing only the supply and the band bits; ring A's node R1P takes short
-Gaussian charge kicks of +-KICK_Q, KICK_SPACING cycles apart, at phases that step through the cycle,
-and ring B is never kicked. Each ring node's crossing in A minus the same crossing in B is A's phase
-lead; both rings share the simulator's time steps and every slow drift, so the difference is the
-kicks' alone. Shared through 1 kohm, VCTRL and NBV let the kicked ring's converter pull the other
-(doc/notes/vco-10, vco-11). A kick's phase step is the mean
-lead read 2.0-2.45 cycles after it less the mean over the half cycle before it, and
-Gamma(x)/q_max = d(phi)/d(q) at the kick's phase x (from ring B's R1P rising crossing).
-
-By symmetry every ring node has the same ISF and the same noise, shifted in time (stage k lags
-stage 1 by (k-1)/8 of the cycle; a stage's N side is its P side half a cycle later), so the eight
-nodes give eight times R1P's share. Units: g(x) = Gamma(x)/q_max in 1/C, S in A^2/Hz (one-sided),
-S_phi in rad^2/Hz (one-sided). A node's current noise i(t) = alpha(t) i0(t) moves the phase as
-d(phi)/dt = g i, so
-
-    white (noise near the ring's harmonics): S_phi = mean_x(g^2 S(x, f0)) / (2 pi f)^2
-    flicker (noise near DC, through Gamma_dc):
-        S_phi = [mean_x(g sqrt(S(x, f)))^2 - mean_x(g sqrt(S(x, f0)))^2] / (2 pi f)^2
-
-where S(x, f) is the node's short-circuit noise current at the bias point of phase x and offset f,
-and f0 the ring's frequency (where the device noise is white). With g = Gamma/q_max these are
-Hajimiri's L(f) = Gamma_rms^2 (i^2/df) / (2 q_max^2 (2 pi f)^2) times two: S_phi one-sided = 2 L.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/isf.py: the ring's ISF from kicks, and its phase noise
+# --------------------------------------------------------------------------------------------------
+# Units: g = Gamma/q_max in 1/C, S in A^2/Hz and S_phi in rad^2/Hz, both one-sided (S_phi = 2 L).
 
 import numpy as np
 

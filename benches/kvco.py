@@ -1,20 +1,8 @@
-"""The ring's tuning at the bands near 2.0 and 3.0 GHz, for the model bench: the ring
-(spice/vco.spice), the doubler and output buffer into the spine, and CK loaded like the divider's
-clock input (ring.DIV_CK_LOAD). VCTRL steps through the taps' voltages and NBV sits at its value,
-both as the bias cell gives them by operating point at this corner (blocks.bias_op): with the bias
-cell in the transient the runs stalled at its EN net at a 4 ps step (doc/notes/model-bench-01), and
-at 2 ps they cost twice the steps.
-
-Two runs. The search run visits SEARCH_BANDS at the search tap and fits 1/f = a + b*band + c*band^2
-(the bank is binary, so 1/f is nearly linear in the code) to find, for each target, the band the
-chip's search picks (the fastest band not faster than the target at tap 3). The tuning run visits
-the picked bands and one band each side at taps 7..0, tap-major, each point held SETTLE after a band
-change (TAP_SETTLE more after a tap change) and then measured over MEASURE_PERIODS periods of its
-band's tap-3 frequency (more at the slower taps). At a point of RECORDED the search run is left out
-and the tuning run starts from the recorded picks, which its own tap-3 frequencies confirm. A
-point's frequency is the mean period of all eight ring nodes, rising and falling crossings, in its
-window; its VCTRL is the window's mean, and must hold still and sit near its tap.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/kvco.py: the ring's tuning near 2.0 and 3.0 GHz
+# --------------------------------------------------------------------------------------------------
+# VCTRL and NBV at the bias's operating point: with the bias in the transient the runs stalled at
+# its EN net at a 4 ps step (doc/notes/model-bench-01).
 
 import numpy as np
 

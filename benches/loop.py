@@ -1,43 +1,11 @@
 #!/usr/bin/env python3
-"""Bench loop: the PLL at N = 12 (6 GHz out) at signoff's corner, as two runs; with the argument
-`model`, the model bench (benches/blocks.py) in its place.
-
-  python3 benches/loop.py [loop]     the loop bench (signoff's `loop`)
-  python3 benches/loop.py model      the model bench (signoff's `model`): blocks.model_main()
-  python3 benches/loop.py --full     the whole loop on transistors for 40 reference cycles (make loop-full,
-                                     which sets LOOP_FULL=1 in signoff's environment)
-
-The loop bench:
-  1. Ring runs at the corner (ring, doubler, output buffer; CK loaded as by the divider; VCTRL at the
-     bias's tap voltages and NBV at its level, from the bias's operating point, blocks.bias_op): the
-     band search at tap 3 for 3.0 GHz (the fastest band not faster than the target at tap 3, as the
-     logic's binary search picks it), confirmed on the band and the one above it, and the chosen band
-     at taps 0..7, in one run when the corner's recorded band (GUESS) holds; otherwise the run's two
-     bands predict the next (or, with no guess, a first run at three bands).
-  2. Calibration as the logic does it: the gain counter's counts at taps 3 and 7 in 128 ns windows,
-     the lock tap interpolated between them, the trim code from the law B+T = round(K*N/dc).
-  3. Settling run (benches/settle.py): pfd, cp, lpf and bias on transistors, the ring and divider as
-     phase integrators fitted to step 1, from the chip's presets (PRE at the lock tap, the trim,
-     then release with BOOST and GEAR until LOCKWIN holds 8 cycles), with the lock tap's frequency
-     error and 250 ps of phase error at release, until the bench's lock monitor has read under 20 ps
-     for the 16 judged cycles (or 400 cycles):
-        start_phase_ps  phase error at the PFD at the first REF edge after release
-        lock_phase_ps   largest |phase error| at the PFD over the last 16 reference cycles
-  4. Transistor run: the whole loop on transistors (spice/kilnpll.spice, the idle gain counter
-     replaced by its clock load), C1, C2, the pump's slow nodes (its replica amplifier settles in
-     40-60 ns) and the bias's (NBV's filter, the start window) preset by .ic to the settling run's
-     settled values, uic (no .ic on the ring: it starts from 0 V with the supply up, EN at once and NBV
-     preset); the divider released at RELEASE, REF started by the bench from DIV's first fall so that it falls ahead of the next
-     DIV fall by STEP_LAG (a phase step), then CYCLES reference cycles:
-        count_err       cycles whose output does not hold 2N rising edges, plus cycles whose
-                        correction (charge into C1 and C2 over the cycle) has the wrong sign
-        power_mw        supply power over the last POWER_CYCLES cycles
-     The ring's frequency in the open-loop probe (divider running, pump idle, before the first judged
-     edge) more than 1 % off N*250 MHz fails the bench.
-  5. model_err_pct: model.loop.phase_step_response with this run's values from the transistor run's
-     first REF edge, against the transistor run's phase errors: largest gap, % of the step.
-The phase error is DIV's falling edge minus REF's falling edge at the PFD's pins (positive: DIV lags).
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/loop.py: bench loop (two runs), and the model bench
+# --------------------------------------------------------------------------------------------------
+# python3 benches/loop.py [loop]   the loop bench (signoff's `loop`)
+# python3 benches/loop.py model    the model bench (signoff's `model`)
+# python3 benches/loop.py --full   the whole loop on transistors, 40 REF cycles (make loop-full)
+# Phase error: DIV's falling edge less REF's at the PFD's pins (positive: DIV lags).
 
 import os
 import re

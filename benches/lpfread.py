@@ -1,12 +1,9 @@
-"""The loop filter's R, C1 and C2 read from the leaf netlist (the lpf subcircuit), at a corner's kr
-and kc.
-
-The lpf is R in series with C1 from VCTRL to VSS, and C2 across: R is the sum of
-the resistors on the one resistor path from VCTRL to the node of the capacitor that ends it (C1);
-C2 is every capacitor from VCTRL to VSS; C1 every capacitor from that end node to VSS. GEAR's switch
-and the preset devices are transistors and are not counted. Values are SPICE numbers or {expressions}
-in kr, kc, cw and numbers with SPICE suffixes; anything else fails.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/lpfread.py: the loop filter's R, C1, C2 from its netlist
+# --------------------------------------------------------------------------------------------------
+# R: the one resistor path from VCTRL to C1's node; C2: every capacitor from VCTRL to VSS; GEAR's
+# switch and the preset devices not counted. Values other than SPICE numbers or {expressions} in
+# kr, kc, cw fail.
 
 import re
 

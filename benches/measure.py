@@ -1,8 +1,7 @@
-"""Measurements on simulated waveforms: crossings, periods, phase error, cycle counts, power, bands.
-
-Every function takes plain arrays (times in seconds) and raises MeasureError when the signal does not
-hold what is asked for, so that a bench never turns a missing edge into a zero.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/measure.py: measurements on simulated waveforms
+# --------------------------------------------------------------------------------------------------
+# Every function raises MeasureError where the signal lacks what is asked: never a zero.
 
 import numpy as np
 

@@ -1,9 +1,7 @@
-"""Building, running and reading ngspice decks for the benches.
-
-A bench is started by `signoff` with SIGNOFF_HEADER (models, temperature, corner parameters),
-SIGNOFF_NETLIST (the leaf cells' schematics) and SIGNOFF_DIR (its own folder). Each deck here
-includes those two files and the project's levels above the leaves, and is run in SIGNOFF_DIR.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/ngrun.py: building, running and reading ngspice decks
+# --------------------------------------------------------------------------------------------------
+# Decks include $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the levels above, and run in $SIGNOFF_DIR.
 
 import os
 import re

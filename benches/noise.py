@@ -1,20 +1,8 @@
-"""Device noise for the model bench, by .noise at operating points (the sparse solver: KLU breaks
-.noise). Every current noise is a node's short-circuit current, sensed through a 0 V source and
-copied into spicerun.SENSE_OHM, so S_i = S_v / SENSE_OHM^2.
-
-- ring node: one vco_stage per bias point of the ring's cycle, its inputs, outputs and starve
-  biases held at the kick run's voltages; the noise current into OUTP (R1P) on the offset grid and
-  at the ring's frequency (the white level that the harmonics fold down).
-- bias and vco_v2i (FM): the bias cell in lock (EN high, PRE low) and vco_v2i with VCTRL held at the
-  lock voltage, loaded by four stages' starve gates; the noise at VN referred to VCTRL by .noise's
-  own input referral (source vvctrl), and again with NBV held by a source at its operating point
-  (vco_v2i's own share); the bias's share is the difference. S_phi = Kvco^2 S_vctrl / f^2.
-- pump: bias and cp, OUT held at VCTRL, the code set; noise current into OUT with UP and DN both on
-  (while the PFD's reset pulse lasts) and both off; averaged over the REF cycle by the pulse's share.
-
-BSIM-CMG's 1/f noise here comes from its default flicker parameters (NOIA, NOIB, NOIC): the ASAP7
-cards carry none.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/noise.py: device noise by .noise at operating points
+# --------------------------------------------------------------------------------------------------
+# .noise with the sparse solver: KLU breaks it. The 1/f noise is BSIM-CMG's default flicker
+# parameters: the ASAP7 cards carry none.
 
 from pathlib import Path
 

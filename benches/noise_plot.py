@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Plot the ring's open-loop phase noise by source from a model-bench run's measured.json:
-L(f) = S_phi/2 in dBc/Hz at the ring's fundamental (3.0 GHz point), one line a source.
+# --------------------------------------------------------------------------------------------------
+# benches/noise_plot.py: a plot of the ring's phase noise by source
+# --------------------------------------------------------------------------------------------------
+"""Plot the ring's open-loop phase noise by source from a model-bench run's measured.json.
 
     python3 benches/noise_plot.py RUN_FOLDER/measured.json build/noise_tt.png
 """

@@ -1,46 +1,7 @@
 #!/usr/bin/env python3
-"""Bench osc: the oscillator-doubler on transistors (ring, doubler, output buffer into the spine, at the
-bias cell's operating point), the divider and its gain counter, and the drift of the bands the search
-picks, at signoff's corner.
-
-Runs (each figure's comment lines name the run that made it):
-- `bands`: every band at taps 0, 3 and 7 in one run (one start-up; 3 ps steps, 2.5 ps below 0 C, and a
-  run that stalls is repeated at the finer step), then band 0 at tap 0 again, which must agree with its first reading; the
-  ring's frequency from CK, the output's at the spine, and the doubler checked to give two output
-  edges a ring cycle. Each window holds two periods of the slowest ring that its band and tap reach at
-  any corner (benches/ring.py, doc/notes/osc-06). The ring, the doubler and the output buffer into the
-  spine are on transistors; the bias cell sits in this run by its operating point at the corner and
-  temperature (ring.bias_taps: VPRE at each tap with PRE high, as in calibration, and NBV), from bench
-  sources onto C2's 1 pF and NBV's filter capacitor: the ring's frequency at a tap is a DC point of the
-  bias, and the bias's 64 devices cost 40 % of every time step and its filtered NBV start 24-50 ns of
-  the run (doc/notes/osc-07). The bias's own temperature and supply behaviour reaches the ring through
-  its operating point in the drift run below; its dynamics (NBV's filtered start, VPRE's buffer) are
-  judged in the loop bench's transistor run and in pfdcp.
-- `div_slow`, `div_fast`: the divider on its own, its CK from a tap buffer driven like a ring node by a
-  bench source through 1 kohm, at the slowest ring frequency of `bands` (band 0, tap 0) and at the
-  fastest (band 31, tap 7): N = 8..12 each, the idle gain counter replaced by its clock input's load.
-- `gcnt_fast`: the gain counter on the same tap buffer at the fastest frequency, the divider replaced by
-  its clock input's load, read after two short gated windows, each after an RSTB pulse.
-- `drift`: for each ratio N = 8..12, the band that the search picks at this temperature (from `bands`),
-  run at the other end of -40..125 C with the supply 5 % up, then 5 % down, at taps 0 and 7; only at
-  -40 and 125 C (at an inner temperature there is no other end, and no figure). The bias cell sits in
-  it by its operating point at that temperature and at each supply (ring.bias_taps: its reference,
-  ladder and NBV there), VCTRL and NBV stepping with the supply: with the bias on transistors the run
-  waited 24-50 ns for NBV's filtered start and 12 ns after the supply step, and its drift figures
-  agreed with this run's within 0.12 % a point at all six corners (doc/notes/osc-09).
-With the wires doubled (the _w2 points) only `bands` runs: no row holds the divider's, the counter's
-or the drift's figures there.
-
-Prints fout_min_ghz, fout_max_ghz, overlap_min_pct (a band's step is the step of its tap-3 frequency),
-div_err (ratios that divide wrongly, of 10), kvco_min_per_v (least Kvco/f of any band, from taps 0 and
-7, over the frequency at the centre tap 4 interpolated between taps 3 and 7), search_margin_pct (in
-every band below 31, how far tap 7 reaches past the next band's tap-3 frequency, less the 2.6 % that one
-count in 64 and drift take), gain_count_err (largest difference between a counter reading and the CK
-cycles in its window), drift_margin_pct, each band's output frequencies, and cpu_min. It exits non-zero
-if a run aborts, a ring or the doubler stops, a measure finds nothing, VCTRL is not at its tap, the
-first band point moved between the start and the end of its run, or the frequencies do not rise with
-BAND.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/osc.py: bench osc: oscillator-doubler, divider, gain counter, drift
+# --------------------------------------------------------------------------------------------------
 
 import math
 import resource
@@ -121,7 +82,7 @@ def check_start(first, again, point):
 
 
 def rising(table):
-    """R1: frequencies rise with BAND at every tap."""
+    """Frequencies rise with BAND at every tap."""
     for k in TAPS:
         freqs = [table[b][k][2] for b in range(32)]
         if bad := [b for b in range(31) if freqs[b + 1] <= freqs[b]]:

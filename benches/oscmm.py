@@ -1,47 +1,8 @@
 #!/usr/bin/env python3
-"""Bench oscmm: the alternate-period error of the output clock under random threshold mismatch.
-
-What is measured: the ring (spice/vco.spice: four vco_stage, vco_v2i, eight tap buffers), the doubler
-and the output buffer into the spine ({cspine}) on transistors, with no divider (CK drives
-ring.DIV_CK_LOAD, the divider's clock input). Every device of those cells gets its own threshold offset
-DELVTRAND, drawn from N(0, SIGMA_V / sqrt(nfin)) with SIGMA_V = 15 mV (the plan's 15 mV/sqrt(nfin);
-ASAP7 has no mismatch models), SEEDS fixed seeds of numpy's default_rng; each instance is a renamed
-copy of its leaf cell with its own draws (the four vco_stage instances are four draws). The bias cell
-is held by its operating point (ring.bias_taps: VPRE at each tap, NBV), VCTRL and NBV from bench
-sources as osc's band run gives them (ring.VCTRL_R onto ring.VCTRL_C, ring.NBV_R onto ring.NBV_C):
-the bias is left off the mismatch, since its own offsets move the ring by up to 20 % (design review
-F11) and the chip's calibration takes that out.
-
-Calibration, as the chip leaves it: the band that the search picks for the ring's TARGET_HZ (2.0 GHz,
-4 GHz at the output) at this corner, the fastest band whose nominal ring is not faster than the target
-at the search tap (kvco.RECORDED's pick where this point is recorded, confirmed on this run's own
-tap-3 frequencies of the band and the band above; kvco's search run where not), and the VCTRL that
-puts the nominal ring at the target, interpolated between the band's taps (the `tune` run, kvco.run:
-every ring node, TUNE_TAPS). A nominal run (no offsets) at that VCTRL reads the reading's own floor.
-A seed's offsets in vco_v2i move its ring by up to 13 % at that VCTRL (their own calibration error,
-which the chip's loop takes out), so each seed starts at its own VCTRL: where its converter and its
-stages' starve devices, with the seed's offsets, give the nominal ring's delay measure (the sum of
-1/I over the starve currents) at the calibrated VCTRL, from one DC sweep of every seed's converter
-(first_vctrl). A seed whose ring still lands more than FREQ_TOLERANCE off the target runs again with
-VCTRL moved along the nominal ring's tuning curve scaled by the seed's frequency ratio (the nominal
-Kvco; one band step towards the target where that leaves the measured taps), printed, up to CORRECTIONS
-times; still off, the bench fails.
-
-The figure: at the spine (CLKOUT, crossing VDD/2), the output's rising edges and its falling edges,
-each over CYCLES whole ring cycles after START (the ring's own start from the supply ramp). The
-periods between like edges alternate (two output periods a ring cycle); they are numbered from the
-first like edge after a rising edge of IP (the doubler's I input), so that "even" names the same
-edge of the doubler in every seed. A seed's error is the larger of |mean(even) - mean(odd)| over the
-rising-edge periods and over the falling-edge periods (rise-to-rise periods carry twice Q's duty
-error, fall-to-fall twice I's: doc/notes/dbl-01). Prints alt_period_err_ps (the worst seed's error),
-alt_period_mean_ps and alt_period_sigma_ps (mean and standard deviation of the seeds' errors),
-samples (the seeds) and cpu_min; comment lines give each seed's signed rise and fall errors, frequency
-and VCTRL. Exits non-zero when a run aborts, the ring stops, a seed gives no reading, or the output
-has not two edges a ring cycle.
-
-`make oscmm-100` runs the same script with OSCMM_SEEDS=100 and OSCMM_TARGETS=2.0e9,2.5e9,3.0e9 (4, 5
-and 6 GHz at the output): a make target outside the sign-off, its results recorded in doc/notes/.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/oscmm.py: bench oscmm: alternate-period error under threshold mismatch
+# --------------------------------------------------------------------------------------------------
+# OSCMM_SEEDS, OSCMM_TARGETS: more seeds and other targets (make oscmm-100)
 
 import math
 import os

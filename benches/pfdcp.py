@@ -1,46 +1,7 @@
 #!/usr/bin/env python3
-"""Bench pfdcp: the PFD and charge pump driving the loop filter, with the ring's gain, at signoff's
-corner. Prints:
-
-  static_phase_err_ps  worst |REF/DIV offset at zero net charge per reference cycle| over taps 0..7
-  ref_spur_dbc         largest reference spur (250 MHz and harmonics) at the 6 GHz output, N = 12
-
-Runs, in this order (at most two ngspice processes at once):
-
-1. ring (spice/vco.spice; VCTRL from a bench source through 200 ohm into 1 pF, NBV from one at the
-   bias's operating point through 1 k; the divider's clock input and the doubler's inputs as
-   capacitors): the band that the chip's search (MSB first, tap 3) picks for 3.0 GHz, from bands 16
-   and 31 (1/f linear in the code gives a guess) and the guess and the band above it; then that band
-   at tap 3 and VCTRL 30 and 60 mV above it in one run (and, if the target is not yet reached, 60, 90
-   and 120 mV in a second): the lock voltage and the Kvco there, between the two points of one run
-   that bracket 3.0 GHz.
-2. pump .op: UP and DN current at trim codes 0 and 31 at the lock voltage, so Icp = Iu*(B + T) is
-   measured, not assumed; the trim code T is the law's at this corner (Icp*Kvco/N = 5.75 mA*MHz/V with
-   this bench's Kvco, N = 12; the chip's law counts taps 0..7, this one uses the Kvco at lock). The
-   idle pump's output current at each tap (T = 16) predicts where the zero lies, to place the offsets.
-3. static phase (pfd, cp at T, lpf, bias, vco_v2i as VCTRL's load): one transient per tap from its
-   own operating point, four taps a deck, two decks at once; REF through 200 ohm, DIV from a copy of
-   the divider's output stage; one reference cycle at each of two offsets 15.8 ps apart about the
-   predicted zero (a tap whose zero is outside them runs once more, 15.8 ps further on its side, or
-   at the zero of the line through its two nearest offsets, 7.9 ps on, where that lies further out,
-   and so again while it is outside, up to three times); the charge per cycle into the filter is the pump's output current over a whole cycle; the offset
-   (measured at the PFD's pins) at zero charge is interpolated between the offsets that bracket it;
-   the figure is the worst |offset| over taps 0..7.
-4. spur: the same circuit preset at the lock voltage, DIV at the zero-charge offset interpolated
-   there between the taps, three cycles; VCTRL's amplitude A_h at h*250 MHz (h = 1..4) over the last
-   two whole cycles, and the output's Kvco (twice the ring's: the doubler) as narrow-band FM:
-   spur_h = 20*log10(Kvco_out*A_h/(2*h*f_ref)) dBc; the figure is the largest. The pump's UP/DN
-   mismatch and its leakage at that VCTRL are in the run (the offset that pays for them, the pulses'
-   imbalance and the leakage's sawtooth).
-
-How VCTRL is held: the bench presets the filter itself. During the operating point and the first
-0.1 ns the lpf's PRE is high and its VPRE pin is driven by a bench source at the wanted voltage
-through 1 kohm (standing for the bias's buffer, which is left off: the bias's PRE is low, as in lock);
-then PRE falls and the filter holds VCTRL on C1 + C2 (26 pF) as it does in lock, with the preset
-switches off and their leakage in the run. A tap through the bias's own ladder and buffer would take
-up to 20 reference cycles to settle and gives only the eight taps, not the lock voltage; the charge of
-one cycle moves 26 pF by microvolts, so VCTRL stays at its preset through each run.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/pfdcp.py: bench pfdcp: static phase error and reference spur
+# --------------------------------------------------------------------------------------------------
 
 import re
 import resource

@@ -1,9 +1,7 @@
-"""Measurements of the pump bench (benches/pfdcp.py): charge per reference cycle, the REF/DIV offset
-at which it is zero, the worst of those offsets, the ripple's Fourier amplitude, and the spur it makes.
-
-Every function takes plain arrays (seconds, amperes, volts) and raises measure.MeasureError when its
-input does not hold what it needs, so that a bench never turns a missing value into a zero.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/pumpmeas.py: the pump bench's charge, zero, ripple and spur
+# --------------------------------------------------------------------------------------------------
+# Every function raises measure.MeasureError where its input lacks what it needs.
 
 import numpy as np
 

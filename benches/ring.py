@@ -1,22 +1,6 @@
-"""The ring measured as it runs in the product: ring (spice/vco.spice), doubler, output buffer into the
-spine, and the divider on CK, with the bias cell in one of two ways:
-- in the run (`bias=True`): VCTRL is the bias block's VPRE (PRE high), stepped through the ladder's taps
-  by SEL; the ring starts from the bias's EN ramp and waits out NBV's filtered start (START_AT);
-- by its operating point (`bias=False`): VCTRL and NBV come from bench sources at the bias's own
-  operating point at this corner and temperature (`bias_taps`: eight bias cells, one at each tap, PRE
-  high as in calibration, VPRE driving the ring's vco_v2i), VCTRL through C2's 1 pF as the lpf gives it in
-  calibration, NBV on the bias's filter capacitor CF. A point's ring is then at the same DC point,
-  without the bias's 64 devices in every time step (40 % of a step's cost) and without its 24-50 ns
-  filtered start; the ring's own start (START_SOURCES) follows. At a supply other than the corner's
-  (osc's drift run) the operating point is the bias's at that supply, and VCTRL and NBV step with the
-  supply. The bias's dynamics are judged in the loop bench's transistor run and pfdcp.
-
-Each run visits a list of (band, tap) points in turn; for each it gives the mean VCTRL, the ring's
-frequency (CK rising edges) and the output's frequency at the spine (CLKOUT rising edges), over the
-end of the point's dwell (`measuring`: two periods of the slowest ring that the point's band and tap
-reach at any corner, from the table where the corner's passives and wires are the table's, else the
-bound of every band and tap).
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/ring.py: the ring as it runs in the product
+# --------------------------------------------------------------------------------------------------
 
 import math
 import re
@@ -93,7 +77,7 @@ EN_AT = 1.2e-9
 TAP_TOLERANCE = 0.1     # of VDD: a measured VCTRL further from its tap voltage means the bias is not there
 TAP = 3                 # the search tap
 SETTLED = 2e-3          # VCTRL may move this much over a measuring window
-# Largest time step. The plan's 50 steps a cycle of the ring (4 to 20 ps) does not run on this kit:
+# Largest time step. 50 steps a cycle of the ring (4 to 20 ps) does not run on this kit:
 # ngspice stops with "timestep too small" at a 4 ps limit and above, in the bias's start-up, the
 # ring's start and at output edges, under trap and gear alike (doc/notes/osc-02). 3 ps is 66 steps
 # a cycle of the fastest ring (5 GHz at tt), and a run that stalls there is repeated at 2 ps.

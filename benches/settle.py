@@ -1,26 +1,6 @@
-"""The loop bench's settling run: pfd, cp, lpf and bias on transistors, the ring and the divider as
-the phase-integrating views of spice/behavioural.spice (vco_ph, div_ph: DIV from f(VCTRL) integrated
-over time, no ring edges) fitted to this corner's own ring runs, from the chip's presets.
-
-The logic (rtl/) is not in the run, so the bench sequences its pins as the logic will, inside the run:
-  - EN rises at EN_AT; PRE is high with SEL at the lock tap for PRESET_CYCLES reference cycles (the
-    bias starts and VPRE brings C1 and C2 from 0 V to the tap);
-  - the divider (RSTB) is released so that its first falling edge after the release lags REF's by
-    START_LAG, with the ring at the lock tap's own frequency (its frequency error is kept);
-  - release, at a fixed time between two REF edges: PRE low, PFDEN high, and BOOST and GEAR high
-    from gear_beh (spice/behavioural.spice), which holds them until LOCKWIN has been high at 8 REF
-    rising edges in a row, or for 256 reference cycles at most (a window that the bench drives);
-  - the run stops once settled: the bench's lock monitor (REF and DIV at the PFD's pins, each through
-    a comparator at VDD/2, their XOR averaged through two 8 ns poles: 2|error|/T) has read under
-    SETTLED_PS at SETTLED_EDGES REF rising edges in a row (ngspice's `stop when` on its counter, a
-    second gear_beh), or after MAX_CYCLES reference cycles from the release. lock_phase_ps is then
-    measured from the edges, not from the monitor. The monitor reads the edges' own error; its first
-    cut (the XOR of the raw waveforms) read the edges' overlap as error too, 4-6 ps over the edges'
-    at 12-16 ps, so that at ss it never counted and the run went to MAX_CYCLES (doc/notes/loop-12).
-The transistor blocks see the same pins, drivers and loads as in the chip (spice/kilnpll.spice):
-REF through its source impedance, VCTRL loaded with the ring converter's two gates, NBV with its
-mirror's gate.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/settle.py: the loop bench's settling run
+# --------------------------------------------------------------------------------------------------
 
 import re
 import subprocess
@@ -34,9 +14,9 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 EN_AT = 1.2e-9
 FIRST_REF = 2e-9            # REF's first falling edge
-PRESET_CYCLES = 24          # bias start (<= 20 ns at -40 C) and the preset from 0 V (<= 20 cycles, F3)
+PRESET_CYCLES = 24          # bias start (<= 20 ns at -40 C) and the preset from 0 V (<= 20 cycles)
 START_LAG = 250e-12         # DIV behind REF at the first edge after release (the row asks >= 150 ps)
-GEAR_CYCLES = 256           # BOOST and GEAR at most this long (design review F8)
+GEAR_CYCLES = 256           # BOOST and GEAR at most this long
 SETTLED_PS = 20e-12         # the lock monitor's threshold (lock_phase_ps is judged at 30 ps)
 JUDGED = 16                 # lock_phase_ps: the last 16 cycles
 SETTLED_EDGES = JUDGED      # stop once under it at this many REF rising edges in a row: the judged cycles

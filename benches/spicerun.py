@@ -1,10 +1,7 @@
-"""Runs of the model bench that are not transients (operating points, .noise), and the drivers its
-decks share.
-
-ngrun.run checks a transient's log; an operating point or a .noise run prints other lines, so
-run_analysis checks the log for the same fatal lines and then for every value or file the deck must
-leave, and raises ngrun.RunError when one is missing.
-"""
+# --------------------------------------------------------------------------------------------------
+# benches/spicerun.py: operating-point and .noise runs of the model bench
+# --------------------------------------------------------------------------------------------------
+# A log is checked for ngrun's fatal lines, then for every value or file the deck must leave.
 
 import re
 import subprocess
