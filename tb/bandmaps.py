@@ -1,16 +1,15 @@
+# --------------------------------------------------------------------------------------------------
+# tb/bandmaps.py: band maps and loop values for the logic bench
+# --------------------------------------------------------------------------------------------------
 """Band maps and loop values for the logic bench, from the analog benches' own outputs.
 
     python3 tb/bandmaps.py osc LOG CORNER TEMP RUN OUT.json
-        reads an osc bench's command.log: its `# bands: ... VPRE at taps 0..7 ... V` line (the eight
-        tap voltages) and its 32 `# band NN: tap 0 V f GHz (out ...), tap 3 ..., tap 7 ...` lines (the
-        ring's fundamental, CK, at taps 0, 3 and 7), and writes the band map.
+        an osc bench's command.log: its `# bands: ... VPRE at taps 0..7 ... V` line and its 32
+        `# band NN: tap 0 V f GHz (out ...), tap 3 ..., tap 7 ...` lines; writes the band map
     python3 tb/bandmaps.py loop MEASURED.json RUN OUT.json
-        reads the model bench's measured dict and writes the part that the plant's loop uses (pump unit,
-        base, boost gain, up/down mismatch, R, C1, C2, preset settling, supply, kr, kc, fref).
+        the model bench's measured dict; writes the part that the plant's loop uses
 
-RUN says which run the input came from (bench, corner, temperature, commit); it is written into the
-file beside the script's name. The osc runs measure taps 0, 3 and 7 only: the plant (tb/plant.py)
-fills taps 1, 2, 4, 5 and 6 by interpolating ln f linearly in the tap voltage between them.
+RUN names the run the input came from (bench, corner, temperature, commit).
 """
 
 import json

@@ -1,19 +1,8 @@
-"""Bench `logic`: kilnpll_ctrl (rtl/*.sv) in Icarus, closed around the plant (tb/plant.py) by cocotb.
-
-    python3 tb/logic.py            every case (tb/logic_cases.py)
-    LOGIC_CASES=cold_tt,lol python3 tb/logic.py     the cases whose names start so (while designing)
-
-Prints each case's verdict (`# PASS name: ...` / `# FAIL name: ...`; a case also fails when one of
-its releases started DIV outside model.corner.release's start, tb/plant.py), then
-    failures = N         cases that failed (row logic_bench)
-    cal_fail_cases = M   cases with a target outside every band where cal_fail came with the right cause,
-                         the loop open at tap 4 and STATUS right (row logic_unreachable; the case's
-                         later part, RECAL on a reaching map, counts in failures only)
-    cases = K
-    cpu_min = C          CPU minutes of this script and its children (Icarus with cocotb inside)
-and lists every failing case by name. Exits 1 when Icarus or cocotb cannot build or run the RTL, or a
-case has no verdict (the simulation stopped before it ended); a failed case is a figure, not an exit.
-"""
+# --------------------------------------------------------------------------------------------------
+# tb/logic.py: bench logic: kilnpll_ctrl in Icarus around the plant
+# --------------------------------------------------------------------------------------------------
+# python3 tb/logic.py                            every case (tb/logic_cases.py)
+# LOGIC_CASES=cold_tt,lol python3 tb/logic.py    the cases whose names start so
 
 import glob
 import json

@@ -1,14 +1,6 @@
-"""The logic bench's cases (cocotb on Icarus): kilnpll_ctrl closed around the plant (tb/plant.py).
-
-tb/logic.py builds the RTL and runs this module; every case ends in PASS or FAIL with its reason,
-written to the JSON file named by $LOGIC_RESULTS as each case ends (a case missing there has no
-verdict). A case resets the RTL, gives the plant its band map and drives the register bus; the plant
-answers the RTL's outputs every REF cycle. Checks against the model where it has the answer: each
-table entry (band, trim, saturation, lock tap) and the gain counts equal model.corner.calibrate on the
-same map; cold start within the cold_lock row (3.0 us) and relock within 220 REF cycles where the
-model's own relock from that entry is within it (the relock row's 1.0 us elsewhere). Lock counts when
-the RTL says locked and the plant's phase error is within 30 ps from then on (the model's rule).
-"""
+# --------------------------------------------------------------------------------------------------
+# tb/logic_cases.py: the logic bench's cases, cocotb on Icarus
+# --------------------------------------------------------------------------------------------------
 
 import heapq
 import json
@@ -403,7 +395,7 @@ async def case_cal_all_running(h, map_name, n):
 
 
 async def case_visits(h, map_name):
-    """Design review R5: cold start at 12, ratio 11 (first visit: full calibration), back to 12
+    """Cold start at 12, ratio 11 (first visit: full calibration), back to 12
     (relock from the table), then 11 again (relock)."""
     m, cycles, _ = await cold_start(h, map_name, 12)
     notes = [f"N=12 cold {cycles:.0f}"]

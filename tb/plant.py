@@ -1,28 +1,7 @@
-"""The analog part of kilnpll as the logic sees it, one REF cycle at a time (rtl/README.md's
-interface): DIV's edges at their times, the gain counter C[9:0] and LOCKWIN, answering EN, PFDEN,
-PRE, SEL, BOOST, GEAR, BAND, T, P, RSTB and GATE.
-
-- The ring: f(band, VCTRL) from a band map (tb/bandmaps.py's files). The osc runs measure taps 0, 3
-  and 7; taps 1, 2, 4, 5 and 6 are filled by interpolating ln f linearly in the tap voltage between
-  them, and the map then goes through model.corner.BandMap (1/f linear in the band, through every
-  measured point) and model.discrete.BandRing (f piecewise linear in VCTRL through the eight taps, the
-  end segments extended), the same objects that model.corner.calibrate uses. EN low stops the ring.
-- The divider: DIV falls each time the ring has made N = 8 + P more cycles and rises half-way (N/2
-  cycles after a fall); while RSTB is low it is held (DIV high, no falling edge) and C[9:0] reads 0; on
-  RSTB's rise it starts from phase 0, so its first fall comes N ring cycles later.
-- The gain counter: the ring's cycles while GATE is high (and RSTB high), mod 1024, frozen while GATE
-  is low; its pins read X while GATE is high (a ripple counter in motion) and the count while low.
-- VCTRL: while PRE is high, both filter nodes move to the tap's voltage as exp(-t / tau), tau set by
-  the model bench's measured settling from 0 V to tap 3 (to 2 mV); with PRE low and PFDEN high, the
-  discrete loop of model.discrete (Loop, its BOOST and GEAR left to the RTL); with both low the filter
-  holds its charge. LOCKWIN is the loop's (the last UP/DN difference under 60 ps, at each PFD reset)
-  and low while PFDEN is low.
-- The logic's outputs change just after REF's edges (all on the rising edge but RSTB, which may also
-  rise on the falling edge before a release: rtl/README.md): the plant answers each half REF cycle
-  from the values read just after the edge that starts it.
-
-Time is in seconds here; REF rises at k T_REF and falls at (k + 1/2) T_REF, where the PFD works.
-"""
+# --------------------------------------------------------------------------------------------------
+# tb/plant.py: the analog part as the logic sees it
+# --------------------------------------------------------------------------------------------------
+# Time in seconds; REF rises at k T_REF and falls at (k + 1/2) T_REF, where the PFD works.
 
 import json
 import math

@@ -1,13 +1,6 @@
-"""Bench `reset`: kilnpll_ctrl in Icarus (cocotb 2.1) from random register and memory contents and
-from Icarus's all-X start, reset with REF running and DIV toggling or still; every output bit must
-be known (0 or 1) at the end of the reset and after its release.
-
-Runs: SEEDS fixed seeds of random contents (DIV toggling on even seeds, held on odd ones) and one
-all-X start. Prints `unknown_outputs` (the unknown output bits summed over the runs), `seeds` (the
-runs that gave a reading) and `cpu_min` (this process and its children). Exits non-zero when Icarus
-or cocotb can't run, or a run gives no reading. The folder is SIGNOFF_DIR when signoff runs it,
-else build/reset.
-"""
+# --------------------------------------------------------------------------------------------------
+# tb/reset.py: bench reset: every output known after reset
+# --------------------------------------------------------------------------------------------------
 
 import json
 import os

@@ -1,20 +1,9 @@
-"""The reset bench's cocotb test (run by tb/reset.py, one Icarus run a start state).
-
-Environment: RESET_SEED (an integer: every reg and memory word of the hierarchy, i.e. every
-variable that an always_ff block assigns, listed per module in RESET_STATE by tb/reset.py, gets
-random bits from it; "x": nothing is deposited, Icarus's all-X start), RESET_DIV ("toggle" or
-"still"), RESET_RESULT (the JSON file to write), RESET_FORCE_X (an output's name: that output is
-forced to X through the run, a planted fault whose bits must all count; tests only).
-
-Only the state is deposited: a value put on a net in Icarus stays until the net's driver next
-changes, so a port or a combinational signal given random bits would hold them against its driver,
-which no circuit does (an input port deposited 1 hid rst_n's 0 from the reset synchroniser).
-
-Inputs are driven from time 0 (clk at 4 ns; rst_n low; addr, wdata, gcnt, lockwin random; wr 0;
-div toggling at 3.2 ns or held), rst_n is held low for RESET_CYCLES REF cycles and released on a
-falling edge of REF; every output bit is read at the end of the reset and RELEASE_CYCLES cycles
-after it, and a bit counts as unknown when it is X or Z at either.
-"""
+# --------------------------------------------------------------------------------------------------
+# tb/reset_cocotb.py: the reset bench's cocotb test, one start state
+# --------------------------------------------------------------------------------------------------
+# Hazard: only the state is deposited. A value put on a net in Icarus stays until the net's driver
+# next changes, so a port or a combinational signal given random bits would hold them against its
+# driver (an input port deposited 1 hid rst_n's 0 from the reset synchroniser).
 
 import json
 import os

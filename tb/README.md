@@ -14,6 +14,17 @@ a Python model of what the logic sees of the analog part; and its reset test (be
     LOGIC_CASES=cold_tt,lol python3 tb/logic.py  the cases whose names start so
     signoff sim signoff/kilnpll.toml logic --corner tt --out DIR
 
+`logic.py` prints each case's verdict (`# PASS name: ...` / `# FAIL name: ...`), then `failures` (row
+logic_bench), `cal_fail_cases` (cases with a target outside every band where cal_fail came with the
+right cause, the loop open at tap 4 and STATUS right; row logic_unreachable), `cases` and `cpu_min`,
+and lists every failing case by name. `logic_cases.py` writes each case's verdict to the JSON file
+named by `$LOGIC_RESULTS` as the case ends. A failed case is a figure, not an exit; the bench exits 1
+when Icarus or cocotb cannot build or run the RTL, or a case has no verdict (the simulation stopped
+before it ended).
+
+`bandmaps.py` takes RUN, the run its input came from (bench, corner, temperature, commit), and writes
+it into the file beside the script's name.
+
 ## The plant
 
 - Ring: f(band, VCTRL) from the osc runs' band maps (32 bands at taps 0, 3 and 7, six corner and
@@ -42,7 +53,7 @@ a Python model of what the logic sees of the analog part; and its reset test (be
 for the six maps and N = 8..12 (entry and gain counts equal `model.corner.calibrate`, STATUS, the
 pins, STATUS busy alone 30 cycles in, lock within 3.0 us); `cal_all_steps_<map>` (CAL_ALL fills the five entries; ratio steps up
 and down relock from the table within 220 cycles where the model's own relock is within 220, else
-the 1.0 us row); `visits_tt_125` (design review R5); `cal_all_while_locked_tt_-40` (CAL_ALL written while locked: five
+the 1.0 us row); `visits_tt_125` (cold start at 12, first visit to 11, back to 12, 11 again); `cal_all_while_locked_tt_-40` (CAL_ALL written while locked: five
 entries now, then the ratio locked again); `above_every_band` and `below_every_band` (map
 x0.5 and x3: cal_fail with BAND31_SLOW / BAND0_FAST, loop open at tap 4; then RECAL on the real map
 clears CAUSE and locks); `ring_stopped` (ZERO_COUNT; ENABLE again clears CAUSE and cal_fail); `dc_not_positive` (taps 4..7 flat: DC_NONPOS);
@@ -66,4 +77,11 @@ Icarus (cocotb 2.1) from 20 fixed seeds of random contents in every flop and mem
 variables the rtl's always_ff blocks assign; DIV toggling on even seeds, still on odd ones) and
 from Icarus's all-X start; rst_n low for 5 REF cycles with REF running; every output bit read at
 the end of the reset and 4 cycles after its release. Prints unknown_outputs, seeds and cpu_min;
-exits non-zero when Icarus or cocotb can't run or a run gives no reading.
+exits non-zero when Icarus or cocotb can't run or a run gives no reading. The folder is SIGNOFF_DIR when signoff runs
+it, else build/reset. `reset_cocotb.py` reads RESET_SEED (an integer: every variable that an
+always_ff block assigns, listed per module in RESET_STATE by reset.py, gets random bits from it; "x":
+nothing deposited, Icarus's all-X start), RESET_DIV ("toggle" or "still"), RESET_RESULT (the JSON
+file to write) and RESET_FORCE_X (an output forced to X through the run, a planted fault for the
+tests). Inputs are driven from time 0 (REF at 4 ns, rst_n low, addr, wdata, gcnt and lockwin random,
+wr 0, div toggling at 3.2 ns or held) and rst_n is released on a falling edge of REF; a bit counts as
+unknown when it is X or Z at either reading.
