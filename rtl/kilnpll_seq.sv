@@ -1,7 +1,7 @@
 // -------------------------------------------------------------------------------------------------
 // rtl/kilnpll_seq.sv: calibration and lock sequencer
 // -------------------------------------------------------------------------------------------------
-// Cycle counts as model/corner.py's: START_CYCLES 20, PRESET_MIN 20, SEARCH_WINDOWS 32/32/32/64/64
+// Cycle counts as model/corner.py's: START_CYCLES 20, PRESET_CYCLES 20, SEARCH_WINDOWS 32/32/32/64/64
 // with SEARCH_EXTRA 2 each, GATE_CYCLES 32, LOCK_WINDOW 32 x LOCK_WINDOWS 2, LOCKWIN_HOLD_LOCK 16,
 // and model/discrete.py's GEAR_HOLD 8 and GEAR_MAX 256. Every output is a flop.
 module kilnpll_seq (
@@ -55,7 +55,7 @@ module kilnpll_seq (
 );
   // ---- cycle counts (model/corner.py, model/discrete.py) ----
   localparam logic [8:0] START_CYCLES = 9'd20;     // bias and ring start, PFDEN low
-  localparam logic [8:0] PRESET       = 9'd20;     // PRESET_MIN: every VPRE preset
+  localparam logic [8:0] PRESET       = 9'd20;     // PRESET_CYCLES: every VPRE preset
   localparam logic [8:0] GATE_CYCLES  = 9'd32;     // gain counter window (128 ns)
   localparam logic [8:0] TAP_CYCLES   = 9'd25;     // read c7 (1), checks and start (1), lock tap (22) and trim (13), write (1)
   localparam logic [8:0] NO_LOCK_AT   = 9'd200;    // rtl/README.md: a release not locked by then

@@ -69,13 +69,13 @@ The write of ENABLE is taken on edge W; EN rises on edge W + 1.
 | phase | cycles | outputs | source |
 |---|---|---|---|
 | start | 20 | EN, PRE, SEL 3, RSTB low, BAND 16 | START_CYCLES |
-| preset before the search | 20 | PRE, SEL 3, RSTB low, BAND 16 | PRESET_MIN |
+| preset before the search | 20 | PRE, SEL 3, RSTB low, BAND 16 | PRESET_CYCLES |
 | band search, MSB first | 34, 34, 34, 66, 66 | SEL 3, BAND = kept bits + trial bit, RSTB low in each window's last cycle | SEARCH_WINDOWS + SEARCH_EXTRA |
-| gain, tap 3 | 20 + 32 | preset (RSTB low), then GATE high with RSTB high | PRESET_MIN, GATE_CYCLES |
+| gain, tap 3 | 20 + 32 | preset (RSTB low), then GATE high with RSTB high | PRESET_CYCLES, GATE_CYCLES |
 | gain, tap 7 | 20 + 32 | c3 read in the preset's first cycle (RSTB still high), then RSTB low, GATE | as above |
 | gain, tap 0 (only band 0 with c3 > 32 N) | 20 + 32 | c7 read in the preset's first cycle | BAND0_FAST's rule |
 | read, checks, lock tap and trim | 25 | PRE, SEL of the last count; c7 (or c0) read in its first cycle | `TAP_CYCLES` (not in the model: Differences) |
-| lock-tap preset | 20 | PRE, SEL = lock tap, BAND, T, P of the entry, RSTB low | PRESET_MIN |
+| lock-tap preset | 20 | PRE, SEL = lock tap, BAND, T, P of the entry, RSTB low | PRESET_CYCLES |
 | release | until lock, <= 200 | PFDEN, RSTB high, BOOST and GEAR until LOCKWIN has held 8 (<= 256) | GEAR_HOLD, GEAR_MAX |
 
 At release RSTB rises on REF's falling edge half a cycle before the release edge (PRE falls,
