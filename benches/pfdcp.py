@@ -4,6 +4,9 @@ corner. Prints:
 
   static_phase_err_ps  worst |REF/DIV offset at zero net charge per reference cycle| over taps 0..7
   ref_spur_dbc         largest reference spur (250 MHz and harmonics) at the 6 GHz output, N = 12
+  pump_leak_na         the idle pump's (UP and DN off, the law's code, BOOST low) net current into OUT
+                       where its magnitude is largest over taps 0..7 and the lock voltage, signed:
+                       positive flows into OUT and charges the filter (paid back by DN: DIV leads)
 
 Runs, in this order (at most two ngspice processes at once):
 
@@ -15,9 +18,10 @@ Runs, in this order (at most two ngspice processes at once):
    and 120 mV in a second): the lock voltage and the Kvco there, between the two points of one run
    that bracket 3.0 GHz.
 2. pump .op: UP and DN current at trim codes 0 and 31 at the lock voltage, so Icp = Iu*(B + T) is
-   measured, not assumed; the trim code T is the law's at this corner (Icp*Kvco/N = 5.75 mA*MHz/V with
-   this bench's Kvco, N = 12; the chip's law counts taps 0..7, this one uses the Kvco at lock). The
-   idle pump's output current at each tap (T = 16) predicts where the zero lies, to place the offsets.
+   measured, not assumed; the trim code T is the law's at this corner (Icp*Kvco/N = 23 mA*MHz/V with
+   this bench's Kvco, N = 12; the chip's law counts taps 0..7, this one uses the Kvco at lock). Then
+   the idle pump's output current at that code, at each tap and at the lock voltage (pump_leak_na);
+   at each tap it predicts where the zero lies, to place the offsets.
 3. static phase (pfd, cp at T, lpf, bias, vco_v2i as VCTRL's load): one transient per tap from its
    own operating point, four taps a deck, two decks at once; REF through 200 ohm, DIV from a copy of
    the divider's output stage; one reference cycle at each of two offsets 15.8 ps apart about the
@@ -64,7 +68,6 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 LOOP_GAIN = model_corner.TARGET_LOOP_GAIN   # A*Hz/V: the law's Icp*Kvco/N (model/corner.py, its one home)
 CODES = 32
-IDLE_CODE = 16                  # the idle pumps' code in the current deck (their leakage places the offsets)
 
 # ---- pump runs ------------------------------------------------------------------------------------
 T_PRE = 0.10e-9                 # the lpf's PRE falls here (the filter then holds VCTRL on its own)
@@ -305,10 +308,10 @@ def merge(first, second):
             "charges": np.concatenate((first["charges"], second["charges"]))}
 
 
-def predicted_zero(currents, k, icp):
-    """The offset at which the idle pump's leakage at preset k (at T = IDLE_CODE) is paid back by Icp
-    within the cycle: -I_leak*T_REF/Icp. Only to place the offsets."""
-    return -currents[f"q{IDLE_CODE}_{k}"] * T_REF / icp
+def predicted_zero(leak, icp):
+    """The offset at which the idle pump's leakage `leak` (A into OUT) is paid back by Icp within the
+    cycle: -I_leak*T_REF/Icp. Only to place the offsets."""
+    return -leak * T_REF / icp
 
 
 def static_phase(corner, folder, trim, presets, centres, pool):
@@ -581,19 +584,17 @@ def kvco_at_lock(corner, folder, band, v3, target, nbv):
     return None
 
 
-# ---- pump current per code ------------------------------------------------------------------------
-def icp_deck(corner, volts, idle=()):
-    """Pumps on one bias, OUT held at `volts`: UP on at T = 0 and 31, DN on at T = 0 and 31; and for
-    each voltage of `idle`, a pump with UP and DN off at T = IDLE_CODE (its leakage)."""
+# ---- pump current per code, and the idle pump's leakage ---------------------------------------------
+def pump_lines(corner, title, pumps):
+    """A deck of pumps on one bias, each [(name, state up|dn|off, code, OUT volts)], printing each OUT
+    source's current."""
     vdd = corner.vdd
     # rshunt: 10 Gohm from every node to ground lets the operating point converge at ff -40 C (as in
     # the model bench's pump decks, model-bench-07); at OUT it adds volts/10 Gohm, under 50 pA, to a
     # measured leakage: under 0.02 ps of static phase at the pump's currents
-    lines = [f"* icp: pump current at {volts:.4f} V, {corner.name}", corner.includes(), ".options rshunt=1e10", f"vdd vdd 0 {vdd}",
+    lines = [f"* {title}, {corner.name}", corner.includes(), ".options rshunt=1e10", f"vdd vdd 0 {vdd}",
              *ngrun.driver("en", f"DC {vdd}"), *ngrun.driver("zero", "DC 0"), *ngrun.driver("one", f"DC {vdd}"),
              "xbias vdd 0 en zero zero zero zero nb nbv vpre bias", "cnbv nbv 0 {30f*kc}"]
-    pumps = [("up0", "up", 0, volts), ("up31", "up", 31, volts), ("dn0", "dn", 0, volts), ("dn31", "dn", 31, volts)]
-    pumps += [(f"q{IDLE_CODE}_{k}", "off", IDLE_CODE, v) for k, v in enumerate(idle)]
     for name, state, code, v in pumps:
         up, upb = ("one", "zero") if state == "up" else ("zero", "one")
         dn, dnb = ("one", "zero") if state == "dn" else ("zero", "one")
@@ -606,33 +607,70 @@ def icp_deck(corner, volts, idle=()):
     return "\n".join(lines) + "\n"
 
 
-def pump_currents(corner, folder, volts, idle=()):
-    """UP and DN current (A, both positive) at T = 0 and 31: {up0, up31, dn0, dn31}; and the idle
-    pump's current into OUT (positive: it charges the filter) at each voltage of `idle` at T = 16:
-    {q16_k}."""
-    _, log = spicerun.run_analysis(icp_deck(corner, volts, idle), folder, "icp")
-    return read_currents(log, len(idle))
+def icp_deck(corner, volts):
+    """Pumps with OUT held at `volts`: UP on at T = 0 and 31, DN on at T = 0 and 31."""
+    pumps = [("up0", "up", 0, volts), ("up31", "up", 31, volts), ("dn0", "dn", 0, volts), ("dn31", "dn", 31, volts)]
+    return pump_lines(corner, f"icp: pump current at {volts:.4f} V", pumps)
 
 
-def read_currents(text, idle):
-    """The currents that icp_deck prints: UP and DN positive, the idle pumps' positive into OUT."""
+def leak_deck(corner, code, volts):
+    """Idle pumps (UP and DN off, BOOST low) at trim `code`, OUT held at each voltage of `volts`."""
+    pumps = [(f"q{k}", "off", code, v) for k, v in enumerate(volts)]
+    return pump_lines(corner, f"leak: idle pumps at T = {code}", pumps)
+
+
+def read_printed(text, names, deck):
+    """{name: i(v<name>)} as ngspice printed it, one finite number each."""
     found = {}
-    names = ["up0", "up31", "dn0", "dn31"] + [f"q{IDLE_CODE}_{k}" for k in range(idle)]
     for name in names:
         m = re.findall(rf"(?m)^i\(v{name}\)\s*=\s*(\S+)\s*$", text)
         if len(m) != 1:
-            raise ngrun.RunError(f"icp: {len(m)} currents printed for {name}, one wanted")
+            raise ngrun.RunError(f"{deck}: {len(m)} currents printed for {name}, one wanted")
         try:
-            value = float(m[0])
+            found[name] = float(m[0])
         except ValueError:
-            raise ngrun.RunError(f"icp: {name} = {m[0]} is not a number") from None
-        # a source's current is positive into its + node: UP and leakage push current in, DN pulls it out
-        found[name] = value * (-1 if name.startswith("dn") else 1)
+            raise ngrun.RunError(f"{deck}: {name} = {m[0]} is not a number") from None
         if not np.isfinite(found[name]):
-            raise ngrun.RunError(f"icp: {name} = {m[0]} is not a number")
-    if any(not found[name] > 0 for name in names[:4]):
-        raise ngrun.RunError(f"icp: UP or DN current not positive: {[found[name] for name in names[:4]]}")
+            raise ngrun.RunError(f"{deck}: {name} = {m[0]} is not a number")
     return found
+
+
+def pump_currents(corner, folder, volts):
+    """UP and DN current (A, both positive) at T = 0 and 31: {up0, up31, dn0, dn31}."""
+    _, log = spicerun.run_analysis(icp_deck(corner, volts), folder, "icp")
+    return read_currents(log)
+
+
+def read_currents(text):
+    """The currents that icp_deck prints, UP and DN both positive."""
+    names = ["up0", "up31", "dn0", "dn31"]
+    found = read_printed(text, names, "icp")
+    # a source's current is positive into its + node (the pump's OUT): UP pushes current in, DN pulls it out
+    found = {name: value * (-1 if name.startswith("dn") else 1) for name, value in found.items()}
+    if any(not found[name] > 0 for name in names):
+        raise ngrun.RunError(f"icp: UP or DN current not positive: {[found[name] for name in names]}")
+    return found
+
+
+def idle_leakage(corner, folder, code, volts):
+    """The idle pump's net current into OUT (A; positive: it charges the filter) at each of `volts`."""
+    _, log = spicerun.run_analysis(leak_deck(corner, code, volts), folder, "leak")
+    return read_leakage(log, len(volts))
+
+
+def read_leakage(text, count):
+    """The currents that leak_deck prints, positive into OUT (the source's own sign: its + node is OUT)."""
+    if count < 1:
+        raise ngrun.RunError("leak: no idle pump")
+    found = read_printed(text, [f"q{k}" for k in range(count)], "leak")
+    return np.array([found[f"q{k}"] for k in range(count)])
+
+
+def leak_figure(leak):
+    """The idle pump's leakage at the point where it is largest in magnitude, with its sign (positive:
+    into OUT), and that point's index."""
+    _, k = pumpmeas.worst_magnitude(leak)
+    return float(leak[k]), k
 
 
 def trim_code(currents, kvco):
@@ -716,18 +754,25 @@ def main():
 
     # 2. pump current per code, and the trim law's code
     presets = [tap_volts(vdd, k) for k in range(8)]
-    currents = pump_currents(corner, folder, vlock, presets)
+    currents = pump_currents(corner, folder, vlock)
     trim, iu, base, saturated = trim_code(currents, kvco)
+    icp = iu * (base + trim)
     print(f"# pump at {vlock:.4f} V: UP {currents['up0'] * 1e6:.2f} / {currents['up31'] * 1e6:.2f} uA, "
           f"DN {currents['dn0'] * 1e6:.2f} / {currents['dn31'] * 1e6:.2f} uA at T = 0 / 31; Iu {iu * 1e6:.3f} uA, "
           f"B {base:.2f}; trim law (Icp*Kvco/N = {LOOP_GAIN / 1e3:g} mA*MHz/V): T = {trim}{' (saturated)' if saturated else ''}, "
-          f"Icp {iu * (base + trim) * 1e6:.1f} uA")
+          f"Icp {icp * 1e6:.1f} uA")
+    # the idle pump at the law's code, OUT at taps 0..7 and at the lock voltage
+    leak = idle_leakage(corner, folder, trim, presets + [vlock])
+    leak_na, at = leak_figure(leak)
+    print(f"# idle pump (UP and DN off, T = {trim}, BOOST low), net current into OUT: "
+          + ", ".join(f"tap {k} {x * 1e9:+.2f}" for k, x in enumerate(leak[:8]))
+          + f", lock ({vlock:.4f} V) {leak[8] * 1e9:+.2f} nA; pump_leak_na taken at "
+          + (f"tap {at}" if at < 8 else "the lock voltage") + f", {100 * abs(leak_na) / icp:.3f} % of Icp")
     lap("pump currents")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         # 3. static phase at taps 0..7
-        icp = iu * (base + trim)
-        centres = np.array([predicted_zero(currents, k, icp) for k in range(8)])
+        centres = np.array([predicted_zero(x, icp) for x in leak[:8]])
         results = static_phase(corner, folder, trim, presets, centres, pool)
     for k, r in enumerate(results):
         print(f"# tap {k}: VCTRL {r['vctrl']:.4f} V, offsets {', '.join(f'{x * 1e12:+.2f}' for x in r['offsets'])} ps, "
@@ -757,6 +802,8 @@ def main():
     # static phase: the pump bench's transient per tap; spur: the spur transient with this bench's Kvco
     ngrun.print_figure("static_phase_err_ps", worst * 1e12)
     ngrun.print_figure("ref_spur_dbc", max(spurs))
+    # the idle pump's net current into OUT where largest in magnitude, signed: positive charges the filter
+    ngrun.print_figure("pump_leak_na", leak_na * 1e9)
     ngrun.print_figure("cpu_min", cpu_minutes())
 
 

@@ -1,6 +1,7 @@
 """benches/pumpmeas.py and the reading parts of benches/pfdcp.py, on inputs whose answer is known."""
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 from numpy.testing import assert_allclose
@@ -250,15 +251,15 @@ def test_missing_pump_table_fails(tmp_path):
 # the trim law and the pump's printed currents
 
 def test_trim_code_known_answer():
-    # Iu = 1 uA, B = 10: Icp = 10..41 uA. Kvco = 12 * 5.75 mA*MHz/V / 13.2 uA: the law wants Icp = 13.2 uA,
+    # Iu = 1 uA, B = 10: Icp = 10..41 uA. Kvco = 12 * 23 mA*MHz/V / 13.2 uA: the law wants Icp = 13.2 uA,
     # so B + T = 13.2 -> T = 3
-    assert pfdcp.LOOP_GAIN == 5.75e3
+    assert pfdcp.LOOP_GAIN == 23e3
     currents = {"up0": 10e-6, "dn0": 10e-6, "up31": 41e-6, "dn31": 41e-6}
-    code, iu, base, saturated = pfdcp.trim_code(currents, 12 * 5.75e3 / 13.2e-6)
+    code, iu, base, saturated = pfdcp.trim_code(currents, 12 * 23e3 / 13.2e-6)
     assert (code, saturated) == (3, False)
     assert_allclose((iu, base), (1e-6, 10.0), rtol=1e-9)
-    assert pfdcp.trim_code(currents, 9.6e9)[::3] == (0, True)        # wants B + T = 7.19: clipped at 0
-    assert pfdcp.trim_code(currents, 1.0e9)[::3] == (31, True)       # wants 69: clipped at 31
+    assert pfdcp.trim_code(currents, 38.4e9)[::3] == (0, True)       # wants B + T = 7.19: clipped at 0
+    assert pfdcp.trim_code(currents, 4.0e9)[::3] == (31, True)       # wants 69: clipped at 31
 
 
 def test_trim_code_refuses_a_flat_pump():
@@ -266,7 +267,7 @@ def test_trim_code_refuses_a_flat_pump():
         pfdcp.trim_code({"up0": 10e-6, "dn0": 10e-6, "up31": 10e-6, "dn31": 10e-6}, 4e9)
 
 
-# the pump-current deck's printout (tests/cases/pfdcp_icp*.log)
+# the pump-current and leakage decks' printouts (tests/cases/pfdcp_icp*.log, pfdcp_leak*.log)
 
 def case(name):
     lines = (CASES / name).read_text().split("\n")
@@ -276,29 +277,79 @@ def case(name):
 
 
 def test_read_currents_signs_and_values():
-    found = pfdcp.read_currents(case("pfdcp_icp.log"), 2)
+    found = pfdcp.read_currents(case("pfdcp_icp.log"))
     assert_allclose(found["up0"], 19.56659152472e-6, rtol=1e-12)
     assert_allclose(found["dn31"], 53.9719991148e-6, rtol=1e-12)        # DN's current is drawn: sign turned
-    assert_allclose(found["q16_1"], 44.98e-9, rtol=1e-12)                # leakage into OUT stays positive
     # the trim from these: Iu = (53.91 - 19.57) / 31 uA
-    code, iu, base, _ = pfdcp.trim_code(found, 3.025e9)
+    code, iu, base, _ = pfdcp.trim_code(found, 4 * 3.025e9)
     assert_allclose(iu, ((53.84442445026 + 53.9719991148) - (19.56659152472 + 19.5856959887)) / 2 / 31 * 1e-6, rtol=1e-9)
-    assert code == 3        # 5.75 mA*MHz/V / (3.025 GHz/V / 12) / 1.108 uA = 20.59, less B = 17.67: 2.92
+    assert code == 3        # 23 mA*MHz/V / (12.1 GHz/V / 12) / 1.108 uA = 20.59, less B = 17.67: 2.92
 
 
-@pytest.mark.parametrize("name, idle, says", [
-    ("pfdcp_icp_missing.log", 2, "0 currents printed for dn31"),
-    ("pfdcp_icp_garbled.log", 2, "not a number"),
-    ("pfdcp_icp.log", 3, "0 currents printed for q16_2"),
+@pytest.mark.parametrize("name, says", [
+    ("pfdcp_icp_missing.log", "0 currents printed for dn31"),
+    ("pfdcp_icp_garbled.log", "up31 = 5.3844-05e is not a number"),
 ])
-def test_read_currents_refuses(name, idle, says):
+def test_read_currents_refuses(name, says):
     with pytest.raises(ngrun.RunError, match=says):
-        pfdcp.read_currents(case(name), idle)
+        pfdcp.read_currents(case(name))
+
+
+def test_read_leakage_keeps_the_sign_into_out():
+    leak = pfdcp.read_leakage(case("pfdcp_leak.log"), 9)
+    assert leak.shape == (9,)
+    assert_allclose(leak[0], 21.96043169533e-9, rtol=1e-12)     # into OUT: the source's own sign
+    assert_allclose(leak[8], 20.69862148346e-9, rtol=1e-12)
+
+
+def test_read_leakage_out_of_out_is_negative():
+    text = "i(vq0) = -1.5e-09\ni(vq1) = 2.5e-09\n"
+    assert_allclose(pfdcp.read_leakage(text, 2), [-1.5e-9, 2.5e-9], rtol=1e-12)
+
+
+@pytest.mark.parametrize("name, count, says", [
+    ("pfdcp_leak.log", 10, "0 currents printed for q9"),
+    ("pfdcp_leak_missing.log", 9, "0 currents printed for q8"),
+    ("pfdcp_leak_garbled.log", 9, "q3 = .* is not a number"),
+    ("pfdcp_leak.log", 0, "no idle pump"),
+])
+def test_read_leakage_refuses(name, count, says):
+    with pytest.raises(ngrun.RunError, match=says):
+        pfdcp.read_leakage(case(name), count)
+
+
+@pytest.mark.parametrize("leak, want, index", [
+    ([10e-9, -30e-9, 20e-9], -30e-9, 1),      # the largest magnitude, its sign kept
+    ([-10e-9, 30e-9, -20e-9], 30e-9, 1),
+    ([20e-9, 5e-9, -21e-9], -21e-9, 2),
+    ([-21e-9, 5e-9, 20e-9], -21e-9, 0),
+])
+def test_leak_figure_largest_magnitude_with_sign(leak, want, index):
+    value, k = pfdcp.leak_figure(np.array(leak))
+    assert (value, k) == (want, index)
+
+
+@pytest.mark.parametrize("leak", [[], [1e-9, NAN]])
+def test_leak_figure_refuses(leak):
+    with pytest.raises(MeasureError):
+        pfdcp.leak_figure(np.array(leak))
+
+
+def test_leak_deck_holds_every_pump_off_at_the_code():
+    corner = SimpleNamespace(name="tt", vdd=0.7, includes=lambda *levels: "* includes")
+    deck = pfdcp.leak_deck(corner, 13, [0.21, 0.49])
+    pumps = [line.split() for line in deck.splitlines() if line.startswith("xq")]
+    # ports: vdd vss UP UPB DN DNB NB T0..T4 BOOST OUT; 13 = T0, T2, T3
+    assert [p[3:15] for p in pumps] == [["zero", "one", "zero", "one", "nb", "one", "zero", "one", "one", "zero", "zero", f"oq{k}"]
+                                        for k in range(2)]
+    assert "vq0 oq0 0 DC 0.210000" in deck and "vq1 oq1 0 DC 0.490000" in deck
+    assert "print i(vq0)" in deck and "print i(vq1)" in deck
 
 
 def test_predicted_zero_sign():
     # 40 nA charging the filter needs DN for 40 nA * 4 ns / 20 uA = 8 ps each cycle: DIV leads by 8 ps
-    assert_allclose(pfdcp.predicted_zero({"q16_0": 40e-9}, 0, 20e-6), -8e-12, rtol=1e-12)
+    assert_allclose(pfdcp.predicted_zero(40e-9, 20e-6), -8e-12, rtol=1e-12)
+    assert_allclose(pfdcp.predicted_zero(-40e-9, 20e-6), 8e-12, rtol=1e-12)
 
 
 def test_merge_grid_keeps_one_of_two_close_times_and_every_spaced_one():
