@@ -22,10 +22,10 @@ from model.loop import LoopValues, linear_figures, open_loop, response
 # sees Kvco through the gain counter at taps 3 and 7, where the loop locks (the band search leaves the
 # target at or above tap 3): Kvco ~ dc / (GATE_S * TAP_SPAN_NOMINAL), dc the count at tap 7 minus
 # tap 3, and sets Icp = Iu (B + T) with B + T = K N / dc, so K = G0 * TAP_SPAN_NOMINAL * GATE_S / Iu_nominal.
-ICP_UNIT_NOMINAL = 0.75e-6      # A, the pump's unit at tt, half the bias unit (cp-06): Iu = V/R, moves as 1/kr
+ICP_UNIT_NOMINAL = 3.0e-6       # A, the pump's unit at tt, twice the bias unit (cp-07): Iu = V/R, moves as 1/kr
 ICP_BASE = 2                    # B, the codes always on (cp-06)
 TRIM_CODES = 32                 # T = 0..31
-TARGET_LOOP_GAIN = 5.75e-3 * 1e6   # Icp*Kvco/N, A*Hz/V
+TARGET_LOOP_GAIN = 23e-3 * 1e6     # Icp*Kvco/N, A*Hz/V (4x the pump with R / 4: cp-07)
 VDD_NOMINAL = 0.7
 GAIN_TAPS = (3, 7)              # the gain counter's two taps: the lock point's span
 TAP_SPAN_NOMINAL = 0.4 * VDD_NOMINAL * (GAIN_TAPS[1] - GAIN_TAPS[0]) / 7   # V, tap 3 to tap 7 (0.16 V)

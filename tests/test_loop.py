@@ -26,7 +26,7 @@ T = 4e-9
 # ---- trim law and lock tap ------------------------------------------------------------------------
 
 def test_trim_constant_is_the_models():
-    # one home for the law: model/corner.py, K = 5.75 mA*MHz/V * 0.16 V * 128 ns / 0.75 uA
+    # one home for the law: model/corner.py, K = 23 mA*MHz/V * 0.16 V * 128 ns / 3 uA
     assert loop.K_TRIM == 157 and loop.ICP_BASE == 2
 
 

@@ -26,14 +26,14 @@ def measured():
 # ---------------------------------------------------------------- the trim law
 def test_trim_k_follows_from_the_target_gain():
     """K = G0 * 0.16 V * 128 ns / Iu (taps 3..7 span 4/7 of 0.4 VDD): with the law's Icp and
-    Kvco = dc / (128 ns * 0.16 V), Icp Kvco / N = 5.75 mA MHz/V."""
+    Kvco = dc / (128 ns * 0.16 V), Icp Kvco / N = 23 mA MHz/V."""
     assert corner.GAIN_TAPS == (3, 7)
-    assert corner.TRIM_K == round(5.75e3 * 0.16 * 128e-9 / 0.75e-6) == 157
+    assert corner.TRIM_K == round(23e3 * 0.16 * 128e-9 / 3.0e-6) == 157
     assert corner.ICP_BASE == 2
     n, dc = 10, 90
     icp = corner.ICP_UNIT_NOMINAL * corner.TRIM_K * n / dc
     kvco = dc / (128e-9 * 0.16)
-    assert icp * kvco / n == pytest.approx(5.75e3, rel=0.01)
+    assert icp * kvco / n == pytest.approx(23e3, rel=0.01)
 
 
 @pytest.mark.parametrize("n, dc, want", [
