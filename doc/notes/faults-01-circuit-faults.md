@@ -6,26 +6,31 @@ signoff applies to a copy of the project (`patch -p1`), rebuilt with `make -s ne
 [[fault]] in signoff/kilnpll.toml names the one row that must go from pass to fail. A [[fault]]
 reruns its row at every corner (tt, ss, ff), so each is aimed at a short bench.
 
-## cp_up_switch_fins: cp's UP source switch at 64 fins (static_phase, pfdcp bench)
+## cp_up_switch_fins: cp's UP source switch at 256 fins (static_phase, pfdcp bench)
 
-The slip: in cells/cp.sch the UP source switch NSUA is drawn with the 64 fins of the mirror device
-NUA beside it, for 16 (1 switch fin per 4 mirror fins). Off between the pulses, it leaks about four
-times as much into the filter, and with its smaller drop UP's pulse current rises over DN's.
+The slip: in cells/cp.sch the UP source switch NSUA is drawn with the 256 fins of the mirror device
+NUA beside it, for 32 (1 switch fin per 8 mirror fins, cp-07). With its smaller drop UP's current
+rises over DN's, and off it leaks eight times as much into the filter.
 
-| pfdcp at ss, 125 C | without (64b1339 + pfdcp-06's bench) | with the slip |
-|---|---|---|
-| idle pump's net leakage into OUT, tap 0 (from the predicted zero) | 41 nA | 229 nA |
-| UP / DN at T = 31 | 19.64 / 19.65 uA | 23.10 / 19.45 uA |
-| zero-charge offset, taps 0..7 | -12.0 .. -7.2 ps | -96.9 .. -94.2 ps |
-| static_phase (at most 20 ps) | 12.02 ps | 96.94 ps |
-| ref_spur (at most -35 dBc) | -64.2 dBc | -48.0 dBc |
+| pfdcp, main points (the pump of cp-07) | tt without | tt with | ss without | ss with | ff without | ff with |
+|---|---|---|---|---|---|---|
+| UP / DN at T = 31 (uA) | 99.05 / 99.10 | 150.92 / 99.10 | 77.50 / 77.65 | 117.86 / 77.47 | 128.29 / 128.34 | 199.92 / 128.34 |
+| idle pump's net current into OUT, pump_leak_na (nA) | -0.48 | +2.20 | +18.66 | +187.85 | -0.66 | -0.65 |
+| zero-charge offset, taps 0..7 (ps) | -2.11 .. -1.42 | | -5.96 .. +0.07 | -86.96 .. -83.19 | -2.15 .. -0.42 | |
+| static_phase (at most 20 ps) | 2.110 | 52.85 | 5.963 | 86.96 | 2.152 | 52.51 |
+| ref_spur (at most -35 dBc) | -69.37 | -47.84 | -68.83 | -43.89 | -64.60 | -44.19 |
 
-At tt and ff, where the idle leakage is small, the slip reads 39.82 and 48.58 ps: UP's current at
-T = 31 is 29.38 against DN's 24.89 uA at tt and 38.79 against 32.29 at ff (18 and 20 % over). With
-the doubled wires at ss it reads 101.82 ps (static_phase_w2). The first run with the slip ended
-with no figure: its zero lay past the one further offset that the bench then ran, and a fault that
-only stops its bench is no catch; the bench now follows such a zero to a measured figure
-(pfdcp-06-far-zero.md).
+Runs: `signoff sim signoff/kilnpll.toml pfdcp --corner C --at cw=1.5e-16 --at cspine=5e-14` (the
+main point only), without the slip on this branch's tree (commit 40703d0, the lpf of R 10k, C1 25p,
+C2 1p), with it on `git archive` of the same commit with the patch applied and `make -s netlists`
+run. CPU minutes with the slip: 1.59 (tt), 1.25 (ss), 1.33 (ff); each ran one pump deck more than a
+clean run (every tap's zero past the first two offsets: the line's offset, pfdcp-06).
+
+The first cut's slip (64 fins for 16 on the lvt switch) read 39.82 / 96.94 / 48.58 ps at tt / ss /
+ff; on cp-07's cell the same slip, the mirror's count copied onto its switch, is 8x rather than 4x,
+and still fails at every corner. The switch drawn in the first cut's lvt flavour at 32 fins was
+weighed and not planted: about 140 nA more leakage at ss, about 8 ps more static phase there, under
+the row (estimated from the leakage per fin, not run).
 
 ## lpf_c2_value: the filter's C2 written 10p for 1p (peaking, model bench)
 
@@ -48,12 +53,14 @@ and relock move by less (relock only 2 % over at tt and on its bar at ss).
 ## Checked
 
 - Each patch applies to a clean copy of the tree (`git archive` of the commit into a scratch folder,
-  `patch -p1`, then `make -s netlists`: cp.spice carries `NSUA ... nfin=64`, lpf.spice `C2 VCTRL VSS
+  `patch -p1`, then `make -s netlists`: cp.spice carries `NSUA ... nfin=256`, lpf.spice `C2 VCTRL VSS
   {10p*kc}`).
-- The row fails with it, by a plain `signoff sim` of its bench on the patched copy: pfdcp at ss,
-  125 C (static_phase 96.94 ps, CPU 3.62 min; its doubled-wire point 101.82 ps, 4.22 min); model at
-  tt, 25 C (peaking 9.385 dB, CPU 3.82 min).
-- Then by signoff itself, the way its faults check reruns a row:
+- The row fails with it, by a plain `signoff sim` of its bench on the patched copy: pfdcp at tt, ss
+  and ff, main points (cp-07's slip: static_phase 52.85 / 86.96 / 52.51 ps, CPU 1.59 / 1.25 / 1.33
+  min; the first cut's slip read 96.94 ps at ss, CPU 3.62 min, its doubled-wire point 101.82 ps);
+  model at tt, 25 C (peaking 9.385 dB, CPU 3.82 min).
+- Then by signoff itself (the first cut's slip; cp-07's was not rerun this way), the way its faults
+  check reruns a row:
   `signoff run signoff/kilnpll.toml --only =spec --items=ROW -j 1` in the patched copy, the same
   command line that the faults check gives the copy (its `-j` is the cores over the faults).
   See the table below.
@@ -68,7 +75,7 @@ Each rerun by `signoff run signoff/kilnpll.toml --only =spec --items=ROW -j 1` i
 
 | fault | row | verdict (tt / ss / ff) | cpu_min per run (tt / ss / ff) | CPU minutes in all | wall |
 |---|---|---|---|---|---|
-| cp_up_switch_fins | static_phase | fail: 39.82 / 96.94 / 48.58 ps | 2.36 / 2.27 / 3.19 | 7.86 | 7.9 min |
+| cp_up_switch_fins (the first cut's slip) | static_phase | fail: 39.82 / 96.94 / 48.58 ps | 2.36 / 2.27 / 3.19 | 7.86 | 7.9 min |
 | lpf_c2_value | peaking | fail: 9.385 / 9.369 / 9.315 dB | 3.35 / 2.74 / 5.22 | 11.38 | 15.2 min |
 | both | | | | 19.2 | |
 
