@@ -88,12 +88,15 @@ OSCMM_TARGETS=2.0e9,2.5e9,3.0e9 outside the sign-off, its results in doc/notes/.
 
 The PFD and pump into the loop filter with the ring's gain. Prints static_phase_err_ps (worst |REF/DIV
 offset at zero net charge a cycle| over taps 0..7) and ref_spur_dbc (largest of 250 MHz and its
-harmonics at the 6 GHz output, N = 12). Runs, at most two ngspice at once:
+harmonics at the 6 GHz output, N = 12) and pump_leak_na (the idle pump's net current into OUT, UP
+and DN off at the law's code and BOOST low, where its magnitude is largest over taps 0..7 and the lock
+voltage; positive into OUT). Runs, at most two ngspice at once:
 
 1. ring: the band the search picks for 3.0 GHz, then that band at tap 3 and VCTRL 30 and 60 mV
    above (60-120 mV in a second run if needed): the lock voltage and Kvco there.
 2. pump `.op`: UP and DN at codes 0 and 31 at the lock voltage (Icp = Iu (B + T) measured); T from
-   the law at this corner; the idle pump's current at each tap predicts the zero.
+   the law at this corner; the idle pump's current at that code, at each tap and the lock voltage
+   (pump_leak_na), predicts the zero.
 3. static phase: one transient a tap from its own operating point, four taps a deck, two decks at
    once; REF through 200 ohm, DIV from a copy of the divider's output stage; one cycle at each of
    two offsets 15.8 ps apart about the predicted zero, further offsets while the zero lies outside
