@@ -461,24 +461,24 @@ C {devices/lab_pin.sym} 860 4380 0 0 {name=l274 lab=PE}
 C {devices/lab_pin.sym} 900 4410 0 1 {name=l275 lab=B}
 C {devices/lab_pin.sym} 900 4380 0 1 {name=l276 lab=VDD}
 T {PE low: B to VDD, NPO off} 920 4430 0 0 0.15 0.15 {}
-C {pfet.sym} 1320 4380 0 0 {name=NPO model=pmos_rvt l=20n nfin=128}
+C {pfet.sym} 1320 4380 0 0 {name=NPO model=pmos_rvt l=20n nfin=320}
 C {devices/lab_pin.sym} 1340 4350 0 1 {name=l277 lab=VDD}
 C {devices/lab_pin.sym} 1300 4380 0 0 {name=l278 lab=B}
 C {devices/lab_pin.sym} 1340 4410 0 1 {name=l279 lab=VPRE}
 C {devices/lab_pin.sym} 1340 4380 0 1 {name=l280 lab=VDD}
-T {rvt 128 fins: ~500 uA at 0.7*VDD, ss; rvt for low off leakage} 1360 4430 0 0 0.15 0.15 {}
-C {nfet.sym} 1760 4380 0 0 {name=NNO model=nmos_rvt l=40n nfin=40}
+T {rvt 320 fins: slews C1 + C2 (91 pF at kc = 1.2) from 0 V to tap 7 in ~20 ns at ss; rvt for low off leakage} 1360 4430 0 0 0.15 0.15 {}
+C {nfet.sym} 1760 4380 0 0 {name=NNO model=nmos_rvt l=40n nfin=100}
 C {devices/lab_pin.sym} 1780 4350 0 1 {name=l281 lab=VPRE}
 C {devices/lab_pin.sym} 1740 4380 0 0 {name=l282 lab=B}
 C {devices/lab_pin.sym} 1780 4410 0 1 {name=l283 lab=NS}
 C {devices/lab_pin.sym} 1780 4380 0 1 {name=l284 lab=VSS}
-T {rvt l=40n 40 fins: ~360 uA sink at 0.3*VDD, ss} 1800 4430 0 0 0.15 0.15 {}
-C {nfet.sym} 2200 4380 0 0 {name=NSW model=nmos_lvt l=20n nfin=56}
+T {rvt l=40n 100 fins: tap 7 to 0 on 91 pF in ~26 ns at ss} 1800 4430 0 0 0.15 0.15 {}
+C {nfet.sym} 2200 4380 0 0 {name=NSW model=nmos_lvt l=20n nfin=128}
 C {devices/lab_pin.sym} 2220 4350 0 1 {name=l285 lab=NS}
 C {devices/lab_pin.sym} 2180 4380 0 0 {name=l286 lab=PE}
 C {devices/lab_pin.sym} 2220 4410 0 1 {name=l287 lab=VSS}
 C {devices/lab_pin.sym} 2220 4380 0 1 {name=l288 lab=VSS}
-T {PE low: sink off; lvt 56 fins leak as much as NPO, so idle VPRE floats mid-rail} 2240 4430 0 0 0.15 0.15 {}
+T {PE low: sink off. Hazard: lvt, so that off it out-leaks NPO and idle VPRE stays at 0.03-0.4 V, under the taps; an rvt sink lets VPRE float to ~0.58 V and the lpf's open PMOS leak ~100 nA into the filter} 2240 4430 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2800 0 0 0 {name=CW1 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 2800 -30 0 0 {name=l289 lab=EN}
 C {devices/lab_pin.sym} 2800 30 0 0 {name=l290 lab=VSS}
