@@ -297,14 +297,16 @@ def pfd_pulse(corner, folder, nb, vctrl, trim):
 # ---- preset --------------------------------------------------------------------------------------
 
 def preset(corner, folder, targets):
-    """Worst settling (s) of VCTRL and C1 to within SETTLE_BAND of the tap: from 0 V after EN (taps 0
-    and 7) and tap to tap (0->7, 7->0, twice each). Two bias + lpf copies, A: taps 0, 7, 0 and B: 7,
-    0, 7, each step PRESET_SEGMENT long; targets: VPRE at each tap by operating point."""
+    """Worst settling (s) of VCTRL and C1 to within SETTLE_BAND of the tap: from 0 V after EN (taps 0,
+    7 and 4) and tap to tap (0->7, 7->0 twice each, 4->0, 0->3). Three bias + lpf copies, A: taps 0,
+    7, 0; B: 7, 0, 7; C: 4, 0, 3, each step PRESET_SEGMENT long; targets: VPRE at each tap by
+    operating point. C's moves end at mid taps, where the PRE switch into C1 is weakest: at ss -40 C
+    they take longer than the full swings (doc/notes/lpf-01)."""
     vdd = corner.vdd
     en_at = ring.EN_AT
     starts = [en_at + 0.3e-9 + k * PRESET_SEGMENT for k in range(3)]
     stop = starts[-1] + PRESET_SEGMENT
-    sequences = {"a": [0, 7, 0], "b": [7, 0, 7]}
+    sequences = {"a": [0, 7, 0], "b": [7, 0, 7], "c": [4, 0, 3]}
     lines = ["* preset: VPRE drives C1 + C2 from 0 V after EN, and tap to tap", corner.includes(),
              f"bvdd vdd 0 V={vdd}*0.5*(1+tanh((time-{ring.VDD_UP:.3e})/0.1e-9))"]
     lines += ngrun.driver("en", f"PWL(0 0 {en_at:.3e} 0 {en_at + 0.3e-9:.3e} {vdd})")
@@ -323,12 +325,12 @@ def preset(corner, folder, targets):
                   f"cnb{tag} nb{tag} 0 {{5f*kc}}",
                   f"xlpf{tag} vdd 0 vctrl{tag} vpre{tag} pre gear lpf",
                   f"xv2i{tag} vdd 0 vctrl{tag} nbv{tag} vn{tag} vp{tag} vco_v2i"]
-    vectors = [f"v(vctrl{t})" for t in "ab"] + [f"v(xlpf{t}.x)" for t in "ab"]
+    vectors = [f"v(vctrl{t})" for t in sequences] + [f"v(xlpf{t}.x)" for t in sequences]
     tail = [".control", "set numdgt=12", "save " + " ".join(vectors), "run", "rusage all", "set wr_singlescale",
             "set wr_vecnames", "wrdata preset.txt " + " ".join(vectors), ".endc", ".end"]
     ngrun.run_stepped(lambda step: "\n".join(lines + [f".tran 1p {stop:.6e} 0 {step:.3g}"] + tail) + "\n",
                       PRESET_STEPS, folder, "preset")
-    table = ngrun.read_table(Path(folder) / "preset.txt", ["vctrl_a", "vctrl_b", "x_a", "x_b"])
+    table = ngrun.read_table(Path(folder) / "preset.txt", [f"{node}_{t}" for node in ("vctrl", "x") for t in sequences])
     t = table["time"]
     from0, tap_to_tap = [], []
     for tag, taps in sequences.items():

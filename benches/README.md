@@ -123,7 +123,7 @@ folder), and the model (model/corner.py) gives its figures. Runs, each figure's 
 | `pump_op` | bias and cp: current a code, UP/DN over taps 0..7, BOOST |
 | `pfd_pulse` | the PFD loaded by the pump, REF and DIV falling together: the reset pulse |
 | `noise_cp` | pump output noise with UP and DN on, and off (`.noise`) |
-| `preset` | bias and lpf: VPRE brings VCTRL and C1 to a tap from 0 V after EN, and tap to tap |
+| `preset` | bias and lpf, three copies: VPRE brings VCTRL and C1 from 0 V after EN to taps 0, 7 and 4, and tap to tap (0 to 7, 7 to 0, 4 to 0, 0 to 3: the largest swings, and the mid taps, where the lpf's PRE switch into C1 is weakest) |
 
 R, C1 and C2 come from the lpf netlist (`lpfread.py`).
 
