@@ -9,6 +9,7 @@ import lpfread
 from lpfread import NetlistError
 
 CASES = Path(__file__).resolve().parent / "cases"
+BUILT = Path(__file__).resolve().parent.parent / "build" / "cells" / "lpf.spice"
 PARAMS = {"kr": 1.2, "kc": 0.8, "cw": 0.15e-15}
 
 
@@ -18,6 +19,14 @@ def test_known_filter():
     assert_allclose(found["r_ohm"], 9600.0, rtol=1e-12)
     assert_allclose(found["c1_f"], 32e-12, rtol=1e-12)
     assert_allclose(found["c2_f"], 1.2e-12 + 0.15e-15, rtol=1e-12)
+
+
+def test_built_filter():
+    if not BUILT.is_file():
+        pytest.fail("build/cells/lpf.spice missing: make netlists first")
+    found = lpfread.read(BUILT.read_text(), {"kr": 1.2, "kc": 0.8, "cw": 0.0})
+    # R 2.5k (two 1.25k halves) x 1.2; C1 75p x 0.8; C2 1.25p x 0.8; GEAR's and PRE's switches not counted
+    assert_allclose([found["r_ohm"], found["c1_f"], found["c2_f"]], [3000.0, 60e-12, 1.0e-12], rtol=1e-12)
 
 
 def test_kr_and_kc_not_swapped():

@@ -376,7 +376,7 @@ def test_parse_lpf_reads_the_built_cell():
     if not built.is_file():
         pytest.fail("build/cells/lpf.spice missing: make netlists first")
     got = loop.parse_lpf(built.read_text(), 1.0, 1.0)
-    assert (got["r_ohm"], got["c1_f"], got["c2_f"]) == (pytest.approx(10e3), pytest.approx(25e-12), pytest.approx(1e-12))
+    assert (got["r_ohm"], got["c1_f"], got["c2_f"]) == (pytest.approx(2.5e3), pytest.approx(75e-12), pytest.approx(1.25e-12))
 
 
 @pytest.mark.parametrize("text", ["* nothing\n", LPF.replace("{40p*kc}", "40p"), LPF.replace("40p", "40q")])
