@@ -478,7 +478,7 @@ C {devices/lab_pin.sym} 2220 4350 0 1 {name=l285 lab=NS}
 C {devices/lab_pin.sym} 2180 4380 0 0 {name=l286 lab=PE}
 C {devices/lab_pin.sym} 2220 4410 0 1 {name=l287 lab=VSS}
 C {devices/lab_pin.sym} 2220 4380 0 1 {name=l288 lab=VSS}
-T {PE low: sink off. Hazard: lvt, so that off it out-leaks NPO and idle VPRE stays at 0.03-0.4 V, under the taps; an rvt sink lets VPRE float to ~0.58 V and the lpf's open PMOS leak ~100 nA into the filter} 2240 4430 0 0 0.15 0.15 {}
+T {PE low: sink off. Hazard: lvt, so that off it out-leaks NPO and idle VPRE stays at 0.01-0.46 V, at or under the middle taps; an rvt sink lets VPRE float to ~0.58 V and the lpf's open PMOS leak ~100 nA into the filter} 2240 4430 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2800 0 0 0 {name=CW1 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 2800 -30 0 0 {name=l289 lab=EN}
 C {devices/lab_pin.sym} 2800 30 0 0 {name=l290 lab=VSS}

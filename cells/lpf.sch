@@ -40,12 +40,12 @@ C {devices/lab_pin.sym} 130 150 0 0 {name=l14 lab=GEARB}
 C {devices/lab_pin.sym} 170 180 0 1 {name=l15 lab=X}
 C {devices/lab_pin.sym} 170 150 0 1 {name=l16 lab=VDD}
 T {GEAR gate, slvt 96 fins each: <= 105 ohm against R2's 1.25k over 0.3..0.7 VDD at every corner; slvt: off, it sees no Vds in lock, so only its gate leakage reaches the filter} 40 200 0 0 0.15 0.15 {}
-C {nfet.sym} 400 150 0 0 {name=N3 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 400 150 0 0 {name=N3 model=nmos_rvt l=20n nfin=16}
 C {devices/lab_pin.sym} 420 120 0 1 {name=l17 lab=VPRE}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l18 lab=PRE}
 C {devices/lab_pin.sym} 420 180 0 1 {name=l19 lab=VCTRL}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l20 lab=VSS}
-C {pfet.sym} 550 150 0 0 {name=N4 model=pmos_lvt l=20n nfin=8}
+C {pfet.sym} 550 150 0 0 {name=N4 model=pmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 570 120 0 1 {name=l21 lab=VPRE}
 C {devices/lab_pin.sym} 530 150 0 0 {name=l22 lab=PREB}
 C {devices/lab_pin.sym} 570 180 0 1 {name=l23 lab=VCTRL}
@@ -60,9 +60,9 @@ C {devices/lab_pin.sym} 870 120 0 1 {name=l29 lab=VPRE}
 C {devices/lab_pin.sym} 830 150 0 0 {name=l30 lab=PREB}
 C {devices/lab_pin.sym} 870 180 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 870 150 0 1 {name=l32 lab=VDD}
-T {PRE gates. Into VCTRL, lvt 8 fins each: C2 also settles through R. Into X: ~140 ohm at mid taps at ss -40 C, so C1 (91p at kc = 1.2) is within 2 mV in 80 ns.
-Hazard, leakage: idle VPRE sits at 0.03-0.4 V, under the taps, so the open nmos leaks at every tap with Vgs = -VPRE: rvt (6 pA a fin at ff 125 C);
-the pmos leaks only near tap 7 (Vsg = -0.3 VDD): lvt, 160 fins, for the mid taps. Open switches: <= ~5 nA into the filter at ff 125 C, 0.665 V} 440 200 0 0 0.15 0.15 {}
+T {PRE gates: nmos rvt, pmos lvt. Into VCTRL 16 fins each (<= 1.5 k). Into X 192 / 160 fins: <= 140 ohm (mid taps, ss -40 C), so C1 (91p at kc = 1.2) is within 2 mV in 80 ns.
+Hazard, leakage: idle VPRE sits at 0.01-0.46 V (the bias's sink out-leaks its source), at or under the middle taps, so an open nmos leaks at every tap with Vgs = -VPRE: rvt, 6 pA a fin at ff 125 C;
+the open pmos leaks only near tap 7 (Vsg = -0.3 VDD): lvt, for the mid taps. Both open: <= 5.1 nA out of the filter at ff 125 C, 0.665 V (tap 7), <= 2.2 nA at taps 0-6} 440 200 0 0 0.15 0.15 {}
 C {pfet.sym} 0 350 0 0 {name=N7 model=pmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l34 lab=PRE}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 20 420 0 1 {name=l37 lab=PREB}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l38 lab=PRE}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l40 lab=VSS}
-T {PREB made here (review R4): 6-fin inverter, it drives the 168 fins of the PMOS gates} 40 400 0 0 0.15 0.15 {}
+T {PREB made here (review R4): 6-fin inverter, it drives the 176 fins of the PMOS gates} 40 400 0 0 0.15 0.15 {}
 C {pfet.sym} 150 350 0 0 {name=N9 model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 170 320 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 130 350 0 0 {name=l42 lab=GEAR}
