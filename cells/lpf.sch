@@ -24,11 +24,11 @@ T {R/2: the half that GEAR shorts} 110 -10 0 0 0.15 0.15 {}
 C {devices/capa.sym} 200 0 0 0 {name=C1 value="\{75p*kc\}" m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=X}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=VSS}
-T {C1 75p: tail R*C1 188 ns, zero at 0.85 MHz; peaking 1.02 dB at N = 8, gain 0.83 of target, kr = kc = 0.8 (review G2, H1)} 210 -10 0 0 0.15 0.15 {}
+T {C1 75p: zero at 0.85 MHz, a twelfth of the 10.3 MHz loop; settling tail R*C1 188 ns} 210 -10 0 0 0.15 0.15 {}
 C {devices/capa.sym} 300 0 0 0 {name=C2 value="\{1.25p*kc\}" m=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l7 lab=VCTRL}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l8 lab=VSS}
-T {C2 = C1/60: third pole at 52 MHz, over 4x the 10-12 MHz loop (review G2)} 310 -10 0 0 0.15 0.15 {}
+T {C2 = C1/60: third pole at 52 MHz, over 4x the 10-12 MHz loop} 310 -10 0 0 0.15 0.15 {}
 C {nfet.sym} 0 150 0 0 {name=N1 model=nmos_slvt l=20n nfin=96}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l9 lab=M}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l10 lab=GEAR}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 20 420 0 1 {name=l37 lab=PREB}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l38 lab=PRE}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l40 lab=VSS}
-T {PREB made here (review R4): 6-fin inverter, it drives the 176 fins of the PMOS gates} 40 400 0 0 0.15 0.15 {}
+T {PREB made here: 6-fin inverter for the 176 fins of the PMOS gates} 40 400 0 0 0.15 0.15 {}
 C {pfet.sym} 150 350 0 0 {name=N9 model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 170 320 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 130 350 0 0 {name=l42 lab=GEAR}
