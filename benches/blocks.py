@@ -301,7 +301,7 @@ def preset(corner, folder, targets):
     7 and 4) and tap to tap (0->7, 7->0 twice each, 4->0, 0->3). Three bias + lpf copies, A: taps 0,
     7, 0; B: 7, 0, 7; C: 4, 0, 3, each step PRESET_SEGMENT long; targets: VPRE at each tap by
     operating point. C's moves end at mid taps, where the PRE switch into C1 is weakest: at ss -40 C
-    they take longer than the full swings (doc/notes/lpf-01)."""
+    they take longer than the full swings (doc/notes/lpf-01-filter-and-preset.md)."""
     vdd = corner.vdd
     en_at = ring.EN_AT
     starts = [en_at + 0.3e-9 + k * PRESET_SEGMENT for k in range(3)]

@@ -27,13 +27,33 @@ with no figure: its zero lay past the one further offset that the bench then ran
 only stops its bench is no catch; the bench now follows such a zero to a measured figure
 (pfdcp-06-far-zero.md).
 
-## lpf_c2_value: the filter's C2 written 10p for 1p (peaking, model bench)
+## lpf_c2_value: the filter's C2 written 12.5p for 1.25p (peaking, model bench)
 
-The slip: in cells/lpf.sch C2's value is `{10p*kc}` for `{1p*kc}`. The model bench reads R, C1 and
-C2 from the built netlist (benches/lpfread.py), so the model's loop takes the third pole at
-1/(2 pi R C1 C2/(C1 + C2)) = 2.2 MHz (R = 10k, C1 = 25p), under the loop's 10-12 MHz bandwidth,
-for 16.6 MHz; the least phase margin over the spread reads 19.5 deg at tt. The model bench's own
-block runs see it too: its preset of both capacitors from 0 V takes 35.0 ns at tt.
+The slip: in cells/lpf.sch C2's value is `{12.5p*kc}` for `{1.25p*kc}`, its decimal point one place
+late. The model bench reads R, C1 and C2 from the built netlist (benches/lpfread.py), so the model's
+loop takes the third pole at 1/(2 pi R C1 C2/(C1 + C2)) = 5.9 MHz (R = 2.5k, C1 = 75p), under the
+loop's 10 MHz bandwidth, for 52 MHz.
+
+Estimate on the filter of lpf-01 (`python3 -m model.loop`, N = 12, Kvco 4.7 GHz/V, fref 250 MHz),
+not yet a bench run: the pump at the new current is another branch's, and on the filter branch the
+model bench's peaking already reads 2.69 dB at tt without the slip (the first pump's current with
+the new filter), so the catch is checked on the merged design.
+
+| Icp | peaking without | peaking with | bw without | bw with |
+|---|---|---|---|---|
+| 40 uA | 0.84 dB | 2.93 dB | 7.8 MHz | 7.3 MHz |
+| 52 uA | 0.68 dB | 3.52 dB | 10.3 MHz | 8.7 MHz |
+| 40 / 52 uA at N = 8 (same Kvco) | | 3.91 / 4.73 dB | | |
+
+The model bench prints the worst peaking over N = 8..12 and the crossed kr/kc pairs, so its figure
+with the slip sits at or above these. The bench still gives its figures with the slip: its preset
+run (benches/blocks.py, three bias + lpf copies) settles C2 through its own 16-fin PRE switch in
+43.8 / 75.6 / 25.0 ns at tt / ss / ff (scratch run of that function on the patched cells), inside
+the 120 ns windows; with the switch at 8 fins it took 103.8 ns at ss, 4.5 ns from the window's last
+tenth, where the measure fails and the bench would stop (a fault that only stops its bench is no
+catch), which is one reason the switch has 16 fins.
+
+First filter (R 10k, C1 25p, C2 1p), the slip then `{10p*kc}` for `{1p*kc}`, on the model bench:
 
 | model bench | tt without (doc/datasheet.md: `make` at tt) | tt with | ss with | ff with |
 |---|---|---|---|---|
@@ -42,11 +62,14 @@ block runs see it too: its preset of both capacitors from 0 V takes 35.0 ns at t
 | relock (at most 1 us) | 0.848 us | 1.024 us | 1.000 us | 0.960 us |
 | jitter (at most 5 ps; pending) | 9.37 ps (also the last CI's, 9483755) | 19.2 ps | | |
 
-Peaking is the row named: the slip moves it by 8 dB at every corner, far from its bar, where bw_low
-and relock move by less (relock only 2 % over at tt and on its bar at ss).
+Peaking was the row named: the slip moved it by 8 dB at every corner, far from its bar, where bw_low
+and relock moved by less.
 
 ## Checked
 
+- The new lpf_c2_value patch applies to a clean copy of the filter branch (`git archive` of HEAD,
+  `patch -p1`, `make -s netlists`: lpf.spice carries `C2 VCTRL VSS {12.5p*kc}`); the rest of this
+  section is of the first filter's patch.
 - Each patch applies to a clean copy of the tree (`git archive` of the commit into a scratch folder,
   `patch -p1`, then `make -s netlists`: cp.spice carries `NSUA ... nfin=64`, lpf.spice `C2 VCTRL VSS
   {10p*kc}`).
