@@ -207,7 +207,7 @@ def _pump_deck(corner, cases, name):
     # operating points converge at ff -40 C, where gmin and source stepping both fail with the
     # supply up (model-bench-07)
     lines = [f"* {name}: pump currents", corner.includes(), ".options rshunt=1e10", f"vdd vdd 0 DC {vdd}", f"ven en 0 DC {vdd}",
-             "vpre pre 0 DC 0", "xbias vdd 0 en pre 0 0 0 nb nbv vpre bias", "cvpre vpre 0 {26p*kc}",
+             "vpre pre 0 DC 0", "xbias vdd 0 en pre 0 0 0 nb nbv vpre bias", "cvpre vpre 0 {76p*kc}",
              "cnbv nbv 0 {5f*kc}"]
     for pin in ("up", "upb", "dn", "dnb", "boost", "t0", "t1", "t2", "t3", "t4"):
         lines.append(f"v{pin} {pin} 0 DC 0")

@@ -91,7 +91,7 @@ def fm_lines(corner, vctrl, tap, nbv_fixed=None, tag="a"):
         lines += [f"ven{tag} en{tag} 0 DC {vdd}", f"vpre{tag} pre{tag} 0 DC 0"]
         lines += [f"vsel{bit}{tag} sel{bit}{tag} 0 DC {vdd if tap >> bit & 1 else 0}" for bit in range(3)]
         lines += [f"xbias{tag} vdd 0 en{tag} pre{tag} sel0{tag} sel1{tag} sel2{tag} nb{tag} nbv{tag} vpre{tag} bias",
-                  f"cnb{tag} nb{tag} 0 {{5f*kc}}", f"cvpre{tag} vpre{tag} 0 {{26p*kc}}"]
+                  f"cnb{tag} nb{tag} 0 {{5f*kc}}", f"cvpre{tag} vpre{tag} 0 {{76p*kc}}"]
     else:
         lines += [f"vnbv{tag} nbv{tag} 0 DC {nbv_fixed:.6f}"]
     lines += [f"xv2i{tag} vdd 0 vctrl{tag} nbv{tag} vn{tag} vp{tag} vco_v2i"]
@@ -142,7 +142,7 @@ def pump(corner, folder, vctrl, trim, name="noise_cp"):
     for tag, on in (("on", 1), ("off", 0)):
         lines += [f"ven{tag} en{tag} 0 DC {vdd}", f"vpre{tag} pre{tag} 0 DC 0",
                   f"xbias{tag} vdd 0 en{tag} pre{tag} 0 0 0 nb{tag} nbv{tag} vpre{tag} bias",
-                  f"cvpre{tag} vpre{tag} 0 {{26p*kc}}", f"cnbv{tag} nbv{tag} 0 {{5f*kc}}",
+                  f"cvpre{tag} vpre{tag} 0 {{76p*kc}}", f"cnbv{tag} nbv{tag} 0 {{5f*kc}}",
                   f"vup{tag} up{tag} 0 DC {vdd * on}", f"vupb{tag} upb{tag} 0 DC {vdd * (1 - on)}",
                   f"vdn{tag} dn{tag} 0 DC {vdd * on}", f"vdnb{tag} dnb{tag} 0 DC {vdd * (1 - on)}"]
         lines += [f"vt{bit}{tag} t{bit}{tag} 0 DC {vdd if trim >> bit & 1 else 0}" for bit in range(5)]

@@ -405,7 +405,7 @@ def bias_nbv(corner, folder):
     lines = ["* bias_nbv: the bias's NBV at its operating point", corner.includes(), f"vdd vdd 0 DC {vdd}",
              f"ven en 0 DC {vdd}", f"vpre pre 0 DC {vdd}", "vzero zero 0 DC 0",
              f"vvc vctrl 0 DC {tap_volts(vdd, ring.TAP):.6f}",
-             "xbias vdd 0 en pre zero zero zero nb nbv vpre bias", "cvpre vpre 0 {26p*kc}",
+             "xbias vdd 0 en pre zero zero zero nb nbv vpre bias", "cvpre vpre 0 {76p*kc}",
              "xv2i vdd 0 vctrl nbv vn vp vco_v2i",
              ".control", "op", "print v(nbv)", ".endc", ".end"]
     found, _ = spicerun.run_analysis("\n".join(lines) + "\n", folder, "bias_nbv", values=["v(nbv)"])

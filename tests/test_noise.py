@@ -23,4 +23,4 @@ def test_the_pump_deck_carries_the_shunt(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError):
         noise.pump(corner, tmp_path, 0.35, 11)
     assert ".options rshunt=1e+10" in seen["text"].split("\n")
-    assert "{26p*kc}" in seen["text"] and "{41p*kc}" not in seen["text"]
+    assert "{76p*kc}" in seen["text"] and "{26p*kc}" not in seen["text"]
