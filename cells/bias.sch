@@ -103,12 +103,32 @@ C {devices/capa.sym} 440 920 0 0 {name=CF value="\{10p*kc\}" m=1}
 C {devices/lab_pin.sym} 440 890 0 0 {name=l51 lab=NBV}
 C {devices/lab_pin.sym} 440 950 0 0 {name=l52 lab=VSS}
 T {R*C^2 sets the noise far above the corner; 10p keeps the start-up charge small} 450 910 0 0 0.15 0.15 {}
-C {nfet.sym} 880 920 0 0 {name=NS1 model=nmos_lvt l=20n nfin=64}
+C {nfet.sym} 880 920 0 0 {name=NS1 model=nmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 900 890 0 1 {name=l53 lab=NVD}
 C {devices/lab_pin.sym} 860 920 0 0 {name=l54 lab=BY1}
 C {devices/lab_pin.sym} 900 950 0 1 {name=l55 lab=NBV}
 C {devices/lab_pin.sym} 900 920 0 1 {name=l56 lab=VSS}
-T {bypass of RF (PRE, start window, EN low); lvt: off (gate 0, Vgs = -0.3 V) it adds no shot noise at 125 C} 920 970 0 0 0.15 0.15 {}
+T {bypass of RF (PRE, start window, EN low), N half; 5 fins: off, each fin leaks 0.16-0.42 pA from NBV (GIDL, gate edge) through RF} 920 970 0 0 0.15 0.15 {}
+T {Bypass, P half: off, its gate at VDD leaks 0.007-0.03 pA a fin into NBV, against the N half's pull out of it;
+5 + 64 fins keep the two within 1 pA of each other at every corner (NBV within 0.1 mV of NVD in lock, bias-14).} 0 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1140 0 0 {name=NS1P model=pmos_lvt l=20n nfin=64}
+C {devices/lab_pin.sym} 20 1110 0 1 {name=l367 lab=NBV}
+C {devices/lab_pin.sym} -20 1140 0 0 {name=l368 lab=BY1B}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l369 lab=NVD}
+C {devices/lab_pin.sym} 20 1140 0 1 {name=l370 lab=VDD}
+T {bypass, P half: carries the bypass near NVD, where the N half has 0.4 V of drive} 40 1190 0 0 0.15 0.15 {}
+C {pfet.sym} 440 1140 0 0 {name=NBI1 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 460 1110 0 1 {name=l371 lab=VDD}
+C {devices/lab_pin.sym} 420 1140 0 0 {name=l372 lab=BY1}
+C {devices/lab_pin.sym} 460 1170 0 1 {name=l373 lab=BY1B}
+C {devices/lab_pin.sym} 460 1140 0 1 {name=l374 lab=VDD}
+T {BY1B = not(BY1)} 480 1190 0 0 0.15 0.15 {}
+C {nfet.sym} 880 1140 0 0 {name=NBI2 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 900 1110 0 1 {name=l375 lab=BY1B}
+C {devices/lab_pin.sym} 860 1140 0 0 {name=l376 lab=BY1}
+C {devices/lab_pin.sym} 900 1170 0 1 {name=l377 lab=VSS}
+C {devices/lab_pin.sym} 900 1140 0 1 {name=l378 lab=VSS}
+T {BY1B inverter} 920 1190 0 0 0.15 0.15 {}
 T {Fast leg, on while bypassed: 256 units into NVD at the unit's density, so CF charges in ~15 ns and NVD holds its level.
 Switches on the drains, so each leg's current is set by its gate alone; off, the middle nodes are pulled so that the switches see -0.25 V.} 0 1260 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1400 0 0 {name=NPF model=pmos_lvt l=80n nfin=512}
@@ -596,4 +616,7 @@ C {devices/lab_pin.sym} 3220 480 0 0 {name=l364 lab=VSS}
 C {devices/capa.sym} 3280 450 0 0 {name=CW39 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 3280 420 0 0 {name=l365 lab=TP}
 C {devices/lab_pin.sym} 3280 480 0 0 {name=l366 lab=VSS}
+C {devices/capa.sym} 3340 450 0 0 {name=CW40 value="\{cw\}" m=1}
+C {devices/lab_pin.sym} 3340 420 0 0 {name=l379 lab=BY1B}
+C {devices/lab_pin.sym} 3340 480 0 0 {name=l380 lab=VSS}
 T {wire load: {cw} on every net but the supplies} 2800 -120 0 0 0.15 0.15 {}
