@@ -26,6 +26,8 @@ Runs, in this order (at most two ngspice processes at once):
    and so again while it is outside, up to three times); the charge per cycle into the filter is the pump's output current over a whole cycle; the offset
    (measured at the PFD's pins) at zero charge is interpolated between the offsets that bracket it;
    the figure is the worst |offset| over taps 0..7.
+   Where a deck finds no operating point with the supply up (ss, -40 C, 0.665 V), each of its transients
+   runs alone from the .nodeset of a ramped start (ramp_guess); where that fails too, the bench fails.
 4. spur: the same circuit preset at the lock voltage, DIV at the zero-charge offset interpolated
    there between the taps, three cycles; VCTRL's amplitude A_h at h*250 MHz (h = 1..4) over the last
    two whole cycles, and the output's Kvco (twice the ring's: the doubler) as narrow-band FM:
@@ -46,6 +48,7 @@ import re
 import resource
 import sys
 import time
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -101,6 +104,14 @@ GRID, GRID_BEFORE, GRID_AFTER_FALL, GRID_AFTER_RISE = 8e-12, -20e-12, 240e-12, 4
 PULSE_GRID, FINE_FROM, FINE_TO = 2e-12, -4e-12, 160e-12
 GRID_STEP, FINE_STEP = 25e-12, 2.5e-12
 PUMP_STEPS = [GRID_STEP, FINE_STEP]
+# Where a pump deck finds no operating point with the supply up (ss, -40 C, 0.665 V, kr = kc = 0.8: Newton,
+# gmin and source stepping all fail at some taps; pfd-05, crossings-01), each of its transients starts from
+# a guess that a ramped start gives: ngspice's transient operating point (optran) with every source ramped
+# from 0 V over RAMP (STEP its largest step, LENGTH in all), its node voltages written (wrnodev) and set
+# as .nodeset, from which Newton converges to the operating point itself (pfdcp-07). A second set of
+# steps serves where the first stalls.
+RAMP_STARTS = [(50e-12, 100e-9, 20e-9), (10e-12, 40e-9, 10e-9)]
+OP_FAILED = re.compile(r"(?i)op failed|operating point could not be simulated|dc solution failed")
 SPUR_CYCLES = 3                 # reference cycles of the spur run: the net charge a cycle is steady from
 SPUR_JUDGED = 2                 # the second; the last two, Fourier (the last four of five read the same
                                 # harmonics within 0.4 %: tt, ss, pfdcp-04)
@@ -224,16 +235,17 @@ def pump_circuit(corner, trim, preset, ref_falls, div_falls):
     return lines
 
 
-def pump_deck(corner, trim, presets, offsets, name, step):
-    """One deck, one transient per preset voltage (each from its own operating point)."""
+def pump_deck(corner, trim, presets, offsets, name, step, nodeset=(), first=0):
+    """One deck, one transient per preset voltage (each from its own operating point; `nodeset`, lines
+    from ramp_guess, where the deck holds one preset), writing NAME_k.txt for k from `first`."""
     falls, per_cycle, _ = edges_for(offsets)
     stop = falls[-1] + T_REF - LEAD_IN + 0.05e-9
     lines = [f"* {name}: pump bench at {corner.name}, trim {trim}, presets {', '.join(f'{v:.4f}' for v in presets)} V",
              *pump_circuit(corner, trim, presets[0], falls, falls + per_cycle),
-             *event_grid(pump_events(falls, falls + per_cycle), step),
+             *event_grid(pump_events(falls, falls + per_cycle), step), *nodeset,
              ".control", "set numdgt=12", "save v(ref) v(div) v(vctrl) i(vmeas)",
              "set wr_singlescale", "set wr_vecnames"]
-    for k, v in enumerate(presets):
+    for k, v in enumerate(presets, first):
         lines += [f"alter vvpre dc = {v:.6f}", f"tran 1p {stop:.6e} 0 {step:.3g}",
                   f"wrdata {name}_{k}.txt v(ref) v(div) v(vctrl) i(vmeas)"]
     lines += ["rusage all", ".endc", ".end"]
@@ -243,21 +255,111 @@ def pump_deck(corner, trim, presets, offsets, name, step):
 PUMP_VECTORS = ["ref", "div", "vctrl", "imeas"]
 
 
-def run_transients(make_deck, count, folder, name):
-    """Run a deck of `count` transients (at each step of PUMP_STEPS until one goes through), checking
-    that every transient ran to its end."""
-    # the operating points by source stepping first (spicerun.FAST_OP: 200 iterations against 3,300)
-    log, step = spicerun.with_fast_op(
-        lambda fast: ngrun.run_stepped(lambda s: spicerun.fast_op(make_deck(s), fast), PUMP_STEPS, folder, name), name)
+class OpFailed(ngrun.RunError):
+    """A deck whose operating point failed (as opposed to a transient that stalled)."""
+
+
+def run_deck(make_deck, steps, folder, name):
+    """ngrun.run_stepped, except that a failed operating point raises OpFailed at once: it is not a
+    stall, and a finer step does not mend it ("Transient op failed, timestep too small"). Returns the log
+    and the step that served."""
+    for k, step in enumerate(steps):
+        try:
+            return ngrun.run(make_deck(step), folder, name), step
+        except ngrun.RunError as error:
+            if OP_FAILED.search(str(error)):
+                raise OpFailed(str(error)) from None
+            if "timestep too small" not in str(error).lower() or k == len(steps) - 1:
+                raise
+            print(f"# {name}: stalled at a {step * 1e12:g} ps step limit (timestep too small); run again at "
+                  f"{steps[k + 1] * 1e12:g} ps", flush=True)
+    raise ngrun.RunError(f"{name}: no time step given")
+
+
+def transients_run(log, count, name):
     runs = len(re.findall(r"(?m)^No\. of Data Rows\s*:\s*[1-9]", log))
     if runs != count:
         raise ngrun.RunError(f"{name}: {runs} of {count} transients ran to their end")
+
+
+def nodeset_lines(text):
+    """.nodeset lines from a file that ngspice's wrnodev wrote ('.ic v(node) = volts' a line, comments
+    starting with '*'); a line of any other form, a value that is not a finite number, or no node at all
+    raises ngrun.RunError."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        m = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line)
+        try:
+            value = float(m.group(2)) if m else None
+        except ValueError:
+            value = None
+        if value is None or not np.isfinite(value):
+            raise ngrun.RunError(f"wrnodev: an unreadable line {line!r}")
+        lines.append(f".nodeset v({m.group(1)})={value:.9g}")
+    if not lines:
+        raise ngrun.RunError("wrnodev: no node voltage written")
+    return lines
+
+
+def ramp_guess(circuit, folder, name):
+    """A .nodeset for `circuit` (deck lines without analysis): its operating point found by ngspice's
+    transient operating point with every source ramped from 0 V (RAMP_STARTS, the next where one fails),
+    node voltages written by wrnodev. Fails where none gives an operating point."""
+    failed = []
+    for step, length, ramp in RAMP_STARTS:
+        text = "\n".join([f"* {name}: the operating point from a ramped start", *circuit, ".control",
+                          f"optran 0 0 0 {step:.3g} {length:.3g} {ramp:.3g}", "op", f"wrnodev {name}.ic",
+                          ".endc", ".end"]) + "\n"
+        (Path(folder) / f"{name}.ic").unlink(missing_ok=True)
+        try:
+            spicerun.run_analysis(text, folder, name, files=[f"{name}.ic"], fast=False)
+        except ngrun.RunError as error:
+            failed.append(f"{step * 1e12:g} ps steps: {str(error).splitlines()[0][:160]}")
+            continue
+        return nodeset_lines((Path(folder) / f"{name}.ic").read_text())
+    raise ngrun.RunError(f"{name}: no operating point from a ramped start either ({'; '.join(failed)})")
+
+
+def run_transients(make_deck, circuit, count, folder, name):
+    """Run a deck of `count` transients (at each step of PUMP_STEPS until one goes through), checking
+    that every transient ran to its end. make_deck(step, k, nodeset) with k None gives the whole deck,
+    with k an index the deck of that transient alone; circuit(k) its lines. Where the deck's operating
+    points fail, each transient runs alone from ramp_guess's nodeset; where that fails too, the bench
+    fails."""
+    # the operating points by source stepping first (spicerun.FAST_OP: 200 iterations against 3,300)
+    try:
+        log, step = spicerun.with_fast_op(
+            lambda fast: run_deck(lambda s: spicerun.fast_op(make_deck(s, None, ()), fast), PUMP_STEPS, folder, name),
+            name)
+        transients_run(log, count, name)
+        return step
+    except OpFailed as error:
+        print(f"# {name}: no operating point with the supply up ({str(error).splitlines()[0][:120]}); each transient "
+              "again, from the nodeset of a ramped start", flush=True)
+    for k in range(count):
+        nodeset = ramp_guess(circuit(k), folder, f"{name}_ramp{k}")
+        try:
+            log, step = run_deck(lambda s: make_deck(s, k, nodeset), PUMP_STEPS, folder, f"{name}_{k}_from_ramp")
+        except OpFailed as error:
+            raise ngrun.RunError(f"{name}, transient {k}: the operating point failed from the ramped start's "
+                                 f"nodeset too ({str(error).splitlines()[0][:160]})") from None
+        transients_run(log, 1, f"{name}_{k}_from_ramp")
     return step
 
 
 def run_pump(corner, folder, trim, presets, offsets, name):
     """Zero-charge offset at each preset VCTRL: [{preset, vctrl, offsets, charges, zero, shift}]."""
-    run_transients(lambda step: pump_deck(corner, trim, presets, offsets, name, step), len(presets), folder, name)
+    falls, per_cycle, _ = edges_for(offsets)
+
+    def deck(step, k, nodeset):
+        chosen = presets if k is None else [presets[k]]
+        return pump_deck(corner, trim, chosen, offsets, name, step, nodeset, 0 if k is None else k)
+
+    run_transients(deck, lambda k: pump_circuit(corner, trim, presets[k], falls, falls + per_cycle), len(presets),
+                   folder, name)
     return [read_pump(ngrun.read_table(folder / f"{name}_{k}.txt", PUMP_VECTORS), corner.vdd, offsets, v)
             for k, v in enumerate(presets)]
 
@@ -651,12 +753,16 @@ def trim_code(currents, kvco):
 
 
 # ---- spur -----------------------------------------------------------------------------------------
-def spur_deck(corner, trim, vlock, offset, step):
-    falls = T_FIRST + T_REF * np.arange(SPUR_CYCLES)
+def spur_falls():
+    return T_FIRST + T_REF * np.arange(SPUR_CYCLES)
+
+
+def spur_deck(corner, trim, vlock, offset, step, nodeset=()):
+    falls = spur_falls()
     stop = falls[-1] + T_REF - LEAD_IN + 0.05e-9
     lines = [f"* spur: pump bench at {corner.name}, trim {trim}, VCTRL {vlock:.4f} V, DIV {offset * 1e12:+.2f} ps",
              *pump_circuit(corner, trim, vlock, falls, falls + offset),
-             *event_grid(pump_events(falls, falls + offset), step),
+             *event_grid(pump_events(falls, falls + offset), step), *nodeset,
              f".tran 1p {stop:.6e} 0 {step:.3g}",
              ".control", "set numdgt=12", "save v(ref) v(div) v(vctrl) i(vmeas)", "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "wrdata spur.txt v(ref) v(div) v(vctrl) i(vmeas)", ".endc", ".end"]
@@ -740,9 +846,8 @@ def main():
     # 4. spur at the lock voltage, DIV at the zero-charge offset interpolated between the taps
     zero = float(np.interp(vlock, [r["vctrl"] for r in results], zeros))
     shift = float(np.mean([r["shift"] for r in results]))
-    spicerun.with_fast_op(lambda fast: ngrun.run_stepped(
-        lambda step: spicerun.fast_op(spur_deck(corner, trim, vlock, zero - shift, step), fast), PUMP_STEPS, folder,
-        "spur"), "spur")
+    run_transients(lambda step, _, nodeset: spur_deck(corner, trim, vlock, zero - shift, step, nodeset),
+                   lambda _: pump_circuit(corner, trim, vlock, spur_falls(), spur_falls() + zero - shift), 1, folder, "spur")
     amps, q, vmean, offset = read_spur(ngrun.read_table(folder / "spur.txt", PUMP_VECTORS), vdd)
     spurs = [pumpmeas.spur_dbc(2 * kvco, a, h * F_REF) for h, a in enumerate(amps, 1)]
     print(f"# spur run: VCTRL {vmean:.4f} V, DIV {offset * 1e12:+.3f} ps after REF, net charge "

@@ -1,5 +1,8 @@
 """benches/pumpmeas.py and the reading parts of benches/pfdcp.py, on inputs whose answer is known."""
 
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -457,3 +460,140 @@ def test_ring_runs_take_the_cold_steps_below_0_c():
     import types
     assert pfdcp.ring_steps(types.SimpleNamespace(temp=-40.0)) == pfdcp.RING_STEPS_COLD == [2e-12, 1.5e-12]
     assert pfdcp.ring_steps(types.SimpleNamespace(temp=125.0)) == pfdcp.RING_STEPS == [5e-12, 3.3e-12, 2e-12]
+
+
+# the ramped start where a deck's operating point fails (pfdcp-07)
+
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: * spe_a: pump bench
+* Recorded at simulation time: 0
+.ic v(vdd) = 0.665
+.ic v(xbias.nvd) = 0.331422
+.ic v(vctrl) = 2.34227e-01
+.ic v(divin) = -3.13087e-10
+"""
+
+
+def test_nodeset_lines_known_answer():
+    assert pfdcp.nodeset_lines(WRNODEV) == [".nodeset v(vdd)=0.665", ".nodeset v(xbias.nvd)=0.331422",
+                                            ".nodeset v(vctrl)=0.234227", ".nodeset v(divin)=-3.13087e-10"]
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "no node"),
+    ("* only a comment\n", "no node"),
+    (WRNODEV + ".ic v(x) = nan\n", "unreadable"),
+    (WRNODEV + ".ic v(x) = 0.3V\n", "unreadable"),
+    (WRNODEV + ".ic i(vdd) = 0.3\n", "unreadable"),
+    (WRNODEV + "v(x) = 0.3\n", "unreadable"),
+    (WRNODEV.replace(" = 0.665", " ="), "unreadable"),
+])
+def test_nodeset_lines_refuses(text, says):
+    with pytest.raises(ngrun.RunError, match=says):
+        pfdcp.nodeset_lines(text)
+
+
+def fake_run(failures):
+    """ngrun.run standing in for ngspice: raises the next of `failures` (None: runs) and records the steps."""
+    calls = []
+
+    def run(text, folder, name):
+        calls.append((name, text))
+        error = failures[len(calls) - 1] if len(calls) <= len(failures) else None
+        if error:
+            raise ngrun.RunError(f"{name} (log x): {error}")
+        return "Initial Transient Solution\nNo. of Data Rows : 12\n"
+    return run, calls
+
+
+def test_run_deck_does_not_take_a_failed_operating_point_for_a_stall(monkeypatch):
+    run, calls = fake_run(["Error: Transient op failed, timestep too small"])
+    monkeypatch.setattr(ngrun, "run", run)
+    with pytest.raises(pfdcp.OpFailed):
+        pfdcp.run_deck(lambda step: f"deck at {step}", [25e-12, 2.5e-12], "f", "spe_a")
+    assert len(calls) == 1
+
+
+def test_run_deck_reruns_a_stall_at_the_finer_step(monkeypatch):
+    run, calls = fake_run(["doAnalyses: TRAN: Timestep too small; trouble with node vctrl"])
+    monkeypatch.setattr(ngrun, "run", run)
+    _, step = pfdcp.run_deck(lambda step: f"deck at {step}", [25e-12, 2.5e-12], "f", "spe_a")
+    assert step == 2.5e-12 and [text for _, text in calls] == ["deck at 2.5e-11", "deck at 2.5e-12"]
+
+
+def test_run_deck_passes_other_failures_on(monkeypatch):
+    run, calls = fake_run(["Error: unknown subckt cp"])
+    monkeypatch.setattr(ngrun, "run", run)
+    with pytest.raises(ngrun.RunError, match="unknown subckt") as caught:
+        pfdcp.run_deck(lambda step: "deck", [25e-12, 2.5e-12], "f", "spe_a")
+    assert not isinstance(caught.value, pfdcp.OpFailed) and len(calls) == 1
+
+
+def test_run_transients_falls_back_to_the_ramped_start(monkeypatch):
+    # both orders of the operating point fail (source stepping, then gmin stepping first): each transient
+    # runs alone, from its own nodeset
+    op_failed = "Error: Transient op failed, timestep too small"
+    run, calls = fake_run([op_failed, op_failed])
+    monkeypatch.setattr(ngrun, "run", run)
+    monkeypatch.setattr(pfdcp, "ramp_guess", lambda circuit, folder, name: [f".nodeset v(vctrl)={circuit[0]}"])
+    decks = []
+
+    def make(step, k, nodeset):
+        decks.append((k, tuple(nodeset)))
+        return "\n.control\nrun\n.endc\n"
+    pfdcp.run_transients(make, lambda k: [f"0.{k}"], 3, "f", "spe_a")
+    assert [name for name, _ in calls] == ["spe_a", "spe_a", "spe_a_0_from_ramp", "spe_a_1_from_ramp",
+                                           "spe_a_2_from_ramp"]
+    assert decks[2:] == [(0, (".nodeset v(vctrl)=0.0",)), (1, (".nodeset v(vctrl)=0.1",)),
+                         (2, (".nodeset v(vctrl)=0.2",))]
+
+
+def test_run_transients_fails_where_the_ramped_start_fails_too(monkeypatch):
+    op_failed = "Error: Transient op failed, timestep too small"
+    run, _ = fake_run([op_failed, op_failed, op_failed])
+    monkeypatch.setattr(ngrun, "run", run)
+    monkeypatch.setattr(pfdcp, "ramp_guess", lambda circuit, folder, name: [".nodeset v(a)=0.1"])
+    with pytest.raises(ngrun.RunError, match="from the ramped start's nodeset too") as caught:
+        pfdcp.run_transients(lambda step, k, nodeset: "\n.control\nrun\n.endc\n", lambda k: [], 2, "f", "spe_a")
+    assert not isinstance(caught.value, pfdcp.OpFailed)
+
+
+def test_run_transients_counts_the_transients_that_ran(monkeypatch):
+    monkeypatch.setattr(ngrun, "run", lambda text, folder, name: "Initial Transient Solution\nNo. of Data Rows : 9\n")
+    with pytest.raises(ngrun.RunError, match="1 of 4 transients"):
+        pfdcp.run_transients(lambda step, k, nodeset: "\n.control\nrun\n.endc\n", lambda k: [], 4, "f", "spe_a")
+
+
+def test_ramp_guess_in_ngspice(tmp_path):
+    # a divider (0.525 V) and a diode-connected level-1 device through 100 k ((0.7 - V)/100k =
+    # 50u*(V - 0.3)^2: 0.5 V): the ramped start's nodeset, and Newton from it, give both
+    assert shutil.which("ngspice"), "ngspice is not installed: the deck cannot be run"
+    circuit = ["vdd vdd 0 DC 0.7", "r1 vdd a 1k", "r2 a 0 3k", "r3 vdd d 100k", "m1 d d 0 0 nch w=1u l=1u",
+               ".model nch nmos level=1 vto=0.3 kp=100u"]
+    lines = pfdcp.ramp_guess(circuit, tmp_path, "guess")
+    found = dict(re.fullmatch(r"\.nodeset v\((\w+)\)=(\S+)", line).groups() for line in lines)
+    assert float(found["a"]) == pytest.approx(0.525, abs=2e-3)
+    assert float(found["d"]) == pytest.approx(0.5, abs=2e-3)
+    deck = "\n".join(["* from the nodeset", *circuit, *lines, ".control", "op", "print v(a) v(d)", ".endc", ".end"])
+    (tmp_path / "polish.sp").write_text(deck + "\n")
+    out = subprocess.run(["ngspice", "-b", "polish.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    assert float(re.search(r"v\(a\) = (\S+)", out).group(1)) == pytest.approx(0.525, rel=1e-6)
+    assert float(re.search(r"v\(d\) = (\S+)", out).group(1)) == pytest.approx(0.5, rel=1e-5)
+
+
+def test_ramp_guess_tries_the_next_ramp_and_then_fails(monkeypatch, tmp_path):
+    tried = []
+
+    def analysis(text, folder, name, values=(), files=(), fast=True):
+        tried.append(re.search(r"optran 0 0 0 (\S+)", text).group(1))
+        if len(tried) == 2 and "good" in name:
+            (Path(folder) / files[0]).write_text(WRNODEV)
+            return {}, ""
+        raise ngrun.RunError(f"{name}: Error: Transient op failed, timestep too small")
+    monkeypatch.setattr(pfdcp.spicerun, "run_analysis", analysis)
+    assert pfdcp.ramp_guess(["r1 a 0 1k"], tmp_path, "good")[0] == ".nodeset v(vdd)=0.665"
+    assert tried == ["5e-11", "1e-11"]
+    tried.clear()
+    with pytest.raises(ngrun.RunError, match="no operating point from a ramped start either"):
+        pfdcp.ramp_guess(["r1 a 0 1k"], tmp_path, "bad")
+    assert len(tried) == len(pfdcp.RAMP_STARTS)
