@@ -24,10 +24,11 @@ Runs (each figure's comment lines name the run that made it):
 - `drift`: for each ratio N = 8..12, the band that the search picks at this temperature (from `bands`),
   run at the other end of -40..125 C with the supply 5 % up, then 5 % down, at taps 0 and 7; only at
   -40 and 125 C (at an inner temperature there is no other end, and no figure). The bias cell sits in
-  it by its operating point at that temperature and at each supply (ring.bias_taps: its reference,
-  ladder and NBV there), VCTRL and NBV stepping with the supply: with the bias on transistors the run
-  waited 24-50 ns for NBV's filtered start and 12 ns after the supply step, and its drift figures
-  agreed with this run's within 0.12 % a point at all six corners (doc/notes/osc-09).
+  it by its operating point at that temperature and at each supply (ring.bias_taps: its reference and
+  ladder there; NBV as in lock, with PRE low and its filter's bypass open, bias-14), VCTRL and NBV
+  stepping with the supply: with the bias on transistors the run waited 24-50 ns for NBV's filtered
+  start and 12 ns after the supply step, and its drift figures agreed with this run's within 0.12 % a
+  point at all six corners (doc/notes/osc-09).
 With the wires doubled (the _w2 points) only `bands` runs: no row holds the divider's, the counter's
 or the drift's figures there.
 
@@ -201,9 +202,10 @@ def drift(corner, folder, table):
     scales = [up] * len(points)
     points += [(b, 7) for b in chosen] + [(b, 0) for b in reversed(chosen)] + [(chosen[0], 7)]
     scales += [down] * (len(points) - len(scales))
-    # NBV as it holds in lock at the other end: vco_v2i's gate current through the filter resistor counted
+    # NBV as it holds in lock at the other end: the bias's operating point with PRE low (its bypass open; the
+    # bypass's off leakage and vco_v2i's gate current through the filter resistor)
     found = ring.run(corner, folder, points, name="drift", divider=False, scales=scales, temp=other, bias=False,
-                     start=DRIFT_START, gate_leak=True)
+                     start=DRIFT_START, lock=True)
     # the first point after the supply step, measured again at the end of the run: the ring has re-settled
     after, again = found[len(chosen) * 2][1], found[-1][1]
     if abs(again / after - 1) * 100 > RESETTLE:

@@ -24,7 +24,6 @@ from pathlib import Path
 
 import numpy as np
 
-import lpfread
 import measure
 import ngrun
 import spicerun
@@ -121,6 +120,7 @@ NBV_R = "10"            # NBV on the bias's filter capacitor CF (cells/bias.sch,
 NBV_C = "{10p*kc}"      # behind 10 ohm follows the supply's rise within 0.12 ns x kc
 SWEEP_STEPS = 5          # bias_taps at a scaled supply: steps of the supply's DC sweep from the corner's (1 % each)
 SOURCE_TOLERANCE = 1e-3  # V: a measured VCTRL further from its tap's VPRE (bias_taps) means the source is not there
+LOCK_NBV_SPAN = 20e-3    # V: NBV in lock further from calibration's means a garbled operating point (bias-14: 0.1-4.4 mV)
 # Largest time step without the bias, and the reruns': STEPS at 0 C and above (4 ps stalled at tt 125 C,
 # at 212 ns of 231, node vctrl); below 0 C 2.5 ps, then 2 and 1.5 ps. 3 ps stalled at ff -40 C (2.75 ns,
 # doc/notes/osc-07) and at tt -40 C (208 ns: band 20, tap 7, in its window); 2.5 ps ran the band runs of tt
@@ -262,14 +262,18 @@ def staircase(levels, times, tau):
     return "".join(terms)
 
 
-def bias_taps_deck(corner, taps, vdd, temp, name, gate_leak):
+def bias_taps_deck(corner, taps, vdd, temp, name, lock=None):
     """bias_taps' deck for `taps` (one bias cell and vco_v2i a tap) at the supply `vdd`, and the names it
-    prints: an operating point, or at a supply off the corner's a DC sweep to it."""
+    prints: an operating point, or at a supply off the corner's a DC sweep to it. As in calibration (EN
+    and PRE high) each vco_v2i takes VCTRL from its cell's VPRE; with `lock` ({tap: VCTRL volts}) as in
+    lock: PRE low (NBV through its filter, the bypass open, the VPRE buffer off), VCTRL from a source at
+    that tap's VPRE, and the current into vco_v2i's NBV pin sensed."""
     nominal = corner.vdd
     swept = vdd != nominal
     # rshunt: 10 Tohm from every node to ground (30 fA at NBV, beside pA of gate current) lets the operating
     # point converge at ss -40 C with the 20x vco_v2i, where gmin and source stepping both failed (vco-11)
-    lines = [f"* {name}: the bias at taps {', '.join(str(t) for t in taps)}, one cell a tap, supply {vdd:g} V",
+    lines = [f"* {name}: the bias at taps {', '.join(str(t) for t in taps)}, one cell a tap, supply {vdd:g} V"
+             + (", PRE low (lock)" if lock else ""),
              corner.includes(), ".options rshunt=1e13", f"vdd vdd 0 DC {nominal}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
@@ -280,11 +284,14 @@ def bias_taps_deck(corner, taps, vdd, temp, name, gate_leak):
                       for bit in range(3)]
         else:
             lines += [f"vs{bit}_{tap} sel{bit}_{tap} 0 DC {vdd * ((tap >> bit) & 1)}" for bit in range(3)]
-        pin = f"nbvg{tap}" if gate_leak else f"nbv{tap}"
-        lines += [f"xbias{tap} vdd 0 vdd vdd sel0_{tap} sel1_{tap} sel2_{tap} nb{tap} nbv{tap} vpre{tap} bias",
-                  f"xv2i{tap} vdd 0 vpre{tap} {pin} vn{tap} vp{tap} vco_v2i"]
-        if gate_leak:
-            lines.append(f"vleak{tap} nbv{tap} {pin} 0")
+        if lock:
+            lines += [f"xbias{tap} vdd 0 vdd 0 sel0_{tap} sel1_{tap} sel2_{tap} nb{tap} nbv{tap} vpre{tap} bias",
+                      f"vvc{tap} vc{tap} 0 DC {lock[tap]:.6f}",
+                      f"xv2i{tap} vdd 0 vc{tap} nbvg{tap} vn{tap} vp{tap} vco_v2i", f"vleak{tap} nbv{tap} nbvg{tap} 0"]
+        else:
+            lines += [f"xbias{tap} vdd 0 vdd vdd sel0_{tap} sel1_{tap} sel2_{tap} nb{tap} nbv{tap} vpre{tap} bias",
+                      f"xv2i{tap} vdd 0 vpre{tap} nbv{tap} vn{tap} vp{tap} vco_v2i"]
+    nodes = ["nbv", "ileak"] if lock else ["vpre", "nbv"]
     if swept:
         # At a supply off the corner's, a DC sweep of the supply from the corner's operating point (found
         # as in the plain case) to the scaled one, each step from the one before: at ss, -40 C and 5 %
@@ -293,41 +300,23 @@ def bias_taps_deck(corner, taps, vdd, temp, name, gate_leak):
         lines += [".control", f"dc vdd {nominal:.6g} {vdd:.6g} {step:.6g}", "let last = length(v(vdd)) - 1",
                   "let supply = v(vdd)[last]", "print supply"]
         for tap in taps:
-            lines += [f"let vpre{tap} = v(vpre{tap})[last]", f"let nbv{tap} = v(nbv{tap})[last]", f"print vpre{tap} nbv{tap}"]
-            if gate_leak:
-                lines += [f"let ileak{tap} = i(vleak{tap})[last]", f"print ileak{tap}"]
+            lines += [f"let {node}{tap} = {'i(vleak' if node == 'ileak' else 'v(' + node}{tap})[last]" for node in nodes]
+            lines.append("print " + " ".join(f"{node}{tap}" for node in nodes))
         lines += [".endc", ".end"]
-        names = ["supply"] + [f"{node}{tap}" for tap in taps for node in ("vpre", "nbv")]
-        names += [f"ileak{tap}" for tap in taps] if gate_leak else []
+        names = ["supply"] + [f"{node}{tap}" for tap in taps for node in nodes]
     else:
-        lines += [".control", "op"] + [f"print v(vpre{tap}) v(nbv{tap})" for tap in taps]
-        lines += [f"print i(vleak{tap})" for tap in taps] if gate_leak else []
+        lines += [".control", "op"] + ["print " + " ".join(
+            f"i(vleak{tap})" if node == "ileak" else f"v({node}{tap})" for node in nodes) for tap in taps]
         lines += [".endc", ".end"]
-        names = [f"v({node}{tap})" for tap in taps for node in ("vpre", "nbv")]
-        names += [f"i(vleak{tap})" for tap in taps] if gate_leak else []
+        names = [f"i(vleak{tap})" if node == "ileak" else f"v({node}{tap})" for tap in taps for node in nodes]
     return "\n".join(lines) + "\n", names
 
 
-def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", gate_leak=False):
-    """{'vpre': [8], 'nbv': float}: the bias's operating point at each tap (EN and PRE high), from one
-    operating point of eight bias cells, one at each tap, each with VPRE and NBV driving a vco_v2i, as
-    the bias drives the ring with it in the run; at `temp` if given, and at the supply `scale` times the
-    corner's (the drift run's 5 % up and down: the bias's reference, ladder and NBV at that supply, by a
-    DC sweep of the supply from the corner's, SWEEP_STEPS steps). blocks.bias_op puts the lpf (PRE
-    high) between VPRE and the v2i: its VPRE agreed with this one's to 5 nV (tt 125 C, ss -40 C, ss
-    125 C), and the osc bench's cells hold no lpf. One operating point of the eight, in ngspice's default
-    order (gmin stepping first): 3-11 s at every corner and temperature of the sign-off, where
-    blocks.bias_op (eight points, source stepping first and the default order where that fails) took
-    155 s at tt -40 C and 191 s at ss -40 C, and this deck by source stepping first 205 s at ss -40 C
-    (doc/notes/osc-07); where the eight's operating point fails, one deck a tap (vco-11). With `gate_leak`, also 'nbv_lock' [8]: NBV at each tap as it holds in lock, when
-    the bypass NS1 is open and vco_v2i's gate current flows through the filter resistor RF (read from the
-    bias cell's netlist): the operating point's NBV less RF times the current into vco_v2i's NBV pin,
-    sensed there (lock_nbv). NS1's own off-state leakage through RF is not counted (bias-13)."""
-    if not (isinstance(scale, (int, float)) and 0.5 < scale < 1.5):
-        raise ValueError(f"bias_taps: a supply scale near 1, not {scale!r}")
-    nominal, vdd = corner.vdd, float(f"{corner.vdd * scale:.6g}")
-    swept = vdd != nominal
-    text, names = bias_taps_deck(corner, range(8), vdd, temp, name, gate_leak)
+def run_taps(corner, folder, temp, vdd, name, lock=None):
+    """The values of bias_taps_deck's eight taps ({'v(vpre0)': [volts], ...}, the sweep's under the same
+    names), and the log: one deck of eight cells, or where its operating point fails, one deck a tap."""
+    swept = vdd != corner.vdd
+    text, names = bias_taps_deck(corner, range(8), vdd, temp, name, lock)
     try:
         found, log = spicerun.run_analysis(text, folder, name, values=names, fast=False)
         logs = [log]
@@ -337,7 +326,7 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", gate_leak=
         print(f"# {name}: the eight taps' operating point failed ({str(error).splitlines()[0][:120]}); one deck a tap")
         found, logs = {}, []
         for tap in range(8):
-            text, names = bias_taps_deck(corner, [tap], vdd, temp, f"{name}_tap{tap}", gate_leak)
+            text, names = bias_taps_deck(corner, [tap], vdd, temp, f"{name}_tap{tap}", lock)
             one, log = spicerun.run_analysis(text, folder, f"{name}_tap{tap}", values=names, fast=False)
             if swept and "supply" in found and abs(one["supply"][0] - found["supply"][0]) > 1e-9:
                 raise measure.MeasureError(f"bias_taps: tap {tap}'s sweep ended at {one['supply'][0]:.6g} V")
@@ -350,6 +339,29 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", gate_leak=
         found = {(f"i(v{key[1:]})" if key.startswith("ileak") else f"v({key})"): value for key, value in found.items()}
     if temp is not None:
         check_temp(log, temp, name)
+    return found
+
+
+def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", lock=False):
+    """{'vpre': [8], 'nbv': float}: the bias's operating point at each tap (EN and PRE high), from one
+    operating point of eight bias cells, one at each tap, each with VPRE and NBV driving a vco_v2i, as
+    the bias drives the ring with it in the run; at `temp` if given, and at the supply `scale` times the
+    corner's (the drift run's 5 % up and down: the bias's reference, ladder and NBV at that supply, by a
+    DC sweep of the supply from the corner's, SWEEP_STEPS steps). blocks.bias_op puts the lpf (PRE
+    high) between VPRE and the v2i: its VPRE agreed with this one's to 5 nV (tt 125 C, ss -40 C, ss
+    125 C), and the osc bench's cells hold no lpf. One operating point of the eight, in ngspice's default
+    order (gmin stepping first): 3-11 s at every corner and temperature of the sign-off, where
+    blocks.bias_op (eight points, source stepping first and the default order where that fails) took
+    155 s at tt -40 C and 191 s at ss -40 C, and this deck by source stepping first 205 s at ss -40 C
+    (doc/notes/osc-07); where the eight's operating point fails, one deck a tap (vco-11). With `lock`,
+    also 'nbv_lock' [8] and 'leak' [8]: NBV at each tap as it holds in lock, from a second operating point
+    with PRE low (the bypass open: NBV through the filter resistor, with the bypass's off leakage and
+    vco_v2i's gate current, bias-14) and VCTRL at that tap's VPRE, and the current into vco_v2i's NBV pin
+    there (A, positive into the gates)."""
+    if not (isinstance(scale, (int, float)) and 0.5 < scale < 1.5):
+        raise ValueError(f"bias_taps: a supply scale near 1, not {scale!r}")
+    vdd = float(f"{corner.vdd * scale:.6g}")
+    found = run_taps(corner, folder, temp, vdd, name)
     vpre = np.array([found[f"v(vpre{tap})"][0] for tap in range(8)])
     nbv = np.array([found[f"v(nbv{tap})"][0] for tap in range(8)])
     if not np.all(np.isfinite(vpre)) or np.any(np.diff(vpre) <= 0):
@@ -359,30 +371,15 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", gate_leak=
     if not np.all(np.isfinite(nbv)) or np.ptp(nbv) > 1e-4 or not 0 < np.median(nbv) < vdd:
         raise measure.MeasureError(f"bias_taps: NBV is not one level at every tap: {nbv}")
     found_op = {"vpre": vpre, "nbv": float(np.median(nbv))}
-    if gate_leak:
-        leak = np.array([found[f"i(vleak{tap})"][0] for tap in range(8)])
-        found_op.update(leak=leak, nbv_lock=lock_nbv(nbv, leak, filter_ohm(corner)))
+    if lock:
+        held = run_taps(corner, folder, temp, vdd, f"{name}_lock", {tap: vpre[tap] for tap in range(8)})
+        nbv_lock = np.array([held[f"v(nbv{tap})"][0] for tap in range(8)])
+        leak = np.array([held[f"i(vleak{tap})"][0] for tap in range(8)])
+        if not (np.all(np.isfinite(nbv_lock)) and np.all(np.isfinite(leak))) or np.any(np.abs(nbv_lock - found_op["nbv"]) > LOCK_NBV_SPAN):
+            raise measure.MeasureError(f"bias_taps: NBV in lock {nbv_lock} is not within {LOCK_NBV_SPAN * 1e3:g} mV of "
+                                       f"calibration's {found_op['nbv']:.5f} V")
+        found_op.update(nbv_lock=nbv_lock, leak=leak)
     return found_op
-
-
-def filter_ohm(corner):
-    """NBV's filter resistor RF (ohm) in the bias cell of the corner's netlist, at its kr."""
-    _, body = lpfread.subckt(Path(corner.netlist).read_text(), "bias")
-    lines = [words for words in body if words[0].lower() == "rf"]
-    if len(lines) != 1:
-        raise measure.MeasureError("the bias cell holds no single filter resistor RF")
-    return lpfread.element_value(lines[0], corner.params)
-
-
-def lock_nbv(nbv, leak, rf):
-    """NBV in lock at each tap: the operating point's (NS1 closing RF) less RF times the current into
-    vco_v2i's NBV pin (A, positive into the gates; the kit's gate current flows out of them when hot)."""
-    nbv, leak = np.asarray(nbv, float), np.asarray(leak, float)
-    if nbv.shape != leak.shape or not np.all(np.isfinite(leak)) or not rf > 0:
-        raise measure.MeasureError(f"lock_nbv: NBV {nbv}, gate current {leak}, RF {rf}")
-    if np.any(np.abs(leak) * rf > 0.02):
-        raise measure.MeasureError(f"lock_nbv: {np.max(np.abs(leak)) * 1e12:.1f} pA through RF moves NBV by over 20 mV")
-    return nbv - rf * leak
 
 
 def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), stop=None, saves=(), divider=True,
@@ -433,8 +430,8 @@ def deck(corner, points, name="ring", ratios=((0.0, 12),), resets=(), gates=(), 
         moved = [i > 0 and scales[i] != scales[i - 1] for i in range(len(points))]
         times = [when + (SUPPLY_DELAY if step else VCTRL_DELAY) for when, step in zip(begins, moved)]
         edges = [SUPPLY_EDGE if step else VCTRL_EDGE for step in moved]
-        # NBV: one level at each supply, or with the gate current through RF counted (bias_taps' nbv_lock) the
-        # point's tap's, stepping with VCTRL
+        # NBV: one level at each supply (calibration's, PRE high), or as in lock (bias_taps' nbv_lock, PRE low)
+        # the point's tap's, stepping with VCTRL
         nbv = [float(sources[scale]["nbv_lock"][tap]) if "nbv_lock" in sources[scale] else float(sources[scale]["nbv"])
                for (_, tap), scale in zip(points, scales)]
         lines += [f"bvc vc_s 0 V=({staircase(levels, times, edges)})*{up}",
@@ -476,12 +473,12 @@ def check_temp(log, temp, what):
 
 
 def run(corner, folder, points, name="ring", divider=True, scales=None, temp=None, bias=True, start=START_SOURCES,
-        gate_leak=False):
+        lock=False):
     """[(vctrl, f_ring, f_out)] for each (band, tap) point, measured in one run; `scales` and `temp` as
     in deck(). With `bias` the bias cell is in the run and the first point waits for its start-up at the
     run's temperature; without it, VCTRL and NBV are at the bias's operating point (bias_taps) and the
     first point waits `start` (START_SOURCES unless given); with `scales`, the bias's operating point is
-    found at each supply, and with `gate_leak` NBV is each tap's in lock (bias_taps' nbv_lock).
+    found at each supply, and with `lock` NBV is each tap's in lock, with PRE low (bias_taps' nbv_lock).
     Every window is sized to the corner (measuring, start)."""
     at = corner.temp if temp is None else temp
     scales = list(scales or [1.0] * len(points))
@@ -491,7 +488,7 @@ def run(corner, folder, points, name="ring", divider=True, scales=None, temp=Non
     else:
         once = len(set(scales)) == 1 and scales[0] == 1.0
         sources = {scale: bias_taps(corner, folder, temp, scale, "bias_taps" if once else f"{name}_bias_taps_x{scale:g}",
-                                    gate_leak=gate_leak)
+                                    lock=lock)
                    for scale in sorted(set(scales))}
         volts, steps = {scale: op["vpre"] for scale, op in sources.items()}, STEPS_SOURCES if at >= 0 else STEPS_SOURCES_COLD
         first = start + measuring(points[0][0], corner, points[0][1], scales[0])
@@ -499,9 +496,9 @@ def run(corner, folder, points, name="ring", divider=True, scales=None, temp=Non
             print(f"# {name}: the bias by its operating point at {corner.name}, {at:g} C, supply x{scale:g}: VPRE at "
                   "taps 0..7 " + " ".join(f"{v:.5f}" for v in op["vpre"]) + f" V, NBV {op['nbv']:.5f} V", flush=True)
             if "nbv_lock" in op:
-                print(f"# {name}: vco_v2i's gate current through RF in lock, taps 0..7: " + " ".join(
-                    f"{i * 1e12:+.2f}" for i in op["leak"]) + " pA into its NBV pin; NBV in lock " +
-                    " ".join(f"{v:.5f}" for v in op["nbv_lock"]) + " V", flush=True)
+                print(f"# {name}: NBV in lock (PRE low), taps 0..7: " + " ".join(f"{v:.5f}" for v in op["nbv_lock"]) +
+                      " V; vco_v2i's gate current there " + " ".join(f"{i * 1e12:+.2f}" for i in op["leak"]) +
+                      " pA into its NBV pin", flush=True)
     log, _ = ngrun.run_stepped(lambda step: deck(corner, points, name=name, divider=divider, step=step, first=first,
                                                  scales=scales, temp=temp, sources=sources)[0], steps, folder, name)
     check_temp(log, at, name)

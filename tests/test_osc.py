@@ -295,14 +295,14 @@ def test_drift_runs_without_the_bias_cell_at_the_other_end(monkeypatch, capsys):
     class Corner:
         temp, name = 125.0, "tt"
     seen = {}
-    def run(corner, folder, points, name, divider, scales, temp, bias, start, gate_leak):
-        seen.update(points=points, scales=scales, temp=temp, bias=bias, divider=divider, start=start, gate_leak=gate_leak)
+    def run(corner, folder, points, name, divider, scales, temp, bias, start, lock):
+        seen.update(points=points, scales=scales, temp=temp, bias=bias, divider=divider, start=start, lock=lock)
         return [(0.3, 2.0e9 if k == 0 else 3.5e9, 0.0) for _, k in points]
     monkeypatch.setattr(ring, "run", run)
     table = {b: {ring.TAP: (0.0, F3[b], 0.0)} for b in range(32)}
     margin = osc.drift(Corner(), None, table)
     assert seen["bias"] is False and seen["divider"] is False and seen["temp"] == -40 and seen["start"] == osc.DRIFT_START
-    assert seen["gate_leak"] is True                       # NBV as in lock: vco_v2i's gate current through RF
+    assert seen["lock"] is True                            # NBV as in lock: PRE low, the bypass open
     assert sorted(set(seen["scales"])) == [0.95, 1.05]
     assert margin == pytest.approx(100 * min(math.log(3.5 / 3.0), math.log(2.0 / 2.0)) - 100 / 64, rel=1e-9)
 
@@ -416,7 +416,7 @@ def test_bias_taps_falls_back_to_a_deck_a_tap_when_the_eight_fail(tmp_path, monk
 @pytest.mark.parametrize("temp, steps", [(-40, [2.5e-12, 2e-12, 1e-12]), (125, [3e-12, 2e-12])])
 def test_a_run_without_the_bias_steps_at_2p5_ps_when_cold_and_falls_back_finer(tmp_path, monkeypatch, temp, steps):
     seen = {}
-    monkeypatch.setattr(ring, "bias_taps", lambda corner, folder, temp, scale, name, gate_leak=False: {"vpre": np.array(VPRE_TT125), "nbv": 0.2566})
+    monkeypatch.setattr(ring, "bias_taps", lambda corner, folder, temp, scale, name, lock=False: {"vpre": np.array(VPRE_TT125), "nbv": 0.2566})
     def run_stepped(make_deck, tried, folder, name):
         seen.update(steps=list(tried), first=make_deck(tried[0]))
         raise ngrun.RunError("stop here")
@@ -426,48 +426,68 @@ def test_a_run_without_the_bias_steps_at_2p5_ps_when_cold_and_falls_back_finer(t
     assert seen["steps"] == steps and f" 0 {steps[0]:.3g}\n" in seen["first"]
 
 
-# ---- NBV in lock: vco_v2i's gate current through the bias's filter resistor (drift run) -----------------
+# ---- NBV in lock: the bias's operating point with PRE low (drift run) -----------------------------------
 
-def test_lock_nbv_counts_the_gate_current_through_rf():
-    nbv = np.full(8, 0.25065)
-    leak = np.linspace(-48e-12, -44e-12, 8)                 # ff 125 C: the gates' current flows out of them
-    got = ring.lock_nbv(nbv, leak, 64e6)
-    assert got[0] == pytest.approx(0.25065 + 3.072e-3, abs=1e-9) and got[-1] == pytest.approx(0.25065 + 2.816e-3, abs=1e-9)
-    assert ring.lock_nbv(nbv, -leak, 64e6)[0] == pytest.approx(0.25065 - 3.072e-3, abs=1e-9)   # into the gates: lower
-    for bad in (np.full(8, np.nan), np.zeros(7), np.full(8, 1e-9)):  # garbled, short, or over 20 mV through RF
-        with pytest.raises(measure.MeasureError):
-            ring.lock_nbv(nbv, bad, 64e6)
+NBV_LOCK = [0.25937 + 1e-5 * k for k in range(8)]          # tt 125 C: NBV 2.8 mV above calibration's (bias-14)
+LEAK = [-34.4e-12 + 0.2e-12 * k for k in range(8)]          # the gates' current flows out of them when hot
 
 
-def test_filter_resistor_read_from_the_bias_netlist(tmp_path):
-    corner = tt_corner(tmp_path, 125)
-    corner.params["kr"] = 1.2
-    (tmp_path / "cells.spice").write_text(".subckt bias VDD VSS NBV\nRF NVD NBV {80Meg*kr} m=1\nCF NBV VSS {10p*kc} m=1\n.ends\n")
-    assert ring.filter_ohm(corner) == pytest.approx(96e6, rel=1e-12)
-    (tmp_path / "cells.spice").write_text(".subckt bias VDD VSS NBV\nCF NBV VSS {10p*kc} m=1\n.ends\n")
-    with pytest.raises(measure.MeasureError):
-        ring.filter_ohm(corner)
-
-
-def test_bias_taps_senses_the_gate_current_into_each_vco_v2i(tmp_path, monkeypatch):
-    corner = tt_corner(tmp_path, 125)
-    (tmp_path / "cells.spice").write_text(".subckt bias VDD VSS NBV\nRF NVD NBV {80Meg*kr} m=1\n.ends\n")
+def fake_lock(monkeypatch, nbv_lock=NBV_LOCK, leak=LEAK, swept=False):
+    """run_analysis for bias_taps with lock: the calibration deck (PRE high) and the lock deck (PRE low)."""
     seen = {}
     def run_analysis(text, folder, name, values=(), files=(), fast=True):
-        seen["text"] = text
-        found = ({f"v(vpre{k})": [v] for k, v in enumerate(VPRE_TT125)} | {f"v(nbv{k})": [0.25660] for k in range(8)}
-                 | {f"i(vleak{k})": [-24e-12 + 1e-12 * k] for k in range(8)})
-        if missing := [name for name in values if name not in found]:
+        seen[name] = text
+        lock = name.endswith("_lock")
+        if swept:
+            found = {"supply": [0.665]} | ({f"nbv{k}": [v] for k, v in enumerate(nbv_lock)} | {f"ileak{k}": [v] for k, v in enumerate(leak)}
+                                           if lock else {f"vpre{k}": [v] for k, v in enumerate(VPRE_TT125)} | {f"nbv{k}": [0.2566] for k in range(8)})
+        else:
+            found = ({f"v(nbv{k})": [v] for k, v in enumerate(nbv_lock)} | {f"i(vleak{k})": [v] for k, v in enumerate(leak)}
+                     if lock else {f"v(vpre{k})": [v] for k, v in enumerate(VPRE_TT125)} | {f"v(nbv{k})": [0.2566] for k in range(8)})
+        if missing := [n for n in values if n not in found]:
             raise ngrun.RunError(f"'{missing[0]}' was never printed")
+        assert sorted(values) == sorted(found)
         return found, "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
     monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
-    found = ring.bias_taps(corner, tmp_path, gate_leak=True)
-    assert "xv2i3 vdd 0 vpre3 nbvg3 vn3 vp3 vco_v2i" in seen["text"] and "vleak3 nbv3 nbvg3 0" in seen["text"]
-    assert found["nbv"] == pytest.approx(0.25660)            # the operating point's, for calibration's runs
-    assert found["nbv_lock"][0] == pytest.approx(0.25660 + 1.92e-3, abs=1e-9)
-    assert found["nbv_lock"][7] == pytest.approx(0.25660 + 1.36e-3, abs=1e-9)
-    plain = ring.bias_taps(corner, tmp_path)
-    assert "nbv_lock" not in plain and "vleak" not in seen["text"]
+    return seen
+
+
+def test_bias_taps_in_lock_reads_nbv_with_pre_low(tmp_path, monkeypatch):
+    seen = fake_lock(monkeypatch)
+    found = ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, lock=True)
+    assert found["nbv"] == pytest.approx(0.2566)                  # calibration's, for the band run
+    assert list(found["nbv_lock"]) == NBV_LOCK and list(found["leak"]) == LEAK
+    assert list(seen) == ["bias_taps", "bias_taps_lock"]
+    lock = seen["bias_taps_lock"]
+    # PRE low (the cell's fourth pin at 0), VCTRL from a source at the calibration deck's VPRE of that tap,
+    # the current into vco_v2i's NBV pin sensed
+    assert "xbias3 vdd 0 vdd 0 sel0_3 sel1_3 sel2_3 nb3 nbv3 vpre3 bias" in lock
+    assert f"vvc3 vc3 0 DC {VPRE_TT125[3]:.6f}" in lock and "xv2i3 vdd 0 vc3 nbvg3 vn3 vp3 vco_v2i" in lock
+    assert "vleak3 nbv3 nbvg3 0" in lock
+    assert "xbias3 vdd 0 vdd vdd sel0_3" in seen["bias_taps"] and "vleak" not in seen["bias_taps"]
+    plain = ring.bias_taps(tt_corner(tmp_path, 125), tmp_path)
+    assert "nbv_lock" not in plain
+
+
+@pytest.mark.parametrize("nbv_lock, leak, why", [
+    ([0.2566] * 7 + [float("nan")], LEAK, "NBV in lock"),
+    (NBV_LOCK, LEAK[:7] + [float("nan")], "NBV in lock"),
+    ([0.2566] * 7 + [0.2566 + 0.021], LEAK, "within 20 mV"),           # over 20 mV from calibration's: garbled
+    ([0.2566] * 7 + [0.2566 - 0.021], LEAK, "within 20 mV"),
+    (NBV_LOCK[:7], LEAK, "never printed"),                            # a tap missing
+])
+def test_bias_taps_in_lock_refuses(tmp_path, monkeypatch, nbv_lock, leak, why):
+    fake_lock(monkeypatch, nbv_lock, leak)
+    with pytest.raises((measure.MeasureError, ngrun.RunError), match=why):
+        ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, lock=True)
+
+
+def test_bias_taps_in_lock_at_a_scaled_supply_reads_the_end_of_the_sweep(tmp_path, monkeypatch):
+    seen = fake_lock(monkeypatch, swept=True)
+    found = ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, temp=125, scale=0.95, name="drift_bias_taps_x0.95", lock=True)
+    assert list(found["nbv_lock"]) == NBV_LOCK and list(found["leak"]) == LEAK
+    lock = seen["drift_bias_taps_x0.95_lock"]
+    assert "dc vdd 0.7 0.665 -0.007\n" in lock and "let ileak3 = i(vleak3)[last]" in lock and "let nbv3 = v(nbv3)[last]" in lock
 
 
 def test_the_drift_deck_holds_each_taps_nbv_in_lock(tmp_path):
@@ -481,19 +501,3 @@ def test_the_drift_deck_holds_each_taps_nbv_in_lock(tmp_path):
     assert value(begins[1] - 0.1e-9) == pytest.approx(OP_UP["nbv"] + 1e-3, abs=1e-6)
     assert value(begins[2] - 0.1e-9) == pytest.approx(OP_UP["nbv"] + 2e-3, abs=1e-6)
     assert value(stop) == pytest.approx(OP_UP["nbv"] + 1e-3, abs=1e-6)
-
-
-def test_bias_taps_reads_the_gate_current_at_the_end_of_the_sweep(tmp_path, monkeypatch):
-    corner = tt_corner(tmp_path, 125)
-    (tmp_path / "cells.spice").write_text(".subckt bias VDD VSS NBV\nRF NVD NBV {80Meg*kr} m=1\n.ends\n")
-    seen = {}
-    def run_analysis(text, folder, name, values=(), files=(), fast=True):
-        seen["text"] = text
-        found = ({"supply": [0.665]} | {f"vpre{k}": [v] for k, v in enumerate(VPRE_TT125)} | {f"nbv{k}": [0.3082] for k in range(8)}
-                 | {f"ileak{k}": [2e-12] for k in range(8)})
-        assert sorted(values) == sorted(found)
-        return found, "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
-    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
-    found = ring.bias_taps(corner, tmp_path, temp=-40, scale=0.95, gate_leak=True)
-    assert "let ileak3 = i(vleak3)[last]" in seen["text"]
-    assert found["nbv_lock"] == pytest.approx(np.full(8, 0.3082 - 0.16e-3), abs=1e-9)
