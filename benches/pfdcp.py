@@ -48,7 +48,6 @@ import re
 import resource
 import sys
 import time
-from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -106,12 +105,12 @@ GRID_STEP, FINE_STEP = 25e-12, 2.5e-12
 PUMP_STEPS = [GRID_STEP, FINE_STEP]
 # Where a pump deck finds no operating point with the supply up (ss, -40 C, 0.665 V, kr = kc = 0.8: Newton,
 # gmin and source stepping all fail at some taps; pfd-05, crossings-01), each of its transients starts from
-# a guess that a ramped start gives: ngspice's transient operating point (optran) with every source ramped
-# from 0 V over RAMP (STEP its largest step, LENGTH in all), its node voltages written (wrnodev) and set
-# as .nodeset, from which Newton converges to the operating point itself (pfdcp-07). A second set of
-# steps serves where the first stalls.
-RAMP_STARTS = [(50e-12, 100e-9, 20e-9), (10e-12, 40e-9, 10e-9)]
-OP_FAILED = re.compile(r"(?i)op failed|operating point could not be simulated|dc solution failed")
+# the .nodeset of a ramped start (spicerun.ramp_guess), from which Newton converges to the operating point
+# itself (pfdcp-07).
+RAMP_STARTS = spicerun.RAMP_STARTS
+nodeset_lines = spicerun.nodeset_lines
+ramp_guess = spicerun.ramp_guess
+OP_FAILED = spicerun.OP_FAILED
 SPUR_CYCLES = 3                 # reference cycles of the spur run: the net charge a cycle is steady from
 SPUR_JUDGED = 2                 # the second; the last two, Fourier (the last four of five read the same
                                 # harmonics within 0.4 %: tt, ss, pfdcp-04)
@@ -280,47 +279,6 @@ def transients_run(log, count, name):
     runs = len(re.findall(r"(?m)^No\. of Data Rows\s*:\s*[1-9]", log))
     if runs != count:
         raise ngrun.RunError(f"{name}: {runs} of {count} transients ran to their end")
-
-
-def nodeset_lines(text):
-    """.nodeset lines from a file that ngspice's wrnodev wrote ('.ic v(node) = volts' a line, comments
-    starting with '*'); a line of any other form, a value that is not a finite number, or no node at all
-    raises ngrun.RunError."""
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        m = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line)
-        try:
-            value = float(m.group(2)) if m else None
-        except ValueError:
-            value = None
-        if value is None or not np.isfinite(value):
-            raise ngrun.RunError(f"wrnodev: an unreadable line {line!r}")
-        lines.append(f".nodeset v({m.group(1)})={value:.9g}")
-    if not lines:
-        raise ngrun.RunError("wrnodev: no node voltage written")
-    return lines
-
-
-def ramp_guess(circuit, folder, name):
-    """A .nodeset for `circuit` (deck lines without analysis): its operating point found by ngspice's
-    transient operating point with every source ramped from 0 V (RAMP_STARTS, the next where one fails),
-    node voltages written by wrnodev. Fails where none gives an operating point."""
-    failed = []
-    for step, length, ramp in RAMP_STARTS:
-        text = "\n".join([f"* {name}: the operating point from a ramped start", *circuit, ".control",
-                          f"optran 0 0 0 {step:.3g} {length:.3g} {ramp:.3g}", "op", f"wrnodev {name}.ic",
-                          ".endc", ".end"]) + "\n"
-        (Path(folder) / f"{name}.ic").unlink(missing_ok=True)
-        try:
-            spicerun.run_analysis(text, folder, name, files=[f"{name}.ic"], fast=False)
-        except ngrun.RunError as error:
-            failed.append(f"{step * 1e12:g} ps steps: {str(error).splitlines()[0][:160]}")
-            continue
-        return nodeset_lines((Path(folder) / f"{name}.ic").read_text())
-    raise ngrun.RunError(f"{name}: no operating point from a ramped start either ({'; '.join(failed)})")
 
 
 def run_transients(make_deck, circuit, count, folder, name):

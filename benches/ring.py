@@ -262,13 +262,14 @@ def staircase(levels, times, tau):
     return "".join(terms)
 
 
-def bias_taps_deck(corner, taps, vdd, temp, name, lock=None):
+def bias_taps_deck(corner, taps, vdd, temp, name, lock=None, direct=False):
     """bias_taps' deck for `taps` (one bias cell and vco_v2i a tap) at the supply `vdd`, and the names it
     prints: an operating point, or at a supply off the corner's a DC sweep to it. As in calibration (EN
     and PRE high) each vco_v2i takes VCTRL from its cell's VPRE; with `lock` ({tap: VCTRL volts}) as in
     lock: PRE low (NBV through its filter, the bypass open, the VPRE buffer off), VCTRL from a source at
-    that tap's VPRE, and the current into vco_v2i's NBV pin sensed."""
-    nominal = corner.vdd
+    that tap's VPRE, and the current into vco_v2i's NBV pin sensed. With `direct` the supply is at `vdd`
+    from the start (an operating point, no sweep)."""
+    nominal = vdd if direct else corner.vdd
     swept = vdd != nominal
     # rshunt: 10 Tohm from every node to ground (30 fA at NBV, beside pA of gate current) lets the operating
     # point converge at ss -40 C with the 20x vco_v2i, where gmin and source stepping both failed (vco-11)
@@ -313,33 +314,53 @@ def bias_taps_deck(corner, taps, vdd, temp, name, lock=None):
 
 
 def run_taps(corner, folder, temp, vdd, name, lock=None):
-    """The values of bias_taps_deck's eight taps ({'v(vpre0)': [volts], ...}, the sweep's under the same
-    names), and the log: one deck of eight cells, or where its operating point fails, one deck a tap."""
-    swept = vdd != corner.vdd
+    """The values of bias_taps_deck's eight taps ({'v(vpre0)': [volts], ...}, a sweep's under the same
+    names), and the log: one deck of eight cells; where its operating point fails, one deck a tap; where a
+    tap's fails too, that tap's operating point at `vdd` from the .nodeset of a ramped start
+    (spicerun.ramp_guess)."""
+    def named(found):
+        # a sweep's values ('nbv3', 'ileak3') under the operating point's names
+        if vdd != corner.vdd and "supply" in found:
+            if abs(found["supply"][0] - vdd) > 1e-6:
+                raise measure.MeasureError(f"bias_taps: the sweep ended at {found['supply'][0]:.6g} V, not at {vdd:.6g} V")
+            return {(f"i(v{key[1:]})" if key.startswith("ileak") else f"v({key})"): value
+                    for key, value in found.items() if key != "supply"}
+        return found
+
     text, names = bias_taps_deck(corner, range(8), vdd, temp, name, lock)
     try:
         found, log = spicerun.run_analysis(text, folder, name, values=names, fast=False)
-        logs = [log]
+        return named(found), check_log_temp(log, temp, name)
     except ngrun.RunError as error:
         # Hazard: with the 32x vco_v2i the eight cells' one operating point failed at ss -40 C (gmin and
         # source stepping and the transient start), where each cell's own converged (vco-11): a tap a deck
         print(f"# {name}: the eight taps' operating point failed ({str(error).splitlines()[0][:120]}); one deck a tap")
-        found, logs = {}, []
-        for tap in range(8):
-            text, names = bias_taps_deck(corner, [tap], vdd, temp, f"{name}_tap{tap}", lock)
+    found, logs = {}, []
+    for tap in range(8):
+        text, names = bias_taps_deck(corner, [tap], vdd, temp, f"{name}_tap{tap}", lock)
+        try:
             one, log = spicerun.run_analysis(text, folder, f"{name}_tap{tap}", values=names, fast=False)
-            if swept and "supply" in found and abs(one["supply"][0] - found["supply"][0]) > 1e-9:
-                raise measure.MeasureError(f"bias_taps: tap {tap}'s sweep ended at {one['supply'][0]:.6g} V")
-            found |= one
-            logs.append(log)
-    log = "\n".join(logs)
-    if swept:
-        if abs(found["supply"][0] - vdd) > 1e-6:
-            raise measure.MeasureError(f"bias_taps: the sweep ended at {found['supply'][0]:.6g} V, not at {vdd:.6g} V")
-        found = {(f"i(v{key[1:]})" if key.startswith("ileak") else f"v({key})"): value for key, value in found.items()}
+            one = named(one)
+        except ngrun.RunError as error:
+            if not spicerun.OP_FAILED.search(str(error)):
+                raise
+            # Hazard: with PRE low at -40 C (tt, the supply 5 % down) a tap's own operating point failed too
+            print(f"# {name}_tap{tap}: its operating point failed ({str(error).splitlines()[0][:120]}); again at "
+                  f"{vdd:g} V from the nodeset of a ramped start", flush=True)
+            text, names = bias_taps_deck(corner, [tap], vdd, temp, f"{name}_tap{tap}", lock, direct=True)
+            circuit, control = text.split("\n.control\n", 1)
+            nodeset = spicerun.ramp_guess(circuit.split("\n"), folder, f"{name}_tap{tap}_ramp")
+            one, log = spicerun.run_analysis("\n".join([circuit, *nodeset, ".control", control]), folder,
+                                             f"{name}_tap{tap}_from_ramp", values=names, fast=False)
+        found |= one
+        logs.append(log)
+    return found, check_log_temp("\n".join(logs), temp, name)
+
+
+def check_log_temp(log, temp, name):
     if temp is not None:
         check_temp(log, temp, name)
-    return found
+    return log
 
 
 def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", lock=False):
@@ -361,7 +382,7 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", lock=False
     if not (isinstance(scale, (int, float)) and 0.5 < scale < 1.5):
         raise ValueError(f"bias_taps: a supply scale near 1, not {scale!r}")
     vdd = float(f"{corner.vdd * scale:.6g}")
-    found = run_taps(corner, folder, temp, vdd, name)
+    found, _ = run_taps(corner, folder, temp, vdd, name)
     vpre = np.array([found[f"v(vpre{tap})"][0] for tap in range(8)])
     nbv = np.array([found[f"v(nbv{tap})"][0] for tap in range(8)])
     if not np.all(np.isfinite(vpre)) or np.any(np.diff(vpre) <= 0):
@@ -372,7 +393,7 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", lock=False
         raise measure.MeasureError(f"bias_taps: NBV is not one level at every tap: {nbv}")
     found_op = {"vpre": vpre, "nbv": float(np.median(nbv))}
     if lock:
-        held = run_taps(corner, folder, temp, vdd, f"{name}_lock", {tap: vpre[tap] for tap in range(8)})
+        held, _ = run_taps(corner, folder, temp, vdd, f"{name}_lock", {tap: vpre[tap] for tap in range(8)})
         nbv_lock = np.array([held[f"v(nbv{tap})"][0] for tap in range(8)])
         leak = np.array([held[f"i(vleak{tap})"][0] for tap in range(8)])
         if not (np.all(np.isfinite(nbv_lock)) and np.all(np.isfinite(leak))) or np.any(np.abs(nbv_lock - found_op["nbv"]) > LOCK_NBV_SPAN):

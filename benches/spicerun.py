@@ -28,6 +28,15 @@ SENSE_OHM = 1e9
 FAST_OP = "option gminsteps=0"
 
 
+# Where a deck's operating point fails with the supply up (ss, -40 C: pfdcp's pump decks, the bias with PRE
+# low), a guess from a ramped start: ngspice's transient operating point (optran) with every source ramped
+# from 0 V over RAMP (STEP its largest step, LENGTH in all), its node voltages written (wrnodev) for a
+# .nodeset, from which Newton converges to the operating point itself (doc/notes/pfdcp-07). The second
+# set of steps serves where the first stalls.
+RAMP_STARTS = [(50e-12, 100e-9, 20e-9), (10e-12, 40e-9, 10e-9)]
+OP_FAILED = re.compile(r"(?i)op failed|operating point could not be simulated|dc solution failed")
+
+
 def fast_op(deck_text, fast=True):
     """The deck with FAST_OP as the first line of its .control section (fast), or as it is."""
     if not fast:
@@ -117,3 +126,44 @@ def logic(node, vdd, high, edge_at=None, edge=30e-12):
     else:
         wave = f"PWL(0 0 {edge_at:.4e} 0 {edge_at + edge:.4e} {level})"
     return ngrun.driver(node, wave)
+
+
+def nodeset_lines(text):
+    """.nodeset lines from a file that ngspice's wrnodev wrote ('.ic v(node) = volts' a line, comments
+    starting with '*'); a line of any other form, a value that is not a finite number, or no node at all
+    raises ngrun.RunError."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        m = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line)
+        try:
+            value = float(m.group(2)) if m else None
+        except ValueError:
+            value = None
+        if value is None or not np.isfinite(value):
+            raise ngrun.RunError(f"wrnodev: an unreadable line {line!r}")
+        lines.append(f".nodeset v({m.group(1)})={value:.9g}")
+    if not lines:
+        raise ngrun.RunError("wrnodev: no node voltage written")
+    return lines
+
+
+def ramp_guess(circuit, folder, name):
+    """A .nodeset for `circuit` (deck lines without analysis): its operating point found by ngspice's
+    transient operating point with every source ramped from 0 V (RAMP_STARTS, the next where one fails),
+    node voltages written by wrnodev. Fails where none gives an operating point."""
+    failed = []
+    for step, length, ramp in RAMP_STARTS:
+        text = "\n".join([f"* {name}: the operating point from a ramped start", *circuit, ".control",
+                          f"optran 0 0 0 {step:.3g} {length:.3g} {ramp:.3g}", "op", f"wrnodev {name}.ic",
+                          ".endc", ".end"]) + "\n"
+        (Path(folder) / f"{name}.ic").unlink(missing_ok=True)
+        try:
+            run_analysis(text, folder, name, files=[f"{name}.ic"], fast=False)
+        except ngrun.RunError as error:
+            failed.append(f"{step * 1e12:g} ps steps: {str(error).splitlines()[0][:160]}")
+            continue
+        return nodeset_lines((Path(folder) / f"{name}.ic").read_text())
+    raise ngrun.RunError(f"{name}: no operating point from a ramped start either ({'; '.join(failed)})")

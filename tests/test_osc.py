@@ -501,3 +501,50 @@ def test_the_drift_deck_holds_each_taps_nbv_in_lock(tmp_path):
     assert value(begins[1] - 0.1e-9) == pytest.approx(OP_UP["nbv"] + 1e-3, abs=1e-6)
     assert value(begins[2] - 0.1e-9) == pytest.approx(OP_UP["nbv"] + 2e-3, abs=1e-6)
     assert value(stop) == pytest.approx(OP_UP["nbv"] + 1e-3, abs=1e-6)
+
+
+def test_bias_taps_in_lock_takes_a_tap_whose_operating_point_fails_from_a_ramped_start(tmp_path, monkeypatch):
+    # the eight taps' deck and tap 1's own fail to converge (PRE low, -40 C, the supply 5 % down): tap 1 is
+    # then solved at the scaled supply directly, from the nodeset of a ramped start
+    seen, ramps = {}, []
+    def run_analysis(text, folder, name, values=(), files=(), fast=True):
+        seen[name] = text
+        if name.endswith("_lock") or name.endswith("_lock_tap1"):
+            raise ngrun.RunError(f"{name} (log x): Error: Transient op failed, timestep too small")
+        tap = int(re.search(r"tap(\d)", name).group(1)) if "_tap" in name else None
+        if "_lock" not in name:
+            found = {"supply": [0.665]} | {f"vpre{k}": [v] for k, v in enumerate(VPRE_TT125)} | {f"nbv{k}": [0.2566] for k in range(8)}
+        elif name.endswith("_from_ramp"):
+            found = {f"v(nbv{tap})": [NBV_LOCK[tap]], f"i(vleak{tap})": [LEAK[tap]]}
+        else:
+            found = {"supply": [0.665], f"nbv{tap}": [NBV_LOCK[tap]], f"ileak{tap}": [LEAK[tap]]}
+        return {n: found[n] for n in values}, "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
+    monkeypatch.setattr(ring.spicerun, "ramp_guess", lambda circuit, folder, name: ramps.append((name, circuit)) or [".nodeset v(nbv1)=0.259"])
+    found = ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, temp=-40, scale=0.95, name="drift_x0.95", lock=True)
+    assert list(found["nbv_lock"]) == NBV_LOCK and list(found["leak"]) == LEAK
+    assert [name for name, _ in ramps] == ["drift_x0.95_lock_tap1_ramp"]
+    direct = seen["drift_x0.95_lock_tap1_from_ramp"]
+    assert "vdd vdd 0 DC 0.665\n" in direct and "dc vdd" not in direct and ".nodeset v(nbv1)=0.259\n" in direct
+    assert "\nop\n" in direct and ".temp -40" in direct and "xbias1 vdd 0 vdd 0 sel0_1" in direct
+    assert not any(line.startswith((".control", "op", "dc ")) for line in ramps[0][1])   # the ramp gets the circuit alone
+
+
+def test_bias_taps_fails_where_the_ramped_start_fails_too_and_not_on_a_garbled_print(tmp_path, monkeypatch):
+    def run_analysis(text, folder, name, values=(), files=(), fast=True):
+        if "_lock" in name:
+            raise ngrun.RunError(f"{name}: Error: Transient op failed, timestep too small")
+        found = {f"v(vpre{k})": [v] for k, v in enumerate(VPRE_TT125)} | {f"v(nbv{k})": [0.2566] for k in range(8)}
+        return {n: found[n] for n in values}, "Doing analysis at TEMP = 125.000000\n"
+    monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
+    def no_ramp(circuit, folder, name):
+        raise ngrun.RunError(f"{name}: no operating point from a ramped start either")
+    monkeypatch.setattr(ring.spicerun, "ramp_guess", no_ramp)
+    with pytest.raises(ngrun.RunError, match="ramped start either"):
+        ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, lock=True)
+    called = []
+    monkeypatch.setattr(ring.spicerun, "ramp_guess", lambda *a: called.append(a) or [])
+    fake_lock(monkeypatch, NBV_LOCK[:7], LEAK)                   # a tap missing from the print: no ramped start
+    with pytest.raises(ngrun.RunError, match="never printed"):
+        ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, lock=True)
+    assert called == []
