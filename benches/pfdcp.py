@@ -61,6 +61,14 @@ GRID, GRID_BEFORE, GRID_AFTER_FALL, GRID_AFTER_RISE = 8e-12, -20e-12, 240e-12, 4
 PULSE_GRID, FINE_FROM, FINE_TO = 2e-12, -4e-12, 160e-12
 GRID_STEP, FINE_STEP = 25e-12, 2.5e-12
 PUMP_STEPS = [GRID_STEP, FINE_STEP]
+# Where a pump deck finds no operating point with the supply up (ss, -40 C, 0.665 V, kr = kc = 0.8: Newton,
+# gmin and source stepping all fail at some taps; pfd-05, crossings-01), each of its transients starts from
+# the .nodeset of a ramped start (spicerun.ramp_guess), from which Newton converges to the operating point
+# itself (pfdcp-07).
+RAMP_STARTS = spicerun.RAMP_STARTS
+nodeset_lines = spicerun.nodeset_lines
+ramp_guess = spicerun.ramp_guess
+OP_FAILED = spicerun.OP_FAILED
 SPUR_CYCLES = 3                 # reference cycles of the spur run: the net charge a cycle is steady from
 SPUR_JUDGED = 2                 # the second; the last two, Fourier (the last four of five read the same
                                 # harmonics within 0.4 %: tt, ss, pfdcp-04)
@@ -184,16 +192,17 @@ def pump_circuit(corner, trim, preset, ref_falls, div_falls):
     return lines
 
 
-def pump_deck(corner, trim, presets, offsets, name, step):
-    """One deck, one transient per preset voltage (each from its own operating point)."""
+def pump_deck(corner, trim, presets, offsets, name, step, nodeset=(), first=0):
+    """One deck, one transient per preset voltage (each from its own operating point; `nodeset`, lines
+    from ramp_guess, where the deck holds one preset), writing NAME_k.txt for k from `first`."""
     falls, per_cycle, _ = edges_for(offsets)
     stop = falls[-1] + T_REF - LEAD_IN + 0.05e-9
     lines = [f"* {name}: pump bench at {corner.name}, trim {trim}, presets {', '.join(f'{v:.4f}' for v in presets)} V",
              *pump_circuit(corner, trim, presets[0], falls, falls + per_cycle),
-             *event_grid(pump_events(falls, falls + per_cycle), step),
+             *event_grid(pump_events(falls, falls + per_cycle), step), *nodeset,
              ".control", "set numdgt=12", "save v(ref) v(div) v(vctrl) i(vmeas)",
              "set wr_singlescale", "set wr_vecnames"]
-    for k, v in enumerate(presets):
+    for k, v in enumerate(presets, first):
         lines += [f"alter vvpre dc = {v:.6f}", f"tran 1p {stop:.6e} 0 {step:.3g}",
                   f"wrdata {name}_{k}.txt v(ref) v(div) v(vctrl) i(vmeas)"]
     lines += ["rusage all", ".endc", ".end"]
@@ -203,21 +212,70 @@ def pump_deck(corner, trim, presets, offsets, name, step):
 PUMP_VECTORS = ["ref", "div", "vctrl", "imeas"]
 
 
-def run_transients(make_deck, count, folder, name):
-    """Run a deck of `count` transients (at each step of PUMP_STEPS until one goes through), checking
-    that every transient ran to its end."""
-    # the operating points by source stepping first (spicerun.FAST_OP: 200 iterations against 3,300)
-    log, step = spicerun.with_fast_op(
-        lambda fast: ngrun.run_stepped(lambda s: spicerun.fast_op(make_deck(s), fast), PUMP_STEPS, folder, name), name)
+class OpFailed(ngrun.RunError):
+    """A deck whose operating point failed (as opposed to a transient that stalled)."""
+
+
+def run_deck(make_deck, steps, folder, name):
+    """ngrun.run_stepped, except that a failed operating point raises OpFailed at once: it is not a
+    stall, and a finer step does not mend it ("Transient op failed, timestep too small"). Returns the log
+    and the step that served."""
+    for k, step in enumerate(steps):
+        try:
+            return ngrun.run(make_deck(step), folder, name), step
+        except ngrun.RunError as error:
+            if OP_FAILED.search(str(error)):
+                raise OpFailed(str(error)) from None
+            if "timestep too small" not in str(error).lower() or k == len(steps) - 1:
+                raise
+            print(f"# {name}: stalled at a {step * 1e12:g} ps step limit (timestep too small); run again at "
+                  f"{steps[k + 1] * 1e12:g} ps", flush=True)
+    raise ngrun.RunError(f"{name}: no time step given")
+
+
+def transients_run(log, count, name):
     runs = len(re.findall(r"(?m)^No\. of Data Rows\s*:\s*[1-9]", log))
     if runs != count:
         raise ngrun.RunError(f"{name}: {runs} of {count} transients ran to their end")
+
+
+def run_transients(make_deck, circuit, count, folder, name):
+    """Run a deck of `count` transients (at each step of PUMP_STEPS until one goes through), checking
+    that every transient ran to its end. make_deck(step, k, nodeset) with k None gives the whole deck,
+    with k an index the deck of that transient alone; circuit(k) its lines. Where the deck's operating
+    points fail, each transient runs alone from ramp_guess's nodeset; where that fails too, the bench
+    fails."""
+    # the operating points by source stepping first (spicerun.FAST_OP: 200 iterations against 3,300)
+    try:
+        log, step = spicerun.with_fast_op(
+            lambda fast: run_deck(lambda s: spicerun.fast_op(make_deck(s, None, ()), fast), PUMP_STEPS, folder, name),
+            name)
+        transients_run(log, count, name)
+        return step
+    except OpFailed as error:
+        print(f"# {name}: no operating point with the supply up ({str(error).splitlines()[0][:120]}); each transient "
+              "again, from the nodeset of a ramped start", flush=True)
+    for k in range(count):
+        nodeset = ramp_guess(circuit(k), folder, f"{name}_ramp{k}")
+        try:
+            log, step = run_deck(lambda s: make_deck(s, k, nodeset), PUMP_STEPS, folder, f"{name}_{k}_from_ramp")
+        except OpFailed as error:
+            raise ngrun.RunError(f"{name}, transient {k}: the operating point failed from the ramped start's "
+                                 f"nodeset too ({str(error).splitlines()[0][:160]})") from None
+        transients_run(log, 1, f"{name}_{k}_from_ramp")
     return step
 
 
 def run_pump(corner, folder, trim, presets, offsets, name):
     """Zero-charge offset at each preset VCTRL: [{preset, vctrl, offsets, charges, zero, shift}]."""
-    run_transients(lambda step: pump_deck(corner, trim, presets, offsets, name, step), len(presets), folder, name)
+    falls, per_cycle, _ = edges_for(offsets)
+
+    def deck(step, k, nodeset):
+        chosen = presets if k is None else [presets[k]]
+        return pump_deck(corner, trim, chosen, offsets, name, step, nodeset, 0 if k is None else k)
+
+    run_transients(deck, lambda k: pump_circuit(corner, trim, presets[k], falls, falls + per_cycle), len(presets),
+                   folder, name)
     return [read_pump(ngrun.read_table(folder / f"{name}_{k}.txt", PUMP_VECTORS), corner.vdd, offsets, v)
             for k, v in enumerate(presets)]
 
@@ -646,12 +704,16 @@ def trim_code(currents, kvco):
 
 
 # ---- spur -----------------------------------------------------------------------------------------
-def spur_deck(corner, trim, vlock, offset, step):
-    falls = T_FIRST + T_REF * np.arange(SPUR_CYCLES)
+def spur_falls():
+    return T_FIRST + T_REF * np.arange(SPUR_CYCLES)
+
+
+def spur_deck(corner, trim, vlock, offset, step, nodeset=()):
+    falls = spur_falls()
     stop = falls[-1] + T_REF - LEAD_IN + 0.05e-9
     lines = [f"* spur: pump bench at {corner.name}, trim {trim}, VCTRL {vlock:.4f} V, DIV {offset * 1e12:+.2f} ps",
              *pump_circuit(corner, trim, vlock, falls, falls + offset),
-             *event_grid(pump_events(falls, falls + offset), step),
+             *event_grid(pump_events(falls, falls + offset), step), *nodeset,
              f".tran 1p {stop:.6e} 0 {step:.3g}",
              ".control", "set numdgt=12", "save v(ref) v(div) v(vctrl) i(vmeas)", "run", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "wrdata spur.txt v(ref) v(div) v(vctrl) i(vmeas)", ".endc", ".end"]
@@ -742,9 +804,8 @@ def main():
     # 4. spur at the lock voltage, DIV at the zero-charge offset interpolated between the taps
     zero = float(np.interp(vlock, [r["vctrl"] for r in results], zeros))
     shift = float(np.mean([r["shift"] for r in results]))
-    spicerun.with_fast_op(lambda fast: ngrun.run_stepped(
-        lambda step: spicerun.fast_op(spur_deck(corner, trim, vlock, zero - shift, step), fast), PUMP_STEPS, folder,
-        "spur"), "spur")
+    run_transients(lambda step, _, nodeset: spur_deck(corner, trim, vlock, zero - shift, step, nodeset),
+                   lambda _: pump_circuit(corner, trim, vlock, spur_falls(), spur_falls() + zero - shift), 1, folder, "spur")
     amps, q, vmean, offset = read_spur(ngrun.read_table(folder / "spur.txt", PUMP_VECTORS), vdd)
     spurs = [pumpmeas.spur_dbc(2 * kvco, a, h * F_REF) for h, a in enumerate(amps, 1)]
     print(f"# spur run: VCTRL {vmean:.4f} V, DIV {offset * 1e12:+.3f} ps after REF, net charge "

@@ -52,7 +52,8 @@ counter, and the drift of the bands the search picks, at signoff's corner.
 - `drift`: for N = 8..12, the band the search picks at this temperature, run at the other end of
   -40..125 C with the supply 5 % up, then down, at taps 0 and 7; only at -40 and 125 C. The bias by
   its operating point at that temperature and supply, VCTRL and NBV stepping with the supply, NBV as
-  it holds in lock, vco_v2i's gate current through the filter resistor counted (doc/notes/osc-09).
+  it holds in lock (PRE low, the filter's bypass open: its off leakage and vco_v2i's gate current
+  through the filter resistor counted; doc/notes/osc-09, bias-15).
 
 With the wires doubled (the _w2 points) only `bands` runs. Prints fout_min_ghz, fout_max_ghz,
 overlap_min_pct (a band's step: the step of its tap-3 frequency), div_err (ratios dividing wrongly,
@@ -100,7 +101,9 @@ voltage; positive into OUT). Runs, at most two ngspice at once:
 3. static phase: one transient a tap from its own operating point, four taps a deck, two decks at
    once; REF through 200 ohm, DIV from a copy of the divider's output stage; one cycle at each of
    two offsets 15.8 ps apart about the predicted zero, further offsets while the zero lies outside
-   (doc/notes/pfdcp-06); the zero interpolated between the offsets that bracket it.
+   (doc/notes/pfdcp-06); the zero interpolated between the offsets that bracket it. Where a deck
+   finds no operating point with the supply up (ss, -40 C, 0.665 V), each of its transients runs
+   alone from the `.nodeset` of a ramped start; where that fails too, the bench fails (pfdcp-07).
 4. spur: preset at the lock voltage, DIV at the interpolated zero, three cycles; VCTRL's amplitude
    A_h at h x 250 MHz over the last two, spur_h = 20 log10(Kvco_out A_h / (2 h f_ref)) with
    Kvco_out twice the ring's.
