@@ -254,7 +254,8 @@ def test_half_cycle_steps_start_the_divider_at_the_falling_edge(tt):
 
 def test_release_on_the_rising_edge_is_outside_the_model_start(tt):
     """RSTB rising with PFDEN on the release's rising edge: DIV's first fall comes about 2 ns after
-    REF's, outside the start that the model assumes."""
+    REF's, outside the start that the model assumes: a little under 2 ns, since UP is on, boosted, for
+    those 2 ns and the ring speeds up as C2 charges (1.73 ns at tt with R 2.5k, C1 75p, C2 1.25p)."""
     m, lv = tt
     exp = plant.expected_entry(m, 10)
     p = plant.Plant(m, lv)
@@ -263,7 +264,7 @@ def test_release_on_the_rising_edge_is_outside_the_model_start(tt):
     d.run(c, 60)
     d.run(dict(c, rstb=1, pre=0, pfden=1, boost=1, gear=1), 3)
     (r,) = p.releases
-    assert r["e0"] > r["bound"] and r["e0"] == pytest.approx(2e-9, abs=0.15e-9)
+    assert r["e0"] > r["bound"] and 1.5e-9 < r["e0"] < 2e-9
 
 
 def test_boost_gear_differing_is_refused(tt):
