@@ -344,17 +344,53 @@ def run_taps(corner, folder, temp, vdd, name, lock=None):
         except ngrun.RunError as error:
             if not spicerun.OP_FAILED.search(str(error)):
                 raise
-            # Hazard: with PRE low at -40 C (tt, the supply 5 % down) a tap's own operating point failed too
-            print(f"# {name}_tap{tap}: its operating point failed ({str(error).splitlines()[0][:120]}); again at "
-                  f"{vdd:g} V from the nodeset of a ramped start", flush=True)
+            # Hazard: with PRE low at -40 C (tt and ss, the supply 5 % down) a tap's own operating point failed
+            # too, and Newton from a ramped start's nodeset as well (ss): from 25 C down a DC sweep of the
+            # temperature, at the tap's supply, converges (bias-14); elsewhere the ramped start
             text, names = bias_taps_deck(corner, [tap], vdd, temp, f"{name}_tap{tap}", lock, direct=True)
-            circuit, control = text.split("\n.control\n", 1)
-            nodeset = spicerun.ramp_guess(circuit.split("\n"), folder, f"{name}_tap{tap}_ramp")
-            one, log = spicerun.run_analysis("\n".join([circuit, *nodeset, ".control", control]), folder,
-                                             f"{name}_tap{tap}_from_ramp", values=names, fast=False)
+            circuit, _ = text.split("\n.control\n", 1)
+            if temp is not None and temp != CONTINUE_FROM:
+                print(f"# {name}_tap{tap}: its operating point failed ({str(error).splitlines()[0][:120]}); again at "
+                      f"{vdd:g} V by a sweep of the temperature from {CONTINUE_FROM:g} C", flush=True)
+                one, log = spicerun.run_analysis(circuit + "\n" + continuation(names, temp), folder,
+                                                 f"{name}_tap{tap}_by_temp", values=["points"] + [last_name(n) for n in names],
+                                                 fast=False)
+                if one.pop("points")[0] != continuation_points(temp):
+                    raise measure.MeasureError(f"bias_taps: {name}_tap{tap}'s sweep of the temperature stopped short")
+                one = {n: one[last_name(n)] for n in names}
+            else:
+                print(f"# {name}_tap{tap}: its operating point failed ({str(error).splitlines()[0][:120]}); again at "
+                      f"{vdd:g} V from the nodeset of a ramped start", flush=True)
+                nodeset = spicerun.ramp_guess(circuit.split("\n"), folder, f"{name}_tap{tap}_ramp")
+                one, log = spicerun.run_analysis("\n".join([circuit, *nodeset, ".control", text.split("\n.control\n", 1)[1]]),
+                                                 folder, f"{name}_tap{tap}_from_ramp", values=names, fast=False)
         found |= one
         logs.append(log)
     return found, check_log_temp("\n".join(logs), temp, name)
+
+
+CONTINUE_FROM = 25.0     # C: where a sweep of the temperature to a failed operating point starts
+CONTINUE_STEP = 5.0
+
+
+def continuation_points(temp):
+    return int(round(abs(temp - CONTINUE_FROM) / CONTINUE_STEP)) + 1
+
+
+def last_name(name):
+    """'v(nbv3)' -> 'last_nbv3': the name under which continuation prints its value."""
+    return "last_" + name[2:-1]
+
+
+def continuation(names, temp):
+    """The control section of a DC sweep of the temperature from CONTINUE_FROM to `temp`, printing the
+    number of points and the last point's values of `names` (under last_name)."""
+    step = CONTINUE_STEP if temp > CONTINUE_FROM else -CONTINUE_STEP
+    lines = [".control", f"dc temp {CONTINUE_FROM:g} {temp:g} {step:g}", "let last = length(v(vdd)) - 1",
+             "let points = length(v(vdd))", "print points"]
+    for n in names:
+        lines += [f"let {last_name(n)} = {n}[last]", f"print {last_name(n)}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def check_log_temp(log, temp, name):

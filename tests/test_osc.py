@@ -503,10 +503,9 @@ def test_the_drift_deck_holds_each_taps_nbv_in_lock(tmp_path):
     assert value(stop) == pytest.approx(OP_UP["nbv"] + 1e-3, abs=1e-6)
 
 
-def test_bias_taps_in_lock_takes_a_tap_whose_operating_point_fails_from_a_ramped_start(tmp_path, monkeypatch):
-    # the eight taps' deck and tap 1's own fail to converge (PRE low, -40 C, the supply 5 % down): tap 1 is
-    # then solved at the scaled supply directly, from the nodeset of a ramped start
-    seen, ramps = {}, []
+def lock_fallback(monkeypatch, temp_line):
+    """run_analysis where the eight taps' lock deck and tap 1's own fail to converge; tap 1's fallback answers."""
+    seen = {}
     def run_analysis(text, folder, name, values=(), files=(), fast=True):
         seen[name] = text
         if name.endswith("_lock") or name.endswith("_lock_tap1"):
@@ -516,17 +515,47 @@ def test_bias_taps_in_lock_takes_a_tap_whose_operating_point_fails_from_a_ramped
             found = {"supply": [0.665]} | {f"vpre{k}": [v] for k, v in enumerate(VPRE_TT125)} | {f"nbv{k}": [0.2566] for k in range(8)}
         elif name.endswith("_from_ramp"):
             found = {f"v(nbv{tap})": [NBV_LOCK[tap]], f"i(vleak{tap})": [LEAK[tap]]}
+        elif name.endswith("_by_temp"):
+            found = {"points": [14], f"last_nbv{tap}": [NBV_LOCK[tap]], f"last_vleak{tap}": [LEAK[tap]]}
         else:
             found = {"supply": [0.665], f"nbv{tap}": [NBV_LOCK[tap]], f"ileak{tap}": [LEAK[tap]]}
-        return {n: found[n] for n in values}, "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+        return {n: found[n] for n in values}, temp_line
     monkeypatch.setattr(ring.spicerun, "run_analysis", run_analysis)
-    monkeypatch.setattr(ring.spicerun, "ramp_guess", lambda circuit, folder, name: ramps.append((name, circuit)) or [".nodeset v(nbv1)=0.259"])
+    return seen
+
+
+def test_bias_taps_in_lock_takes_a_failed_tap_cold_by_a_sweep_of_the_temperature(tmp_path, monkeypatch):
+    # the eight taps' deck and tap 1's own fail to converge (PRE low, -40 C, the supply 5 % down): tap 1 is
+    # then solved at the scaled supply directly, by a DC sweep of the temperature from 25 C
+    seen = lock_fallback(monkeypatch, "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
     found = ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, temp=-40, scale=0.95, name="drift_x0.95", lock=True)
     assert list(found["nbv_lock"]) == NBV_LOCK and list(found["leak"]) == LEAK
-    assert [name for name, _ in ramps] == ["drift_x0.95_lock_tap1_ramp"]
+    swept = seen["drift_x0.95_lock_tap1_by_temp"]
+    assert "vdd vdd 0 DC 0.665\n" in swept and "dc vdd" not in swept and "dc temp 25 -40 -5\n" in swept
+    assert "let last_nbv1 = v(nbv1)[last]" in swept and "let last_vleak1 = i(vleak1)[last]" in swept
+    assert "xbias1 vdd 0 vdd 0 sel0_1" in swept
+
+
+def test_bias_taps_refuses_a_sweep_of_the_temperature_that_stops_short(tmp_path, monkeypatch):
+    lock_fallback(monkeypatch, "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
+    monkeypatch.setattr(ring, "continuation_points", lambda temp: 15)
+    with pytest.raises(measure.MeasureError, match="stopped short"):
+        ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, temp=-40, scale=0.95, name="drift_x0.95", lock=True)
+
+
+def test_continuation_points_counts_both_ends():
+    assert ring.continuation_points(-40) == 14 and ring.continuation_points(125) == 21 and ring.continuation_points(25) == 1
+
+
+def test_bias_taps_in_lock_takes_a_failed_tap_at_its_own_temperature_from_a_ramped_start(tmp_path, monkeypatch):
+    seen = lock_fallback(monkeypatch, "Doing analysis at TEMP = 125.000000\n")
+    ramps = []
+    monkeypatch.setattr(ring.spicerun, "ramp_guess", lambda circuit, folder, name: ramps.append((name, circuit)) or [".nodeset v(nbv1)=0.259"])
+    found = ring.bias_taps(tt_corner(tmp_path, 125), tmp_path, scale=0.95, name="drift_x0.95", lock=True)
+    assert list(found["nbv_lock"]) == NBV_LOCK and [name for name, _ in ramps] == ["drift_x0.95_lock_tap1_ramp"]
     direct = seen["drift_x0.95_lock_tap1_from_ramp"]
     assert "vdd vdd 0 DC 0.665\n" in direct and "dc vdd" not in direct and ".nodeset v(nbv1)=0.259\n" in direct
-    assert "\nop\n" in direct and ".temp -40" in direct and "xbias1 vdd 0 vdd 0 sel0_1" in direct
+    assert "\nop\n" in direct and "xbias1 vdd 0 vdd 0 sel0_1" in direct
     assert not any(line.startswith((".control", "op", "dc ")) for line in ramps[0][1])   # the ramp gets the circuit alone
 
 
