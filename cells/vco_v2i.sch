@@ -86,3 +86,10 @@ C {devices/capa.sym} 240 250 0 0 {name=CW5 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 240 220 0 0 {name=l39 lab=SB}
 C {devices/lab_pin.sym} 240 280 0 0 {name=l40 lab=VSS}
 T {wire load: \{cw\} on every net but the supplies} 0 300 0 0 0.15 0.15 {}
+C {nfet.sym} 900 0 0 0 {name=N8 model=nmos_rvt l=160n nfin=192}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l41 lab=VP}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l42 lab=VCTRL}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l44 lab=VSS}
+T {input, NMOS rvt 192 fins l=160n: below its zero-TC point to tap 7, so it adds top current hot (ss: 2.5 uA at tap 3
+and -40 C, 250 uA at tap 7, 125 C, 0.632 V): the hot ring's tuning above a band chosen cold (drift rule, crossings-02)} 880 45 0 0 0.15 0.15 {}
