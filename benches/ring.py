@@ -120,7 +120,7 @@ NBV_R = "10"            # NBV on the bias's filter capacitor CF (cells/bias.sch,
 NBV_C = "{10p*kc}"      # behind 10 ohm follows the supply's rise within 0.12 ns x kc
 SWEEP_STEPS = 5          # bias_taps at a scaled supply: steps of the supply's DC sweep from the corner's (1 % each)
 SOURCE_TOLERANCE = 1e-3  # V: a measured VCTRL further from its tap's VPRE (bias_taps) means the source is not there
-LOCK_NBV_SPAN = 20e-3    # V: NBV in lock further from calibration's means a garbled operating point (bias-14: 0.1-4.4 mV)
+LOCK_NBV_SPAN = 20e-3    # V: NBV in lock further from calibration's means a garbled operating point (seen: up to 6.4 mV, osc-10)
 # Largest time step without the bias, and the reruns': STEPS at 0 C and above (4 ps stalled at tt 125 C,
 # at 212 ns of 231, node vctrl); below 0 C 2.5 ps, then 2 and 1.5 ps. 3 ps stalled at ff -40 C (2.75 ns,
 # doc/notes/osc-07) and at tt -40 C (208 ns: band 20, tap 7, in its window); 2.5 ps ran the band runs of tt

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {vco_v2i: VCTRL to the ring's starve biases.
-VP diode current I = I(N1) + I(N7) + I(N2) - I(N3). The ring runs slower when hot at a fixed current
+VP diode current I = I(N1) + I(N7) + I(N2) + I(N8) - I(N3). The ring runs slower when hot at a fixed current
 (by 9 % at 30 uA, 15 % at 46 uA: ss, band 29), so I rises with temperature where it must:
 N1 (plain mirror, falls with Iu = Vgs/R) and N7 (degenerated mirror, rises about as kT/q) hold the floor
-flat over temperature; N2 (lvt, below its zero-TC point up to the middle taps) rises with temperature there.
+flat over temperature; N2 (lvt, below its zero-TC point up to the middle taps) rises with temperature there, N8 (rvt) up to tap 7.
 N3 props up the low end; N5/N6 copy I into the VN diode. VCTRL sees gates only.} -40 -340 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -220 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -200 0 0 {name=p2 lab=VSS}
