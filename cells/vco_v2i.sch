@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {vco_v2i: VCTRL to the ring's starve biases.
-VP diode current I = I(N1) + I(N7) + I(N2) - I(N3). The ring runs slower when hot at a fixed current
+VP diode current I = I(N1) + I(N7) + I(N2) + I(N8) - I(N3). The ring runs slower when hot at a fixed current
 (by 9 % at 30 uA, 15 % at 46 uA: ss, band 29), so I rises with temperature where it must:
 N1 (plain mirror, falls with Iu = Vgs/R) and N7 (degenerated mirror, rises about as kT/q) hold the floor
-flat over temperature; N2 (lvt, below its zero-TC point up to the middle taps) rises with temperature there.
+flat over temperature; N2 (lvt, below its zero-TC point up to the middle taps) rises with temperature there, N8 (rvt) up to tap 7.
 N3 props up the low end; N5/N6 copy I into the VN diode. VCTRL sees gates only.} -40 -340 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -220 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -200 -200 0 0 {name=p2 lab=VSS}
@@ -86,3 +86,10 @@ C {devices/capa.sym} 240 250 0 0 {name=CW5 value="\{cw\}" m=1}
 C {devices/lab_pin.sym} 240 220 0 0 {name=l39 lab=SB}
 C {devices/lab_pin.sym} 240 280 0 0 {name=l40 lab=VSS}
 T {wire load: \{cw\} on every net but the supplies} 0 300 0 0 0.15 0.15 {}
+C {nfet.sym} 900 0 0 0 {name=N8 model=nmos_rvt l=160n nfin=192}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l41 lab=VP}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l42 lab=VCTRL}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l44 lab=VSS}
+T {input, NMOS rvt 192 fins l=160n: below its zero-TC point to tap 7, so it adds top current hot (ss: 2.5 uA at tap 3
+and -40 C, 250 uA at tap 7, 125 C, 0.632 V): the hot ring's tuning above a band chosen cold (drift rule, crossings-02)} 880 45 0 0 0.15 0.15 {}
