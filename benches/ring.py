@@ -330,7 +330,7 @@ def run_taps(corner, folder, temp, vdd, name, lock=None):
                 raise
             # Hazard: with PRE low at -40 C (tt and ss, the supply 5 % down) a tap's own operating point failed
             # too, and Newton from a ramped start's nodeset as well (ss): from 25 C down a DC sweep of the
-            # temperature, at the tap's supply, converges (bias-14); elsewhere the ramped start
+            # temperature, at the tap's supply, converges (bias-15); elsewhere the ramped start
             text, names = bias_taps_deck(corner, [tap], vdd, temp, f"{name}_tap{tap}", lock, direct=True)
             circuit, _ = text.split("\n.control\n", 1)
             if temp is not None and temp != CONTINUE_FROM:
@@ -397,7 +397,7 @@ def bias_taps(corner, folder, temp=None, scale=1.0, name="bias_taps", lock=False
     (doc/notes/osc-07); where the eight's operating point fails, one deck a tap (vco-11). With `lock`,
     also 'nbv_lock' [8] and 'leak' [8]: NBV at each tap as it holds in lock, from a second operating point
     with PRE low (the bypass open: NBV through the filter resistor, with the bypass's off leakage and
-    vco_v2i's gate current, bias-14) and VCTRL at that tap's VPRE, and the current into vco_v2i's NBV pin
+    vco_v2i's gate current, bias-15) and VCTRL at that tap's VPRE, and the current into vco_v2i's NBV pin
     there (A, positive into the gates)."""
     if not (isinstance(scale, (int, float)) and 0.5 < scale < 1.5):
         raise ValueError(f"bias_taps: a supply scale near 1, not {scale!r}")

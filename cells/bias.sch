@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 900 950 0 1 {name=l55 lab=NBV}
 C {devices/lab_pin.sym} 900 920 0 1 {name=l56 lab=VSS}
 T {bypass of RF (PRE, start window, EN low), N half; 5 fins: off, each fin leaks 0.16-0.42 pA from NBV (GIDL, gate edge) through RF} 920 970 0 0 0.15 0.15 {}
 T {Bypass, P half: off, its gate at VDD leaks 0.007-0.03 pA a fin into NBV, against the N half's pull out of it;
-5 + 64 fins keep the two within 1 pA of each other at every corner (NBV within 0.1 mV of NVD in lock, bias-14).} 0 1040 0 0 0.2 0.2 {}
+5 + 64 fins keep the two within 1 pA of each other at every corner (NBV within 0.1 mV of NVD in lock, bias-15).} 0 1040 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1140 0 0 {name=NS1P model=pmos_lvt l=20n nfin=64}
 C {devices/lab_pin.sym} 20 1110 0 1 {name=l367 lab=NBV}
 C {devices/lab_pin.sym} -20 1140 0 0 {name=l368 lab=BY1B}

@@ -428,7 +428,7 @@ def test_a_run_without_the_bias_steps_at_2p5_ps_when_cold_and_falls_back_finer(t
 
 # ---- NBV in lock: the bias's operating point with PRE low (drift run) -----------------------------------
 
-NBV_LOCK = [0.25937 + 1e-5 * k for k in range(8)]          # tt 125 C: NBV 2.8 mV above calibration's (bias-14)
+NBV_LOCK = [0.25937 + 1e-5 * k for k in range(8)]          # tt 125 C: NBV 2.8 mV above calibration's (bias-15)
 LEAK = [-34.4e-12 + 0.2e-12 * k for k in range(8)]          # the gates' current flows out of them when hot
 
 

@@ -20,7 +20,7 @@ Fix (benches/ring.py, benches/osc.py; commits aee6261, 20779b3, b21f934):
   print that takes no fallback.
 
 Runs (`signoff sim signoff/kilnpll.toml osc --corner C --at temp=T --at cw=1.5e-16 --at cspine=5e-14
--j 1`, commit cf4198f's cells: bias-14's bypass, vco_v2i with crossings-02's rvt input; the benches of
+-j 1`, commit cf4198f's cells: bias-15's bypass, vco_v2i with crossings-02's rvt input; the benches of
 20779b3 for tt 125 C, b21f934 for the rest). NBV in lock less calibration's over taps 0..7 (the smallest and largest), printed by each run:
 
 | run | drift_margin_pct (least at) | NBV in lock less calibration's (x1.05; x0.95) | cpu_min |

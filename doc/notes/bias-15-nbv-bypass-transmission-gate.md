@@ -1,4 +1,4 @@
-# bias: NBV's bypass as a transmission gate (review G5)
+# bias: NBV's bypass as a transmission gate
 
 Runs: scratch decks on the bias netlist of commit ead0f52 (and the same netlist with NS1 put back at
 64 fins, "before"), ngspice 45. `op`: the bias with EN high, SEL = 0, VPRE on 26 pF x kc, NBV on the
