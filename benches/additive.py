@@ -20,7 +20,7 @@ STRIDE = POINTS // 2 + 1  # offset steps from one kick to the next (schedule()):
                           # largest move (tt, the one-a-cycle schedule of commit ba11d7c)
 START = 1.5e-9          # first kick (the paths settle after the supply ramp)
 STEPS = [3e-12, 2e-12]
-STEPS_COLD = [2e-12, 1.5e-12]  # below 0 C: the 4x ring stalled at node r1p at 3 and 2 ps at ff -40 C (vco-11)
+STEPS_COLD = [2e-12, 1.5e-12, 1e-12]  # below 0 C: the 4x ring stalled at node r1p at 3 and 2 ps at ff -40 C (vco-11)
 
 
 def steps(corner):

@@ -27,7 +27,7 @@ NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
 BIAS_POINTS = 16        # bias points over one cycle for .noise
 STEPS = [4e-12, 3e-12, 2e-12]  # largest time step (83 a cycle at 3.0 GHz; 5 ps stalled at the start, tt),
                         # and the finer ones a stalled run is repeated at (3 ps stalled at ff -40 C, a CI run)
-STEPS_COLD = [2e-12, 1.5e-12]  # below COLD: 4 ps stalled in the ring's start at both ff -40 C points in every
+STEPS_COLD = [2e-12, 1.5e-12, 1e-12]  # below COLD: 4 ps stalled in the ring's start at both ff -40 C points in every
 COLD = 0.0              # recorded first-cut run (model-bench-09's and -08's), and 3 ps and 2 ps at both on the 4x ring
                         # with vco_v2i at 32x (node vctrla, 1.3-1.4 ns; vco-11); a stalled start costs 3-5 CPU s
 

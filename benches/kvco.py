@@ -19,7 +19,8 @@ TAP_SETTLE = 0.5e-9     # after a tap change (VCTRL behind 100 ohm and 1 pF: 0.1
 MEASURE_PERIODS = 1.3   # of the band's tap-3 period (window()): 1.4-1.6 periods at every tap (tt)
 STEPS = [3e-12, 2e-12]  # largest time step (110 a cycle at 3 GHz), and the finer one a stalled run is
                         # repeated at: 4 ps stalled in the ring, band 8, tt (doc/notes/model-bench-01)
-STEPS_COLD = [2e-12, 1.5e-12]  # below 0 C: the 4x ring stalled at node nbv at 3 ps and 2 ps at ff -40 C (vco-11)
+STEPS_COLD = [2e-12, 1.5e-12, 1e-12]  # below 0 C: the 4x ring stalled at node nbv at 3 ps and 2 ps at ff -40 C (vco-11);
+                                      # with vco_v2i's rvt input at 2 and 1.5 ps (node vdd, tune0, model-05)
 NODES = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n", "r4p", "r4n"]
 SETTLED = 2e-3          # V: VCTRL may move this much over a window
 TAP_TOLERANCE = 0.005   # of VDD: VCTRL further from its tap's voltage means the source is not there

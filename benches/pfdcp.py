@@ -423,7 +423,7 @@ RING_SETTLE = 0.5e-9            # after a band change
 RING_VSETTLE = 1.0e-9           # after a VCTRL change (200 ohm into 1 pF and the converter)
 R_VCTRL = 200                   # the bench's source into VCTRL in the ring runs
 RING_STEPS = [5e-12, 3.3e-12, 2e-12]   # 50 steps a cycle at 4 GHz; finer ones for a stalled run (ff: ngspice stalls at 5 ps after an edge at -40 C)
-RING_STEPS_COLD = [2e-12, 1.5e-12]     # below 0 C: every first-cut ring run at ff stalled at 5 ps (the CI's and
+RING_STEPS_COLD = [2e-12, 1.5e-12, 1e-12] # below 0 C: every first-cut ring run at ff stalled at 5 ps (the CI's and
                                        # pfdcp-04's); on the 4x ring at 3.3 and 2 ps too (node nbv, 1.4-1.8 ns; vco-11)
 def ring_steps(corner):
     """The ring runs' step limits at this corner, the first first."""

@@ -84,7 +84,7 @@ SETTLED = 2e-3          # VCTRL may move this much over a measuring window
 # of tt 125 C, at -40 C), so cold runs start at 2 ps.
 STEP = 3e-12
 STEPS = [STEP, 2e-12]
-STEPS_COLD = [2e-12, 1.5e-12]
+STEPS_COLD = [2e-12, 1.5e-12, 1e-12]   # 1 ps: a cold stall at 2 and 1.5 ps (model-05)
 # With the bias by its operating point (bias=False):
 START_SOURCES = 5e-9    # the ring's own start: the supply rises about VDD_UP, VCTRL and NBV with it, and the
                         # ring's periods are within 0.005 % of band 0's settled one from 3.4 ns (ff -40 C) and

@@ -305,7 +305,7 @@ def test_ring_tuning_measures_only_the_band_a_moved_pick_needs(monkeypatch):
 def test_ring_runs_take_the_cold_steps_below_0_c():
     import types
     import kvco
-    assert kvco.steps(types.SimpleNamespace(temp=-40.0)) == kvco.STEPS_COLD == [2e-12, 1.5e-12]
+    assert kvco.steps(types.SimpleNamespace(temp=-40.0)) == kvco.STEPS_COLD == [2e-12, 1.5e-12, 1e-12]
     assert kvco.steps(types.SimpleNamespace(temp=25.0)) == kvco.STEPS == [3e-12, 2e-12]
     assert kvco.steps(types.SimpleNamespace(temp=0.0)) == kvco.STEPS
 
@@ -313,5 +313,5 @@ def test_ring_runs_take_the_cold_steps_below_0_c():
 def test_additive_run_takes_the_cold_steps_below_0_c():
     import types
     import additive
-    assert additive.steps(types.SimpleNamespace(temp=-40.0)) == additive.STEPS_COLD == [2e-12, 1.5e-12]
+    assert additive.steps(types.SimpleNamespace(temp=-40.0)) == additive.STEPS_COLD == [2e-12, 1.5e-12, 1e-12]
     assert additive.steps(types.SimpleNamespace(temp=25.0)) == additive.STEPS == [3e-12, 2e-12]

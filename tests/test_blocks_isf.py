@@ -292,7 +292,7 @@ def test_additive_sensitivities_known_answer(monkeypatch):
 
 def test_isf_steps_start_cold_runs_at_2_ps_and_warm_ones_at_4():
     from types import SimpleNamespace
-    assert isf.steps(SimpleNamespace(temp=-40.0)) == pytest.approx([2e-12, 1.5e-12])
+    assert isf.steps(SimpleNamespace(temp=-40.0)) == pytest.approx([2e-12, 1.5e-12, 1e-12])
     assert isf.steps(SimpleNamespace(temp=125.0))[0] == pytest.approx(4e-12)
     assert isf.steps(SimpleNamespace(temp=0.0))[0] == pytest.approx(4e-12)      # COLD is below 0 C
     assert isf.steps(SimpleNamespace(temp=25.0))[-1] == pytest.approx(2e-12)

@@ -509,7 +509,7 @@ def test_static_phase_gives_up_past_reach(monkeypatch):
 
 def test_ring_runs_take_the_cold_steps_below_0_c():
     import types
-    assert pfdcp.ring_steps(types.SimpleNamespace(temp=-40.0)) == pfdcp.RING_STEPS_COLD == [2e-12, 1.5e-12]
+    assert pfdcp.ring_steps(types.SimpleNamespace(temp=-40.0)) == pfdcp.RING_STEPS_COLD == [2e-12, 1.5e-12, 1e-12]
     assert pfdcp.ring_steps(types.SimpleNamespace(temp=125.0)) == pfdcp.RING_STEPS == [5e-12, 3.3e-12, 2e-12]
 
 
