@@ -33,27 +33,27 @@ TAP_TOLERANCE = 0.005   # of VDD: VCTRL further from its tap's voltage means the
 # confirmed on that run's own tap-3 frequencies by the search's rule (confirm); where one does not
 # hold, the search run follows and the bench goes on as at a point not recorded. A record never sets
 # a figure: every band is measured.
-# Every entry: the cells of commit d8cea97 (the 4x ring, vco_v2i at 32x), one search run (run at
-# tap 3 over SEARCH_BANDS, the bias by ring.bias_taps, 2 ps and 1.5 ps on a stall as oscmm's runs),
-# the picks by pick_band, each pick and the band above run at tap 3 and held by confirm with no move
-# (doc/notes/oscmm-05, its record runs; on 72d76f6's 20x converter the same picks, frequencies within
-# 0.08 %).
+# Every entry: one search run (run at tap 3 over SEARCH_BANDS, the bias by ring.bias_taps), the picks
+# by pick_band, each pick and the band above run at tap 3 and held by confirm. ss at its own wires: the
+# cells of commit d8cea97 (the 4x ring, vco_v2i at 32x; doc/notes/oscmm-05), held on cf4198f's
+# converter; the others from the model bench's runs on the converter with its rvt input (cf4198f's
+# cells, the search's frequencies to 0.1 MHz as the runs printed them; doc/notes/model-05).
 RECORDED = {
     # tt; tt with doubled wires
     ("tt", 0.70, 25.0, 1.0, 1.0, 0.15e-15, 50e-15):
-        ((1.4312678, 1.7252092, 2.1182662, 2.7981067, 3.8477873), {"2g": 18, "3g": 27}),
+        ((1.4731, 1.7756, 2.1799, 2.8789, 3.9541), {"2g": 17, "3g": 26}),
     ("tt", 0.70, 25.0, 1.0, 1.0, 0.30e-15, 100e-15):
-        ((1.4257647, 1.7140515, 2.1038141, 2.7691675, 3.7789734), {"2g": 18, "3g": 27}),
+        ((1.4674, 1.7642, 2.1652, 2.8490, 3.8835), {"2g": 17, "3g": 26}),
     # ss; ss with doubled wires
     ("ss", 0.665, 125.0, 1.2, 1.2, 0.15e-15, 50e-15):
         ((1.0108439, 1.2374014, 1.5532112, 2.1264253, 3.0654609), {"2g": 24, "3g": 30}),
     ("ss", 0.665, 125.0, 1.2, 1.2, 0.30e-15, 100e-15):
-        ((1.0073284, 1.2294728, 1.5432656, 2.1048827, 3.0101592), {"2g": 25, "3g": 30}),
+        ((1.0382, 1.2671, 1.5911, 2.1698, 3.0985), {"2g": 24, "3g": 30}),
     # ff; ff with doubled wires (the search runs stalled at 2 ps and ran at 1.5 ps)
     ("ff", 0.735, -40.0, 0.8, 0.8, 0.15e-15, 50e-15):
-        ((2.1081700, 2.4838424, 2.9629223, 3.7328738, 4.8085454), {"2g": 5, "3g": 20}),
+        ((2.1773, 2.5650, 3.0595, 3.8534, 4.9602), {"2g": 4, "3g": 19}),
     ("ff", 0.735, -40.0, 0.8, 0.8, 0.30e-15, 100e-15):
-        ((2.0991872, 2.4666969, 2.9418228, 3.6942515, 4.7275711), {"2g": 5, "3g": 20}),
+        ((2.1680, 2.5474, 3.0378, 3.8136, 4.8768), {"2g": 4, "3g": 19}),
 }
 
 
