@@ -13,19 +13,19 @@ from model import discrete
 from model.loop import LoopValues, linear_figures, open_loop, response
 
 # ---- the gain-trim law's constants: the one place (the logic copies TRIM_K and ICP_BASE) ----
-# Target loop gain Icp*Kvco/N = 24 mA*MHz/V with R 2.5k, C1 75p, C2 1.25p (doc/notes/model-05). The law
+# Target loop gain Icp*Kvco/N = 23 mA*MHz/V with R 2.5k, C1 75p, C2 1.25p (doc/notes/model-05). The law
 # sees Kvco through the gain counter at taps 3 and 7, where the loop locks (the band search leaves the
 # target at or above tap 3): Kvco ~ dc / (GATE_S * TAP_SPAN_NOMINAL), dc the count at tap 7 minus
 # tap 3, and sets Icp = Iu (B + T) with B + T = K N / dc, so K = G0 * TAP_SPAN_NOMINAL * GATE_S / Iu_nominal.
 ICP_UNIT_NOMINAL = 3.0e-6       # A, the pump's unit at tt, twice the bias unit (cp-07): Iu = V/R, moves as 1/kr
 ICP_BASE = 2                    # B, the codes always on (cp-06)
 TRIM_CODES = 32                 # T = 0..31
-TARGET_LOOP_GAIN = 24e-3 * 1e6     # Icp*Kvco/N, A*Hz/V: bandwidth 9.8-11.6 MHz over the corners (model-05)
+TARGET_LOOP_GAIN = 23e-3 * 1e6     # Icp*Kvco/N, A*Hz/V: bandwidth 9.6-11.1 MHz over the corners (model-05)
 VDD_NOMINAL = 0.7
 GAIN_TAPS = (3, 7)              # the gain counter's two taps: the lock point's span
 TAP_SPAN_NOMINAL = 0.4 * VDD_NOMINAL * (GAIN_TAPS[1] - GAIN_TAPS[0]) / 7   # V, tap 3 to tap 7 (0.16 V)
 GATE_S = 32 / 250e6                      # gain counter window, 32 REF cycles (128 ns)
-TRIM_K = round(TARGET_LOOP_GAIN * TAP_SPAN_NOMINAL * GATE_S / ICP_UNIT_NOMINAL)   # = 164
+TRIM_K = round(TARGET_LOOP_GAIN * TAP_SPAN_NOMINAL * GATE_S / ICP_UNIT_NOMINAL)   # = 157
 
 # ---- the calibration sequence, REF cycles ----------------------------
 START_CYCLES = 20               # bias and ring start, PFDEN low

@@ -1,7 +1,7 @@
 // -------------------------------------------------------------------------------------------------
 // rtl/kilnpll_trim.sv: gain-trim law, a restoring division
 // -------------------------------------------------------------------------------------------------
-// model.corner.trim_code: B + T = round(K N / dc) with K = TRIM_K = 164 and B = ICP_BASE = 2,
+// model.corner.trim_code: B + T = round(K N / dc) with K = TRIM_K = 157 and B = ICP_BASE = 2,
 // rounded half up in integers as floor((2 K N + dc) / (2 dc)), T clipped to 0..31 and saturation
 // flagged. One quotient bit a cycle: 13 cycles from start, inside the lock-tap computation's time.
 module kilnpll_trim (
@@ -14,10 +14,10 @@ module kilnpll_trim (
   output logic [4:0] trim,
   output logic       sat
 );
-  localparam logic [8:0] TWO_K = 9'd328;   // 2 * TRIM_K (model.corner)
+  localparam logic [8:0] TWO_K = 9'd314;   // 2 * TRIM_K (model.corner)
   localparam int unsigned BASE = 2;         // ICP_BASE (model.corner, cp-06)
 
-  logic [12:0] num;       // 2 K N + dc <= 328 * 12 + 1023 = 4959
+  logic [12:0] num;       // 2 K N + dc <= 314 * 12 + 1023 = 4791
   logic [10:0] den;       // 2 dc
   logic [10:0] rem;       // < 2 dc <= 2046
   logic [12:0] quo;

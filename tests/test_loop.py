@@ -26,24 +26,24 @@ T = 4e-9
 # ---- trim law and lock tap ------------------------------------------------------------------------
 
 def test_trim_constant_is_the_models():
-    # one home for the law: model/corner.py, K = 24 mA*MHz/V * 0.16 V * 128 ns / 3 uA
-    assert loop.K_TRIM == 164 and loop.ICP_BASE == 2
+    # one home for the law: model/corner.py, K = 23 mA*MHz/V * 0.16 V * 128 ns / 3 uA
+    assert loop.K_TRIM == 157 and loop.ICP_BASE == 2
 
 
 @pytest.mark.parametrize("dc, code, saturated", [
-    (70, 26, False),     # 164*12/70 = 28.11 -> 28 = 2 + 26
-    (140, 12, False),    # 14.06 -> 14 = 2 + 11: twice dc, about half the total
-    (1400, 0, True),     # 1.41 -> 1 < B = 2, clipped at 0 and flagged
-    (40, 31, True),      # 49.2 -> 49 = 2 + 47, clipped at 31
-    (60, 31, False),     # 32.8 -> 33 = 2 + 31: the last code, not saturated
+    (70, 25, False),     # 157*12/70 = 26.91 -> 27 = 2 + 25
+    (140, 11, False),    # 13.46 -> 13 = 2 + 11: twice dc, about half the total
+    (1300, 0, True),     # 1.45 -> 1 < B = 2, clipped at 0 and flagged
+    (40, 31, True),      # 47.1 -> 47 = 2 + 45, clipped at 31
+    (57, 31, False),     # 33.05 -> 33 = 2 + 31: the last code, not saturated
 ])
 def test_trim_code_known_answers(dc, code, saturated):
     assert loop.trim_code(12, dc) == (code, saturated)
 
 
 def test_trim_code_scales_with_n_over_dc():
-    # N = 8 with dc = 70 asks 2/3 of N = 12's total: 18.74 -> 19 = 2 + 17
-    assert loop.trim_code(8, 70) == (17, False)
+    # N = 8 with dc = 70 asks 2/3 of N = 12's total: 17.94 -> 18 = 2 + 16
+    assert loop.trim_code(8, 70) == (16, False)
 
 
 @pytest.mark.parametrize("dc", [0, -5, 12.5, None, "40"])

@@ -26,23 +26,23 @@ def measured():
 # ---------------------------------------------------------------- the trim law
 def test_trim_k_follows_from_the_target_gain():
     """K = G0 * 0.16 V * 128 ns / Iu (taps 3..7 span 4/7 of 0.4 VDD): with the law's Icp and
-    Kvco = dc / (128 ns * 0.16 V), Icp Kvco / N = 24 mA MHz/V."""
+    Kvco = dc / (128 ns * 0.16 V), Icp Kvco / N = 23 mA MHz/V."""
     assert corner.GAIN_TAPS == (3, 7)
-    assert corner.TRIM_K == round(24e3 * 0.16 * 128e-9 / 3.0e-6) == 164
+    assert corner.TRIM_K == round(23e3 * 0.16 * 128e-9 / 3.0e-6) == 157
     assert corner.ICP_BASE == 2
     n, dc = 10, 90
     icp = corner.ICP_UNIT_NOMINAL * corner.TRIM_K * n / dc
     kvco = dc / (128e-9 * 0.16)
-    assert icp * kvco / n == pytest.approx(24e3, rel=0.01)
+    assert icp * kvco / n == pytest.approx(23e3, rel=0.01)
 
 
 @pytest.mark.parametrize("n, dc, want", [
-    (10, 120, (12, False)),        # 164*10/120 = 13.67 -> 14 = 2 + 12 (tt)
-    (12, 70, (26, False)),         # 28.11 -> 28 = 2 + 26
-    (8, 60, (20, False)),          # 21.87 -> 22 = 2 + 20
-    (12, 1000, (0, False)),        # 1.97 -> 2 = B: T = 0, not saturated
-    (12, 1400, (0, True)),         # 1.41 -> 1: T = -1, clipped to 0, saturated
-    (12, 50, (31, True)),          # 39.36 -> 39: T = 37, clipped to 31, saturated
+    (10, 120, (11, False)),        # 157*10/120 = 13.08 -> 13 = 2 + 11 (tt)
+    (12, 70, (25, False)),         # 26.91 -> 27 = 2 + 25
+    (8, 60, (19, False)),          # 20.93 -> 21
+    (12, 1000, (0, False)),        # 1.88 -> 2 = B: T = 0, not saturated
+    (12, 1300, (0, True)),         # 1.45 -> 1: T = -1, clipped to 0, saturated
+    (12, 50, (31, True)),          # 37.68 -> 38: T = 36, clipped to 31, saturated
 ])
 def test_trim_law_known_answers(n, dc, want):
     assert trim_code(n, dc) == want

@@ -254,15 +254,15 @@ def test_missing_pump_table_fails(tmp_path):
 # the trim law and the pump's printed currents
 
 def test_trim_code_known_answer():
-    # Iu = 1 uA, B = 10: Icp = 10..41 uA. Kvco = 12 * 24 mA*MHz/V / 13.2 uA: the law wants Icp = 13.2 uA,
+    # Iu = 1 uA, B = 10: Icp = 10..41 uA. Kvco = 12 * 23 mA*MHz/V / 13.2 uA: the law wants Icp = 13.2 uA,
     # so B + T = 13.2 -> T = 3
-    assert pfdcp.LOOP_GAIN == 24e3
+    assert pfdcp.LOOP_GAIN == 23e3
     currents = {"up0": 10e-6, "dn0": 10e-6, "up31": 41e-6, "dn31": 41e-6}
-    code, iu, base, saturated = pfdcp.trim_code(currents, 12 * 24e3 / 13.2e-6)
+    code, iu, base, saturated = pfdcp.trim_code(currents, 12 * 23e3 / 13.2e-6)
     assert (code, saturated) == (3, False)
     assert_allclose((iu, base), (1e-6, 10.0), rtol=1e-9)
-    assert pfdcp.trim_code(currents, 38.4e9)[::3] == (0, True)       # wants B + T = 7.5: clipped at 0
-    assert pfdcp.trim_code(currents, 4.0e9)[::3] == (31, True)       # wants 72: clipped at 31
+    assert pfdcp.trim_code(currents, 38.4e9)[::3] == (0, True)       # wants B + T = 7.19: clipped at 0
+    assert pfdcp.trim_code(currents, 4.0e9)[::3] == (31, True)       # wants 69: clipped at 31
 
 
 def test_trim_code_refuses_a_flat_pump():
@@ -286,7 +286,7 @@ def test_read_currents_signs_and_values():
     # the trim from these: Iu = (53.91 - 19.57) / 31 uA
     code, iu, base, _ = pfdcp.trim_code(found, 4 * 3.025e9)
     assert_allclose(iu, ((53.84442445026 + 53.9719991148) - (19.56659152472 + 19.5856959887)) / 2 / 31 * 1e-6, rtol=1e-9)
-    assert code == 4        # 24 mA*MHz/V / (12.1 GHz/V / 12) / 1.108 uA = 21.48, less B = 17.67: 3.81
+    assert code == 3        # 23 mA*MHz/V / (12.1 GHz/V / 12) / 1.108 uA = 20.59, less B = 17.67: 2.92
 
 
 @pytest.mark.parametrize("name, says", [

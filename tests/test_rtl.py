@@ -100,13 +100,13 @@ def engines(tmp_path_factory):
 
 
 def test_engines_known_answers(engines):
-    # c3 373, c7 455 at N = 12: x = 3.585 -> tap 4; 164*12/82 = 24 -> B + T = 24, T = 22
-    assert engines[(373, 455, 12)][:3] == (4, 22, False)
+    # c3 373, c7 455 at N = 12: x = 3.585 -> tap 4; 157*12/82 = 22.98 -> B + T = 23, T = 21
+    assert engines[(373, 455, 12)][:3] == (4, 21, False)
     # c3 above the target (band 0 still fast at tap 3): x = 1.62 -> tap 2
-    assert engines[(409, 491, 12)][:3] == (2, 22, False)
-    # dc = 1: 164*8 = 1312 -> T clipped to 31, saturated; x far below 0 -> tap 0
+    assert engines[(409, 491, 12)][:3] == (2, 21, False)
+    # dc = 1: 157*8 = 1256 -> T clipped to 31, saturated; x far below 0 -> tap 0
     assert engines[(1022, 1023, 8)][:3] == (0, 31, True)
-    # dc = 1022 at N = 12: round(1.93) = 2 -> T = 0, not saturated; c3 = 1: x = 3 + 4 ln 384 / ln 1023
+    # dc = 1022 at N = 12: round(1.84) = 2 -> T = 0, not saturated; c3 = 1: x = 3 + 4 ln 384 / ln 1023
     # = 6.43 -> tap 6
     assert engines[(1, 1023, 12)][:3] == (6, 0, False)
 
@@ -165,7 +165,7 @@ def test_cold_start_cycles_and_entry(seq_vvp):
     rel = first(ev, "release")
     # 1 + 20 start + 20 preset + 234 search + 104 gain + 25 read/tap + 20 lock-tap preset
     assert int(rel[1]) == 424
-    assert fields(rel) == {"release": 424, "band": 19, "sel": 4, "trim": 22, "p": 4}
+    assert fields(rel) == {"release": 424, "band": 19, "sel": 4, "trim": 21, "p": 4}
     # two 32-cycle windows after release, decided 3 edges after the window's end
     assert int(first(ev, "locked")[1]) == 424 + 67
     # RSTB rises on REF's falling edge half a cycle before the release edge (doc/notes/rtl-05)
@@ -174,7 +174,7 @@ def test_cold_start_cycles_and_entry(seq_vvp):
     assert st["status"] == 0b000011 and st["cause"] == 0 and st["c3"] == 373 and st["c7"] == 455
     assert st["id"] == 0x6B
     entries = {int(e[1]): fields(e) for e in ev if e[0] == "entry"}
-    assert entries[4]["valid"] == 1 and (entries[4]["band"], entries[4]["trim"], entries[4]["tap"]) == (19, 22, 4)
+    assert entries[4]["valid"] == 1 and (entries[4]["band"], entries[4]["trim"], entries[4]["tap"]) == (19, 21, 4)
     assert all(entries[p]["valid"] == 0 for p in range(4))
 
 

@@ -15,7 +15,7 @@ so. `make rtl-lint` reads it in Icarus 13, Verilator (`--lint-only -Wall`) and Y
 | `kilnpll_gray2bin.sv` | the synchronised Gray count back to binary |
 | `kilnpll_regs.sv` | the register bus, the write strobes, the read multiplexer |
 | `kilnpll_seq.sv` | the sequencer: start, band search, gain counts, table, release, lock, loss of lock, fail causes |
-| `kilnpll_trim.sv` | the trim law B + T = round(164 N / dc), a 13-cycle restoring division |
+| `kilnpll_trim.sv` | the trim law B + T = round(157 N / dc), a 13-cycle restoring division |
 | `kilnpll_tap.sv` | the lock tap, seven tests in log2 |
 | `kilnpll_log2.sv` | log2 of a 10-bit count by shift and add, 14 cycles |
 
@@ -93,7 +93,7 @@ base) and the count at t0 + W at the end of cycle W + 1, where the bit is decide
 difference is below W (the ring is slower than N x 250 MHz), and a difference of 0 fails the
 calibration (ZERO_COUNT). The next trial band and the next window's RSTB rise take the same edge.
 
-Gain: `dc = c7 - c3`; `B + T = floor((2 * 164 * N + dc) / (2 * dc))` (model.corner.trim_code),
+Gain: `dc = c7 - c3`; `B + T = floor((2 * 157 * N + dc) / (2 * dc))` (model.corner.trim_code),
 T clipped to 0..31 and saturation flagged. Lock tap: model.corner.lock_tap; k >= j exactly when
 8 log2(32 N / c3) >= (2 j - 7) log2(c7 / c3), tested for j = 1..7 (`kilnpll_tap`).
 
@@ -206,7 +206,7 @@ case in the logic bench). Where each is built follows it in brackets.
   [Built: `kilnpll_seq`, `f_b31`, `f_b0` and the extra count S_G0P/S_G0G.]
 - The gain counts are taken at taps 3 and 7 (dc = c7 - c3), where the loop locks: the search leaves
   the target at or above tap 3, and the converter's tuning bends below it (doc/notes/model-04). The
-  trim law is B + T = round(K N / dc) with K = 164 (`model.corner.TRIM_K`).
+  trim law is B + T = round(K N / dc) with K = 157 (`model.corner.TRIM_K`).
   [Built: `kilnpll_seq` (S_G3P..S_G7G) and `kilnpll_trim`.]
 - The lock tap is interpolated in ln f between the counts at taps 3 and 7 (doc/notes/model-03,
   model-04): k = round(3 + 4 ln(32 N / c3) / ln(c7 / c3)), clipped to 0..7, as
