@@ -88,15 +88,17 @@ How the figures are made:
   the gain counter on their own from a tap buffer driven at the slowest and fastest ring frequency;
   the bands the search picks run again at the other end of -40..125 C with the supply 5 % up and
   down, VCTRL at the bias cell's operating point at that temperature and supply and NBV as it
-  holds there in lock, vco_v2i's gate current through the filter resistor counted (drift_margin_pct).
+  holds there in lock (PRE low, the filter's bypass open: its leakage and vco_v2i's gate current
+  through the filter resistor counted; drift_margin_pct).
 - **model** (the phase-domain model, `model/`): fed by the model bench's block runs at the same
   corner (ring bands and Kvco near 2.0 and 3.0 GHz, the ISF from charge kicks, device noise by .noise,
   the pump's current, mismatch and noise, preset settling, R and C from the netlist); cold start with
   band search, gain counts and trim, relock, bandwidth and peaking over N = 8..12 and crossed kr/kc,
   and jitter. Random jitter is an estimate from simulated sensitivities and device noise: ngspice's
   devices are silent in transient.
-- **pfdcp** (transistors): static phase error from the zero-net-charge offset at taps 0..7, and the
-  reference spur from the locked ripple of VCTRL times the Kvco that the bench measures.
+- **pfdcp** (transistors): static phase error from the zero-net-charge offset at taps 0..7, the
+  reference spur from the locked ripple of VCTRL times the Kvco that the bench measures, and the idle
+  pump's off-state leakage into the filter (pump_leak_na).
 - **oscmm** (transistors): the ring, tap buffers, doubler and output buffer into the spine with a
   threshold offset (DELVTRAND, 15 mV/sqrt(nfin)) on every device, 20 seeds at 4 GHz out, each seed at
   the calibrated band and its own VCTRL for 2.0 GHz (the bias by its operating point, off the
@@ -111,8 +113,8 @@ How the figures are made:
   (doc/notes/logic-bench-01). **reset** (Icarus): 21 starts from random or unknown state, reset, every
   output checked for X and Z.
 - **loop**: two runs at every corner. A settling run from the chip's presets (pfd, cp, lpf and bias
-  on transistors; the ring and divider behavioural, fitted to the bench's own ring runs), judged on its
-  last 16 cycles; then ten reference cycles of the whole loop on transistors, started in lock with a
+  on transistors; the ring and divider behavioural, fitted to the bench's own ring runs), run until
+  its last 16 errors lie within 2 ps of each other and judged on them; then ten reference cycles of the whole loop on transistors, started in lock with a
   phase step, for the cycle count, the sign of each correction, the power (and by block, from a
   supply meter on each block) and the model's agreement.
   The whole loop on transistors from the presets (44 minutes at tt) is `make loop-full`.
@@ -153,7 +155,7 @@ everything that failed is on the pending list, which is not a sign-off.
 |---|---|
 | `cells/` | the eleven leaf cells as xschem schematics, and the FinFET symbols (`doc/cells.md`: drawing rules and ports) |
 | `spice/` | `vco.spice` and `kilnpll.spice`, hand-written above the leaves; `behavioural.spice`, the B-source views |
-| `benches/` | `osc.py`, `oscmm.py`, `pfdcp.py`, `loop.py` (the loop bench, and with `model` the model bench, whose block runs are in `blocks.py`), and the measurement code they share |
+| `benches/` | `osc.py`, `oscmm.py`, `pfdcp.py`, `loop.py` (the loop bench, and with `model` the model bench, whose block runs are in `blocks.py`), and the measurement code they share (benches/README.md: each bench's runs and figures) |
 | `model/` | the phase-domain model: linear loop, discrete-time loop, cold start and relock, phase noise and jitter |
 | `signoff/` | `kilnpll.toml`, the locked limits' copy, and `pending` |
 | `tests/` | pytest of the measurement code, the model and the netlists; `cases/`, `fixtures/`, `faults/` |
