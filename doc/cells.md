@@ -20,7 +20,7 @@ the project regenerates them.
 - Nets are joined by `devices/lab_pin.sym` labels placed on the pins; ports are
   `devices/ipin.sym` / `devices/opin.sym`, placed in the order of the port list below, which is
   the order of the built `.subckt` line.
-- Every R and C is ideal and scaled: `value="\{5k*kr\}"`, `value="\{25p*kc\}"`.
+- Every R and C is ideal and scaled: `value="\{1.25k*kr\}"`, `value="\{75p*kc\}"`.
 - Every net of the cell other than VDD and VSS carries a `\{cw\}` capacitor to VSS inside the cell
   (the wire load; the corners set cw = 0.15 fF, the `_w2` rows 0.3 fF).
 - Each device has a short text beside it giving the reason for its size.
@@ -43,8 +43,8 @@ of that device (or nfin = 2k) at the same length.
 |---|---|---|
 | bias | VDD VSS EN PRE SEL0 SEL1 SEL2 NB NBV VPRE | EN high starts it; VPRE driven only while PRE is high; NBV filtered (80 Meg, 10 pF): gates only, no DC load |
 | pfd | VDD VSS REF DIV EN UP UPB DN DNB LOCKWIN | EN low holds UP = DN = 0 |
-| cp | VDD VSS UP UPB DN DNB NB T0 T1 T2 T3 T4 BOOST OUT | Icp = (Iu/2)*(2+T): B = 2, a code step of Iu/2 (0.75 uA at tt); x4 with BOOST |
-| lpf | VDD VSS VCTRL VPRE PRE GEAR | R 10k in series with C1 25p, C2 1p across; GEAR shorts half of R; PRE ties VPRE to VCTRL and to the R-C1 node |
+| cp | VDD VSS UP UPB DN DNB NB T0 T1 T2 T3 T4 BOOST OUT | Icp = 2 Iu (2+T): B = 2, a code step of 2 Iu (3 uA at tt); x4 with BOOST |
+| lpf | VDD VSS VCTRL VPRE PRE GEAR | R 2.5k in series with C1 75p, C2 1.25p across; GEAR shorts half of R; PRE ties VPRE to VCTRL and to the R-C1 node |
 | vco_stage | VDD VSS INP INN OUTP OUTN VN VP B0 B1 B2 B3 B4 | four per ring, the fourth crossed |
 | vco_v2i | VDD VSS VCTRL NBV VN VP | starve biases for the four stages |
 | tapbuf | VDD VSS IN OUT | one on each of the 8 ring nodes |

@@ -105,5 +105,5 @@ transistors; the model fed by the model bench's block runs; "CI" is the sign-off
 The falling-edge PFD, the charge pump and the second-order filter keep the paper's roles (section
 II). Here the PFD resets through a NAND with a 7-stage reset loop, so both outputs reach full level
 at zero phase error (no dead zone, as the delay in the reset path of the 180 nm paper, section
-II.A); the pump's current is trimmed from the measured band gain; the filter (R 10k, C1 25p, C2 1p)
+II.A); the pump's current is trimmed from the measured band gain; the filter (R 2.5k, C1 75p, C2 1.25p)
 has a preset from the bias's VPRE and a gear shift that halves R while the pump is boosted.

@@ -50,7 +50,7 @@ counts are floor(f(tap) * 128 ns) at taps 3 and 7, where the loop locks (the sea
 target at or above tap 3), dc their difference; the trim law is
 
     B + T = round(K N / dc),  T clipped to 0..31, saturation flagged,
-    K = G0 * (4/7) 0.4 VDD * 128 ns / Iu_nominal = 157  (G0 = Icp Kvco / N = 5.75 mA MHz/V)
+    K = G0 * (4/7) 0.4 VDD * 128 ns / Iu_nominal = 157  (G0 = Icp Kvco / N = 23 mA MHz/V, Iu_nominal 3 uA)
 
 (`TRIM_K`, `GAIN_TAPS`, `ICP_UNIT_NOMINAL`, `ICP_BASE` at the top of `corner.py`, the one place; a
 measured B other than `ICP_BASE` is refused), and the lock tap is round(3 + 4 ln(32 N / c3) /
