@@ -110,16 +110,8 @@ def fm(corner, folder, vctrl, tap, nbv, name="noise_fm"):
             f"wrdata {name}_a.txt inoise_spectrum",
             f"noise v(vnb) vvctrlb dec {PER_DECADE} {FSTART:g} {FSTOP:g}", "SPECTRUM",
             f"wrdata {name}_b.txt inoise_spectrum"]
-    files = [f"{name}_a.txt", f"{name}_b.txt"]
-    try:
-        spicerun.run_analysis("\n".join(lines + _control(body)) + "\n", folder, name, files=files)
-    except spicerun.ngrun.RunError as error:
-        # Hazard: at ss -40 C, 0.665 V (a crossing) the operating point fails by every stepping; a
-        # ramped start's node voltages as .nodeset let Newton converge, and a failure there fails
-        print(f"# {name}: no operating point ({str(error).splitlines()[0][:160]}); again from the .nodeset of a "
-              "ramped start", flush=True)
-        nodeset = spicerun.ramp_guess(lines, folder, f"{name}_ramp")
-        spicerun.run_analysis("\n".join(lines + nodeset + _control(body)) + "\n", folder, name, files=files)
+    lines += _control(body)
+    spicerun.run_analysis("\n".join(lines) + "\n", folder, name, files=[f"{name}_a.txt", f"{name}_b.txt"])
     out = []
     for part in "ab":
         table = spicerun.ngrun.read_table(Path(folder) / f"{name}_{part}.txt", ["inoise_spectrum"])

@@ -62,7 +62,27 @@ def run_analysis(deck_text, folder, name, values=(), files=(), fast=True):
     it must write. A fatal line in the log, a missing value or file raises ngrun.RunError."""
     if not fast:
         return _run_analysis(deck_text, folder, name, values, files)
-    return with_fast_op(lambda quick: _run_analysis(fast_op(deck_text, quick), folder, name, values, files), name)
+    try:
+        return with_fast_op(lambda quick: _run_analysis(fast_op(deck_text, quick), folder, name, values, files), name)
+    except ngrun.RunError as error:
+        if not OP_FAILED.search(str(error)):
+            raise
+        # Hazard: at the ss -40 C crossing the bias and pump decks' operating points fail by every
+        # stepping (the model bench's noise_fm and pfd_pulse); the deck runs again, once, from the
+        # .nodeset of a ramped start, and a failure there fails
+        print(f"# {name}: no operating point ({str(error).splitlines()[0][:160]}); again from the .nodeset of a "
+              "ramped start", flush=True)
+        return _run_analysis(with_nodeset(deck_text, folder, name), folder, name, values, files)
+
+
+def with_nodeset(deck_text, folder, name):
+    """The deck with the .nodeset of ramp_guess on its circuit (every line before .control) before its
+    .control section; RunError if the deck has no one .control section or the ramped start fails."""
+    if deck_text.count("\n.control\n") != 1:
+        raise ngrun.RunError(f"{name}: a deck for a ramped start needs one .control section")
+    circuit, control = deck_text.split("\n.control\n")
+    nodeset = ramp_guess(circuit.split("\n"), folder, f"{name}_ramp")
+    return "\n".join([circuit, *nodeset, ".control", control])
 
 
 def _run_analysis(deck_text, folder, name, values=(), files=()):

@@ -277,6 +277,56 @@ def test_with_fast_op_falls_back_once_and_only_on_a_failed_run():
         spicerun.with_fast_op(both, "deck")
 
 
+def _failing_runs(monkeypatch, errors):
+    """spicerun._run_analysis raising each of `errors` in turn (None: a run that passes), decks kept."""
+    decks = []
+
+    def fake(text, folder, name, values=(), files=()):
+        decks.append(text)
+        error = errors[len(decks) - 1]
+        if error:
+            raise ngrun.RunError(error)
+        return {}, "log"
+
+    monkeypatch.setattr(spicerun, "_run_analysis", fake)
+    return decks
+
+
+DECK = "* d\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+OP_ERROR = "d (log d.log): Error: Transient op failed, timestep too small"
+
+
+def test_run_analysis_runs_a_failed_operating_point_again_from_a_ramped_start(monkeypatch, tmp_path):
+    decks = _failing_runs(monkeypatch, [OP_ERROR, OP_ERROR, None])
+    guessed = []
+    monkeypatch.setattr(spicerun, "ramp_guess", lambda circuit, folder, name: guessed.append((circuit, name)) or [".nodeset v(a)=1"])
+    assert spicerun.run_analysis(DECK, tmp_path, "d") == ({}, "log")
+    assert len(decks) == 3 and guessed == [(["* d", "v1 a 0 1"], "d_ramp")]
+    assert decks[2] == "* d\nv1 a 0 1\n.nodeset v(a)=1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("errors", [["d: no such vector v(b)", "d: no such vector v(b)"],      # not an operating point
+                                    [OP_ERROR, "d: timestep too small at 1e-9"]])             # the last run's error decides
+def test_run_analysis_takes_no_ramped_start_for_another_failure(monkeypatch, tmp_path, errors):
+    _failing_runs(monkeypatch, errors)
+    monkeypatch.setattr(spicerun, "ramp_guess", lambda *a: pytest.fail("no ramped start was due"))
+    with pytest.raises(ngrun.RunError):
+        spicerun.run_analysis(DECK, tmp_path, "d")
+
+
+def test_run_analysis_fails_where_the_ramped_start_fails_too(monkeypatch, tmp_path):
+    _failing_runs(monkeypatch, [OP_ERROR, OP_ERROR])
+
+    def no_guess(circuit, folder, name):
+        raise ngrun.RunError(f"{name}: no operating point from a ramped start either")
+
+    monkeypatch.setattr(spicerun, "ramp_guess", no_guess)
+    with pytest.raises(ngrun.RunError, match="ramped start either"):
+        spicerun.run_analysis(DECK, tmp_path, "d")
+    with pytest.raises(ngrun.RunError, match="one .control"):
+        spicerun.with_nodeset("* d\nv1 a 0 1\n.op\n.end\n", tmp_path, "d")
+
+
 def test_ring_tuning_measures_only_the_band_a_moved_pick_needs(monkeypatch):
     freq, taps, runs, fake_run = _fake_ring()
 
