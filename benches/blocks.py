@@ -280,7 +280,16 @@ def pfd_pulse(corner, folder, nb, vctrl, trim):
     lines += ["xcp vdd 0 up upb dn dnb nb t0 t1 t2 t3 t4 boost out cp", f"vout out 0 DC {vctrl:.6f}",
               ".tran 1p 3.3n 0 2p", ".control", "save v(up) v(dn)", "run", "set wr_singlescale",
               "set wr_vecnames", "wrdata pfd_pulse.txt v(up) v(dn)", ".endc", ".end"]
-    ngrun.run("\n".join(lines) + "\n", folder, "pfd_pulse")
+    try:
+        ngrun.run("\n".join(lines) + "\n", folder, "pfd_pulse")
+    except ngrun.RunError as error:
+        if not spicerun.OP_FAILED.search(str(error)):
+            raise
+        # Hazard: at the ss -40 C crossing the operating point on the supply's 0.2 % start fails; the
+        # run starts from 0 V instead (uic), the supply ramping as before, and a failure there fails
+        print(f"# pfd_pulse: no operating point ({str(error).splitlines()[0][:160]}); again from 0 V (uic)", flush=True)
+        lines[lines.index(".tran 1p 3.3n 0 2p")] = ".tran 1p 3.3n 0 2p uic"
+        ngrun.run("\n".join(lines) + "\n", folder, "pfd_pulse")
     table = ngrun.read_table(Path(folder) / "pfd_pulse.txt", ["up", "dn"])
     widths = []
     for key in ("up", "dn"):

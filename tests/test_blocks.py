@@ -1,6 +1,8 @@
 """benches/blocks.py, kvco.py, noise.py and spicerun.py: the model bench's measurement arithmetic on
 inputs with a known answer (no ngspice)."""
 
+import types
+
 import numpy as np
 from numpy.testing import assert_allclose
 import pytest
@@ -365,3 +367,35 @@ def test_additive_run_takes_the_cold_steps_below_0_c():
     import additive
     assert additive.steps(types.SimpleNamespace(temp=-40.0)) == additive.STEPS_COLD == [2e-12, 1.5e-12, 1e-12]
     assert additive.steps(types.SimpleNamespace(temp=25.0)) == additive.STEPS == [3e-12, 2e-12]
+
+
+def _pfd_corner():
+    return types.SimpleNamespace(vdd=0.665, name="ss", includes=lambda *a: "* includes")
+
+
+def test_pfd_pulse_runs_from_zero_volts_where_its_operating_point_fails(monkeypatch, tmp_path):
+    decks = []
+
+    def fake(text, folder, name):
+        decks.append(text)
+        if len(decks) == 1:
+            raise ngrun.RunError("pfd_pulse (log l): Error: Transient op failed, timestep too small")
+        raise RuntimeError("stop here")
+
+    monkeypatch.setattr(blocks.ngrun, "run", fake)
+    with pytest.raises(RuntimeError, match="stop here"):
+        blocks.pfd_pulse(_pfd_corner(), tmp_path, 0.3, 0.33, 20)
+    assert ".tran 1p 3.3n 0 2p\n" in decks[0] and ".tran 1p 3.3n 0 2p uic\n" in decks[1]
+
+
+def test_pfd_pulse_takes_no_second_run_for_another_failure(monkeypatch, tmp_path):
+    decks = []
+
+    def fake(text, folder, name):
+        decks.append(text)
+        raise ngrun.RunError("pfd_pulse: doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+
+    monkeypatch.setattr(blocks.ngrun, "run", fake)
+    with pytest.raises(ngrun.RunError, match="Timestep too small"):
+        blocks.pfd_pulse(_pfd_corner(), tmp_path, 0.3, 0.33, 20)
+    assert len(decks) == 1
