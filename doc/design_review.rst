@@ -93,15 +93,15 @@ on the plan's numbers, the loop's rechecked by a small transfer-function and set
    * - R11
      - ss, trim perfect: the third pole moves with 1/(kr kc) to 7.7 MHz against a 5.8 MHz crossover: 1.67 dB.
      - high
-     - R 8k, C1 40p, C2 1p, target loop gain 5 mA*MHz/V (F1 re-sets the pump's code range to reach it); since M1, R 10k, C1 25p, C2 1p, 5.75 mA*MHz/V over taps 3..7 (third pole 16.6 MHz).
+     - R 8k, C1 40p, C2 1p, target loop gain 5 mA*MHz/V (F1 re-sets the pump's code range to reach it); since M1, R 10k, C1 25p, C2 1p, 5.75 mA*MHz/V over taps 3..7 (third pole 16.6 MHz); since G2, R 2.5k, C1 75p, C2 1.25p with the pump at 4x, 23 mA*MHz/V (third pole 52 MHz).
      - model rows peaking, bw_low, bw_high at every corner with crossed passives.
-     - built (model rows at every corner); relock met since M1 (0.70-0.87 us, model bench, every corner and doubled wires)
+     - built (model rows at every corner): peaking at most 1.015 dB, bw 9.60-11.10 MHz over tt, ss and ff, plain and doubled wires (model bench's measurements at K 157, model-05); 0.955 dB, 10.38-11.53 MHz at the ff 125 C crossing (model bench, crossings-03); the landed figures at every corner from the CI run of this landing (doc/ci-time.md)
    * - R12
      - Cold start or relock at ss from half a band off: settling 0.9-1.4 us; presets of 32 ns cannot move 15 pF; C1 left at V_hi.
      - high
      - Buffered VPRE drives VCTRL and the R-C1 node (20 cycles); lock tap interpolated from the gain counts; BOOST and GEAR (F8: held until LOCKWIN).
      - model rows cold_lock, relock (the model bench measures preset settling at each corner); model_agreement compares the same start.
-     - built (model rows at every corner); relock met since M1 (0.70-0.87 us, model bench, every corner and doubled wires)
+     - built (model rows at every corner): relock 0.68 us at tt, at most 0.724 us (tt, doubled wires) over tt, ss and ff, 0.708 us at the ff 125 C crossing (model bench's measurements at K 157, model-05; crossings-03), inside the 1.0 us row and over the design's 0.7 us target (signoff/pending: relock-target); preset at most 53.6 ns from 0 V, 47.6 ns tap to tap (model bench, ss 125 C, lpf-01); cold lock at every corner from the CI run of this landing (doc/ci-time.md)
    * - R13
      - ff with kc = 0.8: the bank shrinks, bottom band about 2.2 GHz, fout_min 4.45 GHz.
      - high
@@ -183,7 +183,7 @@ gains; each row names which.
      - high
      - Re-set the pump's code range Icp = Iu*(B+T) so that the law reaches the target gain at every corner and crossed pair, two codes to spare each end, mid-code at tt.
      - model rows bw_low, bw_high, peaking (every corner, crossed kr/kc); the model's trim-law test.
-     - built: cp-06, Icp = Iu/2*(2+T); with M1's law (taps 3 and 7) T = 11 at tt, N = 12 (loop bench), 6-7 at ff, 19-22 at ss (model bench); bw 10.3-13.1 MHz, peaking <= 1.10 dB (model bench, every corner)
+     - built: cp-06's code range, and since G2 the pump at 4x (unit 3 uA at tt, B = 2; cp-07); T = 7 at tt, 13-14 at ss, 4 at ff -40 C (model bench's measurements at K 157, model-05): tt sits under mid-code since vco_v2i's rvt input raised Kvco about 40 % (a 1.5 uA unit with B = 4 would centre it; not made); bw 9.60-11.10 MHz, peaking at most 1.015 dB over tt, ss and ff, plain and doubled wires (model-05)
    * - F2
      - Calibrated at ss -40 C for 3.0 GHz and heated to 125 C: with the bias cell in the run the ring falls 7-14 % at fixed VCTRL and the target lands past tap 7 (ring runs with the bias cell, ss).
      - high
@@ -195,7 +195,7 @@ gains; each row names which.
      - medium
      - A buffer input stage that works over taps 0..7 at every corner: any tap to any tap and from 0 V within 20 reference cycles.
      - the model bench measures preset settling at each corner, and cold_lock and relock use it.
-     - built: bias-10 (complementary buffer); preset settling within 51 ns from 0 V and 26 ns tap to tap at every corner with C1 25p (model bench, M1), within 20 REF cycles
+     - built: bias-10 (complementary buffer), and for 76 pF x kc the output stage at 2.5x (bias-14) with lpf-01's PRE switches; preset at most 53.6 ns from 0 V and 47.6 ns tap to tap (ss 125 C, kc 1.2, the worst corner), 41.4 and 30.3 ns at the ss -40 C crossing (model bench, lpf-01), within 20 REF cycles (80 ns)
    * - F4
      - Loop bench: VCTRL preset by .ic to the exact lock voltage, so no run had a frequency error or used PRE, BOOST, GEAR or the trim law; the open-loop check printed an off-target ring without failing; ss still held 21 ps and falling.
      - high
@@ -225,7 +225,7 @@ gains; each row names which.
      - high
      - BOOST and GEAR held until LOCKWIN has held 8 cycles (at most 256).
      - model rows relock, relock_w2 (the model holds BOOST and GEAR so); the loop's settling run sequences them the same way.
-     - built (model rows at every corner); relock met since M1 (0.70-0.87 us, model bench, every corner and doubled wires)
+     - built (model rows at every corner): relock at most 0.724 us over tt, ss and ff, plain and doubled wires, 0.708 us at the ff 125 C crossing (model bench's measurements at K 157, model-05; crossings-03)
    * - F9
      - vco_v2i built to Kvco/f >= 0.45 /V: taps 3..7 span 0.152 V at ss, 6.8 % above tap 3, less than the 7.2 % a target can land above it (osc bench at ss, and arithmetic on its tap voltages).
      - high
@@ -237,7 +237,7 @@ gains; each row names which.
      - high
      - Filter the ring's bias lines far below the loop bandwidth, larger bias devices, a lower mirror ratio; bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz.
      - model rows jitter, jitter_w2, jitter_stretch; noise by source in the model bench and the datasheet.
-     - partly: the bias meets the 10 dB criterion (NBV filtered: -106 dBc/Hz at 1 MHz, model bench, bias-11); vco_v2i at 32x stays above the ring's own noise at 1 MHz (-86.3 against -95.1 dBc/Hz at tt, model bench on d8cea97's cells, vco-11; signoff/pending: f10-v2i-noise); the jitter rows it was set for are met (G1)
+     - partly: the bias meets the 10 dB criterion (NBV filtered: -106 dBc/Hz at 1 MHz, model bench, bias-11); vco_v2i at 32x stays above the ring's own noise at 1 MHz (-86.3 against -95.1 dBc/Hz at tt, model bench on d8cea97's cells, vco-11; on the landed cells, the CI run of this landing, doc/ci-time.md; signoff/pending: f10-v2i-noise), its share of the jitter 1.22-1.69 ps with the rvt input and the new filter (model-05); the jitter rows it was set for are met (G1)
    * - F11
      - tt, 4 GHz, 15 mV/sqrt(nfin) offsets: alternate-period error 0.5-2.6 ps over five seeds; the bias cell's own offsets move the ring 3.2-5.0 GHz (mismatch runs of the ring, doubler and output buffer, and of the bias, tt).
      - medium
@@ -266,13 +266,13 @@ Found by the model bench, the block benches at the sign-off's corners and the cr
      - high
      - Gain counts at taps 3 and 7, where the search leaves the lock point; lock tap in ln f over taps 3..7; R 10k, C1 25p (zero at 0.64 MHz); target loop gain 5.75 mA*MHz/V (doc/notes/model-04).
      - model rows relock, relock_w2, cold_lock, peaking, bw_low, bw_high at every corner with crossed passives; the lock-tap and trim-law tests (tests/test_model_corner.py, tests/test_loop.py).
-     - built: relock 0.85 us at tt, 0.87 with doubled wires (model bench); the other corners in the sign-off's report
+     - built: relock 0.68 us at tt, 0.724 with doubled wires on the 4x pump and G2's filter (model bench's measurements at K 157, model-05); 0.85 and 0.87 us on M1's filter (model bench)
    * - M2
      - Every corner, in lock: NBV settles 0.6-1.3 mV below its level during calibration (PRE high, filter bypassed), and the ring about 1.2 % slower at tt (bias operating points, bias-13; pfdcp at tt, pfdcp-04); the drift margin is measured with PRE high.
      - medium
-     - Not made: find the current through the filter resistor; a filter with under 0.1 mV DC drop; osc's drift run with PRE low (doc/notes/bias-13).
-     - none yet.
-     - open (signoff/pending: nbv-pre-offset)
+     - NBV's bypass a transmission gate, nmos_lvt 5 and pmos_lvt 64 fins, whose halves' leakages cancel (doc/notes/bias-15); osc's drift run reads NBV at the bias's operating point with PRE low (osc-10). The same case as G5.
+     - osc's drift run with NBV as in lock (row drift_margin).
+     - built with G5 (its row below)
    * - M3
      - Every cold start with a gear kick (16 of the logic bench's first cases): LOCKWIN's 16 cycles counted from release declare lock just before BOOST and GEAR end; the gear kick then drops LOCKWIN for 8 cycles, loss of lock, recalibration, and the same again.
      - high
@@ -294,9 +294,9 @@ Found by the model bench, the block benches at the sign-off's corners and the cr
    * - M6
      - Crossed corners (`make crossings`): at ss -40 C, 0.665 V, kr = kc = 0.8 the drift margin reads -4.14 % and pfdcp's static-phase decks find no operating point; at ff 125 C, 0.665 V, kr = kc = 1.2 static phase reads 22.05 ps (leakage against a 9.2 uA pump).
      - medium
-     - Not made (doc/notes/crossings-01).
+     - pfdcp's decks start from a ramped start's .nodeset where their operating point fails (pfdcp-07); vco_v2i's rvt input for the drift (crossings-02); the 4x pump with rvt source switches (cp-07).
      - `make crossings` (outside CI).
-     - open (signoff/pending: crossing-drift-ss-cold, crossing-pfdcp-ss-cold, crossing-static-phase-ff-hot)
+     - met (`make crossings`' benches, runs build/crossings-* on 1a1240e's cells, crossings-03): at ss -40 C pfdcp 2.06 ps, -69.6 dBc, leakage -0.40 nA, osc drift margin +1.79 %, search margin 20.1 %; at ff 125 C pfdcp 10.23 ps (row 20), -62.6 dBc, +21.4 nA, drift margin 31.2 %, the model bench's rows met; the model bench at ss -40 C: see crossings-03
    * - M7
      - The pfdcp bench stopped ("no bracket") when a slip moved the zero-charge offset far from its first points, so a planted pump fault crashed the bench instead of failing its row.
      - low
@@ -356,13 +356,13 @@ its second reading, by one reader with no part in the fixes, used the loop comma
      - high
      - vco_v2i at 32x a first-cut converter, every device at its current density (diodes 416 fins, 3.25 of a first-cut header's current; the 4x ring mirrors them 1.23 times; RS 625 ohm x kr); the ISF deck drives each ring from its own VCTRL and NBV sources; the gates' current through NBV's filter resistor counted in osc's drift run; the ring benches' cold steps (doc/notes/vco-11).
      - rows jitter, jitter_w2 at every corner (model bench); tests/test_isf_deck.py (the deck's rings on their own sources, in step, and the ISF's known answer on stand-in cells); tests/test_ring_sizes.py; the datasheet's jitter-by-source table.
-     - met: jitter 2.93 / 2.91 ps at tt, 2.46 / 2.78 at ss, 3.11 / 2.98 at ff (plain / doubled wires), vco_v2i's share 1.46-1.88 ps (model bench on d8cea97's cells, ff with eba47bc's steps; vco-11); F10's 10 dB criterion at 1 MHz is still not met (signoff/pending: f10-v2i-noise)
+     - met: jitter 1.82-2.42 ps over tt, ss and ff, plain and doubled wires, on the 4x pump and the new filter (ring 0.46-0.71, vco_v2i 1.22-1.69, lpf R 0.78-1.11, pump 0.47-0.62 ps; model bench's measurements at K 157, model-05), 3.05 ps at the ff 125 C crossing (model bench, crossings-03); before them 2.46-3.11 ps, vco_v2i's share 1.46-1.88 (model bench on d8cea97's cells, vco-11); F10's 10 dB criterion at 1 MHz is still not met (signoff/pending: f10-v2i-noise)
    * - G2
      - Every corner: R 10 k, C1 25 p, C2 1 p with Icp about 10 uA. The zero at 0.64 MHz leaves a settling tail of tau = R C1 = 250 ns, and the settling run was judged at 19 ps while still on it (loop bench's settling run, tt; static phase 3 ps, pfdcp bench, tt; relock 0.85 of 1.0 us, model bench, tt); the third pole at 16.6 MHz sits 1.5x the bandwidth (transfer-function calculation on the netlist's filter); R's noise near the bandwidth equals the ring's own, -99 dBc/Hz (model bench's noise by source, ss); 42 nA of leakage against a 9.2 uA pump gives 22 ps of static phase at ff 125 C, 0.665 V, kr = kc = 1.2 (`make crossings`, pfdcp; crossings-01; row 20 ps) and 12 ps at ss (pfdcp, the CI run on 6e9616e).
      - high
      - Icp x4 (Iu x4), R / 4 (2.5 k), C1 x3 (75 p, after H1), C2 1.25 p: tail 188 ns, third pole 52 MHz, R's noise -6 dB, the leakage error / 4 with low-leakage pump switches (H2); by the loop command line (`python3 -m model.loop`), 10.3 MHz, 0.68 dB and 75 deg at tt, N = 12, and 9.5 MHz, 1.02 dB at N = 8 with the gain 0.83 of target and kr = kc = 0.8. The settling run is judged where the error has stopped moving: its last 16 cycles within 2 ps of each other.
      - model rows peaking, bw_low, bw_high, relock (every corner, N = 8..12, crossed kr/kc) and their _w2 rows; the loop bench's settling run judged once settled (lock_every_corner); pfdcp's static_phase at every corner and at the ff-hot crossing (`make crossings`, H2).
-     - open: being built
+     - built (cp-07, lpf-01, loop-15): bw 9.60-11.10 MHz, peaking at most 1.015 dB, relock 0.68 us at tt and at most 0.724 us (tt, doubled wires) over tt, ss and ff (model bench's measurements at K 157, model-05); the settling run at tt stops 142 cycles after release with its last 16 errors within 1.96 ps, lock_phase 1.93 ps (loop bench, run integ-loop-tt, loop-15); static phase 10.23 ps at the ff 125 C crossing, was 22.05 (pfdcp, crossings-03); lpf R's share of the jitter 0.78-1.11 ps, 2.06-3.07 on the old filter with the same converter (model-05, crossings-02); lock_every_corner at ss and ff from the CI run of this landing (doc/ci-time.md). Open: relock_w2's 0.724 us against the design's 0.7 us target (row 1.0 us met; three attempts, K 150, 157, 164: model-05; signoff/pending: relock-target); the gear kick, its cause found (the pump's DN gate slews about 40 ns after BOOST falls, so the settling run's error grows 76 ps where the model's grows 24, tt: loop-16) and not mended (signoff/pending: gear-kick)
    * - G3
      - tt, ss, ff, 4 GHz: alternate period 5.7-6.4 ps worst of 20 seeds against 4; per-edge sigma 0.70-0.95 ps against 0.35, from the stages' input pairs (50-63 %) and the tap buffers (33-41 %); the input pair doubled alone left 5.88 ps (oscmm bench at tt, ss and ff, oscmm-02; the attempts at tt, oscmm-04).
      - high
@@ -374,37 +374,37 @@ its second reading, by one reader with no part in the fixes, used the loop comma
      - medium
      - pfdcp's decks start from the ring runs' operating point at every crossing; the drift case met by the converter's temperature coefficient, or kept as a listed crossing with its figure.
      - `make crossings` (outside CI), its figures recorded in doc/notes/.
-     - open: being built
+     - met (`make crossings`' benches on 1a1240e's cells, crossings-03): pfdcp at ss -40 C, 0.665 V, kr = kc = 0.8 gives its figures from a ramped start's .nodeset (pfdcp-07): static phase 2.06 ps, -69.6 dBc, leakage -0.40 nA; the drift case met by vco_v2i's rvt input (crossings-02): drift margin +1.79 %, search margin 20.1 %, div_err 0, gain_count_err 0; the model bench at that crossing: see crossings-03
    * - G5
      - Every corner, after calibration: NBV falls 0.6-1.3 mV when PRE falls, since the off bypass switch leaks 9-21 pA through the 80 Mohm filter resistor (the bias's operating points, bias-13), 1.2 % of the ring's frequency at tt (pfdcp at tt, pfdcp-04) that the drift margin does not count. The same case as M2.
      - medium
      - A bypass switch whose NBV side sees no gate swing, or a narrower one; the drift run reads NBV after PRE falls.
      - the bias's NBV step when PRE falls, printed at each corner; osc's drift run with NBV read after PRE falls (row drift_margin).
-     - open: being built
+     - met: NBV's bypass a transmission gate (nmos_lvt 5, pmos_lvt 64 fins): its part of NBV's step when PRE falls is under 0.08 mV at seven corners and temperatures, was 0.94-1.76 mV (bias operating points, bias-15); the rest, -0.96 to +4.35 mV from vco_v2i's gate current through RF, is counted by osc's drift run, which reads NBV with PRE low: drift_margin 5.66 % at tt -40 C, 19.6 % at tt 125 C, 11.1 % at ss 125 C, 9.27 % at ff -40 C (osc bench on cf4198f's cells, osc-10), +1.79 % at the ss -40 C crossing (crossings-03); ss -40 C, ff 125 C and the doubled-wire points from the CI run of this landing (doc/ci-time.md)
    * - G6
      - The datasheet's lock, model and pump sections read as bench logs (printed figure lines, a case column of printed dicts), and source files opened with summaries of their runs that cited the plan and review ids by file name.
      - low
      - Sections 5 Lock, 6 Model and 7 Pump and PFD of doc/datasheet.py as tables, each introduced by one sentence, the logs left in the run folders; every source file under rtl/, model/, benches/ and tb/ opens with one ruled banner (its path and what it is), the runs' descriptions moved to the folders' README.md, comments that cited the plan or a review id made bare labels or hazard notes.
      - by reading (style is read at review); tests/test_datasheet.py renders sections 5-7 from the case logs (tables, one sentence each, no figure line of a log).
-     - built in doc/datasheet.py and the sources; doc/datasheet.md takes the new form when it is next written from the runs
+     - built in doc/datasheet.py and the sources; doc/datasheet.md rewritten from its runs in this landing
    * - H1
      - N = 8, kr = kc = 0.8: the search's band locks just above tap 3, where Kvco is 4.22 GHz/V against the law's chord of 4.97, so the trimmed gain is 0.83 of target; with G2's first filter (C1 x2) the loop peaks 1.43 dB at the sign-off's corners (0.07 dB inside the 1.5 dB row) and 1.60 dB at the ss-cold crossing, over it (the second reading: `model.corner.figures` on the landed tt measurements, and the loop command line).
      - high
      - C1 x3 (75 p) with C2 1.25 p: 1.02 dB in that case, 1.15 dB at the crossing; tail 188 ns; relock 0.66 us and cold lock 2.27 us (model on the landed tt measurements with the new filter).
      - model rows peaking, peaking_w2, bw_low, bw_high (every corner, crossed kr/kc); `make crossings` (the model bench at the ss-cold crossing).
-     - open: being built
+     - met: peaking at most 1.015 dB over tt, ss and ff, plain and doubled wires (model bench's measurements at K 157, model-05), 0.955 dB at the ff 125 C crossing (model bench, crossings-03; the ss -40 C crossing's model bench: see crossings-03); relock 0.68 us at tt, 0.724 with doubled wires (model-05; over the 0.7 us target, signoff/pending: relock-target); cold lock 2.21-2.28 us before vco_v2i's rvt input (model bench, model-05), 2.32 us at the ff 125 C crossing (crossings-03), at every corner from the CI run of this landing (doc/ci-time.md)
    * - H2
      - ff 125 C, 0.665 V, kr = kc = 1.2: the leakage is in cp's off source switches (lvt, 16 fins); scaled 4x with the current they leak 4x, so 168 nA against 36.8 uA gives 18.3 + 3.7 = 22 ps, still over the 20 ps row; kept at 16 fins, UP and DN part by 5.7 % at ss and BOOST runs them at 16x their density (the second reading's scaling of the crossing's pfdcp run, crossings-01).
      - high
      - Low-leakage (rvt) source switches sized for the 4x current, with matched always-on devices; off-state leakage into OUT at most 0.1 % of Icp (about 37 nA) at ff 125 C, 0.665 V.
      - pfdcp's printed off-state leakage and static_phase at the ff-hot crossing (`make crossings`); rows static_phase, static_phase_w2 at every corner.
-     - open: being built
+     - met: rvt source switches at one fin per 8 mirror fins on the 4x pump (cp-07); off-state leakage into OUT +21.4 nA at ff 125 C, 0.665 V, kr = kc = 1.2, against 0.1 % of Icp (about 37 nA), static phase 10.23 ps there (row 20 ps; 22.05 before), -0.40 nA and 2.06 ps at the ss -40 C crossing (pfdcp, crossings-03). Open: the design's static-phase target of 5 ps, 6.1 ps at ss (pfdcp on the 4x pump) and 10.2 ps at the ff 125 C crossing, set by the charge that the off source nodes store and pass to OUT, not by the leakage; three attempts (rvt at 1:4, 1:8, 1:8 with slvt mirrors: cp-07; signoff/pending: static-phase-target)
    * - H3
      - ss 125 C, tap 0 to tap 7: the landed preset took 71.2 ns on 41 pF, VPRE there at 20.7 ns and then C1 through the 48-fin PRE switch (the model bench's preset run, ss); on G2's larger C1 it takes about 84-89 ns (scaled from that run), over 20 REF cycles, and the model, which reads the measured preset, charges 22-23 cycles while the logic releases after a fixed 20.
      - high
      - The VPRE buffer's output and the PRE switch sized for 76 pF x kc (91 pF at kc = 1.2) within 20 REF cycles, or one preset count measured and shared by the model and the logic.
      - the model bench's preset run at every corner against the logic's 20-cycle preset; rows cold_lock, relock; the logic bench.
-     - open: being built
+     - met: the VPRE buffer's output stage at 2.5x (bias-14) and the PRE switch into C1 rvt 192 / lvt 160 fins (lpf-01): preset 53.6 ns from 0 V and 47.6 ns tap to tap at ss 125 C, kc 1.2 (the worst of the sign-off's corners), 41.4 ns at the ss -40 C crossing and 32.5 ns at the ff 125 C one, against 80 ns (model bench, lpf-01); the model's preset count is the logic's fixed 20 cycles and a slower measured preset fails the model bench (model-05); the open switches leak at most +5.1 nA into the filter at ff 125 C, 0.665 V, about 0.5 ps (lpf-01)
    * - H4
      - The duty-trim route for the alternate period keeps the ring at the first cut's current, and G1's ratio of 0.8 of a stage's header current then gives the converter 7.84x its current and 3.2 ps of jitter against its 2 ps share (the second reading's scaling of the model bench's jitter by source at tt).
      - medium
@@ -412,8 +412,6 @@ its second reading, by one reader with no part in the fixes, used the loop comma
      - tests/test_ring_sizes.py (diodes at least twice a first-cut header's fins at the same length, mirror at most 2); rows jitter, jitter_w2.
      - met, with G1 (rows jitter, jitter_w2 above)
 
-Rows whose status cites figures that the pump and filter change (G2, H1, H2, H3) will move, for
-refreshing once that change has run: R11, R12, F8 and M1 (relock); F1 (trim code, bandwidth,
-peaking); F3 (preset settling, with H3); F10 and G1 (phase noise and jitter: the pump's and R's
-shares move); M6 and G4 (static phase and spur at the crossings); and here G2, H1, H2 and H3 once
-their figures are filled in (peaking, bandwidth, relock, cold lock, static phase, spur, jitter).
+Since G2, H1, H2 and H3 were built, the statuses of R11, R12, F1, F3, F8, F10, G1, M1, M6 and G4
+carry the figures of the 4x pump and the filter of R 2.5k, C1 75p, C2 1.25p where a note holds them;
+a figure still to come from the CI run of this landing is named as such.
