@@ -73,7 +73,7 @@ oscmm-100-6g: netlists
 # tapbuf, dbl, outbuf, div and gcnt; the model bench for the loop. One folder a run,
 # build/crossings-BENCH-CORNER, its printout beside it (.log); one run at a time (pfdcp runs two
 # ngspice itself). Every run goes; the target fails at the end if any run or row did. Results and
-# failures: doc/notes/crossings-01-ss-cold-ff-hot.md.
+# failures: doc/notes/crossings-03-pump-filter-converter.md (the first cut's: crossings-01).
 CROSS_ss := --corner ss --at temp=-40 --at vdd=0.665 --at kr=0.8 --at kc=0.8
 CROSS_ff := --corner ff --at temp=125 --at vdd=0.665 --at kr=1.2 --at kc=1.2
 CROSS_WIRES := --at cw=1.5e-16 --at cspine=5e-14
