@@ -392,7 +392,7 @@ its second reading, by one reader with no part in the fixes, used the loop comma
      - high
      - C1 x3 (75 p) with C2 1.25 p: 1.02 dB in that case, 1.15 dB at the crossing; tail 188 ns; relock 0.66 us and cold lock 2.27 us (model on the landed tt measurements with the new filter).
      - model rows peaking, peaking_w2, bw_low, bw_high (every corner, crossed kr/kc); `make crossings` (the model bench at the ss-cold crossing).
-     - met: peaking at most 1.015 dB over tt, ss and ff, plain and doubled wires (model bench's measurements at K 157, model-05), 0.955 dB at the ff 125 C crossing (model bench, crossings-03; the ss -40 C crossing's model bench: see crossings-03); relock 0.68 us at tt, 0.724 with doubled wires (model-05; over the 0.7 us target, signoff/pending: relock-target); cold lock 2.21-2.28 us before vco_v2i's rvt input (model bench, model-05), 2.32 us at the ff 125 C crossing (crossings-03), at every corner from the CI run of this landing (doc/ci-time.md)
+     - met at the sign-off's corners, over its target at the ss-cold crossing: peaking at most 1.015 dB over tt, ss and ff, plain and doubled wires (model bench's measurements at K 157, model-05), 0.955 dB at the ff 125 C crossing (model bench, crossings-03); at the ss -40 C crossing 1.28 dB and 7.05-7.40 MHz, inside the rows and over the design's 1.2 dB and 8 MHz targets (model bench, crossings-03; signoff/pending: crossing-targets); relock 0.68 us at tt, 0.724 with doubled wires (model-05; over the 0.7 us target, signoff/pending: relock-target); cold lock 2.21-2.28 us before vco_v2i's rvt input (model bench, model-05), 2.32 us at the ff 125 C crossing (crossings-03), at every corner from the CI run of this landing (doc/ci-time.md)
    * - H2
      - ff 125 C, 0.665 V, kr = kc = 1.2: the leakage is in cp's off source switches (lvt, 16 fins); scaled 4x with the current they leak 4x, so 168 nA against 36.8 uA gives 18.3 + 3.7 = 22 ps, still over the 20 ps row; kept at 16 fins, UP and DN part by 5.7 % at ss and BOOST runs them at 16x their density (the second reading's scaling of the crossing's pfdcp run, crossings-01).
      - high
