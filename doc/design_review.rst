@@ -296,7 +296,7 @@ Found by the model bench, the block benches at the sign-off's corners and the cr
      - medium
      - pfdcp's decks start from a ramped start's .nodeset where their operating point fails (pfdcp-07); vco_v2i's rvt input for the drift (crossings-02); the 4x pump with rvt source switches (cp-07).
      - `make crossings` (outside CI).
-     - met (`make crossings`' benches, runs build/crossings-* on 1a1240e's cells, crossings-03): at ss -40 C pfdcp 2.06 ps, -69.6 dBc, leakage -0.40 nA, osc drift margin +1.79 %, search margin 20.1 %; at ff 125 C pfdcp 10.23 ps (row 20), -62.6 dBc, +21.4 nA, drift margin 31.2 %, the model bench's rows met; the model bench at ss -40 C: see crossings-03
+     - met (`make crossings`' benches, runs build/crossings-* on 1a1240e's cells, crossings-03): at ss -40 C pfdcp 2.06 ps, -69.6 dBc, leakage -0.40 nA, osc drift margin +1.79 %, search margin 20.1 %; at ff 125 C pfdcp 10.23 ps (row 20), -62.6 dBc, +21.4 nA, drift margin 31.2 %, the model bench's rows met; the model bench at ss -40 C meets its rows (peaking 1.28 dB, bw 7.05-7.40 MHz, relock 0.668 us), its targets missed (crossing-targets)
    * - M7
      - The pfdcp bench stopped ("no bracket") when a slip moved the zero-charge offset far from its first points, so a planted pump fault crashed the bench instead of failing its row.
      - low
@@ -374,7 +374,7 @@ its second reading, by one reader with no part in the fixes, used the loop comma
      - medium
      - pfdcp's decks start from the ring runs' operating point at every crossing; the drift case met by the converter's temperature coefficient, or kept as a listed crossing with its figure.
      - `make crossings` (outside CI), its figures recorded in doc/notes/.
-     - met (`make crossings`' benches on 1a1240e's cells, crossings-03): pfdcp at ss -40 C, 0.665 V, kr = kc = 0.8 gives its figures from a ramped start's .nodeset (pfdcp-07): static phase 2.06 ps, -69.6 dBc, leakage -0.40 nA; the drift case met by vco_v2i's rvt input (crossings-02): drift margin +1.79 %, search margin 20.1 %, div_err 0, gain_count_err 0; the model bench at that crossing: see crossings-03
+     - met (`make crossings`' benches on 1a1240e's cells, crossings-03): pfdcp at ss -40 C, 0.665 V, kr = kc = 0.8 gives its figures from a ramped start's .nodeset (pfdcp-07): static phase 2.06 ps, -69.6 dBc, leakage -0.40 nA; the drift case met by vco_v2i's rvt input (crossings-02): drift margin +1.79 %, search margin 20.1 %, div_err 0, gain_count_err 0; the model bench at that crossing meets its rows after two operating-point fallbacks (crossings-03)
    * - G5
      - Every corner, after calibration: NBV falls 0.6-1.3 mV when PRE falls, since the off bypass switch leaks 9-21 pA through the 80 Mohm filter resistor (the bias's operating points, bias-13), 1.2 % of the ring's frequency at tt (pfdcp at tt, pfdcp-04) that the drift margin does not count. The same case as M2.
      - medium
