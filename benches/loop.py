@@ -39,12 +39,12 @@ K_TRIM, ICP_BASE = model_corner.TRIM_K, model_corner.ICP_BASE
 
 # ---- ring runs ------------------------------------------------------------------------------------
 SEARCH_BANDS = (16, 24, 31)  # tap 3 at these bands predicts the search's band (1/f quadratic in the code)
-# The band that the search picked at each corner in the recorded runs (doc/notes/loop-07, loop-10). The
+# The band that the search picked at each corner in the recorded runs. The
 # first ring run measures it and the band above at tap 3, and in the same run its taps 0..7: the search's
 # rule (the fastest band not faster than the target at tap 3) is confirmed on those two points, and a
 # wrong guess costs one more run, from the band that the two points predict (next_band). A corner not
 # listed starts from the search run at SEARCH_BANDS. A guess never sets a figure: each one is measured.
-GUESS = {"tt": 27, "ss": 31, "ff": 20}
+GUESS = {"tt": 26, "ss": 30, "ff": 19}   # on vco_v2i's rvt input (loop benches integ4-loop-ss, -ff, datasheet loop_tt; model-05)
 # The ring runs hold the bias cell out of the deck, as the model bench's ring runs do (benches/kvco.py):
 # VCTRL steps through the bias's own tap voltages and NBV sits at its level, both from the bias's
 # operating point at this corner (blocks.bias_op: EN and PRE high, VPRE loaded by the lpf and the ring's

@@ -372,6 +372,14 @@ def one(notes, pattern, what):
     return found[0]
 
 
+def same(notes, pattern, what):
+    """The match of the comment lines that match pattern, all alike; none, or two that differ, fail."""
+    found = [m for note in notes if (m := re.search(pattern, note))]
+    if not found or any(m[0] != found[0][0] for m in found):
+        raise ReadError(f"{what}: {len(found)} lines match, not one or several alike")
+    return found[0]
+
+
 # ---- figure pickers -------------------------------------------------------------------------------
 
 def osc_bands(notes, figures):
@@ -423,8 +431,11 @@ def loop_figures(run):
                   rf"lock tap (\d) \(({NUMBER}) GHz, ({NUMBER}) % off\); K (\d+) .*B\+T = round\(K\*N/dc\) = (\d+), T = (\d+)",
                   "calibration")
     ring = run.one(rf"^ring runs: VCTRL for ({NUMBER}) GHz ({NUMBER}) V, Kvco there ({NUMBER}) GHz/V", "ring runs")
-    band = run.one(rf"^ring run band\d+: band (\d+) at tap 3: ({NUMBER}) GHz", "the ring runs' band")
-    bias = run.one(rf"^ring runs: the bias's operating point: NBV ({NUMBER}) V, VPRE at taps 0..7 (.*) V$", "bias")
+    # a guess that missed leaves a ring run of another band before the kept one: the kept one prints taps
+    kept = run.one(r"^ring run band(\d+): taps ", "the ring runs' taps")[1]
+    band = run.one(rf"^ring run band{kept}: band ({kept}) at tap 3: ({NUMBER}) GHz", "the ring runs' band")
+    bias = same(run.notes, rf"^ring runs: the bias's operating point: NBV ({NUMBER}) V, VPRE at taps 0..7 (.*) V$",
+                f"{run.folder}: bias")
     settle = run.one(r"^settling run: (\d+) cycles after release", "settling run")
     step = run.one(rf"^transistor run \(whole loop on transistors, (\d+) cycles after a ({NUMBER}) ps step\)", "step")
     open_loop = run.one(rf"^transistor run, open loop .*: ring ({NUMBER}) GHz, ({NUMBER}) % off", "open loop")

@@ -97,6 +97,18 @@ def test_loop_figures_known_answer():
     assert f["open_off_pct"] == -0.285 and f["nbv"] == 0.29107 and f["vpre"][0] == 0.2098 and f["vpre"][7] == 0.4912
 
 
+def test_loop_figures_read_the_kept_band_after_a_missed_guess():
+    run = FakeRun("loop.log")
+    i = next(k for k, n in enumerate(run.notes) if n.startswith("ring run band27: band 27 at tap 3"))
+    bias = next(n for n in run.notes if n.startswith("ring runs: the bias's operating point"))
+    run.notes[i:i] = [bias, "ring run band28: band 28 at tap 3: 3.1200 GHz, band 29: 3.2900 GHz"]
+    f = ds.loop_figures(run)
+    assert f["band"] == 27 and f["nbv"] == 0.29107
+    run.notes.insert(i, bias.replace("0.29107", "0.29000"))        # two bias lines that differ
+    with pytest.raises(ds.ReadError):
+        ds.loop_figures(run)
+
+
 def test_loop_cycles_and_model_response():
     run = FakeRun("loop.log")
     settle, step = ds.cycles(run.notes, "settling"), ds.cycles(run.notes, "transistor")

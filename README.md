@@ -38,47 +38,47 @@ other temperatures or corners say where; rows not met stand in `signoff/pending`
 
 | row | figure | tt | limit | status | run |
 |---|---|---|---|---|---|
-| range_low | osc.fout_min_ghz | 2.05 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| range_high | osc.fout_max_ghz | 10.58 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| band_overlap | osc.overlap_min_pct | 560 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| range_low | osc.fout_min_ghz | 2.051 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| range_high | osc.fout_max_ghz | 12.09 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| band_overlap | osc.overlap_min_pct | 798.4 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | divider_follows | osc.div_err | 0 | >= 0 and <= 0 | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | range_low_w2 | osc.fout_min_ghz | 2.045 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | range_high_w2 | osc.fout_max_ghz | 10.38 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | band_overlap_w2 | osc.overlap_min_pct | 585.9 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| alt_period | oscmm.alt_period_err_ps | 2.649 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) |
+| alt_period | oscmm.alt_period_err_ps | 2.494 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) |
 | alt_period_w2 | oscmm.alt_period_err_ps | 2.628 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| static_phase | pfdcp.static_phase_err_ps | 3.389 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
-| ref_spur | pfdcp.ref_spur_dbc | -79.2 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
+| static_phase | pfdcp.static_phase_err_ps | 2.908 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
+| ref_spur | pfdcp.ref_spur_dbc | -69.62 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
 | static_phase_w2 | pfdcp.static_phase_err_ps | 2.99 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | ref_spur_w2 | pfdcp.ref_spur_dbc | -77.81 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| cold_lock | model.cold_lock_us | 2.464 us | <= 3 us | met | model, fed by the model bench's block runs on transistors |
-| relock | model.relock_us | 0.852 us | <= 1 us | met | model, fed by the model bench's block runs on transistors |
-| bw_low | model.bw_min_mhz | 10.75 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
-| bw_high | model.bw_max_mhz | 11.46 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors |
-| peaking | model.peaking_db | 0.907 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
-| jitter | model.jitter_ps | 2.943 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors |
-| jitter_stretch (stretch) | model.jitter_ps | 2.943 ps | <= 4 ps | met | model, fed by the model bench's block runs on transistors |
+| cold_lock | model.cold_lock_us | 2.292 us | <= 3 us | met | model, fed by the model bench's block runs on transistors |
+| relock | model.relock_us | 0.68 us | <= 1 us | met | model, fed by the model bench's block runs on transistors |
+| bw_low | model.bw_min_mhz | 9.734 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
+| bw_high | model.bw_max_mhz | 10.49 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors |
+| peaking | model.peaking_db | 1.005 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
+| jitter | model.jitter_ps | 2.188 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors |
+| jitter_stretch (stretch) | model.jitter_ps | 2.188 ps | <= 4 ps | met | model, fed by the model bench's block runs on transistors |
 | cold_lock_w2 | model.cold_lock_us | 2.488 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | relock_w2 | model.relock_us | 0.876 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | bw_low_w2 | model.bw_min_mhz | 10.66 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | bw_high_w2 | model.bw_max_mhz | 11.36 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | peaking_w2 | model.peaking_db | 0.9132 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | jitter_w2 | model.jitter_ps | 2.925 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| lock_typical | loop.lock_phase_ps | 18.72 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
-| lock_every_corner | loop.lock_phase_ps | 18.72 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
-| lock_start | loop.start_phase_ps | 249.4 ps | >= 150 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
+| lock_typical | loop.lock_phase_ps | 1.307 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
+| lock_every_corner | loop.lock_phase_ps | 1.307 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
+| lock_start | loop.start_phase_ps | 248.1 ps | >= 150 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
 | lock_count | loop.count_err | 0 | >= 0 and <= 0 | met | loop bench, transistor run (whole loop on transistors, from lock with a phase step) |
-| model_agreement | loop.model_err_pct | 1.205 % | <= 20 % | met | loop bench: the model against the transistor run's phase-step response |
-| power | loop.power_mw | 2.834 mW | <= 12 mW | met | loop bench, transistor run (whole loop on transistors); held at tt only |
+| model_agreement | loop.model_err_pct | 1.032 % | <= 20 % | met | loop bench: the model against the transistor run's phase-step response |
+| power | loop.power_mw | 3.06 mW | <= 12 mW | met | loop bench, transistor run (whole loop on transistors); held at tt only |
 | logic_bench | logic.failures | 0 | >= 0 and <= 0 | met | logic bench (RTL in Icarus, closed around the model), no corners; held once |
 | logic_unreachable | logic.cal_fail_cases | 2 | >= 1 | met | logic bench (RTL in Icarus, closed around the model), no corners; held once |
 | logic_reset | reset.unknown_outputs | 0 | >= 0 and <= 0 | met | reset bench (RTL in Icarus), no corners; held once |
 | slack_setup | flow.setup_slack_ns | 0.02319 ns | >= 0 ns | met | flow bench (the logic through OpenROAD on asap7, routed), no corners; held once (the flow times its own slow and fast corners) |
 | slack_hold | flow.hold_slack_ns | 0.02443 ns | >= 0 ns | met | flow bench (the logic through OpenROAD on asap7, routed), no corners; held once (the flow times its own slow and fast corners) |
 | route_violations | flow.route_violations | 0 | >= 0 and <= 0 | met | flow bench (the logic through OpenROAD on asap7, routed), no corners; held once (the flow times its own slow and fast corners) |
-| search_margin (project) | osc.search_margin_pct | 25.72 % | >= 0 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| search_margin (project) | osc.search_margin_pct | 40.3 % | >= 0 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | gain_count (project) | osc.gain_count_err | 0 | >= 0 and <= 1 | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| drift_margin (project) | osc.drift_margin_pct | not measured at 25 C | >= 0 % | - | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own); ss, 0.665 V, 125 C: 11.18 %, ff, 0.735 V, -40 C: 6.211 %; held at -40 and 125 C |
+| drift_margin (project) | osc.drift_margin_pct | not measured at 25 C | >= 0 % | - | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own); ss, 0.665 V, 125 C: 11.12 %, ff, 0.735 V, -40 C: 9.273 %; held at -40 and 125 C |
 <!-- RESULTS_END -->
 
 How the figures are made:

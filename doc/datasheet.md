@@ -27,19 +27,19 @@ printed:
 
 | bench | corner | run | CPU minutes |
 |---|---|---|---|
-| osc | tt, 0.7 V, 25 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 5.99 |
-| osc | ss, 0.665 V, 125 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 8.55 |
-| osc | ff, 0.735 V, -40 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 12.2 |
-| model | tt, 0.7 V, 25 C | model, fed by the model bench's block runs on transistors | 2.36 |
-| model | ss, 0.665 V, 125 C | model, fed by the model bench's block runs on transistors | 1.87 |
-| pfdcp | tt, 0.7 V, 25 C | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) | 1.37 |
-| loop | tt, 0.7 V, 25 C | loop bench: ring runs, settling run (ring and divider behavioural), whole loop on transistors, model | 7.08 |
-| oscmm | tt, 0.7 V, 25 C | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) | 2.1 |
-| logic | no corners | logic bench (RTL in Icarus, closed around the model) | 0.839 |
-| reset | no corners | reset bench (RTL in Icarus) | 0.17 |
-| flow | no corners | flow bench (the logic through OpenROAD on asap7, routed) | 15.7 |
+| osc | tt, 0.7 V, 25 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 5.88 |
+| osc | ss, 0.665 V, 125 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 10.4 |
+| osc | ff, 0.735 V, -40 C | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own) | 11.2 |
+| model | tt, 0.7 V, 25 C | model, fed by the model bench's block runs on transistors | 2.52 |
+| model | ss, 0.665 V, 125 C | model, fed by the model bench's block runs on transistors | 2.03 |
+| pfdcp | tt, 0.7 V, 25 C | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) | 1.17 |
+| loop | tt, 0.7 V, 25 C | loop bench: ring runs, settling run (ring and divider behavioural), whole loop on transistors, model | 8.24 |
+| oscmm | tt, 0.7 V, 25 C | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) | 1.79 |
+| logic | no corners | logic bench (RTL in Icarus, closed around the model) | 0.668 |
+| reset | no corners | reset bench (RTL in Icarus) | 0.156 |
+| flow | no corners | flow bench (the logic through OpenROAD on asap7, routed) | 15.9 |
 
-In all 58.2 CPU minutes, on the sources of commit 58ca6a1. Their logs stay in the run folders
+In all 59.9 CPU minutes, on the sources of commit 1a1240e. Their logs stay in the run folders
 (build/datasheet/).
 
 ## 2. Figures at tt
@@ -50,47 +50,47 @@ at other temperatures or corners, it says so):
 
 | row | figure | tt | limit | status | run |
 |---|---|---|---|---|---|
-| range_low | osc.fout_min_ghz | 2.05 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| range_high | osc.fout_max_ghz | 10.58 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| band_overlap | osc.overlap_min_pct | 560 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| range_low | osc.fout_min_ghz | 2.051 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| range_high | osc.fout_max_ghz | 12.09 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| band_overlap | osc.overlap_min_pct | 798.4 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | divider_follows | osc.div_err | 0 | >= 0 and <= 0 | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | range_low_w2 | osc.fout_min_ghz | 2.045 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | range_high_w2 | osc.fout_max_ghz | 10.38 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | band_overlap_w2 | osc.overlap_min_pct | 585.9 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| alt_period | oscmm.alt_period_err_ps | 2.649 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) |
+| alt_period | oscmm.alt_period_err_ps | 2.494 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) |
 | alt_period_w2 | oscmm.alt_period_err_ps | 2.628 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| static_phase | pfdcp.static_phase_err_ps | 3.389 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
-| ref_spur | pfdcp.ref_spur_dbc | -79.2 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
+| static_phase | pfdcp.static_phase_err_ps | 2.908 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
+| ref_spur | pfdcp.ref_spur_dbc | -69.62 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
 | static_phase_w2 | pfdcp.static_phase_err_ps | 2.99 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | ref_spur_w2 | pfdcp.ref_spur_dbc | -77.81 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| cold_lock | model.cold_lock_us | 2.464 us | <= 3 us | met | model, fed by the model bench's block runs on transistors |
-| relock | model.relock_us | 0.852 us | <= 1 us | met | model, fed by the model bench's block runs on transistors |
-| bw_low | model.bw_min_mhz | 10.75 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
-| bw_high | model.bw_max_mhz | 11.46 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors |
-| peaking | model.peaking_db | 0.907 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
-| jitter | model.jitter_ps | 2.943 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors |
-| jitter_stretch (stretch) | model.jitter_ps | 2.943 ps | <= 4 ps | met | model, fed by the model bench's block runs on transistors |
+| cold_lock | model.cold_lock_us | 2.292 us | <= 3 us | met | model, fed by the model bench's block runs on transistors |
+| relock | model.relock_us | 0.68 us | <= 1 us | met | model, fed by the model bench's block runs on transistors |
+| bw_low | model.bw_min_mhz | 9.734 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
+| bw_high | model.bw_max_mhz | 10.49 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors |
+| peaking | model.peaking_db | 1.005 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
+| jitter | model.jitter_ps | 2.188 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors |
+| jitter_stretch (stretch) | model.jitter_ps | 2.188 ps | <= 4 ps | met | model, fed by the model bench's block runs on transistors |
 | cold_lock_w2 | model.cold_lock_us | 2.488 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | relock_w2 | model.relock_us | 0.876 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | bw_low_w2 | model.bw_min_mhz | 10.66 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | bw_high_w2 | model.bw_max_mhz | 11.36 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | peaking_w2 | model.peaking_db | 0.9132 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
 | jitter_w2 | model.jitter_ps | 2.925 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| lock_typical | loop.lock_phase_ps | 18.72 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
-| lock_every_corner | loop.lock_phase_ps | 18.72 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
-| lock_start | loop.start_phase_ps | 249.4 ps | >= 150 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
+| lock_typical | loop.lock_phase_ps | 1.307 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
+| lock_every_corner | loop.lock_phase_ps | 1.307 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
+| lock_start | loop.start_phase_ps | 248.1 ps | >= 150 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
 | lock_count | loop.count_err | 0 | >= 0 and <= 0 | met | loop bench, transistor run (whole loop on transistors, from lock with a phase step) |
-| model_agreement | loop.model_err_pct | 1.205 % | <= 20 % | met | loop bench: the model against the transistor run's phase-step response |
-| power | loop.power_mw | 2.834 mW | <= 12 mW | met | loop bench, transistor run (whole loop on transistors); held at tt only |
+| model_agreement | loop.model_err_pct | 1.032 % | <= 20 % | met | loop bench: the model against the transistor run's phase-step response |
+| power | loop.power_mw | 3.06 mW | <= 12 mW | met | loop bench, transistor run (whole loop on transistors); held at tt only |
 | logic_bench | logic.failures | 0 | >= 0 and <= 0 | met | logic bench (RTL in Icarus, closed around the model), no corners; held once |
 | logic_unreachable | logic.cal_fail_cases | 2 | >= 1 | met | logic bench (RTL in Icarus, closed around the model), no corners; held once |
 | logic_reset | reset.unknown_outputs | 0 | >= 0 and <= 0 | met | reset bench (RTL in Icarus), no corners; held once |
 | slack_setup | flow.setup_slack_ns | 0.02319 ns | >= 0 ns | met | flow bench (the logic through OpenROAD on asap7, routed), no corners; held once (the flow times its own slow and fast corners) |
 | slack_hold | flow.hold_slack_ns | 0.02443 ns | >= 0 ns | met | flow bench (the logic through OpenROAD on asap7, routed), no corners; held once (the flow times its own slow and fast corners) |
 | route_violations | flow.route_violations | 0 | >= 0 and <= 0 | met | flow bench (the logic through OpenROAD on asap7, routed), no corners; held once (the flow times its own slow and fast corners) |
-| search_margin (project) | osc.search_margin_pct | 25.72 % | >= 0 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
+| search_margin (project) | osc.search_margin_pct | 40.3 % | >= 0 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | gain_count (project) | osc.gain_count_err | 0 | >= 0 and <= 1 | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| drift_margin (project) | osc.drift_margin_pct | not measured at 25 C | >= 0 % | - | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own); ss, 0.665 V, 125 C: 11.18 %, ff, 0.735 V, -40 C: 6.211 %; held at -40 and 125 C |
+| drift_margin (project) | osc.drift_margin_pct | not measured at 25 C | >= 0 % | - | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own); ss, 0.665 V, 125 C: 11.12 %, ff, 0.735 V, -40 C: 9.273 %; held at -40 and 125 C |
 
 ## 3. Rows not met
 
@@ -105,14 +105,13 @@ The other items of `signoff/pending` (parts not built, crossed corners that fail
 
 | item | record |
 |---|---|
-| crossing-drift-ss-cold | make crossings: osc drift_margin -4.14 % at ss -40 C, 0.665 V, kr = kc = 0.8: bands picked at -40 C do not reach their targets at 125 C with the supply at 0.632 V (doc/notes/crossings-01) |
-| crossing-pfdcp-ss-cold | make crossings: pfdcp gives no figure at ss -40 C, 0.665 V, kr = kc = 0.8: the static-phase decks' operating points fail (crossings-01, pfd-05) |
-| crossing-static-phase-ff-hot | make crossings: static_phase 22.05 ps (row 20) at ff 125 C, 0.665 V, kr = kc = 1.2: about 42 nA of leakage against a 9.2 uA pump (crossings-01) |
-| ci-time | the sum is inside its 200 CPU minutes (163.7 in the CI run on 6e9616e, with the flow and its fault; 127.1 on 9c7f644 before the 4x ring; the same code has read up to 25 % apart between CIs, and at 1.25x this run's analog benches the sum would be about 198), but per-run budgets are not met: osc's plain runs 6.4-13.5 CPU minutes on 6e9616e against 6 (the 4x ring's band and drift runs stall at 2.5 and 2 ps and rerun at 1 ps at ff; the ring decks stall at a step of 4 ps and above warm: osc-02, osc-05, osc-08, osc-09, loop-14), osc's doubled-wire ff run 9.8, model at ff with doubled wires 3.2 against 3 (model-bench-10), and the flow 15.3 (14.1-17.5 while designed) against logic, reset and flow's 12 together (the router's two full passes: flow-02, design review L2); doc/ci-time.md |
-| f10-v2i-noise | design review F10's criterion, bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz: the bias meets it (bias-11); vco_v2i at 32x stays above the ring's own, whose noise the 4x ring took down by 6 dB as well: -86.3 against -95.1 dBc/Hz at tt, -88.6 against -92.9 at ss, -86.8 against -96.3 at ff (model bench on d8cea97's cells, the ring's fundamental; vco-11); the jitter rows it was set for are met (vco_v2i 1.46-1.88 ps of 2.46-3.11) |
-| gear-kick | when BOOST and GEAR end the phase error grows as the C1 tail's slew must now come from a quarter of the pump current: the model holds it (x1.6, -47 to -74 ps at tt, model-04's filter); the settling run's is larger (-63 to -101 ps, x2.0, loop bench at tt, same filter), and the excess's cause (GEAR's switch charge or the pump's settling) is not found |
-| nbv-pre-offset | NBV falls 0.6-1.3 mV when PRE falls after calibration (bias-13), about 1.2 % of ring frequency at tt that the drift margin does not yet count; its cause is the off bypass switch NS1 (64 fins), which leaks 9-21 pA from NBV through the 80 Mohm filter resistor; the fix (a narrower switch, or one with no gate voltage on its NBV side) is not made; vco_v2i's gate current through RF moves NBV too (+1.9 mV at tt 125 C, +3.0 mV at ff 125 C with the 20x converter, vco-11), and that part is now counted in osc's drift run |
-| third-review-open | design review G2 (pump and filter: Icp x4, R / 4, C1 75 p, C2 1.25 p), G4 (the crossed corners), G5 (nbv-pre-offset), G6 (the datasheet's lock, model and pump sections as tables; source files' banners), H1 (C1 x3 for the low-gain peaking), H2 (the pump's low-leakage source switches) and H3 (the preset within 20 REF cycles on the larger C1) are not made, and not yet in doc/design_review.rst |
+| ci-time | the sum is inside its 200 CPU minutes (doc/ci-time.md), but per-run budgets are not met: osc's plain runs (over their 6 CPU minutes, up to 13.5; the 4x ring's band and drift runs stall at 2.5 and 2 ps and rerun finer below 0 C: osc-02, osc-05, osc-08, osc-09, loop-14), the model bench at ff (over its 3, up to 5: its cold ring runs stall at 2 and 1.5 ps and run at 1 ps with vco_v2i's rvt input, model-05), and the flow (14-17 against logic, reset and flow's 12 together: flow-02) |
+| f10-v2i-noise | design review F10's criterion, bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz: the bias meets it (bias-11); vco_v2i at 32x stays above the ring's own (vco-11), its share of the jitter 1.2-1.7 ps with the rvt input (model-05); the jitter rows it was set for are met |
+| gear-kick | when BOOST falls the pump's DN gate (NG) slews for about 40 ns (its amplifier's tail falls with BOOST) while the UP gate settles in 4 ns, so DN sinks more than UP: the settling run's error grows 76 ps where the model's grows 24 (tt), and at ss the excess sets the run's length (doc/notes/loop-16); the fix (a tail held boosted for about 40 ns, or a measured BOOST-down charge in the model) is not made |
+| static-phase-target | the target of 5 ps (the pump and filter issue), not a row: static_phase 6.1 ps at ss (pfdcp, the 4x pump) and 10.2 ps at the ff 125 C crossing (row 20 ps met), set by the charge that the off source nodes store, not the leakage (21.4 nA, under 37); three recorded attempts (rvt switches at 1:4, 1:8, 1:8 with slvt mirrors: cp-07) |
+| relock-target | the target of 0.7 us (the pump and filter issue), not a row: relock_w2 0.724 us at tt (model; row 1.0 us met), three recorded attempts of the loop gain (K 150, 157, 164: model-05); K 164 met 0.700 us but took the flow's setup slack to -29 ps |
+| trim-midcode | the law's code at tt, N = 10 sits at T = 7 of 0..31 (13-14 at ss, 4 at ff -40 C: two codes above the low end's spare), not near mid-code as the plan's Loop section asks: vco_v2i's rvt input raised the lock point's Kvco about 40 % after the pump's unit was set (model-05); a unit of 1.5 uA with B = 4 would centre it, not made |
+| crossing-targets | rows met at both crossings (`make crossings`, crossings-03); the design's targets missed there: bandwidth 7.05-7.40 MHz (target 8-12) and peaking 1.28 dB (target 1.2) at ss -40 C, 0.665 V, kr = kc = 0.8, where the cold converter's lock-point Kvco falls under the law's chord; static phase 10.2 ps at ff 125 C (target 5, static-phase-target) |
 
 ## 4. Tuning
 
@@ -122,38 +121,38 @@ each tap):
 
 | BAND | tt tap 0 | tt tap 3 | tt tap 7 | ss tap 0 | ss tap 3 | ss tap 7 | ff tap 0 | ff tap 3 | ff tap 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 2.050 | 2.347 | 3.276 | 1.488 | 1.634 | 2.012 | 2.890 | 3.528 | 5.620 |
-| 1 | 2.103 | 2.407 | 3.360 | 1.529 | 1.679 | 2.067 | 2.957 | 3.609 | 5.749 |
-| 2 | 2.152 | 2.464 | 3.440 | 1.567 | 1.721 | 2.119 | 3.021 | 3.687 | 5.872 |
-| 3 | 2.210 | 2.530 | 3.533 | 1.613 | 1.771 | 2.180 | 3.093 | 3.775 | 6.012 |
-| 4 | 2.258 | 2.585 | 3.610 | 1.650 | 1.812 | 2.232 | 3.154 | 3.849 | 6.130 |
-| 5 | 2.322 | 2.658 | 3.712 | 1.700 | 1.867 | 2.299 | 3.234 | 3.946 | 6.283 |
-| 6 | 2.383 | 2.728 | 3.809 | 1.748 | 1.919 | 2.364 | 3.310 | 4.039 | 6.430 |
-| 7 | 2.454 | 2.809 | 3.923 | 1.803 | 1.982 | 2.440 | 3.398 | 4.146 | 6.599 |
-| 8 | 2.500 | 2.862 | 3.999 | 1.841 | 2.021 | 2.492 | 3.455 | 4.216 | 6.712 |
-| 9 | 2.578 | 2.952 | 4.123 | 1.902 | 2.090 | 2.575 | 3.551 | 4.333 | 6.896 |
-| 10 | 2.654 | 3.038 | 4.244 | 1.962 | 2.156 | 2.657 | 3.643 | 4.445 | 7.073 |
-| 11 | 2.742 | 3.139 | 4.385 | 2.033 | 2.234 | 2.753 | 3.750 | 4.575 | 7.277 |
-| 12 | 2.816 | 3.224 | 4.505 | 2.092 | 2.299 | 2.835 | 3.839 | 4.684 | 7.451 |
-| 13 | 2.916 | 3.338 | 4.664 | 2.173 | 2.388 | 2.945 | 3.958 | 4.828 | 7.678 |
-| 14 | 3.013 | 3.449 | 4.819 | 2.252 | 2.474 | 3.051 | 4.073 | 4.967 | 7.898 |
-| 15 | 3.127 | 3.581 | 5.001 | 2.345 | 2.578 | 3.179 | 4.207 | 5.130 | 8.152 |
-| 16 | 3.172 | 3.632 | 5.080 | 2.384 | 2.619 | 3.233 | 4.261 | 5.197 | 8.264 |
-| 17 | 3.299 | 3.777 | 5.280 | 2.488 | 2.734 | 3.376 | 4.408 | 5.375 | 8.542 |
-| 18 | 3.424 | 3.920 | 5.479 | 2.591 | 2.848 | 3.517 | 4.550 | 5.548 | 8.814 |
-| 19 | 3.572 | 4.089 | 5.714 | 2.715 | 2.985 | 3.684 | 4.718 | 5.752 | 9.132 |
-| 20 | 3.699 | 4.235 | 5.919 | 2.822 | 3.103 | 3.833 | 4.862 | 5.926 | 9.406 |
-| 21 | 3.872 | 4.433 | 6.194 | 2.970 | 3.265 | 4.032 | 5.053 | 6.158 | 9.767 |
-| 22 | 4.045 | 4.630 | 6.466 | 3.117 | 3.428 | 4.233 | 5.242 | 6.387 | 10.123 |
-| 23 | 4.252 | 4.868 | 6.793 | 3.297 | 3.628 | 4.476 | 5.466 | 6.658 | 10.540 |
-| 24 | 4.395 | 5.029 | 7.026 | 3.423 | 3.764 | 4.652 | 5.619 | 6.843 | 10.836 |
-| 25 | 4.641 | 5.310 | 7.410 | 3.640 | 4.001 | 4.943 | 5.877 | 7.155 | 11.312 |
-| 26 | 4.889 | 5.593 | 7.799 | 3.862 | 4.245 | 5.242 | 6.134 | 7.466 | 11.788 |
-| 27 | 5.194 | 5.940 | 8.268 | 4.137 | 4.547 | 5.605 | 6.444 | 7.838 | 12.349 |
-| 28 | 5.468 | 6.250 | 8.696 | 4.388 | 4.820 | 5.944 | 6.716 | 8.166 | 12.852 |
-| 29 | 5.849 | 6.682 | 9.271 | 4.739 | 5.202 | 6.403 | 7.089 | 8.613 | 13.512 |
-| 30 | 6.247 | 7.130 | 9.864 | 5.111 | 5.605 | 6.881 | 7.467 | 9.065 | 14.182 |
-| 31 | 6.744 | 7.687 | 10.580 | 5.575 | 6.106 | 7.461 | 7.932 | 9.617 | 14.973 |
+| 0 | 2.051 | 2.416 | 3.768 | 1.491 | 1.684 | 2.227 | 2.891 | 3.644 | 6.714 |
+| 1 | 2.104 | 2.477 | 3.865 | 1.532 | 1.730 | 2.288 | 2.958 | 3.728 | 6.867 |
+| 2 | 2.154 | 2.536 | 3.957 | 1.571 | 1.774 | 2.346 | 3.021 | 3.808 | 7.014 |
+| 3 | 2.211 | 2.604 | 4.064 | 1.615 | 1.825 | 2.414 | 3.094 | 3.899 | 7.182 |
+| 4 | 2.259 | 2.661 | 4.153 | 1.653 | 1.867 | 2.472 | 3.155 | 3.976 | 7.323 |
+| 5 | 2.323 | 2.736 | 4.270 | 1.703 | 1.924 | 2.546 | 3.234 | 4.076 | 7.505 |
+| 6 | 2.384 | 2.808 | 4.383 | 1.751 | 1.978 | 2.618 | 3.310 | 4.171 | 7.680 |
+| 7 | 2.455 | 2.892 | 4.513 | 1.807 | 2.042 | 2.703 | 3.398 | 4.282 | 7.881 |
+| 8 | 2.501 | 2.946 | 4.601 | 1.844 | 2.083 | 2.760 | 3.456 | 4.354 | 8.017 |
+| 9 | 2.580 | 3.038 | 4.744 | 1.906 | 2.154 | 2.852 | 3.552 | 4.475 | 8.236 |
+| 10 | 2.655 | 3.127 | 4.883 | 1.966 | 2.222 | 2.943 | 3.643 | 4.590 | 8.447 |
+| 11 | 2.744 | 3.232 | 5.045 | 2.037 | 2.303 | 3.050 | 3.750 | 4.724 | 8.690 |
+| 12 | 2.818 | 3.319 | 5.184 | 2.096 | 2.370 | 3.141 | 3.840 | 4.837 | 8.898 |
+| 13 | 2.917 | 3.436 | 5.366 | 2.177 | 2.462 | 3.262 | 3.959 | 4.986 | 9.166 |
+| 14 | 3.014 | 3.550 | 5.544 | 2.256 | 2.551 | 3.381 | 4.073 | 5.130 | 9.428 |
+| 15 | 3.128 | 3.686 | 5.754 | 2.350 | 2.658 | 3.522 | 4.207 | 5.298 | 9.730 |
+| 16 | 3.174 | 3.739 | 5.847 | 2.388 | 2.700 | 3.586 | 4.262 | 5.366 | 9.866 |
+| 17 | 3.301 | 3.888 | 6.077 | 2.493 | 2.819 | 3.742 | 4.408 | 5.550 | 10.196 |
+| 18 | 3.425 | 4.035 | 6.306 | 2.596 | 2.936 | 3.898 | 4.551 | 5.729 | 10.520 |
+| 19 | 3.574 | 4.209 | 6.575 | 2.720 | 3.077 | 4.085 | 4.719 | 5.939 | 10.894 |
+| 20 | 3.701 | 4.359 | 6.811 | 2.828 | 3.199 | 4.249 | 4.862 | 6.119 | 11.222 |
+| 21 | 3.874 | 4.563 | 7.126 | 2.976 | 3.366 | 4.471 | 5.054 | 6.359 | 11.648 |
+| 22 | 4.047 | 4.766 | 7.439 | 3.124 | 3.534 | 4.694 | 5.243 | 6.595 | 12.068 |
+| 23 | 4.255 | 5.010 | 7.814 | 3.304 | 3.739 | 4.962 | 5.467 | 6.874 | 12.558 |
+| 24 | 4.397 | 5.176 | 8.084 | 3.430 | 3.880 | 5.161 | 5.620 | 7.065 | 12.912 |
+| 25 | 4.643 | 5.465 | 8.521 | 3.648 | 4.126 | 5.480 | 5.878 | 7.387 | 13.469 |
+| 26 | 4.892 | 5.756 | 8.966 | 3.869 | 4.376 | 5.812 | 6.135 | 7.707 | 14.027 |
+| 27 | 5.197 | 6.113 | 9.499 | 4.145 | 4.688 | 6.211 | 6.445 | 8.091 | 14.678 |
+| 28 | 5.471 | 6.431 | 9.985 | 4.397 | 4.968 | 6.587 | 6.717 | 8.428 | 15.267 |
+| 29 | 5.852 | 6.874 | 10.631 | 4.749 | 5.362 | 7.082 | 7.090 | 8.888 | 16.028 |
+| 30 | 6.250 | 7.334 | 11.293 | 5.121 | 5.774 | 7.603 | 7.469 | 9.354 | 16.797 |
+| 31 | 6.748 | 7.903 | 12.087 | 5.588 | 6.285 | 8.226 | 7.933 | 9.921 | 17.693 |
 
 The VCTRL of each tap at each corner (the bias cell's operating point, osc bench):
 
@@ -168,123 +167,128 @@ run`; the drift margin moves the bands picked at this end to the other, so it ha
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lowest output, GHz | 2.05 | 1.488 | 2.89 |
-| highest output, GHz | 10.58 | 7.461 | 14.97 |
-| least band overlap, % of a step | 560 | 261 | 1132 |
-| search margin, % | 25.72 | 10.13 | 44.86 |
-| least Kvco/f, /V | 1.62 | 1.085 | 2.177 |
+| lowest output, GHz | 2.051 | 1.491 | 2.891 |
+| highest output, GHz | 12.09 | 8.226 | 17.69 |
+| least band overlap, % of a step | 798.4 | 394.6 | 1564 |
+| search margin, % | 40.3 | 18.39 | 66.71 |
+| least Kvco/f, /V | 2.119 | 1.446 | 2.787 |
 | ratios dividing wrongly | 0 | 0 | 0 |
-| gain counter's largest error, counts | 0 | 0 | 0 |
-| drift margin, % | not measured | 11.18 | 6.211 |
+| gain counter's largest error, counts | 0 | 0 | 1 |
+| drift margin, % | not measured | 11.12 | 9.273 |
 
 ![tuning curves at tt, ss and ff](plots/tuning_corners.png)
 
 ## 5. Lock
 
-The loop bench at tt, 0.7 V, 25 C, N = 12 (3.0 GHz ring, 6 GHz out): the chip's calibration (counts, trim and
-lock tap from the bench's own ring runs), a settling run from the presets with pfd, cp, lpf and bias on
-transistors (ring and divider behavioural, fitted to the ring runs), then 10 reference cycles of the whole
-loop on transistors from lock with a phase step, and the model's response to the same step:
+The loop bench at tt, 0.7 V, 25 C, N = 12 (6 GHz out), figure by figure with the run that made it: its ring
+runs and the chip's calibration from them, the settling run from the presets (pfd, cp, lpf and bias on
+transistors, ring and divider behavioural), the transistor run (the whole loop from lock with a phase step)
+and the model against that run:
 
 | figure | value | run |
 |---|---|---|
-| band (the search's, tap 3) | 27 | ring runs |
-| VCTRL for 3.0 GHz, Kvco there | 0.3356 V, 5.664 GHz/V (ring) | ring runs |
-| gain counts, dc | 380 (tap 3) and 529 (tap 7) in 128 ns, dc 149 | ring runs |
-| trim code | B + T = round(157 N / dc) = 13, T = 11 | trim law |
-| lock tap | 3 (2.9701 GHz, -1.00 % off) | ring runs |
-| start phase error | 249.4 ps | settling run |
-| settling | 126 reference cycles after release | settling run |
-| lock phase error (last 16 cycles) | 18.72 ps | settling run |
-| ring, open loop | 2.9948 GHz (-0.174 % off 3.0) | transistor run |
-| phase step | 155 ps, 10 cycles | transistor run |
-| output-count and sign errors | 0 | transistor run |
-| supply power, locked, 6 GHz | 2.834 mW | transistor run |
-| model against the transistor run | 1.21 % of the step (largest gap) | model |
+| band (the search's, tap 3) | 26 | ring runs |
+| VCTRL for 3.0 GHz, Kvco there | 0.3449 V, 8.277 GHz/V (ring) | ring runs |
+| gain counts, dc | 368 (tap 3) and 573 (tap 7) in 128 ns, dc 205 | ring runs |
+| trim code | B + T = round(157 N / dc) = 9, T = 7 | trim law on the ring runs |
+| lock tap | 3 (2.8789 GHz, -4.04 % off) | ring runs |
+| start phase error | 248.1 ps (lock_start: met) | settling run |
+| settling | 182 reference cycles after release | settling run |
+| lock phase error, last 16 cycles | 1.31 ps (lock_typical: met) | settling run |
+| ring, open loop | 2.9876 GHz (-0.412 % off 3.0) | transistor run |
+| phase step | 164 ps, 10 cycles | transistor run |
+| output-count and sign errors | 0 (lock_count: met) | transistor run |
+| supply power, locked, 6 GHz | 3.060 mW (power: met) | transistor run |
+| model against the transistor run, largest gap | 1.03 % of the step (model_agreement: met) | model |
 
-Power by block over the same 8 locked cycles of the transistor run (a 0 V supply meter on each instance of
-spice/kilnpll.spice and, inside the vco, on each of its cells), tt, 0.7 V, 25 C, 6 GHz out:
+Power by block over the last 8 locked cycles of the same transistor run, from a 0 V supply meter on each
+instance of spice/kilnpll.spice and on each cell inside the vco:
 
 | block | mW | share of the total |
 |---|---|---|
-| bias | 0.0132 | 0.5 % |
-| pfd | 0.0020 | 0.1 % |
-| cp | 0.0249 | 0.9 % |
+| bias | 0.0132 | 0.4 % |
+| pfd | 0.0023 | 0.1 % |
+| cp | 0.0692 | 2.3 % |
 | lpf | 0.0000 | 0.0 % |
-| vco_v2i | 1.1649 | 41.1 % |
-| vco_stage (four) | 1.2295 | 43.4 % |
-| tapbuf (eight: five used, three dummies) | 0.2067 | 7.3 % |
+| vco_v2i | 1.2708 | 41.5 % |
+| vco_stage (four) | 1.3072 | 42.7 % |
+| tapbuf (eight: five used, three dummies) | 0.2047 | 6.7 % |
 | dbl | 0.0056 | 0.2 % |
-| outbuf, into the spine | 0.1827 | 6.4 % |
-| div | 0.0043 | 0.2 % |
+| outbuf, into the spine | 0.1827 | 6.0 % |
+| div | 0.0043 | 0.1 % |
 | the bench's own loads on the supply | 0.0000 | 0.0 % |
-| total (power_mw) | 2.8338 | 100 % |
+| total (power_mw) | 3.0600 | 100 % |
 
 ![lock transient with the model](plots/lock_tt.png)
 
 ## 6. Model
 
-The phase-domain model at tt and at ss, each fed by the model bench's block runs at that corner (cold start
-with band search, gain counts and trim, relock, the linear loop after trim over N = 8..12 and the crossed
-kr/kc pairs, jitter from 10 kHz to 100 MHz at 6 GHz); the measured inputs are the model bench's:
+The phase-domain model at tt and at ss, each fed by the model bench's block runs at its corner, worst over N =
+8..12, the crossed kr/kc pairs and five start phases, with signoff's status of each row at tt and ss:
 
-| figure | tt | ss | run | case (tt; ss) |
-|---|---|---|---|---|
-| cold-start lock, worst | 2.464 us | 2.356 us | model | N=10 kr=1.2 kc=1.2 e0=-0.5Tvco; N=10 kr=1.2 kc=1.2 e0=+0.5Tvco |
-| relock after a one-step ratio change, worst | 0.852 us | 0.744 us | model | 9->10: N=10 kr=1.2 kc=1.2 e0=-0.5Tvco; 9->10: N=10 kr=1.2 kc=1.2 e0=+0.5Tvco |
-| least -3 dB bandwidth after trim | 10.75 MHz | 10.86 MHz | model | N=11 kr=1.2 kc=1.2; N=10 kr=1.2 kc=1.2 |
-| greatest -3 dB bandwidth after trim | 11.46 MHz | 13.29 MHz | model | N=9 kr=0.8 kc=1.2; N=8 kr=0.8 kc=0.8 |
-| greatest peaking | 0.907 dB | 1.13 dB | model | N=11 kr=0.8 kc=0.8; N=8 kr=1.2 kc=1.2 |
-| least phase margin | 55.91 deg | 53.32 deg | model |  |
-| jitter, 10 kHz-100 MHz, 6 GHz (estimate) | 2.943 ps | 2.391 ps | model | rows jitter: not met |
-| cycles before release (cold start) | 424 | 424 | model | REF cycles |
-| largest start frequency error at release | 3.34 % | 1.82 % | model | lock tap interpolated |
-| Kvco at 3.0 GHz (band) | 6.248 GHz/V (27) | 4.310 GHz/V (30) | tune run | ring, at the lock VCTRL |
-| Kvco at 2.0 GHz (band) | 4.165 GHz/V (18) | 3.036 GHz/V (24) | tune run |  |
-| Icp at T = 16, measured / from unit and base | 13.69 / 13.48 uA | 10.89 / 10.61 uA | pump run |  |
-| pump unit (Iu/2), base | 0.749 uA, 2 | 0.589 uA, 2 | pump run |  |
-| BOOST gain | x3.96 | x3.88 | pump run | T = 16 |
-| UP/DN mismatch | -0.50 % | -0.64 % | pump run | T = 16, over the taps |
-| preset, from 0 V / tap to tap (2 mV) | 29.3 / 26.1 ns | 50.6 / 45.5 ns | preset run | 20 REF cycles allowed |
-| PFD reset pulse | 55.2 ps | 75.2 ps | pfd_pulse run |  |
-| R, C1, C2 (netlist) | 10 k, 25 p, 1 p | 12 k, 30 p, 1.2 p | netlist | kr, kc of the corner |
-| ISF rms (ring at) | 0.318 (2.996 GHz) | 0.090 (2.998 GHz) | isf run | charge kicks |
+| figure | tt | ss | row: status at tt; ss | worst case at tt | worst case at ss |
+|---|---|---|---|---|---|
+| cold-start lock | 2.292 us | 2.26 us | cold_lock: met; met | N = 12, kr = kc = 1.2, start -0.5 ring period | N = 12, kr = kc = 1.2, start +0.5 ring period |
+| relock after a one-step ratio change | 0.68 us | 0.648 us | relock: met; met | N = 11 to 12, kr = kc = 1.2, start -0.5 ring period | N = 11 to 12, kr = kc = 1.2, start +0.5 ring period |
+| least -3 dB bandwidth after trim | 9.734 MHz | 9.878 MHz | bw_low: met; met | N = 12, kr = 0.8, kc = 1.2 | N = 8, kr = kc = 0.8 |
+| greatest -3 dB bandwidth after trim | 10.49 MHz | 10.98 MHz | bw_high: met; met | N = 10, kr = kc = 1.2 | N = 11, kr = kc = 1.2 |
+| greatest peaking | 1.005 dB | 0.9941 dB | peaking: met; met | N = 12, kr = kc = 0.8 | N = 8, kr = kc = 0.8 |
+| least phase margin | 73.52 deg | 73.23 deg | no row |  |  |
+| jitter, 10 kHz-100 MHz, 6 GHz (estimate) | 2.188 ps | 1.819 ps | jitter: met; met | N = 12 | N = 12 |
+| REF cycles before release, cold start | 424 | 424 | no row |  |  |
+| largest start frequency error at release | 4.03 % | 3.32 % | no row |  |  |
 
-Phase noise at 1 MHz at the ring's fundamental, by source (model bench; an estimate):
+The measured inputs that the model reads, each from the model bench's run named beside it at that corner:
+
+| input | tt | ss | run |
+|---|---|---|---|
+| Kvco at 3.0 GHz (band) | 8.671 GHz/V (26) | 5.485 GHz/V (30) | tune run, ring at the lock VCTRL |
+| Kvco at 2.0 GHz (band) | 5.909 GHz/V (17) | 3.744 GHz/V (24) | tune run |
+| Icp at T = 16, measured / from unit and base | 54.53 / 53.56 uA | 43.37 / 41.95 uA | pump run |
+| pump unit (Iu/2), base | 2.976 uA, 2 | 2.331 uA, 2 | pump run |
+| BOOST gain at T = 16 | x4.09 | x3.99 | pump run |
+| UP/DN mismatch at T = 16, over the taps | -0.39 % | -0.79 % | pump run |
+| preset to 2 mV, from 0 V / tap to tap (20 REF cycles allowed) | 30.1 / 26.4 ns | 53.5 / 47.6 ns | preset run |
+| PFD reset pulse | 58.7 ps | 80.0 ps | pfd_pulse run |
+| R, C1, C2 at the corner's kr, kc | 2.5 k, 75 p, 1.25 p | 3 k, 90 p, 1.5 p | the netlist |
+| ISF rms (ring at) | 0.363 (2.987 GHz) | 0.017 (2.993 GHz) | isf run, charge kicks |
+
+Phase noise at 1 MHz at the ring's fundamental by source, an estimate from the model bench's .noise and ISF
+runs:
 
 | source | tt | ss |
 |---|---|---|
-| ring_flicker | -125.3 dBc/Hz | none (0 at 1 MHz) |
-| ring_white | -94.3 dBc/Hz | -94.9 dBc/Hz |
-| vco_v2i | -86.3 dBc/Hz | -88.6 dBc/Hz |
+| bias | -106.6 dBc/Hz | -111.9 dBc/Hz |
+| ring_flicker | -125.9 dBc/Hz | -135.4 dBc/Hz |
+| ring_white | -95.6 dBc/Hz | -95.5 dBc/Hz |
+| vco_v2i | -87.4 dBc/Hz | -88.9 dBc/Hz |
 
-The calibration that the model runs at each ratio, on the bands the model bench measured:
+The calibration that the model runs at each ratio on the bands that the model bench measured:
 
 | N | band tt | trim tt | lock tap tt | band ss | trim ss | lock tap ss |
 |---|---|---|---|---|---|---|
-| 8 | 18 | 11 | 3 | 24 | 20 | 4 |
-| 9 | 21 | 11 | 3 | 26 | 20 | 4 |
-| 10 | 23 | 11 | 3 | 28 | 20 | 4 |
-| 11 | 25 | 11 | 3 | 29 | 20 | 4 |
-| 12 | 27 | 11 | 3 | 30 | 21 | 4 |
+| 8 | 17 | 7 | 3 | 24 | 13 | 3 |
+| 9 | 20 | 7 | 3 | 26 | 13 | 3 |
+| 10 | 23 | 7 | 3 | 28 | 13 | 3 |
+| 11 | 25 | 7 | 3 | 29 | 14 | 3 |
+| 12 | 26 | 7 | 3 | 30 | 14 | 4 |
 
-The jitter by source (ps rms, 10 kHz-100 MHz at 6 GHz, N = 12): an estimate from the ISF, .noise at the
-cycle's bias points and the measured gains to the ring's frequency, shaped by the linear loop (model, from the
-model bench at each corner). Sources add in power:
+The jitter by source in ps rms (10 kHz-100 MHz at 6 GHz, N = 12, sources adding in power), an estimate by the
+model from the ISF, .noise at the cycle's bias points and the measured gains, shaped by the linear loop:
 
 | source | tt | ss |
 |---|---|---|
-| ring_white | 0.787 | 0.758 |
-| ring_flicker | 0.009 | 0.002 |
-| vco_v2i | 1.880 | 1.462 |
-| bias | 0.062 | 0.032 |
-| cp | 0.995 | 0.824 |
-| ref | 0.105 | 0.111 |
-| lpf_r | 1.869 | 1.519 |
-| tapbuf | 0.005 | 0.009 |
+| ring_white | 0.597 | 0.605 |
+| ring_flicker | 0.008 | 0.004 |
+| vco_v2i | 1.452 | 1.217 |
+| bias | 0.058 | 0.038 |
+| cp | 0.739 | 0.615 |
+| ref | 0.104 | 0.105 |
+| lpf_r | 1.327 | 1.035 |
+| tapbuf | 0.007 | 0.010 |
 | dbl | 0.013 | 0.021 |
 | outbuf | 0.011 | 0.018 |
-| total | 2.943 | 2.391 |
+| total | 2.188 | 1.819 |
 
 Phase noise by source at the 6 GHz output, N = 12, ss, 0.665 V, 125 C (model, from the model bench at ss; an
 estimate):
@@ -293,42 +297,42 @@ estimate):
 
 ## 7. Pump and PFD
 
-The pfdcp bench at tt, 0.7 V, 25 C (transistors: pfd, cp, lpf, bias, with the ring's gain from its own ring
-runs, band 27): the pump's currents at the lock voltage 0.3355 V:
+The pfdcp bench at tt, 0.7 V, 25 C (pfd, cp, lpf and bias on transistors, Kvco from its own ring runs at band
+26), the pump measured at the lock voltage 0.3453 V:
 
 | figure | value |
 |---|---|
-| UP at T = 0 / 31 | 1.61 / 24.93 uA |
-| DN at T = 0 / 31 | 1.62 / 24.96 uA |
-| code step (Iu/2), base B | 0.753 uA, 2.15 |
-| Kvco at 3.0 GHz | 5.993 GHz/V (ring) |
-| trim law's code | T = 13, Icp 11.4 uA (Icp Kvco / N = 5.75 mA MHz/V) |
+| UP at T = 0 / 31 | 6.43 / 98.93 uA |
+| DN at T = 0 / 31 | 6.45 / 98.99 uA |
+| code step (Iu/2), base B | 2.985 uA, 2.16 |
+| Kvco at 3.0 GHz (ring runs) | 8.247 GHz/V |
+| trim law's code | T = 9, Icp 33.3 uA (Icp Kvco / N = 23 mA MHz/V) |
+| static phase error, worst of taps 0..7 | 2.908 ps (static_phase: met) |
+| reference spur at the output, largest harmonic | -69.6 dBc (ref_spur: met) |
+| pump_leak_na | -0.4842 |
 
-The static phase error at each tap: the REF-DIV offset at which the pump's net charge a cycle is zero
+The static phase error at each tap, the REF-DIV offset at which the pump's net charge a cycle is zero
 (positive: DIV lags REF in lock):
 
 | tap | VCTRL | static phase |
 |---|---|---|
-| 0 | 0.2099 V | -3.389 ps |
-| 1 | 0.2499 V | -3.070 ps |
-| 2 | 0.2899 V | -3.044 ps |
-| 3 | 0.3299 V | -3.057 ps |
-| 4 | 0.3699 V | -3.088 ps |
-| 5 | 0.4100 V | -3.111 ps |
-| 6 | 0.4500 V | -3.072 ps |
-| 7 | 0.4900 V | -2.551 ps |
+| 0 | 0.2099 V | -2.379 ps |
+| 1 | 0.2499 V | -2.213 ps |
+| 2 | 0.2899 V | -2.356 ps |
+| 3 | 0.3299 V | -2.484 ps |
+| 4 | 0.3699 V | -2.595 ps |
+| 5 | 0.4100 V | -2.760 ps |
+| 6 | 0.4500 V | -2.908 ps |
+| 7 | 0.4900 V | -2.511 ps |
 
-static_phase_err_ps = 3.389 ps, the worst. The reference spur at the output from the locked ripple of VCTRL
-and the measured Kvco, by harmonic:
+The reference spur at the output by harmonic, from the locked ripple of VCTRL and the measured Kvco:
 
 | harmonic | VCTRL amplitude | spur |
 |---|---|---|
-| 250 MHz | 4.573 uV | -79.2 dBc |
-| 500 MHz | 3.989 uV | -86.4 dBc |
-| 750 MHz | 3.724 uV | -90.5 dBc |
-| 1000 MHz | 3.548 uV | -93.4 dBc |
-
-ref_spur_dbc = -79.2 dBc.
+| 250 MHz | 10.012 uV | -69.6 dBc |
+| 500 MHz | 8.865 uV | -76.7 dBc |
+| 750 MHz | 8.240 uV | -80.9 dBc |
+| 1000 MHz | 7.797 uV | -83.8 dBc |
 
 ## 8. Mismatch
 
@@ -338,9 +342,9 @@ the ring's frequency (the bias by its operating point, off the mismatch):
 
 | figure | value |
 |---|---|
-| output, ring | 4 GHz, band 18 (2 GHz, VCTRL 0.3402 V nominal) |
-| alternate-period error, worst (seed) | 2.649 ps (18) **not met** (<= 4 ps) |
-| mean, sigma of the seeds' errors | 1.249 ps, 0.597 ps |
+| output, ring | 4 GHz, band 17 (2 GHz, VCTRL 0.3401 V nominal) |
+| alternate-period error, worst seed | 2.494 ps (seed 1; alt_period: met) |
+| mean, sigma of the seeds' errors | 1.164 ps, 0.632 ps |
 | seeds | 20 |
 
 ## 9. Logic
@@ -352,13 +356,13 @@ recorded osc runs at the six corner points) and the reset bench (Icarus, random 
 |---|---|---|
 | cases, failures | 50, 0 | logic bench |
 | cases where calibration must fail, and did | 2 | logic bench |
-| cold start to lock, map tt -40 C | 491-563 REF cycles (1.964-2.254 us, N = 8..12) | logic bench |
-| cold start to lock, map tt 125 C | 491-541 REF cycles (1.964-2.162 us, N = 8..12) | logic bench |
-| cold start to lock, map ss -40 C | 528-616 REF cycles (2.110-2.462 us, N = 8..12) | logic bench |
-| cold start to lock, map ss 125 C | 491-597 REF cycles (1.964-2.390 us, N = 8..12) | logic bench |
-| cold start to lock, map ff -40 C | 491-501 REF cycles (1.964-2.002 us, N = 8..12) | logic bench |
-| cold start to lock, map ff 125 C | 491-498 REF cycles (1.964-1.990 us, N = 8..12) | logic bench |
-| relock after a one-step ratio change | 88-194 REF cycles | logic bench |
+| cold start to lock, map tt -40 C | 491-526 REF cycles (1.964-2.106 us, N = 8..12) | logic bench |
+| cold start to lock, map tt 125 C | 491-523 REF cycles (1.964-2.092 us, N = 8..12) | logic bench |
+| cold start to lock, map ss -40 C | 501-566 REF cycles (2.002-2.266 us, N = 8..12) | logic bench |
+| cold start to lock, map ss 125 C | 491-555 REF cycles (1.964-2.220 us, N = 8..12) | logic bench |
+| cold start to lock, map ff -40 C | 491-491 REF cycles (1.964-1.964 us, N = 8..12) | logic bench |
+| cold start to lock, map ff 125 C | 491-491 REF cycles (1.964-1.964 us, N = 8..12) | logic bench |
+| relock after a one-step ratio change | 88-152 REF cycles | logic bench |
 | outputs unknown after reset | 0 in 21 starts | reset bench |
 
 The routed logic (flow bench: kilnpll_ctrl through the kit's stock OpenROAD flow on asap7, timed with the
@@ -383,7 +387,7 @@ estimate from propagated activity, and is not in the loop bench's power_mw, whic
 | fill and decap cells, placed after routing | 1.426e+04 | fill_cells |
 | standard-cell area | 779.1 um2 | cell_area_um2 |
 | power, fast corner, inputs at 0.1 toggles a REF cycle | 1.085 mW | power_mw |
-| CPU minutes of the run | 15.74 | cpu_min |
+| CPU minutes of the run | 15.86 | cpu_min |
 
 ![routed logic](plots/logic_layout.png)
 
@@ -400,15 +404,15 @@ bypassed while PRE is high, for about 70 ns after EN rises, and while EN is low.
 low turns every leg off with NB = NBV = 0 V. VPRE = (0.30 + 0.40 k/7) VDD for k = 4 SEL2 + 2 SEL1 + SEL0, from
 a ratio-metric divider through a complementary-input buffer that drives only while PRE and EN are high: SEL up
 raises VPRE. At tt NBV is 0.2911 V and VPRE at taps 0..7 is 0.2098, 0.2503, 0.2907, 0.3309, 0.3710, 0.4110,
-0.4511, 0.4912 V (the loop bench's operating point); the pump's code step of 0.753 uA is Iu/2 (pfdcp bench,
-tt). The preset settles to 2 mV from 0 V in 29.3 ns and from tap to tap in 26.1 ns at tt, 50.6 and 45.5 ns at
+0.4511, 0.4912 V (the loop bench's operating point); the pump's code step of 2.985 uA is Iu/2 (pfdcp bench,
+tt). The preset settles to 2 mV from 0 V in 30.1 ns and from tap to tap in 26.4 ns at tt, 53.5 and 47.6 ns at
 ss (the model bench's preset run), inside the 20 reference cycles (80 ns) that the logic gives it. Locked it
-draws 13.2 uW at tt (doc/notes/bias-12). 64 transistors, 13 resistors, 3 capacitors (built netlist).
+draws 13.2 uW at tt (doc/notes/bias-12). 67 transistors, 13 resistors, 3 capacitors (built netlist).
 
 **pfd** is a falling-edge phase-frequency detector with NAND reset. REF and DIV each pass one equal inverter
 into a precharged edge-triggered state element: REF falling before DIV falling (the divided clock lags) sets
 UP, which raises VCTRL and the frequency; DIV first sets DN. The reset loop is seven stages, so both outputs
-reach full level at zero phase error (no dead zone): the reset pulse is 55.2 ps at tt and 75.2 ps at ss (the
+reach full level at zero phase error (no dead zone): the reset pulse is 58.7 ps at tt and 80.0 ps at ss (the
 model bench's pfd_pulse run). EN (PFDEN at the top) low holds UP = DN = 0 and clears LOCKWIN. LOCKWIN is high
 when the last UP-DN width difference was under about 60 ps at tt (about 40 ps at ff and 90 ps at ss; the
 cell's comments, doc/notes/pfd-01). It draws 1.6 uW at 250 MHz at tt (doc/notes/pfd-01). 57 transistors, 1
@@ -419,15 +423,15 @@ for T = T[4:0] = 0..31, so T up raises Icp, and BOOST multiplies it by about 4 (
 diode's 128 fins off, so the outputs mirror four times the current). Its current comes from NB: unit legs of
 the bias's unit device sink Iref = Iu (2 + T) from the PMOS diode, whose outputs mirror half of it. UP sources
 into OUT (VCTRL up), DN sinks; a replica amplifier sets DN equal to UP at the present VCTRL and keeps the off
-twins at VCTRL, so turning on moves no charge. At VCTRL 0.3355 V (pfdcp bench, tt): UP 1.61 / 24.93 uA and DN
-1.62 / 24.96 uA at T = 0 / 31, a code step of 0.753 uA; the trim law's code there is T = 13 (Icp 11.4 uA). At
-T = 16, BOOST gives x3.96 and UP and DN part by -0.50 % (the model bench's pump runs, tt). 44 transistors, 3
+twins at VCTRL, so turning on moves no charge. At VCTRL 0.3453 V (pfdcp bench, tt): UP 6.43 / 98.93 uA and DN
+6.45 / 98.99 uA at T = 0 / 31, a code step of 2.985 uA; the trim law's code there is T = 9 (Icp 33.3 uA). At T
+= 16, BOOST gives x4.09 and UP and DN part by -0.39 % (the model bench's pump runs, tt). 44 transistors, 3
 capacitors (built netlist).
 
-**lpf** is the passive second-order filter: R = 10 kohm x kr (two halves) in series with C1 = 25 pF x kc, C2 =
-1 pF x kc across (read from the built netlist by the model bench, tt): the zero at 0.64 MHz and the third pole
-at 16.55 MHz. GEAR high shorts half of R while the pump is boosted, so the damping holds; PRE high ties VPRE
-to VCTRL and to the R-C1 node, so the bias's buffer presets both capacitors (PREB is made inside). 10
+**lpf** is the passive second-order filter: R = 2.5 kohm x kr (two halves) in series with C1 = 75 pF x kc, C2
+= 1.25 pF x kc across (read from the built netlist by the model bench, tt): the zero at 0.85 MHz and the third
+pole at 51.77 MHz. GEAR high shorts half of R while the pump is boosted, so the damping holds; PRE high ties
+VPRE to VCTRL and to the R-C1 node, so the bias's buffer presets both capacitors (PREB is made inside). 10
 transistors, 2 resistors, 2 capacitors (built netlist).
 
 **vco_stage** is one of the ring's four pseudo-differential current-starved stages: an inverter pair (128
@@ -435,9 +439,9 @@ fins, l = 40 nm) with cross-coupled keepers (64 fins) between a 512-fin header a
 vco_v2i's VP and VN diodes 1.23 times. Each output carries a 5-bit bank (6.2, 11.68, 22.52, 43.86, 86.09 fF x
 kc for bits 0..4, through 8, 16, 32, 64, 128-fin PMOS switches) and a fixed 21.8 fF: a set BAND bit turns its
 switch off and removes its capacitor, so the frequency rises with BAND (BAND = 31 the fastest). Range over the
-bands at taps 0 and 7: 1.025-5.290 GHz ring, 2.050-10.580 GHz out (tt, 0.7 V, 25 C); 0.744-3.730 GHz ring,
-1.488-7.461 GHz out (ss, 0.665 V, 125 C); 1.445-7.486 GHz ring, 2.890-14.973 GHz out (ff, 0.735 V, -40 C) (osc
-bench). The top band step at tap 3 is 7.8 % at tt, 8.9 % at ss and 6.1 % at ff (osc bench). 20 transistors, 12
+bands at taps 0 and 7: 1.026-6.043 GHz ring, 2.051-12.087 GHz out (tt, 0.7 V, 25 C); 0.746-4.112 GHz ring,
+1.491-8.226 GHz out (ss, 0.665 V, 125 C); 1.445-8.846 GHz ring, 2.891-17.693 GHz out (ff, 0.735 V, -40 C) (osc
+bench). The top band step at tap 3 is 7.8 % at tt, 8.8 % at ss and 6.1 % at ff (osc bench). 20 transistors, 12
 capacitors (built netlist).
 
 **vco_v2i** turns VCTRL into the starve biases VP and VN of all four stages: VCTRL up raises the current and
@@ -446,25 +450,25 @@ header on a 13-fin diode), so that their noise stays a small part of the jitter 
 floor comes from NBV (384 plain units of the bias's 2-fin NBV device, and 1024 units degenerated by 0.625 kohm
 x kr, whose current rises about as kT/q), an NMOS input (128 fins, l = 160 nm) adds current as VCTRL rises,
 and a PMOS input (32 fins) takes it away at the low end; the temperature coefficients of the floor and of the
-NMOS input flatten the ring over -40..125 C. At tt the ring's gain at 3.0 GHz is 5.664 GHz/V at 0.3356 V (the
-loop bench's ring runs), 6.248 GHz/V at 3.0 GHz and 4.165 GHz/V at 2.0 GHz (the model bench's tune runs; at ss
-4.310 and 3.036); the least Kvco/f over the bands is 1.620 /V at tt, 1.085 at ss and 2.177 at ff (osc bench).
-The bands the search picks keep 11.18 % of tuning at the other end of the temperature range with the supply 5
-% up and down at ss (picked at 125 C) and 6.21 % at ff (picked at -40 C) (osc bench, drift_margin_pct). Its
-noise gives 1.88 ps rms of the jitter at tt and 1.46 ps at ss (section 6). 7 transistors, 1 resistor (built
+NMOS input flatten the ring over -40..125 C. At tt the ring's gain at 3.0 GHz is 8.277 GHz/V at 0.3449 V (the
+loop bench's ring runs), 8.671 GHz/V at 3.0 GHz and 5.909 GHz/V at 2.0 GHz (the model bench's tune runs; at ss
+5.485 and 3.744); the least Kvco/f over the bands is 2.119 /V at tt, 1.446 at ss and 2.787 at ff (osc bench).
+The bands the search picks keep 11.12 % of tuning at the other end of the temperature range with the supply 5
+% up and down at ss (picked at 125 C) and 9.27 % at ff (picked at -40 C) (osc bench, drift_margin_pct). Its
+noise gives 1.45 ps rms of the jitter at tt and 1.22 ps at ss (section 6). 8 transistors, 1 resistor (built
 netlist).
 
 **tapbuf** is an inverter pair (64 fins, then 32) from a ring node to the doubler or the divider. All eight
 ring nodes carry one, so the ring is loaded evenly: five are used (IP and IN from stage 1, QP and QN from
 stage 3, CK from stage 2) and three are dummies whose outputs carry a used tap's load (a doubler input on
 stage 4's pair, the divider's clock input on stage 2's other side). With threshold offsets on every device of
-the ring, tap buffers, doubler and output buffer, the alternate-period error at 4 GHz is 2.65 ps worst of 20
-seeds, mean 1.25 ps (oscmm bench, tt; the row is not met: section 3). 4 transistors (built netlist).
+the ring, tap buffers, doubler and output buffer, the alternate-period error at 4 GHz is 2.49 ps worst of 20
+seeds, mean 1.16 ps (oscmm bench, tt; alt_period: met). 4 transistors (built netlist).
 
 **dbl** is a static XOR edge combiner of eight devices: OUT = XNOR(I, Q) at twice the ring's frequency, the
 rising edges made by Q's edges through the PMOS stacks and the falling ones by I's through the NMOS stacks;
 each of IP, IN, QP, QN drives one NMOS and one PMOS gate, so alternate periods see the same path. It has no
-control; its per-edge jitter is 70 fs at tt (the model bench's additive run, an estimate from .noise and
+control; its per-edge jitter is 71 fs at tt (the model bench's additive run, an estimate from .noise and
 kicks). 8 transistors (built netlist).
 
 **outbuf** is two tapered inverters (7 + 5 fins, then 72 + 54) from the doubler into the clock spine (50 fF at
@@ -482,7 +486,7 @@ frequencies). 84 transistors (built netlist).
 **gcnt** is the gain counter on the divider's CK: a latch and NAND make GCK = CK while GATE and RSTB are high,
 and ten static master-slave toggle bits count it in ripple; the count C[9:0] holds while GATE is low and RSTB
 low clears it. The logic reads it at taps 3 and 7 for the trim law. Two gated counts against the CK edges in
-the gate differ by at most 0 at tt, 0 at ss and 0 at ff (osc bench, gain_count_err; the row allows 1). A leaf
+the gate differ by at most 0 at tt, 0 at ss and 1 at ff (osc bench, gain_count_err; the row allows 1). A leaf
 of its own, so that the loop bench replaces it by its clock input's load. 166 transistors (built netlist).
 
 **logic** (kilnpll_ctrl, rtl/) runs on REF: the register bus (section 12), the start-up sequencer, the band
@@ -490,7 +494,7 @@ search MSB first at tap 3 with DIV counted in REF-aligned windows, the gain coun
 trim law B + T = round(157 N / dc), the lock tap interpolated in ln f between the two counts, the band table
 for relock, lock and loss of lock. It counts DIV's falling edges in Gray code and crosses them to REF through
 two flops. Around the model (logic bench): 50 cases, 0 failures, calibration failing as it must in 2 cases
-with targets outside every band; cold start to lock 491-616 REF cycles over the six corner maps; relock 88-194
+with targets outside every band; cold start to lock 491-566 REF cycles over the six corner maps; relock 88-152
 cycles. The reset bench finds 0 unknown outputs after 21 starts. Routed on asap7 (flow bench): die 50.99 x
 50.99 um, 6999 standard cells, 1.09 mW at the fast corner (section 9).
 
