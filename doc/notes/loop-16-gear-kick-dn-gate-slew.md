@@ -55,3 +55,14 @@ the model's relock) and gates no row. The ways out are in the pump: an amplifier
 its boosted current for about 40 ns after BOOST falls, or a smaller NG capacitance with the replica
 loop's stability checked; or in the model, a measured BOOST-down charge. `gear-kick` stays on
 signoff/pending with the cause named.
+
+## At ss (after vco_v2i's rvt input)
+
+The loop bench at ss 125 C (run integ4-loop-ss, K 164's law at the time, T = 15, lock tap 4 at +3.32 %):
+BOOST fell at cycle 48 with the error at -82 ps; the error crossed zero at cycle 50 and then, with a net
+DN charge of 3.3-4.2 fC a cycle at errors of -2 to -60 ps, grew to -112 ps at cycle 80 and decayed on
+the R*C1 tail (about 280 ns at kr = kc = 1.2) until the run stopped at cycle 267 (its last 16 errors
+within 1.40 ps, lock_phase 13.2 ps, the tail's end by extrapolation near -5 ps). The model's relock at
+ss is 0.656 us (model-05); the settling run's monitor read under 20 ps about 190 cycles after release,
+so the transistors' relock at ss would be near 0.8 us, inside the 1.0 us row: the model does not carry
+this excess, and `gear-kick` stays open.
