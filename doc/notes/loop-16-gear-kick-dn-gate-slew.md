@@ -63,6 +63,7 @@ BOOST fell at cycle 48 with the error at -82 ps; the error crossed zero at cycle
 DN charge of 3.3-4.2 fC a cycle at errors of -2 to -60 ps, grew to -112 ps at cycle 80 and decayed on
 the R*C1 tail (about 280 ns at kr = kc = 1.2) until the run stopped at cycle 267 (its last 16 errors
 within 1.40 ps, lock_phase 13.2 ps, the tail's end by extrapolation near -5 ps). The model's relock at
-ss is 0.656 us (model-05); the settling run's monitor read under 20 ps about 190 cycles after release,
-so the transistors' relock at ss would be near 0.8 us, inside the 1.0 us row: the model does not carry
-this excess, and `gear-kick` stays open.
+ss is 0.656 us (model-05); the settling run's error stayed within 30 ps (the model's lock criterion)
+from between cycles 171 and 180 on (the bench prints every tenth cycle there), so from the same start the
+transistors' relock at ss would be near 1 + 20 + 180 cycles, 0.8 us, inside the 1.0 us row: the model
+does not carry this excess, and `gear-kick` stays open.
