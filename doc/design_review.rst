@@ -95,13 +95,13 @@ on the plan's numbers, the loop's rechecked by a small transfer-function and set
      - high
      - R 8k, C1 40p, C2 1p, target loop gain 5 mA*MHz/V (F1 re-sets the pump's code range to reach it); since M1, R 10k, C1 25p, C2 1p, 5.75 mA*MHz/V over taps 3..7 (third pole 16.6 MHz); since G2, R 2.5k, C1 75p, C2 1.25p with the pump at 4x, 23 mA*MHz/V (third pole 52 MHz).
      - model rows peaking, bw_low, bw_high at every corner with crossed passives.
-     - built (model rows at every corner): peaking at most 1.015 dB, bw 9.60-11.10 MHz over tt, ss and ff, plain and doubled wires (model bench's measurements at K 157, model-05); 0.955 dB, 10.38-11.53 MHz at the ff 125 C crossing (model bench, crossings-03); the landed figures at every corner from the CI run of this landing (doc/ci-time.md)
+     - built (model rows at every corner): peaking at most 1.015 dB, bw 9.60-11.10 MHz over tt, ss and ff, plain and doubled wires (model bench's measurements at K 157, model-05); 0.955 dB, 10.38-11.53 MHz at the ff 125 C crossing (model bench, crossings-03); the landed figures at every corner from the CI run on 67c738b (doc/margins.md)
    * - R12
      - Cold start or relock at ss from half a band off: settling 0.9-1.4 us; presets of 32 ns cannot move 15 pF; C1 left at V_hi.
      - high
      - Buffered VPRE drives VCTRL and the R-C1 node (20 cycles); lock tap interpolated from the gain counts; BOOST and GEAR (F8: held until LOCKWIN).
      - model rows cold_lock, relock (the model bench measures preset settling at each corner); model_agreement compares the same start.
-     - built (model rows at every corner): relock 0.68 us at tt, at most 0.724 us (tt, doubled wires) over tt, ss and ff, 0.708 us at the ff 125 C crossing (model bench's measurements at K 157, model-05; crossings-03), inside the 1.0 us row and over the design's 0.7 us target (signoff/pending: relock-target); preset at most 53.6 ns from 0 V, 47.6 ns tap to tap (model bench, ss 125 C, lpf-01); cold lock at every corner from the CI run of this landing (doc/ci-time.md)
+     - built (model rows at every corner): relock 0.68 us at tt, at most 0.724 us (tt, doubled wires) over tt, ss and ff, 0.708 us at the ff 125 C crossing (model bench's measurements at K 157, model-05; crossings-03), inside the 1.0 us row and over the design's 0.7 us target (signoff/pending: relock-target); preset at most 53.6 ns from 0 V, 47.6 ns tap to tap (model bench, ss 125 C, lpf-01); cold lock at every corner from the CI run on 67c738b (doc/margins.md)
    * - R13
      - ff with kc = 0.8: the bank shrinks, bottom band about 2.2 GHz, fout_min 4.45 GHz.
      - high
@@ -237,7 +237,7 @@ gains; each row names which.
      - high
      - Filter the ring's bias lines far below the loop bandwidth, larger bias devices, a lower mirror ratio; bias and vco_v2i >= 10 dB under the ring's own noise at 1 MHz.
      - model rows jitter, jitter_w2, jitter_stretch; noise by source in the model bench and the datasheet.
-     - partly: the bias meets the 10 dB criterion (NBV filtered: -106 dBc/Hz at 1 MHz, model bench, bias-11); vco_v2i at 32x stays above the ring's own noise at 1 MHz (-86.3 against -95.1 dBc/Hz at tt, model bench on d8cea97's cells, vco-11; on the landed cells, the CI run of this landing, doc/ci-time.md; signoff/pending: f10-v2i-noise), its share of the jitter 1.22-1.69 ps with the rvt input and the new filter (model-05); the jitter rows it was set for are met (G1)
+     - partly: the bias meets the 10 dB criterion (NBV filtered: -106 dBc/Hz at 1 MHz, model bench, bias-11); vco_v2i at 32x stays above the ring's own noise at 1 MHz (-86.3 against -95.1 dBc/Hz at tt, model bench on d8cea97's cells, vco-11; its level at 1 MHz on the final cells was not read out; signoff/pending: f10-v2i-noise), its share of the jitter 1.22-1.69 ps with the rvt input and the new filter (model-05); the jitter rows it was set for are met (G1)
    * - F11
      - tt, 4 GHz, 15 mV/sqrt(nfin) offsets: alternate-period error 0.5-2.6 ps over five seeds; the bias cell's own offsets move the ring 3.2-5.0 GHz (mismatch runs of the ring, doubler and output buffer, and of the bias, tt).
      - medium
@@ -362,7 +362,7 @@ its second reading, by one reader with no part in the fixes, used the loop comma
      - high
      - Icp x4 (Iu x4), R / 4 (2.5 k), C1 x3 (75 p, after H1), C2 1.25 p: tail 188 ns, third pole 52 MHz, R's noise -6 dB, the leakage error / 4 with low-leakage pump switches (H2); by the loop command line (`python3 -m model.loop`), 10.3 MHz, 0.68 dB and 75 deg at tt, N = 12, and 9.5 MHz, 1.02 dB at N = 8 with the gain 0.83 of target and kr = kc = 0.8. The settling run is judged where the error has stopped moving: its last 16 cycles within 2 ps of each other.
      - model rows peaking, bw_low, bw_high, relock (every corner, N = 8..12, crossed kr/kc) and their _w2 rows; the loop bench's settling run judged once settled (lock_every_corner); pfdcp's static_phase at every corner and at the ff-hot crossing (`make crossings`, H2).
-     - built (cp-07, lpf-01, loop-15): bw 9.60-11.10 MHz, peaking at most 1.015 dB, relock 0.68 us at tt and at most 0.724 us (tt, doubled wires) over tt, ss and ff (model bench's measurements at K 157, model-05); the settling run at tt stops 142 cycles after release with its last 16 errors within 1.96 ps, lock_phase 1.93 ps (loop bench, run integ-loop-tt, loop-15); static phase 10.23 ps at the ff 125 C crossing, was 22.05 (pfdcp, crossings-03); lpf R's share of the jitter 0.78-1.11 ps, 2.06-3.07 on the old filter with the same converter (model-05, crossings-02); lock_every_corner at ss and ff from the CI run of this landing (doc/ci-time.md). Open: relock_w2's 0.724 us against the design's 0.7 us target (row 1.0 us met; three attempts, K 150, 157, 164: model-05; signoff/pending: relock-target); the gear kick, its cause found (the pump's DN gate slews about 40 ns after BOOST falls, so the settling run's error grows 76 ps where the model's grows 24, tt: loop-16) and not mended (signoff/pending: gear-kick)
+     - built (cp-07, lpf-01, loop-15): bw 9.60-11.10 MHz, peaking at most 1.015 dB, relock 0.68 us at tt and at most 0.724 us (tt, doubled wires) over tt, ss and ff (model bench's measurements at K 157, model-05); the settling run at tt stops 142 cycles after release with its last 16 errors within 1.96 ps, lock_phase 1.93 ps (loop bench, run integ-loop-tt, loop-15); static phase 10.23 ps at the ff 125 C crossing, was 22.05 (pfdcp, crossings-03); lpf R's share of the jitter 0.78-1.11 ps, 2.06-3.07 on the old filter with the same converter (model-05, crossings-02); lock_every_corner at ss and ff from the CI run on 67c738b (doc/margins.md). Open: relock_w2's 0.724 us against the design's 0.7 us target (row 1.0 us met; three attempts, K 150, 157, 164: model-05; signoff/pending: relock-target); the gear kick, its cause found (the pump's DN gate slews about 40 ns after BOOST falls, so the settling run's error grows 76 ps where the model's grows 24, tt: loop-16) and not mended (signoff/pending: gear-kick)
    * - G3
      - tt, ss, ff, 4 GHz: alternate period 5.7-6.4 ps worst of 20 seeds against 4; per-edge sigma 0.70-0.95 ps against 0.35, from the stages' input pairs (50-63 %) and the tap buffers (33-41 %); the input pair doubled alone left 5.88 ps (oscmm bench at tt, ss and ff, oscmm-02; the attempts at tt, oscmm-04).
      - high
@@ -380,7 +380,7 @@ its second reading, by one reader with no part in the fixes, used the loop comma
      - medium
      - A bypass switch whose NBV side sees no gate swing, or a narrower one; the drift run reads NBV after PRE falls.
      - the bias's NBV step when PRE falls, printed at each corner; osc's drift run with NBV read after PRE falls (row drift_margin).
-     - met: NBV's bypass a transmission gate (nmos_lvt 5, pmos_lvt 64 fins): its part of NBV's step when PRE falls is under 0.08 mV at seven corners and temperatures, was 0.94-1.76 mV (bias operating points, bias-15); the rest, -0.96 to +4.35 mV from vco_v2i's gate current through RF, is counted by osc's drift run, which reads NBV with PRE low: drift_margin 5.66 % at tt -40 C, 19.6 % at tt 125 C, 11.1 % at ss 125 C, 9.27 % at ff -40 C (osc bench on cf4198f's cells, osc-10), +1.79 % at the ss -40 C crossing (crossings-03); ss -40 C, ff 125 C and the doubled-wire points from the CI run of this landing (doc/ci-time.md)
+     - met: NBV's bypass a transmission gate (nmos_lvt 5, pmos_lvt 64 fins): its part of NBV's step when PRE falls is under 0.08 mV at seven corners and temperatures, was 0.94-1.76 mV (bias operating points, bias-15); the rest, -0.96 to +4.35 mV from vco_v2i's gate current through RF, is counted by osc's drift run, which reads NBV with PRE low: drift_margin 5.66 % at tt -40 C, 19.6 % at tt 125 C, 11.1 % at ss 125 C, 9.27 % at ff -40 C (osc bench on cf4198f's cells, osc-10), +1.79 % at the ss -40 C crossing (crossings-03); ss -40 C, ff 125 C and the doubled-wire points from the CI run on 67c738b (doc/margins.md)
    * - G6
      - The datasheet's lock, model and pump sections read as bench logs (printed figure lines, a case column of printed dicts), and source files opened with summaries of their runs that cited the plan and review ids by file name.
      - low
@@ -392,13 +392,13 @@ its second reading, by one reader with no part in the fixes, used the loop comma
      - high
      - C1 x3 (75 p) with C2 1.25 p: 1.02 dB in that case, 1.15 dB at the crossing; tail 188 ns; relock 0.66 us and cold lock 2.27 us (model on the landed tt measurements with the new filter).
      - model rows peaking, peaking_w2, bw_low, bw_high (every corner, crossed kr/kc); `make crossings` (the model bench at the ss-cold crossing).
-     - met at the sign-off's corners, over its target at the ss-cold crossing: peaking at most 1.015 dB over tt, ss and ff, plain and doubled wires (model bench's measurements at K 157, model-05), 0.955 dB at the ff 125 C crossing (model bench, crossings-03); at the ss -40 C crossing 1.28 dB and 7.05-7.40 MHz, inside the rows and over the design's 1.2 dB and 8 MHz targets (model bench, crossings-03; signoff/pending: crossing-targets); relock 0.68 us at tt, 0.724 with doubled wires (model-05; over the 0.7 us target, signoff/pending: relock-target); cold lock 2.21-2.28 us before vco_v2i's rvt input (model bench, model-05), 2.32 us at the ff 125 C crossing (crossings-03), at every corner from the CI run of this landing (doc/ci-time.md)
+     - met at the sign-off's corners, over its target at the ss-cold crossing: peaking at most 1.015 dB over tt, ss and ff, plain and doubled wires (model bench's measurements at K 157, model-05), 0.955 dB at the ff 125 C crossing (model bench, crossings-03); at the ss -40 C crossing 1.28 dB and 7.05-7.40 MHz, inside the rows and over the design's 1.2 dB and 8 MHz targets (model bench, crossings-03; signoff/pending: crossing-targets); relock 0.68 us at tt, 0.724 with doubled wires (model-05; over the 0.7 us target, signoff/pending: relock-target); cold lock 2.21-2.28 us before vco_v2i's rvt input (model bench, model-05), 2.32 us at the ff 125 C crossing (crossings-03), at every corner from the CI run on 67c738b (doc/margins.md)
    * - H2
      - ff 125 C, 0.665 V, kr = kc = 1.2: the leakage is in cp's off source switches (lvt, 16 fins); scaled 4x with the current they leak 4x, so 168 nA against 36.8 uA gives 18.3 + 3.7 = 22 ps, still over the 20 ps row; kept at 16 fins, UP and DN part by 5.7 % at ss and BOOST runs them at 16x their density (the second reading's scaling of the crossing's pfdcp run, crossings-01).
      - high
      - Low-leakage (rvt) source switches sized for the 4x current, with matched always-on devices; off-state leakage into OUT at most 0.1 % of Icp (about 37 nA) at ff 125 C, 0.665 V.
      - pfdcp's printed off-state leakage and static_phase at the ff-hot crossing (`make crossings`); rows static_phase, static_phase_w2 at every corner.
-     - met: rvt source switches at one fin per 8 mirror fins on the 4x pump (cp-07); off-state leakage into OUT +21.4 nA at ff 125 C, 0.665 V, kr = kc = 1.2, against 0.1 % of Icp (about 37 nA), static phase 10.23 ps there (row 20 ps; 22.05 before), -0.40 nA and 2.06 ps at the ss -40 C crossing (pfdcp, crossings-03). Open: the design's static-phase target of 5 ps, 6.1 ps at ss (pfdcp on the 4x pump) and 10.2 ps at the ff 125 C crossing, set by the charge that the off source nodes store and pass to OUT, not by the leakage; three attempts (rvt at 1:4, 1:8, 1:8 with slvt mirrors: cp-07; signoff/pending: static-phase-target)
+     - met: rvt source switches at one fin per 8 mirror fins on the 4x pump (cp-07); off-state leakage into OUT +21.4 nA at ff 125 C, 0.665 V, kr = kc = 1.2, against 0.1 % of Icp (about 37 nA), static phase 10.23 ps there (row 20 ps; 22.05 before), -0.40 nA and 2.06 ps at the ss -40 C crossing (pfdcp, crossings-03). Open: the design's static-phase target of 5 ps, 6.9 ps at ss (pfdcp, the CI run on 67c738b) and 10.2 ps at the ff 125 C crossing, set by the charge that the off source nodes store and pass to OUT, not by the leakage; three attempts (rvt at 1:4, 1:8, 1:8 with slvt mirrors: cp-07; signoff/pending: static-phase-target)
    * - H3
      - ss 125 C, tap 0 to tap 7: the landed preset took 71.2 ns on 41 pF, VPRE there at 20.7 ns and then C1 through the 48-fin PRE switch (the model bench's preset run, ss); on G2's larger C1 it takes about 84-89 ns (scaled from that run), over 20 REF cycles, and the model, which reads the measured preset, charges 22-23 cycles while the logic releases after a fixed 20.
      - high
@@ -414,4 +414,4 @@ its second reading, by one reader with no part in the fixes, used the loop comma
 
 Since G2, H1, H2 and H3 were built, the statuses of R11, R12, F1, F3, F8, F10, G1, M1, M6 and G4
 carry the figures of the 4x pump and the filter of R 2.5k, C1 75p, C2 1.25p where a note holds them;
-a figure still to come from the CI run of this landing is named as such.
+a figure of the CI run on 67c738b is in doc/margins.md.

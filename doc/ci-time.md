@@ -9,65 +9,68 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-From one whole `.ci/run` on a clean clone of 6e9616e with an empty HOME (8 cores, nothing else on the
-machine; 07:30 to 07:59 on 2026-12-22), green (exit 0: pytest 782 passed, SIGNOFF PASS, 40 of 40 spec
-items passed and the faults check 4 of 4). This landing made every device of vco_stage and tapbuf 4x and
-vco_v2i 32x (doc/notes/vco-11, oscmm-05); the table gives its figures beside the last landing's CI on
-9c7f644.
+From one whole `.ci/run` on a clean clone of 67c738b with an empty HOME (8 cores, nothing else on the
+machine; 22:03 to 22:30 on 2026-12-22), green (exit 0: pytest 849 passed, SIGNOFF PASS, 40 of 40 spec
+items passed and the faults check 4 of 4). This landing made the pump 4x (cp-07), the filter R 2.5k,
+C1 75p, C2 1.25p (lpf-01), the VPRE buffer's output stage larger (bias-14), the NBV bypass a
+transmission gate (bias-15), added an rvt input to vco_v2i (crossings-02), and runs the settling run
+until its last 16 errors lie within 2 ps (loop-15); the table gives its figures beside the last
+landing's CI on 6e9616e.
 
-| bench | run | CPU minutes (6e9616e) | budget | CPU minutes (9c7f644) |
+| bench | run | CPU minutes (67c738b) | budget | CPU minutes (6e9616e) |
 |---|---|---|---|---|
-| osc | tt -40 C / 125 C | 8.3 / 6.4 | 6 | 5.5 / 4.8 |
-| osc | ss -40 C / 125 C | 8.2 / 9.2 | 6 | 5.2 / 5.5 |
-| osc | ff -40 C / 125 C | 13.5 / 9.8 | 6 | 6.3 / 5.4 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 3.6 / 3.4 / 9.8 | 6 | 2.8 / 3.0 / 3.2 |
-| oscmm | tt / ss / ff | 2.1 / 1.9 / 2.8 | 4 | 1.3 / 1.2 / 1.8 |
-| oscmm | doubled wires: tt / ss / ff | 2.0 / 1.9 / 2.0 | 4 | 1.3 / 1.3 / 1.9 |
-| model | tt / tt doubled wires | 2.3 / 2.1 | 3 | 1.8 / 1.7 |
-| model | ss / ss doubled wires | 1.9 / 1.7 | 3 | 1.6 / 1.6 |
-| model | ff / ff doubled wires | 3.0 / 3.2 | 3 | 3.2 / 2.1 |
-| pfdcp | tt / tt doubled wires | 1.3 / 1.0 | 2 | 0.8 / 0.9 |
-| pfdcp | ss / ss doubled wires | 1.2 / 1.0 | 2 | 0.9 / 1.2 |
-| pfdcp | ff / ff doubled wires | 1.2 / 1.2 | 2 | 1.1 / 1.0 |
-| loop | tt / ss / ff | 6.8 / 6.4 / 7.7 | 15 | 6.9 / 8.2 / 7.1 |
-| logic | no corners (the band maps inside, 50 cases) | 0.7 | logic + reset + flow 12 | 0.7 |
+| osc | tt -40 C / 125 C | 8.4 / 7.8 | 6 | 8.3 / 6.4 |
+| osc | ss -40 C / 125 C | 4.9 / 9.5 | 6 | 8.2 / 9.2 |
+| osc | ff -40 C / 125 C | 10.7 / 10.6 | 6 | 13.5 / 9.8 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 2.5 / 2.3 / 8.1 | 6 | 3.6 / 3.4 / 9.8 |
+| oscmm | tt / ss / ff | 1.7 / 1.6 / 2.3 | 4 | 2.1 / 1.9 / 2.8 |
+| oscmm | doubled wires: tt / ss / ff | 1.6 / 1.8 / 2.0 | 4 | 2.0 / 1.9 / 2.0 |
+| model | tt / tt doubled wires | 2.3 / 2.0 | 3 | 2.3 / 2.1 |
+| model | ss / ss doubled wires | 1.7 / 1.7 | 3 | 1.9 / 1.7 |
+| model | ff / ff doubled wires | 3.7 / 2.7 | 3 | 3.0 / 3.2 |
+| pfdcp | tt / tt doubled wires | 1.4 / 1.1 | 2 | 1.3 / 1.0 |
+| pfdcp | ss / ss doubled wires | 1.2 / 1.2 | 2 | 1.2 / 1.0 |
+| pfdcp | ff / ff doubled wires | 1.2 / 1.1 | 2 | 1.2 / 1.2 |
+| loop | tt / ss / ff | 6.6 / 6.3 / 7.0 | 15 | 6.8 / 6.4 / 7.7 |
+| logic | no corners (the band maps inside, 50 cases) | 0.6 | logic + reset + flow 12 | 0.7 |
 | reset | no corners (21 Icarus runs) | 0.1 | (the same 12) | 0.1 |
-| flow | no corners (the stock OpenROAD flow, routed; NUM_CORES 2) | 15.3 | (the same 12) | 16.6 |
-| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 1.7 / 1.6 / 1.7 | the faults' reruns 20 | 1.1 / 1.1 / 1.6 |
-| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.6 / 2.0 / 2.7 | (the same 20) | 1.7 / 1.5 / 2.8 |
-| faults | logic_trim_floor: logic, patched | 0.6 | (the same 20) | 0.6 |
-| faults | flow_router_end_iter: flow, patched | 8.1 | (the same 20) | 8.7 |
-| all | 33 bench runs and 8 fault reruns | **163.7** (142.7 + 21.0) | 200 (the plan's whole) | **127.1** (108.0 + 19.1) |
+| flow | no corners (the stock OpenROAD flow, routed; NUM_CORES 2) | 13.5 | (the same 12) | 15.3 |
+| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 1.7 / 1.3 / 1.4 | the faults' reruns 20 | 1.7 / 1.6 / 1.7 |
+| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.2 / 1.7 / 4.4 | (the same 20) | 2.6 / 2.0 / 2.7 |
+| faults | logic_trim_floor: logic, patched | 0.5 | (the same 20) | 0.6 |
+| faults | flow_router_end_iter: flow, patched | 8.2 | (the same 20) | 8.1 |
+| all | 33 bench runs and 8 fault reruns | **152.5** (131.1 + 21.4) | 200 (the plan's whole) | **163.7** (142.7 + 21.0) |
 
-By bench (6e9616e): osc 72.2 (nine runs), loop 20.9, flow 15.3, model 14.1, oscmm 12.6, pfdcp 6.8, logic
-0.7, reset 0.1; the faults' reruns 21.0 (pfdcp 4.9, model 7.3, logic 0.6, flow 8.1). The whole `.ci/run`
-took 162.4 CPU minutes of user time and 2.6 of system time (`time`), pytest and the netlists included.
+By bench (67c738b): osc 64.8 (nine runs), loop 19.9, model 14.1, flow 13.5, oscmm 11.0, pfdcp 7.1, logic
+0.6, reset 0.1; the faults' reruns 21.4 (pfdcp 4.4, model 8.4, logic 0.5, flow 8.2). The whole `.ci/run`
+took 151.3 CPU minutes of user time and 2.4 of system time (`time`), pytest and the netlists included.
 
-Where the 36.6 more went: osc 30.4 of it. The 4x ring's band runs stall where the first cut's did not:
-at ff -40 C and ff with doubled wires the band run stalled at 2.5 ps and at 2 ps and ran a third time at
-1 ps; ff 125 C's drift run did the same; tt -40 C's band run and tt 125 C's drift run reran at 2 ps once;
-ss -40 C's eight-tap operating point failed and fell back to one deck a tap (ring.bias_taps). A stalled
-run's CPU is spent before its rerun starts, so ff -40 C's 13.5 is about three band runs. oscmm and the
-model bench's runs on the ring read 20-60 % higher with the ring's larger capacitances at the same step.
+Wall time: 27.1 minutes on 8 cores (the spec group 20.2 of them). On a 2-core machine this run's 153
+CPU minutes take about 77 minutes and the install, netlists and pytest about 3 more: inside the 120 at
+which a landing's CI is stopped. Earlier landings read the same code up to 25 % apart between CIs; at
+1.25x this run's analog benches the sum would be about 185.
 
-Wall time: 28.7 minutes on 8 cores (the spec group 22.5 of them, the faults check 5.2). On a 2-core
-machine this run's 164 CPU minutes take about 82 minutes and the install, netlists and pytest about 3
-more: inside the 120 at which a landing's CI is stopped. The last landing's two CIs and the three before
-them read the same code up to 25 % apart (the machine, not the code, sets the figure); at 1.25x this
-run's analog benches the sum would be about 198.
-
-Per run, on this run: every plain osc run (6.4-13.5 against 6), osc's doubled-wire ff run (9.8), model
-at ff with doubled wires (3.2 against 3) and the flow (15.3 against logic, reset and flow's 12) are over
-their budgets.
+Per run, on this run: every plain osc run but ss -40 C (7.8-10.7 against 6), osc's doubled-wire ff run
+(8.1), the model bench at ff (3.7 against 3: its cold ring runs stall at 2 and 1.5 ps and run at 1 ps
+with vco_v2i's rvt input, model-05) and the flow (13.5 against logic, reset and flow's 12) are over
+their budgets. The settling run's longer stop costs little: loop 19.9 against 20.9.
 
 ## What this landing changed in the runs' steps
+
+- A third cold step, 1 ps, for the model bench's kvco, isf and additive runs, the loop bench's ring
+  runs and pfdcp's (ff -40 C's tune run stalled at 2 and 1.5 ps with vco_v2i's rvt input); the recorded
+  search picks and the loop's guessed bands on the new converter (a stale pick costs a search run).
+- The settling run goes on in 4-cycle steps after its monitor's stop until its last 16 errors lie
+  within 2 ps (loop-15): at tt 182 cycles after release, ss 270, ff 101.
+- A deck whose operating point fails by every stepping runs once more from a ramped start's .nodeset
+  (spicerun), and pfd_pulse from 0 V: neither acted at the sign-off's corners in this run.
+
+## What the landing before changed (6e9616e)
 
 - The cold steps of the model bench's kvco, isf and additive runs and of pfdcp: 2 ps, then 1.5 ps after
   a stall; the blocks' preset steps 100, 50, 40, 30, 10 ps; ring.STEPS_SOURCES_COLD 2.5, 2, 1 ps (ff
   -40 C stalled at 2.5, 2 and 1.5 ps on the 4x ring); the ring starts at 5 ns in the loop's transistor
   run (loop-14).
-- Not tried: a ring deck that steps past the 4x ring's stalls (the larger bank capacitors' plates
-  floating in off bands, loop-14, are the first suspect at ff -40 C).
 
 ## What the landing before cut (9c7f644)
 

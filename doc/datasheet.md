@@ -54,15 +54,15 @@ at other temperatures or corners, it says so):
 | range_high | osc.fout_max_ghz | 12.09 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | band_overlap | osc.overlap_min_pct | 798.4 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
 | divider_follows | osc.div_err | 0 | >= 0 and <= 0 | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), at 25 C; held at -40 and 125 C |
-| range_low_w2 | osc.fout_min_ghz | 2.045 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| range_high_w2 | osc.fout_max_ghz | 10.38 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| band_overlap_w2 | osc.overlap_min_pct | 585.9 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| range_low_w2 | osc.fout_min_ghz | 2.046 GHz | <= 4 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| range_high_w2 | osc.fout_max_ghz | 11.87 GHz | >= 6 GHz | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| band_overlap_w2 | osc.overlap_min_pct | 838.3 % | >= 25 % | met | osc bench, transistors (ring, doubler, output buffer; divider and counter on their own), wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
 | alt_period | oscmm.alt_period_err_ps | 2.494 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets) |
-| alt_period_w2 | oscmm.alt_period_err_ps | 2.628 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| alt_period_w2 | oscmm.alt_period_err_ps | 2.764 ps | <= 4 ps | met | oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets), wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
 | static_phase | pfdcp.static_phase_err_ps | 2.908 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
 | ref_spur | pfdcp.ref_spur_dbc | -69.62 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco) |
-| static_phase_w2 | pfdcp.static_phase_err_ps | 2.99 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| ref_spur_w2 | pfdcp.ref_spur_dbc | -77.81 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| static_phase_w2 | pfdcp.static_phase_err_ps | 2.907 ps | <= 20 ps | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| ref_spur_w2 | pfdcp.ref_spur_dbc | -68.41 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
 | cold_lock | model.cold_lock_us | 2.292 us | <= 3 us | met | model, fed by the model bench's block runs on transistors |
 | relock | model.relock_us | 0.68 us | <= 1 us | met | model, fed by the model bench's block runs on transistors |
 | bw_low | model.bw_min_mhz | 9.734 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
@@ -70,12 +70,12 @@ at other temperatures or corners, it says so):
 | peaking | model.peaking_db | 1.005 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
 | jitter | model.jitter_ps | 2.188 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors |
 | jitter_stretch (stretch) | model.jitter_ps | 2.188 ps | <= 4 ps | met | model, fed by the model bench's block runs on transistors |
-| cold_lock_w2 | model.cold_lock_us | 2.488 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| relock_w2 | model.relock_us | 0.876 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| bw_low_w2 | model.bw_min_mhz | 10.66 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| bw_high_w2 | model.bw_max_mhz | 11.36 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| peaking_w2 | model.peaking_db | 0.9132 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
-| jitter_w2 | model.jitter_ps | 2.925 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 6e9616e (doc/margins.md) |
+| cold_lock_w2 | model.cold_lock_us | 2.336 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| relock_w2 | model.relock_us | 0.724 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| bw_low_w2 | model.bw_min_mhz | 9.613 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| bw_high_w2 | model.bw_max_mhz | 10.37 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| peaking_w2 | model.peaking_db | 1.015 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| jitter_w2 | model.jitter_ps | 2.17 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
 | lock_typical | loop.lock_phase_ps | 1.307 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
 | lock_every_corner | loop.lock_phase_ps | 1.307 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
 | lock_start | loop.start_phase_ps | 248.1 ps | >= 150 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
@@ -599,7 +599,7 @@ rtl/README.md holds them with the sequence they drive:
 Each row that the specification holds with the wire loads and the spine doubled (NAME_w2, cw = 0.3 fF
 a net, spine 100 fF), beside its plain row (cw = 0.15 fF, spine 50 fF), at every corner: the figure, its
 margin to the limit in the row's unit (negative where the row is missed) and how the margin moved from
-plain to doubled. Figures from the CI run on 6e9616e: `signoff run`, its spec/values.csv. The doubled-wire runs
+plain to doubled. Figures from the CI run on 67c738b: `signoff run`, its spec/values.csv. The doubled-wire runs
 are at each corner's own temperature (tt 25 C, ss 125 C, ff -40 C); osc's plain rows run at -40 and
 125 C, so the plain figure beside a doubled one is the plain run at the same temperature (ss, ff), and
 at tt, where no plain osc run is at 25 C, the worst of -40 and 125 C (marked *). Each figure's run is
@@ -608,42 +608,42 @@ bench's block runs.
 
 | row | corner | limit | plain | margin | doubled wires | margin | moved |
 |---|---|---|---|---|---|---|---|
-| range_low | tt | <= 4 GHz | 2.091 GHz * | +1.909 | 2.045 GHz | +1.955 | +0.04647 |
-| range_low | ss | <= 4 GHz | 1.488 GHz | +2.512 | 1.485 GHz | +2.515 | +0.00338 |
-| range_low | ff | <= 4 GHz | 2.89 GHz | +1.11 | 2.882 GHz | +1.118 | +0.00833 |
-| range_high | tt | >= 6 GHz | 9.793 GHz * | +3.793 | 10.38 GHz | +4.384 | +0.5907 |
-| range_high | ss | >= 6 GHz | 7.461 GHz | +1.461 | 7.326 GHz | +1.326 | -0.1343 |
-| range_high | ff | >= 6 GHz | 14.97 GHz | +8.973 | 14.72 GHz | +8.724 | -0.2482 |
-| band_overlap | tt | >= 25 % | 468.2 % * | +443.2 | 585.9 % | +560.9 | +117.7 |
-| band_overlap | ss | >= 25 % | 261 % | +236 | 275.1 % | +250.1 | +14.11 |
-| band_overlap | ff | >= 25 % | 1132 % | +1107 | 1193 % | +1168 | +60.17 |
-| alt_period | tt | <= 4 ps | 2.649 ps | +1.351 | 2.628 ps | +1.372 | +0.02059 |
-| alt_period | ss | <= 4 ps | 2.928 ps | +1.072 | 2.943 ps | +1.057 | -0.01471 |
-| alt_period | ff | <= 4 ps | 2.543 ps | +1.457 | 2.482 ps | +1.518 | +0.06069 |
-| static_phase | tt | <= 20 ps | 3.389 ps | +16.61 | 2.99 ps | +17.01 | +0.3989 |
-| static_phase | ss | <= 20 ps | 12.02 ps | +7.984 | 11.24 ps | +8.756 | +0.7715 |
-| static_phase | ff | <= 20 ps | 5.455 ps | +14.55 | 4.473 ps | +15.53 | +0.9813 |
-| ref_spur | tt | <= -35 dBc | -79.2 dBc | +44.2 | -77.81 dBc | +42.81 | -1.392 |
-| ref_spur | ss | <= -35 dBc | -64.58 dBc | +29.58 | -65.18 dBc | +30.18 | +0.5992 |
-| ref_spur | ff | <= -35 dBc | -75 dBc | +40 | -73.64 dBc | +38.64 | -1.361 |
-| cold_lock | tt | <= 3 us | 2.464 us | +0.536 | 2.488 us | +0.512 | -0.024 |
-| cold_lock | ss | <= 3 us | 2.356 us | +0.644 | 2.364 us | +0.636 | -0.008 |
-| cold_lock | ff | <= 3 us | 2.376 us | +0.624 | 2.412 us | +0.588 | -0.036 |
-| relock | tt | <= 1 us | 0.852 us | +0.148 | 0.876 us | +0.124 | -0.024 |
-| relock | ss | <= 1 us | 0.744 us | +0.256 | 0.752 us | +0.248 | -0.008 |
-| relock | ff | <= 1 us | 0.764 us | +0.236 | 0.8 us | +0.2 | -0.036 |
-| bw_low | tt | >= 6 MHz | 10.75 MHz | +4.753 | 10.66 MHz | +4.663 | -0.0895 |
-| bw_low | ss | >= 6 MHz | 10.86 MHz | +4.864 | 10.82 MHz | +4.817 | -0.0468 |
-| bw_low | ff | >= 6 MHz | 10.19 MHz | +4.188 | 10.21 MHz | +4.21 | +0.0227 |
-| bw_high | tt | <= 14 MHz | 11.46 MHz | +2.539 | 11.36 MHz | +2.638 | +0.0988 |
-| bw_high | ss | <= 14 MHz | 13.29 MHz | +0.7057 | 13.13 MHz | +0.8734 | +0.1677 |
-| bw_high | ff | <= 14 MHz | 10.61 MHz | +3.393 | 11.74 MHz | +2.263 | -1.13 |
-| peaking | tt | <= 1.5 dB | 0.907 dB | +0.593 | 0.9132 dB | +0.5868 | -0.006247 |
-| peaking | ss | <= 1.5 dB | 1.13 dB | +0.3705 | 1.105 dB | +0.3951 | +0.02468 |
-| peaking | ff | <= 1.5 dB | 0.9478 dB | +0.5522 | 0.9461 dB | +0.5539 | +0.001685 |
-| jitter | tt | <= 5 ps | 2.943 ps | +2.057 | 2.925 ps | +2.075 | +0.01794 |
-| jitter | ss | <= 5 ps | 2.391 ps | +2.609 | 2.75 ps | +2.25 | -0.3584 |
-| jitter | ff | <= 5 ps | 3.114 ps | +1.886 | 2.982 ps | +2.018 | +0.1317 |
+| range_low | tt | <= 4 GHz | 2.099 GHz * | +1.901 | 2.046 GHz | +1.954 | +0.0535 |
+| range_low | ss | <= 4 GHz | 1.491 GHz | +2.509 | 1.488 GHz | +2.512 | +0.00338 |
+| range_low | ff | <= 4 GHz | 2.891 GHz | +1.109 | 2.882 GHz | +1.118 | +0.00833 |
+| range_high | tt | >= 6 GHz | 11.03 GHz * | +5.028 | 11.87 GHz | +5.868 | +0.8399 |
+| range_high | ss | >= 6 GHz | 8.226 GHz | +2.226 | 8.077 GHz | +2.077 | -0.1486 |
+| range_high | ff | >= 6 GHz | 17.69 GHz | +11.69 | 17.4 GHz | +11.4 | -0.2887 |
+| band_overlap | tt | >= 25 % | 662.8 % * | +637.8 | 838.3 % | +813.3 | +175.5 |
+| band_overlap | ss | >= 25 % | 394.6 % | +369.6 | 413.3 % | +388.3 | +18.62 |
+| band_overlap | ff | >= 25 % | 1564 % | +1539 | 1644 % | +1619 | +80.42 |
+| alt_period | tt | <= 4 ps | 2.494 ps | +1.506 | 2.764 ps | +1.236 | -0.2702 |
+| alt_period | ss | <= 4 ps | 3.083 ps | +0.9174 | 3.45 ps | +0.55 | -0.3674 |
+| alt_period | ff | <= 4 ps | 2.116 ps | +1.884 | 2.238 ps | +1.762 | -0.1217 |
+| static_phase | tt | <= 20 ps | 2.908 ps | +17.09 | 2.907 ps | +17.09 | +0.00031 |
+| static_phase | ss | <= 20 ps | 6.894 ps | +13.11 | 7.984 ps | +12.02 | -1.09 |
+| static_phase | ff | <= 20 ps | 3.102 ps | +16.9 | 2.717 ps | +17.28 | +0.3846 |
+| ref_spur | tt | <= -35 dBc | -69.62 dBc | +34.62 | -68.41 dBc | +33.41 | -1.208 |
+| ref_spur | ss | <= -35 dBc | -66.92 dBc | +31.92 | -64.72 dBc | +29.72 | -2.192 |
+| ref_spur | ff | <= -35 dBc | -65.51 dBc | +30.51 | -64 dBc | +29 | -1.514 |
+| cold_lock | tt | <= 3 us | 2.292 us | +0.708 | 2.336 us | +0.664 | -0.044 |
+| cold_lock | ss | <= 3 us | 2.26 us | +0.74 | 2.276 us | +0.724 | -0.016 |
+| cold_lock | ff | <= 3 us | 2.208 us | +0.792 | 2.236 us | +0.764 | -0.028 |
+| relock | tt | <= 1 us | 0.68 us | +0.32 | 0.724 us | +0.276 | -0.044 |
+| relock | ss | <= 1 us | 0.648 us | +0.352 | 0.664 us | +0.336 | -0.016 |
+| relock | ff | <= 1 us | 0.596 us | +0.404 | 0.624 us | +0.376 | -0.028 |
+| bw_low | tt | >= 6 MHz | 9.734 MHz | +3.734 | 9.613 MHz | +3.613 | -0.1209 |
+| bw_low | ss | >= 6 MHz | 9.878 MHz | +3.878 | 9.801 MHz | +3.801 | -0.07752 |
+| bw_low | ff | >= 6 MHz | 9.946 MHz | +3.946 | 9.885 MHz | +3.885 | -0.06053 |
+| bw_high | tt | <= 14 MHz | 10.49 MHz | +3.509 | 10.37 MHz | +3.626 | +0.1169 |
+| bw_high | ss | <= 14 MHz | 10.98 MHz | +3.025 | 11.02 MHz | +2.982 | -0.0423 |
+| bw_high | ff | <= 14 MHz | 10.52 MHz | +3.481 | 10.47 MHz | +3.53 | +0.0487 |
+| peaking | tt | <= 1.5 dB | 1.005 dB | +0.4947 | 1.015 dB | +0.4854 | -0.00934 |
+| peaking | ss | <= 1.5 dB | 0.9941 dB | +0.5059 | 1 dB | +0.4998 | -0.006117 |
+| peaking | ff | <= 1.5 dB | 0.9887 dB | +0.5113 | 0.9936 dB | +0.5064 | -0.004869 |
+| jitter | tt | <= 5 ps | 2.188 ps | +2.812 | 2.17 ps | +2.83 | +0.01756 |
+| jitter | ss | <= 5 ps | 1.819 ps | +3.181 | 1.886 ps | +3.114 | -0.06717 |
+| jitter | ff | <= 5 ps | 2.378 ps | +2.622 | 2.404 ps | +2.596 | -0.02602 |
 <!-- MARGINS_END -->
 
 ## 14. Not run, and where results are recorded
