@@ -345,8 +345,7 @@ def run_taps(corner, folder, temp, vdd, name, lock=None):
             else:
                 print(f"# {name}_tap{tap}: its operating point failed ({str(error).splitlines()[0][:120]}); again at "
                       f"{vdd:g} V from the nodeset of a ramped start", flush=True)
-                nodeset = spicerun.ramp_guess(circuit.split("\n"), folder, f"{name}_tap{tap}_ramp")
-                one, log = spicerun.run_analysis("\n".join([circuit, *nodeset, ".control", text.split("\n.control\n", 1)[1]]),
+                one, log = spicerun.run_analysis(spicerun.with_nodeset(text, folder, f"{name}_tap{tap}"),
                                                  folder, f"{name}_tap{tap}_from_ramp", values=names, fast=False)
         found |= one
         logs.append(log)

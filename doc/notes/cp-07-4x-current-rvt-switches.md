@@ -42,8 +42,8 @@ takes charge from OUT. With rvt switches the nodes swing further (the lvt cut st
 not (UP's tail after 300 ps 0.43 fC, DN's 0.23, tap 0; at tap 4 0.42 and 0.37). The zero moves with
 the tap: -6.3 ps from charge sharing at tap 0, +1.0 at tap 7 (ff hot). Not changed: the swing is what
 keeps the leakage low (a source switch off at nA needs the mirror's Vgs well below its on value), and
-a lower C per unit of Icp needs a higher current density, against the brief's same-density rule
-(BOOST headroom, cp-05). Drain switching (steering) would end it, but the plan fixes source switches.
+a lower C per unit of Icp needs a higher current density, against the pump's same-density sizing
+(BOOST headroom, cp-05). Drain switching (steering) would end it, but the pump's architecture keeps source switches.
 
 ## Measured (scratch decks, 4x cell at 347a997's netlist; bias cell in each deck)
 
