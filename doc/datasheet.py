@@ -49,6 +49,9 @@ RUN = {
     "oscmm": "oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets)",
     "pfdcp": "pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco)",
     "model": "model, fed by the model bench's block runs on transistors",
+    "model.bw_min_mhz": "model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature",
+    "model.bw_max_mhz": "model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature",
+    "model.peaking_db": "model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature",
     "loop.lock_phase_ps": "loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural)",
     "loop.start_phase_ps": "loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural)",
     "loop.count_err": "loop bench, transistor run (whole loop on transistors, from lock with a phase step)",
@@ -758,7 +761,7 @@ def blocks_section(R, ctx):
         f"every leg off with NB = NBV = 0 V. VPRE = (0.30 + 0.40 k/7) VDD for k = 4 SEL2 + 2 SEL1 + SEL0, from a "
         f"ratio-metric divider through a complementary-input buffer that drives only while PRE and EN are high: SEL up "
         f"raises VPRE. At tt NBV is {loop['nbv']:.4f} V and VPRE at taps 0..7 is {vpre} V (the loop bench's operating "
-        f"point); the pump's code step of {pump['iu']:.3f} uA is Iu/2 (pfdcp bench, tt). The preset settles to 2 mV "
+        f"point); the pump's code step of {pump['iu']:.3f} uA is 2 Iu (pfdcp bench, tt). The preset settles to 2 mV "
         f"from 0 V in {m_tt['preset_from0_ns']:.1f} ns and from tap to tap in {m_tt['preset_tap_ns']:.1f} ns at tt, "
         f"{m_ss['preset_from0_ns']:.1f} and {m_ss['preset_tap_ns']:.1f} ns at ss (the model bench's preset run), inside "
         f"the 20 reference cycles (80 ns) that the logic gives it. Locked it draws 13.2 uW at tt (doc/notes/bias-12). "
@@ -774,9 +777,10 @@ def blocks_section(R, ctx):
         f"250 MHz at tt (doc/notes/pfd-01). {n('pfd')}.")
     out.append(
         f"**cp** is a charge pump with switched current mirrors, the switches at the mirror sources: "
-        f"Icp = (Iu/2)(2 + T) for T = T[4:0] = 0..31, so T up raises Icp, and BOOST multiplies it by about 4 (its switch "
-        f"cuts 97 of the PMOS diode's 128 fins off, so the outputs mirror four times the current). Its current comes from NB: unit legs of the bias's unit device sink "
-        f"Iref = Iu (2 + T) from the PMOS diode, whose outputs mirror half of it. UP sources into OUT (VCTRL up), DN "
+        f"Icp = 2 Iu (2 + T) for T = T[4:0] = 0..31, so T up raises Icp, and BOOST multiplies it by about 4 (its switch "
+        f"cuts 392 of the PMOS diode's 512 fins off, so the outputs mirror four times the current). Its current comes "
+        f"from NB: trim legs, four of the bias's unit devices a unit, sink Iref = 4 Iu (2 + T) from the PMOS diode, "
+        f"whose outputs mirror half of it. UP sources into OUT (VCTRL up), DN "
         f"sinks; a replica amplifier sets DN equal to UP at the present VCTRL and keeps the off twins at VCTRL, so "
         f"turning on moves no charge. At VCTRL {pump['v']:.4f} V (pfdcp bench, tt): UP {pump['up0']:.2f} / "
         f"{pump['up31']:.2f} uA and DN {pump['dn0']:.2f} / {pump['dn31']:.2f} uA at T = 0 / 31, a code step of "
@@ -814,7 +818,8 @@ def blocks_section(R, ctx):
         f"{osc['ff']['kvco_min_per_v']:.3f} at ff (osc bench). The bands the search picks keep "
         f"{osc['ss']['drift_margin_pct']:.2f} % of tuning at the other end of the temperature range with the supply 5 % "
         f"up and down at ss (picked at 125 C) and {osc['ff']['drift_margin_pct']:.2f} % at ff (picked at -40 C) "
-        f"(osc bench, drift_margin_pct). Its noise gives {x_tt['jitter_by_source_ps']['vco_v2i']:.2f} ps rms of the "
+        f"(osc bench, drift_margin_pct); the trim code is held with the band, so the loop's bandwidth moves with the "
+        f"ring's gain there (section 6). Its noise gives {x_tt['jitter_by_source_ps']['vco_v2i']:.2f} ps rms of the "
         f"jitter at tt and {x_ss['jitter_by_source_ps']['vco_v2i']:.2f} ps at ss (section 6). {n('vco_v2i')}.")
     mm = ctx["oscmm"]
     out.append(
@@ -942,14 +947,16 @@ def model_section(R, ctx):
     out += table(["figure", "tt", "ss", "row: status at tt; ss", "worst case at tt", "worst case at ss"], [
         ("cold-start lock", *both("cold_lock_us", " us"), status("cold_lock"), *cases("cold_lock_case")),
         ("relock after a one-step ratio change", *both("relock_us", " us"), status("relock"), *cases("relock_case")),
-        ("least -3 dB bandwidth after trim", *both("bw_min_mhz", " MHz"), status("bw_low"), *cases("bw_min_case")),
-        ("greatest -3 dB bandwidth after trim", *both("bw_max_mhz", " MHz"), status("bw_high"), *cases("bw_max_case")),
-        ("greatest peaking", *both("peaking_db", " dB"), status("peaking"), *cases("peaking_case")),
+        ("least -3 dB bandwidth, trimmed at the corner's temperature", *both("bw_min_mhz", " MHz"), status("bw_low"), *cases("bw_min_case")),
+        ("greatest -3 dB bandwidth, trimmed at the corner's temperature", *both("bw_max_mhz", " MHz"), status("bw_high"), *cases("bw_max_case")),
+        ("greatest peaking, trimmed at the corner's temperature", *both("peaking_db", " dB"), status("peaking"), *cases("peaking_case")),
         ("least phase margin", *both("phase_margin_min_deg", " deg"), "no row", "", ""),
         ("jitter, 10 kHz-100 MHz, 6 GHz (estimate)", *both("jitter_ps", " ps"), status("jitter"), "N = 12", "N = 12"),
         ("REF cycles before release, cold start", *both("cycles_before_release", ""), "no row", "", ""),
         ("largest start frequency error at release", *both("start_err_max_pct", " %", 3), "no row", "", ""),
     ])
+    out += ["", "Bandwidth and peaking hold after a trim at the operating temperature; the trim does not track "
+            "temperature, so after a large temperature change since the calibration, write RECAL (rtl/README.md)."]
     out += ["", "The measured inputs that the model reads, each from the model bench's run named beside it at that "
             "corner:", ""]
     out += table(["input", "tt", "ss", "run"], [
@@ -959,7 +966,7 @@ def model_section(R, ctx):
          f"{m_ss['kvco_2g_ghz_per_v']:.3f} GHz/V ({m_ss['band_2g']:g})", "tune run"),
         (f"Icp at T = {mid}, measured / from unit and base", f"{m_tt['icp_mid_ua']:.2f} / {m_tt['icp_mid_law_ua']:.2f} uA",
          f"{m_ss['icp_mid_ua']:.2f} / {m_ss['icp_mid_law_ua']:.2f} uA", "pump run"),
-        ("pump unit (Iu/2), base", f"{meas_tt['icp_unit_a'] * 1e6:.3f} uA, {meas_tt['icp_base']}",
+        ("pump unit (2 Iu), base", f"{meas_tt['icp_unit_a'] * 1e6:.3f} uA, {meas_tt['icp_base']}",
          f"{meas_ss['icp_unit_a'] * 1e6:.3f} uA, {meas_ss['icp_base']}", "pump run"),
         (f"BOOST gain at T = {mid}", f"x{meas_tt['boost_gain']:.2f}", f"x{meas_ss['boost_gain']:.2f}", "pump run"),
         (f"UP/DN mismatch at T = {mid}, over the taps", f"{100 * meas_tt['updn_mismatch']:+.2f} %",
@@ -1006,7 +1013,7 @@ def pump_section(R, ctx):
     rows = [
         ("UP at T = 0 / 31", f"{pump['up0']:.2f} / {pump['up31']:.2f} uA"),
         ("DN at T = 0 / 31", f"{pump['dn0']:.2f} / {pump['dn31']:.2f} uA"),
-        ("code step (Iu/2), base B", f"{pump['iu']:.3f} uA, {pump['base']:.2f}"),
+        ("code step (2 Iu), base B", f"{pump['iu']:.3f} uA, {pump['base']:.2f}"),
         ("Kvco at 3.0 GHz (ring runs)", f"{pump['kvco_ghz']:.3f} GHz/V"),
         ("trim law's code", f"T = {pump['trim']}{' (saturated)' if pump['saturated'] else ''}, Icp {pump['icp']:.1f} uA "
                             f"(Icp Kvco / N = {pump['gain']:g} mA MHz/V)"),
@@ -1077,7 +1084,7 @@ def ports_section(ctx):
         "SEL0": ("in", "VPRE tap k = 4 SEL2 + 2 SEL1 + SEL0"), "SEL1": ("in", "VPRE tap"), "SEL2": ("in", "VPRE tap, MSB"),
         "B0": ("in", "BAND[0]: set removes the bank's capacitor (faster)"), "B1": ("in", "BAND[1]"), "B2": ("in", "BAND[2]"),
         "B3": ("in", "BAND[3]"), "B4": ("in", "BAND[4], MSB"),
-        "T0": ("in", "pump trim T[0]: Icp = (Iu/2)(2 + T)"), "T1": ("in", "T[1]"), "T2": ("in", "T[2]"), "T3": ("in", "T[3]"),
+        "T0": ("in", "pump trim T[0]: Icp = 2 Iu (2 + T)"), "T1": ("in", "T[1]"), "T2": ("in", "T[2]"), "T3": ("in", "T[3]"),
         "T4": ("in", "T[4], MSB"),
         "P0": ("in", "ratio N = 8 + 4 P2 + 2 P1 + P0"), "P1": ("in", "ratio"), "P2": ("in", "ratio, MSB"),
         "RSTB": ("in", "low: divider held and gain counter cleared"),
@@ -1303,6 +1310,8 @@ def datasheet(R, ctx):
             "estimated wire loads, and the doubled-wire rows (section 13) stand where an extraction would.",
             "- LVS and KLayout DRC of the routed logic (the flow's `make lvs` fails as installed and is not used: "
             "flow/README.md), and IR drop.",
+            "- Bandwidth and peaking with a trim made at one temperature and run at another: the model bench "
+            "computes each corner at its own calibration only (section 6).",
             "- Only tt (and ss for the model) in this datasheet's runs for the loop, model, pump and mismatch benches; "
             "every corner of every row runs in `signoff run` (its figures for the doubled wires: section 13).", "",
             "Where the make targets' results are recorded: `make loop-full` in doc/notes/ when it is run (none yet); "

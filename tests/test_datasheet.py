@@ -431,12 +431,12 @@ def test_model_section_known_answer_and_columns_not_swapped():
                                       "N = 10, kr = kc = 1.2, start -0.5 ring period",
                                       "N = 10, kr = kc = 1.2, start +0.5 ring period"]
     assert fig["relock after a one-step ratio change"][3] == "N = 9 to 10, kr = kc = 1.2, start -0.5 ring period"
-    assert fig["greatest peaking"][:3] == ["0.907 dB", "1.13 dB", "peaking: met; missed"]
-    assert fig["greatest -3 dB bandwidth after trim"][3:] == ["N = 9, kr = 0.8, kc = 1.2", "N = 8, kr = kc = 0.8"]
+    assert fig["greatest peaking, trimmed at the corner's temperature"][:3] == ["0.907 dB", "1.13 dB", "peaking: met; missed"]
+    assert fig["greatest -3 dB bandwidth, trimmed at the corner's temperature"][3:] == ["N = 9, kr = 0.8, kc = 1.2", "N = 8, kr = kc = 0.8"]
     inputs = cells(tables, "input")
     assert inputs["Kvco at 3.0 GHz (band)"][:2] == ["6.248 GHz/V (27)", "4.310 GHz/V (30)"]
     assert inputs["R, C1, C2 at the corner's kr, kc"][:2] == ["10 k, 25 p, 1 p", "12 k, 30 p, 1.2 p"]
-    assert inputs["pump unit (Iu/2), base"][:2] == ["0.749 uA, 2", "0.589 uA, 2"]
+    assert inputs["pump unit (2 Iu), base"][:2] == ["0.749 uA, 2", "0.589 uA, 2"]
     noise = {row[0]: row[1:] for row in tables[2][1][1:]}
     assert noise["ring_flicker"] == ["-125.3 dBc/Hz", "none (0 at 1 MHz)"]
     assert noise["vco_v2i"] == ["-86.3 dBc/Hz", "-88.6 dBc/Hz"]

@@ -65,16 +65,16 @@ at other temperatures or corners, it says so):
 | ref_spur_w2 | pfdcp.ref_spur_dbc | -68.41 dBc | <= -35 dBc | met | pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco), wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
 | cold_lock | model.cold_lock_us | 2.292 us | <= 3 us | met | model, fed by the model bench's block runs on transistors |
 | relock | model.relock_us | 0.68 us | <= 1 us | met | model, fed by the model bench's block runs on transistors |
-| bw_low | model.bw_min_mhz | 9.734 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors |
-| bw_high | model.bw_max_mhz | 10.49 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors |
-| peaking | model.peaking_db | 1.005 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors |
+| bw_low | model.bw_min_mhz | 9.734 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature |
+| bw_high | model.bw_max_mhz | 10.49 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature |
+| peaking | model.peaking_db | 1.005 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature |
 | jitter | model.jitter_ps | 2.188 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors |
 | jitter_stretch (stretch) | model.jitter_ps | 2.188 ps | <= 4 ps | met | model, fed by the model bench's block runs on transistors |
 | cold_lock_w2 | model.cold_lock_us | 2.336 us | <= 3 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
 | relock_w2 | model.relock_us | 0.724 us | <= 1 us | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
-| bw_low_w2 | model.bw_min_mhz | 9.613 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
-| bw_high_w2 | model.bw_max_mhz | 10.37 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
-| peaking_w2 | model.peaking_db | 1.015 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| bw_low_w2 | model.bw_min_mhz | 9.613 MHz | >= 6 MHz | met | model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| bw_high_w2 | model.bw_max_mhz | 10.37 MHz | <= 14 MHz | met | model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
+| peaking_w2 | model.peaking_db | 1.015 dB | <= 1.5 dB | met | model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
 | jitter_w2 | model.jitter_ps | 2.17 ps | <= 5 ps | met | model, fed by the model bench's block runs on transistors, wires and spine doubled, 25 C: the CI run on 67c738b (doc/margins.md) |
 | lock_typical | loop.lock_phase_ps | 1.307 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural); held at tt only |
 | lock_every_corner | loop.lock_phase_ps | 1.307 ps | <= 30 ps | met | loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural) |
@@ -230,13 +230,16 @@ The phase-domain model at tt and at ss, each fed by the model bench's block runs
 |---|---|---|---|---|---|
 | cold-start lock | 2.292 us | 2.26 us | cold_lock: met; met | N = 12, kr = kc = 1.2, start -0.5 ring period | N = 12, kr = kc = 1.2, start +0.5 ring period |
 | relock after a one-step ratio change | 0.68 us | 0.648 us | relock: met; met | N = 11 to 12, kr = kc = 1.2, start -0.5 ring period | N = 11 to 12, kr = kc = 1.2, start +0.5 ring period |
-| least -3 dB bandwidth after trim | 9.734 MHz | 9.878 MHz | bw_low: met; met | N = 12, kr = 0.8, kc = 1.2 | N = 8, kr = kc = 0.8 |
-| greatest -3 dB bandwidth after trim | 10.49 MHz | 10.98 MHz | bw_high: met; met | N = 10, kr = kc = 1.2 | N = 11, kr = kc = 1.2 |
-| greatest peaking | 1.005 dB | 0.9941 dB | peaking: met; met | N = 12, kr = kc = 0.8 | N = 8, kr = kc = 0.8 |
+| least -3 dB bandwidth, trimmed at the corner's temperature | 9.734 MHz | 9.878 MHz | bw_low: met; met | N = 12, kr = 0.8, kc = 1.2 | N = 8, kr = kc = 0.8 |
+| greatest -3 dB bandwidth, trimmed at the corner's temperature | 10.49 MHz | 10.98 MHz | bw_high: met; met | N = 10, kr = kc = 1.2 | N = 11, kr = kc = 1.2 |
+| greatest peaking, trimmed at the corner's temperature | 1.005 dB | 0.9941 dB | peaking: met; met | N = 12, kr = kc = 0.8 | N = 8, kr = kc = 0.8 |
 | least phase margin | 73.52 deg | 73.23 deg | no row |  |  |
 | jitter, 10 kHz-100 MHz, 6 GHz (estimate) | 2.188 ps | 1.819 ps | jitter: met; met | N = 12 | N = 12 |
 | REF cycles before release, cold start | 424 | 424 | no row |  |  |
 | largest start frequency error at release | 4.03 % | 3.32 % | no row |  |  |
+
+Bandwidth and peaking hold after a trim at the operating temperature; the trim does not track temperature, so
+after a large temperature change since the calibration, write RECAL (rtl/README.md).
 
 The measured inputs that the model reads, each from the model bench's run named beside it at that corner:
 
@@ -245,7 +248,7 @@ The measured inputs that the model reads, each from the model bench's run named 
 | Kvco at 3.0 GHz (band) | 8.671 GHz/V (26) | 5.485 GHz/V (30) | tune run, ring at the lock VCTRL |
 | Kvco at 2.0 GHz (band) | 5.909 GHz/V (17) | 3.744 GHz/V (24) | tune run |
 | Icp at T = 16, measured / from unit and base | 54.53 / 53.56 uA | 43.37 / 41.95 uA | pump run |
-| pump unit (Iu/2), base | 2.976 uA, 2 | 2.331 uA, 2 | pump run |
+| pump unit (2 Iu), base | 2.976 uA, 2 | 2.331 uA, 2 | pump run |
 | BOOST gain at T = 16 | x4.09 | x3.99 | pump run |
 | UP/DN mismatch at T = 16, over the taps | -0.39 % | -0.79 % | pump run |
 | preset to 2 mV, from 0 V / tap to tap (20 REF cycles allowed) | 30.1 / 26.4 ns | 53.5 / 47.6 ns | preset run |
@@ -304,7 +307,7 @@ The pfdcp bench at tt, 0.7 V, 25 C (pfd, cp, lpf and bias on transistors, Kvco f
 |---|---|
 | UP at T = 0 / 31 | 6.43 / 98.93 uA |
 | DN at T = 0 / 31 | 6.45 / 98.99 uA |
-| code step (Iu/2), base B | 2.985 uA, 2.16 |
+| code step (2 Iu), base B | 2.985 uA, 2.16 |
 | Kvco at 3.0 GHz (ring runs) | 8.247 GHz/V |
 | trim law's code | T = 9, Icp 33.3 uA (Icp Kvco / N = 23 mA MHz/V) |
 | static phase error, worst of taps 0..7 | 2.908 ps (static_phase: met) |
@@ -404,7 +407,7 @@ bypassed while PRE is high, for about 70 ns after EN rises, and while EN is low.
 low turns every leg off with NB = NBV = 0 V. VPRE = (0.30 + 0.40 k/7) VDD for k = 4 SEL2 + 2 SEL1 + SEL0, from
 a ratio-metric divider through a complementary-input buffer that drives only while PRE and EN are high: SEL up
 raises VPRE. At tt NBV is 0.2911 V and VPRE at taps 0..7 is 0.2098, 0.2503, 0.2907, 0.3309, 0.3710, 0.4110,
-0.4511, 0.4912 V (the loop bench's operating point); the pump's code step of 2.985 uA is Iu/2 (pfdcp bench,
+0.4511, 0.4912 V (the loop bench's operating point); the pump's code step of 2.985 uA is 2 Iu (pfdcp bench,
 tt). The preset settles to 2 mV from 0 V in 30.1 ns and from tap to tap in 26.4 ns at tt, 53.5 and 47.6 ns at
 ss (the model bench's preset run), inside the 20 reference cycles (80 ns) that the logic gives it. Locked it
 draws 13.2 uW at tt (doc/notes/bias-12). 67 transistors, 13 resistors, 3 capacitors (built netlist).
@@ -418,15 +421,15 @@ when the last UP-DN width difference was under about 60 ps at tt (about 40 ps at
 cell's comments, doc/notes/pfd-01). It draws 1.6 uW at 250 MHz at tt (doc/notes/pfd-01). 57 transistors, 1
 capacitor (built netlist).
 
-**cp** is a charge pump with switched current mirrors, the switches at the mirror sources: Icp = (Iu/2)(2 + T)
-for T = T[4:0] = 0..31, so T up raises Icp, and BOOST multiplies it by about 4 (its switch cuts 97 of the PMOS
-diode's 128 fins off, so the outputs mirror four times the current). Its current comes from NB: unit legs of
-the bias's unit device sink Iref = Iu (2 + T) from the PMOS diode, whose outputs mirror half of it. UP sources
-into OUT (VCTRL up), DN sinks; a replica amplifier sets DN equal to UP at the present VCTRL and keeps the off
-twins at VCTRL, so turning on moves no charge. At VCTRL 0.3453 V (pfdcp bench, tt): UP 6.43 / 98.93 uA and DN
-6.45 / 98.99 uA at T = 0 / 31, a code step of 2.985 uA; the trim law's code there is T = 9 (Icp 33.3 uA). At T
-= 16, BOOST gives x4.09 and UP and DN part by -0.39 % (the model bench's pump runs, tt). 44 transistors, 3
-capacitors (built netlist).
+**cp** is a charge pump with switched current mirrors, the switches at the mirror sources: Icp = 2 Iu (2 + T)
+for T = T[4:0] = 0..31, so T up raises Icp, and BOOST multiplies it by about 4 (its switch cuts 392 of the
+PMOS diode's 512 fins off, so the outputs mirror four times the current). Its current comes from NB: trim
+legs, four of the bias's unit devices a unit, sink Iref = 4 Iu (2 + T) from the PMOS diode, whose outputs
+mirror half of it. UP sources into OUT (VCTRL up), DN sinks; a replica amplifier sets DN equal to UP at the
+present VCTRL and keeps the off twins at VCTRL, so turning on moves no charge. At VCTRL 0.3453 V (pfdcp bench,
+tt): UP 6.43 / 98.93 uA and DN 6.45 / 98.99 uA at T = 0 / 31, a code step of 2.985 uA; the trim law's code
+there is T = 9 (Icp 33.3 uA). At T = 16, BOOST gives x4.09 and UP and DN part by -0.39 % (the model bench's
+pump runs, tt). 44 transistors, 3 capacitors (built netlist).
 
 **lpf** is the passive second-order filter: R = 2.5 kohm x kr (two halves) in series with C1 = 75 pF x kc, C2
 = 1.25 pF x kc across (read from the built netlist by the model bench, tt): the zero at 0.85 MHz and the third
@@ -454,7 +457,8 @@ NMOS input flatten the ring over -40..125 C. At tt the ring's gain at 3.0 GHz is
 loop bench's ring runs), 8.671 GHz/V at 3.0 GHz and 5.909 GHz/V at 2.0 GHz (the model bench's tune runs; at ss
 5.485 and 3.744); the least Kvco/f over the bands is 2.119 /V at tt, 1.446 at ss and 2.787 at ff (osc bench).
 The bands the search picks keep 11.12 % of tuning at the other end of the temperature range with the supply 5
-% up and down at ss (picked at 125 C) and 9.27 % at ff (picked at -40 C) (osc bench, drift_margin_pct). Its
+% up and down at ss (picked at 125 C) and 9.27 % at ff (picked at -40 C) (osc bench, drift_margin_pct); the
+trim code is held with the band, so the loop's bandwidth moves with the ring's gain there (section 6). Its
 noise gives 1.45 ps rms of the jitter at tt and 1.22 ps at ss (section 6). 8 transistors, 1 resistor (built
 netlist).
 
@@ -522,7 +526,7 @@ The analog top, `kilnpll` in spice/kilnpll.spice, in its port order (the spine l
 | B2 | in | BAND[2] |
 | B3 | in | BAND[3] |
 | B4 | in | BAND[4], MSB |
-| T0 | in | pump trim T[0]: Icp = (Iu/2)(2 + T) |
+| T0 | in | pump trim T[0]: Icp = 2 Iu (2 + T) |
 | T1 | in | T[1] |
 | T2 | in | T[2] |
 | T3 | in | T[3] |
@@ -663,6 +667,8 @@ Not run for this datasheet, or not built:
   wire loads, and the doubled-wire rows (section 13) stand where an extraction would.
 - LVS and KLayout DRC of the routed logic (the flow's `make lvs` fails as installed and is not used:
   flow/README.md), and IR drop.
+- Bandwidth and peaking with a trim made at one temperature and run at another: the model bench computes each
+  corner at its own calibration only (section 6).
 - Only tt (and ss for the model) in this datasheet's runs for the loop, model, pump and mismatch benches;
   every corner of every row runs in `signoff run` (its figures for the doubled wires: section 13).
 

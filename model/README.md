@@ -63,9 +63,9 @@ the release, as the RTL counts them (rtl/README.md); a preset lasts max(20, ceil
 the measured settling times. Relock = 1 (the RATIO write's edge) + preset (tap to tap) + the release, from the target ratio's
 table entry after a one-step change up or down (the preset puts both filter nodes on the tap, so
 the step's direction changes only the target). The release runs from the lock tap's voltage with
-start phases of -1/2, -1/4, 0, +1/4, +1/2 ring periods (the divider is released on a REF edge, so
-it starts within a ring cycle); lock is at the later of the logic's lock (the DIV count of the last
-two 32-cycle windows is 32, sampled half a cycle before REF falls, and LOCKWIN has held 16 cycles
+start phases of -1/2, -1/4, 0, +1/4, +1/2 ring periods (the chip's divider starts N - 9 ring periods
+ahead of REF's edge, outside these but at N = 9: rtl/README.md, Sequence); lock is at the later of the
+logic's lock (the DIV count of the last two 32-cycle windows is 32, sampled half a cycle before REF falls, and LOCKWIN has held 16 cycles
 counted from the end of BOOST and GEAR, as the RTL counts them: the gear kick is over before lock)
 and the first cycle after which |e| <= 30 ps for the rest of the run (1024 cycles at most, and 128
 cycles past lock). Each figure is the worst over N = 8..12, the four crossed pairs and the start

@@ -53,7 +53,11 @@ What a write does (it acts on the REF edge after the write's edge):
 - CAL_ALL: any CTRL write with bits 0 and 1 set while enabled calibrates all five now (P = 0..4),
   then releases the ratio in RATIO. The bit is kept and applies again at the next start.
 - RECAL (with ENABLE 1): cause and cal_fail cleared, a full calibration of RATIO's ratio (a CAL_ALL
-  under way is given up).
+  under way is given up). Band and trim come from a calibration (or the overrides) and are then
+  held: nothing tracks temperature. Bandwidth and peaking hold after a trim at the operating
+  temperature (datasheet, section 6), so after a large temperature change since the calibration,
+  write RECAL; the other ratios' entries were made at their own calibrations' temperatures, and
+  CAL_ALL remakes all five.
 - RATIO while enabled: during a calibration, nothing at once: the calibration finishes under its
   latched N (R8), and at its end the ratio in RATIO is taken (released from its entry if valid,
   else calibrated). While releasing, locked or failed: released from the entry at once if valid,
@@ -79,9 +83,11 @@ The write of ENABLE is taken on edge W; EN rises on edge W + 1.
 | release | until lock, <= 200 | PFDEN, RSTB high, BOOST and GEAR until LOCKWIN has held 8 (<= 256) | GEAR_HOLD, GEAR_MAX |
 
 At release RSTB rises on REF's falling edge half a cycle before the release edge (PRE falls,
-PFDEN, BOOST and GEAR rise on the release edge): the divider's first fall comes N ring cycles
-later, at REF's first falling edge after the release, as model.corner.release assumes (start
-phases within +-1/2 ring period). Everywhere else RSTB moves on REF's rising edge.
+PFDEN, BOOST and GEAR rise on the release edge), one REF cycle before REF's first falling edge
+after the release. The divider's first fall comes on the 9th CK rising edge after RSTB
+(datasheet, div), so it leads that REF edge by N - 9 ring periods (three at N = 12, about 1 ns)
+and lags it by one at N = 8; model.corner.release starts from phases within +-1/2 ring period,
+which cover none of these but N = 9's. Everywhere else RSTB moves on REF's rising edge.
 
 Cold start, ENABLE's edge to release: 1 + 20 + 20 + 234 + 104 + 25 + 20 = 424 cycles (448 with the
 count at tap 0); with CAL_ALL each further ratio adds 20 + 234 + 104 + 25. A relock from a valid

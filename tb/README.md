@@ -33,7 +33,9 @@ it into the file beside the script's name.
   `model.discrete.BandRing` (f piecewise linear in VCTRL between taps), the same objects that
   `model.corner.calibrate` uses for the expected table entries. EN low stops the ring.
 - Divider: DIV falls every N = 8 + P ring cycles and rises half-way; RSTB low holds it high with no
-  falling edge and clears C[9:0]; on RSTB's rise its first fall comes N ring cycles later.
+  falling edge and clears C[9:0]; on RSTB's rise its first fall comes N ring cycles later (the
+  chip's divider falls first on the 9th CK rising edge, N - 9 ring periods earlier: rtl/README.md,
+  Sequence).
 - Gain counter: ring cycles while GATE (and RSTB) is high, mod 1024; the pins read X while GATE is
   high and the frozen count while it is low.
 - VCTRL: PRE high moves both filter nodes to the tap as exp(-t / tau), tau from the model bench's
