@@ -9,56 +9,52 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-Two whole `.ci/run`s on clean clones with an empty HOME (8 cores, nothing else on the machine), both
-green (exit 0: pytest 849 passed, SIGNOFF PASS, 40 of 40 spec items passed and the faults check 4 of 4):
-on 67c738b (22:03 to 22:30 on 2026-12-22) and on the tip, 69cbcd5 (22:38 to 23:08), whose code differs
-only in ring.py's ramped-start fallback, which acted in neither run; their figures agree row for row
-(doc/margins.md is from the first). This landing made the pump 4x (cp-07), the filter R 2.5k, C1 75p,
-C2 1.25p (lpf-01), the VPRE buffer's output stage larger (bias-14), the NBV bypass a transmission gate
-(bias-15), added an rvt input to vco_v2i (crossings-02), and runs the settling run until its last 16
-errors lie within 2 ps (loop-15); the table gives both runs beside the last landing's CI on 6e9616e.
+One whole `.ci/run` on a clean clone of 0519a0e with an empty HOME (8 cores, nothing else on the
+machine), 07:19 to 07:47 on 2026-12-23: green (exit 0: pytest 849 passed, SIGNOFF PASS, 40 of 40 spec
+items passed and the faults check 4 of 4). This landing changes documents and the datasheet's text
+only; its margin table (doc/margins.py on this run's spec/values.csv) is the same figure for figure as
+the CI run on 67c738b's. The table gives it beside the landing before's two CI runs.
 
-| bench | run | CPU minutes (69cbcd5 / 67c738b) | budget | CPU minutes (6e9616e) |
+| bench | run | CPU minutes (0519a0e) | budget | CPU minutes (69cbcd5; 67c738b) |
 |---|---|---|---|---|
-| osc | tt -40 C / 125 C | 10.4 / 9.6; 8.4 / 7.8 | 6 | 8.3 / 6.4 |
-| osc | ss -40 C / 125 C | 6.0 / 11.4; 4.9 / 9.5 | 6 | 8.2 / 9.2 |
-| osc | ff -40 C / 125 C | 12.5 / 12.6; 10.7 / 10.6 | 6 | 13.5 / 9.8 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 3.0 / 2.9 / 9.4; 2.5 / 2.3 / 8.1 | 6 | 3.6 / 3.4 / 9.8 |
-| oscmm | tt / ss / ff | 2.1 / 1.9 / 2.8; 1.7 / 1.6 / 2.3 | 4 | 2.1 / 1.9 / 2.8 |
-| oscmm | doubled wires: tt / ss / ff | 1.9 / 1.9 / 2.1; 1.6 / 1.8 / 2.0 | 4 | 2.0 / 1.9 / 2.0 |
-| model | tt / tt doubled wires | 2.6 / 2.4; 2.3 / 2.0 | 3 | 2.3 / 2.1 |
-| model | ss / ss doubled wires | 2.1 / 2.0; 1.7 / 1.7 | 3 | 1.9 / 1.7 |
-| model | ff / ff doubled wires | 4.5 / 3.3; 3.7 / 2.7 | 3 | 3.0 / 3.2 |
-| pfdcp | tt / tt doubled wires | 1.3 / 1.4; 1.4 / 1.1 | 2 | 1.3 / 1.0 |
-| pfdcp | ss / ss doubled wires | 1.3 / 1.5; 1.2 / 1.2 | 2 | 1.2 / 1.0 |
-| pfdcp | ff / ff doubled wires | 1.4 / 1.4; 1.2 / 1.1 | 2 | 1.2 / 1.2 |
-| loop | tt / ss / ff | 7.8 / 7.6 / 8.7; 6.6 / 6.3 / 7.0 | 15 | 6.8 / 6.4 / 7.7 |
-| logic | no corners (the band maps inside, 50 cases) | 0.7; 0.6 | logic + reset + flow 12 | 0.7 |
-| reset | no corners (21 Icarus runs) | 0.1; 0.1 | (the same 12) | 0.1 |
-| flow | no corners (the stock OpenROAD flow, routed; NUM_CORES 2) | 15.9; 13.5 | (the same 12) | 15.3 |
-| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 1.9 / 1.4 / 1.4; 1.7 / 1.3 / 1.4 | the faults' reruns 20 | 1.7 / 1.6 / 1.7 |
-| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.4 / 1.8 / 3.7; 2.2 / 1.7 / 4.4 | (the same 20) | 2.6 / 2.0 / 2.7 |
-| faults | logic_trim_floor: logic, patched | 0.5; 0.5 | (the same 20) | 0.6 |
-| faults | flow_router_end_iter: flow, patched | 7.7; 8.2 | (the same 20) | 8.1 |
-| all | 33 bench runs and 8 fault reruns | **177.5** (156.7 + 20.8); **152.5** (131.1 + 21.4) | 200 (the plan's whole) | **163.7** (142.7 + 21.0) |
+| osc | tt -40 C / 125 C | 9.4 / 8.5 | 6 | 10.4 / 9.6; 8.4 / 7.8 |
+| osc | ss -40 C / 125 C | 5.5 / 10.1 | 6 | 6.0 / 11.4; 4.9 / 9.5 |
+| osc | ff -40 C / 125 C | 11.4 / 11.4 | 6 | 12.5 / 12.6; 10.7 / 10.6 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 2.9 / 2.7 / 8.5 | 6 | 3.0 / 2.9 / 9.4; 2.5 / 2.3 / 8.1 |
+| oscmm | tt / ss / ff | 1.8 / 1.7 / 2.5 | 4 | 2.1 / 1.9 / 2.8; 1.7 / 1.6 / 2.3 |
+| oscmm | doubled wires: tt / ss / ff | 1.9 / 1.8 / 2.0 | 4 | 1.9 / 1.9 / 2.1; 1.6 / 1.8 / 2.0 |
+| model | tt / tt doubled wires | 2.4 / 2.3 | 3 | 2.6 / 2.4; 2.3 / 2.0 |
+| model | ss / ss doubled wires | 2.0 / 1.8 | 3 | 2.1 / 2.0; 1.7 / 1.7 |
+| model | ff / ff doubled wires | 4.1 / 3.2 | 3 | 4.5 / 3.3; 3.7 / 2.7 |
+| pfdcp | tt / tt doubled wires | 1.3 / 1.1 | 2 | 1.3 / 1.4; 1.4 / 1.1 |
+| pfdcp | ss / ss doubled wires | 1.2 / 1.2 | 2 | 1.3 / 1.5; 1.2 / 1.2 |
+| pfdcp | ff / ff doubled wires | 1.2 / 1.2 | 2 | 1.4 / 1.4; 1.2 / 1.1 |
+| loop | tt / ss / ff | 7.0 / 6.5 / 7.3 | 15 | 7.8 / 7.6 / 8.7; 6.6 / 6.3 / 7.0 |
+| logic | no corners (the band maps inside, 50 cases) | 0.6 | logic + reset + flow 12 | 0.7; 0.6 |
+| reset | no corners (21 Icarus runs) | 0.1 | (the same 12) | 0.1; 0.1 |
+| flow | no corners (the stock OpenROAD flow, routed; NUM_CORES 2) | 14.8 | (the same 12) | 15.9; 13.5 |
+| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 1.8 / 1.3 / 1.4 | the faults' reruns 20 | 1.9 / 1.4 / 1.4; 1.7 / 1.3 / 1.4 |
+| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.2 / 1.8 / 3.4 | (the same 20) | 2.4 / 1.8 / 3.7; 2.2 / 1.7 / 4.4 |
+| faults | logic_trim_floor: logic, patched | 0.5 | (the same 20) | 0.5; 0.5 |
+| faults | flow_router_end_iter: flow, patched | 7.5 | (the same 20) | 7.7; 8.2 |
+| all | 33 bench runs and 8 fault reruns | **161.2** (141.3 + 19.9) | 200 (the plan's whole) | **177.5** (156.7 + 20.8); **152.5** (131.1 + 21.4) |
 
-By bench (69cbcd5; 67c738b): osc 77.8; 64.8 (nine runs), loop 24.1; 19.9, model 16.9; 14.1, flow 15.9;
-13.5, oscmm 12.7; 11.0, pfdcp 8.3; 7.1, logic 0.7; 0.6, reset 0.1; 0.1; the faults' reruns 20.8; 21.4.
-`time` over the whole `.ci/run`: 176.2 and 151.3 CPU minutes of user time, 2.6 and 2.4 of system time,
-pytest and the netlists included.
+By bench (0519a0e): osc 70.4 (nine runs), loop 20.9, model 15.7, flow 14.8, oscmm 11.7, pfdcp 7.2,
+logic 0.6, reset 0.1, the faults' reruns 19.9. `time` over the whole `.ci/run`: 159.8 CPU minutes of
+user time and 2.5 of system time, pytest and the netlists included.
 
-Wall time: 30.3 minutes (69cbcd5; spec group 24.0, faults 5.5) and 27.1 (67c738b; spec group 20.2) on
-8 cores. The same code read 16 % apart between the two runs (the machine, not the code); on a 2-core
-machine 178 CPU minutes take about 89 minutes and the install, netlists and pytest about 3 more: inside
-the 120 at which a landing's CI is stopped. At 1.25x the lower run's analog benches the sum would be
-about 185; at 1.1x the higher, about 195, near the 200.
+Wall time: 28.3 minutes on 8 cores (spec group 22.3, faults 5.2). The landing before's two runs of the
+same analog code read 152.5 and 177.5 (16 % apart: the machine, not the code); on a 2-core machine 178
+CPU minutes take about 89 minutes and the install, netlists and pytest about 3 more: inside the 120 at
+which a landing's CI is stopped. At 1.1x the highest of the three, the sum would be about 195, near the
+200.
 
-Per run: every plain osc run but ss -40 C (7.8-12.6 against 6), osc's doubled-wire ff run (8.1-9.4),
-the model bench at ff (3.7-4.5 against 3: its cold ring runs stall at 2 and 1.5 ps and run at 1 ps with
-vco_v2i's rvt input, model-05) and the flow (13.5-15.9 against logic, reset and flow's 12) are over their
-budgets. The settling run's longer stop costs little: loop 19.9-24.1 against 20.9.
+Per run: every plain osc run but ss -40 C (8.5-11.4 in this run, 7.8-12.6 in the three, against 6),
+osc's doubled-wire ff run (8.1-9.4), the model bench at ff (3.7-4.5 against 3: its cold ring runs stall
+at 2 and 1.5 ps and run at 1 ps with vco_v2i's rvt input, model-05) and the flow (13.5-15.9 against
+logic, reset and flow's 12) are over their budgets.
 
-## What this landing changed in the runs' steps
+## What the landing before changed in the runs' steps (69cbcd5)
 
 - A third cold step, 1 ps, for the model bench's kvco, isf and additive runs, the loop bench's ring
   runs and pfdcp's (ff -40 C's tune run stalled at 2 and 1.5 ps with vco_v2i's rvt input); the recorded
@@ -68,14 +64,14 @@ budgets. The settling run's longer stop costs little: loop 19.9-24.1 against 20.
 - A deck whose operating point fails by every stepping runs once more from a ramped start's .nodeset
   (spicerun), and pfd_pulse from 0 V: neither acted at the sign-off's corners in either run.
 
-## What the landing before changed (6e9616e)
+## What the landing before that changed (6e9616e)
 
 - The cold steps of the model bench's kvco, isf and additive runs and of pfdcp: 2 ps, then 1.5 ps after
   a stall; the blocks' preset steps 100, 50, 40, 30, 10 ps; ring.STEPS_SOURCES_COLD 2.5, 2, 1 ps (ff
   -40 C stalled at 2.5, 2 and 1.5 ps on the 4x ring); the ring starts at 5 ns in the loop's transistor
   run (loop-14).
 
-## What the landing before cut (9c7f644)
+## What an earlier landing cut (9c7f644)
 
 - osc (osc-09): the drift run holds the bias by its operating point at the other temperature and each
   supply (ring.bias_taps, swept from the corner's supply): no filtered NBV start, 1.5 ns after a supply
