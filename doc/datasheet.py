@@ -49,9 +49,6 @@ RUN = {
     "oscmm": "oscmm bench, transistors (ring, tap buffers, doubler, output buffer; 20 seeds of offsets)",
     "pfdcp": "pfdcp bench, transistors (pfd, cp, lpf, bias; ring runs for Kvco)",
     "model": "model, fed by the model bench's block runs on transistors",
-    "model.bw_min_mhz": "model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature",
-    "model.bw_max_mhz": "model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature",
-    "model.peaking_db": "model, fed by the model bench's block runs on transistors, trimmed at the corner's temperature",
     "loop.lock_phase_ps": "loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural)",
     "loop.start_phase_ps": "loop bench, settling run (pfd, cp, lpf, bias on transistors; ring and divider behavioural)",
     "loop.count_err": "loop bench, transistor run (whole loop on transistors, from lock with a phase step)",
@@ -62,6 +59,8 @@ RUN = {
     "reset": "reset bench (RTL in Icarus)",
     "flow": "flow bench (the logic through OpenROAD on asap7, routed)",
 }
+TRIMMED = "trimmed at the corner's temperature"     # band and trim are held; nothing tracks temperature
+RUN.update({f"model.{f}": f"{RUN['model']}, {TRIMMED}" for f in ("bw_min_mhz", "bw_max_mhz", "peaking_db")})
 
 
 class ReadError(Exception):
@@ -947,9 +946,9 @@ def model_section(R, ctx):
     out += table(["figure", "tt", "ss", "row: status at tt; ss", "worst case at tt", "worst case at ss"], [
         ("cold-start lock", *both("cold_lock_us", " us"), status("cold_lock"), *cases("cold_lock_case")),
         ("relock after a one-step ratio change", *both("relock_us", " us"), status("relock"), *cases("relock_case")),
-        ("least -3 dB bandwidth, trimmed at the corner's temperature", *both("bw_min_mhz", " MHz"), status("bw_low"), *cases("bw_min_case")),
-        ("greatest -3 dB bandwidth, trimmed at the corner's temperature", *both("bw_max_mhz", " MHz"), status("bw_high"), *cases("bw_max_case")),
-        ("greatest peaking, trimmed at the corner's temperature", *both("peaking_db", " dB"), status("peaking"), *cases("peaking_case")),
+        ("least -3 dB bandwidth, " + TRIMMED, *both("bw_min_mhz", " MHz"), status("bw_low"), *cases("bw_min_case")),
+        ("greatest -3 dB bandwidth, " + TRIMMED, *both("bw_max_mhz", " MHz"), status("bw_high"), *cases("bw_max_case")),
+        ("greatest peaking, " + TRIMMED, *both("peaking_db", " dB"), status("peaking"), *cases("peaking_case")),
         ("least phase margin", *both("phase_margin_min_deg", " deg"), "no row", "", ""),
         ("jitter, 10 kHz-100 MHz, 6 GHz (estimate)", *both("jitter_ps", " ps"), status("jitter"), "N = 12", "N = 12"),
         ("REF cycles before release, cold start", *both("cycles_before_release", ""), "no row", "", ""),

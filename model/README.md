@@ -65,12 +65,13 @@ table entry after a one-step change up or down (the preset puts both filter node
 the step's direction changes only the target). The release runs from the lock tap's voltage with
 start phases of -1/2, -1/4, 0, +1/4, +1/2 ring periods (the chip's divider starts N - 9 ring periods
 ahead of REF's edge, outside these but at N = 9: rtl/README.md, Sequence); lock is at the later of the
-logic's lock (the DIV count of the last two 32-cycle windows is 32, sampled half a cycle before REF falls, and LOCKWIN has held 16 cycles
-counted from the end of BOOST and GEAR, as the RTL counts them: the gear kick is over before lock)
-and the first cycle after which |e| <= 30 ps for the rest of the run (1024 cycles at most, and 128
-cycles past lock). Each figure is the worst over N = 8..12, the four crossed pairs and the start
-phases. Crossed pairs (kr', kc') in {0.8, 1.2}^2: R x kr'/kr, C1 and C2 x kc'/kc, Iu x kr/kr'
-(Iu = V/R); the ring's map and the trim code stay as measured and computed at the corner.
+logic's lock (the DIV count of the last two 32-cycle windows is 32, sampled half a cycle before REF
+falls, and LOCKWIN has held 16 cycles counted from the end of BOOST and GEAR, as the RTL counts them:
+the gear kick is over before lock) and the first cycle after which |e| <= 30 ps for the rest of the run
+(1024 cycles at most, and 128 cycles past lock). Each figure is the worst over N = 8..12, the four
+crossed pairs and the start phases. Crossed pairs (kr', kc') in {0.8, 1.2}^2: R x kr'/kr, C1 and C2 x
+kc'/kc, Iu x kr/kr' (Iu = V/R); the ring's map and the trim code stay as measured and computed at the
+corner.
 
 Noise (`phase_noise`, N = 12 at the corner's own R and C, Icp from the trim law, Kvco at the lock
 point): with E = 1/(1 + G), T = G/(1 + G) and S one-sided (rad^2/Hz), the ring's phase doubling at
