@@ -9,50 +9,52 @@ ngspice runs on 8 cores a time step costs up to 1.8 times what it costs on a qui
 
 ## Per run, this landing
 
-One whole `.ci/run` on a clean clone of 0519a0e with an empty HOME (8 cores, nothing else on the
-machine), 07:19 to 07:47 on 2026-12-23: green (exit 0: pytest 849 passed, SIGNOFF PASS, 40 of 40 spec
-items passed and the faults check 4 of 4). This landing changes documents and the datasheet's text
-only; its margin table (doc/margins.py on this run's spec/values.csv) is the same figure for figure as
-the CI run on 67c738b's. The table gives it beside the landing before's two CI runs.
+Two whole `.ci/run`s on clean clones with an empty HOME (8 cores, nothing else on the machine), both
+green (exit 0: pytest 849 passed, SIGNOFF PASS, 40 of 40 spec items passed and the faults check 4 of 4):
+on 0519a0e (07:19 to 07:47 on 2026-12-23) and on the tip, 98cad71 (07:50 to 08:15), which differs from
+it in documents and in how doc/datasheet.py builds the same strings. This landing changes documents and
+the datasheet's text only; each run's margin table (doc/margins.py on its spec/values.csv) is the same
+figure for figure as the CI run on 67c738b's. The table gives both beside the landing before's two.
 
-| bench | run | CPU minutes (0519a0e) | budget | CPU minutes (69cbcd5; 67c738b) |
+| bench | run | CPU minutes (98cad71; 0519a0e) | budget | CPU minutes (69cbcd5; 67c738b) |
 |---|---|---|---|---|
-| osc | tt -40 C / 125 C | 9.4 / 8.5 | 6 | 10.4 / 9.6; 8.4 / 7.8 |
-| osc | ss -40 C / 125 C | 5.5 / 10.1 | 6 | 6.0 / 11.4; 4.9 / 9.5 |
-| osc | ff -40 C / 125 C | 11.4 / 11.4 | 6 | 12.5 / 12.6; 10.7 / 10.6 |
-| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 2.9 / 2.7 / 8.5 | 6 | 3.0 / 2.9 / 9.4; 2.5 / 2.3 / 8.1 |
-| oscmm | tt / ss / ff | 1.8 / 1.7 / 2.5 | 4 | 2.1 / 1.9 / 2.8; 1.7 / 1.6 / 2.3 |
-| oscmm | doubled wires: tt / ss / ff | 1.9 / 1.8 / 2.0 | 4 | 1.9 / 1.9 / 2.1; 1.6 / 1.8 / 2.0 |
-| model | tt / tt doubled wires | 2.4 / 2.3 | 3 | 2.6 / 2.4; 2.3 / 2.0 |
-| model | ss / ss doubled wires | 2.0 / 1.8 | 3 | 2.1 / 2.0; 1.7 / 1.7 |
-| model | ff / ff doubled wires | 4.1 / 3.2 | 3 | 4.5 / 3.3; 3.7 / 2.7 |
-| pfdcp | tt / tt doubled wires | 1.3 / 1.1 | 2 | 1.3 / 1.4; 1.4 / 1.1 |
-| pfdcp | ss / ss doubled wires | 1.2 / 1.2 | 2 | 1.3 / 1.5; 1.2 / 1.2 |
-| pfdcp | ff / ff doubled wires | 1.2 / 1.2 | 2 | 1.4 / 1.4; 1.2 / 1.1 |
-| loop | tt / ss / ff | 7.0 / 6.5 / 7.3 | 15 | 7.8 / 7.6 / 8.7; 6.6 / 6.3 / 7.0 |
-| logic | no corners (the band maps inside, 50 cases) | 0.6 | logic + reset + flow 12 | 0.7; 0.6 |
-| reset | no corners (21 Icarus runs) | 0.1 | (the same 12) | 0.1; 0.1 |
-| flow | no corners (the stock OpenROAD flow, routed; NUM_CORES 2) | 14.8 | (the same 12) | 15.9; 13.5 |
-| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 1.8 / 1.3 / 1.4 | the faults' reruns 20 | 1.9 / 1.4 / 1.4; 1.7 / 1.3 / 1.4 |
-| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.2 / 1.8 / 3.4 | (the same 20) | 2.4 / 1.8 / 3.7; 2.2 / 1.7 / 4.4 |
-| faults | logic_trim_floor: logic, patched | 0.5 | (the same 20) | 0.5; 0.5 |
-| faults | flow_router_end_iter: flow, patched | 7.5 | (the same 20) | 7.7; 8.2 |
-| all | 33 bench runs and 8 fault reruns | **161.2** (141.3 + 19.9) | 200 (the plan's whole) | **177.5** (156.7 + 20.8); **152.5** (131.1 + 21.4) |
+| osc | tt -40 C / 125 C | 8.4 / 7.6; 9.4 / 8.5 | 6 | 10.4 / 9.6; 8.4 / 7.8 |
+| osc | ss -40 C / 125 C | 4.8 / 9.2; 5.5 / 10.1 | 6 | 6.0 / 11.4; 4.9 / 9.5 |
+| osc | ff -40 C / 125 C | 10.3 / 10.3; 11.4 / 11.4 | 6 | 12.5 / 12.6; 10.7 / 10.6 |
+| osc | doubled wires: tt 25 C / ss 125 C / ff -40 C (band run only) | 2.6 / 2.4 / 7.6; 2.9 / 2.7 / 8.5 | 6 | 3.0 / 2.9 / 9.4; 2.5 / 2.3 / 8.1 |
+| oscmm | tt / ss / ff | 1.6 / 1.6 / 2.3; 1.8 / 1.7 / 2.5 | 4 | 2.1 / 1.9 / 2.8; 1.7 / 1.6 / 2.3 |
+| oscmm | doubled wires: tt / ss / ff | 1.6 / 1.6 / 1.7; 1.9 / 1.8 / 2.0 | 4 | 1.9 / 1.9 / 2.1; 1.6 / 1.8 / 2.0 |
+| model | tt / tt doubled wires | 2.2 / 1.8; 2.4 / 2.3 | 3 | 2.6 / 2.4; 2.3 / 2.0 |
+| model | ss / ss doubled wires | 1.7 / 1.5; 2.0 / 1.8 | 3 | 2.1 / 2.0; 1.7 / 1.7 |
+| model | ff / ff doubled wires | 3.5 / 2.6; 4.1 / 3.2 | 3 | 4.5 / 3.3; 3.7 / 2.7 |
+| pfdcp | tt / tt doubled wires | 1.1 / 1.0; 1.3 / 1.1 | 2 | 1.3 / 1.4; 1.4 / 1.1 |
+| pfdcp | ss / ss doubled wires | 1.0 / 1.2; 1.2 / 1.2 | 2 | 1.3 / 1.5; 1.2 / 1.2 |
+| pfdcp | ff / ff doubled wires | 1.1 / 1.1; 1.2 / 1.2 | 2 | 1.4 / 1.4; 1.2 / 1.1 |
+| loop | tt / ss / ff | 6.2 / 5.9 / 6.6; 7.0 / 6.5 / 7.3 | 15 | 7.8 / 7.6 / 8.7; 6.6 / 6.3 / 7.0 |
+| logic | no corners (the band maps inside, 50 cases) | 0.5; 0.6 | logic + reset + flow 12 | 0.7; 0.6 |
+| reset | no corners (21 Icarus runs) | 0.1; 0.1 | (the same 12) | 0.1; 0.1 |
+| flow | no corners (the stock OpenROAD flow, routed; NUM_CORES 2) | 13.5; 14.8 | (the same 12) | 15.9; 13.5 |
+| faults | cp_up_switch_fins: pfdcp at tt / ss / ff, patched | 1.8 / 1.3 / 1.3; 1.8 / 1.3 / 1.4 | the faults' reruns 20 | 1.9 / 1.4 / 1.4; 1.7 / 1.3 / 1.4 |
+| faults | lpf_c2_value: model at tt / ss / ff, patched | 2.2 / 1.8 / 3.2; 2.2 / 1.8 / 3.4 | (the same 20) | 2.4 / 1.8 / 3.7; 2.2 / 1.7 / 4.4 |
+| faults | logic_trim_floor: logic, patched | 0.5; 0.5 | (the same 20) | 0.5; 0.5 |
+| faults | flow_router_end_iter: flow, patched | 6.9; 7.5 | (the same 20) | 7.7; 8.2 |
+| all | 33 bench runs and 8 fault reruns | **145.1** (126.0 + 19.1); **161.2** (141.3 + 19.9) | 200 (the plan's whole) | **177.5** (156.7 + 20.8); **152.5** (131.1 + 21.4) |
 
-By bench (0519a0e): osc 70.4 (nine runs), loop 20.9, model 15.7, flow 14.8, oscmm 11.7, pfdcp 7.2,
-logic 0.6, reset 0.1, the faults' reruns 19.9. `time` over the whole `.ci/run`: 159.8 CPU minutes of
-user time and 2.5 of system time, pytest and the netlists included.
+By bench (98cad71; 0519a0e): osc 63.1; 70.4 (nine runs), loop 18.8; 20.9, model 13.2; 15.7, flow
+13.5; 14.8, oscmm 10.5; 11.7, pfdcp 6.4; 7.2, logic 0.5; 0.6, reset 0.1; 0.1, the faults' reruns 19.1;
+19.9. `time` over the whole `.ci/run`: 143.9 and 159.8 CPU minutes of user time, 2.2 and 2.5 of system
+time, pytest and the netlists included.
 
-Wall time: 28.3 minutes on 8 cores (spec group 22.3, faults 5.2). The landing before's two runs of the
-same analog code read 152.5 and 177.5 (16 % apart: the machine, not the code); on a 2-core machine 178
-CPU minutes take about 89 minutes and the install, netlists and pytest about 3 more: inside the 120 at
-which a landing's CI is stopped. At 1.1x the highest of the three, the sum would be about 195, near the
-200.
+Wall time: 25.6 minutes (98cad71; spec group 19.8, faults 5.0) and 28.3 (0519a0e; spec group 22.3,
+faults 5.2) on 8 cores. The four runs of the same analog code over these two landings read 145.1 to
+177.5 (22 % apart: the machine, not the code); on a 2-core machine 178 CPU minutes take about 89
+minutes and the install, netlists and pytest about 3 more: inside the 120 at which a landing's CI is
+stopped. At 1.1x the highest of the four, the sum would be about 195, near the 200.
 
-Per run: every plain osc run but ss -40 C (8.5-11.4 in this run, 7.8-12.6 in the three, against 6),
-osc's doubled-wire ff run (8.1-9.4), the model bench at ff (3.7-4.5 against 3: its cold ring runs stall
-at 2 and 1.5 ps and run at 1 ps with vco_v2i's rvt input, model-05) and the flow (13.5-15.9 against
-logic, reset and flow's 12) are over their budgets.
+Per run: every plain osc run but ss -40 C (7.6-10.3 and 8.5-11.4 in this landing's runs, 7.8-12.6 in
+the landing before's, against 6), osc's doubled-wire ff run (7.6-9.4), the model bench at ff (3.5-4.5
+against 3: its cold ring runs stall at 2 and 1.5 ps and run at 1 ps with vco_v2i's rvt input, model-05)
+and the flow (13.5-15.9 against logic, reset and flow's 12) are over their budgets.
 
 ## What the landing before changed in the runs' steps (69cbcd5)
 
